@@ -1,0 +1,32 @@
+.subckt ks_lpf VCTRL VTUNE PRESET VDD VSS
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W/nf + 0.29)*nf (W total, um)
+* Resizing: res_high_po w=1.41 gives R = 221 + 230.7*(l + 0.247) ohm, and a square MIM of side a
+* gives 2 fF/um2 * (a + 0.15)^2
+
+* LOOP FILTER
+XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.4 $ R, 5.9 kOhm
+XC1 nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=61.2 l=61.2 m=10 $ C1, 75 pF in ten squares
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ C2, 2.5 pF
+
+* RIPPLE POLE
+* C3 is kept at a fifth of C2 so that it adds little to the shunt capacitance at crossover. R3 puts
+* the pole at 30 MHz with the varactor channels' 0.3 pF on VTUNE (48 MHz unloaded, 22 MHz at 0.6 pF)
+XR3 VCTRL VTUNE VSS sky130_fd_pr__res_high_po w=1.41 l=27.5 $ R3, 6.6 kOhm
+XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C3, 0.5 pF
+
+* PRESET DIVIDER
+* The divider only draws current while PRESET is high, and its Thevenin resistance with the
+* switches keeps the C1 time constant near 0.1 us so that VCTRL settles within 1 us
+XM1 PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset inverter
+XM2 PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preset inverter
+XM3 DT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ top enable, 30 ohm
+XM4 DB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ bottom enable, 30 ohm
+XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=7.46 $ divider top, 2.0 kOhm
+XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=7.46 $ divider bottom, 2.0 kOhm
+
+* PRESET SWITCHES
+XM5 nc1 PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ C1 tie, transmission gate
+XM6 nc1 PRESETB VMID VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ C1 tie, transmission gate
+XM7 VCTRL PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VCTRL tie, small C
+XM8 VCTRL PRESETB VMID VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VCTRL tie, small C
+.ends ks_lpf

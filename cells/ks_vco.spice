@@ -1,0 +1,82 @@
+.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO VDD VSS
+* junction areas: ad = as = 0.29*W, pd = ps = 2*(W/nf + 0.29)*nf
+
+* TAIL BIAS
+* 3.6 mA from 100 uA, lvt with long L for headroom and output resistance
+XMD IBVCO IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ diode, 2 fingers
+XRF IBVCO pbias VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 46k bias filter
+XCF pbias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF plus tail gate, pole near 1.5 MHz
+XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ 40 units, 10 % lost to the low Vsd
+XCT tail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ tail noise filter
+
+* CROSS-COUPLED PAIRS
+* PMOS bulk on the tail keeps |Vgb| below 1.98 V when the gate swings under 0 V at ff
+XMP1 VCOP VCON tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9 $ 1.8 mA at 0.7 V
+XMP2 VCON VCOP tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9 $ 1.8 mA at 0.7 V
+XMN1 VCOP VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 1.8 mA at 0.75 V
+XMN2 VCON VCOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 1.8 mA at 0.75 V
+
+* VARACTORS
+* inversion mode, channel on VTUNE, gate AC coupled
+* With the gate on the tank's 0.66 V common mode the body effect (Vsb = VTUNE) leaves no tuning above
+* about 0.9 V, so the gate is held at 0.65 VDD and lvt is used. Higher would push |Vgb| past 1.93 V at ff.
+XCVP VCOP var_p sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF coupling
+XCVN VCON var_n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF coupling
+XRVP var_p vvar VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50k, far above the tank's 0.2k
+XRVN var_n vvar VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50k
+XMVP VTUNE var_p VTUNE VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=36 ad=20.88 as=20.88 pd=164.9 ps=164.9 $ span about 2x the band step
+XMVN VTUNE var_n VTUNE VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=36 ad=20.88 as=20.88 pd=164.9 ps=164.9 $ span about 2x the band step
+
+* FIXED TANK CAPACITANCE
+XCX VCOP VCON sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ centres band 8 near 3.9 GHz
+
+* BIAS LADDER
+* 0.65, 0.5 and 0.12 of VDD
+* off switch nodes sit at VDD/2 so the tank swing stays inside the rails
+* on switch nodes sit at 0.2 V, not 0 V, because their residual swing would push |Vgs| past 1.98 V at ff
+* the VDD/2 pass device is a PMOS sourced from vmid, so its drive does not fade as the node settles
+XRM0 VDD vvar VSS sky130_fd_pr__res_high_po w=0.35 l=15.1 $ 14k
+XRM1 vvar vmid VSS sky130_fd_pr__res_high_po w=0.35 l=6.5 $ 6k
+XRM2 vmid vlow VSS sky130_fd_pr__res_high_po w=0.35 l=16.75 $ 15.5k
+XRM3 vlow VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.85 $ 4.5k
+XCV vvar VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change
+XCM vmid VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change
+XCL vlow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change
+
+* BANK, BIT 0
+* MIM 53 fF a side, switch Q about 20, bias R x C about 10 ns
+XC0P VCOP bank_p0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit
+XC0N VCON bank_n0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit
+XMS0 bank_p0 B0 bank_n0 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ unit switch
+XR0P bank_p0 bias0 VSS sky130_fd_pr__res_high_po w=0.35 l=172 $ 160k
+XR0N bank_n0 bias0 VSS sky130_fd_pr__res_high_po w=0.35 l=172 $ 160k
+XMH0 bias0 B0 vmid vmid sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off: VDD/2, drives 2 x 160k
+XML0 bias0 B0 vlow VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ on: 0.2 V
+
+* BANK, BIT 1
+XC1P VCOP bank_p1 sky130_fd_pr__cap_mim_m3_1 w=5 l=10.15 $ 2 units
+XC1N VCON bank_n1 sky130_fd_pr__cap_mim_m3_1 w=5 l=10.15 $ 2 units
+XMS1 bank_p1 B1 bank_n1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ 2 unit switches
+XR1P bank_p1 bias1 VSS sky130_fd_pr__res_high_po w=0.35 l=86 $ 80k
+XR1N bank_n1 bias1 VSS sky130_fd_pr__res_high_po w=0.35 l=86 $ 80k
+XMH1 bias1 B1 vmid vmid sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off: VDD/2, drives 2 x 80k
+XML1 bias1 B1 vlow VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ on: 0.2 V
+
+* BANK, BIT 2
+XC2P VCOP bank_p2 sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 $ 4 units
+XC2N VCON bank_n2 sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 $ 4 units
+XMS2 bank_p2 B2 bank_n2 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 4 unit switches
+XR2P bank_p2 bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40k
+XR2N bank_n2 bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40k
+XMH2 bias2 B2 vmid vmid sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ off: VDD/2, drives 2 x 40k
+XML2 bias2 B2 vlow VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ on: 0.2 V
+
+* BANK, BIT 3
+XC3P VCOP bank_p3 sky130_fd_pr__cap_mim_m3_1 w=10.15 l=20.45 $ 8 units
+XC3N VCON bank_n3 sky130_fd_pr__cap_mim_m3_1 w=10.15 l=20.45 $ 8 units
+XMS3 bank_p3 B3 bank_n3 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28 $ 8 unit switches
+XR3P bank_p3 bias3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20k
+XR3N bank_n3 bias3 VSS sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20k
+XMH3 bias3 B3 vmid vmid sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ off: VDD/2, drives 2 x 20k
+XML3 bias3 B3 vlow VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ on: 0.2 V
+.ends ks_vco

@@ -1,0 +1,94 @@
+"""Running ngspice decks inside a bench run of the sign-off tool."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from . import raw
+
+
+class SimulationError(RuntimeError):
+    """A simulation that did not run to its end, or ran with errors."""
+
+
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+    r"unable to open input file|undefined parameter|too (few|many) parameters for subcircuit|"
+    r"could not find a valid modelname|singular matrix", re.I | re.M)
+
+
+class Context:
+    """Where a bench run keeps its files, and what the sign-off tool handed it."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"{', '.join(missing)} not set: run the bench through `signoff sim` or `signoff run`")
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.root = Path.cwd().resolve()
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.cells = self.netlist.read_text()
+
+    def include(self, name):
+        """A cell file that the tool does not list as a cell (a level above the leaves)."""
+        return f'.include "{self.root / "cells" / name}.spice"'
+
+
+def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None):
+    """Write NAME.sp from the header, the cells and BODY, run it, and return its waves.
+
+    BODY holds the circuit and one .tran; SAVES are the vectors written to NAME.raw.
+    NOMINAL switches mismatch off, for a measurement that must not move with the sample.
+    SWEEP, a list of lists of ngspice commands (alter ...), runs the .tran once for each entry in one
+    ngspice session, so the models load once; the waves then come back as a list.
+    """
+    folder = context.folder
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    points = sweep if sweep is not None else [[]]
+    rawfiles = [folder / (f"{name}.raw" if sweep is None else f"{name}_{index}.raw") for index in range(len(points))]
+    for path in rawfiles:
+        path.unlink(missing_ok=True)
+
+    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"']
+    if nominal:
+        lines.append(".param MC_MM_SWITCH=0")
+    lines += [f'.include "{context.netlist}"', body, ".control", "set filetype=binary"]
+    for commands, path in zip(points, rawfiles):
+        lines += [*commands, "run", f"write {path.name} {' '.join(saves)}", "destroy all"]
+    lines += [".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+
+    began = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    seconds = time.monotonic() - began
+
+    bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); see {log}")
+    results = []
+    for path in rawfiles:
+        if not path.exists():
+            raise SimulationError(f"{name}: ngspice wrote no {path.name}; see {log}")
+        waves = raw.read(path)
+        waves["_seconds"] = seconds / len(rawfiles)
+        results.append(waves)
+    return results if sweep is not None else results[0]
+
+
+def figure(name, value):
+    """Print one figure the way the sign-off tool reads it: name = number."""
+    print(f"{name} = {value:.6g}")
