@@ -12,12 +12,15 @@ N = 32
 F_TARGET = N / REF_PERIOD
 PRESET_ERROR = 50e-12
 KICK_AT = 1e-9
-RELEASE_AT = 22e-9
-LEAN_RUN = 40e-9
-LOOP_RUN = 0.55e-6
+REF_START = 42e-9
+RELEASE_AT = 44e-9
+LEAN_RUN = 70e-9
+LEAN_FROM = 50e-9
+LOOP_RUN = 0.6e-6
 STEP = 5e-12
 FIRST_BAND = {"tt": 7, "ss": 7, "ff": 7}
 LEAN_LEFT_OUT = ("xpfd", "xcp")
+MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "up", "dn", "outp", "outn")
 
 
 def lean_pll(context):
@@ -27,9 +30,15 @@ def lean_pll(context):
     return "\n".join(kept).replace("ks_pll ", "ks_pll_lean ").replace("ks_pll\n", "ks_pll_lean\n") + "\n"
 
 
-def deck(context, band, vtune, ref_delay, release, stop, closed):
-    """The PLL with its controls held as the sequencer leaves them at hand-over; open loop, the lean PLL."""
+def deck(context, band, vtune, ref_delay, release, stop, closed, fll_on=0.0):
+    """The PLL with its controls held as the sequencer leaves them at hand-over; open loop, the lean PLL.
+
+    The PFD's flops have no reset of their own and come out of the operating point in any state, so the
+    FLL pump is enabled at FLL_ON, half a reference cycle after the first REFCK and DIVCK edges have
+    cleared them.
+    """
     on = "{vdd}" if closed else "0"
+    fllen = f"pwl(0 0 {fll_on:.6e} 0 {fll_on + 100e-12:.6e} {{vdd}})" if closed else "0"
     top = context.include("ks_pll") if closed else lean_pll(context)
     name = "ks_pll" if closed else "ks_pll_lean"
     ties = "" if closed else "rtie_up up 0 1meg\nrtie_dn dn 0 1meg\n"
@@ -37,12 +46,12 @@ def deck(context, band, vtune, ref_delay, release, stop, closed):
     return f"""{context.include('ks_sspd')}
 {top}
 vdd vdd 0 {{vdd}}
-{reference(ref_delay)}
+{reference(ref_delay, start=REF_START)}
 * CONTROLS
 {bits}
 vpreset preset 0 0
 vssen ssen 0 {on}
-vfllen fllen 0 {on}
+vfllen fllen 0 {fllen}
 vdzsel dzsel 0 {{vdd}}
 vdivrst divrst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)
 xpll refin outp outn cklog divck tap16 up dn b0 b1 b2 b3 preset ssen fllen dzsel divrst vdd 0 {name}
@@ -68,7 +77,7 @@ def open_loop(context, band, vtune):
                     saves=("v(xpll.vcop)", "v(xpll.vcon)", "v(xpll.refck)", "v(divck)"))
     t = waves["time"]
     diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
-    return {"f": measure.frequency(t, diff, start=15e-9, stop=LEAN_RUN, level=0.0),
+    return {"f": measure.frequency(t, diff, start=LEAN_FROM, stop=LEAN_RUN, level=0.0),
             "tank": measure.crossings(t, diff, 0.0, "rise"),
             "tank_fall": measure.crossings(t, diff, 0.0, "fall"),
             "ref": measure.crossings(t, waves["v(xpll.refck)"], context.vdd / 2, "rise"),
@@ -110,19 +119,23 @@ def timing(context, run, t_ap):
     release = RELEASE_AT + (target - edge)
     falls = run["tank_fall"]
     release = falls[np.argmin(abs(falls - release))]
-    return ref_delay, release
+    return ref_delay, release, first + ref_delay + REF_PERIOD / 2
 
 
 def main():
     context = sim.Context()
     t_ap = aperture(context)
     band, vtune, kvco, run = preset(context)
-    ref_delay, release = timing(context, run, t_ap)
+    ref_delay, release, fll_on = timing(context, run, t_ap)
     f_open = run["f"]
 
-    waves = sim.run(context, "loop", deck(context, band, vtune, ref_delay, release, LOOP_RUN, True), minutes=60)
+    body = deck(context, band, vtune, ref_delay, release, LOOP_RUN, True, fll_on)
+    devices = netlist.flatten(f'.include "{context.netlist}"\n{body}', base_dir=context.folder)
+    nodes = sorted({node for device in devices for node in device[1:]} - {"0", "gnd"} | set(MEASURED))
+    waves = sim.run(context, "loop", body, saves=[f"v({node})" for node in nodes] + ["i(vdd)"], minutes=80)
     t = waves["time"]
     edges = measure.crossings(t, waves["v(xpll.refck)"], context.vdd / 2, "rise")
+    edges = edges[edges + t_ap + REF_PERIOD / N < t[-1]]
     diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
     errors = measure.phase_errors(t, diff, edges, t_ap)
 
@@ -133,7 +146,7 @@ def main():
     settled = (t >= window[0]) & (t <= window[1])
     power = -np.trapezoid(waves["i(vdd)"][settled], t[settled]) / (window[1] - window[0]) * context.vdd
     out = waves["v(outp)"][settled] - waves["v(outn)"][settled]
-    worst = measure.stress(netlist.flatten_deck(context.folder / "loop.sp"), waves)
+    worst = measure.stress(devices, waves)
 
     sim.figure("residual_ps", max(abs(last10)) * 1e12)
     sim.figure("pfd_pulses", pulses)
@@ -149,6 +162,7 @@ def main():
     sim.figure("loop_seconds", waves["_seconds"])
     print(f"phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
     print(f"stress at {worst[1]} ({worst[2]})", file=sys.stderr)
+    (context.folder / "loop.raw").unlink()
 
 
 if __name__ == "__main__":

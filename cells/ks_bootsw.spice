@@ -34,8 +34,11 @@ XMZP ZG CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * The reset follows the gate: it lets go once GATE passes about 0.5 V, so the kick and the first
 * gate charge never pull BOT below VSS, and engages once GATE is below that again, with XMIN off.
 XMGN GLOW GATEC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate sense, low threshold; GATEC stops near 0.9 V at ss
-XMGP GLOW GATEC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate sense load
-XMBOT BOT GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plate and well reset
+* The pull-up is an nmos on CKB: off while tracking, so the sense pulls GLOW fully low, and once
+* the gate has fallen it lifts GLOW fast but only to VDD - vt, which keeps XMBOT's gate stress
+* below 1.98 V when the kick pulls BOT under VSS
+XMGP VDD CKB GLOW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate sense pull-up after turn-off
+XMBOT BOT GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ plate and well reset, wide so the kick pulls BOT little below VSS
 
 * GATE PULL-DOWN
 XMCAS GATE VDD GATEC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ cascode takes the boost

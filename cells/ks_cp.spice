@@ -15,7 +15,8 @@ XM26 TP PG PTE VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=24
 XM27 PTE FLLENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ extra tail enable
 
 * ENABLE
-XI1 FLLEN VSS VSS VDD VDD FLLENB sky130_fd_sc_hd__inv_1 $ enable complement
+XM31 FLLENB FLLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable complement
+XM32 FLLENB FLLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable complement
 XM6 NGS FLLEN IBCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink gate pass
 XM7 NGS FLLENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink gate off
 * PG sits near 0.7-1 V, too low for a PMOS pass alone at the cold corner, so the pass is a full gate
@@ -23,8 +24,8 @@ XM8 PGS FLLENB PG VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd
 XM30 PGS FLLEN PG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source gate pass, NMOS half
 XM9 PGS FLLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source gate off
 * Gate caps hold the source gates against the drain swing coupled through Cgd
-XM28 VSS NGS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ sink gate cap, about 3.5 pF
-XM29 VDD PGS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ source gate cap, about 3.5 pF
+XC2 NGS VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ sink gate cap, 3.5 pF
+XC3 VDD PGS sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ source gate cap, 3.5 pF
 
 * PUMP CURRENT SOURCES
 * Long channels and no cascode, because 0.35 V is all the headroom left at either end of the range
@@ -32,18 +33,24 @@ XM10 NP PGS VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=232 as=232 pd=1.6
 XM11 NN NGS VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=58 as=58 pd=423 ps=423 $ 20x, 0.5 mA sink
 
 * SWITCH DRIVE
-* With FLLEN low the output switches stay open and the dummy switches closed, so that both
-* sources hang on the dummy node and the output switches see almost no drain-source voltage
-XG1 UP FLLEN VSS VSS VDD VDD GUPSW sky130_fd_sc_hd__nand2_4 $ up switch gate, fast edges
-XG2 UPB FLLENB VSS VSS VDD VDD GUPDUM sky130_fd_sc_hd__nor2_4 $ up dummy gate, fast edges
-XG3 DNB FLLENB VSS VSS VDD VDD GDNSW sky130_fd_sc_hd__nor2_4 $ down switch gate, fast edges
-XG4 DN FLLEN VSS VSS VDD VDD GDNDUM sky130_fd_sc_hd__nand2_4 $ down dummy gate, fast edges
+* The dummy switches take UP and DNB straight from the PFD and the output switches take them
+* one gate later, so each dummy moves first at both edges. With FLLEN low the output switches
+* stay open and the dummy switches closed, so both sources hang on the dummy node and the output
+* switches see almost no drain-source voltage. UPB and DN are not used here
+XG1 GUPSW UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ up switch gate, nand
+XG2 GUPSW FLLEN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ up switch gate, nand
+XG3 GUPSW UP GUP1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ up switch gate, nand
+XG4 GUP1 FLLEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ up switch gate, nand
+XG5 GDN1 FLLENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ down switch gate, nor
+XG6 GDNSW DNB GDN1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ down switch gate, nor
+XG7 GDNSW DNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ down switch gate, nor
+XG8 GDNSW FLLENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down switch gate, nor
 
 * STEERING SWITCHES
 XM12 VCTRL GUPSW NP VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ up switch, small drop at 1.35 V
-XM13 VDUM GUPDUM NP VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ up dummy, matched
+XM13 VDUM UP NP VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ up dummy, matched
 XM14 VCTRL GDNSW NN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3 $ down switch, small drop at 0.35 V
-XM15 VDUM GDNDUM NN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3 $ down dummy, matched
+XM15 VDUM DNB NN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3 $ down dummy, matched
 
 * DUMMY NODE BUFFER
 * Two 5-transistor amplifiers with tied outputs follow VCTRL from 0.35 V to 1.35 V at 1.71 V,

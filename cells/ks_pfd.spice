@@ -1,67 +1,127 @@
 .subckt ks_pfd REFCK DIVCK DZSEL UP UPB DN DNB VDD VSS
-* PHASE FLOPS
-XFU REFCK VDD RSTB VSS VSS VDD VDD QU sky130_fd_sc_hd__dfrtp_1 $ D tied high
-XFD DIVCK VDD RSTB VSS VSS VDD VDD QD sky130_fd_sc_hd__dfrtp_1 $ D tied high
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W/nf + 0.29)*nf (W total, um)
+
+* REFERENCE FLOP
+* Edge-set flop with D tied high: AU is precharged while REFCK is low and BU falls on the
+* rising edge. The clock devices sit on the rail side so their edges do not kick AU and BU
+XA1 AU1 REFCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XA2 AU RST AU1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no precharge in reset
+XA3 AU RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset
+XA4 BU AU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds BU high after reset
+XA5 BU AU BU1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate
+XA6 BU1 REFCK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate, clock
+XA7 QU BU VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output
+XA8 QU BU VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output
+* Edges on AU and on the gates that BU drives couple into BU while it floats high, so BU
+* gets a keeper
+XA9 BU QU VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ clamps the kick
+
+* DIVIDER FLOP
+XB1 AD1 DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XB2 AD RST AD1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no precharge in reset
+XB3 AD RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset
+XB4 BD AD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds BD high after reset
+XB5 BD AD BD1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate
+XB6 BD1 DIVCK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate, clock
+XB7 QD BD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output
+XB8 QD BD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output
+XB9 BD QD VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ clamps the kick
 
 * RESET THROUGH DELAY
-* The reset is held back two buffers so that it outlasts the later flop's clock-to-Q
-XRN QU QD VSS VSS VDD VDD RN0 sky130_fd_sc_hd__nand2_1 $ both flops set
-XRD1 RN0 VSS VSS VDD VDD RN1 sky130_fd_sc_hd__clkbuf_1 $ reset delay
-XRD2 RN1 VSS VSS VDD VDD RSTB sky130_fd_sc_hd__clkbuf_1 $ reset delay
+XR1 RS1 BU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both set, series pull-up
+XR2 RS0 BD RS1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both set, series pull-up
+XR3 RS0 BU VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ both set
+XR4 RS0 BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ both set
+XR5 RSB RS0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset delay
+XR6 RSB RS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset delay
+XR7 RST RSB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset driver
+XR8 RST RSB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset driver
 
-* NET ERROR AND DEAD ZONE, UP
-* The net error pulse runs down a buffer chain. The zone flop samples it at the narrow or wide
-* tap, and the chain end, which arrives after the flop has settled, passes only if it was still high
-XEU QD QU VSS VSS VDD VDD EU0 sky130_fd_sc_hd__and2b_1 $ QU without QD
-XBU1 EU0 VSS VSS VDD VDD EU1 sky130_fd_sc_hd__clkbuf_1 $ narrow tap
-XBU2 EU1 VSS VSS VDD VDD EU2 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU3 EU2 VSS VSS VDD VDD EU3 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU4 EU3 VSS VSS VDD VDD EU4 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU5 EU4 VSS VSS VDD VDD EU5 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU6 EU5 VSS VSS VDD VDD EU6 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU7 EU6 VSS VSS VDD VDD EU7 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU8 EU7 VSS VSS VDD VDD EU8 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU9 EU8 VSS VSS VDD VDD EU9 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU10 EU9 VSS VSS VDD VDD EU10 sky130_fd_sc_hd__clkbuf_1 $ wide tap
-XBU11 EU10 VSS VSS VDD VDD EU11 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU12 EU11 VSS VSS VDD VDD EU12 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU13 EU12 VSS VSS VDD VDD EU13 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU14 EU13 VSS VSS VDD VDD EU14 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU15 EU14 VSS VSS VDD VDD EU15 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU16 EU15 VSS VSS VDD VDD EU16 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU17 EU16 VSS VSS VDD VDD EU17 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBU18 EU17 VSS VSS VDD VDD EU18 sky130_fd_sc_hd__clkbuf_1 $ chain end
-XMU EU1 EU10 DZSEL VSS VSS VDD VDD CKU sky130_fd_sc_hd__mux2_1 $ zone select
-XQU CKU EU0 VDD VSS VSS VDD VDD KU sky130_fd_sc_hd__dfrtp_1 $ pulse still high at t_dz
-XGU EU18 KU VSS VSS VDD VDD UPB sky130_fd_sc_hd__nand2_2 $ delayed pulse if qualified
-XIU UPB VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_2 $ true output, one stage after UPB
+* NET ERROR, ACTIVE LOW
+* Each error gate takes the other flop's output through one more inverter, so that in reset
+* the own output has fallen before the complement rises and the gate does not glitch
+XE1 QUB QU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement
+XE2 QUB QU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement
+XE3 QDB QD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement
+XE4 QDB QD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement
+XE5 EUB QU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QU without QD
+XE6 EUB QDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QU without QD
+XE7 EUB QU EU1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QU without QD
+XE8 EU1 QDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QU without QD
+XE9 EDB QD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QD without QU
+XE10 EDB QUB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QD without QU
+XE11 EDB QD ED1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QD without QU
+XE12 ED1 QUB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QD without QU
 
-* NET ERROR AND DEAD ZONE, DN
-XED QU QD VSS VSS VDD VDD ED0 sky130_fd_sc_hd__and2b_1 $ QD without QU
-XBD1 ED0 VSS VSS VDD VDD ED1 sky130_fd_sc_hd__clkbuf_1 $ narrow tap
-XBD2 ED1 VSS VSS VDD VDD ED2 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD3 ED2 VSS VSS VDD VDD ED3 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD4 ED3 VSS VSS VDD VDD ED4 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD5 ED4 VSS VSS VDD VDD ED5 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD6 ED5 VSS VSS VDD VDD ED6 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD7 ED6 VSS VSS VDD VDD ED7 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD8 ED7 VSS VSS VDD VDD ED8 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD9 ED8 VSS VSS VDD VDD ED9 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD10 ED9 VSS VSS VDD VDD ED10 sky130_fd_sc_hd__clkbuf_1 $ wide tap
-XBD11 ED10 VSS VSS VDD VDD ED11 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD12 ED11 VSS VSS VDD VDD ED12 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD13 ED12 VSS VSS VDD VDD ED13 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD14 ED13 VSS VSS VDD VDD ED14 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD15 ED14 VSS VSS VDD VDD ED15 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD16 ED15 VSS VSS VDD VDD ED16 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD17 ED16 VSS VSS VDD VDD ED17 sky130_fd_sc_hd__clkbuf_1 $ delay stage
-XBD18 ED17 VSS VSS VDD VDD ED18 sky130_fd_sc_hd__clkbuf_1 $ chain end
-XMD ED1 ED10 DZSEL VSS VSS VDD VDD CKD sky130_fd_sc_hd__mux2_1 $ zone select
-XQD CKD ED0 VDD VSS VSS VDD VDD KD sky130_fd_sc_hd__dfrtp_1 $ pulse still high at t_dz
-* DNB is taken one stage after DN, the reverse of the up side, so that in the pump each
-* dummy switch moves before its output switch on both sides
-XGD ED18 KD VSS VSS VDD VDD DNN sky130_fd_sc_hd__nand2_2 $ delayed pulse if qualified
-XID DNN VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_2 $ true output
-XJD DN VSS VSS VDD VDD DNB sky130_fd_sc_hd__inv_2 $ complement, one stage after DN
+* DEAD-ZONE DELAY LINE
+* Up and down errors never overlap, so both share one line. L0 is high while exactly one flop
+* is set. It starts on the set flop's B node, a stage ahead of EUB and EDB, and ends on the other
+* flop's Q, so short errors cross the line a stage wide and the narrow tap and the C-element
+* reset trim the output back. Glitches shorter than a stage die in the line
+XL1 LP1 BU VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
+XL2 LP1 BD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
+XL3 L0 QU LP1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
+XL4 L0 QD LP1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
+XL5 L0 BU LN1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds L0 low in reset, small to spare BU and BD
+XL6 LN1 BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds L0 low in reset, small to spare BU and BD
+XL7 L0 QU LN2 VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set
+XL8 LN2 QD VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set
+* wide delay: two identical pairs of MIM-loaded inverters, so a pulse leaves as wide as it entered
+XW1 LW1 L0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage
+XW2 LW1 L0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide delay stage
+XC1 LW1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
+XW3 LW2 LW1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage
+XW4 LW2 LW1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide delay stage
+XC2 LW2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
+XW5 LW3 LW2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage
+XW6 LW3 LW2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide delay stage
+XC3 LW3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
+XW7 LW4 LW3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage
+XW8 LW4 LW3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide delay stage
+XC4 LW4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
 
+* ZONE SELECT
+* Two tri-state inverters drive LD, the narrow one straight from L0, the wide one from the line end.
+* Their enable devices sit next to LD so that the idle one's data toggling cannot reach it
+XS1 DZB DZSEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select complement
+XS2 DZB DZSEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ select complement
+XS3 LD DZSEL SN1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow enable
+XS4 SN1 L0 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow tap
+XS5 SN2 L0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow tap
+XS6 LD DZB SN2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow enable
+XS7 LD DZB SW1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide enable
+XS8 SW1 LW4 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide tap
+XS9 SW2 LW4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide tap
+XS10 LD DZSEL SW2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide enable
+
+* UP GATE
+* Muller C-element of the error and its delayed copy: it rises only if the error is still
+* there when the delayed copy arrives, and falls when the delayed copy ends, so an error
+* longer than the zone comes out whole, one zone later. The error device sits on the rail side
+* so that the stack is precharged when LD arrives, which keeps the narrow zone short
+XU1 ZU1 EUB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
+XU2 ZU LD ZU1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
+XU3 ZU LD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delayed copy gone
+XU4 ZU UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+XU5 ZU UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
+* The small MIM holds ZU against the kick from LD while only the keeper holds it
+XCU ZU VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ kick absorber
+XU6 UPB ZU VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ complement
+XU7 UPB ZU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement
+XU8 UP UPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ drives the pump's dummy switch
+XU9 UP UPB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the pump's dummy switch
+
+* DOWN GATE
+XD1 ZD1 EDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
+XD2 ZD LD ZD1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
+XD3 ZD LD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delayed copy gone
+XD4 ZD ZDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+XD5 ZD ZDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
+XCD ZD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ kick absorber
+XD6 ZDB ZD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ complement
+XD7 ZDB ZD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ complement
+XD8 DN ZDB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true output
+XD9 DN ZDB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true output
+XD10 DNB DN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ drives the pump's dummy switch
+XD11 DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the pump's dummy switch
 .ends ks_pfd

@@ -22,8 +22,8 @@ XMN2 VCON VCOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=1
 * about 0.9 V, so the gate is held at 0.65 VDD and lvt is used. Higher would push |Vgb| past 1.93 V at ff.
 XCVP VCOP var_p sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF coupling
 XCVN VCON var_n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF coupling
-XRVP var_p vvar VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50k, far above the tank's 0.2k
-XRVN var_n vvar VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50k
+XRVP var_p vvar VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.5k, settles the gate bias within 40 ns of start-up
+XRVN var_n vvar VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.5k, costs about 2 % of the tank Q
 XMVP VTUNE var_p VTUNE VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=36 ad=20.88 as=20.88 pd=164.9 ps=164.9 $ span about 2x the band step
 XMVN VTUNE var_n VTUNE VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=36 ad=20.88 as=20.88 pd=164.9 ps=164.9 $ span about 2x the band step
 
@@ -35,10 +35,12 @@ XCX VCOP VCON sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ centres band 8 near 3.9
 * off switch nodes sit at VDD/2 so the tank swing stays inside the rails
 * on switch nodes sit at 0.2 V, not 0 V, because their residual swing would push |Vgs| past 1.98 V at ff
 * the VDD/2 pass device is a PMOS sourced from vmid, so its drive does not fade as the node settles
-XRM0 VDD vvar VSS sky130_fd_pr__res_high_po w=0.35 l=15.1 $ 14k
-XRM1 vvar vmid VSS sky130_fd_pr__res_high_po w=0.35 l=6.5 $ 6k
-XRM2 vmid vlow VSS sky130_fd_pr__res_high_po w=0.35 l=16.75 $ 15.5k
-XRM3 vlow VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.85 $ 4.5k
+* the ladder is stiff (10 kohm in all) because the tank's rectified swing on the bank and varactor nodes
+* otherwise walks its taps for 150 ns after start-up, and the frequency with them
+XRM0 VDD vvar VSS sky130_fd_pr__res_high_po w=1.41 l=16.6 $ 3.5k
+XRM1 vvar vmid VSS sky130_fd_pr__res_high_po w=1.41 l=7.15 $ 1.5k
+XRM2 vmid vlow VSS sky130_fd_pr__res_high_po w=1.41 l=18.4 $ 3.9k
+XRM3 vlow VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.1k
 XCV vvar VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change
 XCM vmid VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change
 XCL vlow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change

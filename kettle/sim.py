@@ -44,7 +44,7 @@ class Context:
 def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None):
     """Write NAME.sp from the header, the cells and BODY, run it, and return its waves.
 
-    BODY holds the circuit and one .tran; SAVES are the vectors written to NAME.raw.
+    BODY holds the circuit and one .tran; SAVES are the vectors kept and written to NAME.raw.
     NOMINAL switches mismatch off, for a measurement that must not move with the sample.
     SWEEP, a list of lists of ngspice commands (alter ...), runs the .tran once for each entry in one
     ngspice session, so the models load once; the waves then come back as a list.
@@ -61,8 +61,10 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
     lines += [f'.include "{context.netlist}"', body, ".control", "set filetype=binary"]
+    if tuple(saves) != ("all",):
+        lines += [f"save {' '.join(saves[start:start + 40])}" for start in range(0, len(saves), 40)]
     for commands, path in zip(points, rawfiles):
-        lines += [*commands, "run", f"write {path.name} {' '.join(saves)}", "destroy all"]
+        lines += [*commands, "run", f"write {path.name}", "destroy all"]
     lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
 

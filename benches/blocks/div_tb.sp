@@ -42,9 +42,12 @@ meas tran td3 when v(DIVCK)=v(MI) rise=3
 meas tran tt2 when v(TAP16)=v(MI) rise=2
 meas tran tt5 when v(TAP16)=v(MI) rise=5
 let rst_to_divck_ps = (td1-trst)*1e12
+meas tran tv1 when v(SP)=0.9 rise=2
+meas tran tv2 when v(SP)=0.9 rise=12
+let rst_to_divck_cycles = (td1-trst)/((tv2-tv1)/10)
 let fdiv_mhz = 1e-6/(td3-td2)
 let ftap_mhz = 3e-6/(tt5-tt2)
-print rst_to_divck_ps fdiv_mhz ftap_mhz
+print rst_to_divck_ps rst_to_divck_cycles fdiv_mhz ftap_mhz
 meas tran vsup avg v(VDD2) from=td2 to=td3
 meas tran i2 avg i(VD2) from=td2 to=td3
 meas tran i16 avg i(VD16) from=td2 to=td3

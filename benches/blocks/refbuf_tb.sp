@@ -20,15 +20,15 @@ RS SRC REFIN 50
 X1 REFIN REFCK CKLOG VDD 0 ks_refbuf
 
 * LOADS: pulser input, PFD clock pin and wire on REFCK; logic clock pins and wire on CKLOG
-XL1 REFCK 0 0 VDDL VDDL PL sky130_fd_sc_hd__inv_4
+XL1 REFCK 0 0 VDDL VDDL PL sky130_fd_sc_hd__inv_2
 XL2 REFCK 0 VDDL 0 0 VDDL VDDL PQ sky130_fd_sc_hd__dfrtp_1
-CW1 REFCK 0 50f
+CW1 REFCK 0 30f
 XL3 CKLOG 0 0 0 VDDL VDDL L1 sky130_fd_sc_hd__dfxtp_1
 XL4 CKLOG 0 0 0 VDDL VDDL L2 sky130_fd_sc_hd__dfxtp_1
 CW2 CKLOG 0 30f
 
 .control
-tran 1p 60n 0 20p
+tran 1p 60n 0 5p
 meas tran tr10 when v(REFCK)=v(LO) rise=1 td=20n
 meas tran tr90 when v(REFCK)=v(HI) rise=1 td=20n
 meas tran tf90 when v(REFCK)=v(HI) fall=1 td=20n

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan (architecture rev B) was reviewed before any circuit existed, and a second reading of the plan
+and the specification added four cases (R2-1 to R2-4). Each row names the failing case, how severe it
+is, the fix or the reason for none, the test or run that covers it, and where that stands now.
+"Planned" means the part that would show the fix is not built yet; such parts are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, status
+   * - DR-1
+     - With the FLL and the SSPD on together the phase parks at the dead zone's edge, a PFD pulse each
+       cycle balances the SSPD, and lock never rises.
+     - High
+     - Two-step hand-over: FLL alone with the narrow zone, then the wide zone with the SSPD on. ks_pfd
+       has DZSEL and both zones.
+     - PFD block bench shows both zones (``benches/blocks/pfd_tb.sp``). The cold starts with the logic
+       that sweep the divider offset are planned (model and logic not built).
+   * - DR-2
+     - Rev A filter gave 53.7 deg and 5.2 MHz; the plan's spreads moved the loop gain about 6x.
+     - High
+     - Crossover near 1.9 MHz with pole/zero 31, gain held within a window by bias tracking.
+     - Planned: model rows at 3.84, 3.92 and 4.00 GHz and a gain sweep (model not built).
+   * - DR-3
+     - Band overlap had no margin, and a binary search could end on a band that cannot reach.
+     - High
+     - About 40 MHz step, at least 80 MHz span over 0.35-1.35 V, search then neighbour band.
+     - ``vco`` bench rows range_low, range_high, band_overlap at every corner. Search cases planned (logic).
+   * - DR-4
+     - Lock-time budget left out counter resolution, FLL margin and lock-detect windows.
+     - Medium
+     - Counter on TAP16, windows of 16 to 128 clk, FLL on the rev B filter, 4 x 16 clk detect.
+     - Planned: cold start printing lock time and its parts (model and logic not built).
+   * - DR-5
+     - A spur bench with a driven tank cannot see the sampler's load on the tank or its kickback.
+     - High
+     - ``sspd`` bench uses the real tank and a closed sub-sampling loop; spur is the larger of the output
+       spectrum's and VTUNE ripple times Kvco.
+     - ``sspd`` bench, spur_dbc at every corner.
+   * - DR-6
+     - Sampling instant and phase error had no measurable reference.
+     - High
+     - t_ap measured per corner with slow ramps through a real source, mismatch off, rising and falling
+       averaged; phase error = tank zero crossing - (REFCK + t_ap).
+     - ``kettle/aperture.py`` in the ``sspd`` and ``loop`` benches; tests of the measurement in
+       ``tests/test_measure.py``.
+   * - DR-7
+     - Boosted-gate NMOS on the substrate see about 3.1 V gate-to-bulk.
+     - High
+     - Every boosted NMOS in its own isolated p-well with its diodes; boost below VDD.
+     - stress_sspd at every corner.
+   * - DR-8
+     - A preset start with .ic on the tank, a reference starting at a peak, or free-running dividers
+       breaks the transistor run.
+     - High
+     - Tank at common mode with a small kick, reference from its mean, dividers reset and released so that
+       DIVCK lands on a REFCK edge, 50 ps preset error.
+     - ``loop`` bench, stress_loop and pfd_pulses.
+   * - DR-9
+     - Unbiased bank switches: 2.45 V across the gate at ff, or junctions conducting.
+     - High
+     - Off nodes at VDD/2 through res_high_po, on nodes at 0.12 VDD.
+     - ``vco`` bench, stress_vco and band_settle_ns.
+   * - DR-10
+     - The whole-loop transient and mismatch sweeps overrun a 30 minute CI.
+     - Medium
+     - CPU budget per bench, lean open-loop runs inside the loop bench, short mismatch walks.
+     - Bench times recorded in the README from the CI run.
+   * - R2-1
+     - A constant-gm tail goes as 1/(mobility R^2): at cold with high R the tail falls to about half and
+       the amplitude, K_ss and bandwidth fall with it, while the three sign-off corners hide it.
+     - High
+     - Not fixed yet: the VCO tail is still mirrored from the constant-gm bias. An amplitude loop on the
+       tail is the planned fix.
+     - Still open, listed in ``signoff/pending`` with the crossing runs.
+   * - R2-2
+     - Bandwidth printed at three points two band steps apart sits at the same place in every band, so a
+       lock point 20 MHz off centre with 40 % less gain is never evaluated.
+     - Medium
+     - Rule for the model: evaluate every band in use at both VTUNE extremes the search can leave, and judge
+       the lowest and highest bandwidth and the lowest margin.
+     - Not built yet (model); the rule stands in the pending row of the model.
+   * - R2-3
+     - static_error_ps was signed against a row with only a maximum, so a sample 40 ps early passed.
+     - High
+     - static_error_ps is printed as the magnitude; the signed value is printed as static_error_signed_ps.
+     - ``sspd`` bench; ``tests/test_measure.py`` checks equal positive and negative offsets.
+   * - R2-4
+     - Measuring t_ap on each mismatch sample moves it with the sampler's own mismatch and hides that
+       mismatch from the static error.
+     - High
+     - t_ap is measured with mismatch switched off in every run of a corner, and each sample uses it.
+     - ``kettle/aperture.py`` (nominal run); ``sspd`` bench samples.

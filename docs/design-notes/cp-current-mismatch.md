@@ -6,6 +6,6 @@ channel-length modulation, since there is no headroom for a cascode at either en
 
 We doubled both length and width of every mirror device (L = 1 um, sources 800/1 and 200/1), which
 keeps the saturation voltage and halves the output conductance. The mismatch is now within
-+3.1 % / -4.1 % over 0.35-1.35 V at ss. An earlier attempt that lengthened only the source devices
++3.1 % / -3.9 % over 0.35-1.35 V at ss. An earlier attempt that lengthened only the source devices
 halved the mirror ratio, because the diodes kept the old length: every device of one mirror must
 share the same L.

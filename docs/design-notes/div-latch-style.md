@@ -7,5 +7,5 @@ nodes then floated while the data switched and shared their charge into the latc
 clock opened, which raised the worst figure to 2.15 V at ff.
 
 ## Fix
-The transmission-gate master-slave stage was kept. With 1 fF of estimated wire load on every node
-its worst figure at ff is about 2.0 V.
+The transmission-gate master-slave stage was kept. Its keepers are now feedback gates with no
+floating node, and the stage runs from the local divider supply.

@@ -1,11 +1,13 @@
 # PFD: pulses just beyond the narrow zone come out short
 
-The dead zone passes a qualified error pulse whole through an 18-stage buffer chain. Far from the
-zone edge the output width equals the phase error within 15 ps at every corner. Within about
-50 ps of the narrow zone's edge (errors of 100-200 ps), each buffer trims a little of a pulse that
-is only a few stage delays wide, and the output is up to 60 ps (tt) or 68 ps (ss) shorter than the
-error. The wide zone is far enough out that its edge pulses lose at most 23 ps.
+An error pulse must cross the error gate, the line, the C-element and two output inverters
+before it reaches the pump. A pulse only a few stage delays wide loses width in each stage, so
+just beyond the narrow zone the output is shorter than the error, and the narrow zone itself is
+set by the shortest pulse that the chain still carries, not by the C-element's window.
 
-We kept the chain of fast clkbuf_1 cells (delay cells with slow internal edges swallow such pulses
-outright). The FLL sees a slightly softer gain just outside the narrow zone, and the model takes the
-measured width against error rather than an ideal step.
+The start of the line (L0) follows the set flop's B node, one stage earlier than its end, which
+follows the other flop's Q. We let that extra stage carry short pulses through the line and
+trimmed it back in the narrow tap's pull-up and the C-element's reset device. The output now
+equals the error plus 10 to 45 ps at every corner once the error is 30 ps past the zone edge,
+and it steps from zero to 75-130 ps at the narrow edge. The model takes the measured width
+against error.

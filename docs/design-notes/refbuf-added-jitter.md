@@ -13,3 +13,7 @@ to keep 95 % of the swing at the gate. Its output now slews at 30 V/ns with 1.8 
 absent the first stage sits at its trip point and draws 0.42 mA.
 
 This is an estimate from .noise at the bias point and the transient slope, not a noise transient.
+
+The gate-stress fix later made the first sharpening stage and the predriver narrower. At tt A1 now
+slews at 34 V/ns rising and 44 V/ns falling, and A3 at 14 and 22 V/ns. The estimate above has not
+been re-run for these sizes, and the predriver's share will be larger than before.

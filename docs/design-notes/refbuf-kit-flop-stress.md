@@ -6,5 +6,5 @@ the kit cell rose to 2.27 V and fell to -0.32 V on each clock edge, giving 2.05 
 2.18 V at ff, over the 1.98 V limit even at the typical corner.
 
 ## Fix
-The toggle is now a hand-written transmission-gate master-slave stage with weak clocked keepers,
-and the CKLOG driver is two hand-written inverters.
+The toggle is now a hand-written transmission-gate master-slave stage, and the CKLOG driver is two
+hand-written inverters. Its own stress is covered in the note on the toggle clock.
