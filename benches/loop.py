@@ -18,7 +18,8 @@ LEAN_RUN = 70e-9
 LEAN_FROM = 50e-9
 LOOP_RUN = 0.6e-6
 STEP = 5e-12
-FIRST_BAND = {"tt": 7, "ss": 7, "ff": 7}
+FIRST_BAND = {"tt": 7, "ss": 3, "ff": 9}
+BAND_STEP = 42e6
 LEAN_LEFT_OUT = ("xpfd", "xcp")
 MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "up", "dn", "outp", "outn")
 
@@ -87,7 +88,7 @@ def open_loop(context, band, vtune):
 def preset(context):
     """Band and VTUNE at which the open VCO runs at N times the reference, by the secant method."""
     band = FIRST_BAND.get(context.corner, 7)
-    for _ in range(4):
+    for _ in range(6):
         points = [(v, open_loop(context, band, v)) for v in (0.75, 1.05)]
         for _ in range(3):
             (v1, r1), (v2, r2) = points[-2:]
@@ -101,7 +102,8 @@ def preset(context):
                 return band, vtune, kvco, run
         if 0.4 <= vtune <= 1.3:
             raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
-        band += 1 if vtune < 0.4 else -1
+        steps = ((points[0][1]["f"] + points[1][1]["f"]) / 2 - F_TARGET) / BAND_STEP
+        band += int(np.sign(steps) * max(1, abs(round(steps))))
         if not 0 <= band <= 15:
             break
     raise sim.SimulationError(f"no band reaches {F_TARGET / 1e9:.4f} GHz with VTUNE inside 0.4-1.3 V")
@@ -166,8 +168,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench("loop", main)

@@ -296,8 +296,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
-        print(f"sspd bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench("sspd", main)

@@ -118,8 +118,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
-        print(f"vco bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench("vco", main)

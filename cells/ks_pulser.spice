@@ -7,15 +7,15 @@ XIN REFCK VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
 XINB REFB VSS VSS VDD VDD REFD sky130_fd_sc_hd__inv_1
 XCREFB REFB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds the kit overshoot at ff below 1.98 V
 
-* TRACK LENGTH, about 0.44 ns
+* TRACK LENGTH, about 0.45 ns
 * The switch-on at the start of the track takes charge from each input in proportion to its own
 * voltage, so the static phase error follows the tank's phase at switch-on. The track is trimmed
-* so that it is near zero at tt on the real tank (-19.5 ps at 0.47 ns, -2.4 ps at 0.43 ns)
+* so that it is near zero at tt on the real tank (-19.5 ps at 0.47 ns, -2.4 ps here)
 XT1 REFD VSS VSS VDD VDD T1 sky130_fd_sc_hd__inv_1
-XCT1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ slows XT1, sets the track length
+XCT1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 $ slows XT1, sets the track length
 XT2 T1 VSS VSS VDD VDD T2 sky130_fd_sc_hd__inv_1
 XT3 T2 VSS VSS VDD VDD T3 sky130_fd_sc_hd__inv_1
-XCT3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ slows XT3, sets the track length
+XCT3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 $ slows XT3, sets the track length
 XT4 T3 VSS VSS VDD VDD TEND sky130_fd_sc_hd__inv_1
 
 * SAMP = REFCK and not TEND; its falling edge is the sampling instant

@@ -56,24 +56,26 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Boosted-gate NMOS on the substrate see about 3.1 V gate-to-bulk.
      - High
      - Every boosted NMOS in its own isolated p-well with its diodes; boost below VDD.
-     - stress_sspd at every corner.
+     - stress_sspd at every corner: open, 2.03 V at tt on the kick and plate-reset devices.
    * - DR-8
      - A preset start with .ic on the tank, a reference starting at a peak, or free-running dividers
        breaks the transistor run.
      - High
      - Tank at common mode with a small kick, reference from its mean, dividers reset and released so that
        DIVCK lands on a REFCK edge, 50 ps preset error.
-     - ``loop`` bench, stress_loop and pfd_pulses.
+     - ``loop`` bench: lock_typical and lock_typical_pfd_silent met at tt from the preset start (the FLL
+       pump is enabled once the first REFCK and DIVCK edges have cleared the PFD). stress_loop open.
    * - DR-9
      - Unbiased bank switches: 2.45 V across the gate at ff, or junctions conducting.
      - High
      - Off nodes at VDD/2 through res_high_po, on nodes at 0.12 VDD.
-     - ``vco`` bench, stress_vco and band_settle_ns.
+     - ``vco`` bench, stress_vco and band_settle_ns (68 ns at tt). stress_vco is open: the worst device is
+       in the blocks around the tank, not in the bank.
    * - DR-10
      - The whole-loop transient and mismatch sweeps overrun a 30 minute CI.
      - Medium
      - CPU budget per bench, lean open-loop runs inside the loop bench, short mismatch walks.
-     - Bench times recorded in the README from the CI run.
+     - Bench times in the README. The loop's closed run takes about 14 minutes at tt.
    * - R2-1
      - A constant-gm tail goes as 1/(mobility R^2): at cold with high R the tail falls to about half and
        the amplitude, K_ss and bandwidth fall with it, while the three sign-off corners hide it.

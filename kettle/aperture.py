@@ -14,7 +14,9 @@ from . import measure, sim
 from .stimulus import REF_PERIOD, reference
 
 SPAN = 0.35                 # V each side, reached 0.5 ns from the crossing
-OFFSETS = (0.6e-9, 1.0e-9)  # ramp crossings after the reference source edge, straddling t_ap at every corner
+# Ramp crossings after the reference source edge. The result moves with them (772 ps at tt with these,
+# 758 ps with 0.85 and 1.15 ns), and at ss the sampling instant falls past the first ramp's end.
+OFFSETS = (0.6e-9, 1.0e-9)
 RAMPS = [(+1, OFFSETS[0]), (+1, OFFSETS[1]), (-1, OFFSETS[0]), (-1, OFFSETS[1])]
 REF_START = 5e-9           # the reference buffer's coupling settles within the first cycle
 

@@ -3,10 +3,11 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
-from . import raw
+from . import measure, netlist, raw
 
 
 class SimulationError(RuntimeError):
@@ -94,3 +95,12 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
 def figure(name, value):
     """Print one figure the way the sign-off tool reads it: name = number."""
     print(f"{name} = {value:.6g}")
+
+
+def bench(name, main):
+    """Run a bench's main; a failed simulation or measurement exits 1 with one line on stderr."""
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, netlist.NetlistError) as error:
+        print(f"{name} bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -145,7 +145,7 @@ def test_phase_error_rejects_bad_input():
 
 # STATIC ERROR
 
-@pytest.mark.parametrize('zero', [-40 * PS, 25 * PS])
+@pytest.mark.parametrize('zero', [-40 * PS, 25 * PS, -30 * PS, 30 * PS])
 def test_static_error_at_zero_charge(zero):
     phase = np.linspace(-100, 100, 21) * PS
     charge = -2e-15 * (phase - zero) / PS

@@ -11,6 +11,6 @@ two track MIMs of ks_pulser at 3.75, 3.95, 4.2, 4.45 and 4.7 um gave t_ap of 734
 charge data by hand, because the bench's walk range did not reach their zero).
 
 ## Fix
-The track MIMs are 3.85 um, between the two runs that bracket zero. This is a trim at tt only: the
+The track MIMs are 3.95 um (-2.4 ps on the sspd bench, and the whole loop settles to -2.6 ps). This is a trim at tt only: the
 track moves with the inverters over corners, and so does the error. Removing the cause, by switching
 on at the tank's zero crossing or by taking the bootstrap's charge from elsewhere, is still open.
