@@ -1,6 +1,7 @@
 """Draws docs/lock_tt.png and docs/tuning_tt.png from the logs of a sign-off run.
 
-Usage: python3 docs/plots.py [RUN_FOLDER]   (default build/signoff/kettle/spec)
+Usage: python3 docs/plots.py [RUN_FOLDER]   (default build/signoff/kettle/spec; the folder of
+`signoff sim ... --corner tt` runs, build/signoff/kettle.sim.BENCH/spec, holds the same logs)
 The loop bench's log holds the phase error of every reference cycle, the vco bench's log every
 band's frequency at both VTUNE ends.
 """

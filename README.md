@@ -31,7 +31,46 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), simulated with `signoff sim
+signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f; the CI run of
+`signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the model, the logic
+and its flow have no bench yet. Status is the row's over the corners shown; open rows and their reasons
+are in `signoff/pending`.
+
+| Row | Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.560 | 3.411 | 3.706 | met |
+| range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.279 | 4.118 | 4.423 | met |
+| band_overlap | vco.overlap_pct | >= 30 % | 61.3 | 58.9 | 64.5 | met |
+| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | - | - | - | not built (model) |
+| spur | sspd.spur_dbc | <= -40 dBc | -45.2 | -43.9 | none | open: the sspd bench stops at ff |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.2 | -43.9 | none | stretch |
+| static_error | sspd.static_error_ps | <= 10 ps | 2.4 | 19.3 | 0.8 | open: ss, see pending |
+| static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | - | - | - | not run here |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 10.8 | 8.0 | none | open: not printed at ff |
+| bandwidth_min, bandwidth_max, phase_margin | model.bw_mhz, model.pm_deg | 2-5 MHz, >= 55 deg | - | - | - | not built (model) |
+| lock_time | model.lock_time_us | <= 30 us | - | - | - | not built (model, logic) |
+| power | loop.power_mw | <= 36 mW, tt | 14.9 | | | met |
+| output_swing | loop.out_swing_mv | >= 400 mV | 966 | 842 | 939 | met |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.997 | 1.888 | 2.089 | open |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 2.031 | 1.943 | none | open |
+| stress_blocks | model.stress_v | <= 1.98 V | - | - | - | not built (model) |
+| stress_loop | loop.stress_v | <= 1.98 V | 2.050 | 1.969 | 2.115 | open |
+| lock_typical | loop.residual_ps | <= 10 ps, tt | 2.6 | | | met |
+| lock_typical_pfd_silent | loop.pfd_pulses | 0, tt | 0 | | | met |
+| lock_every_corner | loop.residual_ps | <= 10 ps | 2.6 | 69.7 (t_ap not valid) | 112 | open: ss and ff |
+| pfd_silent | loop.pfd_pulses | 0 | 0 | 0 | 20 | open: ff |
+| model_agreement | loop.model_error_pct | <= 20 % | - | - | - | not built (model) |
+| logic and flow rows | logic.*, flow.* | | - | - | - | not built |
+
+At tt the whole loop settles from the 50 ps preset error to -2.6 ps with the PFD silent, drawing 14.9 mW
+(`docs/lock_tt.png`). The open-loop gain measured on the way is K_ss = 3.5 uA/rad (sspd bench) and
+Kvco = 128 MHz/V at the lock point in band 7 (loop bench); `docs/tuning_tt.png` shows the 16 bands.
+
+The two plots are drawn by `docs/plots.py` from the logs of those tt runs.
+
+![lock at tt](docs/lock_tt.png)
+![bands at tt](docs/tuning_tt.png)
 
 ## Running it
 
@@ -72,7 +111,11 @@ small kick, the reference delayed for a 50 ps phase error and the dividers relea
 on a REFCK edge. residual_ps is the largest phase error over the last 10 reference cycles, and pfd_pulses
 counts UP and DN pulses over the last 20.
 
-BENCH_TIMES
+CPU time of one run, measured here with `signoff sim` at tt (one ngspice thread each): `vco` about 4
+minutes; `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron under 1, closed loop
+3) and about 8 minutes a mismatch sample; `loop` about 19 minutes (aperture 1, four lean open-loop
+runs 4, closed run 824 s). The slow corner runs longer. A whole `signoff run` on 8 cores is about an
+hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the sspd bench.
 
 ## Documents
 
