@@ -11,5 +11,5 @@ raw file of 2364 vectors, about 2 GB for the whole run.
 The PFD (84 MOS) and the pump (38 MOS) were rewritten as hand-written transistor circuits, the
 open-loop runs that find the preset leave both out (they do not load the tank), and the closed run
 saves only the nodes of MOS terminals and the measured nets (about 380 vectors). The closed run of
-0.55 us then took 854 s at tt (`signoff sim signoff/kettle.toml loop --corner tt`), inside the
-20-minute budget, so the two-run fallback is not needed at tt.
+0.6 us then took 824 s at tt, 847 s at ss and 884 s at ff (`signoff sim signoff/kettle.toml loop
+--corner C`), inside the 20-minute budget, so the two-run fallback is not needed.
