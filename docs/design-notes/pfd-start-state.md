@@ -11,5 +11,5 @@ most of the run slipping cycles and fighting the dead zone.
 The loop bench raises FLLEN half a reference cycle after the first REFCK and DIVCK edges, which
 clear the flops through the normal reset path. This is the order the sequencer uses anyway (the
 dividers and the reference run before the FLL is enabled). A reset input on ks_pfd, driven with
-the divider reset, would make the PFD's start state independent of the order and is left for the
-logic's issue.
+the divider reset, would make the PFD's start state independent of the order and comes with the
+logic.
