@@ -1,6 +1,6 @@
-"""Draws docs/lock_tt.png and docs/tuning_tt.png from the logs of a sign-off run.
+"""Draws doc/lock_tt.png and doc/tuning_tt.png from the logs of a sign-off run.
 
-Usage: python3 docs/plots.py [RUN_FOLDER]   (default build/signoff/kettle/spec; the folder of
+Usage: python3 doc/plots.py [RUN_FOLDER]   (default build/signoff/kettle/spec; the folder of
 `signoff sim ... --corner tt` runs, build/signoff/kettle.sim.BENCH/spec, holds the same logs)
 The loop bench's log holds the phase error of every reference cycle, the vco bench's log every
 band's frequency at both VTUNE ends.

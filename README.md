@@ -64,13 +64,13 @@ are in `signoff/pending`.
 | logic and flow rows | logic.*, flow.* | | - | - | - | not built |
 
 At tt the whole loop settles from the 50 ps preset error to -2.6 ps with the PFD silent, drawing 14.9 mW
-(`docs/lock_tt.png`). The open-loop gain measured on the way is K_ss = 3.5 uA/rad (sspd bench) and
-Kvco = 128 MHz/V at the lock point in band 7 (loop bench); `docs/tuning_tt.png` shows the 16 bands.
+(`doc/lock_tt.png`). The open-loop gain measured on the way is K_ss = 3.5 uA/rad (sspd bench) and
+Kvco = 128 MHz/V at the lock point in band 7 (loop bench); `doc/tuning_tt.png` shows the 16 bands.
 
-The two plots are drawn by `docs/plots.py` from the logs of those tt runs.
+The two plots are drawn by `doc/plots.py` from the logs of those tt runs.
 
-![lock at tt](docs/lock_tt.png)
-![bands at tt](docs/tuning_tt.png)
+![lock at tt](doc/lock_tt.png)
+![bands at tt](doc/tuning_tt.png)
 
 ## Running it
 
@@ -120,5 +120,5 @@ hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the s
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
-- `docs/design-notes/`: one short note for each design failure met, with its cause and fix.
+- `doc/design-notes/`: one short note for each design failure met, with its cause and fix.
 - `signoff/pending`: every row not met yet and every part of the specification not built yet.
