@@ -61,7 +61,7 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
     lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"']
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
-    lines += [f'.include "{context.netlist}"', body, ".control", "set filetype=binary"]
+    lines += [f'.include "{context.netlist}"', body, ".control", "set num_threads=1", "set filetype=binary"]
     if tuple(saves) != ("all",):
         lines += [f"save {' '.join(saves[start:start + 40])}" for start in range(0, len(saves), 40)]
     for commands, path in zip(points, rawfiles):
