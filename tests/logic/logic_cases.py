@@ -1,0 +1,269 @@
+"""Cases of the logic bench: the RTL in Icarus closed around the model's plant."""
+
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+from harness import LOCKED, Loop, lock_rise, nearest_band_error, phase_times, read_register, write_register
+from model.params import LoopParams
+from model.plant import Plant
+
+LOCK_LIMIT_S = 30e-6       # the specification's cold-start lock time
+RUN_LIMIT_S = 40e-6
+HOLD_S = 2e-6              # lock must hold this long, silent and within the error limit
+ERROR_LIMIT_S = 10e-12
+COUNT_SLACK = 2            # counts of a 128-clk window by which a choice may miss the nearest band
+RELOCK_LIMIT_S = 15e-6
+CONTROL, STATUS, BAND, WINDOW, COUNT_LOW, COUNT_HIGH = range(6)
+
+
+def now_s():
+    return get_sim_time("ps") * 1e-12
+
+
+def load(path):
+    return LoopParams.from_json(path)
+
+
+# RUNNING THE LOOP
+
+async def start(dut, params, f_ref, offset_s):
+    dut.rst_n.value = 0
+    for pin in (dut.tap16, dut.divck, dut.pfd_up, dut.pfd_dn, dut.reg_we, dut.reg_addr, dut.reg_wdata):
+        pin.value = 0
+    await Timer(1, "ns")
+    loop = Loop(dut, Plant(params, f_ref, divider_offset_s=offset_s), f_ref)
+    loop.task = cocotb.start_soon(loop.run())
+    await Timer(100, "ns")
+    dut.rst_n.value = 1
+    return loop, now_s()
+
+
+async def stop(loop):
+    loop.running = False
+    await Timer(round(2e12 / loop.f_ref), "ps")
+
+
+async def run_until(loop, condition, limit_s):
+    began = now_s()
+    while now_s() - began < limit_s and not condition():
+        await Timer(500, "ns")
+
+
+def locked_and_held(loop, after_s):
+    index = lock_rise(loop.records, after_s)
+    return index is not None and loop.records[-1].time_s - loop.records[index].time_s >= HOLD_S
+
+
+def judge_lock(loop, params, f_ref, released_s, misses, limit_s=LOCK_LIMIT_S):
+    """Checks a start from RELEASED_S: lock in time, on the nearest band, quiet and within 10 ps."""
+    records = loop.records
+    index = lock_rise(records, released_s)
+    if any(record.calfail for record in records if record.time_s >= released_s):
+        misses.append("calibration failure flagged with a reachable reference")
+    if index is None:
+        misses.append(f"no lock within {(records[-1].time_s - released_s) * 1e6:.1f} us")
+        return None
+    lock_time = records[index].time_s - released_s
+    if lock_time > limit_s:
+        misses.append(f"lock after {lock_time * 1e6:.2f} us")
+    error = records[index].phase_error_s
+    if abs(error) > ERROR_LIMIT_S:
+        misses.append(f"phase error {error * 1e12:.1f} ps as lock rose")
+
+    held = [record for record in records[index:] if record.time_s - records[index].time_s <= HOLD_S]
+    if not all(record.lock for record in held):
+        misses.append("lock fell while held")
+    worst = max(abs(record.phase_error_s) for record in held)
+    if worst > ERROR_LIMIT_S:
+        misses.append(f"phase error up to {worst * 1e12:.1f} ps while locked")
+    pulses = sum(1 for record in held if record.up_width_s > 0 or record.dn_width_s > 0)
+    if pulses:
+        misses.append(f"{pulses} PFD pulses while locked")
+
+    searched = [record for record in records[:index] if record.preset and record.time_s >= released_s]
+    if searched:
+        target = params.n * f_ref
+        excess = nearest_band_error(params, target, records[index].band, searched[-1].vtune)
+        if excess > COUNT_SLACK * target / 512:
+            misses.append(f"band {records[index].band} is {excess / 1e6:.1f} MHz farther than the nearest")
+    return lock_time, error
+
+
+# CASES
+
+async def cold_start(dut, params, f_ref, offset_s=0.0):
+    misses = []
+    loop, released = await start(dut, params, f_ref, offset_s)
+    await run_until(loop, lambda: locked_and_held(loop, released) or loop.records[-1].calfail, RUN_LIMIT_S)
+    await stop(loop)
+    timing = judge_lock(loop, params, f_ref, released, misses)
+    result = {"lock_time_s": timing[0] if timing else math.inf,
+              "error_at_lock_s": timing[1] if timing else math.nan,
+              "parts_s": phase_times(loop.records, released, released + timing[0] if timing else math.inf),
+              "band": loop.records[-1].band}
+    return result, misses
+
+
+async def out_of_range(dut, params, f_ref):
+    misses = []
+    loop, released = await start(dut, params, f_ref, 0.0)
+    await run_until(loop, lambda: loop.records[-1].calfail, RUN_LIMIT_S)
+    await stop(loop)
+    if any(record.lock for record in loop.records):
+        misses.append("lock rose with the reference out of range")
+    flagged = loop.records[-1].calfail == 1 and int(dut.calfail.value) == 1
+    if not flagged:
+        misses.append(f"no calibration failure within {RUN_LIMIT_S * 1e6:.0f} us")
+    return {"flagged": flagged}, misses
+
+
+async def reset_mid_search(dut, params, f_ref):
+    misses = []
+    loop, released = await start(dut, params, f_ref, 0.0)
+    await Timer(3, "us")
+    if not loop.records[-1].preset or int(dut.lock.value):
+        misses.append("not in the search 3 us after reset")
+    dut.rst_n.value = 0
+    await Timer(50, "ns")
+    outputs = (int(dut.preset.value), int(dut.fllen.value), int(dut.ssen.value), int(dut.lock.value))
+    if outputs != (1, 0, 0, 0):
+        misses.append(f"outputs in reset (preset, fllen, ssen, lock) = {outputs}")
+    dut.rst_n.value = 1
+    again = now_s()
+    await run_until(loop, lambda: locked_and_held(loop, again), RUN_LIMIT_S)
+    await stop(loop)
+    timing = judge_lock(loop, params, f_ref, again, misses)
+    return {"lock_time_s": timing[0] if timing else math.inf}, misses
+
+
+async def registers(dut, params, f_ref):
+    misses = []
+    loop, released = await start(dut, params, f_ref, 0.0)
+    await run_until(loop, lambda: locked_and_held(loop, released), RUN_LIMIT_S)
+    judge_lock(loop, params, f_ref, released, misses)
+
+    status = await read_register(dut, STATUS)
+    if status & 0x7 != LOCKED or not status & 0x8:
+        misses.append(f"status {status:#04x} while locked")
+    window = await read_register(dut, WINDOW)
+    count = await read_register(dut, COUNT_LOW) | (await read_register(dut, COUNT_HIGH)) << 8
+    if window != 128 or abs(count - 4 * window) > 5:
+        misses.append(f"window {window} and last count {count} after the search")
+
+    searched = int(dut.band.value)
+    manual = (searched + 3) % 16
+    await write_register(dut, BAND, manual)
+    band = await read_register(dut, BAND)
+    if band != (manual << 4 | searched):
+        misses.append(f"band register reads {band:#04x} after writing {manual}")
+    await write_register(dut, CONTROL, 0x3)
+    control = await read_register(dut, CONTROL)
+    if control != 0x3 or int(dut.band.value) != manual:
+        misses.append(f"control reads {control:#04x}, band pin {int(dut.band.value)} in manual mode")
+    await write_register(dut, CONTROL, 0x1)
+    control = await read_register(dut, CONTROL)
+    if control != 0x1 or int(dut.band.value) != searched:
+        misses.append(f"control reads {control:#04x}, band pin {int(dut.band.value)} back in search mode")
+    await stop(loop)
+    return {}, misses
+
+
+async def loss_of_lock(dut, params, f_ref):
+    """Upsets the locked loop with a band one step off, then gives the band back."""
+    misses = []
+    loop, released = await start(dut, params, f_ref, 0.0)
+    await run_until(loop, lambda: locked_and_held(loop, released), RUN_LIMIT_S)
+    judge_lock(loop, params, f_ref, released, misses)
+
+    searched = int(dut.band.value)
+    upset = searched + 1 if searched < 15 else searched - 1
+    await write_register(dut, BAND, upset)
+    await write_register(dut, CONTROL, 0x3)
+    upset_s = now_s()
+    await run_until(loop, lambda: not loop.records[-1].lock, 4e-6)
+    if loop.records[-1].lock:
+        misses.append("lock stayed high 4 us after a band upset")
+    else:
+        lost_s = next(record.time_s for record in loop.records if record.time_s > upset_s and not record.lock)
+        if lost_s - upset_s > 2e-6:
+            misses.append(f"loss of lock seen {(lost_s - upset_s) * 1e6:.2f} us after the upset")
+
+    await write_register(dut, CONTROL, 0x1)
+    restored = now_s()
+    await run_until(loop, lambda: locked_and_held(loop, restored), RUN_LIMIT_S)
+    await stop(loop)
+    timing = judge_lock(loop, params, f_ref, restored, misses, limit_s=RELOCK_LIMIT_S)
+    return {"relock_time_s": timing[0] if timing else math.inf}, misses
+
+
+def band_edge_targets(params, low=120e6, high=125e6, count=2):
+    """References that put 32 x fref half way between two bands at the preset VTUNE."""
+    vtune = params.vdd / 2
+    bands = sorted(params.bands)
+    edges = [(params.f_vco(a, vtune) + params.f_vco(b, vtune)) / 2 / params.n for a, b in zip(bands, bands[1:])]
+    edges = sorted(edge for edge in edges if low <= edge <= high)
+    if len(edges) <= count:
+        return edges
+    return [edges[0], edges[-1]]
+
+
+# PLAN
+
+def bench_cases(corners):
+    cases = []
+    tt = corners["tt"]
+    for corner, params in corners.items():
+        for f_ref in (120e6, 122.5e6, 125e6):
+            cases.append((f"cold start {corner} {f_ref / 1e6:g} MHz", cold_start, params, f_ref, {}))
+    period = 1 / (tt.n * 122.5e6)
+    for step in range(1, 8):
+        offset = step * period / 8
+        cases.append((f"cold start tt 122.5 MHz divider offset {offset * 1e12:.0f} ps", cold_start, tt, 122.5e6,
+                      {"offset_s": offset}))
+    edges = band_edge_targets(tt)
+    if not edges:
+        cases.append(("band edge tt: no band edge inside 120-125 MHz", None, tt, 0.0, {}))
+    for edge in edges:
+        cases.append((f"band edge tt {edge / 1e6:.3f} MHz", cold_start, tt, edge, {}))
+    cases += [("loss of lock and recovery tt 122.5 MHz", loss_of_lock, tt, 122.5e6, {}),
+              ("register write and read back tt 122.5 MHz", registers, tt, 122.5e6, {}),
+              ("reset in mid-search tt 125 MHz", reset_mid_search, tt, 125e6, {}),
+              ("reference 100 MHz must flag", out_of_range, tt, 100e6, {}),
+              ("reference 145 MHz must flag", out_of_range, tt, 145e6, {})]
+    return cases
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    """Runs every case in order and writes their outcomes for the bench."""
+    mode = os.environ.get("LOGIC_MODE", "bench")
+    output = Path(os.environ["LOGIC_RESULTS"])
+    if mode == "cold_start":
+        params = load(os.environ["LOGIC_PARAMS"])
+        f_ref = float(os.environ["LOGIC_FREF"])
+        offsets = [float(value) for value in os.environ["LOGIC_OFFSETS"].split(",")]
+        cases = [(f"cold start {params.corner} offset {offset * 1e12:.1f} ps", cold_start, params, f_ref,
+                  {"offset_s": offset}) for offset in offsets]
+    else:
+        folder = Path(os.environ["LOGIC_CORNERS"])
+        corners = {corner: load(folder / f"{corner}.json") for corner in ("tt", "ss", "ff")}
+        cases = bench_cases(corners)
+
+    results = []
+    for name, case, params, f_ref, options in cases:
+        began = now_s()
+        if case is None:
+            result, misses = {}, ["case could not be set up"]
+        else:
+            result, misses = await case(dut, params, f_ref, **options)
+        result.update(name=name, f_ref=f_ref, misses=misses, passed=not misses, kind=getattr(case, "__name__", ""),
+                      offset_s=options.get("offset_s", 0.0), sim_s=now_s() - began)
+        results.append(result)
+        dut._log.info("%s: %s", name, "pass" if not misses else "; ".join(misses))
+        output.write_text(json.dumps(results, indent=1))
