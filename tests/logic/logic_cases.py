@@ -202,15 +202,18 @@ async def loss_of_lock(dut, params, f_ref):
     return {"relock_time_s": timing[0] if timing else math.inf}, misses
 
 
-def band_edge_targets(params, low=120e6, high=125e6, count=2):
-    """References that put 32 x fref half way between two bands at the preset VTUNE."""
+def band_targets(params, share, low=120e6, high=125e6):
+    """References that put 32 x fref SHARE of the way from one band to the next, at the preset VTUNE.
+
+    Share 0.5 is the edge between two bands, where either may be chosen; near 0.2 or 0.8 the walk
+    must keep the nearer band. The lowest and the highest such reference inside LOW-HIGH are returned.
+    """
     vtune = params.vdd / 2
     bands = sorted(params.bands)
-    edges = [(params.f_vco(a, vtune) + params.f_vco(b, vtune)) / 2 / params.n for a, b in zip(bands, bands[1:])]
-    edges = sorted(edge for edge in edges if low <= edge <= high)
-    if len(edges) <= count:
-        return edges
-    return [edges[0], edges[-1]]
+    targets = sorted(((1 - share) * params.f_vco(a, vtune) + share * params.f_vco(b, vtune)) / params.n
+                     for a, b in zip(bands, bands[1:]))
+    targets = [target for target in targets if low <= target <= high]
+    return targets if len(targets) <= 2 else [targets[0], targets[-1]]
 
 
 # PLAN
@@ -226,11 +229,12 @@ def bench_cases(corners):
         offset = step * period / 8
         cases.append((f"cold start tt 122.5 MHz divider offset {offset * 1e12:.0f} ps", cold_start, tt, 122.5e6,
                       {"offset_s": offset}))
-    edges = band_edge_targets(tt)
-    if not edges:
-        cases.append(("band edge tt: no band edge inside 120-125 MHz", None, tt, 0.0, {}))
-    for edge in edges:
-        cases.append((f"band edge tt {edge / 1e6:.3f} MHz", cold_start, tt, edge, {}))
+    for share, chosen in ((0.5, slice(None)), (0.2, slice(0, 1)), (0.8, slice(-1, None))):
+        targets = band_targets(tt, share)
+        if not targets:
+            cases.append((f"band target tt at {share:g} of a step: none inside 120-125 MHz", None, tt, 0.0, {}))
+        for f_ref in targets[chosen]:
+            cases.append((f"band target tt {f_ref / 1e6:.3f} MHz, {share:g} of a step", cold_start, tt, f_ref, {}))
     cases += [("loss of lock and recovery tt 122.5 MHz", loss_of_lock, tt, 122.5e6, {}),
               ("register write and read back tt 122.5 MHz", registers, tt, 122.5e6, {}),
               ("reset in mid-search tt 125 MHz", reset_mid_search, tt, 125e6, {}),
