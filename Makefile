@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff clean
+.PHONY: setup loop test pytest signoff logic rtl-synth clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,22 @@ signoff:
 	    signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# The control logic in Icarus around the model, with the reset test
+logic:
+	signoff sim signoff/kettle.toml logic --corner tt
+
+# Synthesis check of the control logic (no latches, every cell mapped); the netlist stays in build/
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+rtl-synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
+	    read_slang $(wildcard rtl/*.sv) --top ks_logic; synth -top ks_logic -flatten; \
+	    select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
+	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	    select -assert-none t:\$$_*; check -assert; stat -liberty $(LIBERTY); \
+	    write_verilog -noattr build/synth/ks_logic.v"
+	grep -A3 'Chip area' build/synth/yosys.log
 
 clean:
 	rm -rf build
