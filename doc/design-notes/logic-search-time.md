@@ -1,0 +1,20 @@
+# Band search: longer than its budget when the walk takes two steps
+
+## Cause
+A binary step decides from one count, which in the 16-clk window of the first step is good to
+one part in 64 (about 60 MHz at 3.92 GHz, 1.5 band steps). When the target lies that close to the
+band under test the decision can go either way, and the binary search then ends one band from the
+two that straddle the target. The walk that follows moves one band at a time in 128-clk windows
+until the count crosses the target, so it takes two steps instead of one.
+
+Against the model's hand-entered starting parameters at tt (not yet a fit), a search with no
+walk (target count read exactly on the last binary step) took 4.5 us after the 1.05 us preset
+wait, one walk 6.7 us (124.450 MHz), and two walks 9.1 us (120.949 MHz, 0.2 of a step from band 8
+towards band 9), over the 7 us of the search budget. These are the logic bench's outcomes on
+commit 33c4adc with that parameter set standing in for every corner.
+
+## Fix
+None in the windows: a shorter walk window would lose the resolution that picks the nearer band,
+and longer early windows would lengthen every search. The walk is bounded at three steps, and the
+worst cold start in that run was 14.3 us against the specification's 30 us. The search budget of
+the plan is exceeded by up to 2.1 us in these cases.

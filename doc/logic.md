@@ -1,0 +1,117 @@
+# Control logic
+
+The control logic (`rtl/`, top `ks_logic`) brings the PLL from power-up to sub-sampling lock and
+watches it there. It picks the VCO band by counting TAP16, closes the frequency loop through the
+PFD with the narrow dead zone, hands the phase to the SSPD with the wide zone, and declares lock
+once the PFD has stayed silent. It runs on CKLOG (half the reference, 60-62.5 MHz) and is
+synthesised to sky130_fd_sc_hd (about 6400 um2 and 130 flops at tt before placement).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | CKLOG from ks_refbuf |
+| rst_n | in | asynchronous reset, released on clk inside |
+| tap16 | in | VCO / 16 from ks_div16, clocks the band counter |
+| divck | in | VCO / 32, watched for activity |
+| pfd_up, pfd_dn | in | PFD outputs after the dead zone, any width |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register write on the clk edge with reg_we high |
+| reg_rdata[7:0] | out | register read, combinational on reg_addr |
+| band[3:0] | out | VCO bank code; a higher code adds capacitance and lowers the frequency |
+| preset | out | ties VCTRL and C1 to VDD/2 |
+| fllen | out | enables the FLL pump |
+| ssen | out | enables the SSPD pump |
+| dzsel | out | 0: narrow dead zone, 1: wide |
+| div_rst | out | holds the dividers and clears the PFD |
+| lock, calfail | out | status |
+
+## Sequence
+
+| State | preset | fllen | ssen | dzsel | div_rst | Leaves for |
+|---|---|---|---|---|---|---|
+| RESET (0) | 1 | 0 | 0 | 0 | 1 | SEARCH when enabled |
+| SEARCH (1) | 1 | 0 | 0 | 0 | 0 | ACQUIRE when the search ends in tolerance; FAIL otherwise |
+| ACQUIRE (2) | 0 | 1 | 0 | 0 | 2 clk at entry from SEARCH | HANDOVER after 2 quiet windows; SEARCH after 512 clk |
+| HANDOVER (3) | 0 | 1 | 1 | 1 | 0 | LOCKED after 4 quiet windows; SEARCH after 256 clk |
+| LOCKED (4) | 0 | 0 | 1 | 1 | 0 | ACQUIRE on a window with a PFD pulse or a silent divider, or on force acquire |
+| FAIL (5) | 1 | 0 | 0 | 0 | 1 | RESET when enable is cleared |
+
+The outputs are registered, so they follow the state by one clk. A time-out in ACQUIRE or HANDOVER
+counts a retry and starts the search again; the fourth time-out ends in FAIL. Reaching LOCKED
+clears the retry count. On loss of lock the dividers keep running, so the FLL pulls the phase
+back from wherever the SSPD left it.
+
+SEARCH first waits 64 clk (1.0-1.07 us) for the filter preset to settle, because the counts are
+taken at the preset VTUNE.
+
+## Band search
+
+TAP16 runs at twice the reference, so a window of W clk holds 4W counts when the VCO is on
+target. The counter is a 10-bit ripple counter clocked by TAP16. Its window is a clk-domain flop
+that reaches the TAP16 domain through two flops, and the counter is cleared from the clk domain
+only while that window is closed. The count is read 3 clk after the window closes, which leaves
+more than two TAP16 periods and the ripple at the slowest TAP16 of any band (about 210 MHz).
+
+- Binary search over the four bits from band 8, with windows of 16, 32, 64 and 128 clk. A bit is
+  kept when the count is above the target.
+- The band of the last binary step starts a walk in 128-clk windows towards the target, one band
+  at a time, until the count crosses the target. The nearer of the two bands that straddle the
+  target is kept. The walk stops after three bands or at the end of the bank.
+- The chosen band must be within 5 counts of 512 (about 1 %, 38 MHz); otherwise the search ends
+  in FAIL. A reference at 100 or 145 MHz fails here.
+
+Each measurement also spends 4 clk for the band to settle and 4 clk to read and decide. A search
+takes 340 clk with no walk and 137 clk more for each walk step (see the design note on the search
+time).
+
+## Lock detection
+
+Each PFD output sets a flag asynchronously, and clk clears it on the same edge on which the first
+synchroniser flop samples it, so no pulse is lost. DIVCK is divided by eight and its changes are
+synchronised. A window of 16 clk is quiet when it saw no PFD pulse and did see DIVCK running.
+The count of quiet windows restarts at every state change and at any window that is not quiet.
+
+## Registers
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | CONTROL | read/write | [0] enable (reset 1), [1] manual band (reset 0), [2] force acquire (write 1, reads 0) |
+| 1 | STATUS | read | [2:0] state, [3] lock, [4] calfail, [6:5] retries |
+| 2 | BAND | read/write | write [3:0] manual band (reset 8); read [3:0] band in use, [7:4] manual band |
+| 3 | WINDOW | read | window of the last count, clk |
+| 4 | COUNT_LOW | read | last count [7:0] |
+| 5 | COUNT_HIGH | read | last count [9:8] |
+
+With manual band set, SEARCH waits for the preset and goes to ACQUIRE with the written band.
+
+## Clocks for the flow
+
+clk is the main clock. tap16 clocks the first counter stage and the window synchroniser; the other
+counter stages are clocked by the stage before them, and their value is only read once it is at
+rest. divck clocks a three-stage ripple divider read the same way. pfd_up and pfd_dn reach only
+the asynchronous set of one flop each.
+
+## Verification
+
+- `make logic` runs the logic bench (`signoff sim signoff/kettle.toml logic --corner tt`): the RTL
+  in Icarus with cocotb around `model.plant.Plant` at each corner's fitted parameters, then the
+  reset test. It prints cases, failures, calfail_flagged and reset_unknown, and lists each case
+  on stderr.
+- Cases: cold starts at 120, 122.5 and 125 MHz at tt, ss and ff; the divider's start offset at
+  seven more points over one VCO period at tt; targets half way between two bands and at 0.2 and
+  0.8 of a step; a band upset while locked and the recovery; a register write and read back;
+  reset in mid-search; references at 100 and 145 MHz, which must end in calfail.
+- A cold start passes when lock rises within 30 us with the phase error within 10 ps, then holds
+  for 2 us with no PFD pulse and the error within 10 ps, on a band no more than two counts
+  farther from the target than the nearest band.
+- The reset test (`tests/logic/reset_tb.sv`) checks every output for x or z from 1 ns after reset
+  is applied until 12 clk after its release, reg_rdata at all 16 addresses.
+- `make rtl-synth` synthesises the logic with Yosys and fails on a latch or an unmapped cell.
+- `benches/logic.py` also gives `cold_start(params, f_ref, divider_offsets)`, which the model
+  bench calls for lock_time_us.
+
+The bench has so far run only against the model's hand-entered starting parameters at tt (not a
+fit), standing in for every corner: 25 cases, no failure, both out-of-range references flagged,
+no output unknown after reset, worst cold start 14.3 us (`signoff sim`, commit 3088938 with that
+parameter set, 56 s wall with the machine loaded by other runs). The fitted corners have not been
+run.
