@@ -86,8 +86,7 @@ make test          # pytest of the measurements, then signoff run on each config
 
 `.ci/run` installs what it uses and calls `make test`. The locked limits are in
 `signoff/kettle.limits.toml`, a copy of the project's lock; `signoff/kettle.toml` adds the benches and
-cells. `control` and `cocotb`, which the model and the logic will need, are not installed yet because
-nothing imports them.
+cells. `control`, which the model will need, is not installed yet because nothing imports it.
 
 ## Benches
 
@@ -95,6 +94,7 @@ nothing imports them.
 |---|---|---|
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divider, output buffer with 100 fF a side, SSPD with a running reference, bias), 16 bands at VTUNE 0.35 and 1.35 V, then a band change 7 to 8 | f_lo_ghz, f_hi_ghz, overlap_pct, stress_v, band_settle_ns |
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
+| `logic` (`benches/logic.py`) | the control logic (`rtl/`) in Icarus, driven by cocotb from the model's plant at each corner's fitted parameters: cold starts, divider offsets, band targets, loss of lock, registers, reset in mid-search, references out of range; then the reset test | cases, failures, calfail_flagged, reset_unknown |
 | `loop` (`benches/loop.py`) | the whole PLL on transistors (`ks_pll`), from the preset lock state with a 50 ps phase error | residual_ps, pfd_pulses, power_mw, out_swing_mv, stress_v |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
@@ -120,5 +120,6 @@ hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the s
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
+- `doc/logic.md`: the control logic, its sequence, band search, lock detection and registers.
 - `doc/design-notes/`: one short note for each design failure met, with its cause and fix.
 - `signoff/pending`: every row not met yet and every part of the specification not built yet.
