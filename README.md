@@ -34,8 +34,8 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 Every figure below is from the schematic (no block is drawn yet), simulated with `signoff sim
 signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f; the CI run of
 `signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the model and of the
-logic's flow have no bench yet, and the logic bench waits for the model's fitted corners. Status is the row's over the corners shown; open rows and their reasons
-are in `signoff/pending`.
+logic's flow have no bench yet, and the logic bench waits for the model's fitted corners. Status is the
+row's over the corners shown; open rows and their reasons are in `signoff/pending`.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
