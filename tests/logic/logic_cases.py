@@ -143,6 +143,7 @@ async def reset_mid_search(dut, params, f_ref):
 
 
 async def registers(dut, params, f_ref):
+    """Status after lock, force acquire, disable and enable, manual band written and read back."""
     misses = []
     loop, released = await start(dut, params, f_ref, 0.0)
     await run_until(loop, lambda: locked_and_held(loop, released), RUN_LIMIT_S)
@@ -156,6 +157,29 @@ async def registers(dut, params, f_ref):
     if window != 128 or abs(count - 4 * window) > 5:
         misses.append(f"window {window} and last count {count} after the search")
 
+    # FORCE ACQUIRE
+    await write_register(dut, CONTROL, 0x5)
+    control = await read_register(dut, CONTROL)
+    status = await read_register(dut, STATUS)
+    if control != 0x1 or status & 0x7 == LOCKED or status & 0x8:
+        misses.append(f"control {control:#04x} and status {status:#04x} after force acquire")
+    forced = now_s()
+    await run_until(loop, lambda: locked_and_held(loop, forced), RUN_LIMIT_S)
+    judge_lock(loop, params, f_ref, forced, misses, limit_s=RELOCK_LIMIT_S)
+
+    # DISABLE AND ENABLE
+    await write_register(dut, CONTROL, 0x0)
+    await Timer(100, "ns")
+    status = await read_register(dut, STATUS)
+    outputs = (int(dut.preset.value), int(dut.fllen.value), int(dut.ssen.value), int(dut.div_rst.value))
+    if status & 0x1f != 0 or outputs != (1, 0, 0, 1):
+        misses.append(f"status {status:#04x}, (preset, fllen, ssen, div_rst) = {outputs} while disabled")
+    await write_register(dut, CONTROL, 0x1)
+    enabled = now_s()
+    await run_until(loop, lambda: locked_and_held(loop, enabled), RUN_LIMIT_S)
+    judge_lock(loop, params, f_ref, enabled, misses)
+
+    # MANUAL BAND
     searched = int(dut.band.value)
     manual = (searched + 3) % 16
     await write_register(dut, BAND, manual)
@@ -236,7 +260,7 @@ def bench_cases(corners):
         for f_ref in targets[chosen]:
             cases.append((f"band target tt {f_ref / 1e6:.3f} MHz, {share:g} of a step", cold_start, tt, f_ref, {}))
     cases += [("loss of lock and recovery tt 122.5 MHz", loss_of_lock, tt, 122.5e6, {}),
-              ("register write and read back tt 122.5 MHz", registers, tt, 122.5e6, {}),
+              ("registers: status, force acquire, disable, manual band tt 122.5 MHz", registers, tt, 122.5e6, {}),
               ("reset in mid-search tt 125 MHz", reset_mid_search, tt, 125e6, {}),
               ("reference 100 MHz must flag", out_of_range, tt, 100e6, {}),
               ("reference 145 MHz must flag", out_of_range, tt, 145e6, {})]

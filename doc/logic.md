@@ -99,7 +99,8 @@ the asynchronous set of one flop each.
   on stderr.
 - Cases: cold starts at 120, 122.5 and 125 MHz at tt, ss and ff; the divider's start offset at
   seven more points over one VCO period at tt; targets half way between two bands and at 0.2 and
-  0.8 of a step; a band upset while locked and the recovery; a register write and read back;
+  0.8 of a step; a band upset while locked and the recovery; the registers (status and count after lock, force
+  acquire and relock, disable and enable, a manual band written and read back);
   reset in mid-search; references at 100 and 145 MHz, which must end in calfail.
 - A cold start passes when lock rises within 30 us with the phase error within 10 ps, then holds
   for 2 us with no PFD pulse and the error within 10 ps, on a band no more than two counts
