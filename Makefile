@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff clean
+.PHONY: setup loop test pytest signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,18 @@ signoff:
 	    signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Each block's shortest bench once at each crossing of the ranges; recorded in doc/crossings.md
+CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := vco pfd sspd
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.log 2>&1 \
+	        && grep -E '^\S+ = ' build/crossings/$$corner-$$bench.log || echo "FAILED: see build/crossings/$$corner-$$bench.log"; \
+	done; done
 
 clean:
 	rm -rf build
