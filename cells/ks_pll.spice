@@ -7,7 +7,7 @@ Cw_refck REFCK VSS 30f $ wire estimate, 300 um to the SSPD and PFD
 xsspd VCOP VCON REFCK SSEN IBSS VCTRL VDD VSS ks_sspd
 
 * FREQUENCY PATH
-xpfd REFCK DIVCK DZSEL UP UPB DN DNB VDD VSS ks_pfd
+xpfd REFCK DIVCK DZSEL DIVRST UP UPB DN DNB VDD VSS ks_pfd
 xcp UP UPB DN DNB FLLEN IBCP VCTRL VDD VSS ks_cp
 Cw_divck DIVCK VSS 20f $ wire estimate, 200 um from the divider
 

@@ -28,7 +28,7 @@ vdiv ds 0 pulse(0 {vsup} 3n 50p 50p {tref/2-50p} {tref})
 rr rs refck 50
 rd ds divck 50
 
-xpfd refck divck dzsel up upb dn dnb vddp 0 ks_pfd
+xpfd refck divck dzsel 0 up upb dn dnb vddp 0 ks_pfd
 xcp up upb dn dnb fllen ibcp vctrl vddc 0 ks_cp
 
 .control

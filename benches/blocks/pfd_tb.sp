@@ -30,7 +30,7 @@ xd1 ds 0 0 vdd vdd db sky130_fd_sc_hd__inv_1
 xd2 db 0 0 vdd vdd divck sky130_fd_sc_hd__inv_2
 
 * PFD LOADED BY THE PUMP
-xpfd refck divck dzsel up upb dn dnb vddp 0 ks_pfd
+xpfd refck divck dzsel 0 up upb dn dnb vddp 0 ks_pfd
 xcp up upb dn dnb fllen ibcp vctrl vddc 0 ks_cp
 
 .control
