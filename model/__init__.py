@@ -1,0 +1,1 @@
+"""Sampled z-domain model of the kettle-sampler loop."""

@@ -1,0 +1,138 @@
+"""Fitted parameters of the loop at one corner."""
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+
+@dataclass
+class LoopParams:
+    f_ref: float                  # reference at which the pump gain was measured, Hz
+    n: int
+    bands: dict                   # band -> [(vtune, f_hz), ...] sorted by vtune
+    kss_a_per_rad: dict           # vtune -> signed K_ss at the lock band, A/rad
+    static_offset_s: float        # phase error of zero net pump charge
+    t_ap_s: float                 # REFCK edge to sampling instant
+    window_s: float               # SSCP pump window
+    t_pump_s: float               # sampling instant to pump window centre
+    icp_up_a: float
+    icp_dn_a: float
+    dz_narrow_s: float
+    dz_wide_s: float
+    r: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    vtune_min: float = 0.35
+    vtune_max: float = 1.35
+    corner: str = "tt"
+    sscp_limit_a: float | None = None   # peak SSCP current in its window; None: the sine law alone
+    vdd: float = 1.8
+    generated_by: str = ""
+    extra: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.bands = {int(band): sorted((float(v), float(f)) for v, f in points)
+                      for band, points in self.bands.items()}
+        self.kss_a_per_rad = {float(v): float(k) for v, k in self.kss_a_per_rad.items()}
+        if len(self.bands) == 0 or any(len(points) < 2 for points in self.bands.values()):
+            raise ValueError("every band needs at least two (vtune, f) points")
+        if len(self.kss_a_per_rad) == 0:
+            raise ValueError("K_ss needs at least one VTUNE point")
+        for name in ("f_ref", "window_s", "r", "c1", "c2", "r3", "c3", "icp_up_a", "icp_dn_a"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"{name} must be positive, got {value}")
+        if self.t_pump_s < self.window_s / 2:
+            raise ValueError("the pump window must open after the sampling instant (t_pump >= window / 2)")
+        self._curves = {}
+
+    # TUNING CURVES
+
+    def _curve(self, band):
+        if band not in self._curves:
+            if band not in self.bands:
+                raise KeyError(f"band {band} is not in the fit (bands {sorted(self.bands)})")
+            vtunes, freqs = np.array(self.bands[band]).T
+            self._curves[band] = PchipInterpolator(vtunes, freqs, extrapolate=False)
+        return self._curves[band]
+
+    def f_vco(self, band, vtune):
+        """Frequency of BAND at VTUNE; beyond the fitted points the end slope carries on."""
+        curve = self._curve(band)
+        if isinstance(vtune, float):
+            return self._f_scalar(curve, vtune)
+        vtune = np.asarray(vtune, dtype=float)
+        low, high = curve.x[0], curve.x[-1]
+        inside = np.clip(vtune, low, high)
+        slope = curve(inside, 1)
+        f = curve(inside) + slope * (vtune - inside)
+        return float(f) if f.ndim == 0 else f
+
+    @staticmethod
+    def _f_scalar(curve, vtune):
+        # the cubic pieces evaluated directly: the loop calls this a few times a cycle
+        knots = curve.x
+        inside = min(max(vtune, knots[0]), knots[-1])
+        piece = min(max(int(np.searchsorted(knots, inside, side="right")) - 1, 0), len(knots) - 2)
+        h = inside - knots[piece]
+        c3, c2, c1, c0 = curve.c[:, piece]
+        value = ((c3 * h + c2) * h + c1) * h + c0
+        slope = (3 * c3 * h + 2 * c2) * h + c1
+        return float(value + slope * (vtune - inside))
+
+    def kvco(self, band, vtune):
+        """Tuning slope of BAND at VTUNE, Hz/V."""
+        curve = self._curve(band)
+        vtune = np.clip(np.asarray(vtune, dtype=float), curve.x[0], curve.x[-1])
+        slope = curve(vtune, 1)
+        return float(slope) if slope.ndim == 0 else slope
+
+    def vtune_of(self, band, f_hz):
+        """VTUNE at which BAND runs at F_HZ (the curve is monotonic), extended past its ends."""
+        vtunes, freqs = np.array(self.bands[band]).T
+        if f_hz < freqs[0]:
+            return vtunes[0] - (freqs[0] - f_hz) / self.kvco(band, vtunes[0])
+        if f_hz > freqs[-1]:
+            return vtunes[-1] + (f_hz - freqs[-1]) / self.kvco(band, vtunes[-1])
+        low, high = vtunes[0], vtunes[-1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.f_vco(band, middle) < f_hz:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    # PUMP GAIN
+
+    def kss(self, vtune):
+        """K_ss at VTUNE, linear between the fitted points and held beyond them."""
+        points = sorted(self.kss_a_per_rad.items())
+        vtunes, gains = np.array(points).T
+        return float(np.interp(vtune, vtunes, gains))
+
+    def step_hz(self):
+        """Mean frequency step between adjacent bands at the middle of the VTUNE range."""
+        middle = (self.vtune_min + self.vtune_max) / 2
+        bands = sorted(self.bands)
+        steps = [abs(self.f_vco(a, middle) - self.f_vco(b, middle)) for a, b in zip(bands, bands[1:])]
+        return float(np.mean(steps))
+
+    # FILES
+
+    def to_json(self, path):
+        data = asdict(self)
+        data.pop("_curves", None)
+        data["bands"] = {str(band): [list(point) for point in points] for band, points in self.bands.items()}
+        data["kss_a_per_rad"] = {f"{v:g}": k for v, k in self.kss_a_per_rad.items()}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        data = json.loads(Path(path).read_text())
+        return cls(**data)

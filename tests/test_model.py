@@ -1,0 +1,235 @@
+import json
+from math import pi
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from model import loop
+from model.params import LoopParams
+from model.plant import Plant
+
+PS = 1e-12
+KSS = 3.5e-6
+KVCO = 100e6
+F_CENTRE = 3.92e9
+
+
+def linear_bands(kvco=KVCO, step=42e6, count=16):
+    """Straight tuning lines, band 7 through F_CENTRE at 0.85 V, higher bands lower."""
+    return {band: [(0.35, F_CENTRE + (7 - band) * step - 0.5 * kvco), (1.35, F_CENTRE + (7 - band) * step + 0.5 * kvco)]
+            for band in range(count)}
+
+
+def type_two(r=2e3, c1=75e-12, kss=KSS, f_ref=F_CENTRE / 32, **changes):
+    """R + C1 with C2, R3 and C3 too small to matter below 100 MHz."""
+    values = dict(f_ref=f_ref, n=32, bands=linear_bands(), kss_a_per_rad={0.35: kss, 1.35: kss},
+                  static_offset_s=0.0, t_ap_s=0.77e-9, window_s=0.4e-9, t_pump_s=0.2e-9, icp_up_a=0.5e-3,
+                  icp_dn_a=0.5e-3, dz_narrow_s=0.1e-9, dz_wide_s=0.5e-9, r=r, c1=c1, c2=0.1e-12, r3=1.0,
+                  c3=1e-15)
+    values.update(changes)
+    return LoopParams(**values)
+
+
+def natural(params):
+    """omega_n and zeta of K (1 + s R C1) / (s^2 C1), K = K_ss 2 pi Kvco."""
+    gain = params.kss(0.85) * 2 * pi * KVCO
+    omega = np.sqrt(gain / params.c1)
+    return omega, params.r * params.c1 * omega / 2
+
+
+# PARAMETERS
+
+def test_tuning_curve_hits_its_points_and_slope(tmp_path):
+    params = type_two()
+    assert params.f_vco(7, 0.85) == pytest.approx(F_CENTRE, abs=1.0)
+    assert params.f_vco(6, 0.35) == pytest.approx(F_CENTRE + 42e6 - 50e6, abs=1.0)
+    assert params.kvco(7, 0.6) == pytest.approx(KVCO, rel=1e-6)
+    assert params.f_vco(7, 1.45) == pytest.approx(F_CENTRE + 0.6 * KVCO, abs=1.0)   # end slope carries on
+    assert params.vtune_of(7, F_CENTRE + 20e6) == pytest.approx(1.05, abs=1e-6)
+
+    path = tmp_path / "tt.json"
+    params.to_json(path)
+    again = LoopParams.from_json(path)
+    assert again.f_vco(3, 1.1) == pytest.approx(params.f_vco(3, 1.1))
+    assert again.kss(1.0) == pytest.approx(KSS)
+
+
+def test_kss_interpolates_between_vtune_ends():
+    params = type_two(kss_a_per_rad={0.35: 2e-6, 1.35: 4e-6})
+    assert params.kss(0.85) == pytest.approx(3e-6)
+    assert params.kss(0.1) == pytest.approx(2e-6)
+
+
+def test_missing_or_bad_parameters_fail(tmp_path):
+    path = tmp_path / "bad.json"
+    type_two().to_json(path)
+    data = json.loads(path.read_text())
+    del data["c1"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(TypeError):
+        LoopParams.from_json(path)
+    path.write_text('{"f_ref": 1.2e8, "n": 32, "bands": ')
+    with pytest.raises(json.JSONDecodeError):
+        LoopParams.from_json(path)
+    with pytest.raises(ValueError):
+        type_two(c1=-75e-12)
+    with pytest.raises(KeyError):
+        type_two().f_vco(16, 0.85)
+
+
+def test_hand_set_reads():
+    params = LoopParams.from_json(ROOT / "model" / "corners" / "tt.json")
+    assert len(params.bands) == 16
+    assert params.corner == "tt"
+
+
+# LINEAR LOOP AGAINST A TYPE-II LOOP'S CLOSED FORMS
+
+def test_bandwidth_and_margin_of_type_two():
+    # a very fast reference leaves no sampling lag
+    params = type_two(f_ref=100e9)
+    omega, zeta = natural(params)
+    x = 1 + 2 * zeta ** 2
+    expected_bw = omega * np.sqrt(x + np.sqrt(x ** 2 + 1)) / (2 * pi)
+    a = omega ** 2
+    tau = params.r * params.c1
+    crossover = np.sqrt((a ** 2 * tau ** 2 + np.sqrt(a ** 4 * tau ** 4 + 4 * a ** 2)) / 2)
+    expected_pm = np.degrees(np.arctan(crossover * tau))
+    assert loop.bandwidth_mhz(params, 7, 0.85) == pytest.approx(expected_bw / 1e6, rel=0.01)
+    assert loop.phase_margin_deg(params, 7, 0.85) == pytest.approx(expected_pm, abs=0.5)
+    assert loop.crossover_mhz(params, 7, 0.85) == pytest.approx(crossover / 2 / pi / 1e6, rel=0.01)
+
+
+def test_sampling_lag_costs_its_phase():
+    params = type_two()
+    fast = type_two(f_ref=100e9)
+    crossover = loop.crossover_mhz(params, 7, 0.85) * 1e6
+    lag = 32 / F_CENTRE / 2
+    drop = loop.phase_margin_deg(fast, 7, 0.85) - loop.phase_margin_deg(params, 7, 0.85)
+    assert drop == pytest.approx(360 * crossover * lag, rel=0.05)
+
+
+def test_rev_b_filter_at_measured_gains():
+    # the first loop's figures: K_ss 3.5 uA/rad, Kvco 128 MHz/V, rev B filter with the varactors' 0.3 pF
+    params = type_two(bands={7: [(0.35, F_CENTRE - 64e6), (1.35, F_CENTRE + 64e6)]}, r=5.9e3, c1=75e-12,
+                      c2=2.5e-12, r3=6.6e3, c3=0.8e-12, t_pump_s=0.3e-9)
+    assert loop.crossover_mhz(params, 7, 0.85) == pytest.approx(2.44, abs=0.05)
+    assert loop.bandwidth_mhz(params, 7, 0.85) == pytest.approx(4.35, abs=0.1)
+    assert loop.phase_margin_deg(params, 7, 0.85) == pytest.approx(57.0, abs=1.0)
+
+
+def test_noise_bandwidth_and_low_frequency_gains():
+    params = type_two(f_ref=100e9)
+    omega, zeta = natural(params)
+    freqs = np.logspace(0, 9, 40000)
+    transfers = loop.noise_transfers(params, 7, 0.85, freqs)
+    integral = np.trapezoid(abs(transfers["ref"]) ** 2, freqs)
+    assert integral == pytest.approx(omega / 2 * (zeta + 1 / (4 * zeta)), rel=0.02)
+    low = loop.noise_transfers(params, 7, 0.85, [1e2])
+    assert abs(low["pump"][0]) == pytest.approx(1 / KSS, rel=0.01)
+    assert abs(low["vco"][0]) < 1e-3
+    assert abs(loop.noise_transfers(params, 7, 0.85, [5e8])["vco"][0]) == pytest.approx(1.0, abs=0.01)
+
+
+# SAMPLED LOOP
+
+def step_response(params, times, error):
+    omega, zeta = natural(params)
+    root = np.sqrt(complex(1 - zeta ** 2))
+    wave = np.exp(-zeta * omega * times) * (np.cos(omega * root * times) - zeta / root * np.sin(omega * root * times))
+    return error * wave.real
+
+
+def test_settling_follows_the_type_two_step():
+    params = type_two()
+    errors = loop.settle(params, 7, 0.85, 2 * PS, 400, static=False)
+    times = np.arange(400) * 32 / F_CENTRE
+    expected = step_response(params, times, 2 * PS)
+    assert np.max(abs(errors - expected)) < 0.05 * 2 * PS
+    assert np.min(errors) < -0.3 * PS             # the undershoot of zeta 0.4 is there
+
+
+def test_settling_catches_gain_and_sign():
+    params = type_two(kss_a_per_rad={0.35: 2 * KSS, 1.35: 2 * KSS})
+    errors = loop.settle(params, 7, 0.85, 2 * PS, 400, static=False)
+    times = np.arange(400) * 32 / F_CENTRE
+    assert np.max(abs(errors - step_response(type_two(), times, 2 * PS))) > 0.2 * 2 * PS
+    wrong = type_two(kss_a_per_rad={0.35: -KSS, 1.35: -KSS})
+    errors = loop.settle(wrong, 7, 0.85, 2 * PS, 400, static=False, fll=False)
+    assert np.max(abs(errors[-50:])) > 20 * PS
+
+
+def test_static_offset_is_where_it_settles():
+    params = type_two(static_offset_s=-3 * PS)
+    errors = loop.settle(params, 7, 0.85, 20 * PS, 1500)
+    assert errors[-1] == pytest.approx(-3 * PS, abs=0.05 * PS)
+    assert abs(loop.settle(params, 7, 0.85, 20 * PS, 1500, static=False)[-1]) < 0.05 * PS
+
+
+def test_settle_cycles_counts_to_the_limit():
+    params = type_two()
+    cycles = loop.settle_cycles(params, 7, 0.85, 50 * PS, 2 * PS)
+    errors = abs(loop.settle(params, 7, 0.85, 50 * PS, cycles + 200, static=False))
+    assert np.all(errors[cycles - 10:] < 2 * PS)
+    assert np.max(errors[cycles - 11:cycles - 9]) >= 2 * PS
+
+
+# BAND SEARCH AND THE PLANT
+
+def test_search_picks_the_nearest_band():
+    params = type_two()
+    # band 7 runs at 3.925 GHz at the 0.9 V preset; band 6 at 3.967 GHz
+    assert loop.lock_state(params, 3.925e9 / 32)[0] == 7
+    assert loop.lock_state(params, 3.95e9 / 32)[0] == 6
+    band, vtune = loop.lock_state(params, 3.895e9 / 32)
+    assert band == 8 and params.f_vco(8, vtune) == pytest.approx(3.895e9, abs=1e3)
+
+
+def test_bands_in_use_cover_the_range():
+    params = type_two()
+    rows = loop.bands_in_use(params)
+    assert [row[0] for row in rows] == [5, 6, 7, 8, 9]
+    for band, low, high in rows:
+        assert low < high
+        assert params.f_vco(band, low) >= 3.84e9 - 1 and params.f_vco(band, high) <= 4.0e9 + 1
+
+
+def test_plant_locks_from_cold():
+    params = type_two(r=5.9e3, c2=2.5e-12, r3=6.6e3, c3=0.8e-12, t_pump_s=0.3e-9, static_offset_s=-2 * PS)
+    f_ref = 3.93e9 / 32
+    plant = Plant(params, f_ref, divider_offset_s=0.2e-9)
+    for _ in range(125):
+        cycle = plant.cycle(7, preset=1, fllen=0, ssen=0, dzsel=0, div_rst=1)
+    assert cycle.vtune == pytest.approx(0.9, abs=0.01)
+    assert cycle.tap16_edges == [] and cycle.divck_edge is None
+
+    plant.cycle(7, 0, 0, 0, 0, 0)
+    taps = sum(len(plant.cycle(7, 0, 0, 0, 0, 0).tap16_edges) for _ in range(64))
+    assert taps == pytest.approx(params.f_vco(7, 0.9) / 16 * 64 / f_ref, abs=1)
+
+    for _ in range(600):
+        cycle = plant.cycle(7, 0, 1, 0, 0, 0)
+    assert cycle.f_vco == pytest.approx(32 * f_ref, rel=1e-4)
+    for _ in range(400):
+        cycle = plant.cycle(7, 0, 1, 1, 1, 0)
+    for _ in range(40):
+        cycle = plant.cycle(7, 0, 0, 1, 1, 0)
+        assert cycle.up_width_s == 0 and cycle.dn_width_s == 0
+    assert cycle.phase_error_s == pytest.approx(-2 * PS, abs=0.5 * PS)
+    assert cycle.divck_edge is not None
+
+
+def test_plant_pfd_pushes_the_right_way():
+    params = type_two()
+    for f_vco, wanted, other in ((3.95e9, "up_width_s", "dn_width_s"), (3.89e9, "dn_width_s", "up_width_s")):
+        plant = Plant(params, f_vco / 32, vtune0=0.85)     # the VCO stays at 3.92 GHz
+        assert plant.cycle(7, 0, 0, 0, 0, 1).up_width_s == 0
+        cycles = [plant.cycle(7, 0, 0, 0, 0, 0) for _ in range(12)]
+        widths = [getattr(cycle, wanted) for cycle in cycles]
+        assert all(getattr(cycle, other) == 0 for cycle in cycles)
+        assert widths[-1] > widths[-2] > 0.1e-9
+        plant = Plant(params, f_vco / 32, vtune0=0.85)
+        plant.cycle(7, 0, 0, 0, 0, 1)
+        cycles = [plant.cycle(7, 0, 1, 0, 0, 0) for _ in range(12)]
+        assert (cycles[-1].vtune - 0.85) * (f_vco - 3.92e9) > 0
