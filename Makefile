@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff clean
+.PHONY: setup loop test pytest signoff model-fit clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,19 @@ signoff:
 	    signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Fitted loop parameters from the last model bench run at each corner, for the logic bench
+FIT_CORNERS ?= tt ss ff
+FIT_RUNS := build/signoff/kettle.sim.model/spec/model
+model-fit:
+	@for corner in $(FIT_CORNERS); do \
+	    fit=$(FIT_RUNS)/$$corner/fit.json; \
+	    test -f $$fit || { echo "no $$fit: run signoff sim signoff/kettle.toml model --corner $$corner"; exit 1; }; \
+	    $(PYTHON) -c "import sys; from model.params import LoopParams; p = LoopParams.from_json(sys.argv[1]); \
+	        p.generated_by = 'model bench at ' + sys.argv[2] + ' (signoff sim, commit ' + sys.argv[3] + '), copied by make model-fit'; \
+	        p.to_json(sys.argv[4])" $$fit $$corner $$(git rev-parse --short HEAD) model/corners/$$corner.json || exit 1; \
+	    echo "model/corners/$$corner.json from $$fit"; \
+	done
 
 clean:
 	rm -rf build
