@@ -3,13 +3,11 @@
 import importlib
 import sys
 import time
-from math import pi
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from kettle import measure, sim
-from model import loop
+from model import loop, network
 from model.params import LoopParams
 
 F_REFS = (120e6, 125e6)
@@ -45,35 +43,15 @@ xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 """
 
 
-def filter_model(values, s):
-    r, c1, c2, r3, c3 = values
-    admittance = s * c2 + 1 / (r + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
-    z = 1 / admittance
-    return z, 1 / (1 + s * r3 * c3)
-
-
 def fit_filter(context, vtune):
-    """R, C1, C2, R3, C3 from the measured impedance at VCTRL and the transfer to VTUNE."""
+    """R, C1, C2, R3, C3 from the impedance at VCTRL and the transfer to VTUNE of an AC run."""
     waves = sim.run(context, "filter", filter_deck(context, vtune), saves=("v(vctrl)", "v(vtune)"))
-    freqs = np.real(np.asarray(waves["frequency"]))
-    z_measured = np.asarray(waves["v(vctrl)"])
-    h_measured = np.asarray(waves["v(vtune)"]) / z_measured
-    if not (np.all(np.isfinite(z_measured)) and np.all(np.isfinite(h_measured))):
-        raise measure.MeasureError("filter AC run holds nan or inf")
-    s = 2j * pi * freqs
-    keep = freqs <= 300e6
-
-    def residuals(logs):
-        z, h = filter_model(np.exp(logs), s)
-        parts = [np.log(z / z_measured), np.log(h[keep] / h_measured[keep])]
-        return np.concatenate([np.concatenate((p.real, p.imag)) for p in parts])
-
-    start = np.log([FILTER_START[name] for name in ("r", "c1", "c2", "r3", "c3")])
-    result = least_squares(residuals, start, x_scale=1.0)
-    worst = np.max(abs(residuals(result.x)))
-    if not result.success or worst > 0.05:
-        raise measure.MeasureError(f"filter fit misses the AC run by {worst * 100:.1f} % at worst")
-    return dict(zip(("r", "c1", "c2", "r3", "c3"), np.exp(result.x))), worst
+    impedance = np.asarray(waves["v(vctrl)"])
+    try:
+        return network.fit(np.real(waves["frequency"]), impedance, np.asarray(waves["v(vtune)"]) / impedance,
+                           FILTER_START)
+    except ValueError as error:
+        raise measure.MeasureError(f"filter: {error}") from None
 
 
 # BLOCK FITS OWNED BY THE OTHER BENCHES
