@@ -47,7 +47,7 @@ vdd vdd 0 {{vdd}}
 xref refin refck cklog vdd 0 ks_refbuf
 Cw_refck refck 0 30f $ wire estimate, as in the PLL
 Clog_ck cklog 0 5f $ logic clock input, estimate
-xpfd refck divck 0 up upb dn dnb vdd 0 ks_pfd
+xpfd refck divck 0 0 up upb dn dnb vdd 0 ks_pfd
 Clog_up up 0 3f $ lock detector input, estimate
 Clog_dn dn 0 3f $ lock detector input, estimate
 * CONTROLS

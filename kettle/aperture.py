@@ -44,7 +44,7 @@ vdd vdd 0 {{vdd}}
 {reference(start=REF_START)}
 xref refin refck cklog vdd 0 ks_refbuf
 Cw_refck refck 0 30f $ wire estimate, as in the PLL
-xpfd refck 0 0 up upb dn dnb vdd 0 ks_pfd
+xpfd refck 0 0 0 up upb dn dnb vdd 0 ks_pfd
 {ramp_sources()}
 vssen ssen 0 {{vdd}}
 vctrl vctrl 0 0.9 $ holds the pump's output
