@@ -33,8 +33,9 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 
 Every figure below is from the schematic (no block is drawn yet), simulated with `signoff sim
 signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f; the CI run of
-`signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the model and of the
-logic's flow have no bench yet, and the logic bench waits for the model's fitted corners. Status is the
+`signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the logic's flow have no
+bench yet. The logic rows come from `signoff sim signoff/kettle.toml logic --corner tt` on commit 17b99d4,
+the RTL in Icarus around the model's hand-entered parameter sets of all three corners (not yet fits). Status is the
 row's over the corners shown; open rows and their reasons are in `signoff/pending`.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
@@ -61,7 +62,10 @@ row's over the corners shown; open rows and their reasons are in `signoff/pendin
 | lock_every_corner | loop.residual_ps | <= 10 ps | 2.6 | 69.7 (t_ap not valid) | 112 | open: ss and ff |
 | pfd_silent | loop.pfd_pulses | 0 | 0 | 0 | 20 | open: ff |
 | model_agreement | loop.model_error_pct | <= 20 % | - | - | - | not built (model) |
-| logic rows | logic.* | | - | | | not run: needs the model's fitted corners |
+| logic_failures | logic.failures | 0 | 0 | | | met (model's hand-entered sets) |
+| logic_cases | logic.cases | >= 5 | 25 | | | met |
+| calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
+| reset_known | logic.reset_unknown | 0 | 0 | | | met (Icarus) |
 | flow rows | flow.* | | - | | | not built |
 
 At tt the whole loop settles from the 50 ps preset error to -2.6 ps with the PFD silent, drawing 14.9 mW

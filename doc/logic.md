@@ -111,8 +111,17 @@ the asynchronous set of one flop each.
 - `benches/logic.py` also gives `cold_start(params, f_ref, divider_offsets)`, which the model
   bench calls for lock_time_us.
 
-The bench has so far run only against the model's hand-entered starting parameters at tt (not a
-fit), standing in for every corner: 25 cases, no failure, both out-of-range references flagged,
-no output unknown after reset, worst cold start 14.3 us (`signoff sim`, commit 3088938 with that
-parameter set, 56 s wall with the machine loaded by other runs). The fitted corners have not been
-run.
+The logic bench on commit 17b99d4 (`signoff sim`, 57 s wall with the machine loaded by other
+runs) ran 25 cases with no failure against the model's hand-entered parameter sets of tt, ss and
+ff, which stand until the model bench's fits replace them. Both out-of-range references ended in
+calfail, no output was unknown after reset, and the worst cold start was 15.6 us (ff, 125 MHz).
+
+| Corner | 120 MHz | 122.5 MHz | 125 MHz |
+|---|---|---|---|
+| tt | 9.61 us | 7.34 us | 8.72 us |
+| ss | 13.23 us | 12.71 us | 12.71 us |
+| ff | 11.36 us | 11.40 us | 15.56 us |
+
+Cold-start lock times of that run, band search included, from the model with the RTL. Over the
+divider's start offset at tt and 122.5 MHz the lock time ranged from 7.34 to 9.43 us. With the
+planted neighbour slip the same bench counted 5 failures.
