@@ -62,10 +62,10 @@ row's over the corners shown; open rows and their reasons are in `signoff/pendin
 | lock_every_corner | loop.residual_ps | <= 10 ps | 2.6 | 69.7 (t_ap not valid) | 112 | open: ss and ff |
 | pfd_silent | loop.pfd_pulses | 0 | 0 | 0 | 20 | open: ff |
 | model_agreement | loop.model_error_pct | <= 20 % | - | - | - | not built (model) |
-| logic_failures | logic.failures | 0 | 0 | | | met (model's hand-entered sets) |
-| logic_cases | logic.cases | >= 5 | 25 | | | met |
-| calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
-| reset_known | logic.reset_unknown | 0 | 0 | | | met (Icarus) |
+| logic_failures | logic.failures | 0, tt | 0 | | | met (model's hand-entered sets) |
+| logic_cases | logic.cases | >= 5, tt | 25 | | | met |
+| calibration_failure_flagged | logic.calfail_flagged | >= 1, tt | 2 | | | met |
+| reset_known | logic.reset_unknown | 0, tt | 0 | | | met (Icarus) |
 | flow rows | flow.* | | - | | | not built |
 
 At tt the whole loop settles from the 50 ps preset error to -2.6 ps with the PFD silent, drawing 14.9 mW
