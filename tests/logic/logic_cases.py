@@ -226,6 +226,36 @@ async def loss_of_lock(dut, params, f_ref):
     return {"relock_time_s": timing[0] if timing else math.inf}, misses
 
 
+async def retries_run_out(dut, params, f_ref):
+    """A manual band four steps off: every acquisition times out, the retries run out, calfail rises."""
+    misses = []
+    loop, released = await start(dut, params, f_ref, 0.0)
+    vtune = params.vdd / 2
+    nearest = min(params.bands, key=lambda band: abs(params.f_vco(band, vtune) - params.n * f_ref))
+    far = nearest + 4 if nearest < 8 else nearest - 4
+    await Timer(200, "ns")                # writes are ignored until the reset release has reached clk
+    await write_register(dut, BAND, far)
+    await write_register(dut, CONTROL, 0x2)
+    await write_register(dut, CONTROL, 0x3)
+    restarted = now_s()
+    await run_until(loop, lambda: loop.records[-1].calfail, 2 * RUN_LIMIT_S)
+    status = await read_register(dut, STATUS)
+    if any(record.lock for record in loop.records if record.time_s >= restarted):
+        misses.append(f"lock rose on band {far}, four steps from the nearest")
+    if status != (5 | 0x10 | 3 << 5):
+        misses.append(f"status {status:#04x}, not FAIL with calfail and three retries")
+
+    # FAIL is left by clearing enable; the search then finds the band again
+    await write_register(dut, CONTROL, 0x0)
+    await write_register(dut, CONTROL, 0x1)
+    enabled = now_s()
+    await run_until(loop, lambda: locked_and_held(loop, enabled), RUN_LIMIT_S)
+    await stop(loop)
+    judge_lock(loop, params, f_ref, enabled, misses)
+    return {"flagged_after_s": next((record.time_s - restarted for record in loop.records
+                                     if record.time_s >= restarted and record.calfail), math.inf)}, misses
+
+
 def band_targets(params, share, low=120e6, high=125e6):
     """References that put 32 x fref SHARE of the way from one band to the next, at the preset VTUNE.
 
@@ -262,6 +292,7 @@ def bench_cases(corners):
     cases += [("loss of lock and recovery tt 122.5 MHz", loss_of_lock, tt, 122.5e6, {}),
               ("registers: status, force acquire, disable, manual band tt 122.5 MHz", registers, tt, 122.5e6, {}),
               ("reset in mid-search tt 125 MHz", reset_mid_search, tt, 125e6, {}),
+              ("retries run out on a manual band out of reach tt 122.5 MHz", retries_run_out, tt, 122.5e6, {}),
               ("reference 100 MHz must flag", out_of_range, tt, 100e6, {}),
               ("reference 145 MHz must flag", out_of_range, tt, 145e6, {})]
     return cases

@@ -101,7 +101,9 @@ the asynchronous set of one flop each.
   seven more points over one VCO period at tt; targets half way between two bands and at 0.2 and
   0.8 of a step; a band upset while locked and the recovery; the registers (status and count after lock, force
   acquire and relock, disable and enable, a manual band written and read back);
-  reset in mid-search; references at 100 and 145 MHz, which must end in calfail.
+  reset in mid-search; a manual band four steps from the target, on which every acquisition times
+  out until the retries run out and calfail rises, then recovery by disable and enable; references
+  at 100 and 145 MHz, which must end in calfail.
 - A cold start passes when lock rises within 30 us with the phase error within 10 ps, then holds
   for 2 us with no PFD pulse and the error within 10 ps, on a band no more than two counts
   farther from the target than the nearest band.
