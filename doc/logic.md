@@ -113,8 +113,8 @@ the asynchronous set of one flop each.
 - `benches/logic.py` also gives `cold_start(params, f_ref, divider_offsets)`, which the model
   bench calls for lock_time_us.
 
-The logic bench on commit 17b99d4 (`signoff sim`, 57 s wall with the machine loaded by other
-runs) ran 25 cases with no failure against the model's hand-entered parameter sets of tt, ss and
+The logic bench on commit cf35340 (`signoff sim`, 72 s wall with the machine loaded by other
+runs) ran 26 cases with no failure against the model's hand-entered parameter sets of tt, ss and
 ff, which stand until the model bench's fits replace them. Both out-of-range references ended in
 calfail, no output was unknown after reset, and the worst cold start was 15.6 us (ff, 125 MHz).
 
@@ -126,4 +126,4 @@ calfail, no output was unknown after reset, and the worst cold start was 15.6 us
 
 Cold-start lock times of that run, band search included, from the model with the RTL. Over the
 divider's start offset at tt and 122.5 MHz the lock time ranged from 7.34 to 9.43 us. With the
-planted neighbour slip the same bench counted 5 failures.
+planted neighbour slip the bench counted 5 failures (commit 17b99d4, 25 cases).
