@@ -45,9 +45,10 @@ def run_cases(work, environment):
                 extra_env={**environment, "LOGIC_RESULTS": str(results)})
     if not results.exists():
         raise LogicError(f"the cases wrote no outcomes; see {work / 'cases.log'}")
-    outcomes = json.loads(results.read_text())
-    if not outcomes:
-        raise LogicError(f"no case ran; see {work / 'cases.log'}")
+    written = json.loads(results.read_text())
+    outcomes = written["outcomes"]
+    if len(outcomes) != written["planned"]:
+        raise LogicError(f"{len(outcomes)} of {written['planned']} cases ran; see {work / 'cases.log'}")
     return outcomes
 
 

@@ -39,6 +39,7 @@ class Loop:
     origin_ps: int = 0
     cycle_index: int = 0
     pending: list = field(default_factory=list)
+    error: Exception | None = None
 
     def controls(self):
         dut = self.dut
@@ -46,6 +47,14 @@ class Loop:
                 int(dut.dzsel.value), int(dut.div_rst.value))
 
     async def run(self):
+        """Runs until stopped; an error in the plant stops the loop and is kept for the case."""
+        try:
+            await self.periods()
+        except Exception as error:
+            self.error = error
+            self.running = False
+
+    async def periods(self):
         dut = self.dut
         period = 1.0 / self.f_ref
         self.origin_ps = get_sim_time("ps")

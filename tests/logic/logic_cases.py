@@ -32,6 +32,9 @@ def load(path):
 
 # RUNNING THE LOOP
 
+RUNNING = []
+
+
 async def start(dut, params, f_ref, offset_s):
     dut.rst_n.value = 0
     for pin in (dut.tap16, dut.divck, dut.pfd_up, dut.pfd_dn, dut.reg_we, dut.reg_addr, dut.reg_wdata):
@@ -39,6 +42,7 @@ async def start(dut, params, f_ref, offset_s):
     await Timer(1, "ns")
     loop = Loop(dut, Plant(params, f_ref, divider_offset_s=offset_s), f_ref)
     loop.task = cocotb.start_soon(loop.run())
+    RUNNING.append(loop)
     await Timer(100, "ns")
     dut.rst_n.value = 1
     return loop, now_s()
@@ -53,6 +57,8 @@ async def run_until(loop, condition, limit_s):
     began = now_s()
     while now_s() - began < limit_s and not condition():
         await Timer(500, "ns")
+        if loop.error is not None:
+            raise loop.error
 
 
 def locked_and_held(loop, after_s):
@@ -320,9 +326,16 @@ async def logic_cases(dut):
         if case is None:
             result, misses = {}, ["case could not be set up"]
         else:
-            result, misses = await case(dut, params, f_ref, **options)
+            try:
+                result, misses = await case(dut, params, f_ref, **options)
+            except Exception as error:  # a case that breaks is a listed miss, and the others still run
+                result, misses = {}, [f"case stopped: {type(error).__name__}: {error}"]
+            for loop in RUNNING:
+                loop.running = False
+            RUNNING.clear()
+            await Timer(100, "ns")
         result.update(name=name, f_ref=f_ref, misses=misses, passed=not misses, kind=getattr(case, "__name__", ""),
                       offset_s=options.get("offset_s", 0.0), sim_s=now_s() - began)
         results.append(result)
         dut._log.info("%s: %s", name, "pass" if not misses else "; ".join(misses))
-        output.write_text(json.dumps(results, indent=1))
+        output.write_text(json.dumps({"planned": len(cases), "outcomes": results}, indent=1))
