@@ -22,8 +22,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - Two-step hand-over: FLL alone with the narrow zone, then the wide zone with the SSPD on. ks_pfd
        has DZSEL and both zones.
-     - PFD block bench shows both zones (``benches/blocks/pfd_tb.sp``). The cold starts with the logic
-       that sweep the divider offset are planned (model and logic not built).
+     - PFD block bench shows both zones (``benches/blocks/pfd_tb.sp``). ``logic`` bench: cold starts of
+       the RTL around the model at tt, ss and ff, and eight divider offsets over one VCO period at tt,
+       all locking with the PFD silent for 2 us (model's hand-entered corner sets, not yet fits).
    * - DR-2
      - Rev A filter gave 53.7 deg and 5.2 MHz; the plan's spreads moved the loop gain about 6x.
      - High
@@ -33,12 +34,16 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Band overlap had no margin, and a binary search could end on a band that cannot reach.
      - High
      - About 40 MHz step, at least 80 MHz span over 0.35-1.35 V, search then neighbour band.
-     - ``vco`` bench rows range_low, range_high, band_overlap at every corner. Search cases planned (logic).
+     - ``vco`` bench rows range_low, range_high, band_overlap at every corner. ``logic`` bench: 120,
+       122.5 and 125 MHz at every corner and targets at 0.2, 0.5 and 0.8 of a step, each on a band no
+       more than two counts farther than the nearest.
    * - DR-4
      - Lock-time budget left out counter resolution, FLL margin and lock-detect windows.
      - Medium
      - Counter on TAP16, windows of 16 to 128 clk, FLL on the rev B filter, 4 x 16 clk detect.
-     - Planned: cold start printing lock time and its parts (model and logic not built).
+     - ``logic`` bench records each cold start's time in search, acquisition and hand-over; worst 15.6
+       us (ff, 125 MHz). The search exceeds its 7 us share when the walk takes two bands (design note
+       on the search time). The model bench's lock_time_us row is planned.
    * - DR-5
      - A spur bench with a driven tank cannot see the sampler's load on the tank or its kickback.
      - High
