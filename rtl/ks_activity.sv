@@ -6,20 +6,27 @@ module ks_activity (
     output logic active          // high for one clk after each eighth edge seen
 );
 
-    logic [2:0] stage;
+    logic       first;
+    wire  [2:0] stage;
     logic       last;
     logic       stage_sync;
 
     // DIVIDE BY EIGHT
     // DIVCK runs at the reference, twice the clk rate, so it is divided before sampling.
     always_ff @(posedge edge_in or negedge rst_n)
-        if (!rst_n) stage[0] <= 1'b0;
-        else        stage[0] <= ~stage[0];
+        if (!rst_n) first <= 1'b0;
+        else        first <= ~first;
+
+    assign stage[0] = first;
 
     for (genvar bit_index = 1; bit_index < 3; bit_index++) begin : ripple
+        logic toggle;
+
         always_ff @(negedge stage[bit_index - 1] or negedge rst_n)
-            if (!rst_n) stage[bit_index] <= 1'b0;
-            else        stage[bit_index] <= ~stage[bit_index];
+            if (!rst_n) toggle <= 1'b0;
+            else        toggle <= ~toggle;
+
+        assign stage[bit_index] = toggle;
     end
 
     // CHANGE DETECT

@@ -11,7 +11,8 @@ module ks_tap_counter #(
 
     logic gate_meta;
     logic gate_tap;
-    logic [WIDTH-1:0] stage;
+    logic first;
+    wire  [WIDTH-1:0] stage;
 
     // WINDOW INTO THE TAP16 DOMAIN
     always_ff @(posedge tap16 or negedge rst_n)
@@ -25,14 +26,20 @@ module ks_tap_counter #(
 
     // FIRST STAGE
     always_ff @(posedge tap16 or posedge clear)
-        if (clear)         stage[0] <= 1'b0;
-        else if (gate_tap) stage[0] <= ~stage[0];
+        if (clear)         first <= 1'b0;
+        else if (gate_tap) first <= ~first;
+
+    assign stage[0] = first;
 
     // RIPPLE STAGES
     for (genvar bit_index = 1; bit_index < WIDTH; bit_index++) begin : ripple
+        logic toggle;
+
         always_ff @(negedge stage[bit_index - 1] or posedge clear)
-            if (clear) stage[bit_index] <= 1'b0;
-            else       stage[bit_index] <= ~stage[bit_index];
+            if (clear) toggle <= 1'b0;
+            else       toggle <= ~toggle;
+
+        assign stage[bit_index] = toggle;
     end
 
     assign count = stage;
