@@ -284,11 +284,14 @@ def bench_cases(corners):
     for corner, params in corners.items():
         for f_ref in (120e6, 122.5e6, 125e6):
             cases.append((f"cold start {corner} {f_ref / 1e6:g} MHz", cold_start, params, f_ref, {}))
-    period = 1 / (tt.n * 122.5e6)
-    for step in range(1, 8):
-        offset = step * period / 8
-        cases.append((f"cold start tt 122.5 MHz divider offset {offset * 1e12:.0f} ps", cold_start, tt, 122.5e6,
-                      {"offset_s": offset}))
+    # divider start offset over one VCO period: eighths at tt, quarters at the other corners
+    for corner, params in corners.items():
+        period = 1 / (params.n * 122.5e6)
+        steps = 8 if corner == "tt" else 4
+        for step in range(1, steps):
+            offset = step * period / steps
+            cases.append((f"cold start {corner} 122.5 MHz divider offset {offset * 1e12:.0f} ps", cold_start, params,
+                          122.5e6, {"offset_s": offset}))
     for share, chosen in ((0.5, slice(None)), (0.2, slice(0, 1)), (0.8, slice(-1, None))):
         targets = band_targets(tt, share)
         if not targets:
