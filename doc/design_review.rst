@@ -23,7 +23,7 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Two-step hand-over: FLL alone with the narrow zone, then the wide zone with the SSPD on. ks_pfd
        has DZSEL and both zones.
      - PFD block bench shows both zones (``benches/blocks/pfd_tb.sp``). ``logic`` bench: cold starts of
-       the RTL around the model at tt, ss and ff, and eight divider offsets over one VCO period at tt,
+       the RTL around the model at tt, ss and ff, and the divider offset over one VCO period at each,
        all locking with the PFD silent for 2 us (model's hand-entered corner sets, not yet fits).
    * - DR-2
      - Rev A filter gave 53.7 deg and 5.2 MHz; the plan's spreads moved the loop gain about 6x.

@@ -97,8 +97,8 @@ the asynchronous set of one flop each.
   in Icarus with cocotb around `model.plant.Plant` at each corner's fitted parameters, then the
   reset test. It prints cases, failures, calfail_flagged and reset_unknown, and lists each case
   on stderr.
-- Cases: cold starts at 120, 122.5 and 125 MHz at tt, ss and ff; the divider's start offset at
-  seven more points over one VCO period at tt; targets half way between two bands and at 0.2 and
+- Cases: cold starts at 120, 122.5 and 125 MHz at tt, ss and ff; the divider's start offset over
+  one VCO period, in eighths at tt and quarters at ss and ff; targets half way between two bands and at 0.2 and
   0.8 of a step; a band upset while locked and the recovery; the registers (status and count after lock, force
   acquire and relock, disable and enable, a manual band written and read back);
   reset in mid-search; a manual band four steps from the target, on which every acquisition times
@@ -113,8 +113,8 @@ the asynchronous set of one flop each.
 - `benches/logic.py` also gives `cold_start(params, f_ref, divider_offsets)`, which the model
   bench calls for lock_time_us.
 
-The logic bench on commit cf35340 (`signoff sim`, 72 s wall with the machine loaded by other
-runs) ran 26 cases with no failure against the model's hand-entered parameter sets of tt, ss and
+The logic bench on commit 9caedf0 (`signoff sim`, 82 s wall with the machine loaded by other
+runs) ran 32 cases with no failure against the model's hand-entered parameter sets of tt, ss and
 ff, which stand until the model bench's fits replace them. Both out-of-range references ended in
 calfail, no output was unknown after reset, and the worst cold start was 15.6 us (ff, 125 MHz).
 
@@ -125,5 +125,6 @@ calfail, no output was unknown after reset, and the worst cold start was 15.6 us
 | ff | 11.36 us | 11.40 us | 15.56 us |
 
 Cold-start lock times of that run, band search included, from the model with the RTL. Over the
-divider's start offset at tt and 122.5 MHz the lock time ranged from 7.34 to 9.43 us. With the
+divider's start offset at 122.5 MHz the lock time ranged from 7.34 to 9.43 us at tt, stayed at
+12.71 us at ss and ranged from 11.14 to 11.66 us at ff. With the
 planted neighbour slip the bench counted 5 failures (commit 17b99d4, 25 cases).
