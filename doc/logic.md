@@ -69,7 +69,8 @@ takes about 340 clk with no walk, the preset wait included, and 137 clk more for
 Each PFD output sets a flag asynchronously, and clk clears it on the same edge on which the first
 synchroniser flop samples it, so no pulse is lost. DIVCK is divided by eight and its changes are
 synchronised. A window of 16 clk is quiet when it saw no PFD pulse and did see DIVCK running.
-The count of quiet windows restarts at every state change and at any window that is not quiet.
+The count of quiet windows restarts when ACQUIRE releases the dividers, when HANDOVER begins and
+at any window that is not quiet.
 
 ## Registers
 
@@ -89,7 +90,8 @@ With manual band set, SEARCH waits for the preset and goes to ACQUIRE with the w
 clk is the main clock. tap16 clocks the first counter stage and the window synchroniser; the other
 counter stages are clocked by the stage before them, and their value is only read once it is at
 rest. divck clocks a three-stage ripple divider read the same way. pfd_up and pfd_dn reach only
-the asynchronous set of one flop each.
+the asynchronous set of one flop each. Every path from these flops into clk flops passes a two-flop
+synchroniser or carries a value at rest, so the flow can treat them as false paths.
 
 ## Verification
 
