@@ -129,4 +129,4 @@ calfail, no output was unknown after reset, and the worst cold start was 15.6 us
 Cold-start lock times of that run, band search included, from the model with the RTL. Over the
 divider's start offset at 122.5 MHz the lock time ranged from 7.34 to 9.43 us at tt, stayed at
 12.71 us at ss and ranged from 11.14 to 11.66 us at ff. With the
-planted neighbour slip the bench counted 5 failures (commit 17b99d4, 25 cases).
+planted neighbour slip the bench counted 8 failures of 32 cases (a patched copy of commit 820708a).
