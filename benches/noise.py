@@ -1,0 +1,529 @@
+"""Noise sources of the loop on the schematic, for the jitter estimate (noise bench)."""
+
+import json
+import subprocess
+import sys
+import time
+from math import pi
+
+import numpy as np
+
+from kettle import measure, netlist, raw, sim
+from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
+
+BOLTZMANN = 1.380649e-23
+STEP = 2.5e-12                  # 100 steps a VCO cycle
+SETTLED = 8e-9                  # tank settled after the start kick
+TAIL_STEP = 10.6e-9             # extra tail current switched on here, for the pushing
+PUSHED = (12.4e-9, 14.9e-9)     # frequency with the extra tail current
+PUSH_TAIL = 50e-6               # about 1.5 % of the tail current
+KICK_START = 15.6e-9
+KICKS = 20
+KICK_SPACING = 2.8e-9           # plus a random part of a period, so the kicks land at spread phases
+KICK_PEAK = 16e-3               # triangle of 5 ps a side: 80 fC, about 25 mrad at the ISF's peak
+KICK_EDGE = 5e-12
+KICK_SEED = 1
+AFTER_KICK = 1.8e-9             # the amplitude settles before the phase is read again
+FIT_WINDOW = 0.8e-9
+NOMINAL_PERIOD = 1 / 3.92e9
+HARMONICS = 3
+PHASES = 12                     # bias points over one cycle for the device noise
+NOISE_GRID = "dec 10 1e3 1e11"
+FLICKER_AT = 1e4                # flicker coefficient read here
+WHITE_AT = 1e9                  # white level read here
+HOLD_AT = (1e8, 2e8)            # the hold node must read the same capacitance at both
+REF_START = 2e-9
+GRID = np.logspace(3, 8, 101)   # the sources' PSDs are given on this grid, Hz
+CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the FLL pump's mirror input"
+# Lock points of the previous VCO (band, VTUNE); the model bench passes the real one to sources()
+FALLBACK_POINT = {"tt": (7, 0.85), "ss": (3, 0.85), "ff": (9, 0.85)}
+
+
+# NETLIST READING
+
+def subckt_lines(text, name):
+    """Statements of one subcircuit, lower case, continuations joined."""
+    lines, inside = [], False
+    for raw_line in text.lower().splitlines():
+        line = raw_line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            lines.append(line)
+        elif words[0] == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise netlist.NetlistError(f"subcircuit {name} not found")
+
+
+def instance(text, subckt, name):
+    """Model and key=value parameters of one instance inside SUBCKT."""
+    for line in subckt_lines(text, subckt)[1:]:
+        words = line.split()
+        if words[0] == name:
+            plain = [word for word in words[1:] if "=" not in word]
+            return plain[-1], [word for word in words[1:] if "=" in word]
+    raise netlist.NetlistError(f"{subckt} has no instance {name}")
+
+
+def vco_devices(context):
+    """The VCO's MOS devices on the tank nodes, its tail node, and the devices that feed the tail."""
+    devices = netlist.flatten(context.cells, "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco")
+    tank = [device for device in devices if {device.d, device.s} & {"vcop", "vcon"}]
+    if len(tank) < 2:
+        raise measure.MeasureError(f"found {len(tank)} devices on the tank nodes")
+    tails = {device.s for device in tank} - {"0", "vdd", "vcop", "vcon"}
+    if len(tails) != 1:
+        raise measure.MeasureError(f"no single tail node among the pairs' sources {sorted(tails)}")
+    tail = tails.pop()
+    feeding = [device for device in devices if device.d == tail and device not in tank]
+    if not feeding:
+        raise measure.MeasureError(f"no device feeds the tail node {tail}")
+    return tank, tail, feeding
+
+
+def sampler_nodes(context):
+    """Input and held node of the first sampler inside ks_sspd."""
+    text = (context.root / "cells" / "ks_sspd.spice").read_text()
+    pairs = []
+    for line in subckt_lines(text, "ks_sspd")[1:]:
+        plain = [word for word in line.split() if "=" not in word]
+        if plain[-1] == "ks_bootsw":
+            pairs.append((plain[1], plain[2]))
+    if len(pairs) != 2:
+        raise measure.MeasureError(f"ks_sspd holds {len(pairs)} samplers, expected 2")
+    return pairs[0]
+
+
+# DECKS
+
+def bits(band, vdd):
+    return "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
+
+
+def tank_deck(context, band, vtune, extra=""):
+    """VCO, coil and every load of the tank, the reference at rest (the SSPD holds), VTUNE held."""
+    return f"""{context.include('ks_sspd')}
+vdd vdd 0 {{vdd}}
+vrefsrc refsrc 0 dc 0 $ the reference at rest, at its mean
+rrefsrc refsrc refin 50 $ source impedance of the reference
+xref refin refck cklog vdd 0 ks_refbuf
+Cw_refck refck 0 30f $ wire estimate
+Clog_ck cklog 0 5f $ logic clock input, estimate
+{bits(band, context.vdd)}
+vtune_src vtune_src 0 {vtune}
+rtune vtune_src vtune 3k $ output resistance of the loop filter
+vctrl vctrl 0 {vtune} $ holds the disabled pump's output
+xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco
+xcoil vcop vcon 0 ks_coil
+Cw_vcop vcop 0 20f $ wire estimate
+Cw_vcon vcon 0 20f $ wire estimate
+xsspd vcop vcon refck 0 ibss vctrl vdd 0 ks_sspd
+xdiv2 vcop vcon 0 q2 q2b vdd 0 ks_div2
+xdiv16 q2 0 divck tap16 vdd 0 ks_div16
+Cw_divck divck 0 20f $ wire estimate
+Clog_tap tap16 0 5f $ logic counter input, estimate
+xout vcop vcon outp outn ibout vdd 0 ks_outbuf
+{ADC_LOAD}
+xbias ibvco ibss ibcp ibout vdd 0 ks_bias
+{CP_MIRROR}
+{extra}
+"""
+
+
+def kick_times(count=KICKS, seed=KICK_SEED):
+    """Kick instants: a fixed spacing plus a seeded random part of a period, so they cover the cycle."""
+    offsets = np.random.default_rng(seed).uniform(0, 1, count) * NOMINAL_PERIOD
+    return KICK_START + np.arange(count) * KICK_SPACING + offsets
+
+
+def kick_source(times, node="vcop"):
+    points = ["0 0"]
+    for t in times:
+        points += [f"{t - KICK_EDGE:.6e} 0", f"{t:.6e} {KICK_PEAK:g}", f"{t + KICK_EDGE:.6e} 0"]
+    return f"ikick 0 {node} pwl({' '.join(points)})"
+
+
+def replica(tag, model, params, volts):
+    """One device held at a bias point, its drain current through a sense source, read out at 1 V/A."""
+    d, g, s, b = volts
+    return "\n".join([
+        f"v{tag}d {tag}_d 0 {d:.5f}", f"v{tag}g {tag}_g 0 {g:.5f} ac 1", f"v{tag}s {tag}_s 0 {s:.5f}",
+        f"v{tag}b {tag}_b 0 {b:.5f}", f"v{tag}i {tag}_dd {tag}_d 0",
+        f"x{tag} {tag}_dd {tag}_g {tag}_s {tag}_b {model} {' '.join(params)}",
+        f"h{tag} {tag}_o 0 v{tag}i 1"])
+
+
+# MEASUREMENTS ON WAVES
+
+def phase_step(rise, fall, kick, before, after, stop):
+    """Phase shift in radians (positive: advanced) from a kick at KICK.
+
+    The crossings before and after are each fitted as a line in the half-period count, with one offset
+    for falling crossings shared by both, and the two lines are compared at the kick.
+    """
+    times, kinds, late = [], [], []
+    for start, end, flag in ((before, kick - KICK_EDGE, 0.0), (after, stop, 1.0)):
+        for edges, kind in ((rise, 0.0), (fall, 1.0)):
+            inside = edges[(edges >= start) & (edges <= end)]
+            times += list(inside)
+            kinds += [kind] * inside.size
+            late += [flag] * inside.size
+    times, kinds, late = np.array(times), np.array(kinds), np.array(late)
+    if np.count_nonzero(late == 0) < 4 or np.count_nonzero(late == 1) < 4:
+        raise measure.MeasureError(f"kick at {kick:.4g} s: fewer than 4 crossings on a side")
+    early = np.sort(times[late == 0])
+    half = np.median(np.diff(early))
+    count = np.round((times - early[0]) / half)
+    design = np.column_stack([1 - late, late, count * (1 - late), count * late, kinds])
+    (a0, a1, b0, b1, _), *_ = np.linalg.lstsq(design, times, rcond=None)
+    n = (kick - a0) / b0
+    delay = (a1 + b1 * n) - (a0 + b0 * n)
+    return -pi * delay / b0
+
+
+def isf_fourier(phases, values, harmonics=HARMONICS):
+    """Least-squares series c0 + sum(a_n cos nx + b_n sin nx) through scattered samples of one cycle."""
+    phases, values = np.asarray(phases, dtype=float), np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise measure.MeasureError("phases and values must be 1-D and equal in length")
+    if phases.size < 2 * harmonics + 3:
+        raise measure.MeasureError(f"{phases.size} samples for {harmonics} harmonics")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise measure.MeasureError("ISF samples hold nan or inf")
+    wrapped = np.sort(phases % (2 * pi))
+    gaps = np.diff(np.concatenate([wrapped, [wrapped[0] + 2 * pi]]))
+    if gaps.max() > 2 * pi / (harmonics + 1):
+        raise measure.MeasureError(f"the samples leave a gap of {gaps.max():.2f} rad in the cycle")
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return coefficients
+
+
+def isf_eval(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    result = np.full_like(phases, coefficients[0])
+    for n in range(1, (len(coefficients) - 1) // 2 + 1):
+        result += coefficients[2 * n - 1] * np.cos(n * phases) + coefficients[2 * n] * np.sin(n * phases)
+    return result
+
+
+def isf_from_kicks(t, diff, kicks, charge):
+    """ISF samples in rad/C from kicks of CHARGE at KICKS; phase 0 at the tank's rising zero crossing."""
+    rise = measure.crossings(t, diff, 0.0, "rise")
+    fall = measure.crossings(t, diff, 0.0, "fall")
+    phases, steps = [], []
+    for k, kick in enumerate(kicks):
+        before = rise[rise < kick]
+        if before.size < 2:
+            raise measure.MeasureError(f"kick {k}: no tank cycle before it")
+        period = before[-1] - before[-2]
+        stop = min(kicks[k + 1] - KICK_EDGE if k + 1 < len(kicks) else t[-1], kick + AFTER_KICK + FIT_WINDOW)
+        steps.append(phase_step(rise, fall, kick, kick - FIT_WINDOW, kick + AFTER_KICK, stop))
+        phases.append(2 * pi * ((kick - before[-1]) / period % 1.0))
+    return np.array(phases), np.array(steps) / charge
+
+
+def harmonic_weights(coefficients):
+    """Mean square of each harmonic of a series from isf_fourier: c0^2, then (a_n^2 + b_n^2)/2."""
+    weights = [coefficients[0] ** 2]
+    for n in range(1, (len(coefficients) - 1) // 2 + 1):
+        weights.append((coefficients[2 * n - 1] ** 2 + coefficients[2 * n] ** 2) / 2)
+    return np.array(weights)
+
+
+def on_grid(frequency, values, grid=GRID):
+    """Log-log interpolation of a spectrum."""
+    values = np.maximum(np.asarray(values, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(values)))
+
+
+def at(frequency, values, f):
+    return float(on_grid(frequency, values, np.array([f]))[0])
+
+
+# NGSPICE .NOISE
+
+def run_noise(context, name, body, analyses, minutes=10):
+    """Run one .noise for each (output node, input source) in one session, on the default solver.
+
+    Returns (frequency, output noise in unit^2/Hz, gain from the input source) for each.
+    """
+    folder = context.folder
+    deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
+    rawfile.unlink(missing_ok=True)
+    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"',
+             ".param MC_MM_SWITCH=0", f'.include "{context.netlist}"', body, ".control",
+             "set num_threads=1", "set filetype=binary"]
+    lines += [f"noise v({output}) {source} {NOISE_GRID}" for output, source in analyses]
+    lines += [f"write {rawfile.name} " + " ".join(f"noise{2 * k + 1}.all" for k in range(len(analyses))),
+              ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise sim.SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if sim.ERROR_LINE.search(line)]
+    if done.returncode != 0 or bad:
+        raise sim.SimulationError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); "
+                                  f"see {log}")
+    if not rawfile.exists():
+        raise sim.SimulationError(f"{name}: ngspice wrote no {rawfile.name}; see {log}")
+    plots = raw.read_plots(rawfile)
+    if len(plots) != len(analyses):
+        raise sim.SimulationError(f"{name}: {len(plots)} noise plots for {len(analyses)} analyses; see {log}")
+    results = []
+    for plot in plots:
+        frequency = np.real(plot["frequency"])
+        output = np.real(plot["onoise_spectrum"]) ** 2
+        referred = np.real(plot["inoise_spectrum"]) ** 2
+        if not (np.all(np.isfinite(output)) and np.all(output > 0) and np.all(referred > 0)):
+            raise measure.MeasureError(f"{name}: a noise spectrum holds nan, inf or zero")
+        results.append((frequency, output, np.sqrt(output / referred)))
+    return results
+
+
+# THE SOURCES
+
+def kicked_tank(context, band, vtune, tail, probes):
+    """One transient: the settled tank, a step of tail current for the pushing, then the charge kicks."""
+    kicks = kick_times()
+    stop = kicks[-1] + AFTER_KICK + FIT_WINDOW + 0.1e-9
+    extra = f"{kick_source(kicks)}\niinjt 0 {tail} pwl(0 0 {TAIL_STEP:.4e} 0 {TAIL_STEP + 50e-12:.4e} {PUSH_TAIL:g})"
+    body = tank_deck(context, band, vtune, extra) + f".option klu\n.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+    waves = sim.run(context, "isf", body, saves=probes)
+    t = waves["time"]
+    diff = waves["v(vcop)"] - waves["v(vcon)"]
+    f_vco = measure.frequency(t, diff, start=SETTLED, stop=TAIL_STEP, level=0.0)
+    f_pushed = measure.frequency(t, diff, start=PUSHED[0], stop=PUSHED[1], level=0.0)
+    phases, isf = isf_from_kicks(t, diff, kicks, KICK_PEAK * KICK_EDGE)
+    return waves, f_vco, (f_pushed - f_vco) / PUSH_TAIL, phases, isf
+
+
+def tank_device_noise(context, waves, tank, feeding):
+    """.noise of each tank device held at PHASES bias points over one settled cycle, and of the tail
+    devices at their mean bias, and of the coil shorted."""
+    t = waves["time"]
+    diff = waves["v(vcop)"] - waves["v(vcon)"]
+    rise = measure.crossings(t, diff, 0.0, "rise")
+    rise = rise[(rise > SETTLED) & (rise < TAIL_STEP)]
+    if rise.size < 2:
+        raise measure.MeasureError("no settled tank cycle before the tail step")
+    start, end = rise[-2], rise[-1]
+    instants = start + (np.arange(PHASES) + 0.5) / PHASES * (end - start)
+    in_cycle = (t >= start) & (t <= end)
+
+    lines, analyses, roles = [], [], []
+    for device in tank + feeding:
+        model, params = instance(context.cells, "ks_vco", device.name.split(".", 1)[1])
+        points = range(PHASES) if device in tank else [None]
+        for j in points:
+            if j is None:
+                volts = [float(np.mean(measure.node_voltage(waves, node)[in_cycle])) for node in device[1:]]
+            else:
+                volts = [float(np.interp(instants[j], t, measure.node_voltage(waves, node))) for node in device[1:]]
+            tag = f"r{len(roles)}"
+            lines.append(replica(tag, model, params, volts))
+            analyses.append((f"{tag}_o", f"v{tag}g"))
+            roles.append((device, j))
+    # the coil's short-circuit noise as a differential current, (i_P - i_N) / 2
+    lines.append("""vcoilp coil_p 0 dc 0 ac 1
+vcoiln coil_n 0 dc 0
+xcoilnoise coil_p coil_n 0 ks_coil
+hcoil1 coil_o coil_x vcoilp 0.5
+hcoil2 coil_x 0 vcoiln -0.5""")
+    analyses.append(("coil_o", "vcoilp"))
+    spectra = run_noise(context, "devices", "\n".join(lines), analyses)
+    return roles, spectra[:-1], spectra[-1]
+
+
+def vco_noise(isf, f_vco, k_tail, roles, spectra, coil):
+    """Free-running VCO phase noise (rad^2/Hz, one-sided) on GRID: tank devices, coil, tail devices.
+
+    Tank devices: h(phase)^2 times the white noise at each bias point, averaged over the cycle, and the
+    flicker through the cycle average of h times its root (Hajimiri and Lee). A device on VCON sees the
+    ISF half a cycle on. The coil is folded from each harmonic of the differential ISF; the tail
+    devices' current moves the frequency by the measured pushing.
+    """
+    omega = 2 * pi * GRID
+    per_device, tail_psd, tail_gm = {}, np.zeros_like(GRID), 0.0
+    for (device, j), (frequency, psd, gain) in zip(roles, spectra):
+        if j is None:
+            tail_psd += on_grid(frequency, psd)
+            tail_gm += at(frequency, gain, 1e6)
+            continue
+        phase = 2 * pi * (j + 0.5) / PHASES + (0 if "vcop" in (device.d, device.s) else pi)
+        h = float(isf_eval(isf, [phase])[0])
+        white = at(frequency, psd, WHITE_AT)
+        flicker = max(at(frequency, psd, FLICKER_AT) - white, 0.0) * FLICKER_AT
+        entry = per_device.setdefault(device.name, {"white": 0.0, "flicker_root": 0.0})
+        entry["white"] += h ** 2 * white / PHASES
+        entry["flicker_root"] += h * np.sqrt(flicker) / PHASES
+    white = sum(entry["white"] for entry in per_device.values())
+    flicker = sum(entry["flicker_root"] ** 2 for entry in per_device.values())
+    devices = white / omega ** 2 + flicker / GRID / omega ** 2
+
+    samples = np.linspace(0, 2 * pi, 720, endpoint=False)
+    differential = isf_fourier(samples, isf_eval(isf, samples) - isf_eval(isf, samples + pi))
+    weights = harmonic_weights(differential)
+    folded = sum(weights[n] * at(*coil[:2], n * f_vco) for n in range(1, len(weights)))
+    return devices, folded / omega ** 2, k_tail ** 2 * tail_psd / GRID ** 2, tail_gm, per_device
+
+
+def rest_noise(context, band, vtune, hold, sampler_mean, bias_gate):
+    """.noise with the loop at rest: the tail devices' gate, the reference buffer's first stage, the
+    hold node's impedance, and the pump switched on (fed by its own bias block, and by a noiseless copy
+    of that bias current)."""
+    body = tank_deck(context, band, vtune)
+    body = body.replace("vrefsrc refsrc 0 dc 0", "vrefsrc refsrc 0 dc 0 ac 1")
+    body = body.replace("rrefsrc refsrc refin 50", "rrefsrc refsrc refin 50 noisy=0")
+    body += f"""iin 0 ibvco dc 0 ac 1
+ihold 0 xsspd.{hold} dc 0 ac 1
+vhp hp_on 0 {sampler_mean:.5f}
+vhn hn_on 0 {sampler_mean:.5f} ac 1
+vpump pump_on 0 {{vdd}}
+xbias2 bias2_vco bias2_ss bias2_cp bias2_out vdd 0 ks_bias
+xload2v bias2_vco bias2_vco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ stand-in for the VCO's bias input
+xload2c bias2_cp bias2_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stand-in for the FLL pump's input
+xload2o bias2_out bias2_out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stand-in for the CML tail input
+vsense_ss bias2_ss ibss_a 0
+xpumpa hp_on hn_on pump_on pump_on ibss_a vctrl_a vdd 0 ks_sscp
+vouta vctrl_a 0 {vtune}
+hpumpa pumpa_o 0 vouta 1
+fcopy 0 ibss_b vsense_ss 1
+xpumpb hp_on hn_on pump_on pump_on ibss_b vctrl_b vdd 0 ks_sscp
+voutb vctrl_b 0 {vtune}
+hpumpb pumpb_o 0 voutb 1
+"""
+    return run_noise(context, "rest", body, [(bias_gate, "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
+                                             ("pumpa_o", "vhn"), ("pumpb_o", "vhn")])
+
+
+def refbuf_slope(context):
+    """Slope of the buffer's first stage through its rest level, at the edges that make REFCK rise."""
+    stop = REF_START + 2.6 * REF_PERIOD
+    body = f"""vdd vdd 0 {{vdd}}
+{reference(start=REF_START)}
+xref refin refck cklog vdd 0 ks_refbuf
+xpul refck samp pump vdd 0 ks_pulser
+Cw_refck refck 0 30f $ wire estimate
+Cpfd_ck refck 0 5f $ PFD clock pin, estimate
+Clog_ck cklog 0 5f $ logic clock input, estimate
+.option klu
+.tran 2e-12 {stop:.6e} 0 2e-12
+"""
+    waves = sim.run(context, "refbuf", body, saves=("v(xref.a1)", "v(refck)"))
+    t, a1 = waves["time"], waves["v(xref.a1)"]
+    rest = float(np.mean(a1[t < 0.9 * REF_START]))
+    refck_rise = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
+    a1_cross = measure.crossings(t, a1, rest, "both")
+    slope = np.gradient(a1, t)
+    slopes = []
+    for edge in refck_rise:
+        before = a1_cross[a1_cross < edge]
+        if before.size:
+            slopes.append(abs(float(np.interp(before[-1], t, slope))))
+    if not slopes:
+        raise measure.MeasureError("refbuf: no first-stage crossing before a REFCK rise")
+    return float(np.mean(slopes)), waves["_seconds"]
+
+
+def sources(context, band, vtune):
+    """Every noise source of the loop at this corner, band and VTUNE, as PSDs at its injection point.
+
+    An estimate: ngspice has no periodic noise analysis, so the VCO's noise comes from its impulse
+    sensitivity (charge kicks in one transient) and .noise of its devices at bias points over the cycle.
+    """
+    seconds = {}
+    tank, tail, feeding = vco_devices(context)
+    sampler_in, hold = sampler_nodes(context)
+    probes = sorted({f"v({node})" for device in tank + feeding for node in device[1:] if node != "0"}
+                    | {"v(vcop)", "v(vcon)", f"v(xsspd.{sampler_in})"})
+
+    waves, f_vco, k_tail, phases, samples = kicked_tank(context, band, vtune, tail, probes)
+    seconds["isf"] = waves["_seconds"]
+    isf = isf_fourier(phases, samples)
+    residual = float(np.std(samples - isf_eval(isf, phases)) / np.sqrt(np.mean(samples ** 2)))
+    t = waves["time"]
+    settled = (t > SETTLED) & (t < TAIL_STEP)
+    diff = (waves["v(vcop)"] - waves["v(vcon)"])[settled]
+    sampler_mean = float(np.mean(measure.node_voltage(waves, f"xsspd.{sampler_in}")[settled]))
+
+    started = time.monotonic()
+    roles, spectra, coil = tank_device_noise(context, waves, tank, feeding)
+    devices, coil_psd, tail_psd, tail_gm, per_device = vco_noise(isf, f_vco, k_tail, roles, spectra, coil)
+    seconds["devices"] = time.monotonic() - started
+
+    started = time.monotonic()
+    gate, a1, hold_z, pump_fed, pump_clean = rest_noise(context, band, vtune, hold, sampler_mean, feeding[0].g)
+    seconds["rest"] = time.monotonic() - started
+
+    # bias: noise on the tail devices' gate (bias block, the VCO's mirror and its filter) into tail current
+    bias_psd = (k_tail * tail_gm) ** 2 * on_grid(gate[0], gate[1]) / GRID ** 2
+
+    caps = [1 / (2 * pi * f * at(hold_z[0], hold_z[2], f)) for f in HOLD_AT]
+    if abs(caps[1] / caps[0] - 1) > 0.1:
+        raise measure.MeasureError(f"hold node is not capacitive: {caps[0]:.3g} F and {caps[1]:.3g} F")
+    c_hold = caps[0]
+    kelvin = context.temp + 273.15
+    gm = at(pump_clean[0], pump_clean[2], 1e6)
+    pump_psd = on_grid(*pump_clean[:2])
+    bias_pump_psd = np.maximum(on_grid(*pump_fed[:2]) - pump_psd, 0.0)
+
+    a1_rms = float(np.sqrt(np.trapezoid(a1[1], a1[0])))
+    slope, seconds["refbuf"] = refbuf_slope(context)
+
+    return {
+        "corner": context.corner, "temperature_k": kelvin, "band": band, "vtune": vtune,
+        "f_vco_hz": f_vco, "f_hz": list(GRID),
+        "vco_devices": {"point": "vco", "psd": list(devices)},
+        "vco_coil": {"point": "vco", "psd": list(coil_psd)},
+        "vco_tail": {"point": "vco", "psd": list(tail_psd)},
+        "bias_vco": {"point": "vco", "psd": list(bias_psd)},
+        "pump": {"point": "pump", "on_psd": list(pump_psd)},
+        "bias_pump": {"point": "pump", "on_psd": list(bias_pump_psd)},
+        "sampler": {"point": "ref", "variance_v2": 2 * BOLTZMANN * kelvin / c_hold, "gm_a_per_v": gm},
+        "refbuf": {"point": "ref", "jitter_s": a1_rms / slope},
+        "resistors": {"point": "vtune", "temperature_k": kelvin},
+        "details": {
+            "isf_rad_per_c": list(isf), "isf_fit_residual": residual, "kicks": len(phases),
+            "kick_charge_c": KICK_PEAK * KICK_EDGE, "tank_amplitude_v": float(np.ptp(diff) / 2),
+            "k_tail_hz_per_a": k_tail, "tail_gm_a_per_v": tail_gm, "devices": per_device,
+            "c_hold_f": c_hold, "sampler_input_v": sampler_mean, "gm_sscp_a_per_v": gm,
+            "refbuf_a1_noise_v": a1_rms, "refbuf_a1_slope_v_per_s": slope, "seconds": seconds,
+        },
+    }
+
+
+# THE BENCH
+
+def main():
+    context = sim.Context()
+    band, vtune = FALLBACK_POINT.get(context.corner, (7, 0.85))
+    found = sources(context, band, vtune)
+    (context.folder / "noise_sources.json").write_text(json.dumps(found, indent=1))
+    vco = sum(np.array(found[name]["psd"]) for name in ("vco_devices", "vco_coil", "vco_tail"))
+    sim.figure("f_vco_ghz", found["f_vco_hz"] / 1e9)
+    sim.figure("vco_pn_1mhz_dbc", 10 * np.log10(at(GRID, vco / 2, 1e6)))
+    sim.figure("sampler_ktc_uv", np.sqrt(found["sampler"]["variance_v2"]) * 1e6)
+    sim.figure("refbuf_jitter_fs", found["refbuf"]["jitter_s"] * 1e15)
+    for name in ("vco_devices", "vco_coil", "vco_tail", "bias_vco"):
+        level = 10 * np.log10(at(GRID, np.array(found[name]["psd"]) / 2, 1e6))
+        print(f"{name}: L(1 MHz) {level:.1f} dBc/Hz", file=sys.stderr)
+    print(json.dumps(found["details"], indent=1), file=sys.stderr)
+
+
+if __name__ == "__main__":
+    sim.bench("noise", main)

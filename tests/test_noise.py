@@ -1,0 +1,210 @@
+"""Jitter integral, source conversions and ISF extraction on signals with known answers."""
+
+from math import pi
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from benches import noise as bench
+from kettle.measure import MeasureError
+from model import noise
+
+F_VCO = 3.92e9
+F_REF = F_VCO / 32
+BAND = noise.BAND[1] - noise.BAND[0]
+GRID = list(np.logspace(3, 8, 51))
+
+
+class Params:
+    """The few fitted parameters that the estimate reads."""
+    f_ref = F_REF
+    window_s = 0.4e-9
+    r, c1, c2, r3, c3 = 5.9e3, 75e-12, 2.5e-12, 6.6e3, 0.5e-12
+
+    def __init__(self, kss=-3.5e-6):
+        self._kss = kss
+
+    def f_vco(self, band, vtune):
+        return F_VCO
+
+    def kss(self, vtune):
+        return self._kss
+
+
+def unity(params, band, vtune, freqs):
+    return {point: np.ones(np.size(freqs), dtype=complex) for point in noise.POINTS_OF}
+
+
+def second_order(wn=2 * pi * 2e6, zeta=0.7):
+    """Closed-form type-II loop: H from the reference, 1 - H from the VCO."""
+    def closed(f):
+        s = 2j * pi * np.asarray(f, dtype=float)
+        return (2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+
+    def transfers(params, band, vtune, freqs):
+        h = closed(freqs)
+        return {"ref": h, "vco": 1 - h, "pump": 0 * h, "vtune": 0 * h}
+    return transfers, closed
+
+
+def white(point, level):
+    return {"f_hz": GRID, "source": {"point": point, "psd": [level] * len(GRID)}}
+
+
+# INTEGRAL
+
+def test_white_phase_noise_integrates_to_closed_form():
+    level = 1e-14
+    rms, by_source = noise.jitter(Params(), 7, 0.85, white("vco", level), unity)
+    assert rms == pytest.approx(np.sqrt(level * BAND) / (2 * pi * F_VCO), rel=1e-3)
+    assert by_source["source"] == pytest.approx(rms)
+
+
+def test_twice_the_noise_reads_root_two_more():
+    single, _ = noise.jitter(Params(), 7, 0.85, white("vco", 1e-14), unity)
+    double, _ = noise.jitter(Params(), 7, 0.85, white("vco", 2e-14), unity)
+    assert double / single == pytest.approx(np.sqrt(2), rel=1e-6)
+
+
+def test_sources_add_in_power():
+    sources = {"f_hz": GRID, "one": {"point": "vco", "psd": [1e-14] * len(GRID)},
+               "two": {"point": "ref", "psd": [3e-14] * len(GRID)}}
+    rms, by_source = noise.jitter(Params(), 7, 0.85, sources, unity)
+    assert rms == pytest.approx(np.hypot(by_source["one"], by_source["two"]))
+    assert by_source["two"] / by_source["one"] == pytest.approx(np.sqrt(3), rel=1e-6)
+
+
+def test_reference_noise_through_a_second_order_loop():
+    transfers, closed = second_order()
+    level = 1e-13
+    rms, _ = noise.jitter(Params(), 7, 0.85, white("ref", level), transfers)
+    area, _ = quad(lambda f: abs(closed(f)) ** 2, *noise.BAND, limit=200)
+    assert rms == pytest.approx(np.sqrt(level * area) / (2 * pi * F_VCO), rel=2e-3)
+
+
+def test_vco_noise_is_high_passed():
+    transfers, closed = second_order()
+    level = 1e-2                                    # S(f) = level / f^2
+    sources = {"f_hz": GRID, "vco": {"point": "vco", "psd": list(level / np.array(GRID) ** 2)}}
+    rms, _ = noise.jitter(Params(), 7, 0.85, sources, transfers)
+    area, _ = quad(lambda f: abs(1 - closed(f)) ** 2 * level / f ** 2, *noise.BAND, limit=200)
+    assert rms == pytest.approx(np.sqrt(area) / (2 * pi * F_VCO), rel=2e-3)
+
+
+# SOURCE CONVERSIONS
+
+@pytest.mark.parametrize("kss", [-3.5e-6, 3.5e-6])
+def test_sampled_voltage_refers_through_the_pump_gain(kss):
+    variance, gm = 5e-7, 2.5e-4
+    sources = {"f_hz": GRID, "sampler": {"point": "ref", "variance_v2": variance, "gm_a_per_v": gm}}
+    rms, _ = noise.jitter(Params(kss), 7, 0.85, sources, unity)
+    duty = Params.window_s * F_REF
+    sigma = np.sqrt(variance) * gm * duty / abs(kss)
+    assert rms == pytest.approx(np.sqrt(2 * sigma ** 2 / F_REF * BAND) / (2 * pi * F_VCO), rel=1e-3)
+
+
+def test_reference_jitter_is_sampled_white():
+    sigma_t = 50e-15
+    sources = {"f_hz": GRID, "refbuf": {"point": "ref", "jitter_s": sigma_t}}
+    rms, _ = noise.jitter(Params(), 7, 0.85, sources, unity)
+    assert rms == pytest.approx(sigma_t * np.sqrt(2 * BAND / F_REF), rel=1e-3)
+
+
+def test_pump_white_noise_scales_with_the_duty():
+    level = 1e-22
+    sources = {"f_hz": GRID, "pump": {"point": "pump", "on_psd": [level] * len(GRID)}}
+    psd = noise.input_psd(Params(), 7, 0.85, sources, "pump", np.array([1e5, 1e6]))
+    assert psd == pytest.approx(level * Params.window_s * F_REF, rel=1e-6)
+
+
+def test_filter_resistors_mid_band():
+    params = Params()
+    params.c1, params.c2, params.c3 = 1e-6, 1e-18, 1e-18
+    kelvin = 300.0
+    psd = noise.filter_noise(params, kelvin, [1e6])
+    assert psd[0] == pytest.approx(4 * noise.BOLTZMANN * kelvin * (params.r + params.r3), rel=1e-3)
+
+
+def test_filter_resistors_at_low_frequency_divide_by_the_capacitors():
+    params = Params()
+    kelvin = 300.0
+    psd = noise.filter_noise(params, kelvin, [1.0])
+    total = params.c1 + params.c2 + params.c3
+    expected = params.r * (params.c1 / total) ** 2 + params.r3 * ((params.c1 + params.c2) / total) ** 2
+    assert psd[0] == pytest.approx(4 * noise.BOLTZMANN * kelvin * expected, rel=1e-3)
+
+
+# MISSING OR GARBLED INPUT
+
+@pytest.mark.parametrize("sources", [
+    {},
+    {"f_hz": GRID, "vco": {"point": "vco"}},
+    {"f_hz": GRID, "vco": {"point": "vco", "psd": [float("nan")] * len(GRID)}},
+    {"f_hz": GRID, "vco": {"point": "vco", "psd": [1e-14] * 3}},
+    {"f_hz": GRID, "vco": {"point": "tank", "psd": [1e-14] * len(GRID)}},
+    {"f_hz": GRID[12:], "vco": {"point": "vco", "psd": [1e-14] * len(GRID[12:])}},
+    {"f_hz": GRID, "sampler": {"point": "ref", "variance_v2": 5e-7}},
+    {"f_hz": GRID, "refbuf": {"point": "ref", "jitter_s": -1e-15}},
+])
+def test_missing_or_garbled_sources_fail(sources):
+    with pytest.raises(MeasureError):
+        noise.jitter(Params(), 7, 0.85, sources, unity)
+
+
+# ISF EXTRACTION
+
+def synthetic_tank(isf, charge, kicks, step=2.5e-12):
+    """A sine whose phase jumps by charge x isf(phase) at each kick, phase 0 at its rising zero crossing."""
+    t = np.arange(0, kicks[-1] + 3e-9, step)
+    phase = 2 * pi * F_VCO * t
+    for kick in kicks:
+        now = np.interp(kick, t, phase)
+        phase = phase + np.where(t >= kick, charge * isf(now % (2 * pi)), 0.0)
+    return t, np.sin(phase)
+
+
+@pytest.mark.parametrize("scale", [1.0, -1.0, 2.0])
+def test_isf_extraction_recovers_a_known_sensitivity(scale):
+    def isf(x):
+        return scale * (3e11 * np.cos(x + 0.4) + 2e10 + 5e10 * np.sin(2 * x))
+
+    kicks = bench.kick_times()
+    charge = bench.KICK_PEAK * bench.KICK_EDGE
+    t, v = synthetic_tank(isf, charge, kicks)
+    phases, samples = bench.isf_from_kicks(t, v, kicks, charge)
+    assert samples == pytest.approx(isf(phases), abs=0.02 * 3e11 * abs(scale))
+    coefficients = bench.isf_fourier(phases, samples)
+    expected = scale * np.array([2e10, 3e11 * np.cos(0.4), -3e11 * np.sin(0.4), 0, 5e10, 0, 0])
+    assert coefficients == pytest.approx(expected, abs=0.01 * 3e11 * abs(scale))
+
+
+def test_a_late_crossing_reads_as_a_phase_lag():
+    period = 1 / F_VCO
+    rise = np.arange(40) * period
+    fall = rise + period / 2
+    kick = 10.3 * period
+    delay = 1e-13
+    rise = np.where(rise > kick, rise + delay, rise)
+    fall = np.where(fall > kick, fall + delay, fall)
+    step = bench.phase_step(rise, fall, kick, kick - 3e-9 * 0.26, kick + 1e-9, kick + 2e-9)
+    assert step == pytest.approx(-2 * pi * F_VCO * delay, rel=1e-6)
+
+
+def test_harmonic_weights():
+    weights = bench.harmonic_weights(np.array([2.0, 3.0, 4.0, 0.0, 1.0]))
+    assert weights == pytest.approx([4.0, 12.5, 0.5])
+
+
+@pytest.mark.parametrize("phases", [np.linspace(0, 2 * pi, 6, endpoint=False), np.linspace(0, 3.0, 20)])
+def test_isf_fit_refuses_too_few_or_one_sided_kicks(phases):
+    with pytest.raises(MeasureError):
+        bench.isf_fourier(phases, np.cos(phases))
+
+
+def test_isf_fit_refuses_nan():
+    phases = np.linspace(0, 2 * pi, 20, endpoint=False)
+    values = np.cos(phases)
+    values[3] = np.nan
+    with pytest.raises(MeasureError):
+        bench.isf_fourier(phases, values)
