@@ -14,8 +14,6 @@ from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 BOLTZMANN = 1.380649e-23
 STEP = 2.5e-12                  # 100 steps a VCO cycle
 SETTLED = 8e-9                  # tank settled after the start kick
-TAIL_STEP = 10.6e-9             # extra tail current switched on here, for the pushing
-PUSHED = (12.4e-9, 14.9e-9)     # frequency with the extra tail current
 PUSH_TAIL = 50e-6               # about 1.5 % of the tail current
 KICK_START = 15.6e-9
 KICKS = 20
@@ -134,6 +132,7 @@ xout vcop vcon outp outn ibout vdd 0 ks_outbuf
 {ADC_LOAD}
 xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 {CP_MIRROR}
+ikick_start vcop vcon pulse(0 10m 0.5n 10p 10p 20p 1) $ starts the tank, 0.2 pC
 {extra}
 """
 
@@ -298,18 +297,26 @@ def run_noise(context, name, body, analyses, minutes=10):
 # THE SOURCES
 
 def kicked_tank(context, band, vtune, tail, probes):
-    """One transient: the settled tank, a step of tail current for the pushing, then the charge kicks."""
+    """The settled tank and then the charge kicks in one transient; the pushing from a second run, up to
+    the first kick, with more tail current (the tank's frequency still drifts, alike in both runs)."""
     kicks = kick_times()
     stop = kicks[-1] + AFTER_KICK + FIT_WINDOW + 0.1e-9
-    extra = f"{kick_source(kicks)}\niinjt 0 {tail} pwl(0 0 {TAIL_STEP:.4e} 0 {TAIL_STEP + 50e-12:.4e} {PUSH_TAIL:g})"
-    body = tank_deck(context, band, vtune, extra) + f".option klu\n.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-    waves = sim.run(context, "isf", body, saves=probes)
-    t = waves["time"]
-    diff = waves["v(vcop)"] - waves["v(vcon)"]
-    f_vco = measure.frequency(t, diff, start=SETTLED, stop=TAIL_STEP, level=0.0)
-    f_pushed = measure.frequency(t, diff, start=PUSHED[0], stop=PUSHED[1], level=0.0)
+    extra = f"{kick_source(kicks)}\niinjt 0 {tail} dc 0"
+    body = tank_deck(context, band, vtune, extra) + ".option klu\n"
+    waves = sim.run(context, "isf", body + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n", saves=probes)
+    pushed = sim.run(context, "push", body.replace(f"iinjt 0 {tail} dc 0", f"iinjt 0 {tail} dc {PUSH_TAIL:g}") +
+                     f".tran {STEP:.3e} {KICK_START:.6e} 0 {STEP:.3e}\n", saves=("v(vcop)", "v(vcon)"))
+    frequencies = []
+    for run in (waves, pushed):
+        t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
+        early, late = (abs(diff[(t > start) & (t < start + 1e-9)]).max() for start in (SETTLED, KICK_START - 1.1e-9))
+        if abs(early / late - 1) > 0.02:
+            raise measure.MeasureError(f"tank not settled from {SETTLED:.3g} s: amplitude {early:.3f} V, then {late:.3f} V")
+        frequencies.append(measure.frequency(t, diff, start=SETTLED, stop=KICK_START - KICK_EDGE, level=0.0))
+    t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
     phases, isf = isf_from_kicks(t, diff, kicks, KICK_PEAK * KICK_EDGE)
-    return waves, f_vco, (f_pushed - f_vco) / PUSH_TAIL, phases, isf
+    seconds = waves["_seconds"] + pushed["_seconds"]
+    return waves, frequencies[0], (frequencies[1] - frequencies[0]) / PUSH_TAIL, phases, isf, seconds
 
 
 def tank_device_noise(context, waves, tank, feeding):
@@ -318,9 +325,9 @@ def tank_device_noise(context, waves, tank, feeding):
     t = waves["time"]
     diff = waves["v(vcop)"] - waves["v(vcon)"]
     rise = measure.crossings(t, diff, 0.0, "rise")
-    rise = rise[(rise > SETTLED) & (rise < TAIL_STEP)]
+    rise = rise[(rise > SETTLED) & (rise < KICK_START)]
     if rise.size < 2:
-        raise measure.MeasureError("no settled tank cycle before the tail step")
+        raise measure.MeasureError("no settled tank cycle before the kicks")
     start, end = rise[-2], rise[-1]
     instants = start + (np.arange(PHASES) + 0.5) / PHASES * (end - start)
     in_cycle = (t >= start) & (t <= end)
@@ -386,7 +393,7 @@ def rest_noise(context, band, vtune, hold, sampler_mean, bias_gate):
     """.noise with the loop at rest: the tail devices' gate, the reference buffer's first stage, the
     hold node's impedance, and the pump switched on (fed by its own bias block, and by a noiseless copy
     of that bias current)."""
-    body = tank_deck(context, band, vtune)
+    body = tank_deck(context, band, vtune).replace("ikick_start", "* ikick_start")
     body = body.replace("vrefsrc refsrc 0 dc 0", "vrefsrc refsrc 0 dc 0 ac 1")
     body = body.replace("rrefsrc refsrc refin 50", "rrefsrc refsrc refin 50 noisy=0")
     body += f"""iin 0 ibvco dc 0 ac 1
@@ -452,12 +459,11 @@ def sources(context, band, vtune):
     probes = sorted({f"v({node})" for device in tank + feeding for node in device[1:] if node != "0"}
                     | {"v(vcop)", "v(vcon)", f"v(xsspd.{sampler_in})"})
 
-    waves, f_vco, k_tail, phases, samples = kicked_tank(context, band, vtune, tail, probes)
-    seconds["isf"] = waves["_seconds"]
+    waves, f_vco, k_tail, phases, samples, seconds["isf"] = kicked_tank(context, band, vtune, tail, probes)
     isf = isf_fourier(phases, samples)
     residual = float(np.std(samples - isf_eval(isf, phases)) / np.sqrt(np.mean(samples ** 2)))
     t = waves["time"]
-    settled = (t > SETTLED) & (t < TAIL_STEP)
+    settled = (t > SETTLED) & (t < KICK_START)
     diff = (waves["v(vcop)"] - waves["v(vcon)"])[settled]
     sampler_mean = float(np.mean(measure.node_voltage(waves, f"xsspd.{sampler_in}")[settled]))
 
