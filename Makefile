@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff clean
+.PHONY: setup loop test pytest signoff crossings model-fit clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,31 @@ signoff:
 	    signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Each block's shortest bench once at each crossing of the ranges; recorded in doc/crossings.md
+CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := vco pfd sspd
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.log 2>&1 \
+	        && grep -E '^\S+ = ' build/crossings/$$corner-$$bench.log || echo "FAILED: see build/crossings/$$corner-$$bench.log"; \
+	done; done
+
+# Fitted loop parameters from the last model bench run at each corner, for the logic bench
+FIT_CORNERS ?= tt ss ff
+FIT_RUNS := build/signoff/kettle.sim.model/spec/model
+model-fit:
+	@for corner in $(FIT_CORNERS); do \
+	    fit=$(FIT_RUNS)/$$corner/fit.json; \
+	    test -f $$fit || { echo "no $$fit: run signoff sim signoff/kettle.toml model --corner $$corner"; exit 1; }; \
+	    $(PYTHON) -c "import sys; from model.params import LoopParams; p = LoopParams.from_json(sys.argv[1]); \
+	        p.generated_by = 'model bench at ' + sys.argv[2] + ' (signoff sim, commit ' + sys.argv[3] + '), copied by make model-fit'; \
+	        p.to_json(sys.argv[4])" $$fit $$corner $$(git rev-parse --short HEAD) model/corners/$$corner.json || exit 1; \
+	    echo "model/corners/$$corner.json from $$fit"; \
+	done
 
 clean:
 	rm -rf build

@@ -122,3 +122,9 @@ def jitter(params, band, vtune, sources, transfers=None):
     print(f"jitter estimate (model with .noise and simulated sensitivities, not a noise simulation), "
           f"{BAND[0] / 1e3:g} kHz-{BAND[1] / 1e6:g} MHz: {rms * 1e15:.0f} fs rms; {shares} fs", file=sys.stderr)
     return rms, by_source
+
+
+def sources(context, params, band, vtune):
+    """The noise sources measured at the model's lock point through this run's netlist (benches.noise)."""
+    from benches import noise as bench
+    return bench.sources(context, band, vtune)
