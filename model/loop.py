@@ -10,8 +10,7 @@ from scipy.optimize import brentq
 # Pump outputs stop this far from the rails: the node can't be pulled past a supply
 RAIL_MARGIN = 0.0
 
-# Band search windows (clk = fref/2) for the four bits, then the neighbour band
-SEARCH_WINDOWS = (16, 32, 64, 128)
+# Band search: the last count window, clk periods (clk = fref/2)
 NEIGHBOUR_WINDOW = 128
 TAP_DIVIDE = 16
 
@@ -282,28 +281,17 @@ def settle_cycles(params, band, vtune, phase0, limit, most=20000):
 
 # BAND SEARCH
 
-def count(params, band, vtune, f_ref, window):
-    """TAP16 rising edges in WINDOW periods of clk (fref/2)."""
-    return int(np.floor(params.f_vco(band, vtune) / TAP_DIVIDE * window * 2 / f_ref))
+def count(params, band, vtune, f_ref, window=NEIGHBOUR_WINDOW):
+    """TAP16 rising edges in WINDOW periods of clk (fref/2), at most one off by the window's phase."""
+    return params.f_vco(band, vtune) / TAP_DIVIDE * window * 2 / f_ref
 
 
 def search(params, f_ref, vtune=None):
-    """Binary search over the bands with growing windows, then the neighbour, keeping the nearer count."""
+    """The band whose count at the preset VTUNE lies nearest the target: where the binary search and the
+    walk to the neighbour that crosses the target end."""
     vtune = params.vdd / 2 if vtune is None else vtune
-    bands = sorted(params.bands)
-    band = 0
-    for bit, window in zip(range(3, -1, -1), SEARCH_WINDOWS):
-        trial = band | 1 << bit
-        if trial in params.bands and count(params, trial, vtune, f_ref, window) >= 4 * window:
-            band = trial   # still fast: keep the capacitance
     target = 4 * NEIGHBOUR_WINDOW
-    best = band
-    for neighbour in (band - 1, band + 1):
-        if neighbour in bands:
-            if abs(count(params, neighbour, vtune, f_ref, NEIGHBOUR_WINDOW) - target) < \
-                    abs(count(params, best, vtune, f_ref, NEIGHBOUR_WINDOW) - target):
-                best = neighbour
-    return best
+    return min(sorted(params.bands), key=lambda band: abs(count(params, band, vtune, f_ref) - target))
 
 
 def lock_state(params, f_ref):
