@@ -107,9 +107,10 @@ def main():
     # oscillator bands
     vco = block("vco", "fit")(context, vtunes=VTUNES)
     stress.append(vco["stress"])
-    bands = {}
+    bands, amplitudes = {}, {}
     for (band, vtune), f_hz in vco["f_hz"].items():
         bands.setdefault(band, []).append((vtune, f_hz))
+        amplitudes.setdefault(band, []).append((vtune, vco["amplitude_v"][band, vtune]))
     print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
 
     # frequency loop
@@ -153,7 +154,7 @@ def main():
                         static_offset_s=at_lock("static_offset_s"), t_ap_s=at_lock("t_ap_s"), window_s=window,
                         t_pump_s=t_pump, icp_up_a=pfd["icp_up_a"], icp_dn_a=pfd["icp_dn_a"],
                         dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"], vdd=context.vdd,
-                        corner=context.corner,
+                        corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
                         extra={"lock_point": [lock_band, lock_vtune]}, **values)
     params.to_json(context.folder / "fit.json")

@@ -189,7 +189,7 @@ class Loop:
         if ssen:
             offset = p.static_offset_s if self.static else 0.0
             theta = -wrapped - 2 * pi * f_sample * offset
-            charge = p.kss(self.state[2]) / p.f_ref * np.sin(theta)
+            charge = p.kss(self.state[2], band) / p.f_ref * np.sin(theta)
             current = charge / p.window_s
             if p.sscp_limit_a is not None:
                 current = float(np.clip(current, -p.sscp_limit_a, p.sscp_limit_a))
@@ -333,7 +333,7 @@ def filter_impedance(params):
 def gains(params, band, vtune, f_ref=None):
     """K_ss (A/rad) scaled to F_REF at the fit's charge per cycle, Kvco (rad/s/V) and the sampling lag."""
     f_ref = params.f_ref if f_ref is None else f_ref
-    kss = params.kss(vtune) * f_ref / params.f_ref
+    kss = params.kss(vtune, band) * f_ref / params.f_ref
     kvco = 2 * pi * params.kvco(band, vtune)
     lag = 1 / (2 * f_ref) + params.t_pump_s
     return kss, kvco, lag

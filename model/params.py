@@ -32,6 +32,8 @@ class LoopParams:
     corner: str = "tt"
     sscp_limit_a: float | None = None   # peak SSCP current in its window; None: the sine law alone
     vdd: float = 1.8
+    kss_band: int | None = None   # band at which K_ss was measured
+    amplitude_v: dict = field(default_factory=dict)   # band -> [(vtune, differential peak amplitude), ...]
     generated_by: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -39,6 +41,8 @@ class LoopParams:
         self.bands = {int(band): sorted((float(v), float(f)) for v, f in points)
                       for band, points in self.bands.items()}
         self.kss_a_per_rad = {float(v): float(k) for v, k in self.kss_a_per_rad.items()}
+        self.amplitude_v = {int(band): sorted((float(v), float(a)) for v, a in points)
+                            for band, points in self.amplitude_v.items()}
         if len(self.bands) == 0 or any(len(points) < 2 for points in self.bands.values()):
             raise ValueError("every band needs at least two (vtune, f) points")
         if len(self.kss_a_per_rad) == 0:
@@ -110,11 +114,21 @@ class LoopParams:
 
     # PUMP GAIN
 
-    def kss(self, vtune):
-        """K_ss at VTUNE, linear between the fitted points and held beyond them."""
+    def kss(self, vtune, band=None):
+        """K_ss at VTUNE, linear between the fitted points and held beyond them; in another BAND it moves
+        with the tank amplitude, which the sampled voltage follows."""
         points = sorted(self.kss_a_per_rad.items())
         vtunes, gains = np.array(points).T
-        return float(np.interp(vtune, vtunes, gains))
+        gain = float(np.interp(vtune, vtunes, gains))
+        if band is None or band == self.kss_band or self.kss_band is None or not self.amplitude_v:
+            return gain
+        return gain * self.amplitude(band, vtune) / self.amplitude(self.kss_band, vtune)
+
+    def amplitude(self, band, vtune):
+        if band not in self.amplitude_v:
+            raise KeyError(f"no tank amplitude for band {band}")
+        vtunes, amplitudes = np.array(self.amplitude_v[band]).T
+        return float(np.interp(vtune, vtunes, amplitudes))
 
     def step_hz(self):
         """Mean frequency step between adjacent bands at the middle of the VTUNE range."""
@@ -130,6 +144,7 @@ class LoopParams:
         data.pop("_curves", None)
         data["bands"] = {str(band): [list(point) for point in points] for band, points in self.bands.items()}
         data["kss_a_per_rad"] = {f"{v:g}": k for v, k in self.kss_a_per_rad.items()}
+        data["amplitude_v"] = {str(band): [list(point) for point in points] for band, points in self.amplitude_v.items()}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
     @classmethod

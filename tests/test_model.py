@@ -233,3 +233,13 @@ def test_plant_pfd_pushes_the_right_way():
         plant.cycle(7, 0, 0, 0, 0, 1)
         cycles = [plant.cycle(7, 0, 1, 0, 0, 0) for _ in range(12)]
         assert (cycles[-1].vtune - 0.85) * (f_vco - 3.92e9) > 0
+
+
+def test_kss_follows_the_tank_amplitude_between_bands():
+    amplitudes = {7: [(0.35, 1.2), (1.35, 1.2)], 3: [(0.35, 0.9), (1.35, 1.0)]}
+    params = type_two(kss_band=7, amplitude_v=amplitudes)
+    assert params.kss(0.35, 7) == pytest.approx(KSS)
+    assert params.kss(0.35, 3) == pytest.approx(KSS * 0.75)
+    assert params.kss(1.35, 3) == pytest.approx(KSS * 1.0 / 1.2)
+    with pytest.raises(KeyError):
+        params.kss(0.35, 5)
