@@ -1,0 +1,76 @@
+# Loop model
+
+The loop model is a sampled description of kettle-sampler with one step per reference cycle. It is
+fitted to the transistor blocks at each corner by the `model` bench and gives the loop bandwidth,
+the phase margin, the start of the whole-loop transistor run, the plant that the logic bench
+closes its loops around, and the transfers that the jitter estimate integrates. Phase error is the
+tank's rising differential zero crossing minus (REFCK + t_ap), in seconds, positive when the VCO is
+late. VCO radians are 2 pi f_vco times seconds.
+
+## One reference cycle
+
+The state at each REFCK edge is the filter's three node voltages (VCTRL, the C1 node and VTUNE),
+the VCO's excess phase psi and the PFD's two flops. One step does the following:
+
+- The PFD compares the REFCK edge with the DIVCK edges that fall in the cycle. DIVCK rises when the
+  VCO's cycle count reaches a multiple of N from the divider's start. UP is set by REFCK and DN by
+  DIVCK, and both clear when both are set. A DN still set at the cycle's end is cleared by the next
+  REFCK. A pulse not longer than the selected dead zone is removed, a longer one passes whole, and
+  the FLL pump drives Icp (up or down, as fitted) into VCTRL for its width while FLLEN is high.
+- At REFCK + t_ap the SSPD samples the tank. The held differential voltage follows the sine law, so
+  the pump's charge in the cycle is
+
+      Q = K_ss(VTUNE, band) / f_fit * sin(2 pi f_vco (e - e_static))
+
+  where f_fit is the reference at which K_ss was measured and e_static the signed static offset.
+  The charge flows as a constant current over the pump window, which is centred t_pump after the
+  sample. With the window fixed in time, the charge per cycle does not change with the reference,
+  so the mean pump gain scales with f_ref. K_ss in another band moves with that band's tank
+  amplitude.
+- The filter is advanced exactly over each piece of the cycle in which the pump currents are
+  constant, by the matrix exponential of its state equations with the integral of VTUNE appended:
+
+      C2 dVCTRL/dt = I - (VCTRL - V1)/R - (VCTRL - VTUNE)/R3
+      C1 dV1/dt    = (VCTRL - V1)/R
+      C3 dVTUNE/dt = (VCTRL - VTUNE)/R3
+
+  PRESET ties VCTRL and the C1 node to VDD/2 through the divider's 1 kOhm.
+- The VCO's phase advances by 2 pi (f(band, mean VTUNE) - N f_ref) over each piece, with f from the
+  band's fitted tuning curve (monotone cubic through the fitted points, the end slope beyond).
+
+`model.loop.settle` runs this from a preset phase error with the loop as the sequencer leaves it at
+hand-over (wide zone, SSEN and FLLEN high). `model.plant.Plant` gives the logic, cycle by cycle,
+the TAP16 and DIVCK edges and the UP and DN widths that pass the zone.
+
+## Linear loop
+
+For bandwidth, margin and noise the loop is linearised around lock:
+
+    L(s) = K_ss Z(s) 2 pi Kvco / s * exp(-s (T_ref/2 + t_pump))
+
+Z(s) is the transimpedance from the pump current at VCTRL to VTUNE, with C3 holding the varactors'
+load as the filter's AC fit measures it. bw_mhz is the -3 dB frequency of L/(1 + L) and pm_deg is
+180 deg plus the phase of L where |L| = 1. The sampled model follows the type-II closed forms
+within 5 % of a step when the loop is far below the reference, and the rev B filter at the first
+loop's measured gains gives the 2.44 MHz crossover, 4.35 MHz and 57 deg that were computed for it.
+
+The noise transfers to the output phase are L/(1 + L) from the input phase in VCO radians,
+Z Kvco/s/(1 + L) from a current at VCTRL, Kvco/s/(1 + L) from a voltage at VTUNE, and 1/(1 + L)
+from the VCO's own phase.
+
+## Bands in use
+
+The band search counts TAP16 at the preset VTUNE (VDD/2) and keeps the band whose count is nearest
+the target. A band can be picked for outputs up to half the distance to its neighbours at the
+preset plus one count of the last window (8 f_ref / 128), and the loop then locks at the VTUNE
+where that band meets the output. bw_mhz and pm_deg are printed for each band the search can pick
+for 3.84-4.00 GHz, at both VTUNE ends of that reach and at 120 and 125 MHz.
+
+## Fit
+
+The `model` bench fits the parameters at its corner from the blocks' own runs through the corner's
+netlist: the VCO's 16 bands at three VTUNE values with their tank amplitude (vco bench), the lock
+point and, at both VTUNE ends of the lock band, K_ss, the static offset, t_ap, the pump window and
+t_pump (sspd bench), both dead zones and Icp (pfd bench), and the filter's R, C1, C2, R3 and C3
+from an AC run of ks_lpf with the VCO on VTUNE. It writes them to fit.json in its run folder, and
+`make model-fit` copies them into `model/corners/`.
