@@ -89,10 +89,12 @@ def sweep(params):
     return rows
 
 
-def main():
-    context = sim.Context()
+def fit(context):
+    """Loop parameters at this corner from the blocks' own runs, and the worst gate stress of those runs.
+
+    Each fitted value is printed as it is measured. The loop bench calls this too.
+    """
     began = time.monotonic()
-    missing = []
     stress = []
 
     # filter, at the middle of the range
@@ -165,13 +167,22 @@ def main():
     sim.figure("lock_band", lock_band)
     sim.figure("lock_vtune", lock_vtune)
     sim.figure("kvco_lock_mhz_per_v", params.kvco(lock_band, lock_vtune) / 1e6)
+    print(f"fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+    return params, max(stress, key=lambda item: item[0])
+
+
+def main():
+    context = sim.Context()
+    began = time.monotonic()
+    missing = []
+    params, worst = fit(context)
+    lock_band, lock_vtune = params.extra["lock_point"]
     model_band, model_vtune = loop.lock_state(params, F_LOCK_REF)
     print(f"lock point: sspd bench band {lock_band} at {lock_vtune:.3f} V, model search band {model_band} at "
           f"{model_vtune:.3f} V", file=sys.stderr)
 
     # loop dynamics over every band in use
     sweep(params)
-    worst = max(stress, key=lambda item: item[0])
     sim.figure("stress_v", worst[0])
     print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}", file=sys.stderr)
 
