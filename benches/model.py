@@ -189,11 +189,11 @@ def main():
     # jitter estimate
     try:
         noise = importlib.import_module("model.noise")
-    except ImportError as error:
-        missing.append(f"jitter_ps: model.noise cannot be imported ({error})")
+        sources = block("noise", "sources")
+    except (ImportError, Missing) as error:
+        missing.append(f"jitter_ps: {error}")
     else:
-        rms, by_source = noise.jitter(params, model_band, model_vtune, noise.sources(context, params, model_band,
-                                                                                      model_vtune))
+        rms, by_source = noise.jitter(params, model_band, model_vtune, sources(context, model_band, model_vtune))
         sim.figure("jitter_ps", rms * 1e12)
         for source, value in by_source.items():
             print(f"jitter from {source}: {value * 1e15:.1f} fs", file=sys.stderr)
