@@ -89,10 +89,12 @@ def sweep(params):
     return rows
 
 
-def main():
-    context = sim.Context()
+def fit(context):
+    """Loop parameters at this corner from the blocks' own runs, and the worst gate stress of those runs.
+
+    Each fitted value is printed as it is measured. The loop bench calls this too.
+    """
     began = time.monotonic()
-    missing = []
     stress = []
 
     # filter, at the middle of the range
@@ -107,9 +109,10 @@ def main():
     # oscillator bands
     vco = block("vco", "fit")(context, vtunes=VTUNES)
     stress.append(vco["stress"])
-    bands = {}
+    bands, amplitudes = {}, {}
     for (band, vtune), f_hz in vco["f_hz"].items():
         bands.setdefault(band, []).append((vtune, f_hz))
+        amplitudes.setdefault(band, []).append((vtune, vco["amplitude_v"][band, vtune]))
     print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
 
     # frequency loop
@@ -153,7 +156,7 @@ def main():
                         static_offset_s=at_lock("static_offset_s"), t_ap_s=at_lock("t_ap_s"), window_s=window,
                         t_pump_s=t_pump, icp_up_a=pfd["icp_up_a"], icp_dn_a=pfd["icp_dn_a"],
                         dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"], vdd=context.vdd,
-                        corner=context.corner,
+                        corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
                         extra={"lock_point": [lock_band, lock_vtune]}, **values)
     params.to_json(context.folder / "fit.json")
@@ -164,24 +167,33 @@ def main():
     sim.figure("lock_band", lock_band)
     sim.figure("lock_vtune", lock_vtune)
     sim.figure("kvco_lock_mhz_per_v", params.kvco(lock_band, lock_vtune) / 1e6)
+    print(f"fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+    return params, max(stress, key=lambda item: item[0])
+
+
+def main():
+    context = sim.Context()
+    began = time.monotonic()
+    missing = []
+    params, worst = fit(context)
+    lock_band, lock_vtune = params.extra["lock_point"]
     model_band, model_vtune = loop.lock_state(params, F_LOCK_REF)
     print(f"lock point: sspd bench band {lock_band} at {lock_vtune:.3f} V, model search band {model_band} at "
           f"{model_vtune:.3f} V", file=sys.stderr)
 
     # loop dynamics over every band in use
     sweep(params)
-    worst = max(stress, key=lambda item: item[0])
     sim.figure("stress_v", worst[0])
     print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}", file=sys.stderr)
 
     # jitter estimate
     try:
         noise = importlib.import_module("model.noise")
-    except ImportError as error:
-        missing.append(f"jitter_ps: model.noise cannot be imported ({error})")
+        sources = block("noise", "sources")
+    except (ImportError, Missing) as error:
+        missing.append(f"jitter_ps: {error}")
     else:
-        rms, by_source = noise.jitter(params, model_band, model_vtune, noise.sources(context, params, model_band,
-                                                                                      model_vtune))
+        rms, by_source = noise.jitter(params, model_band, model_vtune, sources(context, model_band, model_vtune))
         sim.figure("jitter_ps", rms * 1e12)
         for source, value in by_source.items():
             print(f"jitter from {source}: {value * 1e15:.1f} fs", file=sys.stderr)
