@@ -1,20 +1,55 @@
 .subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO VDD VSS
 * junction areas: ad = as = 0.29*W, pd = ps = 2*(W/nf + 0.29)*nf
 
-* TAIL BIAS
-* 3.6 mA from 100 uA, lvt with long L for headroom and output resistance
+* AMPLITUDE LOOP
+* A peak detector on the tank, AC coupled onto a VDD ratio, is held against a replica follower
+* on a higher tap of the same ladder; an OTA sets the PMOS tail gate, so the amplitude follows
+* the ladder ratio, not the bias current.
+
+* loop bias, 100 uA from ks_bias
 XMD IBVCO IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ diode, 2 fingers
-XRF IBVCO pbias VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 46k bias filter
-XCF pbias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF plus tail gate, pole near 1.5 MHz
-XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ 40 units, 10 % lost to the low Vsd
+XMB1 ota_tail IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ OTA tail, 80 uA, slews the tail gate at 30 V/us
+XMB2 nbias IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
+XMB3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode
+XMB4 vpk nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ detector sink, 2.5 uA
+XMB5 vrep nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica sink, 2.5 uA
+
+* reference ladder, 0.42 and 0.69 of VDD
+XRA1 VDD vrtap VSS sky130_fd_pr__res_high_po w=0.35 l=20.2 $ 18.6 kohm
+XRA2 vrtap vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=17.6 $ 16.2 kohm, sets the amplitude
+XRA3 vbtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27.4 $ 25 kohm
+XCA1 vrtap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tap decoupling
+XCA2 vbtap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tap decoupling
+
+* peak detector
+XCDP VCOP detp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, bottom plate on the tank
+XCDN VCON detn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
+XRDP detp vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm, settles the gate rectification in 4 ns
+XRDN detn vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm
+XMFP VDD detp vpk VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ follower, conducts at the peaks
+XMFN VDD detn vpk VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ follower
+XCPK vpk VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF hold, attack within 2 ns, 5 mV droop a half cycle
+* The replica runs at a higher current density than the conducting detector device, so its
+* extra Vgs follows the detector's peak-current drop over temperature.
+XMFR VDD vrtap vrep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica, 1/4 of one follower
+XCRP vrep VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches the hold
+
+* OTA, PMOS pair, output on the tail gate
+XMA1 ota_d1 vpk ota_tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ detector input, lvt leaves the tail in saturation
+XMA2 pbias vrep ota_tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ replica input
+XMA3 ota_d1 ota_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
+XMA4 pbias ota_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror output
+
+* TAIL
+XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ 40 units, set by the loop
 XCT tail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ tail noise filter
 
 * CROSS-COUPLED PAIRS
 * PMOS bulk on the tail keeps |Vgb| below 1.98 V when the gate swings under 0 V at ff
 XMP1 VCOP VCON tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9 $ 1.8 mA at 0.7 V
 XMP2 VCON VCOP tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9 $ 1.8 mA at 0.7 V
-XMN1 VCOP VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 1.8 mA at 0.75 V
-XMN2 VCON VCOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 1.8 mA at 0.75 V
+XMN1 VCOP VCON VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ standard Vt lifts the tank common mode off ground
+XMN2 VCON VCOP VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ standard Vt
 
 * VARACTORS
 * inversion mode, channel on VTUNE, gate AC coupled
