@@ -1,51 +1,49 @@
-"""Sub-sampling phase detector on the real tank: phase walk, on-resistance and closed-loop spur (sspd bench).
-
-Runs, in order: t_ap (kettle.aperture, nominal); lean open-loop runs of the tank with the sampler running
-(the VCO frequency at the lock VTUNE, whose 1/N is the reference, and Kvco); the phase walk (VCO open
-loop at the lock VTUNE, the pump's output held there by a source, the reference a few ps a cycle short
-of N VCO periods so that the phase error walks across zero); the switch's on-resistance over the input
-swing seen in the walk; a closed sub-sampling loop from lock for the reference spur. A mismatch sample
-runs the aperture, one lean run and the walk.
-"""
+"""SSPD and pump on the real tank at the loop's lock point of the corner (sspd bench)."""
 
 import sys
 from math import pi
 
 import numpy as np
 
-from kettle import measure, netlist, sim
-from kettle.aperture import aperture
-from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
+from kettle import junction, measure, netlist, sim
+from kettle.aperture import BIAS_LOADS, aperture, check_spread
+from kettle.stimulus import ADC_LOAD, REF_FREQUENCY, REF_PERIOD, reference
 
 N = 32
+F_TARGET = N * REF_FREQUENCY
 STEP = 5e-12                # 50 steps a VCO cycle
 KICK_AT = 0.5e-9
-START = 8e-9                # first reference edge; the tank settles within 4 ns of the kick
-BANDS = {"tt": 7, "ss": 7, "ff": 7}
-F_RANGE = (3.84e9, 4.0e9)
-VTUNE = 0.9                 # lock VTUNE: the reference is 1/N of the VCO there
-VTUNE_KVCO = 1.0            # second lean point, for Kvco
-LEAN_CYCLES = 3             # reference cycles in a lean run; frequency over the last two
-WALK_STEP = 2e-12           # phase walk a reference cycle at the start; the open VCO drifts, so it grows
-WALK_START = -25e-12        # phase error aimed at for the first counted cycle
+START = 1e-9                # reference source starts; counting starts one period later, the tank settled
+FIRST_BAND = {"tt": 7, "ss": 3, "ff": 9}    # where the search starts
+BAND_STEP = 40e6            # only to choose the next band to try
+PRESET_VTUNE = 0.9          # the filter's preset, where the band search counts
+SECOND_VTUNE = 1.25         # second search point, for Kvco
+VTUNE_RANGE = (0.35, 1.35)
+VTUNE_SETTLE = 1.5e-9       # VTUNE steps this long before the reference edge that opens a segment
+CLOSE_ENOUGH = 2e6          # lock frequency found
+WALK_STEP = 4e-12           # phase walk a reference cycle
+WALK_START = -18e-12        # phase error aimed at for the first counted cycle
 WALK_SKIP = 1               # reference cycles left out at the start
-WALK_CYCLES = 32            # counted cycles
+WALK_CYCLES = 10            # counted cycles
 KSS_SPAN = 12e-12           # K_ss fitted within this distance of the zero
 QUARTER = 64e-12            # a quarter VCO period: beyond it the charge turns back
-LOOP_SETTLE = 50e-9         # closed loop: time from the first reference edge to the record
+LOOP_SETTLE = 3             # closed loop: reference periods before the record
 LOOP_RECORD = 8             # reference periods in the spur record
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
+WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)")
+CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as the FLL pump's input diode"
 
 
 def tank(context, band, vtune_line, vctrl_line, ssen, ref_delay=0.0, ref_period=REF_PERIOD, extra=""):
     """VCO, coil and every real load of the tank, with the SSPD, from a started tank and a reference."""
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(4))
     return f"""{context.include('ks_sspd')}
+.option klu
 vdd vdd 0 {{vdd}}
 {reference(ref_delay, start=START, period=ref_period)}
 xref refin refck cklog vdd 0 ks_refbuf
-Cw_refck refck 0 30f $ wire estimate, as in the PLL
+Cw_refck refck 0 30f $ wire estimate, 300 um to the SSPD and PFD
 Clog_ck cklog 0 5f $ logic clock input, estimate
 xpfd refck divck 0 up upb dn dnb vdd 0 ks_pfd
 Clog_up up 0 3f $ lock detector input, estimate
@@ -58,13 +56,13 @@ vssen ssen 0 {ssen}
 * OSCILLATOR AND ITS LOADS
 xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco
 xcoil vcop vcon 0 ks_coil
-Cw_vcop vcop 0 20f $ wire estimate
-Cw_vcon vcon 0 20f $ wire estimate
+Cw_vcop vcop 0 20f $ wire estimate, tank routing to three loads
+Cw_vcon vcon 0 20f $ wire estimate, tank routing to three loads
 vdds vdds 0 {{vdd}} $ the SSPD's own supply, for its power
 xsspd vcop vcon refck ssen ibss vctrl vdds 0 ks_sspd
 xdiv2 vcop vcon 0 q2 q2b vdd 0 ks_div2
 xdiv16 q2 0 divck tap16 vdd 0 ks_div16
-Cw_divck divck 0 20f $ wire estimate
+Cw_divck divck 0 20f $ wire estimate, 200 um from the divider
 Clog_tap tap16 0 5f $ logic counter input, estimate
 xout vcop vcon outp outn ibout vdd 0 ks_outbuf
 {ADC_LOAD}
@@ -75,77 +73,82 @@ ikick vcop vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 """
 
 
-CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the FLL pump's mirror input"
-
-
 def held(vtune):
     """VTUNE from a source, and the pump's output held at the same voltage by the ammeter."""
     return f"vtune vtune 0 {vtune:.5f}", f"vctrl vctrl 0 {vtune:.5f} $ ammeter, holds the pump's output"
 
 
-def tank_phase(t, diff, at):
-    """Tank rising crossings and the one nearest AT."""
-    rising = measure.crossings(t, diff, 0.0, "rise")
-    return rising, rising[np.argmin(abs(rising - at))]
-
-
 class Run:
-    """Runs the decks, saving only what the figures and the stress check read, and keeps the worst stress."""
+    """Runs the decks, saving only what the figures, the stress and the junction checks read."""
 
     def __init__(self, context):
         self.context = context
         self.worst = (0.0, "", "", 0.0)
+        self.forward = (-np.inf, "", 0.0)
         self.seconds = {}
 
-    def sim(self, name, body, probes=(), **options):
+    def sim(self, name, body, probes=(), nominal=False):
         context = self.context
         text = f'.include "{context.netlist}"\n{context.include("ks_sspd")}\n{body}'
         devices = netlist.flatten(text, None, context.folder)
-        nodes = sorted({node for device in devices for node in device[1:]} - {"0"})
-        vectors = [f"v({node})" for node in nodes] + list(probes)
-        saves = "\n".join(".save " + " ".join(vectors[i:i + 16]) for i in range(0, len(vectors), 16))
-        result = sim.run(context, name, f"{body}\n{saves}\n", saves=("all",), **options)
-        for waves in result if isinstance(result, list) else [result]:
-            self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
-            self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]
-        return result
+        junctions = junction.junctions(text, context.folder)
+        nodes = {node for device in devices for node in device[1:]}
+        nodes |= {node for item in junctions for node in item[1:]}
+        vectors = [f"v({node})" for node in sorted(nodes - {"0"})] + list(probes)
+        waves = sim.run(context, name, body, saves=vectors, nominal=nominal)
+        self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
+        self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
+        self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]
+        return waves
 
 
-def lean(run, band, points):
-    """Open tank with the sampler running at each VTUNE: frequency over whole reference cycles, tank
-    crossings and the reference buffer's delay."""
+def lean(run, name, band, vtunes, nominal=False):
+    """Open tank with the sampler running, VTUNE stepping once a reference period: the frequency of each
+    step over one whole period, and the tank crossings and reference buffer delay of the run."""
     context = run.context
-    sweep = [[f"alter vtune dc={v}", f"alter vctrl dc={v}"] for v in points]
-    stop = START + LEAN_CYCLES * REF_PERIOD + 1e-9
-    body = tank(context, band, *held(points[0]), "0", extra=CP_MIRROR) + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-    results = []
-    for waves in run.sim(f"lean_b{band}", body, TANK_PROBES, sweep=sweep):
-        t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
-        edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
-        if len(edges) < LEAN_CYCLES:
-            raise measure.MeasureError(f"lean run: {len(edges)} reference edges")
-        rising = measure.crossings(t, diff, 0.0, "rise")
-        frequency = measure.frequency(t, diff, start=edges[0] + REF_PERIOD - 0.2e-9,
-                                      stop=edges[0] + LEAN_CYCLES * REF_PERIOD, level=0.0)
-        # the source's first full rise comes one period after START
-        results.append((frequency, rising, edges[0] - START - REF_PERIOD))
-    return results
+    edges = [START + (index + 1) * REF_PERIOD for index in range(len(vtunes) + 1)]
+    points = [(0.0, vtunes[0])]
+    for edge, (before, after) in zip(edges[1:], zip(vtunes, vtunes[1:])):
+        points += [(edge - VTUNE_SETTLE, before), (edge - VTUNE_SETTLE + 50e-12, after)]
+    wave = "pwl(" + " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points) + ")"
+    stop = edges[-1] + 0.5e-9
+    body = tank(context, band, f"vtune vtune 0 {wave}", f"vctrl vctrl 0 {wave} $ holds the idle pump's output", "0",
+                extra=CP_MIRROR) + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+    waves = run.sim(name, body, TANK_PROBES, nominal=nominal)
+    t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
+    refck = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
+    found = [refck[np.argmin(abs(refck - edge))] for edge in edges]
+    if max(abs(np.array(found) - edges)) > 1e-9:
+        raise measure.MeasureError(f"{name}: reference edges missing")
+    frequencies = [measure.frequency(t, diff, start=a, stop=b, level=0.0) for a, b in zip(found, found[1:])]
+    return frequencies, measure.crossings(t, diff, 0.0, "rise"), found[0] - edges[0]
 
 
-def preset(run, with_kvco):
-    """Band whose VCO at the lock VTUNE lies in the output range; Kvco from a second VTUNE if asked."""
-    band = BANDS.get(run.context.corner, 7)
-    points = [VTUNE, VTUNE_KVCO] if with_kvco else [VTUNE]
-    for _ in range(3):
-        results = lean(run, band, points)
-        f_vco = results[0][0]
-        if F_RANGE[0] <= f_vco <= F_RANGE[1]:
+def search(run, nominal=False):
+    """Band that the search picks (nearest at the preset VTUNE) and the VTUNE at which it runs at N fref.
+
+    Returns band, vtune, Kvco there, and the open tank's (frequency, crossings, buffer delay) at that VTUNE.
+    """
+    band = FIRST_BAND.get(run.context.corner, 7)
+    tried = {}
+    for _ in range(4):
+        (f_preset, f_second), _, _ = lean(run, f"search_b{band}", band, [PRESET_VTUNE, SECOND_VTUNE], nominal)
+        tried[band] = (f_preset, f_second)
+        move = int(round((f_preset - F_TARGET) / BAND_STEP))     # a higher band code runs slower
+        if move == 0 or band + move in tried or not 0 <= band + move <= 15:
             break
-        band += 1 if f_vco > F_RANGE[1] else -1
-    else:
-        raise sim.SimulationError(f"no band puts the VCO inside {F_RANGE} at VTUNE {VTUNE} V")
-    kvco = (results[1][0] - f_vco) / (VTUNE_KVCO - VTUNE) if with_kvco else 0.0
-    return band, kvco, results[0]
+        band += move
+    band = min(tried, key=lambda b: abs(tried[b][0] - F_TARGET))
+    f_preset, f_second = tried[band]
+    kvco = (f_second - f_preset) / (SECOND_VTUNE - PRESET_VTUNE)
+    vtune, f_vco = PRESET_VTUNE, f_preset
+    for attempt in range(3):
+        vtune = float(np.clip(vtune + (F_TARGET - f_vco) / kvco, *VTUNE_RANGE))
+        (f_new,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], nominal)
+        if abs(f_new - F_TARGET) < CLOSE_ENOUGH or vtune in VTUNE_RANGE:
+            return band, vtune, kvco, (f_new, rising, buffer_delay)
+        f_vco = f_new
+    raise sim.SimulationError(f"band {band}: VTUNE search for {F_TARGET / 1e9:.4f} GHz did not converge")
 
 
 def reference_delay(rising, f_vco, buffer_delay, t_ap, period, cycle, error):
@@ -158,8 +161,7 @@ def reference_delay(rising, f_vco, buffer_delay, t_ap, period, cycle, error):
     last = rising[-1]
     crossing = last + np.ceil((instant - last) * f_vco) / f_vco if instant > last else \
         rising[np.argmin(abs(rising - instant))]
-    delay = crossing - error - instant
-    return delay % (1 / f_vco)
+    return (crossing - error - instant) % (1 / f_vco)
 
 
 def stable_segment(errors, charges):
@@ -179,43 +181,54 @@ def stable_segment(errors, charges):
     return errors[first:last + 1], charges[first:last + 1]
 
 
-def walk(run, band, vtune, t_ap, f_vco, rising, buffer_delay):
-    """Pump charge per reference cycle against phase error, the VCO open loop."""
+def walk(run, band, vtune, t_ap, lock):
+    """Pump charge per reference cycle against phase error, the VCO open loop at BAND and VTUNE."""
     context = run.context
+    f_vco, rising, buffer_delay = lock
     period = N / f_vco - WALK_STEP
     delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, WALK_SKIP, WALK_START)
-    stop = START + delay + (WALK_SKIP + WALK_CYCLES + 1.2) * period
+    stop = START + delay + (WALK_SKIP + WALK_CYCLES + 1) * period + 0.5e-9
     body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-    waves = run.sim("walk", body, TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)"))
+    waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, WALK_PROBES)
     t = waves["time"]
     edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
     counted = edges[WALK_SKIP:WALK_SKIP + WALK_CYCLES + 1]
     if len(counted) < WALK_CYCLES + 1:
         raise measure.MeasureError(f"walk: {len(counted)} reference edges, need {WALK_CYCLES + 1}")
-    errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], counted[:-1], t_ap)
-    charges = []
+    all_errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], counted[:-1], t_ap)
+    all_charges = []
     for start, end in zip(counted[:-1], counted[1:]):
         inside = (t >= start) & (t <= end)
-        charges.append(float(np.trapezoid(waves["i(vctrl)"][inside], t[inside])))
-    charges = np.array(charges)
-    errors, charges = stable_segment(errors, charges)
+        all_charges.append(float(np.trapezoid(waves["i(vctrl)"][inside], t[inside])))
+    for e, q in zip(all_errors, all_charges):
+        print(f"walk: error {e * 1e12:8.2f} ps  charge {q * 1e15:8.3f} fC", file=sys.stderr)
+    errors, charges = stable_segment(all_errors, np.array(all_charges))
     static = measure.static_error(errors, charges)
     near = abs(errors - static) <= KSS_SPAN
     if near.sum() < 3:
         near = np.argsort(abs(errors - static))[:3]
         print(f"walk: fewer than 3 cycles within {KSS_SPAN * 1e12:.0f} ps of the zero; K_ss from the 3 nearest",
               file=sys.stderr)
-    slope = np.polyfit(errors[near], charges[near], 1)[0]
-    kss = slope / np.median(np.diff(counted)) / (2 * pi * f_vco)
-    # input swing at the sampler, for the on-resistance sweep
-    settled = t > counted[0]
-    swing = (float(np.min(waves["v(xsspd.sp)"][settled])), float(np.max(waves["v(xsspd.sp)"][settled])))
+    cycle = float(np.median(np.diff(counted)))
+    kss = np.polyfit(errors[near], charges[near], 1)[0] / cycle / (2 * pi * f_vco)
+
     inside = (t >= counted[0]) & (t <= counted[-1])
+    pump = waves["v(xsspd.pump)"]
+    rises = measure.crossings_in(t, pump, context.vdd / 2, "rise", counted[0], counted[-1])
+    falls = measure.crossings_in(t, pump, context.vdd / 2, "fall", counted[0], counted[-1] + 2e-9)
+    windows = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if len(windows) < WALK_CYCLES - 1:
+        raise measure.MeasureError(f"walk: {len(windows)} pump windows in {WALK_CYCLES} cycles")
+    sampling = [counted[np.searchsorted(counted, rise) - 1] + t_ap for rise, _ in windows]
+    sides = [waves["v(xsspd.sp)"][inside], waves["v(xsspd.sn)"][inside]]
+    means = [float(np.trapezoid(side, t[inside]) / (counted[-1] - counted[0])) for side in sides]
     power = -np.trapezoid(waves["i(vdds)"][inside], t[inside]) / (counted[-1] - counted[0]) * context.vdd
-    for e, q in zip(errors, charges):
-        print(f"walk: error {e * 1e12:8.2f} ps  charge {q * 1e15:8.3f} fC", file=sys.stderr)
-    return errors, charges, static, kss, swing, power
+    return {"static": static, "static_size": measure.static_error_magnitude(errors, charges), "kss": kss,
+            "window": float(np.mean([fall - rise for rise, fall in windows])),
+            "t_pump": float(np.mean([(rise + fall) / 2 - at for (rise, fall), at in zip(windows, sampling)])),
+            "means": means, "minimum": float(min(side.min() for side in sides)),
+            "swing": (float(sides[0].min()), float(sides[0].max())), "power": power}
 
 
 def ron(run, swing):
@@ -239,15 +252,16 @@ itest out 0 {RON_CURRENT:g} $ test current out of the held side
     return measure.ron_spread_pct(values), float(values.min()), float(values.max())
 
 
-def loop(run, band, vtune, kvco, t_ap, f_vco, rising, buffer_delay, static):
+def loop(run, band, vtune, kvco, t_ap, lock, static):
     """Closed sub-sampling loop from lock (no frequency loop); spur from the output and from VTUNE ripple."""
     context = run.context
+    f_vco, rising, buffer_delay = lock
     period = N / f_vco
     delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, 0, static)
-    stop = START + delay + LOOP_SETTLE + (LOOP_RECORD + 0.5) * period
-    extra = f"""xlpf vctrl vtune 0 vdd 0 ks_lpf
-Cw_vtune vtune 0 20f $ wire estimate
-xcp up upb dn dnb 0 ibcp vctrl vdd 0 ks_cp
+    stop = START + delay + (LOOP_SETTLE + LOOP_RECORD + 1.5) * period
+    extra = f"""{CP_MIRROR}
+xlpf vctrl vtune 0 vdd 0 ks_lpf
+Cw_vtune vtune 0 20f $ wire estimate, 200 um to the varactors
 .ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f}"""
     body = tank(context, band, "", "", "{vdd}", delay, period, extra=extra) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
@@ -256,11 +270,7 @@ xcp up upb dn dnb 0 ibcp vctrl vdd 0 ks_cp
     start = stop - (LOOP_RECORD + 0.5) * period
     f_ref = 1 / period
     output = measure.spur_dbc(t, waves["v(vcop)"] - waves["v(vcon)"], f_vco, f_ref, start=start, stop=stop)
-    try:
-        ripple = measure.ripple_spur_dbc(t, waves["v(vtune)"], kvco, f_ref, start=start, stop=stop)
-    except measure.MeasureError as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        ripple = -200.0
+    ripple = measure.ripple_spur_dbc(t, waves["v(vtune)"], kvco, f_ref, start=start, stop=stop)
     edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
     edges = edges[(edges > start) & (edges + t_ap < stop - 0.2e-9)]
     errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], edges, t_ap)
@@ -269,29 +279,76 @@ xcp up upb dn dnb 0 ibcp vctrl vdd 0 ks_cp
     return max(output, ripple)
 
 
+APERTURES = {}
+
+
+def shared_aperture(context, run, check):
+    """t_ap once for each bench process and corner: two fit calls of the model bench share it."""
+    key = (str(context.folder), context.corner, check)
+    if key not in APERTURES:
+        APERTURES[key] = aperture(context, run.sim, check)
+    return APERTURES[key]
+
+
+def lock_point(context):
+    """(band, VTUNE) at which the VCO with its real loads runs at N x 122.5 MHz at this corner."""
+    band, vtune, _, _ = search(Run(context))
+    return band, vtune
+
+
+def fit(context, band, vtune):
+    """K_ss, static offset, t_ap and pump window at BAND and VTUNE, for the loop model."""
+    run = Run(context)
+    t_ap, spread, _ = shared_aperture(context, run, True)
+    check_spread(spread)
+    (f_vco,), rising, buffer_delay = lean(run, f"fit_b{band}_{vtune:.3f}", band, [vtune])
+    result = walk(run, band, vtune, t_ap, (f_vco, rising, buffer_delay))
+    return {"kss_a_per_rad": result["kss"], "static_offset_s": result["static"], "t_ap_s": t_ap,
+            "window_s": result["window"], "t_pump_s": result["t_pump"], "f_vco_hz": f_vco,
+            "stress": run.worst, "junction_fwd_v": run.forward[0]}
+
+
 def main():
     context = sim.Context()
     run = Run(context)
-    t_ap = aperture(context)
-    print(f"t_ap {t_ap * 1e12:.2f} ps", file=sys.stderr)
-    band, kvco, (f_vco, rising, buffer_delay) = preset(run, with_kvco=not context.seed)
-    vtune = VTUNE
-    errors, charges, static, kss, swing, power = walk(run, band, vtune, t_ap, f_vco, rising, buffer_delay)
+    sample = bool(context.seed)
 
-    sim.figure("static_error_ps", measure.static_error_magnitude(errors, charges) * 1e12)
-    sim.figure("static_error_signed_ps", static * 1e12)
-    sim.figure("kss_ua_per_rad", kss * 1e6)
+    t_ap, spread, switch_off = shared_aperture(context, run, not sample)
     sim.figure("t_ap_ps", t_ap * 1e12)
-    if not context.seed:
-        spread, low, high = ron(run, swing)
-        spur = loop(run, band, vtune, kvco, t_ap, f_vco, rising, buffer_delay, static)
+    sim.figure("switch_off_ps", switch_off * 1e12)
+    if not sample:
+        sim.figure("t_ap_spread_ps", spread * 1e12)
+        check_spread(spread)
+
+    band, vtune, kvco, lock = search(run)
+    sim.figure("lock_band", band)
+    sim.figure("lock_vtune_v", vtune)
+    sim.figure("kvco_mhz_per_v", kvco / 1e6)
+
+    result = walk(run, band, vtune, t_ap, lock)
+    sim.figure("static_error_ps", result["static_size"] * 1e12)
+    sim.figure("static_error_signed_ps", result["static"] * 1e12)
+    sim.figure("kss_ua_per_rad", result["kss"] * 1e6)
+    sim.figure("window_ps", result["window"] * 1e12)
+    sim.figure("t_pump_ps", result["t_pump"] * 1e12)
+    worst_side = max(result["means"], key=lambda mean: abs(mean - context.vdd / 2))
+    sim.figure("input_mean_v", worst_side)
+    sim.figure("input_mean_error_v", abs(worst_side - context.vdd / 2))
+    sim.figure("input_min_v", result["minimum"])
+    print(f"band {band}, vtune {vtune:.4f} V, f_vco {lock[0] / 1e9:.5f} GHz, SSPD power {result['power'] * 1e3:.3f} mW",
+          file=sys.stderr)
+
+    if not sample:
+        spread, low, high = ron(run, result["swing"])
         sim.figure("ron_spread_pct", spread)
-        sim.figure("spur_dbc", spur)
-        print(f"ron {low:.0f} .. {high:.0f} ohm over {swing[0]:.3f} .. {swing[1]:.3f} V", file=sys.stderr)
+        print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
+              file=sys.stderr)
+        sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
+
     sim.figure("stress_v", run.worst[0])
-    print(f"band {band}, vtune {vtune:.4f} V, kvco {kvco / 1e6:.1f} MHz/V, f_vco {f_vco / 1e9:.5f} GHz, "
-          f"SSPD power {power * 1e3:.3f} mW", file=sys.stderr)
+    sim.figure("junction_fwd_v", run.forward[0])
     print(f"stress at {run.worst[1]} ({run.worst[2]}) t={run.worst[3]:.4g}", file=sys.stderr)
+    print(f"junction forward at {run.forward[1]} t={run.forward[2]:.4g}", file=sys.stderr)
     print("seconds: " + ", ".join(f"{name} {s:.0f}" for name, s in run.seconds.items()), file=sys.stderr)
 
 

@@ -1,61 +1,112 @@
-"""Aperture delay t_ap of the sub-sampling phase detector: REFCK to the instant whose input is held.
-
-Four differential ramps cross zero near four reference edges, two rising and two falling, each pair
-at two offsets. For each direction the held value is interpolated to zero against the time at which
-the sampler's own input crossed zero, which removes the sampler's gain; the pedestal shifts the two
-directions by equal and opposite amounts, so their mean is t_ap. The sampler input (after the coupling
-capacitor) is the timing reference because the coupling high-pass bends a slow ramp; at the tank's
-frequency the same high-pass shifts the phase by well under a picosecond.
-"""
+"""Aperture delay t_ap of the sub-sampling phase detector, from ramps placed about its switch-off edge."""
 
 import numpy as np
 
 from . import measure, sim
 from .stimulus import REF_PERIOD, reference
 
-SPAN = 0.35                 # V each side, reached 0.5 ns from the crossing
-# Ramp crossings after the reference source edge. The result moves with them (772 ps at tt with these,
-# 758 ps with 0.85 and 1.15 ns), and at ss the sampling instant falls past the first ramp's end.
-OFFSETS = (0.6e-9, 1.0e-9)
-RAMPS = [(+1, OFFSETS[0]), (+1, OFFSETS[1]), (-1, OFFSETS[0]), (-1, OFFSETS[1])]
-REF_START = 5e-9           # the reference buffer's coupling settles within the first cycle
+REF_START = 5e-9            # the reference buffer's coupling settles within the first cycle
+SLOPE = 0.5e9               # V/s on each side
+RUN_IN = 0.7e-9             # linear part of a ramp starts this long before the switch-off edge
+FLAT_AFTER = 0.1e-9         # and ends this long after it, so the input is still through the pump window
+LEAD = 1.1e-9               # pre-ramp from the common mode to the start of the linear part
+RETURN_AFTER = 1.0e-9       # back to the common mode after the pump window, over LEAD
+FIT_SPAN = (-0.3e-9, 0.08e-9)   # part of the linear ramp fitted at the sampler input, about the edge
+PLACEMENTS = (0.0, -0.3e-9)         # placement centres about the switch-off edge; t_ap is the first
+HALF_GAP = 0.1e-9           # each placement crosses zero at its centre -/+ this
+MAX_SPREAD = 1e-12          # two placements must agree within this
+COMMON = 0.9
+EDGE_CYCLE = 2              # reference edge whose CKB edge is measured
+SAVES = ("v(refck)", "v(xsspd.ckb)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.hp)", "v(xsspd.hn)", "v(xsspd.pump)")
+
+BIAS_LOADS = """xbias ibvco ibss ibcp ibout vdd 0 ks_bias
+xlvco ibvco ibvco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ as the VCO's input diode
+xlcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as the FLL pump's input diode
+xlout ibout ibout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the output buffer's input diode"""
 
 
-def ramp_sources(common=0.9):
-    """Sources driving VCOP and VCON through 50 ohm: one ramp per reference cycle from the second on."""
-    sides = {"p": [(0.0, common)], "n": [(0.0, common)]}
-    for cycle, (sign, offset) in enumerate(RAMPS, start=1):
-        crossing = REF_START + cycle * REF_PERIOD + offset
-        for time, level in ((crossing - 1.5e-9, 0), (crossing - 0.5e-9, -1), (crossing + 0.5e-9, 1),
-                            (crossing + 1.5e-9, 0)):
-            sides["p"].append((time, common + sign * level * SPAN))
-            sides["n"].append((time, common - sign * level * SPAN))
+class Ramp:
+    """One differential ramp: sign (+1 rising on VCOP), zero crossing from its reference edge, placement."""
+
+    def __init__(self, sign, crossing, placement):
+        self.sign, self.crossing, self.placement = sign, crossing, placement
+
+
+def ramps(switch_off, placements=PLACEMENTS):
+    """Each placement a rising and a falling ramp crossing at its centre -/+ HALF_GAP."""
+    plan = []
+    for placement, centre in enumerate(placements):
+        for sign in (+1, -1):
+            for side in (-1, +1):
+                plan.append(Ramp(sign, switch_off + centre + side * HALF_GAP, placement))
+    return plan
+
+
+def ramp_sources(plan, refck_edges, switch_off):
+    """VCOP and VCON through 50 ohm: one ramp a reference cycle, flat from just after the switch-off edge."""
+    sides = {"p": [(0.0, COMMON)], "n": [(0.0, COMMON)]}
+    for ramp, edge in zip(plan, refck_edges):
+        begin, end = edge + switch_off - RUN_IN, edge + switch_off + FLAT_AFTER
+        zero = edge + ramp.crossing
+        low, high = SLOPE * (begin - zero), SLOPE * (end - zero)
+        for time, level in ((begin - LEAD, 0.0), (begin, low), (end, high), (end + RETURN_AFTER, high),
+                            (end + RETURN_AFTER + LEAD, 0.0)):
+            sides["p"].append((time, COMMON + ramp.sign * level))
+            sides["n"].append((time, COMMON - ramp.sign * level))
     lines = []
     for side, points in sides.items():
-        wave = " ".join(f"{time:.6e} {volts:.4f}" for time, volts in points)
+        wave = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points)
         lines += [f"vramp{side} ramp{side} 0 pwl({wave})", f"rramp{side} ramp{side} vco{side} 50 $ source impedance"]
     return "\n".join(lines)
 
 
-def deck(context):
-    stop = REF_START + (len(RAMPS) + 1.5) * REF_PERIOD
+def deck(context, inputs, stop):
     return f"""{context.include('ks_sspd')}
 vdd vdd 0 {{vdd}}
 {reference(start=REF_START)}
 xref refin refck cklog vdd 0 ks_refbuf
-Cw_refck refck 0 30f $ wire estimate, as in the PLL
+Cw_refck refck 0 30f $ wire estimate, 300 um to the SSPD and PFD
+Clog_ck cklog 0 5f $ logic clock input, estimate
 xpfd refck 0 0 up upb dn dnb vdd 0 ks_pfd
-{ramp_sources()}
+{inputs}
 vssen ssen 0 {{vdd}}
 vctrl vctrl 0 0.9 $ holds the pump's output
-iss vdd ibss 20u $ bias current of the pump
+{BIAS_LOADS}
 xsspd vcop vcon refck ssen ibss vctrl vdd 0 ks_sspd
 .tran 2e-12 {stop:.6e} 0 2e-12
 """
 
 
+def source_edge(cycle):
+    """Mid-point of the reference source's rising edge number CYCLE (the first full edge is 1)."""
+    return REF_START + cycle * REF_PERIOD
+
+
+def nearest(times, at):
+    return float(times[np.argmin(abs(times - at))])
+
+
+def plain(context):
+    """Runs a deck saving only the probes, mismatch off."""
+    return lambda name, body, probes, nominal=True: sim.run(context, name, body, saves=probes, nominal=nominal)
+
+
+def switch_off_edge(context, simulate):
+    """REFCK to CKB rising edge and source to REFCK delay, inputs at the common mode, mismatch off."""
+    quiet = "\n".join(f"v{side} vco{side} 0 {COMMON} $ common mode" for side in "pn")
+    stop = source_edge(EDGE_CYCLE) + 2e-9
+    waves = simulate("switch_off", deck(context, quiet, stop), ("v(refck)", "v(xsspd.ckb)"), nominal=True)
+    t = waves["time"]
+    refck = nearest(measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise"), source_edge(EDGE_CYCLE))
+    ckb = measure.crossings(t, waves["v(xsspd.ckb)"], context.vdd / 2, "rise")
+    ckb = ckb[ckb > refck]
+    if not len(ckb) or ckb[0] - refck > 2e-9:
+        raise measure.MeasureError("switch-off edge: no CKB rise within 2 ns of REFCK")
+    return float(ckb[0] - refck), refck - source_edge(EDGE_CYCLE)
+
+
 def held_values(t, held, pump, level):
-    """Mean held differential over each pump window."""
+    """(start, mean held differential) over each pump window."""
     starts = measure.crossings(t, pump, level, "rise")
     ends = measure.crossings(t, pump, level, "fall")
     values = []
@@ -67,30 +118,75 @@ def held_values(t, held, pump, level):
     return values
 
 
-def aperture(context):
-    """t_ap in seconds, measured with mismatch off so that every sample of a corner shares it."""
-    waves = sim.run(context, "aperture", deck(context), nominal=True,
-                    saves=("v(refck)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.hp)", "v(xsspd.hn)", "v(xsspd.pump)"))
-    t = waves["time"]
-    edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
-    source = waves["v(xsspd.sp)"] - waves["v(xsspd.sn)"]
-    pumps = held_values(t, waves["v(xsspd.hp)"] - waves["v(xsspd.hn)"], waves["v(xsspd.pump)"], context.vdd / 2)
+def zero_crossing(t, v, begin, end):
+    """Zero of a straight line fitted to v over begin .. end (the ramp need not reach zero)."""
+    inside = (t >= begin) & (t <= end)
+    if inside.sum() < 5:
+        raise measure.MeasureError("aperture: too few points on a ramp's linear part")
+    slope, intercept = np.polyfit(t[inside], v[inside], 1)
+    if slope == 0:
+        raise measure.MeasureError("aperture: a ramp is flat at the sampler input")
+    return -intercept / slope
 
-    points = []
-    for cycle, (sign, offset) in enumerate(RAMPS, start=1):
-        nominal = REF_START + cycle * REF_PERIOD + offset
-        edge = edges[np.argmin(abs(edges - (REF_START + cycle * REF_PERIOD)))]
-        near = (t > nominal - 0.45e-9) & (t < nominal + 0.45e-9)
-        crossing = measure.crossings(t[near], source[near], 0.0, "rise" if sign > 0 else "fall")
-        held = [value for start, value in pumps if edge < start < edge + 3e-9]
-        if len(crossing) != 1 or len(held) != 1:
-            raise measure.MeasureError(f"aperture ramp {cycle}: {len(crossing)} input crossings, {len(held)} pump windows")
-        points.append((sign, crossing[0] - edge, held[0]))
 
-    apertures = []
+def estimate(records):
+    """t_ap of one placement from (sign, crossing delay, held value) of its four ramps.
+
+    For each direction the held value is interpolated to zero against the crossing delay of the
+    sampler's input, which removes the sampler's gain; the pedestal moves the two directions by equal
+    and opposite amounts, so their mean is the instant whose input is held.
+    """
+    zeros = []
     for sign in (+1, -1):
-        (first, held_first), (second, held_second) = [(delay, held) for s, delay, held in points if s == sign]
-        if held_first == held_second:
-            raise measure.MeasureError("aperture ramps held the same value twice")
-        apertures.append(first - held_first * (second - first) / (held_second - held_first))
-    return float(np.mean(apertures))
+        pair = sorted((delay, held) for s, delay, held in records if s == sign)
+        if len(pair) != 2:
+            raise measure.MeasureError(f"aperture: {len(pair)} ramps of sign {sign:+d}, need 2")
+        (first, held_first), (second, held_second) = pair
+        if not np.isfinite([first, second, held_first, held_second]).all() or second == first:
+            raise measure.MeasureError("aperture: ramp records not finite or not apart")
+        gain = (held_second - held_first) / (second - first)
+        if gain * sign >= 0:
+            raise measure.MeasureError(f"aperture: the held value of a {'rising' if sign > 0 else 'falling'} ramp "
+                                       "does not fall as its crossing comes later (swapped input or held side)")
+        zeros.append(first - held_first / gain)
+    return float(np.mean(zeros))
+
+
+def measure_placements(t, source, held, pump, level, plan, edges, switch_off):
+    """t_ap of each placement from one run's waves; EDGES are the REFCK edges of the ramps."""
+    windows = held_values(t, held, pump, level)
+    records = {}
+    for ramp, edge in zip(plan, edges):
+        crossing = zero_crossing(t, source, *(edge + switch_off + offset for offset in FIT_SPAN))
+        held_now = [value for start, value in windows if edge < start < edge + 3e-9]
+        if len(held_now) != 1:
+            raise measure.MeasureError(f"aperture: {len(held_now)} pump windows after a ramp's reference edge")
+        records.setdefault(ramp.placement, []).append((ramp.sign, crossing - edge, held_now[0]))
+    return [estimate(records[placement]) for placement in sorted(records)]
+
+
+def aperture(context, simulate=None, check=True):
+    """(t_ap, placement spread, switch-off edge), seconds; mismatch off so that every sample shares it.
+
+    t_ap comes from the first placement; with CHECK the second is run too and the spread is their
+    difference, else the spread is 0.
+    """
+    simulate = simulate or plain(context)
+    switch_off, buffer_delay = switch_off_edge(context, simulate)
+    plan = ramps(switch_off, PLACEMENTS if check else PLACEMENTS[:1])
+    cycles = range(1, len(plan) + 1)
+    expected = [source_edge(cycle) + buffer_delay for cycle in cycles]
+    stop = source_edge(len(plan) + 1) + 1e-9
+    waves = simulate("aperture", deck(context, ramp_sources(plan, expected, switch_off), stop), SAVES, nominal=True)
+    t = waves["time"]
+    refck = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
+    edges = [nearest(refck, edge) for edge in expected]
+    placements = measure_placements(t, waves["v(xsspd.sp)"] - waves["v(xsspd.sn)"],
+                                    waves["v(xsspd.hp)"] - waves["v(xsspd.hn)"], waves["v(xsspd.pump)"],
+                                    context.vdd / 2, plan, edges, switch_off)
+    return placements[0], float(np.ptp(placements)), switch_off
+
+
+def check_spread(spread):
+    if spread > MAX_SPREAD:
+        raise measure.MeasureError(f"aperture: two ramp placements 0.3 ns apart differ by {spread * 1e12:.2f} ps")

@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from kettle import aperture
+from kettle.measure import MeasureError
+
+PS = 1e-12
+SLOPE = 0.5e9 * 2           # differential, V/s
+GAIN = 0.6
+PEDESTAL = 0.05
+
+
+def held_of(sign, crossing, instant):
+    """A sampler with gain and pedestal holding the ramp's value at INSTANT."""
+    return GAIN * sign * SLOPE * (instant - crossing) + PEDESTAL
+
+
+def records_for(instant, crossings=(700 * PS, 900 * PS)):
+    return [(sign, crossing, held_of(sign, crossing, instant)) for sign in (+1, -1) for crossing in crossings]
+
+
+def test_estimate_known_aperture():
+    assert aperture.estimate(records_for(812.5 * PS)) == pytest.approx(812.5 * PS, abs=0.01 * PS)
+
+
+def test_estimate_in_both_orders():
+    records = records_for(760 * PS)
+    assert aperture.estimate(records[::-1]) == pytest.approx(760 * PS, abs=0.01 * PS)
+
+
+def test_estimate_outside_the_crossings():
+    assert aperture.estimate(records_for(1000 * PS)) == pytest.approx(1000 * PS, abs=0.01 * PS)
+
+
+def test_swapped_held_sides_fail():
+    swapped = [(sign, crossing, -held) for sign, crossing, held in records_for(800 * PS)]
+    with pytest.raises(MeasureError, match="swapped"):
+        aperture.estimate(swapped)
+
+
+@pytest.mark.parametrize("records", [
+    records_for(800 * PS)[:3],
+    [(+1, 700 * PS, 0.1), (+1, 700 * PS, 0.0), (-1, 700 * PS, 0.0), (-1, 900 * PS, 0.1)],
+    [(+1, 700 * PS, np.nan), (+1, 900 * PS, 0.0), (-1, 700 * PS, 0.0), (-1, 900 * PS, 0.1)],
+])
+def test_missing_or_garbled_records_fail(records):
+    with pytest.raises(MeasureError):
+        aperture.estimate(records)
+
+
+def synthetic_run(instant, switch_off, period=8e-9, step=2 * PS):
+    """Sampler input, held value and pump of the ramp plan, from a sampler that holds at INSTANT after each edge."""
+    plan = aperture.ramps(switch_off)
+    edges = [3e-9 + index * period for index in range(len(plan))]
+    t = np.arange(0.0, edges[-1] + period, step)
+    source, held, pump = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    for ramp, edge in zip(plan, edges):
+        cycle = (t >= edge) & (t < edge + period)
+        begin, end = edge + switch_off - aperture.RUN_IN, edge + switch_off + aperture.FLAT_AFTER
+        clipped = np.clip(t[cycle], begin, end)
+        source[cycle] = ramp.sign * SLOPE * (clipped - edge - ramp.crossing)
+        held[cycle] = held_of(ramp.sign, ramp.crossing, instant)
+        pump[cycle] = ((t[cycle] > edge + switch_off + 0.2e-9) & (t[cycle] < edge + switch_off + 0.6e-9)) * 1.8
+    return t, source, held, pump, plan, edges
+
+
+def test_placements_from_waves():
+    switch_off = 780 * PS
+    t, source, held, pump, plan, edges = synthetic_run(35 * PS + switch_off, switch_off)
+    found = aperture.measure_placements(t, source, held, pump, 0.9, plan, edges, switch_off)
+    assert found == pytest.approx([815 * PS, 815 * PS], abs=0.05 * PS)
+
+
+def test_placements_without_pump_windows_fail():
+    switch_off = 780 * PS
+    t, source, held, pump, plan, edges = synthetic_run(800 * PS, switch_off)
+    with pytest.raises(MeasureError):
+        aperture.measure_placements(t, source, held, np.zeros_like(pump), 0.9, plan, edges, switch_off)
+
+
+def test_ramp_plan_straddles_the_edge():
+    plan = aperture.ramps(800 * PS)
+    first = sorted(ramp.crossing for ramp in plan if ramp.placement == 0)
+    second = sorted(ramp.crossing for ramp in plan if ramp.placement == 1)
+    assert first == pytest.approx([700 * PS, 700 * PS, 900 * PS, 900 * PS])
+    assert np.mean(first) - np.mean(second) == pytest.approx(300 * PS)
+    assert sorted(ramp.sign for ramp in plan) == [-1] * 4 + [+1] * 4
+
+
+def test_spread_check():
+    aperture.check_spread(0.6 * PS)
+    with pytest.raises(MeasureError, match="1.50 ps"):
+        aperture.check_spread(1.5 * PS)
