@@ -6,17 +6,17 @@ from . import measure, sim
 from .stimulus import REF_PERIOD, reference
 
 REF_START = 5e-9            # the reference buffer's coupling settles within the first cycle
-SLOPE = 0.5e9               # V/s on each side
+SLOPE = 0.1e9               # V/s on each side: small held values, where the sampler is linear
 RUN_IN = 0.7e-9             # linear part of a ramp starts this long before the switch-off edge
 FLAT_AFTER = 0.1e-9         # and ends this long after it, so the input is still through the pump window
 LEAD = 1.1e-9               # pre-ramp from the common mode to the start of the linear part
 RETURN_AFTER = 1.0e-9       # back to the common mode after the pump window, over LEAD
-FIT_SPAN = (-0.3e-9, 0.08e-9)   # part of the linear ramp fitted at the sampler input, about the edge
-PLACEMENTS = (0.0, -0.3e-9)         # placement centres about the switch-off edge; t_ap is the first
-HALF_GAP = 0.1e-9           # each placement crosses zero at its centre -/+ this
+FIT_SPAN = (-0.3e-9, 0.1e-9)    # span about the switch-off edge searched for the instant
+PLACEMENTS = (-0.15e-9, 0.15e-9)    # placement centres about the switch-off edge; t_ap is the first
+HALF_GAP = 0.25e-9          # each placement crosses zero at its centre -/+ this, either side of the instant
 MAX_SPREAD = 1e-12          # two placements must agree within this
 COMMON = 0.9
-EDGE_CYCLE = 2              # reference edge whose CKB edge is measured
+EDGE_CYCLE = 1              # reference edge whose CKB edge is measured
 SAVES = ("v(refck)", "v(xsspd.ckb)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.hp)", "v(xsspd.hn)", "v(xsspd.pump)")
 
 BIAS_LOADS = """xbias ibvco ibss ibcp ibout vdd 0 ks_bias
@@ -118,50 +118,49 @@ def held_values(t, held, pump, level):
     return values
 
 
-def zero_crossing(t, v, begin, end):
-    """Zero of a straight line fitted to v over begin .. end (the ramp need not reach zero)."""
-    inside = (t >= begin) & (t <= end)
-    if inside.sum() < 5:
-        raise measure.MeasureError("aperture: too few points on a ramp's linear part")
-    slope, intercept = np.polyfit(t[inside], v[inside], 1)
-    if slope == 0:
-        raise measure.MeasureError("aperture: a ramp is flat at the sampler input")
-    return -intercept / slope
-
-
 def estimate(records):
-    """t_ap of one placement from (sign, crossing delay, held value) of its four ramps.
+    """t_ap of one placement from (sign, crossing, held value, times, sampler input) of its four ramps.
 
-    For each direction the held value is interpolated to zero against the crossing delay of the
-    sampler's input, which removes the sampler's gain; the pedestal moves the two directions by equal
-    and opposite amounts, so their mean is the instant whose input is held.
+    A rising and a falling ramp with the same crossing give the held difference D and the odd part V
+    of the input; the pedestal and every even-order term cancel. The two crossings are mixed in the
+    proportion that makes D zero, and the mixed V crosses zero at the instant whose input is held. The
+    mix needs no straight ramp, so the coupling high-pass and the switch-on step may bend them.
     """
-    zeros = []
-    for sign in (+1, -1):
-        pair = sorted((delay, held) for s, delay, held in records if s == sign)
-        if len(pair) != 2:
-            raise measure.MeasureError(f"aperture: {len(pair)} ramps of sign {sign:+d}, need 2")
-        (first, held_first), (second, held_second) = pair
-        if not np.isfinite([first, second, held_first, held_second]).all() or second == first:
-            raise measure.MeasureError("aperture: ramp records not finite or not apart")
-        gain = (held_second - held_first) / (second - first)
-        if gain * sign >= 0:
-            raise measure.MeasureError(f"aperture: the held value of a {'rising' if sign > 0 else 'falling'} ramp "
-                                       "does not fall as its crossing comes later (swapped input or held side)")
-        zeros.append(first - held_first / gain)
-    return float(np.mean(zeros))
+    pairs = {}
+    for sign, crossing, held, times, values in records:
+        pairs.setdefault(crossing, {})[sign] = (held, times, np.asarray(values, dtype=float))
+    if len(pairs) != 2 or any(sorted(pair) != [-1, 1] for pair in pairs.values()):
+        raise measure.MeasureError("aperture: a placement needs a rising and a falling ramp at each of two crossings")
+    odd = []
+    for crossing in sorted(pairs):
+        (held_rise, times, rise), (held_fall, _, fall) = pairs[crossing][1], pairs[crossing][-1]
+        if not np.isfinite([held_rise, held_fall]).all() or not np.isfinite(rise).all() or not np.isfinite(fall).all():
+            raise measure.MeasureError("aperture: held value or input not finite")
+        odd.append((held_rise - held_fall, (rise - fall) / 2))
+    (first, first_input), (second, second_input) = odd
+    if first == second:
+        raise measure.MeasureError("aperture: two crossings held the same difference")
+    mixed = first_input + first / (first - second) * (second_input - first_input)
+    found = measure.crossings_in(times, mixed, 0.0, "rise")
+    if len(found) != 1:
+        raise measure.MeasureError(f"aperture: the zero-held mix crosses zero {len(found)} times in the span searched")
+    gain = (second - first) / np.interp(found[0], times, second_input - first_input)
+    if gain <= 0:
+        raise measure.MeasureError("aperture: the held value moves against the input (swapped input or held side)")
+    return float(found[0])
 
 
 def measure_placements(t, source, held, pump, level, plan, edges, switch_off):
     """t_ap of each placement from one run's waves; EDGES are the REFCK edges of the ramps."""
     windows = held_values(t, held, pump, level)
+    grid = switch_off + np.arange(FIT_SPAN[0], FIT_SPAN[1], 0.5e-12)
     records = {}
     for ramp, edge in zip(plan, edges):
-        crossing = zero_crossing(t, source, *(edge + switch_off + offset for offset in FIT_SPAN))
         held_now = [value for start, value in windows if edge < start < edge + 3e-9]
         if len(held_now) != 1:
             raise measure.MeasureError(f"aperture: {len(held_now)} pump windows after a ramp's reference edge")
-        records.setdefault(ramp.placement, []).append((ramp.sign, crossing - edge, held_now[0]))
+        records.setdefault(ramp.placement, []).append(
+            (ramp.sign, round(ramp.crossing * 1e15), held_now[0], grid, np.interp(edge + grid, t, source)))
     return [estimate(records[placement]) for placement in sorted(records)]
 
 

@@ -5,47 +5,68 @@ from kettle import aperture
 from kettle.measure import MeasureError
 
 PS = 1e-12
-SLOPE = 0.5e9 * 2           # differential, V/s
+SLOPE = 0.1e9 * 2           # differential, V/s
 GAIN = 0.6
 PEDESTAL = 0.05
 
 
-def held_of(sign, crossing, instant):
-    """A sampler with gain and pedestal holding the ramp's value at INSTANT."""
-    return GAIN * sign * SLOPE * (instant - crossing) + PEDESTAL
+TIMES = np.arange(500, 1000, 0.5) * PS
 
 
-def records_for(instant, crossings=(700 * PS, 900 * PS)):
-    return [(sign, crossing, held_of(sign, crossing, instant)) for sign in (+1, -1) for crossing in crossings]
+def sampler(values_at_instant):
+    """Held value of a sampler with gain, pedestal and a compressive odd term."""
+    return GAIN * np.tanh(values_at_instant / 0.5) * 0.5 + PEDESTAL + 0.2 * values_at_instant ** 2
+
+
+def records_for(instant, crossings=(650 * PS, 1100 * PS)):
+    records = []
+    for sign in (+1, -1):
+        for crossing in crossings:
+            values = sign * SLOPE * (TIMES - crossing) + 0.02     # a common offset on the input
+            held = sampler(np.interp(instant, TIMES, values))
+            records.append((sign, crossing, held, TIMES, values))
+    return records
 
 
 def test_estimate_known_aperture():
-    assert aperture.estimate(records_for(812.5 * PS)) == pytest.approx(812.5 * PS, abs=0.01 * PS)
+    assert aperture.estimate(records_for(812.5 * PS)) == pytest.approx(812.5 * PS, abs=1 * PS)
 
 
 def test_estimate_in_both_orders():
     records = records_for(760 * PS)
-    assert aperture.estimate(records[::-1]) == pytest.approx(760 * PS, abs=0.01 * PS)
+    assert aperture.estimate(records[::-1]) == pytest.approx(760 * PS, abs=1 * PS)
 
 
-def test_estimate_outside_the_crossings():
-    assert aperture.estimate(records_for(1000 * PS)) == pytest.approx(1000 * PS, abs=0.01 * PS)
+def test_estimate_linear_sampler_is_exact():
+    records = []
+    for sign in (+1, -1):
+        for crossing in (600 * PS, 800 * PS):
+            values = sign * SLOPE * (TIMES - crossing)
+            records.append((sign, crossing, 0.7 * np.interp(900 * PS, TIMES, values) - 0.03, TIMES, values))
+    assert aperture.estimate(records) == pytest.approx(900 * PS, abs=0.01 * PS)
 
 
 def test_swapped_held_sides_fail():
-    swapped = [(sign, crossing, -held) for sign, crossing, held in records_for(800 * PS)]
+    swapped = [(sign, crossing, -held, times, values) for sign, crossing, held, times, values in records_for(800 * PS)]
     with pytest.raises(MeasureError, match="swapped"):
         aperture.estimate(swapped)
 
 
-@pytest.mark.parametrize("records", [
-    records_for(800 * PS)[:3],
-    [(+1, 700 * PS, 0.1), (+1, 700 * PS, 0.0), (-1, 700 * PS, 0.0), (-1, 900 * PS, 0.1)],
-    [(+1, 700 * PS, np.nan), (+1, 900 * PS, 0.0), (-1, 700 * PS, 0.0), (-1, 900 * PS, 0.1)],
-])
-def test_missing_or_garbled_records_fail(records):
+def test_missing_or_garbled_records_fail():
+    records = records_for(800 * PS)
     with pytest.raises(MeasureError):
-        aperture.estimate(records)
+        aperture.estimate(records[:3])
+    garbled = [(sign, crossing, np.nan if index == 0 else held, times, values)
+               for index, (sign, crossing, held, times, values) in enumerate(records)]
+    with pytest.raises(MeasureError):
+        aperture.estimate(garbled)
+    same_sign = [(+1, crossing, held, times, values) for _, crossing, held, times, values in records]
+    with pytest.raises(MeasureError):
+        aperture.estimate(same_sign)
+
+
+def held_of(sign, crossing, instant):
+    return sampler(sign * SLOPE * (instant - crossing))
 
 
 def synthetic_run(instant, switch_off, period=8e-9, step=2 * PS):
@@ -68,7 +89,7 @@ def test_placements_from_waves():
     switch_off = 780 * PS
     t, source, held, pump, plan, edges = synthetic_run(35 * PS + switch_off, switch_off)
     found = aperture.measure_placements(t, source, held, pump, 0.9, plan, edges, switch_off)
-    assert found == pytest.approx([815 * PS, 815 * PS], abs=0.05 * PS)
+    assert found == pytest.approx([815 * PS, 815 * PS], abs=1 * PS)
 
 
 def test_placements_without_pump_windows_fail():
@@ -82,8 +103,8 @@ def test_ramp_plan_straddles_the_edge():
     plan = aperture.ramps(800 * PS)
     first = sorted(ramp.crossing for ramp in plan if ramp.placement == 0)
     second = sorted(ramp.crossing for ramp in plan if ramp.placement == 1)
-    assert first == pytest.approx([700 * PS, 700 * PS, 900 * PS, 900 * PS])
-    assert np.mean(first) - np.mean(second) == pytest.approx(300 * PS)
+    assert first == pytest.approx([400 * PS, 400 * PS, 900 * PS, 900 * PS])
+    assert np.mean(second) - np.mean(first) == pytest.approx(300 * PS)
     assert sorted(ramp.sign for ramp in plan) == [-1] * 4 + [+1] * 4
 
 
