@@ -19,7 +19,8 @@ BAND_STEP = 40e6            # only to choose the next band to try
 PRESET_VTUNE = 0.9          # the filter's preset, where the band search counts
 SECOND_VTUNE = 1.25         # second search point, for Kvco
 VTUNE_RANGE = (0.35, 1.35)
-VTUNE_SETTLE = 1.5e-9       # VTUNE steps this long before the reference edge that opens a segment
+VTUNE_SETTLE = 0.3e-9       # VTUNE steps this long before the reference edge that opens a segment, in the
+                            # quiet end of the cycle, which the frequency of the segment before leaves out
 CLOSE_ENOUGH = 2e6          # lock frequency found
 WALK_STEP = 4e-12           # phase walk a reference cycle
 WALK_START = -18e-12        # phase error aimed at for the first counted cycle
@@ -120,7 +121,7 @@ def lean(run, name, band, vtunes, nominal=False):
     found = [refck[np.argmin(abs(refck - edge))] for edge in edges]
     if max(abs(np.array(found) - edges)) > 1e-9:
         raise measure.MeasureError(f"{name}: reference edges missing")
-    frequencies = [measure.frequency(t, diff, start=a, stop=b, level=0.0) for a, b in zip(found, found[1:])]
+    frequencies = [measure.frequency(t, diff, start=a, stop=b - VTUNE_SETTLE, level=0.0) for a, b in zip(found, found[1:])]
     return frequencies, measure.crossings(t, diff, 0.0, "rise"), found[0] - edges[0]
 
 
@@ -141,13 +142,14 @@ def search(run, nominal=False):
     band = min(tried, key=lambda b: abs(tried[b][0] - F_TARGET))
     f_preset, f_second = tried[band]
     kvco = (f_second - f_preset) / (SECOND_VTUNE - PRESET_VTUNE)
-    vtune, f_vco = PRESET_VTUNE, f_preset
+    points = [(SECOND_VTUNE, f_second), (PRESET_VTUNE, f_preset)]
     for attempt in range(3):
-        vtune = float(np.clip(vtune + (F_TARGET - f_vco) / kvco, *VTUNE_RANGE))
+        (v1, f1), (v2, f2) = points[-2:]
+        vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE))
         (f_new,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], nominal)
         if abs(f_new - F_TARGET) < CLOSE_ENOUGH or vtune in VTUNE_RANGE:
             return band, vtune, kvco, (f_new, rising, buffer_delay)
-        f_vco = f_new
+        points.append((vtune, f_new))
     raise sim.SimulationError(f"band {band}: VTUNE search for {F_TARGET / 1e9:.4f} GHz did not converge")
 
 
@@ -240,7 +242,8 @@ vp pck 0 pwl(0 0 0.5n 0 0.53n {{vdd}})
 xb1 pck 0 0 vdd vdd pckb sky130_fd_sc_hd__inv_1
 xb2 pckb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_2
 xb3 ck 0 0 vdd vdd ckb sky130_fd_sc_hd__inv_2
-xsw in out ck ckb vdd 0 ks_bootsw
+vl vl 0 {{vdd/5}} $ plate rest level, as the divider in ks_sspd
+xsw in out ck ckb vl vdd 0 ks_bootsw
 xch out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold
 itest out 0 {RON_CURRENT:g} $ test current out of the held side
 .tran 10e-12 11.5e-9 0 10e-12
