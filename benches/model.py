@@ -106,15 +106,6 @@ def fit(context):
     sim.figure("c3_pf", values["c3"] * 1e12)
     print(f"filter fit within {misfit * 100:.2f} % of the AC run ({time.monotonic() - began:.0f} s)", file=sys.stderr)
 
-    # oscillator bands
-    vco = block("vco", "fit")(context, vtunes=VTUNES)
-    stress.append(vco["stress"])
-    bands, amplitudes = {}, {}
-    for (band, vtune), f_hz in vco["f_hz"].items():
-        bands.setdefault(band, []).append((vtune, f_hz))
-        amplitudes.setdefault(band, []).append((vtune, vco["amplitude_v"][band, vtune]))
-    print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
-
     # frequency loop
     pfd = block("pfd", "fit")(context)
     stress.append(pfd["stress"])
@@ -123,6 +114,15 @@ def fit(context):
     sim.figure("icp_up_ua", pfd["icp_up_a"] * 1e6)
     sim.figure("icp_dn_ua", pfd["icp_dn_a"] * 1e6)
     print(f"pfd fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+
+    # oscillator bands
+    vco = block("vco", "fit")(context, vtunes=VTUNES)
+    stress.append(vco["stress"])
+    bands, amplitudes = {}, {}
+    for (band, vtune), f_hz in vco["f_hz"].items():
+        bands.setdefault(band, []).append((vtune, f_hz))
+        amplitudes.setdefault(band, []).append((vtune, vco["amplitude_v"][band, vtune]))
+    print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
 
     # sub-sampling pump at the lock band, at both VTUNE ends the search can leave there
     lock_band, lock_vtune = block("sspd", "lock_point")(context)
@@ -157,6 +157,7 @@ def fit(context):
                         t_pump_s=t_pump, icp_up_a=pfd["icp_up_a"], icp_dn_a=pfd["icp_dn_a"],
                         dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"], vdd=context.vdd,
                         corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
+                        pfd_widths=pfd.get("widths", {}),
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
                         extra={"lock_point": [lock_band, lock_vtune]}, **values)
     params.to_json(context.folder / "fit.json")

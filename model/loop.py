@@ -107,11 +107,12 @@ class Loop:
 
     # PFD
 
-    def pfd(self, f_start, dead_zone):
-        """UP and DN intervals in this cycle: UP set by REFCK at 0, DN by DIVCK, both cleared together.
+    def pfd(self, f_start, zone):
+        """UP and DN outputs in this cycle: UP set by REFCK at 0, DN by DIVCK, both cleared together.
 
         A DN left on at the cycle's end is cleared by the next REFCK, so its whole width is known here.
-        A pulse not longer than the dead zone is removed; a longer one passes whole.
+        A pulse within the selected zone is removed and a longer one passes, as wide as the PFD's
+        measured output for that error.
         """
         if not self.dividers_running:
             return [], [], []
@@ -140,13 +141,16 @@ class Loop:
         if self.up_on:
             up.append((up_start, self.period))
 
-        def passed(pulse):
-            on, off = pulse
-            # a pulse running on into the next cycle is already longer than any zone
-            return off - on > dead_zone or (off >= self.period and on <= 0)
-        up = [(max(on, 0.0), off) for on, off in up if passed((on, off))]
-        dn = [(on, off) for on, off in dn if passed((on, off))]
-        return up, dn, edges
+        outputs = {"up": [], "dn": []}
+        for side, pulses in (("up", up), ("dn", dn)):
+            for on, off in pulses:
+                if on < 0 or (side == "up" and off >= self.period):
+                    outputs[side].append((max(on, 0.0), off))   # a running pulse: longer than any zone
+                    continue
+                width = self.p.pfd_output(zone, off - on if side == "up" else on - off)
+                if width > 0:
+                    outputs[side].append((on, min(on + width, self.period)))
+        return outputs["up"], outputs["dn"], edges
 
     def divider_edges(self, f_start, divide):
         if not self.dividers_running:
@@ -166,14 +170,13 @@ class Loop:
 
     # THE STEP
 
-    def step(self, band, ssen=True, fllen=True, dead_zone=None, preset=False):
-        """Advance one reference period; return what the cycle did."""
+    def step(self, band, ssen=True, fllen=True, zone="wide", preset=False):
+        """Advance one reference period with the PFD's ZONE ("narrow" or "wide"); return what it did."""
         p, period = self.p, self.period
-        dead_zone = p.dz_wide_s if dead_zone is None else dead_zone
         f_start = p.f_vco(band, self.state[2])
         c_start = self.cycles_at_start()
 
-        up, dn, div_edges = self.pfd(f_start, dead_zone)
+        up, dn, div_edges = self.pfd(f_start, zone)
         pulses = []
         if fllen:
             pulses += [(on, off, p.icp_up_a) for on, off in up]

@@ -34,6 +34,7 @@ class LoopParams:
     vdd: float = 1.8
     kss_band: int | None = None   # band at which K_ss was measured
     amplitude_v: dict = field(default_factory=dict)   # band -> [(vtune, differential peak amplitude), ...]
+    pfd_widths: dict = field(default_factory=dict)    # zone -> [(error, UP width, DN width), ...] measured
     generated_by: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -136,6 +137,37 @@ class LoopParams:
         bands = sorted(self.bands)
         steps = [abs(self.f_vco(a, middle) - self.f_vco(b, middle)) for a, b in zip(bands, bands[1:])]
         return float(np.mean(steps))
+
+    # PFD
+
+    def pfd_output(self, zone, error):
+        """Width of the PFD's output for a phase error (s, positive for UP) with the zone selected.
+
+        From the measured table: nothing below the zone's edge on that side (midway between the last
+        silent and the first passing error), and between and beyond the passing points the width
+        follows them, so the measured excess over the error carries on. Without a table the pulse
+        passes as wide as the error once it is longer than the zone.
+        """
+        size = abs(error)
+        table = self.pfd_widths.get(zone)
+        if not table:
+            zone_s = self.dz_wide_s if zone == "wide" else self.dz_narrow_s
+            return size if size > zone_s else 0.0
+        column = 1 if error > 0 else 2
+        rows = sorted((abs(row[0]), row[column]) for row in table if (row[0] > 0) == (error > 0))
+        passing = [(e, w) for e, w in rows if w > 0]
+        if not passing:
+            return 0.0
+        silent = [e for e, w in rows if w == 0 and e < passing[0][0]]
+        edge = (max(silent) + passing[0][0]) / 2 if silent else passing[0][0]
+        if size < edge:
+            return 0.0
+        errors, widths = np.array(passing).T
+        if size <= errors[0]:
+            return size + widths[0] - errors[0]
+        if size >= errors[-1]:
+            return size + widths[-1] - errors[-1]
+        return float(np.interp(size, errors, widths))
 
     # FILES
 

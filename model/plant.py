@@ -33,8 +33,8 @@ class Plant:
             self.loop.release_dividers()
         self.held = bool(div_rst)
 
-        zone = self.params.dz_wide_s if dzsel else self.params.dz_narrow_s
-        result = self.loop.step(int(band), ssen=bool(ssen), fllen=bool(fllen), dead_zone=zone, preset=bool(preset))
+        zone = "wide" if dzsel else "narrow"
+        result = self.loop.step(int(band), ssen=bool(ssen), fllen=bool(fllen), zone=zone, preset=bool(preset))
         return Cycle(f_vco=result["f_vco"], vtune=result["vtune"], phase_error_s=result["phase_error_s"],
                      tap16_edges=result["tap16_edges"], divck_edge=result["divck_edge"],
                      up_width_s=result["up_width_s"], dn_width_s=result["dn_width_s"])

@@ -243,3 +243,17 @@ def test_kss_follows_the_tank_amplitude_between_bands():
     assert params.kss(1.35, 3) == pytest.approx(KSS * 1.0 / 1.2)
     with pytest.raises(KeyError):
         params.kss(0.35, 5)
+
+
+def test_pfd_output_from_its_measured_widths():
+    table = [(-300e-12, 0.0, 320e-12), (-150e-12, 0.0, 170e-12), (-100e-12, 0.0, 0.0), (-50e-12, 0.0, 0.0),
+             (50e-12, 0.0, 0.0), (100e-12, 0.0, 0.0), (120e-12, 130e-12, 0.0), (300e-12, 330e-12, 0.0)]
+    params = type_two(pfd_widths={"narrow": table})
+    assert params.pfd_output("narrow", 105e-12) == 0.0          # below the edge at 110 ps
+    assert params.pfd_output("narrow", 115e-12) == pytest.approx(125e-12)
+    assert params.pfd_output("narrow", 200e-12) == pytest.approx((130 + 200 * 80 / 180) * 1e-12)
+    assert params.pfd_output("narrow", 1e-9) == pytest.approx(1.03e-9)
+    assert params.pfd_output("narrow", -120e-12) == 0.0         # DN side passes from 125 ps
+    assert params.pfd_output("narrow", -200e-12) == pytest.approx(220e-12)
+    assert params.pfd_output("wide", 0.45e-9) == 0.0            # no wide table: the zone and the error
+    assert params.pfd_output("wide", 0.6e-9) == pytest.approx(0.6e-9)
