@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff crossings model-fit clean
+.PHONY: setup loop test pytest signoff crossings model-fit phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -48,6 +48,12 @@ model-fit:
 	        p.to_json(sys.argv[4])" $$fit $$corner $$(git rev-parse --short HEAD) model/corners/$$corner.json || exit 1; \
 	    echo "model/corners/$$corner.json from $$fit"; \
 	done
+
+# Phase noise by source at ss: the noise bench at the lock point of model/corners/ss.json, then the plot
+NOISE_RUN := build/signoff/kettle.sim.noise/spec/noise/ss
+phase-noise-plot:
+	signoff sim signoff/kettle.toml noise --corner ss --samples 0
+	$(PYTHON) doc/plot_phase_noise.py $(NOISE_RUN)/noise_sources.json model/corners/ss.json doc/phase_noise_ss.png
 
 clean:
 	rm -rf build

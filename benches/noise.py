@@ -31,10 +31,9 @@ FLICKER_AT = 1e4                # flicker coefficient read here
 WHITE_AT = 1e9                  # white level read here
 HOLD_AT = (1e8, 2e8)            # the hold node must read the same capacitance at both
 REF_START = 2e-9
+TAIL_GATE_MATCH = 0.03          # V, the tail gate at rest against its mean while running
 GRID = np.logspace(3, 8, 101)   # the sources' PSDs are given on this grid, Hz
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the FLL pump's mirror input"
-# Lock points of the previous VCO (band, VTUNE); the model bench passes the real one to sources()
-FALLBACK_POINT = {"tt": (7, 0.85), "ss": (3, 0.85), "ff": (9, 0.85)}
 
 
 # NETLIST READING
@@ -252,10 +251,11 @@ def at(frequency, values, f):
 
 # NGSPICE .NOISE
 
-def run_noise(context, name, body, analyses, minutes=10):
+def run_noise(context, name, body, analyses, nodes=(), minutes=10):
     """Run one .noise for each (output node, input source) in one session, on the default solver.
 
-    Returns (frequency, output noise in unit^2/Hz, gain from the input source) for each.
+    Returns (frequency, output noise in unit^2/Hz, gain from the input source) for each, then the
+    operating point's voltage at each of NODES.
     """
     folder = context.folder
     deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
@@ -264,8 +264,10 @@ def run_noise(context, name, body, analyses, minutes=10):
              ".param MC_MM_SWITCH=0", f'.include "{context.netlist}"', body, ".control",
              "set num_threads=1", "set filetype=binary"]
     lines += [f"noise v({output}) {source} {NOISE_GRID}" for output, source in analyses]
-    lines += [f"write {rawfile.name} " + " ".join(f"noise{2 * k + 1}.all" for k in range(len(analyses))),
-              ".endc", ".end"]
+    lines += [f"write {rawfile.name} " + " ".join(f"noise{2 * k + 1}.all" for k in range(len(analyses)))]
+    if nodes:
+        lines += ["op", f"write {name}_op.raw " + " ".join(f"v({node})" for node in nodes)]
+    lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
@@ -291,6 +293,9 @@ def run_noise(context, name, body, analyses, minutes=10):
         if not (np.all(np.isfinite(output)) and np.all(output > 0) and np.all(referred > 0)):
             raise measure.MeasureError(f"{name}: a noise spectrum holds nan, inf or zero")
         results.append((frequency, output, np.sqrt(output / referred)))
+    if nodes:
+        point = raw.read(folder / f"{name}_op.raw")
+        results.append([float(np.real(point[f"v({node})"])[0]) for node in nodes])
     return results
 
 
@@ -415,7 +420,7 @@ voutb vctrl_b 0 {vtune}
 hpumpb pumpb_o 0 voutb 1
 """
     return run_noise(context, "rest", body, [(bias_gate, "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
-                                             ("pumpa_o", "vhn"), ("pumpb_o", "vhn")])
+                                             ("pumpa_o", "vhn"), ("pumpb_o", "vhn")], nodes=[bias_gate])
 
 
 def refbuf_slope(context):
@@ -473,8 +478,14 @@ def sources(context, band, vtune):
     seconds["devices"] = time.monotonic() - started
 
     started = time.monotonic()
-    gate, a1, hold_z, pump_fed, pump_clean = rest_noise(context, band, vtune, hold, sampler_mean, feeding[0].g)
+    gate, a1, hold_z, pump_fed, pump_clean, (gate_dc,) = rest_noise(context, band, vtune, hold, sampler_mean,
+                                                                      feeding[0].g)
     seconds["rest"] = time.monotonic() - started
+    # the tail gate's noise is read at the operating point, which must be where the running VCO holds it
+    gate_running = float(np.mean(measure.node_voltage(waves, feeding[0].g)[settled]))
+    if abs(gate_dc - gate_running) > TAIL_GATE_MATCH:
+        raise measure.MeasureError(f"tail gate {feeding[0].g} at {gate_dc:.3f} V at rest but {gate_running:.3f} V "
+                                   f"while running: its .noise at rest does not hold for the running VCO")
 
     # bias: noise on the tail devices' gate (bias block, the VCO's mirror and its filter) into tail current
     bias_psd = (k_tail * tail_gm) ** 2 * on_grid(gate[0], gate[1]) / GRID ** 2
@@ -506,7 +517,7 @@ def sources(context, band, vtune):
         "details": {
             "isf_rad_per_c": list(isf), "isf_fit_residual": residual, "kicks": len(phases),
             "kick_charge_c": KICK_PEAK * KICK_EDGE, "tank_amplitude_v": float(np.ptp(diff) / 2),
-            "k_tail_hz_per_a": k_tail, "tail_gm_a_per_v": tail_gm, "devices": per_device,
+            "k_tail_hz_per_a": k_tail, "tail_gm_a_per_v": tail_gm, "tail_gate_v": gate_running, "devices": per_device,
             "c_hold_f": c_hold, "sampler_input_v": sampler_mean, "gm_sscp_a_per_v": gm,
             "refbuf_a1_noise_v": a1_rms, "refbuf_a1_slope_v_per_s": slope, "seconds": seconds,
         },
@@ -516,8 +527,13 @@ def sources(context, band, vtune):
 # THE BENCH
 
 def main():
+    """Sources at the lock point of the committed model set for this corner, and the jitter estimate."""
     context = sim.Context()
-    band, vtune = FALLBACK_POINT.get(context.corner, (7, 0.85))
+    from model import loop, noise
+    from model.params import LoopParams
+    params = LoopParams.from_json(context.root / "model" / "corners" / f"{context.corner}.json")
+    band, vtune = loop.lock_state(params, params.f_ref)
+    print(f"lock point of model/corners/{context.corner}.json: band {band}, VTUNE {vtune:.3f} V", file=sys.stderr)
     found = sources(context, band, vtune)
     (context.folder / "noise_sources.json").write_text(json.dumps(found, indent=1))
     vco = sum(np.array(found[name]["psd"]) for name in ("vco_devices", "vco_coil", "vco_tail"))
@@ -525,10 +541,15 @@ def main():
     sim.figure("vco_pn_1mhz_dbc", 10 * np.log10(at(GRID, vco / 2, 1e6)))
     sim.figure("sampler_ktc_uv", np.sqrt(found["sampler"]["variance_v2"]) * 1e6)
     sim.figure("refbuf_jitter_fs", found["refbuf"]["jitter_s"] * 1e15)
+    sim.figure("pushing_mhz_per_ma", found["details"]["k_tail_hz_per_a"] / 1e9)
     for name in ("vco_devices", "vco_coil", "vco_tail", "bias_vco"):
         level = 10 * np.log10(at(GRID, np.array(found[name]["psd"]) / 2, 1e6))
-        print(f"{name}: L(1 MHz) {level:.1f} dBc/Hz", file=sys.stderr)
+        print(f"{name}: free-running L(1 MHz) {level:.1f} dBc/Hz", file=sys.stderr)
     print(json.dumps(found["details"], indent=1), file=sys.stderr)
+    rms, by_source = noise.jitter(params, band, vtune, found)
+    sim.figure("jitter_ps", rms * 1e12)
+    for name, value in sorted(by_source.items(), key=lambda item: -item[1]):
+        sim.figure(f"jitter_{name}_fs", value * 1e15)
 
 
 if __name__ == "__main__":
