@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff crossings model-fit logic rtl-synth clean
+.PHONY: setup loop test pytest signoff crossings model-fit logic rtl-synth phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -64,6 +64,12 @@ rtl-synth:
 	    select -assert-none t:\$$_*; check -assert; stat -liberty $(LIBERTY); \
 	    write_verilog -noattr build/synth/ks_logic.v"
 	grep -A3 'Chip area' build/synth/yosys.log
+
+# Phase noise by source at ss: the noise bench at the lock point of model/corners/ss.json, then the plot
+NOISE_RUN := build/signoff/kettle.sim.noise/spec/noise/ss
+phase-noise-plot:
+	signoff sim signoff/kettle.toml noise --corner ss --samples 0
+	$(PYTHON) doc/plot_phase_noise.py $(NOISE_RUN)/noise_sources.json model/corners/ss.json doc/phase_noise_ss.png
 
 clean:
 	rm -rf build
