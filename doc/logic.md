@@ -101,7 +101,9 @@ the asynchronous set of one flop each.
   seven more points over one VCO period at tt; targets half way between two bands and at 0.2 and
   0.8 of a step; a band upset while locked and the recovery; the registers (status and count after lock, force
   acquire and relock, disable and enable, a manual band written and read back);
-  reset in mid-search; references at 100 and 145 MHz, which must end in calfail.
+  reset in mid-search; a manual band four steps from the target, on which every acquisition times
+  out until the retries run out and calfail rises, then recovery by disable and enable; references
+  at 100 and 145 MHz, which must end in calfail.
 - A cold start passes when lock rises within 30 us with the phase error within 10 ps, then holds
   for 2 us with no PFD pulse and the error within 10 ps, on a band no more than two counts
   farther from the target than the nearest band.
@@ -111,8 +113,17 @@ the asynchronous set of one flop each.
 - `benches/logic.py` also gives `cold_start(params, f_ref, divider_offsets)`, which the model
   bench calls for lock_time_us.
 
-The bench has so far run only against the model's hand-entered starting parameters at tt (not a
-fit), standing in for every corner: 25 cases, no failure, both out-of-range references flagged,
-no output unknown after reset, worst cold start 14.3 us (`signoff sim`, commit 3088938 with that
-parameter set, 56 s wall with the machine loaded by other runs). The fitted corners have not been
-run.
+The logic bench on commit cf35340 (`signoff sim`, 72 s wall with the machine loaded by other
+runs) ran 26 cases with no failure against the model's hand-entered parameter sets of tt, ss and
+ff, which stand until the model bench's fits replace them. Both out-of-range references ended in
+calfail, no output was unknown after reset, and the worst cold start was 15.6 us (ff, 125 MHz).
+
+| Corner | 120 MHz | 122.5 MHz | 125 MHz |
+|---|---|---|---|
+| tt | 9.61 us | 7.34 us | 8.72 us |
+| ss | 13.23 us | 12.71 us | 12.71 us |
+| ff | 11.36 us | 11.40 us | 15.56 us |
+
+Cold-start lock times of that run, band search included, from the model with the RTL. Over the
+divider's start offset at tt and 122.5 MHz the lock time ranged from 7.34 to 9.43 us. With the
+planted neighbour slip the bench counted 5 failures (commit 17b99d4, 25 cases).
