@@ -1,4 +1,4 @@
-"""Whole PLL on transistors, from the preset lock state to settled lock (loop bench)."""
+"""Whole PLL from its lock state with a preset phase error (loop bench)."""
 
 import sys
 
@@ -11,18 +11,28 @@ from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 N = 32
 F_TARGET = N / REF_PERIOD
 PRESET_ERROR = 50e-12
+STEP = 5e-12
 KICK_AT = 1e-9
 REF_START = 42e-9
 RELEASE_AT = 44e-9
 LEAN_RUN = 70e-9
 LEAN_FROM = 50e-9
-LOOP_RUN = 0.6e-6
-STEP = 5e-12
+SETTLE_RUN = 0.85e-6
+CHECK_CYCLES = 10
+LAST_CYCLES = 10
+SILENT_CYCLES = 20
 FIRST_BAND = {"tt": 7, "ss": 3, "ff": 9}
 BAND_STEP = 42e6
 LEAN_LEFT_OUT = ("xpfd", "xcp")
-MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "up", "dn", "outp", "outn")
+TANK_SOURCE = 10.0
+DIVIDER_EDGE = 50e-12
+DIVIDER_SOURCE = 1e3
+VARACTOR_LOAD = 12.1
+MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", "xpll.xlpf.nc1", "up", "dn",
+            "outp", "outn")
 
+
+# START STATE
 
 def lean_pll(context):
     """ks_pll without the PFD and its pump, which do not load the tank: the open-loop runs use it."""
@@ -31,7 +41,7 @@ def lean_pll(context):
     return "\n".join(kept).replace("ks_pll ", "ks_pll_lean ").replace("ks_pll\n", "ks_pll_lean\n") + "\n"
 
 
-def deck(context, band, vtune, ref_delay, release, stop, closed, fll_on=0.0):
+def pll_deck(context, band, vtune, ref_delay, release, stop, closed, fll_on=0.0):
     """The PLL with its controls held as the sequencer leaves them at hand-over; open loop, the lean PLL.
 
     The PFD's flops have no reset of their own and come out of the operating point in any state, so the
@@ -73,43 +83,51 @@ ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 
 
 def open_loop(context, band, vtune):
-    """The lean PLL with both pumps off: frequency, tank crossings, REFCK and DIVCK edges."""
-    waves = sim.run(context, f"open_b{band}_{vtune:.4f}", deck(context, band, vtune, 0.0, RELEASE_AT, LEAN_RUN, False),
-                    saves=("v(xpll.vcop)", "v(xpll.vcon)", "v(xpll.refck)", "v(divck)"))
+    """The lean PLL with both pumps off: frequency, amplitude, tank crossings, REFCK and DIVCK edges."""
+    waves = sim.run(context, f"open_b{band}_{vtune:.4f}",
+                    pll_deck(context, band, vtune, 0.0, RELEASE_AT, LEAN_RUN, False),
+                    saves=("v(xpll.vcop)", "v(xpll.vcon)", "v(xpll.refck)", "v(divck)"), klu=True)
     t = waves["time"]
     diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
-    return {"f": measure.frequency(t, diff, start=LEAN_FROM, stop=LEAN_RUN, level=0.0),
+    settled = t >= LEAN_FROM
+    common = (waves["v(xpll.vcop)"] + waves["v(xpll.vcon)"])[settled] / 2
+    return {"vtune": vtune,
+            "f": measure.frequency(t, diff, start=LEAN_FROM, stop=LEAN_RUN, level=0.0),
+            "amplitude": (diff[settled].max() - diff[settled].min()) / 2,
+            "common": float(common.mean()),
             "tank": measure.crossings(t, diff, 0.0, "rise"),
             "tank_fall": measure.crossings(t, diff, 0.0, "fall"),
             "ref": measure.crossings(t, waves["v(xpll.refck)"], context.vdd / 2, "rise"),
             "div": measure.crossings(t, waves["v(divck)"], context.vdd / 2, "rise")}
 
 
-def preset(context):
-    """Band and VTUNE at which the open VCO runs at N times the reference, by the secant method."""
+def lock_start(context):
+    """Band and VTUNE at which the open VCO runs at N times the reference, by the secant method.
+
+    Returns the band, the VTUNE, and every open-loop run made in that band (the behavioural VCO is
+    fitted to them), the last one at the returned VTUNE.
+    """
     band = FIRST_BAND.get(context.corner, 7)
     for _ in range(6):
-        points = [(v, open_loop(context, band, v)) for v in (0.75, 1.05)]
+        runs = [open_loop(context, band, v) for v in (0.75, 1.05)]
         for _ in range(3):
-            (v1, r1), (v2, r2) = points[-2:]
-            kvco = (r2["f"] - r1["f"]) / (v2 - v1)
-            vtune = v2 + (F_TARGET - r2["f"]) / kvco
+            kvco = (runs[-1]["f"] - runs[-2]["f"]) / (runs[-1]["vtune"] - runs[-2]["vtune"])
+            vtune = runs[-1]["vtune"] + (F_TARGET - runs[-1]["f"]) / kvco
             if not 0.4 <= vtune <= 1.3:
                 break
-            run = open_loop(context, band, vtune)
-            points.append((vtune, run))
-            if abs(run["f"] - F_TARGET) < 1e6:
-                return band, vtune, kvco, run
+            runs.append(open_loop(context, band, vtune))
+            if abs(runs[-1]["f"] - F_TARGET) < 1e6:
+                return band, vtune, runs
         if 0.4 <= vtune <= 1.3:
             raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
-        steps = ((points[0][1]["f"] + points[1][1]["f"]) / 2 - F_TARGET) / BAND_STEP
+        steps = ((runs[0]["f"] + runs[1]["f"]) / 2 - F_TARGET) / BAND_STEP
         band += int(np.sign(steps) * max(1, abs(round(steps))))
         if not 0 <= band <= 15:
             break
     raise sim.SimulationError(f"no band reaches {F_TARGET / 1e9:.4f} GHz with VTUNE inside 0.4-1.3 V")
 
 
-def timing(context, run, t_ap):
+def timing(run, t_ap):
     """Reference delay for the preset error, and divider release placing DIVCK on a REFCK edge."""
     first = run["ref"][0]
     sampling = first + t_ap
@@ -124,47 +142,186 @@ def timing(context, run, t_ap):
     return ref_delay, release, first + ref_delay + REF_PERIOD / 2
 
 
+# SETTLING RUN: BEHAVIOURAL VCO AND DIVIDERS AROUND THE TRANSISTOR LOOP
+
+def frequency_law(runs, vtune):
+    """f(VTUNE) of the lock band as a polynomial about VTUNE, fitted to the open-loop runs."""
+    points = sorted((run["vtune"], run["f"]) for run in runs)
+    degree = min(2, len(points) - 1)
+    return np.polyfit([v - vtune for v, _ in points], [f for _, f in points], degree)
+
+
+def settling_deck(context, runs, vtune, t_ap):
+    """Reference buffer, SSPD, PFD, pumps, filter and bias on transistors; the VCO and the dividers
+    as sources fitted to the open-loop runs of this corner.
+
+    The VCO's phase (in cycles, less f0 t) integrates f(VTUNE) - f0 on a capacitor. The tank drives
+    its loads through a small resistance, so that their capacitance does not shift its phase: the
+    real tank absorbs it into its resonance, and the fit already holds it. DIVCK rises once every N
+    tank cycles, at the REFCK edge when the phase error is zero.
+    """
+    law = frequency_law(runs, vtune)
+    f0 = law[-1]
+    at_lock = runs[-1]
+    amplitude, common = at_lock["amplitude"], at_lock["common"]
+    polynomial = " + ".join(f"({c:.9e})*pow(vt-({vtune:.6f}),{len(law) - 1 - k})" for k, c in enumerate(law[:-1]))
+    clamped = "min(max(v(vtune),0.35),1.35)"
+    polynomial = polynomial.replace("vt", clamped)
+
+    first = at_lock["ref"][0]
+    fll_on = first + REF_PERIOD / 2
+    crossing = first + t_ap + PRESET_ERROR
+    start = np.floor(f0 * crossing)
+    offset = f0 * crossing - start
+    tank = f"sin(2*pi*({f0:.9e}*time + v(phase) - {offset:.9f}))"
+    divider = f"sin(2*pi*({f0:.9e}*time + v(phase) - {start + offset - f0 * t_ap:.9f})/{N})"
+    slope = 2.2 / (2 * np.pi * f0 / N * DIVIDER_EDGE)
+    vdd = context.vdd
+    return f"""{context.include('ks_sspd')}
+vdd vdd 0 {{vdd}}
+{reference(0.0, start=REF_START)}
+xref refin refck cklog vdd 0 ks_refbuf
+Cw_refck refck 0 30f $ wire estimate, as in the PLL
+Clog_ck cklog 0 5f $ logic clock input, estimate
+
+* CONTROLS
+vpreset preset 0 0
+vssen ssen 0 {{vdd}}
+vfllen fllen 0 pwl(0 0 {fll_on:.6e} 0 {fll_on + 100e-12:.6e} {{vdd}})
+vdzsel dzsel 0 {{vdd}}
+
+* LOOP ON TRANSISTORS
+xsspd vcop vcon refck ssen ibss vctrl vdd 0 ks_sspd
+xpfd refck divck dzsel up upb dn dnb vdd 0 ks_pfd
+xcp up upb dn dnb fllen ibcp vctrl vdd 0 ks_cp
+Cw_divck divck 0 20f $ wire estimate, as in the PLL
+Clog_up up 0 3f $ lock detector input, estimate
+Clog_dn dn 0 3f $ lock detector input, estimate
+xlpf vctrl vtune preset vdd 0 ks_lpf
+Cw_vtune vtune 0 20f $ wire estimate, as in the PLL
+XCVAR vtune 0 sky130_fd_pr__cap_mim_m3_1 w={VARACTOR_LOAD} l={VARACTOR_LOAD} $ the varactor channels, 0.3 pF
+xout vcop vcon outp outn ibout vdd 0 ks_outbuf
+{ADC_LOAD}
+xbias ibvco ibss ibcp ibout vdd 0 ks_bias
+XMVCO ibvco ibvco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ the VCO tail's mirror input
+
+* BEHAVIOURAL VCO, FITTED AT THIS CORNER
+bfrequency 0 phase i = 1e-9*({polynomial})
+cphase phase 0 1e-9
+btankp tankp 0 v = {common:.5f} + {amplitude / 2:.5f}*{tank}
+btankn tankn 0 v = {common:.5f} - {amplitude / 2:.5f}*{tank}
+rtankp tankp vcop {TANK_SOURCE}
+rtankn tankn vcon {TANK_SOURCE}
+Cw_vcop vcop 0 20f $ wire estimate, as in the PLL
+Cw_vcon vcon 0 20f $ wire estimate, as in the PLL
+
+* BEHAVIOURAL DIVIDERS
+bdivider divider 0 v = {vdd / 2:.4f}*(1 + tanh({slope:.3f}*{divider}))
+rdivider divider divck {DIVIDER_SOURCE} $ the last divider stage's output resistance
+
+.ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f} v(phase)=0
+.tran {STEP:.3e} {SETTLE_RUN:.6e} 0 {STEP:.3e}
+""", f0
+
+
+# MEASUREMENT
+
+def saved_nodes(context, body, measured):
+    devices = netlist.flatten(f'.include "{context.netlist}"\n{body}', base_dir=context.folder)
+    nodes = sorted({node for device in devices for node in device[1:]} - {"0", "gnd"} | set(measured))
+    return devices, [f"v({node})" for node in nodes]
+
+
+def phase_errors(context, waves, t_ap, tank=("v(xpll.vcop)", "v(xpll.vcon)"), refck="v(xpll.refck)"):
+    t = waves["time"]
+    edges = measure.crossings(t, waves[refck], context.vdd / 2, "rise")
+    edges = edges[edges + t_ap + REF_PERIOD / N < t[-1]]
+    diff = waves[tank[0]] - waves[tank[1]]
+    return edges, measure.phase_errors(t, diff, edges, t_ap), diff
+
+
+def pfd_pulses(context, waves, start, stop, names=("v(up)", "v(dn)")):
+    return sum(len(measure.crossings_in(waves["time"], waves[name], context.vdd / 2, "rise", start, stop))
+               for name in names)
+
+
+def report(label, errors):
+    print(f"{label} phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
+
+
+# RUNS
+
+def settling(context, runs, vtune, t_ap, worst):
+    """The settling run: residual_ps, pfd_pulses and preset_error_ps."""
+    body, f0 = settling_deck(context, runs, vtune, t_ap)
+    devices, saves = saved_nodes(context, body, ("refck", "vcop", "vcon", "vtune", "vctrl", "xlpf.nc1", "up", "dn",
+                                                 "phase", "divck"))
+    waves = sim.run(context, "settling", body, saves=saves, minutes=80, klu=True)
+    print(f"settling run: behavioural VCO at {f0 / 1e9:.5f} GHz and dividers, {waves['_seconds']:.0f} s",
+          file=sys.stderr)
+    edges, errors, _ = phase_errors(context, waves, t_ap, ("v(vcop)", "v(vcon)"), "v(refck)")
+    report("settling run", errors)
+    sim.figure("preset_error_ps", errors[0] * 1e12)
+    sim.figure("residual_ps", max(abs(errors[-LAST_CYCLES:])) * 1e12)
+    sim.figure("pfd_pulses", pfd_pulses(context, waves, edges[-SILENT_CYCLES - 1], edges[-1]))
+    sim.figure("settling_seconds", waves["_seconds"])
+    worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
+    (context.folder / "settling.raw").unlink()
+    return errors, worst
+
+
+def check(context, band, vtune, runs, t_ap, worst):
+    """Ten reference cycles on transistors from lock: the count, the PFD, the correction, power and output."""
+    ref_delay, release, fll_on = timing(runs[-1], t_ap)
+    stop = runs[-1]["ref"][0] + ref_delay + CHECK_CYCLES * REF_PERIOD + t_ap + 0.5e-9
+    body = pll_deck(context, band, vtune, ref_delay, release, stop, True, fll_on)
+    devices, saves = saved_nodes(context, body, MEASURED)
+    waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True)
+    print(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s", file=sys.stderr)
+    t = waves["time"]
+    edges, errors, diff = phase_errors(context, waves, t_ap)
+    report("check run", errors)
+    sim.figure("check_preset_error_ps", errors[0] * 1e12)
+
+    counts = measure.cycle_counts(t, diff, edges + t_ap)
+    sim.figure("check_slips", int(np.count_nonzero(counts != N)))
+    sim.figure("check_pfd_pulses", pfd_pulses(context, waves, edges[0], edges[-1]))
+
+    held = measure.values_at(t, waves["v(xpll.xlpf.nc1)"], edges[[0, -1]])
+    kvco = np.polyfit([run["vtune"] for run in runs], [run["f"] for run in runs], 1)[0]
+    sim.figure("check_correction", np.sign(held[1] - held[0]) * np.sign(kvco) * np.sign(np.mean(errors)))
+    sim.figure("check_error_change_ps", (abs(errors[0]) - abs(errors[-1])) * 1e12)
+
+    window = (edges[0], edges[-1])
+    inside = (t >= window[0]) & (t <= window[1])
+    power = -np.trapezoid(waves["i(vdd)"][inside], t[inside]) / (window[1] - window[0]) * context.vdd
+    sim.figure("power_mw", power * 1e3)
+    out = waves["v(outp)"][inside] - waves["v(outn)"][inside]
+    sim.figure("out_swing_mv", (out.max() - out.min()) * 1e3)
+    sim.figure("check_seconds", waves["_seconds"])
+    for edge in edges:
+        at = np.searchsorted(t, edge)
+        print(f"check run at REFCK {edge * 1e9:.2f} ns: vtune {waves['v(xpll.vtune)'][at]:.4f} V, "
+              f"vctrl {waves['v(xpll.vctrl)'][at]:.4f} V", file=sys.stderr)
+    worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
+    (context.folder / "check.raw").unlink()
+    return worst
+
+
 def main():
     context = sim.Context()
     t_ap = aperture(context)
-    band, vtune, kvco, run = preset(context)
-    ref_delay, release, fll_on = timing(context, run, t_ap)
-    f_open = run["f"]
-
-    body = deck(context, band, vtune, ref_delay, release, LOOP_RUN, True, fll_on)
-    devices = netlist.flatten(f'.include "{context.netlist}"\n{body}', base_dir=context.folder)
-    nodes = sorted({node for device in devices for node in device[1:]} - {"0", "gnd"} | set(MEASURED))
-    waves = sim.run(context, "loop", body, saves=[f"v({node})" for node in nodes] + ["i(vdd)"], minutes=80)
-    t = waves["time"]
-    edges = measure.crossings(t, waves["v(xpll.refck)"], context.vdd / 2, "rise")
-    edges = edges[edges + t_ap + REF_PERIOD / N < t[-1]]
-    diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
-    errors = measure.phase_errors(t, diff, edges, t_ap)
-
-    last10 = errors[-10:]
-    window = (edges[-21], edges[-1])
-    pulses = sum(len(measure.crossings_in(t, waves[name], context.vdd / 2, "rise", *window))
-                 for name in ("v(up)", "v(dn)"))
-    settled = (t >= window[0]) & (t <= window[1])
-    power = -np.trapezoid(waves["i(vdd)"][settled], t[settled]) / (window[1] - window[0]) * context.vdd
-    out = waves["v(outp)"][settled] - waves["v(outn)"][settled]
-    worst = measure.stress(devices, waves)
-
-    sim.figure("residual_ps", max(abs(last10)) * 1e12)
-    sim.figure("pfd_pulses", pulses)
-    sim.figure("power_mw", power * 1e3)
-    sim.figure("out_swing_mv", (out.max() - out.min()) * 1e3)
-    sim.figure("stress_v", worst[0])
     sim.figure("t_ap_ps", t_ap * 1e12)
+    band, vtune, runs = lock_start(context)
     sim.figure("band", band)
     sim.figure("vtune_preset_v", vtune)
-    sim.figure("kvco_mhz_per_v", kvco / 1e6)
-    sim.figure("f_open_ghz", f_open / 1e9)
-    sim.figure("preset_error_ps", errors[0] * 1e12)
-    sim.figure("loop_seconds", waves["_seconds"])
-    print(f"phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
-    print(f"stress at {worst[1]} ({worst[2]})", file=sys.stderr)
-    (context.folder / "loop.raw").unlink()
+    sim.figure("f_open_ghz", runs[-1]["f"] / 1e9)
+
+    worst = (0.0, "", "", 0.0)
+    worst = check(context, band, vtune, runs, t_ap, worst)
+    _, worst = settling(context, runs, vtune, t_ap, worst)
+    sim.figure("stress_v", worst[0])
+    print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
 
 
 if __name__ == "__main__":

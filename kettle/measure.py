@@ -129,6 +129,33 @@ def phase_errors(t_tank, v_diff, t_ref_edges, t_ap):
     return np.where(np.abs(earlier) <= np.abs(later), earlier, later)
 
 
+def cycle_counts(t_tank, v_diff, instants):
+    """Tank rising zero crossings between each pair of consecutive sampling instants.
+
+    N in every reference period while the loop holds lock; N +/- 1 where it slips a cycle.
+    """
+    tank = crossings(t_tank, v_diff, 0.0, 'rise')
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size < 2:
+        raise MeasureError('need at least 2 sampling instants')
+    if not np.all(np.isfinite(instants)) or np.any(np.diff(instants) <= 0):
+        raise MeasureError('sampling instants must be finite and increasing')
+    if instants[0] < tank[0] or instants[-1] > tank[-1]:
+        raise MeasureError('a sampling instant lies outside the tank crossings')
+    return np.diff(np.searchsorted(tank, instants))
+
+
+def values_at(t, v, times):
+    """v linearly interpolated at each of times, which must lie inside the record."""
+    t, v = _series(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or not np.all(np.isfinite(times)):
+        raise MeasureError('times must be finite and not empty')
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError('a time lies outside the record')
+    return np.interp(times, t, v)
+
+
 def static_error(phase_error, net_charge):
     """Signed phase error at which the net charge per cycle crosses zero.
 

@@ -42,13 +42,14 @@ class Context:
         return f'.include "{self.root / "cells" / name}.spice"'
 
 
-def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None):
+def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None, klu=False):
     """Write NAME.sp from the header, the cells and BODY, run it, and return its waves.
 
     BODY holds the circuit and one .tran; SAVES are the vectors kept and written to NAME.raw.
     NOMINAL switches mismatch off, for a measurement that must not move with the sample.
     SWEEP, a list of lists of ngspice commands (alter ...), runs the .tran once for each entry in one
     ngspice session, so the models load once; the waves then come back as a list.
+    KLU selects the KLU solver, faster on the large transients (it breaks .noise, so it is not the default).
     """
     folder = context.folder
     deck = folder / f"{name}.sp"
@@ -61,6 +62,8 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
     lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"']
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
+    if klu:
+        lines.append(".option klu")
     lines += [f'.include "{context.netlist}"', body, ".control", "set num_threads=1", "set filetype=binary"]
     if tuple(saves) != ("all",):
         lines += [f"save {' '.join(saves[start:start + 40])}" for start in range(0, len(saves), 40)]

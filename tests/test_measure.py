@@ -145,6 +145,41 @@ def test_phase_error_rejects_bad_input():
 
 # STATIC ERROR
 
+# CYCLE COUNTS AND SAMPLED VALUES
+
+def test_cycle_counts_in_lock_and_at_a_slip():
+    time = uneven_time(12 / F_REF, 1 / F_VCO / 50)
+    instants = (np.arange(1, 11) + 0.3) / F_REF
+    locked = np.sin(2 * np.pi * F_VCO * time)
+    np.testing.assert_array_equal(measure.cycle_counts(time, locked, instants), [32] * 9)
+    fast = np.sin(2 * np.pi * F_VCO * (1 + 1 / 32 / 4.5) * time)
+    counts = measure.cycle_counts(time, fast, instants)
+    assert sorted(set(counts)) == [32, 33]
+    assert np.count_nonzero(counts == 33) == 2
+    slow = np.sin(2 * np.pi * F_VCO * (1 - 1 / 32 / 4.5) * time)
+    assert np.count_nonzero(measure.cycle_counts(time, slow, instants) == 31) == 2
+
+
+@pytest.mark.parametrize('instants', [[], [5e-9], [20e-9, 10e-9], [10e-9, np.nan], [-1e-9, 10e-9], [10e-9, 1e-6]])
+def test_cycle_counts_reject_bad_instants(instants):
+    time = np.linspace(0, 100e-9, 40001)
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(time, np.sin(2 * np.pi * F_VCO * time), instants)
+
+
+def test_values_at_a_ramp():
+    time = uneven_time(10e-9, 5 * PS)
+    np.testing.assert_allclose(measure.values_at(time, 2e8 * time - 0.5, [1e-9, 7.5e-9]), [-0.3, 1.0],
+                               atol=1e-9)
+
+
+@pytest.mark.parametrize('times', [[], [np.nan], [-1e-9], [11e-9]])
+def test_values_at_rejects_times_outside(times):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.values_at(time, time, times)
+
+
 @pytest.mark.parametrize('zero', [-40 * PS, 25 * PS, -30 * PS, 30 * PS])
 def test_static_error_at_zero_charge(zero):
     phase = np.linspace(-100, 100, 21) * PS
