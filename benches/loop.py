@@ -144,11 +144,16 @@ def timing(run, t_ap):
 
 # SETTLING RUN: BEHAVIOURAL VCO AND DIVIDERS AROUND THE TRANSISTOR LOOP
 
-def frequency_law(runs, vtune):
-    """f(VTUNE) of the lock band as a polynomial about VTUNE, fitted to the open-loop runs."""
+def frequency_law(runs, near):
+    """f(VTUNE) of the lock band fitted to the open-loop runs (at most a parabola), and the VTUNE near
+    NEAR at which it gives exactly N times the reference."""
     points = sorted((run["vtune"], run["f"]) for run in runs)
-    degree = min(2, len(points) - 1)
-    return np.polyfit([v - vtune for v, _ in points], [f for _, f in points], degree)
+    law = np.polyfit([v for v, _ in points], [f for _, f in points], min(2, len(points) - 1))
+    roots = np.roots(law - np.eye(1, len(law), len(law) - 1)[0] * F_TARGET)
+    roots = roots[np.isreal(roots)].real
+    if not len(roots):
+        raise measure.MeasureError("the fitted tuning law never reaches N times the reference")
+    return law, float(roots[np.argmin(abs(roots - near))])
 
 
 def settling_deck(context, runs, vtune, t_ap):
@@ -160,21 +165,22 @@ def settling_deck(context, runs, vtune, t_ap):
     real tank absorbs it into its resonance, and the fit already holds it. DIVCK rises once every N
     tank cycles, at the REFCK edge when the phase error is zero.
     """
-    law = frequency_law(runs, vtune)
-    f0 = law[-1]
+    law, vtune = frequency_law(runs, vtune)
+    f0 = F_TARGET
     at_lock = runs[-1]
     amplitude, common = at_lock["amplitude"], at_lock["common"]
-    polynomial = " + ".join(f"({c:.9e})*pow(vt-({vtune:.6f}),{len(law) - 1 - k})" for k, c in enumerate(law[:-1]))
     clamped = "min(max(v(vtune),0.35),1.35)"
-    polynomial = polynomial.replace("vt", clamped)
+    horner = f"({law[0]:.9e})"
+    for coefficient in law[1:]:
+        horner = f"({horner}*{clamped} + ({coefficient:.9e}))"
 
     first = at_lock["ref"][0]
     fll_on = first + REF_PERIOD / 2
     crossing = first + t_ap + PRESET_ERROR
     start = np.floor(f0 * crossing)
     offset = f0 * crossing - start
-    tank = f"sin(2*pi*({f0:.9e}*time + v(phase) - {offset:.9f}))"
-    divider = f"sin(2*pi*({f0:.9e}*time + v(phase) - {start + offset - f0 * t_ap:.9f})/{N})"
+    tank = f"sin({2 * np.pi:.12f}*({f0:.9e}*time + v(phase) - {offset:.9f}))"
+    divider = f"sin({2 * np.pi:.12f}*({f0:.9e}*time + v(phase) - {start + offset - f0 * t_ap:.9f})/{N})"
     slope = 2.2 / (2 * np.pi * f0 / N * DIVIDER_EDGE)
     vdd = context.vdd
     return f"""{context.include('ks_sspd')}
@@ -206,7 +212,7 @@ xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 XMVCO ibvco ibvco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ the VCO tail's mirror input
 
 * BEHAVIOURAL VCO, FITTED AT THIS CORNER
-bfrequency 0 phase i = 1e-9*({polynomial})
+bfrequency 0 phase i = 1e-9*({horner} - {f0:.9e})
 cphase phase 0 1e-9
 btankp tankp 0 v = {common:.5f} + {amplitude / 2:.5f}*{tank}
 btankn tankn 0 v = {common:.5f} - {amplitude / 2:.5f}*{tank}
@@ -221,7 +227,7 @@ rdivider divider divck {DIVIDER_SOURCE} $ the last divider stage's output resist
 
 .ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f} v(phase)=0
 .tran {STEP:.3e} {SETTLE_RUN:.6e} 0 {STEP:.3e}
-""", f0
+""", vtune
 
 
 # MEASUREMENT
@@ -253,11 +259,11 @@ def report(label, errors):
 
 def settling(context, runs, vtune, t_ap, worst):
     """The settling run: residual_ps, pfd_pulses and preset_error_ps."""
-    body, f0 = settling_deck(context, runs, vtune, t_ap)
+    body, vtune = settling_deck(context, runs, vtune, t_ap)
     devices, saves = saved_nodes(context, body, ("refck", "vcop", "vcon", "vtune", "vctrl", "xlpf.nc1", "up", "dn",
                                                  "phase", "divck"))
     waves = sim.run(context, "settling", body, saves=saves, minutes=80, klu=True)
-    print(f"settling run: behavioural VCO at {f0 / 1e9:.5f} GHz and dividers, {waves['_seconds']:.0f} s",
+    print(f"settling run: behavioural VCO and dividers, from VTUNE {vtune:.4f} V, {waves['_seconds']:.0f} s",
           file=sys.stderr)
     edges, errors, _ = phase_errors(context, waves, t_ap, ("v(vcop)", "v(vcon)"), "v(refck)")
     report("settling run", errors)
