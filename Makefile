@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff clean
+.PHONY: setup loop test pytest signoff crossings model-fit logic rtl-synth clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,47 @@ signoff:
 	    signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Each block's shortest bench once at each crossing of the ranges; recorded in doc/crossings.md
+CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := vco pfd sspd
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.log 2>&1 \
+	        && grep -E '^\S+ = ' build/crossings/$$corner-$$bench.log || echo "FAILED: see build/crossings/$$corner-$$bench.log"; \
+	done; done
+
+# Fitted loop parameters from the last model bench run at each corner, for the logic bench
+FIT_CORNERS ?= tt ss ff
+FIT_RUNS := build/signoff/kettle.sim.model/spec/model
+model-fit:
+	@for corner in $(FIT_CORNERS); do \
+	    fit=$(FIT_RUNS)/$$corner/fit.json; \
+	    test -f $$fit || { echo "no $$fit: run signoff sim signoff/kettle.toml model --corner $$corner"; exit 1; }; \
+	    $(PYTHON) -c "import sys; from model.params import LoopParams; p = LoopParams.from_json(sys.argv[1]); \
+	        p.generated_by = 'model bench at ' + sys.argv[2] + ' (signoff sim, commit ' + sys.argv[3] + '), copied by make model-fit'; \
+	        p.to_json(sys.argv[4])" $$fit $$corner $$(git rev-parse --short HEAD) model/corners/$$corner.json || exit 1; \
+	    echo "model/corners/$$corner.json from $$fit"; \
+	done
+
+# The control logic in Icarus around the model, with the reset test
+logic:
+	signoff sim signoff/kettle.toml logic --corner tt
+
+# Synthesis check of the control logic (no latches, every cell mapped); the netlist stays in build/
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+rtl-synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
+	    read_slang $(wildcard rtl/*.sv) --top ks_logic; synth -top ks_logic -flatten; \
+	    select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
+	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	    select -assert-none t:\$$_*; check -assert; stat -liberty $(LIBERTY); \
+	    write_verilog -noattr build/synth/ks_logic.v"
+	grep -A3 'Chip area' build/synth/yosys.log
 
 clean:
 	rm -rf build
