@@ -7,6 +7,7 @@ import numpy as np
 from kettle import measure, netlist, sim
 from kettle.aperture import aperture
 from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
+from model import loop
 
 N = 32
 F_TARGET = N / REF_PERIOD
@@ -17,7 +18,10 @@ REF_START = 42e-9
 RELEASE_AT = 44e-9
 LEAN_RUN = 70e-9
 LEAN_FROM = 50e-9
-SETTLE_RUN = 0.85e-6
+SETTLE_RUN = 0.85e-6         # without the model
+TAIL_LIMIT = 2e-12
+MODEL_CYCLES = 400
+MODEL_SPAN = 0.15
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
 SILENT_CYCLES = 20
@@ -41,15 +45,12 @@ def lean_pll(context):
     return "\n".join(kept).replace("ks_pll ", "ks_pll_lean ").replace("ks_pll\n", "ks_pll_lean\n") + "\n"
 
 
-def pll_deck(context, band, vtune, ref_delay, release, stop, closed, fll_on=0.0):
+def pll_deck(context, band, vtune, ref_delay, release, stop, closed):
     """The PLL with its controls held as the sequencer leaves them at hand-over; open loop, the lean PLL.
 
-    The PFD's flops have no reset of their own and come out of the operating point in any state, so the
-    FLL pump is enabled at FLL_ON, half a reference cycle after the first REFCK and DIVCK edges have
-    cleared them.
+    DIVRST holds the dividers and clears the PFD's flops until RELEASE.
     """
     on = "{vdd}" if closed else "0"
-    fllen = f"pwl(0 0 {fll_on:.6e} 0 {fll_on + 100e-12:.6e} {{vdd}})" if closed else "0"
     top = context.include("ks_pll") if closed else lean_pll(context)
     name = "ks_pll" if closed else "ks_pll_lean"
     ties = "" if closed else "rtie_up up 0 1meg\nrtie_dn dn 0 1meg\n"
@@ -62,7 +63,7 @@ vdd vdd 0 {{vdd}}
 {bits}
 vpreset preset 0 0
 vssen ssen 0 {on}
-vfllen fllen 0 {fllen}
+vfllen fllen 0 {on}
 vdzsel dzsel 0 {{vdd}}
 vdivrst divrst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)
 xpll refin outp outn cklog divck tap16 up dn b0 b1 b2 b3 preset ssen fllen dzsel divrst vdd 0 {name}
@@ -139,24 +140,33 @@ def timing(run, t_ap):
     release = RELEASE_AT + (target - edge)
     falls = run["tank_fall"]
     release = falls[np.argmin(abs(falls - release))]
-    return ref_delay, release, first + ref_delay + REF_PERIOD / 2
+    return ref_delay, release
 
 
 # SETTLING RUN: BEHAVIOURAL VCO AND DIVIDERS AROUND THE TRANSISTOR LOOP
 
-def frequency_law(runs, near):
-    """f(VTUNE) of the lock band fitted to the open-loop runs (at most a parabola), and the VTUNE near
-    NEAR at which it gives exactly N times the reference."""
+def lean_law(runs):
+    """f(VTUNE) of the lock band fitted to the open-loop runs, at most a parabola."""
     points = sorted((run["vtune"], run["f"]) for run in runs)
-    law = np.polyfit([v for v, _ in points], [f for _, f in points], min(2, len(points) - 1))
+    return np.polyfit([v for v, _ in points], [f for _, f in points], min(2, len(points) - 1))
+
+
+def model_law(params, band, vtune):
+    """f(VTUNE) of the lock band as the model has it near VTUNE, a parabola."""
+    points = np.clip(vtune + np.linspace(-MODEL_SPAN, MODEL_SPAN, 5), params.vtune_min, params.vtune_max)
+    return np.polyfit(points, [params.f_vco(band, v) for v in points], 2)
+
+
+def lock_of(law, near):
+    """The VTUNE nearest NEAR at which LAW gives exactly N times the reference."""
     roots = np.roots(law - np.eye(1, len(law), len(law) - 1)[0] * F_TARGET)
     roots = roots[np.isreal(roots)].real
     if not len(roots):
         raise measure.MeasureError("the fitted tuning law never reaches N times the reference")
-    return law, float(roots[np.argmin(abs(roots - near))])
+    return float(roots[np.argmin(abs(roots - near))])
 
 
-def settling_deck(context, runs, vtune, t_ap):
+def settling_deck(context, law, at_lock, vtune, t_ap, stop):
     """Reference buffer, SSPD, PFD, pumps, filter and bias on transistors; the VCO and the dividers
     as sources fitted to the open-loop runs of this corner.
 
@@ -165,9 +175,8 @@ def settling_deck(context, runs, vtune, t_ap):
     real tank absorbs it into its resonance, and the fit already holds it. DIVCK rises once every N
     tank cycles, at the REFCK edge when the phase error is zero.
     """
-    law, vtune = frequency_law(runs, vtune)
+    vtune = lock_of(law, vtune)
     f0 = F_TARGET
-    at_lock = runs[-1]
     amplitude, common = at_lock["amplitude"], at_lock["common"]
     clamped = "min(max(v(vtune),0.35),1.35)"
     horner = f"({law[0]:.9e})"
@@ -175,7 +184,7 @@ def settling_deck(context, runs, vtune, t_ap):
         horner = f"({horner}*{clamped} + ({coefficient:.9e}))"
 
     first = at_lock["ref"][0]
-    fll_on = first + REF_PERIOD / 2
+    release = first - REF_PERIOD / 4
     crossing = first + t_ap + PRESET_ERROR
     start = np.floor(f0 * crossing)
     offset = f0 * crossing - start
@@ -193,12 +202,13 @@ Clog_ck cklog 0 5f $ logic clock input, estimate
 * CONTROLS
 vpreset preset 0 0
 vssen ssen 0 {{vdd}}
-vfllen fllen 0 pwl(0 0 {fll_on:.6e} 0 {fll_on + 100e-12:.6e} {{vdd}})
+vfllen fllen 0 {{vdd}}
 vdzsel dzsel 0 {{vdd}}
+vdivrst divrst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0) $ clears the PFD, DIVCK low
 
 * LOOP ON TRANSISTORS
 xsspd vcop vcon refck ssen ibss vctrl vdd 0 ks_sspd
-xpfd refck divck dzsel up upb dn dnb vdd 0 ks_pfd
+xpfd refck divck dzsel divrst up upb dn dnb vdd 0 ks_pfd
 xcp up upb dn dnb fllen ibcp vctrl vdd 0 ks_cp
 Cw_divck divck 0 20f $ wire estimate, as in the PLL
 Clog_up up 0 3f $ lock detector input, estimate
@@ -226,7 +236,7 @@ bdivider divider 0 v = {vdd / 2:.4f}*(1 + tanh({slope:.3f}*{divider}))
 rdivider divider divck {DIVIDER_SOURCE} $ the last divider stage's output resistance
 
 .ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f} v(phase)=0
-.tran {STEP:.3e} {SETTLE_RUN:.6e} 0 {STEP:.3e}
+.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """, vtune
 
 
@@ -255,11 +265,40 @@ def report(label, errors):
     print(f"{label} phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
 
 
+# MODEL
+
+def model_fit(context):
+    """The model fitted at this corner by the model bench's own block runs, with their worst stress.
+
+    Returns (None, None) while a block fit that the model needs is missing; the bench then sets the
+    start by the lean search and prints neither tail_ps nor model_error_pct.
+    """
+    from benches import model as model_bench
+    try:
+        return model_bench.fit(context)
+    except model_bench.Missing as error:
+        print(f"loop bench: no model at this corner ({error}); the lean search sets the start", file=sys.stderr)
+        return None, None
+
+
+def model_transient(params, band, vtune):
+    """Reference cycles until the model's own transient (no static offset) has stayed below TAIL_LIMIT
+    for the last 10 cycles, and that transient's largest value over those 10 cycles."""
+    errors = loop.settle(params, band, vtune, PRESET_ERROR, MODEL_CYCLES, static=False, f_ref=1 / REF_PERIOD)
+    above = np.flatnonzero(abs(errors) >= TAIL_LIMIT)
+    cycles = (above[-1] + 1 if len(above) else 0) + LAST_CYCLES
+    if cycles > MODEL_CYCLES - LAST_CYCLES:
+        raise measure.MeasureError(f"the model's transient is still above {TAIL_LIMIT * 1e12:.0f} ps after "
+                                   f"{MODEL_CYCLES} cycles")
+    return cycles, float(max(abs(errors[cycles - LAST_CYCLES:cycles])))
+
+
 # RUNS
 
-def settling(context, runs, vtune, t_ap, worst):
-    """The settling run: residual_ps, pfd_pulses and preset_error_ps."""
-    body, vtune = settling_deck(context, runs, vtune, t_ap)
+def settling(context, law, at_lock, vtune, t_ap, cycles, worst):
+    """The settling run: preset_error_ps, residual_ps and pfd_pulses, and the phase errors."""
+    stop = at_lock["ref"][0] + (cycles - 1) * REF_PERIOD + t_ap + REF_PERIOD / 2
+    body, vtune = settling_deck(context, law, at_lock, vtune, t_ap, stop)
     devices, saves = saved_nodes(context, body, ("refck", "vcop", "vcon", "vtune", "vctrl", "xlpf.nc1", "up", "dn",
                                                  "phase", "divck"))
     waves = sim.run(context, "settling", body, saves=saves, minutes=80, klu=True)
@@ -276,11 +315,11 @@ def settling(context, runs, vtune, t_ap, worst):
     return errors, worst
 
 
-def check(context, band, vtune, runs, t_ap, worst):
+def check(context, band, vtune, at_lock, kvco, t_ap, worst):
     """Ten reference cycles on transistors from lock: the count, the PFD, the correction, power and output."""
-    ref_delay, release, fll_on = timing(runs[-1], t_ap)
-    stop = runs[-1]["ref"][0] + ref_delay + CHECK_CYCLES * REF_PERIOD + t_ap + 0.5e-9
-    body = pll_deck(context, band, vtune, ref_delay, release, stop, True, fll_on)
+    ref_delay, release = timing(at_lock, t_ap)
+    stop = at_lock["ref"][0] + ref_delay + CHECK_CYCLES * REF_PERIOD + t_ap + 0.5e-9
+    body = pll_deck(context, band, vtune, ref_delay, release, stop, True)
     devices, saves = saved_nodes(context, body, MEASURED)
     waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True)
     print(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s", file=sys.stderr)
@@ -294,7 +333,6 @@ def check(context, band, vtune, runs, t_ap, worst):
     sim.figure("check_pfd_pulses", pfd_pulses(context, waves, edges[0], edges[-1]))
 
     held = measure.values_at(t, waves["v(xpll.xlpf.nc1)"], edges[[0, -1]])
-    kvco = np.polyfit([run["vtune"] for run in runs], [run["f"] for run in runs], 1)[0]
     sim.figure("check_correction", np.sign(held[1] - held[0]) * np.sign(kvco) * np.sign(np.mean(errors)))
     sim.figure("check_error_change_ps", (abs(errors[0]) - abs(errors[-1])) * 1e12)
 
@@ -316,16 +354,34 @@ def check(context, band, vtune, runs, t_ap, worst):
 
 def main():
     context = sim.Context()
-    t_ap = aperture(context)
+    params, worst = model_fit(context)
+    if params is None:
+        worst = (0.0, "", "", 0.0)
+        t_ap = aperture(context)
+        band, vtune, runs = lock_start(context)
+        law = lean_law(runs)
+        cycles = int(round((SETTLE_RUN - REF_START) / REF_PERIOD))
+    else:
+        t_ap = params.t_ap_s
+        band, vtune = loop.lock_state(params, 1 / REF_PERIOD)
+        runs = [open_loop(context, band, vtune)]
+        law = model_law(params, band, vtune)
+        cycles, tail = model_transient(params, band, vtune)
+        sim.figure("tail_ps", tail * 1e12)
+    at_lock = runs[-1]
     sim.figure("t_ap_ps", t_ap * 1e12)
-    band, vtune, runs = lock_start(context)
     sim.figure("band", band)
     sim.figure("vtune_preset_v", vtune)
-    sim.figure("f_open_ghz", runs[-1]["f"] / 1e9)
+    sim.figure("f_open_ghz", at_lock["f"] / 1e9)
+    sim.figure("settling_cycles", cycles)
 
-    worst = (0.0, "", "", 0.0)
-    worst = check(context, band, vtune, runs, t_ap, worst)
-    _, worst = settling(context, runs, vtune, t_ap, worst)
+    kvco = np.polyval(np.polyder(law), vtune)
+    worst = check(context, band, vtune, at_lock, kvco, t_ap, worst)
+    errors, worst = settling(context, law, at_lock, vtune, t_ap, cycles, worst)
+    if params is not None:
+        model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD)
+        report("model", model)
+        sim.figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
     sim.figure("stress_v", worst[0])
     print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
 
