@@ -10,8 +10,7 @@ from scipy.optimize import brentq
 # Pump outputs stop this far from the rails: the node can't be pulled past a supply
 RAIL_MARGIN = 0.0
 
-# Band search windows (clk = fref/2) for the four bits, then the neighbour band
-SEARCH_WINDOWS = (16, 32, 64, 128)
+# Band search: the last count window, clk periods (clk = fref/2)
 NEIGHBOUR_WINDOW = 128
 TAP_DIVIDE = 16
 
@@ -108,11 +107,12 @@ class Loop:
 
     # PFD
 
-    def pfd(self, f_start, dead_zone):
-        """UP and DN intervals in this cycle: UP set by REFCK at 0, DN by DIVCK, both cleared together.
+    def pfd(self, f_start, zone):
+        """UP and DN outputs in this cycle: UP set by REFCK at 0, DN by DIVCK, both cleared together.
 
         A DN left on at the cycle's end is cleared by the next REFCK, so its whole width is known here.
-        A pulse not longer than the dead zone is removed; a longer one passes whole.
+        A pulse within the selected zone is removed and a longer one passes, as wide as the PFD's
+        measured output for that error.
         """
         if not self.dividers_running:
             return [], [], []
@@ -141,13 +141,16 @@ class Loop:
         if self.up_on:
             up.append((up_start, self.period))
 
-        def passed(pulse):
-            on, off = pulse
-            # a pulse running on into the next cycle is already longer than any zone
-            return off - on > dead_zone or (off >= self.period and on <= 0)
-        up = [(max(on, 0.0), off) for on, off in up if passed((on, off))]
-        dn = [(on, off) for on, off in dn if passed((on, off))]
-        return up, dn, edges
+        outputs = {"up": [], "dn": []}
+        for side, pulses in (("up", up), ("dn", dn)):
+            for on, off in pulses:
+                if on < 0 or (side == "up" and off >= self.period):
+                    outputs[side].append((max(on, 0.0), off))   # a running pulse: longer than any zone
+                    continue
+                width = self.p.pfd_output(zone, off - on if side == "up" else on - off)
+                if width > 0:
+                    outputs[side].append((on, min(on + width, self.period)))
+        return outputs["up"], outputs["dn"], edges
 
     def divider_edges(self, f_start, divide):
         if not self.dividers_running:
@@ -167,14 +170,13 @@ class Loop:
 
     # THE STEP
 
-    def step(self, band, ssen=True, fllen=True, dead_zone=None, preset=False):
-        """Advance one reference period; return what the cycle did."""
+    def step(self, band, ssen=True, fllen=True, zone="wide", preset=False):
+        """Advance one reference period with the PFD's ZONE ("narrow" or "wide"); return what it did."""
         p, period = self.p, self.period
-        dead_zone = p.dz_wide_s if dead_zone is None else dead_zone
         f_start = p.f_vco(band, self.state[2])
         c_start = self.cycles_at_start()
 
-        up, dn, div_edges = self.pfd(f_start, dead_zone)
+        up, dn, div_edges = self.pfd(f_start, zone)
         pulses = []
         if fllen:
             pulses += [(on, off, p.icp_up_a) for on, off in up]
@@ -190,7 +192,7 @@ class Loop:
         if ssen:
             offset = p.static_offset_s if self.static else 0.0
             theta = -wrapped - 2 * pi * f_sample * offset
-            charge = p.kss(self.state[2]) / p.f_ref * np.sin(theta)
+            charge = p.kss(self.state[2], band) / p.f_ref * np.sin(theta)
             current = charge / p.window_s
             if p.sscp_limit_a is not None:
                 current = float(np.clip(current, -p.sscp_limit_a, p.sscp_limit_a))
@@ -282,28 +284,17 @@ def settle_cycles(params, band, vtune, phase0, limit, most=20000):
 
 # BAND SEARCH
 
-def count(params, band, vtune, f_ref, window):
-    """TAP16 rising edges in WINDOW periods of clk (fref/2)."""
-    return int(np.floor(params.f_vco(band, vtune) / TAP_DIVIDE * window * 2 / f_ref))
+def count(params, band, vtune, f_ref, window=NEIGHBOUR_WINDOW):
+    """TAP16 rising edges in WINDOW periods of clk (fref/2), at most one off by the window's phase."""
+    return params.f_vco(band, vtune) / TAP_DIVIDE * window * 2 / f_ref
 
 
 def search(params, f_ref, vtune=None):
-    """Binary search over the bands with growing windows, then the neighbour, keeping the nearer count."""
+    """The band whose count at the preset VTUNE lies nearest the target: where the binary search and the
+    walk to the neighbour that crosses the target end."""
     vtune = params.vdd / 2 if vtune is None else vtune
-    bands = sorted(params.bands)
-    band = 0
-    for bit, window in zip(range(3, -1, -1), SEARCH_WINDOWS):
-        trial = band | 1 << bit
-        if trial in params.bands and count(params, trial, vtune, f_ref, window) >= 4 * window:
-            band = trial   # still fast: keep the capacitance
     target = 4 * NEIGHBOUR_WINDOW
-    best = band
-    for neighbour in (band - 1, band + 1):
-        if neighbour in bands:
-            if abs(count(params, neighbour, vtune, f_ref, NEIGHBOUR_WINDOW) - target) < \
-                    abs(count(params, best, vtune, f_ref, NEIGHBOUR_WINDOW) - target):
-                best = neighbour
-    return best
+    return min(sorted(params.bands), key=lambda band: abs(count(params, band, vtune, f_ref) - target))
 
 
 def lock_state(params, f_ref):
@@ -345,7 +336,7 @@ def filter_impedance(params):
 def gains(params, band, vtune, f_ref=None):
     """K_ss (A/rad) scaled to F_REF at the fit's charge per cycle, Kvco (rad/s/V) and the sampling lag."""
     f_ref = params.f_ref if f_ref is None else f_ref
-    kss = params.kss(vtune) * f_ref / params.f_ref
+    kss = params.kss(vtune, band) * f_ref / params.f_ref
     kvco = 2 * pi * params.kvco(band, vtune)
     lag = 1 / (2 * f_ref) + params.t_pump_s
     return kss, kvco, lag

@@ -32,6 +32,9 @@ class LoopParams:
     corner: str = "tt"
     sscp_limit_a: float | None = None   # peak SSCP current in its window; None: the sine law alone
     vdd: float = 1.8
+    kss_band: int | None = None   # band at which K_ss was measured
+    amplitude_v: dict = field(default_factory=dict)   # band -> [(vtune, differential peak amplitude), ...]
+    pfd_widths: dict = field(default_factory=dict)    # zone -> [(error, UP width, DN width), ...] measured
     generated_by: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -39,6 +42,8 @@ class LoopParams:
         self.bands = {int(band): sorted((float(v), float(f)) for v, f in points)
                       for band, points in self.bands.items()}
         self.kss_a_per_rad = {float(v): float(k) for v, k in self.kss_a_per_rad.items()}
+        self.amplitude_v = {int(band): sorted((float(v), float(a)) for v, a in points)
+                            for band, points in self.amplitude_v.items()}
         if len(self.bands) == 0 or any(len(points) < 2 for points in self.bands.values()):
             raise ValueError("every band needs at least two (vtune, f) points")
         if len(self.kss_a_per_rad) == 0:
@@ -110,11 +115,21 @@ class LoopParams:
 
     # PUMP GAIN
 
-    def kss(self, vtune):
-        """K_ss at VTUNE, linear between the fitted points and held beyond them."""
+    def kss(self, vtune, band=None):
+        """K_ss at VTUNE, linear between the fitted points and held beyond them; in another BAND it moves
+        with the tank amplitude, which the sampled voltage follows."""
         points = sorted(self.kss_a_per_rad.items())
         vtunes, gains = np.array(points).T
-        return float(np.interp(vtune, vtunes, gains))
+        gain = float(np.interp(vtune, vtunes, gains))
+        if band is None or band == self.kss_band or self.kss_band is None or not self.amplitude_v:
+            return gain
+        return gain * self.amplitude(band, vtune) / self.amplitude(self.kss_band, vtune)
+
+    def amplitude(self, band, vtune):
+        if band not in self.amplitude_v:
+            raise KeyError(f"no tank amplitude for band {band}")
+        vtunes, amplitudes = np.array(self.amplitude_v[band]).T
+        return float(np.interp(vtune, vtunes, amplitudes))
 
     def step_hz(self):
         """Mean frequency step between adjacent bands at the middle of the VTUNE range."""
@@ -123,6 +138,37 @@ class LoopParams:
         steps = [abs(self.f_vco(a, middle) - self.f_vco(b, middle)) for a, b in zip(bands, bands[1:])]
         return float(np.mean(steps))
 
+    # PFD
+
+    def pfd_output(self, zone, error):
+        """Width of the PFD's output for a phase error (s, positive for UP) with the zone selected.
+
+        From the measured table: nothing below the zone's edge on that side (midway between the last
+        silent and the first passing error), and between and beyond the passing points the width
+        follows them, so the measured excess over the error carries on. Without a table the pulse
+        passes as wide as the error once it is longer than the zone.
+        """
+        size = abs(error)
+        table = self.pfd_widths.get(zone)
+        if not table:
+            zone_s = self.dz_wide_s if zone == "wide" else self.dz_narrow_s
+            return size if size > zone_s else 0.0
+        column = 1 if error > 0 else 2
+        rows = sorted((abs(row[0]), row[column]) for row in table if (row[0] > 0) == (error > 0))
+        passing = [(e, w) for e, w in rows if w > 0]
+        if not passing:
+            return 0.0
+        silent = [e for e, w in rows if w == 0 and e < passing[0][0]]
+        edge = (max(silent) + passing[0][0]) / 2 if silent else passing[0][0]
+        if size < edge:
+            return 0.0
+        errors, widths = np.array(passing).T
+        if size <= errors[0]:
+            return size + widths[0] - errors[0]
+        if size >= errors[-1]:
+            return size + widths[-1] - errors[-1]
+        return float(np.interp(size, errors, widths))
+
     # FILES
 
     def to_json(self, path):
@@ -130,6 +176,7 @@ class LoopParams:
         data.pop("_curves", None)
         data["bands"] = {str(band): [list(point) for point in points] for band, points in self.bands.items()}
         data["kss_a_per_rad"] = {f"{v:g}": k for v, k in self.kss_a_per_rad.items()}
+        data["amplitude_v"] = {str(band): [list(point) for point in points] for band, points in self.amplitude_v.items()}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
     @classmethod

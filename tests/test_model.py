@@ -233,3 +233,27 @@ def test_plant_pfd_pushes_the_right_way():
         plant.cycle(7, 0, 0, 0, 0, 1)
         cycles = [plant.cycle(7, 0, 1, 0, 0, 0) for _ in range(12)]
         assert (cycles[-1].vtune - 0.85) * (f_vco - 3.92e9) > 0
+
+
+def test_kss_follows_the_tank_amplitude_between_bands():
+    amplitudes = {7: [(0.35, 1.2), (1.35, 1.2)], 3: [(0.35, 0.9), (1.35, 1.0)]}
+    params = type_two(kss_band=7, amplitude_v=amplitudes)
+    assert params.kss(0.35, 7) == pytest.approx(KSS)
+    assert params.kss(0.35, 3) == pytest.approx(KSS * 0.75)
+    assert params.kss(1.35, 3) == pytest.approx(KSS * 1.0 / 1.2)
+    with pytest.raises(KeyError):
+        params.kss(0.35, 5)
+
+
+def test_pfd_output_from_its_measured_widths():
+    table = [(-300e-12, 0.0, 320e-12), (-150e-12, 0.0, 170e-12), (-100e-12, 0.0, 0.0), (-50e-12, 0.0, 0.0),
+             (50e-12, 0.0, 0.0), (100e-12, 0.0, 0.0), (120e-12, 130e-12, 0.0), (300e-12, 330e-12, 0.0)]
+    params = type_two(pfd_widths={"narrow": table})
+    assert params.pfd_output("narrow", 105e-12) == 0.0          # below the edge at 110 ps
+    assert params.pfd_output("narrow", 115e-12) == pytest.approx(125e-12)
+    assert params.pfd_output("narrow", 200e-12) == pytest.approx((130 + 200 * 80 / 180) * 1e-12)
+    assert params.pfd_output("narrow", 1e-9) == pytest.approx(1.03e-9)
+    assert params.pfd_output("narrow", -120e-12) == 0.0         # DN side passes from 125 ps
+    assert params.pfd_output("narrow", -200e-12) == pytest.approx(220e-12)
+    assert params.pfd_output("wide", 0.45e-9) == 0.0            # no wide table: the zone and the error
+    assert params.pfd_output("wide", 0.6e-9) == pytest.approx(0.6e-9)
