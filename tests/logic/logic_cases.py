@@ -101,13 +101,25 @@ def judge_lock(loop, params, f_ref, released_s, misses, limit_s=LOCK_LIMIT_S):
     return lock_time, error
 
 
+def write_trace(records, released_s, target_hz, name):
+    """One line a reference period, for the cold-start plot."""
+    lines = ["time_us,state,band,vtune_v,offset_mhz,phase_error_ps,up_ps,dn_ps,lock"]
+    for record in records:
+        lines.append(f"{(record.time_s - released_s) * 1e6:.5f},{record.state},{record.band},{record.vtune:.4f},"
+                     f"{(record.f_vco - target_hz) / 1e6:.4f},{record.phase_error_s * 1e12:.3f},"
+                     f"{record.up_width_s * 1e12:.1f},{record.dn_width_s * 1e12:.1f},{record.lock}")
+    (Path(os.environ["LOGIC_RESULTS"]).parent / name).write_text("\n".join(lines) + "\n")
+
+
 # CASES
 
-async def cold_start(dut, params, f_ref, offset_s=0.0):
+async def cold_start(dut, params, f_ref, offset_s=0.0, trace=None):
     misses = []
     loop, released = await start(dut, params, f_ref, offset_s)
     await run_until(loop, lambda: locked_and_held(loop, released) or loop.records[-1].calfail, RUN_LIMIT_S)
     await stop(loop)
+    if trace:
+        write_trace(loop.records, released, f_ref * params.n, trace)
     timing = judge_lock(loop, params, f_ref, released, misses)
     result = {"lock_time_s": timing[0] if timing else math.inf,
               "error_at_lock_s": timing[1] if timing else math.nan,
@@ -283,7 +295,8 @@ def bench_cases(corners):
     tt = corners["tt"]
     for corner, params in corners.items():
         for f_ref in (120e6, 122.5e6, 125e6):
-            cases.append((f"cold start {corner} {f_ref / 1e6:g} MHz", cold_start, params, f_ref, {}))
+            trace = {"trace": "cold_start_tt.csv"} if corner == "tt" and f_ref == 122.5e6 else {}
+            cases.append((f"cold start {corner} {f_ref / 1e6:g} MHz", cold_start, params, f_ref, trace))
     # divider start offset over one VCO period: eighths at tt, quarters at the other corners
     for corner, params in corners.items():
         period = 1 / (params.n * 122.5e6)

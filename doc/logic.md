@@ -130,3 +130,9 @@ Cold-start lock times of that run, band search included, from the model with the
 divider's start offset at 122.5 MHz the lock time ranged from 7.34 to 9.43 us at tt, stayed at
 12.71 us at ss and ranged from 11.14 to 11.66 us at ff. With the
 planted neighbour slip the bench counted 8 failures of 32 cases (a patched copy of commit 820708a).
+
+![cold start at tt](cold_start_tt.png)
+
+The plot shows the cold start at tt and 122.5 MHz from the same run, drawn by
+`doc/plot_cold_start.py` from the bench's trace: the band steps of the search at the preset
+VTUNE, the FLL with the narrow zone, the hand-over to the SSPD and lock.
