@@ -34,7 +34,7 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 Every figure below is from the schematic (no block is drawn yet), simulated with `signoff sim
 signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f; the CI run of
 `signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the logic's flow have no
-bench yet. The logic rows come from `signoff sim signoff/kettle.toml logic --corner tt` on commit 9caedf0,
+bench yet. The logic rows come from `signoff sim signoff/kettle.toml logic --corner tt` on commit 5e4d511,
 the RTL in Icarus around the model's hand-entered parameter sets of all three corners (not yet fits). Status is the
 row's over the corners shown; open rows and their reasons are in `signoff/pending`.
 

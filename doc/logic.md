@@ -115,7 +115,7 @@ synchroniser or carries a value at rest, so the flow can treat them as false pat
 - `benches/logic.py` also gives `cold_start(params, f_ref, divider_offsets)`, which the model
   bench calls for lock_time_us.
 
-The logic bench on commit 9caedf0 (`signoff sim`, 82 s wall with the machine loaded by other
+The logic bench on commit 5e4d511 (`signoff sim`, 73 s wall with the machine loaded by other
 runs) ran 32 cases with no failure against the model's hand-entered parameter sets of tt, ss and
 ff, which stand until the model bench's fits replace them. Both out-of-range references ended in
 calfail, no output was unknown after reset, and the worst cold start was 15.6 us (ff, 125 MHz).
