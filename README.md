@@ -91,7 +91,8 @@ make test          # pytest of the measurements, then signoff run on each config
 
 `.ci/run` installs what it uses and calls `make test`. The locked limits are in
 `signoff/kettle.limits.toml`, a copy of the project's lock; `signoff/kettle.toml` adds the benches and
-cells. `control`, which the model will need, is not installed yet because nothing imports it.
+cells. `make logic` runs the logic bench alone, and `make rtl-synth` synthesises the logic with Yosys
+and fails on a latch or an unmapped cell.
 
 ## Benches
 
