@@ -54,12 +54,13 @@ logic:
 	signoff sim signoff/kettle.toml logic --corner tt
 
 # Synthesis check of the control logic (no latches, every cell mapped); the netlist stays in build/
+# read_slang turns a latch written in always_comb into a logic loop, which check -assert reports.
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 rtl-synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
 	    read_slang $(wildcard rtl/*.sv) --top ks_logic; synth -top ks_logic -flatten; \
-	    select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
+	    check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
 	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
 	    select -assert-none t:\$$_*; check -assert; stat -liberty $(LIBERTY); \
 	    write_verilog -noattr build/synth/ks_logic.v"
