@@ -11,4 +11,4 @@ combinational loop, which the later passes broke and optimised away.
 The target now runs `check -assert` right after `synth`, which stops on the logic loop ("found
 logic loop in module ks_logic"), before the search for latch cells. A latch written with
 `always @*` is still caught by that search. The logic itself has no such block: `make rtl-synth`
-passes on it with 129 flops and 6376 um2 at tt.
+passes on it with 129 flops and 6386 um2 at tt (commit 5e4d511 with this target).
