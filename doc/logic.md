@@ -61,9 +61,8 @@ more than two TAP16 periods and the ripple at the slowest TAP16 of any band (abo
   in FAIL. A reference at 100 or 145 MHz fails here.
 
 Each measurement also spends 5 clk for the band to settle (the vco bench shows 40-60 ns to within
-1 MHz) and 4 clk to read and decide. A search
-takes about 340 clk with no walk, the preset wait included, and 137 clk more for each walk step
-(see the design note on the search time).
+1 MHz) and 4 clk to read and decide. A search takes about 340 clk with no walk, the preset wait
+included, and 137 clk more for each walk step (see the design note on the search time).
 
 ## Lock detection
 
