@@ -1,6 +1,6 @@
 // Band search: binary search on TAP16 counts, then a walk to the neighbour band, keeping the nearer count.
 module ks_band_search #(
-    parameter int SETTLE_CLK = 4,   // 5 clk; the bank settles in 40-60 ns
+    parameter int SETTLE_CLK = 4,   // 5 clk, above the vco band_settle_ns
     parameter int READ_CLK   = 3,   // two TAP16 edges and the ripple, at the slowest TAP16
     parameter int TOLERANCE  = 5,   // counts in 128 clk, about 1 % of the target
     parameter int WALK_MAX   = 3    // covers a wrong early decision

@@ -60,8 +60,8 @@ more than two TAP16 periods and the ripple at the slowest TAP16 of any band (abo
 - The chosen band must be within 5 counts of 512 (about 1 %, 38 MHz); otherwise the search ends
   in FAIL. A reference at 100 or 145 MHz fails here.
 
-Each measurement also spends 5 clk for the band to settle (the vco bench shows 40-60 ns to within
-1 MHz) and 4 clk to read and decide. A search takes about 340 clk with no walk, the preset wait
+Each measurement also spends 5 clk (80 ns) for the band to settle, longer than the vco bench's
+band_settle_ns, and 4 clk to read and decide. A search takes about 340 clk with no walk, the preset wait
 included, and 137 clk more for each walk step (see the design note on the search time).
 
 ## Lock detection
