@@ -21,7 +21,7 @@ the plan is exceeded by up to 2.1 us in these cases.
 
 We tried one change and did not keep it. A binary step whose count was within one of its target
 handed over at once to a 128-clk count of that band and the walk. Against the same parameter sets
-(working tree of commit 90de028), the two cases with two walks got faster (120.949 MHz: 9.2 to
+(working tree of commit 90de028), the two cases with two walks got faster (120.949 MHz: 9.1 to
 5.0 us of search after the preset), but targets near a band at a coarse step now walked two bands
 from there, and the longest search stayed at 9.3 us (124.450 MHz, was 6.7 us). The worst cold
 start moved from 15.6 to 14.8 us.
