@@ -16,6 +16,7 @@ F_LOCK = 3.92e9
 # tuning points: each from its operating point, one reference period measured
 POINT_RUN = 11e-9
 POINT_REF_START = 1e-9
+KICK_A = 27e-3  # coil current of a 1 V differential swing, sqrt(C/L) x 1 V
 
 # band change: the lowest band to the highest (every bit toggles) once the amplitude loop has settled
 SWITCH_FROM, SWITCH_TO = 0, 15
@@ -26,12 +27,14 @@ BAND_REF_START = 2e-9
 
 TANK = ("v(vcop)", "v(vcon)")
 
-# nodes that settle slowly after a start from the operating point: the amplitude loop, the
-# varactor gates and bias ladder, the SSPD inputs and the bank switches' bias
-WARM = ("xvco.pbias", "xvco.vpk", "xvco.detp", "xvco.detn", "xvco.var_p", "xvco.var_n", "xvco.vvar", "xvco.vmid",
+# nodes that settle slowly after a start from the operating point: the amplitude loop and the tail,
+# the varactor gates and bias ladder, the SSPD inputs and the bank switches' bias
+WARM = ("xvco.pbias", "xvco.tail", "xvco.vpk", "xvco.detp", "xvco.detn", "xvco.vbtap", "xvco.vrtap", "xvco.var_p", "xvco.var_n", "xvco.vvar", "xvco.vmid",
         "xvco.vlow", "xsspd.sp", "xsspd.sn",
         *(f"xvco.{name}{bit}" for bit in range(4) for name in ("bank_p", "bank_n", "bias")))
 LOOP = ("v(xvco.pbias)", "v(xvco.vpk)", "v(xvco.vrep)")
+# the tank's own devices, whose stress moves with VTUNE: pairs, tail and varactors
+CORE = ("v(vtune)", "v(vddvco)", "v(xvco.tail)", "v(xvco.var_p)", "v(xvco.var_n)")
 
 
 def deck(context, stop, bits, vtune, ref_start, start):
@@ -44,6 +47,7 @@ def deck(context, stop, bits, vtune, ref_start, start):
     sources = "\n".join(f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(bits))
     return f"""{context.include('ks_sspd')}
 vdd vdd 0 {{vdd}}
+vddvco vddvco 0 {{vdd}} $ the VCO's own supply, for its power
 {reference(start=ref_start)}
 * CONTROLS
 {sources}
@@ -53,7 +57,7 @@ Cw_vtune vtune 0 20f $ wire, filter to varactors, 200 um at 0.1 fF/um
 vctrl vctrl 0 0.9 $ holds the disabled pump's output
 
 * OSCILLATOR AND ITS LOADS
-xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco
+xvco vcop vcon vtune b0 b1 b2 b3 ibvco vddvco 0 ks_vco
 xcoil vcop vcon 0 ks_coil
 xref refin refck cklog vdd 0 ks_refbuf
 Cw_ss_p vcop 0 10f $ wire, tank to SSPD couplings, 100 um at 0.1 fF/um
@@ -72,10 +76,10 @@ xout vcop vcon outp outn ibout vdd 0 ks_outbuf
 xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pump's mirror input
 
-* START: the slow nodes at their held values, a kick of about the held amplitude
+* START: the slow nodes at their held values, the coil's current of the held swing released at 0
 .param {values}
 .ic {" ".join(f"v({node})={{{names[node]}}}" for node in start)}
-ikick vcop vcon pulse(0 42m 0.1n 5p 5p 10p 1)
+ikick vcop vcon pwl(0 {KICK_A:.4g} 10p 0) $ coil current at a zero crossing of the held swing
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
 
@@ -128,6 +132,7 @@ def band_change(context):
     for band, stop in ((SWITCH_FROM, BAND_SWITCH), (SWITCH_TO, end)):
         inside = (t > stop - REF_PERIOD) & (t <= stop)
         held[band] = {node: float(np.mean(result[f"v({node})"][inside])) for node in WARM}
+        held[band]["f_hz"] = measure.frequency(t, diff, start=stop - REF_PERIOD, stop=stop, level=0.0)
     figures = {
         "band_settle_ns": settle * 1e9,
         "start_drift_mhz": before_drift / 1e6,
@@ -135,6 +140,8 @@ def band_change(context):
         "amplitude_after_v": amplitude(t, diff, end - REF_PERIOD, end),
         "tank_min_v": float(min(result["v(vcop)"][t > BAND_SWITCH - 20e-9].min(),
                                 result["v(vcon)"][t > BAND_SWITCH - 20e-9].min())),
+        "vco_power_mw": float(-np.mean(result["i(vddvco)"][t > end - REF_PERIOD])) * context.vdd * 1e3,
+        "out_swing_mv": float(np.ptp((result["v(outp)"] - result["v(outn)"])[t > end - REF_PERIOD])) * 1e3,
     }
     devices = netlist.flatten_deck(context.folder / "band_change.sp")
     return figures, held, measure.stress(devices, result)
@@ -155,19 +162,22 @@ def start_state(held, band):
     return state
 
 
-def tuning(context, held, vtunes=VTUNES):
-    """Frequency and amplitude at each band and VTUNE, each point from its operating point."""
-    points = [(band, vtune) for band in BANDS for vtune in vtunes]
+def tuning(context, held, points, name="tuning"):
+    """Frequency and amplitude at each (band, VTUNE) point, each from its operating point."""
     sweep = []
     for band, vtune in points:
         state = start_state(held, band)
         sweep.append([*(f"alterparam ic_{index}={state[node]:.4f}" for index, node in enumerate(WARM)), "reset",
                       *(f"alter vb{bit} dc={level}" for bit, level in enumerate(bits_of(band, context.vdd))),
                       f"alter vtune dc={vtune}"])
-    body = deck(context, POINT_RUN, [0] * 4, vtunes[0], POINT_REF_START, start_state(held, 0))
-    runs = sim.run(context, "tuning", body, saves=TANK + LOOP, sweep=sweep)
-    f_hz, amplitude_v, drift = {}, {}, 0.0
+    body = deck(context, POINT_RUN, [0] * 4, points[0][1], POINT_REF_START, start_state(held, 0))
+    runs = sim.run(context, name, body, saves=TANK + LOOP + CORE, sweep=sweep)
+    saved = {vector[2:-1] for vector in TANK + LOOP + CORE} | {"0"}
+    devices = [device for device in netlist.flatten_deck(context.folder / f"{name}.sp")
+               if all(node.lower() in saved for node in device[1:])]
+    f_hz, amplitude_v, drift, worst = {}, {}, 0.0, (0.0, "", "", 0.0)
     for point, waves in zip(points, runs):
+        worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
         t = waves["time"]
         diff = waves["v(vcop)"] - waves["v(vcon)"]
         f_hz[point] = measure.frequency(t, diff, start=POINT_RUN - REF_PERIOD, stop=POINT_RUN, level=0.0)
@@ -175,14 +185,14 @@ def tuning(context, held, vtunes=VTUNES):
                                     level=0.0)
         drift = max(drift, abs(f_hz[point] - earlier))
         amplitude_v[point] = amplitude(t, diff, POINT_RUN - REF_PERIOD, POINT_RUN)
-    return f_hz, amplitude_v, drift
+    return f_hz, amplitude_v, drift, worst
 
 
 def fit(context, vtunes=VTUNES):
     """Frequency and amplitude of every band at each VTUNE, and the worst gate voltage, for the model."""
     figures, held, stress = band_change(context)
-    f_hz, amplitude_v, _ = tuning(context, held, vtunes)
-    return {"f_hz": f_hz, "amplitude_v": amplitude_v, "stress": stress}
+    f_hz, amplitude_v, _, core = tuning(context, held, [(band, vtune) for band in BANDS for vtune in vtunes])
+    return {"f_hz": f_hz, "amplitude_v": amplitude_v, "stress": max(stress, core, key=lambda item: item[0])}
 
 
 def main():
@@ -190,41 +200,49 @@ def main():
     figures, held, stress = band_change(context)
     for name, value in figures.items():
         sim.figure(name, value)
+
+    low, high = VTUNE_RANGE
+    table, amplitude_v, drift, core = tuning(context, held, [(band, vtune) for band in BANDS for vtune in VTUNE_RANGE])
+    stress = max(stress, core, key=lambda item: item[0])
     sim.figure("stress_v", stress[0])
     print(f"stress at {stress[1]} ({stress[2]}) t={stress[3]:.4g}", file=sys.stderr)
-
-    table, amplitude_v, drift = tuning(context, held)
-    sim.figure("tuning_drift_mhz", drift / 1e6)
-    low, middle, high = VTUNES
     f_lo = min(table[band, low] for band in BANDS)
     f_hi = max(table[band, high] for band in BANDS)
     sim.figure("f_lo_ghz", f_lo / 1e9)
     sim.figure("f_hi_ghz", f_hi / 1e9)
 
     spans = {band: table[band, high] - table[band, low] for band in BANDS}
-    steps = [table[band, middle] - table[band + 1, middle] for band in BANDS[:-1]]
+    steps = [table[band, low] - table[band + 1, low] for band in BANDS[:-1]]
     overlaps = [(table[band + 1, high] - table[band, low]) / spans[band] for band in BANDS[:-1]]
     sim.figure("overlap_pct", min(overlaps) * 100)
     sim.figure("min_span_mhz", min(spans.values()) / 1e6)
     sim.figure("step_mean_mhz", float(np.mean(steps)) / 1e6)
+    for band in BANDS:
+        print(f"band {band:2d}: {table[band, low] / 1e9:.4f} .. {table[band, high] / 1e9:.4f} GHz, "
+              f"span {spans[band] / 1e6:.1f} MHz, amplitude {amplitude_v[band, low]:.3f} .. "
+              f"{amplitude_v[band, high]:.3f} V", file=sys.stderr)
 
-    lock_band = min(BANDS, key=lambda band: abs(table[band, middle] - F_LOCK))
-    f_points = [table[lock_band, vtune] for vtune in VTUNES]
-    vtune_lock = float(np.interp(F_LOCK, f_points, VTUNES)) if f_points[0] <= F_LOCK <= f_points[-1] else middle
-    below = vtune_lock <= middle
-    pair = (low, middle) if below else (middle, high)
+    # the lock band, its middle point, and the slope of the half of the curve that holds the lock
+    inside = [band for band in BANDS if table[band, low] <= F_LOCK <= table[band, high]]
+    if not inside:
+        raise measure.MeasureError(f"no band reaches {F_LOCK / 1e9:.3f} GHz")
+    lock_band = min(inside, key=lambda band: abs((table[band, low] + table[band, high]) / 2 - F_LOCK))
+    middle = VTUNES[1]
+    checks = [(SWITCH_FROM, SWITCH_VTUNE), (SWITCH_TO, SWITCH_VTUNE)]
+    more, more_amplitude, more_drift, _ = tuning(context, held, [(lock_band, middle), *checks], "lock_band")
+    sim.figure("tuning_drift_mhz", max(drift, more_drift) / 1e6)
+    # the warm start against the long run's settled frequency at the same band and VTUNE
+    sim.figure("warm_start_error_mhz", max(abs(more[point] - held[point[0]]["f_hz"]) for point in checks) / 1e6)
+    table[lock_band, middle] = more[lock_band, middle]
+    amplitude_v[lock_band, middle] = more_amplitude[lock_band, middle]
+    pair = (low, middle) if F_LOCK <= table[lock_band, middle] else (middle, high)
     kvco = (table[lock_band, pair[1]] - table[lock_band, pair[0]]) / (pair[1] - pair[0])
     sim.figure("lock_band", lock_band)
     sim.figure("kvco_lock_mhz_per_v", kvco / 1e6)
 
-    held = [amplitude_v[band, vtune] for band in BANDS for vtune in VTUNES]
+    amplitudes = list(amplitude_v.values())
     sim.figure("amplitude_v", amplitude_v[lock_band, middle])
-    sim.figure("amplitude_spread_pct", (max(held) - min(held)) / (max(held) + min(held)) * 100)
-
-    for band in BANDS:
-        curve = " ".join(f"{table[band, vtune] / 1e9:.4f}" for vtune in VTUNES)
-        print(f"band {band:2d}: {curve} GHz, span {spans[band] / 1e6:.1f} MHz, "
-              f"amplitude {amplitude_v[band, middle]:.3f} V", file=sys.stderr)
+    sim.figure("amplitude_spread_pct", (max(amplitudes) - min(amplitudes)) / (max(amplitudes) + min(amplitudes)) * 100)
 
 
 if __name__ == "__main__":

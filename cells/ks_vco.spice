@@ -2,86 +2,78 @@
 * junction areas: ad = as = 0.29*W, pd = ps = 2*(W/nf + 0.29)*nf
 
 * AMPLITUDE LOOP
-* A peak detector on the tank, AC coupled onto a VDD ratio, is held against a replica follower
-* on a higher tap of the same ladder; an OTA sets the PMOS tail gate, so the amplitude follows
-* the ladder ratio, not the bias current.
+* The tail follows a peak detector held to a ladder ratio, not the bias current.
 
 * loop bias, 100 uA from ks_bias
-XMD IBVCO IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ diode, 2 fingers
-XMB1 ota_tail IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ OTA tail, 80 uA, slews the tail gate at 30 V/us
+XMD IBVCO IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ diode, 100 uA
 XMB2 nbias IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
 XMB3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode
+XMB1 ota_tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ OTA tail, 60 uA
 XMB4 vpk nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ detector sink, 2.5 uA
 XMB5 vrep nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica sink, 2.5 uA
 
-* reference ladder, 0.42 and 0.69 of VDD
-XRA1 VDD vrtap VSS sky130_fd_pr__res_high_po w=0.35 l=20.2 $ 18.6 kohm
+* reference ladder, 0.61 and 0.88 of VDD
+XRA1 VDD vrtap VSS sky130_fd_pr__res_high_po w=0.35 l=7.8 $ 7.2 kohm
 XRA2 vrtap vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=17.6 $ 16.2 kohm, sets the amplitude
-XRA3 vbtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27.4 $ 25 kohm
+XRA3 vbtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=39.8 $ 36.6 kohm
 XCA1 vrtap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tap decoupling
 XCA2 vbtap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tap decoupling
 
 * peak detector
-XCDP VCOP detp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, bottom plate on the tank
+XCDP VCOP detp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, bottom plate on tank
 XCDN VCON detn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
-XRDP detp vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm, settles the gate rectification in 4 ns
+XRDP detp vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm, 4 ns
 XRDN detn vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm
-XMFP VDD detp vpk VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ follower, conducts at the peaks
-XMFN VDD detn vpk VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ follower
-XCPK vpk VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF hold, attack within 2 ns, 5 mV droop a half cycle
-* The replica runs at a higher current density than the conducting detector device, so its
-* extra Vgs follows the detector's peak-current drop over temperature.
-XMFR VDD vrtap vrep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica, 1/4 of one follower
+XMFP VDD detp vpk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ follower, conducts at peaks
+XMFN VDD detn vpk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ follower
+XCPK vpk VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF hold, 2 ns attack
+* Replica at 4x current density: its extra Vgs tracks the detector's peak-current drop over temperature.
+XMFR VDD vrtap vrep VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica follower
 XCRP vrep VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches the hold
 
-* OTA, PMOS pair, output on the tail gate
-XMA1 ota_d1 vpk ota_tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ detector input, lvt leaves the tail in saturation
-XMA2 pbias vrep ota_tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ replica input
-XMA3 ota_d1 ota_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
-XMA4 pbias ota_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror output
+* OTA, NMOS pair, output on the tail gate
+XMA1 ota_d1 vpk ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ detector input
+XMA2 pbias vrep ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ replica input
+XMA3 ota_d1 ota_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
+XMA4 pbias ota_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 
 * TAIL
-XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ 40 units, set by the loop
+XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ set by the loop
 XCT tail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ tail noise filter
 
 * CROSS-COUPLED PAIRS
-* PMOS bulk on the tail keeps |Vgb| below 1.98 V when the gate swings under 0 V at ff
-XMP1 VCOP VCON tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9 $ 1.8 mA at 0.7 V
-XMP2 VCON VCOP tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9 $ 1.8 mA at 0.7 V
-XMN1 VCOP VCON VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ standard Vt lifts the tank common mode off ground
+* PMOS bulk on the tail: |Vgb| stays under 1.98 V when the gate swings below 0 V at ff.
+XMP1 VCOP VCON tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9 $ 2.5 mA at 0.7 V
+XMP2 VCON VCOP tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9 $ 2.5 mA at 0.7 V
+XMN1 VCOP VCON VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ standard Vt, common mode off ground
 XMN2 VCON VCOP VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ standard Vt
 
 * VARACTORS
 * inversion mode, channel on VTUNE, gate AC coupled
-* With the gate on the tank's 0.66 V common mode the body effect (Vsb = VTUNE) leaves no tuning above
-* about 0.9 V, so the gate is held at 0.65 VDD and lvt is used. Higher would push |Vgb| past 1.93 V at ff.
+* Gate held at 0.65 VDD with lvt: on the tank's common mode no tuning is left above VTUNE = 0.9 V.
 XCVP VCOP var_p sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF coupling
 XCVN VCON var_n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF coupling
-XRVP var_p vvar VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.5k, settles the gate bias within 40 ns of start-up
-XRVN var_n vvar VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.5k, costs about 2 % of the tank Q
+XRVP var_p vvar VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.5 kohm, 2 % of tank Q
+XRVN var_n vvar VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.5 kohm
 XMVP VTUNE var_p VTUNE VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=36 ad=20.88 as=20.88 pd=164.9 ps=164.9 $ span about 2x the band step
 XMVN VTUNE var_n VTUNE VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=36 ad=20.88 as=20.88 pd=164.9 ps=164.9 $ span about 2x the band step
 
 * FIXED TANK CAPACITANCE
-XCX VCOP VCON sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ centres band 8 near 3.9 GHz
+XCX VCOP VCON sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ centres the bank
 
 * BIAS LADDER
 * 0.65, 0.5 and 0.12 of VDD
-* off switch nodes sit at VDD/2 so the tank swing stays inside the rails
-* on switch nodes sit at 0.2 V, not 0 V, because their residual swing would push |Vgs| past 1.98 V at ff
-* the VDD/2 pass device is a PMOS sourced from vmid, so its drive does not fade as the node settles
-* the ladder is stiff (10 kohm in all) because the tank's rectified swing on the bank and varactor nodes
-* otherwise walks its taps for 150 ns after start-up, and the frequency with them
-XRM0 VDD vvar VSS sky130_fd_pr__res_high_po w=1.41 l=16.6 $ 3.5k
-XRM1 vvar vmid VSS sky130_fd_pr__res_high_po w=1.41 l=7.15 $ 1.5k
-XRM2 vmid vlow VSS sky130_fd_pr__res_high_po w=1.41 l=18.4 $ 3.9k
-XRM3 vlow VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.1k
-XCV vvar VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change
-XCM vmid VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change
-XCL vlow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the bank charge on a band change
+* On switch nodes sit at 0.2 V: at 0 V their residual swing pushes |Vgs| past 1.98 V at ff.
+* Stiff, 10 kohm in all: the rectified swing otherwise walks the taps for 150 ns.
+XRM0 VDD vvar VSS sky130_fd_pr__res_high_po w=1.41 l=16.6 $ 3.5 kohm
+XRM1 vvar vmid VSS sky130_fd_pr__res_high_po w=1.41 l=7.15 $ 1.5 kohm
+XRM2 vmid vlow VSS sky130_fd_pr__res_high_po w=1.41 l=18.4 $ 3.9 kohm
+XRM3 vlow VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.1 kohm
+XCV vvar VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, bank charge
+XCM vmid VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, bank charge
+XCL vlow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, bank charge
 
 * BANK, BIT 0
-* MIM 53 fF a side, switch Q about 20, bias R x C about 10 ns
 XC0P VCOP bank_p0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit
 XC0N VCON bank_n0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit
 XMS0 bank_p0 B0 bank_n0 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ unit switch
