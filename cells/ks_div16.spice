@@ -2,11 +2,10 @@
 * junction rule: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*nf
 
 * LOCAL SUPPLY
-* The stages run about 0.1 V below VDD so that edge overshoot at ff stays under the gate limit.
-* The bleed keeps the drop while the divider is held in reset.
-XRS VDD VDDI VSS sky130_fd_pr__res_high_po w=2.85 l=1.2 $ about 150 Ohm
-XRB VDDI VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.3 $ about 6 kOhm, 0.3 mA
-XCS VDDI VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds the ripple
+* 0.1 V below VDD for edge overshoot at ff; the bleed keeps the drop in reset.
+XRS VDD VDDI VSS sky130_fd_pr__res_high_po w=2.85 l=1.2 $ 150 ohm
+XRB VDDI VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.3 $ 6 kohm bleed, 0.3 mA
+XCS VDDI VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, ripple
 
 * TOGGLE STAGE 1
 X1C1 CB1 IN VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local inverted clock, 2.15 GHz in at ss

@@ -2,21 +2,19 @@
 * junction rule: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*nf
 
 * LOCAL SUPPLY
-* The divider runs about 0.1 V below VDD at ff so that edge overshoot stays under the gate limit.
-* A clamp sets that drop, so it is only 50 to 60 mV at ss and at 1.71 V and -40 C, where the
-* TSPC has little speed to spare.
-XRS VDD VDDI VSS sky130_fd_pr__res_high_po w=11.5 l=0.9 $ about 60 Ohm
+* Clamped 0.1 V below VDD at ff for edge overshoot; only 50-60 mV at ss, where speed is short.
+XRS VDD VDDI VSS sky130_fd_pr__res_high_po w=11.5 l=0.9 $ 60 ohm
 XMC VDDI VG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ clamp, sinks 1.2 mA at ff
-XRC1 VDDI VG VSS sky130_fd_pr__res_high_po w=0.35 l=54.9 $ about 50 kOhm, VG at 0.49 of VDDI
+XRC1 VDDI VG VSS sky130_fd_pr__res_high_po w=0.35 l=54.9 $ 50 kohm, VG at 0.49 VDDI
 XRC2 VG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=52.7
-XCS VDDI VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, holds the ripple
+XCS VDDI VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, ripple
 
 * INPUT COUPLING
-XC1 GP INP sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ about 26 fF, bottom plate on the tank
+XC1 GP INP sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 26 fF, bottom plate on tank
 XC2 GN INN sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ matching dummy on INN
 
 * SELF-BIASED INPUT INVERTERS
-XR1 AP GP VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kOhm, bias at the trip point
+XR1 AP GP VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, trip-point bias
 XMA1 AP GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56 $ gain at 4.3 GHz, drives the wider restore
 XMA2 AP GP VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ ratio sets trip near 0.9 V
 XR2 AN GN VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ dummy bias
@@ -34,15 +32,14 @@ XMB4 CKD AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.
 XM1 A1 CK VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.754 as=0.754 pd=6.36 ps=6.36 $ two-high stack charges N1 in half a cycle
 XM2 N1 OUT3 A1 VDDI sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.754 as=0.754 pd=6.36 ps=6.36 $ data next to N1
 XM3 N1 OUT3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.91 l=0.15 nf=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ small, discharges only
-* Reset fights the stack while RST is high so release is synchronous to CK.
+* Reset overpowers the stack, so release is synchronous to CK.
 XMR1 N1 RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ overpowers the stack
 
 * TSPC STAGE 2
 XM4 N2 CK VDDI VDDI sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ precharge
 XM5 N2 N1 B2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ evaluate
 XM6 B2 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ clocked foot
-* Weak keeper bleeds the CK kick off N2 while OUT3 is low.
-XMK1 N2 OUT3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against the evaluate stack
+XMK1 N2 OUT3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, bleeds the CK kick
 
 * TSPC STAGE 3
 XM7 OUT3 N2 VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.754 as=0.754 pd=6.36 ps=6.36 $ pull-up
@@ -50,7 +47,7 @@ XM8 OUT3 N2 B3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0
 XM9 B3 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ clocked foot
 
 * DYNAMIC NODE LOAD
-* CK falling kicks N2 below ground before the precharge turns on, so N2 carries 2 fF.
+* CK falling kicks N2 below ground before precharge.
 XC4 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM
 
 * OUTPUT BUFFERS

@@ -2,11 +2,11 @@
 * junction rule: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*nf
 
 * INPUT COUPLING
-XC1 G1 REFIN sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 650 fF, 95 % of the swing reaches G1
-XR1 A1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ about 150 kOhm, droop under 0.1 V a half period
+XC1 G1 REFIN sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 650 fF, 95 % of the swing
+XR1 A1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, droop under 0.1 V
 
 * SELF-BIASED INVERTER
-XM1 A1 G1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ wide for slope at A1, added jitter about 60 fs
+XM1 A1 G1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ wide for slope, 60 fs added
 XM2 A1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ trip near mid-supply
 
 * SHARPENING CHAIN
@@ -18,7 +18,7 @@ XM7 REFCK A3 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd
 XM8 REFCK A3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * LOGIC CLOCK, REFCK/2: static master-slave toggle, no reset, either start phase
-* Its own clocks from A2 have slow edges, so the transmission gates inject little charge.
+* Slow clocks from A2, so the gates inject little charge.
 XT1 CB A2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow inverted clock
 XT2 CB A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2 CB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, damps the A2 kick
@@ -40,7 +40,7 @@ XT13 Q S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 
 XT14 Q S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT15 S Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 XT16 S Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The closing gates inject charge into the latch nodes, so each carries a MIM.
+* Closing gates inject charge into the latch nodes.
 XC4 M VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF
 XC5 S VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XT19 D Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ toggle feedback
