@@ -140,7 +140,8 @@ def band_change(context):
         "amplitude_after_v": amplitude(t, diff, end - REF_PERIOD, end),
         "tank_min_v": float(min(result["v(vcop)"][t > BAND_SWITCH - 20e-9].min(),
                                 result["v(vcon)"][t > BAND_SWITCH - 20e-9].min())),
-        "vco_power_mw": float(-np.mean(result["i(vddvco)"][t > end - REF_PERIOD])) * context.vdd * 1e3,
+        "vco_power_mw": max(float(-np.mean(result["i(vddvco)"][(t > stop - REF_PERIOD) & (t <= stop)]))
+                            for stop in (BAND_SWITCH, end)) * context.vdd * 1e3,
         "out_swing_mv": float(np.ptp((result["v(outp)"] - result["v(outn)"])[t > end - REF_PERIOD])) * 1e3,
     }
     devices = netlist.flatten_deck(context.folder / "band_change.sp")
