@@ -15,6 +15,7 @@ F_LOCK = 3.92e9
 
 # tuning points: each from its operating point, one reference period measured
 POINT_RUN = 11e-9
+SETTLED_RUN = 60e-9
 POINT_REF_START = 1e-9
 KICK_A = 27e-3  # coil current of a 1 V differential swing, sqrt(C/L) x 1 V
 
@@ -163,7 +164,7 @@ def start_state(held, band):
     return state
 
 
-def tuning(context, held, points, name="tuning"):
+def tuning(context, held, points, name="tuning", run=POINT_RUN):
     """Frequency and amplitude at each (band, VTUNE) point, each from its operating point."""
     sweep = []
     for band, vtune in points:
@@ -171,7 +172,7 @@ def tuning(context, held, points, name="tuning"):
         sweep.append([*(f"alterparam ic_{index}={state[node]:.4f}" for index, node in enumerate(WARM)), "reset",
                       *(f"alter vb{bit} dc={level}" for bit, level in enumerate(bits_of(band, context.vdd))),
                       f"alter vtune dc={vtune}"])
-    body = deck(context, POINT_RUN, [0] * 4, points[0][1], POINT_REF_START, start_state(held, 0))
+    body = deck(context, run, [0] * 4, points[0][1], POINT_REF_START, start_state(held, 0))
     runs = sim.run(context, name, body, saves=TANK + LOOP + CORE, sweep=sweep)
     saved = {vector[2:-1] for vector in TANK + LOOP + CORE} | {"0"}
     devices = [device for device in netlist.flatten_deck(context.folder / f"{name}.sp")
@@ -181,11 +182,10 @@ def tuning(context, held, points, name="tuning"):
         worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
         t = waves["time"]
         diff = waves["v(vcop)"] - waves["v(vcon)"]
-        f_hz[point] = measure.frequency(t, diff, start=POINT_RUN - REF_PERIOD, stop=POINT_RUN, level=0.0)
-        earlier = measure.frequency(t, diff, start=POINT_RUN - REF_PERIOD - 1.5e-9, stop=POINT_RUN - 1.5e-9,
-                                    level=0.0)
+        f_hz[point] = measure.frequency(t, diff, start=run - REF_PERIOD, stop=run, level=0.0)
+        earlier = measure.frequency(t, diff, start=run - REF_PERIOD - 1.5e-9, stop=run - 1.5e-9, level=0.0)
         drift = max(drift, abs(f_hz[point] - earlier))
-        amplitude_v[point] = amplitude(t, diff, POINT_RUN - REF_PERIOD, POINT_RUN)
+        amplitude_v[point] = amplitude(t, diff, run - REF_PERIOD, run)
     return f_hz, amplitude_v, drift, worst
 
 
@@ -220,7 +220,7 @@ def main():
     sim.figure("step_mean_mhz", float(np.mean(steps)) / 1e6)
     for band in BANDS:
         print(f"band {band:2d}: {table[band, low] / 1e9:.4f} .. {table[band, high] / 1e9:.4f} GHz, "
-              f"span {spans[band] / 1e6:.1f} MHz, amplitude {amplitude_v[band, low]:.3f} .. "
+              f"span {spans[band] / 1e6:.1f} MHz, warm-start amplitude {amplitude_v[band, low]:.3f} .. "
               f"{amplitude_v[band, high]:.3f} V", file=sys.stderr)
 
     # the lock band, its middle point, and the slope of the half of the curve that holds the lock
@@ -229,21 +229,22 @@ def main():
         raise measure.MeasureError(f"no band reaches {F_LOCK / 1e9:.3f} GHz")
     lock_band = min(inside, key=lambda band: abs((table[band, low] + table[band, high]) / 2 - F_LOCK))
     middle = VTUNES[1]
-    checks = [(SWITCH_FROM, SWITCH_VTUNE), (SWITCH_TO, SWITCH_VTUNE)]
-    more, more_amplitude, more_drift, _ = tuning(context, held, [(lock_band, middle), *checks], "lock_band")
+    more, more_amplitude, more_drift, _ = tuning(context, held, [(lock_band, middle)], "lock_band")
     sim.figure("tuning_drift_mhz", max(drift, more_drift) / 1e6)
-    # the warm start against the long run's settled frequency at the same band and VTUNE
-    sim.figure("warm_start_error_mhz", max(abs(more[point] - held[point[0]]["f_hz"]) for point in checks) / 1e6)
     table[lock_band, middle] = more[lock_band, middle]
-    amplitude_v[lock_band, middle] = more_amplitude[lock_band, middle]
+
+    # the same point run until the amplitude loop has settled: the held amplitude, and the
+    # warm start's frequency error against it
+    settled, settled_amplitude, _, _ = tuning(context, held, [(lock_band, middle)], "lock_band_settled", SETTLED_RUN)
+    sim.figure("warm_start_error_mhz", abs(more[lock_band, middle] - settled[lock_band, middle]) / 1e6)
     pair = (low, middle) if F_LOCK <= table[lock_band, middle] else (middle, high)
     kvco = (table[lock_band, pair[1]] - table[lock_band, pair[0]]) / (pair[1] - pair[0])
     sim.figure("lock_band", lock_band)
     sim.figure("kvco_lock_mhz_per_v", kvco / 1e6)
 
-    amplitudes = list(amplitude_v.values())
-    sim.figure("amplitude_v", amplitude_v[lock_band, middle])
-    sim.figure("amplitude_spread_pct", (max(amplitudes) - min(amplitudes)) / (max(amplitudes) + min(amplitudes)) * 100)
+    sim.figure("amplitude_v", settled_amplitude[lock_band, middle])
+    ends = [figures["amplitude_before_v"], figures["amplitude_after_v"], settled_amplitude[lock_band, middle]]
+    sim.figure("amplitude_spread_pct", (max(ends) - min(ends)) / (max(ends) + min(ends)) * 100)
 
 
 if __name__ == "__main__":
