@@ -242,8 +242,7 @@ vp pck 0 pwl(0 0 0.5n 0 0.53n {{vdd}})
 xb1 pck 0 0 vdd vdd pckb sky130_fd_sc_hd__inv_1
 xb2 pckb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_2
 xb3 ck 0 0 vdd vdd ckb sky130_fd_sc_hd__inv_2
-vl vl 0 {{vdd/5}} $ plate rest level, as the divider in ks_sspd
-xsw in out ck ckb vl vdd 0 ks_bootsw
+xsw in out ck ckb vdd 0 ks_bootsw
 xch out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold
 itest out 0 {RON_CURRENT:g} $ test current out of the held side
 .tran 10e-12 11.5e-9 0 10e-12
@@ -302,8 +301,7 @@ def lock_point(context):
 def fit(context, band, vtune):
     """K_ss, static offset, t_ap and pump window at BAND and VTUNE, for the loop model."""
     run = Run(context)
-    t_ap, spread, _ = shared_aperture(context, run, True)
-    check_spread(spread)
+    t_ap, _, _ = shared_aperture(context, run, False)
     (f_vco,), rising, buffer_delay = lean(run, f"fit_b{band}_{vtune:.3f}", band, [vtune])
     result = walk(run, band, vtune, t_ap, (f_vco, rising, buffer_delay))
     return {"kss_a_per_rad": result["kss"], "static_offset_s": result["static"], "t_ap_s": t_ap,

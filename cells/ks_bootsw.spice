@@ -1,4 +1,4 @@
-.subckt ks_bootsw IN OUT CK CKB VL VDD VSS
+.subckt ks_bootsw IN OUT CK CKB VDD VSS
 * junction areas: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*nf
 
 * SWITCH, in the plate's isolated p-well
@@ -10,7 +10,7 @@ XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ dnw
 * rs_int=0 as the kit's own esd diode has it: the default 1e-9 ohm stalls the transient
 
 * PLATE RESERVOIR
-XCX IN BOT sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ plate follows fast input
+XCX IN BOT sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ plate follows fast input, 25 fF
 
 * BOOST CAPACITOR
 XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 4x the gate-side load
@@ -24,13 +24,13 @@ XDNW VSS TOP sky130_fd_pr__model__parasitic__diode_pd2nw area=20 perim=18 $ boos
 XMKICK ZG CK BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top switches to plate
 XMZP ZG CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks top switches off
 
-* PLATE RESET TO VL
-* The plate and well rest at VL, below the input's lowest swing and above VSS. The gate sense lets go
-* of the plate once GATE passes about 0.5 V, before the plate follower can conduct (at VL + vt), so
-* no current runs from the input into the reset at switch-on.
+* PLATE RESET
+* The gate sense holds the plate at VSS until GATE passes about 0.5 V, so the kick lands on a clamped
+* plate, and lets it go again only once the gate has fallen. The pull-up is an nmos, so GLOW stops at
+* VDD - vt and XMBOT stays inside the gate limit while the kick takes BOT below VSS.
 XMGN GLOW GATEC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate sense
 XMGP VDD CKB GLOW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate sense pull-up
-XMBOT BOT GLOW VL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plate and well reset
+XMBOT BOT GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ plate and well reset
 
 * GATE PULL-DOWN
 XMCAS GATE VDD GATEC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ cascode takes the boost

@@ -6,17 +6,13 @@ Cw_vcon VCON VSS 6f $ wire estimate, 60 um from the tank
 XCCP SP VCOP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
 XCCN SN VCON sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
 
-* INPUT BIAS AT VDD/2
-XRD1 VDD VMID VSS sky130_fd_pr__res_high_po w=0.35 l=22 $ divider top, 20 kohm
-XRD2 VMID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22 $ divider bottom, 20 kohm
-XCMID VMID VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ divider decoupling
-XRBP VMID SP VSS sky130_fd_pr__res_high_po w=0.35 l=54.6 $ input bias, 50 kohm
-XRBN VMID SN VSS sky130_fd_pr__res_high_po w=0.35 l=54.6 $ input bias, 50 kohm
-
-* PLATE REST LEVEL, about 0.2 VDD
-XRL1 VDD VL VSS sky130_fd_pr__res_high_po w=1.41 l=67.4 $ 16 kohm
-XRL2 VL VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16.9 $ 4 kohm
-XCL VL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ takes both plate resets, about 1 pF
+* INPUT BIAS AT VDD/2, 14 kohm
+* Each sampler draws about 45 fC a cycle from its input through the plate, so the bias must return
+* about 6 uA within 0.1 V of VDD/2.
+XRPT VDD SP VSS sky130_fd_pr__res_high_po w=0.35 l=30.8 $ 28 kohm
+XRPB SP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.8 $ 28 kohm
+XRNT VDD SN VSS sky130_fd_pr__res_high_po w=0.35 l=30.8 $ 28 kohm
+XRNB SN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.8 $ 28 kohm
 
 * CLOCK LOADS
 * Lightly loaded kit outputs overshoot VDD by up to 0.2 V at ff, past the gate limit.
@@ -26,8 +22,8 @@ Cw_samp SAMP VSS 8f $ wire estimate, 80 um to both samplers
 Cw_pump PUMP VSS 5f $ wire estimate, 50 um to the pump
 
 * SAMPLERS
-XSWP SP HP SAMP CKB VL VDD VSS ks_bootsw
-XSWN SN HN SAMP CKB VL VDD VSS ks_bootsw
+XSWP SP HP SAMP CKB VDD VSS ks_bootsw
+XSWN SN HN SAMP CKB VDD VSS ks_bootsw
 Cw_hp HP VSS 2f $ wire estimate, 20 um to the pump
 Cw_hn HN VSS 2f $ wire estimate, 20 um to the pump
 
