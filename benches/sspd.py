@@ -32,7 +32,7 @@ LOOP_SETTLE = 3             # closed loop: reference periods before the record
 LOOP_RECORD = 8             # reference periods in the spur record
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
-WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)")
+WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.samp)")
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as the FLL pump's input diode"
 
 
@@ -95,7 +95,8 @@ class Run:
         junctions = junction.junctions(text, context.folder)
         nodes = {node for device in devices for node in device[1:]}
         nodes |= {node for item in junctions for node in item[1:]}
-        vectors = [f"v({node})" for node in sorted(nodes - {"0"})] + list(probes)
+        vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
+        vectors += [probe for probe in probes if probe not in vectors]
         waves = sim.run(context, name, body, saves=vectors, nominal=nominal)
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
         self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
@@ -223,11 +224,15 @@ def walk(run, band, vtune, t_ap, lock):
     if len(windows) < WALK_CYCLES - 1:
         raise measure.MeasureError(f"walk: {len(windows)} pump windows in {WALK_CYCLES} cycles")
     sampling = [counted[np.searchsorted(counted, rise) - 1] + t_ap for rise, _ in windows]
+    samp = waves["v(xsspd.samp)"]
+    ons = measure.crossings_in(t, samp, context.vdd / 2, "rise", counted[0], counted[-1])
+    offs = measure.crossings_in(t, samp, context.vdd / 2, "fall", counted[0], counted[-1] + 2e-9)
+    tracks = [offs[offs > on][0] - on for on in ons if np.any(offs > on)]
     sides = [waves["v(xsspd.sp)"][inside], waves["v(xsspd.sn)"][inside]]
     means = [float(np.trapezoid(side, t[inside]) / (counted[-1] - counted[0])) for side in sides]
     power = -np.trapezoid(waves["i(vdds)"][inside], t[inside]) / (counted[-1] - counted[0]) * context.vdd
     return {"static": static, "static_size": measure.static_error_magnitude(errors, charges), "kss": kss,
-            "window": float(np.mean([fall - rise for rise, fall in windows])),
+            "window": float(np.mean([fall - rise for rise, fall in windows])), "track": float(np.mean(tracks)),
             "t_pump": float(np.mean([(rise + fall) / 2 - at for (rise, fall), at in zip(windows, sampling)])),
             "means": means, "minimum": float(min(side.min() for side in sides)),
             "swing": (float(sides[0].min()), float(sides[0].max())), "power": power}
@@ -319,7 +324,6 @@ def main():
     sim.figure("switch_off_ps", switch_off * 1e12)
     if not sample:
         sim.figure("t_ap_spread_ps", spread * 1e12)
-        check_spread(spread)
 
     band, vtune, kvco, lock = search(run)
     sim.figure("lock_band", band)
@@ -332,6 +336,7 @@ def main():
     sim.figure("kss_ua_per_rad", result["kss"] * 1e6)
     sim.figure("window_ps", result["window"] * 1e12)
     sim.figure("t_pump_ps", result["t_pump"] * 1e12)
+    sim.figure("track_ps", result["track"] * 1e12)
     worst_side = max(result["means"], key=lambda mean: abs(mean - context.vdd / 2))
     sim.figure("input_mean_v", worst_side)
     sim.figure("input_mean_error_v", abs(worst_side - context.vdd / 2))
@@ -351,6 +356,7 @@ def main():
     print(f"stress at {run.worst[1]} ({run.worst[2]}) t={run.worst[3]:.4g}", file=sys.stderr)
     print(f"junction forward at {run.forward[1]} t={run.forward[2]:.4g}", file=sys.stderr)
     print("seconds: " + ", ".join(f"{name} {s:.0f}" for name, s in run.seconds.items()), file=sys.stderr)
+    check_spread(spread)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from .stimulus import REF_PERIOD, reference
 REF_START = 5e-9            # the reference buffer's coupling settles within the first cycle
 SLOPE = 0.1e9               # V/s on each side: small held values, where the sampler is linear
 RUN_IN = 0.7e-9             # linear part of a ramp starts this long before the switch-off edge
-FLAT_AFTER = 0.1e-9         # and ends this long after it, so the input is still through the pump window
+FLAT_AFTER = 0.1e-9         # and ends this long after it, so the input is still when the held value is read
 LEAD = 1.1e-9               # pre-ramp from the common mode to the start of the linear part
 RETURN_AFTER = 1.0e-9       # back to the common mode after the pump window, over LEAD
 FIT_SPAN = (-0.3e-9, 0.1e-9)    # span about the switch-off edge searched for the instant
@@ -17,7 +17,9 @@ HALF_GAP = 0.25e-9          # each placement crosses zero at its centre -/+ this
 MAX_SPREAD = 1e-12          # two placements must agree within this
 COMMON = 0.9
 EDGE_CYCLE = 1              # reference edge whose CKB edge is measured
-SAVES = ("v(refck)", "v(xsspd.ckb)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.hp)", "v(xsspd.hn)", "v(xsspd.pump)")
+READ_AFTER = 40e-12         # held value read this long after the switch-off edge: the switch has opened
+                            # and the pump's first kick on the held nodes has not come
+SAVES = ("v(refck)", "v(xsspd.ckb)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.hp)", "v(xsspd.hn)")
 
 BIAS_LOADS = """xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 xlvco ibvco ibvco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ as the VCO's input diode
@@ -105,19 +107,6 @@ def switch_off_edge(context, simulate):
     return float(ckb[0] - refck), refck - source_edge(EDGE_CYCLE)
 
 
-def held_values(t, held, pump, level):
-    """(start, mean held differential) over each pump window."""
-    starts = measure.crossings(t, pump, level, "rise")
-    ends = measure.crossings(t, pump, level, "fall")
-    values = []
-    for start in starts:
-        later = ends[ends > start]
-        if len(later):
-            window = (t >= start) & (t <= later[0])
-            values.append((start, float(np.mean(held[window]))))
-    return values
-
-
 def estimate(records):
     """t_ap of one placement from (sign, crossing, held value, times, sampler input) of its four ramps.
 
@@ -150,18 +139,21 @@ def estimate(records):
     return float(found[0])
 
 
-def measure_placements(t, source, held, pump, level, plan, edges, switch_off):
+def measure_placements(t, source, held, plan, edges, switch_off):
     """t_ap of each placement from one run's waves; EDGES are the REFCK edges of the ramps."""
-    windows = held_values(t, held, pump, level)
     grid = switch_off + np.arange(FIT_SPAN[0], FIT_SPAN[1], 0.5e-12)
     records = {}
     for ramp, edge in zip(plan, edges):
-        held_now = [value for start, value in windows if edge < start < edge + 3e-9]
-        if len(held_now) != 1:
-            raise measure.MeasureError(f"aperture: {len(held_now)} pump windows after a ramp's reference edge")
+        read = edge + switch_off + READ_AFTER
+        if not t[0] <= read <= t[-1]:
+            raise measure.MeasureError("aperture: a ramp's held value lies outside the run")
         records.setdefault(ramp.placement, []).append(
-            (ramp.sign, round(ramp.crossing * 1e15), held_now[0], grid, np.interp(edge + grid, t, source)))
-    return [estimate(records[placement]) for placement in sorted(records)]
+            (ramp.sign, round(ramp.crossing * 1e15), float(np.interp(read, t, held)), grid, np.interp(edge + grid, t, source)))
+    found = [estimate(records[placement]) for placement in sorted(records)]
+    if max(found) > switch_off + READ_AFTER - 10e-12:
+        raise measure.MeasureError(f"aperture: the instant ({max(found) * 1e12:.1f} ps) comes too close to the "
+                                   f"held value's reading ({(switch_off + READ_AFTER) * 1e12:.1f} ps)")
+    return found
 
 
 def aperture(context, simulate=None, check=True):
@@ -181,8 +173,7 @@ def aperture(context, simulate=None, check=True):
     refck = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
     edges = [nearest(refck, edge) for edge in expected]
     placements = measure_placements(t, waves["v(xsspd.sp)"] - waves["v(xsspd.sn)"],
-                                    waves["v(xsspd.hp)"] - waves["v(xsspd.hn)"], waves["v(xsspd.pump)"],
-                                    context.vdd / 2, plan, edges, switch_off)
+                                    waves["v(xsspd.hp)"] - waves["v(xsspd.hn)"], plan, edges, switch_off)
     return placements[0], float(np.ptp(placements)), switch_off
 
 

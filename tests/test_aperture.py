@@ -87,16 +87,24 @@ def synthetic_run(instant, switch_off, period=8e-9, step=2 * PS):
 
 def test_placements_from_waves():
     switch_off = 780 * PS
-    t, source, held, pump, plan, edges = synthetic_run(35 * PS + switch_off, switch_off)
-    found = aperture.measure_placements(t, source, held, pump, 0.9, plan, edges, switch_off)
-    assert found == pytest.approx([815 * PS, 815 * PS], abs=1 * PS)
+    t, source, held, _, plan, edges = synthetic_run(15 * PS + switch_off, switch_off)
+    found = aperture.measure_placements(t, source, held, plan, edges, switch_off)
+    assert found == pytest.approx([795 * PS, 795 * PS], abs=1 * PS)
 
 
-def test_placements_without_pump_windows_fail():
+def test_instant_at_the_reading_fails():
     switch_off = 780 * PS
-    t, source, held, pump, plan, edges = synthetic_run(800 * PS, switch_off)
-    with pytest.raises(MeasureError):
-        aperture.measure_placements(t, source, held, np.zeros_like(pump), 0.9, plan, edges, switch_off)
+    t, source, held, _, plan, edges = synthetic_run(35 * PS + switch_off, switch_off)
+    with pytest.raises(MeasureError, match="too close"):
+        aperture.measure_placements(t, source, held, plan, edges, switch_off)
+
+
+def test_reading_outside_the_run_fails():
+    switch_off = 780 * PS
+    t, source, held, _, plan, edges = synthetic_run(15 * PS + switch_off, switch_off)
+    keep = t < edges[-1]
+    with pytest.raises(MeasureError, match="outside"):
+        aperture.measure_placements(t[keep], source[keep], held[keep], plan, edges, switch_off)
 
 
 def test_ramp_plan_straddles_the_edge():
