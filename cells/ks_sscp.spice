@@ -1,36 +1,31 @@
 .subckt ks_sscp INP INN PUMP SSEN IBSS VCTRL VDD VSS
 * junction areas: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*nf
-* The pair and mirrors run all the time; their net output gm*(V(INN)-V(INP)) is steered into VCTRL
-* while PUMP and SSEN are high and into VDUM otherwise. VDUM follows VCTRL, so the two switched
-* output nodes share almost no charge with the filter when they change over.
-* An lvt PMOS pair because the sampler's pedestal leaves the held values a few hundred mV below
-* VDD/2, where the standard PMOS (|vt| near 1 V) would be off.
+* The pair and mirrors run all the time and their output is steered between VCTRL and VDUM, which
+* follows VCTRL, so the switched nodes share almost no charge with the filter.
 
 * ENABLE
 XEN PUMP SSEN VSS VSS VDD VDD PEN sky130_fd_sc_hd__and2_1
 XENB PEN VSS VSS VDD VDD PENB sky130_fd_sc_hd__inv_1
-* Loads hold the kit outputs' overshoot at ff below the 1.98 V gate limit.
-XCEN PEN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ overshoot damping
-XCENB PENB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ overshoot damping
+XCEN PEN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit overshoot at ff
+XCENB PENB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit overshoot at ff
 
 * BIAS, 20 uA in
 XMB IBSS IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ks_bias current
 XMBN PB IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the pmos diode
 XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos diode
-XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ tail, 40 uA sets gm and mirror speed
+XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ tail, 40 uA
 
-* INPUT PAIR, gates are the hold capacitors
+* INPUT PAIR, lvt because the held values sit a few hundred mV below VDD/2
 XM1 D1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ gm, about 12 fF of hold
 XM2 D2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ gm, about 12 fF of hold
 
-* MIRRORS, outputs twice the branch currents for K_ss, long channels for output resistance at the
-* ends of the VCTRL range
+* MIRRORS, long channels for the ends of the VCTRL range
 XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side load
 XMN1O D4 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side copy
 XMP4 D4 D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side turn
-XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ sources twice the inp share, for K_ss
+XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 2x, sets K_ss
 XMN2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inn side load
-XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ sinks twice the inn share, for K_ss
+XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ 2x, sets K_ss
 
 * STEERING
 XSPC OUTP PENB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side to filter
@@ -39,11 +34,10 @@ XSNC OUTN PEN VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.1
 XSND OUTN PENB VDUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink side to dummy
 
 * DUMMY FOLLOWER, VDUM = VCTRL
-* Below about 0.5 V VDUM stays a little above VCTRL; the switched nodes hold only a few fF.
-XMFT FT IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ follower tail, 40 uA takes the dumped current
-XMF1 FX VCTRL FT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower input
-XMF2 VDUM VDUM FT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower feedback
-XMFP1 FX FX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower load
-XMFP2 VDUM FX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower load
+XMFT FT IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ follower tail, 40 uA
+XMF1 FX VCTRL FT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower input
+XMF2 VDUM VDUM FT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower feedback
+XMFP1 FX FX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower load
+XMFP2 VDUM FX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower load
 XCDUM VDUM VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ absorbs the dumped current
 .ends ks_sscp
