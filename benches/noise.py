@@ -13,9 +13,9 @@ from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 
 BOLTZMANN = 1.380649e-23
 STEP = 2.5e-12                  # 100 steps a VCO cycle
-SETTLED = 8e-9                  # tank settled after the start kick
+SETTLED = 4e-9                  # the start kick brings the tank to full swing by 2 ns
 PUSH_TAIL = 50e-6               # about 1.5 % of the tail current
-KICK_START = 15.6e-9
+KICK_START = 8e-9
 KICKS = 20
 KICK_SPACING = 2.8e-9           # plus a random part of a period, so the kicks land at spread phases
 KICK_PEAK = 16e-3               # triangle of 5 ps a side: 80 fC, about 25 mrad at the ISF's peak
@@ -25,7 +25,7 @@ AFTER_KICK = 1.8e-9             # the amplitude settles before the phase is read
 FIT_WINDOW = 0.8e-9
 NOMINAL_PERIOD = 1 / 3.92e9
 HARMONICS = 3
-PHASES = 12                     # bias points over one cycle for the device noise
+PHASES = 24                     # bias points over one cycle for the device noise
 NOISE_GRID = "dec 10 1e3 1e11"
 FLICKER_AT = 1e4                # flicker coefficient read here
 WHITE_AT = 1e9                  # white level read here

@@ -37,13 +37,13 @@ def plot(sources_path, params_path, image_path):
     total = sum(spectra.values())
     axes.semilogx(freqs, 10 * np.log10(total / 2), "k", linewidth=2, label=f"total ({rms * 1e15:.0f} fs rms)")
     axes.set_xlim(freqs[0], freqs[-1])
-    axes.set_ylim(-170, -80)
+    axes.set_ylim(-175, -55)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
     axes.set_title(f"Phase noise by source at {sources['corner']}, band {band}, {sources['f_vco_hz'] / 1e9:.3f} GHz\n"
                    "estimate: z-domain model with the schematic's .noise and ISF", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=6.5, loc="upper right", ncol=2)
     figure.tight_layout()
     figure.savefig(image_path)
 

@@ -96,6 +96,7 @@ nothing imports them.
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divider, output buffer with 100 fF a side, SSPD with a running reference, bias), 16 bands at VTUNE 0.35 and 1.35 V, then a band change 7 to 8 | f_lo_ghz, f_hi_ghz, overlap_pct, stress_v, band_settle_ns |
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
 | `loop` (`benches/loop.py`) | the whole PLL on transistors (`ks_pll`), from the preset lock state with a 50 ps phase error | residual_ps, pfd_pulses, power_mw, out_swing_mv, stress_v |
+| `noise` (`benches/noise.py`) | the noise sources at the lock point of the committed model set, then the jitter estimate through the model (the model bench calls the same `sources()` at its own fit) | jitter_ps and each source's share, vco_pn_1mhz_dbc, sampler_ktc_uv, refbuf_jitter_fs, pushing_mhz_per_ma |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
 measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress),
@@ -116,6 +117,42 @@ minutes; `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron
 3) and about 8 minutes a mismatch sample; `loop` about 19 minutes (aperture 1, four lean open-loop
 runs 4, closed run 824 s). The slow corner runs longer. A whole `signoff run` on 8 cores is about an
 hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the sspd bench.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an
+estimate from simulated sensitivities and device noise. `benches/noise.py` measures each source at the
+corner, band and VTUNE of lock, and `model/noise.py` passes each through its transfer to the output
+phase in the loop model (`model.loop.noise_transfers`) and integrates from 10 kHz to 30 MHz.
+
+| Source | Injection point | How it is measured |
+|---|---|---|
+| VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 12 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
+| coil loss | VCO phase | .noise of the coil's short-circuit differential current, folded from the first three harmonics of the differential ISF |
+| VCO tail device | VCO phase | .noise of the tail device at its mean bias, times the pushing (a second run with 50 uA more tail current) |
+| VCO tail bias | VCO phase | .noise on the tail device's gate with the loop at rest (bias block, the VCO's mirror and filter), times the tail's gm and the pushing |
+| sampler kT/C | reference phase | hold capacitance from the hold node's impedance at 100-200 MHz; 2kT/C referred to phase through the pump's gm, its window and K_ss |
+| SSPD pump | VCTRL current | .noise of the pump's output current switched on, white part times the window's duty, slow part times its square |
+| reference buffer | reference phase | the first stage's integrated .noise at its self-biased point over its slope at the edges that make REFCK rise |
+| filter resistors | VTUNE voltage | 4kT/R of R and R3 in the fitted filter, open-circuit noise at VTUNE with the pump's output open |
+
+Not counted: the sharpening stages after the buffer's first stage, the tail's noise near twice the
+carrier, the varactor and bank bias resistors, the pump's output conductance and the VCO's load on
+VTUNE in the filter noise.
+
+Estimates at the lock point of each committed model set (`signoff sim signoff/kettle.toml noise
+--corner C`, schematic, commit 8ec02bc, model sets of that commit, which are hand-entered starting
+sets and not fits):
+
+| Corner | Jitter | VCO tail bias | Filter resistors | Pump | VCO core | Coil | Sampler | Ref. buffer | Tail device | L(1 MHz) free-running VCO |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.83 ps | 825 fs | 65 fs | 54 fs | 48 fs | 25 fs | 30 fs | 11 fs | 22 fs | -119.5 dBc/Hz |
+| ss | 0.41 ps | 391 fs | 85 fs | 56 fs | 55 fs | 31 fs | 29 fs | 16 fs | 15 fs | -119.3 dBc/Hz |
+
+The tail bias is the largest share by far, against a plan of about 0.21 ps in all
+(`doc/design-notes/vco-tail-bias-noise.md`). `make phase-noise-plot` draws `doc/phase_noise_ss.png`.
+
+![phase noise by source at ss](doc/phase_noise_ss.png)
 
 ## Documents
 

@@ -9,7 +9,7 @@ sign, and a tank-device L(1 MHz) that was not the settled oscillator's.
 
 ## Fix
 The deck starts the tank with a 0.2 pC kick (10 mA for 20 ps at 0.5 ns), which reaches full swing
-before 6 ns, and the bench now fails unless the amplitude at the start and at the end of the
+by 2 ns, and the bench now fails unless the amplitude at the start and at the end of the
 reference window agree within 2 %. On the noise bench at tt (`signoff sim signoff/kettle.toml noise
 --corner tt`) the window then reads 1.244 V, 3.925 GHz, and both halves of each device pair give
 the same noise weight within 0.1 %.

@@ -10,4 +10,4 @@ drift note), so the step read -51 MHz/mA at tt, about half of it drift.
 ## Fix
 The pushing now comes from a second run of the same deck up to the first kick, with the extra tail
 current present from the operating point on. Both runs drift alike, so the difference of their
-mean frequencies over 8-15.6 ns is the pushing alone.
+mean frequencies over the window before the first kick is the pushing alone.
