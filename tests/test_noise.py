@@ -208,3 +208,63 @@ def test_isf_fit_refuses_nan():
     values[3] = np.nan
     with pytest.raises(MeasureError):
         bench.isf_fourier(phases, values)
+
+
+# VCO NOISE FROM THE ISF
+
+def flat_spectrum(level):
+    frequency = np.logspace(3, 11, 81)
+    return frequency, np.full(frequency.size, level), np.ones(frequency.size)
+
+
+@pytest.mark.parametrize("isf, mean_square", [
+    (np.array([2e11, 0, 0, 0, 0, 0, 0]), 4e22),
+    (np.array([0, 3e11, 0, 0, 0, 0, 0]), 4.5e22),
+])
+def test_white_device_noise_through_the_isf(isf, mean_square):
+    from kettle.netlist import Mos
+    device = Mos("xvco.xmn1", "vcop", "vcon", "0", "0")
+    roles = [(device, j) for j in range(bench.PHASES)]
+    spectra = [flat_spectrum(1e-22)] * bench.PHASES
+    coil = flat_spectrum(0.0 + 1e-300)
+    devices, _, _, _, _ = bench.vco_noise(isf, F_VCO, 0.0, roles, spectra, coil)
+    omega = 2 * pi * bench.GRID
+    assert devices == pytest.approx(mean_square * 1e-22 / omega ** 2, rel=0.02)
+
+
+def test_coil_noise_folds_through_the_differential_isf():
+    amplitude = 3e11
+    isf = np.array([0, amplitude, 0, 0, 0, 0, 0])
+    _, coil_psd, _, _, _ = bench.vco_noise(isf, F_VCO, 0.0, [], [], flat_spectrum(1e-24))
+    omega = 2 * pi * bench.GRID
+    assert coil_psd == pytest.approx(2 * amplitude ** 2 * 1e-24 / omega ** 2, rel=1e-3)
+
+
+def test_tail_noise_through_the_pushing():
+    from kettle.netlist import Mos
+    tail = Mos("xvco.xmt", "xvco.tail", "xvco.pbias", "vdd", "vdd")
+    pushing = -3e10
+    _, _, tail_psd, tail_gm, _ = bench.vco_noise(np.zeros(7), F_VCO, pushing, [(tail, None)],
+                                                 [flat_spectrum(1e-22)], flat_spectrum(1e-300))
+    assert tail_psd == pytest.approx(pushing ** 2 * 1e-22 / bench.GRID ** 2, rel=1e-6)
+    assert tail_gm == pytest.approx(1.0)
+
+
+# NETLIST READING
+
+def test_instance_reads_model_and_parameters_across_continuations():
+    text = """.subckt other A B
+XM1 A B 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends other
+.subckt ks_vco VCOP VCON VSS
+XM1 VCOP VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40
++ l=0.15 nf=8 $ comment
+.ends ks_vco
+"""
+    model, params = bench.instance(text, "ks_vco", "xm1")
+    assert model == "sky130_fd_pr__nfet_01v8_lvt"
+    assert params == ["w=40", "l=0.15", "nf=8"]
+    with pytest.raises(Exception):
+        bench.instance(text, "ks_vco", "xm2")
+    with pytest.raises(Exception):
+        bench.instance(text, "ks_coil", "xm1")
