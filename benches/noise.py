@@ -25,6 +25,7 @@ AFTER_KICK = 1.8e-9             # the amplitude settles before the phase is read
 FIT_WINDOW = 0.8e-9
 NOMINAL_PERIOD = 1 / 3.92e9
 HARMONICS = 3
+MAX_GAP = 0.35 * 2 * pi         # widest stretch of the cycle without a kick that the fit accepts
 PHASES = 24                     # bias points over one cycle for the device noise
 NOISE_GRID = "dec 10 1e3 1e11"
 FLICKER_AT = 1e4                # flicker coefficient read here
@@ -198,7 +199,7 @@ def isf_fourier(phases, values, harmonics=HARMONICS):
         raise measure.MeasureError("ISF samples hold nan or inf")
     wrapped = np.sort(phases % (2 * pi))
     gaps = np.diff(np.concatenate([wrapped, [wrapped[0] + 2 * pi]]))
-    if gaps.max() > 2 * pi / (harmonics + 1):
+    if gaps.max() > MAX_GAP:
         raise measure.MeasureError(f"the samples leave a gap of {gaps.max():.2f} rad in the cycle")
     columns = [np.ones_like(phases)]
     for n in range(1, harmonics + 1):
@@ -308,8 +309,8 @@ def kicked_tank(context, band, vtune, tail, probes):
     stop = kicks[-1] + AFTER_KICK + FIT_WINDOW + 0.1e-9
     extra = f"{kick_source(kicks)}\niinjt 0 {tail} dc 0"
     body = tank_deck(context, band, vtune, extra) + ".option klu\n"
-    waves = sim.run(context, "isf", body + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n", saves=probes)
-    pushed = sim.run(context, "push", body.replace(f"iinjt 0 {tail} dc 0", f"iinjt 0 {tail} dc {PUSH_TAIL:g}") +
+    waves = sim.run(context, "noise_isf", body + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n", saves=probes)
+    pushed = sim.run(context, "noise_push", body.replace(f"iinjt 0 {tail} dc 0", f"iinjt 0 {tail} dc {PUSH_TAIL:g}") +
                      f".tran {STEP:.3e} {KICK_START:.6e} 0 {STEP:.3e}\n", saves=("v(vcop)", "v(vcon)"))
     frequencies = []
     for run in (waves, pushed):
@@ -357,7 +358,7 @@ xcoilnoise coil_p coil_n 0 ks_coil
 hcoil1 coil_o coil_x vcoilp 0.5
 hcoil2 coil_x 0 vcoiln -0.5""")
     analyses.append(("coil_o", "vcoilp"))
-    spectra = run_noise(context, "devices", "\n".join(lines), analyses)
+    spectra = run_noise(context, "noise_devices", "\n".join(lines), analyses)
     return roles, spectra[:-1], spectra[-1]
 
 
@@ -419,7 +420,7 @@ xpumpb hp_on hn_on pump_on pump_on ibss_b vctrl_b vdd 0 ks_sscp
 voutb vctrl_b 0 {vtune}
 hpumpb pumpb_o 0 voutb 1
 """
-    return run_noise(context, "rest", body, [(bias_gate, "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
+    return run_noise(context, "noise_rest", body, [(bias_gate, "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
                                              ("pumpa_o", "vhn"), ("pumpb_o", "vhn")], nodes=[bias_gate])
 
 
@@ -436,7 +437,7 @@ Clog_ck cklog 0 5f $ logic clock input, estimate
 .option klu
 .tran 2e-12 {stop:.6e} 0 2e-12
 """
-    waves = sim.run(context, "refbuf", body, saves=("v(xref.a1)", "v(refck)"))
+    waves = sim.run(context, "noise_refbuf", body, saves=("v(xref.a1)", "v(refck)"))
     t, a1 = waves["time"], waves["v(xref.a1)"]
     rest = float(np.mean(a1[t < 0.9 * REF_START]))
     refck_rise = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")

@@ -34,7 +34,8 @@ def _spectrum(sources, name, key, freqs):
     if grid[0] > freqs[0] * 1.0001 or grid[-1] < freqs[-1] * 0.9999:
         raise MeasureError(f"source {name}: its table spans {grid[0]:.3g}-{grid[-1]:.3g} Hz, short of the band")
     logs = np.log(np.maximum(values, 1e-300))
-    return np.exp(np.interp(np.log(freqs), np.log(grid), logs))
+    result = np.exp(np.interp(np.log(freqs), np.log(grid), logs))
+    return np.where(result < 1e-290, 0.0, result)
 
 
 def filter_noise(params, kelvin, freqs):
