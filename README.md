@@ -42,7 +42,7 @@ are in `signoff/pending`.
 | range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.560 | 3.411 | 3.706 | met |
 | range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.279 | 4.118 | 4.423 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 61.3 | 58.9 | 64.5 | met |
-| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | - | - | - | not built (model) |
+| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 0.83 (noise bench) | 0.41 (noise bench) | 1.48 (noise bench) | estimate inside 1.5 ps, 1.6 % margin at ff; stretch unmet at ff; see Jitter estimate |
 | spur | sspd.spur_dbc | <= -40 dBc | -45.2 | -43.9 | none | open: the sspd bench stops at ff |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.2 | -43.9 | none | stretch |
 | static_error | sspd.static_error_ps | <= 10 ps | 2.4 | 19.3 | 0.8 | open: ss, see pending |
@@ -141,16 +141,19 @@ carrier, the varactor and bank bias resistors, the pump's output conductance and
 VTUNE in the filter noise.
 
 Estimates at the lock point of each committed model set (`signoff sim signoff/kettle.toml noise
---corner C`, schematic, commit 8ec02bc, model sets of that commit, which are hand-entered starting
-sets and not fits):
+--corner C --samples 0`, schematic, commit da4079b, with the model sets of that commit, which are
+hand-entered starting sets and not fits). Shares are rms; they add in power.
 
-| Corner | Jitter | VCO tail bias | Filter resistors | Pump | VCO core | Coil | Sampler | Ref. buffer | Tail device | L(1 MHz) free-running VCO |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.83 ps | 825 fs | 65 fs | 54 fs | 48 fs | 25 fs | 30 fs | 11 fs | 22 fs | -119.5 dBc/Hz |
-| ss | 0.41 ps | 391 fs | 85 fs | 56 fs | 55 fs | 31 fs | 29 fs | 16 fs | 15 fs | -119.3 dBc/Hz |
+| Corner | Lock point | Jitter | VCO tail bias | Filter resistors | Pump | VCO core | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Pushing |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | band 7, 0.899 V | 0.83 ps | 826 fs | 65 fs | 54 fs | 47 fs | 24 fs | 30 fs | 11 fs | 23 fs | -119.6 dBc/Hz | -31 MHz/mA |
+| ss | band 4, 0.962 V | 0.41 ps | 395 fs | 85 fs | 56 fs | 57 fs | 33 fs | 29 fs | 16 fs | 15 fs | -118.9 dBc/Hz | -19 MHz/mA |
+| ff | band 11, 0.846 V | 1.48 ps | 1473 fs | 52 fs | 50 fs | 49 fs | 22 fs | 28 fs | 8 fs | 34 fs | -118.7 dBc/Hz | -43 MHz/mA |
 
-The tail bias is the largest share by far, against a plan of about 0.21 ps in all
-(`doc/design-notes/vco-tail-bias-noise.md`). `make phase-noise-plot` draws `doc/phase_noise_ss.png`.
+The fast corner binds, not the slow one, because the pushing is largest there. The tail bias is the
+largest share by far, against a plan of about 0.21 ps in all (`doc/design-notes/vco-tail-bias-noise.md`).
+The noise bench takes 3-5 minutes a corner, most of it the ISF transient. `make phase-noise-plot`
+draws `doc/phase_noise_ss.png`.
 
 ![phase noise by source at ss](doc/phase_noise_ss.png)
 
