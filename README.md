@@ -151,7 +151,8 @@ hand-entered starting sets and not fits). Shares are rms; they add in power.
 | ff | band 11, 0.846 V | 1.48 ps | 1473 fs | 52 fs | 50 fs | 49 fs | 22 fs | 28 fs | 8 fs | 34 fs | -118.7 dBc/Hz | -43 MHz/mA |
 
 The fast corner binds, not the slow one, because the pushing is largest there. The tail bias is the
-largest share by far, against a plan of about 0.21 ps in all (`doc/design-notes/vco-tail-bias-noise.md`).
+largest share by far, against a plan of about 0.21 ps in all (design note "VCO: the tail bias noise
+sets the jitter").
 The noise bench takes 3-5 minutes a corner, most of it the ISF transient. `make phase-noise-plot`
 draws `doc/phase_noise_ss.png`.
 
