@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff crossings model-fit phase-noise-plot clean
+.PHONY: setup loop test pytest signoff crossings model-fit logic rtl-synth phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -48,6 +48,22 @@ model-fit:
 	        p.to_json(sys.argv[4])" $$fit $$corner $$(git rev-parse --short HEAD) model/corners/$$corner.json || exit 1; \
 	    echo "model/corners/$$corner.json from $$fit"; \
 	done
+
+# The control logic in Icarus around the model, with the reset test
+logic:
+	signoff sim signoff/kettle.toml logic --corner tt
+
+# Synthesis check of the control logic (no latches, every cell mapped); the netlist stays in build/
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+rtl-synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
+	    read_slang $(wildcard rtl/*.sv) --top ks_logic; synth -top ks_logic -flatten; \
+	    select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
+	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	    select -assert-none t:\$$_*; check -assert; stat -liberty $(LIBERTY); \
+	    write_verilog -noattr build/synth/ks_logic.v"
+	grep -A3 'Chip area' build/synth/yosys.log
 
 # Phase noise by source at ss: the noise bench at the lock point of model/corners/ss.json, then the plot
 NOISE_RUN := build/signoff/kettle.sim.noise/spec/noise/ss
