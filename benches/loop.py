@@ -22,6 +22,7 @@ SETTLE_RUN = 0.85e-6         # without the model
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
 MODEL_SPAN = 0.15
+START_TOLERANCE = 1e-3
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
 SILENT_CYCLES = 20
@@ -154,7 +155,9 @@ def lean_law(runs):
 def model_law(params, band, vtune):
     """f(VTUNE) of the lock band as the model has it near VTUNE, a parabola."""
     points = np.clip(vtune + np.linspace(-MODEL_SPAN, MODEL_SPAN, 5), params.vtune_min, params.vtune_max)
-    return np.polyfit(points, [params.f_vco(band, v) for v in points], 2)
+    law = np.polyfit(points, [params.f_vco(band, v) for v in points], 2)
+    law[-1] += params.f_vco(band, vtune) - np.polyval(law, vtune)
+    return law
 
 
 def lock_of(law, near):
@@ -261,6 +264,18 @@ def pfd_pulses(context, waves, start, stop, names=("v(up)", "v(dn)")):
                for name in names)
 
 
+def check_start(waves, nodes, vtune):
+    """The filter at the VTUNE that .ic set, when the transient starts.
+
+    The operating point of the whole deck needs ngspice's source stepping at some corners, and there
+    the .ic values are not always held (at ff with the SPARSE solver the filter started at half of it).
+    """
+    for node in nodes:
+        start = float(np.real(waves[node][0]))
+        if abs(start - vtune) > START_TOLERANCE:
+            raise measure.MeasureError(f"{node} starts at {start:.4f} V, not at the {vtune:.4f} V set by .ic")
+
+
 def report(label, errors):
     print(f"{label} phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
 
@@ -304,6 +319,7 @@ def settling(context, law, at_lock, vtune, t_ap, cycles, worst):
     waves = sim.run(context, "settling", body, saves=saves, minutes=80, klu=True)
     print(f"settling run: behavioural VCO and dividers, from VTUNE {vtune:.4f} V, {waves['_seconds']:.0f} s",
           file=sys.stderr)
+    check_start(waves, ("v(vctrl)", "v(xlpf.nc1)", "v(vtune)"), vtune)
     edges, errors, _ = phase_errors(context, waves, t_ap, ("v(vcop)", "v(vcon)"), "v(refck)")
     report("settling run", errors)
     sim.figure("preset_error_ps", errors[0] * 1e12)
@@ -323,6 +339,7 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
     devices, saves = saved_nodes(context, body, MEASURED)
     waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True)
     print(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s", file=sys.stderr)
+    check_start(waves, ("v(xpll.vctrl)", "v(xpll.xlpf.nc1)", "v(xpll.vtune)"), vtune)
     t = waves["time"]
     edges, errors, diff = phase_errors(context, waves, t_ap)
     report("check run", errors)

@@ -1,10 +1,4 @@
-"""Draws doc/lock_tt.png and doc/tuning_tt.png from the logs of a sign-off run.
-
-Usage: python3 doc/plots.py [RUN_FOLDER]   (default build/signoff/kettle/spec; the folder of
-`signoff sim ... --corner tt` runs, build/signoff/kettle.sim.BENCH/spec, holds the same logs)
-The loop bench's log holds the phase error of every reference cycle, the vco bench's log every
-band's frequency at both VTUNE ends.
-"""
+"""Draws doc/lock_tt.png and doc/tuning_tt.png from the logs of a sign-off run."""
 
 import re
 import sys
@@ -28,17 +22,26 @@ def finish(figure, axes, xlabel, ylabel, title, name):
     figure.savefig(HERE / name)
 
 
+def errors_of(text, label):
+    found = re.search(rf"^{label} phase error by cycle \(ps\): (.*)$", text, re.M)
+    return [float(value) for value in found[1].split()] if found else None
+
+
 def lock(folder):
     text = (folder / "loop" / "tt" / "command.log").read_text()
-    found = re.search(r"phase error by cycle \(ps\): (.*)", text)
-    if not found:
-        raise SystemExit(f"no phase errors in {folder}/loop/tt/command.log")
-    errors = [float(value) for value in found[1].split()]
+    settling, model = errors_of(text, "settling run"), errors_of(text, "model")
+    if settling is None:
+        raise SystemExit(f"no settling run in {folder}/loop/tt/command.log")
+    period_us = 1 / 122.5e6 * 1e6
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(range(1, len(errors) + 1), errors, marker=".", linewidth=1)
-    axes.axhspan(-10, 10, color="tab:green", alpha=0.15, label="row lock_typical, 10 ps")
-    finish(figure, axes, "reference cycle", "phase error (ps)",
-           "Whole loop on transistors at tt, 50 ps preset error (schematic)", "lock_tt.png")
+    cycles = [index * period_us for index in range(len(settling))]
+    axes.plot(cycles, settling, marker=".", markersize=3, linewidth=1,
+              label="transistor SSPD, pumps, PFD and filter; fitted VCO and dividers")
+    if model is not None:
+        axes.plot(cycles[:len(model)], model, linewidth=1, linestyle="--", label="z-domain model")
+    axes.axhspan(-10, 10, color="tab:green", alpha=0.15, label="residual row, 10 ps")
+    finish(figure, axes, "time from the first reference edge (us)", "phase error (ps)",
+           "Settling from a 50 ps preset error at tt", "lock_tt.png")
 
 
 def tuning(folder):
