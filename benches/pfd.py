@@ -83,7 +83,7 @@ xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 xmvco ibvco ibvco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ VCO mirror input
 xmss ibss ibss 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ SSPD pump mirror input
 xmout ibout ibout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output buffer mirror input
-.option klu
+.option klu method=gear
 .tran 200e-12 {stop:.6e}
 """
 
@@ -208,8 +208,8 @@ def leakage(run, report):
 
 
 NARROW_ERRORS = np.arange(50e-12, 250e-12, 10e-12)
-WIDE_ERRORS = np.arange(380e-12, 900e-12, 20e-12)
-PASSED = {"narrow": (0.5e-9, 1.0e-9), "wide": (1.2e-9, 1.8e-9)}
+WIDE_ERRORS = np.arange(440e-12, 1360e-12, 20e-12)
+PASSED = {"narrow": (0.5e-9, 1.0e-9), "wide": (1.6e-9, 2.2e-9)}
 
 
 def zone_edge(rows, zone, sign):

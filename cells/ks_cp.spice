@@ -41,10 +41,11 @@ XG1 GUPSW UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=
 XG2 GUPSW FLLEN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ up switch gate, nand
 XG3 GUPSW UP GUP1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ up switch gate, nand
 XG4 GUP1 FLLEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ up switch gate, nand
-XG5 GDN1 FLLENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ down switch gate, nor
-XG6 GDNSW DNB GDN1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ down switch gate, nor
+XG5 GDN1 DNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ down switch gate, nor
+XG6 GDNSW FLLENB GDN1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ down switch gate, nor
 XG7 GDNSW DNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ down switch gate, nor
 XG8 GDNSW FLLENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down switch gate, nor
+XC4 GDN1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ holds the stack node against DNB
 
 * STEERING SWITCHES
 XM12 VCTRL GUPSW NP VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ up switch, small drop at 1.35 V

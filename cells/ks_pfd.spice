@@ -3,10 +3,13 @@
 
 * REFERENCE FLOP
 * Edge-set flop with D tied high: AU is precharged while REFCK is low and BU falls on the
-* rising edge. The clock devices sit on the rail side so their edges do not kick AU and BU
+* rising edge. AU and AU1 float for part of the cycle; at ff the REFCK and CLEAR edges pushed
+* them past the rails, so each carries a small MIM
 XA1 AU1 REFCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 XA2 AU CLEAR AU1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no precharge in reset
+XCA1 AU1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kick absorber
 XA3 AU CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset
+XCA AU VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kick absorber
 XA4 BU AU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds BU high after reset
 XA5 BU AU BU1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate
 XA6 BU1 REFCK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate, clock
@@ -19,7 +22,9 @@ XA9 BU QU VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd
 * DIVIDER FLOP
 XB1 AD1 DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 XB2 AD CLEAR AD1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no precharge in reset
+XCB1 AD1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kick absorber
 XB3 AD CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset
+XCB AD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kick absorber
 XB4 BD AD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds BD high after reset
 XB5 BD AD BD1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate
 XB6 BD1 DIVCK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate, clock
@@ -32,13 +37,15 @@ XR1 RS1 BU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XR2 RS0 BD RS1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both set, series pull-up
 XR3 RS0 BU VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ both set
 XR4 RS0 BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ both set
-* RST joins here, so that it clears and holds both flops while the dividers are held
+XCS RS0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kick absorber, adds reset delay
+* RST clears and holds both flops while the dividers are held
 XR5 RS2 RS0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset delay, nor
 XR9 RSB RST RS2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ external reset, nor
 XR6 RSB RS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset delay, nor
 XR10 RSB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ external reset, nor
 XR7 CLEAR RSB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset driver
 XR8 CLEAR RSB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset driver
+XCR CLEAR VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ absorbs the driver's Miller kick
 
 * NET ERROR, ACTIVE LOW
 * Each error gate takes the other flop's output through one more inverter, so that in reset
@@ -69,7 +76,8 @@ XL5 L0 BU LN1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd
 XL6 LN1 BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds L0 low in reset, small to spare BU and BD
 XL7 L0 QU LN2 VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set
 XL8 LN2 QD VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set
-* wide delay: two identical pairs of MIM-loaded inverters, so a pulse leaves as wide as it entered
+* wide delay: three identical pairs of MIM-loaded inverters, so a pulse leaves as wide as it
+* entered; six stages hold the wide margin at ff, where the stages are fastest
 XW1 LW1 L0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage
 XW2 LW1 L0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide delay stage
 XC1 LW1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
@@ -82,20 +90,30 @@ XC3 LW3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
 XW7 LW4 LW3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage
 XW8 LW4 LW3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide delay stage
 XC4 LW4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
+XW9 LW5 LW4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage
+XW10 LW5 LW4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide delay stage
+XC5 LW5 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
+XW11 LW6 LW5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage
+XW12 LW6 LW5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide delay stage
+XC6 LW6 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wide delay load
 
 * ZONE SELECT
 * Two tri-state inverters drive LD, the narrow one straight from L0, the wide one from the line end.
 * Their enable devices sit next to LD so that the idle one's data toggling cannot reach it
 XS1 DZB DZSEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select complement
 XS2 DZB DZSEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ select complement
-XS3 LD DZSEL SN1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow enable
+XS11 DZT DZB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the enables, not DZSEL
+XS12 DZT DZB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the enables, not DZSEL
+XCZ1 DZB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ static line, kick absorber
+XCZ2 DZT VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ static line, kick absorber
+XS3 LD DZT SN1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow enable
 XS4 SN1 L0 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow tap
 XS5 SN2 L0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow tap
 XS6 LD DZB SN2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow enable
 XS7 LD DZB SW1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide enable
-XS8 SW1 LW4 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide tap
-XS9 SW2 LW4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide tap
-XS10 LD DZSEL SW2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide enable
+XS8 SW1 LW6 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide tap
+XS9 SW2 LW6 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide tap
+XS10 LD DZT SW2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide enable
 
 * UP GATE
 * Muller C-element of the error and its delayed copy: it rises only if the error is still
@@ -105,7 +123,7 @@ XS10 LD DZSEL SW2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd
 XU1 ZU1 EUB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
 XU2 ZU LD ZU1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
 XU3 ZU LD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delayed copy gone
-XU4 ZU UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+XU4 ZU UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, short gate couples less
 XU5 ZU UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
 * The small MIM holds ZU against the kick from LD while only the keeper holds it
 XCU ZU VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ kick absorber
@@ -118,7 +136,7 @@ XU9 UP UPB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17
 XD1 ZD1 EDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
 XD2 ZD LD ZD1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
 XD3 ZD LD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delayed copy gone
-XD4 ZD ZDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+XD4 ZD ZDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, short gate couples less
 XD5 ZD ZDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
 XCD ZD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ kick absorber
 XD6 ZDB ZD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ complement
