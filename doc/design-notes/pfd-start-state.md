@@ -1,15 +1,22 @@
-# Loop start: the PFD powers up with UP asserted
+# Loop start: the PFD powered up with UP asserted
 
 ## Cause
 In the first closed run, VTUNE ran from its preset 0.86 V to 1.75 V within 20 ns, before the first
-reference edge. The PFD's edge-set flops have no reset input; at the operating point REFCK sits
-high and DIVCK is held low by the divider reset, and the flops settle with QU set. With FLLEN high
+reference edge. The PFD's edge-set flops had no reset input; at the operating point REFCK sits
+high and DIVCK is held low by the divider reset, and the flops settled with QU set. With FLLEN high
 from the start, the FLL pump sourced 0.5 mA until the first DIVCK edge, and the loop then spent
-most of the run slipping cycles and fighting the dead zone.
+most of the run slipping cycles and fighting the dead zone. The loop bench worked round it by
+raising FLLEN half a reference cycle after the first REFCK and DIVCK edges.
 
 ## Fix
-The loop bench raises FLLEN half a reference cycle after the first REFCK and DIVCK edges, which
-clear the flops through the normal reset path. This is the order the sequencer uses anyway (the
-dividers and the reference run before the FLL is enabled). A reset input on ks_pfd, driven with
-the divider reset, would make the PFD's start state independent of the order and comes with the
-logic.
+ks_pfd has a RST port (REFCK DIVCK DZSEL RST UP UPB DN DNB VDD VSS), and ks_pll ties it to
+DIVRST. RST joins the reset delay's second stage as a NOR input, so while the dividers are held
+both flops are cleared and stay cleared whatever REFCK does; the first REFCK or DIVCK edge after
+release sets its flop from a known state.
+
+## Run that shows it
+`signoff sim signoff/kettle.toml pfd --corner C --samples 0`: every run of the bench holds DIVRST
+high across two reference edges and prints `held_pulses` (UP or DN pulses while held): 0 at tt, ss
+and ff. With RST held and FLLEN low, the pump's DC current into VCTRL is at most 0.19 nA (ss,
+`cp_off_na`); the charge into VCTRL in the cycle in which FLLEN rises without an error is 2-4 fC
+(`fllen_on_fc`), which moves the 80 pF filter by well under 0.1 mV.
