@@ -22,10 +22,11 @@ VTUNE_RANGE = (0.35, 1.35)
 VTUNE_SETTLE = 0.3e-9       # VTUNE steps this long before the reference edge that opens a segment, in the
                             # quiet end of the cycle, which the frequency of the segment before leaves out
 CLOSE_ENOUGH = 2e6          # lock frequency found
-WALK_STEP = 4e-12           # phase walk a reference cycle
-WALK_START = -18e-12        # phase error aimed at for the first counted cycle
+WALK_STEP = -4e-12          # reference period this much longer than N VCO periods; the open VCO's own
+                            # drift (its bias settling after the operating point) adds 7-14 ps a cycle
+WALK_START = -20e-12        # phase error aimed at for the first counted cycle
 WALK_SKIP = 1               # reference cycles left out at the start
-WALK_CYCLES = 10            # counted cycles
+WALK_CYCLES = 12            # counted cycles
 KSS_SPAN = 12e-12           # K_ss fitted within this distance of the zero
 QUARTER = 64e-12            # a quarter VCO period: beyond it the charge turns back
 LOOP_SETTLE = 3             # closed loop: reference periods before the record

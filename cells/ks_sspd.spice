@@ -6,13 +6,13 @@ Cw_vcon VCON VSS 6f $ wire estimate, 60 um from the tank
 XCCP SP VCOP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
 XCCN SN VCON sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
 
-* INPUT BIAS AT VDD/2, 14 kohm
-* Each sampler draws about 45 fC a cycle from its input through the plate, so the bias must return
-* about 6 uA within 0.1 V of VDD/2.
-XRPT VDD SP VSS sky130_fd_pr__res_high_po w=0.35 l=30.8 $ 28 kohm
-XRPB SP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.8 $ 28 kohm
-XRNT VDD SN VSS sky130_fd_pr__res_high_po w=0.35 l=30.8 $ 28 kohm
-XRNB SN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.8 $ 28 kohm
+* INPUT BIAS AT VDD/2, 10 kohm
+* Each sampler draws about 70 fC a cycle from its input through the plate, so the bias must return
+* about 8 uA within 0.1 V of VDD/2.
+XRPT VDD SP VSS sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm
+XRPB SP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm
+XRNT VDD SN VSS sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm
+XRNB SN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm
 
 * CLOCK LOADS
 * Lightly loaded kit outputs overshoot VDD by up to 0.2 V at ff, past the gate limit.

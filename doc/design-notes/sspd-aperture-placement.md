@@ -12,8 +12,8 @@ two placements 0.3 ns apart still disagreed. Three causes, found one after the o
 - The held value is compressed: the gain held/input was 0.80 at 0.15 V and 0.73 at 0.08 V (half the
   differential), read before the pump window opens. With both ramps of one placement on one side of
   the instant, the interpolation extrapolates along that curve, 15 ps apart at 0.5 V/ns.
-- The pump window opens about 50 ps after the switch-off edge and kicks the held nodes by an amount
-  that depends on the pair's imbalance. Held values averaged over the window left 2.7 ps (tt) and
+- The pump window opened 20-50 ps after the switch-off edge (20 ps at ff, while the switch was still
+  opening) and kicks the held nodes by an amount that depends on the pair's imbalance. Held values averaged over the window left 2.7 ps (tt) and
   5.0 ps (ff) between the placements once the input bias was lowered to 14 kohm; the same runs read
   40 ps after the edge gave 0.4 and 1.8 ps.
 
@@ -23,7 +23,8 @@ instant (crossings at the placement centre -/+ 0.25 ns, centres 0.15 ns before a
 The held difference of a rising and a falling ramp with the same crossing cancels the pedestal and
 every even-order term; the two crossings are mixed in the proportion that holds zero, and the mixed
 sampler input's zero crossing is the instant. The ramps are 0.1 V/ns a side, so the held values
-stay within about 50 mV, where the compression is below 1 %. The held value is read 40 ps after the
-switch-off edge, before the pump's kick, with every ramp flat from 0.1 ns after the edge; the
+stay within about 50 mV, where the compression is below 1 %. The pulser's gap now has a MIM (XCG1), so the
+pump window opens about 0.15 ns after the switch-off edge, and the held value is read 40 ps after
+that edge, before the pump's kick, with every ramp flat from 0.1 ns after the edge; the
 measurement fails if the instant it finds comes within 10 ps of that reading. `kettle/aperture.py` has the method and `tests/test_aperture.py`
 the known-answer cases, one with a compressive sampler.
