@@ -250,7 +250,7 @@ xb2 pckb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_2
 xb3 ck 0 0 vdd vdd ckb sky130_fd_sc_hd__inv_2
 xsw in out ck ckb vdd 0 ks_bootsw
 xch out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold
-itest out 0 {RON_CURRENT:g} $ test current out of the held side
+itest out 0 pwl(0 0 1n 0 1.1n {RON_CURRENT:g}) $ test current out of the held side, once the switch is on
 .tran 10e-12 11.5e-9 0 10e-12
 """
     waves = run.sim("ron", body, ("v(in)", "v(out)"))
@@ -346,8 +346,8 @@ def main():
           file=sys.stderr)
 
     if not sample:
-        spread, low, high = ron(run, result["swing"])
-        sim.figure("ron_spread_pct", spread)
+        ron_spread, low, high = ron(run, result["swing"])
+        sim.figure("ron_spread_pct", ron_spread)
         print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
               file=sys.stderr)
         sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
