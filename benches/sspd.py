@@ -22,10 +22,11 @@ VTUNE_RANGE = (0.35, 1.35)
 VTUNE_SETTLE = 0.3e-9       # VTUNE steps this long before the reference edge that opens a segment, in the
                             # quiet end of the cycle, which the frequency of the segment before leaves out
 CLOSE_ENOUGH = 2e6          # lock frequency found
-WALK_STEP = 4e-12           # phase walk a reference cycle
-WALK_START = -18e-12        # phase error aimed at for the first counted cycle
+WALK_STEP = -4e-12          # reference period this much longer than N VCO periods; the open VCO's own
+                            # drift (its bias settling after the operating point) adds 7-14 ps a cycle
+WALK_START = -20e-12        # phase error aimed at for the first counted cycle
 WALK_SKIP = 1               # reference cycles left out at the start
-WALK_CYCLES = 10            # counted cycles
+WALK_CYCLES = 12            # counted cycles
 KSS_SPAN = 12e-12           # K_ss fitted within this distance of the zero
 QUARTER = 64e-12            # a quarter VCO period: beyond it the charge turns back
 LOOP_SETTLE = 3             # closed loop: reference periods before the record
@@ -249,7 +250,7 @@ xb2 pckb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_2
 xb3 ck 0 0 vdd vdd ckb sky130_fd_sc_hd__inv_2
 xsw in out ck ckb vdd 0 ks_bootsw
 xch out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold
-itest out 0 {RON_CURRENT:g} $ test current out of the held side
+itest out 0 pwl(0 0 1n 0 1.1n {RON_CURRENT:g}) $ test current out of the held side, once the switch is on
 .tran 10e-12 11.5e-9 0 10e-12
 """
     waves = run.sim("ron", body, ("v(in)", "v(out)"))
@@ -345,8 +346,8 @@ def main():
           file=sys.stderr)
 
     if not sample:
-        spread, low, high = ron(run, result["swing"])
-        sim.figure("ron_spread_pct", spread)
+        ron_spread, low, high = ron(run, result["swing"])
+        sim.figure("ron_spread_pct", ron_spread)
         print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
               file=sys.stderr)
         sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
