@@ -12,9 +12,9 @@ XMB1 ota_tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.4
 XMB4 vpk nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ detector sink, 2.5 uA
 XMB5 vrep nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica sink, 2.5 uA
 
-* reference ladder, 0.61 and 0.88 of VDD
-XRA1 VDD vrtap VSS sky130_fd_pr__res_high_po w=0.35 l=7.8 $ 7.2 kohm
-XRA2 vrtap vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=17.6 $ 16.2 kohm, sets the amplitude
+* reference ladder, 0.61 and 0.83 of VDD
+XRA1 VDD vrtap VSS sky130_fd_pr__res_high_po w=0.35 l=11.3 $ 10.4 kohm
+XRA2 vrtap vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=14.15 $ 13 kohm, sets the amplitude
 XRA3 vbtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=39.8 $ 36.6 kohm
 XCA1 vrtap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tap decoupling
 XCA2 vbtap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tap decoupling
@@ -27,8 +27,8 @@ XRDN detn vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm
 XMFP VDD detp vpk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ follower, conducts at peaks
 XMFN VDD detn vpk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ follower
 XCPK vpk VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF hold, 2 ns attack
-* Replica at 4x current density: its extra Vgs tracks the detector's peak-current drop over temperature.
-XMFR VDD vrtap vrep VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica follower
+* Replica at the density of one conducting follower: its Vgs tracks the detector's drop over the corners.
+XMFR VDD vrtap vrep VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica follower
 XCRP vrep VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches the hold
 
 * OTA, NMOS pair, output on the tail gate
