@@ -1,6 +1,7 @@
 """Loop model fitted to the blocks at one corner: bandwidth, margin, jitter and lock time (model bench)."""
 
 import importlib
+import json
 import sys
 import time
 
@@ -13,7 +14,7 @@ from model.params import LoopParams
 F_REFS = (120e6, 125e6)
 F_LOCK_REF = 122.5e6
 F_OUT = (3.84e9, 4.00e9)
-VTUNES = (0.35, 0.85, 1.35)
+VTUNES = (0.35, 0.6, 0.85, 1.1, 1.35)   # five points: Kvco at the lock ends comes from the curve's shape
 DIVIDER_OFFSETS = 4           # cold starts, spread over one VCO period
 
 # Starting values for the filter fit: the cell's drawn values
@@ -73,20 +74,42 @@ def worst_stress(*results):
 
 # JUDGED FIGURES
 
-def sweep(params):
+def sweep(params, missing):
     """bw_mhz and pm_deg for every band the search can pick, at both VTUNE ends and both reference ends."""
-    rows = []
+    ends = []
     for band, low, high in loop.bands_in_use(params, *F_OUT):
         for vtune in (low, high):
+            if vtune is None:
+                missing.append(f"bw_mhz, pm_deg: band {band} flattens out before a frequency it can be picked for")
+                continue
+            ends.append(vtune)
+            if not params.vtune_min <= vtune <= params.vtune_max:
+                print(f"band {band} locks at {vtune:.3f} V, outside the pumps' {params.vtune_min}-"
+                      f"{params.vtune_max} V", file=sys.stderr)
             for f_ref in F_REFS:
                 bw = loop.bandwidth_mhz(params, band, vtune, f_ref)
                 pm = loop.phase_margin_deg(params, band, vtune, f_ref)
                 sim.figure("bw_mhz", bw)
                 sim.figure("pm_deg", pm)
-                rows.append((band, vtune, f_ref, params.kvco(band, vtune), bw, pm))
                 print(f"band {band:2d} vtune {vtune:.3f} V fref {f_ref / 1e6:.1f} MHz: Kvco "
-                      f"{params.kvco(band, vtune) / 1e6:.1f} MHz/V, bw {bw:.2f} MHz, pm {pm:.1f} deg", file=sys.stderr)
-    return rows
+                      f"{params.kvco(band, vtune) / 1e6:.1f} MHz/V, K_ss {params.kss(vtune, band) * 1e6:.2f} uA/rad, "
+                      f"bw {bw:.2f} MHz, pm {pm:.1f} deg", file=sys.stderr)
+    if ends:
+        sim.figure("vtune_end_low_v", min(ends))
+        sim.figure("vtune_end_high_v", max(ends))
+
+
+def keep(context, name, result):
+    """A block fit as JSON in the run folder, for reading after the run."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple)):
+            return [plain(item) for item in value]
+        if isinstance(value, (np.floating, np.integer)):
+            return value.item()
+        return value
+    (context.folder / f"fit_{name}.json").write_text(json.dumps(plain(result), indent=1) + "\n")
 
 
 def fit(context):
@@ -108,6 +131,7 @@ def fit(context):
 
     # frequency loop
     pfd = block("pfd", "fit")(context)
+    keep(context, "pfd", pfd)
     stress.append(pfd["stress"])
     for name in ("dz_narrow_s", "dz_wide_s"):
         sim.figure(name.replace("_s", "_ps"), pfd[name] * 1e12)
@@ -117,6 +141,7 @@ def fit(context):
 
     # oscillator bands
     vco = block("vco", "fit")(context, vtunes=VTUNES)
+    keep(context, "vco", vco)
     stress.append(vco["stress"])
     bands, amplitudes = {}, {}
     for (band, vtune), f_hz in vco["f_hz"].items():
@@ -135,7 +160,12 @@ def fit(context):
         raise measure.MeasureError(f"the lock point's band {lock_band} is not one the search picks "
                                    f"({sorted(ends)})")
     fit_sspd = block("sspd", "fit")
-    sspd = {vtune: fit_sspd(context, lock_band, vtune) for vtune in ends[lock_band]}
+    if None in ends[lock_band]:
+        raise measure.MeasureError(f"band {lock_band} flattens out before a frequency it can be picked for")
+    sspd = {}
+    for vtune in ends[lock_band]:
+        sspd[vtune] = fit_sspd(context, lock_band, vtune)
+        keep(context, f"sspd_{vtune:.3f}", sspd[vtune])
     stress += [result["stress"] for result in sspd.values()]
     for vtune, result in sspd.items():
         print(f"sspd at band {lock_band}, {vtune:.3f} V: K_ss {result['kss_a_per_rad'] * 1e6:.3f} uA/rad, "
@@ -183,7 +213,7 @@ def main():
           f"{model_vtune:.3f} V", file=sys.stderr)
 
     # loop dynamics over every band in use
-    sweep(params)
+    sweep(params, missing)
     sim.figure("stress_v", worst[0])
     print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}", file=sys.stderr)
 

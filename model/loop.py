@@ -305,7 +305,8 @@ def lock_state(params, f_ref):
 
 def bands_in_use(params, f_low=3.84e9, f_high=4.00e9):
     """Each band the search can pick for outputs F_LOW..F_HIGH, with the lowest and highest VTUNE it
-    can lock at: half a step to either neighbour plus one count of the last window from the preset."""
+    can lock at: half a step to either neighbour plus one count of the last window from the preset.
+    A VTUNE is None where the band's curve flattens out before that frequency."""
     preset = params.vdd / 2
     bands = sorted(params.bands)
     at_preset = {band: params.f_vco(band, preset) for band in bands}
@@ -319,8 +320,16 @@ def bands_in_use(params, f_low=3.84e9, f_high=4.00e9):
         low = max(at_preset[band] - reach_down - count_error, f_low)
         high = min(at_preset[band] + reach_up + count_error, f_high)
         if low < high:
-            result.append((band, params.vtune_of(band, low), params.vtune_of(band, high)))
+            result.append((band, reachable(params, band, low), reachable(params, band, high)))
     return result
+
+
+def reachable(params, band, f_hz):
+    """VTUNE of BAND at F_HZ, or None where its tuning curve has flattened out before it."""
+    try:
+        return params.vtune_of(band, f_hz)
+    except ValueError:
+        return None
 
 
 # LINEAR LOOP

@@ -5,7 +5,23 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicHermiteSpline, PchipInterpolator
+
+
+def tuning_slopes(vtunes, freqs):
+    """Slopes at the tuning points: monotone (PCHIP) inside; at each end the slope decays from the
+    next segment's as it did from the one before (an exponential law), kept within PCHIP's bounds."""
+    secants = np.diff(freqs) / np.diff(vtunes)
+    if len(vtunes) == 2:
+        return np.full(2, secants[0])
+    slopes = PchipInterpolator(vtunes, freqs).derivative()(vtunes)
+    for end, last, before in ((0, secants[0], secants[1]), (-1, secants[-1], secants[-2])):
+        if last * before > 0:
+            slopes[end] = np.clip(last * np.sqrt(last / before), 0, 3 * last) if last > 0 else \
+                np.clip(last * np.sqrt(last / before), 3 * last, 0)
+        else:
+            slopes[end] = 0.0
+    return slopes
 
 
 @dataclass
@@ -63,7 +79,7 @@ class LoopParams:
             if band not in self.bands:
                 raise KeyError(f"band {band} is not in the fit (bands {sorted(self.bands)})")
             vtunes, freqs = np.array(self.bands[band]).T
-            self._curves[band] = PchipInterpolator(vtunes, freqs, extrapolate=False)
+            self._curves[band] = CubicHermiteSpline(vtunes, freqs, tuning_slopes(vtunes, freqs), extrapolate=False)
         return self._curves[band]
 
     def f_vco(self, band, vtune):
@@ -100,10 +116,12 @@ class LoopParams:
     def vtune_of(self, band, f_hz):
         """VTUNE at which BAND runs at F_HZ (the curve is monotonic), extended past its ends."""
         vtunes, freqs = np.array(self.bands[band]).T
-        if f_hz < freqs[0]:
-            return vtunes[0] - (freqs[0] - f_hz) / self.kvco(band, vtunes[0])
-        if f_hz > freqs[-1]:
-            return vtunes[-1] + (f_hz - freqs[-1]) / self.kvco(band, vtunes[-1])
+        for end, f_end in ((vtunes[0], freqs[0]), (vtunes[-1], freqs[-1])):
+            if (f_hz - f_end) * (end - vtunes[len(vtunes) // 2]) > 0:
+                slope = self.kvco(band, end)
+                if slope <= 0:
+                    raise ValueError(f"band {band} does not reach {f_hz / 1e9:.4f} GHz")
+                return end + (f_hz - f_end) / slope
         low, high = vtunes[0], vtunes[-1]
         for _ in range(60):
             middle = (low + high) / 2

@@ -83,6 +83,8 @@ def sweep(params):
     rows = []
     for band, low, high in loop.bands_in_use(params):
         for vtune in (low, high):
+            if vtune is None:
+                raise ValueError(f"band {band} flattens out before a frequency it can be picked for")
             for f_ref in F_REFS:
                 rows.append((band, vtune, f_ref, params.kvco(band, vtune),
                              loop.bandwidth_mhz(params, band, vtune, f_ref),

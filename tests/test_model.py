@@ -257,3 +257,17 @@ def test_pfd_output_from_its_measured_widths():
     assert params.pfd_output("narrow", -200e-12) == pytest.approx(220e-12)
     assert params.pfd_output("wide", 0.45e-9) == 0.0            # no wide table: the zone and the error
     assert params.pfd_output("wide", 0.6e-9) == pytest.approx(0.6e-9)
+
+
+def test_tuning_slope_at_the_ends_of_a_saturating_curve():
+    tau = 0.36
+    vtunes = np.array([0.35, 0.85, 1.35])
+    freqs = 3.9e9 + 130e6 * (1 - np.exp(-(vtunes - 0.35) / tau))
+    params = type_two(bands={7: list(zip(vtunes, freqs))})
+    for vtune in (0.35, 1.35):
+        assert params.kvco(7, vtune) == pytest.approx(130e6 / tau * np.exp(-(vtune - 0.35) / tau), rel=0.15)
+    assert params.kvco(7, 0.85) > params.kvco(7, 1.35) > 0
+    assert params.f_vco(7, 1.45) == pytest.approx(freqs[-1] + 0.1 * params.kvco(7, 1.35))
+    flat = type_two(bands={7: [(0.35, 3.9e9), (0.85, 4.0e9), (1.35, 4.0e9)]})
+    with pytest.raises(ValueError):
+        flat.vtune_of(7, 4.01e9)
