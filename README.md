@@ -34,7 +34,7 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 Every figure below is from the schematic (no block is drawn yet), simulated with `signoff sim
 signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f; the CI run of
 `signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the logic's flow have no
-bench yet. The logic rows come from `signoff sim signoff/kettle.toml logic --corner tt` on commit cf35340,
+bench yet. The logic rows come from `signoff sim signoff/kettle.toml logic --corner tt` on commit 5e4d511,
 the RTL in Icarus around the model's hand-entered parameter sets of all three corners (not yet fits). Status is the
 row's over the corners shown; open rows and their reasons are in `signoff/pending`.
 
@@ -43,7 +43,7 @@ row's over the corners shown; open rows and their reasons are in `signoff/pendin
 | range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.560 | 3.411 | 3.706 | met |
 | range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.279 | 4.118 | 4.423 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 61.3 | 58.9 | 64.5 | met |
-| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | - | - | - | not built (model) |
+| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 0.83 (noise bench) | 0.41 (noise bench) | 1.48 (noise bench) | estimate inside 1.5 ps, 1.6 % margin at ff; stretch unmet at ff; see Jitter estimate |
 | spur | sspd.spur_dbc | <= -40 dBc | -45.2 | -43.9 | none | open: the sspd bench stops at ff |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.2 | -43.9 | none | stretch |
 | static_error | sspd.static_error_ps | <= 10 ps | 2.4 | 19.3 | 0.8 | open: ss, see pending |
@@ -63,7 +63,7 @@ row's over the corners shown; open rows and their reasons are in `signoff/pendin
 | pfd_silent | loop.pfd_pulses | 0 | 0 | 0 | 20 | open: ff |
 | model_agreement | loop.model_error_pct | <= 20 % | - | - | - | not built (model) |
 | logic_failures | logic.failures | 0, tt | 0 | | | met (model's hand-entered sets) |
-| logic_cases | logic.cases | >= 5, tt | 26 | | | met |
+| logic_cases | logic.cases | >= 5, tt | 32 | | | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1, tt | 2 | | | met |
 | reset_known | logic.reset_unknown | 0, tt | 0 | | | met (Icarus) |
 | flow rows | flow.* | | - | | | not built |
@@ -91,7 +91,8 @@ make test          # pytest of the measurements, then signoff run on each config
 
 `.ci/run` installs what it uses and calls `make test`. The locked limits are in
 `signoff/kettle.limits.toml`, a copy of the project's lock; `signoff/kettle.toml` adds the benches and
-cells. `control`, which the model will need, is not installed yet because nothing imports it.
+cells. `make logic` runs the logic bench alone, and `make rtl-synth` synthesises the logic with Yosys
+and fails on a latch or an unmapped cell.
 
 ## Benches
 
@@ -101,6 +102,7 @@ cells. `control`, which the model will need, is not installed yet because nothin
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
 | `logic` (`benches/logic.py`) | the control logic (`rtl/`) in Icarus, driven by cocotb from the model's plant at each corner's fitted parameters: cold starts, divider offsets, band targets, loss of lock, registers, reset in mid-search, references out of range; then the reset test | cases, failures, calfail_flagged, reset_unknown |
 | `loop` (`benches/loop.py`) | the whole PLL on transistors (`ks_pll`), from the preset lock state with a 50 ps phase error | residual_ps, pfd_pulses, power_mw, out_swing_mv, stress_v |
+| `noise` (`benches/noise.py`) | the noise sources at the lock point of the committed model set, then the jitter estimate through the model (the model bench calls the same `sources()` at its own fit) | jitter_ps and each source's share, vco_pn_1mhz_dbc, sampler_ktc_uv, refbuf_jitter_fs, pushing_mhz_per_ma |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
 measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress),
@@ -121,6 +123,46 @@ minutes; `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron
 3) and about 8 minutes a mismatch sample; `loop` about 19 minutes (aperture 1, four lean open-loop
 runs 4, closed run 824 s). The slow corner runs longer. A whole `signoff run` on 8 cores is about an
 hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the sspd bench.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an
+estimate from simulated sensitivities and device noise. `benches/noise.py` measures each source at the
+corner, band and VTUNE of lock, and `model/noise.py` passes each through its transfer to the output
+phase in the loop model (`model.loop.noise_transfers`) and integrates from 10 kHz to 30 MHz.
+
+| Source | Injection point | How it is measured |
+|---|---|---|
+| VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 12 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
+| coil loss | VCO phase | .noise of the coil's short-circuit differential current, folded from the first three harmonics of the differential ISF |
+| VCO tail device | VCO phase | .noise of the tail device at its mean bias, times the pushing (a second run with 50 uA more tail current) |
+| VCO tail bias | VCO phase | .noise on the tail device's gate with the loop at rest (bias block, the VCO's mirror and filter), times the tail's gm and the pushing |
+| sampler kT/C | reference phase | hold capacitance from the hold node's impedance at 100-200 MHz; 2kT/C referred to phase through the pump's gm, its window and K_ss |
+| SSPD pump | VCTRL current | .noise of the pump's output current switched on, white part times the window's duty, slow part times its square |
+| reference buffer | reference phase | the first stage's integrated .noise at its self-biased point over its slope at the edges that make REFCK rise |
+| filter resistors | VTUNE voltage | 4kT/R of R and R3 in the fitted filter, open-circuit noise at VTUNE with the pump's output open |
+
+Not counted: the sharpening stages after the buffer's first stage, the tail's noise near twice the
+carrier, the varactor and bank bias resistors, the pump's output conductance and the VCO's load on
+VTUNE in the filter noise.
+
+Estimates at the lock point of each committed model set (`signoff sim signoff/kettle.toml noise
+--corner C --samples 0`, schematic, commit da4079b, with the model sets of that commit, which are
+hand-entered starting sets and not fits). Shares are rms; they add in power.
+
+| Corner | Lock point | Jitter | VCO tail bias | Filter resistors | Pump | VCO core | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Pushing |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | band 7, 0.899 V | 0.83 ps | 826 fs | 65 fs | 54 fs | 47 fs | 24 fs | 30 fs | 11 fs | 23 fs | -119.6 dBc/Hz | -31 MHz/mA |
+| ss | band 4, 0.962 V | 0.41 ps | 395 fs | 85 fs | 56 fs | 57 fs | 33 fs | 29 fs | 16 fs | 15 fs | -118.9 dBc/Hz | -19 MHz/mA |
+| ff | band 11, 0.846 V | 1.48 ps | 1473 fs | 52 fs | 50 fs | 49 fs | 22 fs | 28 fs | 8 fs | 34 fs | -118.7 dBc/Hz | -43 MHz/mA |
+
+The fast corner binds, not the slow one, because the pushing is largest there. The tail bias is the
+largest share by far, against a plan of about 0.21 ps in all (design note "VCO: the tail bias noise
+sets the jitter").
+The noise bench takes 3-5 minutes a corner, most of it the ISF transient. `make phase-noise-plot`
+draws `doc/phase_noise_ss.png`.
+
+![phase noise by source at ss](doc/phase_noise_ss.png)
 
 ## Documents
 
