@@ -317,7 +317,8 @@ def kicked_tank(context, band, vtune, tail, probes):
         t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
         early, late = (abs(diff[(t > start) & (t < start + 1e-9)]).max() for start in (SETTLED, KICK_START - 1.1e-9))
         if abs(early / late - 1) > 0.02:
-            raise measure.MeasureError(f"tank not settled from {SETTLED:.3g} s: amplitude {early:.3f} V, then {late:.3f} V")
+            raise measure.MeasureError(f"tank not settled from {SETTLED:.3g} s: amplitude {early:.3f} V, then {late:.3f} V "
+                                       f"(the estimate does not cover a VCO whose amplitude loop settles slowly)")
         frequencies.append(measure.frequency(t, diff, start=SETTLED, stop=KICK_START - KICK_EDGE, level=0.0))
     t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
     phases, isf = isf_from_kicks(t, diff, kicks, KICK_PEAK * KICK_EDGE)

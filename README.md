@@ -43,7 +43,7 @@ row's over the corners shown; open rows and their reasons are in `signoff/pendin
 | range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.560 | 3.411 | 3.706 | met |
 | range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.279 | 4.118 | 4.423 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 61.3 | 58.9 | 64.5 | met |
-| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 0.83 (noise bench) | 0.41 (noise bench) | 1.48 (noise bench) | estimate inside 1.5 ps, 1.6 % margin at ff; stretch unmet at ff; see Jitter estimate |
+| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 0.83 (noise bench) | 0.41 (noise bench) | 1.48 (noise bench) | open: figures for the VCO before its amplitude loop, none for the current one; see Jitter estimate |
 | spur | sspd.spur_dbc | <= -40 dBc | -45.2 | -43.9 | none | open: the sspd bench stops at ff |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.2 | -43.9 | none | stretch |
 | static_error | sspd.static_error_ps | <= 10 ps | 2.4 | 19.3 | 0.8 | open: ss, see pending |
@@ -147,7 +147,11 @@ VTUNE in the filter noise.
 
 Estimates at the lock point of each committed model set (`signoff sim signoff/kettle.toml noise
 --corner C --samples 0`, schematic, commit da4079b, with the model sets of that commit, which are
-hand-entered starting sets and not fits). Shares are rms; they add in power.
+hand-entered starting sets and not fits). Shares are rms; they add in power. These figures are for
+the VCO as it was before its amplitude loop, with the tail gate behind a passive low-pass. On the
+VCO with the amplitude loop the bench stops, because the loop settles over about 45 ns and its
+running bias differs from the operating point (design note "Noise estimate: the VCO's amplitude
+loop is not covered"), so there is no estimate yet for the current VCO.
 
 | Corner | Lock point | Jitter | VCO tail bias | Filter resistors | Pump | VCO core | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Pushing |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
