@@ -32,6 +32,9 @@ def load(path):
 
 # RUNNING THE LOOP
 
+RUNNING = []
+
+
 async def start(dut, params, f_ref, offset_s):
     dut.rst_n.value = 0
     for pin in (dut.tap16, dut.divck, dut.pfd_up, dut.pfd_dn, dut.reg_we, dut.reg_addr, dut.reg_wdata):
@@ -39,6 +42,7 @@ async def start(dut, params, f_ref, offset_s):
     await Timer(1, "ns")
     loop = Loop(dut, Plant(params, f_ref, divider_offset_s=offset_s), f_ref)
     loop.task = cocotb.start_soon(loop.run())
+    RUNNING.append(loop)
     await Timer(100, "ns")
     dut.rst_n.value = 1
     return loop, now_s()
@@ -53,6 +57,8 @@ async def run_until(loop, condition, limit_s):
     began = now_s()
     while now_s() - began < limit_s and not condition():
         await Timer(500, "ns")
+        if loop.error is not None:
+            raise loop.error
 
 
 def locked_and_held(loop, after_s):
@@ -95,13 +101,25 @@ def judge_lock(loop, params, f_ref, released_s, misses, limit_s=LOCK_LIMIT_S):
     return lock_time, error
 
 
+def write_trace(records, released_s, target_hz, name):
+    """One line a reference period, for the cold-start plot."""
+    lines = ["time_us,state,band,vtune_v,offset_mhz,phase_error_ps,up_ps,dn_ps,lock"]
+    for record in records:
+        lines.append(f"{(record.time_s - released_s) * 1e6:.5f},{record.state},{record.band},{record.vtune:.4f},"
+                     f"{(record.f_vco - target_hz) / 1e6:.4f},{record.phase_error_s * 1e12:.3f},"
+                     f"{record.up_width_s * 1e12:.1f},{record.dn_width_s * 1e12:.1f},{record.lock}")
+    (Path(os.environ["LOGIC_RESULTS"]).parent / name).write_text("\n".join(lines) + "\n")
+
+
 # CASES
 
-async def cold_start(dut, params, f_ref, offset_s=0.0):
+async def cold_start(dut, params, f_ref, offset_s=0.0, trace=None):
     misses = []
     loop, released = await start(dut, params, f_ref, offset_s)
     await run_until(loop, lambda: locked_and_held(loop, released) or loop.records[-1].calfail, RUN_LIMIT_S)
     await stop(loop)
+    if trace:
+        write_trace(loop.records, released, f_ref * params.n, trace)
     timing = judge_lock(loop, params, f_ref, released, misses)
     result = {"lock_time_s": timing[0] if timing else math.inf,
               "error_at_lock_s": timing[1] if timing else math.nan,
@@ -277,12 +295,16 @@ def bench_cases(corners):
     tt = corners["tt"]
     for corner, params in corners.items():
         for f_ref in (120e6, 122.5e6, 125e6):
-            cases.append((f"cold start {corner} {f_ref / 1e6:g} MHz", cold_start, params, f_ref, {}))
-    period = 1 / (tt.n * 122.5e6)
-    for step in range(1, 8):
-        offset = step * period / 8
-        cases.append((f"cold start tt 122.5 MHz divider offset {offset * 1e12:.0f} ps", cold_start, tt, 122.5e6,
-                      {"offset_s": offset}))
+            trace = {"trace": "cold_start_tt.csv"} if corner == "tt" and f_ref == 122.5e6 else {}
+            cases.append((f"cold start {corner} {f_ref / 1e6:g} MHz", cold_start, params, f_ref, trace))
+    # divider start offset over one VCO period: eighths at tt, quarters at the other corners
+    for corner, params in corners.items():
+        period = 1 / (params.n * 122.5e6)
+        steps = 8 if corner == "tt" else 4
+        for step in range(1, steps):
+            offset = step * period / steps
+            cases.append((f"cold start {corner} 122.5 MHz divider offset {offset * 1e12:.0f} ps", cold_start, params,
+                          122.5e6, {"offset_s": offset}))
     for share, chosen in ((0.5, slice(None)), (0.2, slice(0, 1)), (0.8, slice(-1, None))):
         targets = band_targets(tt, share)
         if not targets:
@@ -320,9 +342,16 @@ async def logic_cases(dut):
         if case is None:
             result, misses = {}, ["case could not be set up"]
         else:
-            result, misses = await case(dut, params, f_ref, **options)
+            try:
+                result, misses = await case(dut, params, f_ref, **options)
+            except Exception as error:  # a case that breaks is a listed miss, and the others still run
+                result, misses = {}, [f"case stopped: {type(error).__name__}: {error}"]
+            for loop in RUNNING:
+                loop.running = False
+            RUNNING.clear()
+            await Timer(100, "ns")
         result.update(name=name, f_ref=f_ref, misses=misses, passed=not misses, kind=getattr(case, "__name__", ""),
                       offset_s=options.get("offset_s", 0.0), sim_s=now_s() - began)
         results.append(result)
         dut._log.info("%s: %s", name, "pass" if not misses else "; ".join(misses))
-        output.write_text(json.dumps(results, indent=1))
+        output.write_text(json.dumps({"planned": len(cases), "outcomes": results}, indent=1))
