@@ -67,10 +67,10 @@ rtl-synth:
 	grep -A3 'Chip area' build/synth/yosys.log
 
 # Phase noise by source at ss: the noise bench at the lock point of model/corners/ss.json, then the plot
-NOISE_RUN := build/signoff/kettle.sim.noise/spec/noise/ss
 phase-noise-plot:
-	signoff sim signoff/kettle.toml noise --corner ss --samples 0
-	$(PYTHON) doc/plot_phase_noise.py $(NOISE_RUN)/noise_sources.json model/corners/ss.json doc/phase_noise_ss.png
+	signoff sim benches/noise.toml noise --corner ss --samples 0 --out build/noise-ss
+	$(PYTHON) doc/plot_phase_noise.py build/noise-ss/spec/noise/ss/noise_sources.json model/corners/ss.json \
+	    doc/phase_noise_ss.png
 
 clean:
 	rm -rf build

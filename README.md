@@ -102,7 +102,7 @@ and fails on a latch or an unmapped cell.
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
 | `logic` (`benches/logic.py`) | the control logic (`rtl/`) in Icarus, driven by cocotb from the model's plant at each corner's fitted parameters: cold starts, divider offsets, band targets, loss of lock, registers, reset in mid-search, references out of range; then the reset test | cases, failures, calfail_flagged, reset_unknown |
 | `loop` (`benches/loop.py`) | the whole PLL on transistors (`ks_pll`), from the preset lock state with a 50 ps phase error | residual_ps, pfd_pulses, power_mw, out_swing_mv, stress_v |
-| `noise` (`benches/noise.py`) | the noise sources at the lock point of the committed model set, then the jitter estimate through the model (the model bench calls the same `sources()` at its own fit) | jitter_ps and each source's share, vco_pn_1mhz_dbc, sampler_ktc_uv, refbuf_jitter_fs, pushing_mhz_per_ma |
+| `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of the committed model set, then the jitter estimate through the model (the model bench calls the same `sources()` at its own fit) | jitter_ps and each source's share, vco_pn_1mhz_dbc, sampler_ktc_uv, refbuf_jitter_fs, pushing_mhz_per_ma |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
 measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress),
@@ -147,7 +147,7 @@ carrier, the varactor and bank bias resistors, the pump's output conductance and
 VTUNE in the filter noise.
 
 Estimates at the lock point of each committed model set (`signoff sim signoff/kettle.toml noise
---corner C --samples 0`, schematic, commit da4079b, with the model sets of that commit, which are
+--corner C --samples 0`, schematic, commit da4079b, where the bench was still listed there, with the model sets of that commit, which are
 hand-entered starting sets and not fits). Shares are rms; they add in power. These figures are for
 the VCO as it was before its amplitude loop, with the tail gate behind a passive low-pass. On the
 VCO with the amplitude loop the bench stops, because the loop settles over about 45 ns and its
