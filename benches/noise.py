@@ -302,28 +302,39 @@ def run_noise(context, name, body, analyses, nodes=(), minutes=10):
 
 # THE SOURCES
 
+def settled_frequency(run):
+    """Frequency before the first kick, once the tank's amplitude holds within 2 %."""
+    t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
+    early, late = (abs(diff[(t > start) & (t < start + 1e-9)]).max() for start in (SETTLED, KICK_START - 1.1e-9))
+    if abs(early / late - 1) > 0.02:
+        raise measure.MeasureError(f"tank not settled from {SETTLED:.3g} s: amplitude {early:.3f} V, then {late:.3f} V "
+                                   f"(the estimate does not cover a VCO whose amplitude loop settles slowly)")
+    return measure.frequency(t, diff, start=SETTLED, stop=KICK_START - KICK_EDGE, level=0.0)
+
+
+def tank_body(context, band, vtune, tail, kicks, tail_current=0.0):
+    extra = f"{kick_source(kicks)}\niinjt 0 {tail} dc {tail_current:g}"
+    return tank_deck(context, band, vtune, extra) + ".option klu\n"
+
+
+def pushed_tank(context, band, vtune, tail, probes):
+    """The tank up to the first kick with more tail current: the pushing against the kicked run (the
+    frequency still drifts, alike in both), and the running bias of the tail gate and sampler inputs."""
+    body = tank_body(context, band, vtune, tail, kick_times(), PUSH_TAIL)
+    waves = sim.run(context, "noise_push", body + f".tran {STEP:.3e} {KICK_START:.6e} 0 {STEP:.3e}\n", saves=probes)
+    return waves, settled_frequency(waves)
+
+
 def kicked_tank(context, band, vtune, tail, probes):
-    """The settled tank and then the charge kicks in one transient; the pushing from a second run, up to
-    the first kick, with more tail current (the tank's frequency still drifts, alike in both runs)."""
+    """The settled tank and then the charge kicks, in one transient."""
     kicks = kick_times()
     stop = kicks[-1] + AFTER_KICK + FIT_WINDOW + 0.1e-9
-    extra = f"{kick_source(kicks)}\niinjt 0 {tail} dc 0"
-    body = tank_deck(context, band, vtune, extra) + ".option klu\n"
+    body = tank_body(context, band, vtune, tail, kicks)
     waves = sim.run(context, "noise_isf", body + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n", saves=probes)
-    pushed = sim.run(context, "noise_push", body.replace(f"iinjt 0 {tail} dc 0", f"iinjt 0 {tail} dc {PUSH_TAIL:g}") +
-                     f".tran {STEP:.3e} {KICK_START:.6e} 0 {STEP:.3e}\n", saves=("v(vcop)", "v(vcon)"))
-    frequencies = []
-    for run in (waves, pushed):
-        t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
-        early, late = (abs(diff[(t > start) & (t < start + 1e-9)]).max() for start in (SETTLED, KICK_START - 1.1e-9))
-        if abs(early / late - 1) > 0.02:
-            raise measure.MeasureError(f"tank not settled from {SETTLED:.3g} s: amplitude {early:.3f} V, then {late:.3f} V "
-                                       f"(the estimate does not cover a VCO whose amplitude loop settles slowly)")
-        frequencies.append(measure.frequency(t, diff, start=SETTLED, stop=KICK_START - KICK_EDGE, level=0.0))
+    f_vco = settled_frequency(waves)
     t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
     phases, isf = isf_from_kicks(t, diff, kicks, KICK_PEAK * KICK_EDGE)
-    seconds = waves["_seconds"] + pushed["_seconds"]
-    return waves, frequencies[0], (frequencies[1] - frequencies[0]) / PUSH_TAIL, phases, isf, seconds
+    return waves, f_vco, phases, isf
 
 
 def tank_device_noise(context, waves, tank, feeding):
@@ -466,28 +477,33 @@ def sources(context, band, vtune):
     probes = sorted({f"v({node})" for device in tank + feeding for node in device[1:] if node != "0"}
                     | {"v(vcop)", "v(vcon)", f"v(xsspd.{sampler_in})"})
 
-    waves, f_vco, k_tail, phases, samples, seconds["isf"] = kicked_tank(context, band, vtune, tail, probes)
+    # the short run first: the tail gate's noise is read at the operating point, which must be where the
+    # running VCO holds it, and that is known before the long run
+    pushed, f_pushed = pushed_tank(context, band, vtune, tail, probes)
+    seconds["push"] = pushed["_seconds"]
+    settled = (pushed["time"] > SETTLED) & (pushed["time"] < KICK_START)
+    sampler_mean = float(np.mean(measure.node_voltage(pushed, f"xsspd.{sampler_in}")[settled]))
+    gate_running = float(np.mean(measure.node_voltage(pushed, feeding[0].g)[settled]))
+    started = time.monotonic()
+    gate, a1, hold_z, pump_fed, pump_clean, (gate_dc,) = rest_noise(context, band, vtune, hold, sampler_mean,
+                                                                      feeding[0].g)
+    seconds["rest"] = time.monotonic() - started
+    if abs(gate_dc - gate_running) > TAIL_GATE_MATCH:
+        raise measure.MeasureError(f"tail gate {feeding[0].g} at {gate_dc:.3f} V at rest but {gate_running:.3f} V "
+                                   f"while running: its .noise at rest does not hold for the running VCO")
+
+    waves, f_vco, phases, samples = kicked_tank(context, band, vtune, tail, probes)
+    seconds["isf"] = waves["_seconds"]
+    k_tail = (f_pushed - f_vco) / PUSH_TAIL
     isf = isf_fourier(phases, samples)
     residual = float(np.std(samples - isf_eval(isf, phases)) / np.sqrt(np.mean(samples ** 2)))
     t = waves["time"]
-    settled = (t > SETTLED) & (t < KICK_START)
-    diff = (waves["v(vcop)"] - waves["v(vcon)"])[settled]
-    sampler_mean = float(np.mean(measure.node_voltage(waves, f"xsspd.{sampler_in}")[settled]))
+    diff = (waves["v(vcop)"] - waves["v(vcon)"])[(t > SETTLED) & (t < KICK_START)]
 
     started = time.monotonic()
     roles, spectra, coil = tank_device_noise(context, waves, tank, feeding)
     devices, coil_psd, tail_psd, tail_gm, per_device = vco_noise(isf, f_vco, k_tail, roles, spectra, coil)
     seconds["devices"] = time.monotonic() - started
-
-    started = time.monotonic()
-    gate, a1, hold_z, pump_fed, pump_clean, (gate_dc,) = rest_noise(context, band, vtune, hold, sampler_mean,
-                                                                      feeding[0].g)
-    seconds["rest"] = time.monotonic() - started
-    # the tail gate's noise is read at the operating point, which must be where the running VCO holds it
-    gate_running = float(np.mean(measure.node_voltage(waves, feeding[0].g)[settled]))
-    if abs(gate_dc - gate_running) > TAIL_GATE_MATCH:
-        raise measure.MeasureError(f"tail gate {feeding[0].g} at {gate_dc:.3f} V at rest but {gate_running:.3f} V "
-                                   f"while running: its .noise at rest does not hold for the running VCO")
 
     # bias: noise on the tail devices' gate (bias block, the VCO's mirror and its filter) into tail current
     bias_psd = (k_tail * tail_gm) ** 2 * on_grid(gate[0], gate[1]) / GRID ** 2

@@ -147,8 +147,9 @@ carrier, the varactor and bank bias resistors, the pump's output conductance and
 VTUNE in the filter noise.
 
 Estimates at the lock point of each committed model set (`signoff sim signoff/kettle.toml noise
---corner C --samples 0`, schematic, commit da4079b, where the bench was still listed there, with the model sets of that commit, which are
-hand-entered starting sets and not fits). Shares are rms; they add in power. These figures are for
+--corner C --samples 0`, schematic, commit da4079b, where the bench was still listed there, with the
+model sets of that commit, which are hand-entered starting sets and not fits). Shares are rms; they
+add in power. These figures are for
 the VCO as it was before its amplitude loop, with the tail gate behind a passive low-pass. On the
 VCO with the amplitude loop the bench stops, because the loop settles over about 45 ns and its
 running bias differs from the operating point (design note "Noise estimate: the VCO's amplitude

@@ -1,24 +1,26 @@
 # Noise estimate: the VCO's amplitude loop is not covered
 
 ## What failed
-After the VCO gained its amplitude loop (merged at commit 470dd2d), the noise bench at tt stopped
-with "tank not settled from 4e-09 s: amplitude 1.460 V, then 1.410 V". Started from the operating
-point, the loop takes about 45 ns to settle: the differential amplitude falls from 1.46 V to about
-0.78 V, the tail gate rises from 0.74 V to 1.10 V and the frequency moves from 3.918 to 4.011 GHz.
-With a warm start (tail gate at 1.1 V, detector at 0.45 V, a 0.4 pC kick) the amplitude still
-drifts by 3 % over the next 30 ns.
+With the amplitude loop on the VCO's tail gate, the noise bench no longer gives an estimate. On
+the first version of the loop (commit ad70eca) the tank took about 45 ns from the operating point
+to settle (amplitude 1.46 V down to 0.78 V, tail gate 0.74 V up to 1.10 V, frequency 3.918 up to
+4.011 GHz), and the bench stopped at its settling check. On the current version (commit 1192b40,
+NMOS-input amplifier) the tank settles within the bench's window, and the bench stops at its tail
+gate check instead: at tt the gate sits at 0.039 V at the operating point and at 0.484 V while the
+VCO runs (`signoff sim benches/noise.toml noise --corner tt`, commit of this note).
 
 ## Cause
-Two parts of the estimate assume that the tail gate is a static bias. The bench reads the noise on
-the tail gate with .noise at the DC operating point, where the tank does not swing, so the peak
-detector sees nothing and the amplifier drives the gate 0.36 V away from where it holds it while
-running (the bench's 30 mV check catches this). It also turns the gate's noise into frequency noise
-with the open tail's pushing, whereas the loop now corrects slow changes of tail current and adds
-the noise of its own reference ladder, detector and amplifier.
+The bias path of the estimate assumes that the tail gate is a static bias. It reads the gate's
+noise with .noise at the DC operating point, where the tank does not swing, so the peak detector
+sees nothing and the amplifier drives the gate to a rail. It then turns the gate's noise into
+frequency noise with the open tail's pushing, whereas the loop now corrects slow changes of tail
+current and adds the noise of its own reference ladder, detector and amplifier.
 
 ## Fix
-Not done in this branch. The estimate needs a warm start from held values (as the vco bench does)
-so the tank settles before the kicks, and the bias path needs the loop's closed-loop sensitivity:
-the frequency change for a current injected at the tail gate and at the bias input with the loop
-running, and the noise of the amplifier's and detector's devices at their running bias. The jitter
-figures in the README and the pending list are for the VCO before the amplitude loop.
+Not done in this branch. The bias path needs the loop's closed-loop response: the phase response
+to a charge kick at the tail gate followed until the loop has settled (about 20 ns), taken against
+an unkicked run, and the noise of the amplifier's and detector's devices at their running bias,
+as the tank devices already are. That is two more runs of about 30 ns a corner, which puts the
+bench near 7 CPU-minutes a corner. The check now runs right after the short pushing run, so the
+bench stops after about 30 s rather than after the long ISF run. The jitter figures in the README
+and the pending list are for the VCO before the amplitude loop.
