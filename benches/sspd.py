@@ -42,6 +42,9 @@ def tank(context, band, vtune_line, vctrl_line, ssen, ref_delay=0.0, ref_period=
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(4))
     return f"""{context.include('ks_sspd')}
 .option klu
+* The operating point of the oscillating tank fails Newton, gmin and source stepping at every corner;
+* the transient operating point that follows finishes at ff only with these step counts.
+.option gminsteps=200 srcsteps=200 itl1=500
 vdd vdd 0 {{vdd}}
 {reference(ref_delay, start=START, period=ref_period)}
 xref refin refck cklog vdd 0 ks_refbuf
