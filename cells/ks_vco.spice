@@ -12,10 +12,10 @@ XMB1 ota_tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.4
 XMB4 vpk nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ detector sink, 2.5 uA
 XMB5 vrep nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica sink, 2.5 uA
 
-* reference ladder, 0.61 and 0.83 of VDD
-XRA1 VDD vrtap VSS sky130_fd_pr__res_high_po w=0.35 l=11.3 $ 10.4 kohm
+* reference ladder, 0.70 and 0.92 of VDD, so the OTA's tail keeps its headroom at ss, cold
+XRA1 VDD vrtap VSS sky130_fd_pr__res_high_po w=0.35 l=5.41 $ 5 kohm
 XRA2 vrtap vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=14.15 $ 13 kohm, sets the amplitude
-XRA3 vbtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=39.8 $ 36.6 kohm
+XRA3 vbtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45.65 $ 42 kohm
 XCA1 vrtap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tap decoupling
 XCA2 vbtap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tap decoupling
 
@@ -36,6 +36,7 @@ XMA1 ota_d1 vpk ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64
 XMA2 pbias vrep ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ replica input
 XMA3 ota_d1 ota_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
 XMA4 pbias ota_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+XCF pbias VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, damps the loop at ss, cold
 
 * TAIL
 XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ set by the loop
