@@ -1,6 +1,6 @@
 # VCO amplitude loop: slew, detector drift and OTA headroom
 
-Four versions of the loop failed before the one in ks_vco; each was run on the vco bench's deck at
+Six versions of the loop failed before the one in ks_vco; each was run on the vco bench's deck at
 tt (a 60-100 ns transient with the bias, output buffer and coil, and then the whole bench).
 
 1. **Slew.** A 10 uA OTA into the tail gate (2.7 pF of device plus a 0.8 pF filter cap) slewed at
@@ -19,4 +19,16 @@ tt (a 60-100 ns transient with the bias, output buffer and coil, and then the wh
 
 Fix for 3 and 4: the detector bias moved to 0.61 VDD, the followers and the OTA pair are lvt
 (pair 16/0.5 um), and the OTA is NMOS-input with a PMOS lvt mirror, so its output reaches
-VDD - 0.2 V. Its tail now has about 0.25 V across it at tt.
+VDD - 0.2 V. Its tail then had about 0.25 V across it at tt.
+
+5. **Replica density.** With the replica at four times the conducting follower's current density
+   the held amplitude, divided by VDD, read 4.6 % low at ss (125 C) and 2.2 % high at ff (-40 C)
+   against tt. At the density of one follower (2 um) the three agree within 0.4 %; the ladder's
+   amplitude tap was lowered to 0.22 VDD to hold about 0.93 V at tt.
+6. **Ringing at ss, -40 C, 1.71 V.** The vco bench's crossing run showed the amplitude swinging
+   between 0.83 and 0.95 V with a period near 10 ns, after every start and band change. The OTA's
+   inputs (0.68 V) left its tail at 0.06 V, and the loop's crossover, highest when cold, met the
+   detector's and the envelope's poles. Fix: the detector bias and the amplitude tap moved up to
+   0.70 and 0.92 VDD (the OTA's tail now has 0.13-0.16 V at ss, cold and 0.34 V at tt), and 2.5 pF
+   on the tail gate lowers the crossover: the amplitude settles within about 40 ns of a change of
+   every bank bit at ss, cold, on the bench's deck without the SSPD and divider.

@@ -9,11 +9,11 @@ gain moved with it. At tt and ff the tank's low side reached 0.01-0.06 V: the ta
 
 ## Fix
 A loop on the tail inside ks_vco:
-- a peak detector: two lvt source followers on the tank through 100 fF, biased at 0.61 VDD, into a
+- a peak detector: two lvt source followers on the tank through 100 fF, biased at 0.70 VDD, into a
   50 fF hold;
-- a replica follower on a ladder tap 0.27 VDD higher, at four times the detector's current
-  density, so that its extra Vgs follows the detector's peak-current drop over temperature;
-- an NMOS-input OTA (60 uA) driving the PMOS tail gate directly.
+- a replica follower on a ladder tap 0.22 VDD higher, at the current density of one conducting
+  follower, so that its Vgs follows the detector's drop over the corners;
+- an NMOS-input OTA (60 uA) driving the PMOS tail gate, with 2.5 pF on that gate.
 The amplitude follows the ladder ratio (res_high_po against res_high_po) and VDD, no longer the
 bias current. The NMOS pair of the core is standard Vt, which lifts the tank's common mode by about
 55 mV (see the note on the tank common mode).
