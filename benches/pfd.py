@@ -7,15 +7,15 @@ import numpy as np
 from kettle import measure, netlist, sim
 from kettle.stimulus import REF_PERIOD, REF_START, reference
 
-REF_FIRST = REF_START + REF_PERIOD   # first full rise of the reference source
 HELD = 2                    # reference edges while the dividers are held
+RELEASE = REF_START + (HELD - 0.25) * REF_PERIOD   # DIVRST falls, in a low phase of REFCK
 LOGIC_EDGE = 100e-12        # edges of the logic's outputs (DIVRST, FLLEN, DZSEL)
 DIV_EDGE = 100e-12          # edges of the last divider stage, into the kit inverters below
 F_VCO_MIN = 3.84e9
 STATIC_ERROR = 10e-12       # the static error's limit; the wide zone must also cover it
 ZONE_MARGIN = 0.1e-9
 VCTRL_LEVELS = (0.35, 0.85, 1.35)
-PUMP_ERROR = 1e-9
+PUMP_ERROR = 1.8e-9         # longer than the wide zone at ss, within a quarter period
 SAVED = ("i(vctrl)",)
 
 
@@ -51,7 +51,6 @@ def deck(context, div_edges, fllen, dzsel, stop, vctrl=0.85):
     """PFD and pump with the reference buffer on REFCK, the divider's output stage on DIVCK, and the
     other loads of both clocks."""
     vdd = context.vdd
-    release = edge_time(HELD - 1) + 0.75 * REF_PERIOD
     return f"""vdd vdd 0 {{vdd}}
 {reference(start=REF_START)}
 xref refin refck cklog vdd 0 ks_refbuf
@@ -67,7 +66,7 @@ Cw_divck divck 0 20f $ wire estimate, as in the PLL
 Clog_div divck 0 5f $ logic input, estimate
 
 * CONTROLS FROM THE LOGIC
-{logic("divrst", [(0, vdd), (release, 0)])}
+{logic("divrst", [(0, vdd), (RELEASE, 0)])}
 {logic("fllen", [(time, vdd * level) for time, level in fllen])}
 {logic("dzsel", [(time, vdd * level) for time, level in dzsel])}
 
@@ -158,7 +157,7 @@ def pump(run, report):
     """Pump current into VCTRL held at each level, the off current, and the charge at FLLEN's edges.
 
     The wide zone is selected, so the cycles without error give no pulse wherever the edges land; the
-    1 ns errors pass whole, and the current is the cycle's charge over the output's width. FLLEN
+    1.8 ns errors pass whole, and the current is the cycle's charge over the output's width. FLLEN
     switches half a period after a cycle's edges, so that cycle's charge holds the switching charge.
     """
     context = run.context
@@ -177,7 +176,7 @@ def pump(run, report):
     for level, waves in zip(VCTRL_LEVELS, results):
         rows = cycles(context, waves, plan)
         if rows[up][1] <= 0 or rows[down][2] <= 0:
-            raise measure.MeasureError(f"VCTRL {level} V: no output pulse for a 1 ns error")
+            raise measure.MeasureError(f"VCTRL {level} V: no output pulse for a {PUMP_ERROR * 1e9:g} ns error")
         table[level] = {"up": rows[up][3] / rows[up][1], "down": -rows[down][3] / rows[down][2],
                         "off_pulse": max((rows[k][3] for k in off), key=abs),
                         "off_edge": rows[off_edge][3], "on_edge": rows[on_edge][3]}
@@ -208,8 +207,9 @@ def leakage(run, report):
 
 
 NARROW_ERRORS = np.arange(50e-12, 250e-12, 10e-12)
-WIDE_ERRORS = np.arange(440e-12, 1360e-12, 20e-12)
-PASSED = {"narrow": (0.5e-9, 1.0e-9), "wide": (1.6e-9, 2.2e-9)}
+# the wide sweep reaches down to 200 ps in coarse steps, so that a short wide zone still prints its margin
+WIDE_ERRORS = np.concatenate((np.arange(200e-12, 440e-12, 60e-12), np.arange(440e-12, 1310e-12, 20e-12)))
+PASSED = {"narrow": (0.5e-9, 1.0e-9), "wide": (1.5e-9, 1.9e-9)}   # within a quarter period
 
 
 def zone_edge(rows, zone, sign):
@@ -230,8 +230,9 @@ def zone_edge(rows, zone, sign):
 def zones(run, report, skew_s):
     """Both dead zones from one run that sweeps the error cycle by cycle, narrow zone then wide.
 
-    The zone is the smallest error that gives an output pulse (on either side, the larger), found
-    to the step of the sweep; a silent error above it fails the bench.
+    A zone is the smallest error that gives an output pulse with every larger error pulsing too,
+    found to the step of the sweep (10 ps narrow, 20 ps wide); the narrow zone is the larger of the
+    two signs and the wide zone the smaller, so that both figures err on the failing side.
     """
     context = run.context
     narrow = sweep_cycles(HELD + 1, [*NARROW_ERRORS, *PASSED["narrow"]])
@@ -241,6 +242,10 @@ def zones(run, report, skew_s):
     fllen = [(0, 1)]
     dzsel = [(0, 0), (edge_time(max(narrow) + 1) + REF_PERIOD / 2, 1)]
     waves = run.sim("zones", deck(context, div_edges, fllen, dzsel, edge_time(max(plan) + 1)))
+    t = waves["time"]
+    held = sum(len(measure.crossings_in(t, waves[name], context.vdd / 2, "rise", 0.0, RELEASE))
+               for name in ("v(up)", "v(dn)"))
+    report("held_pulses", held)
     rows = cycles(context, waves, plan)
     result = {}
     for zone, part in (("narrow", narrow), ("wide", wide)):
@@ -256,6 +261,7 @@ def zones(run, report, skew_s):
         for row in sorted(measured):
             print(f"{zone} error {row[0] * 1e12:8.1f} ps: up {row[1] * 1e12:7.1f} dn {row[2] * 1e12:7.1f} ps"
                   f" charge {row[3] * 1e15:8.2f} fC", file=sys.stderr)
+    # wide >= narrow + T_vco/2 at 3.84 GHz + the static error at its 10 ps limit + 0.1 ns
     margin = result["wide"] - (result["narrow"] + 1 / F_VCO_MIN / 2 + STATIC_ERROR + ZONE_MARGIN)
     report("dz_wide_margin_ns", margin * 1e9)
     return result
