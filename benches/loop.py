@@ -79,7 +79,7 @@ Clog_dn dn 0 3f $ lock detector input, estimate
 {ties}
 * START: TANK AT ITS COMMON MODE WITH A SMALL KICK, FILTER AT ITS LOCK VOLTAGE
 ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
-.ic v(xpll.vctrl)={vtune:.5f} v(xpll.xlpf.nc1)={vtune:.5f} v(xpll.vtune)={vtune:.5f}
+{start_at(dict.fromkeys(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune"), vtune))}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
 
@@ -142,6 +142,17 @@ def timing(run, t_ap):
     falls = run["tank_fall"]
     release = falls[np.argmin(abs(falls - release))]
     return ref_delay, release
+
+
+def start_at(levels):
+    """Holds each node at its level while ngspice solves the operating point, and lets go at the first
+    time step.
+
+    It does what .ic should do: at some corners the operating point needs source stepping, and then
+    ngspice scales the .ic values down with the sources (at ff the filter started at 0.08-0.26 V).
+    """
+    return "\n".join(f"bstart{index} {node} 0 i = time > 0 ? 0 : v({node}) - {volts:.6f}"
+                     for index, (node, volts) in enumerate(levels.items()))
 
 
 # SETTLING RUN: BEHAVIOURAL VCO AND DIVIDERS AROUND THE TRANSISTOR LOOP
@@ -238,7 +249,7 @@ Cw_vcon vcon 0 20f $ wire estimate, as in the PLL
 bdivider divider 0 v = {vdd / 2:.4f}*(1 + tanh({slope:.3f}*{divider}))
 rdivider divider divck {DIVIDER_SOURCE} $ the last divider stage's output resistance
 
-.ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f} v(phase)=0
+{start_at(dict.fromkeys(("vctrl", "xlpf.nc1", "vtune"), vtune) | {"phase": 0.0})}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """, vtune
 
