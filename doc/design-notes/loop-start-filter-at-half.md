@@ -22,10 +22,17 @@ phase errors at the first three edges are -75.6, -15.2 and +45.6 ps, as in the r
 the errors are +49.6, +50.7 and +51.3 ps.
 
 ## Fix
-The loop bench's transients run with KLU. Each run now reads VCTRL, the C1 node and VTUNE at the
-first time point and fails when any of them is more than 1 mV from the value set by `.ic`. A start
-that ngspice does not honour can no longer pass unseen. The PFD is also cleared by RST with the
-dividers now, so its start state no longer depends on the order of the first edges.
+KLU alone is not a fix. With the PFD cleared by RST and FLLEN high from the start, the ff check deck
+again needed source stepping under KLU, and its filter started at 0.0755 V. The loop bench no longer
+uses `.ic` on the filter. A behavioural current `i = time > 0 ? 0 : v(node) - level` on each filter
+node (VCTRL, the C1 node and VTUNE) holds it at its level while the operating point is solved, and
+it lets go at the first time step. Source stepping does not scale it. On the same ff deck, whose
+operating point now needs source stepping and then ngspice's transient operating point, the three
+nodes start within 0.1 uV of 0.52375 V.
+
+Each run also reads the three nodes at the first time point and fails when any of them is more
+than 1 mV from its level, so a start that is not honoured cannot pass unseen. The PFD is cleared by
+RST with the dividers, so its start state no longer depends on the order of the first edges either.
 
 ## Runs
 - `signoff sim signoff/kettle.toml loop --corner ff` on commit 3e6a3f6 with KLU. The preset error
@@ -33,3 +40,5 @@ dividers now, so its start state no longer depends on the order of the first edg
   whole 0.6 us transistor run, which took 1457 s.
 - The 70 ns cut of that run's deck with SPARSE and then with KLU, as quoted above. They took 194 s
   and 197 s of wall time beside six other simulations.
+- The loop bench's check run at ff on commit 68612d7 stopped with "v(xpll.vctrl) starts at
+  0.0755 V". A 2 ns cut of the same deck with the holds in place of `.ic` started at 0.52375 V.
