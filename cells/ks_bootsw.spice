@@ -13,7 +13,7 @@ XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ dnw
 XCX IN BOT sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ plate follows fast input, 25 fF
 
 * BOOST CAPACITOR
-XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 4x the gate-side load
+XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 5x the gate side with the boosted n-well
 XMTOP GATE ZG TOP TOP sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ top plate to gate
 * RCG falls only after the plate reset: from GATE it would see the boosted top plate with GATE at VSS.
 XMTOPR RCG ZG TOP TOP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ top plate to recharge gate
