@@ -34,6 +34,13 @@ LOOP_RECORD = 8             # reference periods in the spur record
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
 WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.samp)")
+# Newton, gmin and source stepping fail on the tank with the sampler's floating nodes, and the transient
+# operating point that follows hung at ff: these start it from the sampler's resting state.
+NODESETS = ".nodeset " + " ".join(
+    [f"v(xsspd.{node})=0.6" for node in ("hp", "hn")] + [f"v(vco{side})=0.9" for side in "pn"] +
+    [f"v(xsspd.xsw{side}.{node})={level}" for side in "pn" for node, level in
+     (("top", "1.8"), ("zg", "1.8"), ("bot", "0"), ("gate", "0"))])
+RETRY_OPTIONS = ".option gminsteps=200 srcsteps=200 itl1=500"
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as the FLL pump's input diode"
 
 
@@ -42,9 +49,7 @@ def tank(context, band, vtune_line, vctrl_line, ssen, ref_delay=0.0, ref_period=
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(4))
     return f"""{context.include('ks_sspd')}
 .option klu
-* The operating point of the oscillating tank fails Newton, gmin and source stepping at every corner;
-* the transient operating point that follows finishes at ff only with these step counts.
-.option gminsteps=200 srcsteps=200 itl1=500
+{NODESETS}
 vdd vdd 0 {{vdd}}
 {reference(ref_delay, start=START, period=ref_period)}
 xref refin refck cklog vdd 0 ks_refbuf
@@ -101,7 +106,14 @@ class Run:
         nodes |= {node for item in junctions for node in item[1:]}
         vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
         vectors += [probe for probe in probes if probe not in vectors]
-        waves = sim.run(context, name, body, saves=vectors, nominal=nominal)
+        try:
+            waves = sim.run(context, name, body, saves=vectors, nominal=nominal)
+        except sim.SimulationError as error:
+            if "op failed" not in str(error).lower() or NODESETS not in body:
+                raise
+            print(f"{name}: {error}; run again with {RETRY_OPTIONS}", file=sys.stderr)
+            waves = sim.run(context, name, body.replace(NODESETS, f"{NODESETS}\n{RETRY_OPTIONS}"), saves=vectors,
+                            nominal=nominal)
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
         self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
         self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]
