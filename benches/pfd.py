@@ -206,7 +206,8 @@ def leakage(run, report):
     report("cp_off_na", max(abs(current) for current in currents) * 1e9)
 
 
-NARROW_ERRORS = np.arange(50e-12, 250e-12, 10e-12)
+# 5 ps steps where the narrow zone's 0.2 ns row is judged
+NARROW_ERRORS = np.concatenate((np.arange(50e-12, 150e-12, 10e-12), np.arange(150e-12, 255e-12, 5e-12)))
 # the wide sweep reaches down to 200 ps in coarse steps, so that a short wide zone still prints its margin
 WIDE_ERRORS = np.concatenate((np.arange(200e-12, 440e-12, 60e-12), np.arange(440e-12, 1310e-12, 20e-12)))
 PASSED = {"narrow": (0.5e-9, 1.0e-9), "wide": (1.5e-9, 1.9e-9)}   # within a quarter period
@@ -231,7 +232,7 @@ def zones(run, report, skew_s):
     """Both dead zones from one run that sweeps the error cycle by cycle, narrow zone then wide.
 
     A zone is the smallest error that gives an output pulse with every larger error pulsing too,
-    found to the step of the sweep (10 ps narrow, 20 ps wide); the narrow zone is the larger of the
+    found to the step of the sweep (5 ps narrow above 150 ps, 20 ps wide above 440 ps); the narrow zone is the larger of the
     two signs and the wide zone the smaller, so that both figures err on the failing side.
     """
     context = run.context
