@@ -15,7 +15,10 @@ BOLTZMANN = 1.380649e-23
 STEP = 2.5e-12                  # 100 steps a VCO cycle
 SETTLED = 4e-9                  # the start kick brings the tank to full swing by 2 ns
 PUSH_TAIL = 50e-6               # about 1.5 % of the tail current
-KICK_START = 8e-9
+KICK_START = 8e-9               # end of the settled window; the tail gate kick comes here
+GATE_END = 38e-9                # the tail gate's kick response is read up to here, then the ISF kicks
+GATE_KICK = 10e-15              # about 50 uA of tail current for a few ns
+GATE_DECAY = 0.1                # the response's last 3 ns must be under this share of its peak
 KICKS = 20
 KICK_SPACING = 2.8e-9           # plus a random part of a period, so the kicks land at spread phases
 KICK_PEAK = 16e-3               # triangle of 5 ps a side: 80 fC, about 25 mrad at the ISF's peak
@@ -32,7 +35,8 @@ FLICKER_AT = 1e4                # flicker coefficient read here
 WHITE_AT = 1e9                  # white level read here
 HOLD_AT = (1e8, 2e8)            # the hold node must read the same capacitance at both
 REF_START = 2e-9
-TAIL_GATE_MATCH = 0.03          # V, the tail gate at rest against its mean while running
+TAIL_GATE_MATCH = 0.03          # V, a node at rest against its mean while running
+CLAMP_ROUNDS = 12
 GRID = np.logspace(3, 8, 101)   # the sources' PSDs are given on this grid, Hz
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the FLL pump's mirror input"
 
@@ -85,6 +89,22 @@ def vco_devices(context):
     if not feeding:
         raise measure.MeasureError(f"no device feeds the tail node {tail}")
     return tank, tail, feeding
+
+
+def gate_network(context, gate, tail):
+    """Nodes reached from the tail gate through MOS terminals, short of the supplies, tank and tail."""
+    devices = netlist.flatten(context.cells, "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco")
+    stop = {"0", "vdd", "vcop", "vcon", "vtune", tail}
+    found, frontier = {gate}, [gate]
+    while frontier:
+        node = frontier.pop()
+        for device in devices:
+            if node in device[1:]:
+                for other in device[1:]:
+                    if other not in found and other not in stop:
+                        found.add(other)
+                        frontier.append(other)
+    return sorted(found)
 
 
 def sampler_nodes(context):
@@ -140,7 +160,7 @@ ikick_start vcop vcon pulse(0 10m 0.5n 10p 10p 20p 1) $ starts the tank, 0.2 pC
 def kick_times(count=KICKS, seed=KICK_SEED):
     """Kick instants: a fixed spacing plus a seeded random part of a period, so they cover the cycle."""
     offsets = np.random.default_rng(seed).uniform(0, 1, count) * NOMINAL_PERIOD
-    return KICK_START + np.arange(count) * KICK_SPACING + offsets
+    return GATE_END + np.arange(count) * KICK_SPACING + offsets
 
 
 def kick_source(times, node="vcop"):
@@ -312,29 +332,59 @@ def settled_frequency(run):
     return measure.frequency(t, diff, start=SETTLED, stop=KICK_START - KICK_EDGE, level=0.0)
 
 
-def tank_body(context, band, vtune, tail, kicks, tail_current=0.0):
-    extra = f"{kick_source(kicks)}\niinjt 0 {tail} dc {tail_current:g}"
-    return tank_deck(context, band, vtune, extra) + ".option klu\n"
+def tank_body(context, band, vtune, tail, extra="", tail_current=0.0):
+    return tank_deck(context, band, vtune, f"{extra}\niinjt 0 {tail} dc {tail_current:g}") + ".option klu\n"
 
 
 def pushed_tank(context, band, vtune, tail, probes):
-    """The tank up to the first kick with more tail current: the pushing against the kicked run (the
-    frequency still drifts, alike in both), and the running bias of the tail gate and sampler inputs."""
-    body = tank_body(context, band, vtune, tail, kick_times(), PUSH_TAIL)
+    """The tank up to the end of the settled window with more tail current: the pushing against the
+    kicked run (the frequency still drifts, alike in both), and the running bias of every node."""
+    body = tank_body(context, band, vtune, tail, tail_current=PUSH_TAIL)
     waves = sim.run(context, "noise_push", body + f".tran {STEP:.3e} {KICK_START:.6e} 0 {STEP:.3e}\n", saves=probes)
     return waves, settled_frequency(waves)
 
 
 def kicked_tank(context, band, vtune, tail, probes):
-    """The settled tank and then the charge kicks, in one transient."""
+    """The settled tank, unkicked up to GATE_END, then the charge kicks into VCOP, in one transient."""
     kicks = kick_times()
     stop = kicks[-1] + AFTER_KICK + FIT_WINDOW + 0.1e-9
-    body = tank_body(context, band, vtune, tail, kicks)
+    body = tank_body(context, band, vtune, tail, kick_source(kicks))
     waves = sim.run(context, "noise_isf", body + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n", saves=probes)
     f_vco = settled_frequency(waves)
     t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
     phases, isf = isf_from_kicks(t, diff, kicks, KICK_PEAK * KICK_EDGE)
     return waves, f_vco, phases, isf
+
+
+def gate_response(context, band, vtune, tail, gate, reference, f_vco):
+    """Frequency response (Hz/A) from a current into the tail gate, with whatever drives the gate
+    closing its loop: a charge kick at KICK_START, its phase against the unkicked REFERENCE run."""
+    kick = (f"ikickg 0 {gate} pwl(0 0 {KICK_START - KICK_EDGE:.6e} 0 {KICK_START:.6e} {GATE_KICK / KICK_EDGE:g} "
+            f"{KICK_START + KICK_EDGE:.6e} 0)")
+    body = tank_body(context, band, vtune, tail, kick)
+    waves = sim.run(context, "noise_gate", body + f".tran {STEP:.3e} {GATE_END:.6e} 0 {STEP:.3e}\n",
+                    saves=("v(vcop)", "v(vcon)"))
+    window = []
+    for run in (reference, waves):
+        t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
+        rise = measure.crossings(t, diff, 0.0, "rise")
+        window.append(rise[(rise > KICK_START - 1e-9) & (rise < GATE_END - 0.2e-9)])
+    count = min(len(window[0]), len(window[1]))
+    if count < 20 or abs(window[0][0] - window[1][0]) > 0.25 / f_vco:
+        raise measure.MeasureError("tail gate kick: the two runs' crossings do not pair up")
+    times = window[0][:count]
+    phase = -2 * pi * f_vco * (window[1][:count] - times)
+    deviation = np.gradient(phase, times) / (2 * pi)
+    after = times > KICK_START
+    peak = np.max(abs(deviation[after]))
+    late = np.max(abs(deviation[times > GATE_END - 3.2e-9]))
+    if peak == 0 or late > GATE_DECAY * peak:
+        raise measure.MeasureError(f"tail gate kick: the response has not decayed by {GATE_END:.3g} s "
+                                   f"({late / peak:.2f} of its peak)")
+    steps = np.gradient(times)
+    transfer = np.array([np.sum(deviation[after] * steps[after] * np.exp(-2j * pi * f * (times[after] - KICK_START)))
+                         for f in GRID]) / GATE_KICK
+    return transfer, waves["_seconds"], float(phase[-1])
 
 
 def tank_device_noise(context, waves, tank, feeding):
@@ -407,14 +457,18 @@ def vco_noise(isf, f_vco, k_tail, roles, spectra, coil):
     return devices, folded / omega ** 2, k_tail ** 2 * tail_psd / GRID ** 2, tail_gm, per_device
 
 
-def rest_noise(context, band, vtune, hold, sampler_mean, bias_gate):
-    """.noise with the loop at rest: the tail devices' gate, the reference buffer's first stage, the
-    hold node's impedance, and the pump switched on (fed by its own bias block, and by a noiseless copy
-    of that bias current)."""
+def rest_body(context, band, vtune, hold, sampler_mean, gate, clamps):
+    """The loop at rest for .noise, the tail gate and CLAMPS held at their running voltages: the reference
+    at rest (its source noiseless), the pump switched on (fed by its own bias block, and by a noiseless
+    copy of that bias current)."""
     body = tank_deck(context, band, vtune).replace("ikick_start", "* ikick_start")
     body = body.replace("vrefsrc refsrc 0 dc 0", "vrefsrc refsrc 0 dc 0 ac 1")
     body = body.replace("rrefsrc refsrc refin 50", "rrefsrc refsrc refin 50 noisy=0")
-    body += f"""iin 0 ibvco dc 0 ac 1
+    held = "\n".join(f"vclamp{index} {node} 0 {volts:.5f}" for index, (node, volts) in enumerate(clamps.items()))
+    body += f"""{held}
+vclampg {gate[0]} 0 {gate[1]:.5f}
+hclampg gate_o 0 vclampg 1
+iin 0 ibvco dc 0 ac 1
 ihold 0 xsspd.{hold} dc 0 ac 1
 vhp hp_on 0 {sampler_mean:.5f}
 vhn hn_on 0 {sampler_mean:.5f} ac 1
@@ -432,8 +486,50 @@ xpumpb hp_on hn_on pump_on pump_on ibss_b vctrl_b vdd 0 ks_sscp
 voutb vctrl_b 0 {vtune}
 hpumpb pumpb_o 0 voutb 1
 """
-    return run_noise(context, "noise_rest", body, [(bias_gate, "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
-                                             ("pumpa_o", "vhn"), ("pumpb_o", "vhn")], nodes=[bias_gate])
+    return body
+
+
+def run_op(context, name, body, nodes, minutes=5):
+    """Node voltages at the DC operating point."""
+    folder = context.folder
+    deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
+    rawfile.unlink(missing_ok=True)
+    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"', ".param MC_MM_SWITCH=0",
+             f'.include "{context.netlist}"', body, ".control", "set num_threads=1", "set filetype=binary", "op"]
+    lines += [f"write {rawfile.name} " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=60 * minutes)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if sim.ERROR_LINE.search(line)]
+    if done.returncode != 0 or bad or not rawfile.exists():
+        raise sim.SimulationError(f"{name}: ngspice failed ({bad[0] if bad else 'no raw file'}); see {log}")
+    point = raw.read(rawfile)
+    return {node: float(np.real(point[f"v({node})"])[0]) for node in nodes}
+
+
+def running_clamps(context, band, vtune, hold, sampler_mean, gate, running):
+    """Nodes to hold so that the operating point is the running VCO's (the tank's swing is missing at
+    rest, so a detector on it, and what follows it, sits elsewhere). Each round holds the one node that
+    brings the others nearest their running means, until all are within TAIL_GATE_MATCH; holding a node
+    drops its own noise, so as few are held as will do."""
+    def deviations(clamps):
+        body = rest_body(context, band, vtune, hold, sampler_mean, gate, clamps)
+        point = run_op(context, "noise_op", body, list(running))
+        return {node: abs(point[node] - volts) for node, volts in running.items()
+                if node not in clamps and node != gate[0] and abs(point[node] - volts) > TAIL_GATE_MATCH}
+
+    clamps = {}
+    off = deviations(clamps)
+    for _ in range(CLAMP_ROUNDS):
+        if not off:
+            return clamps
+        trials = {node: deviations({**clamps, node: running[node]}) for node in off}
+        best = min(trials, key=lambda node: (len(trials[node]), sum(trials[node].values())))
+        clamps[best] = running[best]
+        off = trials[best]
+    raise measure.MeasureError(f"the operating point stays away from the running VCO after holding {sorted(clamps)}")
 
 
 def refbuf_slope(context):
@@ -474,23 +570,26 @@ def sources(context, band, vtune):
     seconds = {}
     tank, tail, feeding = vco_devices(context)
     sampler_in, hold = sampler_nodes(context)
+    nodes = gate_network(context, feeding[0].g, tail)
     probes = sorted({f"v({node})" for device in tank + feeding for node in device[1:] if node != "0"}
                     | {"v(vcop)", "v(vcon)", f"v(xsspd.{sampler_in})"})
 
-    # the short run first: the tail gate's noise is read at the operating point, which must be where the
-    # running VCO holds it, and that is known before the long run
-    pushed, f_pushed = pushed_tank(context, band, vtune, tail, probes)
+    # the short run first: the running bias of every node of the VCO, and the pushing
+    pushed, f_pushed = pushed_tank(context, band, vtune, tail, sorted(set(probes) | {f"v({n})" for n in nodes}))
     seconds["push"] = pushed["_seconds"]
     settled = (pushed["time"] > SETTLED) & (pushed["time"] < KICK_START)
+    running = {node: float(np.mean(measure.node_voltage(pushed, node)[settled])) for node in nodes}
     sampler_mean = float(np.mean(measure.node_voltage(pushed, f"xsspd.{sampler_in}")[settled]))
-    gate_running = float(np.mean(measure.node_voltage(pushed, feeding[0].g)[settled]))
+    gate = (feeding[0].g, running[feeding[0].g])
+
+    # .noise with the loop at rest, the tail gate and any node that the swing moves held where they run
     started = time.monotonic()
-    gate, a1, hold_z, pump_fed, pump_clean, (gate_dc,) = rest_noise(context, band, vtune, hold, sampler_mean,
-                                                                      feeding[0].g)
+    clamps = running_clamps(context, band, vtune, hold, sampler_mean, gate, running)
+    body = rest_body(context, band, vtune, hold, sampler_mean, gate, clamps)
+    gate_noise, a1, hold_z, pump_fed, pump_clean = run_noise(
+        context, "noise_rest", body, [("gate_o", "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
+                                      ("pumpa_o", "vhn"), ("pumpb_o", "vhn")])
     seconds["rest"] = time.monotonic() - started
-    if abs(gate_dc - gate_running) > TAIL_GATE_MATCH:
-        raise measure.MeasureError(f"tail gate {feeding[0].g} at {gate_dc:.3f} V at rest but {gate_running:.3f} V "
-                                   f"while running: its .noise at rest does not hold for the running VCO")
 
     waves, f_vco, phases, samples = kicked_tank(context, band, vtune, tail, probes)
     seconds["isf"] = waves["_seconds"]
@@ -500,13 +599,14 @@ def sources(context, band, vtune):
     t = waves["time"]
     diff = (waves["v(vcop)"] - waves["v(vcon)"])[(t > SETTLED) & (t < KICK_START)]
 
+    # the tail gate's current noise (its short-circuit current at the running bias) through the loop
+    gate_transfer, seconds["gate"], gate_phase = gate_response(context, band, vtune, tail, gate[0], waves, f_vco)
+    bias_psd = np.abs(gate_transfer) ** 2 * on_grid(gate_noise[0], gate_noise[1]) / GRID ** 2
+
     started = time.monotonic()
     roles, spectra, coil = tank_device_noise(context, waves, tank, feeding)
     devices, coil_psd, tail_psd, tail_gm, per_device = vco_noise(isf, f_vco, k_tail, roles, spectra, coil)
     seconds["devices"] = time.monotonic() - started
-
-    # bias: noise on the tail devices' gate (bias block, the VCO's mirror and its filter) into tail current
-    bias_psd = (k_tail * tail_gm) ** 2 * on_grid(gate[0], gate[1]) / GRID ** 2
 
     caps = [1 / (2 * pi * f * at(hold_z[0], hold_z[2], f)) for f in HOLD_AT]
     if abs(caps[1] / caps[0] - 1) > 0.1:
@@ -535,7 +635,9 @@ def sources(context, band, vtune):
         "details": {
             "isf_rad_per_c": list(isf), "isf_fit_residual": residual, "kicks": len(phases),
             "kick_charge_c": KICK_PEAK * KICK_EDGE, "tank_amplitude_v": float(np.ptp(diff) / 2),
-            "k_tail_hz_per_a": k_tail, "tail_gm_a_per_v": tail_gm, "tail_gate_v": gate_running, "devices": per_device,
+            "k_tail_hz_per_a": k_tail, "tail_gm_a_per_v": tail_gm, "tail_gate_v": gate[1], "devices": per_device,
+            "held_at_rest": clamps, "gate_transfer_hz_per_a": [abs(gate_transfer[0]), abs(gate_transfer[-1])],
+            "gate_kick_phase_rad": gate_phase,
             "c_hold_f": c_hold, "sampler_input_v": sampler_mean, "gm_sscp_a_per_v": gm,
             "refbuf_a1_noise_v": a1_rms, "refbuf_a1_slope_v_per_s": slope, "seconds": seconds,
         },
