@@ -374,17 +374,24 @@ def gate_response(context, band, vtune, tail, gate, reference, f_vco):
         raise measure.MeasureError("tail gate kick: the two runs' crossings do not pair up")
     times = window[0][:count]
     phase = -2 * pi * f_vco * (window[1][:count] - times)
+    return kick_response(times, phase, KICK_START, GATE_KICK), waves["_seconds"], float(phase[-1])
+
+
+def kick_response(times, phase, kick, charge, freqs=GRID):
+    """Frequency response (Hz/A) on FREQS from the phase shift (rad) that a charge kick at KICK leaves at
+    TIMES: the Fourier transform of the frequency deviation, which must have died away by the end."""
+    times, phase = np.asarray(times, dtype=float), np.asarray(phase, dtype=float)
+    if times.shape != phase.shape or times.size < 20 or not np.all(np.diff(times) > 0):
+        raise measure.MeasureError("kick response: times and phase must be equal, rising and at least 20 long")
     deviation = np.gradient(phase, times) / (2 * pi)
-    after = times > KICK_START
+    after = times > kick
     peak = np.max(abs(deviation[after]))
-    late = np.max(abs(deviation[times > GATE_END - 3.2e-9]))
-    if peak == 0 or late > GATE_DECAY * peak:
-        raise measure.MeasureError(f"tail gate kick: the response has not decayed by {GATE_END:.3g} s "
-                                   f"({late / peak:.2f} of its peak)")
+    late = np.max(abs(deviation[times > times[-1] - 3e-9]))
+    if not np.isfinite(peak) or peak == 0 or late > GATE_DECAY * peak:
+        raise measure.MeasureError(f"kick response: the frequency deviation has not died away by {times[-1]:.3g} s")
     steps = np.gradient(times)
-    transfer = np.array([np.sum(deviation[after] * steps[after] * np.exp(-2j * pi * f * (times[after] - KICK_START)))
-                         for f in GRID]) / GATE_KICK
-    return transfer, waves["_seconds"], float(phase[-1])
+    return np.array([np.sum(deviation[after] * steps[after] * np.exp(-2j * pi * f * (times[after] - kick)))
+                     for f in freqs]) / charge
 
 
 def tank_device_noise(context, waves, tank, feeding):

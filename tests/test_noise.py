@@ -268,3 +268,36 @@ XM1 VCOP VCON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40
         bench.instance(text, "ks_vco", "xm2")
     with pytest.raises(Exception):
         bench.instance(text, "ks_coil", "xm1")
+
+
+# CLOSED-LOOP RESPONSE FROM A KICK
+
+def test_kick_response_of_a_first_order_loop():
+    tau, final, charge, kick = 3e-9, 0.05, 10e-15, 8e-9
+    times = np.arange(7e-9, 38e-9, 1 / F_VCO)
+    phase = np.where(times > kick, final * (1 - np.exp(-(times - kick) / tau)), 0.0)
+    corner = 1 / (2 * pi * tau)
+    response = bench.kick_response(times, phase, kick, charge, np.array([1e4, corner]))
+    dc = final / (2 * pi) / charge
+    assert abs(response[0]) == pytest.approx(dc, rel=0.02)
+    assert abs(response[1]) == pytest.approx(dc / np.sqrt(2), rel=0.03)
+    assert np.real(response[0]) > 0
+
+
+def test_kick_response_refuses_a_response_still_running():
+    times = np.arange(7e-9, 38e-9, 1 / F_VCO)
+    phase = np.where(times > 8e-9, 0.05 * (1 - np.exp(-(times - 8e-9) / 30e-9)), 0.0)
+    with pytest.raises(MeasureError):
+        bench.kick_response(times, phase, 8e-9, 10e-15)
+
+
+def test_gate_network_stops_at_the_tank_and_tail():
+    class Context:
+        cells = """.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO VDD VSS
+XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
+XMA pbias vref ota VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+XMB ota IBVCO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+XMP VCOP VCON tail tail sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends ks_vco
+"""
+    assert bench.gate_network(Context, "xvco.pbias", "xvco.tail") == ["ibvco", "xvco.ota", "xvco.pbias", "xvco.vref"]
