@@ -96,26 +96,38 @@ cells. `control`, which the model will need, is not installed yet because nothin
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divider, output buffer with 100 fF a side, SSPD with a running reference, bias), 16 bands at VTUNE 0.35 and 1.35 V, then a band change 7 to 8 | f_lo_ghz, f_hi_ghz, overlap_pct, stress_v, band_settle_ns |
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
 | `logic` (`benches/logic.py`) | the control logic (`rtl/`) in Icarus, driven by cocotb from the model's plant at each corner's fitted parameters: cold starts, divider offsets, band targets, loss of lock, registers, reset in mid-search, references out of range; then the reset test | cases, failures, calfail_flagged, reset_unknown |
-| `loop` (`benches/loop.py`) | the whole PLL on transistors (`ks_pll`), from the preset lock state with a 50 ps phase error | residual_ps, pfd_pulses, power_mw, out_swing_mv, stress_v |
+| `loop` (`benches/loop.py`) | from the lock state with a 50 ps phase error: ten cycles of the whole PLL on transistors (`ks_pll`), and the settling run with the VCO and dividers fitted as sources | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
 measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress),
 which `tests/` checks on signals with known answers. Block testbenches used while designing are in
 `benches/blocks/`; `benches/behavioural/ssloop.sp` is the behavioural sub-sampling loop that came first.
 
-The loop bench starts as the sequencer leaves the loop at hand-over (wide dead zone, SSEN and FLLEN
-high). It first measures t_ap (slow differential ramps through 50 ohm, mismatch off, rising and falling
-averaged), then runs the PLL without its PFD and FLL pump open loop to find the VTUNE at which the VCO
-runs at 32 times the reference, the tank's phase at the first reference edge and the divider's delay
-after reset. The closed run then starts with the filter at that VTUNE, the tank at its common mode with a
-small kick, the reference delayed for a 50 ps phase error and the dividers released so that DIVCK lands
-on a REFCK edge. residual_ps is the largest phase error over the last 10 reference cycles, and pfd_pulses
-counts UP and DN pulses over the last 20.
+The whole closed loop on transistors would pass 30 minutes a corner in CI, so the loop bench makes the
+specification's two runs at every corner, and each figure names its run. Both start as the sequencer
+leaves the loop at hand-over (wide dead zone, SSEN and FLLEN high), from the lock band and VTUNE, with the
+filter held at that VTUNE through the operating point, the tank at its common mode with a small kick,
+the PFD cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase error.
+The lock state comes from the model (`model.loop.lock_state`) fitted in the same command. While a block
+fit that the model needs is missing, an open-loop search on the PLL without its PFD and FLL pump sets it.
+
+- The check run is ten reference cycles of the whole PLL on transistors. It prints check_preset_error_ps,
+  check_slips (reference cycles without exactly 32 VCO cycles), check_pfd_pulses, check_correction (+1
+  when the pump's charge moves VTUNE the way that reduces the error), power_mw and out_swing_mv.
+- The settling run keeps the reference buffer, SSPD, both pumps, PFD, filter, bias and output buffer on
+  transistors, with the VCO as a phase integrator at f(VTUNE) of the lock band fitted at that corner and
+  DIVCK taken from the same phase. It prints preset_error_ps, residual_ps (largest phase error over the
+  last 10 reference cycles), pfd_pulses (UP and DN pulses over the last 20) and, with the model,
+  tail_ps (the model's own transient over the same cycles) and model_error_pct. It runs until the
+  model's transient has stayed below 2 ps for 10 cycles, or 0.85 us without the model.
+
+stress_v is the larger of the two runs' figures.
 
 CPU time of one run, measured here with `signoff sim` at tt (one ngspice thread each): `vco` about 4
 minutes; `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron under 1, closed loop
-3) and about 8 minutes a mismatch sample; `loop` about 19 minutes (aperture 1, four lean open-loop
-runs 4, closed run 824 s). The slow corner runs longer. A whole `signoff run` on 8 cores is about an
+3) and about 8 minutes a mismatch sample. The `loop` bench took 39 minutes at tt beside six other
+simulations (the filter fit, t_ap, four open-loop runs, a 388 s check run and a 1293 s settling run);
+the whole closed run would take about 33 minutes alone. The slow corner runs longer. A whole `signoff run` on 8 cores is about an
 hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the sspd bench.
 
 ## Documents

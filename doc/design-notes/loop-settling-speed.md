@@ -1,0 +1,29 @@
+# Loop settling: the transistor loop is slower than the fitted one
+
+## What was seen
+From the same 50 ps preset at tt, the two ways of running the loop settle at different speeds.
+
+| Run | Phase error after 10 cycles | First zero crossing | Least error |
+|---|---|---|---|
+| Whole PLL on transistors, 0.6 us (commit 3e6a3f6) | 45.9 ps | cycle 51 | -2.6 ps at the end |
+| Settling run, VCO and dividers fitted as sources (commit 68612d7) | 26.3 ps | cycle 19 | -13.4 ps at cycle 35 |
+| Model, the hand-entered tt set | 15.4 ps | cycle 16 | -6.4 ps |
+
+The settling run and the model agree to within a few cycles on the first crossing, but the
+transistor loop is about 2.7 times slower. The settling run also undershoots twice as far as the model
+and then recovers slowly, from -13.4 ps at cycle 35 to -7.5 ps at cycle 99. That sets its residual of
+8.0 ps at tt.
+
+## What it is not
+- The VCO's start-up drift. In the open-loop runs the frequency falls by about 4 MHz over the first
+  40 ns. After the first reference edge at 42 ns it moves by less than 1 MHz.
+- The filter's start, which is held and checked in both runs (see the note on the ff start).
+- Kvco. The fitted law gives 142 MHz/V at lock, and the same open-loop runs give 128-142 MHz/V.
+
+## Status
+Open. The fitted VCO is static, so f follows VTUNE at once. The transistor VCO may answer VTUNE
+through a slower path, for example the varactor gates' bias network (7.5 kOhm, 1.2 pF) or the tail
+bias filter. The sampler's pull on a real tank may also lower K_ss. The next runs are a VTUNE step on
+the vco bench's tank, read as frequency against time, and the sspd bench's K_ss compared with the
+slope of the settling run's pump charge. Until the VCO's dynamic response is in the fit,
+model_agreement is judged against a VCO that may be faster than the transistors.
