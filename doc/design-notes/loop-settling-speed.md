@@ -6,12 +6,12 @@ From the same 50 ps preset at tt, the two ways of running the loop settle at dif
 | Run | Phase error after 10 cycles | First zero crossing | Least error |
 |---|---|---|---|
 | Whole PLL on transistors, 0.6 us (commit 3e6a3f6) | 45.9 ps | cycle 51 | -2.6 ps at the end |
-| Settling run, VCO and dividers fitted as sources (commit 68612d7) | 26.3 ps | cycle 19 | -13.4 ps at cycle 35 |
+| Settling run, VCO and dividers fitted as sources (commit 68612d7) | 26.3 ps | cycle 19 | -13.4 ps at cycle 34 |
 | Model, the hand-entered tt set | 15.4 ps | cycle 16 | -6.4 ps |
 
 The settling run and the model agree to within a few cycles on the first crossing, but the
 transistor loop is about 2.7 times slower. The settling run also undershoots twice as far as the model
-and then recovers slowly, from -13.4 ps at cycle 35 to -7.5 ps at cycle 99. That sets its residual of
+and then recovers slowly, from -13.4 ps at cycle 34 to -7.5 ps at cycle 98. That sets its residual of
 8.0 ps at tt.
 
 ## What it is not
