@@ -20,10 +20,18 @@ and then recovers slowly, from -13.4 ps at cycle 34 to -7.5 ps at cycle 98. That
 - The filter's start, which is held and checked in both runs (see the note on the ff start).
 - Kvco. The fitted law gives 142 MHz/V at lock, and the same open-loop runs give 128-142 MHz/V.
 
+## Where the difference lies
+The pump is not the difference. Over the first two cycles at the same 50 ps error, VCTRL rose by 2.6
+and 2.2 mV in the transistor check run and by 3.1 and 2.5 mV in the settling run. The VCO is.
+In the check run VCTRL rose by 9.5 mV over the first ten cycles. At 128-142 MHz/V that is
+1.2-1.3 MHz, but the phase error's slope over cycles 8-10 (-0.75 ps a cycle) corresponds to 0.36 MHz.
+The transistor VCO follows about a third of the VCTRL change on this time scale, while the fitted VCO
+follows all of it. VTUNE itself cannot be read from these logs, because it is printed at the
+reference edges, which sample its ripple at twice the VCO frequency at a fixed phase.
+
 ## Status
 Open. The fitted VCO is static, so f follows VTUNE at once. The transistor VCO may answer VTUNE
 through a slower path, for example the varactor gates' bias network (7.5 kOhm, 1.2 pF) or the tail
-bias filter. The sampler's pull on a real tank may also lower K_ss. The next runs are a VTUNE step on
-the vco bench's tank, read as frequency against time, and the sspd bench's K_ss compared with the
-slope of the settling run's pump charge. Until the VCO's dynamic response is in the fit,
+bias filter. The next run is a VTUNE step on the vco bench's tank, read as frequency against time,
+and the fit then needs that response. Until the VCO's dynamic response is in the fit,
 model_agreement is judged against a VCO that may be faster than the transistors.
