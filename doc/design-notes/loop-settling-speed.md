@@ -24,9 +24,9 @@ and then recovers slowly, from -13.4 ps at cycle 34 to -7.5 ps at cycle 98. That
 The pump is not the difference. Over the first two cycles at the same 50 ps error, VCTRL rose by 2.6
 and 2.2 mV in the transistor check run and by 3.1 and 2.5 mV in the settling run. The VCO is.
 In the check run VCTRL rose by 9.5 mV over the first ten cycles. At 128-142 MHz/V that is
-1.2-1.3 MHz, but the phase error's slope over cycles 8-10 (-0.75 ps a cycle) corresponds to 0.36 MHz.
-The transistor VCO follows about a third of the VCTRL change on this time scale, while the fitted VCO
-follows all of it. VTUNE itself cannot be read from these logs, because it is printed at the
+1.2-1.3 MHz. The phase error's slope went from +0.3 ps a cycle over cycles 0-3 to -0.75 ps a cycle
+over cycles 8-10, which is a change of 0.5 MHz. The transistor VCO follows less than half of the
+VCTRL change on this time scale, while the fitted VCO follows all of it. VTUNE itself cannot be read from these logs, because it is printed at the
 reference edges, which sample its ripple at twice the VCO frequency at a fixed phase.
 
 ## Status
