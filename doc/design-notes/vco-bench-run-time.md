@@ -24,13 +24,15 @@ its amplitude has settled.
 - main() runs VTUNE 0.35 and 1.35 V for the 16 bands and the lock band's middle point; fit() runs
   the three VTUNEs that the model asks for.
 
-Run time with `signoff sim signoff/kettle.toml vco --corner C --samples 0` while seven other helpers'
-runs loaded the 8 cores: 8.4 min at tt and 8.5 min at ss (commit 136aa67 and before), against 22 alone
-and 28 loaded. The 5-minute target is not met: the points are still bound by the reference period
-(8.2 ns each) and the SSPD's cost. The bench's `minutes` is 27.
+Run time with `signoff sim signoff/kettle.toml vco --corner C --samples 0` on commit 0a52df3, with
+the 8 cores loaded by other runs (load average near 8): 11.1 min at tt and 10.8 min at ss (about
+10.5 CPU-minutes each), against 22 minutes alone and 28 loaded before. The 5-minute target is not
+met: each point is bound by the reference period (8.2 ns) and the SSPD's cost, and the long run,
+saving every vector for the stress check, takes about 2.5 minutes. The bench's `minutes` is 35,
+three times the loaded time. fit() (48 points) takes about 3 minutes more.
 
 ## Left open
-The warm start leaves the amplitude loop ringing for about 10 ns, so a point's frequency reads a
-few MHz low against a settled run (warm_start_error_mhz: 6-9 MHz at tt and ss). The overlap and
+A warm-started point still carries some of the amplitude loop's transient, so its frequency reads
+low against a 60 ns run of the same point (warm_start_error_mhz: 1.5 MHz at tt, 7.4 MHz at ss). The overlap and
 range rows have wide margins against that; the model's Kvco takes differences between points of one
 band, in which most of it cancels.
