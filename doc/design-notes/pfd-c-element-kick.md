@@ -17,3 +17,22 @@ Putting the LD device of the stack on the rail side brings ff to 2.02 V, but the
 not precharged when LD arrives and the narrow zone grows from 130 to 150 ps at tt, so we kept the
 error device on the rail side. A 4 x 4 um MIM on ZD gave 2.01 V at ff and a narrow zone over
 160 ps. The ff figure stays open.
+
+## Later: the kick at the end of a passed pulse (ff)
+With REFCK from ks_refbuf and DIVCK through kit inverters sized as the divider's output stage,
+the pfd bench read 2.06 V at ff. After the flop and reset fixes (see the note on the flop
+nodes) the worst PFD nodes are ZU and ZD at the end of a passed pulse: the C-element's PMOS pair
+(8 um each) turns off while ZU or ZD is high and held only by its keeper, and its channel charge
+goes into the node. Attempts, each at ff in short runs of PFD and pump unless named:
+- Error gates' pull-ups 2 -> 0.5 um, so EUB and EDB rise slowly: narrow-zone pulses 2.047 ->
+  1.971 V. Kept. The error lasts longer, so the wide zone shrank (see the note on the wide zone).
+- Keeper NMOS 1 -> 0.5 um long: the ZDB overshoot that its gate coupled (1.982 V) went away; the
+  narrow zone at ss did not move. Kept.
+- ZU and ZD MIM 3 x 3 -> 3.5 x 3.5 um: 1.967 V at ff, but the narrow zone at ss passed 0.2 ns
+  (no up pulse at 176 ps). Not kept.
+- LD's rising edge slowed (wide tap and narrow tap pull-ups halved): no change in the kick (2.042
+  V) and passed pulses 100-160 ps longer. Not kept.
+- Swapping the stack (LD device on the rail side) moves the kick onto the stack node, but the
+  earlier run of that order made the narrow zone 20 ps longer at tt, which the ss row cannot take.
+The wide-zone pulses' end still reads 2.020 V at ff in the pfd bench (ZD against its complement
+inverter, XD7); tt and ss hold (datasheet rows of the pfd bench). This stays open at ff.
