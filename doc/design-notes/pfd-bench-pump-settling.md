@@ -11,5 +11,5 @@ so the sources take 100-280 ns to reach their current (as in the note on the pum
 ## Fix
 The bench holds FLLEN high from the operating point in the runs that measure current and zones,
 so the pump starts settled; FLLEN is switched only where its own edges are measured
-(`fllen_on_fc`, `fllen_off_fc`, `off_pulse_fc`). At tt the currents then read 525 uA up and 518 uA
-down at 0.85 V.
+(`fllen_on_fc`, `fllen_off_fc`, `off_pulse_fc`). At tt the currents then read 514 uA up and 516 uA
+down at 0.85 V (pfd bench, commit 1dc4ed3).
