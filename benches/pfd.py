@@ -25,7 +25,11 @@ def edge_time(k):
 
 
 def divider(edges, vdd):
-    """DIVCK: the last divider stage's edges through the kit's inverters, rising at EDGES."""
+    """DIVCK: the last divider stage's edges through the kit's inverters, rising at EDGES.
+
+    The kit cells come into the netlist with ks_pulser. At tt they give 87 ps rise and 53 ps fall
+    (20-80 %) into the PFD and its wire, against 94 and 56 ps from ks_div16 itself on that load.
+    """
     half, points = DIV_EDGE / 2, [(0.0, 0.0)]
     for rise in edges:
         fall = rise + REF_PERIOD / 2
