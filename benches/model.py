@@ -55,6 +55,21 @@ def fit_filter(context, vtune):
         raise measure.MeasureError(f"filter: {error}") from None
 
 
+def preset_ratio(context):
+    """VCTRL over VDD with PRESET high, from the operating point of ks_lpf."""
+    body = f"""vdd vdd 0 {{vdd}}
+vpreset preset 0 {{vdd}}
+xlpf vctrl vtune preset vdd 0 ks_lpf
+Cw_vtune vtune 0 20f $ wire estimate
+.op
+"""
+    waves = sim.run(context, "preset", body, saves=("v(vctrl)", "v(xlpf.nc1)"))
+    vctrl, node = float(np.real(waves["v(vctrl)"][0])), float(np.real(waves["v(xlpf.nc1)"][0]))
+    if abs(vctrl - node) > 1e-3:
+        raise measure.MeasureError(f"preset: VCTRL {vctrl:.4f} V and C1 {node:.4f} V differ")
+    return vctrl / context.vdd
+
+
 # BLOCK FITS OWNED BY THE OTHER BENCHES
 
 def block(name, function):
@@ -128,6 +143,8 @@ def fit(context):
     sim.figure("r3_kohm", values["r3"] / 1e3)
     sim.figure("c3_pf", values["c3"] * 1e12)
     print(f"filter fit within {misfit * 100:.2f} % of the AC run ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+    ratio = preset_ratio(context)
+    sim.figure("preset_v", ratio * context.vdd)
 
     # frequency loop
     pfd = block("pfd", "fit")(context)
@@ -154,11 +171,13 @@ def fit(context):
     sketch = LoopParams(f_ref=F_LOCK_REF, n=32, bands=bands, kss_a_per_rad={0.85: 1.0}, static_offset_s=0.0,
                         t_ap_s=0.0, window_s=1e-10, t_pump_s=1e-10, icp_up_a=pfd["icp_up_a"],
                         icp_dn_a=pfd["icp_dn_a"], dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"],
-                        vdd=context.vdd, corner=context.corner, **values)
+                        vdd=context.vdd, preset_ratio=ratio, corner=context.corner, **values)
     ends = {band: (low, high) for band, low, high in loop.bands_in_use(sketch, *F_OUT)}
     if lock_band not in ends:
-        raise measure.MeasureError(f"the lock point's band {lock_band} is not one the search picks "
-                                   f"({sorted(ends)})")
+        model_band, model_vtune = loop.lock_state(sketch, F_LOCK_REF)
+        print(f"the sspd bench's lock band {lock_band} is not one the search picks from the preset "
+              f"({sorted(ends)}); K_ss is fitted in the model's lock band {model_band}", file=sys.stderr)
+        lock_band, lock_vtune = model_band, model_vtune
     fit_sspd = block("sspd", "fit")
     if None in ends[lock_band]:
         raise measure.MeasureError(f"band {lock_band} flattens out before a frequency it can be picked for")
@@ -186,7 +205,7 @@ def fit(context):
                         static_offset_s=at_lock("static_offset_s"), t_ap_s=at_lock("t_ap_s"), window_s=window,
                         t_pump_s=t_pump, icp_up_a=pfd["icp_up_a"], icp_dn_a=pfd["icp_dn_a"],
                         dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"], vdd=context.vdd,
-                        corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
+                        preset_ratio=ratio, corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
                         pfd_widths=pfd.get("widths", {}),
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
                         extra={"lock_point": [lock_band, lock_vtune]}, **values)

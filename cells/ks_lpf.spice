@@ -17,12 +17,14 @@ XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C3, 0.5 pF
 * PRESET DIVIDER
 * The divider only draws current while PRESET is high, and its Thevenin resistance with the
 * switches keeps the C1 time constant near 0.1 us so that VCTRL settles within 1 us
+* VDD/3, not VDD/2: the band search counts at this VTUNE, and the bands tune linearly only below
+* about 0.85 V. From VDD/2 the loop could lock up to 1.6 V, where Kvco falls to a tenth.
 XM1 PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset inverter
 XM2 PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preset inverter
 XM3 DT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ top enable, 30 ohm
 XM4 DB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ bottom enable, 30 ohm
-XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=7.46 $ divider top, 2.0 kOhm
-XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=7.46 $ divider bottom, 2.0 kOhm
+XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=11.80 $ divider top, 3.0 kOhm
+XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=5.30 $ divider bottom, 1.5 kOhm
 
 * PRESET SWITCHES
 XM5 nc1 PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ C1 tie, transmission gate

@@ -15,7 +15,7 @@ NEIGHBOUR_WINDOW = 128
 TAP_DIVIDE = 16
 
 # Thevenin resistance of the preset divider with its switches (ks_lpf)
-R_PRESET = 1.03e3
+R_PRESET = 1.0e3
 
 
 # FILTER
@@ -218,7 +218,7 @@ class Loop:
 
     def run(self, band, pulses, start, stop, preset):
         """Filter and VCO phase from START to STOP under the pulses."""
-        v_mid = self.p.vdd / 2
+        v_mid = self.p.v_preset
         for begin, end, current in segments(pulses, start, stop):
             duration = end - begin
             if duration <= 0:
@@ -292,7 +292,7 @@ def count(params, band, vtune, f_ref, window=NEIGHBOUR_WINDOW):
 def search(params, f_ref, vtune=None):
     """The band whose count at the preset VTUNE lies nearest the target: where the binary search and the
     walk to the neighbour that crosses the target end."""
-    vtune = params.vdd / 2 if vtune is None else vtune
+    vtune = params.v_preset if vtune is None else vtune
     target = 4 * NEIGHBOUR_WINDOW
     return min(sorted(params.bands), key=lambda band: abs(count(params, band, vtune, f_ref) - target))
 
@@ -307,7 +307,7 @@ def bands_in_use(params, f_low=3.84e9, f_high=4.00e9):
     """Each band the search can pick for outputs F_LOW..F_HIGH, with the lowest and highest VTUNE it
     can lock at: half a step to either neighbour plus one count of the last window from the preset.
     A VTUNE is None where the band's curve flattens out before that frequency."""
-    preset = params.vdd / 2
+    preset = params.v_preset
     bands = sorted(params.bands)
     at_preset = {band: params.f_vco(band, preset) for band in bands}
     count_error = 8 * (f_low + f_high) / 2 / params.n / NEIGHBOUR_WINDOW

@@ -48,6 +48,7 @@ class LoopParams:
     corner: str = "tt"
     sscp_limit_a: float | None = None   # peak SSCP current in its window; None: the sine law alone
     vdd: float = 1.8
+    preset_ratio: float = 0.5     # PRESET holds VCTRL and C1 at this share of VDD
     kss_band: int | None = None   # band at which K_ss was measured
     amplitude_v: dict = field(default_factory=dict)   # band -> [(vtune, differential peak amplitude), ...]
     pfd_widths: dict = field(default_factory=dict)    # zone -> [(error, UP width, DN width), ...] measured
@@ -71,6 +72,10 @@ class LoopParams:
         if self.t_pump_s < self.window_s / 2:
             raise ValueError("the pump window must open after the sampling instant (t_pump >= window / 2)")
         self._curves = {}
+
+    @property
+    def v_preset(self):
+        return self.preset_ratio * self.vdd
 
     # TUNING CURVES
 

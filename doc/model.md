@@ -34,7 +34,7 @@ the VCO's excess phase psi and the PFD's two flops. One step does the following:
       C1 dV1/dt    = (VCTRL - V1)/R
       C3 dVTUNE/dt = (VCTRL - VTUNE)/R3
 
-  PRESET ties VCTRL and the C1 node to VDD/2 through the divider's 1 kOhm.
+  PRESET ties VCTRL and the C1 node to VDD/3 through the divider's 1 kOhm.
 - The VCO's phase advances by 2 pi (f(band, mean VTUNE) - N f_ref) over each piece, with f from the
   band's fitted tuning curve (monotone cubic through the fitted points, the end slope beyond).
 
@@ -60,7 +60,7 @@ from the VCO's own phase.
 
 ## Bands in use
 
-The band search counts TAP16 at the preset VTUNE (VDD/2) and keeps the band whose count is nearest
+The band search counts TAP16 at the preset VTUNE (VDD/3, measured by the bench) and keeps the band whose count is nearest
 the target. A band can be picked for outputs up to half the distance to its neighbours at the
 preset plus one count of the last window (8 f_ref / 128), and the loop then locks at the VTUNE
 where that band meets the output. bw_mhz and pm_deg are printed for each band the search can pick
