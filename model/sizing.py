@@ -138,27 +138,44 @@ def table(corners, old, new):
     return lines, (bws.min(), bws.max(), pms.min())
 
 
+def passives_moved(typical, corner):
+    """The typical fit with the filter and supply of another corner's fit: its passives alone."""
+    return replace(typical, r=corner.r, c1=corner.c1, c2=corner.c2, r3=corner.r3, c3=corner.c3, vdd=corner.vdd,
+                   corner=f"{corner.corner} (passives)")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--fit", help="fit.json of a model bench run at tt (default model/corners/tt.json)")
+    parser.add_argument("--corners", nargs="+", default=["ss", "ff"], help="other corners from model/corners")
+    parser.add_argument("--passives-only", action="store_true",
+                        help="other corners move only the filter and supply of the tt fit")
+    parser.add_argument("--gain", type=float, default=1.0, help="K_ss scaled by this")
     parser.add_argument("--ratio", type=float, nargs="+", default=[30.0])
     parser.add_argument("--pole", type=float, nargs="+", default=[12.0])
     parser.add_argument("--target", type=float, default=3.1)
     parser.add_argument("--table", action="store_true", help="print the sweep of the best design")
     arguments = parser.parse_args()
 
-    corners = {name: LoopParams.from_json(ROOT / "model" / "corners" / f"{name}.json") for name in arguments.corners}
+    typical = LoopParams.from_json(arguments.fit or ROOT / "model" / "corners" / "tt.json")
+    typical = replace(typical, kss_a_per_rad={v: k * arguments.gain for v, k in typical.kss_a_per_rad.items()})
+    corners = {"tt": typical}
+    for name in arguments.corners:
+        other = LoopParams.from_json(ROOT / "model" / "corners" / f"{name}.json")
+        corners[name] = passives_moved(typical, other) if arguments.passives_only else other
     old = drawn()
     print("drawn: " + ", ".join(f"{key} {value:.4g}" for key, value in old.items()))
     lines, (low, high, worst) = table(corners, old, old)
-    print(f"drawn filter: bw {low:.2f}-{high:.2f} MHz, pm >= {worst:.1f} deg, centre {centre(corners['tt'])[2:4]}")
+    band, vtune, bw, pm, crossover = centre(typical)
+    print(f"drawn filter: centre band {band} at {vtune:.3f} V, {bw:.2f} MHz, {pm:.1f} deg; "
+          f"sweep {low:.2f}-{high:.2f} MHz, pm >= {worst:.1f} deg")
 
     best = None
     for ratio in arguments.ratio:
         for pole in arguments.pole:
             new = design(corners, old, ratio, pole, arguments.target)
             lines, (low, high, worst) = table(corners, old, new)
-            band, vtune, bw, pm, crossover = centre(at_corner(corners["tt"], old, new))
+            band, vtune, bw, pm, crossover = centre(at_corner(typical, old, new))
             print(f"C1/C2 {ratio:4.0f}, pole {pole:4.1f}x: R {new['r'] / 1e3:.2f}k C1 {new['c1'] * 1e12:.1f}p "
                   f"C2 {new['c2'] * 1e12:.2f}p R3 {new['r3'] / 1e3:.2f}k C3 {new['c3'] * 1e12:.2f}p | centre {bw:.2f} MHz "
                   f"{pm:.1f} deg | sweep {low:.2f}-{high:.2f} MHz, pm >= {worst:.1f} | area {area_um2(new):.0f} um2")
