@@ -135,37 +135,30 @@ phase in the loop model (`model.loop.noise_transfers`) and integrates from 10 kH
 |---|---|---|
 | VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 12 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
 | coil loss | VCO phase | .noise of the coil's short-circuit differential current, folded from the first three harmonics of the differential ISF |
-| VCO tail device | VCO phase | .noise of the tail device at its mean bias, times the pushing (a second run with 50 uA more tail current) |
-| VCO tail bias | VCO phase | .noise on the tail device's gate with the loop at rest (bias block, the VCO's mirror and filter), times the tail's gm and the pushing |
+| VCO tail device | VCO phase | .noise of the tail device at its mean running bias, times the pushing with the amplitude loop closed (a second run with 50 uA more tail current) |
+| VCO tail bias | VCO phase | short-circuit noise current of everything on the tail gate (amplitude loop, bias block) by .noise, with the gate and the nodes that the tank's swing moves held at their running voltages, through the closed-loop response from a 10 fC kick on the tail gate (against the unkicked run) |
 | sampler kT/C | reference phase | hold capacitance from the hold node's impedance at 100-200 MHz; 2kT/C referred to phase through the pump's gm, its window and K_ss |
 | SSPD pump | VCTRL current | .noise of the pump's output current switched on, white part times the window's duty, slow part times its square |
 | reference buffer | reference phase | the first stage's integrated .noise at its self-biased point over its slope at the edges that make REFCK rise |
 | filter resistors | VTUNE voltage | 4kT/R of R and R3 in the fitted filter, open-circuit noise at VTUNE with the pump's output open |
 
 Not counted: the sharpening stages after the buffer's first stage, the tail's noise near twice the
-carrier, the varactor and bank bias resistors, the pump's output conductance and the VCO's load on
-VTUNE in the filter noise.
+carrier, the varactor and bank bias resistors, the pump's output conductance, the VCO's load on
+VTUNE in the filter noise, and the own noise of each node held for the tail gate's .noise.
 
-Estimates at the lock point of each committed model set (`signoff sim signoff/kettle.toml noise
---corner C --samples 0`, schematic, commit da4079b, where the bench was still listed there, with the
-model sets of that commit, which are hand-entered starting sets and not fits). Shares are rms; they
-add in power. These figures are for
-the VCO as it was before its amplitude loop, with the tail gate behind a passive low-pass. On the
-VCO with the amplitude loop the bench stops, because the loop settles over about 45 ns and its
-running bias differs from the operating point (design note "Noise estimate: the VCO's amplitude
-loop is not covered"), so there is no estimate yet for the current VCO.
+Estimates at the lock point of each committed model set (`signoff sim benches/noise.toml noise
+--corner C --samples 0`, schematic, commit 21645c5, VCO with its amplitude loop, model sets of that
+commit, which are hand-entered starting sets and not fits). Shares are rms; they add in power.
 
-| Corner | Lock point | Jitter | VCO tail bias | Filter resistors | Pump | VCO core | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Pushing |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | band 7, 0.899 V | 0.83 ps | 826 fs | 65 fs | 54 fs | 47 fs | 24 fs | 30 fs | 11 fs | 23 fs | -119.6 dBc/Hz | -31 MHz/mA |
-| ss | band 4, 0.962 V | 0.41 ps | 395 fs | 85 fs | 56 fs | 57 fs | 33 fs | 29 fs | 16 fs | 15 fs | -118.9 dBc/Hz | -19 MHz/mA |
-| ff | band 11, 0.846 V | 1.48 ps | 1473 fs | 52 fs | 50 fs | 49 fs | 22 fs | 28 fs | 8 fs | 34 fs | -118.7 dBc/Hz | -43 MHz/mA |
+RESULTS_TABLE
 
-The fast corner binds, not the slow one, because the pushing is largest there. The tail bias is the
-largest share by far, against a plan of about 0.21 ps in all (design note "VCO: the tail bias noise
-sets the jitter").
-The noise bench takes 3-5 minutes a corner, most of it the ISF transient. `make phase-noise-plot`
-draws `doc/phase_noise_ss.png`.
+The tail bias share is not reliable yet. At rest the amplitude loop's amplifier does not sit where
+it runs, because its detector input is a peak-hold node whose mean is not its effective value, and
+the share moves with the nodes that are held to put it there: 1.24 ps at tt with the detector
+output, one detector gate and the replica held, 0.18 ps with the amplifier's mirror node held as
+well (design note "Noise estimate: the VCO's amplitude loop"). Every other source together gives
+about 0.12 ps. The bench takes about 8 CPU-minutes a corner, twice the 4 aimed at, most of it the
+ISF run and the tail gate's kick run. `make phase-noise-plot` draws `doc/phase_noise_ss.png`.
 
 ![phase noise by source at ss](doc/phase_noise_ss.png)
 

@@ -1,26 +1,33 @@
-# Noise estimate: the VCO's amplitude loop is not covered
+# Noise estimate: the VCO's amplitude loop
 
 ## What failed
-With the amplitude loop on the VCO's tail gate, the noise bench no longer gives an estimate. On
-the first version of the loop (commit ad70eca) the tank took about 45 ns from the operating point
-to settle (amplitude 1.46 V down to 0.78 V, tail gate 0.74 V up to 1.10 V, frequency 3.918 up to
-4.011 GHz), and the bench stopped at its settling check. On the current version (commit 1192b40,
-NMOS-input amplifier) the tank settles within the bench's window, and the bench stops at its tail
-gate check instead: at tt the gate sits at 0.039 V at the operating point and at 0.484 V while the
-VCO runs (`signoff sim benches/noise.toml noise --corner tt`, commit of this note).
+With the amplitude loop on the VCO's tail gate, the first noise bench gave no estimate. On the
+first version of the loop (commit ad70eca) the tank took about 45 ns from the operating point to
+settle (amplitude 1.46 V down to 0.78 V, tail gate 0.74 V up to 1.10 V, frequency 3.918 up to
+4.011 GHz) and the bench stopped at its settling check. On the current version (commit 1192b40)
+the tank settles within the bench's window, and the bench stopped at its tail gate check: at tt
+the gate sat at 0.039 V at the operating point and at 0.484 V while running.
 
 ## Cause
-The bias path of the estimate assumes that the tail gate is a static bias. It reads the gate's
-noise with .noise at the DC operating point, where the tank does not swing, so the peak detector
-sees nothing and the amplifier drives the gate to a rail. It then turns the gate's noise into
-frequency noise with the open tail's pushing, whereas the loop now corrects slow changes of tail
-current and adds the noise of its own reference ladder, detector and amplifier.
+The bias path assumed a static tail gate. It read the gate's noise with .noise at the DC operating
+point, where the tank does not swing, so the peak detector sees nothing and the amplifier drives the
+gate to a rail, and it turned that noise into frequency with the open tail's pushing, whereas the
+loop now corrects slow changes of tail current and adds its own noise.
 
 ## Fix
-Not done in this branch. The bias path needs the loop's closed-loop response: the phase response
-to a charge kick at the tail gate followed until the loop has settled (about 20 ns), taken against
-an unkicked run, and the noise of the amplifier's and detector's devices at their running bias,
-as the tank devices already are. That is two more runs of about 30 ns a corner, which puts the
-bench near 7 CPU-minutes a corner. The check now runs right after the short pushing run, so the
-bench stops after about 30 s rather than after the long ISF run. The jitter figures in the README
-and the pending list are for the VCO before the amplitude loop.
+The bench now takes the running mean of every node reached from the tail gate through MOS terminals
+from its short run, holds the gate and, one at a time, the node that brings the others nearest their
+running means until all are within 30 mV, and reads the short-circuit noise current into the held
+gate with .noise. A 10 fC kick on the gate in a third run, against the unkicked run, gives the
+closed-loop response from a gate current to frequency (about 1.0 MHz/uA at low offsets at tt), and
+the pushing for the tail device now comes with the loop closed (-4.1 MHz/mA at tt, against -31
+before the loop).
+
+This is not settled. The held nodes lose their own noise, and the amplifier still does not sit where
+it runs: its detector input is a peak-hold node whose mean (1.080 V at tt) is 156 mV above the
+replica input, so at rest the pair is unbalanced. The tail bias share then moves with what is held:
+1.24 ps at tt with the detector output, one detector gate and the replica held (commit 7676765), and
+0.18 ps with the amplifier's mirror node held as well (the first clamp order, run from the working
+tree before that commit). A small-signal state of the running loop is needed, for example the
+detector's conductance averaged over the cycle, or a noise transient with seeded sources sized from
+.noise. The bench also takes about 8 CPU-minutes a corner.

@@ -26,10 +26,5 @@ drive the tail gate (second review, case 1) counts the same way: its amplifier's
 tail gate is pushed into frequency by the same -31 MHz/mA. The fix belongs to ks_vco and is not
 in this branch.
 
-The noise bench reads the tail gate's noise at the DC operating point and fails when that point is
-more than 30 mV from the gate's mean in the running VCO, as it will be once a loop that senses the
-tank's swing drives the gate.
-
 The VCO has since gained its amplitude loop on the tail gate. The figures above are for the VCO
-before it; the estimate for the loop is still open (design note "Noise estimate: the VCO's
-amplitude loop is not covered").
+before it; for the loop see the design note "Noise estimate: the VCO's amplitude loop".
