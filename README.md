@@ -43,7 +43,7 @@ row's over the corners shown; open rows and their reasons are in `signoff/pendin
 | range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.560 | 3.411 | 3.706 | met |
 | range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.279 | 4.118 | 4.423 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 61.3 | 58.9 | 64.5 | met |
-| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 0.83 (noise bench) | 0.41 (noise bench) | 1.48 (noise bench) | open: figures for the VCO before its amplitude loop, none for the current one; see Jitter estimate |
+| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 1.24 (noise bench) | none | none | open: the tail bias share is not reliable and ss and ff stop; see Jitter estimate |
 | spur | sspd.spur_dbc | <= -40 dBc | -45.2 | -43.9 | none | open: the sspd bench stops at ff |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.2 | -43.9 | none | stretch |
 | static_error | sspd.static_error_ps | <= 10 ps | 2.4 | 19.3 | 0.8 | open: ss, see pending |
@@ -147,10 +147,21 @@ carrier, the varactor and bank bias resistors, the pump's output conductance, th
 VTUNE in the filter noise, and the own noise of each node held for the tail gate's .noise.
 
 Estimates at the lock point of each committed model set (`signoff sim benches/noise.toml noise
---corner C --samples 0`, schematic, commit 21645c5, VCO with its amplitude loop, model sets of that
-commit, which are hand-entered starting sets and not fits). Shares are rms; they add in power.
+--corner C --samples 0`, schematic, commit 7676765 at tt and 21645c5 at ss and ff, which differ only
+in code layout, VCO with its amplitude loop, model sets of that commit, which are hand-entered starting sets and not fits). Shares are rms; they add in power.
 
-RESULTS_TABLE
+| Corner | Lock point | Jitter | VCO tail bias | VCO core | Filter resistors | Pump | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Closed-loop pushing |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | band 7, 0.899 V, 3.878 GHz | 1.24 ps | 1238 fs | 74 fs | 65 fs | 54 fs | 31 fs | 28 fs | 11 fs | 4 fs | -116.7 dBc/Hz | -4.1 MHz/mA |
+| ss | band 4, 0.962 V | none | | | | | | | | | | |
+| ff | band 11, 0.846 V | none | | | | | | | | | | |
+
+At ss the tail gate's kick response is still moving 30 ns after the kick (the loop rings over some
+40 ns there), and at ff the amplitude drifts by 2.4 % inside the bench's settled window, so both
+stop at their checks. For the VCO before its amplitude loop (tail gate behind a passive low-pass)
+the same bench read 0.83 ps at tt, 0.41 ps at ss and 1.48 ps at ff, nearly all of it the tail bias
+(commit da4079b, design note "VCO: the tail bias noise sets the jitter"); `doc/phase_noise_ss.png`
+is from that ss run.
 
 The tail bias share is not reliable yet. At rest the amplitude loop's amplifier does not sit where
 it runs, because its detector input is a peak-hold node whose mean is not its effective value, and

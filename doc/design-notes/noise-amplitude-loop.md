@@ -31,3 +31,9 @@ replica input, so at rest the pair is unbalanced. The tail bias share then moves
 tree before that commit). A small-signal state of the running loop is needed, for example the
 detector's conductance averaged over the cycle, or a noise transient with seeded sources sized from
 .noise. The bench also takes about 8 CPU-minutes a corner.
+
+At the other corners the bench stops (`signoff sim benches/noise.toml noise --corner C`, commit
+21645c5). At ss the frequency deviation after the gate kick is still 0.1 MHz and moving 30 ns after
+it (it peaks at 0.54 MHz some 19 ns after the kick and then undershoots), so the loop there needs a
+window of 60 ns or more. At ff the amplitude still falls from 1.788 to 1.745 V across the settled
+window from 4 to 8 ns.

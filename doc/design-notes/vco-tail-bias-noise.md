@@ -15,8 +15,9 @@ sits near 1.4 MHz. At 1 MHz the tail gate carries 57 nV/rtHz. About 51 nV/rtHz o
 constant-gm block's flicker noise (with an ideal bias current in its place the gate reads
 25 nV/rtHz), and the rest is mostly the 46 kohm resistor's own thermal noise. The tail's 15 mS
 turns this into current noise, and the tank's pushing (-31 MHz/mA at tt, -19 at ss, -43 at ff)
-turns that into frequency noise. Below the pole the noise passes unfiltered, and the loop, about 4 MHz wide, suppresses
-VCO-side noise only well inside its bandwidth, so the band from 0.5 to 5 MHz dominates.
+turns that into frequency noise. Below the pole the noise passes unfiltered, and the loop, about
+4 MHz wide, suppresses VCO-side noise only well inside its bandwidth, so the band from 0.5 to 5 MHz
+dominates.
 
 ## Fix
 The tail gate's noise must be filtered well below the loop bandwidth. With the same noise moved
