@@ -147,8 +147,9 @@ carrier, the varactor and bank bias resistors, the pump's output conductance, th
 VTUNE in the filter noise, and the own noise of each node held for the tail gate's .noise.
 
 Estimates at the lock point of each committed model set (`signoff sim benches/noise.toml noise
---corner C --samples 0`, schematic, commit 7676765 at tt and 21645c5 at ss and ff, which differ only
-in code layout, VCO with its amplitude loop, model sets of that commit, which are hand-entered starting sets and not fits). Shares are rms; they add in power.
+--corner C --samples 0`, schematic, commit 7676765 at tt and 21645c5 at ss and ff, which differ
+only in code layout, VCO with its amplitude loop, model sets of that commit, which are hand-entered
+starting sets and not fits). Shares are rms; they add in power.
 
 | Corner | Lock point | Jitter | VCO tail bias | VCO core | Filter resistors | Pump | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Closed-loop pushing |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -169,7 +170,8 @@ the share moves with the nodes that are held to put it there: 1.24 ps at tt with
 output, one detector gate and the replica held, 0.18 ps with the amplifier's mirror node held as
 well (design note "Noise estimate: the VCO's amplitude loop"). Every other source together gives
 about 0.12 ps. The bench takes about 8 CPU-minutes a corner, twice the 4 aimed at, most of it the
-ISF run and the tail gate's kick run. `make phase-noise-plot` draws `doc/phase_noise_ss.png`.
+ISF run and the tail gate's kick run. `make phase-noise-plot` redraws `doc/phase_noise_ss.png`
+once the bench runs through at ss.
 
 ![phase noise by source at ss](doc/phase_noise_ss.png)
 
