@@ -22,10 +22,11 @@ VTUNE_RANGE = (0.35, 1.35)
 VTUNE_SETTLE = 0.3e-9       # VTUNE steps this long before the reference edge that opens a segment, in the
                             # quiet end of the cycle, which the frequency of the segment before leaves out
 CLOSE_ENOUGH = 2e6          # lock frequency found
-WALK_STEP = 4e-12           # phase walk a reference cycle
-WALK_START = -18e-12        # phase error aimed at for the first counted cycle
+WALK_STEP = -4e-12          # reference period this much longer than N VCO periods; the open VCO's own
+                            # drift (its bias settling after the operating point) adds 7-14 ps a cycle
+WALK_START = -20e-12        # phase error aimed at for the first counted cycle
 WALK_SKIP = 1               # reference cycles left out at the start
-WALK_CYCLES = 10            # counted cycles
+WALK_CYCLES = 12            # counted cycles
 KSS_SPAN = 12e-12           # K_ss fitted within this distance of the zero
 QUARTER = 64e-12            # a quarter VCO period: beyond it the charge turns back
 LOOP_SETTLE = 3             # closed loop: reference periods before the record
@@ -33,6 +34,13 @@ LOOP_RECORD = 8             # reference periods in the spur record
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
 WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.samp)")
+# Newton, gmin and source stepping fail on the tank with the sampler's floating nodes, and the transient
+# operating point that follows hung at ff: these start it from the sampler's resting state.
+NODESETS = ".nodeset " + " ".join(
+    [f"v(xsspd.{node})=0.6" for node in ("hp", "hn")] + [f"v(vco{side})=0.9" for side in "pn"] +
+    [f"v(xsspd.xsw{side}.{node})={level}" for side in "pn" for node, level in
+     (("top", "1.8"), ("zg", "1.8"), ("bot", "0"), ("gate", "0"))])
+RETRY_OPTIONS = ".option gminsteps=200 srcsteps=200 itl1=500"
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as the FLL pump's input diode"
 
 
@@ -41,6 +49,7 @@ def tank(context, band, vtune_line, vctrl_line, ssen, ref_delay=0.0, ref_period=
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(4))
     return f"""{context.include('ks_sspd')}
 .option klu
+{NODESETS}
 vdd vdd 0 {{vdd}}
 {reference(ref_delay, start=START, period=ref_period)}
 xref refin refck cklog vdd 0 ks_refbuf
@@ -97,7 +106,14 @@ class Run:
         nodes |= {node for item in junctions for node in item[1:]}
         vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
         vectors += [probe for probe in probes if probe not in vectors]
-        waves = sim.run(context, name, body, saves=vectors, nominal=nominal)
+        try:
+            waves = sim.run(context, name, body, saves=vectors, nominal=nominal)
+        except sim.SimulationError as error:
+            if "op failed" not in str(error).lower() or NODESETS not in body:
+                raise
+            print(f"{name}: {error}; run again with {RETRY_OPTIONS}", file=sys.stderr)
+            waves = sim.run(context, name, body.replace(NODESETS, f"{NODESETS}\n{RETRY_OPTIONS}"), saves=vectors,
+                            nominal=nominal)
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
         self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
         self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]
@@ -249,7 +265,7 @@ xb2 pckb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_2
 xb3 ck 0 0 vdd vdd ckb sky130_fd_sc_hd__inv_2
 xsw in out ck ckb vdd 0 ks_bootsw
 xch out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold
-itest out 0 {RON_CURRENT:g} $ test current out of the held side
+itest out 0 pwl(0 0 1n 0 1.1n {RON_CURRENT:g}) $ test current out of the held side, once the switch is on
 .tran 10e-12 11.5e-9 0 10e-12
 """
     waves = run.sim("ron", body, ("v(in)", "v(out)"))
@@ -345,8 +361,8 @@ def main():
           file=sys.stderr)
 
     if not sample:
-        spread, low, high = ron(run, result["swing"])
-        sim.figure("ron_spread_pct", spread)
+        ron_spread, low, high = ron(run, result["swing"])
+        sim.figure("ron_spread_pct", ron_spread)
         print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
               file=sys.stderr)
         sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
