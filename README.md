@@ -145,7 +145,7 @@ phase in the loop model (`model.loop.noise_transfers`) and integrates from 10 kH
 
 | Source | Injection point | How it is measured |
 |---|---|---|
-| VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 12 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
+| VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 24 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
 | coil loss | VCO phase | .noise of the coil's short-circuit differential current, folded from the first three harmonics of the differential ISF |
 | VCO tail device | VCO phase | .noise of the tail device at its mean running bias, times the pushing with the amplitude loop closed (a second run with 50 uA more tail current) |
 | VCO tail bias | VCO phase | short-circuit noise current of everything on the tail gate (amplitude loop, bias block) by .noise, with the gate and the nodes that the tank's swing moves held at their running voltages, through the closed-loop response from a 10 fC kick on the tail gate (against the unkicked run) |

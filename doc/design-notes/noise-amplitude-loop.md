@@ -30,7 +30,8 @@ replica input, so at rest the pair is unbalanced. The tail bias share then moves
 0.18 ps with the amplifier's mirror node held as well (the first clamp order, run from the working
 tree before that commit). A small-signal state of the running loop is needed, for example the
 detector's conductance averaged over the cycle, or a noise transient with seeded sources sized from
-.noise. The bench also takes about 8 CPU-minutes a corner.
+.noise. The ISF's fit residual also rose from about 3 % to 15 % at tt, since each kick now moves
+the amplitude loop too, and the bench takes about 8 CPU-minutes a corner.
 
 At the other corners the bench stops (`signoff sim benches/noise.toml noise --corner C`, commit
 21645c5). At ss the frequency deviation after the gate kick is still 0.1 MHz and moving 30 ns after
