@@ -398,6 +398,9 @@ def main():
         sim.figure("tail_ps", tail * 1e12)
     at_lock = runs[-1]
     sim.figure("t_ap_ps", t_ap * 1e12)
+    if not 0 < t_ap < REF_PERIOD / 4:
+        raise measure.MeasureError(f"t_ap of {t_ap * 1e12:.0f} ps is not a delay within the first quarter of the "
+                                   "reference period, so no phase error can be measured against it")
     sim.figure("band", band)
     sim.figure("vtune_preset_v", vtune)
     sim.figure("f_open_ghz", at_lock["f"] / 1e9)
