@@ -217,6 +217,14 @@ WIDE_ERRORS = np.concatenate((np.arange(200e-12, 440e-12, 60e-12), np.arange(440
 PASSED = {"narrow": (0.5e-9, 1.0e-9), "wide": (1.5e-9, 1.9e-9)}   # within a quarter period
 
 
+class BelowSweep(measure.MeasureError):
+    """A zone shorter than the smallest error swept; BOUND is that error, the zone's upper bound."""
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 def zone_edge(rows, zone, sign):
     """Smallest error of one sign that gives a pulse on its own output, with every larger one too."""
     own, other = (1, 2) if sign > 0 else (2, 1)
@@ -225,7 +233,7 @@ def zone_edge(rows, zone, sign):
     if wrong:
         raise measure.MeasureError(f"{zone} zone: pulse on the wrong output at {wrong[0] * 1e12:.0f} ps")
     if points[0][1]:
-        raise measure.MeasureError(f"{zone} zone: pulse at the smallest error swept, {points[0][0] * 1e12:.0f} ps")
+        raise BelowSweep(f"{zone} zone: pulse at the smallest error swept, {points[0][0] * 1e12:.0f} ps", points[0][0])
     if not points[-1][1]:
         raise measure.MeasureError(f"{zone} zone: no pulse up to {points[-1][0] * 1e12:.0f} ps")
     last_silent = max(index for index, (_, pulsed) in enumerate(points) if not pulsed)
@@ -255,13 +263,30 @@ def zones(run, report, skew_s):
     result = {}
     for zone, part in (("narrow", narrow), ("wide", wide)):
         measured = [rows[k] for k in part]
-        edges = [zone_edge(measured, zone, sign) for sign in (1, -1)]
+        edges, below = [], None
+        for sign in (1, -1):
+            try:
+                edges.append(zone_edge(measured, zone, sign))
+            except BelowSweep as error:
+                if zone == "narrow":
+                    raise
+                edges.append(error.bound)
+                below = error
         result[zone] = max(edges) if zone == "narrow" else min(edges)
+        if below:
+            # the wide zone is at most the smallest error swept, so the margin is at most the one
+            # printed; only a margin that fails even so is printed
+            bound = result["wide"] - (result["narrow"] + 1 / F_VCO_MIN / 2 + STATIC_ERROR + ZONE_MARGIN)
+            if bound >= 0:
+                raise below
+            print(f"{below}: dz_wide_ns and dz_wide_margin_ns are upper bounds", file=sys.stderr)
         report(f"dz_{zone}_ns", result[zone] * 1e9)
         passed = [row for row in measured if abs(row[0]) >= result[zone] + 100e-12]
-        report(f"{zone}_loss_ps", max(abs(row[0]) - row[1] - row[2] for row in passed) * 1e12)
+        if passed:
+            report(f"{zone}_loss_ps", max(abs(row[0]) - row[1] - row[2] for row in passed) * 1e12)
         silent = [row[3] for row in measured if row[1] == 0 and row[2] == 0]
-        report(f"{zone}_silent_fc", max(silent, key=abs) * 1e15)
+        if silent:
+            report(f"{zone}_silent_fc", max(silent, key=abs) * 1e15)
         result[f"{zone}_widths"] = [(row[0], row[1], row[2]) for row in sorted(measured)]
         for row in sorted(measured):
             print(f"{zone} error {row[0] * 1e12:8.1f} ps: up {row[1] * 1e12:7.1f} dn {row[2] * 1e12:7.1f} ps"

@@ -45,8 +45,9 @@ def test_zone_edge_fails_on_the_wrong_output():
 
 
 def test_zone_edge_fails_outside_the_sweep():
-    with pytest.raises(MeasureError, match="smallest error"):
+    with pytest.raises(pfd.BelowSweep, match="smallest error") as caught:
         pfd.zone_edge(sweep(10 * PS, 10 * PS, np.arange(50, 250, 10) * PS), "narrow", 1)
+    assert caught.value.bound == pytest.approx(50 * PS)
     with pytest.raises(MeasureError, match="no pulse"):
         pfd.zone_edge(sweep(900 * PS, 900 * PS, np.arange(50, 250, 10) * PS), "narrow", -1)
 
