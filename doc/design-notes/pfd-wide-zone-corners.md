@@ -20,4 +20,5 @@ upper limit; the sequencer's hand-over only needs the zone to cover the SSPD's p
 ## Run that shows it
 `signoff sim signoff/kettle.toml pfd --corner C --samples 0`, figures dz_wide_ns and
 dz_wide_margin_ns at each corner (datasheet rows of the pfd bench). The planted slip
-tests/faults/pfd_wide_delay_short.patch (wide tap on the second stage) fails the margin row.
+of the wide tap on the second stage (the project's wide-delay fault) fails the margin row: on a
+copy at ff the wide zone read at most 0.211 ns and the margin at most -0.148 ns.
