@@ -6,7 +6,7 @@ from math import pi
 import numpy as np
 
 from kettle import junction, measure, netlist, sim
-from kettle.aperture import BIAS_LOADS, aperture, check_spread
+from kettle.aperture import check_spread, measure_aperture
 from kettle.stimulus import ADC_LOAD, REF_FREQUENCY, REF_PERIOD, reference
 
 N = 32
@@ -309,7 +309,7 @@ def shared_aperture(context, run, check):
     """t_ap once for each bench process and corner: two fit calls of the model bench share it."""
     key = (str(context.folder), context.corner, check)
     if key not in APERTURES:
-        APERTURES[key] = aperture(context, run.sim, check)
+        APERTURES[key] = measure_aperture(context, run.sim, check)
     return APERTURES[key]
 
 

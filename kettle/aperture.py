@@ -156,7 +156,12 @@ def measure_placements(t, source, held, plan, edges, switch_off):
     return found
 
 
-def aperture(context, simulate=None, check=True):
+def aperture(context):
+    """t_ap in seconds from the first placement, for benches that need no spread."""
+    return measure_aperture(context, check=False)[0]
+
+
+def measure_aperture(context, simulate=None, check=True):
     """(t_ap, placement spread, switch-off edge), seconds; mismatch off so that every sample shares it.
 
     t_ap comes from the first placement; with CHECK the second is run too and the spread is their

@@ -94,7 +94,7 @@ nothing imports them.
 | Bench | What runs | Figures |
 |---|---|---|
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divider, output buffer with 100 fF a side, SSPD with a running reference, bias), 16 bands at VTUNE 0.35 and 1.35 V, then a band change 7 to 8 | f_lo_ghz, f_hi_ghz, overlap_pct, stress_v, band_settle_ns |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point (band and VTUNE at which the loaded VCO runs at 32 x 122.5 MHz): aperture ramps placed from the measured switch-off edge, phase walk, on-resistance, closed sub-sampling loop from lock; `lock_point()` and `fit()` serve the model bench | t_ap_ps, t_ap_spread_ps, lock_band, lock_vtune_v, static_error_ps, kss_ua_per_rad, window_ps, track_ps, input_mean_v, input_min_v, input_mean_error_v, ron_spread_pct, spur_dbc, stress_v, junction_fwd_v |
 | `loop` (`benches/loop.py`) | the whole PLL on transistors (`ks_pll`), from the preset lock state with a 50 ps phase error | residual_ps, pfd_pulses, power_mw, out_swing_mv, stress_v |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
@@ -112,8 +112,10 @@ on a REFCK edge. residual_ps is the largest phase error over the last 10 referen
 counts UP and DN pulses over the last 20.
 
 CPU time of one run, measured here with `signoff sim` at tt (one ngspice thread each): `vco` about 4
-minutes; `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron under 1, closed loop
-3) and about 8 minutes a mismatch sample; `loop` about 19 minutes (aperture 1, four lean open-loop
+minutes; `sspd` 16 minutes nominal at tt with the machine loaded by seven other runs (switch-off edge
+0.8, aperture 3.3, band search 1.3, lock VTUNE 0.9, walk 5, Ron under 0.1, closed loop 4.8), against
+the 8 aimed at; a mismatch sample runs only the aperture's first placement, the lock search and the
+walk, and was not timed here; `loop` about 19 minutes (aperture 1, four lean open-loop
 runs 4, closed run 824 s). The slow corner runs longer. A whole `signoff run` on 8 cores is about an
 hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the sspd bench.
 
