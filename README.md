@@ -99,7 +99,7 @@ and fails on a latch or an unmapped cell.
 | Bench | What runs | Figures |
 |---|---|---|
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divider, output buffer with 100 fF a side, SSPD with a running reference, bias), 16 bands at VTUNE 0.35 and 1.35 V, then a band change 7 to 8 | f_lo_ghz, f_hi_ghz, overlap_pct, stress_v, band_settle_ns |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point (band and VTUNE at which the loaded VCO runs at 32 x 122.5 MHz): aperture ramps placed from the measured switch-off edge, phase walk, on-resistance, closed sub-sampling loop from lock; `lock_point()` and `fit()` serve the model bench | t_ap_ps, t_ap_spread_ps, lock_band, lock_vtune_v, static_error_ps, kss_ua_per_rad, window_ps, track_ps, input_mean_v, input_min_v, input_mean_error_v, ron_spread_pct, spur_dbc, stress_v, junction_fwd_v |
 | `logic` (`benches/logic.py`) | the control logic (`rtl/`) in Icarus, driven by cocotb from the model's plant at each corner's fitted parameters: cold starts, divider offsets, band targets, loss of lock, registers, reset in mid-search, references out of range; then the reset test | cases, failures, calfail_flagged, reset_unknown |
 | `loop` (`benches/loop.py`) | from the lock state with a 50 ps phase error: ten cycles of the whole PLL on transistors (`ks_pll`), and the settling run with the VCO and dividers fitted as sources | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
 | `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of the committed model set, then the jitter estimate through the model (the model bench calls the same `sources()` at its own fit) | jitter_ps and each source's share, vco_pn_1mhz_dbc, sampler_ktc_uv, refbuf_jitter_fs, pushing_mhz_per_ma |
@@ -130,10 +130,11 @@ fit that the model needs is missing, an open-loop search on the PLL without its 
 stress_v is the larger of the two runs' figures.
 
 CPU time of one run, measured here with `signoff sim` at tt (one ngspice thread each): `vco` about 4
-minutes; `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron under 1, closed loop
-3) and about 8 minutes a mismatch sample. The `loop` bench took 39 minutes at tt beside six other
-simulations (the filter fit, t_ap, four open-loop runs, a 388 s check run and a 1293 s settling run);
-the whole closed run would take about 33 minutes alone. The slow corner runs longer. A whole `signoff run` on 8 cores is about an
+minutes; `sspd` 16 minutes nominal at tt with the machine loaded by seven other runs (switch-off edge
+0.8, aperture 3.3, band search 1.3, lock VTUNE 0.9, walk 5, Ron under 0.1, closed loop 4.8), against
+the 8 aimed at; a mismatch sample runs only the aperture's first placement, the lock search and the
+walk, and was not timed here; `loop` about 19 minutes (aperture 1, four lean open-loop
+runs 4, closed run 824 s). The slow corner runs longer. A whole `signoff run` on 8 cores is about an
 hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the sspd bench.
 
 ## Jitter estimate
