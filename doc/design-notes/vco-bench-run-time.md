@@ -25,11 +25,11 @@ its amplitude has settled.
   the three VTUNEs that the model asks for.
 
 Run time with `signoff sim signoff/kettle.toml vco --corner C --samples 0` on commit 0a52df3, with
-the 8 cores loaded by other runs (load average near 8): 11.1 min at tt and 10.8 min at ss (about
+the 8 cores loaded by other runs (load average near 8): 11.1 min at tt, 10.8 min at ss and 14.1 min at ff (about
 10.5 CPU-minutes each), against 22 minutes alone and 28 loaded before. The 5-minute target is not
 met: each point is bound by the reference period (8.2 ns) and the SSPD's cost, and the long run,
-saving every vector for the stress check, takes about 2.5 minutes. The bench's `minutes` is 35,
-three times the loaded time. fit() (48 points) takes about 3 minutes more.
+saving every vector for the stress check, takes about 2.5 minutes. The bench's `minutes` is 45,
+three times the longest loaded run (14.1 min at ff). fit() (48 points) takes about 3 minutes more.
 
 ## Left open
 A warm-started point still carries some of the amplitude loop's transient, so its frequency reads
