@@ -18,9 +18,19 @@ The amplitude follows the ladder ratio (res_high_po against res_high_po) and VDD
 bias current. The NMOS pair of the core is standard Vt, which lifts the tank's common mode by about
 55 mV (see the note on the tank common mode).
 
-Measured on the schematic with the vco bench (`signoff sim signoff/kettle.toml vco`), the held
-amplitude and its settling are in the README's VCO table; the loop settles with the band change
-(band_settle_ns) in about 40 ns at tt.
+Held differential peak amplitude, vco bench on the schematic, commit 0a52df3 (bands 0 and 15 at
+VTUNE = 0.85 V, each at the end of its part of the band-change run):
+
+| Corner | VDD | Band 0 | Band 15 | Amplitude / VDD, band 0 |
+|---|---|---|---|---|
+| tt, 27 C | 1.80 V | 0.930 V | 0.920 V | 0.517 |
+| ss, 125 C, R and C high | 1.71 V | 0.896 V | 0.858 V | 0.524 |
+| ff, -40 C, R and C low | 1.89 V | 0.977 V | 0.978 V | 0.517 |
+
+A change of every bank bit settles to 1 MHz in 45 ns (tt), 50 ns (ss) and 41 ns (ff). At ss the
+oscillation stops for about 20 ns after the change from band 0 to band 15: band 15 needs about
+twice band 0's tail current, and the tail gate slews at about 12 V/us. The search's windows
+(16 clk and more) are longer than that.
 
 ## Left open
 The amplitude follows VDD (the reference is a ladder ratio), so the corners at 1.71 V and 1.89 V

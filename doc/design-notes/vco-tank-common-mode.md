@@ -9,5 +9,6 @@ reached 0.05 V at band 0, tt.
 
 ## Fix
 The NMOS pair is standard Vt (nfet_01v8, same size), which lifts the common mode by about 55 mV, and
-the amplitude is held at about 1.0 V. At tt the tank's lowest point is now 0.10 V in band 0 and
-0.19 V in band 15 (tank_min_v of the vco bench).
+the amplitude is held at about 0.93 V at tt. The tank's lowest point over bands 0 and 15 (tank_min_v
+of the vco bench, commit 0a52df3) is 0.128 V at tt, 0.176 V at ss and 0.079 V at ff, always in
+band 0.
