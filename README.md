@@ -50,23 +50,31 @@ row's over the corners shown; open rows and their reasons are in `signoff/pendin
 | switch_flatness | sspd.ron_spread_pct | <= 25 % | 10.8 | 8.0 | none | open: not printed at ff |
 | bandwidth_min, bandwidth_max, phase_margin | model.bw_mhz, model.pm_deg | 2-5 MHz, >= 55 deg | - | - | - | not built (model) |
 | lock_time | model.lock_time_us | <= 30 us | - | - | - | not built (model, logic) |
-| power | loop.power_mw | <= 36 mW, tt | 14.9 | | | met |
-| output_swing | loop.out_swing_mv | >= 400 mV | 966 | 842 | 939 | met |
+| power | loop.power_mw (check run) | <= 36 mW, tt | 14.8 | | | met |
+| output_swing | loop.out_swing_mv (check run) | >= 400 mV | 967 | 843 | 940 | met |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.997 | 1.888 | 2.089 | open |
 | stress_sspd | sspd.stress_v | <= 1.98 V | 2.031 | 1.943 | none | open |
 | stress_blocks | model.stress_v | <= 1.98 V | - | - | - | not built (model) |
-| stress_loop | loop.stress_v | <= 1.98 V | 2.050 | 1.969 | 2.115 | open |
-| lock_typical | loop.residual_ps | <= 10 ps, tt | 2.6 | | | met |
-| lock_typical_pfd_silent | loop.pfd_pulses | 0, tt | 0 | | | met |
-| lock_every_corner | loop.residual_ps | <= 10 ps | 2.6 | 69.7 (t_ap not valid) | 112 | open: ss and ff |
-| pfd_silent | loop.pfd_pulses | 0 | 0 | 0 | 20 | open: ff |
-| model_agreement | loop.model_error_pct | <= 20 % | - | - | - | not built (model) |
+| stress_loop | loop.stress_v (both runs) | <= 1.98 V | 1.981 | - | 2.065 | open: the SSPD's kick device |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 8.0 | | | met |
+| lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 8.0 | - (t_ap not valid) | 3.2 | open: ss |
+| pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | - | 0 | open: ss |
+| model_agreement | loop.model_error_pct (settling run) | <= 20 % | - | - | - | open: the model's block fits are not all there |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.8 | - | 49.9 | open: ss |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | - | 49.5 | open: ss |
+| loop_check_count | loop.check_slips | 0 | 0 | - | 0 | open: ss |
+| loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | - | 0 | open: ss |
+| loop_check_correction | loop.check_correction | +1 | 1 | - | 1 | open: ss |
 | logic rows | logic.* | | - | | | not run: needs the model's fitted corners |
 | flow rows | flow.* | | - | | | not built |
 
-At tt the whole loop settles from the 50 ps preset error to -2.6 ps with the PFD silent, drawing 14.9 mW
-(`doc/lock_tt.png`). The open-loop gain measured on the way is K_ss = 3.5 uA/rad (sspd bench) and
-Kvco = 128 MHz/V at the lock point in band 7 (loop bench); `doc/tuning_tt.png` shows the 16 bands.
+The loop figures come from the loop bench's two runs at tt (commit 68612d7) and ff (commit f7b94c6),
+both from the schematic. At tt the settling run, with the VCO and dividers fitted as sources, goes from
+the 50 ps preset through zero in 19 cycles, undershoots to -13.4 ps and recovers slowly to -7.5 ps
+after 99 cycles, with the PFD silent (`doc/lock_tt.png`). The ten cycles on transistors hold the count,
+keep the PFD silent and correct the right way, drawing 14.8 mW. At ss the aperture run gives no valid
+t_ap, so no phase figure stands there. `doc/tuning_tt.png` shows the 16 bands.
 
 The two plots are drawn by `doc/plots.py` from the logs of those tt runs.
 
