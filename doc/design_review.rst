@@ -63,8 +63,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - Tank at common mode with a small kick, reference from its mean, dividers reset and released so that
        DIVCK lands on a REFCK edge, 50 ps preset error.
-     - ``loop`` bench: lock_typical and lock_typical_pfd_silent met at tt from the preset start (the FLL
-       pump is enabled once the first REFCK and DIVCK edges have cleared the PFD). stress_loop open.
+     - ``loop`` bench: preset_error_ps and check_preset_error_ps within 45-55 ps at tt and ff, with the PFD
+       cleared by DIVRST and the filter held at its level through the operating point. stress_loop open.
    * - DR-9
      - Unbiased bank switches: 2.45 V across the gate at ff, or junctions conducting.
      - High
@@ -75,7 +75,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The whole-loop transient and mismatch sweeps overrun a 30 minute CI.
      - Medium
      - CPU budget per bench, lean open-loop runs inside the loop bench, short mismatch walks.
-     - Bench times in the README. The loop's closed run takes about 14 minutes at tt.
+     - Bench times in the README. The whole closed run would take about 33 minutes at tt under CI's load,
+       so the loop bench makes the two-run fallback at every corner (39 minutes at tt, 42 at ff).
    * - R2-1
      - A constant-gm tail goes as 1/(mobility R^2): at cold with high R the tail falls to about half and
        the amplitude, K_ss and bandwidth fall with it, while the three sign-off corners hide it.
@@ -101,3 +102,25 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - t_ap is measured with mismatch switched off in every run of a corner, and each sample uses it.
      - ``kettle/aperture.py`` (nominal run); ``sspd`` bench samples.
+   * - R3-4
+     - The tt lock figure was read at 0.6 us, on the loop's slow tail.
+     - Medium
+     - The settling run lasts until the model's own transient is below 2 ps over 10 cycles and prints it
+       as tail_ps beside residual_ps.
+     - ``loop`` bench. Open until the model's block fits are all there; without them the run lasts 0.85 us.
+   * - R3-5
+     - The loop's start was searched on the same deck and landed at -76 ps at ff.
+     - Medium
+     - Band and VTUNE from ``model.loop.lock_state``, the PFD cleared by DIVRST, the preset error printed.
+     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: 49.4-49.9 ps at tt and ff.
+   * - R3-6
+     - The ff loop never acquired; the VCO ran 29 MHz away from the preset from the first cycle.
+     - High
+     - The filter started at half its .ic value after source stepping. It is now held at its level
+       through the operating point, and every run checks its start.
+     - Design note on the ff start. ``loop`` bench at ff: residual 3.2 ps, PFD silent.
+   * - RC-4
+     - A run until the transient is below 1 ps does not fit the time budget.
+     - Medium
+     - 2 ps limit, the two-run fallback at every corner.
+     - Design note on the loop run time.
