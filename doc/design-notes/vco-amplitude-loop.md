@@ -26,6 +26,12 @@ VTUNE = 0.85 V, each at the end of its part of the band-change run):
 | tt, 27 C | 1.80 V | 0.930 V | 0.920 V | 0.517 |
 | ss, 125 C, R and C high | 1.71 V | 0.896 V | 0.858 V | 0.524 |
 | ff, -40 C, R and C low | 1.89 V | 0.977 V | 0.978 V | 0.517 |
+| ss, -40 C, R and C high (crossing) | 1.71 V | 0.851 V | 0.843 V | 0.498 |
+| ff, 125 C, R and C low (crossing) | 1.71 V | 0.936 V | 0.902 V | 0.547 |
+
+Over the five runs the amplitude spans 0.843-0.978 V, +/-7.4 % about its centre, against the +/-5 %
+aimed at: +/-5 % of it is the supply, the rest is the detector against its replica at the two
+crossings (-3.8 % and +5.8 % per volt of VDD against tt).
 
 A change of every bank bit settles to 1 MHz in 45 ns (tt), 50 ns (ss) and 41 ns (ff). At ss the
 oscillation stops for about 20 ns after the change from band 0 to band 15: band 15 needs about
@@ -35,4 +41,5 @@ twice band 0's tail current, and the tail gate slews at about 12 V/us. The searc
 ## Left open
 The amplitude follows VDD (the reference is a ladder ratio), so the corners at 1.71 V and 1.89 V
 sit about -5 %/+5 % from tt by supply alone. A reference that does not follow VDD needs a bandgap,
-which this IP does not have.
+which this IP does not have. The crossing runs were made with `signoff sim signoff/kettle.toml vco
+--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`.
