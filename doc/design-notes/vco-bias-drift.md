@@ -10,6 +10,6 @@ sub-sampling bench's phase walk and the loop's preset both saw it: the walk's st
 
 ## Fix
 The varactor gate resistors are 7.5 kohm (about 2 % of the tank's Q) and the ladder is 10 kohm in
-all. On `benches/blocks/vco_tb.sp` at code 7 the drift after 40 ns of start-up is now 2.4 MHz and
+all. On the former VCO block bench at code 7 the drift after 40 ns of start-up is now 2.4 MHz and
 ends by about 100 ns, with a time constant near 25 ns. The loop bench starts its reference at
 42 ns and measures the open-loop frequency from 50 ns on.
