@@ -32,7 +32,9 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated with `signoff sim
-signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f; the CI run of
+signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f, except the sspd
+rows, which come from the circuits of commit ca1d448 (at ff the cells of that commit on commit 547b434,
+whose bench differs only in how the operating point is found); the CI run of
 `signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the model, the logic
 and its flow have no bench yet. Status is the row's over the corners shown; open rows and their reasons
 are in `signoff/pending`.
@@ -43,17 +45,17 @@ are in `signoff/pending`.
 | range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.279 | 4.118 | 4.423 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 61.3 | 58.9 | 64.5 | met |
 | jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | - | - | - | not built (model) |
-| spur | sspd.spur_dbc | <= -40 dBc | -45.2 | -43.9 | none | open: the sspd bench stops at ff |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.2 | -43.9 | none | stretch |
-| static_error | sspd.static_error_ps | <= 10 ps | 2.4 | 19.3 | 0.8 | open: ss, see pending |
+| spur | sspd.spur_dbc | <= -40 dBc | -47.3 | -44.9 | none | open: the sspd bench's closed loop starts off lock at ff |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -47.3 | -44.9 | none | stretch |
+| static_error | sspd.static_error_ps | <= 10 ps | 6.1 | 3.4 | 5.1 | open: follows the track length, see pending |
 | static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | - | - | - | not run here |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 10.8 | 8.0 | none | open: not printed at ff |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 17.2 | 16.2 | 18.4 | open: the ff run stops later |
 | bandwidth_min, bandwidth_max, phase_margin | model.bw_mhz, model.pm_deg | 2-5 MHz, >= 55 deg | - | - | - | not built (model) |
 | lock_time | model.lock_time_us | <= 30 us | - | - | - | not built (model, logic) |
 | power | loop.power_mw | <= 36 mW, tt | 14.9 | | | met |
 | output_swing | loop.out_swing_mv | >= 400 mV | 966 | 842 | 939 | met |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.997 | 1.888 | 2.089 | open |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 2.031 | 1.943 | none | open |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.978 | 1.924 | none | open: not printed at ff |
 | stress_blocks | model.stress_v | <= 1.98 V | - | - | - | not built (model) |
 | stress_loop | loop.stress_v | <= 1.98 V | 2.050 | 1.969 | 2.115 | open |
 | lock_typical | loop.residual_ps | <= 10 ps, tt | 2.6 | | | met |
