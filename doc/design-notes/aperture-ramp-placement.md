@@ -14,3 +14,7 @@ Not fixed. The crossings stay at 0.6 and 1.0 ns, on which the tt trim and the tt
 the ss figures that use t_ap are listed as not valid in signoff/pending (row aperture_ramps). The fix
 belongs with the switch-on charge step: once the held value no longer depends on the input at switch-on,
 the ramps can be placed per corner around a first estimate of t_ap.
+
+Later fixed in kettle/aperture.py: the ramps are placed from the switch-off edge measured at each
+corner, and two placements 0.3 ns apart agree within 0.5 ps at tt, ss and ff (see the SSPD aperture
+placement note).
