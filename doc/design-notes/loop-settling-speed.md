@@ -16,8 +16,10 @@ and then recovers slowly, from -13.4 ps at cycle 34 to -7.5 ps at cycle 98. That
 
 ## What it is not
 - The VCO's start-up drift. In the open-loop runs the frequency falls by about 4 MHz over the first
-  40 ns. After the first reference edge at 42 ns it moves by less than 1 MHz.
-- The filter's start, which is held and checked in both runs (see the note on the ff start).
+  40 ns after the kick. From then on, which is before the first reference edge near 50 ns, it moves
+  by less than 1 MHz.
+- The filter's start. At tt the operating point converges without source stepping, and both runs
+  start at the set VTUNE (see the note on the ff start).
 - Kvco. The fitted law gives 142 MHz/V at lock, and the same open-loop runs give 128-142 MHz/V.
 
 ## Where the difference lies
@@ -26,8 +28,9 @@ and 2.2 mV in the transistor check run and by 3.1 and 2.5 mV in the settling run
 In the check run VCTRL rose by 9.5 mV over the first ten cycles. At 128-142 MHz/V that is
 1.2-1.3 MHz. The phase error's slope went from +0.3 ps a cycle over cycles 0-3 to -0.75 ps a cycle
 over cycles 8-10, which is a change of 0.5 MHz. The transistor VCO follows less than half of the
-VCTRL change on this time scale, while the fitted VCO follows all of it. VTUNE itself cannot be read from these logs, because it is printed at the
-reference edges, which sample its ripple at twice the VCO frequency at a fixed phase.
+VCTRL change on this time scale, while the fitted VCO follows all of it. VTUNE itself cannot be read
+from these logs, because it is printed at the reference edges, which sample its ripple at twice the
+VCO frequency at a fixed phase.
 
 ## Status
 Open. The fitted VCO is static, so f follows VTUNE at once. The transistor VCO may answer VTUNE

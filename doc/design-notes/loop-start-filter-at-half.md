@@ -22,9 +22,9 @@ phase errors at the first three edges are -75.6, -15.2 and +45.6 ps, as in the r
 the errors are +49.6, +50.7 and +51.3 ps.
 
 ## Fix
-KLU alone is not a fix. With the PFD cleared by RST and FLLEN high from the start, the ff check deck
-again needed source stepping under KLU, and its filter started at 0.0755 V. The loop bench no longer
-uses `.ic` on the filter. A behavioural current `i = time > 0 ? 0 : v(node) - level` on each filter
+KLU alone does not fix it. With the PFD cleared by RST and FLLEN high from the start, the ff check
+deck again needed source stepping under KLU, and its filter started at 0.0755 V. The loop bench
+therefore no longer uses `.ic` on the filter. A behavioural current `i = time > 0 ? 0 : v(node) - level` on each filter
 node (VCTRL, the C1 node and VTUNE) holds it at its level while the operating point is solved, and
 it lets go at the first time step. Source stepping does not scale it. On the same ff deck, whose
 operating point now needs source stepping and then ngspice's transient operating point, the three
