@@ -20,21 +20,24 @@ and then recovers slowly, from -13.4 ps at cycle 34 to -7.5 ps at cycle 98. That
   by less than 1 MHz.
 - The filter's start. At tt the operating point converges without source stepping, and both runs
   start at the set VTUNE (see the note on the ff start).
-- Kvco. The fitted law gives 142 MHz/V at lock, and the same open-loop runs give 128-142 MHz/V.
+- Kvco. The fitted law gives 142 MHz/V at lock, and the open-loop runs give 128-142 MHz/V.
 
 ## Where the difference lies
-The pump is not the difference. Over the first two cycles at the same 50 ps error, VCTRL rose by 2.6
-and 2.2 mV in the transistor check run and by 3.1 and 2.5 mV in the settling run. The VCO is.
-In the check run VCTRL rose by 9.5 mV over the first ten cycles. At 128-142 MHz/V that is
-1.2-1.3 MHz. The phase error's slope went from +0.3 ps a cycle over cycles 0-3 to -0.75 ps a cycle
-over cycles 8-10, which is a change of 0.5 MHz. The transistor VCO follows less than half of the
-VCTRL change on this time scale, while the fitted VCO follows all of it. VTUNE itself cannot be read
-from these logs, because it is printed at the reference edges, which sample its ripple at twice the
-VCO frequency at a fixed phase.
+Not in the VCO's response to VTUNE. A step of 10 uA into VCTRL of the open transistor PLL at tt
+(lean deck at band 7, 0.8996 V, 160 ns, filter held through the operating point) moved the 5 ns
+averages of VTUNE and of the frequency together. VTUNE rose by 32 mV and the VCO by 4.0 MHz within
+20 ns, and by 63 mV and 8.1 MHz within 95 ns. That is 127-129 MHz/V, the static Kvco, with no slow
+part. At rest the mean of VTUNE sits within 1 mV of VCTRL. The 30-40 mV offsets that the logs show
+at the reference edges are VTUNE's ripple at twice the VCO frequency, sampled at a fixed phase.
+
+So the difference lies in the charge that the pump delivers for a given phase error, which the
+fitted tank drives harder than the transistor tank does. Over the first two cycles VCTRL at the
+reference edges rose by 2.6 and 2.2 mV in the check run and by 3.1 and 2.5 mV in the settling run.
+In the check run the rise then fell to about 0.3 mV a cycle (2.8 uA into C1) while the error stayed
+near 48 ps, where K_ss of 3.5 uA/rad would give 4.3 uA.
 
 ## Status
-Open. The fitted VCO is static, so f follows VTUNE at once. The transistor VCO may answer VTUNE
-through a slower path, for example the varactor gates' bias network (7.5 kOhm, 1.2 pF) or the tail
-bias filter. The next run is a VTUNE step on the vco bench's tank, read as frequency against time,
-and the fit then needs that response. Until the VCO's dynamic response is in the fit,
+Open. The next run puts an ammeter between the pumps and VCTRL in both decks and compares the charge
+per cycle at the same phase error. The likely places are the sampler's pull on the real tank during
+tracking and the tank's waveform near its crossings, neither of which the fitted sine has. Until the VCO's dynamic response is in the fit,
 model_agreement is judged against a VCO that may be faster than the transistors.
