@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff crossings model-fit logic rtl-synth clean
+.PHONY: setup loop test pytest signoff crossings model-fit logic rtl-synth phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -54,16 +54,23 @@ logic:
 	signoff sim signoff/kettle.toml logic --corner tt
 
 # Synthesis check of the control logic (no latches, every cell mapped); the netlist stays in build/
+# read_slang turns a latch written in always_comb into a logic loop, which check -assert reports.
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 rtl-synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
 	    read_slang $(wildcard rtl/*.sv) --top ks_logic; synth -top ks_logic -flatten; \
-	    select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
+	    check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
 	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
 	    select -assert-none t:\$$_*; check -assert; stat -liberty $(LIBERTY); \
 	    write_verilog -noattr build/synth/ks_logic.v"
 	grep -A3 'Chip area' build/synth/yosys.log
+
+# Phase noise by source at ss: the noise bench at the lock point of model/corners/ss.json, then the plot
+phase-noise-plot:
+	signoff sim benches/noise.toml noise --corner ss --samples 0 --out build/noise-ss
+	$(PYTHON) doc/plot_phase_noise.py build/noise-ss/spec/noise/ss/noise_sources.json model/corners/ss.json \
+	    doc/phase_noise_ss.png
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """Loop model fitted to the blocks at one corner: bandwidth, margin, jitter and lock time (model bench)."""
 
 import importlib
+import json
 import sys
 import time
 
@@ -13,7 +14,7 @@ from model.params import LoopParams
 F_REFS = (120e6, 125e6)
 F_LOCK_REF = 122.5e6
 F_OUT = (3.84e9, 4.00e9)
-VTUNES = (0.35, 0.85, 1.35)
+VTUNES = (0.35, 0.6, 0.85, 1.1, 1.35)   # five points: Kvco at the lock ends comes from the curve's shape
 DIVIDER_OFFSETS = 4           # cold starts, spread over one VCO period
 
 # Starting values for the filter fit: the cell's drawn values
@@ -54,6 +55,21 @@ def fit_filter(context, vtune):
         raise measure.MeasureError(f"filter: {error}") from None
 
 
+def preset_ratio(context):
+    """VCTRL over VDD with PRESET high, from the operating point of ks_lpf."""
+    body = f"""vdd vdd 0 {{vdd}}
+vpreset preset 0 {{vdd}}
+xlpf vctrl vtune preset vdd 0 ks_lpf
+Cw_vtune vtune 0 20f $ wire estimate
+.op
+"""
+    waves = sim.run(context, "preset", body, saves=("v(vctrl)", "v(xlpf.nc1)"))
+    vctrl, node = float(np.real(waves["v(vctrl)"][0])), float(np.real(waves["v(xlpf.nc1)"][0]))
+    if abs(vctrl - node) > 1e-3:
+        raise measure.MeasureError(f"preset: VCTRL {vctrl:.4f} V and C1 {node:.4f} V differ")
+    return vctrl / context.vdd
+
+
 # BLOCK FITS OWNED BY THE OTHER BENCHES
 
 def block(name, function):
@@ -73,20 +89,42 @@ def worst_stress(*results):
 
 # JUDGED FIGURES
 
-def sweep(params):
+def sweep(params, missing):
     """bw_mhz and pm_deg for every band the search can pick, at both VTUNE ends and both reference ends."""
-    rows = []
+    ends = []
     for band, low, high in loop.bands_in_use(params, *F_OUT):
         for vtune in (low, high):
+            if vtune is None:
+                missing.append(f"bw_mhz, pm_deg: band {band} flattens out before a frequency it can be picked for")
+                continue
+            ends.append(vtune)
+            if not params.vtune_min <= vtune <= params.vtune_max:
+                print(f"band {band} locks at {vtune:.3f} V, outside the pumps' {params.vtune_min}-"
+                      f"{params.vtune_max} V", file=sys.stderr)
             for f_ref in F_REFS:
                 bw = loop.bandwidth_mhz(params, band, vtune, f_ref)
                 pm = loop.phase_margin_deg(params, band, vtune, f_ref)
                 sim.figure("bw_mhz", bw)
                 sim.figure("pm_deg", pm)
-                rows.append((band, vtune, f_ref, params.kvco(band, vtune), bw, pm))
                 print(f"band {band:2d} vtune {vtune:.3f} V fref {f_ref / 1e6:.1f} MHz: Kvco "
-                      f"{params.kvco(band, vtune) / 1e6:.1f} MHz/V, bw {bw:.2f} MHz, pm {pm:.1f} deg", file=sys.stderr)
-    return rows
+                      f"{params.kvco(band, vtune) / 1e6:.1f} MHz/V, K_ss {params.kss(vtune, band) * 1e6:.2f} uA/rad, "
+                      f"bw {bw:.2f} MHz, pm {pm:.1f} deg", file=sys.stderr)
+    if ends:
+        sim.figure("vtune_end_low_v", min(ends))
+        sim.figure("vtune_end_high_v", max(ends))
+
+
+def keep(context, name, result):
+    """A block fit as JSON in the run folder, for reading after the run."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple)):
+            return [plain(item) for item in value]
+        if isinstance(value, (np.floating, np.integer)):
+            return value.item()
+        return value
+    (context.folder / f"fit_{name}.json").write_text(json.dumps(plain(result), indent=1) + "\n")
 
 
 def fit(context):
@@ -105,18 +143,12 @@ def fit(context):
     sim.figure("r3_kohm", values["r3"] / 1e3)
     sim.figure("c3_pf", values["c3"] * 1e12)
     print(f"filter fit within {misfit * 100:.2f} % of the AC run ({time.monotonic() - began:.0f} s)", file=sys.stderr)
-
-    # oscillator bands
-    vco = block("vco", "fit")(context, vtunes=VTUNES)
-    stress.append(vco["stress"])
-    bands, amplitudes = {}, {}
-    for (band, vtune), f_hz in vco["f_hz"].items():
-        bands.setdefault(band, []).append((vtune, f_hz))
-        amplitudes.setdefault(band, []).append((vtune, vco["amplitude_v"][band, vtune]))
-    print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+    ratio = preset_ratio(context)
+    sim.figure("preset_v", ratio * context.vdd)
 
     # frequency loop
     pfd = block("pfd", "fit")(context)
+    keep(context, "pfd", pfd)
     stress.append(pfd["stress"])
     for name in ("dz_narrow_s", "dz_wide_s"):
         sim.figure(name.replace("_s", "_ps"), pfd[name] * 1e12)
@@ -124,18 +156,35 @@ def fit(context):
     sim.figure("icp_dn_ua", pfd["icp_dn_a"] * 1e6)
     print(f"pfd fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
 
+    # oscillator bands
+    vco = block("vco", "fit")(context, vtunes=VTUNES)
+    keep(context, "vco", vco)
+    stress.append(vco["stress"])
+    bands, amplitudes = {}, {}
+    for (band, vtune), f_hz in vco["f_hz"].items():
+        bands.setdefault(band, []).append((vtune, f_hz))
+        amplitudes.setdefault(band, []).append((vtune, vco["amplitude_v"][band, vtune]))
+    print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+
     # sub-sampling pump at the lock band, at both VTUNE ends the search can leave there
     lock_band, lock_vtune = block("sspd", "lock_point")(context)
     sketch = LoopParams(f_ref=F_LOCK_REF, n=32, bands=bands, kss_a_per_rad={0.85: 1.0}, static_offset_s=0.0,
                         t_ap_s=0.0, window_s=1e-10, t_pump_s=1e-10, icp_up_a=pfd["icp_up_a"],
                         icp_dn_a=pfd["icp_dn_a"], dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"],
-                        vdd=context.vdd, corner=context.corner, **values)
+                        vdd=context.vdd, preset_ratio=ratio, corner=context.corner, **values)
     ends = {band: (low, high) for band, low, high in loop.bands_in_use(sketch, *F_OUT)}
     if lock_band not in ends:
-        raise measure.MeasureError(f"the lock point's band {lock_band} is not one the search picks "
-                                   f"({sorted(ends)})")
+        model_band, model_vtune = loop.lock_state(sketch, F_LOCK_REF)
+        print(f"the sspd bench's lock band {lock_band} is not one the search picks from the preset "
+              f"({sorted(ends)}); K_ss is fitted in the model's lock band {model_band}", file=sys.stderr)
+        lock_band, lock_vtune = model_band, model_vtune
     fit_sspd = block("sspd", "fit")
-    sspd = {vtune: fit_sspd(context, lock_band, vtune) for vtune in ends[lock_band]}
+    if None in ends[lock_band]:
+        raise measure.MeasureError(f"band {lock_band} flattens out before a frequency it can be picked for")
+    sspd = {}
+    for vtune in ends[lock_band]:
+        sspd[vtune] = fit_sspd(context, lock_band, vtune)
+        keep(context, f"sspd_{vtune:.3f}", sspd[vtune])
     stress += [result["stress"] for result in sspd.values()]
     for vtune, result in sspd.items():
         print(f"sspd at band {lock_band}, {vtune:.3f} V: K_ss {result['kss_a_per_rad'] * 1e6:.3f} uA/rad, "
@@ -156,7 +205,8 @@ def fit(context):
                         static_offset_s=at_lock("static_offset_s"), t_ap_s=at_lock("t_ap_s"), window_s=window,
                         t_pump_s=t_pump, icp_up_a=pfd["icp_up_a"], icp_dn_a=pfd["icp_dn_a"],
                         dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"], vdd=context.vdd,
-                        corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
+                        preset_ratio=ratio, corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
+                        pfd_widths=pfd.get("widths", {}),
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
                         extra={"lock_point": [lock_band, lock_vtune]}, **values)
     params.to_json(context.folder / "fit.json")
@@ -182,7 +232,7 @@ def main():
           f"{model_vtune:.3f} V", file=sys.stderr)
 
     # loop dynamics over every band in use
-    sweep(params)
+    sweep(params, missing)
     sim.figure("stress_v", worst[0])
     print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}", file=sys.stderr)
 

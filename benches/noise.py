@@ -13,9 +13,12 @@ from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 
 BOLTZMANN = 1.380649e-23
 STEP = 2.5e-12                  # 100 steps a VCO cycle
-SETTLED = 8e-9                  # tank settled after the start kick
+SETTLED = 4e-9                  # the start kick brings the tank to full swing by 2 ns
 PUSH_TAIL = 50e-6               # about 1.5 % of the tail current
-KICK_START = 15.6e-9
+KICK_START = 8e-9               # end of the settled window; the tail gate kick comes here
+GATE_END = 38e-9                # the tail gate's kick response is read up to here, then the ISF kicks
+GATE_KICK = 10e-15              # about 50 uA of tail current for a few ns
+GATE_DECAY = 0.1                # the response's last 3 ns must be under this share of its peak
 KICKS = 20
 KICK_SPACING = 2.8e-9           # plus a random part of a period, so the kicks land at spread phases
 KICK_PEAK = 16e-3               # triangle of 5 ps a side: 80 fC, about 25 mrad at the ISF's peak
@@ -25,16 +28,17 @@ AFTER_KICK = 1.8e-9             # the amplitude settles before the phase is read
 FIT_WINDOW = 0.8e-9
 NOMINAL_PERIOD = 1 / 3.92e9
 HARMONICS = 3
-PHASES = 12                     # bias points over one cycle for the device noise
+MAX_GAP = 0.35 * 2 * pi         # widest stretch of the cycle without a kick that the fit accepts
+PHASES = 24                     # bias points over one cycle for the device noise
 NOISE_GRID = "dec 10 1e3 1e11"
 FLICKER_AT = 1e4                # flicker coefficient read here
 WHITE_AT = 1e9                  # white level read here
 HOLD_AT = (1e8, 2e8)            # the hold node must read the same capacitance at both
 REF_START = 2e-9
+TAIL_GATE_MATCH = 0.03          # V, a node at rest against its mean while running
+CLAMP_ROUNDS = 12
 GRID = np.logspace(3, 8, 101)   # the sources' PSDs are given on this grid, Hz
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the FLL pump's mirror input"
-# Lock points of the previous VCO (band, VTUNE); the model bench passes the real one to sources()
-FALLBACK_POINT = {"tt": (7, 0.85), "ss": (3, 0.85), "ff": (9, 0.85)}
 
 
 # NETLIST READING
@@ -85,6 +89,22 @@ def vco_devices(context):
     if not feeding:
         raise measure.MeasureError(f"no device feeds the tail node {tail}")
     return tank, tail, feeding
+
+
+def gate_network(context, gate, tail):
+    """Nodes reached from the tail gate through MOS terminals, short of the supplies, tank and tail."""
+    devices = netlist.flatten(context.cells, "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco")
+    stop = {"0", "vdd", "vcop", "vcon", "vtune", tail}
+    found, frontier = {gate}, [gate]
+    while frontier:
+        node = frontier.pop()
+        for device in devices:
+            if node in device[1:]:
+                for other in device[1:]:
+                    if other not in found and other not in stop:
+                        found.add(other)
+                        frontier.append(other)
+    return sorted(found)
 
 
 def sampler_nodes(context):
@@ -140,7 +160,7 @@ ikick_start vcop vcon pulse(0 10m 0.5n 10p 10p 20p 1) $ starts the tank, 0.2 pC
 def kick_times(count=KICKS, seed=KICK_SEED):
     """Kick instants: a fixed spacing plus a seeded random part of a period, so they cover the cycle."""
     offsets = np.random.default_rng(seed).uniform(0, 1, count) * NOMINAL_PERIOD
-    return KICK_START + np.arange(count) * KICK_SPACING + offsets
+    return GATE_END + np.arange(count) * KICK_SPACING + offsets
 
 
 def kick_source(times, node="vcop"):
@@ -199,7 +219,7 @@ def isf_fourier(phases, values, harmonics=HARMONICS):
         raise measure.MeasureError("ISF samples hold nan or inf")
     wrapped = np.sort(phases % (2 * pi))
     gaps = np.diff(np.concatenate([wrapped, [wrapped[0] + 2 * pi]]))
-    if gaps.max() > 2 * pi / (harmonics + 1):
+    if gaps.max() > MAX_GAP:
         raise measure.MeasureError(f"the samples leave a gap of {gaps.max():.2f} rad in the cycle")
     columns = [np.ones_like(phases)]
     for n in range(1, harmonics + 1):
@@ -252,10 +272,11 @@ def at(frequency, values, f):
 
 # NGSPICE .NOISE
 
-def run_noise(context, name, body, analyses, minutes=10):
+def run_noise(context, name, body, analyses, nodes=(), minutes=10):
     """Run one .noise for each (output node, input source) in one session, on the default solver.
 
-    Returns (frequency, output noise in unit^2/Hz, gain from the input source) for each.
+    Returns (frequency, output noise in unit^2/Hz, gain from the input source) for each, then the
+    operating point's voltage at each of NODES.
     """
     folder = context.folder
     deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
@@ -264,8 +285,10 @@ def run_noise(context, name, body, analyses, minutes=10):
              ".param MC_MM_SWITCH=0", f'.include "{context.netlist}"', body, ".control",
              "set num_threads=1", "set filetype=binary"]
     lines += [f"noise v({output}) {source} {NOISE_GRID}" for output, source in analyses]
-    lines += [f"write {rawfile.name} " + " ".join(f"noise{2 * k + 1}.all" for k in range(len(analyses))),
-              ".endc", ".end"]
+    lines += [f"write {rawfile.name} " + " ".join(f"noise{2 * k + 1}.all" for k in range(len(analyses)))]
+    if nodes:
+        lines += ["op", f"write {name}_op.raw " + " ".join(f"v({node})" for node in nodes)]
+    lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
@@ -291,32 +314,84 @@ def run_noise(context, name, body, analyses, minutes=10):
         if not (np.all(np.isfinite(output)) and np.all(output > 0) and np.all(referred > 0)):
             raise measure.MeasureError(f"{name}: a noise spectrum holds nan, inf or zero")
         results.append((frequency, output, np.sqrt(output / referred)))
+    if nodes:
+        point = raw.read(folder / f"{name}_op.raw")
+        results.append([float(np.real(point[f"v({node})"])[0]) for node in nodes])
     return results
 
 
 # THE SOURCES
 
+def settled_frequency(run):
+    """Frequency before the first kick, once the tank's amplitude holds within 2 %."""
+    t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
+    early, late = (abs(diff[(t > start) & (t < start + 1e-9)]).max() for start in (SETTLED, KICK_START - 1.1e-9))
+    if abs(early / late - 1) > 0.02:
+        raise measure.MeasureError(f"tank not settled from {SETTLED:.3g} s: amplitude {early:.3f} V, then {late:.3f} V "
+                                   f"(the estimate does not cover a VCO whose amplitude loop settles slowly)")
+    return measure.frequency(t, diff, start=SETTLED, stop=KICK_START - KICK_EDGE, level=0.0)
+
+
+def tank_body(context, band, vtune, tail, extra="", tail_current=0.0):
+    return tank_deck(context, band, vtune, f"{extra}\niinjt 0 {tail} dc {tail_current:g}") + ".option klu\n"
+
+
+def pushed_tank(context, band, vtune, tail, probes):
+    """The tank up to the end of the settled window with more tail current: the pushing against the
+    kicked run (the frequency still drifts, alike in both), and the running bias of every node."""
+    body = tank_body(context, band, vtune, tail, tail_current=PUSH_TAIL)
+    waves = sim.run(context, "noise_push", body + f".tran {STEP:.3e} {KICK_START:.6e} 0 {STEP:.3e}\n", saves=probes)
+    return waves, settled_frequency(waves)
+
+
 def kicked_tank(context, band, vtune, tail, probes):
-    """The settled tank and then the charge kicks in one transient; the pushing from a second run, up to
-    the first kick, with more tail current (the tank's frequency still drifts, alike in both runs)."""
+    """The settled tank, unkicked up to GATE_END, then the charge kicks into VCOP, in one transient."""
     kicks = kick_times()
     stop = kicks[-1] + AFTER_KICK + FIT_WINDOW + 0.1e-9
-    extra = f"{kick_source(kicks)}\niinjt 0 {tail} dc 0"
-    body = tank_deck(context, band, vtune, extra) + ".option klu\n"
-    waves = sim.run(context, "isf", body + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n", saves=probes)
-    pushed = sim.run(context, "push", body.replace(f"iinjt 0 {tail} dc 0", f"iinjt 0 {tail} dc {PUSH_TAIL:g}") +
-                     f".tran {STEP:.3e} {KICK_START:.6e} 0 {STEP:.3e}\n", saves=("v(vcop)", "v(vcon)"))
-    frequencies = []
-    for run in (waves, pushed):
-        t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
-        early, late = (abs(diff[(t > start) & (t < start + 1e-9)]).max() for start in (SETTLED, KICK_START - 1.1e-9))
-        if abs(early / late - 1) > 0.02:
-            raise measure.MeasureError(f"tank not settled from {SETTLED:.3g} s: amplitude {early:.3f} V, then {late:.3f} V")
-        frequencies.append(measure.frequency(t, diff, start=SETTLED, stop=KICK_START - KICK_EDGE, level=0.0))
+    body = tank_body(context, band, vtune, tail, kick_source(kicks))
+    waves = sim.run(context, "noise_isf", body + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n", saves=probes)
+    f_vco = settled_frequency(waves)
     t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
     phases, isf = isf_from_kicks(t, diff, kicks, KICK_PEAK * KICK_EDGE)
-    seconds = waves["_seconds"] + pushed["_seconds"]
-    return waves, frequencies[0], (frequencies[1] - frequencies[0]) / PUSH_TAIL, phases, isf, seconds
+    return waves, f_vco, phases, isf
+
+
+def gate_response(context, band, vtune, tail, gate, reference, f_vco):
+    """Frequency response (Hz/A) from a current into the tail gate, with whatever drives the gate
+    closing its loop: a charge kick at KICK_START, its phase against the unkicked REFERENCE run."""
+    kick = (f"ikickg 0 {gate} pwl(0 0 {KICK_START - KICK_EDGE:.6e} 0 {KICK_START:.6e} {GATE_KICK / KICK_EDGE:g} "
+            f"{KICK_START + KICK_EDGE:.6e} 0)")
+    body = tank_body(context, band, vtune, tail, kick)
+    waves = sim.run(context, "noise_gate", body + f".tran {STEP:.3e} {GATE_END:.6e} 0 {STEP:.3e}\n",
+                    saves=("v(vcop)", "v(vcon)"))
+    window = []
+    for run in (reference, waves):
+        t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
+        rise = measure.crossings(t, diff, 0.0, "rise")
+        window.append(rise[(rise > KICK_START - 1e-9) & (rise < GATE_END - 0.2e-9)])
+    count = min(len(window[0]), len(window[1]))
+    if count < 20 or abs(window[0][0] - window[1][0]) > 0.25 / f_vco:
+        raise measure.MeasureError("tail gate kick: the two runs' crossings do not pair up")
+    times = window[0][:count]
+    phase = -2 * pi * f_vco * (window[1][:count] - times)
+    return kick_response(times, phase, KICK_START, GATE_KICK), waves["_seconds"], float(phase[-1])
+
+
+def kick_response(times, phase, kick, charge, freqs=GRID):
+    """Frequency response (Hz/A) on FREQS from the phase shift (rad) that a charge kick at KICK leaves at
+    TIMES: the Fourier transform of the frequency deviation, which must have died away by the end."""
+    times, phase = np.asarray(times, dtype=float), np.asarray(phase, dtype=float)
+    if times.shape != phase.shape or times.size < 20 or not np.all(np.diff(times) > 0):
+        raise measure.MeasureError("kick response: times and phase must be equal, rising and at least 20 long")
+    deviation = np.gradient(phase, times) / (2 * pi)
+    after = times > kick
+    peak = np.max(abs(deviation[after]))
+    late = np.max(abs(deviation[times > times[-1] - 3e-9]))
+    if not np.isfinite(peak) or peak == 0 or late > GATE_DECAY * peak:
+        raise measure.MeasureError(f"kick response: the frequency deviation has not died away by {times[-1]:.3g} s")
+    steps = np.gradient(times)
+    return np.array([np.sum(deviation[after] * steps[after] * np.exp(-2j * pi * f * (times[after] - kick)))
+                     for f in freqs]) / charge
 
 
 def tank_device_noise(context, waves, tank, feeding):
@@ -352,7 +427,7 @@ xcoilnoise coil_p coil_n 0 ks_coil
 hcoil1 coil_o coil_x vcoilp 0.5
 hcoil2 coil_x 0 vcoiln -0.5""")
     analyses.append(("coil_o", "vcoilp"))
-    spectra = run_noise(context, "devices", "\n".join(lines), analyses)
+    spectra = run_noise(context, "noise_devices", "\n".join(lines), analyses)
     return roles, spectra[:-1], spectra[-1]
 
 
@@ -389,14 +464,18 @@ def vco_noise(isf, f_vco, k_tail, roles, spectra, coil):
     return devices, folded / omega ** 2, k_tail ** 2 * tail_psd / GRID ** 2, tail_gm, per_device
 
 
-def rest_noise(context, band, vtune, hold, sampler_mean, bias_gate):
-    """.noise with the loop at rest: the tail devices' gate, the reference buffer's first stage, the
-    hold node's impedance, and the pump switched on (fed by its own bias block, and by a noiseless copy
-    of that bias current)."""
+def rest_body(context, band, vtune, hold, sampler_mean, gate, clamps):
+    """The loop at rest for .noise, the tail gate and CLAMPS held at their running voltages: the reference
+    at rest (its source noiseless), the pump switched on (fed by its own bias block, and by a noiseless
+    copy of that bias current)."""
     body = tank_deck(context, band, vtune).replace("ikick_start", "* ikick_start")
     body = body.replace("vrefsrc refsrc 0 dc 0", "vrefsrc refsrc 0 dc 0 ac 1")
     body = body.replace("rrefsrc refsrc refin 50", "rrefsrc refsrc refin 50 noisy=0")
-    body += f"""iin 0 ibvco dc 0 ac 1
+    held = "\n".join(f"vclamp{index} {node} 0 {volts:.5f}" for index, (node, volts) in enumerate(clamps.items()))
+    body += f"""{held}
+vclampg {gate[0]} 0 {gate[1]:.5f}
+hclampg gate_o 0 vclampg 1
+iin 0 ibvco dc 0 ac 1
 ihold 0 xsspd.{hold} dc 0 ac 1
 vhp hp_on 0 {sampler_mean:.5f}
 vhn hn_on 0 {sampler_mean:.5f} ac 1
@@ -414,8 +493,50 @@ xpumpb hp_on hn_on pump_on pump_on ibss_b vctrl_b vdd 0 ks_sscp
 voutb vctrl_b 0 {vtune}
 hpumpb pumpb_o 0 voutb 1
 """
-    return run_noise(context, "rest", body, [(bias_gate, "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
-                                             ("pumpa_o", "vhn"), ("pumpb_o", "vhn")])
+    return body
+
+
+def run_op(context, name, body, nodes, minutes=5):
+    """Node voltages at the DC operating point."""
+    folder = context.folder
+    deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
+    rawfile.unlink(missing_ok=True)
+    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"', ".param MC_MM_SWITCH=0",
+             f'.include "{context.netlist}"', body, ".control", "set num_threads=1", "set filetype=binary", "op"]
+    lines += [f"write {rawfile.name} " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=60 * minutes)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if sim.ERROR_LINE.search(line)]
+    if done.returncode != 0 or bad or not rawfile.exists():
+        raise sim.SimulationError(f"{name}: ngspice failed ({bad[0] if bad else 'no raw file'}); see {log}")
+    point = raw.read(rawfile)
+    return {node: float(np.real(point[f"v({node})"])[0]) for node in nodes}
+
+
+def running_clamps(context, band, vtune, hold, sampler_mean, gate, running):
+    """Nodes to hold so that the operating point is the running VCO's (the tank's swing is missing at
+    rest, so a detector on it, and what follows it, sits elsewhere). Each round holds the one node that
+    brings the others nearest their running means, until all are within TAIL_GATE_MATCH; holding a node
+    drops its own noise, so as few are held as will do."""
+    def deviations(clamps):
+        body = rest_body(context, band, vtune, hold, sampler_mean, gate, clamps)
+        point = run_op(context, "noise_op", body, list(running))
+        return {node: abs(point[node] - volts) for node, volts in running.items()
+                if node not in clamps and node != gate[0] and abs(point[node] - volts) > TAIL_GATE_MATCH}
+
+    clamps = {}
+    off = deviations(clamps)
+    for _ in range(CLAMP_ROUNDS):
+        if not off:
+            return clamps
+        trials = {node: deviations({**clamps, node: running[node]}) for node in off}
+        best = min(trials, key=lambda node: (len(trials[node]), sum(trials[node].values())))
+        clamps[best] = running[best]
+        off = trials[best]
+    raise measure.MeasureError(f"the operating point stays away from the running VCO after holding {sorted(clamps)}")
 
 
 def refbuf_slope(context):
@@ -431,7 +552,7 @@ Clog_ck cklog 0 5f $ logic clock input, estimate
 .option klu
 .tran 2e-12 {stop:.6e} 0 2e-12
 """
-    waves = sim.run(context, "refbuf", body, saves=("v(xref.a1)", "v(refck)"))
+    waves = sim.run(context, "noise_refbuf", body, saves=("v(xref.a1)", "v(refck)"))
     t, a1 = waves["time"], waves["v(xref.a1)"]
     rest = float(np.mean(a1[t < 0.9 * REF_START]))
     refck_rise = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
@@ -456,28 +577,43 @@ def sources(context, band, vtune):
     seconds = {}
     tank, tail, feeding = vco_devices(context)
     sampler_in, hold = sampler_nodes(context)
+    nodes = gate_network(context, feeding[0].g, tail)
     probes = sorted({f"v({node})" for device in tank + feeding for node in device[1:] if node != "0"}
                     | {"v(vcop)", "v(vcon)", f"v(xsspd.{sampler_in})"})
 
-    waves, f_vco, k_tail, phases, samples, seconds["isf"] = kicked_tank(context, band, vtune, tail, probes)
+    # the short run first: the running bias of every node of the VCO, and the pushing
+    pushed, f_pushed = pushed_tank(context, band, vtune, tail, sorted(set(probes) | {f"v({n})" for n in nodes}))
+    seconds["push"] = pushed["_seconds"]
+    settled = (pushed["time"] > SETTLED) & (pushed["time"] < KICK_START)
+    running = {node: float(np.mean(measure.node_voltage(pushed, node)[settled])) for node in nodes}
+    sampler_mean = float(np.mean(measure.node_voltage(pushed, f"xsspd.{sampler_in}")[settled]))
+    gate = (feeding[0].g, running[feeding[0].g])
+
+    # .noise with the loop at rest, the tail gate and any node that the swing moves held where they run
+    started = time.monotonic()
+    clamps = running_clamps(context, band, vtune, hold, sampler_mean, gate, running)
+    body = rest_body(context, band, vtune, hold, sampler_mean, gate, clamps)
+    gate_noise, a1, hold_z, pump_fed, pump_clean = run_noise(
+        context, "noise_rest", body, [("gate_o", "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
+                                      ("pumpa_o", "vhn"), ("pumpb_o", "vhn")])
+    seconds["rest"] = time.monotonic() - started
+
+    waves, f_vco, phases, samples = kicked_tank(context, band, vtune, tail, probes)
+    seconds["isf"] = waves["_seconds"]
+    k_tail = (f_pushed - f_vco) / PUSH_TAIL
     isf = isf_fourier(phases, samples)
     residual = float(np.std(samples - isf_eval(isf, phases)) / np.sqrt(np.mean(samples ** 2)))
     t = waves["time"]
-    settled = (t > SETTLED) & (t < KICK_START)
-    diff = (waves["v(vcop)"] - waves["v(vcon)"])[settled]
-    sampler_mean = float(np.mean(measure.node_voltage(waves, f"xsspd.{sampler_in}")[settled]))
+    diff = (waves["v(vcop)"] - waves["v(vcon)"])[(t > SETTLED) & (t < KICK_START)]
+
+    # the tail gate's current noise (its short-circuit current at the running bias) through the loop
+    gate_transfer, seconds["gate"], gate_phase = gate_response(context, band, vtune, tail, gate[0], waves, f_vco)
+    bias_psd = np.abs(gate_transfer) ** 2 * on_grid(gate_noise[0], gate_noise[1]) / GRID ** 2
 
     started = time.monotonic()
     roles, spectra, coil = tank_device_noise(context, waves, tank, feeding)
     devices, coil_psd, tail_psd, tail_gm, per_device = vco_noise(isf, f_vco, k_tail, roles, spectra, coil)
     seconds["devices"] = time.monotonic() - started
-
-    started = time.monotonic()
-    gate, a1, hold_z, pump_fed, pump_clean = rest_noise(context, band, vtune, hold, sampler_mean, feeding[0].g)
-    seconds["rest"] = time.monotonic() - started
-
-    # bias: noise on the tail devices' gate (bias block, the VCO's mirror and its filter) into tail current
-    bias_psd = (k_tail * tail_gm) ** 2 * on_grid(gate[0], gate[1]) / GRID ** 2
 
     caps = [1 / (2 * pi * f * at(hold_z[0], hold_z[2], f)) for f in HOLD_AT]
     if abs(caps[1] / caps[0] - 1) > 0.1:
@@ -506,7 +642,9 @@ def sources(context, band, vtune):
         "details": {
             "isf_rad_per_c": list(isf), "isf_fit_residual": residual, "kicks": len(phases),
             "kick_charge_c": KICK_PEAK * KICK_EDGE, "tank_amplitude_v": float(np.ptp(diff) / 2),
-            "k_tail_hz_per_a": k_tail, "tail_gm_a_per_v": tail_gm, "devices": per_device,
+            "k_tail_hz_per_a": k_tail, "tail_gm_a_per_v": tail_gm, "tail_gate_v": gate[1], "devices": per_device,
+            "held_at_rest": clamps, "gate_transfer_hz_per_a": [abs(gate_transfer[0]), abs(gate_transfer[-1])],
+            "gate_kick_phase_rad": gate_phase,
             "c_hold_f": c_hold, "sampler_input_v": sampler_mean, "gm_sscp_a_per_v": gm,
             "refbuf_a1_noise_v": a1_rms, "refbuf_a1_slope_v_per_s": slope, "seconds": seconds,
         },
@@ -516,19 +654,29 @@ def sources(context, band, vtune):
 # THE BENCH
 
 def main():
+    """Sources at the lock point of the committed model set for this corner, and the jitter estimate."""
     context = sim.Context()
-    band, vtune = FALLBACK_POINT.get(context.corner, (7, 0.85))
-    found = sources(context, band, vtune)
+    from model import loop, noise
+    from model.params import LoopParams
+    params = LoopParams.from_json(context.root / "model" / "corners" / f"{context.corner}.json")
+    band, vtune = loop.lock_state(params, params.f_ref)
+    print(f"lock point of model/corners/{context.corner}.json: band {band}, VTUNE {vtune:.3f} V", file=sys.stderr)
+    found = noise.sources(context, params, band, vtune)
     (context.folder / "noise_sources.json").write_text(json.dumps(found, indent=1))
     vco = sum(np.array(found[name]["psd"]) for name in ("vco_devices", "vco_coil", "vco_tail"))
     sim.figure("f_vco_ghz", found["f_vco_hz"] / 1e9)
     sim.figure("vco_pn_1mhz_dbc", 10 * np.log10(at(GRID, vco / 2, 1e6)))
     sim.figure("sampler_ktc_uv", np.sqrt(found["sampler"]["variance_v2"]) * 1e6)
     sim.figure("refbuf_jitter_fs", found["refbuf"]["jitter_s"] * 1e15)
+    sim.figure("pushing_mhz_per_ma", found["details"]["k_tail_hz_per_a"] / 1e9)
     for name in ("vco_devices", "vco_coil", "vco_tail", "bias_vco"):
         level = 10 * np.log10(at(GRID, np.array(found[name]["psd"]) / 2, 1e6))
-        print(f"{name}: L(1 MHz) {level:.1f} dBc/Hz", file=sys.stderr)
+        print(f"{name}: free-running L(1 MHz) {level:.1f} dBc/Hz", file=sys.stderr)
     print(json.dumps(found["details"], indent=1), file=sys.stderr)
+    rms, by_source = noise.jitter(params, band, vtune, found)
+    sim.figure("jitter_ps", rms * 1e12)
+    for name, value in sorted(by_source.items(), key=lambda item: -item[1]):
+        sim.figure(f"jitter_{name}_fs", value * 1e15)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ NEIGHBOUR_WINDOW = 128
 TAP_DIVIDE = 16
 
 # Thevenin resistance of the preset divider with its switches (ks_lpf)
-R_PRESET = 1.03e3
+R_PRESET = 1.0e3
 
 
 # FILTER
@@ -107,11 +107,12 @@ class Loop:
 
     # PFD
 
-    def pfd(self, f_start, dead_zone):
-        """UP and DN intervals in this cycle: UP set by REFCK at 0, DN by DIVCK, both cleared together.
+    def pfd(self, f_start, zone):
+        """UP and DN outputs in this cycle: UP set by REFCK at 0, DN by DIVCK, both cleared together.
 
         A DN left on at the cycle's end is cleared by the next REFCK, so its whole width is known here.
-        A pulse not longer than the dead zone is removed; a longer one passes whole.
+        A pulse within the selected zone is removed and a longer one passes, as wide as the PFD's
+        measured output for that error.
         """
         if not self.dividers_running:
             return [], [], []
@@ -140,13 +141,16 @@ class Loop:
         if self.up_on:
             up.append((up_start, self.period))
 
-        def passed(pulse):
-            on, off = pulse
-            # a pulse running on into the next cycle is already longer than any zone
-            return off - on > dead_zone or (off >= self.period and on <= 0)
-        up = [(max(on, 0.0), off) for on, off in up if passed((on, off))]
-        dn = [(on, off) for on, off in dn if passed((on, off))]
-        return up, dn, edges
+        outputs = {"up": [], "dn": []}
+        for side, pulses in (("up", up), ("dn", dn)):
+            for on, off in pulses:
+                if on < 0 or (side == "up" and off >= self.period):
+                    outputs[side].append((max(on, 0.0), off))   # a running pulse: longer than any zone
+                    continue
+                width = self.p.pfd_output(zone, off - on if side == "up" else on - off)
+                if width > 0:
+                    outputs[side].append((on, min(on + width, self.period)))
+        return outputs["up"], outputs["dn"], edges
 
     def divider_edges(self, f_start, divide):
         if not self.dividers_running:
@@ -166,14 +170,13 @@ class Loop:
 
     # THE STEP
 
-    def step(self, band, ssen=True, fllen=True, dead_zone=None, preset=False):
-        """Advance one reference period; return what the cycle did."""
+    def step(self, band, ssen=True, fllen=True, zone="wide", preset=False):
+        """Advance one reference period with the PFD's ZONE ("narrow" or "wide"); return what it did."""
         p, period = self.p, self.period
-        dead_zone = p.dz_wide_s if dead_zone is None else dead_zone
         f_start = p.f_vco(band, self.state[2])
         c_start = self.cycles_at_start()
 
-        up, dn, div_edges = self.pfd(f_start, dead_zone)
+        up, dn, div_edges = self.pfd(f_start, zone)
         pulses = []
         if fllen:
             pulses += [(on, off, p.icp_up_a) for on, off in up]
@@ -215,7 +218,7 @@ class Loop:
 
     def run(self, band, pulses, start, stop, preset):
         """Filter and VCO phase from START to STOP under the pulses."""
-        v_mid = self.p.vdd / 2
+        v_mid = self.p.v_preset
         for begin, end, current in segments(pulses, start, stop):
             duration = end - begin
             if duration <= 0:
@@ -289,7 +292,7 @@ def count(params, band, vtune, f_ref, window=NEIGHBOUR_WINDOW):
 def search(params, f_ref, vtune=None):
     """The band whose count at the preset VTUNE lies nearest the target: where the binary search and the
     walk to the neighbour that crosses the target end."""
-    vtune = params.vdd / 2 if vtune is None else vtune
+    vtune = params.v_preset if vtune is None else vtune
     target = 4 * NEIGHBOUR_WINDOW
     return min(sorted(params.bands), key=lambda band: abs(count(params, band, vtune, f_ref) - target))
 
@@ -302,8 +305,9 @@ def lock_state(params, f_ref):
 
 def bands_in_use(params, f_low=3.84e9, f_high=4.00e9):
     """Each band the search can pick for outputs F_LOW..F_HIGH, with the lowest and highest VTUNE it
-    can lock at: half a step to either neighbour plus one count of the last window from the preset."""
-    preset = params.vdd / 2
+    can lock at: half a step to either neighbour plus one count of the last window from the preset.
+    A VTUNE is None where the band's curve flattens out before that frequency."""
+    preset = params.v_preset
     bands = sorted(params.bands)
     at_preset = {band: params.f_vco(band, preset) for band in bands}
     count_error = 8 * (f_low + f_high) / 2 / params.n / NEIGHBOUR_WINDOW
@@ -316,8 +320,16 @@ def bands_in_use(params, f_low=3.84e9, f_high=4.00e9):
         low = max(at_preset[band] - reach_down - count_error, f_low)
         high = min(at_preset[band] + reach_up + count_error, f_high)
         if low < high:
-            result.append((band, params.vtune_of(band, low), params.vtune_of(band, high)))
+            result.append((band, reachable(params, band, low), reachable(params, band, high)))
     return result
+
+
+def reachable(params, band, f_hz):
+    """VTUNE of BAND at F_HZ, or None where its tuning curve has flattened out before it."""
+    try:
+        return params.vtune_of(band, f_hz)
+    except ValueError:
+        return None
 
 
 # LINEAR LOOP

@@ -5,7 +5,23 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicHermiteSpline, PchipInterpolator
+
+
+def tuning_slopes(vtunes, freqs):
+    """Slopes at the tuning points: monotone (PCHIP) inside; at each end the slope decays from the
+    next segment's as it did from the one before (an exponential law), kept within PCHIP's bounds."""
+    secants = np.diff(freqs) / np.diff(vtunes)
+    if len(vtunes) == 2:
+        return np.full(2, secants[0])
+    slopes = PchipInterpolator(vtunes, freqs).derivative()(vtunes)
+    for end, last, before in ((0, secants[0], secants[1]), (-1, secants[-1], secants[-2])):
+        if last * before > 0:
+            slopes[end] = np.clip(last * np.sqrt(last / before), 0, 3 * last) if last > 0 else \
+                np.clip(last * np.sqrt(last / before), 3 * last, 0)
+        else:
+            slopes[end] = 0.0
+    return slopes
 
 
 @dataclass
@@ -32,8 +48,10 @@ class LoopParams:
     corner: str = "tt"
     sscp_limit_a: float | None = None   # peak SSCP current in its window; None: the sine law alone
     vdd: float = 1.8
+    preset_ratio: float = 0.5     # PRESET holds VCTRL and C1 at this share of VDD
     kss_band: int | None = None   # band at which K_ss was measured
     amplitude_v: dict = field(default_factory=dict)   # band -> [(vtune, differential peak amplitude), ...]
+    pfd_widths: dict = field(default_factory=dict)    # zone -> [(error, UP width, DN width), ...] measured
     generated_by: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -55,6 +73,10 @@ class LoopParams:
             raise ValueError("the pump window must open after the sampling instant (t_pump >= window / 2)")
         self._curves = {}
 
+    @property
+    def v_preset(self):
+        return self.preset_ratio * self.vdd
+
     # TUNING CURVES
 
     def _curve(self, band):
@@ -62,7 +84,7 @@ class LoopParams:
             if band not in self.bands:
                 raise KeyError(f"band {band} is not in the fit (bands {sorted(self.bands)})")
             vtunes, freqs = np.array(self.bands[band]).T
-            self._curves[band] = PchipInterpolator(vtunes, freqs, extrapolate=False)
+            self._curves[band] = CubicHermiteSpline(vtunes, freqs, tuning_slopes(vtunes, freqs), extrapolate=False)
         return self._curves[band]
 
     def f_vco(self, band, vtune):
@@ -99,10 +121,12 @@ class LoopParams:
     def vtune_of(self, band, f_hz):
         """VTUNE at which BAND runs at F_HZ (the curve is monotonic), extended past its ends."""
         vtunes, freqs = np.array(self.bands[band]).T
-        if f_hz < freqs[0]:
-            return vtunes[0] - (freqs[0] - f_hz) / self.kvco(band, vtunes[0])
-        if f_hz > freqs[-1]:
-            return vtunes[-1] + (f_hz - freqs[-1]) / self.kvco(band, vtunes[-1])
+        for end, f_end in ((vtunes[0], freqs[0]), (vtunes[-1], freqs[-1])):
+            if (f_hz - f_end) * (end - vtunes[len(vtunes) // 2]) > 0:
+                slope = self.kvco(band, end)
+                if slope <= 0:
+                    raise ValueError(f"band {band} does not reach {f_hz / 1e9:.4f} GHz")
+                return end + (f_hz - f_end) / slope
         low, high = vtunes[0], vtunes[-1]
         for _ in range(60):
             middle = (low + high) / 2
@@ -136,6 +160,37 @@ class LoopParams:
         bands = sorted(self.bands)
         steps = [abs(self.f_vco(a, middle) - self.f_vco(b, middle)) for a, b in zip(bands, bands[1:])]
         return float(np.mean(steps))
+
+    # PFD
+
+    def pfd_output(self, zone, error):
+        """Width of the PFD's output for a phase error (s, positive for UP) with the zone selected.
+
+        From the measured table: nothing below the zone's edge on that side (midway between the last
+        silent and the first passing error), and between and beyond the passing points the width
+        follows them, so the measured excess over the error carries on. Without a table the pulse
+        passes as wide as the error once it is longer than the zone.
+        """
+        size = abs(error)
+        table = self.pfd_widths.get(zone)
+        if not table:
+            zone_s = self.dz_wide_s if zone == "wide" else self.dz_narrow_s
+            return size if size > zone_s else 0.0
+        column = 1 if error > 0 else 2
+        rows = sorted((abs(row[0]), row[column]) for row in table if (row[0] > 0) == (error > 0))
+        passing = [(e, w) for e, w in rows if w > 0]
+        if not passing:
+            return 0.0
+        silent = [e for e, w in rows if w == 0 and e < passing[0][0]]
+        edge = (max(silent) + passing[0][0]) / 2 if silent else passing[0][0]
+        if size < edge:
+            return 0.0
+        errors, widths = np.array(passing).T
+        if size <= errors[0]:
+            return size + widths[0] - errors[0]
+        if size >= errors[-1]:
+            return size + widths[-1] - errors[-1]
+        return float(np.interp(size, errors, widths))
 
     # FILES
 

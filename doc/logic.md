@@ -60,16 +60,17 @@ more than two TAP16 periods and the ripple at the slowest TAP16 of any band (abo
 - The chosen band must be within 5 counts of 512 (about 1 %, 38 MHz); otherwise the search ends
   in FAIL. A reference at 100 or 145 MHz fails here.
 
-Each measurement also spends 5 clk for the band to settle and 4 clk to read and decide. A search
-takes about 340 clk with no walk, the preset wait included, and 137 clk more for each walk step
-(see the design note on the search time).
+Each measurement also spends 5 clk (80 ns) for the band to settle, longer than the vco bench's
+band_settle_ns, and 4 clk to read and decide. A search takes about 340 clk with no walk, the preset wait
+included, and 137 clk more for each walk step (see the design note on the search time).
 
 ## Lock detection
 
 Each PFD output sets a flag asynchronously, and clk clears it on the same edge on which the first
 synchroniser flop samples it, so no pulse is lost. DIVCK is divided by eight and its changes are
 synchronised. A window of 16 clk is quiet when it saw no PFD pulse and did see DIVCK running.
-The count of quiet windows restarts at every state change and at any window that is not quiet.
+The count of quiet windows restarts when ACQUIRE releases the dividers, when HANDOVER begins and
+at any window that is not quiet.
 
 ## Registers
 
@@ -89,7 +90,8 @@ With manual band set, SEARCH waits for the preset and goes to ACQUIRE with the w
 clk is the main clock. tap16 clocks the first counter stage and the window synchroniser; the other
 counter stages are clocked by the stage before them, and their value is only read once it is at
 rest. divck clocks a three-stage ripple divider read the same way. pfd_up and pfd_dn reach only
-the asynchronous set of one flop each.
+the asynchronous set of one flop each. Every path from these flops into clk flops passes a two-flop
+synchroniser or carries a value at rest, so the flow can treat them as false paths.
 
 ## Verification
 
@@ -97,11 +99,13 @@ the asynchronous set of one flop each.
   in Icarus with cocotb around `model.plant.Plant` at each corner's fitted parameters, then the
   reset test. It prints cases, failures, calfail_flagged and reset_unknown, and lists each case
   on stderr.
-- Cases: cold starts at 120, 122.5 and 125 MHz at tt, ss and ff; the divider's start offset at
-  seven more points over one VCO period at tt; targets half way between two bands and at 0.2 and
+- Cases: cold starts at 120, 122.5 and 125 MHz at tt, ss and ff; the divider's start offset over
+  one VCO period, in eighths at tt and quarters at ss and ff; targets half way between two bands and at 0.2 and
   0.8 of a step; a band upset while locked and the recovery; the registers (status and count after lock, force
   acquire and relock, disable and enable, a manual band written and read back);
-  reset in mid-search; references at 100 and 145 MHz, which must end in calfail.
+  reset in mid-search; a manual band four steps from the target, on which every acquisition times
+  out until the retries run out and calfail rises, then recovery by disable and enable; references
+  at 100 and 145 MHz, which must end in calfail.
 - A cold start passes when lock rises within 30 us with the phase error within 10 ps, then holds
   for 2 us with no PFD pulse and the error within 10 ps, on a band no more than two counts
   farther from the target than the nearest band.
@@ -111,8 +115,24 @@ the asynchronous set of one flop each.
 - `benches/logic.py` also gives `cold_start(params, f_ref, divider_offsets)`, which the model
   bench calls for lock_time_us.
 
-The bench has so far run only against the model's hand-entered starting parameters at tt (not a
-fit), standing in for every corner: 25 cases, no failure, both out-of-range references flagged,
-no output unknown after reset, worst cold start 14.3 us (`signoff sim`, commit 3088938 with that
-parameter set, 56 s wall with the machine loaded by other runs). The fitted corners have not been
-run.
+The logic bench on commit 5e4d511 (`signoff sim`, 73 s wall with the machine loaded by other
+runs) ran 32 cases with no failure against the model's hand-entered parameter sets of tt, ss and
+ff, which stand until the model bench's fits replace them. Both out-of-range references ended in
+calfail, no output was unknown after reset, and the worst cold start was 15.6 us (ff, 125 MHz).
+
+| Corner | 120 MHz | 122.5 MHz | 125 MHz |
+|---|---|---|---|
+| tt | 9.61 us | 7.34 us | 8.72 us |
+| ss | 13.23 us | 12.71 us | 12.71 us |
+| ff | 11.36 us | 11.40 us | 15.56 us |
+
+Cold-start lock times of that run, band search included, from the model with the RTL. Over the
+divider's start offset at 122.5 MHz the lock time ranged from 7.34 to 9.43 us at tt, stayed at
+12.71 us at ss and ranged from 11.14 to 11.66 us at ff. With the
+planted neighbour slip the bench counted 8 failures of 32 cases (a patched copy of commit 820708a).
+
+![cold start at tt](cold_start_tt.png)
+
+The plot shows the cold start at tt and 122.5 MHz from the same run, drawn by
+`doc/plot_cold_start.py` from the bench's trace: the band steps of the search at the preset
+VTUNE, the FLL with the narrow zone, the hand-over to the SSPD and lock.
