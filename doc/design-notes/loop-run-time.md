@@ -43,5 +43,18 @@ We use the specification's two-run fallback at every corner, and each figure nam
   VCO cycles), check_pfd_pulses and check_correction (+1 when the pump's charge moves VTUNE the way
   that reduces the error), with power_mw and out_swing_mv. It took 388 s at tt.
 
-stress_v is the larger of the two runs' figures. The whole closed run can still be made by hand
-at any corner with the deck that the check run writes, lengthened.
+stress_v is the larger of the two runs' figures.
+
+## Measured bench times
+Each run was `signoff sim signoff/kettle.toml loop --corner C --samples 0` beside six other
+simulations, with the lean search in place of the model's block fits, which were not on main yet.
+
+| Corner | Commit | Check run | Settling run (0.85 us) | Whole bench |
+|---|---|---|---|---|
+| tt | 68612d7 | 388 s | 1293 s | 39.0 min |
+| ff | f7b94c6 | 406 s | 1489 s | 42.4 min |
+| ss | 68612d7 | 340 s | 1303 s | 35.9 min |
+
+The bench's `minutes` is 165, three times the ff time plus about 12 minutes for the model's block
+fits, which take the lean search's place once they are all there. Their time in this bench has not
+been measured yet.
