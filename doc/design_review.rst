@@ -112,7 +112,7 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - The settling run lasts until the model's own transient is below 2 ps over 10 cycles and prints it
        as tail_ps beside residual_ps.
-     - ``loop`` bench. Open until the model's block fits are all there; without them the run lasts 0.85 us.
+     - ``loop`` bench. Not yet run with the model; without it the settling run lasts 0.85 us.
    * - R3-5
      - The loop's start was searched on the same deck and landed at -76 ps at ff.
      - Medium
