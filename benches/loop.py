@@ -29,10 +29,10 @@ SILENT_CYCLES = 20
 FIRST_BAND = {"tt": 7, "ss": 3, "ff": 9}
 BAND_STEP = 42e6
 LEAN_LEFT_OUT = ("xpfd", "xcp")
-TANK_SOURCE = 10.0
-DIVIDER_EDGE = 50e-12
-DIVIDER_SOURCE = 1e3
-VARACTOR_LOAD = 12.1
+TANK_SOURCE = 10.0           # ohm, behavioural tank
+DIVIDER_EDGE = 50e-12        # 10-90 % of the behavioural DIVCK
+DIVIDER_SOURCE = 1e3         # ohm, the last divider stage's output
+VARACTOR_LOAD = 12.1         # um, side of a 0.3 pF MIM standing for the varactor channels on VTUNE
 MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", "xpll.xlpf.nc1", "up", "dn",
             "outp", "outn")
 
@@ -182,7 +182,7 @@ def lock_of(law, near):
 
 def settling_deck(context, law, at_lock, vtune, t_ap, stop):
     """Reference buffer, SSPD, PFD, pumps, filter and bias on transistors; the VCO and the dividers
-    as sources fitted to the open-loop runs of this corner.
+    as sources fitted at this corner (f(VTUNE) from LAW, amplitude and common mode from AT_LOCK).
 
     The VCO's phase (in cycles, less f0 t) integrates f(VTUNE) - f0 on a capacitor. The tank drives
     its loads through a small resistance, so that their capacitance does not shift its phase: the
