@@ -18,11 +18,16 @@ first loop the track MIMs of ks_pulser at 3.75, 3.95, 4.2, 4.45 and 4.7 um gave 
 The sspd bench at tt on commit ca1d448 (schematic), with both track MIMs of ks_pulser changed in a copy
 and the Ron and closed-loop steps left out:
 
-| Track MIMs | track_ps | t_ap_ps | static_error_signed_ps |
-|---|---|---|---|
-| 3.95 um (as drawn) | 393.8 | 783.5 | +6.1 |
-| 3.25 um | 288.5 (x0.73) | 675.8 | -1.9 |
-| 4.75 um | TRACK135 | TAP135 | SE135 |
+| Track MIMs | track_ps | t_ap_ps | static_error_signed_ps | kss_ua_per_rad |
+|---|---|---|---|---|
+| 3.95 um (as drawn) | 393.8 | 783.5 | +6.1 | 3.42 |
+| 3.25 um | 288.5 (x0.73) | 675.8 | -1.9 | 2.74 |
+| 4.75 um | 529.9 (x1.35) | 920.1 | -5.8 | 2.53 |
 
 ## Status
-RESULT
+Not met. The error moves by 8.0 ps for the shorter track and by 11.9 ps for the longer one, against
+the 3 ps aimed at, and K_ss moves with it, so the charge taken at switch-on still depends on the tank's
+phase there. The 6.1 ps at tt is therefore no better founded than the old trim. The next step is the
+plate sequencing of the plate rest level note: a plate follower that lifts the plate within about
+50 ps and a reset released from the clock, so that nothing conducts from the input to a rail during
+the track.
