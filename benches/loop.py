@@ -29,10 +29,10 @@ SILENT_CYCLES = 20
 FIRST_BAND = {"tt": 7, "ss": 3, "ff": 9}
 BAND_STEP = 42e6
 LEAN_LEFT_OUT = ("xpfd", "xcp")
-TANK_SOURCE = 10.0
-DIVIDER_EDGE = 50e-12
-DIVIDER_SOURCE = 1e3
-VARACTOR_LOAD = 12.1
+TANK_SOURCE = 10.0           # ohm, behavioural tank
+DIVIDER_EDGE = 50e-12        # 10-90 % of the behavioural DIVCK
+DIVIDER_SOURCE = 1e3         # ohm, the last divider stage's output
+VARACTOR_LOAD = 12.1         # um, side of a 0.3 pF MIM standing for the varactor channels on VTUNE
 MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", "xpll.xlpf.nc1", "up", "dn",
             "outp", "outn")
 
@@ -79,7 +79,7 @@ Clog_dn dn 0 3f $ lock detector input, estimate
 {ties}
 * START: TANK AT ITS COMMON MODE WITH A SMALL KICK, FILTER AT ITS LOCK VOLTAGE
 ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
-.ic v(xpll.vctrl)={vtune:.5f} v(xpll.xlpf.nc1)={vtune:.5f} v(xpll.vtune)={vtune:.5f}
+{start_at(dict.fromkeys(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune"), vtune))}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
 
@@ -144,6 +144,17 @@ def timing(run, t_ap):
     return ref_delay, release
 
 
+def start_at(levels):
+    """Holds each node at its level while ngspice solves the operating point, and lets go at the first
+    time step.
+
+    It does what .ic should do: at some corners the operating point needs source stepping, and then
+    ngspice scales the .ic values down with the sources (at ff the filter started at 0.08-0.26 V).
+    """
+    return "\n".join(f"bstart{index} {node} 0 i = time > 0 ? 0 : v({node}) - {volts:.6f}"
+                     for index, (node, volts) in enumerate(levels.items()))
+
+
 # SETTLING RUN: BEHAVIOURAL VCO AND DIVIDERS AROUND THE TRANSISTOR LOOP
 
 def lean_law(runs):
@@ -171,7 +182,7 @@ def lock_of(law, near):
 
 def settling_deck(context, law, at_lock, vtune, t_ap, stop):
     """Reference buffer, SSPD, PFD, pumps, filter and bias on transistors; the VCO and the dividers
-    as sources fitted to the open-loop runs of this corner.
+    as sources fitted at this corner (f(VTUNE) from LAW, amplitude and common mode from AT_LOCK).
 
     The VCO's phase (in cycles, less f0 t) integrates f(VTUNE) - f0 on a capacitor. The tank drives
     its loads through a small resistance, so that their capacitance does not shift its phase: the
@@ -238,7 +249,7 @@ Cw_vcon vcon 0 20f $ wire estimate, as in the PLL
 bdivider divider 0 v = {vdd / 2:.4f}*(1 + tanh({slope:.3f}*{divider}))
 rdivider divider divck {DIVIDER_SOURCE} $ the last divider stage's output resistance
 
-.ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f} v(phase)=0
+{start_at(dict.fromkeys(("vctrl", "xlpf.nc1", "vtune"), vtune) | {"phase": 0.0})}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """, vtune
 
@@ -387,6 +398,9 @@ def main():
         sim.figure("tail_ps", tail * 1e12)
     at_lock = runs[-1]
     sim.figure("t_ap_ps", t_ap * 1e12)
+    if not 0 < t_ap < REF_PERIOD / 4:
+        raise measure.MeasureError(f"t_ap of {t_ap * 1e12:.0f} ps is not a delay within the first quarter of the "
+                                   "reference period, so no phase error can be measured against it")
     sim.figure("band", band)
     sim.figure("vtune_preset_v", vtune)
     sim.figure("f_open_ghz", at_lock["f"] / 1e9)

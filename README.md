@@ -24,7 +24,7 @@ CML buffer driving the ADC clock input. Every analog block is a hand-written tra
                                                                              | tank VCOP/VCON
    ADC clock <- OUTP/OUTN (100 fF each) <- [ks_outbuf] CML <-----------------+
                                            [ks_div2] TSPC <------------------+-> [ks_div16] -> DIVCK, TAP16
-   [ks_bias]: constant-gm currents for the VCO tail, SSPD pump, FLL pump and CML tail
+   [ks_bias]: constant-gm currents for the VCO's amplitude loop, SSPD pump, FLL pump and CML tail
 ```
 
 The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks_sspd.spice`.
@@ -37,24 +37,39 @@ signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3a
 bench yet. The logic rows come from `signoff sim signoff/kettle.toml logic --corner tt` on commit 5e4d511,
 the RTL in Icarus around the model's hand-entered parameter sets of all three corners (not yet fits). Status is the
 row's over the corners shown; open rows and their reasons are in `signoff/pending`.
+signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f, except the sspd
+rows, which come from the circuits of commit ca1d448 (at ff the cells of that commit on commit 547b434,
+whose bench differs only in how the operating point is found); the CI run of
+`signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the model, the logic
+and its flow have no bench yet. Status is the row's over the corners shown; open rows and their reasons
+are in `signoff/pending`.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.560 | 3.411 | 3.706 | met |
 | range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.279 | 4.118 | 4.423 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 61.3 | 58.9 | 64.5 | met |
-| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 0.83 (noise bench) | 0.41 (noise bench) | 1.48 (noise bench) | estimate inside 1.5 ps, 1.6 % margin at ff; stretch unmet at ff; see Jitter estimate |
-| spur | sspd.spur_dbc | <= -40 dBc | -45.2 | -43.9 | none | open: the sspd bench stops at ff |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.2 | -43.9 | none | stretch |
-| static_error | sspd.static_error_ps | <= 10 ps | 2.4 | 19.3 | 0.8 | open: ss, see pending |
+| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 1.24 (noise bench) | none | none | open: the tail bias share is not reliable and ss and ff stop; see Jitter estimate |
+| range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.562 | 3.394 | 3.737 | met (commit 0a52df3) |
+| range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.364 | 4.154 | 4.567 | met (commit 0a52df3) |
+| band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.0 | 64.2 | met (commit 0a52df3) |
+| band_span (project) | vco.min_span_mhz | >= 80 MHz | 100.0 | 84.3 | 119.7 | met (commit 0a52df3) |
+| band_settle (project) | vco.band_settle_ns | <= 100 ns | 44.8 | 49.6 | 40.8 | met (commit 0a52df3) |
+| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | - | - | - | not built (model) |
+| spur | sspd.spur_dbc | <= -40 dBc | -47.3 | -44.9 | none | open: the sspd bench's closed loop starts off lock at ff |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -47.3 | -44.9 | none | stretch |
+| static_error | sspd.static_error_ps | <= 10 ps | 6.1 | 3.4 | 5.1 | open: follows the track length, see pending |
 | static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | - | - | - | not run here |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 10.8 | 8.0 | none | open: not printed at ff |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 17.2 | 16.2 | 18.4 | open: the ff run stops later |
 | bandwidth_min, bandwidth_max, phase_margin | model.bw_mhz, model.pm_deg | 2-5 MHz, >= 55 deg | - | - | - | not built (model) |
 | lock_time | model.lock_time_us | <= 30 us | - | - | - | not built (model, logic) |
 | power | loop.power_mw | <= 36 mW, tt | 14.9 | | | met |
 | output_swing | loop.out_swing_mv | >= 400 mV | 966 | 842 | 939 | met |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.997 | 1.888 | 2.089 | open |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.961 | 1.888 | 2.048 | open: ks_pulser's XPO at ff (see pending) |
+| vco_power (project) | vco.vco_power_mw | <= 6.5 mW, tt | 5.71 | | | met (commit 0a52df3) |
 | stress_sspd | sspd.stress_v | <= 1.98 V | 2.031 | 1.943 | none | open |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.997 | 1.888 | 2.089 | open |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.978 | 1.924 | none | open: not printed at ff |
 | stress_blocks | model.stress_v | <= 1.98 V | - | - | - | not built (model) |
 | stress_loop | loop.stress_v | <= 1.98 V | 2.050 | 1.969 | 2.115 | open |
 | lock_typical | loop.residual_ps | <= 10 ps, tt | 2.6 | | | met |
@@ -70,9 +85,47 @@ row's over the corners shown; open rows and their reasons are in `signoff/pendin
 
 At tt the whole loop settles from the 50 ps preset error to -2.6 ps with the PFD silent, drawing 14.9 mW
 (`doc/lock_tt.png`). The open-loop gain measured on the way is K_ss = 3.5 uA/rad (sspd bench) and
-Kvco = 128 MHz/V at the lock point in band 7 (loop bench); `doc/tuning_tt.png` shows the 16 bands.
+Kvco = 128 MHz/V at the lock point in band 7 (loop bench), both before the VCO's amplitude loop;
+`doc/tuning_tt.png` shows the 16 bands of the vco bench at tt on commit 0a52df3, with the loop.
+| power | loop.power_mw (check run) | <= 36 mW, tt | 14.8 | | | met |
+| output_swing | loop.out_swing_mv (check run) | >= 400 mV | 967 | 843 | 940 | met |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.997 | 1.888 | 2.089 | open |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 2.031 | 1.943 | none | open |
+| stress_blocks | model.stress_v | <= 1.98 V | - | - | - | not built (model) |
+| stress_loop | loop.stress_v (both runs) | <= 1.98 V | 1.981 | - | 2.065 | open: the SSPD's kick device |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 8.0 | | | met |
+| lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 8.0 | - (t_ap not valid) | 3.2 | open: ss |
+| pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | - | 0 | open: ss |
+| model_agreement | loop.model_error_pct (settling run) | <= 20 % | - | - | - | open: the model's block fits are not all there |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.8 | - | 49.9 | open: ss |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | - | 49.5 | open: ss |
+| loop_check_count | loop.check_slips | 0 | 0 | - | 0 | open: ss |
+| loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | - | 0 | open: ss |
+| loop_check_correction | loop.check_correction | +1 | 1 | - | 1 | open: ss |
+| logic rows | logic.* | | - | | | not run: needs the model's fitted corners |
+| flow rows | flow.* | | - | | | not built |
 
-The two plots are drawn by `doc/plots.py` from the logs of those tt runs.
+The loop figures come from the loop bench's two runs at tt (commit 68612d7) and ff (commit f7b94c6),
+both from the schematic. At tt the settling run, with the VCO and dividers fitted as sources, goes from
+the 50 ps preset through zero in 19 cycles, undershoots to -13.4 ps and recovers slowly to -7.5 ps
+after 99 cycles, with the PFD silent (`doc/lock_tt.png`). The ten cycles on transistors hold the count,
+keep the PFD silent and correct the right way, drawing 14.8 mW. At ss the aperture run gives no valid
+t_ap, so no phase figure stands there. `doc/tuning_tt.png` shows the 16 bands.
+
+The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
+replica follower on a VDD ladder ratio, an OTA on the PMOS tail gate), no longer with the constant-gm
+current. On the vco bench (schematic, commit 0a52df3) the held differential peak amplitude is
+0.93/0.92 V at tt (bands 0/15), 0.90/0.86 V at ss and 0.98/0.98 V at ff; the crossings are in the
+design note on the amplitude loop and in `signoff/pending`. The reference is a ratio of VDD, so the
+supply alone moves the amplitude by +/-5 %. The tank's low side stays above 0.13 V (tt), 0.18 V (ss)
+and 0.08 V (ff). A change of every bank bit settles to 1 MHz in 45, 50 and 41 ns. Each band spans
+100-157 MHz at tt (84-129 at ss, 120-183 at ff) with a mean step of 43 MHz; Kvco at the lock point
+(3.92 GHz: band 7 at tt, 3 at ss, 12 at ff, on the steep lower half of the curve) is 185, 168 and
+183 MHz/V, above the 90-100 MHz/V aimed at, and the span rule (84 MHz in band 15 at ss) leaves no
+room for a narrower varactor. The output buffer swings 851, 741 and 845 mVppd into 100 fF a side.
+
+The two plots are drawn by `doc/plots.py` from the logs of those tt runs (`lock_tt.png` from the loop bench on commit 9b3ac4f).
 
 ![lock at tt](doc/lock_tt.png)
 ![bands at tt](doc/tuning_tt.png)
@@ -99,27 +152,46 @@ and fails on a latch or an unmapped cell.
 | Bench | What runs | Figures |
 |---|---|---|
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divider, output buffer with 100 fF a side, SSPD with a running reference, bias), 16 bands at VTUNE 0.35 and 1.35 V, then a band change 7 to 8 | f_lo_ghz, f_hi_ghz, overlap_pct, stress_v, band_settle_ns |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point (band and VTUNE at which the loaded VCO runs at 32 x 122.5 MHz): aperture ramps placed from the measured switch-off edge, phase walk, on-resistance, closed sub-sampling loop from lock; `lock_point()` and `fit()` serve the model bench | t_ap_ps, t_ap_spread_ps, lock_band, lock_vtune_v, static_error_ps, kss_ua_per_rad, window_ps, track_ps, input_mean_v, input_min_v, input_mean_error_v, ron_spread_pct, spur_dbc, stress_v, junction_fwd_v |
 | `logic` (`benches/logic.py`) | the control logic (`rtl/`) in Icarus, driven by cocotb from the model's plant at each corner's fitted parameters: cold starts, divider offsets, band targets, loss of lock, registers, reset in mid-search, references out of range; then the reset test | cases, failures, calfail_flagged, reset_unknown |
+| `loop` (`benches/loop.py`) | from the lock state with a 50 ps phase error: ten cycles of the whole PLL on transistors (`ks_pll`), and the settling run with the VCO and dividers fitted as sources | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
+| `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of the committed model set, then the jitter estimate through the model (the model bench calls the same `sources()` at its own fit) | jitter_ps and each source's share, vco_pn_1mhz_dbc, sampler_ktc_uv, refbuf_jitter_fs, pushing_mhz_per_ma |
+| `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divide-by-2 loaded by the divide-by-16's input stage, output buffer with 100 fF a side, SSPD with a running reference, bias) and wire estimates: a 120 ns run from band 0 to 15 (every bit toggles), then the 16 bands at VTUNE 0.35 and 1.35 V, each point warm-started from the long run's settled nodes, then the lock band's middle point, short and settled | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, step_mean_mhz, kvco_lock_mhz_per_v, amplitude_v, band_settle_ns, tank_min_v, vco_power_mw, out_swing_mv, warm_start_error_mhz, stress_v; `fit()` gives the model every band at three VTUNEs |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
 | `loop` (`benches/loop.py`) | the whole PLL on transistors (`ks_pll`), from the preset lock state with a 50 ps phase error | residual_ps, pfd_pulses, power_mw, out_swing_mv, stress_v |
-| `noise` (`benches/noise.py`) | the noise sources at the lock point of the committed model set, then the jitter estimate through the model (the model bench calls the same `sources()` at its own fit) | jitter_ps and each source's share, vco_pn_1mhz_dbc, sampler_ktc_uv, refbuf_jitter_fs, pushing_mhz_per_ma |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
 measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress),
 which `tests/` checks on signals with known answers. Block testbenches used while designing are in
 `benches/blocks/`; `benches/behavioural/ssloop.sp` is the behavioural sub-sampling loop that came first.
 
-The loop bench starts as the sequencer leaves the loop at hand-over (wide dead zone, SSEN and FLLEN
-high). It first measures t_ap (slow differential ramps through 50 ohm, mismatch off, rising and falling
-averaged), then runs the PLL without its PFD and FLL pump open loop to find the VTUNE at which the VCO
-runs at 32 times the reference, the tank's phase at the first reference edge and the divider's delay
-after reset. The closed run then starts with the filter at that VTUNE, the tank at its common mode with a
-small kick, the reference delayed for a 50 ps phase error and the dividers released so that DIVCK lands
-on a REFCK edge. residual_ps is the largest phase error over the last 10 reference cycles, and pfd_pulses
-counts UP and DN pulses over the last 20.
+The whole closed loop on transistors would pass 30 minutes a corner in CI, so the loop bench makes the
+specification's two runs at every corner, and each figure names its run. Both start as the sequencer
+leaves the loop at hand-over (wide dead zone, SSEN and FLLEN high), from the lock band and VTUNE, with the
+filter held at that VTUNE through the operating point, the tank at its common mode with a small kick,
+the PFD cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase error.
+The lock state comes from the model (`model.loop.lock_state`) fitted in the same command. While a block
+fit that the model needs is missing, an open-loop search on the PLL without its PFD and FLL pump sets it.
+
+- The check run is ten reference cycles of the whole PLL on transistors. It prints check_preset_error_ps,
+  check_slips (reference cycles without exactly 32 VCO cycles), check_pfd_pulses, check_correction (+1
+  when the pump's charge moves VTUNE the way that reduces the error), power_mw and out_swing_mv.
+- The settling run keeps the reference buffer, SSPD, both pumps, PFD, filter, bias and output buffer on
+  transistors, with the VCO as a phase integrator at f(VTUNE) of the lock band fitted at that corner and
+  DIVCK taken from the same phase. It prints preset_error_ps, residual_ps (largest phase error over the
+  last 10 reference cycles), pfd_pulses (UP and DN pulses over the last 20) and, with the model,
+  tail_ps (the model's own transient over the same cycles) and model_error_pct. It runs until the
+  model's transient has stayed below 2 ps for 10 cycles, or 0.85 us without the model.
+
+stress_v is the larger of the two runs' figures.
 
 CPU time of one run, measured here with `signoff sim` at tt (one ngspice thread each): `vco` about 4
-minutes; `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron under 1, closed loop
+minutes; `sspd` 16 minutes nominal at tt with the machine loaded by seven other runs (switch-off edge
+0.8, aperture 3.3, band search 1.3, lock VTUNE 0.9, walk 5, Ron under 0.1, closed loop 4.8), against
+the 8 aimed at; a mismatch sample runs only the aperture's first placement, the lock search and the
+walk, and was not timed here; `loop` about 19 minutes (aperture 1, four lean open-loop
+CPU time of one run, measured here with `signoff sim` (one ngspice thread each): `vco` 10.5-13.3
+CPU-minutes (11.1 min at tt and 14.1 at ff with the cores loaded, commit 0a52df3); `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron under 1, closed loop
 3) and about 8 minutes a mismatch sample; `loop` about 19 minutes (aperture 1, four lean open-loop
 runs 4, closed run 824 s). The slow corner runs longer. A whole `signoff run` on 8 cores is about an
 hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the sspd bench.
@@ -133,34 +205,45 @@ phase in the loop model (`model.loop.noise_transfers`) and integrates from 10 kH
 
 | Source | Injection point | How it is measured |
 |---|---|---|
-| VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 12 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
+| VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 24 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
 | coil loss | VCO phase | .noise of the coil's short-circuit differential current, folded from the first three harmonics of the differential ISF |
-| VCO tail device | VCO phase | .noise of the tail device at its mean bias, times the pushing (a second run with 50 uA more tail current) |
-| VCO tail bias | VCO phase | .noise on the tail device's gate with the loop at rest (bias block, the VCO's mirror and filter), times the tail's gm and the pushing |
+| VCO tail device | VCO phase | .noise of the tail device at its mean running bias, times the pushing with the amplitude loop closed (a second run with 50 uA more tail current) |
+| VCO tail bias | VCO phase | short-circuit noise current of everything on the tail gate (amplitude loop, bias block) by .noise, with the gate and the nodes that the tank's swing moves held at their running voltages, through the closed-loop response from a 10 fC kick on the tail gate (against the unkicked run) |
 | sampler kT/C | reference phase | hold capacitance from the hold node's impedance at 100-200 MHz; 2kT/C referred to phase through the pump's gm, its window and K_ss |
 | SSPD pump | VCTRL current | .noise of the pump's output current switched on, white part times the window's duty, slow part times its square |
 | reference buffer | reference phase | the first stage's integrated .noise at its self-biased point over its slope at the edges that make REFCK rise |
 | filter resistors | VTUNE voltage | 4kT/R of R and R3 in the fitted filter, open-circuit noise at VTUNE with the pump's output open |
 
 Not counted: the sharpening stages after the buffer's first stage, the tail's noise near twice the
-carrier, the varactor and bank bias resistors, the pump's output conductance and the VCO's load on
-VTUNE in the filter noise.
+carrier, the varactor and bank bias resistors, the pump's output conductance, the VCO's load on
+VTUNE in the filter noise, and the own noise of each node held for the tail gate's .noise.
 
-Estimates at the lock point of each committed model set (`signoff sim signoff/kettle.toml noise
---corner C --samples 0`, schematic, commit da4079b, with the model sets of that commit, which are
-hand-entered starting sets and not fits). Shares are rms; they add in power.
+Estimates at the lock point of each committed model set (`signoff sim benches/noise.toml noise
+--corner C --samples 0`, schematic, commit 7676765 at tt and 21645c5 at ss and ff, which differ
+only in code layout, VCO with its amplitude loop, model sets of that commit, which are hand-entered
+starting sets and not fits). Shares are rms; they add in power.
 
-| Corner | Lock point | Jitter | VCO tail bias | Filter resistors | Pump | VCO core | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Pushing |
+| Corner | Lock point | Jitter | VCO tail bias | VCO core | Filter resistors | Pump | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Closed-loop pushing |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | band 7, 0.899 V | 0.83 ps | 826 fs | 65 fs | 54 fs | 47 fs | 24 fs | 30 fs | 11 fs | 23 fs | -119.6 dBc/Hz | -31 MHz/mA |
-| ss | band 4, 0.962 V | 0.41 ps | 395 fs | 85 fs | 56 fs | 57 fs | 33 fs | 29 fs | 16 fs | 15 fs | -118.9 dBc/Hz | -19 MHz/mA |
-| ff | band 11, 0.846 V | 1.48 ps | 1473 fs | 52 fs | 50 fs | 49 fs | 22 fs | 28 fs | 8 fs | 34 fs | -118.7 dBc/Hz | -43 MHz/mA |
+| tt | band 7, 0.899 V, 3.878 GHz | 1.24 ps | 1238 fs | 74 fs | 65 fs | 54 fs | 31 fs | 28 fs | 11 fs | 4 fs | -116.7 dBc/Hz | -4.1 MHz/mA |
+| ss | band 4, 0.962 V | none | | | | | | | | | | |
+| ff | band 11, 0.846 V | none | | | | | | | | | | |
 
-The fast corner binds, not the slow one, because the pushing is largest there. The tail bias is the
-largest share by far, against a plan of about 0.21 ps in all (design note "VCO: the tail bias noise
-sets the jitter").
-The noise bench takes 3-5 minutes a corner, most of it the ISF transient. `make phase-noise-plot`
-draws `doc/phase_noise_ss.png`.
+At ss the tail gate's kick response is still moving 30 ns after the kick (the loop rings over some
+40 ns there), and at ff the amplitude drifts by 2.4 % inside the bench's settled window, so both
+stop at their checks. For the VCO before its amplitude loop (tail gate behind a passive low-pass)
+the same bench read 0.83 ps at tt, 0.41 ps at ss and 1.48 ps at ff, nearly all of it the tail bias
+(commit da4079b, design note "VCO: the tail bias noise sets the jitter"); `doc/phase_noise_ss.png`
+is from that ss run.
+
+The tail bias share is not reliable yet. At rest the amplitude loop's amplifier does not sit where
+it runs, because its detector input is a peak-hold node whose mean is not its effective value, and
+the share moves with the nodes that are held to put it there: 1.24 ps at tt with the detector
+output, one detector gate and the replica held, 0.18 ps with the amplifier's mirror node held as
+well (design note "Noise estimate: the VCO's amplitude loop"). Every other source together gives
+about 0.12 ps. The bench takes about 8 CPU-minutes a corner, twice the 4 aimed at, most of it the
+ISF run and the tail gate's kick run. `make phase-noise-plot` redraws `doc/phase_noise_ss.png`
+once the bench runs through at ss.
 
 ![phase noise by source at ss](doc/phase_noise_ss.png)
 

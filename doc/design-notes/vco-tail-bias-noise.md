@@ -15,8 +15,9 @@ sits near 1.4 MHz. At 1 MHz the tail gate carries 57 nV/rtHz. About 51 nV/rtHz o
 constant-gm block's flicker noise (with an ideal bias current in its place the gate reads
 25 nV/rtHz), and the rest is mostly the 46 kohm resistor's own thermal noise. The tail's 15 mS
 turns this into current noise, and the tank's pushing (-31 MHz/mA at tt, -19 at ss, -43 at ff)
-turns that into frequency noise. Below the pole the noise passes unfiltered, and the loop, about 4 MHz wide, suppresses
-VCO-side noise only well inside its bandwidth, so the band from 0.5 to 5 MHz dominates.
+turns that into frequency noise. Below the pole the noise passes unfiltered, and the loop, about
+4 MHz wide, suppresses VCO-side noise only well inside its bandwidth, so the band from 0.5 to 5 MHz
+dominates.
 
 ## Fix
 The tail gate's noise must be filtered well below the loop bandwidth. With the same noise moved
@@ -26,6 +27,5 @@ drive the tail gate (second review, case 1) counts the same way: its amplifier's
 tail gate is pushed into frequency by the same -31 MHz/mA. The fix belongs to ks_vco and is not
 in this branch.
 
-The noise bench reads the tail gate's noise at the DC operating point and fails when that point is
-more than 30 mV from the gate's mean in the running VCO, as it will be once a loop that senses the
-tank's swing drives the gate.
+The VCO has since gained its amplitude loop on the tail gate. The figures above are for the VCO
+before it; for the loop see the design note "Noise estimate: the VCO's amplitude loop".
