@@ -3,8 +3,8 @@
 ## What failed
 The band search counts TAP16 with the filter preset, and the loop then locks in the chosen band
 wherever that band meets the output. With the preset at VDD/2 (0.90 V), the tt tuning curves of
-the VCO with its amplitude loop (model bench run at tt on the merge of the vco bench's amplitude
-loop, fit at 0.35, 0.6, 0.85, 1.1 and 1.35 V) tune about 175 MHz/V up to 0.85 V and flatten above
+the VCO with its amplitude loop (model bench run at tt on aa53140, stopped by its 30-minute limit after the vco fit; the amplitude
+loop's VCO fitted at 0.35, 0.6, 0.85, 1.1 and 1.35 V) tune about 175 MHz/V up to 0.85 V and flatten above
 it (band 7: 3.852, 3.895, 3.940, 3.966 and 3.974 GHz). A band is picked for outputs up to half a
 step plus one count (about 31 MHz) either side of its frequency at the preset, but band 7 has only
 28 MHz left above 0.90 V. The lock VTUNE over the bands in use then spans 0.70-1.60 V, past the

@@ -7,7 +7,7 @@ with the capacitors near 0.04 mm2. With the gain measured now, no R, C1, C2 in t
 
 ## What was run
 The model bench at tt (`signoff sim signoff/kettle.toml model --corner tt --samples 0`, branch
-model after the merge of the vco bench's amplitude loop and the VDD/3 preset) gave the tuning fit,
+model at 25edd3d, with the vco bench's amplitude loop and the VDD/3 preset) gave the tuning fit,
 the PFD and the filter. Its sspd fit had not finished when this was written, so K_ss is the first
 loop's 3.5 uA/rad (sspd bench, tt), moved between bands by the fitted tank amplitude. For ss and ff
 only the filter's own corner moves (R +19.6 %, C +12 % at ss; R -17 %, C -11 % at ff, from the

@@ -1,7 +1,7 @@
 # Model bench: the K_ss walk fails at the low VTUNE end of the lock band
 
 ## What failed
-The model bench at tt (`signoff sim signoff/kettle.toml model --corner tt --samples 0`, 36 minutes
+The model bench at tt (`signoff sim signoff/kettle.toml model --corner tt --samples 0` on 25edd3d, 36 minutes
 wall on a machine loaded 7-9 of 8 cores) fitted the filter, the preset (0.602 V), the PFD and the
 VCO, took band 6 from the sspd bench's lock point and asked the sspd bench's fit for K_ss at that
 band's lower lock end, 0.442 V. The walk there stopped with "the charge never rises through zero":

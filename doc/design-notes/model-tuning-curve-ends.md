@@ -1,7 +1,7 @@
 # Loop model: zero Kvco at the top of a band
 
 ## What failed
-The first model bench run at tt on the VCO with its amplitude loop (vco fit at 0.35, 0.85 and
+The first model bench run at tt (on d4922ab) on the VCO with its amplitude loop (vco fit at 0.35, 0.85 and
 1.35 V) stopped with a division by zero while finding the lock VTUNE of band 7 above its top point.
 That band tunes 3.891, 3.992 and 4.017 GHz at the three points: 202 MHz/V over the lower half and
 50 MHz/V over the upper half.
