@@ -8,6 +8,7 @@ from kettle import measure, netlist, sim
 from kettle.aperture import aperture
 from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 from model import loop
+from model.params import LoopParams
 
 N = 32
 F_TARGET = N / REF_PERIOD
@@ -21,7 +22,8 @@ LEAN_FROM = 50e-9
 SETTLE_RUN = 0.85e-6         # without the model
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
-MODEL_SPAN = 0.15
+UNUSED_ICP = 0.5e-3          # A, FLL off in the model's settling
+UNUSED_ZONE = 1e-9           # s, FLL off in the model's settling
 START_TOLERANCE = 1e-3
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
@@ -163,14 +165,6 @@ def lean_law(runs):
     return np.polyfit([v for v, _ in points], [f for _, f in points], min(2, len(points) - 1))
 
 
-def model_law(params, band, vtune):
-    """f(VTUNE) of the lock band as the model has it near VTUNE, a parabola."""
-    points = np.clip(vtune + np.linspace(-MODEL_SPAN, MODEL_SPAN, 5), params.vtune_min, params.vtune_max)
-    law = np.polyfit(points, [params.f_vco(band, v) for v in points], 2)
-    law[-1] += params.f_vco(band, vtune) - np.polyval(law, vtune)
-    return law
-
-
 def lock_of(law, near):
     """The VTUNE nearest NEAR at which LAW gives exactly N times the reference."""
     roots = np.roots(law - np.eye(1, len(law), len(law) - 1)[0] * F_TARGET)
@@ -293,24 +287,36 @@ def report(label, errors):
 
 # MODEL
 
-def model_fit(context):
-    """The model fitted at this corner by the model bench's own block runs, with their worst stress.
+def lock_fit(context, band, vtune, runs):
+    """The model at this corner's lock point, from this run's own block runs, and their worst stress.
 
-    Returns (None, None) while a block fit that the model needs is missing; the bench then sets the
-    start by the lean search and prints neither tail_ps nor model_error_pct.
+    The lock band's tuning law comes from the open-loop runs, K_ss, the static offset, t_ap and the pump
+    window from the sspd bench's walk at the lock point, and the filter from its AC run. The FLL takes
+    no part in the model's settling (fll=False): from a 50 ps error the phase stays far inside the wide
+    zone, which the transistor runs show with the PFD silent, so the pump's current and the zones are
+    not fitted here and the model holds placeholders for them.
     """
-    from benches import model as model_bench
-    try:
-        return model_bench.fit(context)
-    except model_bench.Missing as error:
-        print(f"loop bench: no model at this corner ({error}); the lean search sets the start", file=sys.stderr)
-        return None, None
+    from benches import model as model_bench, sspd
+    values, _ = model_bench.fit_filter(context, vtune)
+    result = sspd.fit(context, band, vtune)
+    points = sorted((run["vtune"], run["f"]) for run in runs)
+    params = LoopParams(f_ref=1 / REF_PERIOD, n=N, bands={band: points},
+                        kss_a_per_rad={vtune: result["kss_a_per_rad"]}, static_offset_s=result["static_offset_s"],
+                        t_ap_s=result["t_ap_s"], window_s=result["window_s"], t_pump_s=result["t_pump_s"],
+                        icp_up_a=UNUSED_ICP, icp_dn_a=UNUSED_ICP, dz_narrow_s=UNUSED_ZONE, dz_wide_s=UNUSED_ZONE,
+                        vdd=context.vdd, corner=context.corner, kss_band=band,
+                        generated_by=f"loop bench at {context.corner}, lock point only", **values)
+    sim.figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
+    sim.figure("static_offset_ps", result["static_offset_s"] * 1e12)
+    sim.figure("window_ps", result["window_s"] * 1e12)
+    return params, result["stress"]
 
 
 def model_transient(params, band, vtune):
     """Reference cycles until the model's own transient (no static offset) has stayed below TAIL_LIMIT
     for the last 10 cycles, and that transient's largest value over those 10 cycles."""
-    errors = loop.settle(params, band, vtune, PRESET_ERROR, MODEL_CYCLES, static=False, f_ref=1 / REF_PERIOD)
+    errors = loop.settle(params, band, vtune, PRESET_ERROR, MODEL_CYCLES, static=False, f_ref=1 / REF_PERIOD,
+                         fll=False)
     above = np.flatnonzero(abs(errors) >= TAIL_LIMIT)
     cycles = (above[-1] + 1 if len(above) else 0) + LAST_CYCLES
     if cycles > MODEL_CYCLES - LAST_CYCLES:
@@ -382,18 +388,20 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
 
 def main():
     context = sim.Context()
-    params, worst = model_fit(context)
-    if params is None:
-        worst = (0.0, "", "", 0.0)
+    worst = (0.0, "", "", 0.0)
+    band, vtune, runs = lock_start(context)
+    law = lean_law(runs)
+    try:
+        params, fit_stress = lock_fit(context, band, vtune, runs)
+    except (measure.MeasureError, sim.SimulationError) as error:
+        print(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
+              "nor model_error_pct is printed", file=sys.stderr)
+        params = None
         t_ap = aperture(context)
-        band, vtune, runs = lock_start(context)
-        law = lean_law(runs)
         cycles = int(round((SETTLE_RUN - REF_START) / REF_PERIOD))
     else:
+        worst = max(worst, fit_stress, key=lambda item: item[0])
         t_ap = params.t_ap_s
-        band, vtune = loop.lock_state(params, 1 / REF_PERIOD)
-        runs = [open_loop(context, band, vtune)]
-        law = model_law(params, band, vtune)
         cycles, tail = model_transient(params, band, vtune)
         sim.figure("tail_ps", tail * 1e12)
     at_lock = runs[-1]
@@ -410,7 +418,8 @@ def main():
     worst = check(context, band, vtune, at_lock, kvco, t_ap, worst)
     errors, worst = settling(context, law, at_lock, vtune, t_ap, cycles, worst)
     if params is not None:
-        model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD)
+        model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
+                            fll=False)
         report("model", model)
         sim.figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
     sim.figure("stress_v", worst[0])
