@@ -55,6 +55,7 @@ simulations, with the lean search in place of the model's block fits, which were
 | ff | f7b94c6 | 406 s | 1489 s | 42.4 min |
 | ss | 68612d7 | 340 s | 1303 s | 35.9 min |
 
-The bench's `minutes` is 165, three times the ff time with about 12 minutes added for the model's
-block fits, which take the lean search's place now that they are all there. Their time in this
-bench has not been measured yet.
+The model's block fits take the lean search's place now that they are all there. In a run at tt
+and one at ss beside as much load (commit 5dcbfdb), the filter, pfd and vco fits took 1184 s and
+1154 s before the sspd fits began. The bench then comes to about an hour, and its `minutes` is 200.
+That run did not reach its end before this note was written.
