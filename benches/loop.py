@@ -22,6 +22,7 @@ LEAN_FROM = 50e-9
 SETTLE_RUN = 0.85e-6         # without the model
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
+OPEN_MINUTES = 8              # an open-loop run takes about a minute; at ff one can stall in its operating point
 UNUSED_ICP = 0.5e-3          # A, FLL off in the model's settling
 UNUSED_ZONE = 1e-9           # s, FLL off in the model's settling
 START_TOLERANCE = 1e-3
@@ -90,7 +91,8 @@ def open_loop(context, band, vtune):
     """The lean PLL with both pumps off: frequency, amplitude, tank crossings, REFCK and DIVCK edges."""
     waves = sim.run(context, f"open_b{band}_{vtune:.4f}",
                     pll_deck(context, band, vtune, 0.0, RELEASE_AT, LEAN_RUN, False),
-                    saves=("v(xpll.vcop)", "v(xpll.vcon)", "v(xpll.refck)", "v(divck)"), klu=True)
+                    saves=("v(xpll.vcop)", "v(xpll.vcon)", "v(xpll.refck)", "v(divck)"), klu=True,
+                    minutes=OPEN_MINUTES)
     t = waves["time"]
     diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
     settled = t >= LEAN_FROM

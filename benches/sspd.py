@@ -33,6 +33,10 @@ LOOP_SETTLE = 3             # closed loop: reference periods before the record
 LOOP_RECORD = 8             # reference periods in the spur record
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
+# ngspice time-outs: a short run takes about a minute on a loaded machine, a walk or the closed loop about five;
+# at ff a lock run can stall in its operating point and would otherwise hold a core for 30 minutes
+RUN_MINUTES = 8
+LONG_RUN_MINUTES = 20
 WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.samp)")
 # Newton, gmin and source stepping fail on the tank with the sampler's floating nodes, and the transient
 # operating point that follows hung at ff: these start it from the sampler's resting state.
@@ -97,7 +101,7 @@ class Run:
         self.forward = (-np.inf, "", 0.0)
         self.seconds = {}
 
-    def sim(self, name, body, probes=(), nominal=False):
+    def sim(self, name, body, probes=(), nominal=False, minutes=RUN_MINUTES):
         context = self.context
         text = f'.include "{context.netlist}"\n{context.include("ks_sspd")}\n{body}'
         devices = netlist.flatten(text, None, context.folder)
@@ -107,13 +111,13 @@ class Run:
         vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
         vectors += [probe for probe in probes if probe not in vectors]
         try:
-            waves = sim.run(context, name, body, saves=vectors, nominal=nominal)
+            waves = sim.run(context, name, body, saves=vectors, nominal=nominal, minutes=minutes)
         except sim.SimulationError as error:
             if "op failed" not in str(error).lower() or NODESETS not in body:
                 raise
             print(f"{name}: {error}; run again with {RETRY_OPTIONS}", file=sys.stderr)
             waves = sim.run(context, name, body.replace(NODESETS, f"{NODESETS}\n{RETRY_OPTIONS}"), saves=vectors,
-                            nominal=nominal)
+                            nominal=nominal, minutes=minutes)
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
         self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
         self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]
@@ -209,7 +213,7 @@ def walk(run, band, vtune, t_ap, lock):
     stop = START + delay + (WALK_SKIP + WALK_CYCLES + 1) * period + 0.5e-9
     body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-    waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, WALK_PROBES)
+    waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
     t = waves["time"]
     edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
     counted = edges[WALK_SKIP:WALK_SKIP + WALK_CYCLES + 1]
@@ -288,7 +292,7 @@ Cw_vtune vtune 0 20f $ wire estimate, 200 um to the varactors
 .ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f}"""
     body = tank(context, band, "", "", "{vdd}", delay, period, extra=extra) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-    waves = run.sim("loop", body, TANK_PROBES + ("v(vtune)",))
+    waves = run.sim("loop", body, TANK_PROBES + ("v(vtune)",), minutes=LONG_RUN_MINUTES)
     t = waves["time"]
     start = stop - (LOOP_RECORD + 0.5) * period
     f_ref = 1 / period

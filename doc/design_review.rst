@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan (architecture rev B) was reviewed before any circuit existed, and a second reading of the plan
-and the specification added four cases (R2-1 to R2-4). Each row names the failing case, how severe it
+and the specification added four cases (R2-1 to R2-4). The first transistor loop was then reviewed
+from its netlists and runs (R3-1 to R3-11), and the plan that answered it (rev C) once more (RC-1 to
+RC-4). Each row names the failing case, how severe it
 is, the fix or the reason for none, the test or run that covers it, and where that stands now.
 "Planned" means the part that would show the fix is not built yet; such parts are listed in
 ``signoff/pending``.
@@ -86,16 +88,19 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - A constant-gm tail goes as 1/(mobility R^2): at cold with high R the tail falls to about half and
        the amplitude, K_ss and bandwidth fall with it, while the three sign-off corners hide it.
      - High
-     - Not fixed yet: the VCO tail is still mirrored from the constant-gm bias. An amplitude loop on the
-       tail is the planned fix.
-     - Still open, listed in ``signoff/pending`` with the crossing runs.
+     - An amplitude loop on the tail (``ks_vco``: peak detector against a replica follower on a VDD
+       ladder tap, OTA on the PMOS tail gate); the tail no longer follows the constant-gm current.
+     - ``vco`` bench at tt, ss, ff and at both crossings: 0.843-0.978 V, +/-7.4 % against the +/-5 % aimed
+       at (the reference is a ratio of VDD). Open, in ``signoff/pending``.
    * - R2-2
      - Bandwidth printed at three points two band steps apart sits at the same place in every band, so a
        lock point 20 MHz off centre with 40 % less gain is never evaluated.
      - Medium
      - Rule for the model: evaluate every band in use at both VTUNE extremes the search can leave, and judge
        the lowest and highest bandwidth and the lowest margin.
-     - Not built yet (model); the rule stands in the pending row of the model.
+     - ``model`` bench prints bw_mhz and pm_deg for every band the search can pick at both VTUNE ends and
+       at 120 and 125 MHz (``model.loop.bands_in_use``). The bench does not reach those prints yet (its
+       K_ss walk fails at a VTUNE end), so the rows stay open.
    * - R2-3
      - static_error_ps was signed against a row with only a maximum, so a sample 40 ps early passed.
      - High
@@ -107,6 +112,78 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - t_ap is measured with mismatch switched off in every run of a corner, and each sample uses it.
      - ``kettle/aperture.py`` (nominal run); ``sspd`` bench samples.
+   * - R3-1
+     - The static error was nulled at tt by the track length: 52 ps more track moved it by -17 ps, and
+       the corners move the track by -25/+35 %.
+     - High
+     - Plate reset to the input's common mode was tried three times and dropped (design note on the
+       plate rest level); the inputs are held by a divider at each input. The error still follows the
+       track, so the cause is not removed.
+     - ``sspd`` bench with the track scaled 0.73 and 1.35 at tt (commit ca1d448): +6.1, -1.9 and -5.8 ps,
+       a move of 8.0 and 11.9 ps against 3 ps. Open.
+   * - R3-2
+     - t_ap moved by 14 ps with where the ramps sat, and the ramps missed the instant at ss.
+     - High
+     - Ramps placed from the measured switch-off edge at each corner, two placements 0.3 ns apart, bias
+       from ``ks_bias``; the bench fails on a spread above 1 ps.
+     - ``sspd`` bench row sspd_aperture_placement: 0.12, 0.25 and 0.48 ps at tt, ss and ff;
+       ``tests/test_aperture.py``. Fixed.
+   * - R3-3
+     - The filter was not re-sized for the measured gains; +15 % gain fails both bandwidth and margin.
+     - High
+     - The filter is to be re-sized from the model's fit. At today's gain (Kvco at lock 157-208 MHz/V)
+       no filter inside 0.04 mm2 meets rev C's window (design note on the filter re-size), so the gain
+       must fall first.
+     - ``model`` bench rows bandwidth_min, bandwidth_max, phase_margin. Open.
+   * - R3-7
+     - The sspd bench worked at band 7 and 0.9 V at every corner, away from the loop's lock point.
+     - Medium
+     - The bench finds the band and VTUNE at which the loaded VCO runs at 32 x 122.5 MHz at that corner
+       and works there; ``fit()`` gives K_ss at any band and VTUNE.
+     - ``sspd`` bench prints lock_band and lock_vtune_v: band 7, 3 and 10 at tt, ss and ff. Fixed.
+   * - R3-8
+     - ron_spread_pct was measured before the spur loop but printed after it, so an ff failure lost it.
+     - Medium
+     - Every bench prints each figure as it is measured.
+     - ``sspd`` bench at ff prints ron_spread_pct (18.4 %) before its closed loop stops. Fixed.
+   * - R3-9
+     - The boosted n-well had no diode in the netlist, and substrate NMOS on the bootstrap's bottom plate
+       were driven below VSS.
+     - High
+     - The boosted n-well's diode to substrate is in ``ks_bootsw`` with a 100 fF boost capacitor; the
+       bench prints the worst forward bias of any junction.
+     - ``sspd`` bench row sspd_junction_forward: 0.48 V at tt (an inner node of the pulser's kit nor2)
+       and 0.47 V at ss (the held side of a sampling switch), against 0.3 V. Open.
+   * - R3-10
+     - Thirty mismatch samples of 8 minutes and a loop started last put CI past an hour.
+     - Medium
+     - A sample runs only the aperture, the lock search and the walk; the locked rows start the loop first.
+     - CI wall time in the README. Open: the whole run is above 60 minutes.
+   * - R3-11
+     - The sampler inputs averaged 0.55 V and dipped to -0.23 V.
+     - High
+     - A 20k/20k divider at each input returns the sampler's draw.
+     - ``sspd`` bench rows sspd_input_mean and sspd_input_min: mean error 0.097, 0.117 and 0.064 V,
+       minimum 0.004, 0.019 and -0.020 V at tt, ss and ff. Open at ss and ff.
+   * - RC-1
+     - A centre at 0.7x sits on the floor of the gain window once amplitude, window and Kvco spreads add.
+     - High
+     - Amplitude and pump window each held to +/-5 %, the model's sweep over every band, VTUNE end and
+       reference end, judged inside 2.2-4.6 MHz.
+     - Amplitude +/-7.4 % (``vco`` bench), pump window 391, 621 and 246 ps at tt, ss and ff (``sspd``
+       bench), model sweep not reached. Open.
+   * - RC-2
+     - Kvco of 80 MHz/V at lock cannot keep an 80 MHz span.
+     - Medium
+     - The lever is span >= 80 MHz; the rest of the gain cut from the SSCP mirror.
+     - ``vco`` bench row band_span: 100.0, 84.3 and 119.7 MHz at tt, ss and ff (met); Kvco at lock 185,
+       168 and 183 MHz/V, so the loop gain is still high.
+   * - RC-3
+     - A boost of 0.8 VDD leaves no room for the switch's own voltage at switch-on at ff.
+     - High
+     - Plate and well rest levels reworked in ``ks_bootsw``; stress_sspd judged at every corner.
+     - ``sspd`` bench stress_v 1.978 V at tt and 1.924 V at ss; at ff the bench stops before it.
+       ``loop`` bench reads 2.065 V at ff on the bootstrap's kick device. Open.
    * - R3-4
      - The tt lock figure was read at 0.6 us, on the loop's slow tail.
      - Medium

@@ -132,69 +132,65 @@ The two plots are drawn by `doc/plots.py` from the logs of those tt runs (`lock_
 
 ## Running it
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list
-(`signoff/pending`).
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with the
+packages in `requirements.txt` (numpy, scipy, control, cocotb, matplotlib, pytest), and `signoff`, the
+project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means every failing item is on the pending list (`signoff/pending`).
 
 ```
-make setup loop    # install the Python packages, then run the closed loop on transistors at tt
-make test          # pytest of the measurements, then signoff run on each configuration in signoff/
+make setup loop    # install the Python packages, then run the loop bench at tt
+make test          # pytest, then signoff run on each configuration in signoff/
 ```
 
 `.ci/run` installs what it uses and calls `make test`. The locked limits are in
-`signoff/kettle.limits.toml`, a copy of the project's lock; `signoff/kettle.toml` adds the benches and
-cells. `make logic` runs the logic bench alone, and `make rtl-synth` synthesises the logic with Yosys
-and fails on a latch or an unmapped cell.
+`signoff/kettle.limits.toml`, a copy of the project's lock; `signoff/kettle.toml` adds the benches, the
+cells, the project's own rows and the planted faults. Other targets: `make logic` (the logic bench
+alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an unmapped cell),
+`make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make crossings`
+(each block's shortest bench at the crossings of the ranges, `benches/crossings.toml`) and
+`make phase-noise-plot`.
 
 ## Benches
 
-| Bench | What runs | Figures |
+| Bench | What runs | Main figures |
 |---|---|---|
-| `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divider, output buffer with 100 fF a side, SSPD with a running reference, bias), 16 bands at VTUNE 0.35 and 1.35 V, then a band change 7 to 8 | f_lo_ghz, f_hi_ghz, overlap_pct, stress_v, band_settle_ns |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point (band and VTUNE at which the loaded VCO runs at 32 x 122.5 MHz): aperture ramps placed from the measured switch-off edge, phase walk, on-resistance, closed sub-sampling loop from lock; `lock_point()` and `fit()` serve the model bench | t_ap_ps, t_ap_spread_ps, lock_band, lock_vtune_v, static_error_ps, kss_ua_per_rad, window_ps, track_ps, input_mean_v, input_min_v, input_mean_error_v, ron_spread_pct, spur_dbc, stress_v, junction_fwd_v |
-| `logic` (`benches/logic.py`) | the control logic (`rtl/`) in Icarus, driven by cocotb from the model's plant at each corner's fitted parameters: cold starts, divider offsets, band targets, loss of lock, registers, reset in mid-search, references out of range; then the reset test | cases, failures, calfail_flagged, reset_unknown |
-| `loop` (`benches/loop.py`) | from the lock state with a 50 ps phase error: ten cycles of the whole PLL on transistors (`ks_pll`), and the settling run with the VCO and dividers fitted as sources | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
-| `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of the committed model set, then the jitter estimate through the model (the model bench calls the same `sources()` at its own fit) | jitter_ps and each source's share, vco_pn_1mhz_dbc, sampler_ktc_uv, refbuf_jitter_fs, pushing_mhz_per_ma |
-| `vco` (`benches/vco.py`) | VCO and coil with every real tank load (divide-by-2 loaded by the divide-by-16's input stage, output buffer with 100 fF a side, SSPD with a running reference, bias) and wire estimates: a 120 ns run from band 0 to 15 (every bit toggles), then the 16 bands at VTUNE 0.35 and 1.35 V, each point warm-started from the long run's settled nodes, then the lock band's middle point, short and settled | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, step_mean_mhz, kvco_lock_mhz_per_v, amplitude_v, band_settle_ns, tank_min_v, vco_power_mw, out_swing_mv, warm_start_error_mhz, stress_v; `fit()` gives the model every band at three VTUNEs |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter: aperture ramps, phase walk, on-resistance, closed sub-sampling loop from lock | static_error_ps, kss_ua_per_rad, t_ap_ps, ron_spread_pct, spur_dbc, stress_v |
-| `loop` (`benches/loop.py`) | the whole PLL on transistors (`ks_pll`), from the preset lock state with a 50 ps phase error | residual_ps, pfd_pulses, power_mw, out_swing_mv, stress_v |
+| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE, the model at that lock point (sspd walk and filter AC run), ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
+| `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point: aperture from the switch-off edge, phase walk, on-resistance, closed sub-sampling loop; a mismatch sample runs the aperture, lock search and walk only | t_ap_ps, t_ap_spread_ps, static_error_ps, kss_ua_per_rad, window_ps, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
+| `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
+| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk at both VTUNE ends) at that corner, the z-domain model, the noise sources and the cold start with the logic | fitted parameters, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
+| `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
+| `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of a committed model set and the jitter estimate | jitter_ps and each source's share |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
-measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress),
-which `tests/` checks on signals with known answers. Block testbenches used while designing are in
-`benches/blocks/`; `benches/behavioural/ssloop.sp` is the behavioural sub-sampling loop that came first.
+measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress,
+junction bias, aperture), which `tests/` checks on signals with known answers. Block testbenches used
+while designing are in `benches/blocks/`; `benches/behavioural/ssloop.sp` is the behavioural
+sub-sampling loop that came first. The model is in `model/` (`doc/model.md`), the logic in `rtl/`
+(`doc/logic.md`).
 
-The whole closed loop on transistors would pass 30 minutes a corner in CI, so the loop bench makes the
-specification's two runs at every corner, and each figure names its run. Both start as the sequencer
-leaves the loop at hand-over (wide dead zone, SSEN and FLLEN high), from the lock band and VTUNE, with the
-filter held at that VTUNE through the operating point, the tank at its common mode with a small kick,
-the PFD cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase error.
-The lock state comes from the model (`model.loop.lock_state`) fitted in the same command. While a block
-fit that the model needs is missing, an open-loop search on the PLL without its PFD and FLL pump sets it.
+The whole closed loop on transistors passes 30 minutes a corner with CI's other runs beside it, so the
+loop bench makes the specification's two runs at every corner, and each figure names its run. Both
+start as the sequencer leaves the loop at hand-over (wide dead zone, SSEN and FLLEN high), at the lock
+band and VTUNE found by an open-loop search of the PLL without its PFD and FLL pump, with the filter
+held at that VTUNE through the operating point, the tank at its common mode with a small kick, the PFD
+cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase error.
 
+- The model at the lock point comes from the same command: the lock band's tuning law from the
+  open-loop runs, K_ss, the static offset, t_ap and the pump window from the sspd bench's walk there,
+  and the filter from its AC run. The FLL takes no part in the model's settling, because the error stays
+  far inside the wide zone (the PFD is silent on transistors). It sets the length of the settling run
+  (until its own transient, without static offset, stays below 2 ps for 10 cycles, printed as tail_ps)
+  and gives model_error_pct.
 - The check run is ten reference cycles of the whole PLL on transistors. It prints check_preset_error_ps,
   check_slips (reference cycles without exactly 32 VCO cycles), check_pfd_pulses, check_correction (+1
   when the pump's charge moves VTUNE the way that reduces the error), power_mw and out_swing_mv.
 - The settling run keeps the reference buffer, SSPD, both pumps, PFD, filter, bias and output buffer on
-  transistors, with the VCO as a phase integrator at f(VTUNE) of the lock band fitted at that corner and
-  DIVCK taken from the same phase. It prints preset_error_ps, residual_ps (largest phase error over the
-  last 10 reference cycles), pfd_pulses (UP and DN pulses over the last 20) and, with the model,
-  tail_ps (the model's own transient over the same cycles) and model_error_pct. It runs until the
-  model's transient has stayed below 2 ps for 10 cycles, or 0.85 us without the model.
+  transistors, with the VCO as a phase integrator at f(VTUNE) of the lock band and DIVCK taken from the
+  same phase. It prints preset_error_ps, residual_ps (largest phase error over the last 10 reference
+  cycles) and pfd_pulses (UP and DN pulses over the last 20).
 
-stress_v is the larger of the two runs' figures.
-
-CPU time of one run, measured here with `signoff sim` at tt (one ngspice thread each): `vco` about 4
-minutes; `sspd` 16 minutes nominal at tt with the machine loaded by seven other runs (switch-off edge
-0.8, aperture 3.3, band search 1.3, lock VTUNE 0.9, walk 5, Ron under 0.1, closed loop 4.8), against
-the 8 aimed at; a mismatch sample runs only the aperture's first placement, the lock search and the
-walk, and was not timed here; `loop` about 19 minutes (aperture 1, four lean open-loop
-CPU time of one run, measured here with `signoff sim` (one ngspice thread each): `vco` 10.5-13.3
-CPU-minutes (11.1 min at tt and 14.1 at ff with the cores loaded, commit 0a52df3); `sspd` about 10 minutes nominal (aperture 1, lean runs 1.3, walk 5, Ron under 1, closed loop
-3) and about 8 minutes a mismatch sample; `loop` about 19 minutes (aperture 1, four lean open-loop
-runs 4, closed run 824 s). The slow corner runs longer. A whole `signoff run` on 8 cores is about an
-hour, above the 30 minutes aimed at, because of the 30 mismatch samples of the sspd bench.
+stress_v is the larger of the two runs' figures and the lock fit's.
 
 ## Jitter estimate
 
