@@ -140,7 +140,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - The bench finds the band and VTUNE at which the loaded VCO runs at 32 x 122.5 MHz at that corner
        and works there; ``fit()`` gives K_ss at any band and VTUNE.
-     - ``sspd`` bench prints lock_band and lock_vtune_v: band 7, 3 and 10 at tt, ss and ff. Fixed.
+     - ``sspd`` bench prints lock_band and lock_vtune_v (band 6 at 1.005 V at tt and band 3 at 1.007 V at
+       ss in the signoff run of c0cafa4). Fixed; the bench itself stops later at every corner.
    * - R3-8
      - ron_spread_pct was measured before the spur loop but printed after it, so an ff failure lost it.
      - Medium
@@ -153,7 +154,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The boosted n-well's diode to substrate is in ``ks_bootsw`` with a 100 fF boost capacitor; the
        bench prints the worst forward bias of any junction.
      - ``sspd`` bench row sspd_junction_forward: 0.48 V at tt (an inner node of the pulser's kit nor2)
-       and 0.47 V at ss (the held side of a sampling switch), against 0.3 V. Open.
+       and 0.47 V at ss (the held side of a sampling switch) on commit ca1d448, against 0.3 V; not
+       printed in the signoff run of c0cafa4, where the bench stops first. Open.
    * - R3-10
      - Thirty mismatch samples of 8 minutes and a loop started last put CI past an hour.
      - Medium
@@ -163,8 +165,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The sampler inputs averaged 0.55 V and dipped to -0.23 V.
      - High
      - A 20k/20k divider at each input returns the sampler's draw.
-     - ``sspd`` bench rows sspd_input_mean and sspd_input_min: mean error 0.097, 0.117 and 0.064 V,
-       minimum 0.004, 0.019 and -0.020 V at tt, ss and ff. Open at ss and ff.
+     - ``sspd`` bench rows sspd_input_mean and sspd_input_min: in the signoff run of c0cafa4 the mean is
+       0.086 V from VDD/2 and the minimum -0.119 V at tt, and ss and ff stop before the walk ends. Open.
    * - RC-1
      - A centre at 0.7x sits on the floor of the gain window once amplitude, window and Kvco spreads add.
      - High
@@ -189,18 +191,23 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - The settling run lasts until the model's own transient is below 2 ps over 10 cycles and prints it
        as tail_ps beside residual_ps.
-     - ``loop`` bench. Not yet run with the model; without it the settling run lasts 0.85 us.
+     - ``loop`` bench: tail_ps 1.99 ps at tt (160 cycles) and 1.95 ps at ss (216 cycles) in the signoff
+       run of c0cafa4; the model's K_ss at the lock point is a quarter of the sspd bench's, so the run is
+       long and model_agreement (93 % and 79 %) is open.
    * - R3-5
      - The loop's start was searched on the same deck and landed at -76 ps at ff.
      - Medium
-     - Band and VTUNE from ``model.loop.lock_state``, the PFD cleared by DIVRST, the preset error printed.
-     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: 49.4-49.9 ps at tt and ff.
+     - Band and VTUNE from an open-loop search of the lean PLL, the model at that lock point from the
+       same command's sspd walk and filter run, the PFD cleared by DIVRST, the preset error printed.
+     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: 49.2-49.9 ps at tt and ss in
+       the signoff run of c0cafa4; at ff the first open-loop run stalls in its operating point. Open at ff.
    * - R3-6
      - The ff loop never acquired; the VCO ran 29 MHz away from the preset from the first cycle.
      - High
      - The filter started at half its .ic value after source stepping. It is now held at its level
        through the operating point, and every run checks its start.
-     - Design note on the ff start. ``loop`` bench at ff: residual 3.2 ps, PFD silent.
+     - Design note on the ff start. ``loop`` bench at ff: residual 3.2 ps, PFD silent (commit f7b94c6). With
+       the VCO's amplitude loop merged, the ff open-loop run now stalls in its operating point. Open.
    * - RC-4
      - A run until the transient is below 1 ps does not fit the time budget.
      - Medium

@@ -31,104 +31,91 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with `signoff sim
-signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f; the CI run of
-`signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the logic's flow have no
-bench yet. The logic rows come from `signoff sim signoff/kettle.toml logic --corner tt` on commit 5e4d511,
-the RTL in Icarus around the model's hand-entered parameter sets of all three corners (not yet fits). Status is the
-row's over the corners shown; open rows and their reasons are in `signoff/pending`.
-signoff/kettle.toml BENCH --corner C --samples 0` on the circuits of commit 9b3ac4f, except the sspd
-rows, which come from the circuits of commit ca1d448 (at ff the cells of that commit on commit 547b434,
-whose bench differs only in how the operating point is found); the CI run of
-`signoff run signoff/kettle.toml` on each landing is the sign-off record. Rows of the model, the logic
-and its flow have no bench yet. Status is the row's over the corners shown; open rows and their reasons
-are in `signoff/pending`.
+Every figure is from the schematic (no block is drawn yet). The loop, sspd, model and logic figures
+come from a whole `signoff run signoff/kettle.toml` of commit c0cafa4 on 8 cores, stopped after 70
+minutes while the ff mismatch samples were stalling (see CI time below); the vco and pfd figures come
+from `signoff sim signoff/kettle.toml BENCH --corner C --samples 0` of commit bfa5d0d, whose circuits are
+the same. Where a bench stops before its end the sign-off tool counts none of that run's figures, so a
+figure printed before the stop is shown in brackets. Open rows and their reasons are in
+`signoff/pending`.
+
+| Row | Figure (run) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 2.56 | | | met |
+| lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 2.56 | 1.41 | stops | open |
+| pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | stops | open |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 93.1 | 79.1 | stops | open |
+| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 12.6 | | | met |
+| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 856 | 822 | stops | open |
+| spur, spur_stretch | sspd.spur_dbc | <= -40 (-45) dBc | stops | stops | stops | open |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | (20.7) | stops | stops | open |
+| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | (1.40-1.81) | (0.45-1.22) | stops | open |
+| phase_margin | model.pm_deg | >= 55 deg | (59.6-61.3) | (44.1-61.5) | stops | open |
+| lock_time | model.lock_time_us | <= 30 us | stops | stops | stops | open |
+| jitter, jitter_stretch | model.jitter_ps | <= 1.5 (1.2) ps | stops | stops | stops | open |
+| logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 | | | met |
+| calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
+| reset_known | logic.reset_unknown | 0 | 0 | | | met |
+| flow_clean, flow_setup, flow_hold | flow.* | | - | | | not built |
+| static_error | sspd.static_error_ps | <= 10 ps | (7.4) | stops | stops | open |
+| static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | (5.9-100, 3 stop) | (6.6-51, 2 stop) | stall | open |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.893 | 2.048 | open: ks_pulser's kit inverter at ff |
+| stress_sspd | sspd.stress_v | <= 1.98 V | stops | stops | stops | open |
+| stress_blocks | model.stress_v | <= 1.98 V | (2.002) | (1.934) | stops | open |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.997 | 1.927 | stops | open |
+| range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.558, 4.357 | 3.391, 4.148 | 3.732, 4.558 | met |
+| band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.1 | 64.2 | met |
+
+Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.560 | 3.411 | 3.706 | met |
-| range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.279 | 4.118 | 4.423 | met |
-| band_overlap | vco.overlap_pct | >= 30 % | 61.3 | 58.9 | 64.5 | met |
-| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | 1.24 (noise bench) | none | none | open: the tail bias share is not reliable and ss and ff stop; see Jitter estimate |
-| range_low | vco.f_lo_ghz | <= 3.84 GHz | 3.562 | 3.394 | 3.737 | met (commit 0a52df3) |
-| range_high | vco.f_hi_ghz | >= 4.00 GHz | 4.364 | 4.154 | 4.567 | met (commit 0a52df3) |
-| band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.0 | 64.2 | met (commit 0a52df3) |
-| band_span (project) | vco.min_span_mhz | >= 80 MHz | 100.0 | 84.3 | 119.7 | met (commit 0a52df3) |
-| band_settle (project) | vco.band_settle_ns | <= 100 ns | 44.8 | 49.6 | 40.8 | met (commit 0a52df3) |
-| jitter, jitter_stretch | model.jitter_ps | <= 1.5 ps (1.2) | - | - | - | not built (model) |
-| spur | sspd.spur_dbc | <= -40 dBc | -47.3 | -44.9 | none | open: the sspd bench's closed loop starts off lock at ff |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -47.3 | -44.9 | none | stretch |
-| static_error | sspd.static_error_ps | <= 10 ps | 6.1 | 3.4 | 5.1 | open: follows the track length, see pending |
-| static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | - | - | - | not run here |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 17.2 | 16.2 | 18.4 | open: the ff run stops later |
-| bandwidth_min, bandwidth_max, phase_margin | model.bw_mhz, model.pm_deg | 2-5 MHz, >= 55 deg | - | - | - | not built (model) |
-| lock_time | model.lock_time_us | <= 30 us | - | - | - | not built (model, logic) |
-| power | loop.power_mw | <= 36 mW, tt | 14.9 | | | met |
-| output_swing | loop.out_swing_mv | >= 400 mV | 966 | 842 | 939 | met |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.961 | 1.888 | 2.048 | open: ks_pulser's XPO at ff (see pending) |
-| vco_power (project) | vco.vco_power_mw | <= 6.5 mW, tt | 5.71 | | | met (commit 0a52df3) |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 2.031 | 1.943 | none | open |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.997 | 1.888 | 2.089 | open |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.978 | 1.924 | none | open: not printed at ff |
-| stress_blocks | model.stress_v | <= 1.98 V | - | - | - | not built (model) |
-| stress_loop | loop.stress_v | <= 1.98 V | 2.050 | 1.969 | 2.115 | open |
-| lock_typical | loop.residual_ps | <= 10 ps, tt | 2.6 | | | met |
-| lock_typical_pfd_silent | loop.pfd_pulses | 0, tt | 0 | | | met |
-| lock_every_corner | loop.residual_ps | <= 10 ps | 2.6 | 69.7 (t_ap not valid) | 112 | open: ss and ff |
-| pfd_silent | loop.pfd_pulses | 0 | 0 | 0 | 20 | open: ff |
-| model_agreement | loop.model_error_pct | <= 20 % | - | - | - | not built (model) |
-| logic_failures | logic.failures | 0, tt | 0 | | | met (model's hand-entered sets) |
-| logic_cases | logic.cases | >= 5, tt | 32 | | | met |
-| calibration_failure_flagged | logic.calfail_flagged | >= 1, tt | 2 | | | met |
-| reset_known | logic.reset_unknown | 0, tt | 0 | | | met (Icarus) |
-| flow rows | flow.* | | - | | | not built |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | (0.086) | stops | stops | open |
+| sspd_input_min | sspd.input_min_v | >= 0 V | (-0.119) | stops | stops | open |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | stops | stops | stops | open |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | (0.12) | (0.25) | (0.48) | open: the bench stops later |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | stops | open |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.2 | 49.2 | stops | open |
+| loop_check_count | loop.check_slips | 0 | 0 | 1 | stops | open |
+| loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | stops | open |
+| loop_check_correction | loop.check_correction | +1 | 1 | 1 | stops | open |
+| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.151 | 0.198 | 0.108 | met |
+| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.312 | 0.581 | 0.162 | met |
+| pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
+| pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.002 | 0.190 | 0.003 | met |
+| pfd_stress | pfd.stress_v | <= 1.98 V | 1.915 | 1.809 | 2.024 | open |
+| band_span | vco.min_span_mhz | >= 80 MHz | 99.7 | 84.1 | 119.2 | met |
+| band_settle | vco.band_settle_ns | <= 100 ns | 44.1 | 50.0 | 39.1 | met |
+| vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.75 | | | met |
 
-At tt the whole loop settles from the 50 ps preset error to -2.6 ps with the PFD silent, drawing 14.9 mW
-(`doc/lock_tt.png`). The open-loop gain measured on the way is K_ss = 3.5 uA/rad (sspd bench) and
-Kvco = 128 MHz/V at the lock point in band 7 (loop bench), both before the VCO's amplitude loop;
-`doc/tuning_tt.png` shows the 16 bands of the vco bench at tt on commit 0a52df3, with the loop.
-| power | loop.power_mw (check run) | <= 36 mW, tt | 14.8 | | | met |
-| output_swing | loop.out_swing_mv (check run) | >= 400 mV | 967 | 843 | 940 | met |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.997 | 1.888 | 2.089 | open |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 2.031 | 1.943 | none | open |
-| stress_blocks | model.stress_v | <= 1.98 V | - | - | - | not built (model) |
-| stress_loop | loop.stress_v (both runs) | <= 1.98 V | 1.981 | - | 2.065 | open: the SSPD's kick device |
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 8.0 | | | met |
-| lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 8.0 | - (t_ap not valid) | 3.2 | open: ss |
-| pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | - | 0 | open: ss |
-| model_agreement | loop.model_error_pct (settling run) | <= 20 % | - | - | - | open: the model's block fits are not all there |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.8 | - | 49.9 | open: ss |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | - | 49.5 | open: ss |
-| loop_check_count | loop.check_slips | 0 | 0 | - | 0 | open: ss |
-| loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | - | 0 | open: ss |
-| loop_check_correction | loop.check_correction | +1 | 1 | - | 1 | open: ss |
-| logic rows | logic.* | | - | | | not run: needs the model's fitted corners |
-| flow rows | flow.* | | - | | | not built |
-
-The loop figures come from the loop bench's two runs at tt (commit 68612d7) and ff (commit f7b94c6),
-both from the schematic. At tt the settling run, with the VCO and dividers fitted as sources, goes from
-the 50 ps preset through zero in 19 cycles, undershoots to -13.4 ps and recovers slowly to -7.5 ps
-after 99 cycles, with the PFD silent (`doc/lock_tt.png`). The ten cycles on transistors hold the count,
-keep the PFD silent and correct the right way, drawing 14.8 mW. At ss the aperture run gives no valid
-t_ap, so no phase figure stands there. `doc/tuning_tt.png` shows the 16 bands.
+At tt the settling run goes from the 49.9 ps preset through zero at cycle 18, undershoots to -3.5 ps
+and ends at 2.6 ps after 160 cycles with the PFD silent (`doc/lock_tt.png` is from an earlier run of the
+same bench). The ten cycles on transistors hold the count, keep the PFD silent and correct the right
+way, drawing 12.6 mW. The model at the lock point settles about five times slower than the settling
+run, because the K_ss that the sspd walk gives at the loop's lock VTUNE (0.79 uA/rad at tt) is a quarter
+of what the sspd bench reads at its own lock point (3.08 uA/rad at 1.005 V); model_agreement is open on
+that. At ff every bench that starts the tank with the SSPD on stalls in its operating point.
 
 The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
-replica follower on a VDD ladder ratio, an OTA on the PMOS tail gate), no longer with the constant-gm
-current. On the vco bench (schematic, commit 0a52df3) the held differential peak amplitude is
-0.93/0.92 V at tt (bands 0/15), 0.90/0.86 V at ss and 0.98/0.98 V at ff; the crossings are in the
-design note on the amplitude loop and in `signoff/pending`. The reference is a ratio of VDD, so the
-supply alone moves the amplitude by +/-5 %. The tank's low side stays above 0.13 V (tt), 0.18 V (ss)
-and 0.08 V (ff). A change of every bank bit settles to 1 MHz in 45, 50 and 41 ns. Each band spans
-100-157 MHz at tt (84-129 at ss, 120-183 at ff) with a mean step of 43 MHz; Kvco at the lock point
-(3.92 GHz: band 7 at tt, 3 at ss, 12 at ff, on the steep lower half of the curve) is 185, 168 and
-183 MHz/V, above the 90-100 MHz/V aimed at, and the span rule (84 MHz in band 15 at ss) leaves no
-room for a narrower varactor. The output buffer swings 851, 741 and 845 mVppd into 100 fF a side.
-
-The two plots are drawn by `doc/plots.py` from the logs of those tt runs (`lock_tt.png` from the loop bench on commit 9b3ac4f).
+replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). On the vco bench the held
+differential peak amplitude is 0.84-0.98 V over tt, ss, ff and both crossings (design note on the
+amplitude loop), every band spans at least 80 MHz, and Kvco at the lock point is 157-208 MHz/V, above
+the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower varactor.
+`doc/tuning_tt.png` shows the 16 bands at tt.
 
 ![lock at tt](doc/lock_tt.png)
 ![bands at tt](doc/tuning_tt.png)
+
+### CI time
+
+A whole `signoff run` of commit c0cafa4 on 8 cores had finished the loop, sspd, model and logic runs
+and 28 of the 30 mismatch samples after 70 minutes, when it was stopped: the ff samples each held a
+core for 30 minutes in a lock run whose operating point stalls, and the vco, pfd and fault runs had not
+started. Wall times in that run: loop 56 minutes at tt and 60 at ss (the settling run alone 25 and 32),
+model 50-60 minutes a corner (the VCO fit 23 minutes), sspd 20-36 minutes nominal and 6-9 minutes a
+sample. The stalling runs now time out after 8 minutes, and the varactor fault, which cost three more
+vco runs, waits for the model rows; a whole run is still expected above the 60 minutes allowed.
 
 ## Running it
 
@@ -247,5 +234,6 @@ once the bench runs through at ss.
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
 - `doc/logic.md`: the control logic, its sequence, band search, lock detection and registers.
+- `doc/model.md`: the z-domain loop model, its parameters and how each is fitted.
 - `doc/design-notes/`: one short note for each design failure met, with its cause and fix.
 - `signoff/pending`: every row not met yet and every part of the specification not built yet.
