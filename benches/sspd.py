@@ -33,9 +33,9 @@ LOOP_SETTLE = 3             # closed loop: reference periods before the record
 LOOP_RECORD = 8             # reference periods in the spur record
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
-# ngspice time-outs: a short run takes about a minute on a loaded machine, a walk or the closed loop about five;
+# ngspice time-outs: a short run takes one to two minutes on a loaded machine, a walk or the closed loop about five;
 # at ff a lock run can stall in its operating point and would otherwise hold a core for 30 minutes
-RUN_MINUTES = 8
+RUN_MINUTES = 6
 LONG_RUN_MINUTES = 20
 WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.samp)")
 # Newton, gmin and source stepping fail on the tank with the sampler's floating nodes, and the transient

@@ -160,7 +160,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Thirty mismatch samples of 8 minutes and a loop started last put CI past an hour.
      - Medium
      - A sample runs only the aperture, the lock search and the walk; the locked rows start the loop first.
-     - CI wall time in the README. Open: the whole run is above 60 minutes.
+     - CI wall time in the README: a whole run of c0cafa4 had not finished after 70 minutes, held up by
+       ff samples stalling in their lock runs; those runs now time out early. Open: above 60 minutes.
    * - R3-11
      - The sampler inputs averaged 0.55 V and dipped to -0.23 V.
      - High

@@ -114,7 +114,7 @@ and 28 of the 30 mismatch samples after 70 minutes, when it was stopped: the ff 
 core for 30 minutes in a lock run whose operating point stalls, and the vco, pfd and fault runs had not
 started. Wall times in that run: loop 56 minutes at tt and 60 at ss (the settling run alone 25 and 32),
 model 50-60 minutes a corner (the VCO fit 23 minutes), sspd 20-36 minutes nominal and 6-9 minutes a
-sample. The stalling runs now time out after 8 minutes, and the varactor fault, which cost three more
+sample. The stalling runs now time out after 6 minutes (the loop bench's open-loop runs after 8), and the varactor fault, which cost three more
 vco runs, waits for the model rows; a whole run is still expected above the 60 minutes allowed.
 
 ## Running it

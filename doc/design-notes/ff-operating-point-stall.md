@@ -13,6 +13,6 @@ Not found. The tank decks' operating point already needed a transient fallback a
 not converge in any useful time.
 
 ## What was done
-The open-loop runs of the loop bench and the short runs of the sspd bench now time out after 8
-minutes (a walk or the closed loop after 20), so a stall fails the run without holding a core for
+The open-loop runs of the loop bench now time out after 8 minutes, and the short runs of the sspd
+bench after 6 (a walk or the closed loop after 20), so a stall fails the run without holding a core for
 half an hour. This changes no figure; the ff rows of those benches stay open.
