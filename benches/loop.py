@@ -395,7 +395,7 @@ def main():
     law = lean_law(runs)
     try:
         params, fit_stress = lock_fit(context, band, vtune, runs)
-    except (measure.MeasureError, sim.SimulationError) as error:
+    except (measure.MeasureError, sim.SimulationError, ValueError) as error:
         print(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
               "nor model_error_pct is printed", file=sys.stderr)
         params = None
