@@ -87,12 +87,17 @@ ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 """
 
 
+OPEN_GUESS = {}     # the last DC start of an open-loop run at each corner: the next one starts from it
+TANK = ("v(xpll.vcop)", "v(xpll.vcon)")
+
+
 def open_loop(context, band, vtune):
     """The lean PLL with both pumps off: frequency, amplitude, tank crossings, REFCK and DIVCK edges."""
-    waves = sim.run(context, f"open_b{band}_{vtune:.4f}",
-                    pll_deck(context, band, vtune, 0.0, RELEASE_AT, LEAN_RUN, False),
-                    saves=("v(xpll.vcop)", "v(xpll.vcon)", "v(xpll.refck)", "v(divck)"), klu=True,
-                    minutes=OPEN_MINUTES)
+    body = pll_deck(context, band, vtune, 0.0, RELEASE_AT, LEAN_RUN, False)
+    _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck", "divck"))
+    waves = sim.run(context, f"open_b{band}_{vtune:.4f}", body, saves=saves, klu=True, minutes=OPEN_MINUTES,
+                    guess=OPEN_GUESS.get(context.corner))
+    OPEN_GUESS[context.corner] = sim.dc_guess(waves, TANK) or OPEN_GUESS.get(context.corner)
     t = waves["time"]
     diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
     settled = t >= LEAN_FROM

@@ -92,6 +92,9 @@ def held(vtune):
     return f"vtune vtune 0 {vtune:.5f}", f"vctrl vctrl 0 {vtune:.5f} $ ammeter, holds the pump's output"
 
 
+GUESSES = {}     # the last DC start of a tank deck, for each run folder and corner
+
+
 class Run:
     """Runs the decks, saving only what the figures, the stress and the junction checks read."""
 
@@ -103,6 +106,8 @@ class Run:
 
     def sim(self, name, body, probes=(), nominal=False, minutes=RUN_MINUTES):
         context = self.context
+        key = (str(context.folder), context.corner)
+        tank_deck = NODESETS in body
         text = f'.include "{context.netlist}"\n{context.include("ks_sspd")}\n{body}'
         devices = netlist.flatten(text, None, context.folder)
         junctions = junction.junctions(text, context.folder)
@@ -111,13 +116,16 @@ class Run:
         vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
         vectors += [probe for probe in probes if probe not in vectors]
         try:
-            waves = sim.run(context, name, body, saves=vectors, nominal=nominal, minutes=minutes)
+            waves = sim.run(context, name, body, saves=vectors, nominal=nominal, minutes=minutes,
+                            guess=GUESSES.get(key) if tank_deck else None)
         except sim.SimulationError as error:
             if "op failed" not in str(error).lower() or NODESETS not in body:
                 raise
             print(f"{name}: {error}; run again with {RETRY_OPTIONS}", file=sys.stderr)
             waves = sim.run(context, name, body.replace(NODESETS, f"{NODESETS}\n{RETRY_OPTIONS}"), saves=vectors,
                             nominal=nominal, minutes=minutes)
+        if tank_deck:
+            GUESSES[key] = sim.dc_guess(waves, ("v(vcop)", "v(vcon)")) or GUESSES.get(key)
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
         self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
         self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]

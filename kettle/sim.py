@@ -20,6 +20,14 @@ ERROR_LINE = re.compile(
     r"could not find a valid modelname|singular matrix", re.I | re.M)
 
 
+# The tank decks' operating point: Newton, gmin and source stepping fail on them, and ngspice's default
+# transient operating point (10 us in 100 ns steps) stalls for half an hour when the tank starts
+# oscillating in it, as it does at ff. Bounded here to a 30 ns start-up of the tank; a deck given the DC
+# solution of an earlier deck as its guess converges by Newton and needs none.
+OP_TRANSIENT = "optran 1 1 1 100p 30n 0"
+BALANCED = 0.02     # V across the tank at the start: the earlier deck's start was a DC solution
+
+
 class Context:
     """Where a bench run keeps its files, and what the sign-off tool handed it."""
 
@@ -42,7 +50,7 @@ class Context:
         return f'.include "{self.root / "cells" / name}.spice"'
 
 
-def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None, klu=False):
+def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None, klu=False, guess=None):
     """Write NAME.sp from the header, the cells and BODY, run it, and return its waves.
 
     BODY holds the circuit and one .tran; SAVES are the vectors kept and written to NAME.raw.
@@ -50,6 +58,7 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
     SWEEP, a list of lists of ngspice commands (alter ...), runs the .tran once for each entry in one
     ngspice session, so the models load once; the waves then come back as a list.
     KLU selects the KLU solver, faster on the large transients (it breaks .noise, so it is not the default).
+    GUESS, node voltages from dc_guess of an earlier deck with the same nodes, starts the operating point.
     """
     folder = context.folder
     deck = folder / f"{name}.sp"
@@ -64,7 +73,11 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
         lines.append(".param MC_MM_SWITCH=0")
     if klu:
         lines.append(".option klu")
-    lines += [f'.include "{context.netlist}"', body, ".control", "set num_threads=1", "set filetype=binary"]
+    lines += [f'.include "{context.netlist}"', body]
+    if guess:
+        items = [f"{key}={value:.5f}" for key, value in sorted(guess.items())]
+        lines += [".nodeset " + " ".join(items[start:start + 20]) for start in range(0, len(items), 20)]
+    lines += [".control", "set num_threads=1", "set filetype=binary", OP_TRANSIENT]
     if tuple(saves) != ("all",):
         lines += [f"save {' '.join(saves[start:start + 40])}" for start in range(0, len(saves), 40)]
     for commands, path in zip(points, rawfiles):
@@ -93,6 +106,17 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
         waves["_seconds"] = seconds / len(rawfiles)
         results.append(waves)
     return results if sweep is not None else results[0]
+
+
+def dc_guess(waves, tank):
+    """The node voltages at the start of WAVES, if that start was a DC solution (the tank at rest).
+
+    TANK names the two tank vectors; None when the start was a snapshot of a running tank.
+    """
+    first, second = (waves[name][0] for name in tank)
+    if abs(first - second) > BALANCED:
+        return None
+    return {key: float(values[0]) for key, values in waves.items() if key.startswith("v(")}
 
 
 def figure(name, value):

@@ -8,11 +8,21 @@ bench's sspd fit. Each of the ten ff mismatch samples then held a core for 30 mi
 run, which put the whole run past the CI limit.
 
 ## Cause
-Not found. The tank decks' operating point already needed a transient fallback at every corner
-(design note on the SSPD bench's operating point); at ff with the amplitude loop on the tail it does
-not converge in any useful time.
+Found by re-running the sspd bench's ff decks by hand with the sign-off tool's ngspice start file
+(compatibility mode hsa). Newton fails on every tank deck, and so do gmin stepping and, for lock_b8_0
+(VTUNE 0.817 V), source stepping; search_b8, the same deck at VTUNE 0.9 V, is saved by source stepping.
+ngspice then falls back to its transient operating point, whose default is 10 us in 100 ns steps. At ff
+the tank starts oscillating inside it (its two sides 0.8 V apart at the end of a 20 ns cut), the step falls
+to picoseconds, and 10 us of a 4 GHz tank is a half-hour run. At tt the tank stays at rest in it.
+Newton fails because the start guess is poor: with `.nodeset` on every node from the DC solution of the
+search deck, the lock deck's operating point converged by Newton in 1.4 s, and the whole deck ran in 24 s.
+Nodesets on only the VCO's amplitude loop, or only the dividers, the sampler, the PFD or the output buffer,
+were not enough.
 
-## What was done
-The open-loop runs of the loop bench now time out after 8 minutes, and the short runs of the sspd
-bench after 6 (a walk or the closed loop after 20), so a stall fails the run without holding a core for
-half an hour. This changes no figure; the ff rows of those benches stay open.
+## Fix
+- Every deck bounds the transient operating point to 30 ns in 100 ps steps (`optran`, kettle/sim.py), a
+  start-up of the tank, so a deck whose operating point falls back to it cannot stall.
+- The sspd bench (and the model bench's sspd fits) and the loop bench's open-loop runs start each tank
+  deck's operating point from the DC solution of the last tank deck of the same run folder and corner
+  whose start was at rest (the tank's sides within 20 mV), so Newton converges.
+- The 6 and 8 minute time-outs stay as a guard.
