@@ -87,7 +87,7 @@ ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 """
 
 
-OPEN_GUESS = {}     # the last DC start of an open-loop run at each corner: the next one starts from it
+OPEN_GUESS = {}     # the DC start of the last open-loop run at each corner: the next one starts from it
 TANK = ("v(xpll.vcop)", "v(xpll.vcon)")
 
 
@@ -95,8 +95,11 @@ def open_loop(context, band, vtune):
     """The lean PLL with both pumps off: frequency, amplitude, tank crossings, REFCK and DIVCK edges."""
     body = pll_deck(context, band, vtune, 0.0, RELEASE_AT, LEAN_RUN, False)
     _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck", "divck"))
-    waves = sim.run(context, f"open_b{band}_{vtune:.4f}", body, saves=saves, klu=True, minutes=OPEN_MINUTES,
-                    guess=OPEN_GUESS.get(context.corner))
+    name = f"open_b{band}_{vtune:.4f}"
+    if not OPEN_GUESS.get(context.corner):
+        OPEN_GUESS[context.corner] = sim.dc_start(context, f"{name}_dc", body, saves)
+    waves = sim.run(context, name, body, saves=saves, klu=True, minutes=OPEN_MINUTES,
+                    guess=OPEN_GUESS[context.corner])
     OPEN_GUESS[context.corner] = sim.dc_guess(waves, TANK) or OPEN_GUESS.get(context.corner)
     t = waves["time"]
     diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
@@ -361,7 +364,8 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
     stop = at_lock["ref"][0] + ref_delay + CHECK_CYCLES * REF_PERIOD + t_ap + 0.5e-9
     body = pll_deck(context, band, vtune, ref_delay, release, stop, True)
     devices, saves = saved_nodes(context, body, MEASURED)
-    waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True)
+    guess = sim.dc_start(context, "check_dc", body, saves)
+    waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True, guess=guess)
     print(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s", file=sys.stderr)
     check_start(waves, ("v(xpll.vctrl)", "v(xpll.xlpf.nc1)", "v(xpll.vtune)"), vtune)
     t = waves["time"]

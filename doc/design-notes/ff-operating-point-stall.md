@@ -20,9 +20,15 @@ Nodesets on only the VCO's amplitude loop, or only the dividers, the sampler, th
 were not enough.
 
 ## Fix
-- Every deck bounds the transient operating point to 30 ns in 100 ps steps (`optran`, kettle/sim.py), a
-  start-up of the tank, so a deck whose operating point falls back to it cannot stall.
-- The sspd bench (and the model bench's sspd fits) and the loop bench's open-loop runs start each tank
-  deck's operating point from the DC solution of the last tank deck of the same run folder and corner
-  whose start was at rest (the tank's sides within 20 mV), so Newton converges.
+- A first fix (commit b926771) bounded the transient operating point to 30 ns: the loop bench's open-loop
+  runs at ff then started from a snapshot of a tank still starting up (amplitude 1.46-1.52 V at 50-70 ns
+  against about 0.9 V settled), and one started from a dead tank (both sides at 0.588 V, no oscillation
+  in 70 ns: the amplitude loop had shut the tail during the bounded start). Withdrawn.
+- The fix that stands: before the first tank deck of a run folder and corner, the sspd bench (also in the
+  model bench's sspd fits) and the loop bench (its open-loop runs and its check run) solve the same deck's
+  DC operating point in a deck of its own by Gear's method (`sim.dc_start`): its large steps damp the
+  tank, so ngspice's transient fallback ends at the DC solution (lock_b8_0 at ff: the two sides at
+  0.921 V, the tail gate at 0.143 V, in 23 s). The tank deck itself, trapezoidal as before, starts from
+  that solution by `.nodeset` on every node and converges by Newton; the next tank deck starts from the
+  DC start of the last one (`sim.dc_guess`, taken only when the tank's sides are within 20 mV).
 - The 6 and 8 minute time-outs stay as a guard.
