@@ -28,7 +28,9 @@ were not enough.
   model bench's sspd fits) and the loop bench (its open-loop runs and its check run) solve the same deck's
   DC operating point in a deck of its own by Gear's method (`sim.dc_start`): its large steps damp the
   tank, so ngspice's transient fallback ends at the DC solution (lock_b8_0 at ff: the two sides at
-  0.921 V, the tail gate at 0.143 V, in 23 s). The tank deck itself, trapezoidal as before, starts from
+  0.921 V, the tail gate at 0.143 V, in 23 s). The fallback runs 1 us in 10 ns steps: with ngspice's
+  default of 10 us in 100 ns steps, Gear's fallback on search_b9 at ff was still running after 5 minutes
+  (twice, by hand and in the bench), and in 10 ns steps it ended at the DC solution in 44 s. The tank deck itself, trapezoidal as before, starts from
   that solution by `.nodeset` on every node and converges by Newton; the next tank deck starts from the
   DC start of the last one (`sim.dc_guess`, taken only when the tank's sides are within 20 mV).
 - The 6 and 8 minute time-outs stay as a guard.
