@@ -27,15 +27,20 @@ XG2 G1 VSS VSS VDD VDD PSTART sky130_fd_sc_hd__inv_1
 
 * PUMP WINDOW, about 0.4 ns
 XW1 PSTART VSS VSS VDD VDD W1 sky130_fd_sc_hd__inv_1
-XCW1 W1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 $ window length
+XCW1 W1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.47 l=3.47 $ window length, about 0.4 ns at tt
 XW2 W1 VSS VSS VDD VDD W2 sky130_fd_sc_hd__inv_1
 XW3 W2 VSS VSS VDD VDD W3 sky130_fd_sc_hd__inv_1
-XCW3 W3 VSS sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 $ window length
+XCW3 W3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.47 l=3.47 $ window length, about 0.4 ns at tt
 XW4 W3 VSS VSS VDD VDD PEND sky130_fd_sc_hd__inv_1
+XCPE PEND VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the edge into XPN
 
 * PUMP = PSTART and not PEND
+* PWIN is held high only by the NOR's series pull-ups, and fast input edges kicked it to 2.05 V
+* at ff. Both inputs are slowed, PEND sits on the rail-side pull-up, and PWINB carries a MIM.
 XPB PSTART VSS VSS VDD VDD PSTARTB sky130_fd_sc_hd__inv_1
-XPN PSTARTB PEND VSS VSS VDD VDD PWIN sky130_fd_sc_hd__nor2_1
+XCPB PSTARTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the edge into XPN
+XPN PEND PSTARTB VSS VSS VDD VDD PWIN sky130_fd_sc_hd__nor2_1 $ PEND on the rail side
 XPO PWIN VSS VSS VDD VDD PWINB sky130_fd_sc_hd__inv_1
+XCPO PWINB VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ kick absorber
 XPO2 PWINB VSS VSS VDD VDD PUMP sky130_fd_sc_hd__inv_2
 .ends ks_pulser
