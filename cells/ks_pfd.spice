@@ -56,6 +56,9 @@ XE1 QUB QU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XE2 QUB QU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement
 XE3 QDB QD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement
 XE4 QDB QD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement
+* The flop outputs' fast rise kicked QUB and QDB to 1.98 V at ff through the complements' gates
+XCQU QUB VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ kick absorber
+XCQD QDB VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ kick absorber
 XE5 EUB QU VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ QU without QD, slow rise
 XE6 EUB QDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ QU without QD, slow rise
 XE7 EUB QU EU1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ QU without QD
@@ -125,9 +128,11 @@ XS10 LD DZT SW2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 XU1 ZU1 EUB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
 XU2 ZU LD ZU1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
 XU3 ZU LD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delayed copy gone
+* When LD rises at the end of a passed pulse, the 8 um stack device's gate charge goes into ZU
+* while only the keeper holds it (2.02 V at ff with a 1 um keeper). The keeper's pull-up is sized
+* to hold ZU at VDD; it only helps ZU rise, and the reset device still wins.
 XU4 ZU UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, short gate couples less
-XU5 ZU UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
-* The small MIM holds ZU against the kick from LD while only the keeper holds it
+XU5 ZU UPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds ZU at VDD against LD's kick
 XCU ZU VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ kick absorber
 XU6 UPB ZU VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ complement
 XU7 UPB ZU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement
@@ -139,7 +144,7 @@ XD1 ZD1 EDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=1
 XD2 ZD LD ZD1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ both low
 XD3 ZD LD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delayed copy gone
 XD4 ZD ZDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, short gate couples less
-XD5 ZD ZDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
+XD5 ZD ZDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds ZD at VDD against LD's kick
 XCD ZD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ kick absorber
 XD6 ZDB ZD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ complement
 XD7 ZDB ZD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ complement
