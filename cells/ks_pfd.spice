@@ -133,7 +133,7 @@ XU3 ZU LD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.5
 * to hold ZU at VDD; it only helps ZU rise, and the reset device still wins.
 XU4 ZU UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, short gate couples less
 XU5 ZU UPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds ZU at VDD against LD's kick
-XCU ZU VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ kick absorber
+XCU ZU VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ kick absorber, small for a short narrow zone
 XU6 UPB ZU VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ complement
 XU7 UPB ZU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement
 XU8 UP UPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ drives the pump's dummy switch
@@ -145,7 +145,7 @@ XD2 ZD LD ZD1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.
 XD3 ZD LD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delayed copy gone
 XD4 ZD ZDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, short gate couples less
 XD5 ZD ZDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds ZD at VDD against LD's kick
-XCD ZD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ kick absorber
+XCD ZD VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ kick absorber, small for a short narrow zone
 XD6 ZDB ZD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ complement
 XD7 ZDB ZD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ complement
 XD8 DN ZDB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true output
