@@ -36,3 +36,23 @@ goes into the node. Attempts, each at ff in short runs of PFD and pump unless na
   earlier run of that order made the narrow zone 20 ps longer at tt, which the ss row cannot take.
 The wide-zone pulses' end still reads 2.020 V at ff in the pfd bench (ZD against its complement
 inverter, XD7); tt and ss hold (datasheet rows of the pfd bench). This stays open at ff.
+
+## Fixed: the keeper holds ZU and ZD (ff)
+At the end of a passed pulse the error device has already turned off, ZD is held high by its
+keeper alone, and LD rises. The 8 um LD device of the stack is in strong inversion until then,
+so its gate charge goes into ZD and ZD1 while the 3 um reset device is only starting to conduct:
+ZD reached 2.02 V at ff and ZD1 2.12 V (ZD1 is no device's gate). The cause is the weak hold,
+not LD's edge (slowing LD changed nothing, above), so the keeper's pull-up is now sized to hold
+ZD at VDD. It conducts only while ZD is high and so only helps ZD rise; the reset device still
+wins, and passed pulses end 30-60 ps later. Attempts, each with short decks of the PFD and pump
+(PFD devices only, ff stress and the narrow zone's negative edge at ss, where the row is 0.198 ns):
+- Keeper pull-up 1 -> 3 um: ZD 1.979 V at ff; the narrow edge at ss did not move. The next node
+  was QUB at 1.982 V, kicked by QU's rise through its complement's gate.
+- Complements of QU and QD halved (1/0.5 um): QUB fixed, but passed pulses near the narrow edge
+  at ss were 45 ps shorter, so the narrow zone grew. Not kept.
+- Keeper pull-up 4 um and a 1.5 x 1.5 um MIM on QUB and QDB: PFD devices at most 1.971 V at ff,
+  but the negative narrow edge at ss moved from 195 to 197 ps. The pfd bench at ss then read
+  0.202 ns (signoff sim of 8737b64, 5 minutes), over the 0.2 ns row.
+- The same with the ZU and ZD MIMs 3 -> 2.5 um, which the keeper now makes safe: negative edge
+  at ss under 192 ps, PFD devices at most 1.971 V at ff. Kept. With 2 x 2 um MIMs the ff figure
+  was 1.976 V (ZDB kicked), so 2.5 um stays.
