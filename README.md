@@ -33,9 +33,10 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 
 Every figure is from the schematic (no block is drawn yet). The loop, sspd, model and logic figures
 come from a whole `signoff run signoff/kettle.toml` of commit c0cafa4 on 8 cores, stopped after 70
-minutes while the ff mismatch samples were stalling (see CI time below); the vco and pfd figures come
+minutes while the ff mismatch samples were stalling (see CI time below); the vco figures come
 from `signoff sim signoff/kettle.toml BENCH --corner C --samples 0` of commit bfa5d0d, whose circuits are
-the same. Where a bench stops before its end the sign-off tool counts none of that run's figures, so a
+the same, and the pfd figures from the same command on commit 0d9bf96 (ff and ss; tt on a544799, whose
+circuits are the same); stress_vco at ff is from commit cc47b43. Where a bench stops before its end the sign-off tool counts none of that run's figures, so a
 figure printed before the stop is shown in brackets. Open rows and their reasons are in
 `signoff/pending`.
 
@@ -80,11 +81,11 @@ Project rows (signoff/kettle.toml):
 | loop_check_count | loop.check_slips | 0 | 0 | 1 | stops | open |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | stops | open |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | stops | open |
-| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.151 | 0.198 | 0.108 | met |
-| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.312 | 0.581 | 0.162 | met |
+| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.151 | 0.193 | 0.118 | met |
+| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.294 | 0.546 | 0.131 | met |
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.002 | 0.190 | 0.003 | met |
-| pfd_stress | pfd.stress_v | <= 1.98 V | 1.915 | 1.809 | 2.024 | open |
+| pfd_stress | pfd.stress_v | <= 1.98 V | 1.898 | 1.792 | 1.993 | open: ks_cp's tail enable at ff (PFD devices 1.973) |
 | band_span | vco.min_span_mhz | >= 80 MHz | 99.7 | 84.1 | 119.2 | met |
 | band_settle | vco.band_settle_ns | <= 100 ns | 44.1 | 50.0 | 39.1 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.75 | | | met |

@@ -56,3 +56,12 @@ wins, and passed pulses end 30-60 ps later. Attempts, each with short decks of t
 - The same with the ZU and ZD MIMs 3 -> 2.5 um, which the keeper now makes safe: negative edge
   at ss under 192 ps, PFD devices at most 1.971 V at ff. Kept. With 2 x 2 um MIMs the ff figure
   was 1.976 V (ZDB kicked), so 2.5 um stays.
+
+The pfd bench on 0d9bf96 (signoff sim, schematic; 6.5-8 minutes a corner with one or two other
+ngspice runs on the machine): narrow zone 0.151, 0.193 and 0.118 ns at tt (a544799, same
+circuits), ss and ff; wide margin 0.294, 0.546 and 0.131 ns; held pulses 0; off current at most
+0.19 nA. The PFD's own devices are at most 1.878, 1.781 and 1.973 V. The row's figure, 1.898,
+1.792 and 1.993 V, is now ks_cp's extra tail enable XM27 at FLLEN's rising edge with VCTRL at
+1.35 V, where the buffer tail nodes TP and PTE rise to 1.99 V at ff as the source gate pass opens;
+that is a pump fix. The wide-delay fault (tests/faults/pfd_wide_delay_short.patch) is still caught
+at ff: wide margin -0.147 ns.
