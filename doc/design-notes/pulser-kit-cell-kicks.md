@@ -29,7 +29,7 @@ Pulser deck with ks_refbuf, ks_sspd and ideal tank sines: the REFCK-to-CKB delay
 tt and 537.79 ps at ff before and after (the sampling edge does not move), and the window is
 390.9 -> 391 ps at tt and 245.8 -> 258 ps at ff. The vco bench at ff (signoff sim of cc47b43,
 12 minutes beside one other ngspice run) puts the pump-window devices at 1.948 V; all vco rows
-except stress_vco are met. The sspd bench at tt (signoff sim of 68b693d, stopped after its walk)
+except stress_vco are met. The sspd bench at tt (signoff sim of 0d9bf96, stopped after its walk)
 reads t_ap 783.477 ps, switch-off 766.671 ps, track 393.848 ps and window 390.81 ps; the note on
 the track length has 783.5 and 393.8 ps for the same track MIMs, so the sampler's timing has not
 moved. t_pump_ps, sampling instant to window centre, is now 434.2 ps.
