@@ -36,7 +36,7 @@ come from a whole `signoff run signoff/kettle.toml` of commit c0cafa4 on 8 cores
 minutes while the ff mismatch samples were stalling (see CI time below); the vco figures come
 from `signoff sim signoff/kettle.toml BENCH --corner C --samples 0` of commit bfa5d0d, whose circuits are
 the same, and the pfd figures from the same command on commit 0d9bf96 (ff and ss; tt on a544799, whose
-circuits are the same); stress_vco at ff is from commit cc47b43. Where a bench stops before its end the sign-off tool counts none of that run's figures, so a
+circuits are the same); stress_vco is from commit cc47b43 at ff, a544799 at tt and 50f93df at ss (same circuits in the vco bench). Where a bench stops before its end the sign-off tool counts none of that run's figures, so a
 figure printed before the stop is shown in brackets. Open rows and their reasons are in
 `signoff/pending`.
 
@@ -61,7 +61,7 @@ figure printed before the stop is shown in brackets. Open rows and their reasons
 | flow_clean, flow_setup, flow_hold | flow.* | | - | | | not built |
 | static_error | sspd.static_error_ps | <= 10 ps | (7.4) | stops | stops | open |
 | static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | (5.9-100, 3 stop) | (6.6-51, 2 stop) | stall | open |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.893 | 2.048 | open: ks_pulser's kit inverter at ff |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.893 | 2.017 | open: ks_bootsw's XMBN at ff; ks_pulser's sampling path 1.996 |
 | stress_sspd | sspd.stress_v | <= 1.98 V | stops | stops | stops | open |
 | stress_blocks | model.stress_v | <= 1.98 V | (2.002) | (1.934) | stops | open |
 | stress_loop | loop.stress_v | <= 1.98 V | 1.997 | 1.927 | stops | open |

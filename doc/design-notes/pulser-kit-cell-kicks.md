@@ -48,3 +48,7 @@ wire on REFCK), so they are faster there than in the PLL.
 The vco bench's worst device at ff is now the sampling switch's XMBN in ks_bootsw (2.017 V at
 18.75 ns of the band change run). The band change deck with the pulser of b926771 reads the same
 2.017 V there, so the pulser change does not cause it.
+
+The vco bench at tt (a544799) and ss (50f93df), same circuits: stress 1.958 and 1.893 V, both in
+ks_bootsw; the pulser's worst at tt is SAMPI at 1.903 V. The vco rows stay met at both corners
+(vco_power, a row at tt only, prints 6.84 mW when the bench is forced to ss).
