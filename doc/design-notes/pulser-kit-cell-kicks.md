@@ -41,7 +41,11 @@ instant, or on its stages. Attempts, each in the pulser deck:
   sampling edge moves +5.1 ps at tt and REFD rises to 1.996 V.
 - XSB an inv_4 instead of an inv_2 (more load on SAMPI): SAMPI drops under 1.985 V, but the
   sampling edge moves -3.9 ps at tt (-11.9 ps at ff).
-Both move t_ap by more than the 1 ps that the sspd figures allow, so neither is kept. REFB and
+- XIN as two devices with half the kit inv_2's pull-up (1 um hvt PMOS, 1.3 um NMOS), so that
+  REFB rises slower at REFCK's falling edge, which is not the sampling edge: REFD's kick drops from
+  1.991 to 1.979 V at ff and the sampling edge moves +0.2 ps at tt, but SAMPI stays at 1.997 V.
+  Not run in the vco bench for lack of time, so not kept; it is the next step for REFD.
+The first two move t_ap by more than the 1 ps that the sspd figures allow, so neither is kept. REFB and
 REFD are kicked by REFCK's edges, which in the vco bench drive only the pulser (no PFD and no
 wire on REFCK), so they are faster there than in the PLL.
 
