@@ -4,18 +4,28 @@ import importlib
 import json
 import sys
 import time
+from math import pi
 
 import numpy as np
 
 from kettle import measure, sim
 from model import loop, network
 from model.params import LoopParams
+from kettle.stimulus import REF_PERIOD
 
 F_REFS = (120e6, 125e6)
 F_LOCK_REF = 122.5e6
 F_OUT = (3.84e9, 4.00e9)
-VTUNES = (0.35, 0.6, 0.85, 1.1, 1.35)   # five points: Kvco at the lock ends comes from the curve's shape
+VTUNES = (0.35, 0.6, 0.85, 1.1, 1.35)   # bands in use: Kvco at the lock ends comes from the curve's shape
+VTUNE_APART = 0.05            # a point this near the preset is the preset's own
+SKETCH_KVCO = 150e6           # Hz/V, placeholder slope: the band search reads the preset point alone
 DIVIDER_OFFSETS = 4           # cold starts, spread over one VCO period
+OPEN_DRIFT = 2e-3             # warm-started tank: its two reference periods agree this well
+WALK_STEP = 5e-12             # reference period this much shorter than N VCO periods: the error rises
+WALK_START = -30e-12          # phase error at the first counted cycle
+WALK_SKIP = 1                 # reference cycles left out at the start
+WALK_CYCLES = 12              # counted cycles, -30 to +25 ps
+KSS_SPAN = 12e-12             # K_ss fitted within this distance of the zero
 
 # Starting values for the filter fit: the cell's drawn values
 FILTER_START = {"r": 5.9e3, "c1": 75e-12, "c2": 2.5e-12, "r3": 6.6e3, "c3": 0.5e-12}
@@ -127,10 +137,152 @@ def keep(context, name, result):
     (context.folder / f"fit_{name}.json").write_text(json.dumps(plain(result), indent=1) + "\n")
 
 
+# OSCILLATOR BANDS
+
+def oscillator(context, preset_v, stress):
+    """Tuning curves and tank amplitude where the loop can use them, and the vco bench's held state.
+
+    Every band at the preset VTUNE, where the search counts; then only the bands that the search can
+    pick run at the other VTUNEs. A band the search never picks takes the curve of the nearest band it
+    can pick, scaled to its own frequency at the preset: the model reads it at the preset alone.
+    """
+    from benches import vco
+    figures, held, band_stress = vco.band_change(context)
+    stress.append(band_stress)
+    f_preset, amplitude_preset, _, core = vco.tuning(context, held, [(band, preset_v) for band in vco.BANDS],
+                                                     "tuning_preset")
+    stress.append(core)
+    sketch = {band: [(preset_v, f_preset[band, preset_v]),
+                     (preset_v + 0.5, f_preset[band, preset_v] + 0.5 * SKETCH_KVCO)] for band in vco.BANDS}
+    in_use = sorted(band for band, _, _ in loop.bands_in_use(sketch_params(context, sketch, preset_v / context.vdd),
+                                                              *F_OUT))
+    if not in_use:
+        raise measure.MeasureError("the search picks no band for the output range at the preset VTUNE")
+    points = [(band, vtune) for band in in_use for vtune in VTUNES if abs(vtune - preset_v) > VTUNE_APART]
+    f_hz, amplitude_v, _, core = vco.tuning(context, held, points, "tuning_in_use")
+    stress.append(core)
+    f_hz.update(f_preset)
+    amplitude_v.update(amplitude_preset)
+    bands, amplitudes = {}, {}
+    for (band, vtune), f in f_hz.items():
+        bands.setdefault(band, []).append((vtune, f))
+        amplitudes.setdefault(band, []).append((vtune, amplitude_v[band, vtune]))
+    for band in vco.BANDS:
+        if band in in_use:
+            continue
+        nearest = min(in_use, key=lambda other: abs(other - band))
+        scale = f_preset[band, preset_v] / f_preset[nearest, preset_v]
+        bands[band] = [(vtune, f * scale) for vtune, f in sorted(bands[nearest])]
+    print(f"vco: bands in use {in_use}, {len(points) + len(vco.BANDS)} tuning points; amplitude held at "
+          f"{figures['amplitude_after_v']:.3f} V after the band change", file=sys.stderr)
+    return bands, amplitudes, held, in_use
+
+
+def sketch_params(context, bands, ratio, **values):
+    """Loop parameters with placeholders, for the band search and the lock state alone."""
+    filter_values = {**FILTER_START, **values}
+    return LoopParams(f_ref=F_LOCK_REF, n=32, bands=bands, kss_a_per_rad={0.85: 1.0}, static_offset_s=0.0,
+                      t_ap_s=0.0, window_s=1e-10, t_pump_s=1e-10, icp_up_a=5e-4, icp_dn_a=5e-4, dz_narrow_s=1e-10,
+                      dz_wide_s=5e-10, vdd=context.vdd, preset_ratio=ratio, corner=context.corner,
+                      **filter_values)
+
+
+# SUB-SAMPLING PUMP
+
+def warm_tank(context, band, vtune, ssen, held, ref_delay=0.0, ref_period=REF_PERIOD):
+    """The sspd bench's tank deck (VCO, coil, SSPD and every load) started where it runs, VTUNE and the
+    pump's output held at VTUNE: from its operating point the amplitude loop takes about 60 ns to settle,
+    and the frequency moves by 80-110 MHz meanwhile."""
+    from benches import noise, sspd
+    body = sspd.tank(context, band, *sspd.held(vtune), ssen, ref_delay, ref_period, extra=sspd.CP_MIRROR)
+    kick = [line for line in body.splitlines() if line.startswith("ikick")]
+    if len(kick) != 1:
+        raise measure.MeasureError("the sspd bench's tank deck has no single start kick to replace")
+    return body.replace(kick[0], noise.warm_start(held, band).replace("ikick_start", "ikick"))
+
+
+def open_tank(run, band, vtune, held):
+    """Frequency of the warm-started tank over its second reference period, its rising crossings and
+    the reference buffer's delay: where the walk places its reference."""
+    from benches import sspd
+    context = run.context
+    edges = [sspd.START + (index + 1) * REF_PERIOD for index in range(3)]
+    body = warm_tank(context, band, vtune, "0", held) + f".tran {sspd.STEP:.3e} {edges[-1] + 0.5e-9:.6e} 0 {sspd.STEP:.3e}\n"
+    waves = run.sim(f"open_b{band}_{vtune:.3f}", body, sspd.TANK_PROBES)
+    t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
+    refck = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
+    found = [refck[np.argmin(abs(refck - edge))] for edge in edges]
+    if max(abs(np.array(found) - edges)) > 1e-9:
+        raise measure.MeasureError(f"open tank at band {band}, {vtune:.3f} V: reference edges missing")
+    f_first, f_vco = (measure.frequency(t, diff, start=a, stop=b, level=0.0) for a, b in zip(found, found[1:]))
+    if abs(f_vco / f_first - 1) > OPEN_DRIFT:
+        raise measure.MeasureError(f"open tank at band {band}, {vtune:.3f} V: {f_first / 1e9:.5f} GHz, then "
+                                   f"{f_vco / 1e9:.5f} GHz; the warm start has not settled")
+    return f_vco, measure.crossings(t, diff, 0.0, "rise"), found[0] - edges[0]
+
+
+def pump_walk(context, band, vtune, held, t_ap):
+    """K_ss, static offset, pump window and its centre from the sampling instant at BAND and VTUNE.
+
+    The tank starts where it runs and the reference runs N VCO periods less WALK_STEP, as the locked
+    loop does, so the phase error walks WALK_STEP a cycle over the pump's linear range.
+    """
+    from benches import sspd
+    run = sspd.Run(context)
+    f_vco, rising, buffer_delay = open_tank(run, band, vtune, held)
+    period = 32 / f_vco - WALK_STEP
+    delay = sspd.reference_delay(rising, f_vco, buffer_delay, t_ap, period, WALK_SKIP, WALK_START)
+    stop = sspd.START + delay + (WALK_SKIP + WALK_CYCLES + 1) * period + 0.5e-9
+    body = warm_tank(context, band, vtune, "{vdd}", held, delay, period) + \
+        f".tran {sspd.STEP:.3e} {stop:.6e} 0 {sspd.STEP:.3e}\n"
+    waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, sspd.WALK_PROBES, minutes=sspd.LONG_RUN_MINUTES)
+    t = waves["time"]
+    edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
+    counted = edges[WALK_SKIP:WALK_SKIP + WALK_CYCLES + 1]
+    if len(counted) < WALK_CYCLES + 1:
+        raise measure.MeasureError(f"walk: {len(counted)} reference edges, need {WALK_CYCLES + 1}")
+    errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], counted[:-1], t_ap)
+    charges = []
+    for first, last in zip(counted[:-1], counted[1:]):
+        inside = (t >= first) & (t <= last)
+        charges.append(float(np.trapezoid(waves["i(vctrl)"][inside], t[inside])))
+    charges = np.array(charges)
+    for error, charge in zip(errors, charges):
+        print(f"walk b{band} {vtune:.3f} V: error {error * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC",
+              file=sys.stderr)
+    steps = np.diff(errors)
+    if np.any(abs(steps - WALK_STEP) > WALK_STEP):
+        raise measure.MeasureError(f"walk at band {band}, {vtune:.3f} V: the error moves "
+                                   f"{steps.min() * 1e12:.1f} to {steps.max() * 1e12:.1f} ps a cycle, "
+                                   f"not {WALK_STEP * 1e12:.0f} ps: the tank is not running at N x fref")
+    errors, charges = sspd.stable_segment(errors, charges)
+    static = measure.static_error(errors, charges)
+    near = abs(errors - static) <= KSS_SPAN
+    if near.sum() < 3:
+        raise measure.MeasureError(f"walk at band {band}, {vtune:.3f} V: {near.sum()} cycles within "
+                                   f"{KSS_SPAN * 1e12:.0f} ps of the zero")
+    cycle = float(np.median(np.diff(counted)))
+    kss = np.polyfit(errors[near], charges[near], 1)[0] / cycle / (2 * pi * f_vco)
+
+    pump = waves["v(xsspd.pump)"]
+    rises = measure.crossings_in(t, pump, context.vdd / 2, "rise", counted[0], counted[-1])
+    falls = measure.crossings_in(t, pump, context.vdd / 2, "fall", counted[0], counted[-1] + 2e-9)
+    windows = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if len(windows) < WALK_CYCLES - 1:
+        raise measure.MeasureError(f"walk: {len(windows)} pump windows in {WALK_CYCLES} cycles")
+    sampling = [counted[np.searchsorted(counted, rise) - 1] + t_ap for rise, _ in windows]
+    diff = waves["v(vcop)"] - waves["v(vcon)"]
+    inside = (t >= counted[0]) & (t <= counted[-1])
+    return {"kss_a_per_rad": float(kss), "static_offset_s": float(static), "t_ap_s": t_ap,
+            "window_s": float(np.mean([fall - rise for rise, fall in windows])),
+            "t_pump_s": float(np.mean([(rise + fall) / 2 - at for (rise, fall), at in zip(windows, sampling)])),
+            "f_vco_hz": f_vco, "amplitude_v": float(np.ptp(diff[inside]) / 2), "stress": run.worst}
+
+
 def fit(context):
     """Loop parameters at this corner from the blocks' own runs, and the worst gate stress of those runs.
 
-    Each fitted value is printed as it is measured. The loop bench calls this too.
+    Each fitted value is printed as it is measured.
     """
     began = time.monotonic()
     stress = []
@@ -146,6 +298,37 @@ def fit(context):
     ratio = preset_ratio(context)
     sim.figure("preset_v", ratio * context.vdd)
 
+    # oscillator bands, where the search and the loop use them
+    bands, amplitudes, held, in_use = oscillator(context, ratio * context.vdd, stress)
+    print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+
+    # sub-sampling pump at the lock band, at both VTUNE ends the search can leave there
+    sketch = sketch_params(context, bands, ratio, **values)
+    lock_band, lock_vtune = loop.lock_state(sketch, F_LOCK_REF)
+    ends = {band: (low, high) for band, low, high in loop.bands_in_use(sketch, *F_OUT)}
+    if lock_band not in ends or None in ends[lock_band]:
+        raise measure.MeasureError(f"band {lock_band}, where the model locks at {F_LOCK_REF * 32 / 1e9:.2f} GHz, "
+                                   f"has no VTUNE end in use ({ends})")
+    from benches import sspd
+    t_ap, _, _ = sspd.shared_aperture(context, sspd.Run(context), False)
+    walks = {}
+    for vtune in ends[lock_band]:
+        walks[vtune] = pump_walk(context, lock_band, vtune, held, t_ap)
+        keep(context, f"sspd_{vtune:.3f}", walks[vtune])
+        result = walks[vtune]
+        stress.append(result["stress"])
+        sim.figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
+        print(f"sspd at band {lock_band}, {vtune:.3f} V ({result['f_vco_hz'] / 1e9:.5f} GHz, amplitude "
+              f"{result['amplitude_v']:.3f} V): K_ss {result['kss_a_per_rad'] * 1e6:.3f} uA/rad, static "
+              f"{result['static_offset_s'] * 1e12:.2f} ps, t_ap {t_ap * 1e12:.1f} ps, window "
+              f"{result['window_s'] * 1e12:.0f} ps, pump centre {result['t_pump_s'] * 1e12:.0f} ps "
+              f"({time.monotonic() - began:.0f} s)", file=sys.stderr)
+    low, high = ends[lock_band]
+    share = (lock_vtune - low) / (high - low)
+
+    def at_lock(key):
+        return walks[low][key] + share * (walks[high][key] - walks[low][key])
+
     # frequency loop
     pfd = block("pfd", "fit")(context)
     keep(context, "pfd", pfd)
@@ -156,99 +339,40 @@ def fit(context):
     sim.figure("icp_dn_ua", pfd["icp_dn_a"] * 1e6)
     print(f"pfd fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
 
-    # oscillator bands
-    vco = block("vco", "fit")(context, vtunes=VTUNES)
-    keep(context, "vco", vco)
-    stress.append(vco["stress"])
-    bands, amplitudes = {}, {}
-    for (band, vtune), f_hz in vco["f_hz"].items():
-        bands.setdefault(band, []).append((vtune, f_hz))
-        amplitudes.setdefault(band, []).append((vtune, vco["amplitude_v"][band, vtune]))
-    print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
-
-    # sub-sampling pump at the lock band, at both VTUNE ends the search can leave there
-    lock_band, lock_vtune = block("sspd", "lock_point")(context)
-    sketch = LoopParams(f_ref=F_LOCK_REF, n=32, bands=bands, kss_a_per_rad={0.85: 1.0}, static_offset_s=0.0,
-                        t_ap_s=0.0, window_s=1e-10, t_pump_s=1e-10, icp_up_a=pfd["icp_up_a"],
-                        icp_dn_a=pfd["icp_dn_a"], dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"],
-                        vdd=context.vdd, preset_ratio=ratio, corner=context.corner, **values)
-    ends = {band: (low, high) for band, low, high in loop.bands_in_use(sketch, *F_OUT)}
-    if lock_band not in ends:
-        model_band, model_vtune = loop.lock_state(sketch, F_LOCK_REF)
-        print(f"the sspd bench's lock band {lock_band} is not one the search picks from the preset "
-              f"({sorted(ends)}); K_ss is fitted in the model's lock band {model_band}", file=sys.stderr)
-        lock_band, lock_vtune = model_band, model_vtune
-    fit_sspd = block("sspd", "fit")
-    if None in ends[lock_band]:
-        raise measure.MeasureError(f"band {lock_band} flattens out before a frequency it can be picked for")
-    sspd = {}
-    for vtune in ends[lock_band]:
-        sspd[vtune] = fit_sspd(context, lock_band, vtune)
-        keep(context, f"sspd_{vtune:.3f}", sspd[vtune])
-    stress += [result["stress"] for result in sspd.values()]
-    for vtune, result in sspd.items():
-        print(f"sspd at band {lock_band}, {vtune:.3f} V: K_ss {result['kss_a_per_rad'] * 1e6:.3f} uA/rad, "
-              f"static {result['static_offset_s'] * 1e12:.2f} ps, t_ap {result['t_ap_s'] * 1e12:.1f} ps, "
-              f"window {result['window_s'] * 1e12:.0f} ps", file=sys.stderr)
-    low, high = ends[lock_band]
-    share = (lock_vtune - low) / (high - low)
-
-    def at_lock(key):
-        return sspd[low][key] + share * (sspd[high][key] - sspd[low][key])
-    window = at_lock("window_s")
-    t_pump = at_lock("t_pump_s") if all("t_pump_s" in result for result in sspd.values()) else window / 2
-    if t_pump == window / 2:
-        print("sspd fit gives no t_pump_s: the pump window is taken to open at the sampling instant",
-              file=sys.stderr)
     params = LoopParams(f_ref=F_LOCK_REF, n=32, bands=bands,
-                        kss_a_per_rad={vtune: result["kss_a_per_rad"] for vtune, result in sspd.items()},
-                        static_offset_s=at_lock("static_offset_s"), t_ap_s=at_lock("t_ap_s"), window_s=window,
-                        t_pump_s=t_pump, icp_up_a=pfd["icp_up_a"], icp_dn_a=pfd["icp_dn_a"],
+                        kss_a_per_rad={vtune: result["kss_a_per_rad"] for vtune, result in walks.items()},
+                        static_offset_s=at_lock("static_offset_s"), t_ap_s=t_ap, window_s=at_lock("window_s"),
+                        t_pump_s=at_lock("t_pump_s"), icp_up_a=pfd["icp_up_a"], icp_dn_a=pfd["icp_dn_a"],
                         dz_narrow_s=pfd["dz_narrow_s"], dz_wide_s=pfd["dz_wide_s"], vdd=context.vdd,
                         preset_ratio=ratio, corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
                         pfd_widths=pfd.get("widths", {}),
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
-                        extra={"lock_point": [lock_band, lock_vtune]}, **values)
+                        extra={"lock_point": [lock_band, lock_vtune], "bands_in_use": in_use}, **values)
     params.to_json(context.folder / "fit.json")
-    for vtune, result in sorted(sspd.items()):
-        sim.figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
     sim.figure("static_offset_ps", params.static_offset_s * 1e12)
     sim.figure("t_ap_ps", params.t_ap_s * 1e12)
+    sim.figure("window_ps", params.window_s * 1e12)
     sim.figure("lock_band", lock_band)
     sim.figure("lock_vtune", lock_vtune)
     sim.figure("kvco_lock_mhz_per_v", params.kvco(lock_band, lock_vtune) / 1e6)
     print(f"fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
-    return params, max(stress, key=lambda item: item[0])
+    return params, max(stress, key=lambda item: item[0]), held
 
 
 def main():
     context = sim.Context()
     began = time.monotonic()
     missing = []
-    params, worst = fit(context)
-    lock_band, lock_vtune = params.extra["lock_point"]
-    model_band, model_vtune = loop.lock_state(params, F_LOCK_REF)
-    print(f"lock point: sspd bench band {lock_band} at {lock_vtune:.3f} V, model search band {model_band} at "
-          f"{model_vtune:.3f} V", file=sys.stderr)
+    params, worst, held = fit(context)
+    band, vtune = params.extra["lock_point"]
+    print(f"lock point: band {band} at {vtune:.3f} V", file=sys.stderr)
 
     # loop dynamics over every band in use
     sweep(params, missing)
     sim.figure("stress_v", worst[0])
     print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}", file=sys.stderr)
 
-    # jitter estimate
-    try:
-        noise = importlib.import_module("model.noise")
-        sources = block("noise", "sources")
-    except (ImportError, Missing) as error:
-        missing.append(f"jitter_ps: {error}")
-    else:
-        rms, by_source = noise.jitter(params, model_band, model_vtune, sources(context, model_band, model_vtune))
-        sim.figure("jitter_ps", rms * 1e12)
-        for source, value in by_source.items():
-            print(f"jitter from {source}: {value * 1e15:.1f} fs", file=sys.stderr)
-
-    # cold start with the logic
+    # cold start with the logic, before the noise, whose runs take longest
     try:
         cold_start = block("logic", "cold_start")
     except Missing as error:
@@ -263,6 +387,16 @@ def main():
                                      if not outcome["passed"]))
         else:
             sim.figure("lock_time_us", worst_lock * 1e6)
+    print(f"cold start done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+
+    # jitter estimate at the lock point
+    from model import noise
+    found = noise.sources(context, params, band, vtune, held)
+    (context.folder / "noise_sources.json").write_text(json.dumps(found, indent=1) + "\n")
+    rms, by_source = noise.jitter(params, band, vtune, found)
+    sim.figure("jitter_ps", rms * 1e12)
+    for source, value in sorted(by_source.items(), key=lambda item: -item[1]):
+        print(f"jitter from {source}: {value * 1e15:.1f} fs", file=sys.stderr)
 
     print(f"model bench: {time.monotonic() - began:.0f} s", file=sys.stderr)
     if missing:

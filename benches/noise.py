@@ -13,11 +13,11 @@ from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 
 BOLTZMANN = 1.380649e-23
 STEP = 2.5e-12                  # 100 steps a VCO cycle
-SETTLED = 4e-9                  # the start kick brings the tank to full swing by 2 ns
-PUSH_TAIL = 50e-6               # about 1.5 % of the tail current
-KICK_START = 8e-9               # end of the settled window; the tail gate kick comes here
-GATE_END = 38e-9                # the tail gate's kick response is read up to here, then the ISF kicks
+SETTLED = 28e-9                 # the warm start's own amplitude transient (about 7 %) has died by here
+KICK_START = 36e-9              # end of the settled window; the tail and tail gate kicks come here
+GATE_END = 66e-9                # each kick response is read up to here, then the ISF kicks
 GATE_KICK = 10e-15              # about 50 uA of tail current for a few ns
+TAIL_KICK = 50e-15              # into the tail node: 1.5 % of the tail current for a ns
 GATE_DECAY = 0.1                # the response's last 3 ns must be under this share of its peak
 KICKS = 20
 KICK_SPACING = 2.8e-9           # plus a random part of a period, so the kicks land at spread phases
@@ -126,8 +126,20 @@ def bits(band, vdd):
     return "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
 
 
-def tank_deck(context, band, vtune, extra=""):
-    """VCO, coil and every load of the tank, the reference at rest (the SSPD holds), VTUNE held."""
+def warm_start(held, band):
+    """The tank started where it runs: the slow nodes (amplitude loop, tail, varactor gates, bank bias) at
+    their held values from the vco bench's band change run, the coil carrying the current of the held
+    swing, released at 0. From the operating point the amplitude loop takes about 60 ns to settle."""
+    from benches import vco
+    state = vco.start_state(held, band)
+    return "\n".join([".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in state.items()),
+                      f"ikick_start vcop vcon pwl(0 {vco.KICK_A:.4g} 10p 0) $ coil current of the held swing"])
+
+
+def tank_deck(context, band, vtune, extra="", start=None):
+    """VCO, coil and every load of the tank, the reference at rest (the SSPD holds), VTUNE held.
+
+    START, from warm_start, replaces the start-up kick."""
     return f"""{context.include('ks_sspd')}
 vdd vdd 0 {{vdd}}
 vrefsrc refsrc 0 dc 0 $ the reference at rest, at its mean
@@ -152,7 +164,7 @@ xout vcop vcon outp outn ibout vdd 0 ks_outbuf
 {ADC_LOAD}
 xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 {CP_MIRROR}
-ikick_start vcop vcon pulse(0 10m 0.5n 10p 10p 20p 1) $ starts the tank, 0.2 pC
+{start or "ikick_start vcop vcon pulse(0 10m 0.5n 10p 10p 20p 1) $ starts the tank, 0.2 pC"}
 {extra}
 """
 
@@ -332,23 +344,15 @@ def settled_frequency(run):
     return measure.frequency(t, diff, start=SETTLED, stop=KICK_START - KICK_EDGE, level=0.0)
 
 
-def tank_body(context, band, vtune, tail, extra="", tail_current=0.0):
-    return tank_deck(context, band, vtune, f"{extra}\niinjt 0 {tail} dc {tail_current:g}") + ".option klu\n"
+def tank_body(context, band, vtune, tail, start, extra="", tail_current=0.0):
+    return tank_deck(context, band, vtune, f"{extra}\niinjt 0 {tail} dc {tail_current:g}", start) + ".option klu\n"
 
 
-def pushed_tank(context, band, vtune, tail, probes):
-    """The tank up to the end of the settled window with more tail current: the pushing against the
-    kicked run (the frequency still drifts, alike in both), and the running bias of every node."""
-    body = tank_body(context, band, vtune, tail, tail_current=PUSH_TAIL)
-    waves = sim.run(context, "noise_push", body + f".tran {STEP:.3e} {KICK_START:.6e} 0 {STEP:.3e}\n", saves=probes)
-    return waves, settled_frequency(waves)
-
-
-def kicked_tank(context, band, vtune, tail, probes):
+def kicked_tank(context, band, vtune, tail, probes, start):
     """The settled tank, unkicked up to GATE_END, then the charge kicks into VCOP, in one transient."""
     kicks = kick_times()
     stop = kicks[-1] + AFTER_KICK + FIT_WINDOW + 0.1e-9
-    body = tank_body(context, band, vtune, tail, kick_source(kicks))
+    body = tank_body(context, band, vtune, tail, start, kick_source(kicks))
     waves = sim.run(context, "noise_isf", body + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n", saves=probes)
     f_vco = settled_frequency(waves)
     t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
@@ -356,13 +360,13 @@ def kicked_tank(context, band, vtune, tail, probes):
     return waves, f_vco, phases, isf
 
 
-def gate_response(context, band, vtune, tail, gate, reference, f_vco):
-    """Frequency response (Hz/A) from a current into the tail gate, with whatever drives the gate
-    closing its loop: a charge kick at KICK_START, its phase against the unkicked REFERENCE run."""
-    kick = (f"ikickg 0 {gate} pwl(0 0 {KICK_START - KICK_EDGE:.6e} 0 {KICK_START:.6e} {GATE_KICK / KICK_EDGE:g} "
+def kick_transfer(context, band, vtune, tail, node, charge, name, reference, f_vco, start):
+    """Frequency response (Hz/A) from a current into NODE with the amplitude loop closed: a charge kick
+    at KICK_START, its phase against the unkicked REFERENCE run."""
+    kick = (f"ikickn 0 {node} pwl(0 0 {KICK_START - KICK_EDGE:.6e} 0 {KICK_START:.6e} {charge / KICK_EDGE:g} "
             f"{KICK_START + KICK_EDGE:.6e} 0)")
-    body = tank_body(context, band, vtune, tail, kick)
-    waves = sim.run(context, "noise_gate", body + f".tran {STEP:.3e} {GATE_END:.6e} 0 {STEP:.3e}\n",
+    body = tank_body(context, band, vtune, tail, start, kick)
+    waves = sim.run(context, name, body + f".tran {STEP:.3e} {GATE_END:.6e} 0 {STEP:.3e}\n",
                     saves=("v(vcop)", "v(vcon)"))
     window = []
     for run in (reference, waves):
@@ -371,10 +375,10 @@ def gate_response(context, band, vtune, tail, gate, reference, f_vco):
         window.append(rise[(rise > KICK_START - 1e-9) & (rise < GATE_END - 0.2e-9)])
     count = min(len(window[0]), len(window[1]))
     if count < 20 or abs(window[0][0] - window[1][0]) > 0.25 / f_vco:
-        raise measure.MeasureError("tail gate kick: the two runs' crossings do not pair up")
+        raise measure.MeasureError(f"{name}: the kicked and unkicked runs' crossings do not pair up")
     times = window[0][:count]
     phase = -2 * pi * f_vco * (window[1][:count] - times)
-    return kick_response(times, phase, KICK_START, GATE_KICK), waves["_seconds"], float(phase[-1])
+    return kick_response(times, phase, KICK_START, charge), waves["_seconds"], float(phase[-1])
 
 
 def kick_response(times, phase, kick, charge, freqs=GRID):
@@ -431,13 +435,14 @@ hcoil2 coil_x 0 vcoiln -0.5""")
     return roles, spectra[:-1], spectra[-1]
 
 
-def vco_noise(isf, f_vco, k_tail, roles, spectra, coil):
+def vco_noise(isf, f_vco, tail_transfer, roles, spectra, coil):
     """Free-running VCO phase noise (rad^2/Hz, one-sided) on GRID: tank devices, coil, tail devices.
 
     Tank devices: h(phase)^2 times the white noise at each bias point, averaged over the cycle, and the
     flicker through the cycle average of h times its root (Hajimiri and Lee). A device on VCON sees the
     ISF half a cycle on. The coil is folded from each harmonic of the differential ISF; the tail
-    devices' current moves the frequency by the measured pushing.
+    devices' current moves the frequency through the measured transfer from the tail node, the amplitude
+    loop closed.
     """
     omega = 2 * pi * GRID
     per_device, tail_psd, tail_gm = {}, np.zeros_like(GRID), 0.0
@@ -461,7 +466,7 @@ def vco_noise(isf, f_vco, k_tail, roles, spectra, coil):
     differential = isf_fourier(samples, isf_eval(isf, samples) - isf_eval(isf, samples + pi))
     weights = harmonic_weights(differential)
     folded = sum(weights[n] * at(*coil[:2], n * f_vco) for n in range(1, len(weights)))
-    return devices, folded / omega ** 2, k_tail ** 2 * tail_psd / GRID ** 2, tail_gm, per_device
+    return devices, folded / omega ** 2, np.abs(tail_transfer) ** 2 * tail_psd / GRID ** 2, tail_gm, per_device
 
 
 def rest_body(context, band, vtune, hold, sampler_mean, gate, clamps):
@@ -568,25 +573,28 @@ Clog_ck cklog 0 5f $ logic clock input, estimate
     return float(np.mean(slopes)), waves["_seconds"]
 
 
-def sources(context, band, vtune):
+def sources(context, band, vtune, held):
     """Every noise source of the loop at this corner, band and VTUNE, as PSDs at its injection point.
 
     An estimate: ngspice has no periodic noise analysis, so the VCO's noise comes from its impulse
     sensitivity (charge kicks in one transient) and .noise of its devices at bias points over the cycle.
     """
     seconds = {}
+    start = warm_start(held, band)
     tank, tail, feeding = vco_devices(context)
     sampler_in, hold = sampler_nodes(context)
     nodes = gate_network(context, feeding[0].g, tail)
     probes = sorted({f"v({node})" for device in tank + feeding for node in device[1:] if node != "0"}
                     | {"v(vcop)", "v(vcon)", f"v(xsspd.{sampler_in})"})
 
-    # the short run first: the running bias of every node of the VCO, and the pushing
-    pushed, f_pushed = pushed_tank(context, band, vtune, tail, sorted(set(probes) | {f"v({n})" for n in nodes}))
-    seconds["push"] = pushed["_seconds"]
-    settled = (pushed["time"] > SETTLED) & (pushed["time"] < KICK_START)
-    running = {node: float(np.mean(measure.node_voltage(pushed, node)[settled])) for node in nodes}
-    sampler_mean = float(np.mean(measure.node_voltage(pushed, f"xsspd.{sampler_in}")[settled]))
+    # the warm-started tank, unkicked over the settled window, then the ISF kicks: the running bias of
+    # every node of the VCO, and the impulse sensitivity
+    waves, f_vco, phases, samples = kicked_tank(context, band, vtune, tail,
+                                                sorted(set(probes) | {f"v({n})" for n in nodes}), start)
+    seconds["isf"] = waves["_seconds"]
+    settled = (waves["time"] > SETTLED) & (waves["time"] < KICK_START)
+    running = {node: float(np.mean(measure.node_voltage(waves, node)[settled])) for node in nodes}
+    sampler_mean = float(np.mean(measure.node_voltage(waves, f"xsspd.{sampler_in}")[settled]))
     gate = (feeding[0].g, running[feeding[0].g])
 
     # .noise with the loop at rest, the tail gate and any node that the swing moves held where they run
@@ -598,21 +606,22 @@ def sources(context, band, vtune):
                                       ("pumpa_o", "vhn"), ("pumpb_o", "vhn")])
     seconds["rest"] = time.monotonic() - started
 
-    waves, f_vco, phases, samples = kicked_tank(context, band, vtune, tail, probes)
-    seconds["isf"] = waves["_seconds"]
-    k_tail = (f_pushed - f_vco) / PUSH_TAIL
     isf = isf_fourier(phases, samples)
     residual = float(np.std(samples - isf_eval(isf, phases)) / np.sqrt(np.mean(samples ** 2)))
     t = waves["time"]
     diff = (waves["v(vcop)"] - waves["v(vcon)"])[(t > SETTLED) & (t < KICK_START)]
 
     # the tail gate's current noise (its short-circuit current at the running bias) through the loop
-    gate_transfer, seconds["gate"], gate_phase = gate_response(context, band, vtune, tail, gate[0], waves, f_vco)
+    gate_transfer, seconds["gate"], gate_phase = kick_transfer(context, band, vtune, tail, gate[0], GATE_KICK,
+                                                               "noise_gate", waves, f_vco, start)
+    # the tail devices' drain current noise into the tail node, through the same loop
+    tail_transfer, seconds["tail"], _ = kick_transfer(context, band, vtune, tail, tail, TAIL_KICK, "noise_tail", waves,
+                                                      f_vco, start)
     bias_psd = np.abs(gate_transfer) ** 2 * on_grid(gate_noise[0], gate_noise[1]) / GRID ** 2
 
     started = time.monotonic()
     roles, spectra, coil = tank_device_noise(context, waves, tank, feeding)
-    devices, coil_psd, tail_psd, tail_gm, per_device = vco_noise(isf, f_vco, k_tail, roles, spectra, coil)
+    devices, coil_psd, tail_psd, tail_gm, per_device = vco_noise(isf, f_vco, tail_transfer, roles, spectra, coil)
     seconds["devices"] = time.monotonic() - started
 
     caps = [1 / (2 * pi * f * at(hold_z[0], hold_z[2], f)) for f in HOLD_AT]
@@ -642,7 +651,7 @@ def sources(context, band, vtune):
         "details": {
             "isf_rad_per_c": list(isf), "isf_fit_residual": residual, "kicks": len(phases),
             "kick_charge_c": KICK_PEAK * KICK_EDGE, "tank_amplitude_v": float(np.ptp(diff) / 2),
-            "k_tail_hz_per_a": k_tail, "tail_gm_a_per_v": tail_gm, "tail_gate_v": gate[1], "devices": per_device,
+            "tail_transfer_hz_per_a": [abs(tail_transfer[0]), abs(tail_transfer[-1])], "tail_gm_a_per_v": tail_gm, "tail_gate_v": gate[1], "devices": per_device,
             "held_at_rest": clamps, "gate_transfer_hz_per_a": [abs(gate_transfer[0]), abs(gate_transfer[-1])],
             "gate_kick_phase_rad": gate_phase,
             "c_hold_f": c_hold, "sampler_input_v": sampler_mean, "gm_sscp_a_per_v": gm,
@@ -668,7 +677,7 @@ def main():
     sim.figure("vco_pn_1mhz_dbc", 10 * np.log10(at(GRID, vco / 2, 1e6)))
     sim.figure("sampler_ktc_uv", np.sqrt(found["sampler"]["variance_v2"]) * 1e6)
     sim.figure("refbuf_jitter_fs", found["refbuf"]["jitter_s"] * 1e15)
-    sim.figure("pushing_mhz_per_ma", found["details"]["k_tail_hz_per_a"] / 1e9)
+    sim.figure("pushing_mhz_per_ma", found["details"]["tail_transfer_hz_per_a"][0] / 1e9)
     for name in ("vco_devices", "vco_coil", "vco_tail", "bias_vco"):
         level = 10 * np.log10(at(GRID, np.array(found[name]["psd"]) / 2, 1e6))
         print(f"{name}: free-running L(1 MHz) {level:.1f} dBc/Hz", file=sys.stderr)

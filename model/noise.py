@@ -125,7 +125,7 @@ def jitter(params, band, vtune, sources, transfers=None):
     return rms, by_source
 
 
-def sources(context, params, band, vtune):
+def sources(context, params, band, vtune, held):
     """The noise sources measured at the model's lock point through this run's netlist (benches.noise)."""
     from benches import noise as bench
-    return bench.sources(context, band, vtune)
+    return bench.sources(context, band, vtune, held)
