@@ -670,7 +670,9 @@ def main():
     params = LoopParams.from_json(context.root / "model" / "corners" / f"{context.corner}.json")
     band, vtune = loop.lock_state(params, params.f_ref)
     print(f"lock point of model/corners/{context.corner}.json: band {band}, VTUNE {vtune:.3f} V", file=sys.stderr)
-    found = noise.sources(context, params, band, vtune)
+    from benches import vco
+    _, held, _ = vco.band_change(context)
+    found = noise.sources(context, params, band, vtune, held)
     (context.folder / "noise_sources.json").write_text(json.dumps(found, indent=1))
     vco = sum(np.array(found[name]["psd"]) for name in ("vco_devices", "vco_coil", "vco_tail"))
     sim.figure("f_vco_ghz", found["f_vco_hz"] / 1e9)

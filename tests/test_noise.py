@@ -250,6 +250,17 @@ def test_tail_noise_through_the_pushing():
     assert tail_gm == pytest.approx(1.0)
 
 
+def test_tail_noise_through_a_closed_amplitude_loop():
+    from kettle.netlist import Mos
+    tail = Mos("xvco.xmt", "xvco.tail", "xvco.pbias", "vdd", "vdd")
+    transfer = -3e10 * 1j * bench.GRID / (1e6 + 1j * bench.GRID)     # the loop corrects below 1 MHz
+    _, _, tail_psd, _, _ = bench.vco_noise(np.zeros(7), F_VCO, transfer, [(tail, None)],
+                                           [flat_spectrum(1e-22)], flat_spectrum(1e-300))
+    low, high = np.searchsorted(bench.GRID, [1e4, 1e8])
+    assert tail_psd[high] == pytest.approx(9e20 * 1e-22 / 1e16, rel=0.01)
+    assert tail_psd[low] == pytest.approx(9e20 * 1e-4 * 1e-22 / 1e8, rel=0.01)
+
+
 # NETLIST READING
 
 def test_instance_reads_model_and_parameters_across_continuations():
