@@ -154,15 +154,24 @@ def main():
     parser.add_argument("--ratio", type=float, nargs="+", default=[30.0])
     parser.add_argument("--pole", type=float, nargs="+", default=[12.0])
     parser.add_argument("--target", type=float, default=3.1)
+    parser.add_argument("--total-pf", type=float, nargs="+", default=[None],
+                        help="C1 + C2 + C3 in pF (default: the drawn filter's)")
+    parser.add_argument("--fits", nargs="+", help="fit.json of model bench runs, one a corner, in place of model/corners")
     parser.add_argument("--table", action="store_true", help="print the sweep of the best design")
     arguments = parser.parse_args()
 
-    typical = LoopParams.from_json(arguments.fit or ROOT / "model" / "corners" / "tt.json")
-    typical = replace(typical, kss_a_per_rad={v: k * arguments.gain for v, k in typical.kss_a_per_rad.items()})
-    corners = {"tt": typical}
-    for name in arguments.corners:
-        other = LoopParams.from_json(ROOT / "model" / "corners" / f"{name}.json")
-        corners[name] = passives_moved(typical, other) if arguments.passives_only else other
+    if arguments.fits:
+        fits = [LoopParams.from_json(path) for path in arguments.fits]
+        corners = {fit.corner: replace(fit, kss_a_per_rad={v: k * arguments.gain for v, k in fit.kss_a_per_rad.items()})
+                   for fit in fits}
+        typical = corners["tt"]
+    else:
+        typical = LoopParams.from_json(arguments.fit or ROOT / "model" / "corners" / "tt.json")
+        typical = replace(typical, kss_a_per_rad={v: k * arguments.gain for v, k in typical.kss_a_per_rad.items()})
+        corners = {"tt": typical}
+        for name in arguments.corners:
+            other = LoopParams.from_json(ROOT / "model" / "corners" / f"{name}.json")
+            corners[name] = passives_moved(typical, other) if arguments.passives_only else other
     old = drawn()
     print("drawn: " + ", ".join(f"{key} {value:.4g}" for key, value in old.items()))
     lines, (low, high, worst) = table(corners, old, old)
@@ -171,16 +180,15 @@ def main():
           f"sweep {low:.2f}-{high:.2f} MHz, pm >= {worst:.1f} deg")
 
     best = None
-    for ratio in arguments.ratio:
-        for pole in arguments.pole:
-            new = design(corners, old, ratio, pole, arguments.target)
-            lines, (low, high, worst) = table(corners, old, new)
-            band, vtune, bw, pm, crossover = centre(at_corner(typical, old, new))
-            print(f"C1/C2 {ratio:4.0f}, pole {pole:4.1f}x: R {new['r'] / 1e3:.2f}k C1 {new['c1'] * 1e12:.1f}p "
-                  f"C2 {new['c2'] * 1e12:.2f}p R3 {new['r3'] / 1e3:.2f}k C3 {new['c3'] * 1e12:.2f}p | centre {bw:.2f} MHz "
-                  f"{pm:.1f} deg | sweep {low:.2f}-{high:.2f} MHz, pm >= {worst:.1f} | area {area_um2(new):.0f} um2")
-            if best is None or worst > best[0]:
-                best = (worst, new, lines)
+    for ratio, pole, total in ((r, p, t) for r in arguments.ratio for p in arguments.pole for t in arguments.total_pf):
+        new = design(corners, old, ratio, pole, arguments.target, None if total is None else total * 1e-12)
+        lines, (low, high, worst) = table(corners, old, new)
+        band, vtune, bw, pm, crossover = centre(at_corner(typical, old, new))
+        print(f"C1/C2 {ratio:4.0f}, pole {pole:4.1f}x: R {new['r'] / 1e3:.2f}k C1 {new['c1'] * 1e12:.1f}p "
+              f"C2 {new['c2'] * 1e12:.2f}p R3 {new['r3'] / 1e3:.2f}k C3 {new['c3'] * 1e12:.2f}p | centre {bw:.2f} MHz "
+              f"{pm:.1f} deg | sweep {low:.2f}-{high:.2f} MHz, pm >= {worst:.1f} | area {area_um2(new):.0f} um2")
+        if best is None or worst > best[0]:
+            best = (worst, new, lines)
     if arguments.table:
         print("\n".join(best[2]))
         print(geometry(best[1]))

@@ -69,8 +69,25 @@ for 3.84-4.00 GHz, at both VTUNE ends of that reach and at 120 and 125 MHz.
 ## Fit
 
 The `model` bench fits the parameters at its corner from the blocks' own runs through the corner's
-netlist: the VCO's 16 bands at three VTUNE values with their tank amplitude (vco bench), the lock
-point and, at both VTUNE ends of the lock band, K_ss, the static offset, t_ap, the pump window and
-t_pump (sspd bench), both dead zones and Icp (pfd bench), and the filter's R, C1, C2, R3 and C3
-from an AC run of ks_lpf with the VCO on VTUNE. It writes them to fit.json in its run folder, and
-`make model-fit` copies them into `model/corners/`.
+netlist, in this order, printing each value as it is measured:
+
+- the filter's R, C1, C2, R3 and C3 from an AC run of ks_lpf with the VCO on VTUNE, and the preset
+  level from its operating point;
+- the VCO (vco bench's decks): the band change run, which also gives the held state of the slow
+  nodes, then all 16 bands at the preset VTUNE, where the search counts, and only the bands that the
+  search can pick at 0.35, 0.85, 1.1 and 1.35 V, with the tank amplitude. A band the search never
+  picks takes the curve of the nearest band it can pick, scaled to its own frequency at the preset;
+  the model reads it at the preset alone;
+- K_ss, the static offset, the pump window and its centre at both VTUNE ends of the lock band, from
+  a walk of the sspd bench's tank deck started where it runs (the VCO's slow nodes at their held
+  values, the coil carrying the current of the held swing), with the reference N VCO periods less
+  5 ps, so that the error walks 5 ps a cycle across the pump's linear range; t_ap from the sspd
+  bench's aperture run (design note "Model bench: K_ss read a quarter low at the lock band's VTUNE
+  ends");
+- both dead zones and Icp (pfd bench).
+
+It writes them to fit.json in its run folder, and `make model-fit` copies them into
+`model/corners/`. Then it prints bw_mhz and pm_deg for every band in use, the gate stress of its
+block runs, lock_time_us from the cold start with the logic, and last jitter_ps, the estimate from
+the noise sources (benches/noise.py) at the lock point, which it also writes to
+noise_sources.json for the plot of phase noise by source.
