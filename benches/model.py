@@ -25,7 +25,8 @@ WALK_STEP = 5e-12             # reference period this much shorter than N VCO pe
 WALK_START = -30e-12          # phase error at the first counted cycle
 WALK_SKIP = 1                 # reference cycles left out at the start
 WALK_CYCLES = 12              # counted cycles, -30 to +25 ps
-KSS_SPAN = 12e-12             # K_ss fitted within this distance of the zero
+KSS_SPAN = 20e-12             # K_ss: the slope at the zero of a fit within this distance
+WALK_FASTEST = 15e-12         # a faster walk (the warm tank drifting) leaves too few points near the zero
 
 # Starting values for the filter fit: the cell's drawn values
 FILTER_START = {"r": 5.9e3, "c1": 75e-12, "c2": 2.5e-12, "r3": 6.6e3, "c3": 0.5e-12}
@@ -221,6 +222,20 @@ def open_tank(run, band, vtune, held):
     return f_vco, measure.crossings(t, diff, 0.0, "rise"), found[0] - edges[0]
 
 
+def slope_at(errors, charges, zero, span=None):
+    """d(charge)/d(error) at ZERO from the walk's points within SPAN of it: a polynomial of up to third
+    degree, since the warm tank's last drift makes the steps uneven and the sine bends within 20 ps."""
+    span = KSS_SPAN if span is None else span
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    near = abs(errors - zero) <= span
+    if near.sum() < 3:
+        raise measure.MeasureError(f"walk: {near.sum()} cycles within {span * 1e12:.0f} ps of the zero, need 3")
+    degree = min(3, int(near.sum()) - 1)
+    scale = span
+    fit = np.polynomial.Polynomial.fit((errors[near] - zero) / scale, charges[near], degree, domain=[-1, 1])
+    return float(fit.deriv()(0.0)) / scale
+
+
 def pump_walk(context, band, vtune, held, t_ap):
     """K_ss, static offset, pump window and its centre from the sampling instant at BAND and VTUNE.
 
@@ -251,18 +266,14 @@ def pump_walk(context, band, vtune, held, t_ap):
         print(f"walk b{band} {vtune:.3f} V: error {error * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC",
               file=sys.stderr)
     steps = np.diff(errors)
-    if np.any(abs(steps - WALK_STEP) > WALK_STEP):
+    if np.any(steps <= 0) or np.any(steps > WALK_FASTEST):
         raise measure.MeasureError(f"walk at band {band}, {vtune:.3f} V: the error moves "
-                                   f"{steps.min() * 1e12:.1f} to {steps.max() * 1e12:.1f} ps a cycle, "
-                                   f"not {WALK_STEP * 1e12:.0f} ps: the tank is not running at N x fref")
+                                   f"{steps.min() * 1e12:.1f} to {steps.max() * 1e12:.1f} ps a cycle, not "
+                                   f"0-{WALK_FASTEST * 1e12:.0f} ps: the tank is not running at N x fref")
     errors, charges = sspd.stable_segment(errors, charges)
     static = measure.static_error(errors, charges)
-    near = abs(errors - static) <= KSS_SPAN
-    if near.sum() < 3:
-        raise measure.MeasureError(f"walk at band {band}, {vtune:.3f} V: {near.sum()} cycles within "
-                                   f"{KSS_SPAN * 1e12:.0f} ps of the zero")
     cycle = float(np.median(np.diff(counted)))
-    kss = np.polyfit(errors[near], charges[near], 1)[0] / cycle / (2 * pi * f_vco)
+    kss = slope_at(errors, charges, static) / cycle / (2 * pi * f_vco)
 
     pump = waves["v(xsspd.pump)"]
     rises = measure.crossings_in(t, pump, context.vdd / 2, "rise", counted[0], counted[-1])

@@ -271,3 +271,24 @@ def test_tuning_slope_at_the_ends_of_a_saturating_curve():
     flat = type_two(bands={7: [(0.35, 3.9e9), (0.85, 4.0e9), (1.35, 4.0e9)]})
     with pytest.raises(ValueError):
         flat.vtune_of(7, 4.01e9)
+
+
+# K_SS FROM A WALK
+
+def test_walk_slope_at_the_zero_of_a_saturating_sine():
+    from benches.model import slope_at
+    period = 1 / 3.92e9
+    errors = np.array([-29.5, -24.2, -18.9, -12.9, -6.0, 1.5, 9.7, 18.3, 27.1, 36.3]) * 1e-12
+    zero = 10e-12
+    charges = 14e-15 * np.sin(2 * np.pi * (errors - zero) / period)
+    expected = 14e-15 * 2 * np.pi / period
+    assert slope_at(errors, charges, zero) == pytest.approx(expected, rel=0.02)
+    assert slope_at(errors, -2 * charges, zero) == pytest.approx(-2 * expected, rel=0.02)
+
+
+def test_walk_slope_needs_three_points_near_the_zero():
+    from benches.model import slope_at
+    from kettle.measure import MeasureError
+    errors = np.array([-60.0, -30.0, 0.0, 30.0, 60.0]) * 1e-12
+    with pytest.raises(MeasureError):
+        slope_at(errors, errors * 1e-3, 0.0)
