@@ -236,21 +236,18 @@ def slope_at(errors, charges, zero, span=None):
     return float(fit.deriv()(0.0)) / scale
 
 
-def pump_walk(context, band, vtune, held, t_ap):
-    """K_ss, static offset, pump window and its centre from the sampling instant at BAND and VTUNE.
-
-    The tank starts where it runs and the reference runs N VCO periods less WALK_STEP, as the locked
-    loop does, so the phase error walks WALK_STEP a cycle over the pump's linear range.
-    """
+def walk_run(run, band, vtune, held, t_ap, tank, start_error, name):
+    """One walk: the reference placed so that the first counted cycle reads START_ERROR. Returns the
+    waves, the counted reference edges, and each cycle's phase error and pump charge."""
     from benches import sspd
-    run = sspd.Run(context)
-    f_vco, rising, buffer_delay = open_tank(run, band, vtune, held)
+    context = run.context
+    f_vco, rising, buffer_delay = tank
     period = 32 / f_vco - WALK_STEP
-    delay = sspd.reference_delay(rising, f_vco, buffer_delay, t_ap, period, WALK_SKIP, WALK_START)
+    delay = sspd.reference_delay(rising, f_vco, buffer_delay, t_ap, period, WALK_SKIP, start_error)
     stop = sspd.START + delay + (WALK_SKIP + WALK_CYCLES + 1) * period + 0.5e-9
     body = warm_tank(context, band, vtune, "{vdd}", held, delay, period) + \
         f".tran {sspd.STEP:.3e} {stop:.6e} 0 {sspd.STEP:.3e}\n"
-    waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, sspd.WALK_PROBES, minutes=sspd.LONG_RUN_MINUTES)
+    waves = run.sim(name, body, sspd.WALK_PROBES, minutes=sspd.LONG_RUN_MINUTES)
     t = waves["time"]
     edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
     counted = edges[WALK_SKIP:WALK_SKIP + WALK_CYCLES + 1]
@@ -265,6 +262,40 @@ def pump_walk(context, band, vtune, held, t_ap):
     for error, charge in zip(errors, charges):
         print(f"walk b{band} {vtune:.3f} V: error {error * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC",
               file=sys.stderr)
+    return waves, counted, errors, charges
+
+
+def zero_estimate(errors, charges):
+    """Where a walk that stayed on one side of the zero would cross it: a line through its three
+    points nearest the zero."""
+    nearest = np.argsort(abs(charges))[:3]
+    slope, offset = np.polyfit(errors[nearest], charges[nearest], 1)
+    if slope <= 0:
+        raise measure.MeasureError("walk: the charge does not rise with the error near its end")
+    return -offset / slope
+
+
+def pump_walk(context, band, vtune, held, t_ap):
+    """K_ss, static offset, pump window and its centre from the sampling instant at BAND and VTUNE.
+
+    The tank starts where it runs and the reference runs N VCO periods less WALK_STEP, as the locked
+    loop does, so the phase error walks about WALK_STEP a cycle over the pump's linear range. The warm
+    tank's last drift makes the steps uneven; a walk that ends on one side of the zero runs again,
+    placed so that the zero it points at falls in its middle.
+    """
+    from benches import sspd
+    run = sspd.Run(context)
+    tank = open_tank(run, band, vtune, held)
+    f_vco = tank[0]
+    waves, counted, errors, charges = walk_run(run, band, vtune, held, t_ap, tank, WALK_START,
+                                               f"walk_b{band}_{vtune:.3f}")
+    if not charges.min() < 0 < charges.max():
+        start = WALK_START + zero_estimate(errors, charges) - errors[len(errors) // 2]
+        print(f"walk b{band} {vtune:.3f} V: no zero between {errors[0] * 1e12:.1f} and {errors[-1] * 1e12:.1f} ps; "
+              f"again from {start * 1e12:.1f} ps", file=sys.stderr)
+        waves, counted, errors, charges = walk_run(run, band, vtune, held, t_ap, tank, start,
+                                                   f"walk_b{band}_{vtune:.3f}_again")
+    t = waves["time"]
     steps = np.diff(errors)
     if np.any(steps <= 0) or np.any(steps > WALK_FASTEST):
         raise measure.MeasureError(f"walk at band {band}, {vtune:.3f} V: the error moves "

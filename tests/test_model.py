@@ -292,3 +292,14 @@ def test_walk_slope_needs_three_points_near_the_zero():
     errors = np.array([-60.0, -30.0, 0.0, 30.0, 60.0]) * 1e-12
     with pytest.raises(MeasureError):
         slope_at(errors, errors * 1e-3, 0.0)
+
+
+def test_walk_zero_estimate_beyond_its_end():
+    from benches.model import zero_estimate
+    from kettle.measure import MeasureError
+    errors = np.array([-29.4, -24.8, -22.7, -21.6, -20.5, -19.1, -17.2, -14.9, -12.2, -9.1, -5.7, -2.1]) * 1e-12
+    charges = 0.37e-3 * (errors - 1.5e-12)
+    assert zero_estimate(errors, charges) == pytest.approx(1.5e-12, abs=0.01e-12)
+    assert zero_estimate(errors[::-1] + 40e-12, charges[::-1] + 40e-12 * 0.37e-3) == pytest.approx(1.5e-12, abs=0.01e-12)
+    with pytest.raises(MeasureError):
+        zero_estimate(errors, -charges)
