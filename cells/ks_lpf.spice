@@ -4,31 +4,35 @@
 * gives 2 fF/um2 * (a + 0.15)^2
 
 * LOOP FILTER
-XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.4 $ R, 5.9 kOhm
-XC1 nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=61.2 l=61.2 m=10 $ C1, 75 pF in ten squares
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ C2, 2.5 pF
+* Sized from the model bench's fit at tt (K_ss 3.7-3.8 uA/rad, Kvco 175-203 MHz/V at the lock ends):
+* crossover for a 3.1 MHz bandwidth at the centre, zero a sixth of it. 0.08 mm2, twice the plan's area:
+* at this loop gain 0.04 mm2 leaves 52 deg (design note on the filter re-size)
+XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.16 $ R, 2.62 kOhm
+XC1 nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=88.1 l=88.1 m=10 $ C1, 156 pF in ten squares
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=41.45 l=41.45 $ C2, 3.46 pF, C1/45
 
 * RIPPLE POLE
-* C3 is kept at a fifth of C2 so that it adds little to the shunt capacitance at crossover. R3 puts
-* the pole at 30 MHz with the varactor channels' 0.3 pF on VTUNE (48 MHz unloaded, 22 MHz at 0.6 pF)
+* R3 with C3 and the varactor channels' load on VTUNE (0.27 pF in the AC fit) puts the pole at twelve
+* times the crossover, 24 MHz at tt
 XR3 VCTRL VTUNE VSS sky130_fd_pr__res_high_po w=1.41 l=27.5 $ R3, 6.6 kOhm
-XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C3, 0.5 pF
+XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=19.44 l=19.44 $ C3, 0.77 pF
 
 * PRESET DIVIDER
 * The divider only draws current while PRESET is high, and its Thevenin resistance with the
-* switches keeps the C1 time constant near 0.1 us so that VCTRL settles within 1 us
+* switches keeps the C1 time constant near 0.1 us so that VCTRL settles within 1 us; halved with
+* the switches doubled when C1 doubled
 * VDD/3, not VDD/2: the band search counts at this VTUNE, and the bands tune linearly only below
 * about 0.85 V. From VDD/2 the loop could lock up to 1.6 V, where Kvco falls to a tenth.
 XM1 PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset inverter
 XM2 PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preset inverter
 XM3 DT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ top enable, 30 ohm
 XM4 DB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ bottom enable, 30 ohm
-XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=11.80 $ divider top, 3.0 kOhm
-XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=5.30 $ divider bottom, 1.5 kOhm
+XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=5.30 $ divider top, 1.5 kOhm
+XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=2.05 $ divider bottom, 0.75 kOhm
 
 * PRESET SWITCHES
-XM5 nc1 PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ C1 tie, transmission gate
-XM6 nc1 PRESETB VMID VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ C1 tie, transmission gate
+XM5 nc1 PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ C1 tie, transmission gate
+XM6 nc1 PRESETB VMID VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=137.3 ps=137.3 $ C1 tie, transmission gate
 XM7 VCTRL PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VCTRL tie, small C
 XM8 VCTRL PRESETB VMID VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VCTRL tie, small C
 .ends ks_lpf
