@@ -1,53 +1,40 @@
-# Loop filter: no re-size inside 0.04 mm2 at the present loop gain
+# Loop filter: re-sized for the measured loop gain
 
 ## What failed
-The filter was to be re-sized from the model's fit so that the centre gives about 3.1 MHz and
-60 deg, and every band in use, VTUNE end and reference end at every corner 2.2-4.6 MHz and 57 deg,
-with the capacitors near 0.04 mm2. With the gain measured now, no R, C1, C2 in that area does it.
-
-## What was run
-The model bench at tt (`signoff sim signoff/kettle.toml model --corner tt --samples 0`, branch
-model at 25edd3d, with the vco bench's amplitude loop and the VDD/3 preset) gave the tuning fit,
-the PFD and the filter. Its sspd fit had not finished when this was written, so K_ss is the first
-loop's 3.5 uA/rad (sspd bench, tt), moved between bands by the fitted tank amplitude. For ss and ff
-only the filter's own corner moves (R +19.6 %, C +12 % at ss; R -17 %, C -11 % at ff, from the
-model bench's AC fits of ks_lpf); K_ss and the tuning curves there were not fitted. Everything
-below comes from the model (`python3 -m model.sizing --passives-only`), none from a transistor run.
-
-Kvco at the lock ends over the bands in use (5-8) is 169-207 MHz/V, so K_ss Kvco is about
-1.4 times the first loop's 3.5 uA/rad x 128 MHz/V.
-
-| Filter | Centre (band 6, 0.50 V, 122.5 MHz) | Sweep, tt | Sweep with ss and ff passives |
-|---|---|---|---|
-| drawn (R 5.9k, C1 75 pF, C2 2.5 pF, R3 6.6k, C3 0.5 pF) | 6.11 MHz, 51.8 deg | | 4.30-7.39 MHz, >= 39.0 deg |
-| R 2.94k, C1/C2 30, R3 C3 at 12x crossover | 3.10 MHz, 54.6 deg | | 2.37-4.42 MHz, >= 46.4 deg |
-| R 3.00k, C1/C2 45, R3 C3 at 12x crossover | 3.10 MHz, 56.8 deg | 2.84-3.64 MHz, >= 56.3 deg | 2.38-4.45 MHz, >= 48.4 deg |
-| drawn, K_ss halved | 2.94 MHz, 60.9 deg | | 2.06-4.22 MHz, >= 54.9 deg |
-
-The sweep of the best re-size at tt (every band the search picks, both VTUNE ends, both
-reference ends):
-
-| band | VTUNE (V) | fref (MHz) | Kvco (MHz/V) | bw (MHz) | pm (deg) |
-|---|---|---|---|---|---|
-| 5 | 0.435 | 120 / 125 | 186 | 3.13 / 3.25 | 56.8 / 57.1 |
-| 5 | 0.674 | 120 / 125 | 207 | 3.50 / 3.64 | 57.2 / 57.4 |
-| 6 | 0.442 | 120 / 125 | 180 | 3.03 / 3.15 | 56.6 / 57.0 |
-| 6 | 0.764 | 120 / 125 | 185 | 3.11 / 3.24 | 56.8 / 57.1 |
-| 7 | 0.424 | 120 / 125 | 172 | 2.90 / 3.01 | 56.4 / 56.7 |
-| 7 | 0.755 | 120 / 125 | 184 | 3.10 / 3.22 | 56.8 / 57.0 |
-| 8 | 0.552 | 120 / 125 | 169 | 2.84 / 2.95 | 56.3 / 56.6 |
-| 8 | 0.774 | 120 / 125 | 170 | 2.86 / 2.97 | 56.3 / 56.7 |
+With K_ss measured where the loop runs (design note "Model bench: K_ss read a quarter low at the
+lock band's VTUNE ends"), the drawn filter (R 5.9 kOhm, C1 75 pF, C2 2.5 pF, R3 6.6 kOhm, C3
+0.5 pF) gave 6.22-7.10 MHz and 48.0-51.2 deg over every band the search can pick (5-9), both VTUNE
+ends and 120/125 MHz at tt (model bench, `signoff sim signoff/kettle.toml model --corner tt
+--samples 0`, commit 37eccd9, model with the schematic's block fits): bandwidth_max and
+phase_margin missed. The earlier version of this note found no re-size inside the plan's 0.04 mm2.
 
 ## Cause
-For a given crossover the zero's distance below it grows with C1 / (K_ss Kvco). Bringing the
-bandwidth from 6.1 to 3.1 MHz at this gain would need about twice C1 for 60 deg, about 0.08 mm2.
-The spread over the corners adds to it: with the filter's R and C both low at ff, R C1 falls by a
-quarter and the zero rises towards the crossover (48 deg at the ff end of the sweep above).
+K_ss is 3.70-3.78 uA/rad at the lock band's VTUNE ends at tt and Kvco 175-203 MHz/V there, so
+K_ss Kvco is about 1.5 times the first loop's 3.5 uA/rad x 128 MHz/V, for which the drawn filter
+was already too fast (architecture rev C, section 1). At this gain a 3.1 MHz bandwidth needs R near
+2.5 kOhm, and the zero R C1 then sits too near the crossover for 57 deg unless C1 grows: with the
+plan's total capacitance (78 pF) the best split reaches 52 deg.
 
 ## Fix
-Not made: the drawn filter stays as it is. The loop gain has to come down first, by the levers
-in their order (VCO amplitude held, pump window held, varactor narrowed to keep a span of at least
-80 MHz, then the SSCP mirror), to K_ss Kvco near 330 uA MHz/(rad V), about the rev B plan's. With
-K_ss halved the drawn filter already gives 2.94 MHz and 60.9 deg at the centre. The filter is then
-re-sized from the model bench's fit at all three corners with `python3 -m model.sizing`, with
-K_ss and the curves fitted at ss and ff rather than the passives alone.
+`python3 -m model.sizing --fits FIT.json --ratio 30 45 --pole 12 --total-pf 78 120 160 200` on the
+tt fit of that run (model only, from the bench's fit):
+
+| C1 + C2 + C3 | C1/C2 | R | centre (band 7, 0.655 V) | sweep at tt | area |
+|---|---|---|---|---|---|
+| 78 pF | 45 | 2.42 kOhm | 3.10 MHz, 53.5 deg | 2.69-3.09 MHz, >= 52.0 deg | 0.039 mm2 |
+| 120 pF | 45 | 2.59 kOhm | 3.10 MHz, 60.7 deg | 2.63-3.09 MHz, >= 60.3 deg | 0.060 mm2 |
+| 160 pF | 45 | 2.62 kOhm | 3.10 MHz, 62.9 deg | 2.60-3.09 MHz, >= 63.0 deg | 0.080 mm2 |
+| 200 pF | 45 | 2.62 kOhm | 3.10 MHz, 63.7 deg | 2.58-3.09 MHz, >= 63.7 deg | 0.100 mm2 |
+
+ks_lpf is drawn at the 160 pF row: R 2.62 kOhm, C1 156 pF in ten squares, C2 3.46 pF, R3 6.6 kOhm
+and C3 0.77 pF (R3 C3 at twelve times the crossover with the varactors' load), 0.080 mm2, twice the
+plan's area; 63 deg leaves room for the corners' spread. The AC fit of the drawn cell reads R
+2.617 kOhm, C1 155.8 pF, C2 3.47 pF, R3 6.61 kOhm and C3 1.01 pF with the varactors (tt), and the
+preset 0.604 V. C1 doubled doubles the preset's time constant, so the preset divider is halved (1.5
+and 0.75 kOhm, VDD/3 kept) and its C1 switches doubled: the time constant stays near 0.1 us. The
+preset's settling transient with the new divider has not been run.
+
+The corners: see the model documentation's table for the runs at ss and ff. The spread that the
+filter cannot absorb comes from the blocks: K_ss moves with the pump window (391, 621 and 246 ps
+at tt, ss and ff in the sspd bench) and the tank amplitude, which are the levers that architecture
+rev C, section 1 puts before the filter.
