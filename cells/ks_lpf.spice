@@ -4,23 +4,24 @@
 * gives 2 fF/um2 * (a + 0.15)^2
 
 * LOOP FILTER
-* Sized from the model bench's fit at tt (K_ss 3.7-3.8 uA/rad, Kvco 175-203 MHz/V at the lock ends):
-* crossover for a 3.1 MHz bandwidth at the centre, zero a sixth of it. 0.08 mm2, twice the plan's area:
-* at this loop gain 0.04 mm2 leaves 52 deg (design note on the filter re-size)
-XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.16 $ R, 2.62 kOhm
-XC1 nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=88.1 l=88.1 m=10 $ C1, 156 pF in ten squares
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=41.45 l=41.45 $ C2, 3.46 pF, C1/45
+* Sized from the model bench's fits: K_ss 3.7-3.8 uA/rad at tt and 2.1 at ss, Kvco 175-203 MHz/V at
+* the lock ends. The bandwidth moves 1.75x from ss to tt, so tt's centre sits at 4.45 MHz and ss's
+* lowest end at 2.1 MHz; zero at a seventh of the crossover for 62 deg. 0.06 mm2, 1.5 times the
+* plan's area: at this gain 0.04 mm2 leaves 52 deg (design note on the filter re-size)
+XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=14.51 $ R, 3.62 kOhm
+XC1 nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3 m=10 $ C1, 117 pF in ten squares
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89 $ C2, 2.6 pF, C1/45
 
 * RIPPLE POLE
 * R3 with C3 and the varactor channels' load on VTUNE (0.27 pF in the AC fit) puts the pole at twelve
-* times the crossover, 24 MHz at tt
+* times the crossover at tt's centre, 31 MHz
 XR3 VCTRL VTUNE VSS sky130_fd_pr__res_high_po w=1.41 l=27.5 $ R3, 6.6 kOhm
-XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=19.44 l=19.44 $ C3, 0.77 pF
+XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=15.67 l=15.67 $ C3, 0.5 pF
 
 * PRESET DIVIDER
 * The divider only draws current while PRESET is high, and its Thevenin resistance with the
-* switches keeps the C1 time constant near 0.1 us so that VCTRL settles within 1 us; halved with
-* the switches doubled when C1 doubled
+* switches keeps the C1 time constant under 0.1 us so that VCTRL settles within 1 us; halved with
+* the switches doubled when C1 grew
 * VDD/3, not VDD/2: the band search counts at this VTUNE, and the bands tune linearly only below
 * about 0.85 V. From VDD/2 the loop could lock up to 1.6 V, where Kvco falls to a tenth.
 XM1 PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset inverter
