@@ -26,15 +26,29 @@ tt fit of that run (model only, from the bench's fit):
 | 160 pF | 45 | 2.62 kOhm | 3.10 MHz, 62.9 deg | 2.60-3.09 MHz, >= 63.0 deg | 0.080 mm2 |
 | 200 pF | 45 | 2.62 kOhm | 3.10 MHz, 63.7 deg | 2.58-3.09 MHz, >= 63.7 deg | 0.100 mm2 |
 
-ks_lpf is drawn at the 160 pF row: R 2.62 kOhm, C1 156 pF in ten squares, C2 3.46 pF, R3 6.6 kOhm
-and C3 0.77 pF (R3 C3 at twelve times the crossover with the varactors' load), 0.080 mm2, twice the
-plan's area; 63 deg leaves room for the corners' spread. The AC fit of the drawn cell reads R
-2.617 kOhm, C1 155.8 pF, C2 3.47 pF, R3 6.61 kOhm and C3 1.01 pF with the varactors (tt), and the
-preset 0.604 V. C1 doubled doubles the preset's time constant, so the preset divider is halved (1.5
-and 0.75 kOhm, VDD/3 kept) and its C1 switches doubled: the time constant stays near 0.1 us. The
-preset's settling transient with the new divider has not been run.
+A filter sized at tt alone does not hold at ss: K_ss there is 2.08-2.11 uA/rad at the lock band's
+VTUNE ends (model bench at ss, commit 8b578c9), 0.56 times tt's, and the 160 pF row above gives
+1.52-1.83 MHz at ss (model, from the tt fit of that run and the ss tuning curves of the signoff run
+of c0cafa4 with the ss K_ss, window and pump centre of that run). The bandwidth moves 1.75x from
+ss to tt, so the filter is sized over both corners, tt's centre raised until ss's lowest end
+clears 2 MHz (`model.sizing.design` with C1/C2 = 45 and the pole at 12x; model only):
 
-The corners: see the model documentation's table for the runs at ss and ff. The spread that the
-filter cannot absorb comes from the blocks: K_ss moves with the pump window (391, 621 and 246 ps
-at tt, ss and ff in the sspd bench) and the tank amplitude, which are the levers that architecture
-rev C, section 1 puts before the filter.
+| tt centre | C1 + C2 + C3 | R | tt sweep | ss sweep | area |
+|---|---|---|---|---|---|
+| 4.30 MHz | 120 pF | 3.52 kOhm | 3.57-4.28 MHz, >= 62.2 deg | 2.06-2.48 MHz, >= 64.7 deg | 0.060 mm2 |
+| 4.45 MHz | 120 pF | 3.62 kOhm | 3.69-4.43 MHz, >= 62.0 deg | 2.12-2.56 MHz, >= 64.8 deg | 0.060 mm2 |
+| 4.60 MHz | 120 pF | 3.73 kOhm | 3.81-4.58 MHz, >= 61.8 deg | 2.19-2.64 MHz, >= 64.8 deg | 0.060 mm2 |
+| 4.45 MHz | 160 pF | 3.59 kOhm | 3.69-4.43 MHz, >= 61.5 deg | 2.11-2.56 MHz, >= 65.0 deg | 0.080 mm2 |
+
+ks_lpf is drawn at the 4.45 MHz, 120 pF row: R 3.62 kOhm, C1 117 pF in ten squares, C2 2.6 pF, R3
+6.6 kOhm and C3 0.5 pF, 0.060 mm2, 1.5 times the plan's area. It meets the specification's 2-5 MHz
+and 55 deg at tt and ss, but not the window of architecture rev C, section 1 (2.2-4.6 MHz): ss's
+lowest end is 2.12 MHz. With C1 larger than drawn before, the preset divider is halved (1.5 and
+0.75 kOhm, VDD/3 kept) and its C1 switches doubled, so the preset's time constant stays under
+0.1 us. The preset's settling transient with the new divider has not been run, and no bench run
+has yet been made on the re-sized cell: every figure above is the model's, from the bench fits named.
+
+ff: see the model documentation's table. The spread that the filter cannot absorb comes from the
+blocks: K_ss moves 1.8x between tt and ss although the pump window is longer at ss (621 against
+391 ps), so the pump's gm and the sampled slope set it, which are the levers that architecture rev
+C, section 1 puts before the filter (window held, SSCP mirror).
