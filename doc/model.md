@@ -91,3 +91,28 @@ It writes them to fit.json in its run folder, and `make model-fit` copies them i
 block runs, lock_time_us from the cold start with the logic, and last jitter_ps, the estimate from
 the noise sources (benches/noise.py) at the lock point, which it also writes to
 noise_sources.json for the plot of phase noise by source.
+
+## Results
+
+Model bench runs (`signoff sim signoff/kettle.toml model --corner C --samples 0`), model with the
+schematic's block fits, drawn filter of commit b926771 (R 5.9 kOhm, C1 75 pF) unless said; the
+machine was loaded by 8-10 other runs on 8 cores throughout.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| commit, wall time | 37eccd9, 51 min | 8b578c9 | 1512018 (R 2.62 kOhm, C1 156 pF) |
+| bands in use | 5-9 | 1-4 | |
+| lock band, VTUNE (122.5 MHz) | 7, 0.655 V | | |
+| K_ss at the lock band's VTUNE ends | 3.78, 3.70 uA/rad (0.430, 0.748 V) | 2.08, 2.11 uA/rad (0.373, 0.757 V) | |
+| static offset, pump window | +7.5 ps, 391 ps | | |
+| Kvco at lock | 203 MHz/V | | |
+| bw_mhz, drawn filter | 6.22-7.10 (fails 5) | | |
+| pm_deg, drawn filter | 48.0-51.2 (fails 55) | | |
+| lock_time_us | 11.9 | | |
+| jitter_ps (estimate) | 0.407 | | |
+| stress_v | 1.958 (ks_pulser XPO, gate to drain) | | |
+
+The jitter estimate at tt is 407 fs, of which the tail gate's noise through the amplitude loop is
+391 fs, the filter's resistors 86 fs, the pump 45 fs and the VCO's core devices 43 fs; the tank
+swings 0.929 V in the noise runs, the ISF fit leaves 3.7 %, and the peak detector's output is held
+at rest for the .noise (design notes on the noise warm start and the amplitude loop).
