@@ -95,22 +95,23 @@ noise_sources.json for the plot of phase noise by source.
 ## Results
 
 Model bench runs (`signoff sim signoff/kettle.toml model --corner C --samples 0`), model with the
-schematic's block fits, drawn filter of commit b926771 (R 5.9 kOhm, C1 75 pF) unless said; the
+schematic's block fits, with the filter drawn at b926771 (R 5.9 kOhm, C1 75 pF) unless said; the
 machine was loaded by 8-10 other runs on 8 cores throughout.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| commit, wall time | 37eccd9, 51 min | 8b578c9 | 1512018 (R 2.62 kOhm, C1 156 pF) |
-| bands in use | 5-9 | 1-4 | |
-| lock band, VTUNE (122.5 MHz) | 7, 0.655 V | | |
-| K_ss at the lock band's VTUNE ends | 3.78, 3.70 uA/rad (0.430, 0.748 V) | 2.08, 2.11 uA/rad (0.373, 0.757 V) | |
-| static offset, pump window | +7.5 ps, 391 ps | | |
-| Kvco at lock | 203 MHz/V | | |
-| bw_mhz, drawn filter | 6.22-7.10 (fails 5) | | |
-| pm_deg, drawn filter | 48.0-51.2 (fails 55) | | |
-| lock_time_us | 11.9 | | |
+| commit, wall time | 37eccd9, 51 min | 8b578c9, see below | 1512018 (R 2.62 kOhm, C1 156 pF), stopped at 17 min |
+| bands in use | 5-9 | 1-4 | 9-13 |
+| lock band, VTUNE (122.5 MHz) | 7, 0.655 V | 3, 0.682 V | none (stopped) |
+| K_ss at the lock band's VTUNE ends | 3.78, 3.70 uA/rad (0.430, 0.748 V) | 2.08, 2.11 uA/rad (0.373, 0.757 V) | none: the warm start is lost (design note) |
+| static offset, pump window | +7.5 ps, 391 ps | +0.9 ps, 621 ps | |
+| Kvco at lock | 203 MHz/V | 184 MHz/V | |
+| bw_mhz, filter of b926771 | 6.22-7.10 (fails 5) | 3.77-4.34 | |
+| pm_deg, filter of b926771 | 48.0-51.2 (fails 55) | 54.2-56.6 (fails 55) | |
+| bw_mhz, pm_deg, re-sized filter (model from the fit above, no bench run yet) | 3.69-4.43, 62.0-63.3 | 2.13-2.51, 64.9-65.3 | |
+| lock_time_us | 11.9 | 13.0 | |
 | jitter_ps (estimate) | 0.407 | | |
-| stress_v | 1.958 (ks_pulser XPO, gate to drain) | | |
+| stress_v | 1.958 (ks_pulser XPO, gate to drain) | 1.903 (sampling switch XMBN, gate to drain) | |
 
 The jitter estimate at tt is 407 fs, of which the tail gate's noise through the amplitude loop is
 391 fs, the filter's resistors 86 fs, the pump 45 fs and the VCO's core devices 43 fs; the tank

@@ -40,6 +40,11 @@ clears 2 MHz (`model.sizing.design` with C1/C2 = 45 and the pole at 12x; model o
 | 4.60 MHz | 120 pF | 3.73 kOhm | 3.81-4.58 MHz, >= 61.8 deg | 2.19-2.64 MHz, >= 64.8 deg | 0.060 mm2 |
 | 4.45 MHz | 160 pF | 3.59 kOhm | 3.69-4.43 MHz, >= 61.5 deg | 2.11-2.56 MHz, >= 65.0 deg | 0.080 mm2 |
 
+With the ss bench's own fit (model bench at ss, commit 8b578c9: bands 1-4, K_ss 2.08-2.11 uA/rad,
+Kvco 158-184 MHz/V at the lock ends) the drawn filter of b926771 gives 3.77-4.34 MHz and 54.2-56.6
+deg there, the bench's own figures, and the re-sized cell 2.13-2.51 MHz and 64.9-65.3 deg (model, from
+that fit); at tt the re-sized cell gives 3.69-4.43 MHz and 62.0-63.3 deg from the tt fit.
+
 ks_lpf is drawn at the 4.45 MHz, 120 pF row: R 3.62 kOhm, C1 117 pF in ten squares, C2 2.6 pF, R3
 6.6 kOhm and C3 0.5 pF, 0.060 mm2, 1.5 times the plan's area. It meets the specification's 2-5 MHz
 and 55 deg at tt and ss, but not the window of architecture rev C, section 1 (2.2-4.6 MHz): ss's
