@@ -50,8 +50,10 @@ ks_lpf is drawn at the 4.45 MHz, 120 pF row: R 3.62 kOhm, C1 117 pF in ten squar
 and 55 deg at tt and ss, but not the window of architecture rev C, section 1 (2.2-4.6 MHz): ss's
 lowest end is 2.12 MHz. With C1 larger than drawn before, the preset divider is halved (1.5 and
 0.75 kOhm, VDD/3 kept) and its C1 switches doubled, so the preset's time constant stays under
-0.1 us. The preset's settling transient with the new divider has not been run, and no bench run
-has yet been made on the re-sized cell: every figure above is the model's, from the bench fits named.
+0.1 us: from 0 V, C1 settles within 1 mV of the preset (0.578 V) 0.61 us after PRESET rises at ss
+(1.71 V, 125 C, R and C high; a 2.2 us transient of ks_lpf alone on the ss netlist of the run above
+with the re-sized cell, run by hand), inside the 1 us budget. No model bench run has yet been made
+on the re-sized cell: the bandwidths and margins above are the model's, from the bench fits named.
 
 ff: see the model documentation's table. The spread that the filter cannot absorb comes from the
 blocks: K_ss moves 1.8x between tt and ss although the pump window is longer at ss (621 against
