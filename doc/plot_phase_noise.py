@@ -22,7 +22,7 @@ LABELS = {
 }
 
 
-def plot(sources_path, params_path, image_path):
+def plot(sources_path, params_path, image_path, run=""):
     sources = json.loads(Path(sources_path).read_text())
     params = LoopParams.from_json(params_path)
     band, vtune = sources["band"], sources["vtune"]
@@ -41,7 +41,8 @@ def plot(sources_path, params_path, image_path):
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
     axes.set_title(f"Phase noise by source at {sources['corner']}, band {band}, {sources['f_vco_hz'] / 1e9:.3f} GHz\n"
-                   "estimate: z-domain model with the schematic's .noise and ISF", fontsize=9)
+                   "estimate: z-domain model with the schematic's .noise and ISF" + (f"; {run}" if run else ""),
+                   fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6.5, loc="upper right", ncol=2)
     figure.tight_layout()
@@ -49,6 +50,6 @@ def plot(sources_path, params_path, image_path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_phase_noise.py SOURCES_JSON PARAMS_JSON IMAGE_PNG")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: plot_phase_noise.py SOURCES_JSON PARAMS_JSON IMAGE_PNG [RUN]")
     plot(*sys.argv[1:])

@@ -100,7 +100,7 @@ machine was loaded by 8-10 other runs on 8 cores throughout.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| commit, wall time | 37eccd9, 51 min | 8b578c9, see below | 1512018 (R 2.62 kOhm, C1 156 pF), stopped at 17 min |
+| commit, wall time | 37eccd9, 51 min | 8b578c9, 48 min | 1512018 (R 2.62 kOhm, C1 156 pF), stopped at 17 min |
 | bands in use | 5-9 | 1-4 | 9-13 |
 | lock band, VTUNE (122.5 MHz) | 7, 0.655 V | 3, 0.682 V | none (stopped) |
 | K_ss at the lock band's VTUNE ends | 3.78, 3.70 uA/rad (0.430, 0.748 V) | 2.08, 2.11 uA/rad (0.373, 0.757 V) | none: the warm start is lost (design note) |
@@ -110,10 +110,13 @@ machine was loaded by 8-10 other runs on 8 cores throughout.
 | pm_deg, filter of b926771 | 48.0-51.2 (fails 55) | 54.2-56.6 (fails 55) | |
 | bw_mhz, pm_deg, re-sized filter (model from the fit above, no bench run yet) | 3.69-4.43, 62.0-63.3 | 2.13-2.51, 64.9-65.3 | |
 | lock_time_us | 11.9 | 13.0 | |
-| jitter_ps (estimate) | 0.407 | | |
+| jitter_ps (estimate) | 0.407 | 0.653 | |
 | stress_v | 1.958 (ks_pulser XPO, gate to drain) | 1.903 (sampling switch XMBN, gate to drain) | |
 
 The jitter estimate at tt is 407 fs, of which the tail gate's noise through the amplitude loop is
 391 fs, the filter's resistors 86 fs, the pump 45 fs and the VCO's core devices 43 fs; the tank
 swings 0.929 V in the noise runs, the ISF fit leaves 3.7 %, and the peak detector's output is held
-at rest for the .noise (design notes on the noise warm start and the amplitude loop).
+at rest for the .noise (design notes on the noise warm start and the amplitude loop). At ss it is
+653 fs: the tail gate 632 fs, the resistors 120 fs, the pump 77 fs, the VCO's core devices 62 fs
+(plot of phase noise by source at ss, made by `python3 doc/plot_phase_noise.py` from that run's
+noise_sources.json and fit.json, with the filter of b926771).
