@@ -20,10 +20,19 @@ its own lock state from the tuning curves, and that lock point was wrong; see th
 - No sspd band search: the lock band and VTUNE come from the model's lock state.
 - The cold start with the logic runs before the noise sources.
 
-Measured on the first run of this version at tt (load average about 9.5): filter and preset 1 s,
-VCO 7 minutes, aperture 2.5 minutes, each K_ss walk 6-7 minutes with its open run; the PFD fit
-about 7 minutes and the noise sources about 10. The whole run takes about 40 minutes at tt, so
-the 20-minute target is not met; what remains is bound by the reference period (each walk is 14
-reference periods of the whole tank with the sampler at 5 ps steps), the PFD fit (benches/pfd.py,
-whose zone sweep alone takes 5.5 minutes) and the noise runs (three transients of 66-126 ns at
-2.5 ps steps).
+Measured on the runs of this version (load average 8.6-9.7 on 8 cores throughout), seconds from
+the start as the bench prints them:
+
+| | tt (37eccd9) | ss (8b578c9) |
+|---|---|---|
+| VCO fit done | 616 | 597 |
+| both K_ss walks done (aperture and open runs included) | 1541 | 1903 (one walk ran twice) |
+| PFD fit done | 1953 | 2235 |
+| cold start done | 1991 | 2267 |
+| noise sources and jitter done (whole run) | 3048 | 2900 |
+
+So the bench takes 48-51 minutes a corner on the loaded machine; the 20-minute target is not met.
+What remains is bound by the reference period (each walk is 14 reference periods of the whole tank
+with the sampler at 5 ps steps, 5-6 minutes loaded), the PFD fit (benches/pfd.py, 7 minutes, its
+zone sweep alone 5.5) and the noise runs (three transients of 66-126 ns at 2.5 ps steps, 10-17
+minutes loaded). The bench's `minutes` is 155, three times the tt run.
