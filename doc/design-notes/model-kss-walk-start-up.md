@@ -34,7 +34,14 @@ cycles; the bench fails when the error does not move 0-10 ps a cycle.
 Development run at tt (cells of c0cafa4, unchanged since; band 7 at 0.430 V, the model's lower lock
 end): the error moved 5.3-9.4 ps a cycle from -29.5 to +55.0 ps, the charge rose through zero at
 +10.0 ps, and K_ss read 3.58 uA/rad with the tank at 0.95 V, 4.0 times the old reading and close to
-the sspd bench's 3.08 uA/rad and the first loop's 3.5 uA/rad. The figures of each corner are in the
-model documentation's table, each with the run that made it.
+the sspd bench's 3.08 uA/rad and the first loop's 3.5 uA/rad.
+
+In the bench K_ss is the slope at the zero of a polynomial through the walk's points within 20 ps
+of it (the warm tank's last drift makes the steps uneven, 5-13 ps a cycle at tt), and a walk that
+ends on one side of the zero runs again, placed so that the zero it points at falls in its middle
+(at ss the first walk at 0.373 V ended at -2.1 ps with the charge still negative). Model bench
+runs: 3.78 and 3.70 uA/rad at band 7, 0.430 and 0.748 V at tt (commit 37eccd9); 2.08 and 2.11
+uA/rad at band 3, 0.373 and 0.757 V at ss (commit 8b578c9). At ff the warm start is lost (its own
+design note).
 
 The sspd bench (not changed here) needs the same start for its band search, lock point and walk.

@@ -35,3 +35,7 @@ fit residual 3.7 % (15 % before); one node held at rest (the peak detector outpu
 of that run and K_ss 3.58 uA/rad the estimate was 413 fs, of which the tail gate's noise through the
 amplitude loop is 397 fs. That share still rests on the rest state of the amplitude loop's
 amplifier (the open point of the note on the amplitude loop); it is an estimate, and says so.
+
+Bench runs (model bench, filter of b926771): jitter_ps 0.407 at tt (commit 37eccd9, band 7 at
+0.655 V, tail gate 391 fs) and 0.653 at ss (commit 8b578c9, band 3 at 0.682 V, tail gate 632 fs);
+at ff the bench stops before the noise (design note on the warm start at ff).
