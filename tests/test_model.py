@@ -271,3 +271,35 @@ def test_tuning_slope_at_the_ends_of_a_saturating_curve():
     flat = type_two(bands={7: [(0.35, 3.9e9), (0.85, 4.0e9), (1.35, 4.0e9)]})
     with pytest.raises(ValueError):
         flat.vtune_of(7, 4.01e9)
+
+
+# K_SS FROM A WALK
+
+def test_walk_slope_at_the_zero_of_a_saturating_sine():
+    from benches.model import slope_at
+    period = 1 / 3.92e9
+    errors = np.array([-29.5, -24.2, -18.9, -12.9, -6.0, 1.5, 9.7, 18.3, 27.1, 36.3]) * 1e-12
+    zero = 10e-12
+    charges = 14e-15 * np.sin(2 * np.pi * (errors - zero) / period)
+    expected = 14e-15 * 2 * np.pi / period
+    assert slope_at(errors, charges, zero) == pytest.approx(expected, rel=0.02)
+    assert slope_at(errors, -2 * charges, zero) == pytest.approx(-2 * expected, rel=0.02)
+
+
+def test_walk_slope_needs_three_points_near_the_zero():
+    from benches.model import slope_at
+    from kettle.measure import MeasureError
+    errors = np.array([-60.0, -30.0, 0.0, 30.0, 60.0]) * 1e-12
+    with pytest.raises(MeasureError):
+        slope_at(errors, errors * 1e-3, 0.0)
+
+
+def test_walk_zero_estimate_beyond_its_end():
+    from benches.model import zero_estimate
+    from kettle.measure import MeasureError
+    errors = np.array([-29.4, -24.8, -22.7, -21.6, -20.5, -19.1, -17.2, -14.9, -12.2, -9.1, -5.7, -2.1]) * 1e-12
+    charges = 0.37e-3 * (errors - 1.5e-12)
+    assert zero_estimate(errors, charges) == pytest.approx(1.5e-12, abs=0.01e-12)
+    assert zero_estimate(errors[::-1] + 40e-12, charges[::-1] + 40e-12 * 0.37e-3) == pytest.approx(1.5e-12, abs=0.01e-12)
+    with pytest.raises(MeasureError):
+        zero_estimate(errors, -charges)

@@ -69,8 +69,54 @@ for 3.84-4.00 GHz, at both VTUNE ends of that reach and at 120 and 125 MHz.
 ## Fit
 
 The `model` bench fits the parameters at its corner from the blocks' own runs through the corner's
-netlist: the VCO's 16 bands at three VTUNE values with their tank amplitude (vco bench), the lock
-point and, at both VTUNE ends of the lock band, K_ss, the static offset, t_ap, the pump window and
-t_pump (sspd bench), both dead zones and Icp (pfd bench), and the filter's R, C1, C2, R3 and C3
-from an AC run of ks_lpf with the VCO on VTUNE. It writes them to fit.json in its run folder, and
-`make model-fit` copies them into `model/corners/`.
+netlist, in this order, printing each value as it is measured:
+
+- the filter's R, C1, C2, R3 and C3 from an AC run of ks_lpf with the VCO on VTUNE, and the preset
+  level from its operating point;
+- the VCO (vco bench's decks): the band change run, which also gives the held state of the slow
+  nodes, then all 16 bands at the preset VTUNE, where the search counts, and only the bands that the
+  search can pick at 0.35, 0.85, 1.1 and 1.35 V, with the tank amplitude. A band the search never
+  picks takes the curve of the nearest band it can pick, scaled to its own frequency at the preset;
+  the model reads it at the preset alone;
+- K_ss, the static offset, the pump window and its centre at both VTUNE ends of the lock band, from
+  a walk of the sspd bench's tank deck started where it runs (the VCO's slow nodes at their held
+  values, the coil carrying the current of the held swing), with the reference N VCO periods less
+  5 ps, so that the error walks 5 ps a cycle across the pump's linear range; t_ap from the sspd
+  bench's aperture run (design note "Model bench: K_ss read a quarter low at the lock band's VTUNE
+  ends");
+- both dead zones and Icp (pfd bench).
+
+It writes them to fit.json in its run folder, and `make model-fit` copies them into
+`model/corners/`. Then it prints bw_mhz and pm_deg for every band in use, the gate stress of its
+block runs, lock_time_us from the cold start with the logic, and last jitter_ps, the estimate from
+the noise sources (benches/noise.py) at the lock point, which it also writes to
+noise_sources.json for the plot of phase noise by source.
+
+## Results
+
+Model bench runs (`signoff sim signoff/kettle.toml model --corner C --samples 0`), model with the
+schematic's block fits, with the filter drawn at b926771 (R 5.9 kOhm, C1 75 pF) unless said; the
+machine was loaded by 8-10 other runs on 8 cores throughout.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| commit, wall time | 37eccd9, 51 min | 8b578c9, 48 min | 1512018 (R 2.62 kOhm, C1 156 pF), stopped at 17 min |
+| bands in use | 5-9 | 1-4 | 9-13 |
+| lock band, VTUNE (122.5 MHz) | 7, 0.655 V | 3, 0.682 V | none (stopped) |
+| K_ss at the lock band's VTUNE ends | 3.78, 3.70 uA/rad (0.430, 0.748 V) | 2.08, 2.11 uA/rad (0.373, 0.757 V) | none: the warm start is lost (design note) |
+| static offset, pump window | +7.5 ps, 391 ps | +0.9 ps, 621 ps | |
+| Kvco at lock | 203 MHz/V | 184 MHz/V | |
+| bw_mhz, filter of b926771 | 6.22-7.10 (fails 5) | 3.77-4.34 | |
+| pm_deg, filter of b926771 | 48.0-51.2 (fails 55) | 54.2-56.6 (fails 55) | |
+| bw_mhz, pm_deg, re-sized filter (model from the fit above, no bench run yet) | 3.69-4.43, 62.0-63.3 | 2.13-2.51, 64.9-65.3 | |
+| lock_time_us | 11.9 | 13.0 | |
+| jitter_ps (estimate) | 0.407 | 0.653 | |
+| stress_v | 1.958 (ks_pulser XPO, gate to drain) | 1.903 (sampling switch XMBN, gate to drain) | |
+
+The jitter estimate at tt is 407 fs, of which the tail gate's noise through the amplitude loop is
+391 fs, the filter's resistors 86 fs, the pump 45 fs and the VCO's core devices 43 fs; the tank
+swings 0.929 V in the noise runs, the ISF fit leaves 3.7 %, and the peak detector's output is held
+at rest for the .noise (design notes on the noise warm start and the amplitude loop). At ss it is
+653 fs: the tail gate 632 fs, the resistors 120 fs, the pump 77 fs, the VCO's core devices 62 fs
+(plot of phase noise by source at ss, made by `python3 doc/plot_phase_noise.py` from that run's
+noise_sources.json and fit.json, with the filter of b926771).
