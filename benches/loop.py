@@ -1,11 +1,12 @@
 """Whole PLL from its lock state with a preset phase error (loop bench)."""
 
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from kettle import measure, netlist, sim
-from kettle.aperture import aperture
 from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 from model import loop
 from model.params import LoopParams
@@ -22,7 +23,11 @@ LEAN_FROM = 50e-9
 SETTLE_RUN = 0.85e-6         # without the model
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
+STEPPED_VTUNES = (0.4, 0.7, 1.0, 1.3)
+STEPPED_FROM = 1             # reference edge that opens the first counted period: the dividers run from RELEASE_AT
+VTUNE_SETTLE = 0.3e-9        # VTUNE steps this long before a reference edge, in the quiet end of the cycle
 OPEN_MINUTES = 8              # an open-loop run takes about a minute; at ff one can stall in its operating point
+PARALLEL_RUNS = 2            # ngspice runs at once: the search and the aperture, the check run and the lock fit
 UNUSED_ICP = 0.5e-3          # A, FLL off in the model's settling
 UNUSED_ZONE = 1e-9           # s, FLL off in the model's settling
 START_TOLERANCE = 1e-3
@@ -40,6 +45,21 @@ MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", 
             "outp", "outn")
 
 
+PRINTING = threading.Lock()
+
+
+def figure(name, value):
+    """A figure printed whole while the other run's thread prints too."""
+    with PRINTING:
+        sim.figure(name, value)
+        sys.stdout.flush()
+
+
+def note(text):
+    with PRINTING:
+        print(text, file=sys.stderr, flush=True)
+
+
 # START STATE
 
 def lean_pll(context):
@@ -49,7 +69,7 @@ def lean_pll(context):
     return "\n".join(kept).replace("ks_pll ", "ks_pll_lean ").replace("ks_pll\n", "ks_pll_lean\n") + "\n"
 
 
-def pll_deck(context, band, vtune, ref_delay, release, stop, closed):
+def pll_deck(context, band, vtune, ref_delay, release, stop, closed, extra=""):
     """The PLL with its controls held as the sequencer leaves them at hand-over; open loop, the lean PLL.
 
     DIVRST holds the dividers and clears the PFD's flops until RELEASE.
@@ -83,6 +103,7 @@ Clog_dn dn 0 3f $ lock detector input, estimate
 * START: TANK AT ITS COMMON MODE WITH A SMALL KICK, FILTER AT ITS LOCK VOLTAGE
 ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 {start_at(dict.fromkeys(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune"), vtune))}
+{extra}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
 
@@ -112,28 +133,71 @@ def open_loop(context, band, vtune):
             "div": measure.crossings(t, waves["v(divck)"], context.vdd / 2, "rise")}
 
 
-def lock_start(context):
-    """Band and VTUNE at which the open VCO runs at N times the reference, by the secant method.
+def stepped(context, band, vtunes):
+    """The lean PLL with VTUNE stepping once a reference period: the frequency at each VTUNE.
 
-    Returns the band, the VTUNE, and every open-loop run made in that band (the behavioural VCO is
-    fitted to them), the last one at the returned VTUNE.
+    The filter's three nodes follow a source through 1 ohm; each step comes VTUNE_SETTLE before the
+    reference source's edge, and each frequency is counted from the REFCK edge to the next step, nearly
+    a whole reference period, as the sampler's load on the tank changes within it.
+    """
+    edges = REF_START + np.arange(STEPPED_FROM, STEPPED_FROM + len(vtunes) + 1) * REF_PERIOD
+    points = [(0.0, vtunes[0])]
+    for edge, (before, after) in zip(edges[1:], zip(vtunes, vtunes[1:])):
+        points += [(edge - VTUNE_SETTLE, before), (edge - VTUNE_SETTLE + 50e-12, after)]
+    wave = "pwl(" + " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points) + ")"
+    forced = "\n".join(f"bforce{index} {node} 0 i = v({node}) - v(vset)"
+                       for index, node in enumerate(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune")))
+    extra = f"vset vset 0 {wave}\n{forced}"
+    body = pll_deck(context, band, vtunes[0], 0.0, RELEASE_AT, edges[-1] + 0.5e-9, False, extra)
+    _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck"))
+    waves = sim.run(context, f"stepped_b{band}", body, saves=saves, klu=True, minutes=OPEN_MINUTES,
+                    guess=OPEN_GUESS.get(context.corner))
+    guess = sim.dc_guess(waves, TANK)
+    if guess:
+        OPEN_GUESS[context.corner] = {node: volts for node, volts in guess.items() if node != "v(vset)"}
+    t = waves["time"]
+    diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
+    refck = measure.crossings(t, waves["v(xpll.refck)"], context.vdd / 2, "rise")
+    found = [refck[np.argmin(abs(refck - edge))] for edge in edges]
+    if max(abs(np.array(found) - edges)) > 1e-9:
+        raise measure.MeasureError(f"stepped_b{band}: reference edges missing")
+    frequencies = [measure.frequency(t, diff, start=a, stop=b - VTUNE_SETTLE, level=0.0)
+                   for a, b in zip(found, edges[1:])]
+    note(f"stepped run, band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.5f} GHz" for v, f in zip(vtunes, frequencies)))
+    return [{"vtune": v, "f": f} for v, f in zip(vtunes, frequencies)]
+
+
+def lock_start(context):
+    """Band and VTUNE at which the open VCO runs at N times the reference.
+
+    One stepped run gives the band's tuning law; the open-loop runs then start at its lock VTUNE and
+    correct along its slope. Returns the band, the VTUNE, and every run in that band (the behavioural
+    VCO is fitted to them), the last one an open-loop run at the returned VTUNE.
     """
     band = FIRST_BAND.get(context.corner, 7)
+    tried = set()
     for _ in range(6):
-        runs = [open_loop(context, band, v) for v in (0.75, 1.05)]
-        for _ in range(3):
-            kvco = (runs[-1]["f"] - runs[-2]["f"]) / (runs[-1]["vtune"] - runs[-2]["vtune"])
-            vtune = runs[-1]["vtune"] + (F_TARGET - runs[-1]["f"]) / kvco
-            if not 0.4 <= vtune <= 1.3:
-                break
-            runs.append(open_loop(context, band, vtune))
-            if abs(runs[-1]["f"] - F_TARGET) < 1e6:
-                return band, vtune, runs
-        if 0.4 <= vtune <= 1.3:
-            raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
-        steps = ((runs[0]["f"] + runs[1]["f"]) / 2 - F_TARGET) / BAND_STEP
+        tried.add(band)
+        runs = stepped(context, band, STEPPED_VTUNES)
+        law = lean_law(runs)
+        middle = float(np.polyval(law, np.mean(STEPPED_VTUNES)))
+        try:
+            vtune = lock_of(law, np.mean(STEPPED_VTUNES))
+        except measure.MeasureError:
+            vtune = None
+        if vtune is not None and 0.4 <= vtune <= 1.3:
+            for _ in range(4):
+                runs.append(open_loop(context, band, vtune))
+                if abs(runs[-1]["f"] - F_TARGET) < 1e6:
+                    return band, vtune, runs
+                vtune += (F_TARGET - runs[-1]["f"]) / np.polyval(np.polyder(lean_law(runs)), vtune)
+                if not 0.4 <= vtune <= 1.3:
+                    break
+            else:
+                raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
+        steps = (middle - F_TARGET) / BAND_STEP
         band += int(np.sign(steps) * max(1, abs(round(steps))))
-        if not 0 <= band <= 15:
+        if not 0 <= band <= 15 or band in tried:
             break
     raise sim.SimulationError(f"no band reaches {F_TARGET / 1e9:.4f} GHz with VTUNE inside 0.4-1.3 V")
 
@@ -289,7 +353,7 @@ def check_start(waves, nodes, vtune):
 
 
 def report(label, errors):
-    print(f"{label} phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
+    note(f"{label} phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
 
 
 # MODEL
@@ -313,9 +377,9 @@ def lock_fit(context, band, vtune, runs):
                         icp_up_a=UNUSED_ICP, icp_dn_a=UNUSED_ICP, dz_narrow_s=UNUSED_ZONE, dz_wide_s=UNUSED_ZONE,
                         vdd=context.vdd, corner=context.corner, kss_band=band,
                         generated_by=f"loop bench at {context.corner}, lock point only", **values)
-    sim.figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
-    sim.figure("static_offset_ps", result["static_offset_s"] * 1e12)
-    sim.figure("window_ps", result["window_s"] * 1e12)
+    figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
+    figure("static_offset_ps", result["static_offset_s"] * 1e12)
+    figure("window_ps", result["window_s"] * 1e12)
     return params, result["stress"]
 
 
@@ -341,15 +405,14 @@ def settling(context, law, at_lock, vtune, t_ap, cycles, worst):
     devices, saves = saved_nodes(context, body, ("refck", "vcop", "vcon", "vtune", "vctrl", "xlpf.nc1", "up", "dn",
                                                  "phase", "divck"))
     waves = sim.run(context, "settling", body, saves=saves, minutes=80, klu=True)
-    print(f"settling run: behavioural VCO and dividers, from VTUNE {vtune:.4f} V, {waves['_seconds']:.0f} s",
-          file=sys.stderr)
+    note(f"settling run: behavioural VCO and dividers, from VTUNE {vtune:.4f} V, {waves['_seconds']:.0f} s")
     check_start(waves, ("v(vctrl)", "v(xlpf.nc1)", "v(vtune)"), vtune)
     edges, errors, _ = phase_errors(context, waves, t_ap, ("v(vcop)", "v(vcon)"), "v(refck)")
     report("settling run", errors)
-    sim.figure("preset_error_ps", errors[0] * 1e12)
-    sim.figure("residual_ps", max(abs(errors[-LAST_CYCLES:])) * 1e12)
-    sim.figure("pfd_pulses", pfd_pulses(context, waves, edges[-SILENT_CYCLES - 1], edges[-1]))
-    sim.figure("settling_seconds", waves["_seconds"])
+    figure("preset_error_ps", errors[0] * 1e12)
+    figure("residual_ps", max(abs(errors[-LAST_CYCLES:])) * 1e12)
+    figure("pfd_pulses", pfd_pulses(context, waves, edges[-SILENT_CYCLES - 1], edges[-1]))
+    figure("settling_seconds", waves["_seconds"])
     worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
     (context.folder / "settling.raw").unlink()
     return errors, worst
@@ -362,75 +425,95 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
     body = pll_deck(context, band, vtune, ref_delay, release, stop, True)
     devices, saves = saved_nodes(context, body, MEASURED)
     waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True)
-    print(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s", file=sys.stderr)
+    note(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s")
     check_start(waves, ("v(xpll.vctrl)", "v(xpll.xlpf.nc1)", "v(xpll.vtune)"), vtune)
     t = waves["time"]
     edges, errors, diff = phase_errors(context, waves, t_ap)
     report("check run", errors)
-    sim.figure("check_preset_error_ps", errors[0] * 1e12)
+    figure("check_preset_error_ps", errors[0] * 1e12)
 
     counts = measure.cycle_counts(t, diff, edges + t_ap)
-    sim.figure("check_slips", int(np.count_nonzero(counts != N)))
-    sim.figure("check_pfd_pulses", pfd_pulses(context, waves, edges[0], edges[-1]))
+    figure("check_slips", int(np.count_nonzero(counts != N)))
+    figure("check_pfd_pulses", pfd_pulses(context, waves, edges[0], edges[-1]))
 
     held = measure.values_at(t, waves["v(xpll.xlpf.nc1)"], edges[[0, -1]])
-    sim.figure("check_correction", np.sign(held[1] - held[0]) * np.sign(kvco) * np.sign(np.mean(errors)))
-    sim.figure("check_error_change_ps", (abs(errors[0]) - abs(errors[-1])) * 1e12)
+    figure("check_correction", np.sign(held[1] - held[0]) * np.sign(kvco) * np.sign(np.mean(errors)))
+    figure("check_error_change_ps", (abs(errors[0]) - abs(errors[-1])) * 1e12)
 
     window = (edges[0], edges[-1])
     inside = (t >= window[0]) & (t <= window[1])
     power = -np.trapezoid(waves["i(vdd)"][inside], t[inside]) / (window[1] - window[0]) * context.vdd
-    sim.figure("power_mw", power * 1e3)
+    figure("power_mw", power * 1e3)
     out = waves["v(outp)"][inside] - waves["v(outn)"][inside]
-    sim.figure("out_swing_mv", (out.max() - out.min()) * 1e3)
-    sim.figure("check_seconds", waves["_seconds"])
+    figure("out_swing_mv", (out.max() - out.min()) * 1e3)
+    figure("check_seconds", waves["_seconds"])
     for edge in edges:
         at = np.searchsorted(t, edge)
-        print(f"check run at REFCK {edge * 1e9:.2f} ns: vtune {waves['v(xpll.vtune)'][at]:.4f} V, "
-              f"vctrl {waves['v(xpll.vctrl)'][at]:.4f} V", file=sys.stderr)
+        note(f"check run at REFCK {edge * 1e9:.2f} ns: vtune {waves['v(xpll.vtune)'][at]:.4f} V, "
+             f"vctrl {waves['v(xpll.vctrl)'][at]:.4f} V")
     worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
     (context.folder / "check.raw").unlink()
     return worst
 
 
-def main():
-    context = sim.Context()
-    worst = (0.0, "", "", 0.0)
-    band, vtune, runs = lock_start(context)
-    law = lean_law(runs)
-    try:
-        params, fit_stress = lock_fit(context, band, vtune, runs)
-    except (measure.MeasureError, sim.SimulationError, ValueError) as error:
-        print(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
-              "nor model_error_pct is printed", file=sys.stderr)
-        params = None
-        t_ap = aperture(context)
-        cycles = int(round((SETTLE_RUN - REF_START) / REF_PERIOD))
-    else:
-        worst = max(worst, fit_stress, key=lambda item: item[0])
-        t_ap = params.t_ap_s
-        cycles, tail = model_transient(params, band, vtune)
-        sim.figure("tail_ps", tail * 1e12)
-    at_lock = runs[-1]
-    sim.figure("t_ap_ps", t_ap * 1e12)
-    if not 0 < t_ap < REF_PERIOD / 4:
-        raise measure.MeasureError(f"t_ap of {t_ap * 1e12:.0f} ps is not a delay within the first quarter of the "
-                                   "reference period, so no phase error can be measured against it")
-    sim.figure("band", band)
-    sim.figure("vtune_preset_v", vtune)
-    sim.figure("f_open_ghz", at_lock["f"] / 1e9)
-    sim.figure("settling_cycles", cycles)
+def sampler_aperture(context):
+    """t_ap as the sspd bench's fit measures it, and that run's stress; its fit then takes t_ap from this."""
+    from benches import sspd
+    run = sspd.Run(context)
+    t_ap, _, _ = sspd.shared_aperture(context, run, False)
+    return t_ap, run.worst
 
-    kvco = np.polyval(np.polyder(law), vtune)
-    worst = check(context, band, vtune, at_lock, kvco, t_ap, worst)
+
+def fitted(context, band, vtune, runs, t_ap):
+    """The model at the lock point and its run length, or None and the fixed run length."""
+    try:
+        params, stress = lock_fit(context, band, vtune, runs)
+    except (measure.MeasureError, sim.SimulationError, ValueError) as error:
+        note(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
+             "nor model_error_pct is printed")
+        return None, int(round((SETTLE_RUN - REF_START) / REF_PERIOD)), None, (0.0, "", "", 0.0)
+    if params.t_ap_s != t_ap:
+        raise measure.MeasureError(f"the lock fit's t_ap {params.t_ap_s * 1e12:.1f} ps is not the "
+                                   f"{t_ap * 1e12:.1f} ps the check run used")
+    cycles, tail = model_transient(params, band, vtune)
+    return params, cycles, tail, stress
+
+
+def main():
+    """Two runs at a time: the search beside the aperture, the check run beside the lock fit, then the
+    settling run, whose length the lock fit's model sets."""
+    context = sim.Context()
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        aperture_job = pool.submit(sampler_aperture, context)
+        band, vtune, runs = lock_start(context)
+        t_ap, worst = aperture_job.result()
+        law = lean_law(runs)
+        at_lock = runs[-1]
+        figure("t_ap_ps", t_ap * 1e12)
+        if not 0 < t_ap < REF_PERIOD / 4:
+            raise measure.MeasureError(f"t_ap of {t_ap * 1e12:.0f} ps is not a delay within the first quarter of the "
+                                       "reference period, so no phase error can be measured against it")
+        figure("band", band)
+        figure("vtune_preset_v", vtune)
+        figure("f_open_ghz", at_lock["f"] / 1e9)
+
+        fit_job = pool.submit(fitted, context, band, vtune, runs, t_ap)
+        kvco = np.polyval(np.polyder(law), vtune)
+        worst = check(context, band, vtune, at_lock, kvco, t_ap, worst)
+        params, cycles, tail, fit_stress = fit_job.result()
+    worst = max(worst, fit_stress, key=lambda item: item[0])
+    if tail is not None:
+        figure("tail_ps", tail * 1e12)
+    figure("settling_cycles", cycles)
+
     errors, worst = settling(context, law, at_lock, vtune, t_ap, cycles, worst)
     if params is not None:
         model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
                             fll=False)
         report("model", model)
-        sim.figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
-    sim.figure("stress_v", worst[0])
-    print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
+        figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
+    figure("stress_v", worst[0])
+    note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}")
 
 
 if __name__ == "__main__":
