@@ -15,6 +15,7 @@ N = 32
 F_TARGET = N / REF_PERIOD
 PRESET_ERROR = 50e-12
 STEP = 5e-12
+SETTLE_STEP = 8e-12          # the fitted tank is a sine: 32 steps a cycle move the settling run by under 1 ps
 KICK_AT = 1e-9
 REF_START = 42e-9
 RELEASE_AT = 44e-9
@@ -27,7 +28,7 @@ STEPPED_VTUNES = (0.4, 0.7, 1.0, 1.3)
 STEPPED_FROM = 1             # reference edge that opens the first counted period: the dividers run from RELEASE_AT
 VTUNE_SETTLE = 0.3e-9        # VTUNE steps this long before a reference edge, in the quiet end of the cycle
 OPEN_MINUTES = 8              # an open-loop run takes about a minute; at ff one can stall in its operating point
-PARALLEL_RUNS = 2            # ngspice runs at once: the search and the aperture, the check run and the lock fit
+PARALLEL_RUNS = 2            # ngspice runs at once: the search and the aperture, the check run and the rest
 UNUSED_ICP = 0.5e-3          # A, FLL off in the model's settling
 UNUSED_ZONE = 1e-9           # s, FLL off in the model's settling
 START_TOLERANCE = 1e-3
@@ -315,7 +316,7 @@ bdivider divider 0 v = {vdd / 2:.4f}*(1 + tanh({slope:.3f}*{divider}))
 rdivider divider divck {DIVIDER_SOURCE} $ the last divider stage's output resistance
 
 {start_at(dict.fromkeys(("vctrl", "xlpf.nc1", "vtune"), vtune) | {"phase": 0.0})}
-.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+.tran {SETTLE_STEP:.3e} {stop:.6e} 0 {SETTLE_STEP:.3e}
 """, vtune
 
 
@@ -480,13 +481,13 @@ def fitted(context, band, vtune, runs, t_ap):
 
 
 def main():
-    """Two runs at a time: the search beside the aperture, the check run beside the lock fit, then the
-    settling run, whose length the lock fit's model sets."""
+    """Two runs at a time: the search beside the aperture, then the check run beside the lock fit and
+    the settling run, whose length the lock fit's model sets."""
     context = sim.Context()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         aperture_job = pool.submit(sampler_aperture, context)
         band, vtune, runs = lock_start(context)
-        t_ap, worst = aperture_job.result()
+        t_ap, aperture_stress = aperture_job.result()
         law = lean_law(runs)
         at_lock = runs[-1]
         figure("t_ap_ps", t_ap * 1e12)
@@ -497,21 +498,20 @@ def main():
         figure("vtune_preset_v", vtune)
         figure("f_open_ghz", at_lock["f"] / 1e9)
 
-        fit_job = pool.submit(fitted, context, band, vtune, runs, t_ap)
         kvco = np.polyval(np.polyder(law), vtune)
-        worst = check(context, band, vtune, at_lock, kvco, t_ap, worst)
-        params, cycles, tail, fit_stress = fit_job.result()
-    worst = max(worst, fit_stress, key=lambda item: item[0])
-    if tail is not None:
-        figure("tail_ps", tail * 1e12)
-    figure("settling_cycles", cycles)
+        check_job = pool.submit(check, context, band, vtune, at_lock, kvco, t_ap, aperture_stress)
+        params, cycles, tail, worst = fitted(context, band, vtune, runs, t_ap)
+        if tail is not None:
+            figure("tail_ps", tail * 1e12)
+        figure("settling_cycles", cycles)
 
-    errors, worst = settling(context, law, at_lock, vtune, t_ap, cycles, worst)
-    if params is not None:
-        model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
-                            fll=False)
-        report("model", model)
-        figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
+        errors, worst = settling(context, law, at_lock, vtune, t_ap, cycles, worst)
+        if params is not None:
+            model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
+                                fll=False)
+            report("model", model)
+            figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
+        worst = max(worst, check_job.result(), key=lambda item: item[0])
     figure("stress_v", worst[0])
     note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}")
 
