@@ -2,7 +2,7 @@
 
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,7 +15,6 @@ N = 32
 F_TARGET = N / REF_PERIOD
 PRESET_ERROR = 50e-12
 STEP = 5e-12
-SETTLE_STEP = 8e-12          # the fitted tank is a sine: 32 steps a cycle move the settling run by under 1 ps
 KICK_AT = 1e-9
 REF_START = 42e-9
 RELEASE_AT = 44e-9
@@ -24,11 +23,13 @@ LEAN_FROM = 50e-9
 SETTLE_RUN = 0.85e-6         # without the model
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
-STEPPED_VTUNES = (0.4, 0.7, 1.0, 1.3)
+STEPPED_VTUNES = tuple(np.round(np.arange(0.35, 1.36, 0.1), 2))   # V, a reference period each
+LAW_SPAN = 0.15              # V about the lock VTUNE: the varactor's law is S-shaped over the whole range
 STEPPED_FROM = 1             # reference edge that opens the first counted period: the dividers run from RELEASE_AT
-VTUNE_SETTLE = 0.3e-9        # VTUNE steps this long before a reference edge, in the quiet end of the cycle
+VTUNE_SETTLE = 3e-9          # VTUNE steps this long before a reference edge, ten time constants
+VTUNE_FORCE = 300.0          # ohm: VTUNE keeps the filter's C3, so the tank's ripple on it stays as in the PLL
 OPEN_MINUTES = 8              # an open-loop run takes about a minute; at ff one can stall in its operating point
-PARALLEL_RUNS = 2            # ngspice runs at once: the search and the aperture, the check run and the rest
+PARALLEL_RUNS = 2            # ngspice runs at once
 UNUSED_ICP = 0.5e-3          # A, FLL off in the model's settling
 UNUSED_ZONE = 1e-9           # s, FLL off in the model's settling
 START_TOLERANCE = 1e-3
@@ -137,17 +138,20 @@ def open_loop(context, band, vtune):
 def stepped(context, band, vtunes):
     """The lean PLL with VTUNE stepping once a reference period: the frequency at each VTUNE.
 
-    The filter's three nodes follow a source through 1 ohm; each step comes VTUNE_SETTLE before the
-    reference source's edge, and each frequency is counted from the REFCK edge to the next step, nearly
-    a whole reference period, as the sampler's load on the tank changes within it.
+    The filter's two inner nodes follow a source through 1 ohm and VTUNE through VTUNE_FORCE, so that
+    VTUNE keeps the filter's capacitance and the tank's ripple on it: held stiffly, the varactor ran
+    3-9 MHz slower than in the open-loop runs at the same VTUNE. Each step comes VTUNE_SETTLE before
+    the reference source's edge, and each frequency is counted from the REFCK edge to the next step,
+    as the sampler's load on the tank changes within the reference period.
     """
     edges = REF_START + np.arange(STEPPED_FROM, STEPPED_FROM + len(vtunes) + 1) * REF_PERIOD
     points = [(0.0, vtunes[0])]
     for edge, (before, after) in zip(edges[1:], zip(vtunes, vtunes[1:])):
         points += [(edge - VTUNE_SETTLE, before), (edge - VTUNE_SETTLE + 50e-12, after)]
     wave = "pwl(" + " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points) + ")"
-    forced = "\n".join(f"bforce{index} {node} 0 i = v({node}) - v(vset)"
-                       for index, node in enumerate(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune")))
+    forced = "\n".join(f"bforce{index} {node} 0 i = (v({node}) - v(vset))/{ohms:g}"
+                       for index, (node, ohms) in enumerate((("xpll.vctrl", 1), ("xpll.xlpf.nc1", 1),
+                                                             ("xpll.vtune", VTUNE_FORCE))))
     extra = f"vset vset 0 {wave}\n{forced}"
     body = pll_deck(context, band, vtunes[0], 0.0, RELEASE_AT, edges[-1] + 0.5e-9, False, extra)
     _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck"))
@@ -168,12 +172,10 @@ def stepped(context, band, vtunes):
     return [{"vtune": v, "f": f} for v, f in zip(vtunes, frequencies)]
 
 
-def lock_start(context):
-    """Band and VTUNE at which the open VCO runs at N times the reference.
+def stepped_search(context):
+    """Band and VTUNE at which the band's tuning law from one stepped run gives N times the reference.
 
-    One stepped run gives the band's tuning law; the open-loop runs then start at its lock VTUNE and
-    correct along its slope. Returns the band, the VTUNE, and every run in that band (the behavioural
-    VCO is fitted to them), the last one an open-loop run at the returned VTUNE.
+    Returns the band, that VTUNE, and the stepped run's points.
     """
     band = FIRST_BAND.get(context.corner, 7)
     tried = set()
@@ -181,26 +183,32 @@ def lock_start(context):
         tried.add(band)
         runs = stepped(context, band, STEPPED_VTUNES)
         law = lean_law(runs)
-        middle = float(np.polyval(law, np.mean(STEPPED_VTUNES)))
         try:
             vtune = lock_of(law, np.mean(STEPPED_VTUNES))
+            vtune = lock_of(lean_law(runs, vtune), vtune)
         except measure.MeasureError:
             vtune = None
         if vtune is not None and 0.4 <= vtune <= 1.3:
-            for _ in range(4):
-                runs.append(open_loop(context, band, vtune))
-                if abs(runs[-1]["f"] - F_TARGET) < 1e6:
-                    return band, vtune, runs
-                vtune += (F_TARGET - runs[-1]["f"]) / np.polyval(np.polyder(lean_law(runs)), vtune)
-                if not 0.4 <= vtune <= 1.3:
-                    break
-            else:
-                raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
-        steps = (middle - F_TARGET) / BAND_STEP
+            return band, vtune, runs
+        steps = (float(np.polyval(law, np.mean(STEPPED_VTUNES))) - F_TARGET) / BAND_STEP
         band += int(np.sign(steps) * max(1, abs(round(steps))))
         if not 0 <= band <= 15 or band in tried:
             break
     raise sim.SimulationError(f"no band reaches {F_TARGET / 1e9:.4f} GHz with VTUNE inside 0.4-1.3 V")
+
+
+def confirm(context, band, vtune, runs):
+    """Open-loop runs from VTUNE along the law's slope until the VCO runs within 1 MHz of N times the
+    reference. Returns that VTUNE and the band's runs, the last one the open-loop run there."""
+    runs = list(runs)
+    for _ in range(4):
+        runs.append(open_loop(context, band, vtune))
+        if abs(runs[-1]["f"] - F_TARGET) < 1e6:
+            return vtune, runs
+        vtune += (F_TARGET - runs[-1]["f"]) / np.polyval(np.polyder(lean_law(runs, vtune)), vtune)
+        if not 0.4 <= vtune <= 1.3:
+            break
+    raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
 
 
 def timing(run, t_ap):
@@ -231,9 +239,14 @@ def start_at(levels):
 
 # SETTLING RUN: BEHAVIOURAL VCO AND DIVIDERS AROUND THE TRANSISTOR LOOP
 
-def lean_law(runs):
-    """f(VTUNE) of the lock band fitted to the open-loop runs, at most a parabola."""
+def lean_law(runs, near=None):
+    """f(VTUNE) of the lock band, at most a parabola, fitted to the runs within LAW_SPAN of NEAR (at
+    least the three nearest), or to all of them."""
     points = sorted((run["vtune"], run["f"]) for run in runs)
+    if near is not None:
+        nearest = sorted(points, key=lambda point: abs(point[0] - near))
+        points = [point for point in nearest if abs(point[0] - near) <= LAW_SPAN] or nearest[:1]
+        points = sorted(points if len(points) >= 3 else nearest[:3])
     return np.polyfit([v for v, _ in points], [f for _, f in points], min(2, len(points) - 1))
 
 
@@ -316,7 +329,7 @@ bdivider divider 0 v = {vdd / 2:.4f}*(1 + tanh({slope:.3f}*{divider}))
 rdivider divider divck {DIVIDER_SOURCE} $ the last divider stage's output resistance
 
 {start_at(dict.fromkeys(("vctrl", "xlpf.nc1", "vtune"), vtune) | {"phase": 0.0})}
-.tran {SETTLE_STEP:.3e} {stop:.6e} 0 {SETTLE_STEP:.3e}
+.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """, vtune
 
 
@@ -359,18 +372,23 @@ def report(label, errors):
 
 # MODEL
 
-def lock_fit(context, band, vtune, runs):
-    """The model at this corner's lock point, from this run's own block runs, and their worst stress.
-
-    The lock band's tuning law comes from the open-loop runs, K_ss, the static offset, t_ap and the pump
-    window from the sspd bench's walk at the lock point, and the filter from its AC run. The FLL takes
-    no part in the model's settling (fll=False): from a 50 ps error the phase stays far inside the wide
-    zone, which the transistor runs show with the PFD silent, so the pump's current and the zones are
-    not fitted here and the model holds placeholders for them.
-    """
+def block_fits(context, band, vtune):
+    """The filter from its AC run, and K_ss, the static offset, t_ap and the pump window from the sspd
+    bench's walk at BAND and VTUNE."""
     from benches import model as model_bench, sspd
     values, _ = model_bench.fit_filter(context, vtune)
-    result = sspd.fit(context, band, vtune)
+    return vtune, values, sspd.fit(context, band, vtune)
+
+
+def lock_params(context, band, fits, runs):
+    """The model at this corner's lock point, from this run's own block runs, and their worst stress.
+
+    The lock band's tuning law comes from the stepped and open-loop runs, the rest from BLOCK_FITS. The
+    FLL takes no part in the model's settling (fll=False): from a 50 ps error the phase stays far inside
+    the wide zone, which the transistor runs show with the PFD silent, so the pump's current and the
+    zones are not fitted here and the model holds placeholders for them.
+    """
+    vtune, values, result = fits
     points = sorted((run["vtune"], run["f"]) for run in runs)
     params = LoopParams(f_ref=1 / REF_PERIOD, n=N, bands={band: points},
                         kss_a_per_rad={vtune: result["kss_a_per_rad"]}, static_offset_s=result["static_offset_s"],
@@ -465,43 +483,66 @@ def sampler_aperture(context):
     return t_ap, run.worst
 
 
-def fitted(context, band, vtune, runs, t_ap):
-    """The model at the lock point and its run length, or None and the fixed run length."""
+FAILED_FIT = (measure.MeasureError, sim.SimulationError, ValueError)
+
+
+def located_check(context, band, vtune, runs, t_ap, stress, located):
+    """The open-loop runs that confirm the lock VTUNE (their result set on LOCATED as soon as they end),
+    then the check run there; returns the check run's worst stress."""
     try:
-        params, stress = lock_fit(context, band, vtune, runs)
-    except (measure.MeasureError, sim.SimulationError, ValueError) as error:
-        note(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
-             "nor model_error_pct is printed")
-        return None, int(round((SETTLE_RUN - REF_START) / REF_PERIOD)), None, (0.0, "", "", 0.0)
-    if params.t_ap_s != t_ap:
-        raise measure.MeasureError(f"the lock fit's t_ap {params.t_ap_s * 1e12:.1f} ps is not the "
-                                   f"{t_ap * 1e12:.1f} ps the check run used")
-    cycles, tail = model_transient(params, band, vtune)
-    return params, cycles, tail, stress
+        vtune, runs = confirm(context, band, vtune, runs)
+    except BaseException as error:
+        located.set_exception(error)
+        raise
+    located.set_result((vtune, runs))
+    kvco = np.polyval(np.polyder(lean_law(runs, vtune)), vtune)
+    return check(context, band, vtune, runs[-1], kvco, t_ap, stress)
 
 
 def main():
-    """Two runs at a time: the search beside the aperture, then the check run beside the lock fit and
-    the settling run, whose length the lock fit's model sets."""
+    """Two runs at a time. The stepped search beside the aperture; then the open-loop run that confirms
+    the lock VTUNE and the check run, beside the lock fit at the predicted VTUNE (made again if the
+    confirmed one differs); then the settling run, whose length the lock fit's model sets."""
     context = sim.Context()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         aperture_job = pool.submit(sampler_aperture, context)
-        band, vtune, runs = lock_start(context)
+        band, predicted, runs = stepped_search(context)
         t_ap, aperture_stress = aperture_job.result()
-        law = lean_law(runs)
-        at_lock = runs[-1]
         figure("t_ap_ps", t_ap * 1e12)
         if not 0 < t_ap < REF_PERIOD / 4:
             raise measure.MeasureError(f"t_ap of {t_ap * 1e12:.0f} ps is not a delay within the first quarter of the "
                                        "reference period, so no phase error can be measured against it")
+
+        located = Future()
+        check_job = pool.submit(located_check, context, band, predicted, runs, t_ap, aperture_stress, located)
+        try:
+            fits = block_fits(context, band, predicted)
+        except FAILED_FIT as error:
+            fits = error
+        vtune, runs = located.result()
+        if vtune != predicted:
+            note(f"lock fit again at the confirmed VTUNE {vtune:.4f} V (predicted {predicted:.4f} V)")
+            try:
+                fits = block_fits(context, band, vtune)
+            except FAILED_FIT as error:
+                fits = error
+        law = lean_law(runs, vtune)
+        at_lock = runs[-1]
         figure("band", band)
         figure("vtune_preset_v", vtune)
         figure("f_open_ghz", at_lock["f"] / 1e9)
 
-        kvco = np.polyval(np.polyder(law), vtune)
-        check_job = pool.submit(check, context, band, vtune, at_lock, kvco, t_ap, aperture_stress)
-        params, cycles, tail, worst = fitted(context, band, vtune, runs, t_ap)
-        if tail is not None:
+        params, worst = None, (0.0, "", "", 0.0)
+        if isinstance(fits, Exception):
+            note(f"loop bench: no model at this corner ({fits}); the run length is fixed and neither tail_ps "
+                 "nor model_error_pct is printed")
+            cycles = int(round((SETTLE_RUN - REF_START) / REF_PERIOD))
+        else:
+            params, worst = lock_params(context, band, fits, runs)
+            if params.t_ap_s != t_ap:
+                raise measure.MeasureError(f"the lock fit's t_ap {params.t_ap_s * 1e12:.1f} ps is not the "
+                                           f"{t_ap * 1e12:.1f} ps of the check run")
+            cycles, tail = model_transient(params, band, vtune)
             figure("tail_ps", tail * 1e12)
         figure("settling_cycles", cycles)
 
