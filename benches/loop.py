@@ -2,7 +2,7 @@
 
 import sys
 import threading
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,11 +23,6 @@ LEAN_FROM = 50e-9
 SETTLE_RUN = 0.85e-6         # without the model
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
-STEPPED_VTUNES = tuple(np.round(np.arange(0.35, 1.36, 0.1), 2))   # V, a reference period each
-LAW_SPAN = 0.15              # V about the lock VTUNE: the varactor's law is S-shaped over the whole range
-STEPPED_FROM = 1             # reference edge that opens the first counted period: the dividers run from RELEASE_AT
-VTUNE_SETTLE = 3e-9          # VTUNE steps this long before a reference edge, ten time constants
-VTUNE_FORCE = 300.0          # ohm: VTUNE keeps the filter's C3, so the tank's ripple on it stays as in the PLL
 OPEN_MINUTES = 8              # an open-loop run takes about a minute; at ff one can stall in its operating point
 PARALLEL_RUNS = 2            # ngspice runs at once
 UNUSED_ICP = 0.5e-3          # A, FLL off in the model's settling
@@ -110,7 +105,7 @@ ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 """
 
 
-OPEN_GUESS = {}     # the last DC start of an open-loop run at each corner: the next one starts from it
+OPEN_GUESS = {}     # the DC start of the last open-loop run at each corner: the next one starts from it
 TANK = ("v(xpll.vcop)", "v(xpll.vcon)")
 
 
@@ -118,8 +113,11 @@ def open_loop(context, band, vtune):
     """The lean PLL with both pumps off: frequency, amplitude, tank crossings, REFCK and DIVCK edges."""
     body = pll_deck(context, band, vtune, 0.0, RELEASE_AT, LEAN_RUN, False)
     _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck", "divck"))
-    waves = sim.run(context, f"open_b{band}_{vtune:.4f}", body, saves=saves, klu=True, minutes=OPEN_MINUTES,
-                    guess=OPEN_GUESS.get(context.corner))
+    name = f"open_b{band}_{vtune:.4f}"
+    if not OPEN_GUESS.get(context.corner):
+        OPEN_GUESS[context.corner] = sim.dc_start(context, f"{name}_dc", body, saves)
+    waves = sim.run(context, name, body, saves=saves, klu=True, minutes=OPEN_MINUTES,
+                    guess=OPEN_GUESS[context.corner])
     OPEN_GUESS[context.corner] = sim.dc_guess(waves, TANK) or OPEN_GUESS.get(context.corner)
     t = waves["time"]
     diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
@@ -135,80 +133,30 @@ def open_loop(context, band, vtune):
             "div": measure.crossings(t, waves["v(divck)"], context.vdd / 2, "rise")}
 
 
-def stepped(context, band, vtunes):
-    """The lean PLL with VTUNE stepping once a reference period: the frequency at each VTUNE.
+def lock_start(context):
+    """Band and VTUNE at which the open VCO runs at N times the reference, by the secant method.
 
-    The filter's two inner nodes follow a source through 1 ohm and VTUNE through VTUNE_FORCE, so that
-    VTUNE keeps the filter's capacitance and the tank's ripple on it: held stiffly, the varactor ran
-    3-9 MHz slower than in the open-loop runs at the same VTUNE. Each step comes VTUNE_SETTLE before
-    the reference source's edge, and each frequency is counted from the REFCK edge to the next step,
-    as the sampler's load on the tank changes within the reference period.
-    """
-    edges = REF_START + np.arange(STEPPED_FROM, STEPPED_FROM + len(vtunes) + 1) * REF_PERIOD
-    points = [(0.0, vtunes[0])]
-    for edge, (before, after) in zip(edges[1:], zip(vtunes, vtunes[1:])):
-        points += [(edge - VTUNE_SETTLE, before), (edge - VTUNE_SETTLE + 50e-12, after)]
-    wave = "pwl(" + " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points) + ")"
-    forced = "\n".join(f"bforce{index} {node} 0 i = (v({node}) - v(vset))/{ohms:g}"
-                       for index, (node, ohms) in enumerate((("xpll.vctrl", 1), ("xpll.xlpf.nc1", 1),
-                                                             ("xpll.vtune", VTUNE_FORCE))))
-    extra = f"vset vset 0 {wave}\n{forced}"
-    body = pll_deck(context, band, vtunes[0], 0.0, RELEASE_AT, edges[-1] + 0.5e-9, False, extra)
-    _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck"))
-    waves = sim.run(context, f"stepped_b{band}", body, saves=saves, klu=True, minutes=OPEN_MINUTES,
-                    guess=OPEN_GUESS.get(context.corner))
-    guess = sim.dc_guess(waves, TANK)
-    if guess:
-        OPEN_GUESS[context.corner] = {node: volts for node, volts in guess.items() if node != "v(vset)"}
-    t = waves["time"]
-    diff = waves["v(xpll.vcop)"] - waves["v(xpll.vcon)"]
-    refck = measure.crossings(t, waves["v(xpll.refck)"], context.vdd / 2, "rise")
-    found = [refck[np.argmin(abs(refck - edge))] for edge in edges]
-    if max(abs(np.array(found) - edges)) > 1e-9:
-        raise measure.MeasureError(f"stepped_b{band}: reference edges missing")
-    frequencies = [measure.frequency(t, diff, start=a, stop=b - VTUNE_SETTLE, level=0.0)
-                   for a, b in zip(found, edges[1:])]
-    note(f"stepped run, band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.5f} GHz" for v, f in zip(vtunes, frequencies)))
-    return [{"vtune": v, "f": f} for v, f in zip(vtunes, frequencies)]
-
-
-def stepped_search(context):
-    """Band and VTUNE at which the band's tuning law from one stepped run gives N times the reference.
-
-    Returns the band, that VTUNE, and the stepped run's points.
+    Returns the band, the VTUNE, and every open-loop run made in that band (the behavioural VCO is
+    fitted to them), the last one at the returned VTUNE.
     """
     band = FIRST_BAND.get(context.corner, 7)
-    tried = set()
     for _ in range(6):
-        tried.add(band)
-        runs = stepped(context, band, STEPPED_VTUNES)
-        law = lean_law(runs)
-        try:
-            vtune = lock_of(law, np.mean(STEPPED_VTUNES))
-            vtune = lock_of(lean_law(runs, vtune), vtune)
-        except measure.MeasureError:
-            vtune = None
-        if vtune is not None and 0.4 <= vtune <= 1.3:
-            return band, vtune, runs
-        steps = (float(np.polyval(law, np.mean(STEPPED_VTUNES))) - F_TARGET) / BAND_STEP
+        runs = [open_loop(context, band, v) for v in (0.75, 1.05)]
+        for _ in range(3):
+            kvco = (runs[-1]["f"] - runs[-2]["f"]) / (runs[-1]["vtune"] - runs[-2]["vtune"])
+            vtune = runs[-1]["vtune"] + (F_TARGET - runs[-1]["f"]) / kvco
+            if not 0.4 <= vtune <= 1.3:
+                break
+            runs.append(open_loop(context, band, vtune))
+            if abs(runs[-1]["f"] - F_TARGET) < 1e6:
+                return band, vtune, runs
+        if 0.4 <= vtune <= 1.3:
+            raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
+        steps = ((runs[0]["f"] + runs[1]["f"]) / 2 - F_TARGET) / BAND_STEP
         band += int(np.sign(steps) * max(1, abs(round(steps))))
-        if not 0 <= band <= 15 or band in tried:
+        if not 0 <= band <= 15:
             break
     raise sim.SimulationError(f"no band reaches {F_TARGET / 1e9:.4f} GHz with VTUNE inside 0.4-1.3 V")
-
-
-def confirm(context, band, vtune, runs):
-    """Open-loop runs from VTUNE along the law's slope until the VCO runs within 1 MHz of N times the
-    reference. Returns that VTUNE and the band's runs, the last one the open-loop run there."""
-    runs = list(runs)
-    for _ in range(4):
-        runs.append(open_loop(context, band, vtune))
-        if abs(runs[-1]["f"] - F_TARGET) < 1e6:
-            return vtune, runs
-        vtune += (F_TARGET - runs[-1]["f"]) / np.polyval(np.polyder(lean_law(runs, vtune)), vtune)
-        if not 0.4 <= vtune <= 1.3:
-            break
-    raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
 
 
 def timing(run, t_ap):
@@ -239,14 +187,9 @@ def start_at(levels):
 
 # SETTLING RUN: BEHAVIOURAL VCO AND DIVIDERS AROUND THE TRANSISTOR LOOP
 
-def lean_law(runs, near=None):
-    """f(VTUNE) of the lock band, at most a parabola, fitted to the runs within LAW_SPAN of NEAR (at
-    least the three nearest), or to all of them."""
+def lean_law(runs):
+    """f(VTUNE) of the lock band fitted to the open-loop runs, at most a parabola."""
     points = sorted((run["vtune"], run["f"]) for run in runs)
-    if near is not None:
-        nearest = sorted(points, key=lambda point: abs(point[0] - near))
-        points = [point for point in nearest if abs(point[0] - near) <= LAW_SPAN] or nearest[:1]
-        points = sorted(points if len(points) >= 3 else nearest[:3])
     return np.polyfit([v for v, _ in points], [f for _, f in points], min(2, len(points) - 1))
 
 
@@ -383,7 +326,7 @@ def block_fits(context, band, vtune):
 def lock_params(context, band, fits, runs):
     """The model at this corner's lock point, from this run's own block runs, and their worst stress.
 
-    The lock band's tuning law comes from the stepped and open-loop runs, the rest from BLOCK_FITS. The
+    The lock band's tuning law comes from the open-loop runs, the rest from BLOCK_FITS. The
     FLL takes no part in the model's settling (fll=False): from a 50 ps error the phase stays far inside
     the wide zone, which the transistor runs show with the PFD silent, so the pump's current and the
     zones are not fitted here and the model holds placeholders for them.
@@ -443,7 +386,8 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
     stop = at_lock["ref"][0] + ref_delay + CHECK_CYCLES * REF_PERIOD + t_ap + 0.5e-9
     body = pll_deck(context, band, vtune, ref_delay, release, stop, True)
     devices, saves = saved_nodes(context, body, MEASURED)
-    waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True)
+    guess = sim.dc_start(context, "check_dc", body, saves)
+    waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True, guess=guess)
     note(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s")
     check_start(waves, ("v(xpll.vctrl)", "v(xpll.xlpf.nc1)", "v(xpll.vtune)"), vtune)
     t = waves["time"]
@@ -486,59 +430,34 @@ def sampler_aperture(context):
 FAILED_FIT = (measure.MeasureError, sim.SimulationError, ValueError)
 
 
-def located_check(context, band, vtune, runs, t_ap, stress, located):
-    """The open-loop runs that confirm the lock VTUNE (their result set on LOCATED as soon as they end),
-    then the check run there; returns the check run's worst stress."""
-    try:
-        vtune, runs = confirm(context, band, vtune, runs)
-    except BaseException as error:
-        located.set_exception(error)
-        raise
-    located.set_result((vtune, runs))
-    kvco = np.polyval(np.polyder(lean_law(runs, vtune)), vtune)
-    return check(context, band, vtune, runs[-1], kvco, t_ap, stress)
-
-
 def main():
-    """Two runs at a time. The stepped search beside the aperture; then the open-loop run that confirms
-    the lock VTUNE and the check run, beside the lock fit at the predicted VTUNE (made again if the
-    confirmed one differs); then the settling run, whose length the lock fit's model sets."""
+    """Two runs at a time: the lock search beside the aperture, then the check run beside the lock fit
+    and the settling run, whose length the lock fit's model sets."""
     context = sim.Context()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         aperture_job = pool.submit(sampler_aperture, context)
-        band, predicted, runs = stepped_search(context)
+        band, vtune, runs = lock_start(context)
         t_ap, aperture_stress = aperture_job.result()
+        law = lean_law(runs)
+        at_lock = runs[-1]
         figure("t_ap_ps", t_ap * 1e12)
         if not 0 < t_ap < REF_PERIOD / 4:
             raise measure.MeasureError(f"t_ap of {t_ap * 1e12:.0f} ps is not a delay within the first quarter of the "
                                        "reference period, so no phase error can be measured against it")
-
-        located = Future()
-        check_job = pool.submit(located_check, context, band, predicted, runs, t_ap, aperture_stress, located)
-        try:
-            fits = block_fits(context, band, predicted)
-        except FAILED_FIT as error:
-            fits = error
-        vtune, runs = located.result()
-        if vtune != predicted:
-            note(f"lock fit again at the confirmed VTUNE {vtune:.4f} V (predicted {predicted:.4f} V)")
-            try:
-                fits = block_fits(context, band, vtune)
-            except FAILED_FIT as error:
-                fits = error
-        law = lean_law(runs, vtune)
-        at_lock = runs[-1]
         figure("band", band)
         figure("vtune_preset_v", vtune)
         figure("f_open_ghz", at_lock["f"] / 1e9)
 
+        kvco = np.polyval(np.polyder(law), vtune)
+        check_job = pool.submit(check, context, band, vtune, at_lock, kvco, t_ap, aperture_stress)
         params, worst = None, (0.0, "", "", 0.0)
-        if isinstance(fits, Exception):
-            note(f"loop bench: no model at this corner ({fits}); the run length is fixed and neither tail_ps "
+        try:
+            params, worst = lock_params(context, band, block_fits(context, band, vtune), runs)
+        except FAILED_FIT as error:
+            note(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
                  "nor model_error_pct is printed")
             cycles = int(round((SETTLE_RUN - REF_START) / REF_PERIOD))
         else:
-            params, worst = lock_params(context, band, fits, runs)
             if params.t_ap_s != t_ap:
                 raise measure.MeasureError(f"the lock fit's t_ap {params.t_ap_s * 1e12:.1f} ps is not the "
                                            f"{t_ap * 1e12:.1f} ps of the check run")
