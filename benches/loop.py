@@ -66,7 +66,7 @@ def lean_pll(context):
     return "\n".join(kept).replace("ks_pll ", "ks_pll_lean ").replace("ks_pll\n", "ks_pll_lean\n") + "\n"
 
 
-def pll_deck(context, band, vtune, ref_delay, release, stop, closed, extra=""):
+def pll_deck(context, band, vtune, ref_delay, release, stop, closed):
     """The PLL with its controls held as the sequencer leaves them at hand-over; open loop, the lean PLL.
 
     DIVRST holds the dividers and clears the PFD's flops until RELEASE.
@@ -100,7 +100,6 @@ Clog_dn dn 0 3f $ lock detector input, estimate
 * START: TANK AT ITS COMMON MODE WITH A SMALL KICK, FILTER AT ITS LOCK VOLTAGE
 ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 {start_at(dict.fromkeys(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune"), vtune))}
-{extra}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
 

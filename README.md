@@ -141,7 +141,7 @@ alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an
 
 | Bench | What runs | Main figures |
 |---|---|---|
-| `loop` (`benches/loop.py`) | lock band and VTUNE from one stepped-VTUNE run of the lean PLL and an open-loop run at the lock VTUNE, the model at that lock point (sspd aperture and walk, filter AC run), ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
+| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE, the model at that lock point (sspd aperture and walk, filter AC run), ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point: aperture from the switch-off edge, phase walk, on-resistance, closed sub-sampling loop; a mismatch sample runs the aperture, lock search and walk only | t_ap_ps, t_ap_spread_ps, static_error_ps, kss_ua_per_rad, window_ps, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
@@ -159,13 +159,12 @@ sub-sampling loop that came first. The model is in `model/` (`doc/model.md`), th
 The whole closed loop on transistors passes 30 minutes a corner with CI's other runs beside it, so the
 loop bench makes the specification's two runs at every corner, and each figure names its run. Both
 start as the sequencer leaves the loop at hand-over (wide dead zone, SSEN and FLLEN high), at the lock
-band and VTUNE found on the PLL without its PFD and FLL pump (a run with VTUNE stepped through 0.4,
-0.7, 1.0 and 1.3 V gives the band's tuning law, and an open-loop run at its lock VTUNE confirms it
-within 1 MHz), with the filter held at that VTUNE through the operating point, the tank at its common mode with a small kick, the PFD
+band and VTUNE found by an open-loop search of the PLL without its PFD and FLL pump, with the filter
+held at that VTUNE through the operating point, the tank at its common mode with a small kick, the PFD
 cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase error.
 
 - The model at the lock point comes from the same command: the lock band's tuning law from the
-  stepped and open-loop runs, K_ss, the static offset, t_ap and the pump window from the sspd bench's walk there,
+  open-loop runs, K_ss, the static offset, t_ap and the pump window from the sspd bench's walk there,
   and the filter from its AC run. The FLL takes no part in the model's settling, because the error stays
   far inside the wide zone (the PFD is silent on transistors). It sets the length of the settling run
   (until its own transient, without static offset, stays below 2 ps for 10 cycles, printed as tail_ps)
@@ -175,12 +174,13 @@ cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase 
   when the pump's charge moves VTUNE the way that reduces the error), power_mw and out_swing_mv.
 - The settling run keeps the reference buffer, SSPD, both pumps, PFD, filter, bias and output buffer on
   transistors, with the VCO as a phase integrator at f(VTUNE) of the lock band and DIVCK taken from the
-  same phase, in 8 ps steps (the transistor runs take 5 ps; design note "Loop bench: an hour a corner
-  against a 30-minute CI"). It starts as soon as the lock fit ends, beside the check run. It prints
-  preset_error_ps, residual_ps (largest phase error over the last 10 reference
+  same phase. It prints preset_error_ps, residual_ps (largest phase error over the last 10 reference
   cycles) and pfd_pulses (UP and DN pulses over the last 20).
 
-stress_v is the larger of the two runs' figures and the lock fit's.
+stress_v is the larger of the two runs' figures and the lock fit's. The bench runs two ngspice runs at a
+time: the search beside the aperture measurement, then the check run beside the rest of the lock fit and
+the settling run, which starts as soon as the lock fit has set its length (design note "Loop bench: an
+hour a corner against a 30-minute CI").
 
 ## Jitter estimate
 
