@@ -117,6 +117,19 @@ model 50-60 minutes a corner (the VCO fit 23 minutes), sspd 20-36 minutes nomina
 sample. The stalling runs now time out after 6 minutes (the loop bench's open-loop runs after 8), and the varactor fault, which cost three more
 vco runs, waits for the model rows; a whole run is still expected above the 60 minutes allowed.
 
+Loop bench at tt alone (`signoff sim signoff/kettle.toml loop --corner tt --samples 0`, schematic),
+beside the integrator's ff loop run and other branches' model, sspd and pfd benches (load average 7-10 on
+8 cores); wall minutes:
+
+| Commit | Runs at a time | Search (5 open-loop runs) | Lock fit | Check run | Settling run (160 cycles) | Whole bench |
+|---|---|---|---|---|---|---|
+| b926771 | one | 7.9 | 5.6 | 5.9 | 34.9 | 54.5 |
+| NEWCOMMIT | two | 14.1 (aperture beside it) | 7.0 | 7.3, beside the lock fit | SETTLE | WHOLE |
+
+The bench's `minutes` is three times the loaded figure. The settling run sets the time: 13 s a reference
+cycle at 5 ps steps under that load, and the model's K_ss of 0.79 uA/rad asks for 160 cycles (design note
+"Loop bench: an hour a corner against a 30-minute CI").
+
 ## Running it
 
 The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with the

@@ -53,4 +53,22 @@ figure means what it did. The path that sets the time is now search, lean run an
   settling run stays at 5 ps.
 
 ## Result
-RESULT
+The same `signoff sim` at tt on this branch (commit NEWCOMMIT, with main's DC start of the tank decks),
+beside the integrator's runs and other branches' benches (load average 7-8, the open-loop runs 2.4-3.4
+minutes each against 1.3-2.0 before):
+
+| Part | Wall time | Before (b926771) |
+|---|---|---|
+| search, aperture beside it | 14.1 min | 7.9 + 1.5 min |
+| lock fit without the aperture (filter, lean run with its DC start, walk) | 7.0 min | 4.1 min |
+| check run, beside the lock fit | 7.3 min, off the path | 5.9 min |
+| settling run | SETTLE | 34.9 min |
+| whole bench | WHOLE | 54.5 min |
+
+Figures, before and after: FIGURES
+
+Under equal load the two runs at a time take the aperture and the check run (7.4 minutes at b926771)
+off the path, about 47 minutes where 54.5 were. The 20 minutes aimed at is not reached: the settling run
+alone is 35 minutes under this load. It shortens only with fewer cycles, which come from the model's
+K_ss (0.79 uA/rad from the walk at the lock point, a quarter of what the sspd bench reads at its own
+lock point), or with coarser steps, which move the residual (above).
