@@ -124,7 +124,7 @@ beside the integrator's ff loop run and other branches' model, sspd and pfd benc
 | Commit | Runs at a time | Search (5 open-loop runs) | Lock fit | Check run | Settling run (160 cycles) | Whole bench |
 |---|---|---|---|---|---|---|
 | b926771 | one | 7.9 | 5.6 | 5.9 | 34.9 | 54.5 |
-| NEWCOMMIT | two | 14.1 (aperture beside it) | 7.0 | 7.3, beside the lock fit | SETTLE | WHOLE |
+| f0aef51 | two | 14.1 (aperture beside it) | 7.0 | 7.3, beside the lock fit | 28.8 | 50.1 |
 
 The bench's `minutes` is three times the loaded figure. The settling run sets the time: 13 s a reference
 cycle at 5 ps steps under that load, and the model's K_ss of 0.79 uA/rad asks for 160 cycles (design note

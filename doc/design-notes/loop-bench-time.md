@@ -53,7 +53,7 @@ figure means what it did. The path that sets the time is now search, lean run an
   settling run stays at 5 ps.
 
 ## Result
-The same `signoff sim` at tt on this branch (commit NEWCOMMIT, with main's DC start of the tank decks),
+The same `signoff sim` at tt on this branch (commit f0aef51, with main's DC start of the tank decks),
 beside the integrator's runs and other branches' benches (load average 7-8, the open-loop runs 2.4-3.4
 minutes each against 1.3-2.0 before):
 
@@ -62,10 +62,13 @@ minutes each against 1.3-2.0 before):
 | search, aperture beside it | 14.1 min | 7.9 + 1.5 min |
 | lock fit without the aperture (filter, lean run with its DC start, walk) | 7.0 min | 4.1 min |
 | check run, beside the lock fit | 7.3 min, off the path | 5.9 min |
-| settling run | SETTLE | 34.9 min |
-| whole bench | WHOLE | 54.5 min |
+| settling run | 28.8 min (load average 3-7 by its end) | 34.9 min |
+| whole bench | 50.1 min | 54.5 min |
 
-Figures, before and after: FIGURES
+Figures, before (b926771) and after (f0aef51), both from the schematic at tt: residual_ps 2.565 and
+2.565, pfd_pulses 0 and 0, preset_error_ps 49.855 and 49.855, tail_ps 1.990 and 1.991, model_error_pct
+93.13 and 93.13, power_mw 12.637 and 12.637, out_swing_mv 856.5 and 856.5, check_preset_error_ps 49.18
+and 49.18, check_slips 0, check_pfd_pulses 0, check_correction +1 in both, stress_v 1.997 in both.
 
 Under equal load the two runs at a time take the aperture and the check run (7.4 minutes at b926771)
 off the path, about 47 minutes where 54.5 were. The 20 minutes aimed at is not reached: the settling run
