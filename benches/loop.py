@@ -1,11 +1,12 @@
 """Whole PLL from its lock state with a preset phase error (loop bench)."""
 
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from kettle import measure, netlist, sim
-from kettle.aperture import aperture
 from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 from model import loop
 from model.params import LoopParams
@@ -23,6 +24,7 @@ SETTLE_RUN = 0.85e-6         # without the model
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
 OPEN_MINUTES = 8              # an open-loop run takes about a minute; at ff one can stall in its operating point
+PARALLEL_RUNS = 2            # ngspice runs at once
 UNUSED_ICP = 0.5e-3          # A, FLL off in the model's settling
 UNUSED_ZONE = 1e-9           # s, FLL off in the model's settling
 START_TOLERANCE = 1e-3
@@ -38,6 +40,21 @@ DIVIDER_SOURCE = 1e3         # ohm, the last divider stage's output
 VARACTOR_LOAD = 12.1         # um, side of a 0.3 pF MIM standing for the varactor channels on VTUNE
 MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", "xpll.xlpf.nc1", "up", "dn",
             "outp", "outn")
+
+
+PRINTING = threading.Lock()
+
+
+def figure(name, value):
+    """A figure printed whole while the other run's thread prints too."""
+    with PRINTING:
+        sim.figure(name, value)
+        sys.stdout.flush()
+
+
+def note(text):
+    with PRINTING:
+        print(text, file=sys.stderr, flush=True)
 
 
 # START STATE
@@ -292,23 +309,28 @@ def check_start(waves, nodes, vtune):
 
 
 def report(label, errors):
-    print(f"{label} phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}", file=sys.stderr)
+    note(f"{label} phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
 
 
 # MODEL
 
-def lock_fit(context, band, vtune, runs):
-    """The model at this corner's lock point, from this run's own block runs, and their worst stress.
-
-    The lock band's tuning law comes from the open-loop runs, K_ss, the static offset, t_ap and the pump
-    window from the sspd bench's walk at the lock point, and the filter from its AC run. The FLL takes
-    no part in the model's settling (fll=False): from a 50 ps error the phase stays far inside the wide
-    zone, which the transistor runs show with the PFD silent, so the pump's current and the zones are
-    not fitted here and the model holds placeholders for them.
-    """
+def block_fits(context, band, vtune):
+    """The filter from its AC run, and K_ss, the static offset, t_ap and the pump window from the sspd
+    bench's walk at BAND and VTUNE."""
     from benches import model as model_bench, sspd
     values, _ = model_bench.fit_filter(context, vtune)
-    result = sspd.fit(context, band, vtune)
+    return vtune, values, sspd.fit(context, band, vtune)
+
+
+def lock_params(context, band, fits, runs):
+    """The model at this corner's lock point, from this run's own block runs, and their worst stress.
+
+    The lock band's tuning law comes from the open-loop runs, the rest from BLOCK_FITS. The
+    FLL takes no part in the model's settling (fll=False): from a 50 ps error the phase stays far inside
+    the wide zone, which the transistor runs show with the PFD silent, so the pump's current and the
+    zones are not fitted here and the model holds placeholders for them.
+    """
+    vtune, values, result = fits
     points = sorted((run["vtune"], run["f"]) for run in runs)
     params = LoopParams(f_ref=1 / REF_PERIOD, n=N, bands={band: points},
                         kss_a_per_rad={vtune: result["kss_a_per_rad"]}, static_offset_s=result["static_offset_s"],
@@ -316,9 +338,9 @@ def lock_fit(context, band, vtune, runs):
                         icp_up_a=UNUSED_ICP, icp_dn_a=UNUSED_ICP, dz_narrow_s=UNUSED_ZONE, dz_wide_s=UNUSED_ZONE,
                         vdd=context.vdd, corner=context.corner, kss_band=band,
                         generated_by=f"loop bench at {context.corner}, lock point only", **values)
-    sim.figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
-    sim.figure("static_offset_ps", result["static_offset_s"] * 1e12)
-    sim.figure("window_ps", result["window_s"] * 1e12)
+    figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
+    figure("static_offset_ps", result["static_offset_s"] * 1e12)
+    figure("window_ps", result["window_s"] * 1e12)
     return params, result["stress"]
 
 
@@ -344,15 +366,14 @@ def settling(context, law, at_lock, vtune, t_ap, cycles, worst):
     devices, saves = saved_nodes(context, body, ("refck", "vcop", "vcon", "vtune", "vctrl", "xlpf.nc1", "up", "dn",
                                                  "phase", "divck"))
     waves = sim.run(context, "settling", body, saves=saves, minutes=80, klu=True)
-    print(f"settling run: behavioural VCO and dividers, from VTUNE {vtune:.4f} V, {waves['_seconds']:.0f} s",
-          file=sys.stderr)
+    note(f"settling run: behavioural VCO and dividers, from VTUNE {vtune:.4f} V, {waves['_seconds']:.0f} s")
     check_start(waves, ("v(vctrl)", "v(xlpf.nc1)", "v(vtune)"), vtune)
     edges, errors, _ = phase_errors(context, waves, t_ap, ("v(vcop)", "v(vcon)"), "v(refck)")
     report("settling run", errors)
-    sim.figure("preset_error_ps", errors[0] * 1e12)
-    sim.figure("residual_ps", max(abs(errors[-LAST_CYCLES:])) * 1e12)
-    sim.figure("pfd_pulses", pfd_pulses(context, waves, edges[-SILENT_CYCLES - 1], edges[-1]))
-    sim.figure("settling_seconds", waves["_seconds"])
+    figure("preset_error_ps", errors[0] * 1e12)
+    figure("residual_ps", max(abs(errors[-LAST_CYCLES:])) * 1e12)
+    figure("pfd_pulses", pfd_pulses(context, waves, edges[-SILENT_CYCLES - 1], edges[-1]))
+    figure("settling_seconds", waves["_seconds"])
     worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
     (context.folder / "settling.raw").unlink()
     return errors, worst
@@ -366,75 +387,92 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
     devices, saves = saved_nodes(context, body, MEASURED)
     guess = sim.dc_start(context, "check_dc", body, saves)
     waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True, guess=guess)
-    print(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s", file=sys.stderr)
+    note(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s")
     check_start(waves, ("v(xpll.vctrl)", "v(xpll.xlpf.nc1)", "v(xpll.vtune)"), vtune)
     t = waves["time"]
     edges, errors, diff = phase_errors(context, waves, t_ap)
     report("check run", errors)
-    sim.figure("check_preset_error_ps", errors[0] * 1e12)
+    figure("check_preset_error_ps", errors[0] * 1e12)
 
     counts = measure.cycle_counts(t, diff, edges + t_ap)
-    sim.figure("check_slips", int(np.count_nonzero(counts != N)))
-    sim.figure("check_pfd_pulses", pfd_pulses(context, waves, edges[0], edges[-1]))
+    figure("check_slips", int(np.count_nonzero(counts != N)))
+    figure("check_pfd_pulses", pfd_pulses(context, waves, edges[0], edges[-1]))
 
     held = measure.values_at(t, waves["v(xpll.xlpf.nc1)"], edges[[0, -1]])
-    sim.figure("check_correction", np.sign(held[1] - held[0]) * np.sign(kvco) * np.sign(np.mean(errors)))
-    sim.figure("check_error_change_ps", (abs(errors[0]) - abs(errors[-1])) * 1e12)
+    figure("check_correction", np.sign(held[1] - held[0]) * np.sign(kvco) * np.sign(np.mean(errors)))
+    figure("check_error_change_ps", (abs(errors[0]) - abs(errors[-1])) * 1e12)
 
     window = (edges[0], edges[-1])
     inside = (t >= window[0]) & (t <= window[1])
     power = -np.trapezoid(waves["i(vdd)"][inside], t[inside]) / (window[1] - window[0]) * context.vdd
-    sim.figure("power_mw", power * 1e3)
+    figure("power_mw", power * 1e3)
     out = waves["v(outp)"][inside] - waves["v(outn)"][inside]
-    sim.figure("out_swing_mv", (out.max() - out.min()) * 1e3)
-    sim.figure("check_seconds", waves["_seconds"])
+    figure("out_swing_mv", (out.max() - out.min()) * 1e3)
+    figure("check_seconds", waves["_seconds"])
     for edge in edges:
         at = np.searchsorted(t, edge)
-        print(f"check run at REFCK {edge * 1e9:.2f} ns: vtune {waves['v(xpll.vtune)'][at]:.4f} V, "
-              f"vctrl {waves['v(xpll.vctrl)'][at]:.4f} V", file=sys.stderr)
+        note(f"check run at REFCK {edge * 1e9:.2f} ns: vtune {waves['v(xpll.vtune)'][at]:.4f} V, "
+             f"vctrl {waves['v(xpll.vctrl)'][at]:.4f} V")
     worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
     (context.folder / "check.raw").unlink()
     return worst
 
 
-def main():
-    context = sim.Context()
-    worst = (0.0, "", "", 0.0)
-    band, vtune, runs = lock_start(context)
-    law = lean_law(runs)
-    try:
-        params, fit_stress = lock_fit(context, band, vtune, runs)
-    except (measure.MeasureError, sim.SimulationError, ValueError) as error:
-        print(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
-              "nor model_error_pct is printed", file=sys.stderr)
-        params = None
-        t_ap = aperture(context)
-        cycles = int(round((SETTLE_RUN - REF_START) / REF_PERIOD))
-    else:
-        worst = max(worst, fit_stress, key=lambda item: item[0])
-        t_ap = params.t_ap_s
-        cycles, tail = model_transient(params, band, vtune)
-        sim.figure("tail_ps", tail * 1e12)
-    at_lock = runs[-1]
-    sim.figure("t_ap_ps", t_ap * 1e12)
-    if not 0 < t_ap < REF_PERIOD / 4:
-        raise measure.MeasureError(f"t_ap of {t_ap * 1e12:.0f} ps is not a delay within the first quarter of the "
-                                   "reference period, so no phase error can be measured against it")
-    sim.figure("band", band)
-    sim.figure("vtune_preset_v", vtune)
-    sim.figure("f_open_ghz", at_lock["f"] / 1e9)
-    sim.figure("settling_cycles", cycles)
+def sampler_aperture(context):
+    """t_ap as the sspd bench's fit measures it, and that run's stress; its fit then takes t_ap from this."""
+    from benches import sspd
+    run = sspd.Run(context)
+    t_ap, _, _ = sspd.shared_aperture(context, run, False)
+    return t_ap, run.worst
 
-    kvco = np.polyval(np.polyder(law), vtune)
-    worst = check(context, band, vtune, at_lock, kvco, t_ap, worst)
-    errors, worst = settling(context, law, at_lock, vtune, t_ap, cycles, worst)
-    if params is not None:
-        model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
-                            fll=False)
-        report("model", model)
-        sim.figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
-    sim.figure("stress_v", worst[0])
-    print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
+
+FAILED_FIT = (measure.MeasureError, sim.SimulationError, ValueError)
+
+
+def main():
+    """Two runs at a time: the lock search beside the aperture, then the check run beside the lock fit
+    and the settling run, whose length the lock fit's model sets."""
+    context = sim.Context()
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        aperture_job = pool.submit(sampler_aperture, context)
+        band, vtune, runs = lock_start(context)
+        t_ap, aperture_stress = aperture_job.result()
+        law = lean_law(runs)
+        at_lock = runs[-1]
+        figure("t_ap_ps", t_ap * 1e12)
+        if not 0 < t_ap < REF_PERIOD / 4:
+            raise measure.MeasureError(f"t_ap of {t_ap * 1e12:.0f} ps is not a delay within the first quarter of the "
+                                       "reference period, so no phase error can be measured against it")
+        figure("band", band)
+        figure("vtune_preset_v", vtune)
+        figure("f_open_ghz", at_lock["f"] / 1e9)
+
+        kvco = np.polyval(np.polyder(law), vtune)
+        check_job = pool.submit(check, context, band, vtune, at_lock, kvco, t_ap, aperture_stress)
+        params, worst = None, (0.0, "", "", 0.0)
+        try:
+            params, worst = lock_params(context, band, block_fits(context, band, vtune), runs)
+        except FAILED_FIT as error:
+            note(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
+                 "nor model_error_pct is printed")
+            cycles = int(round((SETTLE_RUN - REF_START) / REF_PERIOD))
+        else:
+            if params.t_ap_s != t_ap:
+                raise measure.MeasureError(f"the lock fit's t_ap {params.t_ap_s * 1e12:.1f} ps is not the "
+                                           f"{t_ap * 1e12:.1f} ps of the check run")
+            cycles, tail = model_transient(params, band, vtune)
+            figure("tail_ps", tail * 1e12)
+        figure("settling_cycles", cycles)
+
+        errors, worst = settling(context, law, at_lock, vtune, t_ap, cycles, worst)
+        if params is not None:
+            model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
+                                fll=False)
+            report("model", model)
+            figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
+        worst = max(worst, check_job.result(), key=lambda item: item[0])
+    figure("stress_v", worst[0])
+    note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}")
 
 
 if __name__ == "__main__":

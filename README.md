@@ -118,6 +118,19 @@ model 50-60 minutes a corner (the VCO fit 23 minutes), sspd 20-36 minutes nomina
 sample. The stalling runs now time out after 6 minutes (the loop bench's open-loop runs after 8), and the varactor fault, which cost three more
 vco runs, waits for the model rows; a whole run is still expected above the 60 minutes allowed.
 
+Loop bench at tt alone (`signoff sim signoff/kettle.toml loop --corner tt --samples 0`, schematic),
+beside the integrator's ff loop run and other branches' model, sspd and pfd benches (load average 7-10 on
+8 cores); wall minutes:
+
+| Commit | Runs at a time | Search (5 open-loop runs) | Lock fit | Check run | Settling run (160 cycles) | Whole bench |
+|---|---|---|---|---|---|---|
+| b926771 | one | 7.9 | 5.6 | 5.9 | 34.9 | 54.5 |
+| f0aef51 | two | 14.1 (aperture beside it) | 7.0 | 7.3, beside the lock fit | 28.8 | 50.1 |
+
+The bench's `minutes` is three times the loaded figure. The settling run sets the time: 13 s a reference
+cycle at 5 ps steps under that load, and the model's K_ss of 0.79 uA/rad asks for 160 cycles (design note
+"Loop bench: an hour a corner against a 30-minute CI").
+
 ## Running it
 
 The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with the
@@ -142,7 +155,7 @@ alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an
 
 | Bench | What runs | Main figures |
 |---|---|---|
-| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE, the model at that lock point (sspd walk and filter AC run), ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
+| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE, the model at that lock point (sspd aperture and walk, filter AC run), ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point: aperture from the switch-off edge, phase walk, on-resistance, closed sub-sampling loop; a mismatch sample runs the aperture, lock search and walk only | t_ap_ps, t_ap_spread_ps, static_error_ps, kss_ua_per_rad, window_ps, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
@@ -178,7 +191,10 @@ cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase 
   same phase. It prints preset_error_ps, residual_ps (largest phase error over the last 10 reference
   cycles) and pfd_pulses (UP and DN pulses over the last 20).
 
-stress_v is the larger of the two runs' figures and the lock fit's.
+stress_v is the larger of the two runs' figures and the lock fit's. The bench runs two ngspice runs at a
+time: the search beside the aperture measurement, then the check run beside the rest of the lock fit and
+the settling run, which starts as soon as the lock fit has set its length (design note "Loop bench: an
+hour a corner against a 30-minute CI").
 
 ## Jitter estimate
 
