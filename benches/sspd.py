@@ -22,15 +22,16 @@ VTUNE_RANGE = (0.35, 1.35)
 VTUNE_SETTLE = 0.3e-9       # VTUNE steps this long before the reference edge that opens a segment, in the
                             # quiet end of the cycle, which the frequency of the segment before leaves out
 CLOSE_ENOUGH = 2e6          # lock frequency found
-WALK_STEP = -4e-12          # reference period this much longer than N VCO periods; the open VCO's own
-                            # drift (its bias settling after the operating point) adds 7-14 ps a cycle
-WALK_START = -20e-12        # phase error aimed at for the first counted cycle
+WALK_STEP = 4e-12           # reference period this much shorter than N VCO periods: the walk's pace
+WALK_START = -24e-12        # phase error aimed at for the first counted cycle
 WALK_SKIP = 1               # reference cycles left out at the start
 WALK_CYCLES = 12            # counted cycles
 KSS_SPAN = 12e-12           # K_ss fitted within this distance of the zero
 QUARTER = 64e-12            # a quarter VCO period: beyond it the charge turns back
 LOOP_SETTLE = 3             # closed loop: reference periods before the record
 LOOP_RECORD = 8             # reference periods in the spur record
+FILTER_NODES = ("vctrl", "xlpf.nc1", "vtune")
+START_TOLERANCE = 2e-3
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
 # ngspice time-outs: a short run takes one to two minutes on a loaded machine, a walk or the closed loop about five;
@@ -45,6 +46,14 @@ NODESETS = ".nodeset " + " ".join(
     [f"v(xsspd.xsw{side}.{node})={level}" for side in "pn" for node, level in
      (("top", "1.8"), ("zg", "1.8"), ("bot", "0"), ("gate", "0"))])
 RETRY_OPTIONS = ".option gminsteps=200 srcsteps=200 itl1=500"
+# The VCO's amplitude loop starts from the operating point at full tail current and takes 60-80 ns to
+# settle, while the tank's frequency moves by up to 65 MHz (ss). Each tank deck starts these nodes
+# where the previous one ended; the first settles them in a longer run with a coarser step.
+AMPLITUDE_STATE = ("xvco.pbias", "xvco.vpk")
+SETTLE_TIME = 100e-9
+SETTLE_STEP = 10e-12        # 25 steps a VCO cycle: only the amplitude loop's level is kept from this run
+SETTLE_CHECK = 10e-9        # the tail gate moves less than SETTLE_DRIFT over this end of the run
+SETTLE_DRIFT = 2e-3
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as the FLL pump's input diode"
 
 
@@ -87,12 +96,23 @@ ikick vcop vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 """
 
 
+def held_at_start(levels):
+    """Holds each node at its level while ngspice solves the operating point, and lets go at the first step.
+
+    It does what .ic should do: where the operating point needs source stepping, ngspice scales the .ic
+    values down with the sources.
+    """
+    return "\n".join(f"bstart_{node.replace('.', '_')} {node} 0 i = time > 0 ? 0 : v({node}) - {volts:.6f}"
+                     for node, volts in levels.items())
+
+
 def held(vtune):
     """VTUNE from a source, and the pump's output held at the same voltage by the ammeter."""
     return f"vtune vtune 0 {vtune:.5f}", f"vctrl vctrl 0 {vtune:.5f} $ ammeter, holds the pump's output"
 
 
 GUESSES = {}     # the last DC start of a tank deck, for each run folder and corner
+STATES = {}      # the amplitude loop's state at the end of the last tank deck, likewise
 
 
 class Run:
@@ -108,6 +128,11 @@ class Run:
         context = self.context
         key = (str(context.folder), context.corner)
         tank_deck = NODESETS in body
+        if tank_deck:
+            if key not in STATES and name != "settle":
+                self.settle()
+            if key in STATES:
+                body += "\n" + held_at_start(STATES[key])
         text = f'.include "{context.netlist}"\n{context.include("ks_sspd")}\n{body}'
         devices = netlist.flatten(text, None, context.folder)
         junctions = junction.junctions(text, context.folder)
@@ -126,10 +151,27 @@ class Run:
                             nominal=nominal, minutes=minutes)
         if tank_deck:
             GUESSES[key] = sim.dc_guess(waves, ("v(vcop)", "v(vcon)")) or GUESSES.get(key)
+            STATES[key] = {node: float(waves[f"v({node})"][-1]) for node in AMPLITUDE_STATE}
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
         self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
         self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]
         return waves
+
+
+    def settle(self):
+        """The amplitude loop settled on the open tank at the first band of the search and the preset."""
+        context = self.context
+        band = FIRST_BAND.get(context.corner, 7)
+        body = tank(context, band, *held(PRESET_VTUNE), "0", extra=CP_MIRROR) + \
+            f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
+        waves = self.sim("settle", body, TANK_PROBES)
+        t, tail = waves["time"], waves["v(xvco.pbias)"]
+        drift = np.ptp(tail[t >= t[-1] - SETTLE_CHECK])
+        print(f"settle: tail gate {tail[-1]:.4f} V, moving {drift * 1e3:.2f} mV over the last "
+              f"{SETTLE_CHECK * 1e9:.0f} ns", file=sys.stderr)
+        if drift > SETTLE_DRIFT:
+            raise measure.MeasureError(f"settle: the amplitude loop still moves {drift * 1e3:.1f} mV at "
+                                       f"{SETTLE_TIME * 1e9:.0f} ns")
 
 
 def lean(run, name, band, vtunes, nominal=False):
@@ -297,11 +339,19 @@ def loop(run, band, vtune, kvco, t_ap, lock, static):
     extra = f"""{CP_MIRROR}
 xlpf vctrl vtune 0 vdd 0 ks_lpf
 Cw_vtune vtune 0 20f $ wire estimate, 200 um to the varactors
-.ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f}"""
+{held_at_start(dict.fromkeys(FILTER_NODES, vtune))}"""
     body = tank(context, band, "", "", "{vdd}", delay, period, extra=extra) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim("loop", body, TANK_PROBES + ("v(vtune)",), minutes=LONG_RUN_MINUTES)
     t = waves["time"]
+    for node in FILTER_NODES:
+        if abs(waves[f"v({node})"][0] - vtune) > START_TOLERANCE:
+            raise measure.MeasureError(f"loop: {node} starts at {waves[f'v({node})'][0]:.4f} V, not at {vtune:.4f} V")
+    diff = waves["v(vcop)"] - waves["v(vcon)"]
+    every = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
+    every = every[every + t_ap < stop - 0.2e-9]
+    print("loop: phase error by cycle (ps): " +
+          " ".join(f"{e * 1e12:.1f}" for e in measure.phase_errors(t, diff, every, t_ap)), file=sys.stderr)
     start = stop - (LOOP_RECORD + 0.5) * period
     f_ref = 1 / period
     output = measure.spur_dbc(t, waves["v(vcop)"] - waves["v(vcon)"], f_vco, f_ref, start=start, stop=stop)
@@ -377,14 +427,22 @@ def main():
         sim.figure("ron_spread_pct", ron_spread)
         print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
               file=sys.stderr)
-        sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
+        try:
+            sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
+        finally:
+            ends(run)
+    else:
+        ends(run)
+    check_spread(spread)
 
+
+def ends(run):
+    """Figures over every run of the bench so far: gate stress and junction forward bias."""
     sim.figure("stress_v", run.worst[0])
     sim.figure("junction_fwd_v", run.forward[0])
     print(f"stress at {run.worst[1]} ({run.worst[2]}) t={run.worst[3]:.4g}", file=sys.stderr)
     print(f"junction forward at {run.forward[1]} t={run.forward[2]:.4g}", file=sys.stderr)
     print("seconds: " + ", ".join(f"{name} {s:.0f}" for name, s in run.seconds.items()), file=sys.stderr)
-    check_spread(spread)
 
 
 if __name__ == "__main__":
