@@ -20,11 +20,14 @@ ERROR_LINE = re.compile(
     r"could not find a valid modelname|singular matrix", re.I | re.M)
 
 
-# The tank decks' operating point: Newton, gmin and source stepping fail on them, and ngspice's default
-# transient operating point (10 us in 100 ns steps) stalls for half an hour when the tank starts
-# oscillating in it, as it does at ff. Bounded here to a 30 ns start-up of the tank; a deck given the DC
-# solution of an earlier deck as its guess converges by Newton and needs none.
-OP_TRANSIENT = "optran 1 1 1 100p 30n 0"
+# The tank decks' operating point: Newton, gmin and source stepping fail on them, and ngspice falls back
+# to its transient operating point (10 us in 100 ns steps). With the trapezoidal rule the tank can start
+# oscillating inside it (at ff), and then it runs for half an hour. With Gear's method its large steps
+# damp the tank, and the same fallback ends at the DC solution in well under a minute. dc_start finds that
+# solution in a deck of its own; the deck that follows, still trapezoidal, starts from it (.nodeset) and
+# converges by Newton.
+DC_METHOD = ".option method=gear"
+DC_TRANSIENT = "optran 1 1 1 100n 10u 0"
 BALANCED = 0.02     # V across the tank at the start: the earlier deck's start was a DC solution
 
 
@@ -50,7 +53,8 @@ class Context:
         return f'.include "{self.root / "cells" / name}.spice"'
 
 
-def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None, klu=False, guess=None):
+def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None, klu=False, guess=None,
+        operating_point=False):
     """Write NAME.sp from the header, the cells and BODY, run it, and return its waves.
 
     BODY holds the circuit and one .tran; SAVES are the vectors kept and written to NAME.raw.
@@ -58,7 +62,8 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
     SWEEP, a list of lists of ngspice commands (alter ...), runs the .tran once for each entry in one
     ngspice session, so the models load once; the waves then come back as a list.
     KLU selects the KLU solver, faster on the large transients (it breaks .noise, so it is not the default).
-    GUESS, node voltages from dc_guess of an earlier deck with the same nodes, starts the operating point.
+    GUESS, node voltages from dc_start or dc_guess of a deck with the same nodes, starts the operating point.
+    OPERATING_POINT runs only the DC operating point, by Gear's method (see dc_start).
     """
     folder = context.folder
     deck = folder / f"{name}.sp"
@@ -73,15 +78,19 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
         lines.append(".param MC_MM_SWITCH=0")
     if klu:
         lines.append(".option klu")
+    if operating_point:
+        lines.append(DC_METHOD)
     lines += [f'.include "{context.netlist}"', body]
     if guess:
         items = [f"{key}={value:.5f}" for key, value in sorted(guess.items())]
         lines += [".nodeset " + " ".join(items[start:start + 20]) for start in range(0, len(items), 20)]
-    lines += [".control", "set num_threads=1", "set filetype=binary", OP_TRANSIENT]
+    lines += [".control", "set num_threads=1", "set filetype=binary"]
+    if operating_point:
+        lines.append(DC_TRANSIENT)
     if tuple(saves) != ("all",):
         lines += [f"save {' '.join(saves[start:start + 40])}" for start in range(0, len(saves), 40)]
     for commands, path in zip(points, rawfiles):
-        lines += [*commands, "run", f"write {path.name}", "destroy all"]
+        lines += [*commands, "op" if operating_point else "run", f"write {path.name}", "destroy all"]
     lines += [".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
 
@@ -106,6 +115,12 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
         waves["_seconds"] = seconds / len(rawfiles)
         results.append(waves)
     return results if sweep is not None else results[0]
+
+
+def dc_start(context, name, body, saves, nominal=False, minutes=5):
+    """The DC solution of the deck BODY (its .tran is not run), as node voltages for run's GUESS."""
+    waves = run(context, name, body, saves=saves, nominal=nominal, minutes=minutes, operating_point=True)
+    return {key: float(values[0]) for key, values in waves.items() if key.startswith("v(")}
 
 
 def dc_guess(waves, tank):
