@@ -23,11 +23,12 @@ ERROR_LINE = re.compile(
 # The tank decks' operating point: Newton, gmin and source stepping fail on them, and ngspice falls back
 # to its transient operating point (10 us in 100 ns steps). With the trapezoidal rule the tank can start
 # oscillating inside it (at ff), and then it runs for half an hour. With Gear's method its large steps
-# damp the tank, and the same fallback ends at the DC solution in well under a minute. dc_start finds that
+# damp the tank, and the fallback, here 1 us in 10 ns steps (in 100 ns steps it ran past 5 minutes on
+# search_b9 at ff), ends at the DC solution in under a minute. dc_start finds that
 # solution in a deck of its own; the deck that follows, still trapezoidal, starts from it (.nodeset) and
 # converges by Newton.
 DC_METHOD = ".option method=gear"
-DC_TRANSIENT = "optran 1 1 1 100n 10u 0"
+DC_TRANSIENT = "optran 1 1 1 10n 1u 0"
 BALANCED = 0.02     # V across the tank at the start: the earlier deck's start was a DC solution
 
 
