@@ -47,9 +47,11 @@ NODESETS = ".nodeset " + " ".join(
      (("top", "1.8"), ("zg", "1.8"), ("bot", "0"), ("gate", "0"))])
 RETRY_OPTIONS = ".option gminsteps=200 srcsteps=200 itl1=500"
 # The VCO's amplitude loop starts from the operating point at full tail current and takes 60-80 ns to
-# settle, while the tank's frequency moves by up to 65 MHz (ss). Each tank deck starts these nodes
-# where the previous one ended; the first settles them in a longer run with a coarser step.
+# settle, while the tank's frequency moves by up to 115 MHz (tt). A settle run at the band and VTUNE
+# gives these nodes their settled levels; each tank deck after it holds them there while the tank grows
+# from its kick, and lets them go before the first counted reference edge.
 AMPLITUDE_STATE = ("xvco.pbias", "xvco.vpk")
+HOLD_UNTIL = 6e-9
 SETTLE_TIME = 100e-9
 SETTLE_STEP = 10e-12        # 25 steps a VCO cycle: only the amplitude loop's level is kept from this run
 SETTLE_CHECK = 10e-9        # the tail gate moves less than SETTLE_DRIFT over this end of the run
@@ -96,13 +98,13 @@ ikick vcop vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 """
 
 
-def held_at_start(levels):
-    """Holds each node at its level while ngspice solves the operating point, and lets go at the first step.
+def held_at_start(levels, until=0.0):
+    """Holds each node at its level in the operating point and up to UNTIL, then lets go.
 
     It does what .ic should do: where the operating point needs source stepping, ngspice scales the .ic
     values down with the sources.
     """
-    return "\n".join(f"bstart_{node.replace('.', '_')} {node} 0 i = time > 0 ? 0 : v({node}) - {volts:.6f}"
+    return "\n".join(f"bstart_{node.replace('.', '_')} {node} 0 i = time > {until:.3e} ? 0 : v({node}) - {volts:.6f}"
                      for node, volts in levels.items())
 
 
@@ -129,10 +131,10 @@ class Run:
         key = (str(context.folder), context.corner)
         tank_deck = NODESETS in body
         if tank_deck:
-            if key not in STATES and name != "settle":
-                self.settle()
-            if key in STATES:
-                body += "\n" + held_at_start(STATES[key])
+            if key not in STATES and not name.startswith("settle"):
+                self.settle(FIRST_BAND.get(context.corner, 7), PRESET_VTUNE)
+            if key in STATES and not name.startswith("settle"):
+                body += "\n" + held_at_start(STATES[key], HOLD_UNTIL)
         text = f'.include "{context.netlist}"\n{context.include("ks_sspd")}\n{body}'
         devices = netlist.flatten(text, None, context.folder)
         junctions = junction.junctions(text, context.folder)
@@ -151,6 +153,7 @@ class Run:
                             nominal=nominal, minutes=minutes)
         if tank_deck:
             GUESSES[key] = sim.dc_guess(waves, ("v(vcop)", "v(vcon)")) or GUESSES.get(key)
+        if name.startswith("settle"):
             STATES[key] = {node: float(waves[f"v({node})"][-1]) for node in AMPLITUDE_STATE}
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
         self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
@@ -158,13 +161,12 @@ class Run:
         return waves
 
 
-    def settle(self):
-        """The amplitude loop settled on the open tank at the first band of the search and the preset."""
+    def settle(self, band, vtune):
+        """The amplitude loop settled on the open tank at BAND and VTUNE."""
         context = self.context
-        band = FIRST_BAND.get(context.corner, 7)
-        body = tank(context, band, *held(PRESET_VTUNE), "0", extra=CP_MIRROR) + \
+        body = tank(context, band, *held(vtune), "0", extra=CP_MIRROR) + \
             f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
-        waves = self.sim("settle", body, TANK_PROBES)
+        waves = self.sim(f"settle_b{band}_{vtune:.3f}", body, TANK_PROBES)
         t, tail = waves["time"], waves["v(xvco.pbias)"]
         drift = np.ptp(tail[t >= t[-1] - SETTLE_CHECK])
         print(f"settle: tail gate {tail[-1]:.4f} V, moving {drift * 1e3:.2f} mV over the last "
@@ -214,6 +216,8 @@ def search(run, nominal=False):
     f_preset, f_second = tried[band]
     kvco = (f_second - f_preset) / (SECOND_VTUNE - PRESET_VTUNE)
     points = [(SECOND_VTUNE, f_second), (PRESET_VTUNE, f_preset)]
+    (v1, f1), (v2, f2) = points
+    run.settle(band, float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE)))
     for attempt in range(3):
         (v1, f1), (v2, f2) = points[-2:]
         vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE))
@@ -385,6 +389,7 @@ def fit(context, band, vtune):
     """K_ss, static offset, t_ap and pump window at BAND and VTUNE, for the loop model."""
     run = Run(context)
     t_ap, _, _ = shared_aperture(context, run, False)
+    run.settle(band, vtune)
     (f_vco,), rising, buffer_delay = lean(run, f"fit_b{band}_{vtune:.3f}", band, [vtune])
     result = walk(run, band, vtune, t_ap, (f_vco, rising, buffer_delay))
     return {"kss_a_per_rad": result["kss"], "static_offset_s": result["static"], "t_ap_s": t_ap,
