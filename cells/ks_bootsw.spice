@@ -28,19 +28,22 @@ XMZP ZG CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * The gate sense holds the plate at VSS until GATE passes about 0.5 V, so the kick lands on a clamped
 * plate, and lets it go again only once the gate has fallen. The pull-up is an nmos, so GLOW stops at
 * VDD - vt and XMBOT stays inside the gate limit while the kick takes BOT below VSS.
-* The gate's charge and the input's slope through XCX return through XMBOT at switch-on: at 6 um it let
-* BOT dip 0.12 V below VSS, which put VDD + 0.12 V across the plate sense XMBN and XMBP.
 XMGN GLOW GATEC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate sense
 XMGP VDD CKB GLOW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate sense pull-up
-XMBOT BOT GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ plate reset, 100 ohm at GLOW
+XMBOT BOT GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ plate and well reset
 
 * GATE PULL-DOWN
 XMCAS GATE VDD GATEC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ cascode takes the boost
 XMOFF GATEC CKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ sampling edge
 
 * RECHARGE GATE PULL-DOWN, after the plate reset
+* The plate sense runs from VDD - vt: the kick's gate charge and the input's slope through XCX take BOT
+* 0.1 V below VSS through the reset at switch-on, and from VDD that put VDD + 0.1 V across XMBN and XMBP.
+* A wider reset holds BOT closer but loads the plate and moved t_ap by 2 ps between ramp placements.
+XMSV VDD VDD VSENSE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense supply, VDD - vt
+XMSVL VSENSE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed, a few uA holds VSENSE down
 XMBN BLOW BOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ plate sense
-XMBP BLOW BOT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate sense
+XMBP BLOW BOT VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate sense, own n-well
 XMCASR RCG VDD RCGC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ cascode takes the boost
 XMOFFR1 RCGC BLOW RCGX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ after the plate reset
 XMOFFR2 RCGX CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ released on CKB

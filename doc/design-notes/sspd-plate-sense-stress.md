@@ -1,0 +1,36 @@
+# SSPD sampler: plate sense over the gate limit at switch-on
+
+## What failed
+The plate sense XMBN (and its pmos XMBP, within 1 mV) read 1.997-2.002 V gate to drain at tt in the
+loop and model benches' decks, and 1.999 V in the sspd bench's walk at tt (b926771).
+
+## Cause
+XMBN and XMBP have their gates on the plate BOT and VDD (or BLOW at VDD) on the other side. At
+switch-on the plate reset XMBOT still holds BOT while the kick charges the switch gate from the boost
+capacitor and the falling input pulls on BOT through the plate reservoir XCX; both currents return
+through XMBOT, whose gate GLOW sits at VDD - vt (1.06-1.16 V). At 6 um that was about 280 ohm:
+
+| Deck | Tank, differential peak | BOT lowest | Input lowest | XMBN |
+|---|---|---|---|---|
+| tt walk, b926771, first cycles after a DC start | 1.3-1.6 V | -0.174 V | -0.03 V | 1.999 V |
+| tt settle deck, b401a2f, after 70 ns | 0.92 V | -0.126 V | 0.16 V | 1.952 V |
+
+So part of it came from the switch-on itself (0.12 V below VSS at the held amplitude, which leaves
+nothing at ff, where VDD is 1.89 V), and part from the tank's start from a DC operating point, where
+the VCO's amplitude loop starts at full tail current and the tank runs at 1.3-1.6 V for 30-60 ns
+(design note on the sspd bench's amplitude start): the inputs then swing below VSS and BOT follows
+them through the plate follower.
+
+## Fix
+- XMBOT is 16 um (about 100 ohm at GLOW). Tried in the tt walk deck cut to 36 ns (DC start, 1.3-1.6 V
+  tank): the worst device fell from 1.999 to 1.953 V, the rest of it being the inputs below VSS in
+  the oversized start.
+- Tried and rejected: GLOW pulled to a full VDD by a pmos on CK, with XMBOT at 16 um: 2.085 V, BOT
+  0.29 V below VSS (the reset then lets go later, while the input falls).
+- The sspd bench's settle decks start as a power-up does, with the tail gate at VDD (its 2.5 pF to
+  VDD holds it there as the supply rises): in the tt deck of band 6 at 1.005 V over 100 ns, with the
+  16 um reset, the tank peaks at 1.21 V, BOT stays above -0.055 V, the inputs above 0.026 V, and the
+  worst device reads 1.882 V (XMBN).
+
+The loop and model benches start their tank decks from the DC operating point, which puts the tank
+at 1.3-1.6 V; their stress figures on the sampler come from that start.
