@@ -1,8 +1,9 @@
 # SSPD bench: tank decks measured the VCO before its amplitude loop settled
 
 ## What failed
-At tt the closed sub-sampling loop found no carrier at 3.920 GHz, and at ss the phase walk never
-crossed zero charge (sspd bench, `signoff sim` of b926771 at tt and ss).
+At tt the closed sub-sampling loop found no carrier at 3.920 GHz, and at ss and ff the phase walk
+never crossed zero charge (sspd bench, `signoff sim` of b926771 at tt, ss and ff; at ff the operating
+point no longer stalls and the bench reaches its walk in about 12 minutes).
 
 ## Cause
 Every tank deck starts from a DC operating point, where the VCO's peak detector sees no swing and its
@@ -14,20 +15,32 @@ the amplitude (read from the tank's zero crossings, 4 ns windows):
 |---|---|---|---|
 | tt, closed loop, band 6, VTUNE 1.005 V | 1.61 V | 0.92 V at 70 ns | 3.919 to 4.035 GHz |
 | ss, walk, band 3, VTUNE 1.007 V | 1.36 V | 0.87 V at 80 ns | 3.915 to 3.984 GHz |
+| ff, walk, band 8, VTUNE 0.790 V | 1.83 V | 1.00 V at 60 ns | 3.921 to 4.081 GHz |
 
 The lean runs that choose the lock point measure the frequency 9-25 ns after the start, so the lock
-point was 65-115 MHz away from where the settled VCO runs. In the walk the VCO then drifted by 10-37
+point was 65-160 MHz away from where the settled VCO runs. In the walk the VCO then drifted by 10-37
 ps a reference cycle (not the reference's 4 ps pace) and wrapped within five cycles; in the closed loop
 (filter held at its start, checked) the VCO ran off by over 100 MHz, far beyond what the sub-sampling
 loop can pull.
 
 ## Fix
-The bench (benches/sspd.py) first runs a 100 ns settle deck on the open tank (first band of the search,
-VTUNE at the preset, 10 ps step) and checks that the tail gate moves less than 2 mV over its last 10 ns.
-Each later tank deck holds the amplitude loop's two state nodes (tail gate, detector hold) at the values
-the previous deck ended with while ngspice solves its operating point, and lets them go at the first time
-step. The walk is now paced by the reference alone (4 ps a cycle from -24 ps). The closed loop's filter
-is held the same way instead of by `.ic`, and its start is checked.
+Attempts, each in the sspd bench:
+- Carrying the amplitude loop's state (tail gate, detector hold) from the end of each tank deck to the
+  start of the next, held only in the operating point (commit b401a2f): every short deck ended
+  unsettled, so the state drifted with it; at tt and ss the walk still moved 25-28 ps a cycle the
+  wrong way (the tank at 1.0-1.13 V at the start of each deck against 0.87-0.92 V settled).
+- Holding the state for the first 6 ns while the tank grows from its kick, in the ss lock deck: the
+  tank stays at 0.94 V and moves 7 MHz over 50 ns, because the held state came from a short deck. A
+  kick four times as large made no difference after 4 ns.
 
-The VCO itself starts at 1.3-1.6 V when it is switched on; that start-up amplitude is a condition the
-sampler sees at every power-up and is kept in the bench's stress figures (the settle deck).
+Now (commit 3d0e627 and after): a settle deck of 120 ns (10 ps step) on the open tank, at the first band
+of the search and the preset VTUNE, and a second one at the lock band and the VTUNE the search predicts;
+each checks that the tail gate moves less than 2 mV over its last 10 ns. Every other tank deck holds the
+two state nodes at the last settle deck's end for its first 6 ns and then lets them go, before the first
+counted reference edge. A settle deck starts as a power-up does, with the tail gate at VDD (its 2.5 pF
+to VDD holds it there as the supply rises), not from the DC operating point, which no power-up reaches:
+at tt in band 6 the tank then peaks at 1.21 V instead of 1.61 V. The walk is paced by the reference
+alone (4 ps a cycle from -24 ps). The closed loop's filter is held at the lock VTUNE in the operating
+point instead of by `.ic`, and its start is checked.
+
+The loop and model benches start their tank decks from the DC operating point in the same way.
