@@ -22,15 +22,22 @@ the VCO's amplitude loop starts at full tail current and the tank runs at 1.3-1.
 them through the plate follower.
 
 ## Fix
-- XMBOT is 16 um (about 100 ohm at GLOW). Tried in the tt walk deck cut to 36 ns (DC start, 1.3-1.6 V
-  tank): the worst device fell from 1.999 to 1.953 V, the rest of it being the inputs below VSS in
-  the oversized start.
-- Tried and rejected: GLOW pulled to a full VDD by a pmos on CK, with XMBOT at 16 um: 2.085 V, BOT
-  0.29 V below VSS (the reset then lets go later, while the input falls).
-- The sspd bench's settle decks start as a power-up does, with the tail gate at VDD (its 2.5 pF to
-  VDD holds it there as the supply rises): in the tt deck of band 6 at 1.005 V over 100 ns, with the
-  16 um reset, the tank peaks at 1.21 V, BOT stays above -0.055 V, the inputs above 0.026 V, and the
-  worst device reads 1.882 V (XMBN).
+Attempts (the first two in the tt walk deck of b926771 cut to 36 ns, DC start, 1.3-1.6 V tank):
+- XMBOT at 16 um (about 100 ohm at GLOW): the worst device fell from 1.999 to 1.953 V, the rest being
+  the inputs below VSS in the oversized start. In the sspd bench (commit after b401a2f) the wider reset
+  loaded the plate and moved t_ap between the two ramp placements by 2.11 ps at tt and 3.42 ps at ss,
+  against 1 ps allowed (0.12 and 0.25 ps before): rejected.
+- GLOW pulled to a full VDD by a pmos on CK, with XMBOT at 16 um: 2.085 V, BOT 0.29 V below VSS (the
+  reset then lets go later, while the input falls): rejected.
+- Now (commit 3d0e627): the plate sense runs from VSENSE, an nmos follower from VDD (XMSV) with a few uA
+  of bleed (XMSVL), and XMBP sits in its own n-well at VSENSE. VSENSE rests at 0.96 V and BLOW peaks at
+  1.24 V, so XMBN and XMBP see about 1.4 V when BOT is 0.125 V below VSS. XMBOT stays at 6 um, so the
+  plate's load and t_ap's placement spread are as before (0.39 ps at tt, 0.10 ps at ss).
+
+The sspd bench's settle decks start as a power-up does, with the tail gate at VDD (design note on the
+sspd bench's amplitude start), not from the DC operating point that puts the tank at 1.3-1.8 V. In the
+tt settle deck of commit 3d0e627 (band 7, 0.9 V, 120 ns: the tank peaks at 1.22 V) the worst device is
+the recharge pmos XMCH at 1.878 V; BOT stays above -0.127 V and the inputs above 0.14 V.
 
 The loop and model benches start their tank decks from the DC operating point, which puts the tank
-at 1.3-1.6 V; their stress figures on the sampler come from that start.
+at 1.3-1.8 V; their stress figures on the sampler come from that start.
