@@ -24,11 +24,13 @@ VTUNE_SETTLE = 0.3e-9       # VTUNE steps this long before the reference edge th
 CLOSE_ENOUGH = 2e6          # lock frequency found
 WALK_STEP = 4e-12           # reference period this much shorter than N VCO periods: the walk's pace
 WALK_START = -24e-12        # phase error aimed at for the first counted cycle
-WALK_SKIP = 1               # reference cycles left out at the start
-WALK_CYCLES = 12            # counted cycles
+# At the end of the 6 ns hold the peak detector's coupling has not settled: the tank rises to about 1.01 V
+# and the VCO moves by about 5 MHz over the next 30-40 ns (tt). Lock runs and walks count after it.
+SETTLED_CYCLES = 4          # reference cycles left out at the start of a lock run, a walk or the closed loop
+WALK_CYCLES = 11            # counted cycles
 KSS_SPAN = 12e-12           # K_ss fitted within this distance of the zero
 QUARTER = 64e-12            # a quarter VCO period: beyond it the charge turns back
-LOOP_SETTLE = 3             # closed loop: reference periods before the record
+LOOP_SETTLE = SETTLED_CYCLES + 2     # closed loop: reference periods before the record
 LOOP_RECORD = 8             # reference periods in the spur record
 FILTER_NODES = ("vctrl", "xlpf.nc1", "vtune")
 START_TOLERANCE = 2e-3
@@ -182,11 +184,11 @@ class Run:
                                        f"{SETTLE_TIME * 1e9:.0f} ns")
 
 
-def lean(run, name, band, vtunes, nominal=False):
-    """Open tank with the sampler running, VTUNE stepping once a reference period: the frequency of each
-    step over one whole period, and the tank crossings and reference buffer delay of the run."""
+def lean(run, name, band, vtunes, nominal=False, skip=0):
+    """Open tank with the sampler running, VTUNE stepping once a reference period after SKIP periods: the
+    frequency of each step over one whole period, and the tank crossings and reference buffer delay of the run."""
     context = run.context
-    edges = [START + (index + 1) * REF_PERIOD for index in range(len(vtunes) + 1)]
+    edges = [START + (skip + index + 1) * REF_PERIOD for index in range(len(vtunes) + 1)]
     points = [(0.0, vtunes[0])]
     for edge, (before, after) in zip(edges[1:], zip(vtunes, vtunes[1:])):
         points += [(edge - VTUNE_SETTLE, before), (edge - VTUNE_SETTLE + 50e-12, after)]
@@ -227,7 +229,8 @@ def search(run, nominal=False):
     for attempt in range(3):
         (v1, f1), (v2, f2) = points[-2:]
         vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE))
-        (f_new,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], nominal)
+        (f_new,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], nominal,
+                                              SETTLED_CYCLES)
         if abs(f_new - F_TARGET) < CLOSE_ENOUGH or vtune in VTUNE_RANGE:
             return band, vtune, kvco, (f_new, rising, buffer_delay)
         points.append((vtune, f_new))
@@ -269,14 +272,14 @@ def walk(run, band, vtune, t_ap, lock):
     context = run.context
     f_vco, rising, buffer_delay = lock
     period = N / f_vco - WALK_STEP
-    delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, WALK_SKIP, WALK_START)
-    stop = START + delay + (WALK_SKIP + WALK_CYCLES + 1) * period + 0.5e-9
+    delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, SETTLED_CYCLES, WALK_START)
+    stop = START + delay + (SETTLED_CYCLES + WALK_CYCLES + 1) * period + 0.5e-9
     body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
     t = waves["time"]
     edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
-    counted = edges[WALK_SKIP:WALK_SKIP + WALK_CYCLES + 1]
+    counted = edges[SETTLED_CYCLES:SETTLED_CYCLES + WALK_CYCLES + 1]
     if len(counted) < WALK_CYCLES + 1:
         raise measure.MeasureError(f"walk: {len(counted)} reference edges, need {WALK_CYCLES + 1}")
     all_errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], counted[:-1], t_ap)
@@ -396,7 +399,7 @@ def fit(context, band, vtune):
     run = Run(context)
     t_ap, _, _ = shared_aperture(context, run, False)
     run.settle(band, vtune)
-    (f_vco,), rising, buffer_delay = lean(run, f"fit_b{band}_{vtune:.3f}", band, [vtune])
+    (f_vco,), rising, buffer_delay = lean(run, f"fit_b{band}_{vtune:.3f}", band, [vtune], skip=SETTLED_CYCLES)
     result = walk(run, band, vtune, t_ap, (f_vco, rising, buffer_delay))
     return {"kss_a_per_rad": result["kss"], "static_offset_s": result["static"], "t_ap_s": t_ap,
             "window_s": result["window"], "t_pump_s": result["t_pump"], "f_vco_hz": f_vco,
