@@ -54,6 +54,7 @@ RETRY_OPTIONS = ".option gminsteps=200 srcsteps=200 itl1=500"
 # from its kick, and lets them go before the first counted reference edge.
 AMPLITUDE_STATE = ("xvco.pbias", "xvco.vpk")
 HOLD_UNTIL = 6e-9
+POWER_UP = 1e-9
 SETTLE_TIME = 120e-9
 SETTLE_STEP = 10e-12        # 25 steps a VCO cycle: only the amplitude loop's level is kept from this run
 SETTLE_CHECK = 10e-9        # the tail gate moves less than SETTLE_DRIFT over this end of the run
@@ -153,7 +154,7 @@ class Run:
             print(f"{name}: {error}; run again with {RETRY_OPTIONS}", file=sys.stderr)
             waves = sim.run(context, name, body.replace(NODESETS, f"{NODESETS}\n{RETRY_OPTIONS}"), saves=vectors,
                             nominal=nominal, minutes=minutes)
-        if tank_deck and not name.startswith("settle"):    # a settle deck starts with the tail off
+        if tank_deck:
             GUESSES[key] = sim.dc_guess(waves, ("v(vcop)", "v(vcon)")) or GUESSES.get(key)
         if name.startswith("settle"):
             STATES[key] = {node: float(waves[f"v({node})"][-1]) for node in AMPLITUDE_STATE}
@@ -166,12 +167,13 @@ class Run:
     def settle(self, band, vtune):
         """The amplitude loop settled on the open tank at BAND and VTUNE, from a power-up.
 
-        The tail gate starts at VDD, where its 2.5 pF to VDD holds it as the supply comes up; from the DC
-        operating point instead the tail starts at full current and the tank at 1.3-1.6 V, which no
-        power-up does.
+        The tail gate is taken to VDD over the first POWER_UP and let go, as its 2.5 pF to VDD holds it
+        while the supply comes up; from the DC operating point instead the tail starts at full current and
+        the tank at 1.3-1.8 V, which no power-up does. The operating point itself stays the plain DC one,
+        the start guess of the decks after it (at ff they stall in their operating point without one).
         """
         context = self.context
-        extra = CP_MIRROR + "\n" + held_at_start({"xvco.pbias": context.vdd})
+        extra = CP_MIRROR + f"\nbpowerup xvco.pbias 0 i = time > 0 && time < {POWER_UP:.3e} ? v(xvco.pbias) - {context.vdd:.4f} : 0"
         body = tank(context, band, *held(vtune), "0", extra=extra) + \
             f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
         waves = self.sim(f"settle_b{band}_{vtune:.3f}", body, TANK_PROBES)
