@@ -39,7 +39,14 @@ each checks that the tail gate moves less than 2 mV over its last 10 ns. Every o
 two state nodes at the last settle deck's end for its first 6 ns and then lets them go, before the first
 counted reference edge. A settle deck starts as a power-up does, with the tail gate at VDD (its 2.5 pF
 to VDD holds it there as the supply rises), not from the DC operating point, which no power-up reaches:
-at tt in band 6 the tank then peaks at 1.21 V instead of 1.61 V. The walk is paced by the reference
+at tt in band 6 the tank then peaks at 1.21 V instead of 1.61 V. Holding the tail gate at VDD in the
+settle deck's operating point (commit 3d0e627) left the decks after it without a DC start guess, and at
+ff the first search deck ran past its 6-minute time-out (commit b07a148); since commit 1159103 the settle
+deck keeps the plain DC operating point and takes the tail gate to VDD over its first nanosecond.
+Lock runs, walks and the closed loop leave out their first four reference cycles: after the 6 ns hold
+the peak detector's coupling still moves, the tank rises to about 1.01 V and the VCO moves by about
+5 MHz over 30-40 ns (tt walk of commit 3d0e627, which drifted 3-8 ps a cycle the wrong way and never
+crossed zero; with the four cycles left out, commit b07a148, it crossed at 5.4 ps). The walk is paced by the reference
 alone (4 ps a cycle from -24 ps). The closed loop's filter is held at the lock VTUNE in the operating
 point instead of by `.ic`, and its start is checked.
 
