@@ -41,3 +41,8 @@ the recharge pmos XMCH at 1.878 V; BOT stays above -0.127 V and the inputs above
 
 The loop and model benches start their tank decks from the DC operating point, which puts the tank
 at 1.3-1.8 V; their stress figures on the sampler come from that start.
+
+Bench figures (sspd bench, schematic): stress_v 1.963 V at tt (commit b07a148) and 1.867 V at ss
+(commit 3d0e627), both on ks_pulser's kit inverter XPO; the sampler's own devices stay at or under
+1.878 V at tt (the recharge pmos XMCH, in every deck of the run). The ff run of commit 1159103 had not
+finished when this was written.
