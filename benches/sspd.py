@@ -116,7 +116,7 @@ def held(vtune):
     return f"vtune vtune 0 {vtune:.5f}", f"vctrl vctrl 0 {vtune:.5f} $ ammeter, holds the pump's output"
 
 
-GUESSES = {}     # the last DC start of a tank deck, for each run folder and corner
+GUESSES = {}     # the DC start of the last tank deck, for each run folder and corner
 STATES = {}      # the amplitude loop's state at the end of the last tank deck, likewise
 
 
@@ -145,6 +145,8 @@ class Run:
         nodes |= {node for item in junctions for node in item[1:]}
         vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
         vectors += [probe for probe in probes if probe not in vectors]
+        if tank_deck and not GUESSES.get(key):
+            GUESSES[key] = sim.dc_start(context, f"{name}_dc", body, vectors, nominal=nominal)
         try:
             waves = sim.run(context, name, body, saves=vectors, nominal=nominal, minutes=minutes,
                             guess=GUESSES.get(key) if tank_deck else None)
