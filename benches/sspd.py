@@ -133,6 +133,8 @@ class Run:
         context = self.context
         key = (str(context.folder), context.corner)
         tank_deck = NODESETS in body
+        # a DC start for each band: at ff a deck started from another band's solution ran past its time-out
+        bank = (*key, tuple(line for line in body.splitlines() if line.startswith("vb")))
         if tank_deck:
             if key not in STATES and not name.startswith("settle"):
                 self.settle(FIRST_BAND.get(context.corner, 7), PRESET_VTUNE)
@@ -145,11 +147,11 @@ class Run:
         nodes |= {node for item in junctions for node in item[1:]}
         vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
         vectors += [probe for probe in probes if probe not in vectors]
-        if tank_deck and not GUESSES.get(key):
-            GUESSES[key] = sim.dc_start(context, f"{name}_dc", body, vectors, nominal=nominal)
+        if tank_deck and not GUESSES.get(bank):
+            GUESSES[bank] = sim.dc_start(context, f"{name}_dc", body, vectors, nominal=nominal)
         try:
             waves = sim.run(context, name, body, saves=vectors, nominal=nominal, minutes=minutes,
-                            guess=GUESSES.get(key) if tank_deck else None)
+                            guess=GUESSES.get(bank) if tank_deck else None)
         except sim.SimulationError as error:
             if "op failed" not in str(error).lower() or NODESETS not in body:
                 raise
@@ -157,7 +159,7 @@ class Run:
             waves = sim.run(context, name, body.replace(NODESETS, f"{NODESETS}\n{RETRY_OPTIONS}"), saves=vectors,
                             nominal=nominal, minutes=minutes)
         if tank_deck:
-            GUESSES[key] = sim.dc_guess(waves, ("v(vcop)", "v(vcon)")) or GUESSES.get(key)
+            GUESSES[bank] = sim.dc_guess(waves, ("v(vcop)", "v(vcon)")) or GUESSES.get(bank)
         if name.startswith("settle"):
             STATES[key] = {node: float(waves[f"v({node})"][-1]) for node in AMPLITUDE_STATE}
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
