@@ -51,3 +51,9 @@ alone (4 ps a cycle from -24 ps). The closed loop's filter is held at the lock V
 point instead of by `.ic`, and its start is checked.
 
 The loop and model benches start their tank decks from the DC operating point in the same way.
+
+At ff the run of commit 1159103 then moved the search from band 9 to band 13 (the settled tank runs
+about 160 MHz faster than the unsettled one), and the band-13 search deck, started from band 9's DC
+solution, ran past its 6-minute time-out in its operating point; since commit f6fe5ff each band gets its
+own DC start (a Gear operating-point deck, kettle.sim.dc_start). No ff run of f6fe5ff had finished when
+this was written.
