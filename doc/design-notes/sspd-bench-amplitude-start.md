@@ -57,3 +57,6 @@ about 160 MHz faster than the unsettled one), and the band-13 search deck, start
 solution, ran past its 6-minute time-out in its operating point; since commit f6fe5ff each band gets its
 own DC start (a Gear operating-point deck, kettle.sim.dc_start). No ff run of f6fe5ff had finished when
 this was written.
+
+One tt mismatch sample (sample 1, code of commit 1159103) crossed zero in its walk: static error
+-7.64 ps, K_ss 2.57 uA/rad, 17.9 minutes of ngspice on a loaded machine (against about 3 allowed).
