@@ -22,15 +22,18 @@ VTUNE_RANGE = (0.35, 1.35)
 VTUNE_SETTLE = 0.3e-9       # VTUNE steps this long before the reference edge that opens a segment, in the
                             # quiet end of the cycle, which the frequency of the segment before leaves out
 CLOSE_ENOUGH = 2e6          # lock frequency found
-WALK_STEP = -4e-12          # reference period this much longer than N VCO periods; the open VCO's own
-                            # drift (its bias settling after the operating point) adds 7-14 ps a cycle
-WALK_START = -20e-12        # phase error aimed at for the first counted cycle
-WALK_SKIP = 1               # reference cycles left out at the start
-WALK_CYCLES = 12            # counted cycles
+WALK_STEP = 4e-12           # reference period this much shorter than N VCO periods: the walk's pace
+WALK_START = -24e-12        # phase error aimed at for the first counted cycle
+# At the end of the 6 ns hold the peak detector's coupling has not settled: the tank rises to about 1.01 V
+# and the VCO moves by about 5 MHz over the next 30-40 ns (tt). Lock runs and walks count after it.
+SETTLED_CYCLES = 4          # reference cycles left out at the start of a lock run, a walk or the closed loop
+WALK_CYCLES = 11            # counted cycles
 KSS_SPAN = 12e-12           # K_ss fitted within this distance of the zero
 QUARTER = 64e-12            # a quarter VCO period: beyond it the charge turns back
-LOOP_SETTLE = 3             # closed loop: reference periods before the record
+LOOP_SETTLE = SETTLED_CYCLES + 2     # closed loop: reference periods before the record
 LOOP_RECORD = 8             # reference periods in the spur record
+FILTER_NODES = ("vctrl", "xlpf.nc1", "vtune")
+START_TOLERANCE = 2e-3
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
 # ngspice time-outs: a short run takes one to two minutes on a loaded machine, a walk or the closed loop about five;
@@ -45,6 +48,17 @@ NODESETS = ".nodeset " + " ".join(
     [f"v(xsspd.xsw{side}.{node})={level}" for side in "pn" for node, level in
      (("top", "1.8"), ("zg", "1.8"), ("bot", "0"), ("gate", "0"))])
 RETRY_OPTIONS = ".option gminsteps=200 srcsteps=200 itl1=500"
+# The VCO's amplitude loop starts from the operating point at full tail current and takes 60-80 ns to
+# settle, while the tank's frequency moves by up to 115 MHz (tt). A settle run at the band and VTUNE
+# gives these nodes their settled levels; each tank deck after it holds them there while the tank grows
+# from its kick, and lets them go before the first counted reference edge.
+AMPLITUDE_STATE = ("xvco.pbias", "xvco.vpk")
+HOLD_UNTIL = 6e-9
+POWER_UP = 1e-9
+SETTLE_TIME = 120e-9
+SETTLE_STEP = 10e-12        # 25 steps a VCO cycle: only the amplitude loop's level is kept from this run
+SETTLE_CHECK = 10e-9        # the tail gate moves less than SETTLE_DRIFT over this end of the run
+SETTLE_DRIFT = 2e-3
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as the FLL pump's input diode"
 
 
@@ -87,12 +101,23 @@ ikick vcop vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 """
 
 
+def held_at_start(levels, until=0.0):
+    """Holds each node at its level in the operating point and up to UNTIL, then lets go.
+
+    It does what .ic should do: where the operating point needs source stepping, ngspice scales the .ic
+    values down with the sources.
+    """
+    return "\n".join(f"bstart_{node.replace('.', '_')} {node} 0 i = time > {until:.3e} ? 0 : v({node}) - {volts:.6f}"
+                     for node, volts in levels.items())
+
+
 def held(vtune):
     """VTUNE from a source, and the pump's output held at the same voltage by the ammeter."""
     return f"vtune vtune 0 {vtune:.5f}", f"vctrl vctrl 0 {vtune:.5f} $ ammeter, holds the pump's output"
 
 
 GUESSES = {}     # the DC start of the last tank deck, for each run folder and corner
+STATES = {}      # the amplitude loop's state at the end of the last tank deck, likewise
 
 
 class Run:
@@ -108,6 +133,13 @@ class Run:
         context = self.context
         key = (str(context.folder), context.corner)
         tank_deck = NODESETS in body
+        # a DC start for each band: at ff a deck started from another band's solution ran past its time-out
+        bank = (*key, tuple(line for line in body.splitlines() if line.startswith("vb")))
+        if tank_deck:
+            if key not in STATES and not name.startswith("settle"):
+                self.settle(FIRST_BAND.get(context.corner, 7), PRESET_VTUNE)
+            if key in STATES and not name.startswith("settle"):
+                body += "\n" + held_at_start(STATES[key], HOLD_UNTIL)
         text = f'.include "{context.netlist}"\n{context.include("ks_sspd")}\n{body}'
         devices = netlist.flatten(text, None, context.folder)
         junctions = junction.junctions(text, context.folder)
@@ -115,11 +147,11 @@ class Run:
         nodes |= {node for item in junctions for node in item[1:]}
         vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
         vectors += [probe for probe in probes if probe not in vectors]
-        if tank_deck and not GUESSES.get(key):
-            GUESSES[key] = sim.dc_start(context, f"{name}_dc", body, vectors, nominal=nominal)
+        if tank_deck and not GUESSES.get(bank):
+            GUESSES[bank] = sim.dc_start(context, f"{name}_dc", body, vectors, nominal=nominal)
         try:
             waves = sim.run(context, name, body, saves=vectors, nominal=nominal, minutes=minutes,
-                            guess=GUESSES.get(key) if tank_deck else None)
+                            guess=GUESSES.get(bank) if tank_deck else None)
         except sim.SimulationError as error:
             if "op failed" not in str(error).lower() or NODESETS not in body:
                 raise
@@ -127,18 +159,42 @@ class Run:
             waves = sim.run(context, name, body.replace(NODESETS, f"{NODESETS}\n{RETRY_OPTIONS}"), saves=vectors,
                             nominal=nominal, minutes=minutes)
         if tank_deck:
-            GUESSES[key] = sim.dc_guess(waves, ("v(vcop)", "v(vcon)")) or GUESSES.get(key)
+            GUESSES[bank] = sim.dc_guess(waves, ("v(vcop)", "v(vcon)")) or GUESSES.get(bank)
+        if name.startswith("settle"):
+            STATES[key] = {node: float(waves[f"v({node})"][-1]) for node in AMPLITUDE_STATE}
         self.worst = max(self.worst, measure.stress(devices, waves), key=lambda item: item[0])
         self.forward = max(self.forward, junction.worst_forward(junctions, waves), key=lambda item: item[0])
         self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]
         return waves
 
 
-def lean(run, name, band, vtunes, nominal=False):
-    """Open tank with the sampler running, VTUNE stepping once a reference period: the frequency of each
-    step over one whole period, and the tank crossings and reference buffer delay of the run."""
+    def settle(self, band, vtune):
+        """The amplitude loop settled on the open tank at BAND and VTUNE, from a power-up.
+
+        The tail gate is taken to VDD over the first POWER_UP and let go, as its 2.5 pF to VDD holds it
+        while the supply comes up; from the DC operating point instead the tail starts at full current and
+        the tank at 1.3-1.8 V, which no power-up does. The operating point itself stays the plain DC one,
+        the start guess of the decks after it (at ff they stall in their operating point without one).
+        """
+        context = self.context
+        extra = CP_MIRROR + f"\nbpowerup xvco.pbias 0 i = time > 0 && time < {POWER_UP:.3e} ? v(xvco.pbias) - {context.vdd:.4f} : 0"
+        body = tank(context, band, *held(vtune), "0", extra=extra) + \
+            f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
+        waves = self.sim(f"settle_b{band}_{vtune:.3f}", body, TANK_PROBES)
+        t, tail = waves["time"], waves["v(xvco.pbias)"]
+        drift = np.ptp(tail[t >= t[-1] - SETTLE_CHECK])
+        print(f"settle: tail gate {tail[-1]:.4f} V, moving {drift * 1e3:.2f} mV over the last "
+              f"{SETTLE_CHECK * 1e9:.0f} ns", file=sys.stderr)
+        if drift > SETTLE_DRIFT:
+            raise measure.MeasureError(f"settle: the amplitude loop still moves {drift * 1e3:.1f} mV at "
+                                       f"{SETTLE_TIME * 1e9:.0f} ns")
+
+
+def lean(run, name, band, vtunes, nominal=False, skip=0):
+    """Open tank with the sampler running, VTUNE stepping once a reference period after SKIP periods: the
+    frequency of each step over one whole period, and the tank crossings and reference buffer delay of the run."""
     context = run.context
-    edges = [START + (index + 1) * REF_PERIOD for index in range(len(vtunes) + 1)]
+    edges = [START + (skip + index + 1) * REF_PERIOD for index in range(len(vtunes) + 1)]
     points = [(0.0, vtunes[0])]
     for edge, (before, after) in zip(edges[1:], zip(vtunes, vtunes[1:])):
         points += [(edge - VTUNE_SETTLE, before), (edge - VTUNE_SETTLE + 50e-12, after)]
@@ -174,10 +230,13 @@ def search(run, nominal=False):
     f_preset, f_second = tried[band]
     kvco = (f_second - f_preset) / (SECOND_VTUNE - PRESET_VTUNE)
     points = [(SECOND_VTUNE, f_second), (PRESET_VTUNE, f_preset)]
+    (v1, f1), (v2, f2) = points
+    run.settle(band, float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE)))
     for attempt in range(3):
         (v1, f1), (v2, f2) = points[-2:]
         vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE))
-        (f_new,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], nominal)
+        (f_new,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], nominal,
+                                              SETTLED_CYCLES)
         if abs(f_new - F_TARGET) < CLOSE_ENOUGH or vtune in VTUNE_RANGE:
             return band, vtune, kvco, (f_new, rising, buffer_delay)
         points.append((vtune, f_new))
@@ -219,14 +278,14 @@ def walk(run, band, vtune, t_ap, lock):
     context = run.context
     f_vco, rising, buffer_delay = lock
     period = N / f_vco - WALK_STEP
-    delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, WALK_SKIP, WALK_START)
-    stop = START + delay + (WALK_SKIP + WALK_CYCLES + 1) * period + 0.5e-9
+    delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, SETTLED_CYCLES, WALK_START)
+    stop = START + delay + (SETTLED_CYCLES + WALK_CYCLES + 1) * period + 0.5e-9
     body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
     t = waves["time"]
     edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
-    counted = edges[WALK_SKIP:WALK_SKIP + WALK_CYCLES + 1]
+    counted = edges[SETTLED_CYCLES:SETTLED_CYCLES + WALK_CYCLES + 1]
     if len(counted) < WALK_CYCLES + 1:
         raise measure.MeasureError(f"walk: {len(counted)} reference edges, need {WALK_CYCLES + 1}")
     all_errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], counted[:-1], t_ap)
@@ -299,11 +358,19 @@ def loop(run, band, vtune, kvco, t_ap, lock, static):
     extra = f"""{CP_MIRROR}
 xlpf vctrl vtune 0 vdd 0 ks_lpf
 Cw_vtune vtune 0 20f $ wire estimate, 200 um to the varactors
-.ic v(vctrl)={vtune:.5f} v(xlpf.nc1)={vtune:.5f} v(vtune)={vtune:.5f}"""
+{held_at_start(dict.fromkeys(FILTER_NODES, vtune))}"""
     body = tank(context, band, "", "", "{vdd}", delay, period, extra=extra) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim("loop", body, TANK_PROBES + ("v(vtune)",), minutes=LONG_RUN_MINUTES)
     t = waves["time"]
+    for node in FILTER_NODES:
+        if abs(waves[f"v({node})"][0] - vtune) > START_TOLERANCE:
+            raise measure.MeasureError(f"loop: {node} starts at {waves[f'v({node})'][0]:.4f} V, not at {vtune:.4f} V")
+    diff = waves["v(vcop)"] - waves["v(vcon)"]
+    every = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
+    every = every[every + t_ap < stop - 0.2e-9]
+    print("loop: phase error by cycle (ps): " +
+          " ".join(f"{e * 1e12:.1f}" for e in measure.phase_errors(t, diff, every, t_ap)), file=sys.stderr)
     start = stop - (LOOP_RECORD + 0.5) * period
     f_ref = 1 / period
     output = measure.spur_dbc(t, waves["v(vcop)"] - waves["v(vcon)"], f_vco, f_ref, start=start, stop=stop)
@@ -337,7 +404,8 @@ def fit(context, band, vtune):
     """K_ss, static offset, t_ap and pump window at BAND and VTUNE, for the loop model."""
     run = Run(context)
     t_ap, _, _ = shared_aperture(context, run, False)
-    (f_vco,), rising, buffer_delay = lean(run, f"fit_b{band}_{vtune:.3f}", band, [vtune])
+    run.settle(band, vtune)
+    (f_vco,), rising, buffer_delay = lean(run, f"fit_b{band}_{vtune:.3f}", band, [vtune], skip=SETTLED_CYCLES)
     result = walk(run, band, vtune, t_ap, (f_vco, rising, buffer_delay))
     return {"kss_a_per_rad": result["kss"], "static_offset_s": result["static"], "t_ap_s": t_ap,
             "window_s": result["window"], "t_pump_s": result["t_pump"], "f_vco_hz": f_vco,
@@ -379,14 +447,22 @@ def main():
         sim.figure("ron_spread_pct", ron_spread)
         print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
               file=sys.stderr)
-        sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
+        try:
+            sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
+        finally:
+            ends(run)
+    else:
+        ends(run)
+    check_spread(spread)
 
+
+def ends(run):
+    """Figures over every run of the bench so far: gate stress and junction forward bias."""
     sim.figure("stress_v", run.worst[0])
     sim.figure("junction_fwd_v", run.forward[0])
     print(f"stress at {run.worst[1]} ({run.worst[2]}) t={run.worst[3]:.4g}", file=sys.stderr)
     print(f"junction forward at {run.forward[1]} t={run.forward[2]:.4g}", file=sys.stderr)
     print("seconds: " + ", ".join(f"{name} {s:.0f}" for name, s in run.seconds.items()), file=sys.stderr)
-    check_spread(spread)
 
 
 if __name__ == "__main__":
