@@ -137,7 +137,7 @@ def dc_guess(waves, tank):
 
 def figure(name, value):
     """Print one figure the way the sign-off tool reads it: name = number."""
-    print(f"{name} = {value:.6g}")
+    print(f"{name} = {value:.6g}", flush=True)   # a run stopped by a time-out keeps what it printed
 
 
 def bench(name, main):
