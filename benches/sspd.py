@@ -180,7 +180,7 @@ class Run:
         extra = CP_MIRROR + f"\nbpowerup xvco.pbias 0 i = time > 0 && time < {POWER_UP:.3e} ? v(xvco.pbias) - {context.vdd:.4f} : 0"
         body = tank(context, band, *held(vtune), "0", extra=extra) + \
             f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
-        waves = self.sim(f"settle_b{band}_{vtune:.3f}", body, TANK_PROBES)
+        waves = self.sim(f"settle_b{band}_{vtune:.3f}", body, TANK_PROBES, minutes=LONG_RUN_MINUTES)
         t, tail = waves["time"], waves["v(xvco.pbias)"]
         drift = np.ptp(tail[t >= t[-1] - SETTLE_CHECK])
         print(f"settle: tail gate {tail[-1]:.4f} V, moving {drift * 1e3:.2f} mV over the last "
