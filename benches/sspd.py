@@ -412,6 +412,18 @@ def fit(context, band, vtune):
             "stress": run.worst, "junction_fwd_v": run.forward[0]}
 
 
+# A mismatch sample works at its corner's nominal lock point, and starts its amplitude loop from the state
+# that the nominal run's settle run at that band ended in (both from the nominal runs of the signoff run of
+# commit aadf21d), instead of searching and settling: the walk sets its reference period from the
+# frequency that the sample's own tank runs at there, so the static error does not depend on the point or
+# the state being exact, and a sample saves the search and both settle runs (about 20 of its 33 minutes
+# on a loaded machine). The lock run and the walk still leave out their first SETTLED_CYCLES.
+SAMPLE_POINT = {"tt": (8, 0.8887), "ss": (4, 0.9299), "ff": (13, 0.9932)}
+SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0587, "xvco.vpk": 0.9813},
+                "ss": {"xvco.pbias": 0.9868, "xvco.vpk": 0.9155},
+                "ff": {"xvco.pbias": 1.1552, "xvco.vpk": 1.0728}}
+
+
 def main():
     context = sim.Context()
     run = Run(context)
@@ -423,10 +435,18 @@ def main():
     if not sample:
         sim.figure("t_ap_spread_ps", spread * 1e12)
 
-    band, vtune, kvco, lock = search(run)
-    sim.figure("lock_band", band)
-    sim.figure("lock_vtune_v", vtune)
-    sim.figure("kvco_mhz_per_v", kvco / 1e6)
+    if sample and context.corner in SAMPLE_POINT:
+        band, vtune = SAMPLE_POINT[context.corner]
+        STATES[(str(context.folder), context.corner)] = dict(SAMPLE_STATE[context.corner])
+        (f_vco,), rising, buffer_delay = lean(run, f"lock_b{band}_sample", band, [vtune], skip=SETTLED_CYCLES)
+        lock = (f_vco, rising, buffer_delay)
+        sim.figure("lock_band", band)
+        sim.figure("lock_vtune_v", vtune)
+    else:
+        band, vtune, kvco, lock = search(run)
+        sim.figure("lock_band", band)
+        sim.figure("lock_vtune_v", vtune)
+        sim.figure("kvco_mhz_per_v", kvco / 1e6)
 
     result = walk(run, band, vtune, t_ap, lock)
     sim.figure("static_error_ps", result["static_size"] * 1e12)
