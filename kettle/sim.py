@@ -14,10 +14,14 @@ class SimulationError(RuntimeError):
     """A simulation that did not run to its end, or ran with errors."""
 
 
+# A singular matrix that ngspice reports as a warning inside gmin or source stepping is one failed step of
+# the operating point, which goes on to its next method (the loop bench's settling deck at ff); anywhere
+# else it is an error, as is every warning that ngspice follows by stopping the analysis.
 ERROR_LINE = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
     r"unable to open input file|undefined parameter|too (few|many) parameters for subcircuit|"
-    r"could not find a valid modelname|singular matrix", re.I | re.M)
+    r"could not find a valid modelname|^(?!warning: singular matrix).*singular matrix", re.I | re.M)
+STEPPING_SINGULAR = re.compile(r"^warning: singular matrix.*\n(.*\n)?\s*warning: (source|gmin|dynamic gmin|true gmin) stepping failed", re.I | re.M)
 
 
 # The tank decks' operating point: Newton, gmin and source stepping fail on them, and ngspice falls back
@@ -105,7 +109,7 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
     log.write_text(text)
     seconds = time.monotonic() - began
 
-    bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    bad = log_errors(text)
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); see {log}")
     results = []
@@ -116,6 +120,15 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
         waves["_seconds"] = seconds / len(rawfiles)
         results.append(waves)
     return results if sweep is not None else results[0]
+
+
+def log_errors(text):
+    """The lines of an ngspice log that make its run a failure."""
+    bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    warned = len(re.findall(r"^warning: singular matrix", text, re.I | re.M))
+    if warned > len(STEPPING_SINGULAR.findall(text)):
+        bad.append("Warning: singular matrix outside the operating point's stepping")
+    return bad
 
 
 def dc_start(context, name, body, saves, nominal=False, minutes=5):
