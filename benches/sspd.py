@@ -419,6 +419,12 @@ def fit(context, band, vtune):
 # the state being exact, and a sample saves the search and both settle runs (about 20 of its 33 minutes
 # on a loaded machine). The lock run and the walk still leave out their first SETTLED_CYCLES.
 SAMPLE_POINT = {"tt": (8, 0.8887), "ss": (4, 0.9299), "ff": (13, 0.9932)}
+# t_ap with mismatch off, as every run of a corner uses it (the nominal runs of the same signoff run): a
+# sample takes it from here instead of measuring it again, identically, in each of its processes.
+SAMPLE_T_AP = {"tt": 783.677e-12, "ss": 1149.43e-12, "ff": 551.271e-12}
+# The nominal run fails when its own t_ap or lock point has left these, so the samples never use a stale one.
+SAMPLE_T_AP_DRIFT = 0.5e-12
+SAMPLE_VTUNE_DRIFT = 0.02
 SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0587, "xvco.vpk": 0.9813},
                 "ss": {"xvco.pbias": 0.9868, "xvco.vpk": 0.9155},
                 "ff": {"xvco.pbias": 1.1552, "xvco.vpk": 1.0728}}
@@ -429,9 +435,13 @@ def main():
     run = Run(context)
     sample = bool(context.seed)
 
-    t_ap, spread, switch_off = shared_aperture(context, run, not sample)
-    sim.figure("t_ap_ps", t_ap * 1e12)
-    sim.figure("switch_off_ps", switch_off * 1e12)
+    if sample and context.corner in SAMPLE_T_AP:
+        t_ap, spread = SAMPLE_T_AP[context.corner], 0.0
+        sim.figure("t_ap_ps", t_ap * 1e12)
+    else:
+        t_ap, spread, switch_off = shared_aperture(context, run, not sample)
+        sim.figure("t_ap_ps", t_ap * 1e12)
+        sim.figure("switch_off_ps", switch_off * 1e12)
     if not sample:
         sim.figure("t_ap_spread_ps", spread * 1e12)
 
@@ -474,6 +484,21 @@ def main():
     else:
         ends(run)
     check_spread(spread)
+    if not sample:
+        check_sample_tables(context.corner, t_ap, band, vtune)
+
+
+def check_sample_tables(corner, t_ap, band, vtune):
+    """The samples' t_ap, lock band and VTUNE still those of this nominal run."""
+    if corner not in SAMPLE_T_AP:
+        return
+    point = SAMPLE_POINT[corner]
+    if (abs(t_ap - SAMPLE_T_AP[corner]) > SAMPLE_T_AP_DRIFT or band != point[0]
+            or abs(vtune - point[1]) > SAMPLE_VTUNE_DRIFT):
+        raise measure.MeasureError(
+            f"the samples' t_ap {SAMPLE_T_AP[corner] * 1e12:.3f} ps, band {point[0]} and VTUNE {point[1]:.4f} V "
+            f"at {corner} are not this run's {t_ap * 1e12:.3f} ps, band {band} and {vtune:.4f} V: "
+            "enter this run's in SAMPLE_T_AP and SAMPLE_POINT")
 
 
 def ends(run):
