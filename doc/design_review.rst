@@ -126,22 +126,24 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - Ramps placed from the measured switch-off edge at each corner, two placements 0.3 ns apart, bias
        from ``ks_bias``; the bench fails on a spread above 1 ps.
-     - ``sspd`` bench row sspd_aperture_placement: 0.12, 0.25 and 0.48 ps at tt, ss and ff;
-       ``tests/test_aperture.py``. Fixed.
+     - ``sspd`` bench row sspd_aperture_placement: 0.39, 0.10 and 0.39 ps at tt, ss and ff in the signoff
+       run of aadf21d; ``tests/test_aperture.py``. Fixed.
    * - R3-3
      - The filter was not re-sized for the measured gains; +15 % gain fails both bandwidth and margin.
      - High
-     - The filter is to be re-sized from the model's fit. At today's gain (Kvco at lock 157-208 MHz/V)
-       no filter inside 0.04 mm2 meets rev C's window (design note on the filter re-size), so the gain
-       must fall first.
-     - ``model`` bench rows bandwidth_min, bandwidth_max, phase_margin. Open.
+     - The filter is re-sized from the model bench's fits at tt and ss (R 3.62 kohm, C1 117 pF, C2 2.6 pF,
+       C3 0.5 pF, 0.060 mm2; design note on the filter re-size), once K_ss was measured on a settled tank.
+     - ``model`` bench in the signoff run of aadf21d: bandwidth 3.83-4.61 MHz at tt and 2.05-2.41 MHz at
+       ss, margin 61.8-65.5 deg: the specification's rows are met there; rev C's 2.2-4.6 MHz window is
+       not (``lpf_resize`` in signoff/pending). Open.
    * - R3-7
      - The sspd bench worked at band 7 and 0.9 V at every corner, away from the loop's lock point.
      - Medium
      - The bench finds the band and VTUNE at which the loaded VCO runs at 32 x 122.5 MHz at that corner
        and works there; ``fit()`` gives K_ss at any band and VTUNE.
-     - ``sspd`` bench prints lock_band and lock_vtune_v (band 6 at 1.005 V at tt and band 3 at 1.007 V at
-       ss in the signoff run of c0cafa4). Fixed; the bench itself stops later at every corner.
+     - ``sspd`` bench prints lock_band and lock_vtune_v: band 8 at 0.889 V, band 4 at 0.930 V and band 13
+       at 0.993 V at tt, ss and ff in the signoff run of aadf21d, measured on a tank whose amplitude loop
+       has settled (design note on the sspd bench's amplitude start). Fixed.
    * - R3-8
      - ron_spread_pct was measured before the spur loop but printed after it, so an ff failure lost it.
      - Medium
@@ -153,28 +155,32 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - The boosted n-well's diode to substrate is in ``ks_bootsw`` with a 100 fF boost capacitor; the
        bench prints the worst forward bias of any junction.
-     - ``sspd`` bench row sspd_junction_forward: 0.48 V at tt (an inner node of the pulser's kit nor2)
-       and 0.47 V at ss (the held side of a sampling switch) on commit ca1d448, against 0.3 V; not
-       printed in the signoff run of c0cafa4, where the bench stops first. Open.
+     - ``sspd`` bench row sspd_junction_forward in the signoff run of aadf21d: 0.506 V at ss (the sampling
+       switch's source, where the plate follows the input after the sample), 0.462 and 0.487 V at tt and
+       ff (the VCO tail's drain in the first picoseconds of the power-up start), against 0.3 V. Open.
    * - R3-10
      - Thirty mismatch samples of 8 minutes and a loop started last put CI past an hour.
      - Medium
      - A sample runs only the aperture, the lock search and the walk; the locked rows start the loop first.
-     - CI wall time in the README: a whole run of c0cafa4 had not finished after 70 minutes, held up by
-       ff samples stalling in their lock runs; those runs now time out early. Open: above 60 minutes.
+     - CI wall time in the README: the ff stalls are removed at their cause (design note on the ff
+       operating-point stall); a sample now starts at the corner's nominal lock point, amplitude state
+       and t_ap, which the nominal run checks (about 7 minutes). Open: a whole run is expected at 85-105
+       minutes.
    * - R3-11
      - The sampler inputs averaged 0.55 V and dipped to -0.23 V.
      - High
      - A 20k/20k divider at each input returns the sampler's draw.
-     - ``sspd`` bench rows sspd_input_mean and sspd_input_min: in the signoff run of c0cafa4 the mean is
-       0.086 V from VDD/2 and the minimum -0.119 V at tt, and ss and ff stop before the walk ends. Open.
+     - ``sspd`` bench rows sspd_input_mean and sspd_input_min in the signoff run of aadf21d: the mean is
+       0.092, 0.115 and 0.064 V from VDD/2 at tt, ss and ff, the minimum 0.135, 0.130 and 0.120 V (met).
+       Open at ss (the plate follows the input after the sample).
    * - RC-1
      - A centre at 0.7x sits on the floor of the gain window once amplitude, window and Kvco spreads add.
      - High
      - Amplitude and pump window each held to +/-5 %, the model's sweep over every band, VTUNE end and
        reference end, judged inside 2.2-4.6 MHz.
-     - Amplitude +/-7.4 % (``vco`` bench), pump window 391, 621 and 246 ps at tt, ss and ff (``sspd``
-       bench), model sweep not reached. Open.
+     - Amplitude +/-7.4 % (``vco`` bench), pump window 391, 607 and 258 ps at tt, ss and ff (``sspd``
+       bench, signoff run of aadf21d); the model's sweep over every band, VTUNE end and reference end
+       runs at tt and ss (see R3-3) and stays inside the specification's 2-5 MHz, not inside 2.2-4.6. Open.
    * - RC-2
      - Kvco of 80 MHz/V at lock cannot keep an 80 MHz span.
      - Medium
@@ -185,30 +191,33 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - A boost of 0.8 VDD leaves no room for the switch's own voltage at switch-on at ff.
      - High
      - Plate and well rest levels reworked in ``ks_bootsw``; stress_sspd judged at every corner.
-     - ``sspd`` bench stress_v 1.978 V at tt and 1.924 V at ss; at ff the bench stops before it.
-       ``loop`` bench reads 2.065 V at ff on the bootstrap's kick device. Open.
+     - The plate sense (XMBN/XMBP) runs from VDD - vt (design note on the plate sense stress). ``sspd``
+       bench stress_v 1.931, 1.861 and 2.090 V at tt, ss and ff in the signoff run of aadf21d; the ff
+       figure is on the PFD's XA7 in the sspd deck, the sampler's own devices stay at or under 1.88 V at
+       tt. Open at ff.
    * - R3-4
      - The tt lock figure was read at 0.6 us, on the loop's slow tail.
      - Medium
      - The settling run lasts until the model's own transient is below 2 ps over 10 cycles and prints it
        as tail_ps beside residual_ps.
-     - ``loop`` bench: tail_ps 1.99 ps at tt (160 cycles) and 1.95 ps at ss (216 cycles) in the signoff
-       run of c0cafa4; the model's K_ss at the lock point is a quarter of the sspd bench's, so the run is
-       long and model_agreement (93 % and 79 %) is open.
+     - ``loop`` bench in the signoff run of aadf21d: tail_ps 1.97 ps at tt (87 cycles) and 1.98 ps at ss
+       (163 cycles); with K_ss measured on a settled tank the model agrees with the settling run:
+       model_error_pct 19.7 % at tt and 7.4 % at ss. ff: see the README.
    * - R3-5
      - The loop's start was searched on the same deck and landed at -76 ps at ff.
      - Medium
      - Band and VTUNE from an open-loop search of the lean PLL, the model at that lock point from the
        same command's sspd walk and filter run, the PFD cleared by DIVRST, the preset error printed.
-     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: 49.2-49.9 ps at tt and ss in
-       the signoff run of c0cafa4; at ff the first open-loop run stalls in its operating point. Open at ff.
+     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: 49.2-49.9 ps at tt and ss and
+       49.5 ps (check run) at ff in the signoff run of aadf21d. Fixed.
    * - R3-6
      - The ff loop never acquired; the VCO ran 29 MHz away from the preset from the first cycle.
      - High
      - The filter started at half its .ic value after source stepping. It is now held at its level
        through the operating point, and every run checks its start.
-     - Design note on the ff start. ``loop`` bench at ff: residual 3.2 ps, PFD silent (commit f7b94c6). With
-       the VCO's amplitude loop merged, the ff open-loop run now stalls in its operating point. Open.
+     - Design note on the ff start. With the VCO's amplitude loop merged the ff tank decks stalled in their
+       operating point; the DC start by Gear's method removes that (design note on the ff operating-point
+       stall). ``loop`` bench at ff: see the README's results table for the figures of c2dfd3a.
    * - RC-4
      - A run until the transient is below 1 ps does not fit the time budget.
      - Medium

@@ -31,40 +31,41 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). The loop, sspd, model and logic figures
-come from a whole `signoff run signoff/kettle.toml` of commit c0cafa4 on 8 cores, stopped after 70
-minutes while the ff mismatch samples were stalling (see CI time below); the vco figures come
-from `signoff sim signoff/kettle.toml BENCH --corner C --samples 0` of commit bfa5d0d, whose circuits are
-the same, and the pfd figures from the same command on commit 0d9bf96 (ff and ss; tt on a544799, whose
-circuits are the same); stress_vco is from commit cc47b43 at ff, a544799 at tt and 50f93df at ss (same circuits in the vco bench). Where a bench stops before its end the sign-off tool counts none of that run's figures, so a
-figure printed before the stop is shown in brackets. Open rows and their reasons are in
-`signoff/pending`.
+Every figure is from the schematic (no block is drawn yet). Unless named otherwise, a figure comes from
+the whole `signoff run signoff/kettle.toml` of commit aadf21d on 8 cores (`bash .ci/run` on a clean clone,
+empty HOME), which was stopped after 57 minutes (the sign-off tool paused, its running mismatch samples
+ended, the loop bench at ss and the model bench at ff let run to their end), because its 30 mismatch
+samples would have taken it past two hours (see CI time);
+the vco figures at ss and ff are from `signoff sim` of commit 8783f0a (same circuits; tt from a544799),
+the pfd figures from `signoff sim` of 0d9bf96 (tt a544799), and the ff figures of the loop bench from
+`signoff sim` of c2dfd3a (LOOP_FF_SOURCE). Open rows and their reasons are in `signoff/pending`.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 2.56 | | | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 1.14 | | | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 2.56 | 1.41 | stops | open |
-| pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | stops | open |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 93.1 | 79.1 | stops | open |
-| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 12.6 | | | met |
-| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 856 | 822 | stops | open |
-| spur, spur_stretch | sspd.spur_dbc | <= -40 (-45) dBc | stops | stops | stops | open |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | (20.7) | stops | stops | open |
-| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | (1.40-1.81) | (0.45-1.22) | stops | open |
-| phase_margin | model.pm_deg | >= 55 deg | (59.6-61.3) | (44.1-61.5) | stops | open |
-| lock_time | model.lock_time_us | <= 30 us | stops | stops | stops | open |
-| jitter, jitter_stretch | model.jitter_ps | <= 1.5 (1.2) ps | stops | stops | stops | open |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 1.14 | 0.90 | LOOP_FF_RESIDUAL | LOOP_FF_STATUS_LOCK |
+| pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | LOOP_FF_PFD | LOOP_FF_STATUS_PFD |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 19.7 | 7.4 | LOOP_FF_MODEL | LOOP_FF_STATUS_MODEL |
+| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 12.7 | | | met |
+| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 856 | 822 | 846 | met |
+| spur | sspd.spur_dbc | <= -40 dBc | -44.3 | -43.3 | -48.1 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -44.3 | -43.3 | -48.1 | open |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 13.8 | 13.5 | 14.3 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.83-4.61 | 2.05-2.41 | MODEL_FF_BW | MODEL_FF_STATUS_BW |
+| phase_margin | model.pm_deg | >= 55 deg | 61.8-63.1 | 65.1-65.5 | MODEL_FF_PM | MODEL_FF_STATUS_PM |
+| lock_time | model.lock_time_us | <= 30 us | 11.9 | 13.2 | MODEL_FF_LOCK | MODEL_FF_STATUS_LOCK |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.46 | 0.78 | MODEL_FF_JITTER | MODEL_FF_STATUS_JITTER |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 | | | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
 | reset_known | logic.reset_unknown | 0 | 0 | | | met |
 | flow_clean, flow_setup, flow_hold | flow.* | | - | | | not built |
-| static_error | sspd.static_error_ps | <= 10 ps | (7.4) | stops | stops | open |
-| static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | (5.9-100, 3 stop) | (6.6-51, 2 stop) | stall | open |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.893 | 2.017 | open: ks_bootsw's XMBN at ff; ks_pulser's sampling path 1.996 |
-| stress_sspd | sspd.stress_v | <= 1.98 V | stops | stops | stops | open |
-| stress_blocks | model.stress_v | <= 1.98 V | (2.002) | (1.934) | stops | open |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.997 | 1.927 | stops | open |
+| static_error | sspd.static_error_ps | <= 10 ps | 5.17 | 2.80 | 7.73 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | 27.2 (one sample) | - | - | open |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.931 | 1.861 | 2.090 | open: the PFD's XA7 in the sspd deck at ff |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.850 | MODEL_FF_STRESS | MODEL_FF_STATUS_STRESS |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.940 | 1.861 | LOOP_FF_STRESS | LOOP_FF_STATUS_STRESS |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.558, 4.357 | 3.391, 4.148 | 3.732, 4.558 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.1 | 64.2 | met |
 
@@ -72,15 +73,15 @@ Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | (0.086) | stops | stops | open |
-| sspd_input_min | sspd.input_min_v | >= 0 V | (-0.119) | stops | stops | open |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | stops | stops | stops | open |
-| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | (0.12) | (0.25) | (0.48) | open: the bench stops later |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | stops | open |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.2 | 49.2 | stops | open |
-| loop_check_count | loop.check_slips | 0 | 0 | 1 | stops | open |
-| loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | stops | open |
-| loop_check_correction | loop.check_correction | +1 | 1 | 1 | stops | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.092 | 0.115 | 0.064 | open |
+| sspd_input_min | sspd.input_min_v | >= 0 V | 0.135 | 0.130 | 0.120 | met |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.462 | 0.506 | 0.487 | open |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.39 | 0.10 | 0.39 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | LOOP_FF_PRESET | LOOP_FF_STATUS_PRESET |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.2 | 49.2 | 49.5 | met |
+| loop_check_count | loop.check_slips | 0 | 0 | 1 | 0 | open |
+| loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
+| loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
 | pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.151 | 0.193 | 0.118 | met |
 | pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.294 | 0.546 | 0.131 | met |
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
@@ -90,7 +91,14 @@ Project rows (signoff/kettle.toml):
 | band_settle | vco.band_settle_ns | <= 100 ns | 44.1 | 50.0 | 39.1 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.75 | | | met |
 
-At tt the settling run goes from the 49.9 ps preset through zero at cycle 18, undershoots to -3.5 ps
+The sspd, loop and model benches now start the tank the way a power-up does and measure it once its
+amplitude loop has settled (design notes on the sspd bench's amplitude start and on the model's K_ss
+walk): from the DC operating point the tail starts at full current, the tank swings 1.3-1.8 V and its
+frequency moves 65-160 MHz over the first 60-80 ns, which had put every lock point, walk and K_ss off.
+With K_ss read where the loop runs (3.66-3.90 uA/rad at tt, 2.0-2.2 at ss), the filter was re-sized from
+the model's fit (`ks_lpf`: R 3.62 kohm, C1 117 pF, C2 2.6 pF, C3 0.5 pF, 0.060 mm2; design note on the
+filter re-size), and the model now settles with the transistors: model_error_pct 19.7 % at tt and 7.4 %
+at ss. At tt the settling run goes from the 49.9 ps preset through zero at cycle 18, undershoots to -3.5 ps
 and ends at 2.6 ps after 160 cycles with the PFD silent (`doc/lock_tt.png` is from an earlier run of the
 same bench). The ten cycles on transistors hold the count, keep the PFD silent and correct the right
 way, drawing 12.6 mW. The model at the lock point settles about five times slower than the settling
@@ -110,26 +118,23 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 
 ### CI time
 
-A whole `signoff run` of commit c0cafa4 on 8 cores had finished the loop, sspd, model and logic runs
-and 28 of the 30 mismatch samples after 70 minutes, when it was stopped: the ff samples each held a
-core for 30 minutes in a lock run whose operating point stalls, and the vco, pfd and fault runs had not
-started. Wall times in that run: loop 56 minutes at tt and 60 at ss (the settling run alone 25 and 32),
-model 50-60 minutes a corner (the VCO fit 23 minutes), sspd 20-36 minutes nominal and 6-9 minutes a
-sample. The stalling runs now time out after 6 minutes (the loop bench's open-loop runs after 8), and the varactor fault, which cost three more
-vco runs, waits for the model rows; a whole run is still expected above the 60 minutes allowed.
+The whole `bash .ci/run` of commit aadf21d on a clean clone (8 cores, nothing else running for its
+first hour) was stopped after 57 minutes (the tool paused and its samples ended; the loop bench at ss and
+the model bench at ff ran on to their end). By then the sspd benches, the loop bench at tt and ff, the
+model bench at tt and ss and the logic had ended, and 6 of the 30 mismatch samples had started. Each sample
+then took 15-18 minutes: a search with two settle runs, the aperture and the walk. Wall minutes in that
+run: loop 49 (tt), 62 (ss; its settling run 34 for 163 cycles) and about 50 (ff, whose settling run
+failed on a singular-matrix warning, since mended); model 56 (tt) and 53 (ss); sspd 38, 35 and 39
+nominal; logic 1. A sample now starts at its corner's nominal lock point, amplitude state and t_ap
+(`SAMPLE_POINT`, `SAMPLE_STATE` and `SAMPLE_T_AP` in benches/sspd.py, which the nominal run checks): one
+sample at tt took 10.4 minutes with its own aperture run (626 s, beside three other runs), of which the
+aperture was 3.1, so about 7 minutes without it. From these times a whole run of the last commit is
+expected at 85-105 minutes on 8 cores: above the 60 minutes allowed (`ci_time` in signoff/pending).
 
-Loop bench at tt alone (`signoff sim signoff/kettle.toml loop --corner tt --samples 0`, schematic),
-beside the integrator's ff loop run and other branches' model, sspd and pfd benches (load average 7-10 on
-8 cores); wall minutes:
-
-| Commit | Runs at a time | Search (5 open-loop runs) | Lock fit | Check run | Settling run (160 cycles) | Whole bench |
-|---|---|---|---|---|---|---|
-| b926771 | one | 7.9 | 5.6 | 5.9 | 34.9 | 54.5 |
-| f0aef51 | two | 14.1 (aperture beside it) | 7.0 | 7.3, beside the lock fit | 28.8 | 50.1 |
-
-The bench's `minutes` is three times the loaded figure. The settling run sets the time: 13 s a reference
-cycle at 5 ps steps under that load, and the model's K_ss of 0.79 uA/rad asks for 160 cycles (design note
-"Loop bench: an hour a corner against a 30-minute CI").
+The loop bench runs two ngspice runs at a time (`PARALLEL_RUNS`): the search beside the aperture, the
+check run beside the lock fit, and the settling run as soon as the lock fit has set its length. Its
+`minutes` is three times the loaded time; the settling run sets the time (13 s a reference cycle at 5 ps
+steps under load; design note "Loop bench: an hour a corner against a 30-minute CI").
 
 ## Running it
 
