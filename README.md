@@ -52,10 +52,10 @@ the pfd figures from `signoff sim` of 0d9bf96 (tt a544799), and the ff figures o
 | spur | sspd.spur_dbc | <= -40 dBc | -44.3 | -43.3 | -48.1 | met |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -44.3 | -43.3 | -48.1 | open |
 | switch_flatness | sspd.ron_spread_pct | <= 25 % | 13.8 | 13.5 | 14.3 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.83-4.61 | 2.05-2.41 | MODEL_FF_BW | MODEL_FF_STATUS_BW |
-| phase_margin | model.pm_deg | >= 55 deg | 61.8-63.1 | 65.1-65.5 | MODEL_FF_PM | MODEL_FF_STATUS_PM |
-| lock_time | model.lock_time_us | <= 30 us | 11.9 | 13.2 | MODEL_FF_LOCK | MODEL_FF_STATUS_LOCK |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.46 | 0.78 | MODEL_FF_JITTER | MODEL_FF_STATUS_JITTER |
+| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.83-4.61 | 2.05-2.41 | 2.82-3.45 | met |
+| phase_margin | model.pm_deg | >= 55 deg | 61.8-63.1 | 65.1-65.5 | 62.0-62.3 | met |
+| lock_time | model.lock_time_us | <= 30 us | 11.9 | 13.2 | 9.17 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.46 | 0.78 | 0.48 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 | | | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
 | reset_known | logic.reset_unknown | 0 | 0 | | | met |
@@ -64,7 +64,7 @@ the pfd figures from `signoff sim` of 0d9bf96 (tt a544799), and the ff figures o
 | static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | 27.2 (one sample) | - | - | open |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |
 | stress_sspd | sspd.stress_v | <= 1.98 V | 1.931 | 1.861 | 2.090 | open: the PFD's XA7 in the sspd deck at ff |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.850 | MODEL_FF_STRESS | MODEL_FF_STATUS_STRESS |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.850 | 2.090 | open: the PFD's XA7 in the sspd deck at ff |
 | stress_loop | loop.stress_v | <= 1.98 V | 1.940 | 1.861 | LOOP_FF_STRESS | LOOP_FF_STATUS_STRESS |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.558, 4.357 | 3.391, 4.148 | 3.732, 4.558 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.1 | 64.2 | met |
