@@ -39,6 +39,8 @@ TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
 # ngspice time-outs: a short run takes one to two minutes on a loaded machine, a walk or the closed loop about five;
 # at ff a lock run can stall in its operating point and would otherwise hold a core for 30 minutes
 RUN_MINUTES = 6
+SETTLE_MINUTES = 10         # a 120 ns settle run took 4-5 minutes in the whole run of aadf21d; inside the loop
+                            # bench's lock fit at ff it stalls (not found), and this bounds what it costs
 LONG_RUN_MINUTES = 20
 WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.samp)")
 # Newton, gmin and source stepping fail on the tank with the sampler's floating nodes, and the transient
@@ -180,7 +182,7 @@ class Run:
         extra = CP_MIRROR + f"\nbpowerup xvco.pbias 0 i = time > 0 && time < {POWER_UP:.3e} ? v(xvco.pbias) - {context.vdd:.4f} : 0"
         body = tank(context, band, *held(vtune), "0", extra=extra) + \
             f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
-        waves = self.sim(f"settle_b{band}_{vtune:.3f}", body, TANK_PROBES, minutes=LONG_RUN_MINUTES)
+        waves = self.sim(f"settle_b{band}_{vtune:.3f}", body, TANK_PROBES, minutes=SETTLE_MINUTES)
         t, tail = waves["time"], waves["v(xvco.pbias)"]
         drift = np.ptp(tail[t >= t[-1] - SETTLE_CHECK])
         print(f"settle: tail gate {tail[-1]:.4f} V, moving {drift * 1e3:.2f} mV over the last "
