@@ -36,17 +36,19 @@ the whole `signoff run signoff/kettle.toml` of commit aadf21d on 8 cores (`bash 
 empty HOME), which was stopped after 57 minutes (the sign-off tool paused, its running mismatch samples
 ended, the loop bench at ss and the model bench at ff let run to their end), because its 30 mismatch
 samples would have taken it past two hours (see CI time);
-the vco figures at ss and ff are from `signoff sim` of commit 8783f0a (same circuits; tt from a544799),
+the vco figures at ss and ff are from `signoff sim` of commit 8783f0a (same circuits; tt from a544799,
+before the bootstrap's plate-sense change, not run again),
 the pfd figures from `signoff sim` of 0d9bf96 (tt a544799), and the ff figures of the loop bench from
-`signoff sim` of c2dfd3a (LOOP_FF_SOURCE). Open rows and their reasons are in `signoff/pending`.
+`signoff sim` of c2dfd3a (no model at ff there: see signoff/pending). Open rows and their reasons are
+in `signoff/pending`.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 1.14 | | | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 1.14 | 0.90 | LOOP_FF_RESIDUAL | LOOP_FF_STATUS_LOCK |
-| pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | LOOP_FF_PFD | LOOP_FF_STATUS_PFD |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 19.7 | 7.4 | LOOP_FF_MODEL | LOOP_FF_STATUS_MODEL |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 1.14 | 0.90 | 26.9 | open: no model at ff, fixed 99 cycles |
+| pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 19.7 | 7.4 | none | open: the ff lock fit stalls |
 | power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 12.7 | | | met |
 | output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 856 | 822 | 846 | met |
 | spur | sspd.spur_dbc | <= -40 dBc | -44.3 | -43.3 | -48.1 | met |
@@ -65,7 +67,7 @@ the pfd figures from `signoff sim` of 0d9bf96 (tt a544799), and the ff figures o
 | stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |
 | stress_sspd | sspd.stress_v | <= 1.98 V | 1.931 | 1.861 | 2.090 | open: the PFD's XA7 in the sspd deck at ff |
 | stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.850 | 2.090 | open: the PFD's XA7 in the sspd deck at ff |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.940 | 1.861 | LOOP_FF_STRESS | LOOP_FF_STATUS_STRESS |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.940 | 1.861 | 2.157 | open: the ff tank decks start at full tail current |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.558, 4.357 | 3.391, 4.148 | 3.732, 4.558 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.1 | 64.2 | met |
 
@@ -77,7 +79,7 @@ Project rows (signoff/kettle.toml):
 | sspd_input_min | sspd.input_min_v | >= 0 V | 0.135 | 0.130 | 0.120 | met |
 | sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.462 | 0.506 | 0.487 | open |
 | sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.39 | 0.10 | 0.39 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | LOOP_FF_PRESET | LOOP_FF_STATUS_PRESET |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | 49.95 | met |
 | loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.2 | 49.2 | 49.5 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 1 | 0 | open |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
