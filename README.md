@@ -130,7 +130,9 @@ failed on a singular-matrix warning, since mended); model 56 (tt) and 53 (ss); s
 nominal; logic 1. A sample now starts at its corner's nominal lock point, amplitude state and t_ap
 (`SAMPLE_POINT`, `SAMPLE_STATE` and `SAMPLE_T_AP` in benches/sspd.py, which the nominal run checks): one
 sample at tt took 10.4 minutes with its own aperture run (626 s, beside three other runs), of which the
-aperture was 3.1, so about 7 minutes without it. From these times a whole run of the last commit is
+aperture was 3.1. The sample path of the last commit, run once at ss and at ff with the nominal header
+and seed 1 (no mismatch, beside one other run), took 283 and 300 s of ngspice and read the nominal runs'
+static errors again (2.80 and -7.72 ps against 2.80 and -7.73). From these times a whole run of the last commit is
 expected at 85-105 minutes on 8 cores: above the 60 minutes allowed (`ci_time` in signoff/pending).
 
 The loop bench runs two ngspice runs at a time (`PARALLEL_RUNS`): the search beside the aperture, the

@@ -20,4 +20,6 @@ A sample takes its corner's nominal t_ap, lock band and VTUNE, and the amplitude
 The nominal run of each corner fails when its own t_ap moves by more than 0.5 ps from the table, or its
 lock band or VTUNE (20 mV) from the table, so no sample uses a stale entry. One tt sample (seed 1) on
 commit 8783f0a, still with its own aperture run, took 626 s beside three other runs (aperture 185 s,
-lock run 133 s, walk 297 s) and read 27.2 ps.
+lock run 133 s, walk 297 s) and read 27.2 ps. The sample path of commit f7eadfd (table t_ap
+too), run at ss and ff with the nominal header and seed 1, took 283 and 300 s of ngspice (lock run and
+walk) and read 2.80 and -7.72 ps, the nominal runs' 2.80 and -7.73 ps.
