@@ -248,20 +248,8 @@ def walk_run(run, band, vtune, held, t_ap, tank, start_error, name):
     body = warm_tank(context, band, vtune, "{vdd}", held, delay, period) + \
         f".tran {sspd.STEP:.3e} {stop:.6e} 0 {sspd.STEP:.3e}\n"
     waves = run.sim(name, body, sspd.WALK_PROBES, minutes=sspd.LONG_RUN_MINUTES)
-    t = waves["time"]
-    edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
-    counted = edges[WALK_SKIP:WALK_SKIP + WALK_CYCLES + 1]
-    if len(counted) < WALK_CYCLES + 1:
-        raise measure.MeasureError(f"walk: {len(counted)} reference edges, need {WALK_CYCLES + 1}")
-    errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], counted[:-1], t_ap)
-    charges = []
-    for first, last in zip(counted[:-1], counted[1:]):
-        inside = (t >= first) & (t <= last)
-        charges.append(float(np.trapezoid(waves["i(vctrl)"][inside], t[inside])))
-    charges = np.array(charges)
-    for error, charge in zip(errors, charges):
-        print(f"walk b{band} {vtune:.3f} V: error {error * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC",
-              file=sys.stderr)
+    counted, errors, charges = sspd.walk_cycles(context, waves, WALK_SKIP, WALK_CYCLES, t_ap,
+                                                f"walk b{band} {vtune:.3f} V")
     return waves, counted, errors, charges
 
 

@@ -118,7 +118,7 @@ def held(vtune):
     return f"vtune vtune 0 {vtune:.5f}", f"vctrl vctrl 0 {vtune:.5f} $ ammeter, holds the pump's output"
 
 
-GUESSES = {}     # the DC start of the last tank deck, for each run folder and corner
+GUESSES = {}     # the DC start of the last tank deck, for each run folder, corner and bank setting
 STATES = {}      # the amplitude loop's state at the end of the last tank deck, likewise
 
 
@@ -275,6 +275,23 @@ def stable_segment(errors, charges):
     return errors[first:last + 1], charges[first:last + 1]
 
 
+def walk_cycles(context, waves, skip, cycles, t_ap, label):
+    """The walk's counted reference edges (CYCLES + 1 after SKIP), and each cycle's phase error and pump charge."""
+    t = waves["time"]
+    edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
+    counted = edges[skip:skip + cycles + 1]
+    if len(counted) < cycles + 1:
+        raise measure.MeasureError(f"walk: {len(counted)} reference edges, need {cycles + 1}")
+    errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], counted[:-1], t_ap)
+    charges = []
+    for start, end in zip(counted[:-1], counted[1:]):
+        inside = (t >= start) & (t <= end)
+        charges.append(float(np.trapezoid(waves["i(vctrl)"][inside], t[inside])))
+    for error, charge in zip(errors, charges):
+        print(f"{label}: error {error * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC", file=sys.stderr)
+    return counted, errors, np.array(charges)
+
+
 def walk(run, band, vtune, t_ap, lock):
     """Pump charge per reference cycle against phase error, the VCO open loop at BAND and VTUNE."""
     context = run.context
@@ -286,18 +303,8 @@ def walk(run, band, vtune, t_ap, lock):
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
     t = waves["time"]
-    edges = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
-    counted = edges[SETTLED_CYCLES:SETTLED_CYCLES + WALK_CYCLES + 1]
-    if len(counted) < WALK_CYCLES + 1:
-        raise measure.MeasureError(f"walk: {len(counted)} reference edges, need {WALK_CYCLES + 1}")
-    all_errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], counted[:-1], t_ap)
-    all_charges = []
-    for start, end in zip(counted[:-1], counted[1:]):
-        inside = (t >= start) & (t <= end)
-        all_charges.append(float(np.trapezoid(waves["i(vctrl)"][inside], t[inside])))
-    for e, q in zip(all_errors, all_charges):
-        print(f"walk: error {e * 1e12:8.2f} ps  charge {q * 1e15:8.3f} fC", file=sys.stderr)
-    errors, charges = stable_segment(all_errors, np.array(all_charges))
+    counted, all_errors, all_charges = walk_cycles(context, waves, SETTLED_CYCLES, WALK_CYCLES, t_ap, "walk")
+    errors, charges = stable_segment(all_errors, all_charges)
     static = measure.static_error(errors, charges)
     near = abs(errors - static) <= KSS_SPAN
     if near.sum() < 3:
