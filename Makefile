@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest signoff crossings model-fit logic rtl-synth phase-noise-plot clean
+.PHONY: setup loop test pytest model-check signoff crossings model-fit logic rtl-synth phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -11,10 +11,14 @@ setup:
 loop:
 	signoff sim signoff/kettle.toml loop --corner tt
 
-test: pytest signoff
+test: pytest model-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The committed corner models (model/corners) still fit the filter as drawn, at tt, ss and ff (seconds)
+model-check:
+	signoff sim benches/model_check.toml model_check --corner tt,ss,ff --samples 0
 
 # A failing or unreadable configuration stops the target; an open one prints its pending rows
 signoff:

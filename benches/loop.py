@@ -1,8 +1,8 @@
 """Whole PLL from its lock state with a preset phase error (loop bench)."""
 
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 
@@ -20,19 +20,24 @@ REF_START = 42e-9
 RELEASE_AT = 44e-9
 LEAN_RUN = 70e-9
 LEAN_FROM = 50e-9
-SETTLE_RUN = 0.85e-6         # without the model
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
-OPEN_MINUTES = 8              # an open-loop run takes about a minute; at ff one can stall in its operating point
-PARALLEL_RUNS = 2            # ngspice runs at once
-UNUSED_ICP = 0.5e-3          # A, FLL off in the model's settling
-UNUSED_ZONE = 1e-9           # s, FLL off in the model's settling
+OPEN_MINUTES = 30             # an open-loop run takes one to three minutes; the time-out only catches a hang
+PARALLEL_RUNS = 3            # ngspice runs at once: aperture beside the open-loop pair, check beside settling
 START_TOLERANCE = 1e-3
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
 SILENT_CYCLES = 20
-FIRST_BAND = {"tt": 7, "ss": 3, "ff": 9}
+# Lock points (band, VTUNE) of this bench's own open-loop search: tt and ss from the whole signoff run of
+# aadf21d, ff from `signoff sim` of c2dfd3a. The search starts at the table's VTUNE +/- TABLE_SPAN, both at
+# once, and searches the bands only when the table's band misses. With the amplitude loop held at start the
+# search ended at 0.6320 V (tt), 0.6252 V (ss) and 0.9848 V (ff) in signoff sim of 740285d, one secant step
+# from the pair each.
+LOCK_TABLE = {"tt": (7, 0.6256), "ss": (3, 0.6965), "ff": (13, 0.9695)}
+TABLE_SPAN = 0.05
+SEARCH_VTUNES = (0.75, 1.05)  # first pair in a band that is not the table's
 BAND_STEP = 42e6
+T_AP_DRIFT = 0.5e-12          # the corner model's t_ap against this run's
 LEAN_LEFT_OUT = ("xpfd", "xcp")
 TANK_SOURCE = 10.0           # ohm, behavioural tank
 DIVIDER_EDGE = 50e-12        # 10-90 % of the behavioural DIVCK
@@ -42,19 +47,8 @@ MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", 
             "outp", "outn")
 
 
-PRINTING = threading.Lock()
-
-
-def figure(name, value):
-    """A figure printed whole while the other run's thread prints too."""
-    with PRINTING:
-        sim.figure(name, value)
-        sys.stdout.flush()
-
-
-def note(text):
-    with PRINTING:
-        print(text, file=sys.stderr, flush=True)
+figure = sim.shared_figure
+note = sim.note
 
 
 # START STATE
@@ -100,8 +94,24 @@ Clog_dn dn 0 3f $ lock detector input, estimate
 * START: TANK AT ITS COMMON MODE WITH A SMALL KICK, FILTER AT ITS LOCK VOLTAGE
 ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 {start_at(dict.fromkeys(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune"), vtune))}
+{amplitude_hold(context)}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
+
+
+def amplitude_hold(context):
+    """The VCO's amplitude loop held at its settled state while the tank grows from its kick, as the sspd
+    bench's tank decks start.
+
+    From the DC operating point the tail runs at full current and the tank swings to 1.8 V before the loop
+    pulls it back (2.157 V on the peak detector's follower at ff). The state is the sspd bench's settled
+    one at its corner's nominal lock point (benches.sspd.SAMPLE_STATE); the loop lets go at its HOLD_UNTIL.
+    """
+    from benches import sspd
+    if context.corner not in sspd.SAMPLE_STATE:
+        raise measure.MeasureError(f"no settled amplitude-loop state at {context.corner} in benches.sspd")
+    state = sspd.SAMPLE_STATE[context.corner]
+    return sspd.held_at_start({f"xpll.{node}": level for node, level in state.items()}, sspd.HOLD_UNTIL)
 
 
 OPEN_GUESS = {}     # the DC start of the last open-loop run at each corner: the next one starts from it
@@ -111,7 +121,7 @@ TANK = ("v(xpll.vcop)", "v(xpll.vcon)")
 def open_loop(context, band, vtune):
     """The lean PLL with both pumps off: frequency, amplitude, tank crossings, REFCK and DIVCK edges."""
     body = pll_deck(context, band, vtune, 0.0, RELEASE_AT, LEAN_RUN, False)
-    _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck", "divck"))
+    devices, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck", "divck"))
     name = f"open_b{band}_{vtune:.4f}"
     if not OPEN_GUESS.get(context.corner):
         OPEN_GUESS[context.corner] = sim.dc_start(context, f"{name}_dc", body, saves)
@@ -129,30 +139,40 @@ def open_loop(context, band, vtune):
             "tank": measure.crossings(t, diff, 0.0, "rise"),
             "tank_fall": measure.crossings(t, diff, 0.0, "fall"),
             "ref": measure.crossings(t, waves["v(xpll.refck)"], context.vdd / 2, "rise"),
-            "div": measure.crossings(t, waves["v(divck)"], context.vdd / 2, "rise")}
+            "div": measure.crossings(t, waves["v(divck)"], context.vdd / 2, "rise"),
+            "stress": measure.stress(devices, waves)}
 
 
-def lock_start(context):
-    """Band and VTUNE at which the open VCO runs at N times the reference, by the secant method.
+def lock_start(context, pool):
+    """Band and VTUNE at which the open VCO runs at N times the reference, by the secant method from the
+    table's lock point; each band's first pair of runs goes to POOL at once.
 
-    Returns the band, the VTUNE, and every open-loop run made in that band (the behavioural VCO is
-    fitted to them), the last one at the returned VTUNE.
+    Returns the band, the VTUNE, every open-loop run made in that band (the behavioural VCO is fitted to
+    them), the last one at the returned VTUNE, and the worst stress of all the runs.
     """
-    band = FIRST_BAND.get(context.corner, 7)
+    band, centre = LOCK_TABLE.get(context.corner, (7, 0.9))
+    pair = (centre - TABLE_SPAN, centre + TABLE_SPAN)
+    worst = (0.0, "", "", 0.0)
     for _ in range(6):
-        runs = [open_loop(context, band, v) for v in (0.75, 1.05)]
+        if not OPEN_GUESS.get(context.corner):
+            body = pll_deck(context, band, pair[0], 0.0, RELEASE_AT, LEAN_RUN, False)
+            _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck", "divck"))
+            OPEN_GUESS[context.corner] = sim.dc_start(context, f"open_b{band}_{pair[0]:.4f}_dc", body, saves)
+        runs = list(pool.map(lambda v: open_loop(context, band, v), pair))
         for _ in range(3):
+            worst = max([worst] + [run["stress"] for run in runs], key=lambda item: item[0])
             kvco = (runs[-1]["f"] - runs[-2]["f"]) / (runs[-1]["vtune"] - runs[-2]["vtune"])
             vtune = runs[-1]["vtune"] + (F_TARGET - runs[-1]["f"]) / kvco
             if not 0.4 <= vtune <= 1.3:
                 break
             runs.append(open_loop(context, band, vtune))
             if abs(runs[-1]["f"] - F_TARGET) < 1e6:
-                return band, vtune, runs
+                return band, vtune, runs, max(worst, runs[-1]["stress"], key=lambda item: item[0])
         if 0.4 <= vtune <= 1.3:
             raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
         steps = ((runs[0]["f"] + runs[1]["f"]) / 2 - F_TARGET) / BAND_STEP
         band += int(np.sign(steps) * max(1, abs(round(steps))))
+        pair = SEARCH_VTUNES
         if not 0 <= band <= 15:
             break
     raise sim.SimulationError(f"no band reaches {F_TARGET / 1e9:.4f} GHz with VTUNE inside 0.4-1.3 V")
@@ -259,6 +279,7 @@ XMVCO ibvco ibvco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=
 * BEHAVIOURAL VCO, FITTED AT THIS CORNER
 bfrequency 0 phase i = 1e-9*({horner} - {f0:.9e})
 cphase phase 0 1e-9
+rphase phase 0 1e9 $ DC path that source stepping does not scale; leaks 1e-6 of the phase over 1 us
 btankp tankp 0 v = {common:.5f} + {amplitude / 2:.5f}*{tank}
 btankn tankn 0 v = {common:.5f} - {amplitude / 2:.5f}*{tank}
 rtankp tankp vcop {TANK_SOURCE}
@@ -314,34 +335,33 @@ def report(label, errors):
 
 # MODEL
 
-def block_fits(context, band, vtune):
-    """The filter from its AC run, and K_ss, the static offset, t_ap and the pump window from the sspd
-    bench's walk at BAND and VTUNE."""
-    from benches import model as model_bench, sspd
-    values, _ = model_bench.fit_filter(context, vtune)
-    return vtune, values, sspd.fit(context, band, vtune)
+def lock_params(context, band, vtune, runs, t_ap):
+    """The corner's fitted model (model/corners, written by `make model-fit` from a model bench run) with
+    the lock band's tuning law from this run's open-loop runs and the filter from this run's AC run.
 
-
-def lock_params(context, band, fits, runs):
-    """The model at this corner's lock point, from this run's own block runs, and their worst stress.
-
-    The lock band's tuning law comes from the open-loop runs, the rest from BLOCK_FITS. The
-    FLL takes no part in the model's settling (fll=False): from a 50 ps error the phase stays far inside
-    the wide zone, which the transistor runs show with the PFD silent, so the pump's current and the
-    zones are not fitted here and the model holds placeholders for them.
+    K_ss is the corner model's at VTUNE in BAND; the static offset, t_ap and the pump window and centre
+    are the corner model's. The FLL takes no part in the model's settling (fll=False): from a 50 ps error
+    the phase stays far inside the wide zone, which the transistor runs show with the PFD silent.
     """
-    vtune, values, result = fits
+    from benches import model as model_bench
+    path = context.root / "model" / "corners" / f"{context.corner}.json"
+    if not path.exists():
+        raise measure.MeasureError(f"no fitted model at {context.corner}: run `make model-fit`")
+    corner = LoopParams.from_json(path)
+    if abs(corner.t_ap_s - t_ap) > T_AP_DRIFT:
+        raise measure.MeasureError(f"the corner model's t_ap {corner.t_ap_s * 1e12:.3f} ps is not this run's "
+                                   f"{t_ap * 1e12:.3f} ps: model/corners/{context.corner}.json is stale, "
+                                   "run the model bench and `make model-fit`")
+    values, _ = model_bench.fit_filter(context, vtune)
     points = sorted((run["vtune"], run["f"]) for run in runs)
-    params = LoopParams(f_ref=1 / REF_PERIOD, n=N, bands={band: points},
-                        kss_a_per_rad={vtune: result["kss_a_per_rad"]}, static_offset_s=result["static_offset_s"],
-                        t_ap_s=result["t_ap_s"], window_s=result["window_s"], t_pump_s=result["t_pump_s"],
-                        icp_up_a=UNUSED_ICP, icp_dn_a=UNUSED_ICP, dz_narrow_s=UNUSED_ZONE, dz_wide_s=UNUSED_ZONE,
-                        vdd=context.vdd, corner=context.corner, kss_band=band,
-                        generated_by=f"loop bench at {context.corner}, lock point only", **values)
-    figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
-    figure("static_offset_ps", result["static_offset_s"] * 1e12)
-    figure("window_ps", result["window_s"] * 1e12)
-    return params, result["stress"]
+    kss = corner.kss(vtune, band)
+    params = replace(corner, bands={band: points}, kss_a_per_rad={vtune: kss}, kss_band=band, vdd=context.vdd,
+                     generated_by=f"{corner.generated_by}; lock band and filter from the loop bench at "
+                                  f"{context.corner}", **values)
+    figure("kss_ua_per_rad", kss * 1e6)
+    figure("static_offset_ps", params.static_offset_s * 1e12)
+    figure("window_ps", params.window_s * 1e12)
+    return params
 
 
 def model_transient(params, band, vtune):
@@ -426,17 +446,15 @@ def sampler_aperture(context):
     return t_ap, run.worst
 
 
-FAILED_FIT = (measure.MeasureError, sim.SimulationError, ValueError)
-
-
 def main():
-    """Two runs at a time: the lock search beside the aperture, then the check run beside the lock fit
-    and the settling run, whose length the lock fit's model sets."""
+    """Three runs at a time: the aperture beside the open-loop pair, then the check run beside the
+    settling run, whose length the corner's model sets as soon as the lock point is known."""
     context = sim.Context()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         aperture_job = pool.submit(sampler_aperture, context)
-        band, vtune, runs = lock_start(context)
+        band, vtune, runs, worst = lock_start(context, pool)
         t_ap, aperture_stress = aperture_job.result()
+        worst = max(worst, aperture_stress, key=lambda item: item[0])
         law = lean_law(runs)
         at_lock = runs[-1]
         figure("t_ap_ps", t_ap * 1e12)
@@ -448,28 +466,17 @@ def main():
         figure("f_open_ghz", at_lock["f"] / 1e9)
 
         kvco = np.polyval(np.polyder(law), vtune)
-        check_job = pool.submit(check, context, band, vtune, at_lock, kvco, t_ap, aperture_stress)
-        params, worst = None, (0.0, "", "", 0.0)
-        try:
-            params, worst = lock_params(context, band, block_fits(context, band, vtune), runs)
-        except FAILED_FIT as error:
-            note(f"loop bench: no model at this corner ({error}); the run length is fixed and neither tail_ps "
-                 "nor model_error_pct is printed")
-            cycles = int(round((SETTLE_RUN - REF_START) / REF_PERIOD))
-        else:
-            if params.t_ap_s != t_ap:
-                raise measure.MeasureError(f"the lock fit's t_ap {params.t_ap_s * 1e12:.1f} ps is not the "
-                                           f"{t_ap * 1e12:.1f} ps of the check run")
-            cycles, tail = model_transient(params, band, vtune)
-            figure("tail_ps", tail * 1e12)
+        check_job = pool.submit(check, context, band, vtune, at_lock, kvco, t_ap, worst)
+        params = lock_params(context, band, vtune, runs, t_ap)
+        cycles, tail = model_transient(params, band, vtune)
+        figure("tail_ps", tail * 1e12)
         figure("settling_cycles", cycles)
 
-        errors, worst = settling(context, law, at_lock, vtune, t_ap, cycles, worst)
-        if params is not None:
-            model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
-                                fll=False)
-            report("model", model)
-            figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
+        errors, worst = pool.submit(settling, context, law, at_lock, vtune, t_ap, cycles, worst).result()
+        model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
+                            fll=False)
+        report("model", model)
+        figure("model_error_pct", max(abs(errors - model)) / abs(errors[0]) * 100)
         worst = max(worst, check_job.result(), key=lambda item: item[0])
     figure("stress_v", worst[0])
     note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}")

@@ -2,7 +2,9 @@
 
 import importlib
 import json
+import resource
 import sys
+import threading
 import time
 from math import pi
 
@@ -27,13 +29,98 @@ WALK_SKIP = 1                 # reference cycles left out at the start
 WALK_CYCLES = 12              # counted cycles, -30 to +25 ps
 KSS_SPAN = 20e-12             # K_ss: the slope at the zero of a fit within this distance
 WALK_FASTEST = 15e-12         # a faster walk (the warm tank drifting) leaves too few points near the zero
+PLATEAU_FLAT = 0.05            # a side of the walk is on the pump's plateau when its two outermost
+                              # charges differ by less than this share
 
 # Starting values for the filter fit: the cell's drawn values
 FILTER_START = {"r": 5.9e3, "c1": 75e-12, "c2": 2.5e-12, "r3": 6.6e3, "c3": 0.5e-12}
+RUNS_AT_ONCE = 2              # ngspice runs side by side, one thread each
+TUNING_PARTS = 2              # each tuning sweep split into this many ngspice sessions, run side by side
 
 
 class Missing(RuntimeError):
     """A part that another bench or module owns is not there yet."""
+
+
+figure = sim.shared_figure
+note = sim.note
+
+
+class Jobs:
+    """Parts of a bench run RUNS_AT_ONCE at a time, each once the parts named in its AFTER are done.
+
+    A part runs at most one ngspice at a time, so no more than RUNS_AT_ONCE run at once. Ready parts
+    start in the order they were added. A part whose AFTER failed fails with the same error.
+    """
+
+    def __init__(self, workers=RUNS_AT_ONCE):
+        self.began = time.monotonic()
+        self.waiting, self.results, self.errors, self.minutes = [], {}, {}, {}
+        self.changed = threading.Condition()
+        self.closed = False
+        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
+        for thread in self.threads:
+            thread.start()
+
+    def add(self, name, function, after=()):
+        with self.changed:
+            if name in self.results or name in self.errors or any(item[0] == name for item in self.waiting):
+                raise ValueError(f"part {name} added twice")
+            self.waiting.append((name, function, tuple(after)))
+            self.changed.notify_all()
+        return name
+
+    def next(self):
+        """Index of the first waiting part whose AFTER parts have all ended, or None."""
+        for index, (_, _, after) in enumerate(self.waiting):
+            if all(other in self.results or other in self.errors for other in after):
+                return index
+        return None
+
+    def work(self):
+        while True:
+            with self.changed:
+                while not self.closed and self.next() is None:
+                    self.changed.wait()
+                if self.closed:
+                    return
+                name, function, after = self.waiting.pop(self.next())
+                failed = [self.errors[other] for other in after if other in self.errors]
+            began = time.monotonic()
+            result, error = None, failed[0] if failed else None
+            if error is None:
+                try:
+                    result = function()
+                except BaseException as raised:     # handed to whoever waits for this part
+                    error = raised
+            with self.changed:
+                self.minutes[name] = (time.monotonic() - began) / 60
+                if error is None:
+                    self.results[name] = result
+                else:
+                    self.errors[name] = error
+                self.changed.notify_all()
+            if error is None:
+                note(f"{name} done in {self.minutes[name]:.1f} min ({time.monotonic() - self.began:.0f} s)")
+
+    def get(self, name):
+        """The result of part NAME, once it is done; its error if it failed."""
+        with self.changed:
+            while name not in self.results and name not in self.errors:
+                if self.closed:
+                    raise RuntimeError(f"part {name} never ran")
+                self.changed.wait()
+            if name in self.errors:
+                raise self.errors[name]
+            return self.results[name]
+
+    def close(self):
+        """No part starts after this; the running ones end."""
+        with self.changed:
+            self.closed = True
+            self.changed.notify_all()
+        for thread in self.threads:
+            thread.join()
 
 
 # FILTER
@@ -110,19 +197,19 @@ def sweep(params, missing):
                 continue
             ends.append(vtune)
             if not params.vtune_min <= vtune <= params.vtune_max:
-                print(f"band {band} locks at {vtune:.3f} V, outside the pumps' {params.vtune_min}-"
-                      f"{params.vtune_max} V", file=sys.stderr)
+                note(f"band {band} locks at {vtune:.3f} V, outside the pumps' {params.vtune_min}-"
+                     f"{params.vtune_max} V")
             for f_ref in F_REFS:
                 bw = loop.bandwidth_mhz(params, band, vtune, f_ref)
                 pm = loop.phase_margin_deg(params, band, vtune, f_ref)
-                sim.figure("bw_mhz", bw)
-                sim.figure("pm_deg", pm)
-                print(f"band {band:2d} vtune {vtune:.3f} V fref {f_ref / 1e6:.1f} MHz: Kvco "
-                      f"{params.kvco(band, vtune) / 1e6:.1f} MHz/V, K_ss {params.kss(vtune, band) * 1e6:.2f} uA/rad, "
-                      f"bw {bw:.2f} MHz, pm {pm:.1f} deg", file=sys.stderr)
+                figure("bw_mhz", bw)
+                figure("pm_deg", pm)
+                note(f"band {band:2d} vtune {vtune:.3f} V fref {f_ref / 1e6:.1f} MHz: Kvco "
+                     f"{params.kvco(band, vtune) / 1e6:.1f} MHz/V, K_ss {params.kss(vtune, band) * 1e6:.2f} uA/rad, "
+                     f"bw {bw:.2f} MHz, pm {pm:.1f} deg")
     if ends:
-        sim.figure("vtune_end_low_v", min(ends))
-        sim.figure("vtune_end_high_v", max(ends))
+        figure("vtune_end_low_v", min(ends))
+        figure("vtune_end_high_v", max(ends))
 
 
 def keep(context, name, result):
@@ -140,7 +227,24 @@ def keep(context, name, result):
 
 # OSCILLATOR BANDS
 
-def oscillator(context, preset_v, stress):
+def tuning(jobs, context, held, points, name, stress):
+    """vco.tuning over POINTS, split into TUNING_PARTS sessions that run side by side: each point starts
+    from its own operating point, so the split changes no point."""
+    from benches import vco
+    parts = [points[index::TUNING_PARTS] for index in range(TUNING_PARTS)]
+    names = [jobs.add(f"{name}_{index + 1}", lambda part=part, index=index:
+                      vco.tuning(context, held, part, f"{name}_{index + 1}"))
+             for index, part in enumerate(parts) if part]
+    f_hz, amplitude_v = {}, {}
+    for part in names:
+        found, amplitudes, _, core = jobs.get(part)
+        f_hz.update(found)
+        amplitude_v.update(amplitudes)
+        stress.append(core)
+    return f_hz, amplitude_v
+
+
+def oscillator(jobs, context, preset_v, stress):
     """Tuning curves and tank amplitude where the loop can use them, and the vco bench's held state.
 
     Every band at the preset VTUNE, where the search counts; then only the bands that the search can
@@ -148,11 +252,10 @@ def oscillator(context, preset_v, stress):
     can pick, scaled to its own frequency at the preset: the model reads it at the preset alone.
     """
     from benches import vco
-    figures, held, band_stress = vco.band_change(context)
+    figures, held, band_stress = jobs.get("band_change")
     stress.append(band_stress)
-    f_preset, amplitude_preset, _, core = vco.tuning(context, held, [(band, preset_v) for band in vco.BANDS],
-                                                     "tuning_preset")
-    stress.append(core)
+    f_preset, amplitude_preset = tuning(jobs, context, held, [(band, preset_v) for band in vco.BANDS],
+                                        "tuning_preset", stress)
     sketch = {band: [(preset_v, f_preset[band, preset_v]),
                      (preset_v + 0.5, f_preset[band, preset_v] + 0.5 * SKETCH_KVCO)] for band in vco.BANDS}
     in_use = sorted(band for band, _, _ in loop.bands_in_use(sketch_params(context, sketch, preset_v / context.vdd),
@@ -160,8 +263,7 @@ def oscillator(context, preset_v, stress):
     if not in_use:
         raise measure.MeasureError("the search picks no band for the output range at the preset VTUNE")
     points = [(band, vtune) for band in in_use for vtune in VTUNES if abs(vtune - preset_v) > VTUNE_APART]
-    f_hz, amplitude_v, _, core = vco.tuning(context, held, points, "tuning_in_use")
-    stress.append(core)
+    f_hz, amplitude_v = tuning(jobs, context, held, points, "tuning_in_use", stress)
     f_hz.update(f_preset)
     amplitude_v.update(amplitude_preset)
     bands, amplitudes = {}, {}
@@ -174,8 +276,8 @@ def oscillator(context, preset_v, stress):
         nearest = min(in_use, key=lambda other: abs(other - band))
         scale = f_preset[band, preset_v] / f_preset[nearest, preset_v]
         bands[band] = [(vtune, f * scale) for vtune, f in sorted(bands[nearest])]
-    print(f"vco: bands in use {in_use}, {len(points) + len(vco.BANDS)} tuning points; amplitude held at "
-          f"{figures['amplitude_after_v']:.3f} V after the band change", file=sys.stderr)
+    note(f"vco: bands in use {in_use}, {len(points) + len(vco.BANDS)} tuning points; amplitude held at "
+         f"{figures['amplitude_after_v']:.3f} V after the band change")
     return bands, amplitudes, held, in_use
 
 
@@ -263,24 +365,23 @@ def zero_estimate(errors, charges):
     return -offset / slope
 
 
-def pump_walk(context, band, vtune, held, t_ap):
+def pump_walk(run, band, vtune, held, t_ap, tank):
     """K_ss, static offset, pump window and its centre from the sampling instant at BAND and VTUNE.
 
     The tank starts where it runs and the reference runs N VCO periods less WALK_STEP, as the locked
     loop does, so the phase error walks about WALK_STEP a cycle over the pump's linear range. The warm
     tank's last drift makes the steps uneven; a walk that ends on one side of the zero runs again,
-    placed so that the zero it points at falls in its middle.
+    placed so that the zero it points at falls in its middle. TANK is open_tank's at BAND and VTUNE.
     """
     from benches import sspd
-    run = sspd.Run(context)
-    tank = open_tank(run, band, vtune, held)
+    context = run.context
     f_vco = tank[0]
     waves, counted, errors, charges = walk_run(run, band, vtune, held, t_ap, tank, WALK_START,
                                                f"walk_b{band}_{vtune:.3f}")
     if not charges.min() < 0 < charges.max():
         start = WALK_START + zero_estimate(errors, charges) - errors[len(errors) // 2]
-        print(f"walk b{band} {vtune:.3f} V: no zero between {errors[0] * 1e12:.1f} and {errors[-1] * 1e12:.1f} ps; "
-              f"again from {start * 1e12:.1f} ps", file=sys.stderr)
+        note(f"walk b{band} {vtune:.3f} V: no zero between {errors[0] * 1e12:.1f} and {errors[-1] * 1e12:.1f} ps; "
+             f"again from {start * 1e12:.1f} ps")
         waves, counted, errors, charges = walk_run(run, band, vtune, held, t_ap, tank, start,
                                                    f"walk_b{band}_{vtune:.3f}_again")
     t = waves["time"]
@@ -289,6 +390,7 @@ def pump_walk(context, band, vtune, held, t_ap):
         raise measure.MeasureError(f"walk at band {band}, {vtune:.3f} V: the error moves "
                                    f"{steps.min() * 1e12:.1f} to {steps.max() * 1e12:.1f} ps a cycle, not "
                                    f"0-{WALK_FASTEST * 1e12:.0f} ps: the tank is not running at N x fref")
+    plateaus = plateau(charges)
     errors, charges = sspd.stable_segment(errors, charges)
     static = measure.static_error(errors, charges)
     cycle = float(np.median(np.diff(counted)))
@@ -306,31 +408,101 @@ def pump_walk(context, band, vtune, held, t_ap):
     return {"kss_a_per_rad": float(kss), "static_offset_s": float(static), "t_ap_s": t_ap,
             "window_s": float(np.mean([fall - rise for rise, fall in windows])),
             "t_pump_s": float(np.mean([(rise + fall) / 2 - at for (rise, fall), at in zip(windows, sampling)])),
-            "f_vco_hz": f_vco, "amplitude_v": float(np.ptp(diff[inside]) / 2), "stress": run.worst}
+            "f_vco_hz": f_vco, "amplitude_v": float(np.ptp(diff[inside]) / 2), "stress": run.worst,
+            "up_plateau_c": plateaus[0], "dn_plateau_c": plateaus[1]}
 
 
-def fit(context):
-    """Loop parameters at this corner from the blocks' own runs, and the worst gate stress of those runs.
+def plateau(charges):
+    """The pump's largest charge a cycle on each side of the walk, positive and negative (a magnitude),
+    where the walk reaches it: its outermost cycle on that side no more than PLATEAU_FLAT above the one
+    before. None for a side that the walk leaves while its charge still rises."""
+    sides = []
+    for outer in (charges[::-1], -charges):
+        outer = outer[outer > 0]
+        reached = len(outer) >= 2 and outer[0] <= outer[1] * (1 + PLATEAU_FLAT)
+        sides.append(float(max(outer[:2])) if reached else None)
+    return tuple(sides)
+
+
+def aperture(context):
+    """t_ap at this corner: at tt, ss and ff the sspd bench's table, which its nominal run checks against
+    its own measurement in every sign-off run; at any other corner measured here."""
+    from benches import sspd
+    if context.corner in sspd.SAMPLE_T_AP:
+        return sspd.SAMPLE_T_AP[context.corner]
+    t_ap, _, _ = sspd.shared_aperture(context, sspd.Run(context), False)
+    return t_ap
+
+
+def filter_fit(context):
+    values, misfit = fit_filter(context, 0.85)
+    figure("r_kohm", values["r"] / 1e3)
+    figure("c1_pf", values["c1"] * 1e12)
+    figure("c2_pf", values["c2"] * 1e12)
+    figure("r3_kohm", values["r3"] / 1e3)
+    figure("c3_pf", values["c3"] * 1e12)
+    note(f"filter fit within {misfit * 100:.2f} % of the AC run")
+    ratio = preset_ratio(context)
+    figure("preset_v", ratio * context.vdd)
+    return values, ratio
+
+
+def pfd_fit(context):
+    pfd = block("pfd", "fit")(context)
+    keep(context, "pfd", pfd)
+    for name in ("dz_narrow_s", "dz_wide_s"):
+        figure(name.replace("_s", "_ps"), pfd[name] * 1e12)
+    figure("icp_up_ua", pfd["icp_up_a"] * 1e6)
+    figure("icp_dn_ua", pfd["icp_dn_a"] * 1e6)
+    return pfd
+
+
+def walk_job(context, band, vtune, held, t_ap, opened):
+    """pump_walk after open_tank at BAND and VTUNE, its figure printed as soon as it is measured."""
+    run, tank = opened
+    result = pump_walk(run, band, vtune, held, t_ap, tank)
+    keep(context, f"sspd_{vtune:.3f}", result)
+    figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
+    note(f"sspd at band {band}, {vtune:.3f} V ({result['f_vco_hz'] / 1e9:.5f} GHz, amplitude "
+         f"{result['amplitude_v']:.3f} V): K_ss {result['kss_a_per_rad'] * 1e6:.3f} uA/rad, static "
+         f"{result['static_offset_s'] * 1e12:.2f} ps, t_ap {t_ap * 1e12:.1f} ps, window "
+         f"{result['window_s'] * 1e12:.0f} ps, pump centre {result['t_pump_s'] * 1e12:.0f} ps")
+    return result
+
+
+def settle(context):
+    """The power-up settle run that sspd.Run makes before its first tank deck (the sspd bench's first
+    search point): the amplitude loop's state that every walk deck holds until sspd.HOLD_UNTIL. Run
+    once, before any walk starts, so no two threads settle or write sspd.STATES; its gate stress."""
+    from benches import sspd
+    run = sspd.Run(context)
+    run.settle(sspd.FIRST_BAND.get(context.corner, 7), sspd.PRESET_VTUNE)
+    return run.worst
+
+
+def opened_tank(context, band, vtune, held):
+    from benches import sspd
+    run = sspd.Run(context)
+    return run, open_tank(run, band, vtune, held)
+
+
+def fit(context, jobs):
+    """Loop parameters at this corner from the blocks' own runs, the worst gate stress of those runs, the
+    held state, and the noise sources' runs added to JOBS at the lock point.
 
     Each fitted value is printed as it is measured.
     """
-    began = time.monotonic()
+    from benches import noise, vco
     stress = []
-
-    # filter, at the middle of the range
-    values, misfit = fit_filter(context, 0.85)
-    sim.figure("r_kohm", values["r"] / 1e3)
-    sim.figure("c1_pf", values["c1"] * 1e12)
-    sim.figure("c2_pf", values["c2"] * 1e12)
-    sim.figure("r3_kohm", values["r3"] / 1e3)
-    sim.figure("c3_pf", values["c3"] * 1e12)
-    print(f"filter fit within {misfit * 100:.2f} % of the AC run ({time.monotonic() - began:.0f} s)", file=sys.stderr)
-    ratio = preset_ratio(context)
-    sim.figure("preset_v", ratio * context.vdd)
+    jobs.add("filter", lambda: filter_fit(context))
+    jobs.add("band_change", lambda: vco.band_change(context))
+    jobs.add("settle", lambda: settle(context))
+    jobs.add("aperture", lambda: aperture(context))
+    refbuf = jobs.add("noise_refbuf", lambda: noise.refbuf_slope(context))
 
     # oscillator bands, where the search and the loop use them
-    bands, amplitudes, held, in_use = oscillator(context, ratio * context.vdd, stress)
-    print(f"vco fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+    values, ratio = jobs.get("filter")
+    bands, amplitudes, held, in_use = oscillator(jobs, context, ratio * context.vdd, stress)
 
     # sub-sampling pump at the lock band, at both VTUNE ends the search can leave there
     sketch = sketch_params(context, bands, ratio, **values)
@@ -339,35 +511,40 @@ def fit(context):
     if lock_band not in ends or None in ends[lock_band]:
         raise measure.MeasureError(f"band {lock_band}, where the model locks at {F_LOCK_REF * 32 / 1e9:.2f} GHz, "
                                    f"has no VTUNE end in use ({ends})")
-    from benches import sspd
-    t_ap, _, _ = sspd.shared_aperture(context, sspd.Run(context), False)
-    walks = {}
-    for vtune in ends[lock_band]:
-        walks[vtune] = pump_walk(context, lock_band, vtune, held, t_ap)
-        keep(context, f"sspd_{vtune:.3f}", walks[vtune])
-        result = walks[vtune]
-        stress.append(result["stress"])
-        sim.figure("kss_ua_per_rad", result["kss_a_per_rad"] * 1e6)
-        print(f"sspd at band {lock_band}, {vtune:.3f} V ({result['f_vco_hz'] / 1e9:.5f} GHz, amplitude "
-              f"{result['amplitude_v']:.3f} V): K_ss {result['kss_a_per_rad'] * 1e6:.3f} uA/rad, static "
-              f"{result['static_offset_s'] * 1e12:.2f} ps, t_ap {t_ap * 1e12:.1f} ps, window "
-              f"{result['window_s'] * 1e12:.0f} ps, pump centre {result['t_pump_s'] * 1e12:.0f} ps "
-              f"({time.monotonic() - began:.0f} s)", file=sys.stderr)
     low, high = ends[lock_band]
+    # the first open tank finds the band's DC start (sspd.GUESSES); the second starts from it
+    jobs.add("open_low", lambda: opened_tank(context, lock_band, low, held), after=("settle",))
+    jobs.add("walk_low", lambda: walk_job(context, lock_band, low, held, jobs.get("aperture"), jobs.get("open_low")),
+             after=("open_low", "aperture"))
+    jobs.add("open_high", lambda: opened_tank(context, lock_band, high, held), after=("open_low",))
+    jobs.add("walk_high", lambda: walk_job(context, lock_band, high, held, jobs.get("aperture"),
+                                           jobs.get("open_high")), after=("open_high", "aperture"))
+    # the pfd fit needs nothing from the oscillator, but beside the tuning sweeps it held one of the two
+    # runs while their halves waited in turn (ss, 1ec7e7c); here it runs beside the first walk
+    jobs.add("pfd", lambda: pfd_fit(context))
+    # the noise sources at the lock point beside the walks: the first of them needs no walk
+    collect_noise = noise.source_jobs(jobs, context, lock_band, lock_vtune, held, refbuf)
+
+    t_ap = jobs.get("aperture")
+    walks = {low: jobs.get("walk_low"), high: jobs.get("walk_high")}
+    stress += [jobs.get("settle"), walks[low]["stress"], walks[high]["stress"]]
     share = (lock_vtune - low) / (high - low)
 
     def at_lock(key):
         return walks[low][key] + share * (walks[high][key] - walks[low][key])
 
     # frequency loop
-    pfd = block("pfd", "fit")(context)
-    keep(context, "pfd", pfd)
+    pfd = jobs.get("pfd")
     stress.append(pfd["stress"])
-    for name in ("dz_narrow_s", "dz_wide_s"):
-        sim.figure(name.replace("_s", "_ps"), pfd[name] * 1e12)
-    sim.figure("icp_up_ua", pfd["icp_up_a"] * 1e6)
-    sim.figure("icp_dn_ua", pfd["icp_dn_a"] * 1e6)
-    print(f"pfd fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+
+    limits = {}
+    for side in ("up", "dn"):
+        reached = [result[f"{side}_plateau_c"] for result in walks.values() if result[f"{side}_plateau_c"]]
+        if reached:
+            figure(f"pump_{side}_plateau_fc", float(np.mean(reached)) * 1e15)
+            limits[f"sscp_{side}_limit_a"] = float(np.mean(reached)) / at_lock("window_s")
+        else:
+            note(f"pump plateau {side}: neither walk reaches it; the model keeps the sine law on that side")
 
     params = LoopParams(f_ref=F_LOCK_REF, n=32, bands=bands,
                         kss_a_per_rad={vtune: result["kss_a_per_rad"] for vtune, result in walks.items()},
@@ -377,32 +554,43 @@ def fit(context):
                         preset_ratio=ratio, corner=context.corner, kss_band=lock_band, amplitude_v=amplitudes,
                         pfd_widths=pfd.get("widths", {}),
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
-                        extra={"lock_point": [lock_band, lock_vtune], "bands_in_use": in_use}, **values)
+                        extra={"lock_point": [lock_band, lock_vtune], "bands_in_use": in_use}, **limits, **values)
     params.to_json(context.folder / "fit.json")
-    sim.figure("static_offset_ps", params.static_offset_s * 1e12)
-    sim.figure("t_ap_ps", params.t_ap_s * 1e12)
-    sim.figure("window_ps", params.window_s * 1e12)
-    sim.figure("lock_band", lock_band)
-    sim.figure("lock_vtune", lock_vtune)
-    sim.figure("kvco_lock_mhz_per_v", params.kvco(lock_band, lock_vtune) / 1e6)
-    print(f"fit done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
-    return params, max(stress, key=lambda item: item[0]), held
+    figure("static_offset_ps", params.static_offset_s * 1e12)
+    figure("t_ap_ps", params.t_ap_s * 1e12)
+    figure("window_ps", params.window_s * 1e12)
+    figure("lock_band", lock_band)
+    figure("lock_vtune", lock_vtune)
+    figure("kvco_lock_mhz_per_v", params.kvco(lock_band, lock_vtune) / 1e6)
+    note(f"fit done ({time.monotonic() - jobs.began:.0f} s)")
+    return params, max(stress, key=lambda item: item[0]), collect_noise
 
 
 def main():
     context = sim.Context()
-    began = time.monotonic()
+    jobs = Jobs()
+    try:
+        run(context, jobs)
+    finally:
+        jobs.close()
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+        note(f"model bench: {time.monotonic() - jobs.began:.0f} s, ngspice and the logic "
+             f"{(spent.ru_utime + spent.ru_stime) / 60:.1f} CPU-minutes; parts (minutes): " +
+             ", ".join(f"{name} {minutes:.1f}" for name, minutes in jobs.minutes.items()))
+
+
+def run(context, jobs):
     missing = []
-    params, worst, held = fit(context)
+    params, worst, collect_noise = fit(context, jobs)
     band, vtune = params.extra["lock_point"]
-    print(f"lock point: band {band} at {vtune:.3f} V", file=sys.stderr)
+    note(f"lock point: band {band} at {vtune:.3f} V")
 
     # loop dynamics over every band in use
     sweep(params, missing)
-    sim.figure("stress_v", worst[0])
-    print(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}", file=sys.stderr)
+    figure("stress_v", worst[0])
+    note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}")
 
-    # cold start with the logic, before the noise, whose runs take longest
+    # cold start with the logic, while the noise sources' runs go on
     try:
         cold_start = block("logic", "cold_start")
     except Missing as error:
@@ -416,19 +604,17 @@ def main():
                            "; ".join(", ".join(outcome.get("misses", [])) for outcome in outcomes
                                      if not outcome["passed"]))
         else:
-            sim.figure("lock_time_us", worst_lock * 1e6)
-    print(f"cold start done ({time.monotonic() - began:.0f} s)", file=sys.stderr)
+            figure("lock_time_us", worst_lock * 1e6)
+    note(f"cold start done ({time.monotonic() - jobs.began:.0f} s)")
 
     # jitter estimate at the lock point
     from model import noise
-    found = noise.sources(context, params, band, vtune, held)
+    found = collect_noise()
     (context.folder / "noise_sources.json").write_text(json.dumps(found, indent=1) + "\n")
     rms, by_source = noise.jitter(params, band, vtune, found)
-    sim.figure("jitter_ps", rms * 1e12)
+    figure("jitter_ps", rms * 1e12)
     for source, value in sorted(by_source.items(), key=lambda item: -item[1]):
-        print(f"jitter from {source}: {value * 1e15:.1f} fs", file=sys.stderr)
-
-    print(f"model bench: {time.monotonic() - began:.0f} s", file=sys.stderr)
+        note(f"jitter from {source}: {value * 1e15:.1f} fs")
     if missing:
         raise Missing("; ".join(missing))
 

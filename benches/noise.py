@@ -284,7 +284,7 @@ def at(frequency, values, f):
 
 # NGSPICE .NOISE
 
-def run_noise(context, name, body, analyses, nodes=(), minutes=10):
+def run_noise(context, name, body, analyses, nodes=(), minutes=30):
     """Run one .noise for each (output node, input source) in one session, on the default solver.
 
     Returns (frequency, output noise in unit^2/Hz, gain from the input source) for each, then the
@@ -501,7 +501,7 @@ hpumpb pumpb_o 0 voutb 1
     return body
 
 
-def run_op(context, name, body, nodes, minutes=5):
+def run_op(context, name, body, nodes, minutes=15):
     """Node voltages at the DC operating point."""
     folder = context.folder
     deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
@@ -573,56 +573,87 @@ Clog_ck cklog 0 5f $ logic clock input, estimate
     return float(np.mean(slopes)), waves["_seconds"]
 
 
-def sources(context, band, vtune, held):
-    """Every noise source of the loop at this corner, band and VTUNE, as PSDs at its injection point.
-
-    An estimate: ngspice has no periodic noise analysis, so the VCO's noise comes from its impulse
-    sensitivity (charge kicks in one transient) and .noise of its devices at bias points over the cycle.
-    """
-    seconds = {}
+def kicked(context, band, vtune, held):
+    """The warm-started tank, unkicked over the settled window, then the ISF kicks: the running bias of
+    every node of the VCO, and the impulse sensitivity."""
     start = warm_start(held, band)
     tank, tail, feeding = vco_devices(context)
     sampler_in, hold = sampler_nodes(context)
     nodes = gate_network(context, feeding[0].g, tail)
     probes = sorted({f"v({node})" for device in tank + feeding for node in device[1:] if node != "0"}
                     | {"v(vcop)", "v(vcon)", f"v(xsspd.{sampler_in})"})
-
-    # the warm-started tank, unkicked over the settled window, then the ISF kicks: the running bias of
-    # every node of the VCO, and the impulse sensitivity
     waves, f_vco, phases, samples = kicked_tank(context, band, vtune, tail,
                                                 sorted(set(probes) | {f"v({n})" for n in nodes}), start)
-    seconds["isf"] = waves["_seconds"]
     settled = (waves["time"] > SETTLED) & (waves["time"] < KICK_START)
     running = {node: float(np.mean(measure.node_voltage(waves, node)[settled])) for node in nodes}
-    sampler_mean = float(np.mean(measure.node_voltage(waves, f"xsspd.{sampler_in}")[settled]))
-    gate = (feeding[0].g, running[feeding[0].g])
+    return {"start": start, "tank": tank, "tail": tail, "feeding": feeding, "hold": hold, "waves": waves,
+            "f_vco": f_vco, "phases": phases, "samples": samples, "running": running,
+            "sampler_mean": float(np.mean(measure.node_voltage(waves, f"xsspd.{sampler_in}")[settled])),
+            "gate": (feeding[0].g, running[feeding[0].g])}
 
-    # .noise with the loop at rest, the tail gate and any node that the swing moves held where they run
+
+def at_rest(context, band, vtune, kick):
+    """.noise with the loop at rest, the tail gate and any node that the swing moves held where they run."""
     started = time.monotonic()
-    clamps = running_clamps(context, band, vtune, hold, sampler_mean, gate, running)
-    body = rest_body(context, band, vtune, hold, sampler_mean, gate, clamps)
-    gate_noise, a1, hold_z, pump_fed, pump_clean = run_noise(
-        context, "noise_rest", body, [("gate_o", "iin"), ("xref.a1", "vrefsrc"), (f"xsspd.{hold}", "ihold"),
-                                      ("pumpa_o", "vhn"), ("pumpb_o", "vhn")])
-    seconds["rest"] = time.monotonic() - started
+    clamps = running_clamps(context, band, vtune, kick["hold"], kick["sampler_mean"], kick["gate"], kick["running"])
+    body = rest_body(context, band, vtune, kick["hold"], kick["sampler_mean"], kick["gate"], clamps)
+    spectra = run_noise(context, "noise_rest", body, [("gate_o", "iin"), ("xref.a1", "vrefsrc"),
+                                                      (f"xsspd.{kick['hold']}", "ihold"), ("pumpa_o", "vhn"),
+                                                      ("pumpb_o", "vhn")])
+    return clamps, spectra, time.monotonic() - started
+
+
+def source_jobs(jobs, context, band, vtune, held, refbuf=None):
+    """Adds the runs of the noise sources at BAND and VTUNE to JOBS (benches.model.Jobs), side by side
+    where they do not depend on each other, and returns the function that waits for them and gives the
+    sources. REFBUF names a part already added that runs refbuf_slope."""
+    def tagged(name):
+        return f"noise_{name}_b{band}_{vtune:.3f}"
+
+    isf = jobs.add(tagged("isf"), lambda: kicked(context, band, vtune, held))
+    # the tail gate's current noise (its short-circuit current at the running bias) through the loop,
+    # and the tail devices' drain current noise into the tail node, through the same loop
+    tail = jobs.add(tagged("tail"), lambda: kick_transfer(context, band, vtune, jobs.get(isf)["tail"],
+                                                          jobs.get(isf)["tail"], TAIL_KICK, "noise_tail",
+                                                          jobs.get(isf)["waves"], jobs.get(isf)["f_vco"],
+                                                          jobs.get(isf)["start"]), after=(isf,))
+    gate = jobs.add(tagged("gate"), lambda: kick_transfer(context, band, vtune, jobs.get(isf)["tail"],
+                                                          jobs.get(isf)["gate"][0], GATE_KICK, "noise_gate",
+                                                          jobs.get(isf)["waves"], jobs.get(isf)["f_vco"],
+                                                          jobs.get(isf)["start"]), after=(isf,))
+    rest = jobs.add(tagged("rest"), lambda: at_rest(context, band, vtune, jobs.get(isf)), after=(isf,))
+    devices = jobs.add(tagged("devices"), lambda: timed(tank_device_noise, context, jobs.get(isf)["waves"],
+                                                        jobs.get(isf)["tank"], jobs.get(isf)["feeding"]),
+                       after=(isf,))
+    refbuf = refbuf or jobs.add(tagged("refbuf"), lambda: refbuf_slope(context))
+
+    def collect():
+        return assemble(context, band, vtune, jobs.get(isf), jobs.get(rest), jobs.get(gate), jobs.get(tail),
+                        jobs.get(devices), jobs.get(refbuf))
+    return collect
+
+
+def timed(function, *args):
+    started = time.monotonic()
+    return function(*args), time.monotonic() - started
+
+
+def assemble(context, band, vtune, kick, rest, gate, tail, devices, refbuf):
+    """Every noise source of the loop from the runs of source_jobs, as PSDs at its injection point."""
+    seconds = {"isf": kick["waves"]["_seconds"]}
+    waves, f_vco, phases, samples = kick["waves"], kick["f_vco"], kick["phases"], kick["samples"]
+    clamps, (gate_noise, a1, hold_z, pump_fed, pump_clean), seconds["rest"] = rest
+    gate_transfer, seconds["gate"], gate_phase = gate
+    tail_transfer, seconds["tail"], _ = tail
+    (roles, spectra, coil), seconds["devices"] = devices
+    slope, seconds["refbuf"] = refbuf
 
     isf = isf_fourier(phases, samples)
     residual = float(np.std(samples - isf_eval(isf, phases)) / np.sqrt(np.mean(samples ** 2)))
     t = waves["time"]
     diff = (waves["v(vcop)"] - waves["v(vcon)"])[(t > SETTLED) & (t < KICK_START)]
-
-    # the tail gate's current noise (its short-circuit current at the running bias) through the loop
-    gate_transfer, seconds["gate"], gate_phase = kick_transfer(context, band, vtune, tail, gate[0], GATE_KICK,
-                                                               "noise_gate", waves, f_vco, start)
-    # the tail devices' drain current noise into the tail node, through the same loop
-    tail_transfer, seconds["tail"], _ = kick_transfer(context, band, vtune, tail, tail, TAIL_KICK, "noise_tail", waves,
-                                                      f_vco, start)
     bias_psd = np.abs(gate_transfer) ** 2 * on_grid(gate_noise[0], gate_noise[1]) / GRID ** 2
-
-    started = time.monotonic()
-    roles, spectra, coil = tank_device_noise(context, waves, tank, feeding)
     devices, coil_psd, tail_psd, tail_gm, per_device = vco_noise(isf, f_vco, tail_transfer, roles, spectra, coil)
-    seconds["devices"] = time.monotonic() - started
 
     caps = [1 / (2 * pi * f * at(hold_z[0], hold_z[2], f)) for f in HOLD_AT]
     if abs(caps[1] / caps[0] - 1) > 0.1:
@@ -632,9 +663,8 @@ def sources(context, band, vtune, held):
     gm = at(pump_clean[0], pump_clean[2], 1e6)
     pump_psd = on_grid(*pump_clean[:2])
     bias_pump_psd = np.maximum(on_grid(*pump_fed[:2]) - pump_psd, 0.0)
-
     a1_rms = float(np.sqrt(np.trapezoid(a1[1], a1[0])))
-    slope, seconds["refbuf"] = refbuf_slope(context)
+    gate = kick["gate"]
 
     return {
         "corner": context.corner, "temperature_k": kelvin, "band": band, "vtune": vtune,
@@ -654,10 +684,24 @@ def sources(context, band, vtune, held):
             "tail_transfer_hz_per_a": [abs(tail_transfer[0]), abs(tail_transfer[-1])], "tail_gm_a_per_v": tail_gm, "tail_gate_v": gate[1], "devices": per_device,
             "held_at_rest": clamps, "gate_transfer_hz_per_a": [abs(gate_transfer[0]), abs(gate_transfer[-1])],
             "gate_kick_phase_rad": gate_phase,
-            "c_hold_f": c_hold, "sampler_input_v": sampler_mean, "gm_sscp_a_per_v": gm,
+            "c_hold_f": c_hold, "sampler_input_v": kick["sampler_mean"], "gm_sscp_a_per_v": gm,
             "refbuf_a1_noise_v": a1_rms, "refbuf_a1_slope_v_per_s": slope, "seconds": seconds,
         },
     }
+
+
+def sources(context, band, vtune, held):
+    """Every noise source of the loop at this corner, band and VTUNE, as PSDs at its injection point.
+
+    An estimate: ngspice has no periodic noise analysis, so the VCO's noise comes from its impulse
+    sensitivity (charge kicks in one transient) and .noise of its devices at bias points over the cycle.
+    """
+    from benches.model import Jobs
+    jobs = Jobs()
+    try:
+        return source_jobs(jobs, context, band, vtune, held)()
+    finally:
+        jobs.close()
 
 
 # THE BENCH

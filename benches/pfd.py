@@ -215,6 +215,9 @@ NARROW_ERRORS = np.concatenate((np.arange(50e-12, 150e-12, 10e-12), np.arange(15
 # the wide sweep reaches down to 200 ps in coarse steps, so that a short wide zone still prints its margin
 WIDE_ERRORS = np.concatenate((np.arange(200e-12, 440e-12, 60e-12), np.arange(440e-12, 1310e-12, 20e-12)))
 PASSED = {"narrow": (0.5e-9, 1.0e-9), "wide": (1.5e-9, 1.9e-9)}   # within a quarter period
+# errors of the frequency search and the start-up, longer than a clock's high time, so that each flop is
+# reset with its clock low; stepped, so that DIVCK's period stays above half the reference period
+LONG_ERRORS = (0.0, 1.5e-9, 3.0e-9, 4.6e-9, 3.0e-9, 1.5e-9, 0.0, -1.5e-9, -3.0e-9, -4.6e-9, -3.0e-9, -1.5e-9, 0.0)
 
 
 class BelowSweep(measure.MeasureError):
@@ -241,7 +244,8 @@ def zone_edge(rows, zone, sign):
 
 
 def zones(run, report, skew_s):
-    """Both dead zones from one run that sweeps the error cycle by cycle, narrow zone then wide.
+    """Both dead zones from one run that sweeps the error cycle by cycle, narrow zone then wide, and then
+    the errors of LONG_ERRORS, which only the stress check reads.
 
     A zone is the smallest error that gives an output pulse with every larger error pulsing too,
     found to the step of the sweep (5 ps narrow above 150 ps, 20 ps wide above 440 ps); the narrow zone is the larger of the
@@ -251,10 +255,11 @@ def zones(run, report, skew_s):
     narrow = sweep_cycles(HELD + 1, [*NARROW_ERRORS, *PASSED["narrow"]])
     wide = sweep_cycles(max(narrow) + 2, [*WIDE_ERRORS, *PASSED["wide"]])
     plan = {HELD: 0.0, **narrow, max(narrow) + 1: 0.0, **wide}
-    div_edges = [edge_time(k) + skew_s + error for k, error in plan.items()]
+    long = {max(wide) + 1 + index: error for index, error in enumerate(LONG_ERRORS)}
+    div_edges = [edge_time(k) + skew_s + error for k, error in {**plan, **long}.items()]
     fllen = [(0, 1)]
     dzsel = [(0, 0), (edge_time(max(narrow) + 1) + REF_PERIOD / 2, 1)]
-    waves = run.sim("zones", deck(context, div_edges, fllen, dzsel, edge_time(max(plan) + 1)))
+    waves = run.sim("zones", deck(context, div_edges, fllen, dzsel, edge_time(max(long) + 1)))
     t = waves["time"]
     held = sum(len(measure.crossings_in(t, waves[name], context.vdd / 2, "rise", 0.0, RELEASE))
                for name in ("v(up)", "v(dn)"))

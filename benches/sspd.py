@@ -1,6 +1,7 @@
 """SSPD and pump on the real tank at the loop's lock point of the corner (sspd bench)."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from math import pi
 
 import numpy as np
@@ -36,12 +37,12 @@ FILTER_NODES = ("vctrl", "xlpf.nc1", "vtune")
 START_TOLERANCE = 2e-3
 RON_CURRENT = 10e-6
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
-# ngspice time-outs: a short run takes one to two minutes on a loaded machine, a walk or the closed loop about five;
-# at ff a lock run can stall in its operating point and would otherwise hold a core for 30 minutes
-RUN_MINUTES = 6
-SETTLE_MINUTES = 10         # a 120 ns settle run took 4-5 minutes in the whole run of aadf21d; inside the loop
-                            # bench's lock fit at ff it stalls (not found), and this bounds what it costs
-LONG_RUN_MINUTES = 20
+# ngspice time-outs only catch a run that hangs, so they sit far above a loaded run's time: in the whole run of
+# 1dd8dc5 (twelve ngspice runs on 8 cores) the nominal aperture run passed the 6 minutes it had then
+RUN_MINUTES = 30
+PARALLEL_RUNS = 2           # ngspice runs at a time in a nominal run (aperture beside the lock search)
+SETTLE_MINUTES = 30         # a 120 ns settle run took 4-5 minutes in the whole run of aadf21d
+LONG_RUN_MINUTES = 45
 WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.samp)")
 # Newton, gmin and source stepping fail on the tank with the sampler's floating nodes, and the transient
 # operating point that follows hung at ff: these start it from the sampler's resting state.
@@ -131,7 +132,8 @@ class Run:
         self.forward = (-np.inf, "", 0.0)
         self.seconds = {}
 
-    def sim(self, name, body, probes=(), nominal=False, minutes=RUN_MINUTES):
+    def sim(self, name, body, probes=(), nominal=False, minutes=RUN_MINUTES, start=None):
+        """Runs BODY; a tank deck starts from its bank's DC start, found from START (name, body) when given."""
         context = self.context
         key = (str(context.folder), context.corner)
         tank_deck = NODESETS in body
@@ -150,7 +152,10 @@ class Run:
         vectors = [f"v({node})" for node in sorted(nodes - {"0"})]
         vectors += [probe for probe in probes if probe not in vectors]
         if tank_deck and not GUESSES.get(bank):
-            GUESSES[bank] = sim.dc_start(context, f"{name}_dc", body, vectors, nominal=nominal)
+            if start:   # found with mismatch off: with a sample's mismatch the ff DC start ran past 5 minutes
+                GUESSES[bank] = sim.dc_start(context, f"{start[0]}_dc", start[1], vectors, nominal=True)
+            else:
+                GUESSES[bank] = sim.dc_start(context, f"{name}_dc", body, vectors, nominal=nominal)
         try:
             waves = sim.run(context, name, body, saves=vectors, nominal=nominal, minutes=minutes,
                             guess=GUESSES.get(bank) if tank_deck else None)
@@ -169,8 +174,25 @@ class Run:
         self.seconds[name] = self.seconds.get(name, 0.0) + waves["_seconds"]
         return waves
 
+    def merge(self, other):
+        """Stress, forward bias and run times of another Run of the same bench (run beside this one)."""
+        self.worst = max(self.worst, other.worst, key=lambda item: item[0])
+        self.forward = max(self.forward, other.forward, key=lambda item: item[0])
+        for name, seconds in other.seconds.items():
+            self.seconds[name] = self.seconds.get(name, 0.0) + seconds
 
-    def settle(self, band, vtune):
+    def settle_deck(self, band, vtune):
+        """The settle run's deck: the open tank at BAND and VTUNE, its tail gate at VDD over the first POWER_UP."""
+        context = self.context
+        extra = CP_MIRROR + f"\nbpowerup xvco.pbias 0 i = time > 0 && time < {POWER_UP:.3e} ? v(xvco.pbias) - {context.vdd:.4f} : 0"
+        return tank(context, band, *held(vtune), "0", extra=extra) + \
+            f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
+
+    def preset_start(self, band, vtune=PRESET_VTUNE):
+        """(name, body) whose DC solution, with mismatch off, starts the tank decks at BAND: the settle deck at VTUNE."""
+        return f"start_b{band}_{vtune:.3f}", self.settle_deck(band, vtune)
+
+    def settle(self, band, vtune, start_vtune=None):
         """The amplitude loop settled on the open tank at BAND and VTUNE, from a power-up.
 
         The tail gate is taken to VDD over the first POWER_UP and let go, as its 2.5 pF to VDD holds it
@@ -178,11 +200,9 @@ class Run:
         the tank at 1.3-1.8 V, which no power-up does. The operating point itself stays the plain DC one,
         the start guess of the decks after it (at ff they stall in their operating point without one).
         """
-        context = self.context
-        extra = CP_MIRROR + f"\nbpowerup xvco.pbias 0 i = time > 0 && time < {POWER_UP:.3e} ? v(xvco.pbias) - {context.vdd:.4f} : 0"
-        body = tank(context, band, *held(vtune), "0", extra=extra) + \
-            f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
-        waves = self.sim(f"settle_b{band}_{vtune:.3f}", body, TANK_PROBES, minutes=SETTLE_MINUTES)
+        start = None if start_vtune is None else self.preset_start(band, start_vtune)
+        waves = self.sim(f"settle_b{band}_{vtune:.3f}", self.settle_deck(band, vtune), TANK_PROBES,
+                         minutes=SETTLE_MINUTES, start=start)
         t, tail = waves["time"], waves["v(xvco.pbias)"]
         drift = np.ptp(tail[t >= t[-1] - SETTLE_CHECK])
         print(f"settle: tail gate {tail[-1]:.4f} V, moving {drift * 1e3:.2f} mV over the last "
@@ -192,7 +212,7 @@ class Run:
                                        f"{SETTLE_TIME * 1e9:.0f} ns")
 
 
-def lean(run, name, band, vtunes, nominal=False, skip=0):
+def lean(run, name, band, vtunes, nominal=False, skip=0, start=None):
     """Open tank with the sampler running, VTUNE stepping once a reference period after SKIP periods: the
     frequency of each step over one whole period, and the tank crossings and reference buffer delay of the run."""
     context = run.context
@@ -204,7 +224,7 @@ def lean(run, name, band, vtunes, nominal=False, skip=0):
     stop = edges[-1] + 0.5e-9
     body = tank(context, band, f"vtune vtune 0 {wave}", f"vctrl vctrl 0 {wave} $ holds the idle pump's output", "0",
                 extra=CP_MIRROR) + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-    waves = run.sim(name, body, TANK_PROBES, nominal=nominal)
+    waves = run.sim(name, body, TANK_PROBES, nominal=nominal, start=start)
     t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
     refck = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
     found = [refck[np.argmin(abs(refck - edge))] for edge in edges]
@@ -243,6 +263,46 @@ def search(run, nominal=False):
             return band, vtune, kvco, (f_new, rising, buffer_delay)
         points.append((vtune, f_new))
     raise sim.SimulationError(f"band {band}: VTUNE search for {F_TARGET / 1e9:.4f} GHz did not converge")
+
+
+def lock_search(run):
+    """Lock band and VTUNE from the samples' table point: one settle run there, then the secant on VTUNE.
+
+    The first lock run also steps VTUNE to SECOND_VTUNE for one more period, for Kvco. The band search
+    runs only when the table's band misses N fref by more than half a band step at the table's VTUNE.
+    Returns what search returns.
+    """
+    corner = run.context.corner
+    if corner not in SAMPLE_POINT:
+        return search(run)
+    band, vtune = SAMPLE_POINT[corner]
+    # From the DC start at the table's VTUNE the ff settle run fell back to ngspice's transient operating
+    # point and ran past its time-out; from the one at the preset VTUNE, where every earlier search began,
+    # it starts by Newton (design note on the settle run's DC start).
+    run.settle(band, vtune, start_vtune=PRESET_VTUNE)
+    (f_lock, f_second), rising, buffer_delay = lean(run, f"lock_b{band}_0", band, [vtune, SECOND_VTUNE],
+                                                    skip=SETTLED_CYCLES)
+    print(f"lock: band {band} at {vtune:.4f} V runs at {f_lock / 1e9:.5f} GHz, {f_second / 1e9:.5f} GHz at "
+          f"{SECOND_VTUNE} V", file=sys.stderr)
+    if abs(f_lock - F_TARGET) > BAND_STEP / 2:
+        print(f"lock: band {band} misses {F_TARGET / 1e9:.4f} GHz by more than half a band step; band search",
+              file=sys.stderr)
+        return search(run)
+    kvco = (f_second - f_lock) / (SECOND_VTUNE - vtune)
+    step = START + (SETTLED_CYCLES + 2) * REF_PERIOD - VTUNE_SETTLE     # crossings after it run at SECOND_VTUNE
+    lock = (f_lock, rising[rising < step], buffer_delay)
+    points = [(SECOND_VTUNE, f_second), (vtune, f_lock)]
+    attempt = 0
+    while abs(f_lock - F_TARGET) >= CLOSE_ENOUGH and vtune not in VTUNE_RANGE:
+        attempt += 1
+        if attempt > 3:
+            raise sim.SimulationError(f"band {band}: VTUNE search for {F_TARGET / 1e9:.4f} GHz did not converge")
+        (v1, f1), (v2, f2) = points[-2:]
+        vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE))
+        (f_lock,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], skip=SETTLED_CYCLES)
+        lock = (f_lock, rising, buffer_delay)
+        points.append((vtune, f_lock))
+    return band, vtune, kvco, lock
 
 
 def reference_delay(rising, f_vco, buffer_delay, t_ap, period, cycle, error):
@@ -422,11 +482,14 @@ def fit(context, band, vtune):
 
 
 # A mismatch sample works at its corner's nominal lock point, and starts its amplitude loop from the state
-# that the nominal run's settle run at that band ended in (both from the nominal runs of the signoff run of
-# commit aadf21d), instead of searching and settling: the walk sets its reference period from the
-# frequency that the sample's own tank runs at there, so the static error does not depend on the point or
-# the state being exact, and a sample saves the search and both settle runs (about 20 of its 33 minutes
-# on a loaded machine). The lock run and the walk still leave out their first SETTLED_CYCLES.
+# that the nominal run's settle run at that point ended in, instead of searching and settling: the walk sets
+# its reference period and placement from a lock run of the sample's own tank there, so the static error
+# does not depend on the point or the state being exact. A sample's tank runs 0.7-5.6 MHz away from the
+# nominal one at the same VTUNE (tt seeds 1-3), which moves an unplaced walk's pace by 1.4-11.7 ps a cycle:
+# the lock run stays (design note on a sample's walk placed from the nominal lock run). The nominal run's
+# lock search starts at SAMPLE_POINT. SAMPLE_POINT and SAMPLE_T_AP: the nominal runs of the signoff run of
+# commit aadf21d; SAMPLE_STATE: the nominal runs' one settle run at SAMPLE_POINT (tt 40d6f6f, ss dd94d0d,
+# ff 728b7ae).
 SAMPLE_POINT = {"tt": (8, 0.8887), "ss": (4, 0.9299), "ff": (13, 0.9932)}
 # t_ap with mismatch off, as every run of a corner uses it (the nominal runs of the same signoff run): a
 # sample takes it from here instead of measuring it again, identically, in each of its processes.
@@ -434,9 +497,10 @@ SAMPLE_T_AP = {"tt": 783.677e-12, "ss": 1149.43e-12, "ff": 551.271e-12}
 # The nominal run fails when its own t_ap or lock point has left these, so the samples never use a stale one.
 SAMPLE_T_AP_DRIFT = 0.5e-12
 SAMPLE_VTUNE_DRIFT = 0.02
-SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0587, "xvco.vpk": 0.9813},
-                "ss": {"xvco.pbias": 0.9868, "xvco.vpk": 0.9155},
-                "ff": {"xvco.pbias": 1.1552, "xvco.vpk": 1.0728}}
+SAMPLE_STATE_DRIFT = 3e-3     # V, tail gate or peak detector
+SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0580, "xvco.vpk": 0.9809},
+                "ss": {"xvco.pbias": 0.9861, "xvco.vpk": 0.9160},
+                "ff": {"xvco.pbias": 1.1538, "xvco.vpk": 1.0706}}
 
 
 def main():
@@ -447,22 +511,27 @@ def main():
     if sample and context.corner in SAMPLE_T_AP:
         t_ap, spread = SAMPLE_T_AP[context.corner], 0.0
         sim.figure("t_ap_ps", t_ap * 1e12)
-    else:
-        t_ap, spread, switch_off = shared_aperture(context, run, not sample)
-        sim.figure("t_ap_ps", t_ap * 1e12)
-        sim.figure("switch_off_ps", switch_off * 1e12)
-    if not sample:
-        sim.figure("t_ap_spread_ps", spread * 1e12)
-
-    if sample and context.corner in SAMPLE_POINT:
         band, vtune = SAMPLE_POINT[context.corner]
         STATES[(str(context.folder), context.corner)] = dict(SAMPLE_STATE[context.corner])
-        (f_vco,), rising, buffer_delay = lean(run, f"lock_b{band}_sample", band, [vtune], skip=SETTLED_CYCLES)
+        (f_vco,), rising, buffer_delay = lean(run, f"lock_b{band}_sample", band, [vtune], skip=SETTLED_CYCLES,
+                                              start=run.preset_start(band))
         lock = (f_vco, rising, buffer_delay)
         sim.figure("lock_band", band)
         sim.figure("lock_vtune_v", vtune)
     else:
-        band, vtune, kvco, lock = search(run)
+        # two runs at a time: the aperture needs nothing from the lock search
+        aperture_run = Run(context)
+        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+            aperture_job = pool.submit(shared_aperture, context, aperture_run, not sample)
+            try:
+                band, vtune, kvco, lock = lock_search(run)
+            finally:
+                t_ap, spread, switch_off = aperture_job.result()
+                run.merge(aperture_run)
+                sim.figure("t_ap_ps", t_ap * 1e12)
+                sim.figure("switch_off_ps", switch_off * 1e12)
+                if not sample:
+                    sim.figure("t_ap_spread_ps", spread * 1e12)
         sim.figure("lock_band", band)
         sim.figure("lock_vtune_v", vtune)
         sim.figure("kvco_mhz_per_v", kvco / 1e6)
@@ -494,20 +563,26 @@ def main():
         ends(run)
     check_spread(spread)
     if not sample:
-        check_sample_tables(context.corner, t_ap, band, vtune)
+        check_sample_tables(context.corner, t_ap, band, vtune, STATES[(str(context.folder), context.corner)])
 
 
-def check_sample_tables(corner, t_ap, band, vtune):
-    """The samples' t_ap, lock band and VTUNE still those of this nominal run."""
+def check_sample_tables(corner, t_ap, band, vtune, state):
+    """The samples' t_ap, lock point and amplitude state still those of this nominal run."""
+    print(f"sample tables at {corner}: t_ap {t_ap * 1e12:.3f} ps, point ({band}, {vtune:.4f}), state "
+          f"{ {node: round(value, 4) for node, value in state.items()} }", file=sys.stderr)
     if corner not in SAMPLE_T_AP:
         return
+    stale = []
     point = SAMPLE_POINT[corner]
     if (abs(t_ap - SAMPLE_T_AP[corner]) > SAMPLE_T_AP_DRIFT or band != point[0]
             or abs(vtune - point[1]) > SAMPLE_VTUNE_DRIFT):
-        raise measure.MeasureError(
-            f"the samples' t_ap {SAMPLE_T_AP[corner] * 1e12:.3f} ps, band {point[0]} and VTUNE {point[1]:.4f} V "
-            f"at {corner} are not this run's {t_ap * 1e12:.3f} ps, band {band} and {vtune:.4f} V: "
-            "enter this run's in SAMPLE_T_AP and SAMPLE_POINT")
+        stale.append(f"t_ap {SAMPLE_T_AP[corner] * 1e12:.3f} ps, band {point[0]} and VTUNE {point[1]:.4f} V "
+                     "(SAMPLE_T_AP, SAMPLE_POINT)")
+    if max(abs(state[node] - level) for node, level in SAMPLE_STATE[corner].items()) > SAMPLE_STATE_DRIFT:
+        stale.append(f"amplitude state {SAMPLE_STATE[corner]} (SAMPLE_STATE)")
+    if stale:
+        raise measure.MeasureError(f"the samples' {'; '.join(stale)} at {corner} are not this run's (above): "
+                                   "enter this run's")
 
 
 def ends(run):

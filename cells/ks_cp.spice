@@ -19,9 +19,11 @@ XM31 FLLENB FLLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 XM32 FLLENB FLLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable complement
 XM6 NGS FLLEN IBCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink gate pass
 XM7 NGS FLLENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink gate off
-* PG sits near 0.7-1 V, too low for a PMOS pass alone at the cold corner, so the pass is a full gate
-XM8 PGS FLLENB PG VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ source gate pass
-XM30 PGS FLLEN PG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source gate pass, NMOS half
+* PG sits near 0.7-1 V, too low for a PMOS pass alone at the cold corner, so the pass is a full gate.
+* It is small so that PGS, parked at VDD, spills into PG slowly: a fast spill coupled through the
+* tails' gates and lifted TP and PTE above VDD (1.99 V at ff)
+XM8 PGS FLLENB PG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source gate pass, slow spill
+XM30 PGS FLLEN PG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source gate pass, NMOS half
 XM9 PGS FLLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source gate off
 * Gate caps hold the source gates against the drain swing coupled through Cgd
 XC2 NGS VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ sink gate cap, 3.5 pF

@@ -163,9 +163,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - A sample runs only the aperture, the lock search and the walk; the locked rows start the loop first.
      - CI wall time in the README: the ff stalls are removed at their cause (design note on the ff
-       operating-point stall); a sample now starts at the corner's nominal lock point, amplitude state
-       and t_ap, which the nominal run checks (about 7 minutes). Open: a whole run is expected at 85-105
-       minutes.
+       operating-point stall); a sample starts at the corner's nominal lock point, amplitude state and t_ap,
+       which the nominal run checks (about 5 minutes alone, 8-10 in the whole run of 7c0695f); the loop,
+       model and sspd benches lost their duplicate runs and run their parts side by side. Open: the whole
+       run of 7c0695f ran past 60 minutes (``ci_time`` in signoff/pending).
    * - R3-11
      - The sampler inputs averaged 0.55 V and dipped to -0.23 V.
      - High
@@ -200,16 +201,18 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - The settling run lasts until the model's own transient is below 2 ps over 10 cycles and prints it
        as tail_ps beside residual_ps.
-     - ``loop`` bench in the signoff run of aadf21d: tail_ps 1.97 ps at tt (87 cycles) and 1.98 ps at ss
-       (163 cycles); with K_ss measured on a settled tank the model agrees with the settling run:
-       model_error_pct 19.7 % at tt and 7.4 % at ss. ff: see the README.
+     - ``loop`` bench in the whole run of 7c0695f: tail_ps 1.99, 1.98 and 1.87 ps at tt, ss and ff (74, 141
+       and 118 cycles) from the corner's fitted model (model/corners), which now holds the pump to its
+       measured plateau (design note on the pump's plateau); model_error_pct: see the README. Fixed.
    * - R3-5
      - The loop's start was searched on the same deck and landed at -76 ps at ff.
      - Medium
-     - Band and VTUNE from an open-loop search of the lean PLL, the model at that lock point from the
-       same command's sspd walk and filter run, the PFD cleared by DIVRST, the preset error printed.
-     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: 49.2-49.9 ps at tt and ss and
-       49.5 ps (check run) at ff in the signoff run of aadf21d. Fixed.
+     - Band and VTUNE from an open-loop search of the lean PLL from the corner's tabled lock point, the
+       corner's fitted model with that run's tuning law and filter, the PFD cleared by DIVRST, the preset
+       error printed; the open-loop and check decks start with the amplitude loop held at its settled state.
+     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: check run 49.43, 49.14 and 49.55 ps
+       at tt, ss and ff in the whole run of 7c0695f; the check run holds 32 VCO cycles in each of its ten
+       reference cycles at every corner (the ss slip came from the tank's start at full tail current). Fixed.
    * - R3-6
      - The ff loop never acquired; the VCO ran 29 MHz away from the preset from the first cycle.
      - High

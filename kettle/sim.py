@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -131,7 +132,7 @@ def log_errors(text):
     return bad
 
 
-def dc_start(context, name, body, saves, nominal=False, minutes=5):
+def dc_start(context, name, body, saves, nominal=False, minutes=15):
     """The DC solution of the deck BODY (its .tran is not run), as node voltages for run's GUESS."""
     waves = run(context, name, body, saves=saves, nominal=nominal, minutes=minutes, operating_point=True)
     return {key: float(values[0]) for key, values in waves.items() if key.startswith("v(")}
@@ -151,6 +152,21 @@ def dc_guess(waves, tank):
 def figure(name, value):
     """Print one figure the way the sign-off tool reads it: name = number."""
     print(f"{name} = {value:.6g}", flush=True)   # a run stopped by a time-out keeps what it printed
+
+
+PRINTING = threading.Lock()
+
+
+def shared_figure(name, value):
+    """A figure printed whole while another thread of the same bench prints too."""
+    with PRINTING:
+        figure(name, value)
+
+
+def note(text):
+    """A line on stderr printed whole while another thread of the same bench prints too."""
+    with PRINTING:
+        print(text, file=sys.stderr, flush=True)
 
 
 def bench(name, main):

@@ -188,14 +188,17 @@ class Loop:
         wrapped = (self.psi + pi) % (2 * pi) - pi
         error = -wrapped / (2 * pi * f_sample)
 
-        # sine law on the held tank voltage, charge per cycle as measured at the fit's reference
+        # sine law on the held tank voltage, charge per cycle as measured at the fit's reference, held
+        # to the pump's plateau on each side where the walks reached it
         if ssen:
             offset = p.static_offset_s if self.static else 0.0
             theta = -wrapped - 2 * pi * f_sample * offset
             charge = p.kss(self.state[2], band) / p.f_ref * np.sin(theta)
             current = charge / p.window_s
-            if p.sscp_limit_a is not None:
-                current = float(np.clip(current, -p.sscp_limit_a, p.sscp_limit_a))
+            if current > 0 and p.sscp_up_limit_a is not None:
+                current = min(current, p.sscp_up_limit_a)
+            if current < 0 and p.sscp_dn_limit_a is not None:
+                current = max(current, -p.sscp_dn_limit_a)
             centre = p.t_ap_s + p.t_pump_s
             pulses.append((centre - p.window_s / 2, centre + p.window_s / 2, current))
 

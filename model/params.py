@@ -46,7 +46,8 @@ class LoopParams:
     vtune_min: float = 0.35
     vtune_max: float = 1.35
     corner: str = "tt"
-    sscp_limit_a: float | None = None   # peak SSCP current in its window; None: the sine law alone
+    sscp_up_limit_a: float | None = None   # SSCP current's plateau in its window, into VCTRL; None: the sine law
+    sscp_dn_limit_a: float | None = None   # the same out of VCTRL, a magnitude
     vdd: float = 1.8
     preset_ratio: float = 0.5     # PRESET holds VCTRL and C1 at this share of VDD
     kss_band: int | None = None   # band at which K_ss was measured

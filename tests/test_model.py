@@ -303,3 +303,29 @@ def test_walk_zero_estimate_beyond_its_end():
     assert zero_estimate(errors[::-1] + 40e-12, charges[::-1] + 40e-12 * 0.37e-3) == pytest.approx(1.5e-12, abs=0.01e-12)
     with pytest.raises(MeasureError):
         zero_estimate(errors, -charges)
+
+
+def test_pump_plateau_on_each_side_of_a_walk():
+    from benches.model import plateau
+    errors = np.arange(-40.0, 45.0, 7.0) * 1e-12
+    charges = 14e-15 * np.tanh((errors - 5e-12) / 15e-12)
+    up, dn = plateau(charges)
+    assert up == pytest.approx(14e-15, rel=0.02) and dn == pytest.approx(14e-15, rel=0.02)
+    short = charges[errors < 20e-12]                  # leaves while the charge still rises
+    assert plateau(short) == (None, pytest.approx(14e-15, rel=0.02))
+    assert plateau(-charges[::-1])[0] == pytest.approx(14e-15, rel=0.02)   # sides kept apart by sign
+    assert plateau(np.array([1e-15])) == (None, None)
+
+
+def test_pump_plateau_slows_a_large_error():
+    free = type_two()
+    errors = loop.settle(free, 7, 0.85, 50 * PS, 60, static=False, fll=False)
+    window = free.window_s
+    limited = type_two(sscp_up_limit_a=2e-15 / window, sscp_dn_limit_a=2e-15 / window)
+    slow = loop.settle(limited, 7, 0.85, 50 * PS, 60, static=False, fll=False)
+    assert errors[5] < slow[5] < 50 * PS              # same direction, less charge a cycle
+    small = loop.settle(limited, 7, 0.85, 0.05 * PS, 60, static=False, fll=False)
+    assert np.allclose(small, loop.settle(free, 7, 0.85, 0.05 * PS, 60, static=False, fll=False))
+    up_only = type_two(sscp_up_limit_a=2e-15 / window)
+    assert np.allclose(loop.settle(up_only, 7, 0.85, -50 * PS, 5, static=False, fll=False)[:3],
+                       loop.settle(free, 7, 0.85, -50 * PS, 5, static=False, fll=False)[:3])

@@ -32,42 +32,37 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet). Unless named otherwise, a figure comes from
-the whole `signoff run signoff/kettle.toml` of commit aadf21d on 8 cores (`bash .ci/run` on a clean clone,
-empty HOME), which was stopped after 57 minutes (the sign-off tool paused, its running mismatch samples
-ended, the loop bench at ss and the model bench at ff let run to their end), because its 30 mismatch
-samples would have taken it past two hours (see CI time);
-the vco figures at ss and ff are from `signoff sim` of commit 8783f0a (same circuits; tt from a544799,
-before the bootstrap's plate-sense change, not run again),
-the pfd figures from `signoff sim` of 0d9bf96 (tt a544799), and the ff figures of the loop bench from
-`signoff sim` of c2dfd3a (no model at ff there: see signoff/pending). Open rows and their reasons are
-in `signoff/pending`.
+the whole `signoff run signoff/kettle.toml` of commit 7c0695f on 8 cores (`bash .ci/run` on a clean clone,
+empty HOME; see CI time); the vco figures at ss and ff are from `signoff sim` of commit 8783f0a (same
+circuits; tt from a544799) and the pfd zones and stress from `signoff sim` of 4b43396 (the current ks_pfd and ks_cp; pfd_rst_held and pfd_cp_off from 0d9bf96), where that run's own figure is not given. Open rows and their reasons are in
+`signoff/pending`.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 1.14 | | | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 0.472 | | | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 1.14 | 0.90 | 26.9 | open: no model at ff, fixed 99 cycles |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 0.472 | 2.203 | 21.9 | open: the ff loop's slow tail |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 19.7 | 7.4 | none | open: the ff lock fit stalls |
-| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 12.7 | | | met |
-| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 856 | 822 | 846 | met |
-| spur | sspd.spur_dbc | <= -40 dBc | -44.3 | -43.3 | -48.1 | met |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -44.3 | -43.3 | -48.1 | open |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 13.6 | 4.754 | 34.0 | open at ff: the transistor loop settles about twice as slowly as the model |
+| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 12.6 | | | met |
+| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 842.1 | 725.3 | 842.9 | met |
+| spur | sspd.spur_dbc | <= -40 dBc | -44.3 | -43.1 | -48.1 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -44.3 | -43.1 | -48.1 | open |
 | switch_flatness | sspd.ron_spread_pct | <= 25 % | 13.8 | 13.5 | 14.3 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.83-4.61 | 2.05-2.41 | 2.82-3.45 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.828-4.610 | 2.054-2.413 | 2.822-3.451 | met |
 | phase_margin | model.pm_deg | >= 55 deg | 61.8-63.1 | 65.1-65.5 | 62.0-62.3 | met |
-| lock_time | model.lock_time_us | <= 30 us | 11.9 | 13.2 | 9.17 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.46 | 0.78 | 0.48 | met |
+| lock_time | model.lock_time_us | <= 30 us | 11.7 | 29.0 | 10.5 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.464 | 0.784 | 0.484 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 | | | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
 | reset_known | logic.reset_unknown | 0 | 0 | | | met |
 | flow_clean, flow_setup, flow_hold | flow.* | | - | | | not built |
-| static_error | sspd.static_error_ps | <= 10 ps | 5.17 | 2.80 | 7.73 | met |
-| static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | 27.2 (one sample) | - | - | open |
+| static_error | sspd.static_error_ps | <= 10 ps | 5.159 | 2.870 | 7.732 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | 19.1 (worst of 9 read by 80 min) | 30.0 (worst of 7) | 19.4 (worst of 6) | open |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.931 | 1.861 | 2.090 | open: the PFD's XA7 in the sspd deck at ff |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.850 | 2.090 | open: the PFD's XA7 in the sspd deck at ff |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.940 | 1.861 | 2.157 | open: the ff tank decks start at full tail current |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.931 | 1.849 | 2.000 | open at ff: the on-resistance deck's kit inverter, then ks_pulser's sampling path |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.834 | 1.996 | open: ks_pulser's sampling path at ff |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.904 | 1.803 | 1.997 | open: ks_pulser's sampling path at ff |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.558, 4.357 | 3.391, 4.148 | 3.732, 4.558 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.1 | 64.2 | met |
 
@@ -75,20 +70,20 @@ Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.092 | 0.115 | 0.064 | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.092 | 0.116 | 0.064 | open |
 | sspd_input_min | sspd.input_min_v | >= 0 V | 0.135 | 0.130 | 0.120 | met |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.462 | 0.506 | 0.487 | open |
-| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.39 | 0.10 | 0.39 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | 49.95 | met |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.2 | 49.2 | 49.5 | met |
-| loop_check_count | loop.check_slips | 0 | 0 | 1 | 0 | open |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.461 | 0.480 | 0.485 | open |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.394 | 0.096 | 0.394 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | 50.0 | met |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 49.1 | 49.5 | met |
+| loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
-| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.151 | 0.193 | 0.118 | met |
-| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.294 | 0.546 | 0.131 | met |
+| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.141 | 0.188 | 0.118 | met |
+| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.304 | 0.551 | 0.131 | met |
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.002 | 0.190 | 0.003 | met |
-| pfd_stress | pfd.stress_v | <= 1.98 V | 1.898 | 1.792 | 1.993 | open: ks_cp's tail enable at ff (PFD devices 1.973) |
+| pfd_stress | pfd.stress_v | <= 1.98 V | 1.886 | 1.782 | 1.977 | met |
 | band_span | vco.min_span_mhz | >= 80 MHz | 99.7 | 84.1 | 119.2 | met |
 | band_settle | vco.band_settle_ns | <= 100 ns | 44.1 | 50.0 | 39.1 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.75 | | | met |
@@ -97,16 +92,16 @@ The sspd, loop and model benches now start the tank the way a power-up does and 
 amplitude loop has settled (design notes on the sspd bench's amplitude start and on the model's K_ss
 walk): from the DC operating point the tail starts at full current, the tank swings 1.3-1.8 V and its
 frequency moves 65-160 MHz over the first 60-80 ns, which had put every lock point, walk and K_ss off.
-With K_ss read where the loop runs (3.66-3.90 uA/rad at tt, 2.0-2.2 at ss), the filter was re-sized from
+With K_ss read where the loop runs (3.78-3.90 uA/rad at tt, 1.97-2.13 at ss), the filter was re-sized from
 the model's fit (`ks_lpf`: R 3.62 kohm, C1 117 pF, C2 2.6 pF, C3 0.5 pF, 0.060 mm2; design note on the
-filter re-size), and the model now settles with the transistors: model_error_pct 19.7 % at tt and 7.4 %
-at ss. At tt the settling run goes from the 49.9 ps preset through zero at cycle 18, undershoots to -3.5 ps
-and ends at 2.6 ps after 160 cycles with the PFD silent (`doc/lock_tt.png` is from an earlier run of the
-same bench). The ten cycles on transistors hold the count, keep the PFD silent and correct the right
-way, drawing 12.6 mW. The model at the lock point settles about five times slower than the settling
-run, because the K_ss that the sspd walk gives at the loop's lock VTUNE (0.79 uA/rad at tt) is a quarter
-of what the sspd bench reads at its own lock point (3.08 uA/rad at 1.005 V); model_agreement is open on
-that. At ff every bench that starts the tank with the SSPD on stalls in its operating point.
+filter re-size). The loop bench judges its settling run against the corner's fitted model, which holds the
+sub-sampling pump to the plateau its walks measure (about 14 fC a cycle at tt, half the sine law's peak;
+design note on the pump's plateau): model_error_pct is 13.6 % at tt. At tt the settling run goes from the
+49.9 ps preset through zero, undershoots by about 2 ps and ends at 0.47 ps after 74 cycles with the PFD
+silent (`doc/lock_tt.png` is from an earlier run of the same bench). The ten cycles on transistors hold
+the count, keep the PFD silent and correct the right way at every corner, drawing 12.6 mW at tt. At ff
+the transistor loop first moves away from lock for three cycles, settles about twice as slowly as the
+model and still sits about 20 ps from lock at its end (design note on the ff settling run's slow tail).
 
 The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
 replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). On the vco bench the held
@@ -120,25 +115,21 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 
 ### CI time
 
-The whole `bash .ci/run` of commit aadf21d on a clean clone (8 cores, nothing else running for its
-first hour) was stopped after 57 minutes (the tool paused and its samples ended; the loop bench at ss and
-the model bench at ff ran on to their end). By then the sspd benches, the loop bench at tt and ff, the
-model bench at tt and ss and the logic had ended, and 6 of the 30 mismatch samples had started. Each sample
-then took 15-18 minutes: a search with two settle runs, the aperture and the walk. Wall minutes in that
-run: loop 49 (tt), 62 (ss; its settling run 34 for 163 cycles) and about 50 (ff, whose settling run
-failed on a singular-matrix warning, since mended); model 56 (tt) and 53 (ss); sspd 38, 35 and 39
-nominal; logic 1. A sample now starts at its corner's nominal lock point, amplitude state and t_ap
-(`SAMPLE_POINT`, `SAMPLE_STATE` and `SAMPLE_T_AP` in benches/sspd.py, which the nominal run checks): one
-sample at tt took 10.4 minutes with its own aperture run (626 s, beside three other runs), of which the
-aperture was 3.1. The sample path of the last commit, run once at ss and at ff with the nominal header
-and seed 1 (no mismatch, beside one other run), took 283 and 300 s of ngspice and read the nominal runs'
-static errors again (2.80 and -7.72 ps against 2.80 and -7.73). From these times a whole run of the last commit is
-expected at 85-105 minutes on 8 cores: above the 60 minutes allowed (`ci_time` in signoff/pending).
+The whole `bash .ci/run` of commit 7c0695f on a clean clone (8 cores, empty HOME, nothing else running):
+it ran past 60 minutes: at 64 minutes its last mismatch samples were running and the vco, pfd and fault runs had not started (`ci_time` in signoff/pending). The tool starts the loop, sspd and model benches at the three corners first; with the loop
+bench's three and the sspd and model benches' two ngspice runs each, 12-13 runs share the 8 cores for its
+first 40 minutes. Wall minutes in that run: loop 31, 50 and 43 at tt, ss and ff; model 35 and 33 at tt and ss and 22 at ff (started at 26 minutes); sspd nominal 27, 25 and 30; logic 2; each mismatch sample 8-10. An earlier whole run of this session (1dd8dc5)
+stopped after 10 minutes on the sspd aperture run's 6-minute ngspice time-out (design note on the run
+time-outs); the time-outs now only catch a hang.
 
-The loop bench runs two ngspice runs at a time (`PARALLEL_RUNS`): the search beside the aperture, the
-check run beside the lock fit, and the settling run as soon as the lock fit has set its length. Its
-`minutes` is three times the loaded time; the settling run sets the time (13 s a reference cycle at 5 ps
-steps under load; design note "Loop bench: an hour a corner against a 30-minute CI").
+What changed since the 82-minute CI of c05d793:
+- loop: the lock fit is gone (the settling run is judged against the corner's fitted model and starts
+  right after the search), the search starts from a table of lock points, up to three runs at a time;
+- model: independent parts two at a time, t_ap from the sspd bench's table (18.6-26.6 minutes a corner
+  in `signoff sim`, against 50-56);
+- sspd: the nominal run starts at the table point with one settle run, the aperture beside the search
+  (14-16 minutes in hand runs, against 35-39); a mismatch sample keeps its lock run and takes about
+  5 minutes alone (design note on the sample walk), and the 30 samples are the largest share of the run.
 
 ## Running it
 
@@ -149,14 +140,14 @@ project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run
 
 ```
 make setup loop    # install the Python packages, then run the loop bench at tt
-make test          # pytest, then signoff run on each configuration in signoff/
+make test          # pytest, make model-check, then signoff run on each configuration in signoff/
 ```
 
 `.ci/run` installs what it uses and calls `make test`. The locked limits are in
 `signoff/kettle.limits.toml`, a copy of the project's lock; `signoff/kettle.toml` adds the benches, the
 cells, the project's own rows and the planted faults. Other targets: `make logic` (the logic bench
 alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an unmapped cell),
-`make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make crossings`
+`make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make model-check` (the committed corner models against the filter as drawn at tt, ss and ff, in seconds; `make test` runs it before the sign-off), `make crossings`
 (each block's shortest bench at the crossings of the ranges, `benches/crossings.toml`) and
 `make phase-noise-plot`.
 
@@ -164,11 +155,11 @@ alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an
 
 | Bench | What runs | Main figures |
 |---|---|---|
-| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE, the model at that lock point (sspd aperture and walk, filter AC run), ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
+| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE from the corner's tabled lock point, the sspd aperture, the corner's fitted model with this run's lock-band law and filter AC run, ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; three ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point: aperture from the switch-off edge, phase walk, on-resistance, closed sub-sampling loop; a mismatch sample runs the aperture, lock search and walk only | t_ap_ps, t_ap_spread_ps, static_error_ps, kss_ua_per_rad, window_ps, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point: aperture from the switch-off edge, phase walk, on-resistance, closed sub-sampling loop, two ngspice runs at a time (the aperture beside the lock search from the corner's tabled lock point); a mismatch sample runs a lock run at that point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks | t_ap_ps, t_ap_spread_ps, static_error_ps, kss_ua_per_rad, window_ps, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
-| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk at both VTUNE ends) at that corner, the z-domain model, the noise sources and the cold start with the logic | fitted parameters, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
+| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk at both VTUNE ends with the pump's plateau on each side; t_ap from the sspd bench's table) at that corner, the z-domain model, the noise sources and the cold start with the logic; independent parts two ngspice runs at a time | fitted parameters, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
 | `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of a committed model set and the jitter estimate | jitter_ps and each source's share |
 
@@ -186,12 +177,13 @@ band and VTUNE found by an open-loop search of the PLL without its PFD and FLL p
 held at that VTUNE through the operating point, the tank at its common mode with a small kick, the PFD
 cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase error.
 
-- The model at the lock point comes from the same command: the lock band's tuning law from the
-  open-loop runs, K_ss, the static offset, t_ap and the pump window from the sspd bench's walk there,
-  and the filter from its AC run. The FLL takes no part in the model's settling, because the error stays
-  far inside the wide zone (the PFD is silent on transistors). It sets the length of the settling run
-  (until its own transient, without static offset, stays below 2 ps for 10 cycles, printed as tail_ps)
-  and gives model_error_pct.
+- The model is the corner's fitted one (`model/corners`, written by `make model-fit` from the model
+  bench): K_ss at the lock VTUNE, the static offset, t_ap, the pump window and its plateau on each side,
+  with the lock band's tuning law from this bench's open-loop runs and the filter from its AC run. The
+  bench fails when the corner file's t_ap is not its own (a stale file). The FLL takes no part in the
+  model's settling, because the error stays far inside the wide zone (the PFD is silent on transistors).
+  The model sets the length of the settling run (until its own transient, without static offset, stays
+  below 2 ps for 10 cycles, printed as tail_ps) and gives model_error_pct.
 - The check run is ten reference cycles of the whole PLL on transistors. It prints check_preset_error_ps,
   check_slips (reference cycles without exactly 32 VCO cycles), check_pfd_pulses, check_correction (+1
   when the pump's charge moves VTUNE the way that reduces the error), power_mw and out_swing_mv.
@@ -200,10 +192,11 @@ cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase 
   same phase. It prints preset_error_ps, residual_ps (largest phase error over the last 10 reference
   cycles) and pfd_pulses (UP and DN pulses over the last 20).
 
-stress_v is the larger of the two runs' figures and the lock fit's. The bench runs two ngspice runs at a
-time: the search beside the aperture measurement, then the check run beside the rest of the lock fit and
-the settling run, which starts as soon as the lock fit has set its length (design note "Loop bench: an
-hour a corner against a 30-minute CI").
+stress_v is the largest over the open-loop, check and settling runs. The bench runs up to three ngspice
+runs at a time: the aperture beside the two open-loop runs about the corner's tabled lock point, then the
+check run beside the settling run, which starts as soon as the search has ended (design note "Loop bench:
+the lock fit held the settling run back"). The open-loop and check decks start with the VCO's amplitude
+loop held at the sspd bench's settled state for its corner (design note on the tank decks' start).
 
 ## Jitter estimate
 

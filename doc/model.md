@@ -23,6 +23,10 @@ the VCO's excess phase psi and the PFD's two flops. One step does the following:
       Q = K_ss(VTUNE, band) / f_fit * sin(2 pi f_vco (e - e_static))
 
   where f_fit is the reference at which K_ss was measured and e_static the signed static offset.
+  The pump's charge stops rising well before the sine's peak: the walks at tt level off at about
+  14 fC a cycle some 30 ps from the zero, where the sine law would give 21 fC and 31 fC at its peak.
+  Each side is held to the plateau that the model bench's walks reach there (none where a walk
+  leaves that side while its charge still rises).
   The charge flows as a constant current over the pump window, which is centred t_pump after the
   sample. With the window fixed in time, the charge per cycle does not change with the reference,
   so the mean pump gain scales with f_ref. K_ss in another band moves with that band's tank

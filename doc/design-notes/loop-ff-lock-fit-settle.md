@@ -15,3 +15,9 @@ the time-out), so it is not known whether its operating point fell back to the t
 ## What was done
 The settle run's time-out is 10 minutes (`SETTLE_MINUTES`), twice what it takes in the sspd bench under
 CI load, so the stall costs a CI slot 10 minutes. model_agreement stays open at ff.
+
+## Later
+The loop bench no longer runs a lock fit: its settling run takes the corner's fitted model
+(model/corners) with the lock band's law and the filter from its own runs (design note on the lock fit
+that held the settling run back), so this settle run is gone from it. The sspd bench's settle time-out
+stays as it was.
