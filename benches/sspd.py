@@ -65,9 +65,27 @@ SETTLE_DRIFT = 2e-3
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as the FLL pump's input diode"
 
 
-def tank(context, band, vtune_line, vctrl_line, ssen, ref_delay=0.0, ref_period=REF_PERIOD, extra=""):
-    """VCO, coil and every real load of the tank, with the SSPD, from a started tank and a reference."""
+# A mismatch sample's decks: the PFD and the divide-by-16 only load REFCK and the first divider's output
+# there (no pump follows the PFD in a tank deck), so they stand as their input charge. Both decks list them
+# last, so that every device before them draws the same mismatch at the same seed in both. The walk at the
+# typical corner, same placement, mismatch off: static error 5.104 ps against 5.159 with the cells, in 88 s
+# of ngspice against 258 (design note on the sample deck); the nominal run prints that difference.
+STAND_INS = {"pfd": "Cpfd_in refck 0 4f $ ks_pfd's clock input: 7.1 fC a rising edge at tt",
+             "div16": "Cdiv16_in q2 0 6.4f $ ks_div16's input: 10.8 fC rising, 12.3 fC falling at tt"}
+
+
+def tank(context, band, vtune_line, vctrl_line, ssen, ref_delay=0.0, ref_period=REF_PERIOD, extra="",
+         stand_ins=False):
+    """VCO, coil and every real load of the tank, with the SSPD, from a started tank and a reference.
+
+    STAND_INS puts the PFD and the divide-by-16 as their input charge (a mismatch sample's decks)."""
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(4))
+    pfd = STAND_INS["pfd"] if stand_ins else """xpfd refck divck 0 0 up upb dn dnb vdd 0 ks_pfd
+Clog_up up 0 3f $ lock detector input, estimate
+Clog_dn dn 0 3f $ lock detector input, estimate"""
+    div16 = STAND_INS["div16"] if stand_ins else """xdiv16 q2 0 divck tap16 vdd 0 ks_div16
+Cw_divck divck 0 20f $ wire estimate, 200 um from the divider
+Clog_tap tap16 0 5f $ logic counter input, estimate"""
     return f"""{context.include('ks_sspd')}
 .option klu
 {NODESETS}
@@ -76,9 +94,6 @@ vdd vdd 0 {{vdd}}
 xref refin refck cklog vdd 0 ks_refbuf
 Cw_refck refck 0 30f $ wire estimate, 300 um to the SSPD and PFD
 Clog_ck cklog 0 5f $ logic clock input, estimate
-xpfd refck divck 0 0 up upb dn dnb vdd 0 ks_pfd
-Clog_up up 0 3f $ lock detector input, estimate
-Clog_dn dn 0 3f $ lock detector input, estimate
 * CONTROLS
 {bits}
 vssen ssen 0 {ssen}
@@ -92,13 +107,13 @@ Cw_vcon vcon 0 20f $ wire estimate, tank routing to three loads
 vdds vdds 0 {{vdd}} $ the SSPD's own supply, for its power
 xsspd vcop vcon refck ssen ibss vctrl vdds 0 ks_sspd
 xdiv2 vcop vcon 0 q2 q2b vdd 0 ks_div2
-xdiv16 q2 0 divck tap16 vdd 0 ks_div16
-Cw_divck divck 0 20f $ wire estimate, 200 um from the divider
-Clog_tap tap16 0 5f $ logic counter input, estimate
 xout vcop vcon outp outn ibout vdd 0 ks_outbuf
 {ADC_LOAD}
 xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 {extra}
+* LOADS THAT A SAMPLE'S DECK STANDS IN FOR, LAST: the devices before them draw the same mismatch in both decks
+{pfd}
+{div16}
 * START: TANK AT ITS COMMON MODE WITH A SMALL KICK
 ikick vcop vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 """
@@ -126,8 +141,9 @@ STATES = {}      # the amplitude loop's state at the end of the last tank deck, 
 class Run:
     """Runs the decks, saving only what the figures, the stress and the junction checks read."""
 
-    def __init__(self, context):
+    def __init__(self, context, stand_ins=False):
         self.context = context
+        self.stand_ins = stand_ins      # the PFD and the divide-by-16 as their input charge (tank)
         self.worst = (0.0, "", "", 0.0)
         self.forward = (-np.inf, "", 0.0)
         self.seconds = {}
@@ -138,7 +154,7 @@ class Run:
         key = (str(context.folder), context.corner)
         tank_deck = NODESETS in body
         # a DC start for each band: at ff a deck started from another band's solution ran past its time-out
-        bank = (*key, tuple(line for line in body.splitlines() if line.startswith("vb")))
+        bank = (*key, self.stand_ins, tuple(line for line in body.splitlines() if line.startswith("vb")))
         if tank_deck:
             if key not in STATES and not name.startswith("settle"):
                 self.settle(FIRST_BAND.get(context.corner, 7), PRESET_VTUNE)
@@ -185,7 +201,7 @@ class Run:
         """The settle run's deck: the open tank at BAND and VTUNE, its tail gate at VDD over the first POWER_UP."""
         context = self.context
         extra = CP_MIRROR + f"\nbpowerup xvco.pbias 0 i = time > 0 && time < {POWER_UP:.3e} ? v(xvco.pbias) - {context.vdd:.4f} : 0"
-        return tank(context, band, *held(vtune), "0", extra=extra) + \
+        return tank(context, band, *held(vtune), "0", extra=extra, stand_ins=self.stand_ins) + \
             f".tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}\n"
 
     def preset_start(self, band, vtune=PRESET_VTUNE):
@@ -223,7 +239,7 @@ def lean(run, name, band, vtunes, nominal=False, skip=0, start=None):
     wave = "pwl(" + " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points) + ")"
     stop = edges[-1] + 0.5e-9
     body = tank(context, band, f"vtune vtune 0 {wave}", f"vctrl vctrl 0 {wave} $ holds the idle pump's output", "0",
-                extra=CP_MIRROR) + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+                extra=CP_MIRROR, stand_ins=run.stand_ins) + f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim(name, body, TANK_PROBES, nominal=nominal, start=start)
     t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
     refck = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
@@ -359,9 +375,10 @@ def walk(run, band, vtune, t_ap, lock):
     period = N / f_vco - WALK_STEP
     delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, SETTLED_CYCLES, WALK_START)
     stop = START + delay + (SETTLED_CYCLES + WALK_CYCLES + 1) * period + 0.5e-9
-    body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR) + \
+    body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR, stand_ins=run.stand_ins) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-    waves = run.sim(f"walk_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
+    name = f"walk_b{band}_{vtune:.3f}" + ("_stand_ins" if run.stand_ins else "")
+    waves = run.sim(name, body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
     t = waves["time"]
     counted, all_errors, all_charges = walk_cycles(context, waves, SETTLED_CYCLES, WALK_CYCLES, t_ap, "walk")
     errors, charges = stable_segment(all_errors, all_charges)
@@ -505,8 +522,8 @@ SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0580, "xvco.vpk": 0.9809},
 
 def main():
     context = sim.Context()
-    run = Run(context)
     sample = bool(context.seed)
+    run = Run(context, stand_ins=sample)
 
     if sample and context.corner in SAMPLE_T_AP:
         t_ap, spread = SAMPLE_T_AP[context.corner], 0.0
@@ -551,14 +568,23 @@ def main():
           file=sys.stderr)
 
     if not sample:
-        ron_spread, low, high = ron(run, result["swing"])
-        sim.figure("ron_spread_pct", ron_spread)
-        print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
-              file=sys.stderr)
-        try:
-            sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
-        finally:
-            ends(run)
+        # the samples' deck beside the spur run, at this walk's placement
+        stand_in_run = Run(context, stand_ins=True)
+        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+            stand_in_job = pool.submit(walk, stand_in_run, band, vtune, t_ap, lock)
+            try:
+                ron_spread, low, high = ron(run, result["swing"])
+                sim.figure("ron_spread_pct", ron_spread)
+                print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
+                      file=sys.stderr)
+                sim.figure("spur_dbc", loop(run, band, vtune, kvco, t_ap, lock, result["static"]))
+                stand_in = stand_in_job.result()
+                print(f"samples' deck: static error {stand_in['static'] * 1e12:.3f} ps against "
+                      f"{result['static'] * 1e12:.3f} ps with the cells", file=sys.stderr)
+                sim.figure("sample_deck_offset_ps", abs(stand_in["static"] - result["static"]) * 1e12)
+            finally:
+                run.merge(stand_in_run)
+                ends(run)
     else:
         ends(run)
     check_spread(spread)
