@@ -23,7 +23,7 @@ LEAN_FROM = 50e-9
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
 OPEN_MINUTES = 30             # an open-loop run takes one to three minutes; the time-out only catches a hang
-PARALLEL_RUNS = 3            # ngspice runs at once: aperture beside the open-loop pair, check beside settling
+PARALLEL_RUNS = 2            # ngspice runs at once: the open-loop pair, then the check beside the settling
 START_TOLERANCE = 1e-3
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
@@ -439,16 +439,20 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
 
 
 def sampler_aperture(context):
-    """t_ap as the sspd bench's fit measures it, and that run's stress; its fit then takes t_ap from this."""
+    """t_ap and the stress of its runs: the sspd bench's table at a corner that it holds (its nominal run
+    fails when its own aperture run has left it), else measured as the sspd bench measures it."""
     from benches import sspd
+    if context.corner in sspd.SAMPLE_T_AP:
+        note(f"t_ap from the sspd bench's table at {context.corner} (benches.sspd.SAMPLE_T_AP)")
+        return sspd.SAMPLE_T_AP[context.corner], (0.0, "", "", 0.0)
     run = sspd.Run(context)
     t_ap, _, _ = sspd.shared_aperture(context, run, False)
     return t_ap, run.worst
 
 
 def main():
-    """Three runs at a time: the aperture beside the open-loop pair, then the check run beside the
-    settling run, whose length the corner's model sets as soon as the lock point is known."""
+    """Two runs at a time: the open-loop pair, then the check run beside the settling run, whose length
+    the corner's model sets as soon as the lock point is known."""
     context = sim.Context()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         aperture_job = pool.submit(sampler_aperture, context)
