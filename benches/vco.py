@@ -1,6 +1,7 @@
 """Tuning curves, amplitude and band settling of the VCO with its real loads (vco bench)."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -18,6 +19,7 @@ POINT_RUN = 11e-9
 SETTLED_RUN = 60e-9
 POINT_REF_START = 1e-9
 KICK_A = 27e-3  # coil current of a 1 V differential swing, sqrt(C/L) x 1 V
+TUNING_PARTS = 4  # the 32 tuning points as this many ngspice runs side by side: the vco bench runs last in CI
 
 # band change: the lowest band to the highest (every bit toggles) once the amplitude loop has settled
 SWITCH_FROM, SWITCH_TO = 0, 15
@@ -189,6 +191,21 @@ def tuning(context, held, points, name="tuning", run=POINT_RUN):
     return f_hz, amplitude_v, drift, worst
 
 
+def tuning_parts(context, held, points):
+    """tuning over POINTS as TUNING_PARTS ngspice runs side by side, merged."""
+    parts = [points[index::TUNING_PARTS] for index in range(TUNING_PARTS)]
+    with ThreadPoolExecutor(max_workers=TUNING_PARTS) as pool:
+        results = list(pool.map(lambda item: tuning(context, held, item[1], f"tuning_{item[0] + 1}"),
+                                 enumerate(parts)))
+    f_hz, amplitude_v, drift, worst = {}, {}, 0.0, (0.0, "", "", 0.0)
+    for part_f, part_amplitude, part_drift, part_worst in results:
+        f_hz |= part_f
+        amplitude_v |= part_amplitude
+        drift = max(drift, part_drift)
+        worst = max(worst, part_worst, key=lambda item: item[0])
+    return f_hz, amplitude_v, drift, worst
+
+
 def fit(context, vtunes=VTUNES):
     """Frequency and amplitude of every band at each VTUNE, and the worst gate voltage, for the model."""
     figures, held, stress = band_change(context)
@@ -203,7 +220,8 @@ def main():
         sim.figure(name, value)
 
     low, high = VTUNE_RANGE
-    table, amplitude_v, drift, core = tuning(context, held, [(band, vtune) for band in BANDS for vtune in VTUNE_RANGE])
+    table, amplitude_v, drift, core = tuning_parts(context, held,
+                                                   [(band, vtune) for band in BANDS for vtune in VTUNE_RANGE])
     stress = max(stress, core, key=lambda item: item[0])
     sim.figure("stress_v", stress[0])
     print(f"stress at {stress[1]} ({stress[2]}) t={stress[3]:.4g}", file=sys.stderr)
@@ -229,13 +247,15 @@ def main():
         raise measure.MeasureError(f"no band reaches {F_LOCK / 1e9:.3f} GHz")
     lock_band = min(inside, key=lambda band: abs((table[band, low] + table[band, high]) / 2 - F_LOCK))
     middle = VTUNES[1]
-    more, more_amplitude, more_drift, _ = tuning(context, held, [(lock_band, middle)], "lock_band")
+    # beside it, the same point run until the amplitude loop has settled: the held amplitude, and the
+    # warm start's frequency error against it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settled_job = pool.submit(tuning, context, held, [(lock_band, middle)], "lock_band_settled", SETTLED_RUN)
+        more, more_amplitude, more_drift, _ = tuning(context, held, [(lock_band, middle)], "lock_band")
+        settled, settled_amplitude, _, _ = settled_job.result()
     sim.figure("tuning_drift_mhz", max(drift, more_drift) / 1e6)
     table[lock_band, middle] = more[lock_band, middle]
 
-    # the same point run until the amplitude loop has settled: the held amplitude, and the
-    # warm start's frequency error against it
-    settled, settled_amplitude, _, _ = tuning(context, held, [(lock_band, middle)], "lock_band_settled", SETTLED_RUN)
     sim.figure("warm_start_error_mhz", abs(more[lock_band, middle] - settled[lock_band, middle]) / 1e6)
     pair = (low, middle) if F_LOCK <= table[lock_band, middle] else (middle, high)
     kvco = (table[lock_band, pair[1]] - table[lock_band, pair[0]]) / (pair[1] - pair[0])
