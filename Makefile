@@ -37,7 +37,8 @@ crossings:
 	    echo "== $$bench at $$corner"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	        --out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.log 2>&1 \
-	        && grep -E '^\S+ = ' build/crossings/$$corner-$$bench.log || echo "FAILED: see build/crossings/$$corner-$$bench.log"; \
+	        && grep -E "^(row |$$bench $$corner: )" build/crossings/$$corner-$$bench.log \
+	        || echo "FAILED: see build/crossings/$$corner-$$bench.log"; \
 	done; done
 
 # Fitted loop parameters from the last model bench run at each corner, for the logic bench
