@@ -40,7 +40,10 @@ All runs were made by hand on this branch on 2026-12-21, at a load average of 4-
 | seed 1, cells last | whole | 12.711 ps | 2.967 uA/rad | lock 122 s, walk 304 s; 437 s in all |
 | seed 1 | samples' | 12.645 ps | 2.965 uA/rad | lock 54 s, walk 126 s; 186 s in all |
 
-The walk's charges per cycle agree within 0.03 fC between the decks.
+The walk's charges per cycle agree within 0.03 fC between the decks. The nominal runs' own
+comparison (`signoff sim` of 5f47c3f's code, band 8, 4 and 13): sample_deck_offset_ps 0.055 at tt,
+0.066 at ss (2.804 against 2.870 ps) and 0.065 at ff (-7.797 against -7.732 ps). Samples there, seeds 1
+and 2, load 7-10 on 8 cores: 3.1-5.2 minutes each (lock run 33-109 s, walk 88-209 s).
 
 ## The seeds draw anew
 With the PFD listed last, the devices after its old place draw different numbers at the same seed.
