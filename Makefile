@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest model-check signoff crossings model-fit logic rtl-synth phase-noise-plot clean
+.PHONY: setup loop test pytest model-check signoff crossings model-fit logic rtl-synth flow phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -69,6 +69,12 @@ rtl-synth:
 	    select -assert-none t:\$$_*; check -assert; stat -liberty $(LIBERTY); \
 	    write_verilog -noattr build/synth/ks_logic.v"
 	grep -A3 'Chip area' build/synth/yosys.log
+
+# The control logic through the stock OpenROAD flow (sky130hd, slow and fast Liberty) in build/flow,
+# then its figures from the flow's reports (benches/flow.py)
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) -m benches.flow --read build/flow
 
 # Phase noise by source at ss: the noise bench at the lock point of model/corners/ss.json, then the plot
 phase-noise-plot:
