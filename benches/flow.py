@@ -17,6 +17,7 @@ A report or section that is missing or not parsed stops the bench with one line 
 import argparse
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -28,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"
 PLACE = ("sky130hd", "ks_logic", "base")     # PLATFORM, DESIGN_NAME, FLOW_VARIANT of flow/config.mk
 CORNERS = ("slow", "fast")                   # CORNERS of flow/config.mk
-RUN_MINUTES = 30                             # a run took 7.7 minutes on a shared machine
+RUN_MINUTES = 28                             # inside the bench entry's 30; a run took 7.7 and 9.7 minutes
 
 
 class FlowError(RuntimeError):
@@ -179,13 +180,17 @@ def read(work):
 def run(work):
     """flow/run.sh into WORK; returns its wall time in minutes."""
     start = time.monotonic()
+    # A session of its own, so that a time-out ends make and the tools under it too
+    process = subprocess.Popen(["bash", str(RUN), str(work)], stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                               text=True, start_new_session=True)
     try:
-        done = subprocess.run(["bash", str(RUN), str(work)], capture_output=True, text=True,
-                              timeout=RUN_MINUTES * 60)
+        process.communicate(timeout=RUN_MINUTES * 60)
     except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGTERM)
+        process.wait()
         raise FlowError(f"flow/run.sh ran past {RUN_MINUTES} minutes; see {work / 'flow.log'}") from None
-    if done.returncode != 0:
-        raise FlowError(f"flow/run.sh exited {done.returncode}; see {work / 'flow.log'}")
+    if process.returncode != 0:
+        raise FlowError(f"flow/run.sh exited {process.returncode}; see {work / 'flow.log'}")
     return (time.monotonic() - start) / 60
 
 
