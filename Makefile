@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest model-check signoff crossings model-fit logic rtl-synth flow phase-noise-plot clean
+.PHONY: setup loop test pytest model-check signoff crossings model-fit logic rtl-synth flow logic-layout-plot phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -75,6 +75,10 @@ rtl-synth:
 flow:
 	flow/run.sh build/flow
 	$(PYTHON) -m benches.flow --read build/flow
+
+# doc/logic_layout.png, a small copy of the final layout picture of the last `make flow`
+logic-layout-plot:
+	$(PYTHON) doc/plot_logic_layout.py build/flow
 
 # Phase noise by source at ss: the noise bench at the lock point of model/corners/ss.json, then the plot
 phase-noise-plot:
