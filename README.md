@@ -56,7 +56,7 @@ circuits; tt from a544799) and the pfd zones and stress from `signoff sim` of 4b
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 | | | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
 | reset_known | logic.reset_unknown | 0 | 0 | | | met |
-| flow_clean, flow_setup, flow_hold | flow.* | | - | | | not built |
+| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run; signoff sim of 1af2327) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
 | static_error | sspd.static_error_ps | <= 10 ps | 5.159 | 2.870 | 7.732 | met |
 | static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | 19.1 (worst of 9 read by 80 min) | 30.0 (worst of 7) | 19.4 (worst of 6) | open |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |
@@ -133,7 +133,8 @@ What changed since the 82-minute CI of c05d793:
 
 ## Running it
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with the
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts' flow under `$FLOW_HOME` (for the logic's layout), Python 3 with the
 packages in `requirements.txt` (numpy, scipy, control, cocotb, matplotlib, pytest), and `signoff`, the
 project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means every failing item is on the pending list (`signoff/pending`).
@@ -147,7 +148,7 @@ make test          # pytest, make model-check, then signoff run on each configur
 `signoff/kettle.limits.toml`, a copy of the project's lock; `signoff/kettle.toml` adds the benches, the
 cells, the project's own rows and the planted faults. Other targets: `make logic` (the logic bench
 alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an unmapped cell),
-`make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make model-check` (the committed corner models against the filter as drawn at tt, ss and ff, in seconds; `make test` runs it before the sign-off), `make crossings`
+`make flow` (the logic through the stock OpenROAD flow in `build/flow`, then its figures; `doc/logic.md`, Layout), `make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make model-check` (the committed corner models against the filter as drawn at tt, ss and ff, in seconds; `make test` runs it before the sign-off), `make crossings`
 (each block's shortest bench at the crossings of the ranges, `benches/crossings.toml`) and
 `make phase-noise-plot`.
 
@@ -161,6 +162,7 @@ alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
 | `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk at both VTUNE ends with the pump's plateau on each side; t_ap from the sspd bench's table) at that corner, the z-domain model, the noise sources and the cold start with the logic; independent parts two ngspice runs at a time | fitted parameters, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
+| `flow` (`benches/flow.py`, no corners) | `flow/run.sh`: the logic through the stock OpenROAD-flow-scripts flow for sky130hd with slow and fast Liberty, 5 % derate (`flow/ks_logic.sdc`), then its final reports | violations (routing DRC, antenna, slew, capacitance, fanout), setup_slack_ns, hold_slack_ns, cell_area_um2, power_slow_mw, power_fast_mw |
 | `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of a committed model set and the jitter estimate | jitter_ps and each source's share |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
@@ -168,7 +170,7 @@ measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase er
 junction bias, aperture), which `tests/` checks on signals with known answers. Block testbenches used
 while designing are in `benches/blocks/`; `benches/behavioural/ssloop.sp` is the behavioural
 sub-sampling loop that came first. The model is in `model/` (`doc/model.md`), the logic in `rtl/`
-(`doc/logic.md`).
+(`doc/logic.md`), its flow in `flow/`.
 
 The whole closed loop on transistors passes 30 minutes a corner with CI's other runs beside it, so the
 loop bench makes the specification's two runs at every corner, and each figure names its run. Both
@@ -252,7 +254,7 @@ once the bench runs through at ss.
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
-- `doc/logic.md`: the control logic, its sequence, band search, lock detection and registers.
+- `doc/logic.md`: the control logic, its sequence, band search, lock detection, registers, constraints and layout.
 - `doc/model.md`: the z-domain loop model, its parameters and how each is fitted.
 - `doc/design-notes/`: one short note for each design failure met, with its cause and fix.
 - `signoff/pending`: every row not met yet and every part of the specification not built yet.

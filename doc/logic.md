@@ -93,6 +93,33 @@ rest. divck clocks a three-stage ripple divider read the same way. pfd_up and pf
 the asynchronous set of one flop each. Every path from these flops into clk flops passes a two-flop
 synchroniser or carries a value at rest, so the flow can treat them as false paths.
 
+`flow/ks_logic.sdc` states this: clk at 16 ns, tap16 at 3.5 ns (285 MHz, the VCO's highest band at ff
+over 16, since the search visits every band), divck at 7.0 ns, the three as asynchronous clock
+groups, rst_n, pfd_up and pfd_dn as false paths, the register port and the outputs with a quarter
+of the clk period outside, 0.2 ns setup and 0.05 ns hold uncertainty, and a 5 % derate early and late.
+
+## Layout
+
+`make flow` runs `flow/run.sh`, which takes `rtl/*.sv` through the stock OpenROAD-flow-scripts flow
+for sky130hd (`flow/config.mk`: SystemVerilog through read_slang, slow ss_100C_1v60 and fast
+ff_n40C_1v95 Liberty in one run, hold repaired with 0.1 ns to spare, 35 % core utilisation) in
+`build/flow`, then reads its reports with the flow bench (`benches/flow.py`). In `signoff sim
+signoff/kettle.toml flow` of commit 1af2327 (9.7 minutes, NUM_CORES=3 on a shared machine):
+
+| Figure | Value |
+|---|---|
+| violations (routing DRC, antenna, slew, capacitance and fanout) | 0 |
+| worst setup slack, slow and fast | 1.84 ns (tap16, its first counter stage, slow) |
+| worst hold slack, slow and fast | 0.11 ns (a removal check of the synchronised reset, fast) |
+| standard-cell area without fill | 8513 um2 (43 % of the core; the die is 145 um x 145 um) |
+| power at the flow's default switching activity | 0.965 mW slow, 1.40 mW fast |
+
+The power is the flow's estimate at its default activity, not a simulated one.
+
+![ks_logic after the stock flow](logic_layout.png)
+
+`make logic-layout-plot` redraws `doc/logic_layout.png` from the flow's final picture.
+
 ## Verification
 
 - `make logic` runs the logic bench (`signoff sim signoff/kettle.toml logic --corner tt`): the RTL
