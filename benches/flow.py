@@ -184,13 +184,14 @@ def run(work):
     process = subprocess.Popen(["bash", str(RUN), str(work)], stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
                                text=True, start_new_session=True)
     try:
-        process.communicate(timeout=RUN_MINUTES * 60)
+        _, errors = process.communicate(timeout=RUN_MINUTES * 60)
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGTERM)
         process.wait()
         raise FlowError(f"flow/run.sh ran past {RUN_MINUTES} minutes; see {work / 'flow.log'}") from None
     if process.returncode != 0:
-        raise FlowError(f"flow/run.sh exited {process.returncode}; see {work / 'flow.log'}")
+        said = errors.strip().splitlines()
+        raise FlowError(f"flow/run.sh exited {process.returncode}: {said[0] if said else 'nothing on stderr'}")
     return (time.monotonic() - start) / 60
 
 

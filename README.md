@@ -56,7 +56,7 @@ circuits; tt from a544799) and the pfd zones and stress from `signoff sim` of 4b
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 | | | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
 | reset_known | logic.reset_unknown | 0 | 0 | | | met |
-| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run; signoff sim of 1af2327) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
+| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run; signoff sim of 1af2327 and 0ad0ff6) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
 | static_error | sspd.static_error_ps | <= 10 ps | 5.159 | 2.870 | 7.732 | met |
 | static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | 19.1 (worst of 9 read by 80 min) | 30.0 (worst of 7) | 19.4 (worst of 6) | open |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |

@@ -104,7 +104,8 @@ of the clk period outside, 0.2 ns setup and 0.05 ns hold uncertainty, and a 5 % 
 for sky130hd (`flow/config.mk`: SystemVerilog through read_slang, slow ss_100C_1v60 and fast
 ff_n40C_1v95 Liberty in one run, hold repaired with 0.1 ns to spare, 35 % core utilisation) in
 `build/flow`, then reads its reports with the flow bench (`benches/flow.py`). In `signoff sim
-signoff/kettle.toml flow` of commit 1af2327 (9.7 minutes, NUM_CORES=3 on a shared machine):
+signoff/kettle.toml flow` of commits 1af2327 and 0ad0ff6 (the same figures; 9.7 and 8.2 minutes, NUM_CORES=3
+on a shared machine):
 
 | Figure | Value |
 |---|---|
