@@ -18,7 +18,9 @@ create_clock -name divck -period 7.0 [get_ports divck]
 # for that: clk to tap16, the window (gate) through two tap16 flops, and the counter's clear,
 # which changes only while that window is closed; tap16 to clk, the count, read 3 clk after the
 # window closes, when it has been at rest for two tap16 periods and the ripple; divck to clk, the
-# divided DIVCK through a two-flop synchroniser (ks_activity).
+# divided DIVCK through a two-flop synchroniser (ks_activity). The synchronised reset also reaches
+# the tap16 and divck flops: the window's flops hold 0 on either side of its release, and the
+# divider runs free, so a late release only moves its phase.
 set_clock_groups -asynchronous -group {clk} -group {tap16} -group {divck}
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
