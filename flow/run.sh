@@ -6,7 +6,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow}")
 
-: "${FLOW_HOME:?FLOW_HOME is not set: the flow folder of OpenROAD-flow-scripts}"
+# OpenROAD-flow-scripts' flow folder: FLOW_HOME, where this machine installs it when unset
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
 # Each run starts empty, so its reports are all from these sources
