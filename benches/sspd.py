@@ -15,7 +15,7 @@ F_TARGET = N * REF_FREQUENCY
 STEP = 5e-12                # 50 steps a VCO cycle
 KICK_AT = 0.5e-9
 START = 1e-9                # reference source starts; counting starts one period later, the tank settled
-FIRST_BAND = {"tt": 8, "ss": 4, "ff": 13}   # where the search starts: the settled lock bands of the nominal runs (tt b07a148, ss 3d0e627; ff from the loop bench)
+FIRST_BAND = {"tt": 7, "ss": 3, "ff": 13}   # where the search starts: the loop's lock bands (benches.loop.LOCK_TABLE)
 BAND_STEP = 40e6            # only to choose the next band to try
 PRESET_VTUNE = 0.9          # the filter's preset, where the band search counts
 SECOND_VTUNE = 1.25         # second search point, for Kvco
@@ -504,10 +504,11 @@ def fit(context, band, vtune):
 # does not depend on the point or the state being exact. A sample's tank runs 0.7-5.6 MHz away from the
 # nominal one at the same VTUNE (tt seeds 1-3), which moves an unplaced walk's pace by 1.4-11.7 ps a cycle:
 # the lock run stays (design note on a sample's walk placed from the nominal lock run). The nominal run's
-# lock search starts at SAMPLE_POINT. SAMPLE_POINT and SAMPLE_T_AP: the nominal runs of the signoff run of
-# commit aadf21d; SAMPLE_STATE: the nominal runs' one settle run at SAMPLE_POINT (tt 40d6f6f, ss dd94d0d,
-# ff 728b7ae).
-SAMPLE_POINT = {"tt": (8, 0.8887), "ss": (4, 0.9299), "ff": (13, 0.9932)}
+# lock search starts at SAMPLE_POINT, in the loop's lock band (benches.loop.LOCK_TABLE). SAMPLE_POINT and
+# SAMPLE_STATE (the nominal run's one settle run at SAMPLE_POINT): tt and ss from `signoff sim` of the sspd
+# bench in these bands on the circuits of 826e65e, ff from the signoff run of aadf21d and 728b7ae;
+# SAMPLE_T_AP: the nominal runs of the signoff run of aadf21d.
+SAMPLE_POINT = {"tt": (7, 0.6497), "ss": (3, 0.6252), "ff": (13, 0.9932)}
 # t_ap with mismatch off, as every run of a corner uses it (the nominal runs of the same signoff run): a
 # sample takes it from here instead of measuring it again, identically, in each of its processes.
 SAMPLE_T_AP = {"tt": 783.677e-12, "ss": 1149.43e-12, "ff": 551.271e-12}
@@ -515,8 +516,8 @@ SAMPLE_T_AP = {"tt": 783.677e-12, "ss": 1149.43e-12, "ff": 551.271e-12}
 SAMPLE_T_AP_DRIFT = 0.5e-12
 SAMPLE_VTUNE_DRIFT = 0.02
 SAMPLE_STATE_DRIFT = 3e-3     # V, tail gate or peak detector
-SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0580, "xvco.vpk": 0.9809},
-                "ss": {"xvco.pbias": 0.9861, "xvco.vpk": 0.9160},
+SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0621, "xvco.vpk": 0.9808},
+                "ss": {"xvco.pbias": 0.9976, "xvco.vpk": 0.9168},
                 "ff": {"xvco.pbias": 1.1538, "xvco.vpk": 1.0706}}
 
 

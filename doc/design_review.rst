@@ -141,9 +141,11 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - The bench finds the band and VTUNE at which the loaded VCO runs at 32 x 122.5 MHz at that corner
        and works there; ``fit()`` gives K_ss at any band and VTUNE.
-     - ``sspd`` bench prints lock_band and lock_vtune_v: band 8 at 0.889 V, band 4 at 0.930 V and band 13
-       at 0.993 V at tt, ss and ff in the signoff run of aadf21d, measured on a tank whose amplitude loop
-       has settled (design note on the sspd bench's amplitude start). Fixed.
+     - ``sspd`` bench prints lock_band and lock_vtune_v. In the signoff run of aadf21d it worked at band 8
+       (0.889 V), band 4 (0.930 V) and band 13 (0.993 V) at tt, ss and ff, one band above the loop's own
+       lock band at tt and ss (design note on the sspd bench's lock band). It now searches from the loop's
+       band: band 7 at 0.650 V and band 3 at 0.625 V at tt and ss (``signoff sim`` on the circuits of
+       826e65e), band 13 at 0.993 V at ff. Fixed.
    * - R3-8
      - ron_spread_pct was measured before the spur loop but printed after it, so an ff failure lost it.
      - Medium
