@@ -31,51 +31,58 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Unless named otherwise, a figure comes from
-the whole `signoff run signoff/kettle.toml` of commit 7c0695f on 8 cores (`bash .ci/run` on a clean clone,
-empty HOME; see CI time); the vco figures at ss and ff are from `signoff sim` of commit 8783f0a (same
-circuits; tt from a544799) and the pfd zones and stress from `signoff sim` of 4b43396 (the current ks_pfd and ks_cp; pfd_rst_held and pfd_cp_off from 0d9bf96), where that run's own figure is not given. Open rows and their reasons are in
-`signoff/pending`.
+Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
+`signoff run signoff/kettle.toml` of commit 171c75d on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME; see CI time). Its last line was `SIGNOFF OPEN`: every row that missed is in `signoff/pending`,
+with its reason. The three planted faults were each caught in that run.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 0.472 | | | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 0.464 | | | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 0.472 | 2.203 | 21.9 | open: the ff loop's slow tail |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 0.464 | 2.341 | 21.8 | open: the ff loop's slow tail |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 13.6 | 4.754 | 34.0 | open at ff: the transistor loop settles about twice as slowly as the model |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 13.6 | 4.76 | 34.0 | open at ff: the transistor loop settles about twice as slowly as the model |
 | power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 12.6 | | | met |
-| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 842.1 | 725.3 | 842.9 | met |
-| spur | sspd.spur_dbc | <= -40 dBc | -44.3 | -43.1 | -48.1 | met |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -44.3 | -43.1 | -48.1 | open |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 13.8 | 13.5 | 14.3 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.828-4.610 | 2.054-2.413 | 2.822-3.451 | met |
-| phase_margin | model.pm_deg | >= 55 deg | 61.8-63.1 | 65.1-65.5 | 62.0-62.3 | met |
-| lock_time | model.lock_time_us | <= 30 us | 11.7 | 29.0 | 10.5 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.464 | 0.784 | 0.484 | met |
+| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 842.1 | 725.0 | 842.9 | met |
+| spur | sspd.spur_dbc | <= -40 dBc | -44.6 | -43.1 | -48.1 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -44.6 | -43.1 | -48.1 | open (stretch) |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 13.9 | 13.6 | 14.3 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.832-4.616 | 2.091-2.449 | 2.823-3.456 | met |
+| phase_margin | model.pm_deg | >= 55 deg | 61.8-63.1 | 65.1-65.4 | 62.0-62.3 | met |
+| lock_time | model.lock_time_us | <= 30 us | 11.7 | 13.0 | 10.5 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.464 | 0.780 | 0.484 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 | | | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
 | reset_known | logic.reset_unknown | 0 | 0 | | | met |
-| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run; signoff sim of 1af2327 and 0ad0ff6) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 5.159 | 2.870 | 7.732 | met |
-| static_error_mismatch | sspd.static_error_ps, 10 samples | <= 10 ps | 19.1 (worst of 9 read by 80 min) | 30.0 (worst of 7) | 19.4 (worst of 6) | open |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.958 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |
+| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 7.484 | 2.481 | 7.732 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 22.4 (6 of 10 over) | 29.8 (4 over, one gave no value) | 21.2 (2 over) | open |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.903 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |
 | stress_sspd | sspd.stress_v | <= 1.98 V | 1.931 | 1.849 | 2.000 | open at ff: the on-resistance deck's kit inverter, then ks_pulser's sampling path |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.834 | 1.996 | open: ks_pulser's sampling path at ff |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.904 | 1.803 | 1.997 | open: ks_pulser's sampling path at ff |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.813 | 1.996 | open: ks_pulser's sampling path at ff |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.903 | 1.801 | 1.996 | open: ks_pulser's sampling path at ff |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.558, 4.357 | 3.391, 4.148 | 3.732, 4.558 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.1 | 64.2 | met |
+
+The mismatch samples in that run (static error, signed, ps): tt 13.9, 6.1, 8.8, 18.7, 18.2, 14.3, 10.9,
+0.3, -16.3, 22.4; ss 16.5, 0.1, 4.0, 24.5, 23.1, 11.9, 8.9, -14.8, none, 29.8; ff -4.1, -9.6, -6.5, -1.6,
+-2.6, -1.5, -5.4, -11.9, -21.2, 3.3. The ss sample 9 gave no value: its pump charge was already +7.8 fC
+at the walk's first cycle (-24 ps) and rose from there, so its zero lies below the walk's range (about
+-50 ps by the walk's slope). The samples now run on the samples' deck and are new draws (design note on
+the sample deck), so they are not those of earlier runs seed for seed.
 
 Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.092 | 0.116 | 0.064 | open |
-| sspd_input_min | sspd.input_min_v | >= 0 V | 0.135 | 0.130 | 0.120 | met |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.461 | 0.480 | 0.485 | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.091 | 0.114 | 0.064 | open |
+| sspd_input_min | sspd.input_min_v | >= 0 V | 0.134 | 0.127 | 0.120 | met |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.456 | 0.477 | 0.485 | open |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.052 | 0.070 | 0.065 | met |
 | sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.394 | 0.096 | 0.394 | met |
 | loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | 50.0 | met |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 49.1 | 49.5 | met |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 49.4 | 49.5 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
@@ -85,7 +92,7 @@ Project rows (signoff/kettle.toml):
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.002 | 0.190 | 0.003 | met |
 | pfd_stress | pfd.stress_v | <= 1.98 V | 1.886 | 1.782 | 1.977 | met |
 | band_span | vco.min_span_mhz | >= 80 MHz | 99.7 | 84.1 | 119.2 | met |
-| band_settle | vco.band_settle_ns | <= 100 ns | 44.1 | 50.0 | 39.1 | met |
+| band_settle | vco.band_settle_ns | <= 100 ns | 44.3 | 50.0 | 39.1 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.75 | | | met |
 
 The sspd, loop and model benches now start the tank the way a power-up does and measure it once its
@@ -97,7 +104,7 @@ the model's fit (`ks_lpf`: R 3.62 kohm, C1 117 pF, C2 2.6 pF, C3 0.5 pF, 0.060 m
 filter re-size). The loop bench judges its settling run against the corner's fitted model, which holds the
 sub-sampling pump to the plateau its walks measure (about 14 fC a cycle at tt, half the sine law's peak;
 design note on the pump's plateau): model_error_pct is 13.6 % at tt. At tt the settling run goes from the
-49.9 ps preset through zero, undershoots by about 2 ps and ends at 0.47 ps after 74 cycles with the PFD
+49.9 ps preset through zero, undershoots by about 2 ps and ends at 0.46 ps after 74 cycles with the PFD
 silent (`doc/lock_tt.png` is from an earlier run of the same bench). The ten cycles on transistors hold
 the count, keep the PFD silent and correct the right way at every corner, drawing 12.6 mW at tt. At ff
 the transistor loop first moves away from lock for three cycles, settles about twice as slowly as the
@@ -115,21 +122,44 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 
 ### CI time
 
-The whole `bash .ci/run` of commit 7c0695f on a clean clone (8 cores, empty HOME, nothing else running):
-it ran past 60 minutes: at 64 minutes its last mismatch samples were running and the vco, pfd and fault runs had not started (`ci_time` in signoff/pending). The tool starts the loop, sspd and model benches at the three corners first; with the loop
-bench's three and the sspd and model benches' two ngspice runs each, 12-13 runs share the 8 cores for its
-first 40 minutes. Wall minutes in that run: loop 31, 50 and 43 at tt, ss and ff; model 35 and 33 at tt and ss and 22 at ff (started at 26 minutes); sspd nominal 27, 25 and 30; logic 2; each mismatch sample 8-10. An earlier whole run of this session (1dd8dc5)
-stopped after 10 minutes on the sspd aperture run's 6-minute ngspice time-out (design note on the run
-time-outs); the time-outs now only catch a hang.
+The whole `bash .ci/run` of commit 171c75d on a clean clone (8 cores, empty HOME) took 81.5 minutes:
+pytest and `make model-check` 1 minute, the rows 70 minutes, the faults 11 minutes. The last line was
+`SIGNOFF OPEN`. That is over the 60 minutes allowed (`ci_time` in signoff/pending). A nice'd `make
+crossings` ran beside it for the whole run, at the lowest priority.
 
-What changed since the 82-minute CI of c05d793:
-- loop: the lock fit is gone (the settling run is judged against the corner's fitted model and starts
-  right after the search), the search starts from a table of lock points, up to three runs at a time;
-- model: independent parts two at a time, t_ap from the sspd bench's table (18.6-26.6 minutes a corner
-  in `signoff sim`, against 50-56);
-- sspd: the nominal run starts at the table point with one settle run, the aperture beside the search
-  (14-16 minutes in hand runs, against 35-39); a mismatch sample keeps its lock run and takes about
-  5 minutes alone (design note on the sample walk), and the 30 samples are the largest share of the run.
+Wall minutes in that run, from the start of `signoff run`:
+
+| Runs | Started | Ended | Wall |
+|---|---|---|---|
+| loop tt, ss, ff | 0.8 | 33.6, 49.0, 45.0 | 32.8, 48.2, 44.3 (settling runs 24, 39 and 35) |
+| sspd nominal tt, ss, ff | 0.8 | 32.5, 25.8, 29.4 | 31.7, 25.1, 28.6 |
+| model tt, ss; ff | 0.8; 25.8 | 36.1, 34.6; 58.6 | 35.3, 33.8; 32.7 |
+| logic; flow | 29.4; 31.6 | 31.6; 40.2 | 2.2; 8.6 |
+| 30 mismatch samples | 32-55 | 36-60 | 3.9-6.0 each, 4.7 on average |
+| vco tt, ss, ff | 57-58 | 66-68 | 8.8-9.6 |
+| pfd tt, ss, ff | 59 | 69-71 | 10.5-11.3 |
+| faults (pfd at three corners, logic, model check) | 71 | 81.5 | 10.8 |
+
+For its first 45 minutes the tool runs eight benches, and with their own two to four ngspice runs each,
+11-17 ngspice processes share the 8 cores. The rows' order in the lock puts the samples before the vco and
+pfd benches, and the faults after all rows.
+
+What changed since the whole run of 7c0695f, where at 64 minutes the samples still ran and the vco, pfd
+and fault runs had not started:
+- sspd: a mismatch sample runs on the samples' deck, with the PFD and divide-by-16 as their input
+  charge (design note on the sample deck). It takes 3.9-6.0 minutes in the whole run, against 8-10.
+  The nominal run walks the same deck beside its spur run and holds it to the whole deck
+  (sspd_sample_deck).
+- model: the K_ss walks run on the same deck.
+- loop: t_ap comes from the sspd bench's table in place of its own aperture run, and two ngspice runs
+  go at a time.
+- vco: the 32 tuning points run as four ngspice runs side by side (at tt in `signoff sim`, beside other
+  benches: 6.2 minutes against 9.2, the same figures).
+- New in the run: the flow bench (8.6 minutes, three cores).
+
+The loop at ss is the longest run. Its settling run (136 reference cycles, set by the model's own
+transient) took 39 minutes. After it, the run's length comes from the samples and from the vco, pfd and
+fault runs queued behind them.
 
 ## Running it
 
@@ -156,11 +186,11 @@ alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an
 
 | Bench | What runs | Main figures |
 |---|---|---|
-| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE from the corner's tabled lock point, the sspd aperture, the corner's fitted model with this run's lock-band law and filter AC run, ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; three ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
-| `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point: aperture from the switch-off edge, phase walk, on-resistance, closed sub-sampling loop, two ngspice runs at a time (the aperture beside the lock search from the corner's tabled lock point); a mismatch sample runs a lock run at that point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks | t_ap_ps, t_ap_spread_ps, static_error_ps, kss_ua_per_rad, window_ps, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
+| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE from the corner's tabled lock point, t_ap from the sspd bench's table, the corner's fitted model with this run's lock-band law and filter AC run, ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
+| `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it, as four ngspice runs side by side | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point in the loop's lock band: aperture from the switch-off edge, phase walk, on-resistance, closed sub-sampling loop, two ngspice runs at a time (the aperture beside the lock search from the corner's tabled lock point, the samples' deck beside the closed loop); a mismatch sample runs a lock run at that point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks, on the samples' deck (the PFD and divide-by-16 as their input charge), which the nominal run holds to the whole deck | t_ap_ps, t_ap_spread_ps, static_error_ps, sample_deck_offset_ps, kss_ua_per_rad, window_ps, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
-| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk at both VTUNE ends with the pump's plateau on each side; t_ap from the sspd bench's table) at that corner, the z-domain model, the noise sources and the cold start with the logic; independent parts two ngspice runs at a time | fitted parameters, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
+| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the sspd bench's table) at that corner, the z-domain model, the noise sources and the cold start with the logic; independent parts two ngspice runs at a time | fitted parameters, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
 | `flow` (`benches/flow.py`, no corners) | `flow/run.sh`: the logic through the stock OpenROAD-flow-scripts flow for sky130hd with slow and fast Liberty, 5 % derate (`flow/ks_logic.sdc`), then its final reports | violations (routing DRC, antenna, slew, capacitance, fanout), setup_slack_ns, hold_slack_ns, cell_area_um2, power_slow_mw, power_fast_mw |
 | `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of a committed model set and the jitter estimate | jitter_ps and each source's share |
@@ -194,9 +224,9 @@ cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase 
   same phase. It prints preset_error_ps, residual_ps (largest phase error over the last 10 reference
   cycles) and pfd_pulses (UP and DN pulses over the last 20).
 
-stress_v is the largest over the open-loop, check and settling runs. The bench runs up to three ngspice
-runs at a time: the aperture beside the two open-loop runs about the corner's tabled lock point, then the
-check run beside the settling run, which starts as soon as the search has ended (design note "Loop bench:
+stress_v is the largest over the open-loop, check and settling runs. The bench runs up to two ngspice
+runs at a time: the two open-loop runs about the corner's tabled lock point, then the check run beside the
+settling run, which starts as soon as the search has ended (design note "Loop bench:
 the lock fit held the settling run back"). The open-loop and check decks start with the VCO's amplitude
 loop held at the sspd bench's settled state for its corner (design note on the tank decks' start).
 
