@@ -157,24 +157,27 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - The boosted n-well's diode to substrate is in ``ks_bootsw`` with a 100 fF boost capacitor; the
        bench prints the worst forward bias of any junction.
-     - ``sspd`` bench row sspd_junction_forward in the signoff run of aadf21d: 0.506 V at ss (the sampling
-       switch's source, where the plate follows the input after the sample), 0.462 and 0.487 V at tt and
-       ff (the VCO tail's drain in the first picoseconds of the power-up start), against 0.3 V. Open.
+     - ``sspd`` bench row sspd_junction_forward in the whole run of 171c75d: 0.477 V at ss (the sampling
+       switch's source, where the plate follows the input after the sample), 0.456 and 0.485 V at tt and
+       ff (the VCO tail's drain in the first picoseconds of the power-up start); the mismatch samples, which
+       have no settle run, read 0.40-0.49 V; against 0.3 V. Open.
    * - R3-10
      - Thirty mismatch samples of 8 minutes and a loop started last put CI past an hour.
      - Medium
      - A sample runs only the aperture, the lock search and the walk; the locked rows start the loop first.
      - CI wall time in the README: the ff stalls are removed at their cause (design note on the ff
        operating-point stall); a sample starts at the corner's nominal lock point, amplitude state and t_ap,
-       which the nominal run checks (about 5 minutes alone, 8-10 in the whole run of 7c0695f); the loop,
-       model and sspd benches lost their duplicate runs and run their parts side by side. Open: the whole
-       run of 7c0695f ran past 60 minutes (``ci_time`` in signoff/pending).
+       which the nominal run checks, and runs on the samples' deck, which the nominal run holds to the
+       whole deck (design note on the sample deck): 3.9-6.0 minutes each in the whole run of 171c75d,
+       against 8-10 in that of 7c0695f; the loop, model and sspd benches lost their duplicate runs and run
+       their parts side by side. Open: the whole run of 171c75d took 81.5 minutes (``ci_time`` in
+       signoff/pending).
    * - R3-11
      - The sampler inputs averaged 0.55 V and dipped to -0.23 V.
      - High
      - A 20k/20k divider at each input returns the sampler's draw.
-     - ``sspd`` bench rows sspd_input_mean and sspd_input_min in the signoff run of aadf21d: the mean is
-       0.092, 0.115 and 0.064 V from VDD/2 at tt, ss and ff, the minimum 0.135, 0.130 and 0.120 V (met).
+     - ``sspd`` bench rows sspd_input_mean and sspd_input_min in the whole run of 171c75d: the mean is
+       0.091, 0.114 and 0.064 V from VDD/2 at tt, ss and ff, the minimum 0.134, 0.127 and 0.120 V (met).
        Open at ss (the plate follows the input after the sample).
    * - RC-1
      - A centre at 0.7x sits on the floor of the gain window once amplitude, window and Kvco spreads add.
@@ -203,7 +206,7 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - The settling run lasts until the model's own transient is below 2 ps over 10 cycles and prints it
        as tail_ps beside residual_ps.
-     - ``loop`` bench in the whole run of 7c0695f: tail_ps 1.99, 1.98 and 1.87 ps at tt, ss and ff (74, 141
+     - ``loop`` bench in the whole run of 171c75d: tail_ps 1.97, 1.99 and 1.87 ps at tt, ss and ff (74, 136
        and 118 cycles) from the corner's fitted model (model/corners), which now holds the pump to its
        measured plateau (design note on the pump's plateau); model_error_pct: see the README. Fixed.
    * - R3-5
@@ -212,8 +215,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Band and VTUNE from an open-loop search of the lean PLL from the corner's tabled lock point, the
        corner's fitted model with that run's tuning law and filter, the PFD cleared by DIVRST, the preset
        error printed; the open-loop and check decks start with the amplitude loop held at its settled state.
-     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: check run 49.43, 49.14 and 49.55 ps
-       at tt, ss and ff in the whole run of 7c0695f; the check run holds 32 VCO cycles in each of its ten
+     - ``loop`` bench, rows loop_preset_error and loop_check_preset_error: check run 49.44, 49.38 and 49.54 ps
+       at tt, ss and ff in the whole run of 171c75d; the check run holds 32 VCO cycles in each of its ten
        reference cycles at every corner (the ss slip came from the tank's start at full tail current). Fixed.
    * - R3-6
      - The ff loop never acquired; the VCO ran 29 MHz away from the preset from the first cycle.
