@@ -286,5 +286,6 @@ once the bench runs through at ss.
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
 - `doc/logic.md`: the control logic, its sequence, band search, lock detection, registers, constraints and layout.
 - `doc/model.md`: the z-domain loop model, its parameters and how each is fitted.
+- `doc/crossings.md`: each block's bench at the crossings of the specification's ranges, failures too.
 - `doc/design-notes/`: one short note for each design failure met, with its cause and fix.
 - `signoff/pending`: every row not met yet and every part of the specification not built yet.
