@@ -9,13 +9,14 @@ import numpy as np
 from kettle import junction, measure, netlist, sim
 from kettle.aperture import check_spread, measure_aperture
 from kettle.stimulus import ADC_LOAD, REF_FREQUENCY, REF_PERIOD, reference
+from benches.loop import LOCK_TABLE
 
 N = 32
 F_TARGET = N * REF_FREQUENCY
 STEP = 5e-12                # 50 steps a VCO cycle
 KICK_AT = 0.5e-9
 START = 1e-9                # reference source starts; counting starts one period later, the tank settled
-FIRST_BAND = {"tt": 7, "ss": 3, "ff": 13}   # where the search starts: the loop's lock bands (benches.loop.LOCK_TABLE)
+FIRST_BAND = {corner: band for corner, (band, _) in LOCK_TABLE.items()}   # where the search starts: the loop's lock bands
 BAND_STEP = 40e6            # only to choose the next band to try
 PRESET_VTUNE = 0.9          # the filter's preset, where the band search counts
 SECOND_VTUNE = 1.25         # second search point, for Kvco
