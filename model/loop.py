@@ -337,6 +337,87 @@ def reachable(params, band, f_hz):
 
 # LINEAR LOOP
 
+def state_model(params, band, vtune):
+    """(A, B, C) of Z(s) Kvco / s: the filter's state [VCTRL, C1 node, VTUNE] and the VCO's phase psi in VCO
+    radians, dpsi/dt = 2 pi Kvco VTUNE, from a current into VCTRL."""
+    filt = Filter(params)
+    a = np.zeros((4, 4))
+    a[:3, :3] = filt.a
+    a[3, 2] = 2 * pi * params.kvco(band, vtune)
+    return a, np.append(filt.b, 0.0), np.array([0.0, 0.0, 0.0, 1.0])
+
+
+def integral(a, duration):
+    """int_0^duration exp(A u) du, from which exp(A T) - I = A int_0^T exp(A u) du without the subtraction."""
+    size = len(a)
+    m = np.zeros((2 * size, 2 * size))
+    m[:size, :size] = a
+    m[:size, size:] = np.eye(size)
+    return expm(m * duration)[:size, size:]
+
+
+class Sampled:
+    """The loop from one sampling instant to the next, linearised at lock:
+
+        x[k+1] = Phi x[k] + Gamma q[k],   psi[k] = C x[k],   q[k] = K_ss T_ref theta[k],   theta = -psi
+
+    Phi = exp(A T_ref). The charge flows as a constant current over the window w centred t_pump after the
+    sample, so Gamma = (1/w) int_(t_pump - w/2)^(t_pump + w/2) exp(A (T_ref - t)) B dt, which is
+    exp(A (T_ref - t_pump)) B for a short window, and
+
+        L(z) = K_ss T_ref C (zI - Phi)^-1 Gamma
+    """
+
+    def __init__(self, a, b, c, charge_per_rad, period, delay, window=0.0):
+        if not (0 <= delay - window / 2 and delay + window / 2 <= period):
+            raise ValueError("the pump window must lie between one sample and the next")
+        self.a, self.b, self.c = np.asarray(a, float), np.asarray(b, float), np.asarray(c, float)
+        self.charge_per_rad = charge_per_rad
+        self.period = period
+        self.phi_minus_one = self.a @ integral(self.a, period)
+        if window > 0:
+            late = integral(self.a, period - delay + window / 2)
+            early = integral(self.a, period - delay - window / 2)
+            self.gamma = (late - early) @ self.b / window
+        else:
+            self.gamma = expm(self.a * (period - delay)) @ self.b
+
+    def __call__(self, freqs):
+        """L(e^(j 2 pi f T_ref)) at FREQS (Hz)."""
+        freqs = np.asarray(freqs, dtype=float)
+        flat = np.atleast_1d(freqs)
+        size = len(self.a)
+        z_minus_one = np.expm1(2j * pi * flat * self.period)
+        m = z_minus_one[:, None, None] * np.eye(size) - self.phi_minus_one
+        x = np.linalg.solve(m, np.broadcast_to(self.gamma.astype(complex), (len(flat), size))[..., None])[..., 0]
+        values = self.charge_per_rad * (x @ self.c)
+        return values.reshape(freqs.shape) if freqs.ndim else complex(values[0])
+
+    def system(self):
+        """L as a discrete state model for control, one step a reference period."""
+        return control.ss(np.eye(len(self.a)) + self.phi_minus_one, self.gamma[:, None],
+                          self.charge_per_rad * self.c[None, :], 0.0, self.period)
+
+
+def sampled_loop(params, band, vtune, f_ref=None):
+    """The exact sampled loop at BAND and VTUNE for F_REF, as the cycle-by-cycle model steps it."""
+    f_ref = params.f_ref if f_ref is None else f_ref
+    if params.t_ap_s + params.t_pump_s + params.window_s / 2 > 1 / f_ref:
+        raise ValueError("the pump window runs past the next REFCK edge")
+    a, b, c = state_model(params, band, vtune)
+    return Sampled(a, b, c, params.kss(vtune, band) / params.f_ref, 1 / f_ref, params.t_pump_s, params.window_s)
+
+
+def step_errors(params, band, vtune, phase0_s, cycles, f_ref=None):
+    """Phase error at each sampling instant (s) after a preset error PHASE0_S, from the sampled transfer:
+    E(z) = PHASE0_S z / (z - 1) / (1 + L(z)). The linear counterpart of settle(static=False)."""
+    f_ref = params.f_vco(band, vtune) / params.n if f_ref is None else f_ref
+    rejection = control.feedback(1, sampled_loop(params, band, vtune, f_ref).system())
+    steps = np.arange(cycles) / f_ref
+    _, values = control.step_response(rejection, steps)
+    return phase0_s * np.asarray(values).ravel()
+
+
 def filter_impedance(params):
     """VTUNE over the pump current into VCTRL, a rational function of s."""
     s = control.tf("s")
@@ -346,7 +427,7 @@ def filter_impedance(params):
 
 
 def gains(params, band, vtune, f_ref=None):
-    """K_ss (A/rad) scaled to F_REF at the fit's charge per cycle, Kvco (rad/s/V) and the sampling lag."""
+    """K_ss (A/rad) scaled to F_REF at the fit's charge per cycle, Kvco (rad/s/V) and the s-domain lag."""
     f_ref = params.f_ref if f_ref is None else f_ref
     kss = params.kss(vtune, band) * f_ref / params.f_ref
     kvco = 2 * pi * params.kvco(band, vtune)
@@ -355,7 +436,12 @@ def gains(params, band, vtune, f_ref=None):
 
 
 def open_loop(params, band, vtune, f_ref=None):
-    """L(f) = K_ss Z(s) Kvco / s exp(-s (T_ref/2 + t_pump)), phase in VCO radians; a function of f in Hz."""
+    """L(e^(j 2 pi f T_ref)) of the sampled loop, phase in VCO radians; a function of f in Hz."""
+    return sampled_loop(params, band, vtune, f_ref)
+
+
+def open_loop_s_domain(params, band, vtune, f_ref=None):
+    """Cross-check only: L(s) = K_ss Z(s) Kvco / s exp(-s (T_ref/2 + t_pump)), a function of f in Hz."""
     kss, kvco, lag = gains(params, band, vtune, f_ref)
     z = filter_impedance(params)
 
@@ -370,26 +456,21 @@ def _grid(f_ref, params):
     return np.logspace(3, np.log10(f_ref / 2), 3000)
 
 
-def bandwidth_mhz(params, band, vtune, f_ref=None):
-    """Closed-loop -3 dB bandwidth of the phase transfer L / (1 + L), MHz."""
-    loop = open_loop(params, band, vtune, f_ref)
-
+def closed_bandwidth(loop, freqs):
+    """-3 dB frequency of L / (1 + L) on FREQS, Hz."""
     def excess(f):
         value = loop(f)
         return abs(value / (1 + value)) - 1 / np.sqrt(2)
-    freqs = _grid(f_ref, params)
     values = excess(freqs)
     below = np.flatnonzero(values < 0)
     if len(below) == 0 or below[0] == 0:
         raise ValueError("the closed loop has no -3 dB point below half the reference")
     i = below[0]
-    return brentq(excess, freqs[i - 1], freqs[i]) / 1e6
+    return brentq(excess, freqs[i - 1], freqs[i])
 
 
-def phase_margin_deg(params, band, vtune, f_ref=None):
-    """180 deg plus the phase of L where |L| falls through 1."""
-    loop = open_loop(params, band, vtune, f_ref)
-    freqs = _grid(f_ref, params)
+def crossing(loop, freqs):
+    """Where |L| falls through 1 on FREQS (Hz), and 180 deg plus the phase of L there."""
     values = loop(freqs)
     below = np.flatnonzero(abs(values) < 1)
     if len(below) == 0 or below[0] == 0:
@@ -398,27 +479,43 @@ def phase_margin_deg(params, band, vtune, f_ref=None):
     crossover = brentq(lambda f: abs(loop(f)) - 1, freqs[i - 1], freqs[i])
     phase = np.unwrap(np.angle(np.append(values[:i], loop(crossover))))
     phase -= 2 * pi * np.round((phase[0] + pi) / (2 * pi))
-    return float(np.degrees(phase[-1]) + 180)
+    return crossover, float(np.degrees(phase[-1]) + 180)
+
+
+def bandwidth_mhz(params, band, vtune, f_ref=None):
+    """Closed-loop -3 dB bandwidth of the sampled phase transfer L(z) / (1 + L(z)) on the unit circle, MHz."""
+    return closed_bandwidth(open_loop(params, band, vtune, f_ref), _grid(f_ref, params)) / 1e6
+
+
+def phase_margin_deg(params, band, vtune, f_ref=None):
+    """180 deg plus the phase of L(z) where |L(z)| falls through 1."""
+    return crossing(open_loop(params, band, vtune, f_ref), _grid(f_ref, params))[1]
 
 
 def crossover_mhz(params, band, vtune, f_ref=None):
-    loop = open_loop(params, band, vtune, f_ref)
+    return crossing(open_loop(params, band, vtune, f_ref), _grid(f_ref, params))[0] / 1e6
+
+
+def s_domain_check(params, band, vtune, f_ref=None):
+    """Cross-check only: bw_mhz, pm_deg and the crossover (MHz) of the s-domain form."""
+    loop = open_loop_s_domain(params, band, vtune, f_ref)
     freqs = _grid(f_ref, params)
-    i = np.flatnonzero(abs(loop(freqs)) < 1)[0]
-    return brentq(lambda f: abs(loop(f)) - 1, freqs[i - 1], freqs[i]) / 1e6
+    crossover, margin = crossing(loop, freqs)
+    return {"bw_mhz": closed_bandwidth(loop, freqs) / 1e6, "pm_deg": margin, "crossover_mhz": crossover / 1e6}
 
 
 # NOISE TRANSFERS
 
 def noise_transfers(params, band, vtune, freqs, f_ref=None):
-    """Transfers to the output phase (VCO radians) from each injection point, at FREQS (Hz).
+    """Transfers to the output phase (VCO radians) from each injection point, at FREQS (Hz) up to f_ref / 2,
+    with the sampled L(z) on the unit circle.
 
     ref: input phase in VCO radians (reference jitter times 2 pi f_vco, and the SSPD's sampled noise)
     pump: current into VCTRL (A); vtune: voltage in series with VTUNE (V); vco: the VCO's own phase.
     """
     freqs = np.asarray(freqs, dtype=float)
     s = 2j * pi * freqs
-    kss, kvco, lag = gains(params, band, vtune, f_ref)
+    _, kvco, _ = gains(params, band, vtune, f_ref)
     loop = open_loop(params, band, vtune, f_ref)(freqs)
     z = filter_impedance(params)(s)
     rejection = 1 / (1 + loop)

@@ -86,9 +86,13 @@ def test_hand_set_reads():
 
 # LINEAR LOOP AGAINST A TYPE-II LOOP'S CLOSED FORMS
 
+def fast_reference():
+    """A reference so fast, with the sample and the pump so close to its edge, that no sampling lag is left."""
+    return type_two(f_ref=100e9, t_ap_s=2e-12, window_s=1e-12, t_pump_s=1e-12)
+
+
 def test_bandwidth_and_margin_of_type_two():
-    # a very fast reference leaves no sampling lag
-    params = type_two(f_ref=100e9)
+    params = fast_reference()
     omega, zeta = natural(params)
     x = 1 + 2 * zeta ** 2
     expected_bw = omega * np.sqrt(x + np.sqrt(x ** 2 + 1)) / (2 * pi)
@@ -101,26 +105,33 @@ def test_bandwidth_and_margin_of_type_two():
     assert loop.crossover_mhz(params, 7, 0.85) == pytest.approx(crossover / 2 / pi / 1e6, rel=0.01)
 
 
-def test_sampling_lag_costs_its_phase():
+def test_s_domain_check_costs_half_a_period():
+    # the s-domain form's own lag T_ref / 2; the sampled loop's is in test_model_sampled
     params = type_two()
-    fast = type_two(f_ref=100e9)
-    crossover = loop.crossover_mhz(params, 7, 0.85) * 1e6
+    fast = fast_reference()
+    check = loop.s_domain_check(params, 7, 0.85)
     lag = 32 / F_CENTRE / 2
-    drop = loop.phase_margin_deg(fast, 7, 0.85) - loop.phase_margin_deg(params, 7, 0.85)
-    assert drop == pytest.approx(360 * crossover * lag, rel=0.05)
+    drop = loop.s_domain_check(fast, 7, 0.85)["pm_deg"] - check["pm_deg"]
+    assert drop == pytest.approx(360 * check["crossover_mhz"] * 1e6 * lag, rel=0.05)
 
 
 def test_rev_b_filter_at_measured_gains():
-    # the first loop's figures: K_ss 3.5 uA/rad, Kvco 128 MHz/V, rev B filter with the varactors' 0.3 pF
+    # the first loop's figures, computed in the s-domain: K_ss 3.5 uA/rad, Kvco 128 MHz/V, rev B filter with
+    # the varactors' 0.3 pF
     params = type_two(bands={7: [(0.35, F_CENTRE - 64e6), (1.35, F_CENTRE + 64e6)]}, r=5.9e3, c1=75e-12,
                       c2=2.5e-12, r3=6.6e3, c3=0.8e-12, t_pump_s=0.3e-9)
-    assert loop.crossover_mhz(params, 7, 0.85) == pytest.approx(2.44, abs=0.05)
-    assert loop.bandwidth_mhz(params, 7, 0.85) == pytest.approx(4.35, abs=0.1)
-    assert loop.phase_margin_deg(params, 7, 0.85) == pytest.approx(57.0, abs=1.0)
+    check = loop.s_domain_check(params, 7, 0.85)
+    assert check["crossover_mhz"] == pytest.approx(2.44, abs=0.05)
+    assert check["bw_mhz"] == pytest.approx(4.35, abs=0.1)
+    assert check["pm_deg"] == pytest.approx(57.0, abs=1.0)
+    # sampled: the same crossover, less peaking without the half period of lag
+    assert loop.crossover_mhz(params, 7, 0.85) == pytest.approx(check["crossover_mhz"], rel=0.01)
+    assert loop.bandwidth_mhz(params, 7, 0.85) == pytest.approx(4.03, abs=0.03)
+    assert loop.phase_margin_deg(params, 7, 0.85) == pytest.approx(60.9, abs=0.2)
 
 
 def test_noise_bandwidth_and_low_frequency_gains():
-    params = type_two(f_ref=100e9)
+    params = fast_reference()
     omega, zeta = natural(params)
     freqs = np.logspace(0, 9, 40000)
     transfers = loop.noise_transfers(params, 7, 0.85, freqs)

@@ -48,19 +48,45 @@ the TAP16 and DIVCK edges and the UP and DN widths that pass the zone.
 
 ## Linear loop
 
-For bandwidth, margin and noise the loop is linearised around lock:
+For bandwidth, margin and noise the loop is linearised around lock and taken exactly as it is
+sampled. The pump is a short current pulse each reference cycle with no hold, so the loop is the
+state model (A, B, C) of Z(s) 2 pi Kvco / s (the filter's state [VCTRL, C1 node, VTUNE] and the
+VCO's phase in VCO radians, the matrices the cycle-by-cycle model steps with) between samples:
+
+    x[k+1] = Phi x[k] + Gamma q[k],   psi[k] = C x[k],   q[k] = K_ss T_ref theta[k]
+    Phi = exp(A T_ref),   Gamma = (1/w) int over the window of exp(A (T_ref - t)) B dt
+    L(z) = K_ss T_ref C (zI - Phi)^-1 Gamma
+
+with the window w centred t_pump after the sample; for a short window Gamma is
+exp(A (T_ref - t_pump)) B, and L(z) = C exp(A (T_ref - t_pump)) (zI - exp(A T_ref))^-1 B K_ss T_ref.
+exp(A T_ref) - I is formed as A int_0^T exp(A u) du, so L stays accurate at low frequency.
+`model.loop.step_errors` is the step E(z) = e0 z / (z - 1) / (1 + L(z)) from it: it equals the
+model's own cycle-by-cycle step (`settle`, static offset off, 0.2 ps, committed tt fit at its lock
+point, fc/fref 1/46) to 1e-5 of the step, and a factor of 2 in K_ss, a swapped sign or the pump at
+the sampling instant instead of t_pump leave it 0.4, 1e16 and 5e-3 apart (tests/test_model_sampled.py).
+
+Z(s) is the transimpedance from the pump current at VCTRL to VTUNE, with C3 holding the varactors'
+load as the filter's AC fit measures it. bw_mhz is the -3 dB frequency of H = L/(1 + L) on the unit
+circle, z = exp(j 2 pi f T_ref), searched up to fref/2, and pm_deg is 180 deg plus the phase of L(z)
+where |L(z)| = 1. The crossover is the s-domain form's within 0.1 %. The s-domain form
 
     L(s) = K_ss Z(s) 2 pi Kvco / s * exp(-s (T_ref/2 + t_pump))
 
-Z(s) is the transimpedance from the pump current at VCTRL to VTUNE, with C3 holding the varactors'
-load as the filter's AC fit measures it. bw_mhz is the -3 dB frequency of L/(1 + L) and pm_deg is
-180 deg plus the phase of L where |L| = 1. The sampled model follows the type-II closed forms
-within 5 % of a step when the loop is far below the reference, and the rev B filter at the first
-loop's measured gains gives the 2.44 MHz crossover, 4.35 MHz and 57 deg that were computed for it.
+counts half a period of lag that an unheld pulse into this filter does not have (C2 takes over from
+R well below fref), so it reads the margin 2-4 deg low and the bandwidth 5-10 % high at the committed
+corners. It stays as `s_domain_check`, a cross-check only: the rev B filter at the first loop's gains
+gives there the 2.44 MHz crossover, 4.35 MHz and 57 deg that were computed for it, and sampled
+2.44 MHz, 4.03 MHz and 60.9 deg. Both forms follow the type-II closed forms when the loop is far below
+the reference. A first-order sampled loop, L(z) = g / (z - 1), has its crossover, margin
+(90 deg - 180 deg fc/fref) and -3 dB frequency by hand, and the model's step (1 - g)^k.
 
 The noise transfers to the output phase are L/(1 + L) from the input phase in VCO radians,
 Z Kvco/s/(1 + L) from a current at VCTRL, Kvco/s/(1 + L) from a voltage at VTUNE, and 1/(1 + L)
-from the VCO's own phase.
+from the VCO's own phase, with L = L(exp(j 2 pi f T_ref)), up to fref/2. L/(1 + L) is the transfer
+to the phase at the sampling instants; the VCO's phase between them has
+F = K_ss Z Kvco/s exp(-s t_pump) (times the window's sinc) in its place, and 1 - F/(1 + L) in place
+of 1/(1 + L). F is within 0.6 % of L(z) up to 15 MHz and 5 % at 30 MHz at the committed tt and ss
+lock points (a check, not used), and images that the sampler folds from above fref/2 are left out.
 
 ## Bands in use
 
@@ -116,6 +142,10 @@ machine was loaded by 8-10 other runs on 8 cores throughout.
 | lock_time_us | 11.9 | 13.0 | |
 | jitter_ps (estimate) | 0.407 | 0.653 | |
 | stress_v | 1.958 (ks_pulser XPO, gate to drain) | 1.903 (sampling switch XMBN, gate to drain) | |
+
+bw_mhz and pm_deg in this table come from the s-domain form. The sampled loop (section Linear loop)
+gives, for the committed corners, 3.52-4.20 MHz and >= 65.7 deg at tt, 1.96-2.29 MHz and >= 67.4 deg
+at ss, and 2.66-3.22 MHz and >= 64.8 deg at ff, computed from model/corners, not from a bench run.
 
 The jitter estimate at tt is 407 fs, of which the tail gate's noise through the amplitude loop is
 391 fs, the filter's resistors 86 fs, the pump 45 fs and the VCO's core devices 43 fs; the tank
