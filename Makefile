@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest model-check signoff crossings model-fit logic rtl-synth flow logic-layout-plot phase-noise-plot clean
+.PHONY: setup loop test pytest model-check signoff crossings track-dependence model-fit logic rtl-synth flow logic-layout-plot phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -89,3 +89,15 @@ phase-noise-plot:
 
 clean:
 	rm -rf build
+
+# The sspd bench at tt with the samplers' track (the reference's low half) at 0.73 and 1.35 times; recorded in the README
+TRACK_SCALES := 0.73 1.35
+track-dependence:
+	@mkdir -p build/track
+	@for scale in $(TRACK_SCALES); do \
+	    echo "== track x$$scale"; \
+	    KETTLE_TRACK_SCALE=$$scale signoff sim signoff/kettle.toml sspd --corner tt --samples 0 \
+	        --out build/track/x$$scale > build/track/x$$scale.log 2>&1 \
+	        && grep -E "static_error_signed_ps|track_ps|t_ap_ps|kss_ua_per_rad" build/track/x$$scale.log \
+	        || echo "FAILED: see build/track/x$$scale.log"; \
+	done

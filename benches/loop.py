@@ -41,6 +41,8 @@ T_AP_DRIFT = 0.5e-12          # the corner model's t_ap against this run's
 LEAN_LEFT_OUT = ("xpfd", "xcp")
 TANK_SOURCE = 10.0           # ohm, behavioural tank
 DIVIDER_EDGE = 50e-12        # 10-90 % of the behavioural DIVCK
+HALF_EDGE = 30e-12           # 10-90 % of the behavioural divide-by-2 output, which times the SSPD's pump window
+HALF_SOURCE = 1e3            # ohm, the divide-by-2 output stage
 DIVIDER_SOURCE = 1e3         # ohm, the last divider stage's output
 VARACTOR_LOAD = 12.1         # um, side of a 0.3 pF MIM standing for the varactor channels on VTUNE
 MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", "xpll.xlpf.nc1", "up", "dn",
@@ -246,6 +248,8 @@ def settling_deck(context, law, at_lock, vtune, t_ap, stop):
     tank = f"sin({2 * np.pi:.12f}*({f0:.9e}*time + v(phase) - {offset:.9f}))"
     divider = f"sin({2 * np.pi:.12f}*({f0:.9e}*time + v(phase) - {start + offset - f0 * t_ap:.9f})/{N})"
     slope = 2.2 / (2 * np.pi * f0 / N * DIVIDER_EDGE)
+    half = f"sin({np.pi:.12f}*({f0:.9e}*time + v(phase) - {offset:.9f}))"
+    half_slope = 2.2 / (np.pi * f0 * HALF_EDGE)
     vdd = context.vdd
     return f"""{context.include('ks_sspd')}
 vdd vdd 0 {{vdd}}
@@ -262,7 +266,7 @@ vdzsel dzsel 0 {{vdd}}
 vdivrst divrst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0) $ clears the PFD, DIVCK low
 
 * LOOP ON TRANSISTORS
-xsspd vcop vcon refck ssen ibss vctrl vdd 0 ks_sspd
+xsspd vcop vcon refck q2 ssen ibss vctrl vdd 0 ks_sspd
 xpfd refck divck dzsel divrst up upb dn dnb vdd 0 ks_pfd
 xcp up upb dn dnb fllen ibcp vctrl vdd 0 ks_cp
 Cw_divck divck 0 20f $ wire estimate, as in the PLL
@@ -290,6 +294,9 @@ Cw_vcon vcon 0 20f $ wire estimate, as in the PLL
 * BEHAVIOURAL DIVIDERS
 bdivider divider 0 v = {vdd / 2:.4f}*(1 + tanh({slope:.3f}*{divider}))
 rdivider divider divck {DIVIDER_SOURCE} $ the last divider stage's output resistance
+bhalf half 0 v = {vdd / 2:.4f}*(1 + tanh({half_slope:.3f}*{half}))
+rhalf half q2 {HALF_SOURCE} $ the divide-by-2 output stage
+Cdiv16_in q2 0 6.4f $ ks_div16's input
 
 {start_at(dict.fromkeys(("vctrl", "xlpf.nc1", "vtune"), vtune) | {"phase": 0.0})}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}

@@ -113,7 +113,7 @@ def sampler_nodes(context):
     pairs = []
     for line in subckt_lines(text, "ks_sspd")[1:]:
         plain = [word for word in line.split() if "=" not in word]
-        if plain[-1] == "ks_bootsw":
+        if plain[-1] == "ks_bootsw" and plain[0].lower().startswith("xsw"):   # XSD*: the dummies
             pairs.append((plain[1], plain[2]))
     if len(pairs) != 2:
         raise measure.MeasureError(f"ks_sspd holds {len(pairs)} samplers, expected 2")
@@ -155,7 +155,7 @@ xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco
 xcoil vcop vcon 0 ks_coil
 Cw_vcop vcop 0 20f $ wire estimate
 Cw_vcon vcon 0 20f $ wire estimate
-xsspd vcop vcon refck 0 ibss vctrl vdd 0 ks_sspd
+xsspd vcop vcon refck q2 0 ibss vctrl vdd 0 ks_sspd
 xdiv2 vcop vcon 0 q2 q2b vdd 0 ks_div2
 xdiv16 q2 0 divck tap16 vdd 0 ks_div16
 Cw_divck divck 0 20f $ wire estimate
@@ -550,7 +550,9 @@ def refbuf_slope(context):
     body = f"""vdd vdd 0 {{vdd}}
 {reference(start=REF_START)}
 xref refin refck cklog vdd 0 ks_refbuf
-xpul refck samp pump vdd 0 ks_pulser
+xpul refck 0 ck ckb pump vdd 0 ks_pulser
+Cl_ck ck 0 35f $ four bootstrap clock pins and wire, estimate
+Cl_ckb ckb 0 35f $ four bootstrap clock pins and wire, estimate
 Cw_refck refck 0 30f $ wire estimate
 Cpfd_ck refck 0 5f $ PFD clock pin, estimate
 Clog_ck cklog 0 5f $ logic clock input, estimate

@@ -27,8 +27,8 @@ def edge_time(k):
 def divider(edges, vdd):
     """DIVCK: the last divider stage's edges through the kit's inverters, rising at EDGES.
 
-    The kit cells come into the netlist with ks_pulser. At tt they give 87 ps rise and 53 ps fall
-    (20-80 %) into the PFD and its wire, against 94 and 56 ps from ks_div16 itself on that load.
+    Two inverters of the kit's inv_1 and inv_4 sizes give 87 ps rise and 53 ps fall (20-80 %) at tt
+    into the PFD and its wire, against 94 and 56 ps from ks_div16 itself on that load.
     """
     half, points = DIV_EDGE / 2, [(0.0, 0.0)]
     for rise in edges:
@@ -38,8 +38,17 @@ def divider(edges, vdd):
                        for i in range(0, len(points), 8))
     return f"""vdivsrc divsrc 0 pwl({wave})
 rdivsrc divsrc divin 50 $ source impedance
-xdiv1 divin 0 0 vdd vdd divb sky130_fd_sc_hd__inv_1 $ as the divider's taper
-xdiv2 divb 0 0 vdd vdd divck sky130_fd_sc_hd__inv_4 $ as the divider's output stage"""
+* the kit's inv_1 and inv_4 written out, as the divider's taper and output stage
+xdiv1n divb divin 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xdiv1p divb divin vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xdiv2n0 divck divb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xdiv2n1 divck divb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xdiv2n2 divck divb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xdiv2n3 divck divb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xdiv2p0 divck divb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xdiv2p1 divck divb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xdiv2p2 divck divb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xdiv2p3 divck divb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"""
 
 
 def logic(name, steps):
@@ -59,8 +68,9 @@ def deck(context, div_edges, fllen, dzsel, stop, vctrl=0.85):
 {reference(start=REF_START)}
 xref refin refck cklog vdd 0 ks_refbuf
 Cw_refck refck 0 30f $ wire estimate, as in the PLL
-xpulser refck samp pump vdd 0 ks_pulser $ the SSPD's pulser on REFCK
-Cl_samp samp 0 20f $ bootstrap clock inputs, estimate
+xpulser refck 0 ck ckb pump vdd 0 ks_pulser $ the SSPD's pulser on REFCK
+Cl_ck ck 0 35f $ four bootstrap clock pins and wire, estimate
+Cl_ckb ckb 0 35f $ four bootstrap clock pins and wire, estimate
 Cl_pump pump 0 10f $ pump window input, estimate
 Clog_ck cklog 0 5f $ logic clock input, estimate
 

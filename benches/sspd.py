@@ -1,5 +1,6 @@
 """SSPD and pump on the real tank at the loop's lock point of the corner (sspd bench)."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from math import pi
@@ -7,7 +8,7 @@ from math import pi
 import numpy as np
 
 from kettle import junction, measure, netlist, sim
-from kettle.aperture import check_spread, measure_aperture
+from kettle.aperture import BIAS_LOADS, check_spread, measure_aperture
 from kettle.stimulus import ADC_LOAD, REF_FREQUENCY, REF_PERIOD, reference
 from benches.loop import LOCK_TABLE
 
@@ -32,11 +33,17 @@ SETTLED_CYCLES = 4          # reference cycles left out at the start of a lock r
 WALK_CYCLES = 11            # counted cycles
 KSS_SPAN = 12e-12           # K_ss fitted within this distance of the zero
 QUARTER = 64e-12            # a quarter VCO period: beyond it the charge turns back
+PLATEAU_STEP = 12e-12       # the plateau walk's pace, from -QUARTER - PLATEAU_STEP
+PLATEAU_CYCLES = 13         # counted cycles of the plateau walk, to about +QUARTER + PLATEAU_STEP
 LOOP_SETTLE = SETTLED_CYCLES + 2     # closed loop: reference periods before the record
 LOOP_RECORD = 8             # reference periods in the spur record
 FILTER_NODES = ("vctrl", "xlpf.nc1", "vtune")
 START_TOLERANCE = 2e-3
 RON_CURRENT = 10e-6
+# The track-length check (make track-dependence) scales the reference's low half, in which the samplers track.
+TRACK_SCALE = float(os.environ.get("KETTLE_TRACK_SCALE", "1"))
+RON_EDGE = 1e-9            # reference edge that clocks the on-resistance deck
+RON_FROM, RON_TO = 3e-9, 13e-9    # input ramp across the swing, while the switch tracks
 TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
 # ngspice time-outs only catch a run that hangs, so they sit far above a loaded run's time: in the whole run of
 # 1dd8dc5 (twelve ngspice runs on 8 cores) the nominal aperture run passed the 6 minutes it had then
@@ -44,12 +51,13 @@ RUN_MINUTES = 30
 PARALLEL_RUNS = 2           # ngspice runs at a time in a nominal run (aperture beside the lock search)
 SETTLE_MINUTES = 30         # a 120 ns settle run took 4-5 minutes in the whole run of aadf21d
 LONG_RUN_MINUTES = 45
-WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.samp)")
+WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.ck)",
+                             "v(xsspd.ckb)")
 # Newton, gmin and source stepping fail on the tank with the sampler's floating nodes, and the transient
 # operating point that follows hung at ff: these start it from the sampler's resting state.
 NODESETS = ".nodeset " + " ".join(
-    [f"v(xsspd.{node})=0.6" for node in ("hp", "hn")] + [f"v(vco{side})=0.9" for side in "pn"] +
-    [f"v(xsspd.xsw{side}.{node})={level}" for side in "pn" for node, level in
+    [f"v(xsspd.{node})=0.9" for node in ("hp", "hn", "dp", "dn")] + [f"v(vco{side})=0.9" for side in "pn"] +
+    [f"v(xsspd.{sampler}.{node})={level}" for sampler in ("xswp", "xswn", "xsdp", "xsdn") for node, level in
      (("top", "1.8"), ("zg", "1.8"), ("bot", "0"), ("gate", "0"))])
 RETRY_OPTIONS = ".option gminsteps=200 srcsteps=200 itl1=500"
 # The VCO's amplitude loop starts from the operating point at full tail current and takes 60-80 ns to
@@ -91,7 +99,7 @@ Clog_tap tap16 0 5f $ logic counter input, estimate"""
 .option klu
 {NODESETS}
 vdd vdd 0 {{vdd}}
-{reference(ref_delay, start=START, period=ref_period)}
+{reference(ref_delay, start=START, period=ref_period, low_share=TRACK_SCALE / 2)}
 xref refin refck cklog vdd 0 ks_refbuf
 Cw_refck refck 0 30f $ wire estimate, 300 um to the SSPD and PFD
 Clog_ck cklog 0 5f $ logic clock input, estimate
@@ -106,7 +114,7 @@ xcoil vcop vcon 0 ks_coil
 Cw_vcop vcop 0 20f $ wire estimate, tank routing to three loads
 Cw_vcon vcon 0 20f $ wire estimate, tank routing to three loads
 vdds vdds 0 {{vdd}} $ the SSPD's own supply, for its power
-xsspd vcop vcon refck ssen ibss vctrl vdds 0 ks_sspd
+xsspd vcop vcon refck q2 ssen ibss vctrl vdds 0 ks_sspd
 xdiv2 vcop vcon 0 q2 q2b vdd 0 ks_div2
 xout vcop vcon outp outn ibout vdd 0 ks_outbuf
 {ADC_LOAD}
@@ -369,6 +377,36 @@ def walk_cycles(context, waves, skip, cycles, t_ap, label):
     return counted, errors, np.array(charges)
 
 
+def plateau_walk(run, band, vtune, t_ap, lock):
+    """Pump charge per cycle over a quarter VCO period each side of the zero: the pump's two plateaus.
+
+    Returns the errors, the charges, and the largest charge each way (the second as a magnitude).
+    """
+    context = run.context
+    f_vco, rising, buffer_delay = lock
+    period = N / f_vco - PLATEAU_STEP
+    delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, SETTLED_CYCLES, -QUARTER - PLATEAU_STEP)
+    stop = START + delay + (SETTLED_CYCLES + PLATEAU_CYCLES + 1) * period + 0.5e-9
+    body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR) + \
+        f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+    waves = run.sim(f"plateau_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
+    _, errors, charges = walk_cycles(context, waves, SETTLED_CYCLES, PLATEAU_CYCLES, t_ap, "plateau walk")
+    inside = abs(errors) <= QUARTER + PLATEAU_STEP / 2
+    if not (errors[inside].min() < -0.8 * QUARTER and errors[inside].max() > 0.8 * QUARTER):
+        raise measure.MeasureError(f"plateau walk: the error spans {errors.min() * 1e12:.1f} to "
+                                   f"{errors.max() * 1e12:.1f} ps, not a quarter VCO period each side")
+    return errors, charges, float(charges[inside].max()), float(-charges[inside].min())
+
+
+def switch_on_step(t, wave, on, cycle):
+    """Jump of a sampler input's mean over one VCO cycle across the switch-on edge ON."""
+    before = (t >= on - cycle) & (t < on)
+    after = (t >= on) & (t < on + cycle)
+    if before.sum() < 3 or after.sum() < 3:
+        raise measure.MeasureError("walk: a switch-on edge too near the run's ends")
+    return float(np.trapezoid(wave[after], t[after]) - np.trapezoid(wave[before], t[before])) / cycle
+
+
 def walk(run, band, vtune, t_ap, lock):
     """Pump charge per reference cycle against phase error, the VCO open loop at BAND and VTUNE."""
     context = run.context
@@ -400,39 +438,85 @@ def walk(run, band, vtune, t_ap, lock):
     if len(windows) < WALK_CYCLES - 1:
         raise measure.MeasureError(f"walk: {len(windows)} pump windows in {WALK_CYCLES} cycles")
     sampling = [counted[np.searchsorted(counted, rise) - 1] + t_ap for rise, _ in windows]
-    samp = waves["v(xsspd.samp)"]
-    ons = measure.crossings_in(t, samp, context.vdd / 2, "rise", counted[0], counted[-1])
-    offs = measure.crossings_in(t, samp, context.vdd / 2, "fall", counted[0], counted[-1] + 2e-9)
+    track_clock = waves["v(xsspd.ck)"]
+    ons = measure.crossings_in(t, track_clock, context.vdd / 2, "rise", counted[0], counted[-1])
+    offs = measure.crossings_in(t, waves["v(xsspd.ckb)"], context.vdd / 2, "rise", counted[0], counted[-1] + 2e-9)
     tracks = [offs[offs > on][0] - on for on in ons if np.any(offs > on)]
+    sampling_edges = [offs[offs > edge][0] - edge for edge in counted[:-1] if np.any(offs > edge)]
+    if len(sampling_edges) < WALK_CYCLES or len(tracks) < WALK_CYCLES - 1:
+        raise measure.MeasureError(f"walk: {len(sampling_edges)} sampling edges and {len(tracks)} tracks in "
+                                   f"{WALK_CYCLES} cycles")
+    # the step before each counted sampling edge, and those of the cycles near the zero (the loop's lock)
+    steps, near_steps = [], []
+    for edge, error in zip(counted[1:], all_errors[1:]):
+        before = ons[(ons < edge) & (ons > edge - REF_PERIOD)]
+        if not len(before):
+            continue
+        pair = [switch_on_step(t, waves[f"v(xsspd.{side})"], before[-1], 1 / f_vco) for side in ("sp", "sn")]
+        steps += pair
+        if abs(error - static) <= KSS_SPAN:
+            near_steps += pair
+    if not near_steps:
+        raise measure.MeasureError("walk: no switch-on before a cycle near the zero")
     sides = [waves["v(xsspd.sp)"][inside], waves["v(xsspd.sn)"][inside]]
     means = [float(np.trapezoid(side, t[inside]) / (counted[-1] - counted[0])) for side in sides]
     power = -np.trapezoid(waves["i(vdds)"][inside], t[inside]) / (counted[-1] - counted[0]) * context.vdd
     return {"static": static, "static_size": measure.static_error_magnitude(errors, charges), "kss": kss,
             "window": float(np.mean([fall - rise for rise, fall in windows])), "track": float(np.mean(tracks)),
+            "refck_to_ckb": float(np.mean(sampling_edges)), "switch_on_step": float(max(near_steps, key=abs)), "switch_on_step_max": float(max(steps, key=abs)),
             "t_pump": float(np.mean([(rise + fall) / 2 - at for (rise, fall), at in zip(windows, sampling)])),
             "means": means, "minimum": float(min(side.min() for side in sides)),
             "swing": (float(sides[0].min()), float(sides[0].max())), "power": power}
 
 
 def ron(run, swing):
-    """On-resistance of one sampling switch while tracking, over the input swing seen in the walk."""
+    """On-resistance of one sampling switch while tracking, over the input swing seen in the walk.
+
+    The switch's clocks come from the reference buffer and the pulser, as in the SSPD: the reference
+    rises once at RON_EDGE, falls 1 ns later and stays low, so the switch tracks for the whole ramp.
+    """
     low, high = swing
+    rise, fall = RON_EDGE, RON_EDGE + 1e-9
+    wave = " ".join(f"{time:.4e} {volts:g}" for time, volts in
+                    ((0, 0), (rise - 50e-12, 0), (rise + 50e-12, 0.5), (fall - 50e-12, 0.5), (fall + 50e-12, -0.5)))
     body = f"""vdd vdd 0 {{vdd}}
-vin in 0 pwl(0 {low:.4f} 1.5n {low:.4f} 11.5n {high:.4f})
-vp pck 0 pwl(0 0 0.5n 0 0.53n {{vdd}})
-xb1 pck 0 0 vdd vdd pckb sky130_fd_sc_hd__inv_1
-xb2 pckb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_2
-xb3 ck 0 0 vdd vdd ckb sky130_fd_sc_hd__inv_2
-xsw in out ck ckb vdd 0 ks_bootsw
-xch out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold
-itest out 0 pwl(0 0 1n 0 1.1n {RON_CURRENT:g}) $ test current out of the held side, once the switch is on
-.tran 10e-12 11.5e-9 0 10e-12
+vrefsrc refsrc 0 pwl({wave})
+rrefsrc refsrc refin 50 $ source impedance of the reference
+xref refin refck cklog vdd 0 ks_refbuf
+Cw_refck refck 0 30f $ wire estimate, 300 um to the SSPD and PFD
+Clog_ck cklog 0 5f $ logic clock input, estimate
+xpul refck 0 ck ckb pump vdd 0 ks_pulser $ no divider: the pump window stays shut
+Cl_ck ck 0 30f $ three more bootstrap clock pins and wire, estimate
+Cl_ckb ckb 0 30f $ three more bootstrap clock pins and wire, estimate
+{BIAS_LOADS}
+xmb ibss ibss 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's bias diode
+vin in 0 pwl(0 {low:.4f} {RON_FROM:.4e} {low:.4f} {RON_TO:.4e} {high:.4f})
+xsw in out ck ckb ibss vdd 0 ks_bootsw
+xch out 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ hold
+itest out 0 pwl(0 0 {fall + 0.4e-9:.4e} 0 {fall + 0.5e-9:.4e} {RON_CURRENT:g}) $ test current out of the held side, once the switch is on
+.tran 10e-12 {RON_TO:.4e} 0 10e-12
 """
     waves = run.sim("ron", body, ("v(in)", "v(out)"))
     t = waves["time"]
-    tracking = t >= 1.6e-9
+    tracking = t >= RON_FROM + 0.1e-9
     values = (waves["v(in)"][tracking] - waves["v(out)"][tracking]) / RON_CURRENT
     return measure.ron_spread_pct(values), float(values.min()), float(values.max())
+
+
+def filter_r(run):
+    """The loop filter's R (ks_lpf, VCTRL to C1) at this corner, from an operating point."""
+    body = """vdd vdd 0 {vdd}
+vctrl vctrl 0 1.0
+vc1 xlpf.nc1 0 0.9
+vpreset preset 0 0
+xlpf vctrl vtune preset vdd 0 ks_lpf
+.op
+"""
+    waves = sim.run(run.context, "filter_r", body, saves=("i(vctrl)",), nominal=True)
+    current = -float(np.real(waves["i(vctrl)"][0]))
+    if not current > 0:
+        raise measure.MeasureError(f"filter R: {current:.3e} A through R at 0.1 V")
+    return 0.1 / current
 
 
 def loop(run, band, vtune, kvco, t_ap, lock, static):
@@ -512,7 +596,7 @@ def fit(context, band, vtune):
 SAMPLE_POINT = {"tt": (7, 0.6497), "ss": (3, 0.6252), "ff": (13, 0.9932)}
 # t_ap with mismatch off, as every run of a corner uses it (the nominal runs of the same signoff run): a
 # sample takes it from here instead of measuring it again, identically, in each of its processes.
-SAMPLE_T_AP = {"tt": 783.677e-12, "ss": 1149.43e-12, "ff": 551.271e-12}
+SAMPLE_T_AP = {}  # DEVELOPMENT: measured afresh until the new nominal runs fill it
 # The nominal run fails when its own t_ap or lock point has left these, so the samples never use a stale one.
 SAMPLE_T_AP_DRIFT = 0.5e-12
 SAMPLE_VTUNE_DRIFT = 0.02
@@ -562,6 +646,10 @@ def main():
     sim.figure("window_ps", result["window"] * 1e12)
     sim.figure("t_pump_ps", result["t_pump"] * 1e12)
     sim.figure("track_ps", result["track"] * 1e12)
+    sim.figure("refck_to_ckb_ps", result["refck_to_ckb"] * 1e12)
+    sim.figure("switch_on_step_mv", abs(result["switch_on_step"]) * 1e3)
+    sim.figure("switch_on_step_walk_mv", abs(result["switch_on_step_max"]) * 1e3)
+    sim.figure("window_vco_cycles", result["window"] * lock[0])
     worst_side = max(result["means"], key=lambda mean: abs(mean - context.vdd / 2))
     sim.figure("input_mean_v", worst_side)
     sim.figure("input_mean_error_v", abs(worst_side - context.vdd / 2))
@@ -574,7 +662,12 @@ def main():
         stand_in_run = Run(context, stand_ins=True)
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
             stand_in_job = pool.submit(walk, stand_in_run, band, vtune, t_ap, lock)
+            plateau_run = Run(context)
+            plateau_job = pool.submit(plateau_walk, plateau_run, band, vtune, t_ap, lock)
             try:
+                resistance = filter_r(run)
+                sim.figure("kss_r_mv_per_rad", result["kss"] * resistance * 1e3)
+                print(f"filter R {resistance:.1f} ohm, K_ss {result['kss'] * 1e6:.3f} uA/rad", file=sys.stderr)
                 ron_spread, low, high = ron(run, result["swing"])
                 sim.figure("ron_spread_pct", ron_spread)
                 print(f"ron {low:.0f} .. {high:.0f} ohm over {result['swing'][0]:.3f} .. {result['swing'][1]:.3f} V",
@@ -584,8 +677,13 @@ def main():
                 print(f"samples' deck: static error {stand_in['static'] * 1e12:.3f} ps against "
                       f"{result['static'] * 1e12:.3f} ps with the cells", file=sys.stderr)
                 sim.figure("sample_deck_offset_ps", abs(stand_in["static"] - result["static"]) * 1e12)
+                _, _, up, down = plateau_job.result()
+                sim.figure("plateau_up_fc", up * 1e15)
+                sim.figure("plateau_down_fc", down * 1e15)
+                sim.figure("plateau_asymmetry_pct", abs(up - down) / max(up, down) * 100)
             finally:
                 run.merge(stand_in_run)
+                run.merge(plateau_run)
                 ends(run)
     else:
         ends(run)

@@ -65,7 +65,7 @@ xcoil vcop vcon 0 ks_coil
 xref refin refck cklog vdd 0 ks_refbuf
 Cw_ss_p vcop 0 10f $ wire, tank to SSPD couplings, 100 um at 0.1 fF/um
 Cw_ss_n vcon 0 10f $ wire, tank to SSPD couplings, 100 um
-xsspd vcop vcon refck 0 ibss vctrl vdd 0 ks_sspd
+xsspd vcop vcon refck q2 0 ibss vctrl vdd 0 ks_sspd
 Cw_div_p vcop 0 6f $ wire, tank to div2, 60 um at 0.1 fF/um
 Cw_div_n vcon 0 6f $ wire, tank to div2, 60 um
 xdiv2 vcop vcon 0 q2 q2b vdd 0 ks_div2

@@ -1,50 +1,73 @@
-.subckt ks_bootsw IN OUT CK CKB VDD VSS
+.subckt ks_bootsw IN OUT CK CKB NB VDD VSS
 * junction areas: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*nf
 
-* SWITCH, in the plate's isolated p-well
-XMSW IN GATE OUT BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ ron about 1 kohm
-XMIN IN GATE BOT BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ plate follows input
-Cw_gate GATE VSS 1.5f $ wire estimate, 15 um to both gates
-XDPW BOT VDD sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0 $ p-well to dnw, 3x3 um
-XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ dnw to substrate
+* SWITCH, own p-well on the follower
+* The well sits 0.1-0.3 V below IN, so neither junction conducts while OUT holds a value below IN,
+* and IN supplies none of the well's charge.
+XMSW IN GATE OUT SF sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ron about 450 ohm, 6 ps into the hold
+XDPWS SF VDD sky130_fd_pr__diode_pw2nd_05v5 area=12 perim=14 rs_int=0 $ p-well to dnw, 3x4 um
 * rs_int=0 as the kit's own esd diode has it: the default 1e-9 ohm stalls the transient
 
-* PLATE RESERVOIR
-XCX IN BOT sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ plate follows fast input, 25 fF
+* INPUT FOLLOWER, native
+* The plate, the wells and the gate charge come from VDD through XMSF, so IN sees only XMSF's gate,
+* whose source follows. A native device drops only 0.1-0.3 V, so the plate stays near IN over the
+* whole swing and the tail keeps its headroom at the input's troughs.
+XMSF VDD IN SF VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drops 0.04-0.16 V at 120 uA, tt
+XMT SF NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 120 uA, 6x the pump's diode
+
+* PLATE SWITCH, own p-well at the plate
+* Gate from VDD: the plate stays below VDD - 2 vt. NCK3 overlaps the reset by one stage at each edge,
+* so the plate never floats while the gate's charge moves.
+XMP SF NCK3 BOT BOT sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ plate to follower
+XDPWP BOT VDD sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0 $ p-well to dnw, 3x3 um
+XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ dnw to substrate, three wells
 
 * BOOST CAPACITOR
-XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 5x the gate side with the boosted n-well
-XMTOP GATE ZG TOP TOP sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ top plate to gate
-* RCG falls only after the plate reset: from GATE it would see the boosted top plate with GATE at VSS.
-XMTOPR RCG ZG TOP TOP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ top plate to recharge gate
-XMCH VDD RCG TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharge
-XDNW VSS TOP sky130_fd_pr__model__parasitic__diode_pd2nw area=20 perim=18 $ boosted n-well to substrate, 4x5 um
+XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 520 fF, 15x the gate side
+XMTOP GATE ZG TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ top plate to gate, 30 ps
+XMTOPR RCG ZG TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top plate to recharge gate
+XMCH VDD RCG TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge, 1 ns
+XDNW VSS TOP sky130_fd_pr__model__parasitic__diode_pd2nw area=9 perim=12 $ boosted n-well to substrate, 3x3 um
 
-* KICK
-XMKICK ZG CK BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top switches to plate
-XMZP ZG CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks top switches off
+* PLATE RESET: on from NNCKB at switch-off, off from NCK4 at switch-on once the gate has its first charge
+XMBR BOT NCK4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ plate reset, holds the gate's first charge
+XMBRE BOT NNCKB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ early reset at switch-off
 
-* PLATE RESET
-* The gate sense holds the plate at VSS until GATE passes about 0.5 V, so the kick lands on a clamped
-* plate, and lets it go again only once the gate has fallen. The pull-up is an nmos, so GLOW stops at
-* VDD - vt and XMBOT stays inside the gate limit while the kick takes BOT below VSS.
-XMGN GLOW GATEC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate sense
-XMGP VDD CKB GLOW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate sense pull-up
-XMBOT BOT GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ plate and well reset
+* CKB DELAY CHAIN, about 30 ps a stage
+XMCKN NCKB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local CKB inverse
+XMCKP NCKB CKB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ local CKB inverse, fast rise into 30 fF
+XMCKN2 NNCKB NCKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: less gate-drain lift
+XMCKP2 NNCKB NCKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small: less gate-drain lift
+XMCKN3 NCK3 NNCKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: less gate-drain lift
+XMCKP3 NCK3 NNCKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small: less gate-drain lift
+* Each stage's gate-drain charge lifted its output about 0.1 V past VDD at its input's rise.
+XCD1 NCKB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ overshoot damping
+XCD2 NNCKB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ overshoot damping
+XCD3 NCK3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ overshoot damping, also holds XMP's gate against the plate swing
+XCD4 NCK4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ overshoot damping
+XMCKN4 NCK4 NCK3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset
+XMCKP4 NCK4 NCK3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ drives the reset
+
+* TOP SWITCH DRIVE
+* Kicked by CK alone, so the gate's first charge meets the dummy's turn-off at the edge. With CK up
+* to 50 ps early the top plate feeds the gate pull-down for that time, 5 % of the boost. XMZN parks
+* ZG near VDD - vt straight from CKB when CK falls late.
+XMK1 ZG CK BOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ top switch on
+XMZP1 ZG CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks top switch off
+XMZP2 ZG NCKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks top switch off
+XCZG ZG VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ overshoot damping, CK's and NCKB's rise lifted ZG 0.12 V past VDD
+XMZN VDD CKB ZG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ early park on CKB; its fall offsets CK's rise on ZG
 
 * GATE PULL-DOWN
-XMCAS GATE VDD GATEC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ cascode takes the boost
-XMOFF GATEC CKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ sampling edge
+XMCAS GATE VDD GATEC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ cascode takes the boost
+* CKB's fall couples the floating gate about 0.15 V below VSS before the top switch closes; NCKB's rise
+* through XMOFFD cancels it.
+XMOFFD GATEC NCKB GATEC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ both sides, with XMCAS's share
+XMOFF GATEC CKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ sampling edge
+Cw_gate GATE VSS 1.5f $ wire estimate, 15 um to both gates
 
-* RECHARGE GATE PULL-DOWN, after the plate reset
-* The plate sense runs from VDD - vt: the kick's gate charge and the input's slope through XCX take BOT
-* 0.1 V below VSS through the reset at switch-on, and from VDD that put VDD + 0.1 V across XMBN and XMBP.
-* A wider reset holds BOT closer but loads the plate and moved t_ap by 2 ps between ramp placements.
-XMSV VDD VDD VSENSE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense supply, VDD - vt
-XMSVL VSENSE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed, a few uA holds VSENSE down
-XMBN BLOW BOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ plate sense
-XMBP BLOW BOT VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate sense, own n-well
+* RECHARGE GATE PULL-DOWN
 XMCASR RCG VDD RCGC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ cascode takes the boost
-XMOFFR1 RCGC BLOW RCGX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ after the plate reset
-XMOFFR2 RCGX CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ released on CKB
+* Weak: until NCK4 falls at switch-on it only bleeds the top plate, still clamped near VDD.
+XMOFFR RCGC NCK4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ slow, after the plate reset
 .ends ks_bootsw

@@ -4,7 +4,7 @@ xref REFIN REFCK CKLOG VDD VSS ks_refbuf
 Cw_refck REFCK VSS 30f $ wire estimate, 300 um to the SSPD and PFD
 
 * SUB-SAMPLING PATH
-xsspd VCOP VCON REFCK SSEN IBSS VCTRL VDD VSS ks_sspd
+xsspd VCOP VCON REFCK Q2 SSEN IBSS VCTRL VDD VSS ks_sspd
 
 * FREQUENCY PATH
 xpfd REFCK DIVCK DZSEL DIVRST UP UPB DN DNB VDD VSS ks_pfd

@@ -1,46 +1,120 @@
-.subckt ks_pulser REFCK SAMP PUMP VDD VSS
-* A delay stage is a kit inverter slowed by a MIM, then a kit inverter to square the edge.
+.subckt ks_pulser REFCK CK2 TRK SMP PUMP VDD VSS
+* junction rule: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*nf
 
-* INPUT
-XIN REFCK VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
-XINB REFB VSS VSS VDD VDD REFD sky130_fd_sc_hd__inv_1
-XCREFB REFB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit overshoot at ff
+* LOCAL SUPPLY of the arming chain and the window logic, as in ks_div2
+* Held 0.1 V below VDD at ff, so the 0.1-0.17 V edge kicks past the rail stay under 1.95 V.
+* Not on the SMP or TRK chains: their delays would follow the clamp.
+XRS VDD VDDW VSS sky130_fd_pr__res_high_po w=11.5 l=2.2 $ 100 ohm, 0.1 V drop at ff
+XMC VDDW VG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ clamp, strong only at ff
+XRC1 VDDW VG VSS sky130_fd_pr__res_high_po w=0.35 l=54.9 $ 50 kohm, VG at 0.49 VDDW
+XRC2 VG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=52.7
+XCS VDDW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, ripple
 
-* TRACK LENGTH, about 0.5 ns
-XT1 REFD VSS VSS VDD VDD T1 sky130_fd_sc_hd__inv_1
-XCT1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 $ track length
-XT2 T1 VSS VSS VDD VDD T2 sky130_fd_sc_hd__inv_1
-XT3 T2 VSS VSS VDD VDD T3 sky130_fd_sc_hd__inv_1
-XCT3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 $ track length
-XT4 T3 VSS VSS VDD VDD TEND sky130_fd_sc_hd__inv_1
+* SAMPLING EDGE, REFCK to SMP in two inverters
+* Pelgrom: A_vt 7.7 mV.um (nfet) and 4.9 mV.um (pfet) from 40-device tt_mm runs. Each stage adds
+* about td*1.3*sigma_vt/(VDD-Vt) plus sigma_vt/(2 slope) of its input: 0.39 ps sigma measured at tt (10 tt_mm seeds).
+XS1P S1 REFCK VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ S1 rise untimed; small, less REFCK kick on S1
+XS1N S1 REFCK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ sampling edge, sigma_vt 10 mV, 0.3 ps
+XS2P SMP S1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ sampling edge into 42 fF, sigma_vt 3 mV
+XS2N SMP S1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ track edge, not timed
 
-* SAMP = REFCK and not TEND, falling at the sampling instant
-XSN REFB TEND VSS VSS VDD VDD SAMPI sky130_fd_sc_hd__nor2_1
-XSB SAMPI VSS VSS VDD VDD SAMPB sky130_fd_sc_hd__inv_2
-XSO SAMPB VSS VSS VDD VDD SAMP sky130_fd_sc_hd__inv_4
+* TRACK, REFCK to TRK in three inverters of its own
+XT1P T1 REFCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ T1 rise untimed; minimum, less REFCK kick on T1
+XT1N T1 REFCK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XT2P T2 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ fast rise, T3 gate is the load
+XT2N T2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3P TRK T2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ into 42 fF
+XT3N TRK T2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ track-off edge, aligned to SMP
 
-* GAP, about 0.15 ns
-* The pump's first edge kicks the held nodes, so the window opens only once the switch is open.
-XG1 TEND VSS VSS VDD VDD G1 sky130_fd_sc_hd__inv_1
-XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ gap after the switch opens
-XG2 G1 VSS VSS VDD VDD PSTART sky130_fd_sc_hd__inv_1
+* ARM, SMP delayed so that the pump starts after the switch is open
+XA1P A1 SMP VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on SMP
+XA1N A1 SMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2P A2 A1 VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA2N A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA3P ARMB A2 VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XA3N ARMB A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XA4P ARM ARMB VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp ARM edge into eight gates
+XA4N ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PUMP WINDOW, about 0.4 ns
-XW1 PSTART VSS VSS VDD VDD W1 sky130_fd_sc_hd__inv_1
-XCW1 W1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.47 l=3.47 $ window length, about 0.4 ns at tt
-XW2 W1 VSS VSS VDD VDD W2 sky130_fd_sc_hd__inv_1
-XW3 W2 VSS VSS VDD VDD W3 sky130_fd_sc_hd__inv_1
-XCW3 W3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.47 l=3.47 $ window length, about 0.4 ns at tt
-XW4 W3 VSS VSS VDD VDD PEND sky130_fd_sc_hd__inv_1
-XCPE PEND VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the edge into XPN
+* CLOCK BUFFER, small load on CK2
+XC1P CB CK2 VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 fF on CK2
+XC1N CB CK2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2P CKL CB VDDW VDDW sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ clocks the three flops
+XC2N CKL CB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PUMP = PSTART and not PEND
-* PWIN is held high only by the NOR's series pull-ups, and fast input edges kicked it to 2.05 V
-* at ff. Both inputs are slowed, PEND sits on the rail-side pull-up, and PWINB carries a MIM.
-XPB PSTART VSS VSS VDD VDD PSTARTB sky130_fd_sc_hd__inv_1
-XCPB PSTARTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows the edge into XPN
-XPN PEND PSTARTB VSS VSS VDD VDD PWIN sky130_fd_sc_hd__nor2_1 $ PEND on the rail side
-XPO PWIN VSS VSS VDD VDD PWINB sky130_fd_sc_hd__inv_1
-XCPO PWINB VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ kick absorber
-XPO2 PWINB VSS VSS VDD VDD PUMP sky130_fd_sc_hd__inv_2
+* SYNCHRONISER F0, Q0 = ARM at the CKL rise, 0 while ARM is low
+* ARM lands anywhere in the CK2 period; F0 has a whole period to resolve, so flop A never starts the window late.
+XF0T1N ARM CB F0M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master, open while CKL is low, short setup
+XF0T1P ARM CKL F0M VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XF0G1P1 F0MB F0M VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND, MB high while ARM is low
+XF0G1P2 F0MB ARM VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XF0G1N1 F0MB ARM F0G1S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ARM next to the output, so its fall leaves no floating node
+XF0G1N2 F0G1S F0M VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XF0F1P F0F1K F0MB VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master keeper, joined while CKL is high; no floating stack node
+XF0F1N F0F1K F0MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XF0F1TN F0F1K CKL F0M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF0F1TP F0F1K CB F0M VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF0T2N F0MB CKL S0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave, open while CKL is high
+XF0T2P F0MB CB S0 VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XF0IP Q0 S0 VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF0IN Q0 S0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF0F2P F0F2K Q0 VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave keeper, joined while CKL is low
+XF0F2N F0F2K Q0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF0F2TN F0F2K CB S0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF0F2TP F0F2K CKL S0 VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF0CL S0 ARM VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear, beats the keeper
+
+* STATIC FLOP FA, QA = Q0 at the CKL rise, 0 while ARM is low
+* Both latches regenerate, so an input at the clock edge resolves instead of resting mid-rail.
+XFAT1N Q0 CB FAM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master, open while CKL is low, short setup
+XFAT1P Q0 CKL FAM VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFAG1P1 FAMB FAM VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND, MB high while ARM is low
+XFAG1P2 FAMB ARM VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFAG1N1 FAMB ARM FAG1S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ARM next to the output, so its fall leaves no floating node
+XFAG1N2 FAG1S FAM VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFAF1P FAF1K FAMB VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master keeper, joined while CKL is high; no floating stack node
+XFAF1N FAF1K FAMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFAF1TN FAF1K CKL FAM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAF1TP FAF1K CB FAM VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAT2N FAMB CKL SA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave, open while CKL is high
+XFAT2P FAMB CB SA VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFAIP QA SA VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFAIN QA SA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFAF2P FAF2K QA VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave keeper, joined while CKL is low
+XFAF2N FAF2K QA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAF2TN FAF2K CB SA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAF2TP FAF2K CKL SA VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFACL SA ARM VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear, beats the keeper
+
+XQ1P NQA QA VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flop B's input, not timed
+XQ1N NQA QA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* STATIC FLOP FB, NQB = D at the CKL rise, no clear: QA low holds PUMP low
+* Its nodes change only on a clock edge, so the clear cannot race the window's end into a glitch.
+XFBT1N NQA CB FBM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master, open while CKL is low
+XFBT1P NQA CKL FBM VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFBG1P FBMB FBM VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFBG1N FBMB FBM VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XFBF1P FBF1K FBMB VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master keeper, joined while CKL is high; no floating stack node
+XFBF1N FBF1K FBMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFBF1TN FBF1K CKL FBM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBF1TP FBF1K CB FBM VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBT2N FBMB CKL SB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave, open while CKL is high
+XFBT2P FBMB CB SB VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFBIP NQB SB VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFBIN NQB SB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFBF2P FBF2K NQB VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave keeper, joined while CKL is low
+XFBF2N FBF2K NQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBF2TN FBF2K CB SB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBF2TP FBF2K CKL SB VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Flop B stores not QA, so NQB falls one inverter after its slave, as QA rises after flop A's;
+* XFBIN is wider than XFAIN so that NQB falls as fast as QA rises at ss.
+
+* PUMP = QA and not QB
+XNP1 PB QA VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNP2 PB NQB VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNN1 PB NQB NM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ window end next to the output
+XNN2 NM QA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPP PUMP PB VDDW VDDW sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ and2 input and 5 fF; loads PB against the QA kick
+XPN PUMP PB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends ks_pulser

@@ -23,9 +23,9 @@ XM2 D2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd
 XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side load
 XMN1O D4 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side copy
 XMP4 D4 D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side turn
-XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25x, sets K_ss
+XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1x, sets K_ss
 XMN2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inn side load
-XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.73 as=0.73 pd=6.58 ps=6.58 $ 1.25x, sets K_ss
+XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1.1x, sets K_ss
 
 * STEERING
 XSPC OUTP PENB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side to filter

@@ -74,7 +74,7 @@ xpfd refck 0 0 0 up upb dn dnb vdd 0 ks_pfd
 vssen ssen 0 {{vdd}}
 vctrl vctrl 0 0.9 $ holds the pump's output
 {BIAS_LOADS}
-xsspd vcop vcon refck ssen ibss vctrl vdd 0 ks_sspd
+xsspd vcop vcon refck 0 ssen ibss vctrl vdd 0 ks_sspd $ no divider: the pump window never opens, the held values stay
 .tran 2e-12 {stop:.6e} 0 2e-12
 """
 

@@ -10,10 +10,12 @@ ADC_LOAD = """Cadc_p outp 0 100f $ ADC clock input, each side
 Cadc_n outn 0 100f $ ADC clock input, each side"""
 
 
-def reference(delay=0.0, start=REF_START, period=REF_PERIOD, node="refin"):
-    """A 1 Vpp square through 50 ohm with 100 ps edges, resting at its mean until START + DELAY."""
-    t0, half, rise, top = start + delay, period / 2, REF_EDGE, REF_SWING / 2
-    points = [(0, 0), (t0, 0), (t0 + rise / 2, top), (t0 + half - rise / 2, top), (t0 + half + rise / 2, -top),
+def reference(delay=0.0, start=REF_START, period=REF_PERIOD, node="refin", low_share=0.5):
+    """A 1 Vpp square through 50 ohm with 100 ps edges, resting at its mean until START + DELAY.
+
+    LOW_SHARE is the part of each period spent low (the SSPD tracks while the reference is low)."""
+    t0, high, rise, top = start + delay, period * (1 - low_share), REF_EDGE, REF_SWING / 2
+    points = [(0, 0), (t0, 0), (t0 + rise / 2, top), (t0 + high - rise / 2, top), (t0 + high + rise / 2, -top),
               (t0 + period - rise / 2, -top), (t0 + period + rise / 2, top)]
     wave = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
     return (f"vrefsrc refsrc 0 pwl({wave}) r={t0 + rise / 2:.6e}\n"
