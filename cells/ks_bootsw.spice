@@ -1,11 +1,11 @@
 .subckt ks_bootsw IN OUT CK CKB NB VDD VSS
 * junction areas: ad=as=0.29*W, pd=ps=2*(W/nf+0.29)*nf
 
-* SWITCH, own p-well on the follower
-* The well sits 0.1-0.3 V below IN, so neither junction conducts while OUT holds a value below IN,
-* and IN supplies none of the well's charge.
-XMSW IN GATE OUT SF sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ron about 450 ohm, 6 ps into the hold
-XDPWS SF VDD sky130_fd_pr__diode_pw2nd_05v5 area=12 perim=14 rs_int=0 $ p-well to dnw, 3x4 um
+* SWITCH, own p-well at IN
+* The well stays on IN: on the follower, its body effect moved the on-resistance by 28 % over the
+* swing at ss. Its junction to the well is a fixed load on IN, the same in track and hold.
+XMSW IN GATE OUT IN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ron about 450 ohm, 6 ps into the hold
+XDPWS IN VDD sky130_fd_pr__diode_pw2nd_05v5 area=12 perim=14 rs_int=0 $ p-well to dnw, 3x4 um
 * rs_int=0 as the kit's own esd diode has it: the default 1e-9 ohm stalls the transient
 
 * INPUT FOLLOWER, native
@@ -19,8 +19,10 @@ XMT SF NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=3.48 pd=27.48
 * Gate from VDD: the plate stays below VDD - 2 vt. NCK3 overlaps the reset by one stage at each edge,
 * so the plate never floats while the gate's charge moves.
 XMP SF NCK3 BOT BOT sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ plate to follower
+* From VDD alone the plate stopped at VDD - 2 vt and the on-resistance rose at the top of the swing.
+XMPB SF GATE BOT BOT sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plate to follower once boosted
 XDPWP BOT VDD sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12 rs_int=0 $ p-well to dnw, 3x3 um
-XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ dnw to substrate, three wells
+XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ dnw to substrate, two wells
 
 * BOOST CAPACITOR
 XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 520 fF, 15x the gate side

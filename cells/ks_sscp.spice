@@ -4,10 +4,13 @@
 * follows VCTRL, so the switched nodes share almost no charge with the filter.
 
 * ENABLE
-XEN PUMP SSEN VSS VSS VDD VDD PEN sky130_fd_sc_hd__and2_1
-XENB PEN VSS VSS VDD VDD PENB sky130_fd_sc_hd__inv_1
-XCEN PEN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit overshoot at ff
-XCENB PENB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit overshoot at ff
+* The kit's and2_1 behind a damping MIM rose over 400 ps at ss and cut the window's middle out.
+XENP1 PENB PUMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, PENB
+XENP2 PENB SSEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENN1 PENB PUMP ENS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PUMP next to the output
+XENN2 ENS SSEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEIP PEN PENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PEN, 30 ps behind PENB
+XEIN PEN PENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS, 20 uA in
 XMB IBSS IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ks_bias current
@@ -23,9 +26,9 @@ XM2 D2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd
 XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side load
 XMN1O D4 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side copy
 XMP4 D4 D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side turn
-XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1x, sets K_ss
+XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=1 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 0.95x, sets K_ss
 XMN2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inn side load
-XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1.1x, sets K_ss
+XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 0.95x, sets K_ss
 
 * STEERING
 XSPC OUTP PENB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side to filter

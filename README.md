@@ -5,10 +5,15 @@ high-speed ADC. A 120-125 MHz reference is multiplied by 32. In lock, a bootstra
 phase detector (SSPD) samples the LC tank directly at each reference edge and steers a small charge
 pump, so the divider is out of the loop and its noise is not multiplied by N squared. The sampling
 switches sit in isolated p-wells inside deep n-well with their gates boosted above the input, which keeps
-their on-resistance low and flat across the tank swing at 1.8 V. A divider-based PFD and charge pump with
-a selectable dead zone acquire frequency and fall silent once the SSPD holds the phase. The output is a
-CML buffer driving the ADC clock input. Every analog block is a hand-written transistor netlist in
-`cells/`.
+their on-resistance low and flat across the tank swing at 1.8 V. The sampling instant is REFCK's rising
+edge through two sized inverters, 90-105 ps after REFCK. Each sampler tracks through the reference's low
+half and holds through its high half, while a matched dummy sampler on the same input does the opposite,
+so the tank sees the same load all the time. A native source follower in each sampler supplies the
+boost plate and the wells, so the AC-coupled input gives no switched charge. The pump runs for exactly
+one period of the divide-by-2 output (two VCO periods) after each sample. A divider-based PFD and charge
+pump with a selectable dead zone acquire frequency and fall silent once the SSPD holds the phase. The
+output is a CML buffer driving the ADC clock input. Every analog block is a hand-written transistor
+netlist in `cells/`.
 
 ```
  REFIN --50R--[ks_refbuf]--REFCK--+---------------------------------+-------------------+
@@ -16,6 +21,7 @@ CML buffer driving the ADC clock input. Every analog block is a hand-written tra
                                                                     v                   v
                  +----------------- ks_sspd -----------------+   [ks_pfd] dead zone (DZSEL)
   tank --Cc--->  | 2x ks_bootsw -> hold -> ks_sscp <- ks_pulser |      | UP/DN (also to logic)
+                 | 2x ks_bootsw (dummies, opposite half)  ^ Q2 |      |
                  +--------------------------+------- SSEN ----+   [ks_cp] FLLEN
                                             v                          v
                               VCTRL ------ [ks_lpf] R C1 C2, R3 C3 (PRESET) ---- VTUNE
@@ -23,7 +29,7 @@ CML buffer driving the ADC clock input. Every analog block is a hand-written tra
    B[3:0] ----------------------------------------------------------------> [ks_vco] + [ks_coil]
                                                                              | tank VCOP/VCON
    ADC clock <- OUTP/OUTN (100 fF each) <- [ks_outbuf] CML <-----------------+
-                                           [ks_div2] TSPC <------------------+-> [ks_div16] -> DIVCK, TAP16
+                                           [ks_div2] TSPC <------------------+-> Q2 -> [ks_div16] -> DIVCK, TAP16
    [ks_bias]: constant-gm currents for the VCO's amplitude loop, SSPD pump, FLL pump and CML tail
 ```
 

@@ -23,23 +23,29 @@ at the 290 fF gate drives (0.94-1.17 V), an lvt main switch would still have spr
 ## Fix
 The follower is now a native device, sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5, in the substrate (no
 p-well of its own, so its bulk is VSS). At 120 uA it drops 0.04-0.16 V over IN = 0.45-1.35 V at tt,
-so the plate stays within that of IN and the tail keeps its headroom at the troughs. The native
-device's body effect still moves the drop by about 0.13 V over the swing, and XMSW is now
-nfet_01v8_lvt w=2 (bulk on the follower output, see the switch well note), whose larger overdrive
-makes that move matter less.
+so the plate stays near IN and the tail keeps its headroom at the troughs. The main switch is
+nfet_01v8_lvt w=2 with its well on IN.
 
-The ron deck (benches/blocks/sspd_ron_tb.sp, IN held at VDD/2 - 0.45 V to VDD/2 + 0.45 V):
+That left the top of the swing: the plate switch XMP, gated from VDD, stops the plate at VDD - 2 vt,
+so at ss the gate drive fell as IN rose. A second plate switch XMPB on the boosted gate passes the
+follower's output whole once the gate is up; XMP still closes first, so the plate never floats.
+A well on the follower's output instead of IN (to keep the held side's junction reverse-biased, see
+the switch well note) added the native device's body effect to the switch's threshold.
+
+The sspd bench's on-resistance deck (reference buffer and pulser for the clocks, IN ramped over the
+swing that the walk sees: 0.393-1.407 V at tt, 0.378-1.332 V at ss, 0.42-1.47 V at ff), spread
+(max-min)/mean:
 
 | Version | tt | ss | ff |
 |---|---|---|---|
-| lvt follower 12/0.15, nfet_01v8 switch 4/0.15 (above) | 48 % | 66 % | 29 % |
-| native follower 3/0.5, nfet_01v8 switch 4/0.15 | 21.9 % | 34.8 % | 14.2 % |
-| native follower 3/0.5, lvt switch 4/0.15 | 17.0 % | 28.9 % | 10.0 % |
-| native follower 5/0.5, lvt switch 2/0.15 (as drawn) | 14.2 % | 20.8 % | 9.0 % |
-
-As drawn the on-resistance is 426, 684 and 292 ohm (mean) at tt, ss and ff. The sspd bench measures
-the same over the swing that the walk sees at SP, through the real reference buffer and pulser.
+| native follower 5/0.5, lvt switch 2/0.15, well on the follower, plate switch from VDD | 20.5 % | 32.1 % | 14.4 % |
+| the same, native follower 10/0.5 | | 37.8 % | |
+| the same, follower tail 40 uA | | 37.3 % | |
+| the same, switch 4/0.15 | | 44.9 % | |
+| well on IN | | 22.9 % | |
+| well on the follower, boosted plate switch added | 13.9 % | 28.2 % | 8.7 % |
+| well on IN, boosted plate switch added (as drawn) | 11.6 % | 18.4 % | 7.7 % |
 
 ## Status
-Met within the specification's row (25 %) at every corner in the ron deck; the 15 % aim is missed
-at ss (20.8 %). The native follower's body effect is what remains.
+Met within the specification's 25 % at every corner in that deck; the sspd bench prints the figure
+from its own run (README).

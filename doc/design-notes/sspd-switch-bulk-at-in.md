@@ -19,25 +19,18 @@ Every other junction stays within 0.26 V at every corner from the second half-pe
 without the 50 ps clock skew. XMCH's source to the boosted well reaches 0.55 V at ff in the first
 half-period after power-up.
 
-## Fix
-XMSW's isolated p-well now sits on the input follower's output SF, which follows IN 0.04-0.3 V
-below it (native follower, see the follower headroom note). IN's junction to the well stays
-reverse-biased, and OUT's junction forward-biases only when IN rises more than that drop above OUT.
-The well's charge comes from the follower, not from IN. The specification ties the switch's bulk
-to its source; the well now follows the source through the follower, a little below it, as the
-landed cell's well followed it through the plate. The switch is also narrower (lvt 2/0.15),
-which halves the charge it leaves on OUT at turn-off.
-
-sspd_bootsw_tb.sp after the first reference period (largest forward bias of any junction; held
-pedestal from the ron deck):
-
-| Corner | forward bias, worst junction | pedestal on OUT |
-|---|---|---|
-| tt | 0.264 V (XMTOPR) | -106 mV |
-| ss | 0.228 V (XMTOPR) | -93 mV |
-| ff | 0.430 V (XMSW, OUT to its well) | -123 mV |
+## What was tried
+XMSW's well on the input follower's output, 0.04-0.3 V below IN: at tt and ss every junction then
+stayed under 0.27 V, at ff OUT's junction still reached 0.43 V (the follower drops least at -40 C and
+the switch's channel charge holds OUT about 0.12 V low). But the native follower's drop grows with
+IN, and as the switch's source-to-bulk voltage it spread the on-resistance to 28 % at ss, past the
+specification's 25 % (the follower headroom note). The well is back on IN, as the specification
+ties it.
 
 ## Status
-Met at tt and ss (aim 0.3 V); missed at ff, where the follower drops least (-40 C) and the pedestal
-from the switch's channel charge holds OUT about 0.12 V low. A smaller pedestal (a compensating
-half-size device on OUT, or a larger hold) would bring ff under 0.3 V. Not built yet.
+With the well on IN (sspd_bootsw_tb.sp after the first reference period): OUT's junction reaches
+0.37 V at tt, 0.23 V at ss and 0.52 V at ff; every other junction stays under 0.27 V. Open at tt and
+ff (aim 0.3 V). The held value then creeps toward IN's peaks over the 4 ns hold; in lock both holds
+sit near the common mode and both inputs swing alike, so the creep is mostly common to the pair.
+A well switched to the lower of IN and OUT while holding, or a smaller pedestal on OUT, would remove
+it; neither is built.

@@ -31,7 +31,15 @@ differs by 10-18 mV between the halves for two cycles. The mean over the referen
 0.3 mV of VDD/2, which the bias sets. The load seen through the coupling capacitor is the same in both
 halves to 2 aF, and to 0.09 fF with the 50 ps skew at ss.
 
+## In the sspd bench
+The bench measures the step on the real tank, at each switch-on before a walk cycle within 12 ps of
+the zero (switch_on_step_mv). With the final cells it reads 34-37 mV at tt and ss. Most of it is
+the hold's own charge: the switch closes at REFCK's fall, about half a reference period after the
+sample, and the tank's phase there differs from the sampling phase by REFCK's duty error and the
+track path's delay (a duty error of 20 ps is 30 deg of the VCO's cycle), so the hold and the input
+differ by up to a few hundred mV and share charge. The step decays with the input bias's 1.4 ns time
+constant and is under 2 mV by the sampling instant, 3.8 ns later.
+
 ## Status
-Met at tt only (aim <= 10 mV at the edge). An earlier plate lift, without the stress of the early
-reset, or a smaller channel charge (a narrower switch, which raises the on-resistance) would reduce
-it at ss and ff.
+Open (aim 10 mV). Closing the switch at a VCO-timed instant before the sample, or presetting the
+hold to the input's common mode before the track, would remove it.
