@@ -28,12 +28,11 @@ START_TOLERANCE = 1e-3
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
 SILENT_CYCLES = 20
-# Lock points (band, VTUNE) of this bench's own open-loop search: tt and ss from the whole signoff run of
-# aadf21d, ff from `signoff sim` of c2dfd3a. The search starts at the table's VTUNE +/- TABLE_SPAN, both at
-# once, and searches the bands only when the table's band misses. With the amplitude loop held at start the
-# search ended at 0.6320 V (tt), 0.6252 V (ss) and 0.9848 V (ff) in signoff sim of 740285d, one secant step
-# from the pair each.
-LOCK_TABLE = {"tt": (7, 0.6256), "ss": (3, 0.6965), "ff": (13, 0.9695)}
+# Lock points (band, VTUNE) of this bench's own open-loop search: the points of the whole signoff run of
+# aadf21d (tt, ss) and `signoff sim` of c2dfd3a (ff), each moved by as much as the sspd bench's lock point
+# moved when the sampler got its dummies and follower (adca713), which load the tank more. The search starts
+# at the table's VTUNE +/- TABLE_SPAN, both at once, and searches the bands only when the table's band misses.
+LOCK_TABLE = {"tt": (7, 0.6689), "ss": (3, 0.7745), "ff": (13, 1.0342)}
 TABLE_SPAN = 0.05
 SEARCH_VTUNES = (0.75, 1.05)  # first pair in a band that is not the table's
 BAND_STEP = 42e6

@@ -33,6 +33,11 @@ STEPPING_SINGULAR = re.compile(r"^warning: singular matrix.*\n(.*\n)?\s*warning:
 # solution in a deck of its own; the deck that follows, still trapezoidal, starts from it (.nodeset) and
 # converges by Newton.
 DC_METHOD = ".option method=gear"
+# 1 Tohm from every node to ground in transient decks (and their DC starts): at -40 C the SSPD's holds and
+# boost nodes are held only by junction leakage, and the operating point of a tank deck ran past 15 minutes
+# at ff (design note on the ff operating point with the dummy samplers). 1 pA at 1 V moves a 15 fF hold by
+# 0.3 uV over a 4 ns hold. AC and noise decks go without it: it moved the filter fit's C3 by 17-55 %.
+SHUNT = ".option rshunt=1e12"
 DC_TRANSIENT = "optran 1 1 1 10n 1u 0"
 BALANCED = 0.02     # V across the tank at the start: the earlier deck's start was a DC solution
 
@@ -80,6 +85,8 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
         path.unlink(missing_ok=True)
 
     lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"']
+    if ".tran" in body:
+        lines.append(SHUNT)
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
     if klu:
