@@ -4,7 +4,8 @@ Design review
 The plan (architecture rev B) was reviewed before any circuit existed, and a second reading of the plan
 and the specification added four cases (R2-1 to R2-4). The first transistor loop was then reviewed
 from its netlists and runs (R3-1 to R3-11), and the plan that answered it (rev C) once more (RC-1 to
-RC-4). Each row names the failing case, how severe it
+RC-4). The corners landing's circuits were reviewed in the same way (R4-1 to R4-10), and the plan that
+answered them (rev D) once more (RD-1 to RD-5). Each row names the failing case, how severe it
 is, the fix or the reason for none, the test or run that covers it, and where that stands now.
 "Planned" means the part that would show the fix is not built yet; such parts are listed in
 ``signoff/pending``.
@@ -231,3 +232,85 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - 2 ps limit, the two-run fallback at every corner.
      - Design note on the loop run time.
+   * - R4-1
+     - Each sampler drew about 70 fC a cycle of plate, well and gate charge from the 100 fF coupling
+       node: a 0.5 V step at switch-on, an input mean 0.09-0.11 V low, and a static error that followed
+       the track length.
+     - High
+     - A native source follower in each ``ks_bootsw`` (nfet_03v3_nvt 5/0.5, 120 uA from the pump's bias
+       diode) lifts the boost plate through two plate switches (one from VDD that closes first, one on
+       the boosted gate); the switch's well stays on IN as a fixed load. Design notes on the follower's
+       headroom, the switch well and the switch-on step.
+     - ``sspd`` bench: switch_on_step_mv, input_mean_error_v, input_min_v, junction_fwd_v at every
+       corner; ``make track-dependence`` (track at 0.73x and 1.35x). {R41}
+   * - R4-2
+     - The sampling instant sat at the end of a 0.55-1.15 ns chain of kit cells; its mismatch spread
+       was the static error's (correlation 0.98-0.99).
+     - High
+     - CKB is REFCK through two sized inverters in ``ks_pulser`` (4/4 um, then 16/6 um), sized from
+       A_vt of 7.7 mV.um (nfet) and 4.9 mV.um (pfet) measured on tt_mm runs: 0.37 ps sigma estimated,
+       0.39 ps over 10 seeds in the block deck. The track starts from REFCK's fall through a separate
+       three-inverter path.
+     - ``sspd`` bench: t_ap_ps (project row sspd_aperture, at most 300 ps) and refck_to_ckb_ps of every
+       mismatch sample beside its static error. {R42}
+   * - R4-3
+     - The pump window was a chain of kit delays (391, 607 and 258 ps), so K_ss spread 1.8x; the pump
+       saturated at about 14 fC with a one-sided plateau at ss.
+     - High
+     - The window is one period of the divide-by-2 output (two VCO periods), from two static flops
+       behind a synchronising flop on a clamped local supply in ``ks_pulser``. A degenerated pump that
+       tracks R met its block targets but lost most of its gain on floating holds (design note on the
+       degenerated pair); the landed pump is kept with its output mirrors at 1.1x.
+     - ``sspd`` bench: window_vco_cycles (project row sspd_pump_window, 1.8-2.2), kss_r_mv_per_rad,
+       plateau_up_fc, plateau_down_fc and plateau_asymmetry_pct (row sspd_plateau_symmetry). {R43}
+   * - R4-4
+     - The ff loop ran at band 13, 0.97 V, where the logic never locks.
+     - High
+     - Every bench that runs the loop takes its band and VTUNE from the logic's cold start on that
+       corner's model, and walks K_ss, the plateau, the window and the static offset there.
+     - Planned (``lock_every_corner`` and ``model_agreement`` at ff).
+   * - R4-5
+     - Gate stress at ff came from a kit NOR's series pull-up on the sampling edge and from an ideal
+       30 ps edge in the on-resistance deck.
+     - High
+     - No kit cell is left in ``ks_pulser``; the window logic runs from a local supply clamped about
+       0.1 V below VDD at ff; the on-resistance deck clocks the switch through ``ks_refbuf`` and
+       ``ks_pulser``.
+     - stress_vco, stress_sspd, stress_blocks, stress_loop at ff. {R45}
+   * - R4-6
+     - Bandwidth and margin came from an s-domain form with a half-period delay, 5-9 % above the
+       sampled loop's bandwidth.
+     - Medium
+     - ``model/loop.py`` takes bw_mhz, pm_deg, the crossover and the noise transfers from L(z) on the
+       unit circle; the s-domain form is kept as a named cross-check.
+     - ``tests/test_model_sampled.py``: the linear closed-loop step equals the model's own step at
+       fc/fref of 1/45.8 to 1e-5, and the same comparison catches a doubled K_ss (0.39) and a swapped
+       sign; a first-order loop with a hand-written answer. Model rows from the whole run. {R46}
+   * - RD-1
+     - A track from the other half-cycle loads the tank half of every cycle: about -33 dBc.
+     - High
+     - A matched dummy sampler (the same ``ks_bootsw``, clocks swapped, its own hold) on each input.
+     - Block deck ``sspd_bootsw_tb.sp``: the load seen through the coupling capacitor differs by less
+       than 2 aF between the halves at tt, ss and ff. spur at every corner. {RD1}
+   * - RD-2
+     - A pump linear to +/-50 ps cannot be built at 1.71 V.
+     - Medium
+     - The targets of rev D (linear over +/-25 ps, monotonic with symmetric plateaus to T_vco/4).
+     - The plateau walk of the ``sspd`` bench. {RD2}
+   * - RD-3
+     - K_ss within +/-20 % does not bound the loop gain; K_ss x R must stay within +/-15 %.
+     - High
+     - The degenerated pump (design note) held Gm x R within 2 % on its block bench but not on floating
+       holds; the landed pump's gain follows the constant-gm bias.
+     - kss_r_mv_per_rad at tt, ss and ff. {RD3}
+   * - RD-4
+     - 1.5 ps sigma of t_ap breaks the static-error budget; 1 ps each for t_ap and the pump.
+     - High
+     - Two sized inverters for the sampling edge (0.39 ps sigma); the pump unchanged.
+     - static_error_mismatch on 30 samples. {RD4}
+   * - RD-5
+     - The plan's bench budgets exceed 240 CPU-minutes.
+     - Medium
+     - A mismatch sample as a bare walk, the noise bench's held-node check as a make target, the ss
+       chain of the loop under 30 minutes.
+     - The README's wall times of the whole run. Planned (``ci_time`` in signoff/pending).

@@ -185,8 +185,9 @@ make test          # pytest, make model-check, then signoff run on each configur
 cells, the project's own rows and the planted faults. Other targets: `make logic` (the logic bench
 alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an unmapped cell),
 `make flow` (the logic through the stock OpenROAD flow in `build/flow`, then its figures; `doc/logic.md`, Layout), `make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make model-check` (the committed corner models against the filter as drawn at tt, ss and ff, in seconds; `make test` runs it before the sign-off), `make crossings`
-(each block's shortest bench at the crossings of the ranges, `benches/crossings.toml`) and
-`make phase-noise-plot`.
+(each block's shortest bench at the crossings of the ranges, `benches/crossings.toml`), `make
+track-dependence` (the sspd bench at tt with the samplers' track, the reference's low half, at 0.73 and
+1.35 times) and `make phase-noise-plot`.
 
 ## Benches
 
@@ -194,7 +195,7 @@ alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an
 |---|---|---|
 | `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE from the corner's tabled lock point, t_ap from the sspd bench's table, the corner's fitted model with this run's lock-band law and filter AC run, ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it, as four ngspice runs side by side | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point in the loop's lock band: aperture from the switch-off edge, phase walk, on-resistance, closed sub-sampling loop, two ngspice runs at a time (the aperture beside the lock search from the corner's tabled lock point, the samples' deck beside the closed loop); a mismatch sample runs a lock run at that point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks, on the samples' deck (the PFD and divide-by-16 as their input charge), which the nominal run holds to the whole deck | t_ap_ps, t_ap_spread_ps, static_error_ps, sample_deck_offset_ps, kss_ua_per_rad, window_ps, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point in the loop's lock band: aperture from the switch-off edge, phase walk, plateau walk over a quarter VCO period each side, on-resistance with the switch clocked through the reference buffer and pulser, closed sub-sampling loop, the filter's R from an operating point; two ngspice runs at a time besides the main one (the aperture beside the lock search, the samples' deck and the plateau walk beside the closed loop); a mismatch sample runs a lock run at that point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks, on the samples' deck (the PFD and divide-by-16 as their input charge), which the nominal run holds to the whole deck | t_ap_ps, t_ap_spread_ps, refck_to_ckb_ps, static_error_ps, sample_deck_offset_ps, kss_ua_per_rad, kss_r_mv_per_rad, window_ps, window_vco_cycles, plateau_up_fc, plateau_down_fc, plateau_asymmetry_pct, switch_on_step_mv, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
 | `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the sspd bench's table) at that corner, the z-domain model, the noise sources and the cold start with the logic; independent parts two ngspice runs at a time | fitted parameters, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |

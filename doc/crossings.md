@@ -7,6 +7,12 @@ out (`benches/crossings.toml`):
 - passives against the transistors: ss with res and cap low at 1.71 V and 125 C, and ff with res and cap
   high at 1.89 V and -40 C.
 
+The figures below are for the circuits of 171c75d. The SSPD has since changed (a sampling edge of two
+sized inverters, dummy samplers, an input follower, a window of two VCO periods, the pump's enable), so
+its rows at the crossings are no longer shown by these runs, and the crossings have not been run again
+on the new SSPD yet. The vco and pfd benches load their blocks with the SSPD's pulser or inputs, so
+their figures may have moved slightly as well.
+
 All runs are on the schematic, made on 2026-12-21. The circuits are those of 171c75d (`cells/` has not
 changed since 826e65e). The bench code is that of 826e65e, with the samples' deck, the loop's t_ap table
 and the vco bench's parts of 5f47c3f-d81ae6d. The crossing corners are in none of the sspd bench's tables,
