@@ -30,9 +30,9 @@ XM2 D2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd
 XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side load
 XMN1O D4 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side copy
 XMP4 D4 D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side turn
-XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=1 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 0.95x, sets K_ss
+XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, equal to its diode; sets K_ss
 XMN2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inn side load
-XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=1 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 0.95x, sets K_ss
+XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1x, equal to its diode; sets K_ss
 
 * STEERING
 XSPC OUTP PENB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side to filter

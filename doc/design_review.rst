@@ -121,7 +121,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        plate rest level); the inputs are held by a divider at each input. The error still follows the
        track, so the cause is not removed.
      - ``sspd`` bench with the track scaled 0.73 and 1.35 at tt (commit ca1d448): +6.1, -1.9 and -5.8 ps,
-       a move of 8.0 and 11.9 ps against 3 ps. Open.
+       a move of 8.0 and 11.9 ps against 3 ps. Since R4-1 the input follower supplies the plate and the
+       track is the reference's low half; ``make track-dependence`` on the new sampler: see the README.
    * - R3-2
      - t_ap moved by 14 ps with where the ramps sat, and the ramps missed the instant at ss.
      - High
@@ -134,9 +135,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - The filter is re-sized from the model bench's fits at tt and ss (R 3.62 kohm, C1 117 pF, C2 2.6 pF,
        C3 0.5 pF, 0.060 mm2; design note on the filter re-size), once K_ss was measured on a settled tank.
-     - ``model`` bench in the signoff run of aadf21d: bandwidth 3.83-4.61 MHz at tt and 2.05-2.41 MHz at
-       ss, margin 61.8-65.5 deg: the specification's rows are met there; rev C's 2.2-4.6 MHz window is
-       not (``lpf_resize`` in signoff/pending). Open.
+     - ``model`` bench in the whole run of 2cc8bc2, sampled loop (R4-6), the filter as drawn with the new
+       SSPD: 3.24-4.14 MHz at tt and 3.52-4.66 MHz at ff, margins at least 63.6 deg; ss 2.24-2.77 MHz in
+       ``signoff sim`` of adca713. Inside 2.2-4.6 MHz but for ff's top 0.06 MHz (``lpf_resize``). Open.
    * - R3-7
      - The sspd bench worked at band 7 and 0.9 V at every corner, away from the loop's lock point.
      - Medium
@@ -158,10 +159,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - The boosted n-well's diode to substrate is in ``ks_bootsw`` with a 100 fF boost capacitor; the
        bench prints the worst forward bias of any junction.
-     - ``sspd`` bench row sspd_junction_forward in the whole run of 171c75d: 0.477 V at ss (the sampling
-       switch's source, where the plate follows the input after the sample), 0.456 and 0.485 V at tt and
-       ff (the VCO tail's drain in the first picoseconds of the power-up start); the mismatch samples, which
-       have no settle run, read 0.40-0.49 V; against 0.3 V. Open.
+     - ``sspd`` bench row sspd_junction_forward in the whole run of 2cc8bc2: 0.86, 0.71 and 1.01 V at tt,
+       ss and ff, on a dummy sampler's recharge device in the first 6 ns of the power-up; after it the main
+       switch's held side reaches 0.37, 0.23 and 0.52 V in the block deck (design note on the switch
+       well). Open.
    * - R3-10
      - Thirty mismatch samples of 8 minutes and a loop started last put CI past an hour.
      - Medium
@@ -177,17 +178,18 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The sampler inputs averaged 0.55 V and dipped to -0.23 V.
      - High
      - A 20k/20k divider at each input returns the sampler's draw.
-     - ``sspd`` bench rows sspd_input_mean and sspd_input_min in the whole run of 171c75d: the mean is
-       0.091, 0.114 and 0.064 V from VDD/2 at tt, ss and ff, the minimum 0.134, 0.127 and 0.120 V (met).
-       Open at ss (the plate follows the input after the sample).
+     - ``sspd`` bench rows sspd_input_mean and sspd_input_min in the whole run of 2cc8bc2: the mean within
+       1.1, 0.4 and 0.5 mV of VDD/2 at tt, ss and ff, the minimum 0.51, 0.48 and 0.53 V, since the
+       samplers' follower (R4-1) supplies every switched charge. Fixed.
    * - RC-1
      - A centre at 0.7x sits on the floor of the gain window once amplitude, window and Kvco spreads add.
      - High
      - Amplitude and pump window each held to +/-5 %, the model's sweep over every band, VTUNE end and
        reference end, judged inside 2.2-4.6 MHz.
-     - Amplitude +/-7.4 % (``vco`` bench), pump window 391, 607 and 258 ps at tt, ss and ff (``sspd``
-       bench, signoff run of aadf21d); the model's sweep over every band, VTUNE end and reference end
-       runs at tt and ss (see R3-3) and stays inside the specification's 2-5 MHz, not inside 2.2-4.6. Open.
+     - Amplitude +/-7.4 % (``vco`` bench); the pump window is now two VCO periods, 1.96, 1.73 and 1.89 in
+       the whole run of 2cc8bc2 (open at ss, R4-3); the model's sweep over every band, VTUNE end and
+       reference end, on the sampled loop: 3.24-4.14 MHz at tt and 3.52-4.66 MHz at ff there, 2.24-2.77
+       MHz at ss in ``signoff sim`` of adca713. Open (ff's top above 4.6 MHz).
    * - RC-2
      - Kvco of 80 MHz/V at lock cannot keep an 80 MHz span.
      - Medium
@@ -198,10 +200,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - A boost of 0.8 VDD leaves no room for the switch's own voltage at switch-on at ff.
      - High
      - Plate and well rest levels reworked in ``ks_bootsw``; stress_sspd judged at every corner.
-     - The plate sense (XMBN/XMBP) runs from VDD - vt (design note on the plate sense stress). ``sspd``
-       bench stress_v 1.931, 1.861 and 2.090 V at tt, ss and ff in the signoff run of aadf21d; the ff
-       figure is on the PFD's XA7 in the sspd deck, the sampler's own devices stay at or under 1.88 V at
-       tt. Open at ff.
+     - The boost is now VDD on the follower's output, 0.04-0.3 V below the input; the worst devices in the
+       whole run of 2cc8bc2 are the samplers' switches at switch-on, gate to held side: 1.989 V at tt and
+       2.00-2.08 V at ff in the sspd, vco, model and loop benches. Open; an OUT preset to the input's
+       common mode before the track is the next step.
    * - R3-4
      - The tt lock figure was read at 0.6 us, on the loop's slow tail.
      - Medium
@@ -242,7 +244,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        the boosted gate); the switch's well stays on IN as a fixed load. Design notes on the follower's
        headroom, the switch well and the switch-on step.
      - ``sspd`` bench: switch_on_step_mv, input_mean_error_v, input_min_v, junction_fwd_v at every
-       corner; ``make track-dependence`` (track at 0.73x and 1.35x). {R41}
+       corner; ``make track-dependence`` (track at 0.73x and 1.35x). Whole run of 2cc8bc2: input mean within 1.1 mV of VDD/2, minimum 0.48-0.53 V
+       (met); the switch-on step 35-52 mV, the hold's own charge (open, design note); junction forward
+       0.71-1.01 V at a dummy's recharge device during power-up (open). ``make track-dependence``: see
+       the README. Partly fixed.
    * - R4-2
      - The sampling instant sat at the end of a 0.55-1.15 ns chain of kit cells; its mismatch spread
        was the static error's (correlation 0.98-0.99).
@@ -252,7 +257,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        0.39 ps over 10 seeds in the block deck. The track starts from REFCK's fall through a separate
        three-inverter path.
      - ``sspd`` bench: t_ap_ps (project row sspd_aperture, at most 300 ps) and refck_to_ckb_ps of every
-       mismatch sample beside its static error. {R42}
+       mismatch sample beside its static error. Whole run of 2cc8bc2: t_ap 85, 104 and 69 ps; the REFCK-to-CKB delay spreads 0.2-0.4
+       ps sigma over the samples, the static error 0.9-1.5 ps sigma (10.7-13.1 before); 29 of 30 samples
+       within 10 ps, the 30th gave no value (its window never opened, design note on the pulser's clock
+       at ss). Open (static_error_mismatch).
    * - R4-3
      - The pump window was a chain of kit delays (391, 607 and 258 ps), so K_ss spread 1.8x; the pump
        saturated at about 14 fC with a one-sided plateau at ss.
@@ -262,7 +270,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        tracks R met its block targets but lost most of its gain on floating holds (design note on the
        degenerated pair); the landed pump is kept with its output mirrors at 1.1x.
      - ``sspd`` bench: window_vco_cycles (project row sspd_pump_window, 1.8-2.2), kss_r_mv_per_rad,
-       plateau_up_fc, plateau_down_fc and plateau_asymmetry_pct (row sspd_plateau_symmetry). {R43}
+       plateau_up_fc, plateau_down_fc and plateau_asymmetry_pct (row sspd_plateau_symmetry). Whole run of 2cc8bc2: window 1.96, 1.73 and 1.89 VCO periods (open at ss, design note
+       on the pulser's clock at ss); plateaus equal within 3.3-5.9 % (met); K_ss x R 11.8, 8.6 and 13.0
+       mV/rad against 10.2-13.8 (open at ss).
    * - R4-4
      - The ff loop ran at band 13, 0.97 V, where the logic never locks.
      - High
@@ -276,7 +286,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - No kit cell is left in ``ks_pulser``; the window logic runs from a local supply clamped about
        0.1 V below VDD at ff; the on-resistance deck clocks the switch through ``ks_refbuf`` and
        ``ks_pulser``.
-     - stress_vco, stress_sspd, stress_blocks, stress_loop at ff. {R45}
+     - stress_vco, stress_sspd, stress_blocks, stress_loop at ff. Whole run of 2cc8bc2: no kit cell on the sampling edge; the worst devices are now the
+       samplers' switches at switch-on (RC-3): 1.989 V at tt and 2.00-2.08 V at ff. Open.
    * - R4-6
      - Bandwidth and margin came from an s-domain form with a half-period delay, 5-9 % above the
        sampled loop's bandwidth.
@@ -285,29 +296,31 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        unit circle; the s-domain form is kept as a named cross-check.
      - ``tests/test_model_sampled.py``: the linear closed-loop step equals the model's own step at
        fc/fref of 1/45.8 to 1e-5, and the same comparison catches a doubled K_ss (0.39) and a swapped
-       sign; a first-order loop with a hand-written answer. Model rows from the whole run. {R46}
+       sign; a first-order loop with a hand-written answer. Model rows from the whole run. The model rows of the whole run of 2cc8bc2 at tt and ff (ss: see the README). Fixed.
    * - RD-1
      - A track from the other half-cycle loads the tank half of every cycle: about -33 dBc.
      - High
      - A matched dummy sampler (the same ``ks_bootsw``, clocks swapped, its own hold) on each input.
      - Block deck ``sspd_bootsw_tb.sp``: the load seen through the coupling capacitor differs by less
-       than 2 aF between the halves at tt, ss and ff. spur at every corner. {RD1}
+       than 2 aF between the halves at tt, ss and ff. spur at every corner. Whole run of 2cc8bc2: spur -43.5, -42.1 and -46.0 dBc (met).
    * - RD-2
      - A pump linear to +/-50 ps cannot be built at 1.71 V.
      - Medium
      - The targets of rev D (linear over +/-25 ps, monotonic with symmetric plateaus to T_vco/4).
-     - The plateau walk of the ``sspd`` bench. {RD2}
+     - The plateau walk of the ``sspd`` bench. Whole run of 2cc8bc2: plateaus 15.6/14.9, 10.0/10.6 and 17.1/16.6 fC at tt, ss and ff
+       (met within 10 %); linearity over +/-25 ps is not printed yet.
    * - RD-3
      - K_ss within +/-20 % does not bound the loop gain; K_ss x R must stay within +/-15 %.
      - High
      - The degenerated pump (design note) held Gm x R within 2 % on its block bench but not on floating
        holds; the landed pump's gain follows the constant-gm bias.
-     - kss_r_mv_per_rad at tt, ss and ff. {RD3}
+     - kss_r_mv_per_rad at tt, ss and ff. Whole run of 2cc8bc2: 11.8, 8.6 and 13.0 mV/rad (open at ss).
    * - RD-4
      - 1.5 ps sigma of t_ap breaks the static-error budget; 1 ps each for t_ap and the pump.
      - High
      - Two sized inverters for the sampling edge (0.39 ps sigma); the pump unchanged.
-     - static_error_mismatch on 30 samples. {RD4}
+     - static_error_mismatch on 30 samples. Whole run of 2cc8bc2: 29 of 30 samples within 10 ps, 1.02, 7.24 and -0.84 ps mean with
+       1.02, 1.49 and 0.89 ps sigma. Open (one sample without a value).
    * - RD-5
      - The plan's bench budgets exceed 240 CPU-minutes.
      - Medium

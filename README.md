@@ -38,83 +38,102 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit 171c75d on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME; see CI time). Its last line was `SIGNOFF OPEN`: every row that missed is in `signoff/pending`,
-with its reason. The three planted faults were each caught in that run.
+`signoff run signoff/kettle.toml` of commit 2cc8bc2 on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 0.464 | | | met |
-| lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 | | | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 0.464 | 2.341 | 21.8 | open: the ff loop's slow tail |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 1.63 |  |  | met |
+| lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 1.63 | 4.55 | 3.54 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 13.6 | 4.76 | 34.0 | open at ff: the transistor loop settles about twice as slowly as the model |
-| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 12.6 | | | met |
-| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 842.1 | 725.0 | 842.9 | met |
-| spur | sspd.spur_dbc | <= -40 dBc | -44.6 | -43.1 | -48.1 | met |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -44.6 | -43.1 | -48.1 | open (stretch) |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 13.9 | 13.6 | 14.3 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz, every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.832-4.616 | 2.091-2.449 | 2.823-3.456 | met |
-| phase_margin | model.pm_deg | >= 55 deg | 61.8-63.1 | 65.1-65.4 | 62.0-62.3 | met |
-| lock_time | model.lock_time_us | <= 30 us | 11.7 | 13.0 | 10.5 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.464 | 0.780 | 0.484 | met |
-| logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 | | | met |
-| calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 | | | met |
-| reset_known | logic.reset_unknown | 0 | 0 | | | met |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 14.7 | 23.6 | 24.1 | open at ss and ff |
+| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 14.9 |  |  | met |
+| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 842 | 728 | 843 | met |
+| spur | sspd.spur_dbc | <= -40 dBc | -43.5 | -42.1 | -46.0 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -43.5 | -42.1 | -46.0 | open at tt and ss (stretch) |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 8.3 | 15.9 | 5.5 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.24-4.14 | 2.24-2.77 | 3.52-4.66 | met |
+| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.9-66.2 | 66.3-67.0 | 63.6-64.5 | met |
+| lock_time | model.lock_time_us | <= 30 us | 12.2 |  | 10.9 | open at ss (no value: the cold start locked with 10.1 ps of error) |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.493 | 0.699 | 0.405 | met |
+| logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 |  |  | met |
+| calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
+| reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
 | flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 7.484 | 2.481 | 7.732 | met |
-| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 22.4 (6 of 10 over) | 29.8 (4 over, one gave no value) | 21.2 (2 over) | open |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.903 | 1.811 | 1.996 | open: ks_pulser's sampling path at ff |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.931 | 1.849 | 2.000 | open at ff: the on-resistance deck's kit inverter, then ks_pulser's sampling path |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.903 | 1.813 | 1.996 | open: ks_pulser's sampling path at ff |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.903 | 1.801 | 1.996 | open: ks_pulser's sampling path at ff |
-| range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.558, 4.357 | 3.391, 4.148 | 3.732, 4.558 | met |
-| band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 53.1 | 64.2 | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 0.82 | 8.16 | 1.05 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 3.07 | 9.46 (sample 5 gave no value) | 2.01 | open (one ss sample without a value) |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.930 | 1.840 | 2.001 | open at ff |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.989 | 1.846 | 2.068 | open at tt and ff |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.962 | 1.855 | 2.075 | open at ff |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.936 | 1.833 | 2.024 | open at ff |
+| range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.551, 4.344 | 3.384, 4.136 | 3.725, 4.545 | met |
+| band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 52.9 | 64.3 | met |
 
-The mismatch samples in that run (static error, signed, ps): tt 13.9, 6.1, 8.8, 18.7, 18.2, 14.3, 10.9,
-0.3, -16.3, 22.4; ss 16.5, 0.1, 4.0, 24.5, 23.1, 11.9, 8.9, -14.8, none, 29.8; ff -4.1, -9.6, -6.5, -1.6,
--2.6, -1.5, -5.4, -11.9, -21.2, 3.3. The ss sample 9 gave no value: its pump charge was already +7.8 fC
-at the walk's first cycle (-24 ps) and rose from there, so its zero lies below the walk's range (about
--50 ps by the walk's slope). The samples now run on the samples' deck and are new draws (design note on
-the sample deck), so they are not those of earlier runs seed for seed.
+- tt samples, static error signed (ps): 2.1, 1.6, 0.1, 0.6, 3.1, 0.8, 1.3, 0.3, -0.4, 0.8.
+- ss samples, static error signed (ps): 9.5, 8.8, 7.0, 7.4, none, 6.1, 8.2, 7.2, 4.5, 6.3.
+- ff samples, static error signed (ps): -0.1, -0.6, -1.6, -1.3, 1.1, -0.8, -0.6, -1.6, -2.0, -1.0.
+
+Each sample prints its own REFCK-to-CKB delay beside its static error. Over the samples that gave a value:
+
+| Corner | Samples | Static error mean, sigma (ps) | REFCK-to-CKB sigma (ps) | Slope (ps/ps) | Correlation |
+|---|---|---|---|---|---|
+| tt | 10 | 1.02, 1.02 | 0.31 | 2.8 | 0.85 |
+| ss | 9 | 7.24, 1.49 | 0.38 | 2.6 | 0.68 |
+| ff | 10 | -0.84, 0.89 | 0.21 | 3.7 | 0.87 |
 
 Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.091 | 0.114 | 0.064 | open |
-| sspd_input_min | sspd.input_min_v | >= 0 V | 0.134 | 0.127 | 0.120 | met |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.456 | 0.477 | 0.485 | open |
-| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.052 | 0.070 | 0.065 | met |
-| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.394 | 0.096 | 0.394 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.9 | 49.7 | 50.0 | met |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 49.4 | 49.5 | met |
+| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 85.4 | 104.1 | 68.7 | met |
+| sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 1.96 | 1.73 | 1.89 | open at ss |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 11.80 | 8.59 | 13.05 | open at ss |
+| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 4.6 | 5.9 | 3.3 | met |
+| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 35.1 | 35.4 | 52.5 | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0011 | 0.0004 | 0.0005 | met |
+| sspd_input_min | sspd.input_min_v | >= 0 V | 0.507 | 0.484 | 0.531 | met |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.86 | 0.71 | 1.01 | open |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.024 | 0.338 | 0.034 | met |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.022 | 0.083 | 0.067 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 50.0 | 50.1 | 49.8 | met |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 46.7 | 48.7 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
-| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.141 | 0.188 | 0.118 | met |
-| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.304 | 0.551 | 0.131 | met |
+| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.140 | 0.188 | 0.108 | met |
+| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.305 | 0.551 | 0.142 | met |
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
-| pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.002 | 0.190 | 0.003 | met |
-| pfd_stress | pfd.stress_v | <= 1.98 V | 1.886 | 1.782 | 1.977 | met |
-| band_span | vco.min_span_mhz | >= 80 MHz | 99.7 | 84.1 | 119.2 | met |
-| band_settle | vco.band_settle_ns | <= 100 ns | 44.3 | 50.0 | 39.1 | met |
-| vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.75 | | | met |
+| pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.005 | 0.189 | 0.005 | met |
+| pfd_stress | pfd.stress_v | <= 1.98 V | 1.887 | 1.789 | 1.978 | met |
+| band_span | vco.min_span_mhz | >= 80 MHz | 99.1 | 83.7 | 118.5 | met |
+| band_settle | vco.band_settle_ns | <= 100 ns | 43.5 | 48.6 | 40.1 | met |
+| vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.69 |  |  | met |
 
-The sspd, loop and model benches now start the tank the way a power-up does and measure it once its
-amplitude loop has settled (design notes on the sspd bench's amplitude start and on the model's K_ss
-walk): from the DC operating point the tail starts at full current, the tank swings 1.3-1.8 V and its
-frequency moves 65-160 MHz over the first 60-80 ns, which had put every lock point, walk and K_ss off.
-With K_ss read where the loop runs (3.78-3.90 uA/rad at tt, 1.97-2.13 at ss), the filter was re-sized from
-the model's fit (`ks_lpf`: R 3.62 kohm, C1 117 pF, C2 2.6 pF, C3 0.5 pF, 0.060 mm2; design note on the
-filter re-size). The loop bench judges its settling run against the corner's fitted model, which holds the
-sub-sampling pump to the plateau its walks measure (about 14 fC a cycle at tt, half the sine law's peak;
-design note on the pump's plateau): model_error_pct is 13.6 % at tt. At tt the settling run goes from the
-49.9 ps preset through zero, undershoots by about 2 ps and ends at 0.46 ps after 74 cycles with the PFD
-silent (`doc/lock_tt.png` is from an earlier run of the same bench). The ten cycles on transistors hold
-the count, keep the PFD silent and correct the right way at every corner, drawing 12.6 mW at tt. At ff
-the transistor loop first moves away from lock for three cycles, settles about twice as slowly as the
-model and still sits about 20 ps from lock at its end (design note on the ff settling run's slow tail).
+The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 85, 104 and 69 ps at tt, ss
+and ff, and the REFCK-to-CKB delay spreads by 0.2-0.4 ps sigma over the samples. The static error with
+mismatch is now 0.9-1.5 ps sigma at each corner (10.7-13.1 ps in the landed design), and each corner's
+samples sit about its nominal value (tt 1.02 against 0.82 ps, ss 7.24 against 8.16 ps, ff -0.84 against
+-1.05 ps). The static error still follows the samples' REFCK-to-CKB delay (correlation 0.68-0.87), at
+2.6-3.7 ps/ps, so the delay carries along other mismatch of the same devices. At ss the nominal error
+is 8.2 ps, the largest sample 9.5 ps, and one sample gave no value because its window never opened
+(design note on the pulser's clock at ss).
+
+The samplers' input follower supplies every switched charge: the inputs' mean sits within 1.1 mV of
+VDD/2 and their lowest value is 0.48-0.53 V. The step at switch-on that remains (35-52 mV) is the hold's
+own charge half a reference period after the sample; it has decayed to under 2 mV by the sampling
+instant. The pump window is one period of the divide-by-2 output: 1.96 and 1.89 VCO periods at tt and
+ff, 1.73 at ss, where that output is weak (same note). K_ss is 3.26, 1.99 and 4.31 uA/rad at tt, ss and
+ff, and K_ss x R is 11.8, 8.6 and 13.0 mV/rad: ss is 28 % under the middle of the window. The pump's two
+plateaus agree within 3.3-5.9 %. The bandwidth and margin come from the exact sampled loop (doc/model.md):
+with the filter as drawn every band that the search can pick sits at 3.24-4.14 MHz at tt, 2.24-2.77 MHz at
+ss and 3.52-4.66 MHz at ff, with at least 63.6 deg, so the filter was not re-sized.
+
+The loop bench judges its settling run against the corner's fitted model (model/corners, from the model
+bench on the circuits of adca713). At tt the settling run goes from the 50.0 ps preset to 1.6 ps after
+89 cycles, at ss to 4.5 ps after 73 cycles and at ff to 3.5 ps after 114 cycles, with the PFD silent at
+each; model_error_pct is 14.7 % at tt and 23.6 and 24.1 % at ss and ff. The ten cycles on transistors
+hold the count, keep the PFD silent and correct the right way at every corner, drawing 14.9 mW at tt.
 
 The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
 replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). On the vco bench the held
@@ -128,44 +147,12 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 
 ### CI time
 
-The whole `bash .ci/run` of commit 171c75d on a clean clone (8 cores, empty HOME) took 81.5 minutes:
-pytest and `make model-check` 1 minute, the rows 70 minutes, the faults 11 minutes. The last line was
-`SIGNOFF OPEN`. That is over the 60 minutes allowed (`ci_time` in signoff/pending). A nice'd `make
-crossings` ran beside it for the whole run, at the lowest priority.
-
-Wall minutes in that run, from the start of `signoff run`:
-
-| Runs | Started | Ended | Wall |
-|---|---|---|---|
-| loop tt, ss, ff | 0.8 | 33.6, 49.0, 45.0 | 32.8, 48.2, 44.3 (settling runs 24, 39 and 35) |
-| sspd nominal tt, ss, ff | 0.8 | 32.5, 25.8, 29.4 | 31.7, 25.1, 28.6 |
-| model tt, ss; ff | 0.8; 25.8 | 36.1, 34.6; 58.6 | 35.3, 33.8; 32.7 |
-| logic; flow | 29.4; 31.6 | 31.6; 40.2 | 2.2; 8.6 |
-| 30 mismatch samples | 32-55 | 36-60 | 3.9-6.0 each, 4.7 on average |
-| vco tt, ss, ff | 57-58 | 66-68 | 8.8-9.6 |
-| pfd tt, ss, ff | 59 | 69-71 | 10.5-11.3 |
-| faults (pfd at three corners, logic, model check) | 71 | 81.5 | 10.8 |
-
-For its first 45 minutes the tool runs eight benches, and with their own two to four ngspice runs each,
-11-17 ngspice processes share the 8 cores. The rows' order in the lock puts the samples before the vco and
-pfd benches, and the faults after all rows.
-
-What changed since the whole run of 7c0695f, where at 64 minutes the samples still ran and the vco, pfd
-and fault runs had not started:
-- sspd: a mismatch sample runs on the samples' deck, with the PFD and divide-by-16 as their input
-  charge (design note on the sample deck). It takes 3.9-6.0 minutes in the whole run, against 8-10.
-  The nominal run walks the same deck beside its spur run and holds it to the whole deck
-  (sspd_sample_deck).
-- model: the K_ss walks run on the same deck.
-- loop: t_ap comes from the sspd bench's table in place of its own aperture run, and two ngspice runs
-  go at a time.
-- vco: the 32 tuning points run as four ngspice runs side by side (at tt in `signoff sim`, beside other
-  benches: 6.2 minutes against 9.2, the same figures).
-- New in the run: the flow bench (8.6 minutes, three cores).
-
-The loop at ss is the longest run. Its settling run (136 reference cycles, set by the model's own
-transient) took 39 minutes. After it, the run's length comes from the samples and from the vco, pfd and
-fault runs queued behind them.
+The whole `bash .ci/run` of commit 2cc8bc2 on a clean clone (8 cores, empty HOME) ran the rows in 41.4
+minutes, against 70 minutes in that of 171c75d; its faults stage was stopped unfinished, so the whole
+time is not measured (`ci_time` in signoff/pending). The loop's settling runs are shorter because the
+corner models now settle sooner (89, 73 and 114 reference cycles at tt, ss and ff, against 74, 136
+and 118), and the ss chain of runs no longer sets the wall time. A second whole run, of 1618255, was
+stopped after its sspd bench's nominal runs (figures in the design note on the pump's enable).
 
 ## Running it
 
