@@ -5,6 +5,7 @@ ks_sspd: aperture delay from two rising and two falling differential ramps
 .include ../../cells/ks_pulser.spice
 .include ../../cells/ks_sscp.spice
 .include ../../cells/ks_sspd.spice
+.include ../../cells/ks_div2.spice
 .param supply=1.8 cm=0.9 span=0.35 tref=8.163265n early=0.80n late=0.90n
 .param tc1={0.154n+tref+early} tc2={0.154n+2*tref+late} tc3={0.154n+3*tref+early} tc4={0.154n+4*tref+late}
 .temp 27
@@ -34,7 +35,10 @@ IBSS VDD IBSS 20u
 VSSEN SSEN 0 {supply}
 VCTRL VCTRL 0 0.9
 
-XSSPD VCOP VCON REFCK SSEN IBSS VCTRL VDD VSS ks_sspd
+* the divide-by-2 output times the pump window
+XDIV2 VCOP VCON VSS Q2 Q2B VDD VSS ks_div2
+CDIV16 Q2 VSS 6.4f $ ks_div16's input
+XSSPD VCOP VCON REFCK Q2 SSEN IBSS VCTRL VDD VSS ks_sspd
 
 .tran 2p {5*tref} 0 4p
 .control

@@ -5,6 +5,7 @@ ks_sspd: pump charge per reference cycle against phase error, tank phase walking
 .include ../../cells/ks_pulser.spice
 .include ../../cells/ks_sscp.spice
 .include ../../cells/ks_sspd.spice
+.include ../../cells/ks_div2.spice
 .param supply=1.8 cm=0.9 amp=0.7 vctrl=0.9 tref=8.163265n
 * tank one step a reference cycle slower than 32 x fref, at -start in the fourth cycle
 .param step=2.5p start=20p ncycles=21
@@ -30,7 +31,10 @@ IBSS VDD IBSS 20u
 VSSEN SSEN 0 {supply}
 VCTRL VCTRL 0 {vctrl}
 
-XSSPD VCOP VCON REFCK SSEN IBSS VCTRL VDD VSS ks_sspd
+* the divide-by-2 output times the pump window
+XDIV2 VCOP VCON VSS Q2 Q2B VDD VSS ks_div2
+CDIV16 Q2 VSS 6.4f $ ks_div16's input
+XSSPD VCOP VCON REFCK Q2 SSEN IBSS VCTRL VDD VSS ks_sspd
 
 .tran 2p {ncycles*tref} 0 4p
 .control
