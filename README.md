@@ -6,7 +6,8 @@ phase detector (SSPD) samples the LC tank directly at each reference edge and st
 pump, so the divider is out of the loop and its noise is not multiplied by N squared. The sampling
 switches sit in isolated p-wells inside deep n-well with their gates boosted above the input, which keeps
 their on-resistance low and flat across the tank swing at 1.8 V. The sampling instant is REFCK's rising
-edge through two sized inverters, 90-105 ps after REFCK. Each sampler tracks through the reference's low
+edge through two sized inverters, 69-104 ps after REFCK (t_ap at ff, tt and ss in the
+schematic whole run of 2cc8bc2). Each sampler tracks through the reference's low
 half and holds through its high half, while a matched dummy sampler on the same input does the opposite,
 so the tank sees the same load all the time. A native source follower in each sampler supplies the
 boost plate and the wells, so the AC-coupled input gives no switched charge. The pump runs for exactly
