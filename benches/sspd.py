@@ -66,6 +66,11 @@ RETRY_OPTIONS = ".option gminsteps=200 srcsteps=200 itl1=500"
 # from its kick, and lets them go before the first counted reference edge.
 AMPLITUDE_STATE = ("xvco.pbias", "xvco.vpk")
 HOLD_UNTIL = 6e-9
+# The pump's enable rises before the first reference edge, as the logic raises SSEN after the band
+# search: with SSEN high at the operating point the enable gates' start state is far from the guess of
+# the lock run (SSEN low), and at ff one mismatch draw's walk fell back to a transient operating point
+# that stalled (design note on the stalled ff walk).
+PUMP_ON = "pwl(0 0 0.4n 0 0.5n {vdd})"
 POWER_UP = 1e-9
 SETTLE_TIME = 120e-9
 SETTLE_STEP = 10e-12        # 25 steps a VCO cycle: only the amplitude loop's level is kept from this run
@@ -387,7 +392,7 @@ def plateau_walk(run, band, vtune, t_ap, lock):
     period = N / f_vco - PLATEAU_STEP
     delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, SETTLED_CYCLES, -QUARTER - PLATEAU_STEP)
     stop = START + delay + (SETTLED_CYCLES + PLATEAU_CYCLES + 1) * period + 0.5e-9
-    body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR) + \
+    body = tank(context, band, *held(vtune), PUMP_ON, delay, period, extra=CP_MIRROR) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim(f"plateau_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
     _, errors, charges = walk_cycles(context, waves, SETTLED_CYCLES, PLATEAU_CYCLES, t_ap, "plateau walk")
@@ -414,7 +419,7 @@ def walk(run, band, vtune, t_ap, lock):
     period = N / f_vco - WALK_STEP
     delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, SETTLED_CYCLES, WALK_START)
     stop = START + delay + (SETTLED_CYCLES + WALK_CYCLES + 1) * period + 0.5e-9
-    body = tank(context, band, *held(vtune), "{vdd}", delay, period, extra=CP_MIRROR, stand_ins=run.stand_ins) + \
+    body = tank(context, band, *held(vtune), PUMP_ON, delay, period, extra=CP_MIRROR, stand_ins=run.stand_ins) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     name = f"walk_b{band}_{vtune:.3f}" + ("_stand_ins" if run.stand_ins else "")
     waves = run.sim(name, body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
@@ -530,7 +535,7 @@ def loop(run, band, vtune, kvco, t_ap, lock, static):
 xlpf vctrl vtune 0 vdd 0 ks_lpf
 Cw_vtune vtune 0 20f $ wire estimate, 200 um to the varactors
 {held_at_start(dict.fromkeys(FILTER_NODES, vtune))}"""
-    body = tank(context, band, "", "", "{vdd}", delay, period, extra=extra) + \
+    body = tank(context, band, "", "", PUMP_ON, delay, period, extra=extra) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim("loop", body, TANK_PROBES + ("v(vtune)",), minutes=LONG_RUN_MINUTES)
     t = waves["time"]

@@ -7,10 +7,15 @@ so no time point was being stored. It runs to the walk's 45-minute time-out and 
 value; in CI it holds the faults stage back by about 40 minutes.
 
 ## Cause
-Not found. The same sample's DC start and lock run finished normally. The nominal ff walk and the
-nine other ff samples ran with the 1 Tohm shunt option (design note on the ff operating point), so
-the stall follows this sample's mismatch draw.
+The walk's operating point. The walk decks start with SSEN high, while the start guess they are given
+comes from the lock run, whose SSEN is low: the pump's enable gates start far from that guess. With this
+draw's mismatch, dynamic gmin, true gmin and source stepping all failed, and ngspice fell back to a
+transient operating point, which did not progress (its log ends at "Transient op started"). The lock
+run and the DC start of the same sample had converged.
 
-## Status
-Open. A shorter time-out for a sample's walk, with the stall reported as a sample without a value,
-would keep CI time down, but the walk must first be made to converge at this draw.
+## Fix
+The sspd bench's walk, plateau walk and closed loop raise SSEN from a source edge at 0.4-0.5 ns, before
+the first reference edge, as the logic raises it after the band search; the operating point is then
+found with SSEN low, like the lock run's. Run on this sample's deck from the whole run of ccea269
+(/work/runs copy, same cells): the operating point converged at once, the walk finished in 62 s, and its
+static error, from the bench's own walk functions, is -1.20 ps.
