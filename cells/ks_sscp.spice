@@ -19,24 +19,26 @@ XETP PENX VSS PENB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 * BIAS, 20 uA in
 XMB IBSS IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ks_bias current
 XMBN PB IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the pmos diode
-XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos diode
-XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ tail, 40 uA
+XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ pmos diode, Vov 0.3 V at ss
+XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ tail, 30 uA; at 40 uA on w=8 it left saturation at 1.71 V, 125 C
 
 * INPUT PAIR, lvt because the held values sit a few hundred mV below VDD/2
 XM1 D1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ gm, about 12 fF of hold
 XM2 D2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ gm, about 12 fF of hold
 
 * MIRRORS, long channels for the ends of the VCTRL range
-XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side load
-XMN1O D4 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inp side copy
-XMP4 D4 D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side turn
-XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, equal to its diode; sets K_ss
-XMN2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inn side load
-XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1x, equal to its diode; sets K_ss
+* At w=2 (n) and 4 (p) their 0.4-0.5 V of Vov left the pair and the output in triode at 1.71 V, 125 C:
+* gm x R fell 10 % at ss and 50 % at ff_hot. The p mirror at l=0.75 settles within the 1.3 ns before the window.
+XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side load
+XMN1O D4 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side copy
+XMP4 D4 D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ inp side turn
+XMP4O OUTP D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1x, equal to its diode; sets K_ss
+XMN2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inn side load
+XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, equal to its diode; sets K_ss
 
 * STEERING
-XSPC OUTP PENB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side to filter
-XSPD OUTP PEN VDUM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side to dummy
+XSPC OUTP PENB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source side to filter; at w=1 its drop cut the up current above VCTRL = 1 V
+XSPD OUTP PEN VDUM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source side to dummy
 XSNC OUTN PEN VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink side to filter
 XSND OUTN PENB VDUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink side to dummy
 
