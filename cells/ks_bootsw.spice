@@ -12,8 +12,11 @@ XDPWS IN VDD sky130_fd_pr__diode_pw2nd_05v5 area=12 perim=14 rs_int=0 $ p-well t
 * The plate, the wells and the gate charge come from VDD through XMSF, so IN sees only XMSF's gate,
 * whose source follows. A native device drops only 0.1-0.3 V, so the plate stays near IN over the
 * whole swing and the tail keeps its headroom at the input's troughs.
-XMSF VDD IN SF VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drops 0.04-0.16 V at 120 uA, tt
-XMT SF NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 120 uA, 6x the pump's diode
+* The tail sets how fast the plate follows a falling input. At 120 uA the follower slewed at about
+* 3 V/ns into the plate, the gate swung a third of IN's 3.9 GHz swing, and the switch saw 2.07 V gate
+* to drain at IN's troughs (ff, tank overshoot at start-up).
+XMSF VDD IN SF VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 4x with the tail: same drop, same ron
+XMT SF NB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ 480 uA, 24x the pump's diode: slews with IN
 
 * PLATE SWITCH, own p-well at the plate
 * Gate from VDD: the plate stays below VDD - 2 vt. NCK3 overlaps the reset by one stage at each edge,
@@ -28,12 +31,19 @@ XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ dnw
 XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 520 fF, 15x the gate side
 XMTOP GATE ZG TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ top plate to gate, 30 ps
 XMTOPR RCG ZG TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top plate to recharge gate
-XMCH VDD RCG TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge, 1 ns
-XDNW VSS TOP sky130_fd_pr__model__parasitic__diode_pd2nw area=9 perim=12 $ boosted n-well to substrate, 3x3 um
+XMCH VDD RCG TOP TOP sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ recharge, keeps pace with the plate reset
+XDNW VSS TOP sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14 $ boosted n-well to substrate, 3x4 um
+* At rest in the track the top plate sinks to the level where XMCH's drain junction balances the
+* well's leakage; the keeper holds it near VDD there and helps XMCH through the first reset. Off once
+* the top plate is boosted above VDD.
+XMKP VDD VDD TOP VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top plate keeper, native
 
-* PLATE RESET: on from NNCKB at switch-off, off from NCK4 at switch-on once the gate has its first charge
+* PLATE RESET: on from NNCKB (weak) and NCK4 (slow rise) at switch-off, off from NCK4 at switch-on once the
+* gate has its first charge. The plate falls over about 1.5 ns at switch-off, so that XMCH refills the
+* capacitor as it falls: with a short reset an undercharged capacitor (start-up) took the top plate
+* 1.0 V below VDD and forward biased XMCH's drain.
 XMBR BOT NCK4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ plate reset, holds the gate's first charge
-XMBRE BOT NNCKB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ early reset at switch-off
+XMBRE BOT NNCKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ early reset at switch-off, weak: the plate never floats
 
 * CKB DELAY CHAIN, about 30 ps a stage
 XMCKN NCKB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local CKB inverse
@@ -48,7 +58,7 @@ XCD2 NNCKB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ overshoot damping
 XCD3 NCK3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ overshoot damping, also holds XMP's gate against the plate swing
 XCD4 NCK4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ overshoot damping
 XMCKN4 NCK4 NCK3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset
-XMCKP4 NCK4 NCK3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ drives the reset
+XMCKP4 NCK4 NCK3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow rise: XMBR pulls from about 0.8 ns after the edge, ff
 
 * TOP SWITCH DRIVE
 * Kicked by CK alone, so the gate's first charge meets the dummy's turn-off at the edge. With CK up
@@ -70,6 +80,10 @@ Cw_gate GATE VSS 1.5f $ wire estimate, 15 um to both gates
 
 * RECHARGE GATE PULL-DOWN
 XMCASR RCG VDD RCGC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ cascode takes the boost
+* XMRB takes RCG down with the plate from NNCKB, so XMCH turns on while the reset runs, with no more
+* than the capacitor's voltage across its gate. Gated by CKB instead, it delayed the gate's fall at
+* the sampling edge (CKB to gate fall 3 ps later at ss).
+XMRB RCGC NNCKB BOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge gate follows the plate down
 * Weak: until NCK4 falls at switch-on it only bleeds the top plate, still clamped near VDD.
 XMOFFR RCGC NCK4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ slow, after the plate reset
 .ends ks_bootsw

@@ -37,8 +37,8 @@ XMN2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMN2O OUTN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, equal to its diode; sets K_ss
 
 * STEERING
-XSPC OUTP PENB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source side to filter; at w=1 its drop cut the up current above VCTRL = 1 V
-XSPD OUTP PEN VDUM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source side to dummy
+XSPC OUTP PENB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side to filter; at w=2 the plateaus parted 9.7 % at tt
+XSPD OUTP PEN VDUM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side to dummy
 XSNC OUTN PEN VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink side to filter
 XSND OUTN PENB VDUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink side to dummy
 

@@ -15,8 +15,8 @@ the p output (w=4, l=1, lvt) and its w=1 steering switch cut the up current: 22.
 down current at 1.15 V, ss_rc_low.
 
 ## Fix
-The n mirrors at w=4, l=1, the p mirror at w=8, l=0.75, the p steering switches at w=2, the tail at
-w=12 (30 uA) behind a w=8 diode. A pump deck (ks_bias, ks_sscp, holds at 0.70 V, a 510 ps PUMP pulse,
+The n mirrors at w=4, l=1, the p mirror at w=8, l=0.75, the tail at w=12 (30 uA) behind a w=8 diode.
+The table and the figures below are for these sizes with the p steering switches at w=2. A pump deck (ks_bias, ks_sscp, holds at 0.70 V, a 510 ps PUMP pulse,
 charge for +/-20 mV), pump charge per held volt times the filter's R, against tt:
 
 | pump | ss | ff | ss_rc_low | ff_hot |
@@ -30,6 +30,13 @@ but the up and down currents then differed by 10 % at VCTRL = 0.7 V, and at l=1 
 The up and down currents at full steering are within 5.5 % at VCTRL = 0.7 V, and within 9 % at
 1.15 V at ss_rc_low (36 % before). The DC offset at zero held difference is 0.10, -0.24 and 0.58 fC
 at tt, ss and ff (-0.51, -0.77 and -0.18 before).
+
+## The steering switches
+With the p steering switches at w=2 the sspd bench at tt (signoff sim on 6fe581f) put the plateaus
+9.73 % apart (13.19 against 11.91 fC). The bench's plateau deck with other sizes, same run otherwise:
+switches back at w=1, 7.9 %; the p mirror at l=1, 8.4 %; the n switches at w=1, 10.9 %. The switches
+are back at w=1: in the pump deck the up current at VCTRL = 1.15 V, ss_rc_low, is then 30.5 against
+39.4 uA of down current (23 %, against 9 % with w=2 and 36 % as landed).
 
 ## Status
 See the sspd bench's rows in the README and signoff/pending for the figures on the whole SSPD.
