@@ -37,8 +37,14 @@ XA4P ARM ARMB VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XA4N ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CLOCK BUFFER, small load on CK2
-XC1P CB CK2 VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 fF on CK2
-XC1N CB CK2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CK2 peaks at 1.40-1.54 V at ss, alternate cycles lower as ks_div16's input changes state. A light
+* first stage with an lvt pull-down switches early in each rise; three stages restore the edges.
+XC0P CR CK2 VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fF on CK2 with XC0N
+XC0N CR CK2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, full swing on 1.40 V peaks
+XCRP CKR CR VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load on CR
+XCRN CKR CR VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XC1P CB CKR VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4/2 um kicked the flops to 1.973 V at ff
+XC1N CB CKR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2P CKL CB VDDW VDDW sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ clocks the three flops
 XC2N CKL CB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -108,13 +114,14 @@ XFBF2N FBF2K NQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 XFBF2TN FBF2K CB SB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFBF2TP FBF2K CKL SB VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Flop B stores not QA, so NQB falls one inverter after its slave, as QA rises after flop A's;
-* XFBIN is wider than XFAIN so that NQB falls as fast as QA rises at ss.
+* XFBIN is wider than XFAIN; NQB still falls about 11 ps sooner than QA rises, which the output
+* gate's wide stack makes up.
 
 * PUMP = QA and not QB
 XNP1 PB QA VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNP2 PB NQB VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNN1 PB NQB NM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ window end next to the output
-XNN2 NM QA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNN1 PB NQB NM VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ window end next to the output; 1 um left PUMP 10-22 ps short
+XNN2 NM QA VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XPP PUMP PB VDDW VDDW sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ and2 input and 5 fF; loads PB against the QA kick
 XPN PUMP PB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends ks_pulser

@@ -5,6 +5,7 @@ ks_pulser testbench: sampling edge, track edge and pump window against the phase
 .param vdd=1.8
 .include ../../cells/ks_refbuf.spice
 .include ../../cells/ks_div2.spice
+.include ../../cells/ks_div16.spice
 .include ../../cells/ks_pulser.spice
 .param fref=122.5e6 fvco={32.125*fref}
 .option method=trap
@@ -25,12 +26,15 @@ Cpfd refck 0 4f $ PFD clock pin
 Cw_cklog cklog 0 5f $ wire estimate
 
 * VCO, 32.125 fref: CK2 slides 1/16 of its period against REFCK each reference cycle
-VVP vp 0 SIN({0.5*vdd} 0.5 {fvco} 0 0 0)
-VVN vn 0 SIN({0.5*vdd} -0.5 {fvco} 0 0 0)
+VVP vp 0 SIN({0.5*vdd} 0.42 {fvco} 0 0 0) $ 0.84 V differential peak, the held amplitude's low end
+VVN vn 0 SIN({0.5*vdd} -0.42 {fvco} 0 0 0)
 RVP vp vcop 10
 RVN vn vcon 10
 xdiv2 vcop vcon 0 q2 q2b vdd 0 ks_div2
-Cdiv16 q2 0 6.4f $ divide-by-16 input
+* The divide-by-16 itself: its input load changes with its state, so CK2 alternates.
+xdiv16 q2 0 divck tap16 vdd 0 ks_div16
+Cw_divck divck 0 20f $ wire estimate
+Clog_tap tap16 0 5f $ logic counter input, estimate
 
 Vck2 q2 ck2p 0 $ senses the pulser's CK2 current
 xp refck ck2p trk smp pump vdd 0 ks_pulser
@@ -79,6 +83,11 @@ meas tran tq2f when v(q2)=v(mi) fall=1 td=$&tq2
 let arm_ps = (tarm-tsm2)*1e12
 let ckbuf_ps = (tckl-tq2)*1e12
 print arm_ps ckbuf_ps
+let q2_duty = (tq2f-tq2)*1e12/tck2_ps
+meas tran q2lo min v(q2) from=30n to=166n
+meas tran q2hi max v(q2) from=30n to=166n
+meas tran ckllo min v(xp.ckl) from=30n to=166n
+print q2_duty q2lo q2hi ckllo
 * CK2 LOAD, charge drawn over one rising half period
 let ta = tq2 - 120p
 let tb = tq2f - 120p
@@ -97,6 +106,9 @@ let dsmax = 0
 let nbad = 0
 let idlemax = 0
 let tpf0 = 0
+let emin = 1e6
+let emax = 0
+let cklmin = 9
 while k <= 17
   let tref = -1
   let tsmp = -1
@@ -124,6 +136,22 @@ while k <= 17
     let idlemax = max(idlemax, idle)
   end
   let tpf0 = tpf
+* effective window (and2 output), CKL and CK2 levels in this window
+  let ter = -1
+  let tef = -1
+  let cklhi = -1
+  let q2hi = -1
+  meas tran ter when v(pen)=v(mi) rise=1 td=$&tsmp
+  meas tran tef when v(pen)=v(mi) fall=1 td=$&ter
+  meas tran cklhi max v(xp.ckl) from=$&tsmp to=$&tpf
+  meas tran q2hi max v(q2) from=$&tsmp to=$&tpf
+  let ewid = (tef-ter)*1e12
+  let wvco = wid/(tck2_ps/2)
+  let evco = ewid/(tck2_ps/2)
+  echo "cyc2 $&k  pump_vco_periods $&wvco  eff_ps $&ewid  eff_vco_periods $&evco  ckl_max $&cklhi  q2_max $&q2hi"
+  let emin = min(emin, ewid)
+  let emax = max(emax, ewid)
+  let cklmin = min(cklmin, cklhi)
   let ds = (tsmp-tref)*1e12
   let dt = (ttrk-tref)*1e12
   let ph = (tck-tsmp)*1e12
@@ -147,6 +175,11 @@ let pump_max_pct = 100*(wmax/tck2_ps - 1)
 print wmin wmax pump_min_pct pump_max_pct gmin gmax dsmin dsmax
 * PUMP between windows: highest level, and failed checks of the pulse shape
 print idlemax nbad
+let wmin_vco = wmin/(tck2_ps/2)
+let wmax_vco = wmax/(tck2_ps/2)
+let emin_vco = emin/(tck2_ps/2)
+let emax_vco = emax/(tck2_ps/2)
+print wmin_vco wmax_vco emin emax emin_vco emax_vco cklmin
 * STRESS, |Vgs|, |Vgd|, |Vgb| of each device, after the first reference period
 let sm = time gt 28.3n
 let s_xmc = max(vecmax(abs(v(xp.vg)-v(xp.vddw))*sm), vecmax(abs(v(xp.vg)-0)*sm))
@@ -168,8 +201,12 @@ let s_xa3p = max(vecmax(abs(v(xp.a2)-v(xp.armb))*sm), vecmax(abs(v(xp.a2)-v(xp.v
 let s_xa3n = max(vecmax(abs(v(xp.a2)-v(xp.armb))*sm), vecmax(abs(v(xp.a2)-0)*sm))
 let s_xa4p = max(vecmax(abs(v(xp.armb)-v(xp.arm))*sm), vecmax(abs(v(xp.armb)-v(xp.vddw))*sm))
 let s_xa4n = max(vecmax(abs(v(xp.armb)-v(xp.arm))*sm), vecmax(abs(v(xp.armb)-0)*sm))
-let s_xc1p = max(vecmax(abs(v(q2)-v(xp.cb))*sm), vecmax(abs(v(q2)-v(xp.vddw))*sm))
-let s_xc1n = max(vecmax(abs(v(q2)-v(xp.cb))*sm), vecmax(abs(v(q2)-0)*sm))
+let s_xc0p = max(vecmax(abs(v(q2)-v(xp.cr))*sm), vecmax(abs(v(q2)-v(xp.vddw))*sm))
+let s_xc0n = max(vecmax(abs(v(q2)-v(xp.cr))*sm), vecmax(abs(v(q2)-0)*sm))
+let s_xcrp = max(vecmax(abs(v(xp.cr)-v(xp.ckr))*sm), vecmax(abs(v(xp.cr)-v(xp.vddw))*sm))
+let s_xcrn = max(vecmax(abs(v(xp.cr)-v(xp.ckr))*sm), vecmax(abs(v(xp.cr)-0)*sm))
+let s_xc1p = max(vecmax(abs(v(xp.ckr)-v(xp.cb))*sm), vecmax(abs(v(xp.ckr)-v(xp.vddw))*sm))
+let s_xc1n = max(vecmax(abs(v(xp.ckr)-v(xp.cb))*sm), vecmax(abs(v(xp.ckr)-0)*sm))
 let s_xc2p = max(vecmax(abs(v(xp.cb)-v(xp.ckl))*sm), vecmax(abs(v(xp.cb)-v(xp.vddw))*sm))
 let s_xc2n = max(vecmax(abs(v(xp.cb)-v(xp.ckl))*sm), vecmax(abs(v(xp.cb)-0)*sm))
 let s_xf0t1n = max(max(vecmax(abs(v(xp.cb)-v(xp.arm))*sm), vecmax(abs(v(xp.cb)-v(xp.f0m))*sm)), vecmax(abs(v(xp.cb)-0)*sm))
@@ -260,6 +297,10 @@ let stress_v = max(stress_v, s_xa3p)
 let stress_v = max(stress_v, s_xa3n)
 let stress_v = max(stress_v, s_xa4p)
 let stress_v = max(stress_v, s_xa4n)
+let stress_v = max(stress_v, s_xc0p)
+let stress_v = max(stress_v, s_xc0n)
+let stress_v = max(stress_v, s_xcrp)
+let stress_v = max(stress_v, s_xcrn)
 let stress_v = max(stress_v, s_xc1p)
 let stress_v = max(stress_v, s_xc1n)
 let stress_v = max(stress_v, s_xc2p)
@@ -326,7 +367,7 @@ let stress_v = max(stress_v, s_xnn1)
 let stress_v = max(stress_v, s_xnn2)
 let stress_v = max(stress_v, s_xpp)
 let stress_v = max(stress_v, s_xpn)
-print s_xmc s_xs1p s_xs1n s_xs2p s_xs2n s_xt1p s_xt1n s_xt2p s_xt2n s_xt3p s_xt3n s_xa1p s_xa1n s_xa2p s_xa2n s_xa3p s_xa3n s_xa4p s_xa4n s_xc1p s_xc1n s_xc2p s_xc2n s_xf0t1n s_xf0t1p s_xf0g1p1 s_xf0g1p2 s_xf0g1n1 s_xf0g1n2 s_xf0f1p s_xf0f1n s_xf0f1tn s_xf0f1tp s_xf0t2n s_xf0t2p s_xf0ip s_xf0in s_xf0f2p s_xf0f2n s_xf0f2tn s_xf0f2tp s_xf0cl s_xfat1n s_xfat1p s_xfag1p1 s_xfag1p2 s_xfag1n1 s_xfag1n2 s_xfaf1p s_xfaf1n s_xfaf1tn s_xfaf1tp s_xfat2n s_xfat2p s_xfaip s_xfain s_xfaf2p s_xfaf2n s_xfaf2tn s_xfaf2tp s_xfacl s_xq1p s_xq1n s_xfbt1n s_xfbt1p s_xfbg1p s_xfbg1n s_xfbf1p s_xfbf1n s_xfbf1tn s_xfbf1tp s_xfbt2n s_xfbt2p s_xfbip s_xfbin s_xfbf2p s_xfbf2n s_xfbf2tn s_xfbf2tp s_xnp1 s_xnp2 s_xnn1 s_xnn2 s_xpp s_xpn s_and2_input
+print s_xmc s_xs1p s_xs1n s_xs2p s_xs2n s_xt1p s_xt1n s_xt2p s_xt2n s_xt3p s_xt3n s_xa1p s_xa1n s_xa2p s_xa2n s_xa3p s_xa3n s_xa4p s_xa4n s_xc0p s_xc0n s_xcrp s_xcrn s_xc1p s_xc1n s_xc2p s_xc2n s_xf0t1n s_xf0t1p s_xf0g1p1 s_xf0g1p2 s_xf0g1n1 s_xf0g1n2 s_xf0f1p s_xf0f1n s_xf0f1tn s_xf0f1tp s_xf0t2n s_xf0t2p s_xf0ip s_xf0in s_xf0f2p s_xf0f2n s_xf0f2tn s_xf0f2tp s_xf0cl s_xfat1n s_xfat1p s_xfag1p1 s_xfag1p2 s_xfag1n1 s_xfag1n2 s_xfaf1p s_xfaf1n s_xfaf1tn s_xfaf1tp s_xfat2n s_xfat2p s_xfaip s_xfain s_xfaf2p s_xfaf2n s_xfaf2tn s_xfaf2tp s_xfacl s_xq1p s_xq1n s_xfbt1n s_xfbt1p s_xfbg1p s_xfbg1n s_xfbf1p s_xfbf1n s_xfbf1tn s_xfbf1tp s_xfbt2n s_xfbt2p s_xfbip s_xfbin s_xfbf2p s_xfbf2n s_xfbf2tn s_xfbf2tp s_xnp1 s_xnp2 s_xnn1 s_xnn2 s_xpp s_xpn s_and2_input
 print stress_v
 .endc
 .end

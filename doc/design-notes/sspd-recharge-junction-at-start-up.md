@@ -41,3 +41,7 @@ Cost: more stray capacitance on the top plate (keeper, wider XMCH, 3x4 um well),
 0.06 V short of VDD at the next switch-on at tt. The ron deck reads 436 ohm (13.1 %) at tt, 704 ohm
 (19.0 %) at ss and 297 ohm (8.8 %) at ff, against 423 (10.8 %), 675 (16.1 %) and 291 ohm (7.1 %)
 before. CKB to gate fall moved by up to 1.0 ps and the pedestal by up to 1.7 mV.
+
+Runs: copies of the sspd bench's 120 ns settle decks at tt and ff (whole run of ccea269) and of
+benches/blocks/sspd_bootsw_tb.sp and sspd_ron_tb.sp at tt, ss and ff (schematic), made in a work folder
+and not kept in the repository.

@@ -28,3 +28,7 @@ junction fix), the worst |Vgd| on XMSW in the settle runs is 1.871 V at ff and 1
 Cost: sspd_bootsw_tb.sp (switch, dummy and the bench's clock inverters) draws 1244 uA from VDD at
 tt over the last reference period, against 460 uA before, so about 0.39 mA a sampler, 1.6 mA and
 2.8 mW for the SSPD's four. The loop bench's power_mw (14.9 mW of 36 mW) was not rerun.
+
+Runs: copies of the sspd bench's 120 ns settle decks at tt and ff (whole run of ccea269) and of
+benches/blocks/sspd_bootsw_tb.sp and sspd_ron_tb.sp at tt, ss and ff (schematic), made in a work folder
+and not kept in the repository.

@@ -18,3 +18,7 @@ sample. Its step couples onto the held node through the OUT junction (about 0.6 
 15 fF hold), a signal-dependent shift of tens of mV, so the switch must come after the pump has
 read the held pair, or be matched in both held nodes. The turn-off timing and the pedestal need
 rechecking after it. A lower held common mode (the kick note) raises the bias further.
+
+Runs: copies of the sspd bench's 120 ns settle decks at tt and ff (whole run of ccea269) and of
+benches/blocks/sspd_bootsw_tb.sp and sspd_ron_tb.sp at tt, ss and ff (schematic), made in a work folder
+and not kept in the repository.
