@@ -53,7 +53,7 @@ XMCKP2 NNCKB NCKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 XMCKN3 NCK3 NNCKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: less gate-drain lift
 XMCKP3 NCK3 NNCKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small: less gate-drain lift
 * Each stage's gate-drain charge lifted its output about 0.1 V past VDD at its input's rise.
-XCD1 NCKB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ overshoot damping
+XCD1 NCKB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ overshoot damping; at 3x3 NCKB reached 1.986 V at ff
 XCD2 NNCKB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ overshoot damping
 XCD3 NCK3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ overshoot damping, also holds XMP's gate against the plate swing
 XCD4 NCK4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ overshoot damping

@@ -21,7 +21,7 @@ XETP PENX VSS PENB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XMB IBSS IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ks_bias current
 XMBN PB IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the pmos diode
 XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ pmos diode, Vov 0.3 V at ss
-XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ tail, 30 uA; at 40 uA on w=8 it left saturation at 1.71 V, 125 C
+XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=15.2 l=1 nf=4 ad=4.408 as=4.408 pd=32.72 ps=32.72 $ tail, 38 uA, sets K_ss x R; on w=8 at 40 uA it left saturation at 1.71 V, 125 C
 
 * INPUT PAIR, lvt because the held values sit a few hundred mV below VDD/2
 XM1 D1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ gm, about 12 fF of hold

@@ -38,5 +38,12 @@ switches back at w=1, 7.9 %; the p mirror at l=1, 8.4 %; the n switches at w=1, 
 are back at w=1: in the pump deck the up current at VCTRL = 1.15 V, ss_rc_low, is then 30.5 against
 39.4 uA of down current (23 %, against 9 % with w=2 and 36 % as landed).
 
+## The tail current
+On the whole SSPD with the sampler's larger follower and the pulser's restored clock (signoff sim of the
+sspd bench at tt, ss and ff, commit 8f1ec48 and the same with the tail at 36 uA), K_ss x R read
+10.50, 9.58 and 11.04 mV/rad with the tail at 30 uA and 11.61, 10.58 and 12.44 at 36 uA. The tail is
+set at 38 uA (w=15.2), which centres the three in the row's 10.2-13.8 (about 11.9, 10.9 and 12.8
+expected); the spread over the corners is the tank amplitude's, which follows VDD.
+
 ## Status
 See the sspd bench's rows in the README and signoff/pending for the figures on the whole SSPD.
