@@ -33,10 +33,8 @@ XMTOP GATE ZG TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd
 XMTOPR RCG ZG TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top plate to recharge gate
 XMCH VDD RCG TOP TOP sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ recharge, keeps pace with the plate reset
 XDNW VSS TOP sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14 $ boosted n-well to substrate, 3x4 um
-* At rest in the track the top plate sinks to the level where XMCH's drain junction balances the
-* well's leakage; the keeper holds it near VDD there and helps XMCH through the first reset. Off once
-* the top plate is boosted above VDD.
-XMKP VDD VDD TOP VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top plate keeper, native
+* No keeper on TOP: a native one (gate and drain at VDD) leaked the boost through the track, and the
+* on-resistance at the top of the swing rose to 822 ohm at ss (spread 25 %).
 
 * PLATE RESET: on from NNCKB (weak) and NCK4 (slow rise) at switch-off, off from NCK4 at switch-on once the
 * gate has its first charge. The plate falls over about 1.5 ns at switch-off, so that XMCH refills the

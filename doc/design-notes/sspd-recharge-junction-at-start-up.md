@@ -45,3 +45,10 @@ before. CKB to gate fall moved by up to 1.0 ps and the pedestal by up to 1.7 mV.
 Runs: copies of the sspd bench's 120 ns settle decks at tt and ff (whole run of ccea269) and of
 benches/blocks/sspd_bootsw_tb.sp and sspd_ron_tb.sp at tt, ss and ff (schematic), made in a work folder
 and not kept in the repository.
+
+## The keeper taken out
+The native keeper (XMKP, gate and drain at VDD) conducts with the top plate boosted above VDD: in the
+sspd bench's on-resistance deck at ss (signoff sim, commit 3688daa) the on-resistance rose from 713 to
+820 ohm along the 10 ns track (spread 25.1 % against the row's 25 %); without the keeper, 711 to 782
+ohm (19.4 %). It was removed; the start-up junction it helped with stays under the junction row's
+pending item, whose worst device is the switch's held side in any case.
