@@ -30,9 +30,10 @@ LAST_CYCLES = 10
 SILENT_CYCLES = 20
 # Lock points (band, VTUNE) of this bench's own open-loop search: the points of the whole signoff run of
 # aadf21d (tt, ss) and `signoff sim` of c2dfd3a (ff), each moved by as much as the sspd bench's lock point
-# moved when the sampler got its dummies and follower (adca713), which load the tank more. The search starts
-# at the table's VTUNE +/- TABLE_SPAN, both at once, and searches the bands only when the table's band misses.
-LOCK_TABLE = {"tt": (7, 0.6689), "ss": (3, 0.7745), "ff": (13, 1.0342)}
+# moved when the sampler got its dummies and follower (adca713) and again when the follower grew (9e23d24:
+# +0.029, +0.037 and +0.043 V), as they load the tank more. The search starts at the table's VTUNE
+# +/- TABLE_SPAN, both at once, and searches the bands only when the table's band misses.
+LOCK_TABLE = {"tt": (7, 0.6980), "ss": (3, 0.8118), "ff": (13, 1.0775)}
 TABLE_SPAN = 0.05
 SEARCH_VTUNES = (0.75, 1.05)  # first pair in a band that is not the table's
 BAND_STEP = 42e6

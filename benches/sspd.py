@@ -596,18 +596,18 @@ def fit(context, band, vtune):
 # the lock run stays (design note on a sample's walk placed from the nominal lock run). The nominal run's
 # lock search starts at SAMPLE_POINT, in the loop's lock band (benches.loop.LOCK_TABLE). SAMPLE_POINT and
 # SAMPLE_STATE (the nominal run's one settle run at SAMPLE_POINT), and SAMPLE_T_AP: `signoff sim` of the sspd
-# bench at each corner on the circuits of adca713 (the sampler with its dummies and follower).
-SAMPLE_POINT = {"tt": (7, 0.6930), "ss": (3, 0.7032), "ff": (13, 1.0579)}
+# bench at each corner on the circuits of 9e23d24 (the sampler's follower at 480 uA, the pump at 38 uA).
+SAMPLE_POINT = {"tt": (7, 0.7221), "ss": (3, 0.7405), "ff": (13, 1.1012)}
 # t_ap with mismatch off, as every run of a corner uses it (the nominal runs of the same signoff run): a
 # sample takes it from here instead of measuring it again, identically, in each of its processes.
-SAMPLE_T_AP = {"tt": 85.362e-12, "ss": 104.127e-12, "ff": 68.759e-12}
+SAMPLE_T_AP = {"tt": 86.749e-12, "ss": 104.831e-12, "ff": 69.402e-12}
 # The nominal run fails when its own t_ap or lock point has left these, so the samples never use a stale one.
 SAMPLE_T_AP_DRIFT = 0.5e-12
 SAMPLE_VTUNE_DRIFT = 0.02
 SAMPLE_STATE_DRIFT = 3e-3     # V, tail gate or peak detector
-SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0647, "xvco.vpk": 0.9790},
-                "ss": {"xvco.pbias": 1.0022, "xvco.vpk": 0.9162},
-                "ff": {"xvco.pbias": 1.1551, "xvco.vpk": 1.0715}}
+SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0670, "xvco.vpk": 0.9809},
+                "ss": {"xvco.pbias": 1.0065, "xvco.vpk": 0.9171},
+                "ff": {"xvco.pbias": 1.1578, "xvco.vpk": 1.0695}}
 
 
 def main():
