@@ -396,7 +396,10 @@ def plateau_walk(run, band, vtune, t_ap, lock):
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim(f"plateau_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
     _, errors, charges = walk_cycles(context, waves, SETTLED_CYCLES, PLATEAU_CYCLES, t_ap, "plateau walk")
-    inside = abs(errors) <= QUARTER + PLATEAU_STEP / 2
+    # The walk's pace is its step only while the tank holds its frequency: at tt it grows from 14 to 21 ps
+    # a cycle (from 12 to 17 at ss, 13 to 14 at ff), so within half a step of the quarter it can land no
+    # point (tt, 0d9f145: 51.0 ps, then 71.9). The points within a whole step of the quarter count.
+    inside = abs(errors) <= QUARTER + PLATEAU_STEP
     if not (errors[inside].min() < -0.8 * QUARTER and errors[inside].max() > 0.8 * QUARTER):
         raise measure.MeasureError(f"plateau walk: the error spans {errors.min() * 1e12:.1f} to "
                                    f"{errors.max() * 1e12:.1f} ps, not a quarter VCO period each side")
