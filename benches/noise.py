@@ -506,8 +506,11 @@ def run_op(context, name, body, nodes, minutes=15):
     folder = context.folder
     deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
     rawfile.unlink(missing_ok=True)
-    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"', ".param MC_MM_SWITCH=0",
-             f'.include "{context.netlist}"', body, ".control", "set num_threads=1", "set filetype=binary", "op"]
+    # the 1 Tohm shunts of the transient decks (kettle.sim.SHUNT): at ff, -40 C, the operating point of the
+    # sampler's follower at 480 uA stalled in source stepping past this run's 15 minutes without them
+    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"', sim.SHUNT,
+             ".param MC_MM_SWITCH=0", f'.include "{context.netlist}"', body, ".control", "set num_threads=1",
+             "set filetype=binary", "op"]
     lines += [f"write {rawfile.name} " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,

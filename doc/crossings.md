@@ -7,13 +7,11 @@ out (`benches/crossings.toml`):
 - passives against the transistors: ss with res and cap low at 1.71 V and 125 C, and ff with res and cap
   high at 1.89 V and -40 C.
 
-The figures below are for the circuits of 171c75d. The SSPD has since changed (a sampling edge of two
-sized inverters, dummy samplers, an input follower, a window of two VCO periods, the pump's enable), so
-its rows at the crossings are no longer shown by these runs, and the crossings have not been run again
-on the new SSPD yet. The vco and pfd benches load their blocks with the SSPD's pulser or inputs, so
-their figures may have moved slightly as well.
+The vco and pfd figures below are for the circuits of 171c75d. The sspd bench's figures are from runs
+on the new SSPD (its own section, with its commit). The vco and pfd benches load their blocks with the
+SSPD's pulser or inputs, which have changed since, so their figures may have moved slightly.
 
-All runs are on the schematic, made on 2026-12-21. The circuits are those of 171c75d (`cells/` has not
+The vco and pfd runs are on the schematic, made on 2026-12-21. The circuits are those of 171c75d (`cells/` has not
 changed since 826e65e). The bench code is that of 826e65e, with the samples' deck, the loop's t_ap table
 and the vco bench's parts of 5f47c3f-d81ae6d. The crossing corners are in none of the sspd bench's tables,
 so its nominal run searches the band itself. The runs were made at nice 19 beside other work, some of them
@@ -49,34 +47,44 @@ Every pfd row holds at every crossing run.
 
 ## sspd bench (nominal run)
 
-| Crossing | lock band, VTUNE | t_ap (ps) | t_ap spread (ps) | static error (ps) | K_ss (uA/rad) | input mean error (V) | input min (V) | ron spread (%) | spur (dBc) | junction fwd (V) | stress (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 6, 0.744 V | 1118.7 | 0.61 | -0.14 | 4.06 | 0.093 | 0.209 | 15.1 | -39.1 * | 0.608 * | 1.855 |
-| ff_hot | 10, 0.941 V | 673.3 | 4.65 * | 0.41 | 0.60 | 0.064 | 0.106 | 17.2 | -49.2 | 0.415 * | 1.824 |
-| ss_rc_low | 12, 0.983 V | 980.8 | 4.99 * | -10.22 * | 1.40 | 0.064 | 0.189 | 21.7 | -48.7 | 0.480 * | 1.849 |
-| ff_rc_high | - | 642.1 | 1.27 * | - | - | - | - | - | - | - | - |
+Run again on the new SSPD, at the circuits of 9e23d24 (the cells of the final commit: sampling edge of two
+sized inverters, dummy samplers, the input follower at 480 uA, the window of two VCO periods from the
+restored CK2 clock, the pump sized for headroom at 1.71 V and 125 C), with the sspd bench's own command line
+from `make crossings` (`signoff sim benches/crossings.toml sspd --corner C --samples 0`), the four crossings
+side by side on 2026-12-22 beside other runs of this work. Schematic.
 
-At ff_hot and ss_rc_low the bench stops at its end, because the aperture from two ramp placements
-0.3 ns apart differs by 4.65 and 4.99 ps, against the 1 ps allowed (R3-2). The sign-off tool then takes
-none of that run's figures. The table gives what the run printed before it stopped. So at those two
-crossings the reference of every phase figure, t_ap, is not stable. K_ss at ff_hot is 0.60 uA/rad, a
-quarter of its figure at ff (2.32).
+| Crossing | lock band, VTUNE | t_ap (ps) | t_ap spread (ps) | static error (ps) | K_ss x R (mV/rad) | window (VCO periods) | plateaus apart (%) | switch-on step (mV) | ron spread (%) | spur (dBc) | junction fwd (V) | stress (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | - | - | - | - | - | - | - | - | - | - | - | - |
+| ff_hot | 9, 0.806 V | 84.6 | 0.04 | -0.37 | 9.17 * | 1.97 | 1.4 | 36.1 * | 10.4 | -63.6 | 0.614 * | 1.868 |
+| ss_rc_low | 11, 0.843 V | 101.8 | 0.03 | 5.33 | 9.05 * | 2.02 | 16.5 * | 28.5 * | 18.0 | -62.4 | 0.579 * | 1.821 |
+| ff_rc_high | 4, 0.788 V | 70.8 | 0.18 | -2.90 | 13.63 | 1.98 | 10.3 * | 55.1 * | 5.0 | -40.2 | 0.856 * | 2.015 * |
 
-At ff_rc_high the search's first run, band 7 at 0.9 V, pointed it to band 4. There the search run ran past
-ngspice's 30-minute time-out, and the bench stopped with no lock point: only t_ap (642.1 ps) and its
-spread (1.27 ps, against 1 ps) were printed. Why that run stalls was not examined. It started from a
-DC start found for band 4, as the runs at ff do.
+At ss_cold the bench stops in its aperture measurement, before any other figure: the instant it finds,
+104.4 ps after REFCK, lies within 10 ps of the time at which it reads the held values (the CKB edge plus
+40 ps, 112.6 ps), so it refuses the figure. At ss_cold the switch takes 31.8 ps from its CKB edge to the
+instant, against 22.5-29.3 ps at the sign-off corners (29.3 ps at ss, 0.7 ps inside the same check).
+The bench's read time, not the circuit, is what stops there; it is not changed here because t_ap at
+the sign-off corners is in the samples' tables and the corner models.
+
+Against the first crossing runs of the new SSPD (commit 659ed47, before the pump's sizes for headroom,
+the restored CK2 clock and the larger follower), K_ss x R rose from 5.61 to 9.17 mV/rad at ff_hot and
+from 5.40 to 9.05 at ss_rc_low, the plateaus came from 24.6 % and 44.4 % apart to 1.4 % and 16.5 %, and
+the static error at ss_rc_low from 12.2 to 5.3 ps (design note on the pump's headroom at 1.71 V and
+125 C). K_ss x R at 1.71 V and 125 C still sits 11 % under the row's floor: the tank's amplitude follows
+VDD, and the bias's current follows the resistors. At ss_rc_low the up plateau is 16 % under the down one:
+VCTRL is 0.84 V there and the pump's p-side output has less room than at the sign-off corners.
 
 ## What stops working, and where it stands
-- Spur at ss_cold: -39.1 dBc against -40. The sspd bench reads the spur while its closed loop still
-  settles (spur_stretch in signoff/pending).
-- Aperture placement at ff_hot (4.65 ps), ss_rc_low (4.99 ps) and ff_rc_high (1.27 ps) against 1 ps:
-  not mended.
-- The sspd bench at ff_rc_high: its band-4 search run stalls past 30 minutes.
-- Static error at ss_rc_low: -10.2 ps against 10 ps, read against that unstable t_ap.
-- Junction forward bias 0.42-0.61 V at each crossing where the sspd bench ran through its walk, as at the
-  sign-off corners (sspd_junction_forward).
-- Gate stress at ff_rc_high: 1.992 V, as at ff (stress_vco).
+- The aperture measurement at ss_cold (its read time, see above).
+- K_ss x R at ff_hot and ss_rc_low: 9.2 and 9.0 mV/rad against 10.2-13.8.
+- The plateaus at ss_rc_low and ff_rc_high: 16.5 % and 10.3 % apart against 10 %.
+- Gate stress at ff_rc_high: 2.015 V on a main sampler's switch, gate to drain (xsspd.xswn.xmsw, 41.5 ns
+  into a run), with the tank's larger swing where the resistors are high: 1.979 V at ff.
+- The switch-on step (28-55 mV) and the junction forward bias (0.58-0.61 V) at every crossing, as at the
+  sign-off corners (signoff/pending).
+- The vco and pfd benches were not run again at the crossings in this work; their figures above are
+  those of 171c75d.
 
-None of these is mended yet, and none is a row of signoff/kettle.toml at the crossings. They stand under
-the `crossings` key of signoff/pending.
+None of these is a row of signoff/kettle.toml at the crossings. They stand under the `crossings` key of
+signoff/pending.
