@@ -244,10 +244,12 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        the boosted gate); the switch's well stays on IN as a fixed load. Design notes on the follower's
        headroom, the switch well and the switch-on step.
      - ``sspd`` bench: switch_on_step_mv, input_mean_error_v, input_min_v, junction_fwd_v at every
-       corner; ``make track-dependence`` (track at 0.73x and 1.35x). Whole run of 2cc8bc2: input mean within 1.1 mV of VDD/2, minimum 0.48-0.53 V
-       (met); the switch-on step 35-52 mV, the hold's own charge (open, design note); junction forward
-       0.71-1.01 V at a dummy's recharge device during power-up (open). ``make track-dependence``: see
-       the README. Partly fixed.
+       corner; ``make track-dependence`` (track at 0.73x and 1.35x). On the final cells (``signoff sim``
+       of ba83cdd): input mean within 1.0 mV of VDD/2, minimum 0.52-0.58 V (met); the switch-on step
+       31-48 mV, the hold's own charge (open, design note); junction forward 0.64-0.84 V, now the
+       switch's held side against its well on IN in every hold (open, design note on the switch well's
+       junction in the hold). ``make track-dependence`` at tt: -1.67, -1.28 and -1.05 ps for the track
+       at 0.73x, 1x and 1.35x, a move of 0.39 and 0.23 ps against 3 ps (met). Partly fixed.
    * - R4-2
      - The sampling instant sat at the end of a 0.55-1.15 ns chain of kit cells; its mismatch spread
        was the static error's (correlation 0.98-0.99).
@@ -257,22 +259,25 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        0.39 ps over 10 seeds in the block deck. The track starts from REFCK's fall through a separate
        three-inverter path.
      - ``sspd`` bench: t_ap_ps (project row sspd_aperture, at most 300 ps) and refck_to_ckb_ps of every
-       mismatch sample beside its static error. Whole run of 2cc8bc2: t_ap 85, 104 and 69 ps; the REFCK-to-CKB delay spreads 0.2-0.4
-       ps sigma over the samples, the static error 0.9-1.5 ps sigma (10.7-13.1 before); 29 of 30 samples
-       within 10 ps, the 30th gave no value (its window never opened, design note on the pulser's clock
-       at ss). Open (static_error_mismatch).
+       mismatch sample beside its static error. On the final cells (``signoff sim`` of 0d9f145, the 30
+       samples): t_ap 87, 105 and 69 ps; the REFCK-to-CKB delay spreads 0.2-0.5 ps sigma over the samples (static error 1.0-1.4 ps sigma);
+       all 30 samples within 10 ps (tt -2.7 to 0.4, ss 5.1 to 9.0, ff -4.0 to -1.0 ps). Fixed.
    * - R4-3
      - The pump window was a chain of kit delays (391, 607 and 258 ps), so K_ss spread 1.8x; the pump
        saturated at about 14 fC with a one-sided plateau at ss.
      - High
      - The window is one period of the divide-by-2 output (two VCO periods), from two static flops
-       behind a synchronising flop on a clamped local supply in ``ks_pulser``. A degenerated pump that
-       tracks R met its block targets but lost most of its gain on floating holds (design note on the
-       degenerated pair); the landed pump is kept with its output mirrors at 1.1x.
+       behind a synchronising flop in ``ks_pulser``, clocked through a light low-threshold first stage
+       that switches on CK2's low peaks at ss (design note on the pulser's CK2 runt at ss). A degenerated
+       pump that tracks R met its block targets but lost most of its gain on floating holds (design note
+       on the degenerated pair); a constant-gm reference of the pair's own device tracked worse (design
+       note); the landed pump's mirrors and tail were re-sized for headroom at 1.71 V and 125 C, which
+       flattened its gm x R over the corners (design note on the pump's headroom).
      - ``sspd`` bench: window_vco_cycles (project row sspd_pump_window, 1.8-2.2), kss_r_mv_per_rad,
-       plateau_up_fc, plateau_down_fc and plateau_asymmetry_pct (row sspd_plateau_symmetry). Whole run of 2cc8bc2: window 1.96, 1.73 and 1.89 VCO periods (open at ss, design note
-       on the pulser's clock at ss); plateaus equal within 3.3-5.9 % (met); K_ss x R 11.8, 8.6 and 13.0
-       mV/rad against 10.2-13.8 (open at ss).
+       plateau_up_fc, plateau_down_fc and plateau_asymmetry_pct (row sspd_plateau_symmetry). On the
+       final cells (``signoff sim`` of ba83cdd): window 1.98, 2.03 and 1.98 VCO periods; plateaus within
+       2.4, 3.9 and 0.3 %; K_ss x R 12.13, 11.30 and 13.45 mV/rad against 10.2-13.8. Fixed at tt, ss and
+       ff; at the crossings at 1.71 V and 125 C K_ss x R is 9.0-9.2 mV/rad (doc/crossings.md).
    * - R4-4
      - The ff loop ran at band 13, 0.97 V, where the logic never locks.
      - High
@@ -286,8 +291,12 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - No kit cell is left in ``ks_pulser``; the window logic runs from a local supply clamped about
        0.1 V below VDD at ff; the on-resistance deck clocks the switch through ``ks_refbuf`` and
        ``ks_pulser``.
-     - stress_vco, stress_sspd, stress_blocks, stress_loop at ff. Whole run of 2cc8bc2: no kit cell on the sampling edge; the worst devices are now the
-       samplers' switches at switch-on (RC-3): 1.989 V at tt and 2.00-2.08 V at ff. Open.
+     - stress_vco, stress_sspd, stress_blocks, stress_loop at ff. The samplers' worst gate voltage came
+       at the input's troughs in the track, where the follower's 120 uA could not pull the plate down as
+       fast as the tank falls (design note on the sampler's gate at the input's troughs); the follower
+       now runs at 480 uA. On the final cells: sspd bench 1.915, 1.811 and 1.979 V (``signoff sim`` of
+       ba83cdd, met); vco bench at ff 1.9815 V, the top switch's gate to drain (``signoff sim`` of
+       0d9f145, open by 1.5 mV); model and loop benches: see the README. Partly fixed.
    * - R4-6
      - Bandwidth and margin came from an s-domain form with a half-period delay, 5-9 % above the
        sampled loop's bandwidth.
@@ -307,20 +316,25 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - A pump linear to +/-50 ps cannot be built at 1.71 V.
      - Medium
      - The targets of rev D (linear over +/-25 ps, monotonic with symmetric plateaus to T_vco/4).
-     - The plateau walk of the ``sspd`` bench. Whole run of 2cc8bc2: plateaus 15.6/14.9, 10.0/10.6 and 17.1/16.6 fC at tt, ss and ff
-       (met within 10 %); linearity over +/-25 ps is not printed yet.
+     - The plateau walk of the ``sspd`` bench. On the final cells (``signoff sim`` of ba83cdd): plateaus
+       16.3/15.9, 13.2/13.7 and 17.7/17.7 fC at tt, ss and ff (met within 10 %); the pair and tail stay in
+       saturation over +/-0.25 V of held difference at ss (pump deck, design note on the pump's headroom);
+       linearity over +/-25 ps is not printed yet.
    * - RD-3
      - K_ss within +/-20 % does not bound the loop gain; K_ss x R must stay within +/-15 %.
      - High
      - The degenerated pump (design note) held Gm x R within 2 % on its block bench but not on floating
        holds; the landed pump's gain follows the constant-gm bias.
-     - kss_r_mv_per_rad at tt, ss and ff. Whole run of 2cc8bc2: 11.8, 8.6 and 13.0 mV/rad (open at ss).
+     - kss_r_mv_per_rad at tt, ss and ff. On the final cells (``signoff sim`` of ba83cdd): 12.13, 11.30
+       and 13.45 mV/rad (met, row sspd_kss_r). Fixed at the sign-off corners; 9.0-9.2 mV/rad at 1.71 V
+       and 125 C (crossings).
    * - RD-4
      - 1.5 ps sigma of t_ap breaks the static-error budget; 1 ps each for t_ap and the pump.
      - High
      - Two sized inverters for the sampling edge (0.39 ps sigma); the pump unchanged.
-     - static_error_mismatch on 30 samples. Whole run of 2cc8bc2: 29 of 30 samples within 10 ps, 1.02, 7.24 and -0.84 ps mean with
-       1.02, 1.49 and 0.89 ps sigma. Open (one sample without a value).
+     - static_error_mismatch on 30 samples. On the final cells (``signoff sim`` of 0d9f145): all 30 within
+       10 ps, the largest 9.03 ps (ss sample 5); nominal -1.28, 6.78 and -2.61 ps at tt, ss and ff. Fixed;
+       ss sits 6.8 ps off nominal, against the 3 ps aimed at, for a cause not found.
    * - RD-5
      - The plan's bench budgets exceed 240 CPU-minutes.
      - Medium

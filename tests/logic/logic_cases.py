@@ -245,12 +245,26 @@ async def loss_of_lock(dut, params, f_ref):
 
 
 async def retries_run_out(dut, params, f_ref):
-    """A manual band four steps off: every acquisition times out, the retries run out, calfail rises."""
+    """A manual band out of reach, at least four steps off: every acquisition times out, the retries run
+    out, calfail rises. Out of reach is judged on the model itself: the band runs past the target at
+    neither end of VTUNE's range (0 to VDD). Four steps alone was not enough: with the corner models of
+    e0abfd7 band 4 reaches 3.92 GHz at tt near 0.1 V, and the loop locked there."""
     misses = []
     loop, released = await start(dut, params, f_ref, 0.0)
     vtune = params.vdd / 2
-    nearest = min(params.bands, key=lambda band: abs(params.f_vco(band, vtune) - params.n * f_ref))
-    far = nearest + 4 if nearest < 8 else nearest - 4
+    target = params.n * f_ref
+    nearest = min(params.bands, key=lambda band: abs(params.f_vco(band, vtune) - target))
+
+    def reaches(band):
+        ends = (params.f_vco(band, 0.0), params.f_vco(band, params.vdd))
+        return min(ends) <= target <= max(ends)
+
+    step = 1 if nearest < 8 else -1
+    far = nearest + 4 * step
+    while far in params.bands and reaches(far):
+        far += step
+    if far not in params.bands:
+        raise AssertionError(f"no band out of reach beyond band {nearest + 4 * step} at {target / 1e9:.3f} GHz")
     await Timer(200, "ns")                # writes are ignored until the reset release has reached clk
     await write_register(dut, BAND, far)
     await write_register(dut, CONTROL, 0x2)
@@ -259,7 +273,7 @@ async def retries_run_out(dut, params, f_ref):
     await run_until(loop, lambda: loop.records[-1].calfail, 2 * RUN_LIMIT_S)
     status = await read_register(dut, STATUS)
     if any(record.lock for record in loop.records if record.time_s >= restarted):
-        misses.append(f"lock rose on band {far}, four steps from the nearest")
+        misses.append(f"lock rose on band {far}, out of reach on the model, {abs(far - nearest)} steps from the nearest")
     if status != (5 | 0x10 | 3 << 5):
         misses.append(f"status {status:#04x}, not FAIL with calfail and three retries")
 
