@@ -6,11 +6,11 @@ phase detector (SSPD) samples the LC tank directly at each reference edge and st
 pump, so the divider is out of the loop and its noise is not multiplied by N squared. The sampling
 switches sit in isolated p-wells inside deep n-well with their gates boosted above the input, which keeps
 their on-resistance low and flat across the tank swing at 1.8 V. The sampling instant is REFCK's rising
-edge through two sized inverters, 69-104 ps after REFCK (t_ap at ff, tt and ss in the
-schematic whole run of 2cc8bc2). Each sampler tracks through the reference's low
+edge through two sized inverters, 69-105 ps after REFCK (t_ap at ff, tt and ss in the
+schematic whole run of e9744ff). Each sampler tracks through the reference's low
 half and holds through its high half, while a matched dummy sampler on the same input does the opposite,
 so the tank sees the same load all the time. A native source follower in each sampler supplies the
-boost plate and the wells, so the AC-coupled input gives no switched charge. The pump runs for exactly
+boost plate and the wells and slews with the tank, so the AC-coupled input gives no switched charge. The pump runs for exactly
 one period of the divide-by-2 output (two VCO periods) after each sample. A divider-based PFD and charge
 pump with a selectable dead zone acquire frequency and fall silent once the SSPD holds the phase. The
 output is a CML buffer driving the ADC clock input. Every analog block is a hand-written transistor
@@ -39,72 +39,66 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit 2cc8bc2 on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME; see CI time). After that run the pump's PENB was put through a pass gate and its output mirrors
-went to 1x (K_ss 5 % up), and a whole run of the final commit ccea269 gave: lock at 1.3, 4.9 and 3.1 ps
-(tt, ss, ff); model_error_pct 11.7, 22.2 and 21.1 %; bandwidth 3.42-4.38, 2.34-2.90 and 3.70-4.93 MHz
-with at least 63.2 deg; lock time 12.2, 12.4 and 10.9 us; jitter 0.48, 0.68 and 0.39 ps; static error
-1.04, 8.29 and 0.88 ps; K_ss x R 12.4, 8.9 and 13.7 mV/rad; 29 of 30 samples within 10 ps (tt -0.4 to
-2.5, ss 6.1 to 8.2, ff -2.3 to 0.7 ps), the 30th still running on a stalled walk when this was written.
-Every row that missed is in `signoff/pending`, with its reason.
+`signoff run signoff/kettle.toml` of commit e9744ff on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 1.63 |  |  | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 3.57 |  |  | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 1.63 | 4.55 | 3.54 | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 3.57 | 6.01 | 6.01 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 14.7 | 23.6 | 24.1 | open at ss and ff |
-| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 14.9 |  |  | met |
-| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 842 | 728 | 843 | met |
-| spur | sspd.spur_dbc | <= -40 dBc | -43.5 | -42.1 | -46.0 | met |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -43.5 | -42.1 | -46.0 | open at tt and ss (stretch) |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 8.3 | 15.9 | 5.5 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.24-4.14 | 2.24-2.77 | 3.52-4.66 | met |
-| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.9-66.2 | 66.3-67.0 | 63.6-64.5 | met |
-| lock_time | model.lock_time_us | <= 30 us | 12.2 |  | 10.9 | met (ss: no value in this run, the cold start locked with 10.1 ps of error; 12.4 us in the run of ccea269) |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.493 | 0.699 | 0.405 | met |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 12.5 | 19.5 | 26.3 | open at ff |
+| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 17.8 |  |  | met |
+| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 843 | 728 | 843 | met |
+| spur | sspd.spur_dbc | <= -40 dBc | -45.8 | -44.5 | -48.3 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.8 | -44.5 | -48.3 | missed at ss (a stretch row: printed, gates nothing) |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.9 | 19.4 | 5.6 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.47-4.62 | 2.65-3.49 | 3.72-4.91 | met |
+| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.0-65.9 | 64.8-66.5 | 63.3-64.4 | met |
+| lock_time | model.lock_time_us | <= 30 us | 11.7 | 12.4 | 11.4 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.418 | 0.630 | 0.403 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
 | flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 0.82 | 8.16 | 1.05 | met |
-| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 3.07 | 9.46 (sample 5 gave no value) | 2.01 | open (one ss sample without a value) |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.930 | 1.840 | 2.001 | open at ff |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.989 | 1.846 | 2.068 | open at tt and ff |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.962 | 1.855 | 2.075 | open at ff |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.936 | 1.833 | 2.024 | open at ff |
-| range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.551, 4.344 | 3.384, 4.136 | 3.725, 4.545 | met |
-| band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 52.9 | 64.3 | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 1.28 | 6.78 | 2.61 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 2.75 | 9.03 | 3.99 | met |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.8886 | 1.8047 | 1.9815 | open at ff |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.9146 | 1.8115 | 1.9786 | met |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.8900 | 1.8108 | 1.9966 | open at ff |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.8840 | 1.8133 | 1.9797 | met |
+| range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.547, 4.335 | 3.380, 4.127 | 3.721, 4.536 | met |
+| band_overlap | vco.overlap_pct | >= 30 % | 60.0 | 53.0 | 64.3 | met |
 
-- tt samples, static error signed (ps): 2.1, 1.6, 0.1, 0.6, 3.1, 0.8, 1.3, 0.3, -0.4, 0.8.
-- ss samples, static error signed (ps): 9.5, 8.8, 7.0, 7.4, none, 6.1, 8.2, 7.2, 4.5, 6.3.
-- ff samples, static error signed (ps): -0.1, -0.6, -1.6, -1.3, 1.1, -0.8, -0.6, -1.6, -2.0, -1.0.
+- tt samples, static error signed (ps): -0.3, -0.8, -2.3, -2.1, 0.4, 0.0, -0.5, -2.6, -2.7, -1.0.
+- ss samples, static error signed (ps): 8.3, 7.6, 5.5, 5.6, 9.0, 8.0, 7.8, 5.2, 5.1, 7.0.
+- ff samples, static error signed (ps): -1.8, -2.5, -3.4, -3.4, -1.0, -1.4, -1.8, -4.0, -3.7, -2.3.
 
 Each sample prints its own REFCK-to-CKB delay beside its static error. Over the samples that gave a value:
 
 | Corner | Samples | Static error mean, sigma (ps) | REFCK-to-CKB sigma (ps) | Slope (ps/ps) | Correlation |
 |---|---|---|---|---|---|
-| tt | 10 | 1.02, 1.02 | 0.31 | 2.8 | 0.85 |
-| ss | 9 | 7.24, 1.49 | 0.38 | 2.6 | 0.68 |
-| ff | 10 | -0.84, 0.89 | 0.21 | 3.7 | 0.87 |
+| tt | 10 | -1.19, 1.16 | 0.32 | 2.7 | 0.76 |
+| ss | 10 | 6.91, 1.44 | 0.47 | 2.4 | 0.78 |
+| ff | 10 | -2.52, 1.05 | 0.22 | 3.4 | 0.73 |
 
 Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 85.4 | 104.1 | 68.7 | met |
-| sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 1.96 | 1.73 | 1.89 | open at ss |
-| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 11.80 | 8.59 | 13.05 | open at ss |
-| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 4.6 | 5.9 | 3.3 | met |
-| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 35.1 | 35.4 | 52.5 | open |
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0011 | 0.0004 | 0.0005 | met |
-| sspd_input_min | sspd.input_min_v | >= 0 V | 0.507 | 0.484 | 0.531 | met |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.86 | 0.71 | 1.01 | open |
-| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.024 | 0.338 | 0.034 | met |
-| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.022 | 0.083 | 0.067 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 50.0 | 50.1 | 49.8 | met |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 46.7 | 48.7 | met |
+| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.7 | 104.8 | 69.4 | met |
+| sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 1.98 | 2.03 | 1.98 | met |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.13 | 11.30 | 13.45 | met |
+| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 2.4 | 3.9 | 0.3 | met |
+| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 31.1 | 31.7 | 48.3 | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0003 | 0.0005 | met |
+| sspd_input_min | sspd.input_min_v | >= 0 V | 0.548 | 0.525 | 0.576 | met |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.76 | 0.64 | 0.84 | open |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.077 | 0.027 | 0.028 | met |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.073 | 0.011 | 0.692 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.3 | 50.1 | met |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 49.3 | 48.6 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
@@ -113,34 +107,42 @@ Project rows (signoff/kettle.toml):
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.005 | 0.189 | 0.005 | met |
 | pfd_stress | pfd.stress_v | <= 1.98 V | 1.887 | 1.789 | 1.978 | met |
-| band_span | vco.min_span_mhz | >= 80 MHz | 99.1 | 83.7 | 118.5 | met |
-| band_settle | vco.band_settle_ns | <= 100 ns | 43.5 | 48.6 | 40.1 | met |
-| vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.69 |  |  | met |
+| band_span | vco.min_span_mhz | >= 80 MHz | 98.6 | 83.2 | 118.0 | met |
+| band_settle | vco.band_settle_ns | <= 100 ns | 43.1 | 48.2 | 39.0 | met |
+| vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.65 |  |  | met |
 
-The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 85, 104 and 69 ps at tt, ss
-and ff, and the REFCK-to-CKB delay spreads by 0.2-0.4 ps sigma over the samples. The static error with
-mismatch is now 0.9-1.5 ps sigma at each corner (10.7-13.1 ps in the landed design), and each corner's
-samples sit about its nominal value (tt 1.02 against 0.82 ps, ss 7.24 against 8.16 ps, ff -0.84 against
--1.05 ps). The static error still follows the samples' REFCK-to-CKB delay (correlation 0.68-0.87), at
-2.6-3.7 ps/ps, so the delay carries along other mismatch of the same devices. At ss the nominal error
-is 8.2 ps, the largest sample 9.5 ps, and one sample gave no value because its window never opened
-(design note on the pulser's clock at ss).
+The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.7, 104.8 and 69.4 ps at tt,
+ss and ff, and the REFCK-to-CKB delay spreads by 0.2-0.5 ps sigma over the samples. The static error
+with mismatch is 1.0-1.4 ps sigma at each corner, and all 30 samples are within 10 ps (the largest
+9.0 ps at ss); at ss the nominal error is 6.8 ps, for a cause not found. With the track at 0.73 and
+1.35 times its length (`make track-dependence`, tt, on the final cells in `signoff sim` of ba83cdd) the
+static error is -1.67 and -1.05 ps against -1.28 ps: it no longer follows the track.
 
-The samplers' input follower supplies every switched charge: the inputs' mean sits within 1.1 mV of
-VDD/2 and their lowest value is 0.48-0.53 V. The step at switch-on that remains (35-52 mV) is the hold's
-own charge half a reference period after the sample; it has decayed to under 2 mV by the sampling
-instant. The pump window is one period of the divide-by-2 output: 1.96 and 1.89 VCO periods at tt and
-ff, 1.73 at ss, where that output is weak (same note). K_ss is 3.26, 1.99 and 4.31 uA/rad at tt, ss and
-ff, and K_ss x R is 11.8, 8.6 and 13.0 mV/rad: ss is 28 % under the middle of the window. The pump's two
-plateaus agree within 3.3-5.9 %. The bandwidth and margin come from the exact sampled loop (doc/model.md):
-with the filter as drawn every band that the search can pick sits at 3.24-4.14 MHz at tt, 2.24-2.77 MHz at
-ss and 3.52-4.66 MHz at ff, with at least 63.6 deg, so the filter was not re-sized.
+The samplers' input follower supplies every switched charge, and at 480 uA it now slews with the tank,
+so the switch's gate follows the input through the track (design note on the sampler's gate at the
+input's troughs): the inputs' mean sits within 1.0 mV of VDD/2 and their lowest value is 0.52-0.58 V.
+The step at switch-on that remains (31-48 mV) is the hold's own charge half a reference period after
+the sample; it has decayed to under 2 mV by the sampling instant. The pump window is one period of the
+divide-by-2 output, clocked through a low-threshold first stage: 1.98, 2.03 and 1.98 VCO periods at tt,
+ss and ff. The pump's mirrors and tail are sized for headroom at 1.71 V and 125 C (design note on the
+pump's headroom), and K_ss x R is 12.1, 11.3 and 13.4 mV/rad at tt, ss and ff, inside 10.2-13.8; what
+spread remains is the tank's amplitude, which follows VDD. The pump's two plateaus agree within 0.3-3.9 %.
+At the crossings at 1.71 V and 125 C K_ss x R is 9.0-9.2 mV/rad (doc/crossings.md). The bandwidth and
+margin come from the exact sampled loop (doc/model.md): with the filter as drawn every band that the
+search can pick sits at 3.47-4.62 MHz at tt, 2.65-3.49 MHz at ss and 3.72-4.91 MHz at ff, with at least
+63.3 deg, so the filter was not re-sized.
 
 The loop bench judges its settling run against the corner's fitted model (model/corners, from the model
-bench on the circuits of adca713). At tt the settling run goes from the 50.0 ps preset to 1.6 ps after
-89 cycles, at ss to 4.5 ps after 73 cycles and at ff to 3.5 ps after 114 cycles, with the PFD silent at
-each; model_error_pct is 14.7 % at tt and 23.6 and 24.1 % at ss and ff. The ten cycles on transistors
-hold the count, keep the PFD silent and correct the right way at every corner, drawing 14.9 mW at tt.
+bench on the final cells). The settling run goes from the 50 ps preset to 3.6 ps at tt, 6.0 ps at ss and
+6.0 ps at ff, with the PFD silent at each; model_error_pct is 12.5 % at tt, 19.5 % at ss and 26.3 % at
+ff, where the loop runs at band 13 while the model's cold start locks on band 11 (R4-4). The ten cycles
+on transistors hold the count, keep the PFD silent and correct the right way at every corner, drawing
+17.8 mW at tt (the samplers' followers add about 2.8 mW).
+
+At ff the gate stress sits on its limit on a main sampler's top switch: 1.9815 V on the vco bench (1.5 mV
+over), 1.9797 V on the loop bench and 1.9786 V on the sspd bench; the model bench's decks put 1.997 V on
+the PFD; the junction row is the switch's held side against its well, which follows the input in
+the hold (design note on the switch well's junction in the hold).
 
 The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
 replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). On the vco bench the held
@@ -154,12 +156,14 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 
 ### CI time
 
-The whole `bash .ci/run` of commit 2cc8bc2 on a clean clone (8 cores, empty HOME) ran the rows in 41.4
-minutes, against 70 minutes in that of 171c75d; its faults stage was stopped unfinished, so the whole
-time is not measured (`ci_time` in signoff/pending). The loop's settling runs are shorter because the
-corner models now settle sooner (89, 73 and 114 reference cycles at tt, ss and ff, against 74, 136
-and 118), and the ss chain of runs no longer sets the wall time. A second whole run, of 1618255, was
-stopped after its sspd bench's nominal runs (figures in the design note on the pump's enable).
+The whole `bash .ci/run` of commit e9744ff on a clean clone (8 cores, empty HOME, ../shared beside it)
+took 28.8 minutes from its start to its last line (1729 s): the rows 1498 s and the planted faults 222 s
+by signoff's own report, pip, the pytest cases and `make model-check` the rest. Its one failure was the pending
+list: spur_stretch is a stretch row, which gates nothing, so its pending entry had nothing failing under
+it; the entry was removed and the whole run of the commit after it, which changes only signoff/pending and
+this README, is the one given in the closing note. Against the 72 minutes of the landed run, the ff sample
+walk that stalled in its operating point is gone (design note on the stalled ff walk), and the benches'
+runs are shorter. No per-bench CPU budget is written yet (`ci_time` in signoff/pending).
 
 ## Running it
 
