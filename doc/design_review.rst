@@ -122,7 +122,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        track, so the cause is not removed.
      - ``sspd`` bench with the track scaled 0.73 and 1.35 at tt (commit ca1d448): +6.1, -1.9 and -5.8 ps,
        a move of 8.0 and 11.9 ps against 3 ps. Since R4-1 the input follower supplies the plate and the
-       track is the reference's low half; ``make track-dependence`` on the new sampler: see the README.
+       track is the reference's low half; ``make track-dependence``'s runs on the final cells
+       (``signoff sim`` of ba83cdd): -1.67, -1.28 and -1.05 ps at 0.73x, 1x and 1.35x, a move of 0.39 and
+       0.23 ps. Fixed.
    * - R3-2
      - t_ap moved by 14 ps with where the ramps sat, and the ramps missed the instant at ss.
      - High
@@ -135,9 +137,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - The filter is re-sized from the model bench's fits at tt and ss (R 3.62 kohm, C1 117 pF, C2 2.6 pF,
        C3 0.5 pF, 0.060 mm2; design note on the filter re-size), once K_ss was measured on a settled tank.
-     - ``model`` bench in the whole run of 2cc8bc2, sampled loop (R4-6), the filter as drawn with the new
-       SSPD: 3.24-4.14 MHz at tt and 3.52-4.66 MHz at ff, margins at least 63.6 deg; ss 2.24-2.77 MHz in
-       ``signoff sim`` of adca713. Inside 2.2-4.6 MHz but for ff's top 0.06 MHz (``lpf_resize``). Open.
+     - ``model`` bench in the whole run of e9744ff, sampled loop (R4-6), the filter as drawn with the final
+       SSPD: 3.47-4.62 MHz at tt, 2.65-3.49 MHz at ss and 3.72-4.91 MHz at ff, margins at least 63.3 deg.
+       Inside 2.2-4.6 MHz but for the tops at tt (0.02 MHz) and ff (0.31 MHz) (``lpf_resize``). Open.
    * - R3-7
      - The sspd bench worked at band 7 and 0.9 V at every corner, away from the loop's lock point.
      - Medium
@@ -159,10 +161,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - The boosted n-well's diode to substrate is in ``ks_bootsw`` with a 100 fF boost capacitor; the
        bench prints the worst forward bias of any junction.
-     - ``sspd`` bench row sspd_junction_forward in the whole run of 2cc8bc2: 0.86, 0.71 and 1.01 V at tt,
-       ss and ff, on a dummy sampler's recharge device in the first 6 ns of the power-up; after it the main
-       switch's held side reaches 0.37, 0.23 and 0.52 V in the block deck (design note on the switch
-       well). Open.
+     - ``sspd`` bench row sspd_junction_forward in the whole run of e9744ff: 0.76, 0.64 and 0.84 V at tt,
+       ss and ff, the switch's held side against its well on IN in the hold; the recharge device's
+       junction at power-up (0.86-1.01 V before) is mended (design notes on the recharge junction at
+       start-up and on the switch well's junction in the hold). Open.
    * - R3-10
      - Thirty mismatch samples of 8 minutes and a loop started last put CI past an hour.
      - Medium
@@ -178,18 +180,18 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The sampler inputs averaged 0.55 V and dipped to -0.23 V.
      - High
      - A 20k/20k divider at each input returns the sampler's draw.
-     - ``sspd`` bench rows sspd_input_mean and sspd_input_min in the whole run of 2cc8bc2: the mean within
-       1.1, 0.4 and 0.5 mV of VDD/2 at tt, ss and ff, the minimum 0.51, 0.48 and 0.53 V, since the
+     - ``sspd`` bench rows sspd_input_mean and sspd_input_min in the whole run of e9744ff: the mean within
+       1.0, 0.3 and 0.5 mV of VDD/2 at tt, ss and ff, the minimum 0.55, 0.52 and 0.58 V, since the
        samplers' follower (R4-1) supplies every switched charge. Fixed.
    * - RC-1
      - A centre at 0.7x sits on the floor of the gain window once amplitude, window and Kvco spreads add.
      - High
      - Amplitude and pump window each held to +/-5 %, the model's sweep over every band, VTUNE end and
        reference end, judged inside 2.2-4.6 MHz.
-     - Amplitude +/-7.4 % (``vco`` bench); the pump window is now two VCO periods, 1.96, 1.73 and 1.89 in
-       the whole run of 2cc8bc2 (open at ss, R4-3); the model's sweep over every band, VTUNE end and
-       reference end, on the sampled loop: 3.24-4.14 MHz at tt and 3.52-4.66 MHz at ff there, 2.24-2.77
-       MHz at ss in ``signoff sim`` of adca713. Open (ff's top above 4.6 MHz).
+     - Amplitude +/-7.4 % (``vco`` bench, commit 0a52df3); the pump window is two VCO periods, 1.98, 2.03
+       and 1.98 in the whole run of e9744ff (R4-3); the model's sweep over every band, VTUNE end and
+       reference end, on the sampled loop: 3.47-4.62, 2.65-3.49 and 3.72-4.91 MHz at tt, ss and ff
+       there. Open (the tops at tt and ff above 4.6 MHz).
    * - RC-2
      - Kvco of 80 MHz/V at lock cannot keep an 80 MHz span.
      - Medium
@@ -200,10 +202,11 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - A boost of 0.8 VDD leaves no room for the switch's own voltage at switch-on at ff.
      - High
      - Plate and well rest levels reworked in ``ks_bootsw``; stress_sspd judged at every corner.
-     - The boost is now VDD on the follower's output, 0.04-0.3 V below the input; the worst devices in the
-       whole run of 2cc8bc2 are the samplers' switches at switch-on, gate to held side: 1.989 V at tt and
-       2.00-2.08 V at ff in the sspd, vco, model and loop benches. Open; an OUT preset to the input's
-       common mode before the track is the next step.
+     - The boost is VDD on the follower's output, 0.04-0.3 V below the input. The switch's worst came at
+       the input's troughs in the track, not at switch-on (design note on the sampler's gate at the input's
+       troughs); with the follower at 480 uA the samplers' worst in the whole run of e9744ff is a top
+       switch at ff: 1.9815 V (vco bench), 1.9797 V (loop) and 1.9786 V (sspd); the model bench's worst is
+       the PFD's XA10 at 1.997 V. Open at ff (stress_vco, stress_blocks).
    * - R3-4
      - The tt lock figure was read at 0.6 us, on the loop's slow tail.
      - Medium
@@ -305,13 +308,13 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        unit circle; the s-domain form is kept as a named cross-check.
      - ``tests/test_model_sampled.py``: the linear closed-loop step equals the model's own step at
        fc/fref of 1/45.8 to 1e-5, and the same comparison catches a doubled K_ss (0.39) and a swapped
-       sign; a first-order loop with a hand-written answer. Model rows from the whole run. The model rows of the whole run of 2cc8bc2 at tt and ff (ss: see the README). Fixed.
+       sign; a first-order loop with a hand-written answer. Model rows from the whole run: those of e9744ff at tt, ss and ff (README). Fixed.
    * - RD-1
      - A track from the other half-cycle loads the tank half of every cycle: about -33 dBc.
      - High
      - A matched dummy sampler (the same ``ks_bootsw``, clocks swapped, its own hold) on each input.
      - Block deck ``sspd_bootsw_tb.sp``: the load seen through the coupling capacitor differs by less
-       than 2 aF between the halves at tt, ss and ff. spur at every corner. Whole run of 2cc8bc2: spur -43.5, -42.1 and -46.0 dBc (met).
+       than 2 aF between the halves at tt, ss and ff. spur at every corner. Whole run of e9744ff: spur -45.8, -44.5 and -48.3 dBc (met).
    * - RD-2
      - A pump linear to +/-50 ps cannot be built at 1.71 V.
      - Medium
@@ -340,4 +343,6 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - A mismatch sample as a bare walk, the noise bench's held-node check as a make target, the ss
        chain of the loop under 30 minutes.
-     - The README's wall times of the whole run. Planned (``ci_time`` in signoff/pending).
+     - The README's wall times of the whole run: 28.8 minutes for the whole run of e9744ff, against 72 in
+       the landed run (the stalled ff sample walk is mended). The per-bench budget is not written yet
+       (``ci_time`` in signoff/pending). Partly fixed.

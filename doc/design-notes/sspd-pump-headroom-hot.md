@@ -46,4 +46,6 @@ set at 38 uA (w=15.2), which centres the three in the row's 10.2-13.8 (about 11.
 expected); the spread over the corners is the tank amplitude's, which follows VDD.
 
 ## Status
-See the sspd bench's rows in the README and signoff/pending for the figures on the whole SSPD.
+Fixed at the sign-off corners: in the whole run of e9744ff K_ss x R is 12.13, 11.30 and 13.45 mV/rad at
+tt, ss and ff, the plateaus within 2.4, 3.9 and 0.3 %. At the crossings at 1.71 V and 125 C it is 9.0-9.2
+mV/rad and the plateaus 1.4 and 16.5 % apart (doc/crossings.md): open.

@@ -16,6 +16,7 @@ run and the DC start of the same sample had converged.
 ## Fix
 The sspd bench's walk, plateau walk and closed loop raise SSEN from a source edge at 0.4-0.5 ns, before
 the first reference edge, as the logic raises it after the band search; the operating point is then
-found with SSEN low, like the lock run's. Run on this sample's deck from the whole run of ccea269
-(/work/runs copy, same cells): the operating point converged at once, the walk finished in 62 s, and its
-static error, from the bench's own walk functions, is -1.20 ps.
+found with SSEN low, like the lock run's. Run on a copy of this sample's walk deck from the whole run of ccea269
+(same cells): the operating point converged at once, the walk finished in 62 s, and its
+static error, from the bench's own walk functions, is -1.20 ps. In the whole run of e9744ff (the final cells,
+new draws) every one of the 30 samples gave a value.
