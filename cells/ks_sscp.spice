@@ -20,7 +20,7 @@ XETP PENX VSS PENB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 * BIAS, 20 uA in
 XMB IBSS IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ks_bias current
 XMBN PB IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the pmos diode
-XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ pmos diode, Vov 0.3 V at ss
+XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ pmos diode, Vdsat about 0.3 V at ss as the tail
 XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=15.2 l=1 nf=4 ad=4.408 as=4.408 pd=32.72 ps=32.72 $ tail, 38 uA, sets K_ss x R; on w=8 at 40 uA it left saturation at 1.71 V, 125 C
 
 * INPUT PAIR, lvt because the held values sit a few hundred mV below VDD/2
@@ -29,7 +29,8 @@ XM2 D2 INN CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd
 
 * MIRRORS, long channels for the ends of the VCTRL range
 * At w=2 (n) and 4 (p) their 0.4-0.5 V of Vov left the pair and the output in triode at 1.71 V, 125 C:
-* gm x R fell 10 % at ss and 50 % at ff_hot. The p mirror at l=0.75 settles within the 1.3 ns before the window.
+* gm x R fell 10 % at ss and 50 % at ff_hot. The p mirror at l=0.75 gives up 6-9 % of the charge to settling in
+* the 1.3 ns before the window (11-15 % at l=1), and its up current stays within 5.5 % of the down current.
 XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side load
 XMN1O D4 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inp side copy
 XMP4 D4 D4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ inp side turn
