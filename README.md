@@ -156,14 +156,19 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 
 ### CI time
 
-The whole `bash .ci/run` of commit e9744ff on a clean clone (8 cores, empty HOME, ../shared beside it)
-took 28.8 minutes from its start to its last line (1729 s): the rows 1498 s and the planted faults 222 s
-by signoff's own report, pip, the pytest cases and `make model-check` the rest. Its one failure was the pending
-list: spur_stretch is a stretch row, which gates nothing, so its pending entry had nothing failing under
-it; the entry was removed and the whole run of the commit after it, which changes only signoff/pending and
-this README, is the one given in the closing note. Against the 72 minutes of the landed run, the ff sample
-walk that stalled in its operating point is gone (design note on the stalled ff walk), and the benches'
-runs are shorter. No per-bench CPU budget is written yet (`ci_time` in signoff/pending).
+Two whole runs of `bash .ci/run` on a clean clone (8 cores, empty HOME, ../shared beside it):
+- e9744ff: 28.8 minutes from its start to its last line (1729 s); the rows 1498 s and the planted faults
+  222 s by signoff's own report. Its one failure was the pending list: spur_stretch is a stretch row,
+  which gates nothing, so its pending entry had nothing failing under it. The entry was removed.
+- e9ff835 (changes only signoff/pending and this README): 41.0 minutes (2462 s), the rows 2142 s and the
+  faults 302 s, ending in SIGNOFF OPEN with every open row on the pending list. Its figures are those of
+  e9744ff above but for the loop bench's, which moved in the third or fourth digit (lock at tt 3.572
+  against 3.574 ps, model_error_pct at tt 12.48 against 12.50 %, stress at tt 1.888 against 1.884 V);
+  stress_loop at ff read 1.97969 V in both. Why it took 12 minutes longer was not looked at.
+
+Against the 72 minutes of the landed run, the ff sample walk that stalled in its operating point is gone
+(design note on the stalled ff walk). No per-bench CPU budget is written yet (`ci_time` in
+signoff/pending).
 
 ## Running it
 
