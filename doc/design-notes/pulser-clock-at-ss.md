@@ -16,5 +16,7 @@ on the pulser's gate stress at ff). Its first inverter takes Q2's low swing with
 follows that supply, and with a sample's mismatch it no longer switches fully.
 
 ## Status
-Open. The first clock inverter on VDD with its threshold set for Q2's swing, or Q2 taken from a full
-swing stage of the divide-by-16's input, would restore the clock; neither is built yet.
+Fixed: a light low-threshold first clock stage on the local supply (design note on the pulser's CK2 runt
+at ss; a first stage on VDD put 1.978 V on its devices at ff, design note on the pulser's clock stress at
+ff). In the whole run of e9744ff the window is 1.98, 2.03 and 1.98 VCO periods at tt, ss and ff, and
+every one of the 30 samples gave a value.
