@@ -15,7 +15,7 @@ XA5 BU AU BU1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.5
 XA6 BU1 REFCK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate, clock
 * An error longer than the clock's high time resets the flop with the clock low: the stack then
 * floated and AU's fall kicked BU below ground (2.09 V at ff), so QU holds the stack while set
-XA10 BU1 QU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the stack while set
+XA10 BU1 QU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack against REFCK's fall
 XA7 QU BU VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output
 XA8 QU BU VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output
 * Edges on AU and on the gates that BU drives couple into BU while it floats high, so BU
@@ -31,7 +31,7 @@ XCB AD VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kick absorber
 XB4 BD AD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds BD high after reset
 XB5 BD AD BD1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate
 XB6 BD1 DIVCK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate, clock
-XB10 BD1 QD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the stack while set
+XB10 BD1 QD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack against DIVCK's fall
 XB7 QD BD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output
 XB8 QD BD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output
 XB9 BD QD VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ clamps the kick
@@ -83,8 +83,10 @@ XL3 L0 QU LP1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.
 XL4 L0 QD LP1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
 XL5 L0 BU LN1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds L0 low in reset, small to spare BU and BD
 XL6 LN1 BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds L0 low in reset, small to spare BU and BD
-XL7 L0 QU LN2 VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set
-XL8 LN2 QD VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set
+* When the second flop sets, its Q device in the pull-up turns off with L0 high and its channel
+* charge lifts L0 (2.0 V at ff with 3.5 um here), so the pull-down takes L0 over sooner
+XL7 L0 QU LN2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ both set, wins over the kick
+XL8 LN2 QD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ both set, wins over the kick
 * wide delay: three identical pairs of MIM-loaded inverters, so a pulse leaves as wide as it
 * entered; six stages hold the wide margin at ff, where the stages are fastest
 XW1 LW1 L0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage

@@ -30,3 +30,22 @@ rail side and its stack node carries a MIM.
 Short ff runs: 2.06 V before, 1.97 V after on every node above. The remaining worst node at ff is
 the C-element (see the note on kicks on floating dynamic nodes). Whole bench figures: pfd bench,
 `stress_v`, every corner (datasheet rows of the pfd bench).
+
+## Later: the flops' stack and L0 with the clocks free-running (ff)
+Once the samplers were mended, stress_blocks at ff read 1.997 V on XA10 (gate to drain) in the model
+bench's settle run, where the PFD is a load on REFCK and on the running divider with no pump, so every
+error size passes (whole run of 8a156bd, t = 95.0 ns). Cause, read from that run: a reset with REFCK
+falling let REFCK's edge pull the stack node BU1 to -67 mV through XA6's overlap, held only by the
+0.42 um XA10, while QU stood at 1.928 V. With XA10 and XB10 at 1 um the worst went to XL5 (1.986 V):
+when the second flop sets with L0 high, XL4's channel charge lifts L0 to 1.976 V before XL7 and XL8
+pull it down. Attempts, each on the PFD alone driven by that run's REFCK and DIVCK (diagnostic deck,
+ff), then the pfd bench at ss for the narrow zone (row 0.2 ns):
+- XL3 and XL4 at 3 um: 1.972 V, but the narrow zone at ss grew to 0.207 ns. Not kept.
+- The Q devices on the rail side of the L0 pull-up: the B nodes' fall then pushed L0 to -0.11 V
+  (1.997 V on XW1). Not kept.
+- A 1 x 1 um MIM on L0: 1.982 V. Not kept.
+- XL7 and XL8 at 4.2, 4.5 and 5 um: 1.977, 1.975 and 1.973 V. Kept at 5 um.
+The pfd bench with XA10 at 1 um alone read a narrow zone of 0.182 ns at ss (0.188 before); with the
+pull-down at 5 um (kept) 0.151, 0.193 and 0.118 ns at tt, ss and ff, wide margin 0.294, 0.546 and
+0.131 ns, stress 1.887, 1.786 and 1.978 V (the last on ks_cp's XG7, as before), signoff sim pfd of
+8a156bd with this cell, one corner a run.
