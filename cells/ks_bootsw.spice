@@ -64,7 +64,8 @@ XMCKP4 NCK4 NCK3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.
 * ZG near VDD - vt straight from CKB when CK falls late.
 XMK1 ZG CK BOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ top switch on
 XMZP1 ZG CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks top switch off
-XMZP2 ZG NCKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks top switch off
+* NCKB rises with CK at the track's start: this parker's channel charge lifted ZG 38 mV past VDD at ff
+XMZP2 ZG NCKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks top switch off, small: less charge into ZG
 XCZG ZG VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ overshoot damping, CK's and NCKB's rise lifted ZG 0.12 V past VDD
 XMZN VDD CKB ZG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ early park on CKB; its fall offsets CK's rise on ZG
 
