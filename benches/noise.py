@@ -293,7 +293,9 @@ def run_noise(context, name, body, analyses, nodes=(), minutes=30):
     folder = context.folder
     deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
     rawfile.unlink(missing_ok=True)
-    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"',
+    # the shunts of run_op, whose operating point chose the held nodes: without them the rest deck's
+    # operating point at ff stalled in source stepping once the sampler's ZG parker was made smaller
+    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"', sim.SHUNT,
              ".param MC_MM_SWITCH=0", f'.include "{context.netlist}"', body, ".control",
              "set num_threads=1", "set filetype=binary"]
     lines += [f"noise v({output}) {source} {NOISE_GRID}" for output, source in analyses]

@@ -15,3 +15,5 @@ falls. NCKB is kicked through XMOFFD when the boosted gate's cascode node rises.
 - NCKB: its damping MIM from 3x3 to 4x4 um, so NCKB peaks at 1.965 V. A slower NCKB lets the gate's
   undershoot last longer, which leaves a top switch at 1.979-1.982 V at ff (stress_vco in
   signoff/pending).
+- The top switch at 1.979-1.982 V: its gate ZG was lifted by the NCKB parker's channel charge at the
+  track's start; that parker is now 0.42 um (note on the top switch's gate lifted at the track's start).
