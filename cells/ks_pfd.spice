@@ -77,16 +77,17 @@ XE12 ED1 QUB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * is set. It starts on the set flop's B node, a stage ahead of EUB and EDB, and ends on the other
 * flop's Q, so short errors cross the line a stage wide and the narrow tap and the C-element
 * reset trim the output back. Glitches shorter than a stage die in the line
-XL1 LP1 BU VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
-XL2 LP1 BD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
-XL3 L0 QU LP1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
-XL4 L0 QD LP1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ exactly one set
+* When the second flop sets, its Q device turns off with L0 high and its channel charge lifts L0
+* (1.976 V at ff with 5 um Q devices), so the Q devices are small and the B devices wide: the pull-up
+* through a B device and both Q devices in parallel is a little stronger than before
+XL1 LP1 BU VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ exactly one set, wide
+XL2 LP1 BD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ exactly one set, wide
+XL3 L0 QU LP1 VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set, small: less charge into L0
+XL4 L0 QD LP1 VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set, small: less charge into L0
 XL5 L0 BU LN1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds L0 low in reset, small to spare BU and BD
 XL6 LN1 BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds L0 low in reset, small to spare BU and BD
-* When the second flop sets, its Q device in the pull-up turns off with L0 high and its channel
-* charge lifts L0 (2.0 V at ff with 3.5 um here), so the pull-down takes L0 over sooner
-XL7 L0 QU LN2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ both set, wins over the kick
-XL8 LN2 QD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ both set, wins over the kick
+XL7 L0 QU LN2 VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set
+XL8 LN2 QD VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ exactly one set
 * wide delay: three identical pairs of MIM-loaded inverters, so a pulse leaves as wide as it
 * entered; six stages hold the wide margin at ff, where the stages are fastest
 XW1 LW1 L0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide delay stage

@@ -38,14 +38,26 @@ error size passes (whole run of 8a156bd, t = 95.0 ns). Cause, read from that run
 falling let REFCK's edge pull the stack node BU1 to -67 mV through XA6's overlap, held only by the
 0.42 um XA10, while QU stood at 1.928 V. With XA10 and XB10 at 1 um the worst went to XL5 (1.986 V):
 when the second flop sets with L0 high, XL4's channel charge lifts L0 to 1.976 V before XL7 and XL8
-pull it down. Attempts, each on the PFD alone driven by that run's REFCK and DIVCK (diagnostic deck,
-ff), then the pfd bench at ss for the narrow zone (row 0.2 ns):
-- XL3 and XL4 at 3 um: 1.972 V, but the narrow zone at ss grew to 0.207 ns. Not kept.
-- The Q devices on the rail side of the L0 pull-up: the B nodes' fall then pushed L0 to -0.11 V
-  (1.997 V on XW1). Not kept.
-- A 1 x 1 um MIM on L0: 1.982 V. Not kept.
-- XL7 and XL8 at 4.2, 4.5 and 5 um: 1.977, 1.975 and 1.973 V. Kept at 5 um.
-The pfd bench with XA10 at 1 um alone read a narrow zone of 0.182 ns at ss (0.188 before); with the
-pull-down at 5 um (kept) 0.151, 0.193 and 0.118 ns at tt, ss and ff, wide margin 0.294, 0.546 and
-0.131 ns, stress 1.887, 1.786 and 1.978 V (the last on ks_cp's XG7, as before), signoff sim pfd of
-8a156bd with this cell, one corner a run.
+pull it down.
+
+Fix: XA10 and XB10 at 1 um; in L0's pull-up the Q devices (XL3, XL4) at 3.5 um and the B devices
+(XL1, XL2) at 8 um. Before the first set both Q devices conduct, so the pull-up through one B device
+and the two Q devices is a little stronger than with 5 um each (1/8 + 1/7 against 1/5 + 1/10), and the Q
+device that turns off carries 30 % less charge. PFD devices at most 1.970 V in the diagnostic deck.
+
+Attempts, each on the PFD alone driven by that run's REFCK and DIVCK (diagnostic deck, ff), then the
+pfd bench at ss for the narrow zone (row 0.2 ns):
+- XL3 and XL4 at 3 um, B devices unchanged: 1.972 V, but the narrow zone at ss grew to 0.207 ns.
+- The Q devices on the rail side of the pull-up: the B nodes' fall then pushed L0 to -0.11 V
+  (1.997 V on XW1).
+- A 1 x 1 um MIM on L0: 1.982 V.
+- XL7 and XL8 (L0's pull-down) at 4.2, 4.5 and 5 um: 1.977, 1.975 and 1.973 V. At 5 um it was run
+  through the benches (commit 363ebb6): narrow zone 0.151, 0.193 and 0.118 ns at tt, ss and ff
+  (0.140, 0.188 and 0.108 before), and the passed pulses near the zone's edge 10-20 ps shorter,
+  because L0's pulse now ends sooner. The model's cold start at ss then saw 10.1 ps of phase error as
+  the lock detector rose, against its 10 ps (model bench at ss, signoff sim of e9ef1ee). Not kept.
+- XL1 and XL2 at 8 um with XL3 and XL4 at 3 um: 1.970 V, narrow zone 0.182 ns at ss, the model's
+  cold start at ss locked (11.9 us).
+- Kept, XL3 and XL4 at 3.5 um: 1.970 V; pfd bench at ss narrow zone 0.172 ns, wide margin 0.546 ns,
+  stress 1.787 V; the model bench at ss locks its cold start in 12.4 us (signoff sim of e9ef1ee with
+  this cell). Figures at tt and ff: the pfd and model benches of the whole run.
