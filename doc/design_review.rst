@@ -72,13 +72,13 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Tank at common mode with a small kick, reference from its mean, dividers reset and released so that
        DIVCK lands on a REFCK edge, 50 ps preset error.
      - ``loop`` bench: preset_error_ps and check_preset_error_ps within 45-55 ps at tt and ff, with the PFD
-       cleared by DIVRST and the filter held at its level through the operating point. stress_loop open.
+       cleared by DIVRST and the filter held at its level through the operating point. stress_loop met at every corner (1.888, 1.813 and 1.973 V, whole run of 0ace1ff).
    * - DR-9
      - Unbiased bank switches: 2.45 V across the gate at ff, or junctions conducting.
      - High
      - Off nodes at VDD/2 through res_high_po, on nodes at 0.12 VDD.
-     - ``vco`` bench, stress_vco and band_settle_ns (68 ns at tt). stress_vco is open: the worst device is
-       in the blocks around the tank, not in the bank.
+     - ``vco`` bench, stress_vco and band_settle_ns (68 ns at tt). stress_vco in the whole run of 0ace1ff:
+       1.889, 1.805 and 1.975 V at tt, ss and ff, the worst device a sampler's top switch, not the bank. Fixed.
    * - DR-10
      - The whole-loop transient and mismatch sweeps overrun a 30 minute CI.
      - Medium
@@ -161,10 +161,11 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - The boosted n-well's diode to substrate is in ``ks_bootsw`` with a 100 fF boost capacitor; the
        bench prints the worst forward bias of any junction.
-     - ``sspd`` bench row sspd_junction_forward in the whole run of e9744ff: 0.76, 0.64 and 0.84 V at tt,
+     - ``sspd`` bench row sspd_junction_forward in the whole run of 0ace1ff: 0.76, 0.63 and 0.84 V at tt,
        ss and ff, the switch's held side against its well on IN in the hold; the recharge device's
-       junction at power-up (0.86-1.01 V before) is mended (design notes on the recharge junction at
-       start-up and on the switch well's junction in the hold). Open.
+       junction at power-up (0.86-1.01 V before) is lower (0.29-0.43 V in copies of the settle and walk
+       decks). Three attempts to take the well off IN in the hold are recorded, none kept (design notes
+       on the recharge junction at start-up and on the switch well's junction in the hold). Open.
    * - R3-10
      - Thirty mismatch samples of 8 minutes and a loop started last put CI past an hour.
      - Medium
@@ -204,9 +205,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Plate and well rest levels reworked in ``ks_bootsw``; stress_sspd judged at every corner.
      - The boost is VDD on the follower's output, 0.04-0.3 V below the input. The switch's worst came at
        the input's troughs in the track, not at switch-on (design note on the sampler's gate at the input's
-       troughs); with the follower at 480 uA the samplers' worst in the whole run of e9744ff is a top
-       switch at ff: 1.9815 V (vco bench), 1.9797 V (loop) and 1.9786 V (sspd); the model bench's worst is
-       the PFD's XA10 at 1.997 V. Open at ff (stress_vco, stress_blocks).
+       troughs); with the follower at 480 uA and the top switch's NCKB parker at 0.42 um (design note on
+       the top switch's gate lifted at the track's start) the samplers' worst in the whole run of 0ace1ff
+       is a top switch at ff: 1.975 V (vco bench), 1.973 V (loop) and 1.975 V (sspd); the model bench's
+       worst is the FLL pump's XG7 at 1.979 V. Fixed.
    * - R3-4
      - The tt lock figure was read at 0.6 us, on the loop's slow tail.
      - Medium
@@ -297,9 +299,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - stress_vco, stress_sspd, stress_blocks, stress_loop at ff. The samplers' worst gate voltage came
        at the input's troughs in the track, where the follower's 120 uA could not pull the plate down as
        fast as the tank falls (design note on the sampler's gate at the input's troughs); the follower
-       now runs at 480 uA. On the final cells: sspd bench 1.915, 1.811 and 1.979 V (``signoff sim`` of
-       ba83cdd, met); vco bench at ff 1.9815 V, the top switch's gate to drain (``signoff sim`` of
-       0d9f145, open by 1.5 mV); model and loop benches: see the README. Partly fixed.
+       now runs at 480 uA, and the top switch's NCKB parker is 0.42 um; the PFD's flop stack and L0 are
+       held against the free-running clocks (design notes on the top switch's gate and on kicks in the
+       PFD's flops). Whole run of 0ace1ff: vco 1.889, 1.805 and 1.975 V; sspd 1.894, 1.811 and 1.975 V;
+       model 1.890, 1.811 and 1.979 V; loop 1.888, 1.813 and 1.973 V at tt, ss and ff. Fixed.
    * - R4-6
      - Bandwidth and margin came from an s-domain form with a half-period delay, 5-9 % above the
        sampled loop's bandwidth.

@@ -7,7 +7,7 @@ pump, so the divider is out of the loop and its noise is not multiplied by N squ
 switches sit in isolated p-wells inside deep n-well with their gates boosted above the input, which keeps
 their on-resistance low and flat across the tank swing at 1.8 V. The sampling instant is REFCK's rising
 edge through two sized inverters, 69-105 ps after REFCK (t_ap at ff, tt and ss in the
-schematic whole run of e9744ff). Each sampler tracks through the reference's low
+schematic whole run of 0ace1ff). Each sampler tracks through the reference's low
 half and holds through its high half, while a matched dummy sampler on the same input does the opposite,
 so the tank sees the same load all the time. A native source follower in each sampler supplies the
 boost plate and the wells and slews with the tank, so the AC-coupled input gives no switched charge. The pump runs for exactly
@@ -39,49 +39,49 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit e9744ff on 8 cores (`bash .ci/run` on a clean clone, empty
+`signoff run signoff/kettle.toml` of commit 0ace1ff on 8 cores (`bash .ci/run` on a clean clone, empty
 HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 3.57 |  |  | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 3.57 | 6.01 | 6.01 | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 3.57 | 6.01 | 6.02 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 12.5 | 19.5 | 26.3 | open at ff |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 12.5 | 19.5 | 26.4 | open at ff |
 | power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 17.8 |  |  | met |
 | output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 843 | 728 | 843 | met |
 | spur | sspd.spur_dbc | <= -40 dBc | -45.8 | -44.5 | -48.3 | met |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.8 | -44.5 | -48.3 | missed at ss (a stretch row: printed, gates nothing) |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.9 | 19.4 | 5.6 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.47-4.62 | 2.65-3.49 | 3.72-4.91 | met |
-| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.0-65.9 | 64.8-66.5 | 63.3-64.4 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.8 | -44.5 | -48.3 | open at ss (stretch) |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.9 | 19.2 | 5.6 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.46-4.62 | 2.65-3.49 | 3.72-4.91 | met |
+| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.1-65.9 | 64.8-66.5 | 63.3-64.4 | met |
 | lock_time | model.lock_time_us | <= 30 us | 11.7 | 12.4 | 11.4 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.418 | 0.630 | 0.403 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.419 | 0.630 | 0.403 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
 | flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 1.28 | 6.78 | 2.61 | met |
-| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 2.75 | 9.03 | 3.99 | met |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.8886 | 1.8047 | 1.9815 | open at ff |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.9146 | 1.8115 | 1.9786 | met |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.8900 | 1.8108 | 1.9966 | open at ff |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.8840 | 1.8133 | 1.9797 | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 1.25 | 6.79 | 2.59 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 2.74 | 9.05 | 3.98 | met |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.889 | 1.805 | 1.975 | met |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.894 | 1.811 | 1.975 | met |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.890 | 1.811 | 1.979 | met |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.888 | 1.813 | 1.973 | met |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.547, 4.335 | 3.380, 4.127 | 3.721, 4.536 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 60.0 | 53.0 | 64.3 | met |
 
 - tt samples, static error signed (ps): -0.3, -0.8, -2.3, -2.1, 0.4, 0.0, -0.5, -2.6, -2.7, -1.0.
 - ss samples, static error signed (ps): 8.3, 7.6, 5.5, 5.6, 9.0, 8.0, 7.8, 5.2, 5.1, 7.0.
-- ff samples, static error signed (ps): -1.8, -2.5, -3.4, -3.4, -1.0, -1.4, -1.8, -4.0, -3.7, -2.3.
+- ff samples, static error signed (ps): -1.8, -2.4, -3.4, -3.4, -1.0, -1.4, -1.7, -4.0, -3.7, -2.3.
 
 Each sample prints its own REFCK-to-CKB delay beside its static error. Over the samples that gave a value:
 
 | Corner | Samples | Static error mean, sigma (ps) | REFCK-to-CKB sigma (ps) | Slope (ps/ps) | Correlation |
 |---|---|---|---|---|---|
-| tt | 10 | -1.19, 1.16 | 0.32 | 2.7 | 0.76 |
-| ss | 10 | 6.91, 1.44 | 0.47 | 2.4 | 0.78 |
-| ff | 10 | -2.52, 1.05 | 0.22 | 3.4 | 0.73 |
+| tt | 10 | -1.18, 1.16 | 0.32 | 2.7 | 0.76 |
+| ss | 10 | 6.93, 1.45 | 0.47 | 2.4 | 0.78 |
+| ff | 10 | -2.51, 1.05 | 0.22 | 3.4 | 0.73 |
 
 Project rows (signoff/kettle.toml):
 
@@ -89,32 +89,32 @@ Project rows (signoff/kettle.toml):
 |---|---|---|---|---|---|---|
 | sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.7 | 104.8 | 69.4 | met |
 | sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 1.98 | 2.03 | 1.98 | met |
-| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.13 | 11.30 | 13.45 | met |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.14 | 11.30 | 13.45 | met |
 | sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 2.4 | 3.9 | 0.3 | met |
-| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 31.1 | 31.7 | 48.3 | open |
+| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 31.1 | 31.6 | 48.2 | open |
 | sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0003 | 0.0005 | met |
 | sspd_input_min | sspd.input_min_v | >= 0 V | 0.548 | 0.525 | 0.576 | met |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.76 | 0.64 | 0.84 | open |
-| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.077 | 0.027 | 0.028 | met |
-| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.073 | 0.011 | 0.692 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.3 | 50.1 | met |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.76 | 0.63 | 0.84 | open |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.074 | 0.022 | 0.026 | met |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.075 | 0.009 | 0.687 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.3 | 50.2 | met |
 | loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 49.3 | 48.6 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
-| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.140 | 0.188 | 0.108 | met |
-| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.305 | 0.551 | 0.142 | met |
+| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.131 | 0.172 | 0.108 | met |
+| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.294 | 0.546 | 0.142 | met |
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.005 | 0.189 | 0.005 | met |
-| pfd_stress | pfd.stress_v | <= 1.98 V | 1.887 | 1.789 | 1.978 | met |
+| pfd_stress | pfd.stress_v | <= 1.98 V | 1.887 | 1.787 | 1.979 | met |
 | band_span | vco.min_span_mhz | >= 80 MHz | 98.6 | 83.2 | 118.0 | met |
 | band_settle | vco.band_settle_ns | <= 100 ns | 43.1 | 48.2 | 39.0 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.65 |  |  | met |
 
 The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.7, 104.8 and 69.4 ps at tt,
 ss and ff, and the REFCK-to-CKB delay spreads by 0.2-0.5 ps sigma over the samples. The static error
-with mismatch is 1.0-1.4 ps sigma at each corner, and all 30 samples are within 10 ps (the largest
-9.0 ps at ss); at ss the nominal error is 6.8 ps, for a cause not found. With the track at 0.73 and
+with mismatch is 1.0-1.5 ps sigma at each corner, and all 30 samples are within 10 ps (the largest
+9.05 ps at ss); at ss the nominal error is 6.8 ps, for a cause not found. With the track at 0.73 and
 1.35 times its length (`make track-dependence`, tt, on the final cells in `signoff sim` of ba83cdd) the
 static error is -1.67 and -1.05 ps against -1.28 ps: it no longer follows the track.
 
@@ -129,20 +129,24 @@ pump's headroom), and K_ss x R is 12.1, 11.3 and 13.4 mV/rad at tt, ss and ff, i
 spread remains is the tank's amplitude, which follows VDD. The pump's two plateaus agree within 0.3-3.9 %.
 At the crossings at 1.71 V and 125 C K_ss x R is 9.0-9.2 mV/rad (doc/crossings.md). The bandwidth and
 margin come from the exact sampled loop (doc/model.md): with the filter as drawn every band that the
-search can pick sits at 3.47-4.62 MHz at tt, 2.65-3.49 MHz at ss and 3.72-4.91 MHz at ff, with at least
+search can pick sits at 3.46-4.62 MHz at tt, 2.65-3.49 MHz at ss and 3.72-4.91 MHz at ff, with at least
 63.3 deg, so the filter was not re-sized.
 
 The loop bench judges its settling run against the corner's fitted model (model/corners, from the model
 bench on the final cells). The settling run goes from the 50 ps preset to 3.6 ps at tt, 6.0 ps at ss and
-6.0 ps at ff, with the PFD silent at each; model_error_pct is 12.5 % at tt, 19.5 % at ss and 26.3 % at
+6.0 ps at ff, with the PFD silent at each; model_error_pct is 12.5 % at tt, 19.5 % at ss and 26.4 % at
 ff, where the loop runs at band 13 while the model's cold start locks on band 11 (R4-4). The ten cycles
 on transistors hold the count, keep the PFD silent and correct the right way at every corner, drawing
 17.8 mW at tt (the samplers' followers add about 2.8 mW).
 
-At ff the gate stress sits on its limit on a main sampler's top switch: 1.9815 V on the vco bench (1.5 mV
-over), 1.9797 V on the loop bench and 1.9786 V on the sspd bench; the model bench's decks put 1.997 V on
-the PFD; the junction row is the switch's held side against its well, which follows the input in
-the hold (design note on the switch well's junction in the hold).
+At ff the gate stress is within 1.98 V on every bench: 1.975 V on the vco bench, 1.975 V on the sspd bench,
+1.973 V on the loop bench (each a main sampler's top switch) and 1.979 V on the model bench (the FLL
+pump's XG7, through the PFD fit). The top switch's gate had been lifted past VDD by its NCKB parker's
+channel charge at the track's start (design note on the top switch's gate lifted at the track's start),
+and the PFD's flop stack and L0 by edges with the clocks free-running (design note on kicks in the PFD's
+flops). The junction row is the switch's held side against its well, which follows the input in the
+hold; three attempts to take the well off IN in the hold are recorded, none kept (design note on the
+switch well's junction in the hold).
 
 The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
 replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). On the vco bench the held
@@ -156,15 +160,16 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 
 ### CI time
 
-Two whole runs of `bash .ci/run` on a clean clone (8 cores, empty HOME, ../shared beside it):
-- e9744ff: 28.8 minutes from its start to its last line (1729 s); the rows 1498 s and the planted faults
-  222 s by signoff's own report. Its one failure was the pending list: spur_stretch is a stretch row,
-  which gates nothing, so its pending entry had nothing failing under it. The entry was removed.
+Whole runs of `bash .ci/run` on a clean clone (8 cores, empty HOME, ../shared beside it):
+- 0ace1ff (the results above): 34.9 minutes from its start to its last line; the rows 1814 s and the
+  planted faults 259 s by signoff's own report, ending in SIGNOFF OPEN with every open row on the
+  pending list.
+- e9744ff: 28.8 minutes (1729 s); the rows 1498 s and the planted faults 222 s. Its one failure was the
+  pending list: spur_stretch is a stretch row, which gates nothing, so its pending entry had nothing
+  failing under it. The entry was removed.
 - e9ff835 (changes only signoff/pending and this README): 41.0 minutes (2462 s), the rows 2142 s and the
-  faults 302 s, ending in SIGNOFF OPEN with every open row on the pending list. Its figures are those of
-  e9744ff above but for the loop bench's, which moved in the third or fourth digit (lock at tt 3.572
-  against 3.574 ps, model_error_pct at tt 12.48 against 12.50 %, stress at tt 1.888 against 1.884 V);
-  stress_loop at ff read 1.97969 V in both. Why it took 12 minutes longer was not looked at.
+  faults 302 s, its figures within the third or fourth digit of e9744ff's; why it took 12 minutes longer
+  was not looked at.
 
 Against the 72 minutes of the landed run, the ff sample walk that stalled in its operating point is gone
 (design note on the stalled ff walk). No per-bench CPU budget is written yet (`ci_time` in
