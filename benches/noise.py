@@ -284,6 +284,15 @@ def at(frequency, values, f):
 
 # NGSPICE .NOISE
 
+def deck_head(context, name, body):
+    """Title, models, shunts, nominal devices and netlist of a noise or operating-point deck. Both carry the
+    1 Tohm shunts of the transient decks (kettle.sim.SHUNT), so the rest decks sit at the operating point
+    that chose their held nodes: at ff, -40 C, source stepping stalled without them, first in noise_op with
+    the sampler's follower at 480 uA, then in noise_rest with the sampler's ZG parker at 0.42 um."""
+    return [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"', sim.SHUNT,
+            ".param MC_MM_SWITCH=0", f'.include "{context.netlist}"', body]
+
+
 def run_noise(context, name, body, analyses, nodes=(), minutes=30):
     """Run one .noise for each (output node, input source) in one session, on the default solver.
 
@@ -293,11 +302,7 @@ def run_noise(context, name, body, analyses, nodes=(), minutes=30):
     folder = context.folder
     deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
     rawfile.unlink(missing_ok=True)
-    # the shunts of run_op, whose operating point chose the held nodes: without them the rest deck's
-    # operating point at ff stalled in source stepping once the sampler's ZG parker was made smaller
-    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"', sim.SHUNT,
-             ".param MC_MM_SWITCH=0", f'.include "{context.netlist}"', body, ".control",
-             "set num_threads=1", "set filetype=binary"]
+    lines = deck_head(context, name, body) + [".control", "set num_threads=1", "set filetype=binary"]
     lines += [f"noise v({output}) {source} {NOISE_GRID}" for output, source in analyses]
     lines += [f"write {rawfile.name} " + " ".join(f"noise{2 * k + 1}.all" for k in range(len(analyses)))]
     if nodes:
@@ -508,11 +513,7 @@ def run_op(context, name, body, nodes, minutes=15):
     folder = context.folder
     deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
     rawfile.unlink(missing_ok=True)
-    # the 1 Tohm shunts of the transient decks (kettle.sim.SHUNT): at ff, -40 C, the operating point of the
-    # sampler's follower at 480 uA stalled in source stepping past this run's 15 minutes without them
-    lines = [f"* {name} at {context.corner or 'hand'}", f'.include "{context.header}"', sim.SHUNT,
-             ".param MC_MM_SWITCH=0", f'.include "{context.netlist}"', body, ".control", "set num_threads=1",
-             "set filetype=binary", "op"]
+    lines = deck_head(context, name, body) + [".control", "set num_threads=1", "set filetype=binary", "op"]
     lines += [f"write {rawfile.name} " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
