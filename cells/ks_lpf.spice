@@ -8,7 +8,10 @@
 * the lock ends. The bandwidth moves 1.75x from ss to tt, so tt's centre sits at 4.45 MHz and ss's
 * lowest end at 2.1 MHz; zero at a seventh of the crossover for 62 deg. 0.06 mm2, 1.5 times the
 * plan's area: at this gain 0.04 mm2 leaves 52 deg (design note on the filter re-size)
-XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=14.51 $ R, 3.62 kOhm
+* Re-sized for the SSPD with a window of two VCO periods: R at 0.92 of its first value puts every
+* band inside 2.42-4.47 MHz over tt, ss and ff with K_ss x R at 10.4-12.3 mV/rad (design note on the
+* filter's R for the two-period window)
+XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=13.25 $ R, 3.34 kOhm: 0.92 of 3.62, for the fitted K_ss
 XC1 nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3 m=10 $ C1, 117 pF in ten squares
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89 $ C2, 2.6 pF, C1/45
 
