@@ -136,10 +136,13 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The filter was not re-sized for the measured gains; +15 % gain fails both bandwidth and margin.
      - High
      - The filter is re-sized from the model bench's fits at tt and ss (R 3.62 kohm, C1 117 pF, C2 2.6 pF,
-       C3 0.5 pF, 0.060 mm2; design note on the filter re-size), once K_ss was measured on a settled tank.
-     - ``model`` bench in the whole run of e9744ff, sampled loop (R4-6), the filter as drawn with the final
-       SSPD: 3.47-4.62 MHz at tt, 2.65-3.49 MHz at ss and 3.72-4.91 MHz at ff, margins at least 63.3 deg.
-       Inside 2.2-4.6 MHz but for the tops at tt (0.02 MHz) and ff (0.31 MHz) (``lpf_resize``). Open.
+       C3 0.5 pF, 0.060 mm2; design note on the filter re-size), once K_ss was measured on a settled tank;
+       with the final SSPD, R at 0.92 of that, 3.34 kohm (design note on the filter's R for the
+       two-period window).
+     - ``model`` bench, sampled loop (R4-6), the filter as drawn with the final SSPD: on R 3.62 kohm
+       (whole run of e9744ff) 3.47-4.62, 2.65-3.49 and 3.72-4.91 MHz at tt, ss and ff; on R 3.34 kohm
+       (whole run of af08369) 3.15-4.18, 2.41-3.15 and 3.41-4.47 MHz, margins at least 64.9, 65.7 and
+       63.6 deg, inside 2.2-4.6 MHz and 57 deg. Fixed.
    * - R3-7
      - The sspd bench worked at band 7 and 0.9 V at every corner, away from the loop's lock point.
      - Medium
@@ -191,8 +194,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        reference end, judged inside 2.2-4.6 MHz.
      - Amplitude +/-7.4 % (``vco`` bench, commit 0a52df3); the pump window is two VCO periods, 1.98, 2.03
        and 1.98 in the whole run of e9744ff (R4-3); the model's sweep over every band, VTUNE end and
-       reference end, on the sampled loop: 3.47-4.62, 2.65-3.49 and 3.72-4.91 MHz at tt, ss and ff
-       there. Open (the tops at tt and ff above 4.6 MHz).
+       reference end, on the sampled loop: 3.15-4.18, 2.41-3.15 and 3.41-4.47 MHz at tt, ss and ff in
+       the whole run of af08369, with the filter R at 3.34 kohm (R3-3). Open for the amplitude's
+       +/-7.4 % (``vco_amplitude_control``); the sweep is inside 2.2-4.6 MHz.
    * - RC-2
      - Kvco of 80 MHz/V at lock cannot keep an 80 MHz span.
      - Medium
@@ -281,8 +285,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - ``sspd`` bench: window_vco_cycles (project row sspd_pump_window, 1.8-2.2), kss_r_mv_per_rad,
        plateau_up_fc, plateau_down_fc and plateau_asymmetry_pct (row sspd_plateau_symmetry). On the
        final cells (``signoff sim`` of ba83cdd): window 1.98, 2.03 and 1.98 VCO periods; plateaus within
-       2.4, 3.9 and 0.3 %; K_ss x R 12.13, 11.30 and 13.45 mV/rad against 10.2-13.8. Fixed at tt, ss and
-       ff; at the crossings at 1.71 V and 125 C K_ss x R is 9.0-9.2 mV/rad (doc/crossings.md).
+       2.4, 3.9 and 0.3 %; K_ss x R 12.13, 11.30 and 13.45 mV/rad against 10.2-13.8; with the filter R
+       at 3.34 kohm (whole run of af08369) 11.16, 10.39 and 12.37 mV/rad. Fixed at tt, ss and ff; at the
+       crossings at 1.71 V and 125 C K_ss x R is 8.3-8.4 mV/rad (doc/crossings.md).
    * - R4-4
      - The ff loop ran at band 13, 0.97 V, where the logic never locks.
      - High
@@ -332,8 +337,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The degenerated pump (design note) held Gm x R within 2 % on its block bench but not on floating
        holds; the landed pump's gain follows the constant-gm bias.
      - kss_r_mv_per_rad at tt, ss and ff. On the final cells (``signoff sim`` of ba83cdd): 12.13, 11.30
-       and 13.45 mV/rad (met, row sspd_kss_r). Fixed at the sign-off corners; 9.0-9.2 mV/rad at 1.71 V
-       and 125 C (crossings).
+       and 13.45 mV/rad; with the filter R at 3.34 kohm (whole run of af08369) 11.16, 10.39 and 12.37
+       mV/rad (met, row sspd_kss_r). Fixed at the sign-off corners; 8.3-8.4 mV/rad at 1.71 V and 125 C
+       (crossings).
    * - RD-4
      - 1.5 ps sigma of t_ap breaks the static-error budget; 1 ps each for t_ap and the pump.
      - High

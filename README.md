@@ -41,6 +41,10 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
 `signoff run signoff/kettle.toml` of commit 0ace1ff on 8 cores (`bash .ci/run` on a clean clone, empty
 HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason.
+The filter R is now 3.34 kOhm (commit af08369). The rows of the model bench (bandwidth, margin, lock
+time, jitter) are from `signoff sim signoff/kettle.toml model --corner tt,ss,ff --samples 0` on the cells
+of af08369, and sspd_kss_r from the whole run of af08369; the other figures, which the filter's R does
+not enter or which that run had not yet reached when this was written, are from 0ace1ff.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -54,10 +58,10 @@ HOME; see CI time). Every row that missed there is in `signoff/pending`, with it
 | spur | sspd.spur_dbc | <= -40 dBc | -45.8 | -44.5 | -48.3 | met |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.8 | -44.5 | -48.3 | open at ss (stretch) |
 | switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.9 | 19.2 | 5.6 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.46-4.62 | 2.65-3.49 | 3.72-4.91 | met |
-| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.1-65.9 | 64.8-66.5 | 63.3-64.4 | met |
-| lock_time | model.lock_time_us | <= 30 us | 11.7 | 12.4 | 11.4 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.419 | 0.630 | 0.403 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.15-4.18 | 2.41-3.15 | 3.41-4.47 | met |
+| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.9-66.0 | 65.7-66.7 | 63.6-64.0 | met |
+| lock_time | model.lock_time_us | <= 30 us | 11.7 | 12.2 | 11.1 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.434 | 0.653 | 0.418 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
@@ -89,7 +93,7 @@ Project rows (signoff/kettle.toml):
 |---|---|---|---|---|---|---|
 | sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.7 | 104.8 | 69.4 | met |
 | sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 1.98 | 2.03 | 1.98 | met |
-| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.14 | 11.30 | 13.45 | met |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 11.16 | 10.39 | 12.37 | met |
 | sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 2.4 | 3.9 | 0.3 | met |
 | sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 31.1 | 31.6 | 48.2 | open |
 | sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0003 | 0.0005 | met |
@@ -125,12 +129,13 @@ The step at switch-on that remains (31-48 mV) is the hold's own charge half a re
 the sample; it has decayed to under 2 mV by the sampling instant. The pump window is one period of the
 divide-by-2 output, clocked through a low-threshold first stage: 1.98, 2.03 and 1.98 VCO periods at tt,
 ss and ff. The pump's mirrors and tail are sized for headroom at 1.71 V and 125 C (design note on the
-pump's headroom), and K_ss x R is 12.1, 11.3 and 13.4 mV/rad at tt, ss and ff, inside 10.2-13.8; what
-spread remains is the tank's amplitude, which follows VDD. The pump's two plateaus agree within 0.3-3.9 %.
-At the crossings at 1.71 V and 125 C K_ss x R is 9.0-9.2 mV/rad (doc/crossings.md). The bandwidth and
-margin come from the exact sampled loop (doc/model.md): with the filter as drawn every band that the
-search can pick sits at 3.46-4.62 MHz at tt, 2.65-3.49 MHz at ss and 3.72-4.91 MHz at ff, with at least
-63.3 deg, so the filter was not re-sized.
+pump's headroom), and K_ss x R is 11.2, 10.4 and 12.4 mV/rad at tt, ss and ff, inside 10.2-13.8, with the
+filter R at 0.92 of its first value; what spread remains is the tank's amplitude, which follows VDD. The pump's two plateaus agree within 0.3-3.9 %.
+At the crossings at 1.71 V and 125 C K_ss x R is 8.3-8.4 mV/rad (doc/crossings.md). The bandwidth and
+margin come from the exact sampled loop (doc/model.md). On the former filter R (3.62 kOhm) the top band
+at ff sat at 4.91 MHz, over the 2.2-4.6 MHz aimed at; with R at 3.34 kOhm every band that the search can
+pick sits at 3.15-4.18 MHz at tt, 2.41-3.15 MHz at ss and 3.41-4.47 MHz at ff, with at least 63.6 deg
+(design note on the filter's R for the two-period window).
 
 The loop bench judges its settling run against the corner's fitted model (model/corners, from the model
 bench on the final cells). The settling run goes from the 50 ps preset to 3.6 ps at tt, 6.0 ps at ss and

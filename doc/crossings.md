@@ -47,42 +47,49 @@ Every pfd row holds at every crossing run.
 
 ## sspd bench (nominal run)
 
-Run again on the new SSPD, at the circuits of 9e23d24 (the cells of the final commit: sampling edge of two
-sized inverters, dummy samplers, the input follower at 480 uA, the window of two VCO periods from the
-restored CK2 clock, the pump sized for headroom at 1.71 V and 125 C), with the sspd bench's own command line
-from `make crossings` (`signoff sim benches/crossings.toml sspd --corner C --samples 0`), the four crossings
-side by side on 2026-12-22 beside other runs of this work. Schematic.
+Run on the circuits of af08369 (the SSPD of the final commit: sampling edge of two sized inverters,
+dummy samplers, the input follower at 480 uA, the window of two VCO periods from the CK2 clock, the pump
+sized for headroom at 1.71 V and 125 C, the NCKB parker of ZG at 0.42 um; the filter R at 3.34 kOhm),
+with the sspd bench's own command line from `make crossings` (`signoff sim benches/crossings.toml sspd
+--corner C --samples 0 --out build/crossings/C-sspd`), the four crossings side by side at nice 19 on
+2026-12-22 from 11:47, beside the model bench at tt, ss and ff. Schematic. The vco and pfd benches were
+not run at the crossings in this work.
 
 | Crossing | lock band, VTUNE | t_ap (ps) | t_ap spread (ps) | static error (ps) | K_ss x R (mV/rad) | window (VCO periods) | plateaus apart (%) | switch-on step (mV) | ron spread (%) | spur (dBc) | junction fwd (V) | stress (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold | - | - | - | - | - | - | - | - | - | - | - | - |
-| ff_hot | 9, 0.806 V | 84.6 | 0.04 | -0.37 | 9.17 * | 1.97 | 1.4 | 36.1 * | 10.4 | -63.6 | 0.614 * | 1.868 |
-| ss_rc_low | 11, 0.843 V | 101.8 | 0.03 | 5.33 | 9.05 * | 2.02 | 16.5 * | 28.5 * | 18.0 | -62.4 | 0.579 * | 1.821 |
-| ff_rc_high | 4, 0.788 V | 70.8 | 0.18 | -2.90 | 13.63 | 1.98 | 10.3 * | 55.1 * | 5.0 | -40.2 | 0.856 * | 2.015 * |
+| ff_hot | 9, 0.806 V | 84.6 | 0.04 | -0.35 | 8.43 * | 1.97 | 1.4 | 36.1 * | 10.4 | -63.4 | 0.612 * | 1.868 |
+| ss_rc_low | 11, 0.843 V | 101.7 | 0.03 | 5.35 | 8.32 * | 2.02 | 16.5 * | 28.5 * | 17.9 | -62.5 | 0.578 * | 1.821 |
+| ff_rc_high | - | - | - | - | - | - | - | - | - | - | - | - |
 
-At ss_cold the bench stops in its aperture measurement, before any other figure: the instant it finds,
-104.4 ps after REFCK, lies within 10 ps of the time at which it reads the held values (the CKB edge plus
-40 ps, 112.6 ps), so it refuses the figure. At ss_cold the switch takes 31.8 ps from its CKB edge to the
-instant, against 22.5-29.3 ps at the sign-off corners (29.3 ps at ss, 0.7 ps inside the same check).
-The bench's read time, not the circuit, is what stops there; it is not changed here because t_ap at
-the sign-off corners is in the samples' tables and the corner models.
+At ss_cold the bench stops in its aperture measurement, before any other figure, as on the circuits of
+9e23d24: the instant it finds, 104.4 ps after REFCK, lies within 10 ps of the time at which it reads the
+held values (the CKB edge plus 40 ps, 112.6 ps), so it refuses the figure. The bench's read time, not
+the circuit, is what stops there; it is not changed here because t_ap at the sign-off corners is in the
+samples' tables and the corner models.
 
-Against the first crossing runs of the new SSPD (commit 659ed47, before the pump's sizes for headroom,
-the restored CK2 clock and the larger follower), K_ss x R rose from 5.61 to 9.17 mV/rad at ff_hot and
-from 5.40 to 9.05 at ss_rc_low, the plateaus came from 24.6 % and 44.4 % apart to 1.4 % and 16.5 %, and
-the static error at ss_rc_low from 12.2 to 5.3 ps (design note on the pump's headroom at 1.71 V and
-125 C). K_ss x R at 1.71 V and 125 C still sits 11 % under the row's floor: the tank's amplitude follows
-VDD, and the bias's current follows the resistors. At ss_rc_low the up plateau is 16 % under the down one:
-VCTRL is 0.84 V there and the pump's p-side output has less room than at the sign-off corners.
+At ff_rc_high the bench stops in the lock search's operating point (search_b4_dc: gmin and source
+stepping and the transient operating point all fail, "timestep too small" at the p-well diode of the
+SP sampler's switch, xsspd.xswp.xdpws), with the 1 Tohm shunts in the deck. On the circuits of 9e23d24 it
+ran there (K_ss x R 13.63 mV/rad, plateaus 10.3 % apart, switch-on step 55.1 mV, stress 2.015 V). Since
+then the NCKB parker of ZG went to 0.42 um, the change after which the noise bench's rest deck at ff
+also stalled in its operating point (design note on the noise bench's operating point at ff); that it is the
+cause here was not tried.
+
+Against the runs on 9e23d24, K_ss x R fell from 9.17 to 8.43 mV/rad at ff_hot and from 9.05 to 8.32 at
+ss_rc_low, the factor of 0.92 by which the filter R was re-sized (design note on the filter's R for the
+two-period window); at ff_hot and ss_rc_low the static error moved by at most 0.02 ps, the spur by
+0.2 dB and every other figure by at most 0.1 of its unit. K_ss x R at 1.71 V and 125 C sits 18 % under the row's floor: the tank's amplitude follows
+VDD, and the bias's current follows the resistors. At ss_rc_low the up plateau is 16 % under the down
+one: VCTRL is 0.84 V there and the pump's p-side output has less room than at the sign-off corners.
 
 ## What stops working, and where it stands
 - The aperture measurement at ss_cold (its read time, see above).
-- K_ss x R at ff_hot and ss_rc_low: 9.2 and 9.0 mV/rad against 10.2-13.8.
-- The plateaus at ss_rc_low and ff_rc_high: 16.5 % and 10.3 % apart against 10 %.
-- Gate stress at ff_rc_high: 2.015 V on a main sampler's switch, gate to drain (xsspd.xswn.xmsw, 41.5 ns
-  into a run), with the tank's larger swing where the resistors are high: 1.979 V at ff.
-- The switch-on step (28-55 mV) and the junction forward bias (0.58-0.61 V) at every crossing, as at the
-  sign-off corners (signoff/pending).
+- The lock search's operating point at ff_rc_high (see above).
+- K_ss x R at ff_hot and ss_rc_low: 8.4 and 8.3 mV/rad against 10.2-13.8.
+- The plateaus at ss_rc_low: 16.5 % apart against 10 %.
+- The switch-on step (28-36 mV) and the junction forward bias (0.58-0.61 V) at the crossings run, as at
+  the sign-off corners (signoff/pending).
 - The vco and pfd benches were not run again at the crossings in this work; their figures above are
   those of 171c75d.
 
