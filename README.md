@@ -43,16 +43,18 @@ Every figure is from the schematic (no block is drawn yet) and, unless named oth
 HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason.
 The filter R is now 3.34 kOhm (commit af08369). The rows of the model bench (bandwidth, margin, lock
 time, jitter) are from `signoff sim signoff/kettle.toml model --corner tt,ss,ff --samples 0` on the cells
-of af08369, and sspd_kss_r from the whole run of af08369; the other figures, which the filter's R does
-not enter or which that run had not yet reached when this was written, are from 0ace1ff.
+of af08369 (its tt and ss figures the same to the digit in the whole run of af08369); the loop bench's
+lock, PFD and model rows, stress_loop and sspd_kss_r from the whole run of af08369; the other figures,
+which the filter's R does not enter or which that run had not yet reached when this was written, are
+from 0ace1ff.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 3.57 |  |  | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 3.60 |  |  | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 3.57 | 6.01 | 6.02 | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 3.60 | 5.64 | 7.01 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 12.5 | 19.5 | 26.4 | open at ff |
+| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 12.6 | 19.0 | 26.4 | open at ff |
 | power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 17.8 |  |  | met |
 | output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 843 | 728 | 843 | met |
 | spur | sspd.spur_dbc | <= -40 dBc | -45.8 | -44.5 | -48.3 | met |
@@ -71,7 +73,7 @@ not enter or which that run had not yet reached when this was written, are from 
 | stress_vco | vco.stress_v | <= 1.98 V | 1.889 | 1.805 | 1.975 | met |
 | stress_sspd | sspd.stress_v | <= 1.98 V | 1.894 | 1.811 | 1.975 | met |
 | stress_blocks | model.stress_v | <= 1.98 V | 1.890 | 1.811 | 1.979 | met |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.888 | 1.813 | 1.973 | met |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.884 | 1.813 | 1.973 | met |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.547, 4.335 | 3.380, 4.127 | 3.721, 4.536 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 60.0 | 53.0 | 64.3 | met |
 
@@ -138,9 +140,9 @@ pick sits at 3.15-4.18 MHz at tt, 2.41-3.15 MHz at ss and 3.41-4.47 MHz at ff, w
 (design note on the filter's R for the two-period window).
 
 The loop bench judges its settling run against the corner's fitted model (model/corners, from the model
-bench on the final cells). The settling run goes from the 50 ps preset to 3.6 ps at tt, 6.0 ps at ss and
-6.0 ps at ff, with the PFD silent at each; model_error_pct is 12.5 % at tt, 19.5 % at ss and 26.4 % at
-ff, where the loop runs at band 13 while the model's cold start locks on band 11 (R4-4). The ten cycles
+bench on the final cells). The settling run goes from the 50 ps preset to 3.6 ps at tt, 5.6 ps at ss and
+7.0 ps at ff, with the PFD silent at each; model_error_pct is 12.6 % at tt, 19.0 % at ss and 26.4 % at
+ff (whole run of af08369), where the loop runs at band 13 while the model's cold start locks on band 11 (R4-4). The ten cycles
 on transistors hold the count, keep the PFD silent and correct the right way at every corner, drawing
 17.8 mW at tt (the samplers' followers add about 2.8 mW).
 
