@@ -7,7 +7,7 @@ pump, so the divider is out of the loop and its noise is not multiplied by N squ
 switches sit in isolated p-wells inside deep n-well with their gates boosted above the input, which keeps
 their on-resistance low and flat across the tank swing at 1.8 V. The sampling instant is REFCK's rising
 edge through two sized inverters, 69-105 ps after REFCK (t_ap at ff, tt and ss in the
-schematic whole run of 0ace1ff). Each sampler tracks through the reference's low
+schematic whole run of af08369). Each sampler tracks through the reference's low
 half and holds through its high half, while a matched dummy sampler on the same input does the opposite,
 so the tank sees the same load all the time. A native source follower in each sampler supplies the
 boost plate and the wells and slews with the tank, so the AC-coupled input gives no switched charge. The pump runs for exactly
@@ -39,14 +39,10 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit 0ace1ff on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason.
-The filter R is now 3.34 kOhm (commit af08369). The rows of the model bench (bandwidth, margin, lock
-time, jitter) are from `signoff sim signoff/kettle.toml model --corner tt,ss,ff --samples 0` on the cells
-of af08369 (its tt and ss figures the same to the digit in the whole run of af08369); the loop bench's
-lock, PFD and model rows, stress_loop and sspd_kss_r from the whole run of af08369; the other figures,
-which the filter's R does not enter or which that run had not yet reached when this was written, are
-from 0ace1ff.
+`signoff run signoff/kettle.toml` of commit af08369 on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME; see CI time), whose filter R is 3.34 kOhm. Every row that missed there is in `signoff/pending`,
+with its reason. The figures that the filter's R does not enter (the vco, pfd, flow and logic rows, the
+sspd rows but sspd_kss_r, and the samples) are the same as in the whole run of 0ace1ff.
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -131,8 +127,9 @@ The step at switch-on that remains (31-48 mV) is the hold's own charge half a re
 the sample; it has decayed to under 2 mV by the sampling instant. The pump window is one period of the
 divide-by-2 output, clocked through a low-threshold first stage: 1.98, 2.03 and 1.98 VCO periods at tt,
 ss and ff. The pump's mirrors and tail are sized for headroom at 1.71 V and 125 C (design note on the
-pump's headroom), and K_ss x R is 11.2, 10.4 and 12.4 mV/rad at tt, ss and ff, inside 10.2-13.8, with the
-filter R at 0.92 of its first value; what spread remains is the tank's amplitude, which follows VDD. The pump's two plateaus agree within 0.3-3.9 %.
+pump's headroom), and K_ss x R is 11.2, 10.4 and 12.4 mV/rad at tt, ss and ff, inside 10.2-13.8, with
+the filter R at 0.92 of its first value; what spread remains is the tank's amplitude, which follows VDD.
+The pump's two plateaus agree within 0.3-3.9 %.
 At the crossings at 1.71 V and 125 C K_ss x R is 8.3-8.4 mV/rad (doc/crossings.md). The bandwidth and
 margin come from the exact sampled loop (doc/model.md). On the former filter R (3.62 kOhm) the top band
 at ff sat at 4.91 MHz, over the 2.2-4.6 MHz aimed at; with R at 3.34 kOhm every band that the search can
@@ -142,7 +139,7 @@ pick sits at 3.15-4.18 MHz at tt, 2.41-3.15 MHz at ss and 3.41-4.47 MHz at ff, w
 The loop bench judges its settling run against the corner's fitted model (model/corners, from the model
 bench on the final cells). The settling run goes from the 50 ps preset to 3.6 ps at tt, 5.6 ps at ss and
 7.0 ps at ff, with the PFD silent at each; model_error_pct is 12.6 % at tt, 19.0 % at ss and 26.4 % at
-ff (whole run of af08369), where the loop runs at band 13 while the model's cold start locks on band 11 (R4-4). The ten cycles
+ff, where the loop runs at band 13 while the model's cold start locks on band 11 (R4-4). The ten cycles
 on transistors hold the count, keep the PFD silent and correct the right way at every corner, drawing
 17.8 mW at tt (the samplers' followers add about 2.8 mW).
 
@@ -168,7 +165,11 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 ### CI time
 
 Whole runs of `bash .ci/run` on a clean clone (8 cores, empty HOME, ../shared beside it):
-- 0ace1ff (the results above): 34.9 minutes from its start to its last line; the rows 1814 s and the
+- af08369 (the results above): 87.5 minutes from its start to its last line, on a slower machine (the
+  model bench alone at tt, ss and ff took 44 minutes there, against 33-35 inside the run of 0ace1ff);
+  the rows 4664 s and the planted faults 552 s, ending in SIGNOFF OPEN with every open row on the
+  pending list. The loop's settling run alone took 40 minutes at tt.
+- 0ace1ff: 34.9 minutes from its start to its last line; the rows 1814 s and the
   planted faults 259 s by signoff's own report, ending in SIGNOFF OPEN with every open row on the
   pending list.
 - e9744ff: 28.8 minutes (1729 s); the rows 1498 s and the planted faults 222 s. Its one failure was the

@@ -48,4 +48,6 @@ follows VDD (vco_amplitude_control), and Kvco over the bands; neither moves with
   Jitter 0.434, 0.653 and 0.418 ps; lock time 11.7, 12.2 and 11.1 us; stress_blocks 1.979 V at ff.
   model/corners was refitted from that run (`make model-fit`), and `make model-check` then shows a
   filter drift of 0 at each corner.
-- K_ss x R at the sign-off corners is read in the whole run that follows (README results table).
+- Whole run of af08369 (`bash .ci/run` on a clean clone): K_ss x R 11.16, 10.39 and 12.37 mV/rad at
+  tt, ss and ff (sspd bench); the model bench's figures as above to the digit; the loop bench's
+  settling run 3.60, 5.64 and 7.01 ps with the PFD silent, model error 12.6, 19.0 and 26.4 %.
