@@ -110,6 +110,8 @@ def main():
         line = f"{outcome['name']}: {'pass' if outcome['passed'] else 'MISS ' + '; '.join(outcome['misses'])}"
         if math.isfinite(outcome.get("lock_time_s", math.nan)):
             line += f" (lock {outcome['lock_time_s'] * 1e6:.2f} us)"
+        if outcome.get("note"):
+            line += f"; {outcome['note']}"          # e.g. the share of a step a band-edge case reached
         print(line, file=sys.stderr)
 
 

@@ -1,4 +1,5 @@
 // Band search: binary search on TAP16 counts, then a walk to the neighbour band, keeping the nearer count.
+// It runs only while the sequencer holds run high, and aborts to idle with the counter cleared when run falls.
 module ks_band_search #(
     parameter int SETTLE_CLK = 4,   // 5 clk, above the vco band_settle_ns
     parameter int READ_CLK   = 3,   // two TAP16 edges and the ripple, at the slowest TAP16
@@ -7,7 +8,8 @@ module ks_band_search #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       start,
+    input  logic       run,     // high while the sequencer's own search runs; low aborts it
+    input  logic       start,   // one clk, with run: starts a new search from any phase
     input  logic [9:0] count,
     output logic       counter_clear,
     output logic       gate,
@@ -80,18 +82,27 @@ module ks_band_search #(
             done <= 1'b0;
             fail <= 1'b0;
 
-            case (phase)
-                IDLE:
-                    if (start) begin
-                        step          <= '0;
-                        result        <= '0;
-                        band          <= 4'd8;
-                        walks         <= '0;
-                        window        <= 8'd16;
-                        counter_clear <= 1'b1;
-                        timer         <= 8'(SETTLE_CLK);
-                        phase         <= SETTLE;
-                    end
+            if (!run) begin
+                // ABORT: the sequencer left SEARCH, so no result of this search may reach it.
+                // The band stays, since ACQUIRE and LOCKED use it with run low.
+                phase         <= IDLE;
+                timer         <= '0;
+                step          <= '0;
+                walks         <= '0;
+                gate          <= 1'b0;
+                counter_clear <= 1'b1;
+            end else if (start) begin
+                step          <= '0;
+                result        <= '0;
+                band          <= 4'd8;
+                walks         <= '0;
+                window        <= 8'd16;
+                gate          <= 1'b0;
+                counter_clear <= 1'b1;
+                timer         <= 8'(SETTLE_CLK);
+                phase         <= SETTLE;
+            end else case (phase)
+                IDLE: ;
 
                 // BAND SETTLING, COUNTER CLEARED
                 SETTLE: begin

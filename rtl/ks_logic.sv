@@ -29,6 +29,7 @@ module ks_logic (
     logic       gate;
     logic [3:0] search_band;
     logic       search_start;
+    logic       search_run;
     logic       search_done;
     logic       search_fail;
     logic [9:0] last_count;
@@ -93,6 +94,7 @@ module ks_logic (
     ks_band_search band_search (
         .clk           (clk),
         .rst_n         (rst_sync_n),
+        .run           (search_run),
         .start         (search_start),
         .count         (count),
         .counter_clear (counter_clear),
@@ -117,6 +119,7 @@ module ks_logic (
         .lost          (lost),
         .state         (state),
         .search_start  (search_start),
+        .search_run    (search_run),
         .detect_run    (detect_run),
         .retries       (retries),
         .preset        (preset),

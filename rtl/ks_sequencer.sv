@@ -19,6 +19,7 @@ module ks_sequencer #(
     input  logic       lost,
     output logic [2:0] state,
     output logic       search_start,
+    output logic       search_run,      // the search started here is still wanted
     output logic       detect_run,
     output logic [1:0] retries,
     output logic       preset,
@@ -42,7 +43,8 @@ module ks_sequencer #(
     logic       searching;
     logic       timed_out;
 
-    assign timed_out = timer == 10'd0;
+    assign timed_out  = timer == 10'd0;
+    assign search_run = searching && state == SEARCH;
 
     // STATE
     always_ff @(posedge clk or negedge rst_n)
@@ -72,7 +74,10 @@ module ks_sequencer #(
                         div_rst <= 1'b0;
                     end
 
-                    // Dividers run during the search, because TAP16 comes from them.
+                    // Dividers run during the search, because TAP16 comes from them. searching is set
+                    // only here with the start and cleared on every way out of SEARCH, and search_run
+                    // is high only with it in SEARCH: the band search aborts whenever SEARCH is left,
+                    // and only the search started here can end it (R4-8).
                     SEARCH:
                         if (searching) begin
                             if (search_done || search_fail) searching <= 1'b0;

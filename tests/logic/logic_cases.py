@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from harness import LOCKED, Loop, lock_rise, nearest_band_error, phase_times, read_register, write_register
@@ -19,6 +19,10 @@ HOLD_S = 2e-6              # lock must hold this long, silent and within the err
 ERROR_LIMIT_S = 10e-12
 COUNT_SLACK = 2            # counts of a 128-clk window by which a choice may miss the nearest band
 RELOCK_LIMIT_S = 15e-6
+DISABLE_CLK = 20           # clk for which CONTROL.enable is cleared in the search (R4-8)
+DISABLE_POINTS = 7         # disable points spread over the band search
+SHARE_SLACK = 0.05         # a band-edge case's reached share may miss its planned share by this much (R4-9)
+SEARCH, IDLE = 1, 0        # sequencer state SEARCH, band search phase IDLE
 CONTROL, STATUS, BAND, WINDOW, COUNT_LOW, COUNT_HIGH = range(6)
 
 
@@ -113,7 +117,8 @@ def write_trace(records, released_s, target_hz, name):
 
 # CASES
 
-async def cold_start(dut, params, f_ref, offset_s=0.0, trace=None):
+async def started_and_locked(dut, params, f_ref, offset_s=0.0, trace=None):
+    """A cold start run until it has locked and held, or flagged; returns its outcome, misses and loop."""
     misses = []
     loop, released = await start(dut, params, f_ref, offset_s)
     await run_until(loop, lambda: locked_and_held(loop, released) or loop.records[-1].calfail, RUN_LIMIT_S)
@@ -125,6 +130,98 @@ async def cold_start(dut, params, f_ref, offset_s=0.0, trace=None):
               "error_at_lock_s": timing[1] if timing else math.nan,
               "parts_s": phase_times(loop.records, released, released + timing[0] if timing else math.inf),
               "band": loop.records[-1].band}
+    return result, misses, loop, released
+
+
+async def cold_start(dut, params, f_ref, offset_s=0.0, trace=None):
+    result, misses, _, _ = await started_and_locked(dut, params, f_ref, offset_s, trace)
+    return result, misses
+
+
+def step_share(params, f_target, pair, vtune):
+    """Where F_TARGET lies from the first band of PAIR (0) to the second (1), at VTUNE."""
+    low, high = (params.f_vco(band, vtune) for band in pair)
+    return (f_target - low) / (high - low)
+
+
+async def band_edge(dut, params, f_ref, share, pair):
+    """A cold start with 32 x fref SHARE of a step from one band of PAIR to the other at the preset VTUNE.
+
+    The share is read again at the VTUNE of the search's last count, which is what the search saw;
+    it must lie within SHARE_SLACK of the plan, or the case does not test the boundary it names.
+    """
+    result, misses, loop, released = await started_and_locked(dut, params, f_ref)
+    searched = [record for record in loop.records if record.time_s >= released and record.state == SEARCH]
+    if not searched:
+        misses.append("no band search seen")
+        return result, misses
+    vtune = searched[-1].vtune
+    reached = step_share(params, params.n * f_ref, pair, vtune)
+    result.update(share_planned=share, share_reached=reached, search_vtune=vtune, pair=list(pair),
+                  note=f"{reached:.3f} of the step from band {pair[0]} to {pair[1]} at the search's "
+                       f"VTUNE {vtune:.4f} V, planned {share:g}; chose band {result['band']}")
+    if abs(reached - share) > SHARE_SLACK:
+        misses.append(f"reached {reached:.3f} of a step, planned {share:g}")
+    return result, misses
+
+
+async def search_span(dut, params, f_ref):
+    """Rising clk edges from reset release to the one that starts the band search and to the one on
+    which the sequencer leaves SEARCH, and the band chosen, on a start left alone."""
+    loop, _ = await start(dut, params, f_ref, 0.0)
+    clocks, first = 0, None
+    limit = round(RUN_LIMIT_S * f_ref / 2)
+    while clocks < limit:
+        await RisingEdge(dut.clk)
+        await ReadOnly()                       # the values this edge has set
+        clocks += 1
+        if loop.error is not None:
+            raise loop.error
+        if first is None and int(dut.band_search.phase.value) != IDLE:
+            first = clocks
+        if first is not None and int(dut.sequencer.state.value) != SEARCH:
+            break
+    band = int(dut.band.value)
+    await stop(loop)
+    if first is None or clocks >= limit:
+        raise AssertionError("the undisturbed band search did not end")
+    return first, clocks, band
+
+
+async def disable_in_search(dut, params, f_ref, point):
+    """CONTROL.enable cleared for DISABLE_CLK clk at POINT of DISABLE_POINTS spread evenly from the band
+    search's first clk to its last, where its result is due as enable falls, then set again (R4-8):
+    the search must abort to idle with its counter cleared, the new search must run, and the start
+    must end locked on the undisturbed search's band with calfail low."""
+    misses = []
+    first, last, undisturbed = await search_span(dut, params, f_ref)
+    at_clk = first + round(point * (last - 1 - first) / (DISABLE_POINTS - 1))
+    loop, released = await start(dut, params, f_ref, 0.0)
+    await ClockCycles(dut.clk, at_clk - 1)
+    await write_register(dut, CONTROL, 0x0)            # enable reads low from the next rising edge
+    state, searching = int(dut.sequencer.state.value), int(dut.sequencer.searching.value)
+    phase, step = int(dut.band_search.phase.value), int(dut.band_search.step.value)
+    if state != SEARCH or not searching:
+        misses.append(f"disabled at clk {at_clk} outside the search (state {state}, searching {searching})")
+    await ClockCycles(dut.clk, 3)
+    after, count, gate = (int(dut.band_search.phase.value), int(dut.tap_counter.count.value),
+                          int(dut.band_search.gate.value))
+    if after != IDLE or count != 0 or gate != 0:
+        misses.append(f"3 clk after the disable the search is in phase {after}, gate {gate}, count {count}")
+    await ClockCycles(dut.clk, DISABLE_CLK - 4)     # enable reads high again DISABLE_CLK clk after it fell
+    await write_register(dut, CONTROL, 0x1)
+    enabled = now_s()
+    await run_until(loop, lambda: locked_and_held(loop, enabled) or loop.records[-1].calfail, RUN_LIMIT_S)
+    await stop(loop)
+    if any(record.calfail for record in loop.records if released <= record.time_s < enabled):
+        misses.append("calibration failure flagged while disabled")
+    timing = judge_lock(loop, params, f_ref, enabled, misses)
+    band = loop.records[-1].band
+    if timing and band != undisturbed:
+        misses.append(f"locked on band {band}, the undisturbed search chose {undisturbed}")
+    result = {"lock_time_s": timing[0] if timing else math.inf, "band": band,
+              "note": f"disabled {DISABLE_CLK} clk from clk {at_clk} after reset (search clk {first}-{last}, "
+                      f"step {step}, phase {phase}); band {band}, undisturbed {undisturbed}"}
     return result, misses
 
 
@@ -289,16 +386,18 @@ async def retries_run_out(dut, params, f_ref):
 
 
 def band_targets(params, share, low=120e6, high=125e6):
-    """References that put 32 x fref SHARE of the way from one band to the next, at the preset VTUNE.
+    """References that put 32 x fref SHARE of the way from one band to the next at the preset VTUNE,
+    where the search counts (R4-9: placed at VDD/2 they fell between other bands, 0.07-0.63 of a step).
 
     Share 0.5 is the edge between two bands, where either may be chosen; near 0.2 or 0.8 the walk
-    must keep the nearer band. The lowest and the highest such reference inside LOW-HIGH are returned.
+    must keep the nearer band. The lowest and the highest such reference inside LOW-HIGH are returned,
+    each with its pair of bands (the higher frequency first).
     """
-    vtune = params.vdd / 2
+    vtune = params.v_preset
     bands = sorted(params.bands)
-    targets = sorted(((1 - share) * params.f_vco(a, vtune) + share * params.f_vco(b, vtune)) / params.n
+    targets = sorted((((1 - share) * params.f_vco(a, vtune) + share * params.f_vco(b, vtune)) / params.n, (a, b))
                      for a, b in zip(bands, bands[1:]))
-    targets = [target for target in targets if low <= target <= high]
+    targets = [(target, pair) for target, pair in targets if low <= target <= high]
     return targets if len(targets) <= 2 else [targets[0], targets[-1]]
 
 
@@ -323,11 +422,14 @@ def bench_cases(corners):
         targets = band_targets(tt, share)
         if not targets:
             cases.append((f"band target tt at {share:g} of a step: none inside 120-125 MHz", None, tt, 0.0, {}))
-        for f_ref in targets[chosen]:
-            cases.append((f"band target tt {f_ref / 1e6:.3f} MHz, {share:g} of a step", cold_start, tt, f_ref, {}))
+        for f_ref, pair in targets[chosen]:
+            cases.append((f"band target tt {f_ref / 1e6:.3f} MHz, {share:g} of a step from band {pair[0]} to {pair[1]}",
+                           band_edge, tt, f_ref, {"share": share, "pair": pair}))
     cases += [("loss of lock and recovery tt 122.5 MHz", loss_of_lock, tt, 122.5e6, {}),
               ("registers: status, force acquire, disable, manual band tt 122.5 MHz", registers, tt, 122.5e6, {}),
               ("reset in mid-search tt 125 MHz", reset_mid_search, tt, 125e6, {}),
+              *((f"disable {DISABLE_CLK} clk at {point}/{DISABLE_POINTS - 1} of the search tt 122.5 MHz",
+                 disable_in_search, tt, 122.5e6, {"point": point}) for point in range(DISABLE_POINTS)),
               ("retries run out on a manual band out of reach tt 122.5 MHz", retries_run_out, tt, 122.5e6, {}),
               ("reference 100 MHz must flag", out_of_range, tt, 100e6, {}),
               ("reference 145 MHz must flag", out_of_range, tt, 145e6, {})]
@@ -349,6 +451,9 @@ async def logic_cases(dut):
         folder = Path(os.environ["LOGIC_CORNERS"])
         corners = {corner: load(folder / f"{corner}.json") for corner in ("tt", "ss", "ff")}
         cases = bench_cases(corners)
+        only = os.environ.get("LOGIC_ONLY")      # a part of the names, to run some cases alone
+        if only:
+            cases = [case for case in cases if only in case[0]]
 
     results = []
     for name, case, params, f_ref, options in cases:
@@ -367,5 +472,6 @@ async def logic_cases(dut):
         result.update(name=name, f_ref=f_ref, misses=misses, passed=not misses, kind=getattr(case, "__name__", ""),
                       offset_s=options.get("offset_s", 0.0), sim_s=now_s() - began)
         results.append(result)
-        dut._log.info("%s: %s", name, "pass" if not misses else "; ".join(misses))
+        note = f" ({result['note']})" if result.get("note") else ""
+        dut._log.info("%s: %s%s", name, "pass" if not misses else "; ".join(misses), note)
         output.write_text(json.dumps({"planned": len(cases), "outcomes": results}, indent=1))
