@@ -202,7 +202,7 @@ search walked one band more) with calfail low. With the planted neighbour slip
 
 ![cold start at tt](cold_start_tt.png)
 
-The plot shows the cold start at tt and 122.5 MHz from the logic bench on commit 5e4d511, with the
-model's hand-entered parameters of that time (not yet redrawn from the run above), drawn by
+The plot shows the cold start at tt and 122.5 MHz from the logic bench run above (the committed
+corner models, `signoff sim` of the working tree that became commit e611f9c), drawn by
 `doc/plot_cold_start.py` from the bench's trace: the band steps of the search at the preset
 VTUNE, the FLL with the narrow zone, the hand-over to the SSPD and lock.
