@@ -30,7 +30,7 @@ signoff:
 
 # Each block's shortest bench once at each crossing of the ranges; recorded in doc/crossings.md
 CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
-CROSSING_BENCHES := vco pfd sspd
+CROSSING_BENCHES := vco pfd sspd pump
 crossings:
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

@@ -1,12 +1,13 @@
 """Whole PLL from its lock state with a preset phase error (loop bench)."""
 
-import sys
+import resource
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import numpy as np
 
-from kettle import measure, netlist, sim
+from kettle import lockpoint, measure, netlist, sim
 from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 from model import loop
 from model.params import LoopParams
@@ -23,20 +24,19 @@ LEAN_FROM = 50e-9
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
 OPEN_MINUTES = 30             # an open-loop run takes one to three minutes; the time-out only catches a hang
-PARALLEL_RUNS = 2            # ngspice runs at once: the open-loop pair, then the check beside the settling
+PARALLEL_RUNS = 2            # ngspice runs at once: the open-loop pair, the walk and the plateau walk, then the
+                             # check run beside the settling run
 START_TOLERANCE = 1e-3
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
 SILENT_CYCLES = 20
-# Lock points (band, VTUNE) of this bench's own open-loop search: the points of the whole signoff run of
-# aadf21d (tt, ss) and `signoff sim` of c2dfd3a (ff), each moved by as much as the sspd bench's lock point
-# moved when the sampler got its dummies and follower (adca713) and again when the follower grew (9e23d24:
-# +0.029, +0.037 and +0.043 V), as they load the tank more. The search starts at the table's VTUNE
-# +/- TABLE_SPAN, both at once, and searches the bands only when the table's band misses.
-LOCK_TABLE = {"tt": (7, 0.6980), "ss": (3, 0.8118), "ff": (13, 1.0775)}
-TABLE_SPAN = 0.05
-SEARCH_VTUNES = (0.75, 1.05)  # first pair in a band that is not the table's
-BAND_STEP = 42e6
+# The lock point: the band of the logic's cold start on this corner's committed model, and the VTUNE at which
+# the real VCO with its loads runs at N x 122.5 MHz in that band, found by the secant method from the
+# model's VTUNE +/- START_SPAN (two open-loop runs at once). The band never moves: a band that cannot
+# reach N x 122.5 MHz inside VTUNE_RANGE fails the bench (R4-4, R5-4).
+START_SPAN = 0.05
+VTUNE_RANGE = (0.35, 1.35)   # the pumps' range, as the model's vtune_min and vtune_max
+SECANT_RUNS = 4
 T_AP_DRIFT = 0.5e-12          # the corner model's t_ap against this run's
 LEAN_LEFT_OUT = ("xpfd", "xcp")
 TANK_SOURCE = 10.0           # ohm, behavioural tank
@@ -95,7 +95,7 @@ Clog_dn dn 0 3f $ lock detector input, estimate
 {ties}
 * START: TANK AT ITS COMMON MODE WITH A SMALL KICK, FILTER AT ITS LOCK VOLTAGE
 ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
-{start_at(dict.fromkeys(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune"), vtune))}
+{start_at(dict.fromkeys(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune"), vtune) | WINDOW_SHUT)}
 {amplitude_hold(context)}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
@@ -107,13 +107,24 @@ def amplitude_hold(context):
 
     From the DC operating point the tail runs at full current and the tank swings to 1.8 V before the loop
     pulls it back (2.157 V on the peak detector's follower at ff). The state is the sspd bench's settled
-    one at its corner's nominal lock point (benches.sspd.SAMPLE_STATE); the loop lets go at its HOLD_UNTIL.
+    one at the cold start's point of its corner (benches.sspd.SAMPLE_STATE), in the band this bench locks
+    on; the loop lets go at its HOLD_UNTIL.
     """
     from benches import sspd
     if context.corner not in sspd.SAMPLE_STATE:
         raise measure.MeasureError(f"no settled amplitude-loop state at {context.corner} in benches.sspd")
     state = sspd.SAMPLE_STATE[context.corner]
     return sspd.held_at_start({f"xpll.{node}": level for node, level in state.items()}, sspd.HOLD_UNTIL)
+
+
+# The SSPD pump's window shut at the operating point, as the pulser leaves it between reference edges.
+# Until DIVRST lets the divide-by-2 go (RELEASE_AT), CK2 never clocks the pulser's flops, and the operating
+# point of the closed deck left flop B's slave with NQB high and QA high, so PUMP stayed high until the
+# first REFCK fall cleared QA at 47 ns: 1.74 uA of the pump's zero-input current into VCTRL at ff (its DC
+# point held at the lock VTUNE), VCTRL 5-6 mV above the open-loop run's and the tank 8.9 ps ahead at the
+# first counted edge (design note on the loop check's start at band 11). NQB low is the flop's state
+# once CK2 runs with ARM high; the open-loop decks (SSEN low) take the same start.
+WINDOW_SHUT = {"xpll.xsspd.xpul.nqb": 0.0}
 
 
 OPEN_GUESS = {}     # the DC start of the last open-loop run at each corner: the next one starts from it
@@ -145,39 +156,38 @@ def open_loop(context, band, vtune):
             "stress": measure.stress(devices, waves)}
 
 
-def lock_start(context, pool):
-    """Band and VTUNE at which the open VCO runs at N times the reference, by the secant method from the
-    table's lock point; each band's first pair of runs goes to POOL at once.
+def lock_start(context, pool, point):
+    """VTUNE at which the open VCO runs at N times the reference in the cold start's band (POINT, a
+    kettle.lockpoint.LockPoint), by the secant method from the model's VTUNE; the first pair of runs goes
+    to POOL at once. The band never moves.
 
-    Returns the band, the VTUNE, every open-loop run made in that band (the behavioural VCO is fitted to
+    Returns the band, the VTUNE, every open-loop run made in the band (the behavioural VCO is fitted to
     them), the last one at the returned VTUNE, and the worst stress of all the runs.
     """
-    band, centre = LOCK_TABLE.get(context.corner, (7, 0.9))
-    pair = (centre - TABLE_SPAN, centre + TABLE_SPAN)
-    worst = (0.0, "", "", 0.0)
-    for _ in range(6):
-        if not OPEN_GUESS.get(context.corner):
-            body = pll_deck(context, band, pair[0], 0.0, RELEASE_AT, LEAN_RUN, False)
-            _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck", "divck"))
-            OPEN_GUESS[context.corner] = sim.dc_start(context, f"open_b{band}_{pair[0]:.4f}_dc", body, saves)
-        runs = list(pool.map(lambda v: open_loop(context, band, v), pair))
-        for _ in range(3):
-            worst = max([worst] + [run["stress"] for run in runs], key=lambda item: item[0])
-            kvco = (runs[-1]["f"] - runs[-2]["f"]) / (runs[-1]["vtune"] - runs[-2]["vtune"])
-            vtune = runs[-1]["vtune"] + (F_TARGET - runs[-1]["f"]) / kvco
-            if not 0.4 <= vtune <= 1.3:
-                break
-            runs.append(open_loop(context, band, vtune))
-            if abs(runs[-1]["f"] - F_TARGET) < 1e6:
-                return band, vtune, runs, max(worst, runs[-1]["stress"], key=lambda item: item[0])
-        if 0.4 <= vtune <= 1.3:
-            raise sim.SimulationError(f"VTUNE search in band {band} did not converge")
-        steps = ((runs[0]["f"] + runs[1]["f"]) / 2 - F_TARGET) / BAND_STEP
-        band += int(np.sign(steps) * max(1, abs(round(steps))))
-        pair = SEARCH_VTUNES
-        if not 0 <= band <= 15:
-            break
-    raise sim.SimulationError(f"no band reaches {F_TARGET / 1e9:.4f} GHz with VTUNE inside 0.4-1.3 V")
+    band, centre = point.band, point.vtune
+    pair = (centre - START_SPAN, centre + START_SPAN)
+    body = pll_deck(context, band, pair[0], 0.0, RELEASE_AT, LEAN_RUN, False)
+    _, saves = saved_nodes(context, body, ("xpll.vcop", "xpll.vcon", "xpll.refck", "divck"))
+    OPEN_GUESS[context.corner] = sim.dc_start(context, f"open_b{band}_{pair[0]:.4f}_dc", body, saves)
+    runs = list(pool.map(lambda v: open_loop(context, band, v), pair))
+    worst = max((run["stress"] for run in runs), key=lambda item: item[0])
+    for _ in range(SECANT_RUNS):
+        kvco = (runs[-1]["f"] - runs[-2]["f"]) / (runs[-1]["vtune"] - runs[-2]["vtune"])
+        if not kvco > 0:
+            raise measure.MeasureError(f"band {band} (the cold start's): the open VCO runs at "
+                                       f"{runs[-2]['f'] / 1e9:.5f} and {runs[-1]['f'] / 1e9:.5f} GHz at "
+                                       f"{runs[-2]['vtune']:.4f} and {runs[-1]['vtune']:.4f} V, no rising slope")
+        vtune = runs[-1]["vtune"] + (F_TARGET - runs[-1]["f"]) / kvco
+        if not VTUNE_RANGE[0] <= vtune <= VTUNE_RANGE[1]:
+            raise measure.MeasureError(f"band {band}, the cold start's, cannot reach {F_TARGET / 1e9:.4f} GHz inside "
+                                       f"VTUNE {VTUNE_RANGE[0]}-{VTUNE_RANGE[1]} V: the secant points at {vtune:.3f} V "
+                                       f"({runs[-1]['f'] / 1e9:.5f} GHz at {runs[-1]['vtune']:.4f} V); the model "
+                                       f"put it at {centre:.4f} V")
+        runs.append(open_loop(context, band, vtune))
+        worst = max(worst, runs[-1]["stress"], key=lambda item: item[0])
+        if abs(runs[-1]["f"] - F_TARGET) < 1e6:
+            return band, vtune, runs, worst
+    raise sim.SimulationError(f"VTUNE search in band {band} did not converge in {SECANT_RUNS} runs")
 
 
 def timing(run, t_ap):
@@ -195,14 +205,14 @@ def timing(run, t_ap):
     return ref_delay, release
 
 
-def start_at(levels):
-    """Holds each node at its level while ngspice solves the operating point, and lets go at the first
-    time step.
+def start_at(levels, until=0.0):
+    """Holds each node at its level while ngspice solves the operating point and up to UNTIL, and lets go
+    (at the first time step when UNTIL is 0).
 
     It does what .ic should do: at some corners the operating point needs source stepping, and then
     ngspice scales the .ic values down with the sources (at ff the filter started at 0.08-0.26 V).
     """
-    return "\n".join(f"bstart{index} {node} 0 i = time > 0 ? 0 : v({node}) - {volts:.6f}"
+    return "\n".join(f"bstart{index} {node} 0 i = time > {until:.4e} ? 0 : v({node}) - {volts:.6f}"
                      for index, (node, volts) in enumerate(levels.items()))
 
 
@@ -342,15 +352,9 @@ def report(label, errors):
 
 # MODEL
 
-def lock_params(context, band, vtune, runs, t_ap):
-    """The corner's fitted model (model/corners, written by `make model-fit` from a model bench run) with
-    the lock band's tuning law from this run's open-loop runs and the filter from this run's AC run.
-
-    K_ss is the corner model's at VTUNE in BAND; the static offset, t_ap and the pump window and centre
-    are the corner model's. The FLL takes no part in the model's settling (fll=False): from a 50 ps error
-    the phase stays far inside the wide zone, which the transistor runs show with the PFD silent.
-    """
-    from benches import model as model_bench
+def committed_model(context, t_ap):
+    """The corner's committed model (model/corners, written by `make model-fit` from a model bench run),
+    checked against this run's t_ap."""
     path = context.root / "model" / "corners" / f"{context.corner}.json"
     if not path.exists():
         raise measure.MeasureError(f"no fitted model at {context.corner}: run `make model-fit`")
@@ -359,16 +363,86 @@ def lock_params(context, band, vtune, runs, t_ap):
         raise measure.MeasureError(f"the corner model's t_ap {corner.t_ap_s * 1e12:.3f} ps is not this run's "
                                    f"{t_ap * 1e12:.3f} ps: model/corners/{context.corner}.json is stale, "
                                    "run the model bench and `make model-fit`")
-    values, _ = model_bench.fit_filter(context, vtune)
+    return corner
+
+
+def pump_state(context):
+    """The amplitude loop's settled state that the walk decks hold until sspd.HOLD_UNTIL: the sspd bench's
+    at the cold start's point (benches.sspd.SAMPLE_STATE, which its nominal run checks), as the open-loop
+    and check decks take it (amplitude_hold)."""
+    from benches import sspd
+    if context.corner not in sspd.SAMPLE_STATE:
+        raise measure.MeasureError(f"no settled amplitude-loop state at {context.corner} in benches.sspd")
+    sspd.STATES[(str(context.folder), context.corner)] = dict(sspd.SAMPLE_STATE[context.corner])
+
+
+def pump_lock(context, band, vtune):
+    """The sspd bench's tank on the samples' deck at BAND and VTUNE, the pump off: its frequency, rising
+    crossings and reference buffer delay, where the walks place their reference. Returns the Run too."""
+    from benches import sspd
+    run = sspd.Run(context, stand_ins=True)
+    (f_vco,), rising, buffer_delay = sspd.lean(run, f"pump_lock_b{band}_{vtune:.4f}", band, [vtune],
+                                               skip=sspd.SETTLED_CYCLES, start=run.preset_start(band))
+    note(f"pump walks' tank at band {band}, {vtune:.4f} V: {f_vco / 1e9:.5f} GHz")
+    return run, (f_vco, rising, buffer_delay)
+
+
+def pump_walk(context, band, vtune, t_ap, lock):
+    """K_ss, static offset, pump window and its centre at BAND and VTUNE: the sspd bench's walk on its
+    samples' deck (the PFD and the divide-by-16 as their input charge), which its nominal run holds to the
+    whole deck (sample_deck_offset_ps, within 0.5 ps)."""
+    from benches import sspd
+    run = sspd.Run(context, stand_ins=True)
+    result = sspd.walk(run, band, vtune, t_ap, lock)
+    result["stress"] = run.worst
+    return result
+
+
+def pump_plateau(context, band, vtune, t_ap, lock):
+    """The pump's largest charge a cycle each way, over a quarter VCO period each side of the zero, on the
+    samples' deck: the plateau the model holds its pump to."""
+    from benches import sspd
+    run = sspd.Run(context, stand_ins=True)
+    _, _, up, down = sspd.plateau_walk(run, band, vtune, t_ap, lock)
+    return {"up": up, "down": down, "stress": run.worst}
+
+
+def lock_params(context, corner, band, vtune, runs, values, walked, plateau):
+    """The model that the settling run is judged against: the committed corner file's other parameters
+    (the PFD's pump and zones, the amplitude), the lock band's tuning law from this run's open-loop runs,
+    the filter from this run's AC run, and K_ss, the static offset, the pump window and centre and the
+    plateau on each side from this run's walks at its own lock point (R4-10).
+
+    Each walked value is printed beside the committed file's. The FLL takes no part in the model's settling
+    (fll=False): from a 50 ps error the phase stays far inside the wide zone, which the transistor runs show
+    with the PFD silent.
+    """
     points = sorted((run["vtune"], run["f"]) for run in runs)
-    kss = corner.kss(vtune, band)
-    params = replace(corner, bands={band: points}, kss_a_per_rad={vtune: kss}, kss_band=band, vdd=context.vdd,
-                     generated_by=f"{corner.generated_by}; lock band and filter from the loop bench at "
-                                  f"{context.corner}", **values)
-    figure("kss_ua_per_rad", kss * 1e6)
-    figure("static_offset_ps", params.static_offset_s * 1e12)
-    figure("window_ps", params.window_s * 1e12)
-    return params
+    window = walked["window"]
+    fitted = {"kss_a_per_rad": walked["kss"], "static_offset_s": walked["static"], "window_s": window,
+              "t_pump_s": walked["t_pump"], "sscp_up_limit_a": plateau["up"] / window,
+              "sscp_dn_limit_a": plateau["down"] / window}
+    committed = {"kss_a_per_rad": corner.kss(vtune, band), "static_offset_s": corner.static_offset_s,
+                 "window_s": corner.window_s, "t_pump_s": corner.t_pump_s,
+                 "sscp_up_limit_a": corner.sscp_up_limit_a, "sscp_dn_limit_a": corner.sscp_dn_limit_a}
+    scales = {"kss_a_per_rad": (1e6, "kss_ua_per_rad", "uA/rad"), "static_offset_s": (1e12, "static_offset_ps", "ps"),
+              "window_s": (1e12, "window_ps", "ps"), "t_pump_s": (1e12, "t_pump_ps", "ps"),
+              "sscp_up_limit_a": (1e6, "plateau_up_ua", "uA"), "sscp_dn_limit_a": (1e6, "plateau_down_ua", "uA")}
+    for key, (scale, name, unit) in scales.items():
+        figure(name, fitted[key] * scale)
+        if committed[key] is None:
+            note(f"{name}: {fitted[key] * scale:.4g} {unit} walked here; model/corners/{context.corner}.json "
+                 "has none (the sine law on that side)")
+        else:
+            figure(f"committed_{name}", committed[key] * scale)
+            note(f"{name}: {fitted[key] * scale:.4g} {unit} walked here, {committed[key] * scale:.4g} {unit} in "
+                 f"model/corners/{context.corner}.json (at band {corner.kss_band})")
+    figure("kss_r_mv_per_rad", walked["kss"] * values["r"] * 1e3)
+    figure("plateau_asymmetry_pct", abs(plateau["up"] - plateau["down"]) / max(plateau["up"], plateau["down"]) * 100)
+    fitted["kss_a_per_rad"] = {vtune: walked["kss"]}
+    return replace(corner, bands={band: points}, kss_band=band, vdd=context.vdd,
+                   generated_by=f"{corner.generated_by}; lock band, filter, K_ss, static offset, pump window "
+                                f"and plateaus from the loop bench at {context.corner}", **fitted, **values)
 
 
 def model_transient(params, band, vtune):
@@ -458,12 +532,19 @@ def sampler_aperture(context):
 
 
 def main():
-    """Two runs at a time: the open-loop pair, then the check run beside the settling run, whose length
-    the corner's model sets as soon as the lock point is known."""
+    """Two runs at a time: the open-loop pair; the filter's AC run beside the pump walks' lock run; the walk
+    beside the plateau walk; then the check run beside the settling run, whose length the model built from
+    the walks sets."""
+    from benches import model as model_bench
     context = sim.Context()
+    began = time.monotonic()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         aperture_job = pool.submit(sampler_aperture, context)
-        band, vtune, runs, worst = lock_start(context, pool)
+        point = lockpoint.of_context(context)
+        note(f"lock point: {point.describe()}")
+        figure("cold_start_band", point.band)
+        figure("cold_start_vtune_v", point.vtune)
+        band, vtune, runs, worst = lock_start(context, pool, point)
         t_ap, aperture_stress = aperture_job.result()
         worst = max(worst, aperture_stress, key=lambda item: item[0])
         law = lean_law(runs)
@@ -475,14 +556,27 @@ def main():
         figure("band", band)
         figure("vtune_preset_v", vtune)
         figure("f_open_ghz", at_lock["f"] / 1e9)
-
+        note(f"lock point: cold start band {point.band} at {point.vtune:.4f} V (model); this bench locks band "
+             f"{band} at {vtune:.4f} V (open-loop runs, {at_lock['f'] / 1e9:.5f} GHz)")
+        corner = committed_model(context, t_ap)
         kvco = np.polyval(np.polyder(law), vtune)
-        check_job = pool.submit(check, context, band, vtune, at_lock, kvco, t_ap, worst)
-        params = lock_params(context, band, vtune, runs, t_ap)
+
+        # the pump walked at this lock point, on the samples' deck
+        pump_state(context)
+        filter_job = pool.submit(model_bench.fit_filter, context, vtune)
+        _, lock = pump_lock(context, band, vtune)
+        walk_job = pool.submit(pump_walk, context, band, vtune, t_ap, lock)
+        plateau_job = pool.submit(pump_plateau, context, band, vtune, t_ap, lock)
+        values, _ = filter_job.result()
+        walked, plateau = walk_job.result(), plateau_job.result()
+        worst = max(worst, walked["stress"], plateau["stress"], key=lambda item: item[0])
+        note(f"pump walks done ({time.monotonic() - began:.0f} s)")
+        params = lock_params(context, corner, band, vtune, runs, values, walked, plateau)
         cycles, tail = model_transient(params, band, vtune)
         figure("tail_ps", tail * 1e12)
         figure("settling_cycles", cycles)
 
+        check_job = pool.submit(check, context, band, vtune, at_lock, kvco, t_ap, worst)
         errors, worst = pool.submit(settling, context, law, at_lock, vtune, t_ap, cycles, worst).result()
         model = loop.settle(params, band, lock_of(law, vtune), errors[0], len(errors), f_ref=1 / REF_PERIOD,
                             fll=False)
@@ -491,6 +585,9 @@ def main():
         worst = max(worst, check_job.result(), key=lambda item: item[0])
     figure("stress_v", worst[0])
     note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}")
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    note(f"loop bench: {time.monotonic() - began:.0f} s, ngspice and the logic "
+         f"{(spent.ru_utime + spent.ru_stime) / 60:.1f} CPU-minutes")
 
 
 if __name__ == "__main__":

@@ -476,8 +476,9 @@ def settle(context):
     search point): the amplitude loop's state that every walk deck holds until sspd.HOLD_UNTIL. Run
     once, before any walk starts, so no two threads settle or write sspd.STATES; its gate stress."""
     from benches import sspd
+    from kettle import lockpoint
     run = sspd.Run(context)
-    run.settle(sspd.FIRST_BAND.get(context.corner, 7), sspd.PRESET_VTUNE)
+    run.settle(lockpoint.of_context(context).band, sspd.PRESET_VTUNE)
     return run.worst
 
 
@@ -561,6 +562,11 @@ def fit(context, jobs):
                         extra={"lock_point": [lock_band, lock_vtune], "bands_in_use": in_use}, **limits, **values)
     params.to_json(context.folder / "fit.json")
     figure("static_offset_ps", params.static_offset_s * 1e12)
+    # the nominal static error at both VTUNE ends that the search can leave in the lock band (R5-1, RE-5):
+    # the sspd bench walks the whole deck at the cold start's point only
+    for end, vtune in (("low", low), ("high", high)):
+        figure(f"static_offset_{end}_ps", walks[vtune]["static_offset_s"] * 1e12)
+    figure("static_offset_ends_ps", max(abs(walk["static_offset_s"]) for walk in walks.values()) * 1e12)
     figure("t_ap_ps", params.t_ap_s * 1e12)
     figure("window_ps", params.window_s * 1e12)
     figure("lock_band", lock_band)

@@ -715,13 +715,21 @@ def sources(context, band, vtune, held):
 # THE BENCH
 
 def main():
-    """Sources at the lock point of the committed model set for this corner, and the jitter estimate."""
+    """Sources at the lock point of the logic's cold start on this corner's committed model (kettle.lockpoint),
+    and the jitter estimate on that model."""
     context = sim.Context()
-    from model import loop, noise
+    from kettle import lockpoint
+    from model import noise
     from model.params import LoopParams
-    params = LoopParams.from_json(context.root / "model" / "corners" / f"{context.corner}.json")
-    band, vtune = loop.lock_state(params, params.f_ref)
-    print(f"lock point of model/corners/{context.corner}.json: band {band}, VTUNE {vtune:.3f} V", file=sys.stderr)
+    point = lockpoint.of_context(context)
+    params = LoopParams.from_json(context.root / point.model)
+    band, vtune = point.band, point.vtune
+    sim.figure("cold_start_band", point.band)
+    sim.figure("cold_start_vtune_v", point.vtune)
+    sim.figure("band", band)
+    sim.figure("vtune_v", vtune)
+    print(f"lock point: {point.describe()}; the sources are found at band {band}, VTUNE {vtune:.4f} V",
+          file=sys.stderr)
     from benches import vco
     _, held, _ = vco.band_change(context)
     found = noise.sources(context, params, band, vtune, held)

@@ -1,26 +1,26 @@
 """SSPD and pump on the real tank at the loop's lock point of the corner (sspd bench)."""
 
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from math import pi
 
 import numpy as np
 
-from kettle import junction, measure, netlist, sim
+from kettle import junction, lockpoint, measure, netlist, sim
 from kettle.aperture import BIAS_LOADS, check_spread, measure_aperture
 from kettle.stimulus import ADC_LOAD, REF_FREQUENCY, REF_PERIOD, reference
-from benches.loop import LOCK_TABLE
 
 N = 32
 F_TARGET = N * REF_FREQUENCY
 STEP = 5e-12                # 50 steps a VCO cycle
 KICK_AT = 0.5e-9
 START = 1e-9                # reference source starts; counting starts one period later, the tank settled
-FIRST_BAND = {corner: band for corner, (band, _) in LOCK_TABLE.items()}   # where the search starts: the loop's lock bands
-BAND_STEP = 40e6            # only to choose the next band to try
-PRESET_VTUNE = 0.9          # the filter's preset, where the band search counts
-SECOND_VTUNE = 1.25         # second search point, for Kvco
+# The lock band is the logic's cold start's on the corner's committed model (kettle.lockpoint), computed in
+# the run; no table.
+PRESET_VTUNE = 0.9          # the DC start of the tank decks: from it the settle run starts by Newton at ff
+SECOND_VTUNE = 1.25         # second point of the first lock run, for Kvco
 VTUNE_RANGE = (0.35, 1.35)
 VTUNE_SETTLE = 0.3e-9       # VTUNE steps this long before the reference edge that opens a segment, in the
                             # quiet end of the cycle, which the frequency of the segment before leaves out
@@ -171,7 +171,7 @@ class Run:
         bank = (*key, self.stand_ins, tuple(line for line in body.splitlines() if line.startswith("vb")))
         if tank_deck:
             if key not in STATES and not name.startswith("settle"):
-                self.settle(FIRST_BAND.get(context.corner, 7), PRESET_VTUNE)
+                self.settle(lockpoint.of_context(context).band, PRESET_VTUNE)
             if key in STATES and not name.startswith("settle"):
                 body += "\n" + held_at_start(STATES[key], HOLD_UNTIL)
         text = f'.include "{context.netlist}"\n{context.include("ks_sspd")}\n{body}'
@@ -264,71 +264,44 @@ def lean(run, name, band, vtunes, nominal=False, skip=0, start=None):
     return frequencies, measure.crossings(t, diff, 0.0, "rise"), found[0] - edges[0]
 
 
-def search(run, nominal=False):
-    """Band that the search picks (nearest at the preset VTUNE) and the VTUNE at which it runs at N fref.
+def lock_search(run, point):
+    """VTUNE at which the tank runs at N fref in the cold start's band (POINT, a kettle.lockpoint.LockPoint):
+    one settle run at the model's VTUNE, then the secant on VTUNE. The band never moves: a band that cannot
+    reach N fref inside VTUNE_RANGE fails the bench.
 
+    The first lock run also steps VTUNE to SECOND_VTUNE for one more period, for Kvco.
     Returns band, vtune, Kvco there, and the open tank's (frequency, crossings, buffer delay) at that VTUNE.
     """
-    band = FIRST_BAND.get(run.context.corner, 7)
-    tried = {}
-    for _ in range(4):
-        (f_preset, f_second), _, _ = lean(run, f"search_b{band}", band, [PRESET_VTUNE, SECOND_VTUNE], nominal)
-        tried[band] = (f_preset, f_second)
-        move = int(round((f_preset - F_TARGET) / BAND_STEP))     # a higher band code runs slower
-        if move == 0 or band + move in tried or not 0 <= band + move <= 15:
-            break
-        band += move
-    band = min(tried, key=lambda b: abs(tried[b][0] - F_TARGET))
-    f_preset, f_second = tried[band]
-    kvco = (f_second - f_preset) / (SECOND_VTUNE - PRESET_VTUNE)
-    points = [(SECOND_VTUNE, f_second), (PRESET_VTUNE, f_preset)]
-    (v1, f1), (v2, f2) = points
-    run.settle(band, float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE)))
-    for attempt in range(3):
-        (v1, f1), (v2, f2) = points[-2:]
-        vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE))
-        (f_new,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], nominal,
-                                              SETTLED_CYCLES)
-        if abs(f_new - F_TARGET) < CLOSE_ENOUGH or vtune in VTUNE_RANGE:
-            return band, vtune, kvco, (f_new, rising, buffer_delay)
-        points.append((vtune, f_new))
-    raise sim.SimulationError(f"band {band}: VTUNE search for {F_TARGET / 1e9:.4f} GHz did not converge")
-
-
-def lock_search(run):
-    """Lock band and VTUNE from the samples' table point: one settle run there, then the secant on VTUNE.
-
-    The first lock run also steps VTUNE to SECOND_VTUNE for one more period, for Kvco. The band search
-    runs only when the table's band misses N fref by more than half a band step at the table's VTUNE.
-    Returns what search returns.
-    """
-    corner = run.context.corner
-    if corner not in SAMPLE_POINT:
-        return search(run)
-    band, vtune = SAMPLE_POINT[corner]
-    # From the DC start at the table's VTUNE the ff settle run fell back to ngspice's transient operating
-    # point and ran past its time-out; from the one at the preset VTUNE, where every earlier search began,
-    # it starts by Newton (design note on the settle run's DC start).
+    band, vtune = point.band, point.vtune
+    # From the DC start at the lock VTUNE the ff settle run fell back to ngspice's transient operating point
+    # and ran past its time-out; from the one at the preset VTUNE, where every earlier search began, it
+    # starts by Newton (design note on the settle run's DC start).
     run.settle(band, vtune, start_vtune=PRESET_VTUNE)
+    state = STATES[(str(run.context.folder), run.context.corner)]
+    print(f"settled state at band {band}, {vtune:.4f} V: { {node: round(value, 4) for node, value in state.items()} }",
+          file=sys.stderr, flush=True)
     (f_lock, f_second), rising, buffer_delay = lean(run, f"lock_b{band}_0", band, [vtune, SECOND_VTUNE],
                                                     skip=SETTLED_CYCLES)
     print(f"lock: band {band} at {vtune:.4f} V runs at {f_lock / 1e9:.5f} GHz, {f_second / 1e9:.5f} GHz at "
           f"{SECOND_VTUNE} V", file=sys.stderr)
-    if abs(f_lock - F_TARGET) > BAND_STEP / 2:
-        print(f"lock: band {band} misses {F_TARGET / 1e9:.4f} GHz by more than half a band step; band search",
-              file=sys.stderr)
-        return search(run)
     kvco = (f_second - f_lock) / (SECOND_VTUNE - vtune)
     step = START + (SETTLED_CYCLES + 2) * REF_PERIOD - VTUNE_SETTLE     # crossings after it run at SECOND_VTUNE
     lock = (f_lock, rising[rising < step], buffer_delay)
     points = [(SECOND_VTUNE, f_second), (vtune, f_lock)]
     attempt = 0
-    while abs(f_lock - F_TARGET) >= CLOSE_ENOUGH and vtune not in VTUNE_RANGE:
+    while abs(f_lock - F_TARGET) >= CLOSE_ENOUGH:
         attempt += 1
         if attempt > 3:
             raise sim.SimulationError(f"band {band}: VTUNE search for {F_TARGET / 1e9:.4f} GHz did not converge")
         (v1, f1), (v2, f2) = points[-2:]
-        vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE))
+        if not (f2 - f1) * (v2 - v1) > 0:
+            raise measure.MeasureError(f"band {band}, the cold start's: no rising slope between {v1:.4f} and "
+                                       f"{v2:.4f} V ({f1 / 1e9:.5f}, {f2 / 1e9:.5f} GHz)")
+        vtune = float(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1))
+        if not VTUNE_RANGE[0] <= vtune <= VTUNE_RANGE[1]:
+            raise measure.MeasureError(f"band {band}, the cold start's, cannot reach {F_TARGET / 1e9:.4f} GHz inside "
+                                       f"VTUNE {VTUNE_RANGE[0]}-{VTUNE_RANGE[1]} V: the secant points at {vtune:.3f} V "
+                                       f"({f2 / 1e9:.5f} GHz at {v2:.4f} V); the model put it at {point.vtune:.4f} V")
         (f_lock,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], skip=SETTLED_CYCLES)
         lock = (f_lock, rising, buffer_delay)
         points.append((vtune, f_lock))
@@ -392,9 +365,10 @@ def plateau_walk(run, band, vtune, t_ap, lock):
     period = N / f_vco - PLATEAU_STEP
     delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, SETTLED_CYCLES, -QUARTER - PLATEAU_STEP)
     stop = START + delay + (SETTLED_CYCLES + PLATEAU_CYCLES + 1) * period + 0.5e-9
-    body = tank(context, band, *held(vtune), PUMP_ON, delay, period, extra=CP_MIRROR) + \
+    body = tank(context, band, *held(vtune), PUMP_ON, delay, period, extra=CP_MIRROR, stand_ins=run.stand_ins) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-    waves = run.sim(f"plateau_b{band}_{vtune:.3f}", body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
+    name = f"plateau_b{band}_{vtune:.3f}" + ("_stand_ins" if run.stand_ins else "")
+    waves = run.sim(name, body, WALK_PROBES, minutes=LONG_RUN_MINUTES)
     _, errors, charges = walk_cycles(context, waves, SETTLED_CYCLES, PLATEAU_CYCLES, t_ap, "plateau walk")
     # The walk's pace is its step only while the tank holds its frequency: at tt it grows from 14 to 21 ps
     # a cycle (from 12 to 17 at ss, 13 to 14 at ff), so within half a step of the quarter it can land no
@@ -528,16 +502,25 @@ xlpf vctrl vtune preset vdd 0 ks_lpf
 
 
 def loop(run, band, vtune, kvco, t_ap, lock, static):
-    """Closed sub-sampling loop from lock (no frequency loop); spur from the output and from VTUNE ripple."""
+    """Closed sub-sampling loop from lock (no frequency loop); spur from the output and from VTUNE ripple.
+
+    The filter is held at VTUNE over the first SETTLED_CYCLES reference periods, as the lock run holds it,
+    and let go half a period before the edge at which the reference is placed at the static error. Let go
+    at the start, the loop followed the tank's 5-7 MHz drift over those periods while the amplitude loop
+    settled (ff, band 11) and pulled in from -82 ps through the whole record. Once free, VTUNE still takes
+    the shift of the tank's rectified ripple that the held lock run lacks, so the loop still pulls in
+    after the release (to -35 ps at ff): design note on the spur run pulled in through its record.
+    """
     context = run.context
     f_vco, rising, buffer_delay = lock
     period = N / f_vco
-    delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, 0, static)
+    delay = reference_delay(rising, f_vco, buffer_delay, t_ap, period, SETTLED_CYCLES, static)
+    release = START + delay + (SETTLED_CYCLES + 0.5) * period
     stop = START + delay + (LOOP_SETTLE + LOOP_RECORD + 1.5) * period
     extra = f"""{CP_MIRROR}
 xlpf vctrl vtune 0 vdd 0 ks_lpf
 Cw_vtune vtune 0 20f $ wire estimate, 200 um to the varactors
-{held_at_start(dict.fromkeys(FILTER_NODES, vtune))}"""
+{held_at_start(dict.fromkeys(FILTER_NODES, vtune), release)}"""
     body = tank(context, band, "", "", PUMP_ON, delay, period, extra=extra) + \
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
     waves = run.sim("loop", body, TANK_PROBES + ("v(vtune)",), minutes=LONG_RUN_MINUTES)
@@ -559,7 +542,33 @@ Cw_vtune vtune 0 20f $ wire estimate, 200 um to the varactors
     errors = measure.phase_errors(t, waves["v(vcop)"] - waves["v(vcon)"], edges, t_ap)
     print(f"loop: output spur {output:.1f} dBc, ripple spur {ripple:.1f} dBc, "
           f"phase error {np.mean(errors) * 1e12:.2f} ps (spread {np.ptp(errors) * 1e12:.2f})", file=sys.stderr)
+    rise, fall = steering_skew(t, waves[STEER[0]], waves[STEER[1]], context.vdd / 2, START + delay + LOOP_SETTLE * period)
+    sim.figure("steer_skew_rise_ps", rise * 1e12)
+    sim.figure("steer_skew_fall_ps", fall * 1e12)
     return max(output, ripple)
+
+
+# The pump's steering gates in the flattened deck: PEN turns the pump onto VCTRL, PENB onto its dummy (R5-2).
+STEER = ("v(xsspd.xcp.pen)", "v(xsspd.xcp.penb)")
+
+
+def steering_skew(t, pen, penb, level, after):
+    """PEN's crossings of LEVEL against PENB's opposite crossings, over the windows after AFTER: at the
+    window's start PEN rises as PENB falls, at its end PEN falls as PENB rises. Returns the largest
+    magnitude of (PEN - PENB) at each, signed (positive: PEN later).
+    """
+    skews = []
+    for pen_edge, penb_edge in (("rise", "fall"), ("fall", "rise")):
+        pens = measure.crossings_in(t, pen, level, pen_edge, after, t[-1])
+        penbs = measure.crossings(t, penb, level, penb_edge)
+        if not len(pens) or not len(penbs):
+            raise measure.MeasureError(f"steering skew: no {pen_edge} of PEN or {penb_edge} of PENB after "
+                                       f"{after * 1e9:.2f} ns")
+        pairs = [pen_at - penbs[np.argmin(abs(penbs - pen_at))] for pen_at in pens]
+        print("steering skew, PEN " + pen_edge + " less PENB " + penb_edge + " (ps): " +
+              " ".join(f"{pair * 1e12:.1f}" for pair in pairs), file=sys.stderr)
+        skews.append(float(max(pairs, key=abs)))
+    return tuple(skews)
 
 
 APERTURES = {}
@@ -571,12 +580,6 @@ def shared_aperture(context, run, check):
     if key not in APERTURES:
         APERTURES[key] = measure_aperture(context, run.sim, check)
     return APERTURES[key]
-
-
-def lock_point(context):
-    """(band, VTUNE) at which the VCO with its real loads runs at N x 122.5 MHz at this corner."""
-    band, vtune, _, _ = search(Run(context))
-    return band, vtune
 
 
 def fit(context, band, vtune):
@@ -591,26 +594,27 @@ def fit(context, band, vtune):
             "stress": run.worst, "junction_fwd_v": run.forward[0]}
 
 
-# A mismatch sample works at its corner's nominal lock point, and starts its amplitude loop from the state
-# that the nominal run's settle run at that point ended in, instead of searching and settling: the walk sets
-# its reference period and placement from a lock run of the sample's own tank there, so the static error
-# does not depend on the point or the state being exact. A sample's tank runs 0.7-5.6 MHz away from the
-# nominal one at the same VTUNE (tt seeds 1-3), which moves an unplaced walk's pace by 1.4-11.7 ps a cycle:
-# the lock run stays (design note on a sample's walk placed from the nominal lock run). The nominal run's
-# lock search starts at SAMPLE_POINT, in the loop's lock band (benches.loop.LOCK_TABLE). SAMPLE_POINT and
-# SAMPLE_STATE (the nominal run's one settle run at SAMPLE_POINT), and SAMPLE_T_AP: `signoff sim` of the sspd
-# bench at each corner on the circuits of 9e23d24 (the sampler's follower at 480 uA, the pump at 38 uA).
-SAMPLE_POINT = {"tt": (7, 0.7221), "ss": (3, 0.7405), "ff": (13, 1.1012)}
-# t_ap with mismatch off, as every run of a corner uses it (the nominal runs of the same signoff run): a
-# sample takes it from here instead of measuring it again, identically, in each of its processes.
+# A mismatch sample works at its corner's lock point of the logic's cold start (band and the model's VTUNE,
+# kettle.lockpoint, computed in its own run), and starts its amplitude loop from the state that the nominal
+# run's settle run at that point ended in, instead of searching and settling: the walk sets its reference
+# period and placement from a lock run of the sample's own tank there, so the static error does not depend
+# on the point or the state being exact. A sample's tank runs 0.7-5.6 MHz away from the nominal one at the
+# same VTUNE (tt seeds 1-3), which moves an unplaced walk's pace by 1.4-11.7 ps a cycle: the lock run stays
+# (design note on a sample's walk placed from the nominal lock run). The nominal run settles at the same
+# point before its secant search, so both hold the same state.
+# SAMPLE_T_AP: `signoff sim` of the sspd bench at each corner on the circuits of 9e23d24 (the sampler's
+# follower at 480 uA, the pump at 38 uA), unchanged since.
 SAMPLE_T_AP = {"tt": 86.749e-12, "ss": 104.831e-12, "ff": 69.402e-12}
-# The nominal run fails when its own t_ap or lock point has left these, so the samples never use a stale one.
+# The nominal run fails when its own t_ap or amplitude state has left these, so the samples never use a stale one.
 SAMPLE_T_AP_DRIFT = 0.5e-12
-SAMPLE_VTUNE_DRIFT = 0.02
 SAMPLE_STATE_DRIFT = 3e-3     # V, tail gate or peak detector
-SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0670, "xvco.vpk": 0.9809},
-                "ss": {"xvco.pbias": 1.0065, "xvco.vpk": 0.9171},
-                "ff": {"xvco.pbias": 1.1578, "xvco.vpk": 1.0695}}
+# SAMPLE_STATE: the nominal run's settle run at the cold start's point (tt band 6 at 0.509 V, ss band 2 at
+# 0.494 V, ff band 11 at 0.673 V on the committed corner models), `signoff sim` of the sspd bench at each
+# corner on the cells of 9ba0d2d with the lock-point change (the band 7, 3 and 13 states before it were
+# 6.3, 15.1 and 2.5 mV away on the tail gate). The loop bench's decks hold the same state (benches.loop).
+SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0734, "xvco.vpk": 0.9790},
+                "ss": {"xvco.pbias": 1.0216, "xvco.vpk": 0.9170},
+                "ff": {"xvco.pbias": 1.1603, "xvco.vpk": 1.0691}}
 
 
 def main():
@@ -618,10 +622,14 @@ def main():
     sample = bool(context.seed)
     run = Run(context, stand_ins=sample)
 
+    point = lockpoint.of_context(context)
+    print(f"lock point: {point.describe()}", file=sys.stderr, flush=True)
+    sim.figure("cold_start_band", point.band)
+    sim.figure("cold_start_vtune_v", point.vtune)
     if sample and context.corner in SAMPLE_T_AP:
         t_ap, spread = SAMPLE_T_AP[context.corner], 0.0
         sim.figure("t_ap_ps", t_ap * 1e12)
-        band, vtune = SAMPLE_POINT[context.corner]
+        band, vtune = point.band, point.vtune
         STATES[(str(context.folder), context.corner)] = dict(SAMPLE_STATE[context.corner])
         (f_vco,), rising, buffer_delay = lean(run, f"lock_b{band}_sample", band, [vtune], skip=SETTLED_CYCLES,
                                               start=run.preset_start(band))
@@ -634,7 +642,7 @@ def main():
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
             aperture_job = pool.submit(shared_aperture, context, aperture_run, not sample)
             try:
-                band, vtune, kvco, lock = lock_search(run)
+                band, vtune, kvco, lock = lock_search(run, point)
             finally:
                 t_ap, spread, switch_off = aperture_job.result()
                 run.merge(aperture_run)
@@ -645,6 +653,8 @@ def main():
         sim.figure("lock_band", band)
         sim.figure("lock_vtune_v", vtune)
         sim.figure("kvco_mhz_per_v", kvco / 1e6)
+    print(f"lock point: cold start band {point.band} at {point.vtune:.4f} V (model); this run locks band {band} at "
+          f"{vtune:.4f} V ({lock[0] / 1e9:.5f} GHz)", file=sys.stderr, flush=True)
 
     result = walk(run, band, vtune, t_ap, lock)
     sim.figure("static_error_ps", result["static_size"] * 1e12)
@@ -700,19 +710,18 @@ def main():
 
 
 def check_sample_tables(corner, t_ap, band, vtune, state):
-    """The samples' t_ap, lock point and amplitude state still those of this nominal run."""
+    """The samples' t_ap and amplitude state still those of this nominal run (its settle run at the cold
+    start's point, which the samples take)."""
     print(f"sample tables at {corner}: t_ap {t_ap * 1e12:.3f} ps, point ({band}, {vtune:.4f}), state "
           f"{ {node: round(value, 4) for node, value in state.items()} }", file=sys.stderr)
     if corner not in SAMPLE_T_AP:
         return
     stale = []
-    point = SAMPLE_POINT[corner]
-    if (abs(t_ap - SAMPLE_T_AP[corner]) > SAMPLE_T_AP_DRIFT or band != point[0]
-            or abs(vtune - point[1]) > SAMPLE_VTUNE_DRIFT):
-        stale.append(f"t_ap {SAMPLE_T_AP[corner] * 1e12:.3f} ps, band {point[0]} and VTUNE {point[1]:.4f} V "
-                     "(SAMPLE_T_AP, SAMPLE_POINT)")
-    if max(abs(state[node] - level) for node, level in SAMPLE_STATE[corner].items()) > SAMPLE_STATE_DRIFT:
-        stale.append(f"amplitude state {SAMPLE_STATE[corner]} (SAMPLE_STATE)")
+    if abs(t_ap - SAMPLE_T_AP[corner]) > SAMPLE_T_AP_DRIFT:
+        stale.append(f"t_ap {SAMPLE_T_AP[corner] * 1e12:.3f} ps (SAMPLE_T_AP)")
+    if corner not in SAMPLE_STATE or \
+            max(abs(state[node] - level) for node, level in SAMPLE_STATE[corner].items()) > SAMPLE_STATE_DRIFT:
+        stale.append(f"amplitude state {SAMPLE_STATE.get(corner)} (SAMPLE_STATE)")
     if stale:
         raise measure.MeasureError(f"the samples' {'; '.join(stale)} at {corner} are not this run's (above): "
                                    "enter this run's")
@@ -725,6 +734,8 @@ def ends(run):
     print(f"stress at {run.worst[1]} ({run.worst[2]}) t={run.worst[3]:.4g}", file=sys.stderr)
     print(f"junction forward at {run.forward[1]} t={run.forward[2]:.4g}", file=sys.stderr)
     print("seconds: " + ", ".join(f"{name} {s:.0f}" for name, s in run.seconds.items()), file=sys.stderr)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice and the logic: {(spent.ru_utime + spent.ru_stime) / 60:.1f} CPU-minutes so far", file=sys.stderr)
 
 
 if __name__ == "__main__":

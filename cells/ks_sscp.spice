@@ -7,13 +7,18 @@
 * The kit's and2_1 behind a damping MIM rose over 400 ps at ss and cut the window's middle out.
 * PENB comes through a pass gate as late as PEN through its inverter: with PEN one inverter behind
 * PENB the steering overlap left about 3-5 fC a cycle in VCTRL (a static error of +8 ps at ss).
+* Both nodes carry the same 12 fF of damping, and the stronger inverter puts PEN's 50 % crossings within
+* 7 ps of PENB's in the sspd bench at ss (78-82 ps before, R5-2), PEN at most 1.965 V at ff in the pump
+* bench (1.990 before). The zero-input charge is still about 1 fC above the ideal-edge deck's (design
+* note on the steering's zero-input charge).
 XENP1 PENX PUMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand
 XENP2 PENX SSEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XENN1 PENX PUMP ENS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PUMP next to the output
 XENN2 ENS SSEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEIP PEN PENX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PEN
-XEIN PEN PENX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEIP PEN PENX VDD VDD sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 nf=1 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ PEN, as fast as the pass gate into the same 12 fF
+XEIN PEN PENX VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
 XCPEN PEN VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 12 fF: PENX's rise kicked PEN to 1.995 V at ff through the inverter's Cgd
+XCPENB PENB VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 12 fF, the same damping as PEN
 XETN PENX VDD PENB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PENB, delay as the inverter
 XETP PENX VSS PENB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -21,7 +26,8 @@ XETP PENX VSS PENB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XMB IBSS IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ks_bias current
 XMBN PB IBSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the pmos diode
 XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ pmos diode, Vdsat about 0.3 V at ss as the tail
-XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=15.2 l=1 nf=4 ad=4.408 as=4.408 pd=32.72 ps=32.72 $ tail, 38 uA, sets K_ss x R; on w=8 at 40 uA it left saturation at 1.71 V, 125 C
+XMT CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=1 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32 $ tail, 35 uA, sets K_ss x R; on w=8 at 40 uA it left saturation at 1.71 V, 125 C;
+* w=14 (15.2 before) takes back the 4-6 % of charge per volt that the faster PEN edges added (pump bench, tt)
 
 * INPUT PAIR, lvt because the held values sit a few hundred mV below VDD/2
 XM1 D1 INP CS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ gm, about 12 fF of hold

@@ -48,4 +48,6 @@ expected); the spread over the corners is the tank amplitude's, which follows VD
 ## Status
 Fixed at the sign-off corners: in the whole run of e9744ff K_ss x R is 12.13, 11.30 and 13.45 mV/rad at
 tt, ss and ff, the plateaus within 2.4, 3.9 and 0.3 %. At the crossings at 1.71 V and 125 C it is 9.0-9.2
-mV/rad and the plateaus 1.4 and 16.5 % apart (doc/crossings.md): open.
+mV/rad and the plateaus 1.4 and 16.5 % apart (doc/crossings.md): open. The pump's own deck (benches/pump.py) puts its
+charge per held volt x R 22-26 % under tt's at ff_hot and 16-24 % under at ss_rc_low; six attempts at
+the headroom and the supply term are in the design note on the pump's gain at every temperature.
