@@ -490,6 +490,10 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
     waves = sim.run(context, "check", body, saves=saves + ["i(vdd)"], minutes=60, klu=True, guess=guess)
     note(f"check run: whole PLL on transistors, {waves['_seconds']:.0f} s")
     check_start(waves, ("v(xpll.vctrl)", "v(xpll.xlpf.nc1)", "v(xpll.vtune)"), vtune)
+    pump = float(np.real(waves["v(xpll.xsspd.pump)"][0]))
+    if pump > context.vdd / 2:
+        raise measure.MeasureError(f"the SSPD pump window starts open (PUMP {pump:.3f} V): WINDOW_SHUT no "
+                                   "longer names ks_pulser's flop B output")
     t = waves["time"]
     edges, errors, diff = phase_errors(context, waves, t_ap)
     report("check run", errors)
