@@ -209,14 +209,15 @@ track-dependence` (the sspd bench at tt with the samplers' track, the reference'
 
 | Bench | What runs | Main figures |
 |---|---|---|
-| `loop` (`benches/loop.py`) | lean open-loop search for the lock band and VTUNE from the corner's tabled lock point, t_ap from the sspd bench's table, the corner's fitted model with this run's lock-band law and filter AC run, ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
+| `loop` (`benches/loop.py`) | the logic's cold start on the corner's committed model for the lock band, a lean open-loop secant for VTUNE in that band, t_ap from the sspd bench's table, the pump walked at that point on the samples' deck (K_ss, static offset, window, plateaus), the model built from those walks with the committed file's other values, this run's lock-band law and filter AC run, ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it, as four ngspice runs side by side | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
-| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the corner's lock point in the loop's lock band: aperture from the switch-off edge, phase walk, plateau walk over a quarter VCO period each side, on-resistance with the switch clocked through the reference buffer and pulser, closed sub-sampling loop, the filter's R from an operating point; two ngspice runs at a time besides the main one (the aperture beside the lock search, the samples' deck and the plateau walk beside the closed loop); a mismatch sample runs a lock run at that point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks, on the samples' deck (the PFD and divide-by-16 as their input charge), which the nominal run holds to the whole deck | t_ap_ps, t_ap_spread_ps, refck_to_ckb_ps, static_error_ps, sample_deck_offset_ps, kss_ua_per_rad, kss_r_mv_per_rad, window_ps, window_vco_cycles, plateau_up_fc, plateau_down_fc, plateau_asymmetry_pct, switch_on_step_mv, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, stress_v |
+| `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the logic's cold-start lock point (band from the cold start on the corner's committed model, VTUNE by a secant in that band): aperture from the switch-off edge, phase walk, plateau walk over a quarter VCO period each side, on-resistance with the switch clocked through the reference buffer and pulser, closed sub-sampling loop (with the pump's PEN/PENB skew), the filter's R from an operating point; two ngspice runs at a time besides the main one (the aperture beside the lock search, the samples' deck and the plateau walk beside the closed loop); a mismatch sample runs the cold start, a lock run at its point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks, on the samples' deck (the PFD and divide-by-16 as their input charge), which the nominal run holds to the whole deck | t_ap_ps, t_ap_spread_ps, refck_to_ckb_ps, static_error_ps, sample_deck_offset_ps, kss_ua_per_rad, kss_r_mv_per_rad, window_ps, window_vco_cycles, plateau_up_fc, plateau_down_fc, plateau_asymmetry_pct, switch_on_step_mv, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, steer_skew_rise_ps, steer_skew_fall_ps, stress_v |
+| `pump` (`benches/pump.py`) | the SSPD's pump and its bias alone: the holds stepped 1.3 ns before a 510 ps window, at VCTRL 0.38 and 0.78 V, at the corner and at its process with -40/125 C and 1.71/1.89 V; the same deck with ideal complementary steering edges | kss_r_ps, kss_r_dev_pct, zero_charge_fc, zero_charge_diff_fc, steer_skew_ps, stress_v |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
-| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the sspd bench's table) at that corner, the z-domain model, the noise sources and the cold start with the logic; independent parts two ngspice runs at a time | fitted parameters, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
+| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the sspd bench's table) at that corner, the z-domain model, the noise sources and the cold start with the logic; independent parts two ngspice runs at a time | fitted parameters, static_offset_low_ps, static_offset_high_ps, static_offset_ends_ps, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
 | `flow` (`benches/flow.py`, no corners) | `flow/run.sh`: the logic through the stock OpenROAD-flow-scripts flow for sky130hd with slow and fast Liberty, 5 % derate (`flow/ks_logic.sdc`), then its final reports | violations (routing DRC, antenna, slew, capacitance, fanout), setup_slack_ns, hold_slack_ns, cell_area_um2, power_slow_mw, power_fast_mw |
-| `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the lock point of a committed model set and the jitter estimate | jitter_ps and each source's share |
+| `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the logic's cold-start lock point on the corner's committed model, and the jitter estimate | jitter_ps and each source's share |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
 measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress,
@@ -227,14 +228,18 @@ sub-sampling loop that came first. The model is in `model/` (`doc/model.md`), th
 
 The whole closed loop on transistors passes 30 minutes a corner with CI's other runs beside it, so the
 loop bench makes the specification's two runs at every corner, and each figure names its run. Both
-start as the sequencer leaves the loop at hand-over (wide dead zone, SSEN and FLLEN high), at the lock
-band and VTUNE found by an open-loop search of the PLL without its PFD and FLL pump, with the filter
+start as the sequencer leaves the loop at hand-over (wide dead zone, SSEN and FLLEN high), in the band
+that the logic's cold start picks on the corner's committed model (`kettle/lockpoint.py`, the RTL in
+Icarus around the model, about 10 s), at the VTUNE found there by an open-loop secant of the PLL without
+its PFD and FLL pump, with the filter
 held at that VTUNE through the operating point, the tank at its common mode with a small kick, the PFD
 cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase error.
 
-- The model is the corner's fitted one (`model/corners`, written by `make model-fit` from the model
-  bench): K_ss at the lock VTUNE, the static offset, t_ap, the pump window and its plateau on each side,
-  with the lock band's tuning law from this bench's open-loop runs and the filter from its AC run. The
+- The model is built in the run (R4-10): K_ss, the static offset, the pump window and its plateau on
+  each side walked at this bench's own lock point on the samples' deck, each printed beside the
+  committed corner file's value (`model/corners`, written by `make model-fit` from the model bench), which
+  gives the rest, with the lock band's tuning law from this bench's open-loop runs and the filter from
+  its AC run. The
   bench fails when the corner file's t_ap is not its own (a stale file). The FLL takes no part in the
   model's settling, because the error stays far inside the wide zone (the PFD is silent on transistors).
   The model sets the length of the settling run (until its own transient, without static offset, stays
@@ -248,8 +253,9 @@ cleared by DIVRST with the dividers, and the reference placed for a 50 ps phase 
   cycles) and pfd_pulses (UP and DN pulses over the last 20).
 
 stress_v is the largest over the open-loop, check and settling runs. The bench runs up to two ngspice
-runs at a time: the two open-loop runs about the corner's tabled lock point, then the check run beside the
-settling run, which starts as soon as the search has ended (design note "Loop bench:
+runs at a time: the two open-loop runs about the cold start's VTUNE, then the filter's AC run beside the
+walks' lock run, the walk beside the plateau walk, then the check run beside the settling run, which
+starts as soon as the walks have ended (design note "Loop bench:
 the lock fit held the settling run back"). The open-loop and check decks start with the VCO's amplitude
 loop held at the sspd bench's settled state for its corner (design note on the tank decks' start).
 
