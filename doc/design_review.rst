@@ -5,7 +5,8 @@ The plan (architecture rev B) was reviewed before any circuit existed, and a sec
 and the specification added four cases (R2-1 to R2-4). The first transistor loop was then reviewed
 from its netlists and runs (R3-1 to R3-11), and the plan that answered it (rev C) once more (RC-1 to
 RC-4). The corners landing's circuits were reviewed in the same way (R4-1 to R4-10), and the plan that
-answered them (rev D) once more (RD-1 to RD-5). Each row names the failing case, how severe it
+answered them (rev D) once more (RD-1 to RD-5). The SSPD redesign was reviewed (R5-1 to R5-4), and
+the plan that answered it (rev E) once more (RE-1 to RE-5). Each row names the failing case, how severe it
 is, the fix or the reason for none, the test or run that covers it, and where that stands now.
 "Planned" means the part that would show the fix is not built yet; such parts are listed in
 ``signoff/pending``.
@@ -292,8 +293,11 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The ff loop ran at band 13, 0.97 V, where the logic never locks.
      - High
      - Every bench that runs the loop takes its band and VTUNE from the logic's cold start on that
-       corner's model, and walks K_ss, the plateau, the window and the static offset there.
-     - Planned (``lock_every_corner`` and ``model_agreement`` at ff).
+       corner's model, computed in its own run (``kettle/lockpoint.py``), and the loop bench walks K_ss,
+       the plateau, the window and the static offset there (R4-10).
+     - Each bench prints the cold start's band beside its own: tt band 6, ss band 2, ff band 11 in every
+       run. ``lock_every_corner``, ``pfd_silent`` and ``model_agreement`` at tt, ss and ff: see the README's
+       results (whole run of d0d5c38). Fixed.
    * - R4-5
      - Gate stress at ff came from a kit NOR's series pull-up on the sampling edge and from an ideal
        30 ps edge in the on-resistance deck.
@@ -317,6 +321,32 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - ``tests/test_model_sampled.py``: the linear closed-loop step equals the model's own step at
        fc/fref of 1/45.8 to 1e-5, and the same comparison catches a doubled K_ss (0.39) and a swapped
        sign; a first-order loop with a hand-written answer. Model rows from the whole run: those of e9744ff at tt, ss and ff (README). Fixed.
+   * - R4-8
+     - A disable during the band search left the old search running; its fail was taken after the new
+       enable, and the logic ended in FAIL with calfail high on a reachable reference.
+     - High
+     - The sequencer drives ``search_run`` (searching and in SEARCH); the band search aborts to idle with
+       its counter cleared whenever it falls, and a start restarts it from any phase, so only the
+       search that the sequencer started can end it (design note on the stale search result).
+     - Seven cocotb cases disable for 20 clocks at points spread over the search (clock 69 to 482 after
+       reset): each ends locked on the undisturbed band with calfail low (logic bench, whole run of
+       d0d5c38). On the old RTL the disables at clock 344 and 413 ended in FAIL. Fixed.
+   * - R4-9
+     - The band-edge cases aimed at VDD/2 while the search counts at the preset VTUNE, so none landed on
+       a band edge.
+     - Medium
+     - Targets at the model's preset VTUNE (0.604 V at tt); each case prints the share of a step it
+       reached and misses when it is more than 0.05 off its plan.
+     - Four band-edge cases reach 0.500, 0.500, 0.200 and 0.800 of a step (logic bench, whole run of
+       d0d5c38); the planted neighbour slip is now caught by the 0.2 and 0.8 cases as well. Fixed.
+   * - R4-10
+     - The loop bench's stale-model check compared two committed constants.
+     - High
+     - The loop bench walks K_ss, the plateau on each side, the window and the static offset at its own
+       lock point in the same run, on the samples' deck, and builds the model it compares with from
+       them; each walked value is printed beside the committed corner file's.
+     - ``loop`` bench: kss_ua_per_rad, static_offset_ps, window_ps, plateau_up_ua and plateau_down_ua
+       beside committed_*; model_error_pct in the README's results (whole run of d0d5c38). Fixed.
    * - RD-1
      - A track from the other half-cycle loads the tank half of every cycle: about -33 dBc.
      - High
@@ -355,3 +385,73 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - The README's wall times of the whole run: 28.8 minutes for the whole run of e9744ff, against 72 in
        the landed run (the stalled ff sample walk is mended). The per-bench budget is not written yet
        (``ci_time`` in signoff/pending). Partly fixed.
+   * - R5-1
+     - The ss samples pass although the mean's size plus 3 sigma of their static error (11.3 ps) does not.
+     - High
+     - The nominal static error held within +/-4 ps at both VTUNE ends of the lock band: the model bench
+       prints the offset at each end (static_offset_low_ps, static_offset_high_ps) and the project row
+       ``sspd_static_nominal`` judges the larger. The terms at ss are taken apart in the design note on
+       the static error's terms: the t_ap read (+3.4 ps: the ramp is read 40 ps after CKB, before the
+       switch opens at ss) and the steering (+3.4 ps).
+     - README: the mean's size plus 3 sigma of each corner's samples beside the largest (whole run of d0d5c38).
+       ``sspd_static_nominal`` missed at ss (signoff/pending); t_ap read from the held zero that the
+       pump window sees (proposed in the note) is not built. Open.
+   * - R5-2
+     - PEN lags PENB by 46-82 ps; the zero-input charge is 0.8-1.3 fC off the coincident-edge pump.
+     - High
+     - Both nodes damped alike (12 fF each), PEN's inverter stronger: the 50 % crossings within 13 ps
+       (sspd bench's steer_skew_rise_ps and steer_skew_fall_ps: -5.6 and +3.6 ps at ss, +4.7 and -0.3
+       ps at ff, ``signoff sim`` of the committed cell).
+     - The pump bench's zero_charge_diff_fc (row ``pump_steering``): 1.40, 1.51 and 1.35 fC at tt, ss and
+       ff against 0.1 fC; ten attempts in the design note on the steering's zero-input charge. Open.
+   * - R5-3
+     - K_ss x R falls 14-22 % at 125 C with the fast or low-resistance corners, from the pump.
+     - High
+     - Headroom, then a replica servo against res_high_po (RE-1, RE-2): six attempts, none kept
+       (design note on the pump's gain at every temperature and supply); the servo is not built.
+     - The pump bench's kss_r_dev_pct (row ``pump_kss_r_tracking``): 10.3, 7.3 and 23.0 % at tt, ss and
+       ff (their process at -40/125 C, 1.71/1.89 V) against 5 %. Open.
+   * - R5-4
+     - The ff rows and the ss loop bench sat on bands the logic never picks.
+     - High
+     - As R4-4: the band and VTUNE of the logic's cold start on the corner's model, in every bench that
+       locks the loop; the model bench walks both VTUNE ends of that band on the samples' deck.
+     - tt band 6, ss band 2, ff band 11 printed by the loop, sspd and noise benches (cold_start_band
+       beside band). Fixed.
+   * - RE-1
+     - No tail current gives the landed pump its gain at ff_hot, ss_rc_low or 125 C with 1.89 V.
+     - High
+     - Headroom first: a wider pair, n mirrors at lower Vgs, wider down switches reached 1.2-1.3x tt's
+       figure at ff_hot on the pump's deck, but moved the sspd bench's K_ss x R 17-28 % and parted its
+       plateaus past 10 %, because the deck's +/-20 mV slope does not see the held curve's shape.
+     - Tail swept on ``benches/blocks/sspd_sscp_tail_tb.sp``: peak 0.79-0.82 of tt at ff_hot on the cell
+       as committed. Open.
+   * - RE-2
+     - A constant-gm core cannot take out the pump's supply term.
+     - Medium
+     - No core: the replica servo sized on paper (a quarter-scale replica, about 60 dB of loop gain
+       needed); not built.
+     - The pump bench at the ss and ff processes at 1.71 and 1.89 V. Open.
+   * - RE-3
+     - A DC gm figure passes while the pump's charge misses.
+     - Medium
+     - The pump bench measures the charge per held volt x R on a transient deck that steps the holds
+       1.3 ns before a 510 ps window.
+     - ``benches/pump.py`` and ``benches/blocks/sspd_sscp_charge_tb.sp`` (237.8 and 240.4 ps at tt, VCTRL
+       0.38 and 0.78 V); it does not yet predict the sspd bench for resizes of the pair and mirrors
+       (design note on the pump's gain). Built; its row is open.
+   * - RE-4
+     - Equal PEN and PENB delays do not remove the steering charge.
+     - High
+     - Judged by the zero-input charge against the ideal-edge deck (row ``pump_steering``). PEN and PENB
+       from their own inverters came within 0.13-0.28 fC on the pump bench at every corner and crossing,
+       but parted the sspd bench's plateaus 12.0 % at ss: not kept.
+     - As R5-2. Open.
+   * - RE-5
+     - Walking both VTUNE ends in the sspd bench does not fit CI.
+     - Medium
+     - The model bench prints the static offset at both ends of the lock band (it already walked them);
+       the sspd bench keeps one whole-deck walk at the cold start's point, tied to the samples' deck by
+       ``sspd_sample_deck``.
+     - Model bench: static_offset_low_ps and static_offset_high_ps at tt, ss and ff (whole run of d0d5c38).
+       Fixed.

@@ -7,7 +7,7 @@ pump, so the divider is out of the loop and its noise is not multiplied by N squ
 switches sit in isolated p-wells inside deep n-well with their gates boosted above the input, which keeps
 their on-resistance low and flat across the tank swing at 1.8 V. The sampling instant is REFCK's rising
 edge through two sized inverters, 69-105 ps after REFCK (t_ap at ff, tt and ss in the
-schematic whole run of af08369). Each sampler tracks through the reference's low
+schematic whole run of d0d5c38). Each sampler tracks through the reference's low
 half and holds through its high half, while a matched dummy sampler on the same input does the opposite,
 so the tank sees the same load all the time. A native source follower in each sampler supplies the
 boost plate and the wells and slews with the tank, so the AC-coupled input gives no switched charge. The pump runs for exactly
@@ -39,68 +39,74 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit af08369 on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME; see CI time), whose filter R is 3.34 kOhm. Every row that missed there is in `signoff/pending`,
-with its reason. The figures that the filter's R does not enter (the vco, pfd, flow and logic rows, the
-sspd rows but sspd_kss_r, and the samples) are the same as in the whole run of 0ace1ff.
+`signoff run signoff/kettle.toml` of commit d0d5c38 on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason. Each bench
+that locks the loop runs at the band and VTUNE that the logic's cold start picks on the corner's
+committed model: band 6 at tt, band 2 at ss and band 11 at ff (the loop's settling run before d0d5c38
+ran ff at band 13 and ss at band 3).
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 3.60 |  |  | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 7.42 |  |  | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 3.60 | 5.64 | 7.01 | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 7.42 | 1.82 | 6.26 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and model) | <= 20 % | 12.6 | 19.0 | 26.4 | open at ff |
-| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 17.8 |  |  | met |
-| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 843 | 728 | 843 | met |
-| spur | sspd.spur_dbc | <= -40 dBc | -45.8 | -44.5 | -48.3 | met |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.8 | -44.5 | -48.3 | open at ss (stretch) |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.9 | 19.2 | 5.6 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.15-4.18 | 2.41-3.15 | 3.41-4.47 | met |
-| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.9-66.0 | 65.7-66.7 | 63.6-64.0 | met |
-| lock_time | model.lock_time_us | <= 30 us | 11.7 | 12.2 | 11.1 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.434 | 0.653 | 0.418 | met |
-| logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 32 |  |  | met |
+| model_agreement | loop.model_error_pct (settling run and the model built from this run's walks) | <= 20 % | 13.2 | 8.1 | 17.4 | met |
+| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 17.6 |  |  | met |
+| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 844 | 728 | 843 | met |
+| spur | sspd.spur_dbc | <= -40 dBc | -45.3 | -44.2 | -47.9 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.3 | -44.2 | -47.9 | open at ss (stretch) |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.8 | 19.2 | 5.7 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.15-4.20 | 2.47-3.32 | 3.37-4.39 | met |
+| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.9-66.0 | 65.3-66.6 | 63.7-64.0 | met |
+| lock_time | model.lock_time_us | <= 30 us | 11.7 | 12.2 | 11.4 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.431 | 0.635 | 0.422 | met |
+| logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 39 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
-| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.11 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 1.25 | 6.79 | 2.59 | met |
-| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 2.74 | 9.05 | 3.98 | met |
+| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.13 | | | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 0.79 | 5.62 | 3.19 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 1.96 | 8.16 | 4.27 | met |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.889 | 1.805 | 1.975 | met |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.894 | 1.811 | 1.975 | met |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.890 | 1.811 | 1.979 | met |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.884 | 1.813 | 1.973 | met |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.894 | 1.811 | 1.976 | met |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.891 | 1.805 | 1.979 | met |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.894 | 1.813 | 1.975 | met |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.547, 4.335 | 3.380, 4.127 | 3.721, 4.536 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 60.0 | 53.0 | 64.3 | met |
 
-- tt samples, static error signed (ps): -0.3, -0.8, -2.3, -2.1, 0.4, 0.0, -0.5, -2.6, -2.7, -1.0.
-- ss samples, static error signed (ps): 8.3, 7.6, 5.5, 5.6, 9.0, 8.0, 7.8, 5.2, 5.1, 7.0.
-- ff samples, static error signed (ps): -1.8, -2.4, -3.4, -3.4, -1.0, -1.4, -1.7, -4.0, -3.7, -2.3.
+Static error of the mismatch samples, signed (ps), and their statistics; each sample prints its own
+REFCK-to-CKB delay beside its static error:
 
-Each sample prints its own REFCK-to-CKB delay beside its static error. Over the samples that gave a value:
+- tt: 0.3, -0.7, 1.5, -1.1, 0.0, -1.1, -0.7, -2.0, -1.4, 0.4.
+- ss: 6.6, 6.0, 8.2, 5.2, 6.5, 5.7, 6.0, 4.2, 5.3, 7.1.
+- ff: -2.3, -3.2, -1.2, -3.6, -2.4, -3.1, -2.9, -4.3, -3.2, -1.8.
 
-| Corner | Samples | Static error mean, sigma (ps) | REFCK-to-CKB sigma (ps) | Slope (ps/ps) | Correlation |
-|---|---|---|---|---|---|
-| tt | 10 | -1.18, 1.16 | 0.32 | 2.7 | 0.76 |
-| ss | 10 | 6.93, 1.45 | 0.47 | 2.4 | 0.78 |
-| ff | 10 | -2.51, 1.05 | 0.22 | 3.4 | 0.73 |
+| Corner | Samples | Mean, sigma (ps) | Mean's size + 3 sigma (ps) | Largest (ps) | REFCK-to-CKB sigma (ps) | Slope (ps/ps) | Correlation |
+|---|---|---|---|---|---|---|---|
+| tt | 10 | -0.47, 1.02 | 3.53 | 1.96 | 0.32 | 1.8 | 0.57 |
+| ss | 10 | 6.07, 1.11 | 9.41 | 8.16 | 0.47 | 1.3 | 0.53 |
+| ff | 10 | -2.79, 0.91 | 5.51 | 4.27 | 0.22 | 1.9 | 0.48 |
 
 Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.7 | 104.8 | 69.4 | met |
+| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.8 | 104.9 | 69.5 | met |
 | sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 1.98 | 2.03 | 1.98 | met |
-| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 11.16 | 10.39 | 12.37 | met |
-| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 2.4 | 3.9 | 0.3 | met |
-| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 31.1 | 31.6 | 48.2 | open |
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0003 | 0.0005 | met |
-| sspd_input_min | sspd.input_min_v | >= 0 V | 0.548 | 0.525 | 0.576 | met |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.76 | 0.63 | 0.84 | open |
-| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.074 | 0.022 | 0.026 | met |
-| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.075 | 0.009 | 0.687 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.3 | 50.2 | met |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 49.3 | 48.6 | met |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.81 | 11.47 | 11.89 | met |
+| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 3.1 | 0.3 | 9.1 | met |
+| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.23 | 6.16 | 2.77 | open at ss |
+| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 30.7 | 32.0 | 72.6 | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0004 | 0.0005 | met |
+| sspd_input_min | sspd.input_min_v | >= 0 V | 0.555 | 0.530 | 0.566 | met |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.73 | 0.63 | 0.82 | open |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.069 | 0.016 | 0.026 | met |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.073 | 0.012 | 0.673 | met |
+| pump_kss_r_tracking | pump.kss_r_dev_pct (the corner's process at -40/125 C, 1.71/1.89 V) | <= 5 % | 10.3 | 7.3 | 23.0 | open |
+| pump_steering | pump.zero_charge_diff_fc | <= 0.1 fC | 1.40 | 1.51 | 1.35 | open |
+| pump_stress | pump.stress_v | <= 1.98 V | 1.970 | 1.973 | 1.965 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.1 | 50.0 | met |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.3 | 49.3 | 49.5 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
@@ -113,51 +119,75 @@ Project rows (signoff/kettle.toml):
 | band_settle | vco.band_settle_ns | <= 100 ns | 43.1 | 48.2 | 39.0 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.65 |  |  | met |
 
-The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.7, 104.8 and 69.4 ps at tt,
+### Lock points
+
+| Corner | Cold start on the committed model | Loop bench (open-loop secant) | sspd bench | Kvco at lock (model bench) |
+|---|---|---|---|---|
+| tt | band 6, 0.509 V | band 6, 0.493 V | band 6, 0.499 V | 187 MHz/V |
+| ss | band 2, 0.494 V | band 2, 0.464 V | band 2, 0.464 V | 172 MHz/V |
+| ff | band 11, 0.673 V | band 11, 0.645 V | band 11, 0.652 V | 209 MHz/V |
+
+`kettle/lockpoint.py` runs the logic's cold start (the RTL in Icarus around the model's plant, about 10 s)
+on `model/corners/CORNER.json` in every run of the loop, sspd (and each mismatch sample) and noise
+benches; no bench keeps a table of lock points. The loop bench walks the pump at its own lock point on the
+samples' deck and builds the model it compares with from those walks (R4-10). Walked against the
+committed corner files: K_ss 3.89, 2.87 and 4.28 uA/rad against 3.96, 2.79 and 4.68; the static offset
+-0.72, +5.70 and -3.13 ps against -0.67, +5.95 and -2.49 ps at tt, ss and ff. At ff's band 11 the
+settling run ends at 6.3 ps with model_error_pct 17.4 % (26.4 % at band 13 in the whole run of af08369).
+The loop decks hold the pulser's window shut through their operating point: at ff it had come out open and
+the pump's zero-input current lifted VCTRL by 5 mV before the first reference edge, which started the check
+run at 40.5 ps (design note on the check run's start at band 11).
+
+### The SSPD and its pump
+
+The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.8, 104.9 and 69.5 ps at tt,
 ss and ff, and the REFCK-to-CKB delay spreads by 0.2-0.5 ps sigma over the samples. The static error
-with mismatch is 1.0-1.5 ps sigma at each corner, and all 30 samples are within 10 ps (the largest
-9.05 ps at ss); at ss the nominal error is 6.8 ps, for a cause not found. With the track at 0.73 and
-1.35 times its length (`make track-dependence`, tt, on the final cells in `signoff sim` of ba83cdd) the
-static error is -1.67 and -1.05 ps against -1.28 ps: it no longer follows the track.
+with mismatch is 0.9-1.1 ps sigma at each corner, and the mean's size plus 3 sigma is 3.5, 9.4 and 5.5 ps
+(11.3 ps at ss in the whole run of af08369). The nominal at ss is still 5.6 ps (5.5 and 6.2 ps at band 2's
+VTUNE ends on the model bench), against the 3 ps aimed at: a study deck (design note on the terms of the
+static error) puts +3.4 ps of it on the t_ap read (the aperture ramp is read 40 ps after CKB, before the
+switch opens at ss, 52-63 ps after CKB) and +3.4 ps on the pump's steering; reading t_ap as the held zero
+that the pump window sees would give +1.4, +3.0 and +0.7 ps on that deck, which is proposed there and not
+built.
 
-The samplers' input follower supplies every switched charge, and at 480 uA it now slews with the tank,
-so the switch's gate follows the input through the track (design note on the sampler's gate at the
-input's troughs): the inputs' mean sits within 1.0 mV of VDD/2 and their lowest value is 0.52-0.58 V.
-The step at switch-on that remains (31-48 mV) is the hold's own charge half a reference period after
-the sample; it has decayed to under 2 mV by the sampling instant. The pump window is one period of the
-divide-by-2 output, clocked through a low-threshold first stage: 1.98, 2.03 and 1.98 VCO periods at tt,
-ss and ff. The pump's mirrors and tail are sized for headroom at 1.71 V and 125 C (design note on the
-pump's headroom), and K_ss x R is 11.2, 10.4 and 12.4 mV/rad at tt, ss and ff, inside 10.2-13.8, with
-the filter R at 0.92 of its first value; what spread remains is the tank's amplitude, which follows VDD.
-The pump's two plateaus agree within 0.3-3.9 %.
-At the crossings at 1.71 V and 125 C K_ss x R is 8.3-8.4 mV/rad (doc/crossings.md). The bandwidth and
-margin come from the exact sampled loop (doc/model.md). On the former filter R (3.62 kOhm) the top band
-at ff sat at 4.91 MHz, over the 2.2-4.6 MHz aimed at; with R at 3.34 kOhm every band that the search can
-pick sits at 3.15-4.18 MHz at tt, 2.41-3.15 MHz at ss and 3.41-4.47 MHz at ff, with at least 63.6 deg
-(design note on the filter's R for the two-period window).
+PEN and PENB now carry the same 12 fF of damping and cross within 6 ps of each other at 50 % in the sspd
+bench's closed loop (steer_skew_rise_ps and steer_skew_fall_ps: +3.6 and -1.5, -5.6 and +3.6, +4.7 and
+-0.3 ps at tt, ss and ff; 46-82 ps before, R5-2), but the switches, which turn at VCTRL + Vtn and VCTRL -
+|Vtp|, still turn 82-130 ps apart, and the pump's zero-input charge is 1.35-1.51 fC off the same pump with
+ideal complementary edges (row pump_steering, ten attempts in the design note on the steering's
+zero-input charge). The pump bench (`benches/pump.py`) also gives the charge per held volt x R on a
+transient deck at the corner and at its process at -40/125 C and 1.71/1.89 V: within 10.3, 7.3 and 23.0 %
+of tt's over those conditions at tt, ss and ff, the worst at 125 C and 1.71 V (row pump_kss_r_tracking).
+The pump has not the headroom for it at 125 C (RE-1), and the replica servo of RE-2 is not built; six
+attempts are in the design note on the pump's gain at every temperature and supply. In the sspd bench K_ss
+x R is 12.8, 11.5 and 11.9 mV/rad at tt, ss and ff, inside 10.2-13.8, and the plateaus agree within 0.3-9.1 %.
 
-The loop bench judges its settling run against the corner's fitted model (model/corners, from the model
-bench on the final cells). The settling run goes from the 50 ps preset to 3.6 ps at tt, 5.6 ps at ss and
-7.0 ps at ff, with the PFD silent at each; model_error_pct is 12.6 % at tt, 19.0 % at ss and 26.4 % at
-ff, where the loop runs at band 13 while the model's cold start locks on band 11 (R4-4). The ten cycles
-on transistors hold the count, keep the PFD silent and correct the right way at every corner, drawing
-17.8 mW at tt (the samplers' followers add about 2.8 mW).
+The samplers' input follower supplies every switched charge and slews with the tank (design note on the
+sampler's gate at the input's troughs): the inputs' mean sits within 1.0 mV of VDD/2 and their lowest
+value is 0.53-0.57 V. The step at switch-on that remains (31-73 mV, 72.6 mV at ff's band 11 against 48.2 mV
+at band 13) is the hold's own charge half a reference period after the sample; it has decayed by the
+sampling instant. The pump window is one period of the divide-by-2 output: 1.98, 2.03 and 1.98 VCO periods
+at tt, ss and ff. The bandwidth and margin come from the exact sampled loop (doc/model.md): every band that
+the search can pick sits at 3.15-4.20 MHz at tt, 2.47-3.32 MHz at ss and 3.37-4.39 MHz at ff, with at least
+63.7 deg.
 
-At ff the gate stress is within 1.98 V on every bench: 1.975 V on the vco bench, 1.975 V on the sspd bench,
-1.973 V on the loop bench (each a main sampler's top switch) and 1.979 V on the model bench (the FLL
-pump's XG7, through the PFD fit). The top switch's gate had been lifted past VDD by its NCKB parker's
-channel charge at the track's start (design note on the top switch's gate lifted at the track's start),
-and the PFD's flop stack and L0 by edges with the clocks free-running (design note on kicks in the PFD's
-flops). The junction row is the switch's held side against its well, which follows the input in the
-hold; three attempts to take the well off IN in the hold are recorded, none kept (design note on the
-switch well's junction in the hold).
+At ff the gate stress is within 1.98 V on every bench: 1.975 V on the vco bench, 1.976 V on the sspd bench,
+1.975 V on the loop bench and 1.979 V on the model bench (the FLL pump's XG7, through the PFD fit). The
+junction row is the switch's held side against its well, which follows the input in the hold; three
+attempts to take the well off IN in the hold are recorded, none kept (design note on the switch well's
+junction in the hold).
 
 The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
 replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). On the vco bench the held
-differential peak amplitude is 0.84-0.98 V over tt, ss, ff and both crossings (design note on the
-amplitude loop), every band spans at least 80 MHz, and Kvco at the lock point is 157-208 MHz/V, above
-the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower varactor.
+differential peak amplitude is 0.86-0.97 V over tt, ss and ff (0.84-0.98 V with both crossings, design
+note on the amplitude loop), every band spans at least 80 MHz, and Kvco at the lock point is 172-209
+MHz/V (model bench), above the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower varactor.
 `doc/tuning_tt.png` shows the 16 bands at tt.
+
+The control logic's band search now aborts whenever the sequencer leaves SEARCH (R4-8): seven cases
+disable it for 20 clocks at points over the search and each ends locked on the undisturbed band; the
+band-edge cases sit at the model's preset VTUNE and reach 0.500, 0.500, 0.200 and 0.800 of a step (R4-9;
+doc/logic.md).
 
 ![lock at tt](doc/lock_tt.png)
 ![bands at tt](doc/tuning_tt.png)
@@ -165,7 +195,13 @@ the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower
 ### CI time
 
 Whole runs of `bash .ci/run` on a clean clone (8 cores, empty HOME, ../shared beside it):
-- af08369 (the results above): 87.5 minutes from its start to its last line, on a slower machine (the
+- d0d5c38 (the results above): 40.4 minutes (2425 s) from its start to its last line; the rows 2171 s
+  and the planted faults 235 s, ending in SIGNOFF OPEN (spec 52 of 57, every open row on the pending
+  list; faults 3 of 3). Over its first 20 minutes up to three other ngspice runs of this work shared the
+  machine. Wall time inside the run: loop 23-25 minutes a corner (16.6-18.6 CPU-minutes), model 17-21
+  minutes (17-24 CPU-minutes), a nominal sspd run 14-15 CPU-minutes and a mismatch sample about 2; the
+  settling runs are 71-84 cycles long at the cold start's bands (136 at ss before).
+- af08369: 87.5 minutes from its start to its last line, on a slower machine (the
   model bench alone at tt, ss and ff took 44 minutes there, against 33-35 inside the run of 0ace1ff);
   the rows 4664 s and the planted faults 552 s, ending in SIGNOFF OPEN with every open row on the
   pending list. The loop's settling run alone took 40 minutes at tt.
@@ -291,6 +327,12 @@ starting sets and not fits). Shares are rms; they add in power.
 | tt | band 7, 0.899 V, 3.878 GHz | 1.24 ps | 1238 fs | 74 fs | 65 fs | 54 fs | 31 fs | 28 fs | 11 fs | 4 fs | -116.7 dBc/Hz | -4.1 MHz/mA |
 | ss | band 4, 0.962 V | none | | | | | | | | | | |
 | ff | band 11, 0.846 V | none | | | | | | | | | | |
+
+The noise bench now takes its lock point from the logic's cold start on the corner's committed model, as
+the loop and sspd benches do. At ss (`signoff sim` of the working tree between 2b19328 and fdba9fc, band 2
+at 0.494 V, with a pump cell that differed from the committed one in its tail and enable sizes) it ran
+through: 0.653 ps, of which the tail bias 637 fs, the filter resistors 110 fs and the VCO core 63 fs;
+L(1 MHz) -118.0 dBc/Hz. It was not run at tt or ff on these cells; the held-node question below stands.
 
 At ss the tail gate's kick response is still moving 30 ns after the kick (the loop rings over some
 40 ns there), and at ff the amplitude drifts by 2.4 % inside the bench's settled window, so both
