@@ -264,6 +264,40 @@ def lean(run, name, band, vtunes, nominal=False, skip=0, start=None):
     return frequencies, measure.crossings(t, diff, 0.0, "rise"), found[0] - edges[0]
 
 
+BAND_STEP = 40e6            # only to choose the next band to try, at a crossing
+
+
+def band_search(run, first_band):
+    """At a crossing, which has no committed model of its own and so no cold start of its own: the band whose
+    tank runs nearest N fref at PRESET_VTUNE, searched on the real tank from FIRST_BAND, and the VTUNE at
+    which it runs at N fref (the sspd bench's search before the cold-start lock point). Returns what
+    lock_search returns.
+    """
+    band = first_band
+    tried = {}
+    for _ in range(4):
+        (f_preset, f_second), _, _ = lean(run, f"search_b{band}", band, [PRESET_VTUNE, SECOND_VTUNE])
+        tried[band] = (f_preset, f_second)
+        move = int(round((f_preset - F_TARGET) / BAND_STEP))     # a higher band code runs slower
+        if move == 0 or band + move in tried or not 0 <= band + move <= 15:
+            break
+        band += move
+    band = min(tried, key=lambda b: abs(tried[b][0] - F_TARGET))
+    f_preset, f_second = tried[band]
+    kvco = (f_second - f_preset) / (SECOND_VTUNE - PRESET_VTUNE)
+    points = [(SECOND_VTUNE, f_second), (PRESET_VTUNE, f_preset)]
+    (v1, f1), (v2, f2) = points
+    run.settle(band, float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE)))
+    for attempt in range(3):
+        (v1, f1), (v2, f2) = points[-2:]
+        vtune = float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE))
+        (f_new,), rising, buffer_delay = lean(run, f"lock_b{band}_{attempt}", band, [vtune], skip=SETTLED_CYCLES)
+        if abs(f_new - F_TARGET) < CLOSE_ENOUGH or vtune in VTUNE_RANGE:
+            return band, vtune, kvco, (f_new, rising, buffer_delay)
+        points.append((vtune, f_new))
+    raise sim.SimulationError(f"band {band}: VTUNE search for {F_TARGET / 1e9:.4f} GHz did not converge")
+
+
 def lock_search(run, point):
     """VTUNE at which the tank runs at N fref in the cold start's band (POINT, a kettle.lockpoint.LockPoint):
     one settle run at the model's VTUNE, then the secant on VTUNE. The band never moves: a band that cannot
@@ -642,7 +676,14 @@ def main():
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
             aperture_job = pool.submit(shared_aperture, context, aperture_run, not sample)
             try:
-                band, vtune, kvco, lock = lock_search(run, point)
+                if lockpoint.own_model(context):
+                    band, vtune, kvco, lock = lock_search(run, point)
+                else:
+                    # a crossing: its process's model is not its own, and the cold start's band on it need not
+                    # reach N fref here (ff's band 11 tops out at 3.82 GHz at ff_hot)
+                    print(f"lock point: {context.corner} has no committed model of its own; the band is searched "
+                          "on the real tank", file=sys.stderr, flush=True)
+                    band, vtune, kvco, lock = band_search(run, point.band)
             finally:
                 t_ap, spread, switch_off = aperture_job.result()
                 run.merge(aperture_run)

@@ -81,6 +81,11 @@ def cold_start(corner, process=None, root=ROOT):
     return LockPoint(corner, found.model, found.band, found.vtune, found.lock_time_s)
 
 
+def own_model(context):
+    """Whether the bench run's corner has a committed model of its own (tt, ss, ff); a crossing has none."""
+    return (Path(context.root) / "model" / "corners" / f"{context.corner}.json").exists()
+
+
 def of_context(context):
     """The LockPoint of a bench run's corner (kettle.sim.Context)."""
     return cold_start(context.corner, os.environ.get("SIGNOFF_PROCESS"), context.root)
