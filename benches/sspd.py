@@ -267,16 +267,16 @@ def lean(run, name, band, vtunes, nominal=False, skip=0, start=None):
 BAND_STEP = 40e6            # only to choose the next band to try, at a crossing
 
 
-def band_search(run, first_band):
+def band_search(run, first_band, preset):
     """At a crossing, which has no committed model of its own and so no cold start of its own: the band whose
-    tank runs nearest N fref at PRESET_VTUNE, searched on the real tank from FIRST_BAND, and the VTUNE at
-    which it runs at N fref (the sspd bench's search before the cold-start lock point). Returns what
+    tank runs nearest N fref at PRESET (the filter's preset level, where the logic's search counts),
+    searched on the real tank from FIRST_BAND, and the VTUNE at which it runs at N fref. Returns what
     lock_search returns.
     """
     band = first_band
     tried = {}
     for _ in range(4):
-        (f_preset, f_second), _, _ = lean(run, f"search_b{band}", band, [PRESET_VTUNE, SECOND_VTUNE])
+        (f_preset, f_second), _, _ = lean(run, f"search_b{band}", band, [preset, SECOND_VTUNE])
         tried[band] = (f_preset, f_second)
         move = int(round((f_preset - F_TARGET) / BAND_STEP))     # a higher band code runs slower
         if move == 0 or band + move in tried or not 0 <= band + move <= 15:
@@ -284,8 +284,8 @@ def band_search(run, first_band):
         band += move
     band = min(tried, key=lambda b: abs(tried[b][0] - F_TARGET))
     f_preset, f_second = tried[band]
-    kvco = (f_second - f_preset) / (SECOND_VTUNE - PRESET_VTUNE)
-    points = [(SECOND_VTUNE, f_second), (PRESET_VTUNE, f_preset)]
+    kvco = (f_second - f_preset) / (SECOND_VTUNE - preset)
+    points = [(SECOND_VTUNE, f_second), (preset, f_preset)]
     (v1, f1), (v2, f2) = points
     run.settle(band, float(np.clip(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), *VTUNE_RANGE)))
     for attempt in range(3):
@@ -683,7 +683,9 @@ def main():
                     # reach N fref here (ff's band 11 tops out at 3.82 GHz at ff_hot)
                     print(f"lock point: {context.corner} has no committed model of its own; the band is searched "
                           "on the real tank", file=sys.stderr, flush=True)
-                    band, vtune, kvco, lock = band_search(run, point.band)
+                    from model.params import LoopParams
+                    preset = LoopParams.from_json(context.root / point.model).preset_ratio * context.vdd
+                    band, vtune, kvco, lock = band_search(run, point.band, preset)
             finally:
                 t_ap, spread, switch_off = aperture_job.result()
                 run.merge(aperture_run)
