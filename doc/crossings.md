@@ -47,48 +47,70 @@ Every pfd row holds at every crossing run.
 
 ## sspd bench (nominal run)
 
-Run on the circuits of af08369 (the SSPD of the final commit: sampling edge of two sized inverters,
-dummy samplers, the input follower at 480 uA, the window of two VCO periods from the CK2 clock, the pump
-sized for headroom at 1.71 V and 125 C, the NCKB parker of ZG at 0.42 um; the filter R at 3.34 kOhm),
-with the sspd bench's own command line from `make crossings` (`signoff sim benches/crossings.toml sspd
---corner C --samples 0 --out build/crossings/C-sspd`), the four crossings side by side at nice 19 on
-2026-12-22 from 11:47, beside the model bench at tt, ss and ff. Schematic. The vco and pfd benches were
-not run at the crossings in this work.
+Run on the circuits of d0d5c38 (the pump with PEN and PENB damped alike and its tail at w=14; `cells/` has
+not changed since) with the bench code of ef6601a: a crossing has no committed model of its own, so the
+bench searches the band on the real tank from the cold start's band of its process's model, counting at
+the filter's preset level of that model (0.57-0.63 V), as the logic's search counts; ff's band 11, the
+cold start's at ff, tops out at 3.82 GHz at ff_hot. `signoff sim benches/crossings.toml sspd --corner C
+--samples 0 --out build/crossings/C-sspd`, three crossings side by side on 2026-12-23 from 00:49, beside the
+start of a whole run. Schematic.
 
 | Crossing | lock band, VTUNE | t_ap (ps) | t_ap spread (ps) | static error (ps) | K_ss x R (mV/rad) | window (VCO periods) | plateaus apart (%) | switch-on step (mV) | ron spread (%) | spur (dBc) | junction fwd (V) | stress (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold | - | - | - | - | - | - | - | - | - | - | - | - |
-| ff_hot | 9, 0.806 V | 84.6 | 0.04 | -0.35 | 8.43 * | 1.97 | 1.4 | 36.1 * | 10.4 | -63.4 | 0.612 * | 1.868 |
-| ss_rc_low | 11, 0.843 V | 101.7 | 0.03 | 5.35 | 8.32 * | 2.02 | 16.5 * | 28.5 * | 17.9 | -62.5 | 0.578 * | 1.821 |
-| ff_rc_high | - | - | - | - | - | - | - | - | - | - | - | - |
+| ff_hot | 8, 0.608 V | 84.7 | 0.04 | -2.12 | 8.50 * | 1.97 | 9.4 | 36.1 * | 10.4 | -61.0 | 0.641 * | 1.868 |
+| ss_rc_low | 10, 0.647 V | 101.9 | 0.03 | 3.92 | 8.56 * | 1.99 | 11.6 * | 27.6 * | 17.9 | -61.0 | 0.629 * | 1.821 |
+| ff_rc_high | 3, 0.350 V (range end) | 70.9 | 0.16 | -2.16 | 14.01 * | 2.02 | 4.4 | 54.4 * | 4.9 | -39.8 * | 0.878 * | 2.022 * |
 
-At ss_cold the bench stops in its aperture measurement, before any other figure, as on the circuits of
-9e23d24: the instant it finds, 104.4 ps after REFCK, lies within 10 ps of the time at which it reads the
-held values (the CKB edge plus 40 ps, 112.6 ps), so it refuses the figure. The bench's read time, not
-the circuit, is what stops there; it is not changed here because t_ap at the sign-off corners is in the
-samples' tables and the corner models.
+At ss_cold the bench stops in its aperture measurement, before any other figure, as on every earlier
+circuit: the instant it finds, 104.5 ps after REFCK, lies within 10 ps of the time at which it reads the
+held values (the CKB edge plus 40 ps, 112.6 ps), so it refuses the figure. The design note on the terms of
+the static error shows why: at the slow corners the switch opens 52-63 ps after CKB, after the read.
 
-At ff_rc_high the bench stops in the lock search's operating point (search_b4_dc: gmin and source
-stepping and the transient operating point all fail, "timestep too small" at the p-well diode of the
-SP sampler's switch, xsspd.xswp.xdpws), with the 1 Tohm shunts in the deck. On the circuits of 9e23d24 it
-ran there (K_ss x R 13.63 mV/rad, plateaus 10.3 % apart, switch-on step 55.1 mV, stress 2.015 V). Since
-then the NCKB parker of ZG went to 0.42 um, the change after which the noise bench's rest deck at ff
-also stalled in its operating point (design note on the noise bench's operating point at ff); that it is the
-cause here was not tried.
+At ff_rc_high the search ends in band 3 with its secant clipped at the 0.35 V end of the range, so the walk
+runs at a point where the tank is not exactly at 32 x 122.5 MHz; its figures are printed for what they
+are. Its stress, 2.022 V on the SP sampler's switch (vgd) at 6.3 ns, comes in the settling start. The
+lock search's operating point, which had failed there on af08369's circuits, ran.
 
-Against the runs on 9e23d24, K_ss x R fell from 9.17 to 8.43 mV/rad at ff_hot and from 9.05 to 8.32 at
-ss_rc_low, the factor of 0.92 by which the filter R was re-sized (design note on the filter's R for the
-two-period window); at ff_hot and ss_rc_low the static error moved by at most 0.02 ps, the spur by
-0.2 dB and every other figure by at most 0.1 of its unit. K_ss x R at 1.71 V and 125 C sits 18 % under the row's floor: the tank's amplitude follows
-VDD, and the bias's current follows the resistors. At ss_rc_low the up plateau is 16 % under the down
-one: VCTRL is 0.84 V there and the pump's p-side output has less room than at the sign-off corners.
+K_ss x R at 1.71 V and 125 C sits 16-17 % under the row's floor, as on af08369 (8.43 and 8.32 mV/rad):
+the pump's charge per held volt x R is 23 and 20 % under tt's there on the pump bench below, and the tank's
+amplitude follows VDD. The plateaus at ss_rc_low are 11.6 % apart (16.5 % on af08369).
+
+## pump bench
+
+`signoff sim benches/crossings.toml pump --corner C --samples 0 --out build/crossings/C-pump`, the pump
+of d0d5c38, 2026-12-23. Schematic. Charge per held volt x R against the design's tt value (237.75 and
+240.37 ps at VCTRL 0.38 and 0.78 V), worst over both ends and the crossing's process at -40/125 C and
+1.71/1.89 V; the zero-input charge against ideal complementary steering edges.
+
+| Crossing | charge per volt x R (ps) | worst deviation (%) | zero-input charge (fC) | against ideal edges (fC) | skew at the switches' turn / at 50 % (ps) | stress (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | 237.7 | 7.3 * | -1.41 | 1.51 * | 130 / 29.8 | 1.973 |
+| ff_hot | 183.0 | 23.0 * | 2.08 | 1.35 * | 82 / 12.7 | 1.965 |
+| ss_rc_low | 190.0 | 20.1 * | -1.94 | 1.77 * | 109 / 23.3 | 1.974 |
+| ff_rc_high | 241.8 | 11.4 * | 1.63 | 1.14 * | 100 / 12.5 | 1.964 |
+
+The deviation's worst condition is the process at 125 C and 1.71 V at every crossing (design note on the
+pump's gain at every temperature and supply).
+
+## model bench
+
+`signoff sim benches/crossings.toml model --corner C --samples 0`, d0d5c38, 2026-12-23: neither run
+gave a bandwidth or margin. At ff_hot the filter fit failed ("no filter fits the response: 112.1 % off at
+worst", build/crossings/ff_hot-model); at ss_rc_low the open tank's warm start at band 10, 0.423 V, had not
+settled (3.89449, then 3.88610 GHz). The model bench is built for the sign-off corners; neither stop was
+looked into further. The bandwidth at ss_rc_low scaled from K_ss x R (8.6 against 11.5 mV/rad at ss) is
+about 1.9 MHz against the 2 MHz row, as R5-3 estimated.
 
 ## What stops working, and where it stands
 - The aperture measurement at ss_cold (its read time, see above).
-- The lock search's operating point at ff_rc_high (see above).
-- K_ss x R at ff_hot and ss_rc_low: 8.4 and 8.3 mV/rad against 10.2-13.8.
-- The plateaus at ss_rc_low: 16.5 % apart against 10 %.
-- The switch-on step (28-36 mV) and the junction forward bias (0.58-0.61 V) at the crossings run, as at
+- ff_rc_high's search clips at the 0.35 V end of the range in band 3, and its stress (2.022 V) and spur
+  (-39.8 dBc) there are read at that point.
+- K_ss x R at ff_hot and ss_rc_low: 8.5 and 8.6 mV/rad against 10.2-13.8, and 14.0 at ff_rc_high.
+- The plateaus at ss_rc_low: 11.6 % apart against 10 %.
+- The pump bench's gain and steering rows at every crossing.
+- The model bench at ff_hot and ss_rc_low (see above).
+- The switch-on step (28-54 mV) and the junction forward bias (0.63-0.88 V) at the crossings run, as at
   the sign-off corners (signoff/pending).
 - The vco and pfd benches were not run again at the crossings in this work; their figures above are
   those of 171c75d.
