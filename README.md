@@ -161,6 +161,9 @@ of tt's over those conditions at tt, ss and ff, the worst at 125 C and 1.71 V (r
 The pump has not the headroom for it at 125 C (RE-1), and the replica servo of RE-2 is not built; six
 attempts are in the design note on the pump's gain at every temperature and supply. In the sspd bench K_ss
 x R is 12.8, 11.5 and 11.9 mV/rad at tt, ss and ff, inside 10.2-13.8, and the plateaus agree within 0.3-9.1 %.
+At the crossings at 1.71 V and 125 C it is 8.50 and 8.56 mV/rad (ff_hot and ss_rc_low, `signoff sim` of
+the sspd bench on d0d5c38's circuits, doc/crossings.md), under the row's floor, as the pump bench's 20-23 %
+there says.
 
 The samplers' input follower supplies every switched charge and slews with the tank (design note on the
 sampler's gate at the input's troughs): the inputs' mean sits within 1.0 mV of VDD/2 and their lowest
