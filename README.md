@@ -198,6 +198,9 @@ doc/logic.md).
 ### CI time
 
 Whole runs of `bash .ci/run` on a clean clone (8 cores, empty HOME, ../shared beside it):
+- ef6601a (after the results' run: the sspd bench's band search at a crossing, documents): 35.7 minutes
+  (2142 s); the rows 1869 s and the faults 250 s, SIGNOFF OPEN (spec 52 of 57, faults 3 of 3), the
+  machine to itself; every figure of the results table the same as d0d5c38's to the third digit.
 - d0d5c38 (the results above): 40.4 minutes (2425 s) from its start to its last line; the rows 2171 s
   and the planted faults 235 s, ending in SIGNOFF OPEN (spec 52 of 57, every open row on the pending
   list; faults 3 of 3). Over its first 20 minutes up to three other ngspice runs of this work shared the
