@@ -476,7 +476,6 @@ def settling(context, law, at_lock, vtune, t_ap, cycles, worst):
     figure("pfd_pulses", pfd_pulses(context, waves, edges[-SILENT_CYCLES - 1], edges[-1]))
     figure("settling_seconds", waves["_seconds"])
     worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
-    (context.folder / "settling.raw").unlink()
     return errors, worst
 
 
@@ -519,7 +518,6 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
         note(f"check run at REFCK {edge * 1e9:.2f} ns: vtune {waves['v(xpll.vtune)'][at]:.4f} V, "
              f"vctrl {waves['v(xpll.vctrl)'][at]:.4f} V")
     worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
-    (context.folder / "check.raw").unlink()
     return worst
 
 

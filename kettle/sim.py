@@ -39,6 +39,9 @@ DC_METHOD = ".option method=gear"
 # 0.3 uV over a 4 ns hold. AC and noise decks go without it: it moved the filter fit's C3 by 17-55 %.
 SHUNT = ".option rshunt=1e12"
 DC_TRANSIENT = "optran 1 1 1 10n 1u 0"
+# A raw file is read once and then removed: the whole run of d0d5c38 left 11 GB of them, and the CI run of
+# 08742e3 stopped when its machine's disk filled. KETTLE_KEEP_RAW=1 keeps them, to look at the waves.
+KEEP_RAW = os.environ.get("KETTLE_KEEP_RAW", "") not in ("", "0")
 BALANCED = 0.02     # V across the tank at the start: the earlier deck's start was a DC solution
 
 
@@ -125,6 +128,8 @@ def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=No
         if not path.exists():
             raise SimulationError(f"{name}: ngspice wrote no {path.name}; see {log}")
         waves = raw.read(path)
+        if not KEEP_RAW:
+            path.unlink()
         waves["_seconds"] = seconds / len(rawfiles)
         results.append(waves)
     return results if sweep is not None else results[0]
