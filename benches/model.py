@@ -4,13 +4,13 @@ import importlib
 import json
 import resource
 import sys
-import threading
 import time
 from math import pi
 
 import numpy as np
 
 from kettle import measure, sim
+from kettle.jobs import Jobs
 from model import loop, network
 from model.params import LoopParams
 from kettle.stimulus import REF_PERIOD
@@ -34,7 +34,6 @@ PLATEAU_FLAT = 0.05            # a side of the walk is on the pump's plateau whe
 
 # Starting values for the filter fit: the cell's drawn values
 FILTER_START = {"r": 5.9e3, "c1": 75e-12, "c2": 2.5e-12, "r3": 6.6e3, "c3": 0.5e-12}
-RUNS_AT_ONCE = 2              # ngspice runs side by side, one thread each
 TUNING_PARTS = 2              # each tuning sweep split into this many ngspice sessions, run side by side
 
 
@@ -44,83 +43,6 @@ class Missing(RuntimeError):
 
 figure = sim.shared_figure
 note = sim.note
-
-
-class Jobs:
-    """Parts of a bench run RUNS_AT_ONCE at a time, each once the parts named in its AFTER are done.
-
-    A part runs at most one ngspice at a time, so no more than RUNS_AT_ONCE run at once. Ready parts
-    start in the order they were added. A part whose AFTER failed fails with the same error.
-    """
-
-    def __init__(self, workers=RUNS_AT_ONCE):
-        self.began = time.monotonic()
-        self.waiting, self.results, self.errors, self.minutes = [], {}, {}, {}
-        self.changed = threading.Condition()
-        self.closed = False
-        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
-        for thread in self.threads:
-            thread.start()
-
-    def add(self, name, function, after=()):
-        with self.changed:
-            if name in self.results or name in self.errors or any(item[0] == name for item in self.waiting):
-                raise ValueError(f"part {name} added twice")
-            self.waiting.append((name, function, tuple(after)))
-            self.changed.notify_all()
-        return name
-
-    def next(self):
-        """Index of the first waiting part whose AFTER parts have all ended, or None."""
-        for index, (_, _, after) in enumerate(self.waiting):
-            if all(other in self.results or other in self.errors for other in after):
-                return index
-        return None
-
-    def work(self):
-        while True:
-            with self.changed:
-                while not self.closed and self.next() is None:
-                    self.changed.wait()
-                if self.closed:
-                    return
-                name, function, after = self.waiting.pop(self.next())
-                failed = [self.errors[other] for other in after if other in self.errors]
-            began = time.monotonic()
-            result, error = None, failed[0] if failed else None
-            if error is None:
-                try:
-                    result = function()
-                except BaseException as raised:     # handed to whoever waits for this part
-                    error = raised
-            with self.changed:
-                self.minutes[name] = (time.monotonic() - began) / 60
-                if error is None:
-                    self.results[name] = result
-                else:
-                    self.errors[name] = error
-                self.changed.notify_all()
-            if error is None:
-                note(f"{name} done in {self.minutes[name]:.1f} min ({time.monotonic() - self.began:.0f} s)")
-
-    def get(self, name):
-        """The result of part NAME, once it is done; its error if it failed."""
-        with self.changed:
-            while name not in self.results and name not in self.errors:
-                if self.closed:
-                    raise RuntimeError(f"part {name} never ran")
-                self.changed.wait()
-            if name in self.errors:
-                raise self.errors[name]
-            return self.results[name]
-
-    def close(self):
-        """No part starts after this; the running ones end."""
-        with self.changed:
-            self.closed = True
-            self.changed.notify_all()
-        for thread in self.threads:
-            thread.join()
 
 
 # FILTER
@@ -230,7 +152,7 @@ def keep(context, name, result):
 def tuning(jobs, context, held, points, name, stress):
     """vco.tuning over POINTS, split into TUNING_PARTS sessions that run side by side: each point starts
     from its own operating point, so the split changes no point."""
-    from benches import vco
+    from kettle import tank as vco
     parts = [points[index::TUNING_PARTS] for index in range(TUNING_PARTS)]
     names = [jobs.add(f"{name}_{index + 1}", lambda part=part, index=index:
                       vco.tuning(context, held, part, f"{name}_{index + 1}"))
@@ -251,7 +173,7 @@ def oscillator(jobs, context, preset_v, stress):
     pick run at the other VTUNEs. A band the search never picks takes the curve of the nearest band it
     can pick, scaled to its own frequency at the preset: the model reads it at the preset alone.
     """
-    from benches import vco
+    from kettle import tank as vco
     figures, held, band_stress = jobs.get("band_change")
     stress.append(band_stress)
     f_preset, amplitude_preset = tuning(jobs, context, held, [(band, preset_v) for band in vco.BANDS],
@@ -497,7 +419,8 @@ def fit(context, jobs):
 
     Each fitted value is printed as it is measured.
     """
-    from benches import noise, vco
+    from benches import noise
+    from kettle import tank as vco
     stress = []
     jobs.add("filter", lambda: filter_fit(context))
     jobs.add("band_change", lambda: vco.band_change(context))

@@ -130,7 +130,7 @@ def warm_start(held, band):
     """The tank started where it runs: the slow nodes (amplitude loop, tail, varactor gates, bank bias) at
     their held values from the vco bench's band change run, the coil carrying the current of the held
     swing, released at 0. From the operating point the amplitude loop takes about 60 ns to settle."""
-    from benches import vco
+    from kettle import tank as vco
     state = vco.start_state(held, band)
     return "\n".join([".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in state.items()),
                       f"ikick_start vcop vcon pwl(0 {vco.KICK_A:.4g} 10p 0) $ coil current of the held swing"])
@@ -612,7 +612,7 @@ def at_rest(context, band, vtune, kick):
 
 
 def source_jobs(jobs, context, band, vtune, held, refbuf=None):
-    """Adds the runs of the noise sources at BAND and VTUNE to JOBS (benches.model.Jobs), side by side
+    """Adds the runs of the noise sources at BAND and VTUNE to JOBS (kettle.jobs.Jobs), side by side
     where they do not depend on each other, and returns the function that waits for them and gives the
     sources. REFBUF names a part already added that runs refbuf_slope."""
     def tagged(name):
@@ -704,7 +704,7 @@ def sources(context, band, vtune, held):
     An estimate: ngspice has no periodic noise analysis, so the VCO's noise comes from its impulse
     sensitivity (charge kicks in one transient) and .noise of its devices at bias points over the cycle.
     """
-    from benches.model import Jobs
+    from kettle.jobs import Jobs
     jobs = Jobs()
     try:
         return source_jobs(jobs, context, band, vtune, held)()
@@ -730,7 +730,7 @@ def main():
     sim.figure("vtune_v", vtune)
     print(f"lock point: {point.describe()}; the sources are found at band {band}, VTUNE {vtune:.4f} V",
           file=sys.stderr)
-    from benches import vco
+    from kettle import tank as vco
     _, held, _ = vco.band_change(context)
     found = noise.sources(context, params, band, vtune, held)
     (context.folder / "noise_sources.json").write_text(json.dumps(found, indent=1))

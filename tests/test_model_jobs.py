@@ -5,7 +5,7 @@ import time
 
 import pytest
 
-from benches.model import Jobs
+from kettle.jobs import Jobs
 
 
 def test_order_and_limit():

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benches.vco import amplitude, rolling_frequency
+from kettle.tank import amplitude, rolling_frequency
 from kettle.measure import MeasureError
 
 
