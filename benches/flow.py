@@ -213,8 +213,11 @@ def main():
 
 
 if __name__ == "__main__":
+    began = time.monotonic()
     try:
         main()
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        sim.spent("flow", began)

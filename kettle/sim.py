@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -181,10 +182,21 @@ def note(text):
         print(text, file=sys.stderr, flush=True)
 
 
+def spent(name, began):
+    """One stderr line of the run's wall time and CPU time (this process and every simulator it ran), which
+    the README's CI budget is read from."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    note(f"{name} bench time: {time.monotonic() - began:.0f} s wall, {cpu / 60:.2f} CPU-minutes")
+
+
 def bench(name, main):
     """Run a bench's main; a failed simulation or measurement exits 1 with one line on stderr."""
+    began = time.monotonic()
     try:
         main()
     except (SimulationError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"{name} bench: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spent(name, began)
