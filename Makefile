@@ -16,7 +16,9 @@ test: pytest model-check signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The committed corner models (model/corners) still fit the filter as drawn, at tt, ss and ff (seconds)
+# At tt, ss and ff (seconds): the drawn filter's loop bandwidth and phase margin in the committed corner model,
+# over every band in use, against the specification's limits, and the committed model still fitting the
+# filter as drawn
 model-check:
 	signoff sim benches/model_check.toml model_check --corner tt,ss,ff --samples 0
 

@@ -217,7 +217,7 @@ if __name__ == "__main__":
     try:
         main()
     except (FlowError, OSError, subprocess.SubprocessError) as error:
+        sim.spent("flow", began)    # before the reason, which stays the last line that signoff shows
         print(f"flow bench: {error}", file=sys.stderr)
         sys.exit(1)
-    finally:
-        sim.spent("flow", began)
+    sim.spent("flow", began)

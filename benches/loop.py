@@ -7,7 +7,8 @@ from dataclasses import replace
 
 import numpy as np
 
-from kettle import lockpoint, measure, netlist, sim
+from kettle import lockpoint, measure, netlist, pll, sim
+from kettle.lpf import fit_filter
 from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
 from model import loop
 from model.params import LoopParams
@@ -107,14 +108,13 @@ def amplitude_hold(context):
 
     From the DC operating point the tail runs at full current and the tank swings to 1.8 V before the loop
     pulls it back (2.157 V on the peak detector's follower at ff). The state is the sspd bench's settled
-    one at the cold start's point of its corner (benches.sspd.SAMPLE_STATE), in the band this bench locks
+    one at the cold start's point of its corner (kettle.pll.SAMPLE_STATE), in the band this bench locks
     on; the loop lets go at its HOLD_UNTIL.
     """
-    from benches import sspd
-    if context.corner not in sspd.SAMPLE_STATE:
-        raise measure.MeasureError(f"no settled amplitude-loop state at {context.corner} in benches.sspd")
-    state = sspd.SAMPLE_STATE[context.corner]
-    return sspd.held_at_start({f"xpll.{node}": level for node, level in state.items()}, sspd.HOLD_UNTIL)
+    if context.corner not in pll.SAMPLE_STATE:
+        raise measure.MeasureError(f"no settled amplitude-loop state at {context.corner} in kettle.pll")
+    state = pll.SAMPLE_STATE[context.corner]
+    return pll.held_at_start({f"xpll.{node}": level for node, level in state.items()}, pll.HOLD_UNTIL)
 
 
 # The SSPD pump's window shut at the operating point, as the pulser leaves it between reference edges.
@@ -367,22 +367,20 @@ def committed_model(context, t_ap):
 
 
 def pump_state(context):
-    """The amplitude loop's settled state that the walk decks hold until sspd.HOLD_UNTIL: the sspd bench's
-    at the cold start's point (benches.sspd.SAMPLE_STATE, which its nominal run checks), as the open-loop
+    """The amplitude loop's settled state that the walk decks hold until pll.HOLD_UNTIL: the sspd bench's
+    at the cold start's point (kettle.pll.SAMPLE_STATE, which its nominal run checks), as the open-loop
     and check decks take it (amplitude_hold)."""
-    from benches import sspd
-    if context.corner not in sspd.SAMPLE_STATE:
-        raise measure.MeasureError(f"no settled amplitude-loop state at {context.corner} in benches.sspd")
-    sspd.STATES[(str(context.folder), context.corner)] = dict(sspd.SAMPLE_STATE[context.corner])
+    if context.corner not in pll.SAMPLE_STATE:
+        raise measure.MeasureError(f"no settled amplitude-loop state at {context.corner} in kettle.pll")
+    pll.STATES[(str(context.folder), context.corner)] = dict(pll.SAMPLE_STATE[context.corner])
 
 
 def pump_lock(context, band, vtune):
     """The sspd bench's tank on the samples' deck at BAND and VTUNE, the pump off: its frequency, rising
     crossings and reference buffer delay, where the walks place their reference. Returns the Run too."""
-    from benches import sspd
-    run = sspd.Run(context, stand_ins=True)
-    (f_vco,), rising, buffer_delay = sspd.lean(run, f"pump_lock_b{band}_{vtune:.4f}", band, [vtune],
-                                               skip=sspd.SETTLED_CYCLES, start=run.preset_start(band))
+    run = pll.Run(context, stand_ins=True)
+    (f_vco,), rising, buffer_delay = pll.lean(run, f"pump_lock_b{band}_{vtune:.4f}", band, [vtune],
+                                              skip=pll.SETTLED_CYCLES, start=run.preset_start(band))
     note(f"pump walks' tank at band {band}, {vtune:.4f} V: {f_vco / 1e9:.5f} GHz")
     return run, (f_vco, rising, buffer_delay)
 
@@ -391,9 +389,8 @@ def pump_walk(context, band, vtune, t_ap, lock):
     """K_ss, static offset, pump window and its centre at BAND and VTUNE: the sspd bench's walk on its
     samples' deck (the PFD and the divide-by-16 as their input charge), which its nominal run holds to the
     whole deck (sample_deck_offset_ps, within 0.5 ps)."""
-    from benches import sspd
-    run = sspd.Run(context, stand_ins=True)
-    result = sspd.walk(run, band, vtune, t_ap, lock)
+    run = pll.Run(context, stand_ins=True)
+    result = pll.walk(run, band, vtune, t_ap, lock)
     result["stress"] = run.worst
     return result
 
@@ -401,9 +398,8 @@ def pump_walk(context, band, vtune, t_ap, lock):
 def pump_plateau(context, band, vtune, t_ap, lock):
     """The pump's largest charge a cycle each way, over a quarter VCO period each side of the zero, on the
     samples' deck: the plateau the model holds its pump to."""
-    from benches import sspd
-    run = sspd.Run(context, stand_ins=True)
-    _, _, up, down = sspd.plateau_walk(run, band, vtune, t_ap, lock)
+    run = pll.Run(context, stand_ins=True)
+    _, _, up, down = pll.plateau_walk(run, band, vtune, t_ap, lock)
     return {"up": up, "down": down, "stress": run.worst}
 
 
@@ -524,12 +520,11 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
 def sampler_aperture(context):
     """t_ap and the stress of its runs: the sspd bench's table at a corner that it holds (its nominal run
     fails when its own aperture run has left it), else measured as the sspd bench measures it."""
-    from benches import sspd
-    if context.corner in sspd.SAMPLE_T_AP:
-        note(f"t_ap from the sspd bench's table at {context.corner} (benches.sspd.SAMPLE_T_AP)")
-        return sspd.SAMPLE_T_AP[context.corner], (0.0, "", "", 0.0)
-    run = sspd.Run(context)
-    t_ap, _, _ = sspd.shared_aperture(context, run, False)
+    if context.corner in pll.SAMPLE_T_AP:
+        note(f"t_ap from the sspd bench's table at {context.corner} (kettle.pll.SAMPLE_T_AP)")
+        return pll.SAMPLE_T_AP[context.corner], (0.0, "", "", 0.0)
+    run = pll.Run(context)
+    t_ap, _, _ = pll.shared_aperture(context, run, False)
     return t_ap, run.worst
 
 
@@ -537,7 +532,6 @@ def main():
     """Two runs at a time: the open-loop pair; the filter's AC run beside the pump walks' lock run; the walk
     beside the plateau walk; then the check run beside the settling run, whose length the model built from
     the walks sets."""
-    from benches import model as model_bench
     context = sim.Context()
     began = time.monotonic()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
@@ -565,7 +559,7 @@ def main():
 
         # the pump walked at this lock point, on the samples' deck
         pump_state(context)
-        filter_job = pool.submit(model_bench.fit_filter, context, vtune)
+        filter_job = pool.submit(fit_filter, context, vtune)
         _, lock = pump_lock(context, band, vtune)
         walk_job = pool.submit(pump_walk, context, band, vtune, t_ap, lock)
         plateau_job = pool.submit(pump_plateau, context, band, vtune, t_ap, lock)

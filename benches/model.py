@@ -1,6 +1,5 @@
 """Loop model fitted to the blocks at one corner: bandwidth, margin, jitter and lock time (model bench)."""
 
-import importlib
 import json
 import resource
 import sys
@@ -9,14 +8,18 @@ from math import pi
 
 import numpy as np
 
-from kettle import measure, sim
+from kettle import measure, pll, sim
+from kettle.coldstart import cold_start
+from kettle import pfd as pfd_block
 from kettle.jobs import Jobs
-from model import loop, network
+from kettle.lpf import FILTER_START, fit_filter
+from model import loop
 from model.params import LoopParams
 from kettle.stimulus import REF_PERIOD
 
 F_REFS = (120e6, 125e6)
 F_LOCK_REF = 122.5e6
+LOCK_REFS = (F_REFS[0], F_LOCK_REF, F_REFS[1])   # lock_time_us: the worst cold start over these
 F_OUT = (3.84e9, 4.00e9)
 VTUNES = (0.35, 0.6, 0.85, 1.1, 1.35)   # bands in use: Kvco at the lock ends comes from the curve's shape
 VTUNE_APART = 0.05            # a point this near the preset is the preset's own
@@ -31,14 +34,11 @@ KSS_SPAN = 20e-12             # K_ss: the slope at the zero of a fit within this
 WALK_FASTEST = 15e-12         # a faster walk (the warm tank drifting) leaves too few points near the zero
 PLATEAU_FLAT = 0.05            # a side of the walk is on the pump's plateau when its two outermost
                               # charges differ by less than this share
-
-# Starting values for the filter fit: the cell's drawn values
-FILTER_START = {"r": 5.9e3, "c1": 75e-12, "c2": 2.5e-12, "r3": 6.6e3, "c3": 0.5e-12}
 TUNING_PARTS = 2              # each tuning sweep split into this many ngspice sessions, run side by side
 
 
 class Missing(RuntimeError):
-    """A part that another bench or module owns is not there yet."""
+    """Figures of the model bench that could not be made, each named with its reason."""
 
 
 figure = sim.shared_figure
@@ -46,34 +46,6 @@ note = sim.note
 
 
 # FILTER
-
-def filter_deck(context, vtune):
-    """AC current into VCTRL, VTUNE loaded by the VCO's varactors at its bias."""
-    bits = "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4))
-    return f"""vdd vdd 0 {{vdd}}
-iac 0 vctrl dc 0 ac 1
-vbias bias 0 {vtune:.4f}
-rbias bias vctrl 1e11 $ DC path for the operating point only, 1000x C1's impedance at 1 kHz
-xlpf vctrl vtune 0 vdd 0 ks_lpf
-Cw_vtune vtune 0 20f $ wire estimate
-{bits}
-xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco
-xcoil vcop vcon 0 ks_coil
-xbias ibvco ibss ibcp ibout vdd 0 ks_bias
-.ac dec 20 1k 1g
-"""
-
-
-def fit_filter(context, vtune):
-    """R, C1, C2, R3, C3 from the impedance at VCTRL and the transfer to VTUNE of an AC run."""
-    waves = sim.run(context, "filter", filter_deck(context, vtune), saves=("v(vctrl)", "v(vtune)"))
-    impedance = np.asarray(waves["v(vctrl)"])
-    try:
-        return network.fit(np.real(waves["frequency"]), impedance, np.asarray(waves["v(vtune)"]) / impedance,
-                           FILTER_START)
-    except ValueError as error:
-        raise measure.MeasureError(f"filter: {error}") from None
-
 
 def preset_ratio(context):
     """VCTRL over VDD with PRESET high, from the operating point of ks_lpf."""
@@ -91,16 +63,6 @@ Cw_vtune vtune 0 20f $ wire estimate
 
 
 # BLOCK FITS OWNED BY THE OTHER BENCHES
-
-def block(name, function):
-    try:
-        module = importlib.import_module(f"benches.{name}")
-    except ImportError as error:
-        raise Missing(f"benches.{name} cannot be imported ({error})") from None
-    if not hasattr(module, function):
-        raise Missing(f"benches.{name} has no {function}() yet")
-    return getattr(module, function)
-
 
 def worst_stress(*results):
     stresses = [result["stress"] for result in results if result.get("stress")]
@@ -218,9 +180,9 @@ def warm_tank(context, band, vtune, ssen, held, ref_delay=0.0, ref_period=REF_PE
     """The sspd bench's tank deck (VCO, coil, SSPD and every load; STAND_INS as its mismatch samples run it)
     started where it runs, VTUNE and the pump's output held at VTUNE: from its operating point the amplitude
     loop takes about 60 ns to settle, and the frequency moves by 80-110 MHz meanwhile."""
-    from benches import noise, sspd
-    body = sspd.tank(context, band, *sspd.held(vtune), ssen, ref_delay, ref_period, extra=sspd.CP_MIRROR,
-                     stand_ins=stand_ins)
+    from kettle import noise
+    body = pll.tank(context, band, *pll.held(vtune), ssen, ref_delay, ref_period, extra=pll.CP_MIRROR,
+                    stand_ins=stand_ins)
     kick = [line for line in body.splitlines() if line.startswith("ikick")]
     if len(kick) != 1:
         raise measure.MeasureError("the sspd bench's tank deck has no single start kick to replace")
@@ -230,11 +192,10 @@ def warm_tank(context, band, vtune, ssen, held, ref_delay=0.0, ref_period=REF_PE
 def open_tank(run, band, vtune, held):
     """Frequency of the warm-started tank over its second reference period, its rising crossings and
     the reference buffer's delay: where the walk places its reference."""
-    from benches import sspd
     context = run.context
-    edges = [sspd.START + (index + 1) * REF_PERIOD for index in range(3)]
-    body = warm_tank(context, band, vtune, "0", held, stand_ins=run.stand_ins) + f".tran {sspd.STEP:.3e} {edges[-1] + 0.5e-9:.6e} 0 {sspd.STEP:.3e}\n"
-    waves = run.sim(f"open_b{band}_{vtune:.3f}", body, sspd.TANK_PROBES)
+    edges = [pll.START + (index + 1) * REF_PERIOD for index in range(3)]
+    body = warm_tank(context, band, vtune, "0", held, stand_ins=run.stand_ins) + f".tran {pll.STEP:.3e} {edges[-1] + 0.5e-9:.6e} 0 {pll.STEP:.3e}\n"
+    waves = run.sim(f"open_b{band}_{vtune:.3f}", body, pll.TANK_PROBES)
     t, diff = waves["time"], waves["v(vcop)"] - waves["v(vcon)"]
     refck = measure.crossings(t, waves["v(refck)"], context.vdd / 2, "rise")
     found = [refck[np.argmin(abs(refck - edge))] for edge in edges]
@@ -264,17 +225,16 @@ def slope_at(errors, charges, zero, span=None):
 def walk_run(run, band, vtune, held, t_ap, tank, start_error, name):
     """One walk: the reference placed so that the first counted cycle reads START_ERROR. Returns the
     waves, the counted reference edges, and each cycle's phase error and pump charge."""
-    from benches import sspd
     context = run.context
     f_vco, rising, buffer_delay = tank
     period = 32 / f_vco - WALK_STEP
-    delay = sspd.reference_delay(rising, f_vco, buffer_delay, t_ap, period, WALK_SKIP, start_error)
-    stop = sspd.START + delay + (WALK_SKIP + WALK_CYCLES + 1) * period + 0.5e-9
+    delay = pll.reference_delay(rising, f_vco, buffer_delay, t_ap, period, WALK_SKIP, start_error)
+    stop = pll.START + delay + (WALK_SKIP + WALK_CYCLES + 1) * period + 0.5e-9
     body = warm_tank(context, band, vtune, "{vdd}", held, delay, period, stand_ins=run.stand_ins) + \
-        f".tran {sspd.STEP:.3e} {stop:.6e} 0 {sspd.STEP:.3e}\n"
-    waves = run.sim(name, body, sspd.WALK_PROBES, minutes=sspd.LONG_RUN_MINUTES)
-    counted, errors, charges = sspd.walk_cycles(context, waves, WALK_SKIP, WALK_CYCLES, t_ap,
-                                                f"walk b{band} {vtune:.3f} V")
+        f".tran {pll.STEP:.3e} {stop:.6e} 0 {pll.STEP:.3e}\n"
+    waves = run.sim(name, body, pll.WALK_PROBES, minutes=pll.LONG_RUN_MINUTES)
+    counted, errors, charges = pll.walk_cycles(context, waves, WALK_SKIP, WALK_CYCLES, t_ap,
+                                               f"walk b{band} {vtune:.3f} V")
     return waves, counted, errors, charges
 
 
@@ -296,7 +256,6 @@ def pump_walk(run, band, vtune, held, t_ap, tank):
     tank's last drift makes the steps uneven; a walk that ends on one side of the zero runs again,
     placed so that the zero it points at falls in its middle. TANK is open_tank's at BAND and VTUNE.
     """
-    from benches import sspd
     context = run.context
     f_vco = tank[0]
     waves, counted, errors, charges = walk_run(run, band, vtune, held, t_ap, tank, WALK_START,
@@ -314,7 +273,7 @@ def pump_walk(run, band, vtune, held, t_ap, tank):
                                    f"{steps.min() * 1e12:.1f} to {steps.max() * 1e12:.1f} ps a cycle, not "
                                    f"0-{WALK_FASTEST * 1e12:.0f} ps: the tank is not running at N x fref")
     plateaus = plateau(charges)
-    errors, charges = sspd.stable_segment(errors, charges)
+    errors, charges = pll.stable_segment(errors, charges)
     static = measure.static_error(errors, charges)
     cycle = float(np.median(np.diff(counted)))
     kss = slope_at(errors, charges, static) / cycle / (2 * pi * f_vco)
@@ -350,10 +309,9 @@ def plateau(charges):
 def aperture(context):
     """t_ap at this corner: at tt, ss and ff the sspd bench's table, which its nominal run checks against
     its own measurement in every sign-off run; at any other corner measured here."""
-    from benches import sspd
-    if context.corner in sspd.SAMPLE_T_AP:
-        return sspd.SAMPLE_T_AP[context.corner]
-    t_ap, _, _ = sspd.shared_aperture(context, sspd.Run(context), False)
+    if context.corner in pll.SAMPLE_T_AP:
+        return pll.SAMPLE_T_AP[context.corner]
+    t_ap, _, _ = pll.shared_aperture(context, pll.Run(context), False)
     return t_ap
 
 
@@ -371,7 +329,7 @@ def filter_fit(context):
 
 
 def pfd_fit(context):
-    pfd = block("pfd", "fit")(context)
+    pfd = pfd_block.fit(context)
     keep(context, "pfd", pfd)
     for name in ("dz_narrow_s", "dz_wide_s"):
         figure(name.replace("_s", "_ps"), pfd[name] * 1e12)
@@ -394,13 +352,12 @@ def walk_job(context, band, vtune, held, t_ap, opened):
 
 
 def settle(context):
-    """The power-up settle run that sspd.Run makes before its first tank deck (the sspd bench's first
-    search point): the amplitude loop's state that every walk deck holds until sspd.HOLD_UNTIL. Run
-    once, before any walk starts, so no two threads settle or write sspd.STATES; its gate stress."""
-    from benches import sspd
+    """The power-up settle run that pll.Run makes before its first tank deck (the sspd bench's first
+    search point): the amplitude loop's state that every walk deck holds until pll.HOLD_UNTIL. Run
+    once, before any walk starts, so no two threads settle or write pll.STATES; its gate stress."""
     from kettle import lockpoint
-    run = sspd.Run(context)
-    run.settle(lockpoint.of_context(context).band, sspd.PRESET_VTUNE)
+    run = pll.Run(context)
+    run.settle(lockpoint.of_context(context).band, pll.PRESET_VTUNE)
     return run.worst
 
 
@@ -408,8 +365,7 @@ def opened_tank(context, band, vtune, held):
     """The open tank and its walks on the samples' deck, which the sspd bench's nominal run holds to the
     whole deck's static error (sample_deck_offset_ps): the walk's charges agree within 0.03 fC, in a third
     of the time."""
-    from benches import sspd
-    run = sspd.Run(context, stand_ins=True)
+    run = pll.Run(context, stand_ins=True)
     return run, open_tank(run, band, vtune, held)
 
 
@@ -419,7 +375,7 @@ def fit(context, jobs):
 
     Each fitted value is printed as it is measured.
     """
-    from benches import noise
+    from kettle import noise
     from kettle import tank as vco
     stress = []
     jobs.add("filter", lambda: filter_fit(context))
@@ -440,7 +396,7 @@ def fit(context, jobs):
         raise measure.MeasureError(f"band {lock_band}, where the model locks at {F_LOCK_REF * 32 / 1e9:.2f} GHz, "
                                    f"has no VTUNE end in use ({ends})")
     low, high = ends[lock_band]
-    # the first open tank finds the band's DC start (sspd.GUESSES); the second starts from it
+    # the first open tank finds the band's DC start (pll.GUESSES); the second starts from it
     jobs.add("open_low", lambda: opened_tank(context, lock_band, low, held), after=("settle",))
     jobs.add("walk_low", lambda: walk_job(context, lock_band, low, held, jobs.get("aperture"), jobs.get("open_low")),
              after=("open_low", "aperture"))
@@ -523,31 +479,37 @@ def run(context, jobs):
     figure("stress_v", worst[0])
     note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}")
 
-    # cold start with the logic, while the noise sources' runs go on
-    try:
-        cold_start = block("logic", "cold_start")
-    except Missing as error:
-        missing.append(f"lock_time_us: {error}")
-    else:
-        period = 1 / (32 * F_LOCK_REF)
+    # cold starts with the logic over the reference range, each at the swept divider offsets, while the
+    # noise sources' runs go on: the row is the worst of all, and each reference's worst is printed beside it
+    worst_lock, failed = 0.0, []
+    for f_ref in LOCK_REFS:
+        period = 1 / (32 * f_ref)
         offsets = [period * index / DIVIDER_OFFSETS for index in range(DIVIDER_OFFSETS)]
-        worst_lock, outcomes = cold_start(params, F_LOCK_REF, offsets)
-        if not np.isfinite(worst_lock):
-            missing.append("lock_time_us: a cold start did not lock: " +
-                           "; ".join(", ".join(outcome.get("misses", [])) for outcome in outcomes
-                                     if not outcome["passed"]))
+        worst, outcomes = cold_start(params, f_ref, offsets)
+        name = f"lock_time_{f_ref / 1e6:g}mhz_us".replace(".", "p")
+        if np.isfinite(worst):
+            figure(name, worst * 1e6)
         else:
-            figure("lock_time_us", worst_lock * 1e6)
+            failed.append(f"at {f_ref / 1e6:g} MHz: " + "; ".join(", ".join(outcome.get("misses", []))
+                                                               for outcome in outcomes if not outcome["passed"]))
+        note(f"cold starts at {f_ref / 1e6:g} MHz, divider offsets " +
+             ", ".join(f"{offset * 1e12:.0f}" for offset in offsets) + " ps: " +
+             ", ".join(f"{outcome['lock_time_s'] * 1e6:.2f} us" if outcome["passed"] else "no lock"
+                       for outcome in outcomes))
+        worst_lock = max(worst_lock, worst)
+    if failed:
+        missing.append("lock_time_us: a cold start did not lock " + "; ".join(failed))
+    else:
+        figure("lock_time_us", worst_lock * 1e6)
     note(f"cold start done ({time.monotonic() - jobs.began:.0f} s)")
 
     # jitter estimate at the lock point
     from model import noise
     found = collect_noise()
     (context.folder / "noise_sources.json").write_text(json.dumps(found, indent=1) + "\n")
-    rms, by_source = noise.jitter(params, band, vtune, found)
-    figure("jitter_ps", rms * 1e12)
-    for source, value in sorted(by_source.items(), key=lambda item: -item[1]):
-        note(f"jitter from {source}: {value * 1e15:.1f} fs")
+    _, estimates = noise.summary(params, band, vtune, found)
+    for name, value in estimates:
+        figure(name, value)
     if missing:
         raise Missing("; ".join(missing))
 

@@ -17,7 +17,7 @@ from model.params import LoopParams  # noqa: E402
 
 LABELS = {
     "vco_devices": "VCO core devices", "vco_coil": "coil loss", "vco_tail": "VCO tail device",
-    "bias_vco": "VCO tail bias", "pump": "SSPD pump", "bias_pump": "pump bias",
+    "bias_vco": "VCO tail gate: amplitude loop, bias", "pump": "SSPD pump", "bias_pump": "pump bias",
     "sampler": "sampler kT/C", "refbuf": "reference buffer", "resistors": "filter resistors",
 }
 
@@ -41,7 +41,7 @@ def plot(sources_path, params_path, image_path, run=""):
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
     axes.set_title(f"Phase noise by source at {sources['corner']}, band {band}, {sources['f_vco_hz'] / 1e9:.3f} GHz\n"
-                   "estimate: z-domain model with the schematic's .noise and ISF" + (f"; {run}" if run else ""),
+                   "estimate: z-domain model with the schematic's .noise and ISF" + (f"\n{run}" if run else ""),
                    fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6.5, loc="upper right", ncol=2)

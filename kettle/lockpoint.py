@@ -4,7 +4,7 @@ model, and the VTUNE at which that model's band runs at N times the reference (R
 Every bench that locks the loop (loop, sspd and its mismatch samples, noise) takes its band from here, in
 its own run, and none keeps a table of points. The model bench keeps its own lock state on its fitted
 sketch (benches.model). The cold start is the RTL in Icarus with cocotb around the model's plant
-(benches.logic.cold_start), about 10 s a corner.
+(kettle.coldstart.cold_start), about 10 s a corner.
 """
 
 import os
@@ -12,7 +12,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure
+from . import coldstart, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 F_LOCK_REF = 122.5e6          # the middle of the 120-125 MHz reference range
@@ -60,20 +60,19 @@ def point_of(params, outcome):
 
 
 _FOUND = {}
-_LOCK = threading.Lock()     # one cold start at a time: benches.logic runs them all in one work folder
+_LOCK = threading.Lock()     # one cold start at a time: kettle.coldstart runs them all in one work folder
 
 
 def cold_start(corner, process=None, root=ROOT):
     """The LockPoint of CORNER, from the logic's cold start on its committed model; once a process and corner."""
-    from benches import logic
     from model.params import LoopParams
     path = model_path(corner, process, root)
     with _LOCK:
         if path not in _FOUND:
             params = LoopParams.from_json(path)
             try:
-                worst, outcomes = logic.cold_start(path, F_LOCK_REF, list(OFFSETS))
-            except (logic.LogicError, OSError) as error:
+                worst, outcomes = coldstart.cold_start(path, F_LOCK_REF, list(OFFSETS))
+            except (coldstart.LogicError, OSError) as error:
                 raise measure.MeasureError(f"the logic's cold start on {path.name} did not run: {error}") from None
             band, vtune = point_of(params, outcomes[0])
             _FOUND[path] = LockPoint(corner, f"model/corners/{path.name}", band, vtune, float(worst))

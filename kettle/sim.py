@@ -196,7 +196,10 @@ def bench(name, main):
     try:
         main()
     except (SimulationError, measure.MeasureError, netlist.NetlistError) as error:
+        spent(name, began)      # before the reason, which stays the last line that signoff shows
         print(f"{name} bench: {error}", file=sys.stderr)
         sys.exit(1)
-    finally:
+    except BaseException:
         spent(name, began)
+        raise
+    spent(name, began)

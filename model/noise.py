@@ -125,7 +125,23 @@ def jitter(params, band, vtune, sources, transfers=None):
     return rms, by_source
 
 
-def sources(context, params, band, vtune, held):
-    """The noise sources measured at the model's lock point through this run's netlist (benches.noise)."""
-    from benches import noise as bench
-    return bench.sources(context, band, vtune, held)
+def summary(params, band, vtune, sources, in_band=1e5, transfers=None):
+    """The jitter and each source's share, the free-running VCO's L(1 MHz) (every source injected at the
+    VCO's phase) beside the sources' Leeson estimate, and the sampler's output L(IN_BAND) beside its kT/C
+    estimate, as (name, value) figures in print order."""
+    rms, by_source = jitter(params, band, vtune, sources, transfers)
+    figures = [("jitter_ps", rms * 1e12)]
+    figures += [(f"jitter_{name}_fs", value * 1e15) for name, value in sorted(by_source.items(), key=lambda x: -x[1])]
+    at_vco = [name for name, value in sources.items() if isinstance(value, dict) and value.get("point") == "vco"]
+    if not at_vco:
+        raise MeasureError("no source at the VCO's phase for its free-running phase noise")
+    free = sum(_spectrum(sources, name, "psd", np.array([1e6])) for name in at_vco)
+    details = sources.get("details", {})
+    figures.append(("vco_pn_1mhz_dbc", float(10 * np.log10(free[0] / 2))))
+    figures.append(("vco_leeson_1mhz_dbc", _number(details.get("leeson_1mhz_dbc"), "Leeson estimate", False)))
+    if "sampler" in sources:
+        floor = output_spectra(params, band, vtune, {"f_hz": sources["f_hz"], "sampler": sources["sampler"]},
+                               np.array([in_band]), transfers)["sampler"]
+        figures.append(("sampler_floor_dbc", float(10 * np.log10(floor[0] / 2))))
+        figures.append(("sampler_ktc_dbc", _number(details.get("sampler_ktc_floor_dbc"), "kT/C estimate", False)))
+    return rms, figures

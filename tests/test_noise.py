@@ -1,4 +1,4 @@
-"""Jitter integral, source conversions and ISF extraction on signals with known answers."""
+"""Jitter integral, source conversions, ISF extraction and the rest decks on signals with known answers."""
 
 from math import pi
 
@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from benches import noise as bench
+from kettle import noise as bench
 from kettle.measure import MeasureError
 from model import noise
 
@@ -312,3 +312,116 @@ XMP VCOP VCON tail tail sky130_fd_pr__pfet_01v8 w=1 l=1
 .ends ks_vco
 """
     assert bench.gate_network(Context, "xvco.pbias", "xvco.tail") == ["ibvco", "xvco.ota", "xvco.pbias", "xvco.vref"]
+
+
+# THE AMPLITUDE LOOP AT REST
+
+VCO_CELL = """.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO VDD VSS
+XMFP VDD detp vpk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+XMFN VDD detn vpk VSS sky130_fd_pr__nfet_01v8_lvt
++ w=4 l=0.15 $ continued
+XMA1 ota_d1 vpk ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5
+.ends ks_vco
+"""
+
+
+def test_rest_vco_lifts_only_the_detector_gates():
+    class Context:
+        cells = VCO_CELL
+    text = bench.rest_vco(Context)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ks_vco_rest vcop vcon vtune b0 b1 b2 b3 ibvco vdd vss offset"
+    assert "exmfp detp_rest detp offset vss 1" in lines
+    assert "exmfn detn_rest detn offset vss 1" in lines
+    assert any(line.startswith("xmfp vdd detp_rest vpk vss") for line in lines)
+    assert any(line.startswith("xmfn vdd detn_rest vpk vss") and "l=0.15" in line for line in lines)
+    assert any(line.startswith("xma1 ota_d1 vpk ota_tail") for line in lines)
+    assert lines[-1] == ".ends ks_vco_rest"
+
+
+def test_rest_vco_refuses_a_cell_without_its_followers():
+    class Context:
+        cells = VCO_CELL.replace("XMFN", "XMFX")
+    with pytest.raises(Exception):
+        bench.rest_vco(Context)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_for_a_known_follower(order):
+    offsets = np.linspace(-0.3, 0.9, 241)[::order]
+    detector = 0.8 * offsets + 0.55                    # body effect: 0.8 V/V
+    assert bench.offset_for(offsets, detector, 0.95) == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("target, detector", [
+    (2.0, 0.8 * np.linspace(-0.3, 0.9, 11)),             # out of the sweep's reach
+    (0.2, -0.8 * np.linspace(-0.3, 0.9, 11)),            # falls with the offset
+    (0.2, np.full(11, np.nan)),                           # garbled
+])
+def test_offset_for_refuses_what_it_cannot_place(target, detector):
+    with pytest.raises(MeasureError):
+        bench.offset_for(np.linspace(-0.3, 0.9, 11), detector, target)
+
+
+def test_leeson_from_amplitude_and_tail_current():
+    # P = 2 A I / pi = 2 mW for A = 1 V, I = pi mA; 2 F k T / P x (f0 / (2 Q df))^2 at 300 K, F = 2
+    expected = 10 * np.log10(4 * 1.380649e-23 * 300 / 2e-3 * (4e9 / (2 * 10 * 1e6)) ** 2)
+    assert bench.leeson(4e9, 1.0, pi * 1e-3, 300, 1e6) == pytest.approx(expected, abs=1e-9)
+    # twice the tail current is 3 dB better, ten times the offset 20 dB
+    assert bench.leeson(4e9, 1.0, 2 * pi * 1e-3, 300, 1e6) == pytest.approx(expected - 10 * np.log10(2), abs=1e-9)
+    assert bench.leeson(4e9, 1.0, pi * 1e-3, 300, 1e7) == pytest.approx(expected - 20, abs=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_leeson_refuses_a_missing_input(value):
+    with pytest.raises(MeasureError):
+        bench.leeson(4e9, value, 3e-3, 300, 1e6)
+
+
+def test_ktc_floor():
+    variance = 2 * 1.380649e-23 * 300 / 100e-15
+    assert bench.ktc_floor(variance, 1.0, 1e8) == pytest.approx(10 * np.log10(variance / 1e8), abs=1e-9)
+    assert bench.ktc_floor(variance, 2.0, 1e8) == pytest.approx(10 * np.log10(variance / 4 / 1e8), abs=1e-9)
+    with pytest.raises(MeasureError):
+        bench.ktc_floor(variance, 0.0, 1e8)
+
+
+# THE PRINTED SUMMARY
+
+def summary_sources(level=1e-14):
+    return {"f_hz": GRID, "vco": {"point": "vco", "psd": [level] * len(GRID)},
+            "sampler": {"point": "ref", "variance_v2": 5e-7, "gm_a_per_v": 2.5e-4},
+            "details": {"leeson_1mhz_dbc": -123.0, "sampler_ktc_floor_dbc": -136.5}}
+
+
+def test_summary_reads_the_free_running_vco_and_the_sampler_floor():
+    rms, figures = noise.summary(Params(), 7, 0.85, summary_sources(), transfers=unity)
+    figures = dict(figures)
+    assert figures["jitter_ps"] == pytest.approx(rms * 1e12)
+    assert figures["jitter_ps"] == pytest.approx(np.hypot(figures["jitter_vco_fs"], figures["jitter_sampler_fs"]) / 1e3)
+    assert figures["vco_pn_1mhz_dbc"] == pytest.approx(10 * np.log10(1e-14 / 2), abs=1e-6)
+    assert figures["vco_leeson_1mhz_dbc"] == -123.0
+    sigma = np.sqrt(5e-7) * 2.5e-4 * Params.window_s * F_REF / 3.5e-6
+    assert figures["sampler_floor_dbc"] == pytest.approx(10 * np.log10(sigma ** 2 / F_REF), abs=1e-6)
+    assert figures["sampler_ktc_dbc"] == -136.5
+
+
+def test_summary_sums_every_source_at_the_vco():
+    sources = summary_sources()
+    sources["tail"] = {"point": "vco", "psd": [3e-14] * len(GRID)}
+    _, figures = noise.summary(Params(), 7, 0.85, sources, transfers=unity)
+    assert dict(figures)["vco_pn_1mhz_dbc"] == pytest.approx(10 * np.log10(4e-14 / 2), abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["no leeson", "garbled leeson", "no vco"])
+def test_summary_refuses_what_it_cannot_print(change):
+    sources = summary_sources()
+    if change == "no leeson":
+        del sources["details"]["leeson_1mhz_dbc"]
+    elif change == "garbled leeson":
+        sources["details"]["leeson_1mhz_dbc"] = "n/a"
+    else:
+        sources["vco"]["point"] = "vtune"
+    with pytest.raises(MeasureError):
+        noise.summary(Params(), 7, 0.85, sources, transfers=unity)
+

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benches import pfd
+from kettle import pfd
 from kettle.measure import MeasureError
 
 PS = 1e-12

@@ -59,7 +59,7 @@ ran ff at band 13 and ss at band 3).
 | switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.8 | 19.2 | 5.7 | met |
 | bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.15-4.20 | 2.47-3.32 | 3.37-4.39 | met |
 | phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.9-66.0 | 65.3-66.6 | 63.7-64.0 | met |
-| lock_time | model.lock_time_us | <= 30 us | 11.7 | 12.2 | 11.4 | met |
+| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 11.7 | 12.2 | 11.4 | met |
 | jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.431 | 0.635 | 0.422 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 39 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
@@ -242,7 +242,7 @@ make test          # pytest, make model-check, then signoff run on each configur
 `signoff/kettle.limits.toml`, a copy of the project's lock; `signoff/kettle.toml` adds the benches, the
 cells, the project's own rows and the planted faults. Other targets: `make logic` (the logic bench
 alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an unmapped cell),
-`make flow` (the logic through the stock OpenROAD flow in `build/flow`, then its figures; `doc/logic.md`, Layout), `make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make model-check` (the committed corner models against the filter as drawn at tt, ss and ff, in seconds; `make test` runs it before the sign-off), `make crossings`
+`make flow` (the logic through the stock OpenROAD flow in `build/flow`, then its figures; `doc/logic.md`, Layout), `make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make model-check` (at tt, ss and ff, in seconds: the drawn filter's loop bandwidth and phase margin in the committed corner model over every band in use at 120 and 125 MHz, against the specification's limits, and the committed model against the filter as drawn; `make test` runs it before the sign-off, and the planted filter slip fails it on its margin), `make crossings`
 (each block's shortest bench at the crossings of the ranges, `benches/crossings.toml`), `make
 track-dependence` (the sspd bench at tt with the samplers' track, the reference's low half, at 0.73 and
 1.35 times) and `make phase-noise-plot`.
@@ -251,19 +251,25 @@ track-dependence` (the sspd bench at tt with the samplers' track, the reference'
 
 | Bench | What runs | Main figures |
 |---|---|---|
-| `loop` (`benches/loop.py`) | the logic's cold start on the corner's committed model for the lock band, a lean open-loop secant for VTUNE in that band, t_ap from the sspd bench's table, the pump walked at that point on the samples' deck (K_ss, static offset, window, plateaus), the model built from those walks with the committed file's other values, this run's lock-band law and filter AC run, ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
+| `loop` (`benches/loop.py`) | the logic's cold start on the corner's committed model for the lock band, a lean open-loop secant for VTUNE in that band, t_ap from the samplers' table in `kettle/pll.py` (checked by the nominal sspd run), the pump walked at that point on the samples' deck (K_ss, static offset, window, plateaus), the model built from those walks with the committed file's other values, this run's lock-band law and filter AC run, ten reference cycles of the whole PLL on transistors, and the settling run with the VCO and dividers as fitted sources; two ngspice runs at a time | residual_ps, tail_ps, pfd_pulses, preset_error_ps, model_error_pct, check_slips, check_pfd_pulses, check_correction, power_mw, out_swing_mv, stress_v |
 | `vco` (`benches/vco.py`) | VCO and coil with every real tank load and wire estimates: a 120 ns run from band 0 to 15, then the 16 bands at VTUNE 0.35 and 1.35 V warm-started from it, as four ngspice runs side by side | f_lo_ghz, f_hi_ghz, overlap_pct, min_span_mhz, amplitude_v, band_settle_ns, vco_power_mw, stress_v |
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the logic's cold-start lock point (band from the cold start on the corner's committed model, VTUNE by a secant in that band): aperture from the switch-off edge, phase walk, plateau walk over a quarter VCO period each side, on-resistance with the switch clocked through the reference buffer and pulser, closed sub-sampling loop (with the pump's PEN/PENB skew), the filter's R from an operating point; two ngspice runs at a time besides the main one (the aperture beside the lock search, the samples' deck and the plateau walk beside the closed loop); a mismatch sample runs the cold start, a lock run at its point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks, on the samples' deck (the PFD and divide-by-16 as their input charge), which the nominal run holds to the whole deck | t_ap_ps, t_ap_spread_ps, refck_to_ckb_ps, static_error_ps, sample_deck_offset_ps, kss_ua_per_rad, kss_r_mv_per_rad, window_ps, window_vco_cycles, plateau_up_fc, plateau_down_fc, plateau_asymmetry_pct, switch_on_step_mv, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, steer_skew_rise_ps, steer_skew_fall_ps, stress_v |
 | `pump` (`benches/pump.py`) | the SSPD's pump and its bias alone: the holds stepped 1.3 ns before a 510 ps window, at VCTRL 0.38 and 0.78 V, at the corner and at its process with -40/125 C and 1.71/1.89 V; the same deck with ideal complementary steering edges | kss_r_ps, kss_r_dev_pct, zero_charge_fc, zero_charge_diff_fc, steer_skew_ps, stress_v |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
-| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the sspd bench's table) at that corner, the z-domain model, the noise sources and the cold start with the logic; independent parts two ngspice runs at a time | fitted parameters, static_offset_low_ps, static_offset_high_ps, static_offset_ends_ps, bw_mhz, pm_deg, jitter_ps, lock_time_us, stress_v |
+| `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the samplers' table in `kettle/pll.py`) at that corner, the z-domain model, the noise sources and the cold start with the logic at 120, 122.5 and 125 MHz, each at four divider offsets; independent parts two ngspice runs at a time | fitted parameters, static_offset_low_ps, static_offset_high_ps, static_offset_ends_ps, bw_mhz, pm_deg, jitter_ps, lock_time_us (the worst), lock_time_120mhz_us, lock_time_122p5mhz_us, lock_time_125mhz_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
 | `flow` (`benches/flow.py`, no corners) | `flow/run.sh`: the logic through the stock OpenROAD-flow-scripts flow for sky130hd with slow and fast Liberty, 5 % derate (`flow/ks_logic.sdc`), then its final reports | violations (routing DRC, antenna, slew, capacitance, fanout), setup_slack_ns, hold_slack_ns, cell_area_um2, power_slow_mw, power_fast_mw |
 | `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the logic's cold-start lock point on the corner's committed model, and the jitter estimate | jitter_ps and each source's share |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
 measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress,
-junction bias, aperture), which `tests/` checks on signals with known answers. Block testbenches used
+junction bias, aperture), which `tests/` checks on signals with known answers. What more than one bench
+runs is in `kettle/` too: the VCO's deck and tuning points (`tank.py`), the SSPD and pump on the real
+tank with the samplers' start state (`pll.py`), the PFD's deck and fit (`pfd.py`), the filter's AC fit
+(`lpf.py`), the logic's cold start (`coldstart.py`), the lock point (`lockpoint.py`), the noise sources
+(`noise.py`) and the job pool (`jobs.py`). A bench imports only `kettle/` and `model/`, and neither of
+those imports a bench (`tests/test_imports.py`). A bench's raw files are removed once read
+(`KETTLE_KEEP_RAW=1` keeps them), and every bench prints its wall time and CPU-minutes on stderr. Block testbenches used
 while designing are in `benches/blocks/`; `benches/behavioural/ssloop.sp` is the behavioural
 sub-sampling loop that came first. The model is in `model/` (`doc/model.md`), the logic in `rtl/`
 (`doc/logic.md`), its flow in `flow/`.
