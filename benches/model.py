@@ -278,13 +278,7 @@ def pump_walk(run, band, vtune, held, t_ap, tank):
     cycle = float(np.median(np.diff(counted)))
     kss = slope_at(errors, charges, static) / cycle / (2 * pi * f_vco)
 
-    pump = waves["v(xsspd.pump)"]
-    rises = measure.crossings_in(t, pump, context.vdd / 2, "rise", counted[0], counted[-1])
-    falls = measure.crossings_in(t, pump, context.vdd / 2, "fall", counted[0], counted[-1] + 2e-9)
-    windows = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
-    if len(windows) < WALK_CYCLES - 1:
-        raise measure.MeasureError(f"walk: {len(windows)} pump windows in {WALK_CYCLES} cycles")
-    sampling = [counted[np.searchsorted(counted, rise) - 1] + t_ap for rise, _ in windows]
+    windows, sampling = pll.pump_windows(context, waves, counted, t_ap, WALK_CYCLES)
     diff = waves["v(vcop)"] - waves["v(vcon)"]
     inside = (t >= counted[0]) & (t <= counted[-1])
     return {"kss_a_per_rad": float(kss), "static_offset_s": float(static), "t_ap_s": t_ap,

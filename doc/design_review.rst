@@ -321,6 +321,26 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - ``tests/test_model_sampled.py``: the linear closed-loop step equals the model's own step at
        fc/fref of 1/45.8 to 1e-5, and the same comparison catches a doubled K_ss (0.39) and a swapped
        sign; a first-order loop with a hand-written answer. Model rows from the whole run: those of e9744ff at tt, ss and ff (README). Fixed.
+   * - R4-7
+     - The jitter figure depended on which nodes the noise bench held: the tail bias source read
+       1.24 ps at tt with one held set and 0.18 ps with one node more.
+     - High
+     - The tail gate alone is held, at its running mean, as the Norton node of the amplitude loop and
+       its bias; the rest deck reaches the running operating point through a cycle-averaged peak
+       detector (the followers' gates lifted by a noiseless source, set by a DC sweep so that the
+       detector's output equals its running mean), and every other node of the loop sits within 12 mV
+       of its running mean. The measuring code is ``kettle/noise.py``; the model bench and the noise
+       bench run the same sources (design note on the nodes held for the tail gate's .noise). At the
+       cause, a loop that is fast while SSEN is low and slowed and filtered in lock is designed and
+       estimated on a private copy (tail gate share 534 to about 30 fs, jitter 0.545 to about
+       0.11 ps at tt), but needs an SSEN port on ks_vco and is not built (design note on the
+       amplitude loop's noise in lock).
+     - Model bench (the row, ``signoff sim signoff/kettle.toml model --corner C``): jitter 0.542,
+       0.777 and 0.540 ps at tt, ss and ff. Noise bench (``signoff sim benches/noise.toml noise
+       --corner C``), on the working tree committed as 5cdc81c: 0.545, 0.798 and 0.536 ps, the amplitude
+       loop 96-98 % of it; the held-node check, one more node held beside the gate, moves it by up to
+       20.4, 22.5 and 21.9 % against the 10 % aimed at. Open: the check passes only once the loop's
+       noise leaves the band.
    * - R4-8
      - A disable during the band search left the old search running; its fail was taken after the new
        enable, and the logic ended in FAIL with calfail high on a reachable reference.

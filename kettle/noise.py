@@ -307,26 +307,13 @@ def run_noise(context, name, body, analyses, nodes=(), minutes=30):
     operating point's voltage at each of NODES.
     """
     folder = context.folder
-    deck, log, rawfile = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
+    rawfile = folder / f"{name}.raw"
     rawfile.unlink(missing_ok=True)
-    lines = deck_head(context, name, body) + [".control", "set num_threads=1", "set filetype=binary"]
-    lines += [f"noise v({output}) {source} {NOISE_GRID}" for output, source in analyses]
-    lines += [f"write {rawfile.name} " + " ".join(f"noise{2 * k + 1}.all" for k in range(len(analyses)))]
+    commands = [f"noise v({output}) {source} {NOISE_GRID}" for output, source in analyses]
+    commands += [f"write {rawfile.name} " + " ".join(f"noise{2 * k + 1}.all" for k in range(len(analyses)))]
     if nodes:
-        lines += ["op", f"write {name}_op.raw " + " ".join(f"v({node})" for node in nodes)]
-    lines += [".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise sim.SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    bad = [line.strip() for line in text.splitlines() if sim.ERROR_LINE.search(line)]
-    if done.returncode != 0 or bad:
-        raise sim.SimulationError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); "
-                                  f"see {log}")
+        commands += ["op", f"write {name}_op.raw " + " ".join(f"v({node})" for node in nodes)]
+    log = run_control(context, name, body, commands, minutes)
     if not rawfile.exists():
         raise sim.SimulationError(f"{name}: ngspice wrote no {rawfile.name}; see {log}")
     plots = raw.read_plots(rawfile)

@@ -332,6 +332,18 @@ def switch_on_step(t, wave, on, cycle):
     return float(np.trapezoid(wave[after], t[after]) - np.trapezoid(wave[before], t[before])) / cycle
 
 
+def pump_windows(context, waves, counted, t_ap, cycles):
+    """The pump's windows over the COUNTED cycles of a walk, as (rise, fall) of PUMP at VDD/2, and the
+    sampling instant (CKB's edge plus t_ap) that opens each; fewer than CYCLES - 1 windows fail."""
+    t, pump = waves["time"], waves["v(xsspd.pump)"]
+    rises = measure.crossings_in(t, pump, context.vdd / 2, "rise", counted[0], counted[-1])
+    falls = measure.crossings_in(t, pump, context.vdd / 2, "fall", counted[0], counted[-1] + 2e-9)
+    windows = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if len(windows) < cycles - 1:
+        raise measure.MeasureError(f"walk: {len(windows)} pump windows in {cycles} cycles")
+    return windows, [counted[np.searchsorted(counted, rise) - 1] + t_ap for rise, _ in windows]
+
+
 def walk(run, band, vtune, t_ap, lock):
     """Pump charge per reference cycle against phase error, the VCO open loop at BAND and VTUNE."""
     context = run.context
@@ -356,13 +368,7 @@ def walk(run, band, vtune, t_ap, lock):
     kss = np.polyfit(errors[near], charges[near], 1)[0] / cycle / (2 * pi * f_vco)
 
     inside = (t >= counted[0]) & (t <= counted[-1])
-    pump = waves["v(xsspd.pump)"]
-    rises = measure.crossings_in(t, pump, context.vdd / 2, "rise", counted[0], counted[-1])
-    falls = measure.crossings_in(t, pump, context.vdd / 2, "fall", counted[0], counted[-1] + 2e-9)
-    windows = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
-    if len(windows) < WALK_CYCLES - 1:
-        raise measure.MeasureError(f"walk: {len(windows)} pump windows in {WALK_CYCLES} cycles")
-    sampling = [counted[np.searchsorted(counted, rise) - 1] + t_ap for rise, _ in windows]
+    windows, sampling = pump_windows(context, waves, counted, t_ap, WALK_CYCLES)
     track_clock = waves["v(xsspd.ck)"]
     ons = measure.crossings_in(t, track_clock, context.vdd / 2, "rise", counted[0], counted[-1])
     offs = measure.crossings_in(t, waves["v(xsspd.ckb)"], context.vdd / 2, "rise", counted[0], counted[-1] + 2e-9)

@@ -310,57 +310,89 @@ loop held at the sspd bench's settled state for its corner (design note on the t
 ## Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an
-estimate from simulated sensitivities and device noise. `benches/noise.py` measures each source at the
+estimate from simulated sensitivities and device noise. `kettle/noise.py` measures each source at the
 corner, band and VTUNE of lock, and `model/noise.py` passes each through its transfer to the output
-phase in the loop model (`model.loop.noise_transfers`) and integrates from 10 kHz to 30 MHz.
+phase in the loop model (`model.loop.noise_transfers`) and integrates from 10 kHz to 30 MHz. The
+model bench gives the row (model.jitter_ps) and the noise bench (`benches/noise.py`, a make target and
+not a sign-off bench) runs the same sources with the held-node check beside them.
 
 | Source | Injection point | How it is measured |
 |---|---|---|
 | VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 24 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
 | coil loss | VCO phase | .noise of the coil's short-circuit differential current, folded from the first three harmonics of the differential ISF |
-| VCO tail device | VCO phase | .noise of the tail device at its mean running bias, times the pushing with the amplitude loop closed (a second run with 50 uA more tail current) |
-| VCO tail bias | VCO phase | short-circuit noise current of everything on the tail gate (amplitude loop, bias block) by .noise, with the gate and the nodes that the tank's swing moves held at their running voltages, through the closed-loop response from a 10 fC kick on the tail gate (against the unkicked run) |
+| VCO tail device | VCO phase | .noise of the tail device at its mean running bias, through the closed-loop response from a 50 fC kick into the tail node |
+| VCO tail gate (amplitude loop and bias) | VCO phase | .noise of the short-circuit current into the tail gate, held at its running mean, with the loop at rest at its running operating point (below); through the closed-loop response from a 10 fC kick on the tail gate, against the unkicked run |
 | sampler kT/C | reference phase | hold capacitance from the hold node's impedance at 100-200 MHz; 2kT/C referred to phase through the pump's gm, its window and K_ss |
 | SSPD pump | VCTRL current | .noise of the pump's output current switched on, white part times the window's duty, slow part times its square |
 | reference buffer | reference phase | the first stage's integrated .noise at its self-biased point over its slope at the edges that make REFCK rise |
 | filter resistors | VTUNE voltage | 4kT/R of R and R3 in the fitted filter, open-circuit noise at VTUNE with the pump's output open |
 
+The tail gate is the one node of the VCO held in the .noise at rest, at its running mean. The
+current into it is every device's noise in the amplitude loop and its bias, as a Norton source,
+which the kick response carries to frequency with the loop running. At rest the tank does not swing,
+so the peak detector's followers carry their mean current only if their gates are lifted toward the
+swing's peaks. The rest deck lifts them by a noiseless controlled source, and a DC sweep sets the
+lift so that the detector's output equals its running mean. For a follower in weak inversion the
+cycle mean of its conductance at the hold node is that of the same mean current held steady. Every
+other node of the loop then sits within 12 mV of its running mean, and the bench stops if one is
+more than 30 mV off.
+
+The deck also holds what stands in for the rest of the PLL: VCTRL at VTUNE (the pump disabled),
+VTUNE behind the filter's 3 kohm, the reference at rest through 50 ohm, the band bits, and the
+inputs and outputs of the pump's own copies, which sit apart from the loop. The VCO's core and tail
+devices are read in replica decks, each device held at its bias points.
+
 Not counted: the sharpening stages after the buffer's first stage, the tail's noise near twice the
-carrier, the varactor and bank bias resistors, the pump's output conductance, the VCO's load on
-VTUNE in the filter noise, and the own noise of each node held for the tail gate's .noise.
+carrier, the varactor and bank bias resistors, the pump's output conductance, and the VCO's load on
+VTUNE in the filter noise.
 
 Estimates at the lock point of each committed model set (`signoff sim benches/noise.toml noise
---corner C --samples 0`, schematic, commit 7676765 at tt and 21645c5 at ss and ff, which differ
-only in code layout, VCO with its amplitude loop, model sets of that commit, which are hand-entered
-starting sets and not fits). Shares are rms; they add in power.
+--corner C --samples 0`, schematic, the working tree committed as 5cdc81c). Shares are rms and add in power.
 
-| Corner | Lock point | Jitter | VCO tail bias | VCO core | Filter resistors | Pump | Coil | Sampler | Ref. buffer | Tail device | Free-running VCO L(1 MHz) | Closed-loop pushing |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | band 7, 0.899 V, 3.878 GHz | 1.24 ps | 1238 fs | 74 fs | 65 fs | 54 fs | 31 fs | 28 fs | 11 fs | 4 fs | -116.7 dBc/Hz | -4.1 MHz/mA |
-| ss | band 4, 0.962 V | none | | | | | | | | | | |
-| ff | band 11, 0.846 V | none | | | | | | | | | | |
+| Corner | Lock point | Jitter | Tail gate | Filter resistors | VCO core | Pump | Coil | Sampler | Ref. buffer | Tail device |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | band 6, 0.509 V, 3.931 GHz | 0.545 ps | 534 fs | 84 fs | 45 fs | 33 fs | 29 fs | 22 fs | 11 fs | 11 fs |
+| ss | band 2, 0.494 V, 3.933 GHz | 0.798 ps | 785 fs | 110 fs | 63 fs | 43 fs | 41 fs | 27 fs | 14 fs | 10 fs |
+| ff | band 11, 0.673 V, 3.936 GHz | 0.536 ps | 527 fs | 72 fs | 42 fs | 30 fs | 24 fs | 22 fs | 8 fs | 4 fs |
 
-The noise bench now takes its lock point from the logic's cold start on the corner's committed model, as
-the loop and sspd benches do. At ss (`signoff sim` of the working tree between 2b19328 and fdba9fc, band 2
-at 0.494 V, with a pump cell that differed from the committed one in its tail and enable sizes) it ran
-through: 0.653 ps, of which the tail bias 637 fs, the filter resistors 110 fs and the VCO core 63 fs;
-L(1 MHz) -118.0 dBc/Hz. It was not run at tt or ff on these cells; the held-node question below stands.
+The row itself comes from the model bench, which fits its own model at the corner and runs the same
+sources (`signoff sim signoff/kettle.toml model --corner C --samples 0`, same working tree; the whole run's figures are in the results table): 0.542 ps
+at tt (tail gate 531 fs), 0.777 ps at ss (764 fs) and 0.540 ps at ff (531 fs), against 1.5 ps (1.2 ps stretch).
 
-At ss the tail gate's kick response is still moving 30 ns after the kick (the loop rings over some
-40 ns there), and at ff the amplitude drifts by 2.4 % inside the bench's settled window, so both
-stop at their checks. For the VCO before its amplitude loop (tail gate behind a passive low-pass)
-the same bench read 0.83 ps at tt, 0.41 ps at ss and 1.48 ps at ff, nearly all of it the tail bias
-(commit da4079b, design note "VCO: the tail bias noise sets the jitter"); `doc/phase_noise_ss.png`
-is from that ss run.
+The estimate against textbook figures, from the noise bench's runs:
 
-The tail bias share is not reliable yet. At rest the amplitude loop's amplifier does not sit where
-it runs, because its detector input is a peak-hold node whose mean is not its effective value, and
-the share moves with the nodes that are held to put it there: 1.24 ps at tt with the detector
-output, one detector gate and the replica held, 0.18 ps with the amplifier's mirror node held as
-well (design note "Noise estimate: the VCO's amplitude loop"). Every other source together gives
-about 0.12 ps. The bench takes about 8 CPU-minutes a corner, twice the 4 aimed at, most of it the
-ISF run and the tail gate's kick run. `make phase-noise-plot` redraws `doc/phase_noise_ss.png`
-once the bench runs through at ss.
+| Corner | Free-running VCO, L(1 MHz) | Its core devices alone | Leeson, Q = 10 | Amplitude, tail current | Sampler's output L(100 kHz) | Sampler's kT/C estimate |
+|---|---|---|---|---|---|---|
+| tt | -98.7 dBc/Hz | -121.3 dBc/Hz | -123.0 dBc/Hz | 0.925 V, 2.17 mA | -134.9 dBc/Hz | -136.5 dBc/Hz |
+| ss | -97.0 dBc/Hz | -119.6 dBc/Hz | -121.5 dBc/Hz | 0.888 V, 2.10 mA | -132.0 dBc/Hz | -135.2 dBc/Hz |
+| ff | -98.1 dBc/Hz | -121.5 dBc/Hz | -124.5 dBc/Hz | 0.979 V, 2.27 mA | -135.8 dBc/Hz | -138.0 dBc/Hz |
+
+Leeson's estimate takes the tank's power as 2AI/pi (a current-limited complementary pair, A the
+differential peak amplitude, I the tail current) and a noise factor of 2. The kT/C estimate is
+2kT/C of the hold over the square of the sampler input's differential amplitude, sampled at fref.
+The core devices come within 1.7-3.0 dB of Leeson and the sampler within 1.6-3.2 dB of its kT/C
+estimate. The free-running VCO is 23-26 dB above Leeson, because the amplitude loop's noise reaches
+the tail gate over the whole band.
+
+The held-node check holds one more node beside the tail gate, each node that the former bench held,
+one at a time:
+
+| Also held | tt | ss | ff |
+|---|---|---|---|
+| detector output | -20.4 % | -18.2 % | -21.9 % |
+| detector gate | -4.9 % | -3.5 % | -5.8 % |
+| replica | -10.5 % | -11.7 % | -9.6 % |
+| mirror node | -16.7 % | -22.5 % | -10.5 % |
+
+The check misses its 10 %. These nodes now sit where they run, so the change is each node's own
+share of the loop's noise, and the loop's noise is 96-98 % of the jitter (design note "Noise
+estimate: the nodes held for the tail gate's .noise"). Before, the same source moved from 1.24 to
+0.18 ps with one node more. The estimate holds only once the loop's noise leaves the band: a loop
+that is fast while SSEN is low and slow and filtered in lock brings the tail gate's share to about
+30 fs and the jitter to about 0.11 ps at tt on a private copy of the VCO, but it needs an SSEN port
+on ks_vco and is not in this branch (design note "VCO: the amplitude loop's noise in lock").
+
+`make phase-noise-plot` redraws `doc/phase_noise_ss.png` from the noise bench at ss.
 
 ![phase noise by source at ss](doc/phase_noise_ss.png)
 
