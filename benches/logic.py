@@ -5,6 +5,7 @@ import math
 import re
 import subprocess
 import sys
+import time
 
 from kettle import sim
 from kettle.coldstart import CASES, RTL, ROOT, LogicError, folder, run_cases
@@ -56,8 +57,11 @@ def main():
 
 
 if __name__ == "__main__":
+    began = time.monotonic()
     try:
         main()
     except (LogicError, subprocess.SubprocessError, OSError, json.JSONDecodeError) as error:
+        sim.spent("logic", began)   # before the reason, which stays the last line that signoff shows
         print(f"logic bench: {error}", file=sys.stderr)
         sys.exit(1)
+    sim.spent("logic", began)

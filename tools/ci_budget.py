@@ -14,18 +14,19 @@ from pathlib import Path
 # CPU-minutes a corner (or a run, for the benches run once) that each bench may take in the whole run.
 # The drawn SSPD's extraction and its sampler bench are held room for; the sum is about 240.
 BUDGET = {
-    "loop": 20.0,
-    "model": 20.0,
-    "sspd": 15.0,
-    "sspd samples": 25.0,           # ten mismatch samples a corner
-    "vco": 6.0,
-    "pfd": 3.0,
-    "pump": 1.5,
-    "logic": 2.0,
-    "flow": 12.0,
+    "loop": 16.0,
+    "model": 17.0,
+    "sspd": 13.0,
+    "sspd samples": 17.0,          # ten mismatch samples a corner
+    "vco": 5.0,
+    "pfd": 2.5,
+    "pump": 1.0,
+    "logic": 1.0,                  # run once: no corner bears on the RTL
+    "flow": 6.0,                   # run once: slow and fast Liberty in one flow run
     "faults": 8.0,                 # the planted faults, each a bench run again on a patched copy
     "drawn sspd": 10.0,            # room: extraction and the sampler bench, not built yet
 }
+ONCE = ("logic", "flow", "faults", "drawn sspd")
 CORNERS = ("tt", "ss", "ff")
 LINE = re.compile(r"^(\w+) bench time: (\d+) s wall, ([\d.]+) CPU-minutes$", re.M)
 
@@ -48,25 +49,26 @@ def read(folder):
                       "once")
         sample = point != corner and corner != "once"
         for bench, seconds, minutes in hits:
-            key = ("faults" if fault else bench + (" samples" if sample else ""), "once" if fault else corner)
+            name = "faults" if fault else bench + (" samples" if sample else "")
+            key = (name, "once" if name in ONCE else corner)
             found[key][0] += float(minutes)
             found[key][1] = max(found[key][1], float(seconds))
     return found
 
 
 def table(found):
-    rows = ["| Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner | Budget in all |",
+    rows = ["| Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner or run | Budget in all |",
             "|---|---|---|---|---|---|---|---|"]
     total = budget_total = 0.0
     for bench in BUDGET:
         cells = [found.get((bench, corner), [None])[0] for corner in (*CORNERS, "once")]
         spent = sum(cell for cell in cells if cell is not None)
-        corners = sum(1 for cell in cells[:3] if cell is not None) or (0 if cells[3] is not None else 3)
-        allowed = BUDGET[bench] * (corners if cells[3] is None else 1)
+        allowed = BUDGET[bench] * (1 if bench in ONCE else len(CORNERS))
         total += spent
         budget_total += allowed
         shown = ["" if cell is None else f"{cell:.1f}" for cell in cells]
-        rows.append(f"| {bench} | {' | '.join(shown)} | {spent:.1f} | {BUDGET[bench]:.1f} | {allowed:.1f} |")
+        printed = f"{spent:.1f}" if any(cell is not None for cell in cells) else "no time line in this run"
+        rows.append(f"| {bench} | {' | '.join(shown)} | {printed} | {BUDGET[bench]:.1f} | {allowed:.1f} |")
     unknown = sorted({bench for bench, _ in found} - set(BUDGET))
     if unknown:
         raise SystemExit(f"benches without a budget: {', '.join(unknown)}")

@@ -39,8 +39,9 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit d0d5c38 on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason. Each bench
+`signoff run signoff/kettle.toml` of commit 35138a9 on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME; see CI time). Its circuits are those of d0d5c38, and every figure below but the jitter and the
+lock time is the same as in d0d5c38's whole run to the digits shown. Every row that missed there is in `signoff/pending`, with its reason. Each bench
 that locks the loop runs at the band and VTUNE that the logic's cold start picks on the corner's
 committed model: band 6 at tt, band 2 at ss and band 11 at ff (the loop's settling run before d0d5c38
 ran ff at band 13 and ss at band 3).
@@ -59,8 +60,8 @@ ran ff at band 13 and ss at band 3).
 | switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.8 | 19.2 | 5.7 | met |
 | bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.15-4.20 | 2.47-3.32 | 3.37-4.39 | met |
 | phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.9-66.0 | 65.3-66.6 | 63.7-64.0 | met |
-| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 11.7 | 12.2 | 11.4 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate) | <= 1.5 (1.2) ps | 0.431 | 0.635 | 0.422 | met |
+| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 14.2 | 12.2 | 13.4 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate, one held node: Jitter estimate) | <= 1.5 (1.2) ps | 0.542 | 0.777 | 0.540 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 39 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
@@ -134,6 +135,10 @@ samples' deck and builds the model it compares with from those walks (R4-10). Wa
 committed corner files: K_ss 3.89, 2.87 and 4.28 uA/rad against 3.96, 2.79 and 4.68; the static offset
 -0.72, +5.70 and -3.13 ps against -0.67, +5.95 and -2.49 ps at tt, ss and ff. At ff's band 11 the
 settling run ends at 6.3 ps with model_error_pct 17.4 % (26.4 % at band 13 in the whole run of af08369).
+The model bench's lock time is the worst cold start of the logic around the corner's fitted model over
+the reference range, each reference at four divider offsets over one VCO period: at 120, 122.5 and 125
+MHz, 14.2, 11.7 and 11.9 us at tt, 12.2, 12.2 and 11.9 us at ss, 9.1, 11.4 and 13.4 us at ff (whole run of
+35138a9; the row read 122.5 MHz alone before).
 The loop decks hold the pulser's window shut through their operating point: at ff it had come out open and
 the pump's zero-input current lifted VCTRL by 5 mV before the first reference edge, which started the check
 run at 40.5 ps (design note on the check run's start at band 11).
@@ -197,7 +202,44 @@ doc/logic.md).
 
 ### CI time
 
-Whole runs of `bash .ci/run` on a clean clone (8 cores, empty HOME, ../shared beside it):
+`.ci/run` prints the machine's cores and free disk first, and its minutes and the size of build/ last,
+so each recorded run can be read against its machine. Every bench prints its wall time and CPU-minutes
+(its own process and every simulator it ran) on stderr, and `python3 tools/ci_budget.py
+build/signoff/kettle` sums them from a whole run into the table below, beside each bench's budget.
+
+The whole run of 35138a9 (`bash .ci/run` on a clean clone, 8 cores, empty HOME, the machine to itself):
+38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user); the rows 2032 s and the faults
+274 s; SIGNOFF OPEN, spec 52 of 57 with every open row on the pending list, faults 3 of 3; build/ held
+83 MB at its end (11 GB before the raw files were removed once read: the CI run of 08742e3 filled its
+machine's disk, design note on the CI disk). CPU-minutes a corner (a run, for the benches run once) from
+that run:
+
+| Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner or run | Budget in all |
+|---|---|---|---|---|---|---|---|
+| loop | 17.6 | 17.9 | 20.3 |  | 55.9 | 16.0 | 48.0 |
+| model | 20.2 | 19.4 | 24.7 |  | 64.3 | 17.0 | 51.0 |
+| sspd | 16.7 | 15.5 | 17.1 |  | 49.3 | 13.0 | 39.0 |
+| sspd samples | 18.9 | 19.5 | 20.3 |  | 58.7 | 17.0 | 51.0 |
+| vco | 5.7 | 5.5 | 9.2 |  | 20.4 | 5.0 | 15.0 |
+| pfd | 2.3 | 1.9 | 2.5 |  | 6.7 | 2.5 | 7.5 |
+| pump | 0.7 | 0.6 | 0.6 |  | 1.8 | 1.0 | 3.0 |
+| logic |  |  |  |  | no time line in this run | 1.0 | 1.0 |
+| flow |  |  |  | 5.0 | 5.0 | 6.0 | 6.0 |
+| faults |  |  |  | 6.8 | 6.8 | 8.0 | 8.0 |
+| drawn sspd |  |  |  |  | no time line in this run | 10.0 | 10.0 |
+| all | | | | | 268.9 | | 239.5 |
+
+The budget adds up to 239.5 CPU-minutes with 10 held for the drawn SSPD's extraction and sampler bench.
+The run took 268.9, 39 over the 229.5 of what is built: loop, model, the nominal sspd runs, the samples
+and the vco bench are over their budgets (8, 13, 10, 8 and 5 CPU-minutes), pfd, pump and flow within.
+Nothing the benches simulate was cut in this issue; where the cut would come from is in `ci_time` in
+signoff/pending. The logic bench printed no time line in that run (it prints one since; about 62 s of
+wall time by its folder's file times). CPU-minutes under CI's load are about 40 % above a bench's alone
+(loop at tt 12.7 in a helper run of this issue with at most two other benches beside it, 17.6 in the whole run). Every bench's `minutes` in signoff/kettle.toml is three times
+its slowest wall time in that run: loop 22.4 minutes, model 18.7, a nominal sspd run 17.1 (a sample
+2.0-2.8), vco 4.9, pfd 3.4, flow 3.0, pump 0.8.
+
+Earlier whole runs on a clean clone (8 cores, empty HOME, ../shared beside it):
 - ef6601a (after the results' run: the sspd bench's band search at a crossing, documents): 35.7 minutes
   (2142 s); the rows 1869 s and the faults 250 s, SIGNOFF OPEN (spec 52 of 57, faults 3 of 3), the
   machine to itself; every figure of the results table the same as d0d5c38's to the third digit.
@@ -222,8 +264,7 @@ Whole runs of `bash .ci/run` on a clean clone (8 cores, empty HOME, ../shared be
   was not looked at.
 
 Against the 72 minutes of the landed run, the ff sample walk that stalled in its operating point is gone
-(design note on the stalled ff walk). No per-bench CPU budget is written yet (`ci_time` in
-signoff/pending).
+(design note on the stalled ff walk).
 
 ## Running it
 
