@@ -335,10 +335,9 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        estimated on a private copy (tail gate share 534 to about 30 fs, jitter 0.545 to about
        0.11 ps at tt), but needs an SSEN port on ks_vco and is not built (design note on the
        amplitude loop's noise in lock).
-     - Model bench (the row, ``signoff sim signoff/kettle.toml model --corner C``): jitter 0.542,
-       0.777 and 0.540 ps at tt, ss and ff. Noise bench (``signoff sim benches/noise.toml noise
-       --corner C``), on the working tree committed as 5cdc81c: 0.545, 0.798 and 0.536 ps, the amplitude
-       loop 96-98 % of it; the held-node check, one more node held beside the gate, moves it by up to
+     - Model bench (the row): jitter 0.542, 0.777 and 0.540 ps at tt, ss and ff in the whole run of
+       35138a9. Noise bench (``signoff sim benches/noise.toml noise --corner C``), on the working
+       tree committed as 5cdc81c: 0.545, 0.798 and 0.536 ps, the amplitude loop 96-98 % of it; the held-node check, one more node held beside the gate, moves it by up to
        20.4, 22.5 and 21.9 % against the 10 % aimed at. Open: the check passes only once the loop's
        noise leaves the band.
    * - R4-8

@@ -235,15 +235,23 @@ and the vco bench are over their budgets (8, 13, 10, 8 and 5 CPU-minutes), pfd, 
 Nothing the benches simulate was cut in this issue; where the cut would come from is in `ci_time` in
 signoff/pending. The logic bench printed no time line in that run (it prints one since; about 62 s of
 wall time by its folder's file times). CPU-minutes under CI's load are about 40 % above a bench's alone
-(loop at tt 12.7 in a helper run of this issue with at most two other benches beside it, 17.6 in the whole run). Every bench's `minutes` in signoff/kettle.toml is three times
-its slowest wall time in that run: loop 22.4 minutes, model 18.7, a nominal sspd run 17.1 (a sample
-2.0-2.8), vco 4.9, pfd 3.4, flow 3.0, pump 0.8.
+(loop at tt 12.7 in a helper run of this issue with at most two other benches beside it, 17.6 in the
+whole run).
+
+The whole run of f30af66 (the `minutes` from 35138a9's run, the README's table, the logic bench's time
+line, the pump windows and the noise runner each written once), on a clean clone with two ngspice runs
+of other work beside it on the 8 cores: 47.7 minutes (2864 s), 297.0 CPU-minutes by the table's script
+(295 minutes user); the rows 2571 s and the faults 276 s; SIGNOFF OPEN, spec 52 of 57, faults 3 of 3;
+build/ 83 MB; every figure the same as 35138a9's to the third digit (loop residual at tt 7.414 against
+7.415 ps). Every bench's `minutes` in signoff/kettle.toml is three times its slowest wall time in that
+run, the slower of the two: loop 27.4 minutes, model 24.7, a nominal sspd run 19.4, vco 6.9, pfd 4.6,
+flow 3.9, logic 1.7, pump 1.35 (22.4, 18.7, 17.1, 4.9, 3.4, 3.0, about 1.0 and 0.8 in 35138a9's).
 
 Earlier whole runs on a clean clone (8 cores, empty HOME, ../shared beside it):
 - ef6601a (after the results' run: the sspd bench's band search at a crossing, documents): 35.7 minutes
   (2142 s); the rows 1869 s and the faults 250 s, SIGNOFF OPEN (spec 52 of 57, faults 3 of 3), the
   machine to itself; every figure of the results table the same as d0d5c38's to the third digit.
-- d0d5c38 (the results above): 40.4 minutes (2425 s) from its start to its last line; the rows 2171 s
+- d0d5c38 (the circuits of the results above): 40.4 minutes (2425 s) from its start to its last line; the rows 2171 s
   and the planted faults 235 s, ending in SIGNOFF OPEN (spec 52 of 57, every open row on the pending
   list; faults 3 of 3). Over its first 20 minutes up to three other ngspice runs of this work shared the
   machine. Wall time inside the run: loop 23-25 minutes a corner (16.6-18.6 CPU-minutes), model 17-21
