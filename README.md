@@ -247,6 +247,10 @@ build/ 83 MB; every figure the same as 35138a9's to the third digit (loop residu
 run, the slower of the two: loop 27.4 minutes, model 24.7, a nominal sspd run 19.4, vco 6.9, pfd 4.6,
 flow 3.9, logic 1.7, pump 1.35 (22.4, 18.7, 17.1, 4.9, 3.4, 3.0, about 1.0 and 0.8 in 35138a9's).
 
+The whole run of bfd7d0b (the `minutes` above and documents): 47.2 minutes (2830 s), 319 minutes user
+by `time`, with up to two ngspice runs of other work beside it over its first 26 minutes; the rows
+2502 s and the faults 306 s; SIGNOFF OPEN, spec 52 of 57, faults 3 of 3; build/ 83 MB.
+
 Earlier whole runs on a clean clone (8 cores, empty HOME, ../shared beside it):
 - ef6601a (after the results' run: the sspd bench's band search at a crossing, documents): 35.7 minutes
   (2142 s); the rows 1869 s and the faults 250 s, SIGNOFF OPEN (spec 52 of 57, faults 3 of 3), the
