@@ -12,13 +12,13 @@ from kettle import measure, pll, sim
 from kettle.coldstart import cold_start
 from kettle import pfd as pfd_block
 from kettle.jobs import Jobs
+from kettle.lockpoint import F_LOCK_REF
 from kettle.lpf import FILTER_START, fit_filter
 from model import loop
 from model.params import LoopParams
+from model.sizing import F_REFS
 from kettle.stimulus import REF_PERIOD
 
-F_REFS = (120e6, 125e6)
-F_LOCK_REF = 122.5e6
 LOCK_REFS = (F_REFS[0], F_LOCK_REF, F_REFS[1])   # lock_time_us: the worst cold start over these
 F_OUT = (3.84e9, 4.00e9)
 VTUNES = (0.35, 0.6, 0.85, 1.1, 1.35)   # bands in use: Kvco at the lock ends comes from the curve's shape

@@ -12,15 +12,15 @@ import sys
 import tomllib
 
 from kettle import measure, sim
+from kettle.lockpoint import F_LOCK_REF as F_REF
 from kettle.lpf import fit_filter
 from model import loop
 from model.params import LoopParams
+from model.sizing import F_REFS   # the reference range's ends, as the model bench sweeps them
 
 FILTER = ("r", "c1", "c2", "r3", "c3")
 FIT_VTUNE = 0.85              # where the model bench fits the filter
 DRIFT = 0.01                  # a fit repeats to far better than this: the AC run is deterministic
-F_REF = 122.5e6
-F_REFS = (120e6, 125e6)       # the reference range's ends, as the model bench sweeps them
 F_OUT = (3.84e9, 4.00e9)
 LIMITS = "signoff/kettle.limits.toml"
 JUDGED = {"model.bw_mhz": "bw_drawn", "model.pm_deg": "pm_drawn"}    # the rows' figure: this bench's name
