@@ -102,6 +102,29 @@ def frequency(t, v, start=None, stop=None, level=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def period_ratios(input_edges, output_edges):
+    """Each period of the output's edges in periods of the input, the input's period being its mean over the
+    same span; 2 for every period of a divide-by-2.
+
+    An output with fewer than two edges has no period, and that fails.
+    """
+    inputs = np.asarray(input_edges, dtype=float)
+    outputs = np.asarray(output_edges, dtype=float)
+    if inputs.ndim != 1 or outputs.ndim != 1:
+        raise MeasureError('edges must be 1-D arrays')
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise MeasureError('edges hold nan or inf')
+    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise MeasureError('edges must increase')
+    if outputs.size < 2:
+        raise MeasureError(f'{outputs.size} output edge(s), no period')
+    inside = inputs[(inputs >= outputs[0]) & (inputs <= outputs[-1])]
+    if inside.size < 2:
+        raise MeasureError('fewer than 2 input edges over the output\'s periods')
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    return np.diff(outputs) / period
+
+
 # PHASE ERROR
 
 def phase_errors(t_tank, v_diff, t_ref_edges, t_ap):

@@ -147,6 +147,35 @@ def test_phase_error_rejects_bad_input():
 
 # CYCLE COUNTS AND SAMPLED VALUES
 
+# PERIOD RATIOS
+
+def test_period_ratios_of_a_divide_by_two_and_by_sixteen():
+    period = 1 / F_REF
+    inputs = period * np.arange(40)
+    np.testing.assert_allclose(measure.period_ratios(inputs, inputs[3::2]), 2.0, rtol=1e-12)
+    np.testing.assert_allclose(measure.period_ratios(inputs, inputs[1::16] + 0.3 * period), 16.0, rtol=1e-12)
+
+
+def test_period_ratios_show_a_lost_edge_and_a_swapped_pair():
+    period = 1 / F_REF
+    inputs = period * np.arange(40)
+    outputs = inputs[[2, 4, 8, 10]]
+    np.testing.assert_allclose(measure.period_ratios(inputs, outputs), [2.0, 4.0, 2.0])
+    np.testing.assert_allclose(measure.period_ratios(inputs[::2], inputs[2:11]), [0.5] * 8)
+
+
+@pytest.mark.parametrize('inputs, outputs', [
+    ([0, 1, 2, 3], [1.5]),
+    ([0, 1, 2, 3], []),
+    ([0, 5], [1, 2]),
+    ([0, 1, np.nan, 3], [0, 2]),
+    ([0, 2, 1, 3], [0, 2]),
+])
+def test_period_ratios_reject_bad_edges(inputs, outputs):
+    with pytest.raises(MeasureError):
+        measure.period_ratios(inputs, outputs)
+
+
 def test_cycle_counts_in_lock_and_at_a_slip():
     time = uneven_time(12 / F_REF, 1 / F_VCO / 50)
     instants = (np.arange(1, 11) + 0.3) / F_REF
