@@ -474,3 +474,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        ``sspd_sample_deck``.
      - Model bench: static_offset_low_ps and static_offset_high_ps at tt, ss and ff (whole run of d0d5c38).
        Fixed.
+   * - RX-1
+     - CKLOG never toggles at ss, 1.71 V, -40 C: the toggle's writes lose to unclocked keepers.
+     - High
+     - Clocked feedback gates, shut while their latch is written.
+     - Row ``refbuf_cklog_period`` (refbuf bench, ss at -40 C). Fixed.
