@@ -16,10 +16,10 @@ XC2 GN INN sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ matching dummy on INN
 * SELF-BIASED INPUT INVERTERS
 XR1 AP GP VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, trip-point bias
 XMA1 AP GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56 $ gain at 4.3 GHz, drives the wider restore
-XMA2 AP GP VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ ratio sets trip near 0.9 V
+XMA2 AP GP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ lvt: overdrive at ss, 1.71 V, -40 C, and the restore's trip
 XR2 AN GN VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ dummy bias
 XMA3 AN GN VDDI VDDI sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56 $ dummy matches INP load
-XMA4 AN GN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ dummy
+XMA4 AN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ dummy
 
 * CLOCK RESTORE
 XMB1 CK AP VDDI VDDI sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ holds CK against the kicks of the stages
@@ -36,7 +36,7 @@ XM3 N1 OUT3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.91 l=0.15 nf=1 ad=0.2639 as=
 XMR1 N1 RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ overpowers the stack
 
 * TSPC STAGE 2
-XM4 N2 CK VDDI VDDI sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ precharge
+XM4 N2 CK VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.754 as=0.754 pd=6.36 ps=6.36 $ precharge, full N2 in half of 4.3 GHz at ss, 1.71 V, -40 C
 XM5 N2 N1 B2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ evaluate
 XM6 B2 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ clocked foot
 XMK1 N2 OUT3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, bleeds the CK kick
@@ -47,12 +47,12 @@ XM8 OUT3 N2 B3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0
 XM9 B3 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ clocked foot
 
 * DYNAMIC NODE LOAD
-* CK falling kicks N2 below ground before precharge.
-XC4 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM
+* N1's fall kicks N2 below ground while CK is high, which sets XM4's gate-drain voltage at 1.89 V and -40 C.
+XC4 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ about 3 fF
 
 * OUTPUT BUFFERS
 XMQ1 QB OUT3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 nf=2 ad=0.5655 as=0.5655 pd=5.06 ps=5.06 $ light load on OUT3
 XMQ2 QB OUT3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 nf=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-XMQ3 Q QB VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ drives the divide-by-16 input
-XMQ4 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ3 Q QB VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.696 as=0.696 pd=5.96 ps=5.96 $ full swing into the divide-by-16 and the pulser at 2.15 GHz, slow and cold
+XMQ4 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends ks_div2

@@ -479,3 +479,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - Clocked feedback gates, shut while their latch is written.
      - Row ``refbuf_cklog_period`` (refbuf bench, ss at -40 C). Fixed.
+   * - RX-2
+     - At ss, 1.71 V, -40 C the dividers lose or stop edges at the VCO's amplitude.
+     - High
+     - lvt input and first-stage NMOS, wider TSPC precharge and Q2 buffer.
+     - Rows ``divider_*_ratio`` (divider bench, ss at -40 C). Fixed.

@@ -120,6 +120,9 @@ Project rows (signoff/kettle.toml):
 | band_settle | vco.band_settle_ns | <= 100 ns | 43.1 | 48.2 | 39.0 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.65 |  |  | met |
 | refbuf_cklog_period | refbuf.cklog_period_ref (each CKLOG period after the first four; at ss with -40 C) | 1.99-2.01 |  | 2.000 |  | met |
+| divider_q2_ratio | divider.q2_ratio (each Q2 period at 3.84, 3.92, 4.00 and 4.06 GHz, 0.84 V; at ss with -40 C) | 1.75-2.25 |  | 1.987-2.013 |  | met |
+| divider_tap16_ratio | divider.tap16_ratio (as above) | 15.75-16.25 |  | 15.968-16.031 |  | met |
+| divider_divck_ratio | divider.divck_ratio (as above) | 31.75-32.25 |  | 31.998-32.003 |  | met |
 
 ### Lock points
 
@@ -310,6 +313,7 @@ track-dependence` (the sspd bench at tt with the samplers' track, the reference'
 | `sspd` (`benches/sspd.py`) | real tank, SSPD, pump and filter at the logic's cold-start lock point (band from the cold start on the corner's committed model, VTUNE by a secant in that band): aperture from the switch-off edge, phase walk, plateau walk over a quarter VCO period each side, on-resistance with the switch clocked through the reference buffer and pulser, closed sub-sampling loop (with the pump's PEN/PENB skew), the filter's R from an operating point; two ngspice runs at a time besides the main one (the aperture beside the lock search, the samples' deck and the plateau walk beside the closed loop); a mismatch sample runs the cold start, a lock run at its point and the walk only, with the nominal run's t_ap and amplitude state, which the nominal run checks, on the samples' deck (the PFD and divide-by-16 as their input charge), which the nominal run holds to the whole deck | t_ap_ps, t_ap_spread_ps, refck_to_ckb_ps, static_error_ps, sample_deck_offset_ps, kss_ua_per_rad, kss_r_mv_per_rad, window_ps, window_vco_cycles, plateau_up_fc, plateau_down_fc, plateau_asymmetry_pct, switch_on_step_mv, input_mean_error_v, input_min_v, junction_fwd_v, ron_spread_pct, spur_dbc, steer_skew_rise_ps, steer_skew_fall_ps, stress_v |
 | `pump` (`benches/pump.py`) | the SSPD's pump and its bias alone: the holds stepped 1.3 ns before a 510 ps window, at VCTRL 0.38 and 0.78 V, at the corner and at its process with -40/125 C and 1.71/1.89 V; the same deck with ideal complementary steering edges | kss_r_ps, kss_r_dev_pct, zero_charge_fc, zero_charge_diff_fc, steer_skew_ps, stress_v |
 | `refbuf` (`benches/refbuf.py`) | the reference buffer as placed (REFIN through 50 ohm, REFCK on its wire, the pulser and the PFD, CKLOG on its wire), 24 reference periods from the operating point | cklog_period_ref, cklog_edges, stress_v |
+| `divider` (`benches/divider.py`) | ks_div2 and ks_div16 as placed (Q2 into the pulser, DIVCK on its wire and the PFD, TAP16 into the band counter), driven through 50 ohm a side by the tank's sine at the VCO's lowest amplitude (0.84 V differential peak) at 3.84, 3.92, 4.00 and 4.06 GHz, one copy each in one deck | q2_ratio, tap16_ratio, divck_ratio, stress_v |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
 | `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the samplers' table in `kettle/pll.py`) at that corner, the z-domain model, the noise sources and the cold start with the logic at 120, 122.5 and 125 MHz, each at four divider offsets; independent parts two ngspice runs at a time | fitted parameters, static_offset_low_ps, static_offset_high_ps, static_offset_ends_ps, bw_mhz, pm_deg, jitter_ps, lock_time_us (the worst), lock_time_120mhz_us, lock_time_122p5mhz_us, lock_time_125mhz_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
