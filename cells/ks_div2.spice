@@ -15,17 +15,26 @@ XC2 GN INN sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ matching dummy on INN
 
 * SELF-BIASED INPUT INVERTERS
 XR1 AP GP VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, trip-point bias
-XMA1 AP GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56 $ gain at 4.3 GHz, drives the wider restore
-XMA2 AP GP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ lvt: overdrive at ss, 1.71 V, -40 C, and the restore's trip
+XMA1 AP GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56 $ gain at 4.3 GHz
+XMA2 AP GP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ lvt: overdrive at ss, 1.71 V, -40 C
 XR2 AN GN VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ dummy bias
 XMA3 AN GN VDDI VDDI sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56 $ dummy matches INP load
 XMA4 AN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ dummy
 
-* CLOCK RESTORE
-XMB1 CK AP VDDI VDDI sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ holds CK against the kicks of the stages
-XMB2 CK AP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ lvt for the precharge edge at ss
-XMB3 CKD AN VDDI VDDI sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ dummy load on AN
-XMB4 CKD AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ dummy
+* GAIN STAGE, one a side so that both tank sides see the same load
+* The input inverters swing about 0.7 V at 4 GHz with slow transistors at 1.71 V and -40 C; this stage
+* takes that to the rails, and its ratio sits its trip above the input's, so CK rests low when the tank is
+* quiet (the TSPC rings with CK at mid-supply).
+XMB1 BP AP VDDI VDDI sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ light load on AP
+XMB2 BP AP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ trip above the input's
+XMB3 BN AN VDDI VDDI sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+XMB4 BN AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* CLOCK RESTORE, three inversions from INN, so CK is in phase with INP
+XMC1 CK BN VDDI VDDI sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ holds CK against the kicks of the stages
+XMC2 CK BN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ lvt for the precharge edge at ss
+XMC3 CKD BP VDDI VDDI sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ dummy load on BP
+XMC4 CKD BP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ dummy
 
 * TSPC STAGE 1, D = OUT3
 * clock device on the rail side, so CK edges do not couple into N1
@@ -48,7 +57,7 @@ XM9 B3 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.95 l=0.15 nf=1 ad=0.5655 as=0.
 
 * DYNAMIC NODE LOAD
 * N1's fall kicks N2 below ground while CK is high, which sets XM4's gate-drain voltage at 1.89 V and -40 C.
-XC4 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ about 3 fF
+XC4 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF
 
 * OUTPUT BUFFERS
 XMQ1 QB OUT3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 nf=2 ad=0.5655 as=0.5655 pd=5.06 ps=5.06 $ light load on OUT3

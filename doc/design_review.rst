@@ -482,5 +482,5 @@ is, the fix or the reason for none, the test or run that covers it, and where th
    * - RX-2
      - At ss, 1.71 V, -40 C the dividers lose or stop edges at the VCO's amplitude.
      - High
-     - lvt input and first-stage NMOS, wider TSPC precharge and Q2 buffer.
+     - lvt input, a gain stage before the restore, wider precharge and Q2 buffer, lvt first divide-by-16 stage.
      - Rows ``divider_*_ratio`` (divider bench, ss at -40 C). Fixed.

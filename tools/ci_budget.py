@@ -24,9 +24,11 @@ BUDGET = {
     "logic": 1.0,                  # run once: no corner bears on the RTL
     "flow": 6.0,                   # run once: slow and fast Liberty in one flow run
     "faults": 8.0,                 # the planted faults, each a bench run again on a patched copy
+    "refbuf": 1.0,                 # run once: the logic clock at ss, 1.71 V, -40 C
+    "divider": 4.0,                # run once: the dividers at ss, 1.71 V, -40 C
     "drawn sspd": 10.0,            # room: extraction and the sampler bench, not built yet
 }
-ONCE = ("logic", "flow", "faults", "drawn sspd")
+ONCE = ("logic", "flow", "faults", "refbuf", "divider", "drawn sspd")
 CORNERS = ("tt", "ss", "ff")
 LINE = re.compile(r"^(\w+) bench time: (\d+) s wall, ([\d.]+) CPU-minutes$", re.M)
 
@@ -47,7 +49,8 @@ def read(folder):
         point = parts[-2]
         corner = next((c for c in CORNERS if point == c or point.startswith(c + "_") or point.startswith(c + "-")),
                       "once")
-        sample = point != corner and corner != "once"
+        # a row's own temperature or supply at a corner (ss_temp_-40) is a run of its own, not a sample
+        sample = point != corner and corner != "once" and "_temp_" not in point and "_vdd_" not in point
         for bench, seconds, minutes in hits:
             name = "faults" if fault else bench + (" samples" if sample else "")
             key = (name, "once" if name in ONCE else corner)

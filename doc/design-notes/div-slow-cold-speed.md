@@ -16,19 +16,33 @@ the one before.
 
 ## Fix
 - The input inverters' NMOS are lvt, as the restore's are.
-- The precharge device is 2.6 um. The N2 MIM is 1.2 um square, because N1's fall kicks N2 below ground
-  while CK is high. With the 1 um MIM the wider precharge raised XM4's gate-drain voltage at tt, 1.89 V and
-  -40 C to 1.978 V (1.967 V before), and a 2 um precharge device gave 1.980 V.
+- A small inverter on each side (3/1.3 um) now sits between the input inverter and the restore, and the
+  restore takes the INN side, so CK keeps its phase to INP (three inversions from INN). The input
+  inverter's 0.7 V at 4 GHz reaches the restore at the rails. The small inverter's trip sits above the
+  input's, so CK rests low at every corner (0.00-0.04 V) when the tank is quiet.
+- The precharge device is 2.6 um, and the N2 MIM is 1.5 um square. N1's fall kicks N2 below ground while
+  CK is high, and the MIM holds XM4's gate-drain voltage at tt, 1.89 V and -40 C under the old figure.
 - The Q2 buffer is 2.4/1.2 um. CK2 now peaks at 1.67-1.71 V at ss, against 1.33-1.40 V before.
 - The divide-by-16's first stage has lvt NMOS throughout.
 
-Widening the Q2 buffer's first inverter as well (2.6/1.3 um) was tried and dropped, because TAP16 then
-divided by 24 at 4.3 GHz. A 75 ohm feed for the divide-by-16's local supply gave 24 mV more headroom at the
-slow and cold crossing, but raised the fast corner's worst device to 1.974 V, so the 150 ohm feed stays.
+## Attempts
+- Without the small inverter (lvt input, restore from INP) the pair divided up to 4.3 GHz at ss_cold, but
+  the trips matched so well that CK rested at mid-supply with a quiet tank. The TSPC then rang in the
+  operating point of every tank deck, and at ff the sspd and model benches' operating points ran past
+  their time-outs (whole run of f83211d). Offsets of 30 to 40 mV at the restore's input, from resistor
+  dividers on the input's bias or from the restore's ratio, stopped the division at ss_cold, because the
+  restore's output then missed one rail.
+- Doubling the coupling MIMs (52 fF) gave the same margin as the small inverter, at more tank load.
+- A 1.3 um or 2 um precharge device with the small inverter raised XM4 to 1.98-2.00 V at tt, 1.89 V and
+  -40 C, because CK now swings fully.
+- Widening the Q2 buffer's first inverter (2.6/1.3 um) made TAP16 divide by 24 at 4.3 GHz. A 75 ohm feed
+  for the divide-by-16's local supply raised the fast corner's worst device to 1.974 V.
 
-The dividers now divide from 3.3 to 4.6 GHz at tt, ss, ff, ff_hot, ss_rc_low, ff_rc_high and tt at
-1.89 V and -40 C, and from 3.3 to 4.3 GHz at ss_cold, with 0.84 V of differential peak (design decks of
-the divider bench's circuit, schematic). The VCO reaches 4.29 GHz at ss_cold. At ss_cold the search and
-the loop stay below 4.16 GHz, where 0.76 V still divides. Against the old cells at equal drive (0.98 V)
-the worst device is 1.955 V at ff (1.954 V before) and 1.970 V at tt, 1.89 V and -40 C (1.967 V before).
-The pair takes about 0.13 mW more at tt.
+## Result
+Design decks of the divider bench's circuit (schematic, 0.84 V differential peak) divide exactly from 3.3
+to 4.6 GHz at tt, ff, ff_hot, ss_rc_low, ff_rc_high and tt at 1.89 V and -40 C, from 3.3 to 4.4 GHz at
+ss_cold and from 3.3 to 4.25 GHz at ss. The VCO reaches 4.29 GHz at ss_cold and 4.13 GHz at ss. At
+ss_cold the search and the loop stay below 4.16 GHz, where 0.70 V still divides. The worst device with
+0.98 V of drive is 1.956 V at ff (1.954 V on the old cells) and 1.961 V at tt, 1.89 V and -40 C (1.967 V),
+on the divide-by-16's second stage. At 3.3 GHz, under the VCO's range there, XM4 reaches 1.983 V at tt,
+1.89 V and -40 C. The pair takes about 0.4 mW more at tt.
