@@ -37,7 +37,7 @@ XA4P ARM ARMB VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XA4N ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CLOCK BUFFER, small load on CK2
-* CK2 peaks at 1.67-1.71 V at ss, alternate cycles lower as ks_div16's input changes state. A light
+* CK2 peaks at 1.63-1.69 V at ss, alternate cycles lower as ks_div16's input changes state. A light
 * first stage with an lvt pull-down switches early in each rise; three stages restore the edges.
 XC0P CR CK2 VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fF on CK2 with XC0N
 XC0N CR CK2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, full swing on 1.40 V peaks

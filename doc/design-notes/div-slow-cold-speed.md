@@ -22,7 +22,7 @@ the one before.
   input's, so CK rests low at every corner (0.00-0.04 V) when the tank is quiet.
 - The precharge device is 2.6 um, and the N2 MIM is 1.5 um square. N1's fall kicks N2 below ground while
   CK is high, and the MIM holds XM4's gate-drain voltage at tt, 1.89 V and -40 C under the old figure.
-- The Q2 buffer is 2.4/1.2 um. CK2 now peaks at 1.67-1.71 V at ss, against 1.33-1.40 V before.
+- The Q2 buffer is 2.4/1.2 um. CK2 now peaks at 1.63-1.69 V at ss (3.92 GHz, 0.9 V), against 1.33-1.40 V before.
 - The divide-by-16's first stage has lvt NMOS throughout.
 
 ## Attempts
