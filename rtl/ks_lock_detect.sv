@@ -5,7 +5,7 @@ module ks_lock_detect (
     input  logic       run,             // low clears the count
     input  logic       pulse_seen,
     input  logic       divider_active,
-    output logic [2:0] quiet_windows,   // saturates at 4
+    output logic [2:0] quiet_windows,   // saturates at 7
     output logic       lost             // one clk at the end of a window with a pulse or no divider
 );
 
@@ -38,7 +38,7 @@ module ks_lock_detect (
                 running <= 1'b0;
                 lost    <= bad;
                 if (bad)                        quiet_windows <= '0;
-                else if (quiet_windows != 3'd4) quiet_windows <= quiet_windows + 3'd1;
+                else if (quiet_windows != 3'd7) quiet_windows <= quiet_windows + 3'd1;
             end else begin
                 if (pulse_seen)     pulsed  <= 1'b1;
                 if (divider_active) running <= 1'b1;

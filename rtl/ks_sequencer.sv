@@ -3,7 +3,7 @@ module ks_sequencer #(
     parameter int PRESET_CLK        = 64,    // filter preset settles within 1 us
     parameter int DIVIDER_RESET_CLK = 2,
     parameter int ACQUIRE_QUIET     = 2,     // quiet windows before the hand-over
-    parameter int LOCK_QUIET        = 4,     // quiet windows before lock
+    parameter int LOCK_QUIET        = 7,     // quiet windows before lock
     parameter int ACQUIRE_CLK       = 512,   // time-out, twice the FLL budget
     parameter int HANDOVER_CLK      = 256,   // time-out, twice the hand-over budget
     parameter int RETRIES           = 3

@@ -33,7 +33,7 @@ synthesised to sky130_fd_sc_hd (6379 um2, 753 cells of which 128 flops, at tt be
 | RESET (0) | 1 | 0 | 0 | 0 | 1 | SEARCH when enabled |
 | SEARCH (1) | 1 | 0 | 0 | 0 | 0 | ACQUIRE when the search ends in tolerance; FAIL otherwise |
 | ACQUIRE (2) | 0 | 1 | 0 | 0 | 2 clk at entry from SEARCH | HANDOVER after 2 quiet windows; SEARCH after 512 clk |
-| HANDOVER (3) | 0 | 1 | 1 | 1 | 0 | LOCKED after 4 quiet windows; SEARCH after 256 clk |
+| HANDOVER (3) | 0 | 1 | 1 | 1 | 0 | LOCKED after 7 quiet windows; SEARCH after 256 clk |
 | LOCKED (4) | 0 | 0 | 1 | 1 | 0 | ACQUIRE on a window with a PFD pulse or a silent divider, or on force acquire |
 | FAIL (5) | 1 | 0 | 0 | 0 | 1 | RESET when enable is cleared |
 
@@ -90,7 +90,9 @@ Each PFD output sets a flag asynchronously, and clk clears it on the same edge o
 synchroniser flop samples it, so no pulse is lost. DIVCK is divided by eight and its changes are
 synchronised. A window of 16 clk is quiet when it saw no PFD pulse and did see DIVCK running.
 The count of quiet windows restarts when ACQUIRE releases the dividers, when HANDOVER begins and
-at any window that is not quiet.
+at any window that is not quiet. HANDOVER waits for seven quiet windows (112 clk, about 1.8 us) before
+lock, so the sub-sampling loop's slow tail from the hand-over's phase has died away and the phase error
+at lock is close to the static error.
 
 ## Registers
 
