@@ -39,69 +39,68 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit 35138a9 on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME; see CI time). Its circuits are those of d0d5c38, and every figure below but the jitter and the
-lock time is the same as in d0d5c38's whole run to the digits shown. Every row that missed there is in `signoff/pending`, with its reason. Each bench
+`signoff run signoff/kettle.toml` of commit 9727812 on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason. Each bench
 that locks the loop runs at the band and VTUNE that the logic's cold start picks on the corner's
 committed model: band 6 at tt, band 2 at ss and band 11 at ff (the loop's settling run before d0d5c38
 ran ff at band 13 and ss at band 3).
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 7.42 |  |  | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 8.98 |  |  | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 7.42 | 1.82 | 6.26 | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 8.98 | 0.94 | 6.33 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and the model built from this run's walks) | <= 20 % | 13.2 | 8.1 | 17.4 | met |
-| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 17.6 |  |  | met |
+| model_agreement | loop.model_error_pct (settling run and the model built from this run's walks) | <= 20 % | 12.9 | 7.6 | 17.2 | met |
+| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 18.0 |  |  | met |
 | output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 844 | 728 | 843 | met |
-| spur | sspd.spur_dbc | <= -40 dBc | -45.3 | -44.2 | -47.9 | met |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.3 | -44.2 | -47.9 | open at ss (stretch) |
+| spur | sspd.spur_dbc | <= -40 dBc | -45.0 | -44.2 | -48.0 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.0 | -44.2 | -48.0 | open at ss (stretch) |
 | switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.8 | 19.2 | 5.7 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.15-4.20 | 2.47-3.32 | 3.37-4.39 | met |
-| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.9-66.0 | 65.3-66.6 | 63.7-64.0 | met |
-| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 14.2 | 12.2 | 13.4 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate, one held node: Jitter estimate) | <= 1.5 (1.2) ps | 0.542 | 0.777 | 0.540 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.03-4.03 | 2.41-3.26 | 3.37-4.42 | met |
+| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 65.3-66.3 | 65.5-66.7 | 63.7-64.0 | met |
+| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 15.0 | 15.2 | 14.7 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate, one held node: Jitter estimate) | <= 1.5 (1.2) ps | 0.553 | 0.789 | 0.538 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 39 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
-| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.13 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 0.79 | 5.62 | 3.19 | met |
-| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 1.96 | 8.16 | 4.27 | met |
+| flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.12 | | | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 0.48 | 5.69 | 3.20 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 1.95 | 7.08 | 4.05 | met |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.889 | 1.805 | 1.975 | met |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.894 | 1.811 | 1.976 | met |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.891 | 1.805 | 1.979 | met |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.894 | 1.813 | 1.975 | met |
-| range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.547, 4.335 | 3.380, 4.127 | 3.721, 4.536 | met |
-| band_overlap | vco.overlap_pct | >= 30 % | 60.0 | 53.0 | 64.3 | met |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.895 | 1.816 | 1.975 | met |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.895 | 1.805 | 1.979 | met |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
+| range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.546, 4.334 | 3.379, 4.127 | 3.720, 4.535 | met |
+| band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 52.9 | 64.3 | met |
 
 Static error of the mismatch samples, signed (ps), and their statistics; each sample prints its own
 REFCK-to-CKB delay beside its static error:
 
-- tt: 0.3, -0.7, 1.5, -1.1, 0.0, -1.1, -0.7, -2.0, -1.4, 0.4.
-- ss: 6.6, 6.0, 8.2, 5.2, 6.5, 5.7, 6.0, 4.2, 5.3, 7.1.
-- ff: -2.3, -3.2, -1.2, -3.6, -2.4, -3.1, -2.9, -4.3, -3.2, -1.8.
+- tt: 0.1, 0.6, -1.6, -2.0, -0.6, -0.2, -1.6, -0.5, -1.4, -0.8.
+- ss: 7.1, 6.8, 4.5, 4.1, 6.0, 6.3, 4.5, 5.9, 5.3, 5.7.
+- ff: -2.5, -2.6, -3.4, -4.1, -2.8, -2.6, -3.7, -3.1, -3.1, -3.0.
 
 | Corner | Samples | Mean, sigma (ps) | Mean's size + 3 sigma (ps) | Largest (ps) | REFCK-to-CKB sigma (ps) | Slope (ps/ps) | Correlation |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | -0.47, 1.02 | 3.53 | 1.96 | 0.32 | 1.8 | 0.57 |
-| ss | 10 | 6.07, 1.11 | 9.41 | 8.16 | 0.47 | 1.3 | 0.53 |
-| ff | 10 | -2.79, 0.91 | 5.51 | 4.27 | 0.22 | 1.9 | 0.48 |
+| tt | 10 | -0.80, 0.82 | 3.25 | 1.95 | 0.32 | 0.3 | 0.13 |
+| ss | 10 | 5.62, 1.01 | 8.65 | 7.08 | 0.46 | 0.7 | 0.30 |
+| ff | 10 | -3.10, 0.51 | 4.63 | 4.05 | 0.22 | 0.6 | 0.26 |
 
 Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.8 | 104.9 | 69.5 | met |
-| sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 1.98 | 2.03 | 1.98 | met |
-| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.81 | 11.47 | 11.89 | met |
-| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 3.1 | 0.3 | 9.1 | met |
-| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.23 | 6.16 | 2.77 | open at ss |
-| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 30.7 | 32.0 | 72.6 | open |
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0004 | 0.0005 | met |
-| sspd_input_min | sspd.input_min_v | >= 0 V | 0.555 | 0.530 | 0.566 | met |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.73 | 0.63 | 0.82 | open |
-| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.069 | 0.016 | 0.026 | met |
+| sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 2.01 | 1.98 | 2.01 | met |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.19 | 11.28 | 12.06 | met |
+| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 7.0 | 1.3 | 9.1 | met |
+| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.27 | 5.98 | 2.78 | open at ss |
+| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 30.4 | 32.0 | 72.7 | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0009 | 0.0004 | 0.0005 | met |
+| sspd_input_min | sspd.input_min_v | >= 0 V | 0.554 | 0.530 | 0.566 | met |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.78 | 0.65 | 0.86 | open |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.037 | 0.073 | 0.011 | met |
 | sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.073 | 0.012 | 0.673 | met |
 | pump_kss_r_tracking | pump.kss_r_dev_pct (the corner's process at -40/125 C, 1.71/1.89 V) | <= 5 % | 10.3 | 7.3 | 23.0 | open |
 | pump_steering | pump.zero_charge_diff_fc | <= 0.1 fC | 1.40 | 1.51 | 1.35 | open |
@@ -111,38 +110,39 @@ Project rows (signoff/kettle.toml):
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
-| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.131 | 0.172 | 0.108 | met |
-| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.294 | 0.546 | 0.142 | met |
+| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.130 | 0.172 | 0.108 | met |
+| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.296 | 0.547 | 0.141 | met |
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.005 | 0.189 | 0.005 | met |
 | pfd_stress | pfd.stress_v | <= 1.98 V | 1.887 | 1.787 | 1.979 | met |
-| band_span | vco.min_span_mhz | >= 80 MHz | 98.6 | 83.2 | 118.0 | met |
-| band_settle | vco.band_settle_ns | <= 100 ns | 43.1 | 48.2 | 39.0 | met |
-| vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.65 |  |  | met |
+| band_span | vco.min_span_mhz | >= 80 MHz | 98.5 | 83.2 | 117.9 | met |
+| band_settle | vco.band_settle_ns | <= 100 ns | 43.4 | 48.5 | 40.0 | met |
+| vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.66 |  |  | met |
 | refbuf_cklog_period | refbuf.cklog_period_ref (each CKLOG period after the first four; at ss with -40 C) | 1.99-2.01 |  | 2.000 |  | met |
-| divider_q2_ratio | divider.q2_ratio (each Q2 period at 3.84, 3.92, 4.00 and 4.06 GHz, 0.84 V; at ss with -40 C) | 1.75-2.25 |  | 1.987-2.013 |  | met |
-| divider_tap16_ratio | divider.tap16_ratio (as above) | 15.75-16.25 |  | 15.968-16.031 |  | met |
-| divider_divck_ratio | divider.divck_ratio (as above) | 31.75-32.25 |  | 31.998-32.003 |  | met |
+| divider_q2_ratio | divider.q2_ratio (each Q2 period at 3.84, 3.92, 4.00 and 4.06 GHz, 0.84 V; at ss with -40 C) | 1.75-2.25 |  | 1.988-2.012 |  | met |
+| divider_tap16_ratio | divider.tap16_ratio (as above) | 15.75-16.25 |  | 15.97-16.03 |  | met |
+| divider_divck_ratio | divider.divck_ratio (as above) | 31.75-32.25 |  | 32.00 |  | met |
 
 ### Lock points
 
 | Corner | Cold start on the committed model | Loop bench (open-loop secant) | sspd bench | Kvco at lock (model bench) |
 |---|---|---|---|---|
-| tt | band 6, 0.509 V | band 6, 0.493 V | band 6, 0.499 V | 187 MHz/V |
-| ss | band 2, 0.494 V | band 2, 0.464 V | band 2, 0.464 V | 172 MHz/V |
-| ff | band 11, 0.673 V | band 11, 0.645 V | band 11, 0.652 V | 209 MHz/V |
+| tt | band 6, 0.509 V | band 6, 0.493 V | band 6, 0.509 V | 187 MHz/V |
+| ss | band 2, 0.494 V | band 2, 0.464 V | band 2, 0.466 V | 172 MHz/V |
+| ff | band 11, 0.673 V | band 11, 0.645 V | band 11, 0.657 V | 211 MHz/V |
 
 `kettle/lockpoint.py` runs the logic's cold start (the RTL in Icarus around the model's plant, about 10 s)
 on `model/corners/CORNER.json` in every run of the loop, sspd (and each mismatch sample) and noise
 benches; no bench keeps a table of lock points. The loop bench walks the pump at its own lock point on the
 samples' deck and builds the model it compares with from those walks (R4-10). Walked against the
-committed corner files: K_ss 3.89, 2.87 and 4.28 uA/rad against 3.96, 2.79 and 4.68; the static offset
--0.72, +5.70 and -3.13 ps against -0.67, +5.95 and -2.49 ps at tt, ss and ff. At ff's band 11 the
-settling run ends at 6.3 ps with model_error_pct 17.4 % (26.4 % at band 13 in the whole run of af08369).
+committed corner files: K_ss 3.88, 2.85 and 4.29 uA/rad against 3.96, 2.79 and 4.68; the static offset
+-0.74, +5.72 and -3.12 ps against -0.67, +5.95 and -2.49 ps at tt, ss and ff. At ff's band 11 the
+settling run ends at 6.3 ps with model_error_pct 17.2 %.
 The model bench's lock time is the worst cold start of the logic around the corner's fitted model over
 the reference range, each reference at four divider offsets over one VCO period: at 120, 122.5 and 125
-MHz, 14.2, 11.7 and 11.9 us at tt, 12.2, 12.2 and 11.9 us at ss, 9.1, 11.4 and 13.4 us at ff (whole run of
-35138a9; the row read 122.5 MHz alone before).
+MHz, 15.0, 12.4 and 12.2 us at tt, 13.2, 15.2 and 13.0 us at ss, 14.7, 12.2 and 13.9 us at ff. Lock rises
+after seven quiet windows in HANDOVER, so the phase error at lock is within about 1 ps of the static
+offset (design note on the lock after the hand-over's tail).
 The loop decks hold the pulser's window shut through their operating point: at ff it had come out open and
 the pump's zero-input current lifted VCTRL by 5 mV before the first reference edge, which started the check
 run at 40.5 ps (design note on the check run's start at band 11).
@@ -151,8 +151,8 @@ run at 40.5 ps (design note on the check run's start at band 11).
 
 The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.8, 104.9 and 69.5 ps at tt,
 ss and ff, and the REFCK-to-CKB delay spreads by 0.2-0.5 ps sigma over the samples. The static error
-with mismatch is 0.9-1.1 ps sigma at each corner, and the mean's size plus 3 sigma is 3.5, 9.4 and 5.5 ps
-(11.3 ps at ss in the whole run of af08369). The nominal at ss is still 5.6 ps (5.5 and 6.2 ps at band 2's
+with mismatch is 0.5-1.0 ps sigma at each corner, and the mean's size plus 3 sigma is 3.3, 8.7 and 4.6 ps.
+The nominal at ss is still 5.7 ps (5.4 and 6.0 ps at band 2's
 VTUNE ends on the model bench), against the 3 ps aimed at: a study deck (design note on the terms of the
 static error) puts +3.4 ps of it on the t_ap read (the aperture ramp is read 40 ps after CKB, before the
 switch opens at ss, 52-63 ps after CKB) and +3.4 ps on the pump's steering; reading t_ap as the held zero
@@ -160,8 +160,8 @@ that the pump window sees would give +1.4, +3.0 and +0.7 ps on that deck, which 
 built.
 
 PEN and PENB now carry the same 12 fF of damping and cross within 6 ps of each other at 50 % in the sspd
-bench's closed loop (steer_skew_rise_ps and steer_skew_fall_ps: +3.6 and -1.5, -5.6 and +3.6, +4.7 and
--0.3 ps at tt, ss and ff; 46-82 ps before, R5-2), but the switches, which turn at VCTRL + Vtn and VCTRL -
+bench's closed loop (steer_skew_rise_ps and steer_skew_fall_ps: +4.1 and -1.7, -5.6 and +3.6, +4.7 and
+-0.4 ps at tt, ss and ff; 46-82 ps before, R5-2), but the switches, which turn at VCTRL + Vtn and VCTRL -
 |Vtp|, still turn 82-130 ps apart, and the pump's zero-input charge is 1.35-1.51 fC off the same pump with
 ideal complementary edges (row pump_steering, ten attempts in the design note on the steering's
 zero-input charge). The pump bench (`benches/pump.py`) also gives the charge per held volt x R on a
@@ -169,21 +169,21 @@ transient deck at the corner and at its process at -40/125 C and 1.71/1.89 V: wi
 of tt's over those conditions at tt, ss and ff, the worst at 125 C and 1.71 V (row pump_kss_r_tracking).
 The pump has not the headroom for it at 125 C (RE-1), and the replica servo of RE-2 is not built; six
 attempts are in the design note on the pump's gain at every temperature and supply. In the sspd bench K_ss
-x R is 12.8, 11.5 and 11.9 mV/rad at tt, ss and ff, inside 10.2-13.8, and the plateaus agree within 0.3-9.1 %.
+x R is 12.2, 11.3 and 12.1 mV/rad at tt, ss and ff, inside 10.2-13.8, and the plateaus agree within 1.3-9.1 %.
 At the crossings at 1.71 V and 125 C it is 8.50 and 8.56 mV/rad (ff_hot and ss_rc_low, `signoff sim` of
 the sspd bench on d0d5c38's circuits, doc/crossings.md), under the row's floor, as the pump bench's 20-23 %
 there says.
 
 The samplers' input follower supplies every switched charge and slews with the tank (design note on the
 sampler's gate at the input's troughs): the inputs' mean sits within 1.0 mV of VDD/2 and their lowest
-value is 0.53-0.57 V. The step at switch-on that remains (31-73 mV, 72.6 mV at ff's band 11 against 48.2 mV
+value is 0.53-0.57 V. The step at switch-on that remains (30-73 mV, 72.7 mV at ff's band 11 against 48.2 mV
 at band 13) is the hold's own charge half a reference period after the sample; it has decayed by the
-sampling instant. The pump window is one period of the divide-by-2 output: 1.98, 2.03 and 1.98 VCO periods
+sampling instant. The pump window is one period of the divide-by-2 output: 2.01, 1.98 and 2.01 VCO periods
 at tt, ss and ff. The bandwidth and margin come from the exact sampled loop (doc/model.md): every band that
-the search can pick sits at 3.15-4.20 MHz at tt, 2.47-3.32 MHz at ss and 3.37-4.39 MHz at ff, with at least
+the search can pick sits at 3.03-4.03 MHz at tt, 2.41-3.26 MHz at ss and 3.37-4.42 MHz at ff, with at least
 63.7 deg.
 
-At ff the gate stress is within 1.98 V on every bench: 1.975 V on the vco bench, 1.976 V on the sspd bench,
+At ff the gate stress is within 1.98 V on every bench: 1.975 V on the vco bench, 1.975 V on the sspd bench,
 1.975 V on the loop bench and 1.979 V on the model bench (the FLL pump's XG7, through the PFD fit). The
 junction row is the switch's held side against its well, which follows the input in the hold; three
 attempts to take the well off IN in the hold are recorded, none kept (design note on the switch well's
@@ -201,6 +201,11 @@ disable it for 20 clocks at points over the search and each ends locked on the u
 band-edge cases sit at the model's preset VTUNE and reach 0.500, 0.500, 0.200 and 0.800 of a step (R4-9;
 doc/logic.md).
 
+The reference buffer's logic clock and the dividers have rows at ss with 1.71 V and -40 C, the crossing
+that the sign-off corners leave out. CKLOG runs at exactly half the reference there (refbuf bench), and the
+divide-by-2, TAP16 and DIVCK divide exactly at 3.84, 3.92, 4.00 and 4.06 GHz on the VCO's 0.84 V there
+(divider bench; design notes on the CKLOG toggle and on the dividers at slow and cold).
+
 ![lock at tt](doc/lock_tt.png)
 ![bands at tt](doc/tuning_tt.png)
 
@@ -211,36 +216,41 @@ so each recorded run can be read against its machine. Every bench prints its wal
 (its own process and every simulator it ran) on stderr, and `python3 tools/ci_budget.py
 build/signoff/kettle` sums them from a whole run into the table below, beside each bench's budget.
 
-The whole run of 35138a9 (`bash .ci/run` on a clean clone, 8 cores, empty HOME, the machine to itself):
-38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user); the rows 2032 s and the faults
-274 s; SIGNOFF OPEN, spec 52 of 57 with every open row on the pending list, faults 3 of 3; build/ held
-83 MB at its end (11 GB before the raw files were removed once read: the CI run of 08742e3 filled its
-machine's disk, design note on the CI disk). CPU-minutes a corner (a run, for the benches run once) from
+The whole run of 9727812 (`bash .ci/run` on a clean clone, 8 cores, empty HOME), with up to three
+single-thread ngspice runs of other work beside it over its last 25 minutes: 42.4 minutes, 261 minutes user
+by `time`; the rows 2306 s and the faults 226 s; SIGNOFF OPEN, spec 56 of 61 with every open row on the
+pending list, faults 3 of 3; build/ 83 MB. CPU-minutes a corner (a run, for the benches run once) from
 that run:
 
 | Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner or run | Budget in all |
 |---|---|---|---|---|---|---|---|
-| loop | 17.6 | 17.9 | 20.3 |  | 55.9 | 16.0 | 48.0 |
-| model | 20.2 | 19.4 | 24.7 |  | 64.3 | 17.0 | 51.0 |
-| sspd | 16.7 | 15.5 | 17.1 |  | 49.3 | 13.0 | 39.0 |
-| sspd samples | 18.9 | 19.5 | 20.3 |  | 58.7 | 17.0 | 51.0 |
-| vco | 5.7 | 5.5 | 9.2 |  | 20.4 | 5.0 | 15.0 |
-| pfd | 2.3 | 1.9 | 2.5 |  | 6.7 | 2.5 | 7.5 |
-| pump | 0.7 | 0.6 | 0.6 |  | 1.8 | 1.0 | 3.0 |
-| logic |  |  |  |  | no time line in this run | 1.0 | 1.0 |
-| flow |  |  |  | 5.0 | 5.0 | 6.0 | 6.0 |
-| faults |  |  |  | 6.8 | 6.8 | 8.0 | 8.0 |
+| loop | 15.6 | 17.3 | 20.6 |  | 53.4 | 16.0 | 48.0 |
+| model | 19.4 | 18.6 | 23.3 |  | 61.3 | 17.0 | 51.0 |
+| sspd | 15.1 | 15.3 | 16.8 |  | 47.3 | 13.0 | 39.0 |
+| sspd samples | 19.3 | 18.4 | 20.7 |  | 58.5 | 17.0 | 51.0 |
+| vco | 5.7 | 5.4 | 7.8 |  | 18.9 | 5.0 | 15.0 |
+| pfd | 1.9 | 1.9 | 2.1 |  | 6.0 | 2.5 | 7.5 |
+| pump | 0.6 | 0.5 | 0.5 |  | 1.5 | 1.0 | 3.0 |
+| logic |  |  |  | 0.6 | 0.6 | 1.0 | 1.0 |
+| flow |  |  |  | 4.8 | 4.8 | 6.0 | 6.0 |
+| faults |  |  |  | 6.0 | 6.0 | 8.0 | 8.0 |
+| refbuf |  |  |  | 0.9 | 0.9 | 1.0 | 1.0 |
+| divider |  |  |  | 3.0 | 3.0 | 4.0 | 4.0 |
 | drawn sspd |  |  |  |  | no time line in this run | 10.0 | 10.0 |
-| all | | | | | 268.9 | | 239.5 |
+| all | | | | | 262.1 | | 244.5 |
 
-The budget adds up to 239.5 CPU-minutes with 10 held for the drawn SSPD's extraction and sampler bench.
-The run took 268.9, 39 over the 229.5 of what is built: loop, model, the nominal sspd runs, the samples
-and the vco bench are over their budgets (8, 13, 10, 8 and 5 CPU-minutes), pfd, pump and flow within.
-Nothing the benches simulate was cut in this issue; where the cut would come from is in `ci_time` in
-signoff/pending. The logic bench printed no time line in that run (it prints one since; about 62 s of
-wall time by its folder's file times). CPU-minutes under CI's load are about 40 % above a bench's alone
-(loop at tt 12.7 in a helper run of this issue with at most two other benches beside it, 17.6 in the
-whole run).
+The budget adds up to 244.5 CPU-minutes with 10 held for the drawn SSPD's extraction and sampler bench; the
+refbuf and divider benches run once, at ss with their rows' -40 C. The run took 262.1, 28 over the 234.5 of
+what is built: loop, model, the nominal sspd runs, the samples and the vco bench are over their budgets,
+pfd, pump, flow, refbuf and divider within. Where the cut would come from is in `ci_time` in
+signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alone. The refbuf and divider
+benches' `minutes` are three times their wall time in this run (97 and 237 s).
+
+Earlier whole runs (8 cores, clean clone, empty HOME):
+- 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
+  the rows 2032 s and the faults 274 s; SIGNOFF OPEN, spec 52 of 57, faults 3 of 3; build/ held 83 MB at
+  its end (11 GB before the raw files were removed once read: the CI run of 08742e3 filled its machine's
+  disk, design note on the CI disk).
 
 The whole run of f30af66 (the `minutes` from 35138a9's run, the README's table, the logic bench's time
 line, the pump windows and the noise runner each written once), on a clean clone with two ngspice runs
