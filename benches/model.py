@@ -4,6 +4,7 @@ import json
 import resource
 import sys
 import time
+from dataclasses import replace
 from math import pi
 
 import numpy as np
@@ -94,6 +95,42 @@ def sweep(params, missing):
     if ends:
         figure("vtune_end_low_v", min(ends))
         figure("vtune_end_high_v", max(ends))
+
+
+def lock_ends(params):
+    """{'low': (band, VTUNE), 'high': (band, VTUNE)}: the lowest and highest VTUNE at which any band in use can
+    lock over the output range, on the fitted tuning law."""
+    ends = [(band, vtune) for band, low, high in loop.bands_in_use(params, *F_OUT) for vtune in (low, high)
+            if vtune is not None]
+    if not ends:
+        raise measure.MeasureError("no band in use has a VTUNE end")
+    return {"low": min(ends, key=lambda item: item[1]), "high": max(ends, key=lambda item: item[1])}
+
+
+def settled_sweep(params, jobs, stress):
+    """bw_settled_mhz and pm_settled_deg at the lowest and highest lock VTUNE, on the band's steady tuning
+    around each: the lock VTUNE is where the steady line reaches the end's frequency on the fitted law."""
+    for end, (band, vtune) in lock_ends(params).items():
+        found = jobs.get(f"settled_{end}")
+        stress.append(found["stress"])
+        (v1, f1), (v2, f2) = found["points"]
+        kvco = (f2 - f1) / (v2 - v1)
+        if kvco <= 0:
+            raise measure.MeasureError(f"settled {end} end, band {band}: the band does not tune up at {vtune:.3f} V")
+        target = params.f_vco(band, vtune)
+        steady = v1 + (target - f1) / kvco
+        settled = replace(params, bands={**params.bands, band: [(v1, f1), (v2, f2)]})
+        figure(f"vtune_settled_{end}_v", steady)
+        figure(f"kvco_settled_{end}_mhz_per_v", kvco / 1e6)
+        figure("settled_drift_mhz", found["drift_hz"] / 1e6)
+        for f_ref in F_REFS:
+            bw = loop.bandwidth_mhz(settled, band, steady, f_ref)
+            pm = loop.phase_margin_deg(settled, band, steady, f_ref)
+            figure("bw_settled_mhz", bw)
+            figure("pm_settled_deg", pm)
+            note(f"settled {end} end: band {band:2d} at {target / 1e9:.5f} GHz, {steady:.3f} V steady ({vtune:.3f} V "
+                 f"on the law), Kvco {kvco / 1e6:.1f} MHz/V steady ({params.kvco(band, vtune) / 1e6:.1f} on the law), "
+                 f"fref {f_ref / 1e6:.1f} MHz: bw {bw:.2f} MHz, pm {pm:.1f} deg")
 
 
 def keep(context, name, result):
@@ -434,6 +471,10 @@ def fit(context, jobs):
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
                         extra={"lock_point": [lock_band, lock_vtune], "bands_in_use": in_use}, **limits, **values)
     params.to_json(context.folder / "fit.json")
+    # the lowest and highest lock VTUNE over every band in use, read again on the VCO once it is steady
+    for end, (band, vtune) in lock_ends(params).items():
+        jobs.add(f"settled_{end}", lambda band=band, vtune=vtune, end=end:
+                 vco.settled_points(context, held, band, vtune, f"settled_{end}"))
     figure("static_offset_ps", params.static_offset_s * 1e12)
     # the nominal static error at both VTUNE ends that the search can leave in the lock band (R5-1, RE-5):
     # the sspd bench walks the whole deck at the cold start's point only
@@ -468,8 +509,11 @@ def run(context, jobs):
     band, vtune = params.extra["lock_point"]
     note(f"lock point: band {band} at {vtune:.3f} V")
 
-    # loop dynamics over every band in use
+    # loop dynamics over every band in use, and at the lock ends on the steady VCO
     sweep(params, missing)
+    stress = [worst]
+    settled_sweep(params, jobs, stress)
+    worst = max(stress, key=lambda item: item[0])
     figure("stress_v", worst[0])
     note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}")
 

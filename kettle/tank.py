@@ -192,6 +192,35 @@ def tuning(context, held, points, name="tuning", run=POINT_RUN):
     return f_hz, amplitude_v, drift, worst
 
 
+# settled tuning: one band held at VTUNE - SETTLED_STEP, then stepped to VTUNE + SETTLED_STEP
+SETTLED_FIRST = 200e-9        # the warm start's slow nodes (varactor gates, amplitude loop) come to rest
+SETTLED_HOLD = 100e-9         # after the step, which moves them far less than a start does
+SETTLED_STEP = 0.025          # V either side of the point
+SETTLED_READ = 16e-9          # frequency window at the end of each hold; the window before it gives the drift
+
+
+def settled_points(context, held, band, vtune, name):
+    """The band's frequency once the VCO is steady at VTUNE - SETTLED_STEP and VTUNE + SETTLED_STEP, read at
+    the end of each hold, with the change over the read window before it (drift) and the worst stress."""
+    low, high = vtune - SETTLED_STEP, vtune + SETTLED_STEP
+    stop = SETTLED_FIRST + SETTLED_HOLD
+    wave = f"pwl(0 {low:.4f} {SETTLED_FIRST:.4e} {low:.4f} {SETTLED_FIRST + 1e-9:.4e} {high:.4f})"
+    body = deck(context, stop, bits_of(band, context.vdd), wave, POINT_REF_START, start_state(held, band))
+    waves = sim.run(context, name, body, saves=TANK + LOOP + CORE, klu=True)
+    t = waves["time"]
+    diff = waves["v(vcop)"] - waves["v(vcon)"]
+    points, drift = [], 0.0
+    for v, end in ((low, SETTLED_FIRST), (high, stop)):
+        f = measure.frequency(t, diff, start=end - SETTLED_READ, stop=end, level=0.0)
+        before = measure.frequency(t, diff, start=end - 2 * SETTLED_READ, stop=end - SETTLED_READ, level=0.0)
+        points.append((v, f))
+        drift = max(drift, abs(f - before))
+    saved = {vector[2:-1] for vector in TANK + LOOP + CORE} | {"0"}
+    devices = [device for device in netlist.flatten_deck(context.folder / f"{name}.sp")
+               if all(node.lower() in saved for node in device[1:])]
+    return {"points": points, "drift_hz": drift, "stress": measure.stress(devices, waves)}
+
+
 def tuning_parts(context, held, points):
     """tuning over POINTS as TUNING_PARTS ngspice runs side by side, merged."""
     parts = [points[index::TUNING_PARTS] for index in range(TUNING_PARTS)]

@@ -340,3 +340,58 @@ def test_pump_plateau_slows_a_large_error():
     up_only = type_two(sscp_up_limit_a=2e-15 / window)
     assert np.allclose(loop.settle(up_only, 7, 0.85, -50 * PS, 5, static=False, fll=False)[:3],
                        loop.settle(free, 7, 0.85, -50 * PS, 5, static=False, fll=False)[:3])
+
+
+# LOCK ENDS ON THE STEADY VCO
+
+def test_lock_ends_pick_the_lowest_and_highest_vtune():
+    from benches.model import lock_ends
+    params = type_two()
+    ends = [(band, vtune) for band, low, high in loop.bands_in_use(params) for vtune in (low, high)]
+    found = lock_ends(params)
+    assert found["low"] == min(ends, key=lambda item: item[1])
+    assert found["high"] == max(ends, key=lambda item: item[1])
+    assert found["low"][1] < found["high"][1]
+
+
+class SteadyRuns:
+    """Stands in for the bench's jobs: the steady points of each end, a slope SCALE times the law's."""
+
+    def __init__(self, params, scale):
+        from benches.model import lock_ends
+        self.found = {}
+        for end, (band, vtune) in lock_ends(params).items():
+            low, high = vtune - 0.025, vtune + 0.025
+            f_low = params.f_vco(band, vtune) - scale * KVCO * 0.025
+            self.found[f"settled_{end}"] = {"points": [(low, f_low), (high, f_low + scale * KVCO * 0.05)],
+                                            "drift_hz": 1e3, "stress": (1.5, "x", "vgs", 0.0)}
+
+    def get(self, name):
+        return self.found[name]
+
+
+def printed(text, name):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(name + " =")]
+
+
+def test_settled_sweep_reads_the_steady_slope(capsys):
+    from benches.model import lock_ends, settled_sweep
+    params = type_two(r=5.9e3, c2=2.5e-12, r3=6.6e3, c3=0.8e-12)
+    settled_sweep(params, SteadyRuns(params, 1.0), [])
+    same = printed(capsys.readouterr().out, "bw_settled_mhz")
+    settled_sweep(params, SteadyRuns(params, 0.5), [])
+    text = capsys.readouterr().out
+    half = printed(text, "bw_settled_mhz")
+    assert len(same) == len(half) == 4
+    expected = loop.bandwidth_mhz(params, *lock_ends(params)["low"], 120e6)
+    assert same[0] == pytest.approx(expected, rel=1e-5)
+    assert all(h < 0.75 * s for h, s in zip(half, same))
+    assert printed(text, "kvco_settled_low_mhz_per_v")[0] == pytest.approx(KVCO / 2e6, rel=1e-6)
+
+
+def test_settled_sweep_fails_on_a_band_that_does_not_tune_up():
+    from benches.model import settled_sweep
+    from kettle.measure import MeasureError
+    params = type_two()
+    with pytest.raises(MeasureError):
+        settled_sweep(params, SteadyRuns(params, -1.0), [])
