@@ -484,3 +484,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - lvt input, a gain stage before the restore, wider precharge and Q2 buffer, lvt first divide-by-16 stage.
      - Rows ``divider_*_ratio`` (divider bench, ss at -40 C). Fixed.
+   * - RX-3
+     - ss lock points on the varactor's flat bottom gave under 2 MHz; an 11 ns tuning law hid it.
+     - High
+     - Preset 0.39 VDD; steady tuning law; R 3.20 kOhm.
+     - Rows ``bandwidth_lock_ends``, ``phase_margin_lock_ends`` (model bench). Fixed at tt, ss, ff; crossings open.

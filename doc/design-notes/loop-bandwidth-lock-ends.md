@@ -1,0 +1,62 @@
+# Loop: bandwidth at the lock ends, where the varactor is flat
+
+## What failed
+At ss the sampled loop's bandwidth at the lowest lock VTUNE was 1.83-1.91 MHz against 2 MHz: band 3
+at 3.851 GHz locked at 0.389 V, where the steady VCO's Kvco is 110 MHz/V (model bench at ss, signoff
+sim, schematic, tree of 8697e0c, rows bandwidth_lock_ends and phase_margin_lock_ends).
+
+## Cause
+- The preset level, VDD/3, sat low on the varactor's curve. The search counts at the preset and the
+  FLL locks within about 0.2 V of it, so the lowest lock points reached 0.39 V. The steady slope
+  peaks at 0.68-0.75 V over the corners and falls to about half at 0.35-0.4 V and past 1 V.
+- The model's tuning law was read 11 ns after a warm start. From that start a point still moves by
+  up to 15 MHz: at ss in band 3, +4.2 MHz at 0.6 V, -2.3 at 0.85, -10.8 at 1.1 and -14.9 at 1.35,
+  and by up to 4.6 MHz after 40 ns (experiment deck on `kettle.tank`, ss). The law's Kvco was
+  therefore high at the bottom of each band (165 against 110 MHz/V steady) and low at the top
+  (117 against 161 at 0.88 V), and the rows that take it (bandwidth_min, bandwidth_max) read
+  wrongly at both ends.
+
+## Fix
+- ks_lpf's preset divider sits at 0.39 VDD (1.38 and 0.87 kOhm), so the lock points lie between
+  0.47 and 0.87 V at tt, ss and ff.
+- The model bench reads the lowest and highest band in use once the VCO is steady at each VTUNE:
+  one run a band, VTUNE held at 0.35, 0.6, the preset, 0.85, 1.1 and 1.35 V in turn, 150 ns at the
+  first level and 60 ns at each next, read over the last 16 ns. After a quarter-volt step from a
+  steady level the frequency is within 0.9 MHz of its end 50 ns later and within 0.2 MHz 100 ns
+  later, and every read lags by about the same. A band between them takes its own preset read plus
+  the two curves' rise from their preset reads, weighted by the band code; at ss that is within
+  0.3 MHz of each middle band's own steady curve (a run with all four bands steady).
+- On the steady law the bandwidth spans 2.1x over tt, ss and ff (Kvco 143-245 MHz/V, K_ss 2.7-4.8
+  uA/rad over the lock points), and the fast corner's peak read 5.01 MHz with R at 3.34 kOhm. R is
+  now 3.20 kOhm (0.96 of it), which puts every lock point at 2.21-4.81 MHz.
+
+Model bench runs of the committed tree before the commit (signoff sim, schematic; the corner models in
+`model/corners/` are these runs' fits), every band in use at both VTUNE
+ends at 120 and 125 MHz:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| bands in use, read steady | 5-9; 5 and 9 | 1-4; 1 and 4 | 9-14; 9 and 14 |
+| lowest, highest lock VTUNE | 0.537 V (band 7), 0.850 V (band 8) | 0.475 V (band 3), 0.841 V (band 4) | 0.590 V (band 11), 0.862 V (band 12) |
+| Kvco there (MHz/V) | 166, 159 | 143, 154 | 175, 176 |
+| bandwidth (MHz) | 2.58-4.23 | 2.21-3.53 | 3.07-4.81 |
+| phase margin (deg) | >= 65.1 | >= 65.0 | >= 63.2 |
+| lock time (us) | 16.0 | 29.2 | 12.2 |
+| jitter estimate (ps) | 0.647 | 0.836 | 0.519 |
+
+At ss and 122.5 MHz the target, 3.92 GHz, sits at the middle of bands 2 and 3 at the preset. With
+one of the four divider offsets the first handover timed out and the logic searched again, which
+makes the 29.2 us; the other three took 13.0-13.5 us.
+
+## Attempts
+- The preset at 0.39 VDD with the 11 ns law: on the steady VCO the lock ends held (2.34-2.58 MHz at
+  ss), but the law put band 2's Kvco at 117 MHz/V at 0.894 V, so bandwidth_min read 1.64 MHz at ss.
+- Every band in use steady, 80 ns holds: the same figures within 2 %, at 20 CPU-minutes a corner
+  against 7 for two bands.
+- R kept at 3.34 kOhm on the steady law: 5.01 MHz at ff (band 9, 0.690 V, 125 MHz).
+- R3 at 0.75 of its value instead of a smaller R leaves 4.90 MHz at ff and moves the ripple pole
+  up 1.3x; a smaller R keeps the pole and moves K_ss x R down 4 %.
+
+## Not done
+The crossings of supply and temperature: the model bench stops at ff_hot and ss_rc_low (crossings'
+pending entry), so no bandwidth is computed there.
