@@ -1,7 +1,11 @@
 # kettle-sampler
 
 kettle-sampler is a 3.84-4.00 GHz sub-sampling PLL on SKY130 (sky130A), the sampling clock of a
-high-speed ADC. A 120-125 MHz reference is multiplied by 32. In lock, a bootstrapped sub-sampling
+high-speed ADC. A 120-125 MHz reference is multiplied by 32. The reference is specified as a 1 V
+peak-to-peak square or sine at REFIN from a 50 ohm source, AC-coupled on chip into the reference
+buffer's self-biased input; every testbench of the project drives a 1 V peak-to-peak square with
+100 ps edges through 50 ohm. A larger swing, such as a 0 to 1.8 V CMOS square, overstresses the
+buffer's input stage when it starts. In lock, a bootstrapped sub-sampling
 phase detector (SSPD) samples the LC tank directly at each reference edge and steers a small charge
 pump, so the divider is out of the loop and its noise is not multiplied by N squared. The sampling
 switches sit in isolated p-wells inside deep n-well with their gates boosted above the input, which keeps

@@ -1,18 +1,26 @@
 # Control logic
 
 The control logic (`rtl/`, top `ks_logic`) brings the PLL from power-up to sub-sampling lock and
-watches it there. It picks the VCO band by counting TAP16, closes the frequency loop through the
-PFD with the narrow dead zone, hands the phase to the SSPD with the wide zone, and declares lock
-once the PFD has stayed silent. It runs on CKLOG (half the reference, 60-62.5 MHz) and is
-synthesised to sky130_fd_sc_hd (6379 um2, 753 cells of which 128 flops, at tt before placement, in
-`make rtl-synth` on the working tree of the search abort over 9ba0d2d).
+watches it there. It picks the VCO band by counting TAP16, closes the frequency loop through the PFD
+with the narrow dead zone, hands the phase to the SSPD with the wide zone, and declares lock once
+the PFD has stayed silent. rst_n must stay low until the supply has settled and ks_bias has reached
+its currents, because the VCO's tail waits for the bias: a search started earlier counts TAP16 from
+a VCO that has not started and ends in FAIL with calfail high, where it stays until enable is
+cleared. In the bias testbench (`benches/blocks/bias_tb.sp` with the sign-off corners' models,
+temperatures and supplies at tt, ss and ff, run on the tree of the commit that added this paragraph)
+the four currents reach 90 % of their final values 9.1-9.3 us after the start of its 10 us supply
+ramp, and 2.6-3.2 us after the supply steps up in 2 ns (the same deck with its ramp shortened);
+release rst_n no sooner than 10 us after the supply has settled, about three times the latter. It
+runs on CKLOG (half the reference, 60-62.5 MHz) and is synthesised to sky130_fd_sc_hd (6379 um2, 753
+cells of which 128 flops, at tt before placement, in `make rtl-synth` on the working tree of the
+search abort over 9ba0d2d).
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | in | CKLOG from ks_refbuf |
-| rst_n | in | asynchronous reset, released on clk inside |
+| rst_n | in | asynchronous reset, released on clk inside; hold it low until the supply has settled and ks_bias has reached its currents, at least 10 us after the supply settles (see above) |
 | tap16 | in | VCO / 16 from ks_div16, clocks the band counter |
 | divck | in | VCO / 32, watched for activity |
 | pfd_up, pfd_dn | in | PFD outputs after the dead zone, any width |
