@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest model-check signoff crossings track-dependence model-fit logic rtl-synth flow logic-layout-plot phase-noise-plot clean
+.PHONY: setup loop test pytest model-check signoff crossings powerup track-dependence model-fit logic rtl-synth flow logic-layout-plot phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +29,10 @@ signoff:
 	    signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Gate stress at power-up at the supply and temperature ends the sign-off corners do not pair
+powerup:
+	signoff sim benches/powerup.toml powerup --corner ff_hot_hi,tt_cold_hi --samples 0
 
 # Each block's shortest bench once at each crossing of the ranges; recorded in doc/crossings.md
 CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high

@@ -77,6 +77,21 @@ XMOFFD GATEC NCKB GATEC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1
 XMOFF GATEC CKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ sampling edge
 Cw_gate GATE VSS 1.5f $ wire estimate, 15 um to both gates
 
+* START-UP TAIL
+* Until XMT has its current (ks_bias starts microseconds after the supply), the native follower's
+* source, and the plate behind it, sit above IN, and the boosted gate reaches VDD above that. XMTS
+* stands in for XMT meanwhile. PUP rides up with the supply on XCPU, and XMT's own mirror (XMPD, 1/48
+* of the pump's diode, 0.42 uA) takes it down once the bias is at 99 % of its current, 1.0-1.4 us after
+* it passes 90 % from a 2 ns supply step (bias testbench with this chain, tt, ss, ff), so XMTS lets go
+* only once XMT carries its whole current. In steady state PUP sits at VSS and XMTS is off.
+XCPU VDD PUP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XMPD PUP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.42 uA with the bias up
+XMH1P P1 PUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow input: long, little crowbar current
+XMH1N P1 PUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH2P HOLD P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH2N HOLD P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTS SF HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4-0.6 mA with its gate at VDD, as XMT's 480 uA
+
 * RECHARGE GATE PULL-DOWN
 XMCASR RCG VDD RCGC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ cascode takes the boost
 * XMRB takes RCG down with the plate from NNCKB, so XMCH turns on while the reset runs, with no more

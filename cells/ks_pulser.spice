@@ -60,6 +60,7 @@ XF0F1P F0F1K F0MB VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 XF0F1N F0F1K F0MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XF0F1TN F0F1K CKL F0M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XF0F1TP F0F1K CB F0M VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCF0K F0F1K VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 5 fF: F0MB's rise kicked the keeper's output below VSS, 1.985 V on XF0F1TN with CK2 still (tt, 1.89 V, -40 C)
 XF0T2N F0MB CKL S0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave, open while CKL is high
 XF0T2P F0MB CB S0 VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XF0IP Q0 S0 VDDW VDDW sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,6 +4,13 @@
 * INPUT COUPLING
 XC1 G1 REFIN sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 650 fF, 95 % of the swing
 XR1 A1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, droop under 0.1 V
+* Power-up: G1 starts at VSS and XR1 brings it to the trip point over about 100 ns, while a running
+* reference swings it 0.47 V below that and XM1's gate would see VDD plus that. XCPU and XRPU hold
+* PU high for about 100 ns after the supply steps, and XMPU ties G1 to A1 meanwhile; a supply that
+* rises over microseconds leaves PU low, and XR1 keeps up.
+XCPU VDD PU sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XRPU PU VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 100 ns with XCPU
+XMPU G1 PU A1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ G1 to the trip point in about a nanosecond
 
 * SELF-BIASED INVERTER
 XM1 A1 G1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ wide for slope, 60 fs added

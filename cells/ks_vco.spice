@@ -38,6 +38,16 @@ XMA3 ota_d1 ota_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as
 XMA4 pbias ota_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 XCF pbias VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, damps the loop at ss, cold
 
+* SOFT START
+* The supply's rise leaves the tail gate at VDD on XCF, and once the bias is up the OTA would take it
+* down at its full 60 uA, faster than the detector and the OTA can pull it back: the tank overshot to
+* 1.3-1.8 V. SOFT rides up with the supply on XCSS and falls at 5 mV/ns from the bias's own mirror;
+* the native follower keeps pbias within about 0.2 V of it, so the tail comes on at the pace the loop
+* follows. Once SOFT is at VSS (about 0.4 us after the bias is up) the follower is off for good.
+XCSS VDD soft sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XMSD soft nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, as XMB3
+XMSF VDD soft pbias VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native: pbias follows SOFT with little drop
+
 * TAIL
 XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ set by the loop
 XCT tail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ tail noise filter

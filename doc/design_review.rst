@@ -489,3 +489,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - Preset 0.39 VDD; steady tuning law; R 3.20 kOhm.
      - Rows ``bandwidth_lock_ends``, ``phase_margin_lock_ends`` (model bench). Fixed at tt, ss, ff; crossings open.
+   * - RX-4
+     - Power-up exceeds 1.98 V: untailed sampler followers, the buffer's unbiased input, the VCO's tail overshoot.
+     - Medium
+     - Start-up tails until the bias is full; input bias switch; keeper MIM; VCO soft start.
+     - Rows ``powerup_*`` (powerup bench): supply met at ff_hot_hi; start open.

@@ -1,0 +1,91 @@
+"""Gate stress at power-up: the supply's step with the reference running, and the VCO's first swing
+from its tail held off (powerup bench).
+
+Both decks are the VCO's deck with every tank load as placed (kettle.tank.deck): the reference buffer,
+the SSPD with its pump, the dividers, the output buffer and ks_bias, without the filter, the PFD and
+the FLL pump. VTUNE and VCTRL sit at the filter's preset level, as PRESET holds them from reset.
+"""
+
+import sys
+
+from kettle import lockpoint, measure, netlist, sim
+from kettle import tank as vco
+
+PRESET_RATIO = 0.39           # ks_lpf's preset divider
+SUPPLY_RISE = 2e-9            # the supply's step, 0 to VDD
+SUPPLY_REF_START = 0.1e-9     # the reference runs through the supply's step
+SUPPLY_RUN = 200e-9           # ks_bias needs microseconds to start: this covers the samplers' first edges
+START_REF = 2e-9              # the VCO's start: the reference from here
+START_KICK = 10e-6            # A, the kick that starts the tank
+START_RUN = 300e-9            # the tank grows, overshoots and is brought to its held amplitude
+
+
+def supply_deck(context, band):
+    """The supply stepped from 0 to VDD, with every control that follows it stepped alike."""
+    def step(level):
+        return f"pwl(0 0 {SUPPLY_RISE:.3e} {level:.4f})"
+    preset = PRESET_RATIO * context.vdd
+    bits = [step(level) if level else "0" for level in vco.bits_of(band, context.vdd)]
+    body = vco.deck(context, SUPPLY_RUN, bits, step(preset), SUPPLY_REF_START, {})
+    body = body.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {step(context.vdd)}")
+    body = body.replace("vddvco vddvco 0 {vdd}", f"vddvco vddvco 0 {step(context.vdd)}")
+    body = body.replace("vctrl vctrl 0 0.9", f"vctrl vctrl 0 {step(preset)}")
+    return without_start(body)
+
+
+def start_deck(context, band):
+    """The bias on, the amplitude loop's tail gate and the VCO's soft start at VDD as the supply's rise
+    leaves them (each on a capacitor to VDD), and a small kick into the tank."""
+    preset = PRESET_RATIO * context.vdd
+    body = vco.deck(context, START_RUN, vco.bits_of(band, context.vdd), f"{preset:.4f}", START_REF,
+                    {"xvco.pbias": context.vdd, "xvco.soft": context.vdd})
+    body = body.replace("vctrl vctrl 0 0.9", f"vctrl vctrl 0 {preset:.4f}")
+    kick = [line for line in body.splitlines() if line.startswith("ikick ")]
+    if len(kick) != 1:
+        raise measure.MeasureError("the VCO's deck has no single kick source")
+    return body.replace(kick[0], f"ikick vcop vcon pwl(0 {START_KICK:.3g} 1n 0) $ a small kick, the tank grows from it")
+
+
+def without_start(body):
+    """The deck without its warm start: no initial values and no kick, every node from the supply's 0."""
+    lines = [line for line in body.splitlines()
+             if not (line.startswith(".param ") and not line[7:].strip())
+             and not (line.startswith(".ic") and not line[3:].strip())
+             and not line.startswith("ikick ")]
+    return "\n".join(lines) + "\n"
+
+
+def stress_of(context, name, body):
+    """The waves and the worst stress of the deck, with each block's worst printed."""
+    waves = sim.run(context, name, body, klu=True)
+    devices = netlist.flatten_deck(context.folder / f"{name}.sp")
+    blocks = {}
+    for device in devices:
+        blocks.setdefault(".".join(device[0].split(".")[:2]), []).append(device)
+    found = {block: measure.stress(members, waves) for block, members in blocks.items()}
+    for block, worst in sorted(found.items(), key=lambda item: -item[1][0])[:8]:
+        print(f"{name}: {block}: {worst[0]:.3f} V at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
+    return waves, max(found.values(), key=lambda item: item[0])
+
+
+def main():
+    context = sim.Context()
+    point = lockpoint.of_context(context)
+    band = point.band
+    sim.note(f"band {band}: the logic's lock band on the committed model ({point.describe()})")
+
+    waves, worst = stress_of(context, "supply", supply_deck(context, band))
+    sim.figure("supply_stress_v", worst[0])
+    print(f"supply step: stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
+
+    waves, worst = stress_of(context, "start", start_deck(context, band))
+    sim.figure("start_stress_v", worst[0])
+    diff = waves["v(vcop)"] - waves["v(vcon)"]
+    sim.figure("start_peak_v", float(abs(diff).max()))
+    t = waves["time"]
+    sim.figure("start_end_v", vco.amplitude(t, diff, START_RUN - 10e-9, START_RUN))
+    print(f"VCO start: stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    sim.bench("powerup", main)

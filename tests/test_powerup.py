@@ -1,0 +1,33 @@
+"""The powerup bench's decks: the supply's step reaches every source that follows it, and the VCO's start
+holds the slow nodes that the supply's rise leaves at VDD."""
+
+from types import SimpleNamespace
+
+from benches import powerup
+
+
+def context(vdd=1.89):
+    return SimpleNamespace(vdd=vdd, include=lambda name: f'.include "cells/{name}.spice"')
+
+
+def test_supply_deck_steps_every_supply_and_control_from_zero():
+    body = powerup.supply_deck(context(), 11)
+    lines = body.splitlines()
+    for name in ("vdd vdd 0", "vddvco vddvco 0", "vtune vtune_src 0", "vctrl vctrl 0"):
+        line = next(line for line in lines if line.startswith(name))
+        assert "pwl(0 0 2.000e-09" in line, line
+    # band 11: bits 0, 1 and 3 high, each stepping with the supply; bit 2 low
+    assert next(line for line in lines if line.startswith("vb0 ")).endswith("pwl(0 0 2.000e-09 1.8900)")
+    assert next(line for line in lines if line.startswith("vb2 ")) == "vb2 b2 0 0"
+    assert not any(line.startswith((".ic", "ikick")) for line in lines)
+
+
+def test_start_deck_holds_the_tail_gate_and_soft_start_at_vdd():
+    body = powerup.start_deck(context(1.8), 7)
+    ic = next(line for line in body.splitlines() if line.startswith(".ic"))
+    assert "v(xvco.pbias)" in ic and "v(xvco.soft)" in ic
+    params = next(line for line in body.splitlines() if line.startswith(".param"))
+    assert params.count("=1.8000") == 2
+    kick = [line for line in body.splitlines() if line.startswith("ikick")]
+    assert len(kick) == 1 and "1e-05" in kick[0]
+    assert "vctrl vctrl 0 0.7020" in body
