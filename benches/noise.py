@@ -1,4 +1,5 @@
-"""Noise sources of the loop on the schematic and the jitter estimate, with the held-node check (noise bench)."""
+"""Noise sources of the loop on the schematic and the jitter estimate, with the amplitude loop's source by a second
+estimate and the held-node check (noise bench)."""
 
 import json
 import sys
@@ -20,7 +21,8 @@ def level(psd, offset):
 
 def main():
     """Sources at the lock point of the logic's cold start on this corner's committed model, the jitter
-    estimate on that model, and the estimate again with one more node held beside the tail gate."""
+    estimate on that model, the estimate again with the amplitude loop's source referred to its amplifier's
+    input, and again with one more node held beside the tail gate."""
     context = sim.Context()
     point = lockpoint.of_context(context)
     params = LoopParams.from_json(context.root / point.model)
@@ -54,6 +56,22 @@ def main():
     sim.figure("tail_current_ma", details["tail_current_a"] * 1e3)
     sim.figure("refbuf_jitter_fs", found["refbuf"]["jitter_s"] * 1e15)
     sim.figure("pushing_mhz_per_ma", details["tail_transfer_hz_per_a"][0] / 1e9)
+
+    # the amplitude loop's source by the second estimate, which holds no node of the loop: its noise at the
+    # amplifier's input (vrep against vpk) times the frequency's sensitivity to the reference, through the
+    # loop's first-order response at its measured time constant
+    referred = found["referred"]
+    again, shares = noise.jitter(params, band, vtune, {**found, "bias_vco": referred["bias_vco"]})
+    sim.figure("jitter_referred_ps", again * 1e12)
+    sim.figure("jitter_referred_bias_vco_fs", shares["bias_vco"] * 1e15)
+    sim.figure("ref_mhz_per_v", referred["hz_per_v"] / 1e6)
+    sim.figure("ref_tau_ns", referred["tau_s"] * 1e9)
+    for f, value in details["ota_input_noise_v_per_rthz"].items():
+        f = float(f)
+        sim.figure(f"ota_input_nv_{f / 1e6:g}mhz" if f >= 1e6 else f"ota_input_nv_{f / 1e3:g}khz", value * 1e9)
+    sim.note(f"reference steps up and down: {referred['dv_v'] * 1e3:.3f} mV apart on the replica node, "
+             f"{referred['df_hz'] / 1e6:.3f} MHz apart once settled, time constant {referred['tau_s'] * 1e9:.2f} ns, "
+             f"first-order fit residual {referred['fit_residual'] * 100:.1f} %")
 
     # held-node check: the tail bias source again with one more node held
     changes = {}

@@ -37,6 +37,12 @@ REF_START = 2e-9
 REST_MATCH = 0.03               # V, a node of the amplitude loop at rest against its mean while running
 DETECTOR = ("xmfp", "xmfn")     # the peak detector's followers in ks_vco
 DETECTOR_OUTPUT = "vpk"
+REFERENCE = ("xma2", "vrep")    # the amplifier's replica input and its node: the loop's noise is referred here
+REF_STEP = 0.5e-6               # A into the replica node, each way: about 11 mV there, 3 MHz on the tank
+REF_STEP_EDGE = 20e-12
+REF_END = KICK_START + 100e-9   # the response has a few ns of delay and an 8 ns time constant at ss: over a
+                                # 30 ns window a first-order fit read 39 % more frequency than over 100 ns
+TAU_GRID = np.logspace(np.log10(0.2e-9), np.log10(1e-3), 400)  # s, the loop's time constants tried
 OFFSET_SWEEP = (0.0, 0.8, 0.05)     # V on the followers' gates at rest: the output is linear within 1 mV over a step
 HELD_CHECK = ("vpk", "detp", "vrep", "ota_d1")  # held one at a time beside the gate: the nodes held before
 # the rest deck's other held nodes, as tank_deck and rest_body set them
@@ -369,17 +375,75 @@ def kick_transfer(context, band, vtune, tail, node, charge, name, reference, f_v
     body = tank_body(context, band, vtune, tail, start, kick)
     waves = sim.run(context, name, body + f".tran {STEP:.3e} {GATE_END:.6e} 0 {STEP:.3e}\n",
                     saves=("v(vcop)", "v(vcon)"))
+    times, phase = paired_phase(reference, waves, f_vco, name)
+    return kick_response(times, phase, KICK_START, charge), waves["_seconds"], float(phase[-1])
+
+
+def paired_phase(reference, waves, f_vco, name, stop=GATE_END):
+    """Phase (rad, positive: advanced) of WAVES against the REFERENCE run at the reference's rising zero
+    crossings from just before KICK_START to STOP."""
     window = []
     for run in (reference, waves):
         t, diff = run["time"], run["v(vcop)"] - run["v(vcon)"]
         rise = measure.crossings(t, diff, 0.0, "rise")
-        window.append(rise[(rise > KICK_START - 1e-9) & (rise < GATE_END - 0.2e-9)])
+        window.append(rise[(rise > KICK_START - 1e-9) & (rise < stop - 0.2e-9)])
     count = min(len(window[0]), len(window[1]))
     if count < 20 or abs(window[0][0] - window[1][0]) > 0.25 / f_vco:
         raise measure.MeasureError(f"{name}: the kicked and unkicked runs' crossings do not pair up")
     times = window[0][:count]
-    phase = -2 * pi * f_vco * (window[1][:count] - times)
-    return kick_response(times, phase, KICK_START, charge), waves["_seconds"], float(phase[-1])
+    return times, -2 * pi * f_vco * (window[1][:count] - times)
+
+
+def first_order_step(times, phase, step, taus=TAU_GRID):
+    """The frequency step (Hz) and time constant (s) of a first-order response that best explains the
+    PHASE (rad) at TIMES after a step at STEP: phase = 2 pi df (x - tau (1 - exp(-x / tau))), x = t - STEP.
+    A time constant at the grid's top end means the run saw only the response's initial ramp, and the
+    figure bounds the noise (df / tau, the ramp's slope, is what such a run measures)."""
+    times, phase = np.asarray(times, dtype=float), np.asarray(phase, dtype=float)
+    if times.shape != phase.shape or times.size < 20 or not np.all(np.isfinite(phase)):
+        raise measure.MeasureError("step response: times and phase must be equal, finite and at least 20 long")
+    x = np.maximum(times - step, 0.0)
+    if np.count_nonzero(x > 0) < 10:
+        raise measure.MeasureError("step response: fewer than 10 crossings after the step")
+    best = None
+    for tau in taus:
+        shape = 2 * pi * (x + tau * np.expm1(-x / tau))
+        df = float(np.dot(shape, phase) / np.dot(shape, shape))
+        error = float(np.sum((phase - df * shape) ** 2))
+        if best is None or error < best[2]:
+            best = (df, float(tau), error)
+    df, tau, error = best
+    residual = float(np.sqrt(error / np.sum(phase ** 2)))
+    return df, tau, residual
+
+
+def reference_run(context, band, vtune, tail, start, sign):
+    """The tank with a current step of SIGN x REF_STEP into the replica node at KICK_START, loop closed,
+    on transistors with every tank load, up to REF_END."""
+    node = f"xvco.{REFERENCE[1]}"
+    step = f"istepref 0 {node} pwl(0 0 {KICK_START:.6e} 0 {KICK_START + REF_STEP_EDGE:.6e} {sign * REF_STEP:g})"
+    body = tank_body(context, band, vtune, tail, start, step)
+    name = f"noise_ref_step_{'up' if sign > 0 else 'down'}"
+    return sim.run(context, name, body + f".tran {STEP:.3e} {REF_END:.6e} 0 {STEP:.3e}\n",
+                   saves=("v(vcop)", "v(vcon)", f"v({node})"))
+
+
+def reference_step(up, down, f_vco):
+    """The frequency's sensitivity to the amplitude loop's reference (Hz/V) and the loop's time constant, from
+    the runs of reference_run stepped up and down: the phase of one against the other over the step's
+    first-order response, and the replica node's move over the runs' last 3 ns."""
+    node = f"xvco.{REFERENCE[1]}"
+    times, phase = paired_phase(down, up, f_vco, "noise_ref_step", stop=REF_END)
+    moved = []
+    for run in (down, up):
+        t = run["time"]
+        moved.append(float(np.mean(measure.node_voltage(run, node)[(t > REF_END - 3e-9) & (t < REF_END)])))
+    dv = moved[1] - moved[0]
+    if not abs(dv) > 1e-4:
+        raise measure.MeasureError(f"noise_ref_step: the replica node moved {dv * 1e3:.3f} mV only")
+    df, tau, residual = first_order_step(times, phase, KICK_START + REF_STEP_EDGE / 2)
+    return {"hz_per_v": df / dv, "tau_s": tau, "dv_v": dv, "df_hz": df, "fit_residual": residual,
+            "seconds": up["_seconds"] + down["_seconds"]}
 
 
 def kick_response(times, phase, kick, charge, freqs=GRID):
@@ -478,16 +542,26 @@ def rest_vco(context):
     sits OFFSET above its own node through a noiseless controlled source. At rest the tank does not swing,
     so the followers carry the detector's mean current only with their gates lifted toward the swing's
     peaks; for a follower in weak inversion the cycle mean of its conductance at the hold node is that of
-    the same mean current held steady, so the lifted follower stands for the running one."""
+    the same mean current held steady, so the lifted follower stands for the running one. Two more ports,
+    OTA_IN and OTA_REF, carry the amplifier's replica input and the replica node out, where the deck closes
+    them through a source that refers the loop's noise to the amplifier's input (vota)."""
     lines = subckt_lines(context.cells, "ks_vco")
     words = lines[0].split()
     if words[:2] != [".subckt", "ks_vco"]:
         raise netlist.NetlistError("ks_vco: no subcircuit line")
     ground = words[-1]
-    body = [" ".join([".subckt", "ks_vco_rest", *words[2:], "offset"])]
+    device, node = REFERENCE
+    body = [" ".join([".subckt", "ks_vco_rest", *words[2:], "offset", "ota_in", "ota_ref"]),
+            f"vota_ref ota_ref {node} 0 $ the replica node out, through the deck's vota, to the amplifier"]
     found = []
     for line in lines[1:]:
         words = line.split()
+        if words[0] == device:
+            if words[2] != node:
+                raise netlist.NetlistError(f"ks_vco: {device}'s gate is {words[2]}, not {node}")
+            words[2] = "ota_in"
+            found.append(device)
+            line = " ".join(words)
         if words[0] in DETECTOR:
             gate = words[2]
             words[2] = f"{gate}_rest"
@@ -495,8 +569,9 @@ def rest_vco(context):
             found.append(words[0])
             line = " ".join(words)
         body.append(line)
-    if sorted(found) != sorted(DETECTOR):
-        raise netlist.NetlistError(f"ks_vco: detector followers {sorted(DETECTOR)} not found (found {found})")
+    if sorted(found) != sorted([*DETECTOR, device]):
+        raise netlist.NetlistError(f"ks_vco: detector followers {sorted(DETECTOR)} and the amplifier's replica "
+                                   f"input {device} not found (found {found})")
     return "\n".join(body + [".ends ks_vco_rest"])
 
 
@@ -504,13 +579,14 @@ def rest_body(context, band, vtune, hold, sampler_mean, gate, offset, also_held=
     """The loop at rest for .noise: the tail gate held at its running voltage and nothing else (ALSO_HELD
     adds nodes for the check), the detector followers lifted by OFFSET (rest_vco), the reference at rest (its
     source noiseless), the pump switched on (fed by its own bias block, and by a noiseless copy of that
-    bias current). The current into the held gate is every loop device's noise as a Norton source there."""
+    bias current). The current into the held gate is every loop device's noise as a Norton source there;
+    referred to vota, in series with the amplifier's replica input, it is the loop's noise at that input."""
     body = tank_deck(context, band, vtune).replace("ikick_start", "* ikick_start")
     vco_line = "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco"
     if vco_line not in body:
         raise netlist.NetlistError("the tank deck has no ks_vco line to replace")
-    body = body.replace(vco_line, "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 detoffset ks_vco_rest")
-    body = rest_vco(context) + "\n" + body + f"vdetoffset detoffset 0 dc {offset:.5f}\n"
+    body = body.replace(vco_line, "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 detoffset ota_in ota_ref ks_vco_rest")
+    body = rest_vco(context) + "\n" + body + f"vdetoffset detoffset 0 dc {offset:.5f}\nvota ota_in ota_ref dc 0 ac 1\n"
     body = body.replace("vrefsrc refsrc 0 dc 0", "vrefsrc refsrc 0 dc 0 ac 1")
     body = body.replace("rrefsrc refsrc refin 50", "rrefsrc refsrc refin 50 noisy=0")
     extra = "\n".join(f"vheld{index} {node} 0 {volts:.5f}" for index, (node, volts) in enumerate((also_held or {}).items()))
@@ -610,7 +686,7 @@ def at_rest(context, band, vtune, kick, check=()):
     body = rest_body(context, band, vtune, kick["hold"], kick["sampler_mean"], gate, offset)
     spectra = run_noise(context, "noise_rest", body, [("gate_o", "iin"), ("xref.a1", "vrefsrc"),
                                                       (f"xsspd.{kick['hold']}", "ihold"), ("pumpa_o", "vhn"),
-                                                      ("pumpb_o", "vhn")])
+                                                      ("pumpb_o", "vhn"), ("gate_o", "vota")])
     checked = {}
     for index, node in enumerate(check):
         body = rest_body(context, band, vtune, kick["hold"], kick["sampler_mean"], gate, offset,
@@ -676,7 +752,9 @@ def source_jobs(jobs, context, band, vtune, held, refbuf=None, check=False):
     """Adds the runs of the noise sources at BAND and VTUNE to JOBS (kettle.jobs.Jobs), side by side
     where they do not depend on each other, and returns the function that waits for them and gives the
     sources. REFBUF names a part already added that runs refbuf_slope. CHECK adds the held-node check:
-    the tail gate's noise again with each node of HELD_CHECK held as well, one at a time."""
+    the tail gate's noise again with each node of HELD_CHECK held as well, one at a time, and the amplitude
+    loop's source again as its noise at the amplifier's input times the frequency's sensitivity to the
+    reference (reference_step), which holds no node of the loop."""
     def tagged(name):
         return f"noise_{name}_b{band}_{vtune:.3f}"
 
@@ -697,10 +775,15 @@ def source_jobs(jobs, context, band, vtune, held, refbuf=None, check=False):
                                                         jobs.get(isf)["tank"], jobs.get(isf)["feeding"]),
                        after=(isf,))
     refbuf = refbuf or jobs.add(tagged("refbuf"), lambda: refbuf_slope(context))
+    # the loop's noise at the amplifier's input through the frequency's sensitivity to the reference
+    steps = [jobs.add(tagged(f"ref_step_{sign}"), lambda sign=sign: reference_run(
+        context, band, vtune, jobs.get(isf)["tail"], jobs.get(isf)["start"], sign), after=(isf,))
+        for sign in (1, -1)] if check else []
 
     def collect():
         return assemble(context, band, vtune, jobs.get(isf), jobs.get(rest), jobs.get(gate), jobs.get(tail),
-                        jobs.get(devices), jobs.get(refbuf))
+                        jobs.get(devices), jobs.get(refbuf),
+                        reference_step(*map(jobs.get, steps), jobs.get(isf)["f_vco"]) if steps else None)
     return collect
 
 
@@ -731,11 +814,12 @@ def ktc_floor(variance, slope, f_ref):
     return float(10 * np.log10(variance / slope ** 2 / f_ref))
 
 
-def assemble(context, band, vtune, kick, rest, gate, tail, devices, refbuf):
-    """Every noise source of the loop from the runs of source_jobs, as PSDs at its injection point."""
+def assemble(context, band, vtune, kick, rest, gate, tail, devices, refbuf, step=None):
+    """Every noise source of the loop from the runs of source_jobs, as PSDs at its injection point. With
+    STEP (reference_step), "referred" holds the amplitude loop's source by the second estimate."""
     seconds = {"isf": kick["waves"]["_seconds"]}
     waves, f_vco, phases, samples = kick["waves"], kick["f_vco"], kick["phases"], kick["samples"]
-    at_rest_point, (gate_noise, a1, hold_z, pump_fed, pump_clean), seconds["rest"] = rest
+    at_rest_point, (gate_noise, a1, hold_z, pump_fed, pump_clean, ota_in), seconds["rest"] = rest
     gate_transfer, seconds["gate"], gate_phase = gate
     tail_transfer, seconds["tail"], _ = tail
     (roles, spectra, coil, tail_current), seconds["devices"] = devices
@@ -761,6 +845,14 @@ def assemble(context, band, vtune, kick, rest, gate, tail, devices, refbuf):
     bias_pump_psd = np.maximum(on_grid(*pump_fed[:2]) - pump_psd, 0.0)
     a1_rms = float(np.sqrt(np.trapezoid(a1[1], a1[0])))
     gate = kick["gate"]
+    # the loop's noise at the amplifier's input (V^2/Hz): the held gate's current over the gain from vota
+    ota_psd = on_grid(ota_in[0], ota_in[1] / ota_in[2] ** 2)
+    referred = {}
+    if step is not None:
+        seconds["ref_step"] = step["seconds"]
+        response = step["hz_per_v"] ** 2 / (1 + (2 * pi * GRID * step["tau_s"]) ** 2)
+        referred = {"bias_vco": {"point": "vco", "psd": list(ota_psd * response / GRID ** 2)},
+                    **{key: value for key, value in step.items() if key != "seconds"}}
 
     return {
         "corner": context.corner, "temperature_k": kelvin, "band": band, "vtune": vtune,
@@ -775,6 +867,7 @@ def assemble(context, band, vtune, kick, rest, gate, tail, devices, refbuf):
         "refbuf": {"point": "ref", "jitter_s": a1_rms / slope},
         "resistors": {"point": "vtune", "temperature_k": kelvin},
         "held_check": held_check,
+        "referred": referred,
         "details": {
             "isf_rad_per_c": list(isf), "isf_fit_residual": residual, "kicks": len(phases),
             "kick_charge_c": KICK_PEAK * KICK_EDGE, "tank_amplitude_v": amplitude, "tail_current_a": tail_current,
@@ -788,6 +881,7 @@ def assemble(context, band, vtune, kick, rest, gate, tail, devices, refbuf):
             "rest_v": at_rest_point["rest_v"], "running_v": kick["running"],
             "gate_transfer_hz_per_a": [abs(gate_transfer[0]), abs(gate_transfer[-1])],
             "gate_kick_phase_rad": gate_phase,
+            "ota_input_noise_v_per_rthz": {f"{f:g}": float(np.sqrt(at(GRID, ota_psd, f))) for f in (1e4, 1e6, 1e7)},
             "c_hold_f": c_hold, "sampler_input_v": kick["sampler_mean"], "gm_sscp_a_per_v": gm,
             "refbuf_a1_noise_v": a1_rms, "refbuf_a1_slope_v_per_s": slope, "seconds": seconds,
         },

@@ -321,6 +321,7 @@ XMFP VDD detp vpk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMFN VDD detn vpk VSS sky130_fd_pr__nfet_01v8_lvt
 + w=4 l=0.15 $ continued
 XMA1 ota_d1 vpk ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5
+XMA2 pbias vrep ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5
 .ends ks_vco
 """
 
@@ -330,12 +331,14 @@ def test_rest_vco_lifts_only_the_detector_gates():
         cells = VCO_CELL
     text = bench.rest_vco(Context)
     lines = text.splitlines()
-    assert lines[0] == ".subckt ks_vco_rest vcop vcon vtune b0 b1 b2 b3 ibvco vdd vss offset"
+    assert lines[0] == ".subckt ks_vco_rest vcop vcon vtune b0 b1 b2 b3 ibvco vdd vss offset ota_in ota_ref"
+    assert lines[1].startswith("vota_ref ota_ref vrep 0")
     assert "exmfp detp_rest detp offset vss 1" in lines
     assert "exmfn detn_rest detn offset vss 1" in lines
     assert any(line.startswith("xmfp vdd detp_rest vpk vss") for line in lines)
     assert any(line.startswith("xmfn vdd detn_rest vpk vss") and "l=0.15" in line for line in lines)
     assert any(line.startswith("xma1 ota_d1 vpk ota_tail") for line in lines)
+    assert any(line.startswith("xma2 pbias ota_in ota_tail") for line in lines)
     assert lines[-1] == ".ends ks_vco_rest"
 
 
@@ -344,6 +347,27 @@ def test_rest_vco_refuses_a_cell_without_its_followers():
         cells = VCO_CELL.replace("XMFN", "XMFX")
     with pytest.raises(Exception):
         bench.rest_vco(Context)
+
+
+@pytest.mark.parametrize("tau", [3e-9, 8e-9])
+def test_first_order_step_recovers_its_frequency_step_and_time_constant(tau):
+    times = np.arange(0, 30e-9, 1 / F_VCO)
+    x = np.maximum(times - 5e-9, 0)
+    phase = 2 * pi * -4e6 * (x - tau * (1 - np.exp(-x / tau)))
+    df, fitted, residual = bench.first_order_step(times, phase, 5e-9)
+    assert df == pytest.approx(-4e6, rel=0.02)
+    assert fitted == pytest.approx(tau, rel=0.02)
+    assert residual < 0.01
+
+
+def test_first_order_step_of_a_slow_loop_keeps_its_ramp():
+    """A loop far slower than the run: only df / tau, the ramp's slope, is seen, and it is kept."""
+    times = np.arange(0, 30e-9, 1 / F_VCO)
+    x = np.maximum(times - 5e-9, 0)
+    tau = 50e-6
+    phase = 2 * pi * 1e8 * (x - tau * (1 - np.exp(-x / tau)))
+    df, fitted, _ = bench.first_order_step(times, phase, 5e-9)
+    assert df / fitted == pytest.approx(1e8 / tau, rel=0.02)
 
 
 @pytest.mark.parametrize("order", [1, -1])

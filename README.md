@@ -334,7 +334,7 @@ track-dependence` (the sspd bench at tt with the samplers' track, the reference'
 | `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the samplers' table in `kettle/pll.py`) at that corner, the z-domain model, the noise sources and the cold start with the logic at 120, 122.5 and 125 MHz, each at four divider offsets; independent parts two ngspice runs at a time | fitted parameters, static_offset_low_ps, static_offset_high_ps, static_offset_ends_ps, bw_mhz, pm_deg, jitter_ps, lock_time_us (the worst), lock_time_120mhz_us, lock_time_122p5mhz_us, lock_time_125mhz_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
 | `flow` (`benches/flow.py`, no corners) | `flow/run.sh`: the logic through the stock OpenROAD-flow-scripts flow for sky130hd with slow and fast Liberty, 5 % derate (`flow/ks_logic.sdc`), then its final reports | violations (routing DRC, antenna, slew, capacitance, fanout), setup_slack_ns, hold_slack_ns, cell_area_um2, power_slow_mw, power_fast_mw |
-| `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the logic's cold-start lock point on the corner's committed model, and the jitter estimate | jitter_ps and each source's share |
+| `noise` (`benches/noise.py`, in `benches/noise.toml`, not a sign-off bench) | the noise sources at the logic's cold-start lock point on the corner's committed model, and the jitter estimate, again with the amplitude loop's source referred to its amplifier's input | jitter_ps and each source's share, jitter_referred_ps (row jitter_referred at ss), ref_mhz_per_v, ref_tau_ns, ota_input_nv_10khz, _1mhz, _10mhz, held_check_pct |
 
 Every bench is a Python command that writes plain ngspice decks into its run folder, runs them, and
 measures with `kettle/` (raw-file reader, netlist flattener, crossings, phase error, spur, gate stress,
@@ -389,7 +389,8 @@ estimate from simulated sensitivities and device noise. `kettle/noise.py` measur
 corner, band and VTUNE of lock, and `model/noise.py` passes each through its transfer to the output
 phase in the loop model (`model.loop.noise_transfers`) and integrates from 10 kHz to 30 MHz. The
 model bench gives the row (model.jitter_ps) and the noise bench (`benches/noise.py`, a make target and
-not a sign-off bench) runs the same sources with the held-node check beside them.
+not a sign-off bench) runs the same sources with a second estimate of the amplitude loop's source and the
+held-node check beside them.
 
 | Source | Injection point | How it is measured |
 |---|---|---|
@@ -466,6 +467,18 @@ estimate: the nodes held for the tail gate's .noise"). Before, the same source m
 that is fast while SSEN is low and slow and filtered in lock brings the tail gate's share to about
 30 fs and the jitter to about 0.11 ps at tt on a private copy of the VCO, but it needs an SSEN port
 on ks_vco and is not in this branch (design note "VCO: the amplitude loop's noise in lock").
+
+The second estimate holds no node of the loop, and the noise bench's row jitter_referred (in
+`benches/noise.toml`, at ss) bounds the jitter with it. The loop's noise is referred to its amplifier's
+input: a source in series with the amplifier's replica input in the rest deck, and the held gate's
+current over the gain from that source. The frequency's sensitivity to the loop's reference comes from
+current steps of +/-0.5 uA into the replica node with the loop closed, on transistors with every tank
+load: the phase of one run against the other over 100 ns is fitted by a first-order response, and the
+replica node's move is read at the end. The product passes through that first-order response and the
+loop model like every other source. At ss (noise bench, schematic, the tree of the commit that added the
+row) the amplifier's input reads 334 nV/rtHz at 10 kHz and 53.5 nV/rtHz at 10 MHz, the sensitivity
+is -284 MHz/V with a time constant of 7.6 ns, the loop's share is 773 fs and the jitter 0.786 ps,
+beside 0.803 ps (790 fs) by the held gate in the same run.
 
 `make phase-noise-plot` redraws `doc/phase_noise_ss.png` from the noise bench at ss.
 

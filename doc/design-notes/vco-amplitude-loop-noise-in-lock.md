@@ -9,6 +9,20 @@ the measured 0.925 V and 2.17 mA gives -123.0 dBc/Hz. The figures come from the 
 (`signoff sim benches/noise.toml noise --corner C --samples 0`, schematic) and are estimates from
 .noise and simulated sensitivities.
 
+A second estimate that holds no node of the loop (issue 29) agrees with the held gate at ss. The loop's
+noise referred to its amplifier's input (vrep against vpk) reads 334 nV/rtHz at 10 kHz and 53.5 nV/rtHz
+at 10 MHz. Current steps of +/-0.5 uA into vrep, loop closed on transistors with every tank load, move
+vrep 20.8 mV apart and the frequency 5.9 MHz apart: -284 MHz/V with a first-order time constant of
+7.6 ns (fit residual 0.8 %). Through that response and the loop model the loop's share is 773 fs and the
+jitter 0.786 ps, beside 0.803 ps (790 fs) by the held gate in the same run (`signoff sim
+benches/noise.toml noise --corner ss --samples 0`, schematic, the tree of the commit that added the row
+jitter_referred). Both are inside 1.5 ps. The issue's own estimate of the same kind, 2.04 ps at ss, read
+-659 MHz/V and 8.1 ns at band 2 with VTUNE at 0.58 V on a loop model of its own (Kvco 169 MHz/V); the bench
+reads at the cold start's lock point (band 2, VTUNE 0.494 V) on the committed ss model. The first version
+of the steps ran 30 ns past the step against an unstepped run: the response has a few ns of delay, and the
+first-order fit over that window read -394 MHz/V and 15.8 ns (1.05 ps); a hand run of the same deck to
+160 ns read -284 MHz/V and 7.9 ns, so the steps now run 100 ns.
+
 ## Cause
 The loop settles a band change in about 45 ns, so its crossover is high. A charge kick on the tail
 gate moves the frequency by 1.0e20 Hz/C where the loop is too slow to answer within the run (the
