@@ -45,10 +45,17 @@ After the change (same bench):
 | start, tt_cold_hi | xsspd.xpul.xs1n (vgs), REFCK's overshoot | 1.980 V (1.98011; tank peak 0.956 V) |
 
 ## What remains
-- start at ff_hot_hi: the worst device is a dummy sampler's recharge pull-down at the first reference
-  edges from the deck's operating point, 6.6 ns in, before the tank has grown; the VCO's overshoot is
-  gone. The deck starts the samplers from rest with the bias up, which is also the state when a
-  reference starts while the PLL is powered; that start is not mended here.
+- start at ff_hot_hi: the worst device is a dummy sampler's recharge pull-down (XMOFFR, gate NCK4 at
+  VSS) at the first reference edges from the deck's operating point, 6.6 ns in, before the tank has
+  grown; the VCO's overshoot is gone. At rest, with REFCK still, nothing holds the cascode node RCGC
+  low: it sits at 1.58 V, and the first boost lifts it to 2.05 V. That is also the state when a
+  reference starts while the PLL is powered. A weak leaker from RCGC to VSS (NMOS 0.42/20 um, gate at
+  VDD) left RCGC at 1.10 V at rest and the samplers' worst device at 1.962 V over the start deck's
+  first 15 ns at ff_hot_hi (a hand run of that deck with the leaker added). The kit's NMOS model reads
+  wrongly at 20 um of length (2.2 mA at ss, 125 C and 1 V, design note on the amplitude loop's noise in
+  lock), so that figure is not a result; a leaker of shorter devices in series is the next attempt. It
+  is not in the cells: it draws on RCG while the switch tracks, and its effect on the running samplers
+  needs the sspd bench.
 - REFCK at tt, 1.89 V, -40 C peaks at 1.980 V in steady toggling (the same deck without XMPU: 1.9800 V at
   36.9 ns), so the start row reads 0.1 mV over at tt_cold_hi. The pulser's input kicks REFCK; damping it
   moves t_ap and was not tried.
