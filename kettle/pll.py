@@ -425,10 +425,10 @@ SAMPLE_T_AP = {"tt": 86.749e-12, "ss": 104.831e-12, "ff": 69.402e-12}
 # The nominal run fails when its own t_ap or amplitude state has left these, so the samples never use a stale one.
 SAMPLE_T_AP_DRIFT = 0.5e-12
 SAMPLE_STATE_DRIFT = 3e-3     # V, tail gate or peak detector
-# SAMPLE_STATE: the nominal run's settle run at the cold start's point (tt band 7 at 0.757 V, ss band 3 at
-# 0.786 V, ff band 11 at 0.686 V on the committed corner models), `signoff sim` of the sspd bench at each
-# corner in the whole run of d591efd (ff's from the cells of 9ba0d2d, within 0.4 mV of that run's). The
-# loop bench's decks hold the same state (benches.loop).
-SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0669, "xvco.vpk": 0.9789},
-                "ss": {"xvco.pbias": 1.0065, "xvco.vpk": 0.9168},
+# SAMPLE_STATE: the nominal run's settle run at the cold start's point (tt band 6 at 0.509 V, ss band 2 at
+# 0.494 V, ff band 11 at 0.673 V on the committed corner models), `signoff sim` of the sspd bench at each
+# corner on the cells of 9ba0d2d with the lock-point change (the band 7, 3 and 13 states before it were
+# 6.3, 15.1 and 2.5 mV away on the tail gate). The loop bench's decks hold the same state (benches.loop).
+SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0734, "xvco.vpk": 0.9790},
+                "ss": {"xvco.pbias": 1.0216, "xvco.vpk": 0.9170},
                 "ff": {"xvco.pbias": 1.1603, "xvco.vpk": 1.0691}}
