@@ -11,7 +11,7 @@ import sys
 from kettle import lockpoint, measure, netlist, sim
 from kettle import tank as vco
 
-PRESET_RATIO = 0.39           # ks_lpf's preset divider
+PRESET_RATIO = 1 / 3          # ks_lpf's preset divider
 SUPPLY_RISE = 2e-9            # the supply's step, 0 to VDD
 SUPPLY_REF_START = 0.1e-9     # the reference runs through the supply's step
 SUPPLY_RUN = 200e-9           # ks_bias needs microseconds to start: this covers the samplers' first edges

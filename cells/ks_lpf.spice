@@ -4,12 +4,14 @@
 * gives 2 fF/um2 * (a + 0.15)^2
 
 * LOOP FILTER
-* Sized from the model bench's fits on the VCO's steady tuning: over every lock point that the search
-* and the FLL can give for 3.84-4.00 GHz at 120-125 MHz, K_ss 2.7-4.8 uA/rad and Kvco 143-245 MHz/V
-* (ss low end to ff peak), so the bandwidth spans 2.1x; R puts it at 2.25-4.79 MHz over tt, ss and ff
-* with K_ss x R near 11-12 mV/rad at the lock points. The zero, 1/(2 pi R C1) = 0.43 MHz, gives
-* 63-67 deg
-XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.67 $ R, 3.20 kOhm
+* Sized from the model bench's fits: K_ss 3.7-3.8 uA/rad at tt and 2.1 at ss, Kvco 175-203 MHz/V at
+* the lock ends. The bandwidth moves 1.75x from ss to tt, so tt's centre sits at 4.45 MHz and ss's
+* lowest end at 2.1 MHz; zero at a seventh of the crossover for 62 deg. 0.06 mm2, 1.5 times the
+* plan's area: at this gain 0.04 mm2 leaves 52 deg (design note on the filter re-size)
+* Re-sized for the SSPD with a window of two VCO periods: R at 0.92 of its first value puts every
+* band inside 2.42-4.47 MHz over tt, ss and ff with K_ss x R at 10.4-12.3 mV/rad (design note on the
+* filter's R for the two-period window)
+XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=13.25 $ R, 3.34 kOhm: 0.92 of 3.62, for the fitted K_ss
 XC1 nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3 m=10 $ C1, 117 pF in ten squares
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89 $ C2, 2.6 pF, C1/45
 
@@ -23,15 +25,14 @@ XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=15.67 l=15.67 $ C3, 0.5 pF
 * The divider only draws current while PRESET is high, and its Thevenin resistance with the
 * switches keeps the C1 time constant under 0.1 us so that VCTRL settles within 1 us; halved with
 * the switches doubled when C1 grew
-* 0.39 VDD: the band search counts at this VTUNE, and the loop locks within about 0.2 V of it. The
-* varactor's steady slope peaks at 0.68-0.75 V over the corners and falls to half at 0.35-0.4 V and
-* past 1 V, so this level keeps every lock point off both flat ends (0.66-0.74 V over the corners).
+* VDD/3, not VDD/2: the band search counts at this VTUNE, and the bands tune linearly only below
+* about 0.85 V. From VDD/2 the loop could lock up to 1.6 V, where Kvco falls to a tenth.
 XM1 PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset inverter
 XM2 PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preset inverter
 XM3 DT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ top enable, 30 ohm
 XM4 DB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ bottom enable, 30 ohm
-XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=4.777 $ divider top, 1.38 kOhm
-XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=2.573 $ divider bottom, 0.87 kOhm
+XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=5.30 $ divider top, 1.5 kOhm
+XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=2.05 $ divider bottom, 0.75 kOhm
 
 * PRESET SWITCHES
 XM5 nc1 PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ C1 tie, transmission gate

@@ -487,8 +487,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
    * - RX-3
      - ss lock points on the varactor's flat bottom gave under 2 MHz; an 11 ns tuning law hid it.
      - High
-     - Preset 0.39 VDD; steady tuning law; R 3.20 kOhm.
-     - Rows ``bandwidth_lock_ends``, ``phase_margin_lock_ends`` (model bench). Fixed at tt, ss, ff; crossings open.
+     - Tried: preset 0.39 VDD, steady law, R 3.20 kOhm; it cut K_ss x R at ss to 9.72 mV/rad.
+     - Rows ``bandwidth_lock_ends``, ``phase_margin_lock_ends`` (model bench). Open.
    * - RX-4
      - Power-up exceeds 1.98 V: untailed sampler followers, the buffer's unbiased input, the VCO's tail overshoot.
      - Medium

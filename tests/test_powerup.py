@@ -30,4 +30,4 @@ def test_start_deck_holds_the_tail_gate_and_soft_start_at_vdd():
     assert params.count("=1.8000") == 2
     kick = [line for line in body.splitlines() if line.startswith("ikick")]
     assert len(kick) == 1 and "1e-05" in kick[0]
-    assert "vctrl vctrl 0 0.7020" in body
+    assert "vctrl vctrl 0 0.6000" in body

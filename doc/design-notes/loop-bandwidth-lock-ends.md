@@ -16,7 +16,7 @@ sim, schematic, tree of 8697e0c, rows bandwidth_lock_ends and phase_margin_lock_
   (117 against 161 at 0.88 V), and the rows that take it (bandwidth_min, bandwidth_max) read
   wrongly at both ends.
 
-## Fix
+## Attempt: preset, steady law and R (d591efd, reverted)
 - ks_lpf's preset divider sits at 0.39 VDD (1.38 and 0.87 kOhm), so the lock points lie between
   0.47 and 0.87 V at tt, ss and ff.
 - The model bench reads the lowest and highest band in use once the VCO is steady at each VTUNE:
@@ -30,8 +30,8 @@ sim, schematic, tree of 8697e0c, rows bandwidth_lock_ends and phase_margin_lock_
   uA/rad over the lock points), and the fast corner's peak read 5.01 MHz with R at 3.34 kOhm. R is
   now 3.20 kOhm (0.96 of it), which puts every lock point at 2.21-4.81 MHz.
 
-Model bench runs of the committed tree before the commit (signoff sim, schematic; the corner models in
-`model/corners/` are these runs' fits), every band in use at both VTUNE
+Model bench runs of d591efd's tree (signoff sim, schematic; that commit's corner models were these runs'
+fits), every band in use at both VTUNE
 ends at 120 and 125 MHz:
 
 | | tt | ss | ff |
@@ -48,7 +48,19 @@ At ss and 122.5 MHz the target, 3.92 GHz, sits at the middle of bands 2 and 3 at
 one of the four divider offsets the first handover timed out and the logic searched again, which
 makes the 29.2 us; the other three took 13.0-13.5 us.
 
-## Attempts
+## Why it was reverted
+In the whole run of 870f151 (clean clone, empty HOME, stopped once the sspd bench had given its rows) the
+cold start on those corner models locked band 7 at 0.726 V at tt, band 3 at 0.744 V at ss and band 11
+at 0.657 V at ff, and the sspd bench's K_ss x R read 10.98, 9.72 and 11.50 mV/rad against 10.2-13.8
+(12.19, 11.28 and 12.06 at the former points, band 2 at 0.466 V at ss). At ss both moves cut it: the
+lock point sits higher in its band, where K_ss is lower (2.55 uA/rad), and R is 0.96 of its value.
+With R back at 3.34 kOhm it would be about 10.1 mV/rad at ss and the fast corner's bandwidth 5.01 MHz,
+so on this circuit the two rows leave no room for R, and the change was taken back whole; the steady
+law alone would move bandwidth_min, which the 11 ns law meets, under 2 MHz at ss. The next attempt has
+to hold the loop gain over the Kvco in use without moving K_ss x R at the cold start's point, for
+example a lock point kept in the middle of its band, or a pump gain that follows Kvco.
+
+## Other attempts
 - The preset at 0.39 VDD with the 11 ns law: on the steady VCO the lock ends held (2.34-2.58 MHz at
   ss), but the law put band 2's Kvco at 117 MHz/V at 0.894 V, so bandwidth_min read 1.64 MHz at ss.
 - Every band in use steady, 80 ns holds: the same figures within 2 %, at 20 CPU-minutes a corner

@@ -61,6 +61,9 @@ After the change (same bench):
   moves t_ap and was not tried.
 
 ## Not run
+The figures above were run with VTUNE and VCTRL at 0.39 VDD and the corner models of d591efd (band 7 at
+tt), which were taken back (design note on the bandwidth at the lock ends); the bench now sets them at
+VDD/3 and takes the band of the present models (band 6 at tt). It has not been run again since.
 The supply deck covers 200 ns, not the bias's whole start (a run to 5 us at 5 ps steps is about 40 CPU
 minutes); the release of the start-up tail is checked on the bias testbench's deck alone. The sign-off
 benches on the changed cells are those of the whole CI run of this change.
