@@ -43,7 +43,7 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit 9727812 on 8 cores (`bash .ci/run` on a clean clone, empty
+`signoff run signoff/kettle.toml` of commit 7ae1754 on 8 cores (`bash .ci/run` on a clean clone, empty
 HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason. Each bench
 that locks the loop runs at the band and VTUNE that the logic's cold start picks on the corner's
 committed model: band 6 at tt, band 2 at ss and band 11 at ff (the loop's settling run before d0d5c38
@@ -53,28 +53,28 @@ ran ff at band 13 and ss at band 3).
 |---|---|---|---|---|---|---|
 | lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 8.98 |  |  | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 8.98 | 0.94 | 6.33 | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 8.98 | 1.35 | 6.20 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and the model built from this run's walks) | <= 20 % | 12.9 | 7.6 | 17.2 | met |
+| model_agreement | loop.model_error_pct (settling run and the model built from this run's walks) | <= 20 % | 13.0 | 7.6 | 17.2 | met |
 | power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 18.0 |  |  | met |
 | output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 844 | 728 | 843 | met |
 | spur | sspd.spur_dbc | <= -40 dBc | -45.0 | -44.2 | -48.0 | met |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.0 | -44.2 | -48.0 | open at ss (stretch) |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.8 | 19.2 | 5.7 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.03-4.03 | 2.41-3.26 | 3.37-4.42 | met |
-| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 65.3-66.3 | 65.5-66.7 | 63.7-64.0 | met |
-| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 15.0 | 15.2 | 14.7 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate, one held node: Jitter estimate) | <= 1.5 (1.2) ps | 0.553 | 0.789 | 0.538 | met |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.8 | 19.4 | 5.7 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.03-4.02 | 2.45-3.28 | 3.34-4.44 | met |
+| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 65.3-66.2 | 65.4-66.6 | 63.7-64.0 | met |
+| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 15.0 | 14.9 | 30.0 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate, one held node: Jitter estimate) | <= 1.5 (1.2) ps | 0.553 | 0.787 | 0.539 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 39 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
 | flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.12 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 0.48 | 5.69 | 3.20 | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 0.51 | 5.64 | 2.80 | met |
 | static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 1.95 | 7.08 | 4.05 | met |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.889 | 1.805 | 1.975 | met |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.895 | 1.816 | 1.975 | met |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.887 | 1.805 | 1.975 | met |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
 | stress_blocks | model.stress_v | <= 1.98 V | 1.895 | 1.805 | 1.979 | met |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.895 | 1.814 | 1.975 | met |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.546, 4.334 | 3.379, 4.127 | 3.720, 4.535 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 52.9 | 64.3 | met |
 
@@ -95,32 +95,32 @@ Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.8 | 104.9 | 69.5 | met |
+| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.9 | 104.9 | 69.2 | met |
 | sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 2.01 | 1.98 | 2.01 | met |
-| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.19 | 11.28 | 12.06 | met |
-| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 7.0 | 1.3 | 9.1 | met |
-| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.27 | 5.98 | 2.78 | open at ss |
-| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 30.4 | 32.0 | 72.7 | open |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.19 | 11.24 | 11.97 | met |
+| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 4.8 | 2.0 | 9.2 | met |
+| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.26 | 6.10 | 2.99 | open at ss |
+| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 30.3 | 32.0 | 49.3 | open |
 | sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0009 | 0.0004 | 0.0005 | met |
 | sspd_input_min | sspd.input_min_v | >= 0 V | 0.554 | 0.530 | 0.566 | met |
 | sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.78 | 0.65 | 0.86 | open |
-| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.037 | 0.073 | 0.011 | met |
-| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.073 | 0.012 | 0.673 | met |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.033 | 0.076 | 0.018 | met |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.105 | 0.021 | 0.441 | met |
 | pump_kss_r_tracking | pump.kss_r_dev_pct (the corner's process at -40/125 C, 1.71/1.89 V) | <= 5 % | 10.3 | 7.3 | 23.0 | open |
 | pump_steering | pump.zero_charge_diff_fc | <= 0.1 fC | 1.40 | 1.51 | 1.35 | open |
 | pump_stress | pump.stress_v | <= 1.98 V | 1.970 | 1.973 | 1.965 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.1 | 50.0 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 50.1 | 50.1 | 50.0 | met |
 | loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.3 | 49.3 | 49.5 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
-| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.130 | 0.172 | 0.108 | met |
-| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.296 | 0.547 | 0.141 | met |
+| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.130 | 0.172 | 0.107 | met |
+| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.296 | 0.546 | 0.142 | met |
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.005 | 0.189 | 0.005 | met |
 | pfd_stress | pfd.stress_v | <= 1.98 V | 1.887 | 1.787 | 1.979 | met |
-| band_span | vco.min_span_mhz | >= 80 MHz | 98.5 | 83.2 | 117.9 | met |
-| band_settle | vco.band_settle_ns | <= 100 ns | 43.4 | 48.5 | 40.0 | met |
+| band_span | vco.min_span_mhz | >= 80 MHz | 98.5 | 83.1 | 117.9 | met |
+| band_settle | vco.band_settle_ns | <= 100 ns | 43.4 | 48.5 | 39.2 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.66 |  |  | met |
 | refbuf_cklog_period | refbuf.cklog_period_ref (each CKLOG period after the first four; at ss with -40 C) | 1.99-2.01 |  | 2.000 |  | met |
 | divider_q2_ratio | divider.q2_ratio (each Q2 period at 3.84, 3.92, 4.00 and 4.06 GHz, 0.84 V; at ss with -40 C) | 1.75-2.25 |  | 1.988-2.012 |  | met |
@@ -131,9 +131,9 @@ Project rows (signoff/kettle.toml):
 
 | Corner | Cold start on the committed model | Loop bench (open-loop secant) | sspd bench | Kvco at lock (model bench) |
 |---|---|---|---|---|
-| tt | band 6, 0.509 V | band 6, 0.493 V | band 6, 0.509 V | 187 MHz/V |
-| ss | band 2, 0.494 V | band 2, 0.464 V | band 2, 0.466 V | 172 MHz/V |
-| ff | band 11, 0.673 V | band 11, 0.645 V | band 11, 0.657 V | 211 MHz/V |
+| tt | band 6, 0.509 V | band 6, 0.497 V | band 6, 0.509 V | 187 MHz/V |
+| ss | band 2, 0.494 V | band 2, 0.467 V | band 2, 0.476 V | 172 MHz/V |
+| ff | band 11, 0.673 V | band 11, 0.650 V | band 11, 0.657 V | 211 MHz/V |
 
 `kettle/lockpoint.py` runs the logic's cold start (the RTL in Icarus around the model's plant, about 10 s)
 on `model/corners/CORNER.json` in every run of the loop, sspd (and each mismatch sample) and noise
@@ -144,7 +144,9 @@ committed corner files: K_ss 3.88, 2.85 and 4.29 uA/rad against 3.96, 2.79 and 4
 settling run ends at 6.3 ps with model_error_pct 17.2 %.
 The model bench's lock time is the worst cold start of the logic around the corner's fitted model over
 the reference range, each reference at four divider offsets over one VCO period: at 120, 122.5 and 125
-MHz, 15.0, 12.4 and 12.2 us at tt, 13.2, 15.2 and 13.0 us at ss, 14.7, 12.2 and 13.9 us at ff. Lock rises
+MHz, 15.0, 12.5 and 12.5 us at tt, 13.2, 14.9 and 12.5 us at ss, 14.7, 12.2 and 30.0 us at ff. The ff
+figure, 29.97 us against the 30 us limit, is one start at 125 MHz whose first handover timed out (256
+clk) and searched again; its other three offsets took 11.7-14.1 us. Lock rises
 after seven quiet windows in HANDOVER, so the phase error at lock is within about 1 ps of the static
 offset (design note on the lock after the hand-over's tail).
 The loop decks hold the pulser's window shut through their operating point: at ff it had come out open and
@@ -153,7 +155,7 @@ run at 40.5 ps (design note on the check run's start at band 11).
 
 ### The SSPD and its pump
 
-The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.8, 104.9 and 69.5 ps at tt,
+The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.9, 104.9 and 69.2 ps at tt,
 ss and ff, and the REFCK-to-CKB delay spreads by 0.2-0.5 ps sigma over the samples. The static error
 with mismatch is 0.5-1.0 ps sigma at each corner, and the mean's size plus 3 sigma is 3.3, 8.7 and 4.6 ps.
 The nominal at ss is still 5.7 ps (5.4 and 6.0 ps at band 2's
@@ -173,7 +175,7 @@ transient deck at the corner and at its process at -40/125 C and 1.71/1.89 V: wi
 of tt's over those conditions at tt, ss and ff, the worst at 125 C and 1.71 V (row pump_kss_r_tracking).
 The pump has not the headroom for it at 125 C (RE-1), and the replica servo of RE-2 is not built; six
 attempts are in the design note on the pump's gain at every temperature and supply. In the sspd bench K_ss
-x R is 12.2, 11.3 and 12.1 mV/rad at tt, ss and ff, inside 10.2-13.8, and the plateaus agree within 1.3-9.1 %.
+x R is 12.2, 11.2 and 12.0 mV/rad at tt, ss and ff, inside 10.2-13.8, and the plateaus agree within 1.3-9.1 %.
 At the crossings at 1.71 V and 125 C it is 8.50 and 8.56 mV/rad (ff_hot and ss_rc_low, `signoff sim` of
 the sspd bench on d0d5c38's circuits, doc/crossings.md), under the row's floor, as the pump bench's 20-23 %
 there says.
@@ -184,7 +186,7 @@ value is 0.53-0.57 V. The step at switch-on that remains (30-73 mV, 72.7 mV at f
 at band 13) is the hold's own charge half a reference period after the sample; it has decayed by the
 sampling instant. The pump window is one period of the divide-by-2 output: 2.01, 1.98 and 2.01 VCO periods
 at tt, ss and ff. The bandwidth and margin come from the exact sampled loop (doc/model.md): every band that
-the search can pick sits at 3.03-4.03 MHz at tt, 2.41-3.26 MHz at ss and 3.37-4.42 MHz at ff, with at least
+the search can pick sits at 3.03-4.02 MHz at tt, 2.45-3.28 MHz at ss and 3.34-4.44 MHz at ff, with at least
 63.7 deg.
 
 At ff the gate stress is within 1.98 V on every bench: 1.975 V on the vco bench, 1.975 V on the sspd bench,
@@ -220,11 +222,31 @@ so each recorded run can be read against its machine. Every bench prints its wal
 (its own process and every simulator it ran) on stderr, and `python3 tools/ci_budget.py
 build/signoff/kettle` sums them from a whole run into the table below, beside each bench's budget.
 
-The whole run of 9727812 (`bash .ci/run` on a clean clone, 8 cores, empty HOME), with up to three
-single-thread ngspice runs of other work beside it over its last 25 minutes: 42.4 minutes, 261 minutes user
-by `time`; the rows 2306 s and the faults 226 s; SIGNOFF OPEN, spec 56 of 61 with every open row on the
-pending list, faults 3 of 3; build/ 83 MB. CPU-minutes a corner (a run, for the benches run once) from
-that run:
+The whole run of 7ae1754 (`bash .ci/run` on a clean clone, 8 cores, empty HOME), the machine to itself:
+49.3 minutes, 342 minutes user by `time`; the rows 2683 s and the faults 252 s; SIGNOFF OPEN, spec 57 of
+63 with every open row on the pending list, faults 3 of 3; build/ 84 MB. CPU-minutes a corner (a run,
+for the benches run once) from that run:
+
+| Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner or run | Budget in all |
+|---|---|---|---|---|---|---|---|
+| loop | 20.0 | 18.9 | 25.6 |  | 64.5 | 16.0 | 48.0 |
+| model | 32.9 | 31.1 | 37.5 |  | 101.6 | 17.0 | 51.0 |
+| sspd | 19.0 | 20.1 | 21.6 |  | 60.8 | 13.0 | 39.0 |
+| sspd samples | 23.4 | 19.2 | 21.1 |  | 63.7 | 17.0 | 51.0 |
+| vco | 6.7 | 6.1 | 13.0 |  | 25.8 | 5.0 | 15.0 |
+| pfd | 2.4 | 2.3 | 2.8 |  | 7.4 | 2.5 | 7.5 |
+| pump | 0.7 | 0.6 | 0.6 |  | 1.9 | 1.0 | 3.0 |
+| logic |  |  |  | 1.0 | 1.0 | 1.0 | 1.0 |
+| flow |  |  |  | 6.2 | 6.2 | 6.0 | 6.0 |
+| faults |  |  |  | 7.0 | 7.0 | 8.0 | 8.0 |
+| refbuf |  |  |  | 0.9 | 0.9 | 1.0 | 1.0 |
+| divider |  |  |  | 3.5 | 3.5 | 4.0 | 4.0 |
+| drawn sspd |  |  |  |  | no time line in this run | 10.0 | 10.0 |
+| all | | | | | 344.1 | | 244.5 |
+
+Against 9727812's 262.1 CPU-minutes (42.4 minutes, up to three ngspice runs of other work beside it) the
+model bench now also runs its two steady runs at the lock ends (8697e0c), and every bench took 20-40 %
+more CPU-minutes on this machine; which part is the machine's was not measured. The earlier table:
 
 | Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner or run | Budget in all |
 |---|---|---|---|---|---|---|---|
@@ -244,8 +266,8 @@ that run:
 | all | | | | | 262.1 | | 244.5 |
 
 The budget adds up to 244.5 CPU-minutes with 10 held for the drawn SSPD's extraction and sampler bench; the
-refbuf and divider benches run once, at ss with their rows' -40 C. The run took 262.1, 28 over the 234.5 of
-what is built: loop, model, the nominal sspd runs, the samples and the vco bench are over their budgets,
+refbuf and divider benches run once, at ss with their rows' -40 C. The run of 7ae1754 took 344.1, 110 over the
+234.5 of what is built (9727812's took 262.1): loop, model, the nominal sspd runs, the samples and the vco bench are over their budgets,
 pfd, pump, flow, refbuf and divider within. Where the cut would come from is in `ci_time` in
 signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alone. The refbuf and divider
 benches' `minutes` are three times their wall time in this run (97 and 237 s).
