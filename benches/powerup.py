@@ -27,10 +27,17 @@ def supply_deck(context, band):
     preset = PRESET_RATIO * context.vdd
     bits = [step(level) if level else "0" for level in vco.bits_of(band, context.vdd)]
     body = vco.deck(context, SUPPLY_RUN, bits, step(preset), SUPPLY_REF_START, {})
-    body = body.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {step(context.vdd)}")
-    body = body.replace("vddvco vddvco 0 {vdd}", f"vddvco vddvco 0 {step(context.vdd)}")
-    body = body.replace("vctrl vctrl 0 0.9", f"vctrl vctrl 0 {step(preset)}")
+    body = replaced(body, "vdd vdd 0 {vdd}", f"vdd vdd 0 {step(context.vdd)}")
+    body = replaced(body, "vddvco vddvco 0 {vdd}", f"vddvco vddvco 0 {step(context.vdd)}")
+    body = replaced(body, "vctrl vctrl 0 0.9", f"vctrl vctrl 0 {step(preset)}")
     return without_start(body)
+
+
+def replaced(body, line, new):
+    """BODY with its one LINE (a source of the VCO's deck) replaced; a deck without it fails."""
+    if body.count(line) != 1:
+        raise measure.MeasureError(f"the VCO's deck has not one '{line}' source to replace")
+    return body.replace(line, new)
 
 
 def start_deck(context, band):
@@ -39,7 +46,7 @@ def start_deck(context, band):
     preset = PRESET_RATIO * context.vdd
     body = vco.deck(context, START_RUN, vco.bits_of(band, context.vdd), f"{preset:.4f}", START_REF,
                     {"xvco.pbias": context.vdd, "xvco.soft": context.vdd})
-    body = body.replace("vctrl vctrl 0 0.9", f"vctrl vctrl 0 {preset:.4f}")
+    body = replaced(body, "vctrl vctrl 0 0.9", f"vctrl vctrl 0 {preset:.4f}")
     kick = [line for line in body.splitlines() if line.startswith("ikick ")]
     if len(kick) != 1:
         raise measure.MeasureError("the VCO's deck has no single kick source")

@@ -31,3 +31,11 @@ def test_start_deck_holds_the_tail_gate_and_soft_start_at_vdd():
     kick = [line for line in body.splitlines() if line.startswith("ikick")]
     assert len(kick) == 1 and "1e-05" in kick[0]
     assert "vctrl vctrl 0 0.6000" in body
+
+
+def test_a_deck_without_the_supply_source_fails(monkeypatch):
+    import pytest
+    from kettle.measure import MeasureError
+    monkeypatch.setattr(powerup.vco, "deck", lambda *args: "vddx vdd 0 1.8\nvctrl vctrl 0 0.9\n")
+    with pytest.raises(MeasureError):
+        powerup.supply_deck(context(), 11)
