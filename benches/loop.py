@@ -57,9 +57,15 @@ note = sim.note
 # START STATE
 
 def lean_pll(context):
-    """ks_pll without the PFD and its pump, which do not load the tank: the open-loop runs use it."""
+    """ks_pll without the PFD and its pump, which do not load the tank: the open-loop runs use it. Its VCO
+    has SSEN high, as in the closed decks, so that the tank grows from its kick the same way in both (the
+    amplitude loop in lock holds the tail gate where amplitude_hold leaves it) while the SSPD's pump is off."""
     lines = (context.root / "cells" / "ks_pll.spice").read_text().splitlines()
     kept = [line for line in lines if not line.lower().startswith(LEAN_LEFT_OUT)]
+    vco = [index for index, line in enumerate(kept) if line.lower().startswith("xvco ")]
+    if len(vco) != 1 or " SSEN " not in kept[vco[0]]:
+        raise measure.MeasureError("ks_pll: no single xvco line with SSEN")
+    kept[vco[0]] = kept[vco[0]].replace(" SSEN ", " VDD ")
     return "\n".join(kept).replace("ks_pll ", "ks_pll_lean ").replace("ks_pll\n", "ks_pll_lean\n") + "\n"
 
 

@@ -19,6 +19,7 @@ from model import loop
 from model.params import LoopParams
 from model.sizing import F_REFS
 from kettle.stimulus import REF_PERIOD
+from kettle.tank import start_state
 
 LOCK_REFS = (F_REFS[0], F_LOCK_REF, F_REFS[1])   # lock_time_us: the worst cold start over these
 F_OUT = (3.84e9, 4.00e9)
@@ -223,7 +224,7 @@ def warm_tank(context, band, vtune, ssen, held, ref_delay=0.0, ref_period=REF_PE
     kick = [line for line in body.splitlines() if line.startswith("ikick")]
     if len(kick) != 1:
         raise measure.MeasureError("the sspd bench's tank deck has no single start kick to replace")
-    return body.replace(kick[0], noise.warm_start(held, band).replace("ikick_start", "ikick"))
+    return body.replace(kick[0], noise.warm_start(start_state(held, band)).replace("ikick_start", "ikick"))
 
 
 def open_tank(run, band, vtune, held):

@@ -16,7 +16,7 @@ xlpf VCTRL VTUNE PRESET VDD VSS ks_lpf
 Cw_vtune VTUNE VSS 20f $ wire estimate, 200 um to the varactors
 
 * OSCILLATOR
-xvco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO VDD VSS ks_vco
+xvco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO SSEN VDD VSS ks_vco
 xcoil VCOP VCON VSS ks_coil
 Cw_vcop VCOP VSS 20f $ wire estimate, tank routing to three loads
 Cw_vcon VCON VSS 20f $ wire estimate, tank routing to three loads

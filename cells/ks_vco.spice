@@ -1,14 +1,29 @@
-.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO VDD VSS
+.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO SSEN VDD VSS
 * junction areas: ad = as = 0.29*W, pd = ps = 2*(W/nf + 0.29)*nf
 
 * AMPLITUDE LOOP
 * The tail follows a peak detector held to a ladder ratio, not the bias current.
+* SSEN low (search, acquisition): the amplifier runs on 60 uA and the loop settles a band change in 50 ns.
+* SSEN high (lock): the amplifier runs on about 2 nA, the loop's crossover falls to a few kHz, and its noise
+* stays below 10 kHz-30 MHz.
 
 * loop bias, 100 uA from ks_bias
 XMD IBVCO IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ diode, 100 uA
 XMB2 nbias IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
 XMB3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode
-XMB1 ota_tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ OTA tail, 60 uA
+XMB1 ota_tail nbias_s VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ OTA search tail, 60 uA
+* lock tail, 1.8-3.4 nA over the corners (DC deck at ss, tt, ff): two mirrors, as no model bin holds a longer device
+XMB6 nlock IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1/380 of the bias: 0.26 uA
+XMB7 nlock nlock VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lock tail's diode
+XMBL ota_tail nlock lock_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ OTA lock tail, with XMBM 1/190 of the diode
+XMBM lock_s nlock VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ in series: L = 16; L = 20 alone reads mA at ss
+
+* search tail switch: nbias to the search tail's gate while SSEN is low, the gate to VSS while it is high
+XMSI ssenb SSEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ SSEN inverter
+XMSJ ssenb SSEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SSEN inverter
+XMSN nbias ssenb nbias_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pass, no DC current
+XMSP nbias SSEN nbias_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pass, for nbias at ss, cold
+XMSD nbias_s SSEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the search tail off
 XMB4 vpk nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ detector sink, 2.5 uA
 XMB5 vrep nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica sink, 2.5 uA
 

@@ -331,15 +331,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
        detector's output equals its running mean), and every other node of the loop sits within 12 mV
        of its running mean. The measuring code is ``kettle/noise.py``; the model bench and the noise
        bench run the same sources (design note on the nodes held for the tail gate's .noise). At the
-       cause, a loop that is fast while SSEN is low and slowed and filtered in lock is designed and
-       estimated on a private copy (tail gate share 534 to about 30 fs, jitter 0.545 to about
-       0.11 ps at tt), but needs an SSEN port on ks_vco and is not built (design note on the
-       amplitude loop's noise in lock).
-     - Model bench (the row): jitter 0.542, 0.777 and 0.540 ps at tt, ss and ff in the whole run of
-       35138a9. Noise bench (``signoff sim benches/noise.toml noise --corner C``), on the working
-       tree committed as 5cdc81c: 0.545, 0.798 and 0.536 ps, the amplitude loop 96-98 % of it; the held-node check, one more node held beside the gate, moves it by up to
-       20.4, 22.5 and 21.9 % against the 10 % aimed at. Open: the check passes only once the loop's
-       noise leaves the band.
+       cause, the amplitude loop is slow in lock (RX-3).
+     - Noise bench (``signoff sim benches/noise.toml noise --corner C``) with the loop slow in lock:
+       one more node held beside the gate moves the jitter by at most 4.5, 5.1 and 10.9 % at tt, ss
+       and ff against the 10 % aimed at. Open at ff (signoff/pending).
    * - R4-8
      - A disable during the band search left the old search running; its fail was taken after the new
        enable, and the logic ended in FAIL with calfail high on a reachable reference.
@@ -494,3 +489,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Medium
      - Start-up tails until the bias is full; input bias switch; keeper MIM; VCO soft start.
      - Rows ``powerup_*`` (powerup bench): supply met at ff_hot_hi; start open.
+   * - RX-5
+     - Amplitude-loop noise reached the tail gate in band while locked: 96-98 % of jitter.
+     - Medium
+     - SSEN cuts the loop amplifier's tail from 60 uA to 2 nA.
+     - Noise bench, ss: 0.158 and 0.146 ps by both estimates. Fixed.

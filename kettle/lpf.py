@@ -21,7 +21,7 @@ rbias bias vctrl 1e11 $ DC path for the operating point only, 1000x C1's impedan
 xlpf vctrl vtune 0 vdd 0 ks_lpf
 Cw_vtune vtune 0 20f $ wire estimate
 {bits}
-xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco
+xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd vdd 0 ks_vco $ SSEN high, as in lock
 xcoil vcop vcon 0 ks_coil
 xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 .ac dec 20 1k 1g

@@ -8,16 +8,18 @@ import numpy as np
 
 from . import measure, netlist, raw, sim
 from .stimulus import ADC_LOAD, REF_PERIOD, reference
-from .tank import KICK_A, start_state
+from .tank import KICK_A, WARM, start_state
 
 BOLTZMANN = 1.380649e-23
 STEP = 2.5e-12                  # 100 steps a VCO cycle
 SETTLED = 28e-9                 # the warm start's own amplitude transient (about 7 %) has died by here
+SEARCH_RUN = 40e-9              # the search-mode settle run that gives the lock-mode decks their start
 KICK_START = 36e-9              # end of the settled window; the tail and tail gate kicks come here
 GATE_END = 66e-9                # each kick response is read up to here, then the ISF kicks
 GATE_KICK = 10e-15              # about 50 uA of tail current for a few ns
 TAIL_KICK = 50e-15              # into the tail node: 1.5 % of the tail current for a ns
-GATE_DECAY = 0.1                # the response's last 3 ns must be under this share of its peak
+GATE_DECAY = 0.1                # the response's last 3 ns must be under this share of its peak, or else
+HELD_STEADY = 0.03              # their mean within this share of the 3 ns before (a step held beyond the run)
 KICKS = 20
 KICK_SPACING = 2.8e-9           # plus a random part of a period, so the kicks land at spread phases
 KICK_PEAK = 16e-3               # triangle of 5 ps a side: 80 fC, about 25 mrad at the ISF's peak
@@ -52,6 +54,10 @@ REST_HELD = ("vctrl (the disabled pump's output, at VTUNE)", "vtune_src (VTUNE, 
 LEESON_Q = 10                   # the coil's Q, which sets the tank's
 LEESON_F = 2                    # noise factor: the pairs' noise taken equal to the tank's loss
 GRID = np.logspace(3, 8, 101)   # the sources' PSDs are given on this grid, Hz
+# SSEN high: the amplitude loop in lock, long after the hand-over, from the operating point on; the
+# settle run before them has it low, as in the search and acquisition
+VCO_LINE = "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd vdd 0 ks_vco"
+VCO_SEARCH_LINE = "xvco vcop vcon vtune b0 b1 b2 b3 ibvco 0 vdd 0 ks_vco"
 CP_MIRROR = "xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the FLL pump's mirror input"
 
 
@@ -91,7 +97,7 @@ def instance(text, subckt, name):
 
 def vco_devices(context):
     """The VCO's MOS devices on the tank nodes, its tail node, and the devices that feed the tail."""
-    devices = netlist.flatten(context.cells, "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco")
+    devices = netlist.flatten(context.cells, VCO_LINE)
     tank = [device for device in devices if {device.d, device.s} & {"vcop", "vcon"}]
     if len(tank) < 2:
         raise measure.MeasureError(f"found {len(tank)} devices on the tank nodes")
@@ -107,7 +113,7 @@ def vco_devices(context):
 
 def gate_network(context, gate, tail):
     """Nodes reached from the tail gate through MOS terminals, short of the supplies, tank and tail."""
-    devices = netlist.flatten(context.cells, "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco")
+    devices = netlist.flatten(context.cells, VCO_LINE)
     stop = {"0", "vdd", "vcop", "vcon", "vtune", tail}
     found, frontier = {gate}, [gate]
     while frontier:
@@ -140,13 +146,24 @@ def bits(band, vdd):
     return "\n".join(f"vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
 
 
-def warm_start(held, band):
+def warm_start(state):
     """The tank started where it runs: the slow nodes (amplitude loop, tail, varactor gates, bank bias) at
-    their held values from the vco bench's band change run, the coil carrying the current of the held
-    swing, released at 0. From the operating point the amplitude loop takes about 60 ns to settle."""
-    state = start_state(held, band)
+    STATE, the coil carrying the current of the held swing, released at 0. From the operating point the
+    amplitude loop takes about 60 ns to settle."""
     return "\n".join([".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in state.items()),
                       f"ikick_start vcop vcon pwl(0 {KICK_A:.4g} 10p 0) $ coil current of the held swing"])
+
+
+def search_settled(context, band, vtune, held):
+    """The slow nodes settled at BAND and VTUNE by the amplitude loop as it runs while SSEN is low, from the
+    vco bench's band change states (interpolated over the band code), their means over the run's last 2 ns.
+    In lock the loop is too slow to bring the interpolated start (16 mV off on the tail gate at ss) where
+    it runs, and the hand-over leaves it there."""
+    body = tank_deck(context, band, vtune, start=warm_start(start_state(held, band))).replace(VCO_LINE, VCO_SEARCH_LINE)
+    waves = sim.run(context, "noise_settle", body + f".option klu\n.tran {STEP:.3e} {SEARCH_RUN:.6e} 0 {STEP:.3e}\n",
+                    saves=tuple(f"v({node})" for node in WARM))
+    t = waves["time"]
+    return {node: float(np.mean(measure.node_voltage(waves, node)[t > SEARCH_RUN - 2e-9])) for node in WARM}
 
 
 def tank_deck(context, band, vtune, extra="", start=None):
@@ -164,7 +181,7 @@ Clog_ck cklog 0 5f $ logic clock input, estimate
 vtune_src vtune_src 0 {vtune}
 rtune vtune_src vtune 3k $ output resistance of the loop filter
 vctrl vctrl 0 {vtune} $ holds the disabled pump's output
-xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco
+{VCO_LINE} $ SSEN high: the amplitude loop in lock
 xcoil vcop vcon 0 ks_coil
 Cw_vcop vcop 0 20f $ wire estimate
 Cw_vcon vcon 0 20f $ wire estimate
@@ -448,19 +465,32 @@ def reference_step(up, down, f_vco):
 
 def kick_response(times, phase, kick, charge, freqs=GRID):
     """Frequency response (Hz/A) on FREQS from the phase shift (rad) that a charge kick at KICK leaves at
-    TIMES: the Fourier transform of the frequency deviation, which must have died away by the end."""
+    TIMES: the Fourier transform of the frequency deviation, which must have died away by the end or hold
+    steady over its last 3 ns. A steady deviation is a step that the loop takes back only after the run (the
+    amplitude loop in lock, far slower than the run): it is carried on unchanged beyond the run, which
+    leaves out the loop's correction below its crossover and so bounds the response there."""
     times, phase = np.asarray(times, dtype=float), np.asarray(phase, dtype=float)
     if times.shape != phase.shape or times.size < 20 or not np.all(np.diff(times) > 0):
         raise measure.MeasureError("kick response: times and phase must be equal, rising and at least 20 long")
     deviation = np.gradient(phase, times) / (2 * pi)
     after = times > kick
     peak = np.max(abs(deviation[after]))
-    late = np.max(abs(deviation[times > times[-1] - 3e-9]))
-    if not np.isfinite(peak) or peak == 0 or late > GATE_DECAY * peak:
-        raise measure.MeasureError(f"kick response: the frequency deviation has not died away by {times[-1]:.3g} s")
+    end = deviation[times > times[-1] - 3e-9]
+    before = deviation[(times > times[-1] - 6e-9) & (times <= times[-1] - 3e-9)]
+    held = float(np.mean(end))
+    if not np.isfinite(peak) or peak == 0:
+        raise measure.MeasureError("kick response: no frequency deviation")
+    if np.max(abs(end)) <= GATE_DECAY * peak:
+        held = 0.0
+    elif abs(held - np.mean(before)) > HELD_STEADY * abs(held):
+        raise measure.MeasureError(f"kick response: the frequency deviation has neither died away nor held "
+                                   f"steady by {times[-1]:.3g} s")
     steps = np.gradient(times)
-    return np.array([np.sum(deviation[after] * steps[after] * np.exp(-2j * pi * f * (times[after] - kick)))
-                     for f in freqs]) / charge
+    freqs = np.asarray(freqs, dtype=float)
+    inside = np.array([np.sum(deviation[after] * steps[after] * np.exp(-2j * pi * f * (times[after] - kick)))
+                       for f in freqs])
+    beyond = held * np.exp(-2j * pi * freqs * (times[-1] - kick)) / (2j * pi * freqs)
+    return (inside + beyond) / charge
 
 
 def tank_device_noise(context, waves, tank, feeding):
@@ -582,10 +612,9 @@ def rest_body(context, band, vtune, hold, sampler_mean, gate, offset, also_held=
     bias current). The current into the held gate is every loop device's noise as a Norton source there;
     referred to vota, in series with the amplifier's replica input, it is the loop's noise at that input."""
     body = tank_deck(context, band, vtune).replace("ikick_start", "* ikick_start")
-    vco_line = "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco"
-    if vco_line not in body:
+    if VCO_LINE not in body:
         raise netlist.NetlistError("the tank deck has no ks_vco line to replace")
-    body = body.replace(vco_line, "xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 detoffset ota_in ota_ref ks_vco_rest")
+    body = body.replace(VCO_LINE, VCO_LINE.replace(" ks_vco", " detoffset ota_in ota_ref ks_vco_rest"))
     body = rest_vco(context) + "\n" + body + f"vdetoffset detoffset 0 dc {offset:.5f}\nvota ota_in ota_ref dc 0 ac 1\n"
     body = body.replace("vrefsrc refsrc 0 dc 0", "vrefsrc refsrc 0 dc 0 ac 1")
     body = body.replace("rrefsrc refsrc refin 50", "rrefsrc refsrc refin 50 noisy=0")
@@ -731,7 +760,7 @@ Clog_ck cklog 0 5f $ logic clock input, estimate
 def kicked(context, band, vtune, held):
     """The warm-started tank, unkicked over the settled window, then the ISF kicks: the running bias of
     every node of the VCO, and the impulse sensitivity."""
-    start = warm_start(held, band)
+    start = warm_start(search_settled(context, band, vtune, held))
     tank, tail, feeding = vco_devices(context)
     sampler_in, hold = sampler_nodes(context)
     nodes = gate_network(context, feeding[0].g, tail)

@@ -79,7 +79,10 @@ def tank(context, band, vtune_line, vctrl_line, ssen, ref_delay=0.0, ref_period=
          stand_ins=False):
     """VCO, coil and every real load of the tank, with the SSPD, from a started tank and a reference.
 
-    STAND_INS puts the PFD and the divide-by-16 as their input charge (a mismatch sample's decks)."""
+    STAND_INS puts the PFD and the divide-by-16 as their input charge (a mismatch sample's decks). The VCO's
+    SSEN is low in every deck, the pump's whatever SSEN says: the decks start the tank from held or
+    interpolated states that the search-mode amplitude loop brings where it runs, and the lock mode's one
+    purpose, its noise, is not in a transient."""
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(4))
     pfd = STAND_INS["pfd"] if stand_ins else """xpfd refck divck 0 0 up upb dn dnb vdd 0 ks_pfd
 Clog_up up 0 3f $ lock detector input, estimate
@@ -101,7 +104,7 @@ vssen ssen 0 {ssen}
 {vtune_line}
 {vctrl_line}
 * OSCILLATOR AND ITS LOADS
-xvco vcop vcon vtune b0 b1 b2 b3 ibvco vdd 0 ks_vco
+xvco vcop vcon vtune b0 b1 b2 b3 ibvco 0 vdd 0 ks_vco $ SSEN low: the amplitude loop settles each deck's start
 xcoil vcop vcon 0 ks_coil
 Cw_vcop vcop 0 20f $ wire estimate, tank routing to three loads
 Cw_vcon vcon 0 20f $ wire estimate, tank routing to three loads

@@ -61,7 +61,7 @@ Cw_vtune vtune 0 20f $ wire, filter to varactors, 200 um at 0.1 fF/um
 vctrl vctrl 0 0.9 $ holds the disabled pump's output
 
 * OSCILLATOR AND ITS LOADS
-xvco vcop vcon vtune b0 b1 b2 b3 ibvco vddvco 0 ks_vco
+xvco vcop vcon vtune b0 b1 b2 b3 ibvco 0 vddvco 0 ks_vco $ SSEN low: the band search's fast amplitude loop
 xcoil vcop vcon 0 ks_coil
 xref refin refck cklog vdd 0 ks_refbuf
 Cw_ss_p vcop 0 10f $ wire, tank to SSPD couplings, 100 um at 0.1 fF/um

@@ -295,6 +295,16 @@ def test_kick_response_of_a_first_order_loop():
     assert np.real(response[0]) > 0
 
 
+def test_kick_response_carries_a_held_step_beyond_the_run():
+    """A loop far slower than the run: the kick leaves a frequency step, carried on as 1 / (j omega)."""
+    charge, kick, step = 10e-15, 8e-9, 1e6
+    times = np.arange(7e-9, 38e-9, 1 / F_VCO)
+    phase = np.where(times > kick, 2 * pi * step * (times - kick), 0.0)
+    response = bench.kick_response(times, phase, kick, charge, np.array([1e4, 1e6]))
+    assert abs(response[0]) == pytest.approx(step / charge / (2 * pi * 1e4), rel=0.02)
+    assert abs(response[1]) == pytest.approx(step / charge / (2 * pi * 1e6), rel=0.02)
+
+
 def test_kick_response_refuses_a_response_still_running():
     times = np.arange(7e-9, 38e-9, 1 / F_VCO)
     phase = np.where(times > 8e-9, 0.05 * (1 - np.exp(-(times - 8e-9) / 30e-9)), 0.0)
@@ -304,7 +314,7 @@ def test_kick_response_refuses_a_response_still_running():
 
 def test_gate_network_stops_at_the_tank_and_tail():
     class Context:
-        cells = """.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO VDD VSS
+        cells = """.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO SSEN VDD VSS
 XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
 XMA pbias vref ota VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 XMB ota IBVCO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
@@ -316,7 +326,7 @@ XMP VCOP VCON tail tail sky130_fd_pr__pfet_01v8 w=1 l=1
 
 # THE AMPLITUDE LOOP AT REST
 
-VCO_CELL = """.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO VDD VSS
+VCO_CELL = """.subckt ks_vco VCOP VCON VTUNE B0 B1 B2 B3 IBVCO SSEN VDD VSS
 XMFP VDD detp vpk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 XMFN VDD detn vpk VSS sky130_fd_pr__nfet_01v8_lvt
 + w=4 l=0.15 $ continued
@@ -331,7 +341,7 @@ def test_rest_vco_lifts_only_the_detector_gates():
         cells = VCO_CELL
     text = bench.rest_vco(Context)
     lines = text.splitlines()
-    assert lines[0] == ".subckt ks_vco_rest vcop vcon vtune b0 b1 b2 b3 ibvco vdd vss offset ota_in ota_ref"
+    assert lines[0] == ".subckt ks_vco_rest vcop vcon vtune b0 b1 b2 b3 ibvco ssen vdd vss offset ota_in ota_ref"
     assert lines[1].startswith("vota_ref ota_ref vrep 0")
     assert "exmfp detp_rest detp offset vss 1" in lines
     assert "exmfn detn_rest detn offset vss 1" in lines

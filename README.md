@@ -31,7 +31,7 @@ netlist in `cells/`.
                                             v                          v
                               VCTRL ------ [ks_lpf] R C1 C2, R3 C3 (PRESET) ---- VTUNE
                                                                                    |
-   B[3:0] ----------------------------------------------------------------> [ks_vco] + [ks_coil]
+   B[3:0], SSEN (amplitude loop slow in lock) -----------------------------> [ks_vco] + [ks_coil]
                                                                              | tank VCOP/VCON
    ADC clock <- OUTP/OUTN (100 fF each) <- [ks_outbuf] CML <-----------------+
                                            [ks_div2] TSPC <------------------+-> Q2 -> [ks_div16] -> DIVCK, TAP16
@@ -196,7 +196,9 @@ attempts to take the well off IN in the hold are recorded, none kept (design not
 junction in the hold).
 
 The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
-replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). On the vco bench the held
+replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). The OTA runs on 60 uA while SSEN
+is low, so a band change settles in 50 ns, and on about 2 nA once SSEN is high, so in lock the loop's
+crossover lies far below 10 kHz and its noise out of the jitter band. On the vco bench the held
 differential peak amplitude is 0.86-0.97 V over tt, ss and ff (0.84-0.98 V with both crossings, design
 note on the amplitude loop), every band spans at least 80 MHz, and Kvco at the lock point is 172-209
 MHz/V (model bench), above the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower varactor.
@@ -402,7 +404,8 @@ runs at a time: the two open-loop runs about the cold start's VTUNE, then the fi
 walks' lock run, the walk beside the plateau walk, then the check run beside the settling run, which
 starts as soon as the walks have ended (design note "Loop bench:
 the lock fit held the settling run back"). The open-loop and check decks start with the VCO's amplitude
-loop held at the sspd bench's settled state for its corner (design note on the tank decks' start).
+loop held at the sspd bench's settled state for its corner (design note on the tank decks' start), and
+in both the VCO's SSEN is high (lock), so that the tank grows from its kick the same way.
 
 ## Jitter estimate
 
@@ -419,11 +422,14 @@ held-node check beside them.
 | VCO core devices | VCO phase | ISF from 20 charge kicks of 80 fC into VCOP in one transient; .noise of each cross-coupled device held at 24 bias points over a cycle; white noise through the cycle mean of ISF squared times the noise, flicker through the cycle mean of the ISF times its root |
 | coil loss | VCO phase | .noise of the coil's short-circuit differential current, folded from the first three harmonics of the differential ISF |
 | VCO tail device | VCO phase | .noise of the tail device at its mean running bias, through the closed-loop response from a 50 fC kick into the tail node |
-| VCO tail gate (amplitude loop and bias) | VCO phase | .noise of the short-circuit current into the tail gate, held at its running mean, with the loop at rest at its running operating point (below); through the closed-loop response from a 10 fC kick on the tail gate, against the unkicked run |
+| VCO tail gate (amplitude loop and bias) | VCO phase | .noise of the short-circuit current into the tail gate, held at its running mean, with the loop at rest at its running operating point (below); through the closed-loop response from a 10 fC kick on the tail gate, against the unkicked run; a frequency step that holds at the end of that run (the loop in lock answers only after it) is carried on beyond it |
 | sampler kT/C | reference phase | hold capacitance from the hold node's impedance at 100-200 MHz; 2kT/C referred to phase through the pump's gm, its window and K_ss |
 | SSPD pump | VCTRL current | .noise of the pump's output current switched on, white part times the window's duty, slow part times its square |
 | reference buffer | reference phase | the first stage's integrated .noise at its self-biased point over its slope at the edges that make REFCK rise |
 | filter resistors | VTUNE voltage | 4kT/R of R and R3 in the fitted filter, open-circuit noise at VTUNE with the pump's output open |
+
+Every noise deck runs the VCO in lock (SSEN high from the operating point), started from the slow nodes
+of a 40 ns run with SSEN low at the lock band and VTUNE, as the search and acquisition leave them.
 
 The tail gate is the one node of the VCO held in the .noise at rest, at its running mean. The
 current into it is every device's noise in the amplitude loop and its bias, as a Norton source,
@@ -445,50 +451,49 @@ carrier, the varactor and bank bias resistors, the pump's output conductance, an
 VTUNE in the filter noise.
 
 Estimates at the lock point of each committed model set (`signoff sim benches/noise.toml noise
---corner C --samples 0`, schematic, the working tree committed as 5cdc81c). Shares are rms and add in power.
+--corner C --samples 0`, schematic, the tree of the commit that gave ks_vco its SSEN port). Shares are
+rms and add in power.
 
-| Corner | Lock point | Jitter | Tail gate | Filter resistors | VCO core | Pump | Coil | Sampler | Ref. buffer | Tail device |
+| Corner | Lock point | Jitter | Filter resistors | Tail gate | VCO core | Pump | Coil | Sampler | Tail device | Ref. buffer |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | band 6, 0.509 V, 3.931 GHz | 0.545 ps | 534 fs | 84 fs | 45 fs | 33 fs | 29 fs | 22 fs | 11 fs | 11 fs |
-| ss | band 2, 0.494 V, 3.933 GHz | 0.798 ps | 785 fs | 110 fs | 63 fs | 43 fs | 41 fs | 27 fs | 14 fs | 10 fs |
-| ff | band 11, 0.673 V, 3.936 GHz | 0.536 ps | 527 fs | 72 fs | 42 fs | 30 fs | 24 fs | 22 fs | 8 fs | 4 fs |
+| tt | band 6, 0.509 V, 3.930 GHz | 0.118 ps | 84 fs | 46 fs | 45 fs | 33 fs | 29 fs | 22 fs | 18 fs | 11 fs |
+| ss | band 2, 0.494 V, 3.933 GHz | 0.158 ps | 110 fs | 64 fs | 61 fs | 43 fs | 40 fs | 27 fs | 22 fs | 14 fs |
+| ff | band 11, 0.673 V, 3.936 GHz | 0.118 ps | 72 fs | 67 fs | 40 fs | 30 fs | 23 fs | 22 fs | 25 fs | 8 fs |
 
 The row itself comes from the model bench, which fits its own model at the corner and runs the same
-sources (`signoff sim signoff/kettle.toml model --corner C --samples 0`, same working tree; the whole run's figures are in the results table): 0.542 ps
-at tt (tail gate 531 fs), 0.777 ps at ss (764 fs) and 0.540 ps at ff (531 fs), against 1.5 ps (1.2 ps stretch).
+sources: 0.155 ps at ss (`signoff sim signoff/kettle.toml model --corner ss --samples 0`, same tree),
+against 1.5 ps (1.2 ps stretch). The results table above holds the whole run of 9727812, before the
+lock mode.
 
 The estimate against textbook figures, from the noise bench's runs:
 
-| Corner | Free-running VCO, L(1 MHz) | Its core devices alone | Leeson, Q = 10 | Amplitude, tail current | Sampler's output L(100 kHz) | Sampler's kT/C estimate |
-|---|---|---|---|---|---|---|
-| tt | -98.7 dBc/Hz | -121.3 dBc/Hz | -123.0 dBc/Hz | 0.925 V, 2.17 mA | -134.9 dBc/Hz | -136.5 dBc/Hz |
-| ss | -97.0 dBc/Hz | -119.6 dBc/Hz | -121.5 dBc/Hz | 0.888 V, 2.10 mA | -132.0 dBc/Hz | -135.2 dBc/Hz |
-| ff | -98.1 dBc/Hz | -121.5 dBc/Hz | -124.5 dBc/Hz | 0.979 V, 2.27 mA | -135.8 dBc/Hz | -138.0 dBc/Hz |
+| Corner | Free-running VCO, L(1 MHz) | Its core devices alone | Tail gate alone | Leeson, Q = 10 | Amplitude, tail current | Sampler's output L(100 kHz) | Sampler's kT/C estimate |
+|---|---|---|---|---|---|---|---|
+| tt | -117.8 dBc/Hz | -121.4 dBc/Hz | -122.9 dBc/Hz | -123.0 dBc/Hz | 0.919 V, 2.17 mA | -134.9 dBc/Hz | -136.5 dBc/Hz |
+| ss | -116.6 dBc/Hz | -119.8 dBc/Hz | -122.6 dBc/Hz | -121.4 dBc/Hz | 0.870 V, 2.10 mA | -132.0 dBc/Hz | -135.1 dBc/Hz |
+| ff | -114.8 dBc/Hz | -122.0 dBc/Hz | -116.7 dBc/Hz | -124.5 dBc/Hz | 0.977 V, 2.28 mA | -135.8 dBc/Hz | -138.0 dBc/Hz |
 
 Leeson's estimate takes the tank's power as 2AI/pi (a current-limited complementary pair, A the
 differential peak amplitude, I the tail current) and a noise factor of 2. The kT/C estimate is
 2kT/C of the hold over the square of the sampler input's differential amplitude, sampled at fref.
-The core devices come within 1.7-3.0 dB of Leeson and the sampler within 1.6-3.2 dB of its kT/C
-estimate. The free-running VCO is 23-26 dB above Leeson, because the amplitude loop's noise reaches
-the tail gate over the whole band.
+The free-running VCO, every source at its phase, comes within 4.8-5.2 dB of Leeson at tt and ss and 9.8 dB
+at ff, where the tail gate's source (the loop amplifier's own noise at nanoamperes, through the gate's
+charge with the loop's correction left out) still leads; the sampler comes within 1.5-3.0 dB of its kT/C
+estimate.
 
 The held-node check holds one more node beside the tail gate, each node that the former bench held,
 one at a time:
 
 | Also held | tt | ss | ff |
 |---|---|---|---|
-| detector output | -20.4 % | -18.2 % | -21.9 % |
-| detector gate | -4.9 % | -3.5 % | -5.8 % |
-| replica | -10.5 % | -11.7 % | -9.6 % |
-| mirror node | -16.7 % | -22.5 % | -10.5 % |
+| detector output | +0.0 % | -0.0 % | +0.0 % |
+| detector gate | +0.0 % | -0.1 % | -0.2 % |
+| replica | +0.0 % | +0.0 % | -0.0 % |
+| mirror node | -4.5 % | -5.1 % | -10.9 % |
 
-The check misses its 10 %. These nodes now sit where they run, so the change is each node's own
-share of the loop's noise, and the loop's noise is 96-98 % of the jitter (design note "Noise
-estimate: the nodes held for the tail gate's .noise"). Before, the same source moved from 1.24 to
-0.18 ps with one node more. The estimate holds only once the loop's noise leaves the band: a loop
-that is fast while SSEN is low and slow and filtered in lock brings the tail gate's share to about
-30 fs and the jitter to about 0.11 ps at tt on a private copy of the VCO, but it needs an SSEN port
-on ks_vco and is not in this branch (design note "VCO: the amplitude loop's noise in lock").
+In lock the amplitude loop's reference and detector no longer reach the band; what is left at the tail
+gate is the loop amplifier's own noise, and the mirror node carries a part of it: 10.9 % at ff, against
+the 10 % aimed at (signoff/pending).
 
 The second estimate holds no node of the loop, and the noise bench's row jitter_referred (in
 `benches/noise.toml`, at ss) bounds the jitter with it. The loop's noise is referred to its amplifier's
@@ -497,10 +502,11 @@ current over the gain from that source. The frequency's sensitivity to the loop'
 current steps of +/-0.5 uA into the replica node with the loop closed, on transistors with every tank
 load: the phase of one run against the other over 100 ns is fitted by a first-order response, and the
 replica node's move is read at the end. The product passes through that first-order response and the
-loop model like every other source. At ss (noise bench, schematic, the tree of the commit that added the
-row) the amplifier's input reads 334 nV/rtHz at 10 kHz and 53.5 nV/rtHz at 10 MHz, the sensitivity
-is -284 MHz/V with a time constant of 7.6 ns, the loop's share is 773 fs and the jitter 0.786 ps,
-beside 0.803 ps (790 fs) by the held gate in the same run.
+loop model like every other source. In lock the steps show only the replica input's feed-through onto
+the tail gate (0.70, 0.44 and 1.10 MHz/V at tt, ss and ff, no delay); the loop's own answer, at most its
+2 nA tail into the gate, moves the phase by well under a femtosecond in the run. The amplifier's input
+reads 1.44, 2.41 and 0.93 uV/rtHz at 10 kHz and 111, 163 and 113 nV/rtHz at 10 MHz at tt, ss and ff;
+the loop's share is 16, 22 and 18 fs, and the jitter 0.110, 0.146 and 0.099 ps.
 
 `make phase-noise-plot` redraws `doc/phase_noise_ss.png` from the noise bench at ss.
 
