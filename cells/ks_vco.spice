@@ -60,7 +60,7 @@ XCF pbias VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, damps the loop at s
 * the native follower keeps pbias within about 0.2 V of it, so the tail comes on at the pace the loop
 * follows. Once SOFT is at VSS (about 0.4 us after the bias is up) the follower is off for good.
 XCSS VDD soft sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
-XMSD soft nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, as XMB3
+XMSK soft nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, as XMB3
 XMSF VDD soft pbias VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native: pbias follows SOFT with little drop
 
 * TAIL
