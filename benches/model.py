@@ -23,8 +23,11 @@ from kettle.tank import start_state
 
 LOCK_REFS = (F_REFS[0], F_LOCK_REF, F_REFS[1])   # lock_time_us: the worst cold start over these
 F_OUT = (3.84e9, 4.00e9)
-VTUNES = (0.35, 0.6, 0.85, 1.1, 1.35)   # bands in use: Kvco at the lock ends comes from the curve's shape
-VTUNE_APART = 0.05            # a point this near the preset is the preset's own
+# steady levels of the bands in use, 0.05 V apart at the foot of the curve and 0.1 V apart up to where the
+# loop locks: against steady curves on 0.05 V steps (bands 3, 6 and 9 at ss, tt and ff) the spline's slope
+# reads within 1 % at 0.42-0.7 V and 5 % low at 0.85 V; on 0.25 V steps it read 24 % high at 0.39 V at ss
+VTUNES = (0.35, 0.40, 0.45, 0.50, 0.55, 0.65, 0.75, 0.85, 0.95, 1.1, 1.35)
+VTUNE_APART = 0.03            # a point this near the preset is the preset's own
 SKETCH_KVCO = 150e6           # Hz/V, placeholder slope: the band search reads the preset point alone
 DIVIDER_OFFSETS = 4           # cold starts, spread over one VCO period
 OPEN_DRIFT = 2e-3             # warm-started tank: its two reference periods agree this well
@@ -108,30 +111,20 @@ def lock_ends(params):
     return {"low": min(ends, key=lambda item: item[1]), "high": max(ends, key=lambda item: item[1])}
 
 
-def settled_sweep(params, jobs, stress):
-    """bw_settled_mhz and pm_settled_deg at the lowest and highest lock VTUNE, on the band's steady tuning
-    around each: the lock VTUNE is where the steady line reaches the end's frequency on the fitted law."""
+def settled_sweep(params):
+    """bw_settled_mhz and pm_settled_deg at the lowest and highest lock VTUNE: the bands in use take their
+    tuning law from the VCO once it is steady at each VTUNE (kettle.tank.settled_curve)."""
     for end, (band, vtune) in lock_ends(params).items():
-        found = jobs.get(f"settled_{end}")
-        stress.append(found["stress"])
-        (v1, f1), (v2, f2) = found["points"]
-        kvco = (f2 - f1) / (v2 - v1)
-        if kvco <= 0:
-            raise measure.MeasureError(f"settled {end} end, band {band}: the band does not tune up at {vtune:.3f} V")
-        target = params.f_vco(band, vtune)
-        steady = v1 + (target - f1) / kvco
-        settled = replace(params, bands={**params.bands, band: [(v1, f1), (v2, f2)]})
-        figure(f"vtune_settled_{end}_v", steady)
+        kvco = params.kvco(band, vtune)
+        figure(f"vtune_settled_{end}_v", vtune)
         figure(f"kvco_settled_{end}_mhz_per_v", kvco / 1e6)
-        figure("settled_drift_mhz", found["drift_hz"] / 1e6)
         for f_ref in F_REFS:
-            bw = loop.bandwidth_mhz(settled, band, steady, f_ref)
-            pm = loop.phase_margin_deg(settled, band, steady, f_ref)
+            bw = loop.bandwidth_mhz(params, band, vtune, f_ref)
+            pm = loop.phase_margin_deg(params, band, vtune, f_ref)
             figure("bw_settled_mhz", bw)
             figure("pm_settled_deg", pm)
-            note(f"settled {end} end: band {band:2d} at {target / 1e9:.5f} GHz, {steady:.3f} V steady ({vtune:.3f} V "
-                 f"on the law), Kvco {kvco / 1e6:.1f} MHz/V steady ({params.kvco(band, vtune) / 1e6:.1f} on the law), "
-                 f"fref {f_ref / 1e6:.1f} MHz: bw {bw:.2f} MHz, pm {pm:.1f} deg")
+            note(f"{end} lock end: band {band:2d} at {params.f_vco(band, vtune) / 1e9:.5f} GHz, {vtune:.3f} V, "
+                 f"Kvco {kvco / 1e6:.1f} MHz/V, fref {f_ref / 1e6:.1f} MHz: bw {bw:.2f} MHz, pm {pm:.1f} deg")
 
 
 def keep(context, name, result):
@@ -169,9 +162,11 @@ def tuning(jobs, context, held, points, name, stress):
 def oscillator(jobs, context, preset_v, stress):
     """Tuning curves and tank amplitude where the loop can use them, and the vco bench's held state.
 
-    Every band at the preset VTUNE, where the search counts; then only the bands that the search can
-    pick run at the other VTUNEs. A band the search never picks takes the curve of the nearest band it
-    can pick, scaled to its own frequency at the preset: the model reads it at the preset alone.
+    Every band at the preset VTUNE, where the search counts, 11 ns after a warm start; then the lowest and
+    highest band that the search can pick, steady at each VTUNE (kettle.tank.settled_curve), and the bands
+    between them from their own preset read and the two curves. A band the search never picks takes the
+    curve of the nearest band it can pick, scaled to its own frequency at the preset: the model reads it
+    at the preset alone.
     """
     from kettle import tank as vco
     figures, held, band_stress = jobs.get("band_change")
@@ -184,10 +179,30 @@ def oscillator(jobs, context, preset_v, stress):
                                                               *F_OUT))
     if not in_use:
         raise measure.MeasureError("the search picks no band for the output range at the preset VTUNE")
-    points = [(band, vtune) for band in in_use for vtune in VTUNES if abs(vtune - preset_v) > VTUNE_APART]
-    f_hz, amplitude_v = tuning(jobs, context, held, points, "tuning_in_use", stress)
-    f_hz.update(f_preset)
-    amplitude_v.update(amplitude_preset)
+    # the lowest and highest band in use read once the VCO is steady at each VTUNE; a band between takes
+    # its own preset read plus their curves' rise from their preset reads, weighted by the band code
+    levels = sorted([preset_v, *(vtune for vtune in VTUNES if abs(vtune - preset_v) > VTUNE_APART)])
+    ends = sorted({in_use[0], in_use[-1]})
+    names = {band: jobs.add(f"curve_b{band}", lambda band=band: vco.settled_curve(context, held, band, levels,
+                                                                                   f"curve_b{band}"))
+             for band in ends}
+    steady, steady_amplitude, drift = {}, {}, 0.0
+    for band, name in names.items():
+        found, amplitudes, band_drift, core = jobs.get(name)
+        steady.update(found)
+        steady_amplitude.update(amplitudes)
+        drift = max(drift, band_drift)
+        stress.append(core)
+    figure("curve_drift_mhz", drift / 1e6)
+    f_hz, amplitude_v = dict(f_preset), dict(amplitude_preset)
+    for band in in_use:
+        share = (band - ends[0]) / (ends[-1] - ends[0]) if len(ends) > 1 else 0.0
+        weights = ((ends[0], 1 - share), (ends[-1], share))
+        for v in levels:
+            f_hz[band, v] = f_preset[band, preset_v] + sum(
+                weight * (steady[end, v] - f_preset[end, preset_v]) for end, weight in weights)
+            amplitude_v[band, v] = amplitude_preset[band, preset_v] + sum(
+                weight * (steady_amplitude[end, v] - amplitude_preset[end, preset_v]) for end, weight in weights)
     bands, amplitudes = {}, {}
     for (band, vtune), f in f_hz.items():
         bands.setdefault(band, []).append((vtune, f))
@@ -198,7 +213,10 @@ def oscillator(jobs, context, preset_v, stress):
         nearest = min(in_use, key=lambda other: abs(other - band))
         scale = f_preset[band, preset_v] / f_preset[nearest, preset_v]
         bands[band] = [(vtune, f * scale) for vtune, f in sorted(bands[nearest])]
-    note(f"vco: bands in use {in_use}, {len(points) + len(vco.BANDS)} tuning points; amplitude held at "
+    note(f"vco: bands in use {in_use}, bands {ends} steady at {', '.join(f'{v:.3f}' for v in levels)} V; preset "
+         f"reads of the bands in use against steady: " +
+         ", ".join(f"{band} {(f_hz[band, preset_v] - f_preset[band, preset_v]) / 1e6:+.2f} MHz" for band in in_use) +
+         "; amplitude held at "
          f"{figures['amplitude_after_v']:.3f} V after the band change")
     return bands, amplitudes, held, in_use
 
@@ -472,10 +490,6 @@ def fit(context, jobs):
                         generated_by=f"model bench (benches/model.py) at {context.corner}, fitted to its own block runs",
                         extra={"lock_point": [lock_band, lock_vtune], "bands_in_use": in_use}, **limits, **values)
     params.to_json(context.folder / "fit.json")
-    # the lowest and highest lock VTUNE over every band in use, read again on the VCO once it is steady
-    for end, (band, vtune) in lock_ends(params).items():
-        jobs.add(f"settled_{end}", lambda band=band, vtune=vtune, end=end:
-                 vco.settled_points(context, held, band, vtune, f"settled_{end}"))
     figure("static_offset_ps", params.static_offset_s * 1e12)
     # the nominal static error at both VTUNE ends that the search can leave in the lock band (R5-1, RE-5):
     # the sspd bench walks the whole deck at the cold start's point only
@@ -512,9 +526,7 @@ def run(context, jobs):
 
     # loop dynamics over every band in use, and at the lock ends on the steady VCO
     sweep(params, missing)
-    stress = [worst]
-    settled_sweep(params, jobs, stress)
-    worst = max(stress, key=lambda item: item[0])
+    settled_sweep(params)
     figure("stress_v", worst[0])
     note(f"stress at {worst[1]} ({worst[2]}) t={worst[3]}")
 

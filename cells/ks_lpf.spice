@@ -8,9 +8,10 @@
 * the lock ends. The bandwidth moves 1.75x from ss to tt, so tt's centre sits at 4.45 MHz and ss's
 * lowest end at 2.1 MHz; zero at a seventh of the crossover for 62 deg. 0.06 mm2, 1.5 times the
 * plan's area: at this gain 0.04 mm2 leaves 52 deg (design note on the filter re-size)
-* Re-sized for the SSPD with a window of two VCO periods: R at 0.92 of its first value puts every
-* band inside 2.42-4.47 MHz over tt, ss and ff with K_ss x R at 10.4-12.3 mV/rad (design note on the
-* filter's R for the two-period window)
+* Re-sized for the SSPD with a window of two VCO periods: R at 0.92 of its first value (design note on
+* the filter's R for the two-period window). On the VCO's steady tuning, with the preset below, every
+* lock point sits at 2.17-4.78 MHz over tt, ss and ff (model bench; design note on the bandwidth at
+* the lock ends)
 XR1 VCTRL nc1 VSS sky130_fd_pr__res_high_po w=1.41 l=13.25 $ R, 3.34 kOhm: 0.92 of 3.62, for the fitted K_ss
 XC1 nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3 m=10 $ C1, 117 pF in ten squares
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=35.89 l=35.89 $ C2, 2.6 pF, C1/45
@@ -25,14 +26,19 @@ XC3 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=15.67 l=15.67 $ C3, 0.5 pF
 * The divider only draws current while PRESET is high, and its Thevenin resistance with the
 * switches keeps the C1 time constant under 0.1 us so that VCTRL settles within 1 us; halved with
 * the switches doubled when C1 grew
-* VDD/3, not VDD/2: the band search counts at this VTUNE, and the bands tune linearly only below
-* about 0.85 V. From VDD/2 the loop could lock up to 1.6 V, where Kvco falls to a tenth.
+* 0.36 VDD: the band search counts at this VTUNE, and the loop locks within about 0.2 V of it. The
+* varactor's steady slope peaks at 0.65-0.75 V and halves near 0.37-0.44 V and 1.05-1.1 V (steady
+* curves at tt, ss and ff); at VDD/3 the lowest lock points sat at 0.38-0.39 V and ss's bandwidth fell
+* to 1.8 MHz there. From 0.36 VDD they stay above about 0.42 V. Not higher: K_ss falls 7-9 % from the bottom to the top of a lock
+* band, and at 0.39 VDD ss's cold start locked at 0.744 V, where K_ss x R is about 10.1 mV/rad at this
+* R against 10.2 (design note on the bandwidth at the lock ends). From VDD/2 the loop could lock up
+* to 1.6 V, where Kvco falls to a tenth.
 XM1 PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset inverter
 XM2 PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ preset inverter
 XM3 DT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ top enable, 30 ohm
 XM4 DB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ bottom enable, 30 ohm
-XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=5.30 $ divider top, 1.5 kOhm
-XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=2.05 $ divider bottom, 0.75 kOhm
+XR4 DT VMID VSS sky130_fd_pr__res_high_po w=1.41 l=5.057 $ divider top, 1.44 kOhm
+XR5 VMID DB VSS sky130_fd_pr__res_high_po w=1.41 l=2.294 $ divider bottom, 0.81 kOhm
 
 * PRESET SWITCHES
 XM5 nc1 PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ C1 tie, transmission gate

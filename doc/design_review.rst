@@ -482,8 +482,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
    * - RX-3
      - ss lock points on the varactor's flat bottom gave under 2 MHz; an 11 ns tuning law hid it.
      - High
-     - Tried: preset 0.39 VDD, steady law, R 3.20 kOhm; it cut K_ss x R at ss to 9.72 mV/rad.
-     - Rows ``bandwidth_lock_ends``, ``phase_margin_lock_ends`` (model bench). Open.
+     - Preset at 0.36 VDD keeps lock points above 0.42 V; the model reads the steady VCO on 0.05-0.1 V levels.
+     - Rows ``bandwidth_lock_ends``, ``phase_margin_lock_ends`` (model bench): 2.17-4.78 MHz. Fixed.
    * - RX-4
      - Power-up exceeds 1.98 V: untailed sampler followers, the buffer's unbiased input, the VCO's tail overshoot.
      - Medium

@@ -428,10 +428,11 @@ SAMPLE_T_AP = {"tt": 86.749e-12, "ss": 104.831e-12, "ff": 69.402e-12}
 # The nominal run fails when its own t_ap or amplitude state has left these, so the samples never use a stale one.
 SAMPLE_T_AP_DRIFT = 0.5e-12
 SAMPLE_STATE_DRIFT = 3e-3     # V, tail gate or peak detector
-# SAMPLE_STATE: the nominal run's settle run at the cold start's point (tt band 6 at 0.509 V, ss band 2 at
-# 0.494 V, ff band 11 at 0.673 V on the committed corner models), `signoff sim` of the sspd bench at each
-# corner on the cells of 9ba0d2d with the lock-point change (the band 7, 3 and 13 states before it were
-# 6.3, 15.1 and 2.5 mV away on the tail gate). The loop bench's decks hold the same state (benches.loop).
+# SAMPLE_STATE: the nominal run's settle run at the cold start's point, `signoff sim` of the sspd bench at
+# each corner on the cells of 9ba0d2d with the lock-point change (the band 7, 3 and 13 states before it were
+# 6.3, 15.1 and 2.5 mV away on the tail gate). With the preset at 0.36 VDD the points are tt band 6 at
+# 0.498 V, ss band 2 at 0.479 V and ff band 11 at 0.657 V on transistors, and the sspd bench's states there
+# are within 1.6 mV of these. The loop bench's decks hold the same state (benches.loop).
 SAMPLE_STATE = {"tt": {"xvco.pbias": 1.0734, "xvco.vpk": 0.9790},
                 "ss": {"xvco.pbias": 1.0216, "xvco.vpk": 0.9170},
                 "ff": {"xvco.pbias": 1.1603, "xvco.vpk": 1.0691}}

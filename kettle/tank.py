@@ -192,33 +192,45 @@ def tuning(context, held, points, name="tuning", run=POINT_RUN):
     return f_hz, amplitude_v, drift, worst
 
 
-# settled tuning: one band held at VTUNE - SETTLED_STEP, then stepped to VTUNE + SETTLED_STEP
-SETTLED_FIRST = 200e-9        # the warm start's slow nodes (varactor gates, amplitude loop) come to rest
-SETTLED_HOLD = 100e-9         # after the step, which moves them far less than a start does
-SETTLED_STEP = 0.025          # V either side of the point
-SETTLED_READ = 16e-9          # frequency window at the end of each hold; the window before it gives the drift
+# steady tuning curve: one band held at each VTUNE in turn, rising, and read at the end of each hold.
+# From the warm start a point moves by up to 15 MHz after an 11 ns read and 5 MHz after a 40 ns read
+# (ss, band 3); after a step of a quarter volt from a steady level it is within 0.9 MHz of its end
+# 50 ns later and 0.2 MHz 100 ns later.
+CURVE_FIRST = 150e-9          # the first level: the warm start's slow nodes come to rest
+CURVE_HOLD = 60e-9            # each later level: its read lags its end by about 0.6 MHz, as do its
+                              # neighbours', so a slope between reads moves by about 1 %
+CURVE_READ = 16e-9            # frequency window at the end of each hold; the window before it gives the drift
 
 
-def settled_points(context, held, band, vtune, name):
-    """The band's frequency once the VCO is steady at VTUNE - SETTLED_STEP and VTUNE + SETTLED_STEP, read at
-    the end of each hold, with the change over the read window before it (drift) and the worst stress."""
-    low, high = vtune - SETTLED_STEP, vtune + SETTLED_STEP
-    stop = SETTLED_FIRST + SETTLED_HOLD
-    wave = f"pwl(0 {low:.4f} {SETTLED_FIRST:.4e} {low:.4f} {SETTLED_FIRST + 1e-9:.4e} {high:.4f})"
+def settled_curve(context, held, band, vtunes, name):
+    """The band's frequency and amplitude once the VCO is steady at each of VTUNES (one run, VTUNE rising
+    from level to level), the largest change over the read window before each read (drift), and the worst
+    stress. Each read is CURVE_READ long at the end of its level's hold."""
+    levels = sorted(vtunes)
+    ends, corners, end = [], [], CURVE_FIRST
+    for index, v in enumerate(levels):
+        if index:
+            corners.append(f"{end - CURVE_HOLD + 1e-9:.4e} {v:.4f}")
+        corners.append(f"{end:.4e} {v:.4f}")
+        ends.append(end)
+        end += CURVE_HOLD
+    wave = f"pwl(0 {levels[0]:.4f} " + " ".join(corners) + ")"
+    stop = ends[-1]
     body = deck(context, stop, bits_of(band, context.vdd), wave, POINT_REF_START, start_state(held, band))
     waves = sim.run(context, name, body, saves=TANK + LOOP + CORE, klu=True)
     t = waves["time"]
     diff = waves["v(vcop)"] - waves["v(vcon)"]
-    points, drift = [], 0.0
-    for v, end in ((low, SETTLED_FIRST), (high, stop)):
-        f = measure.frequency(t, diff, start=end - SETTLED_READ, stop=end, level=0.0)
-        before = measure.frequency(t, diff, start=end - 2 * SETTLED_READ, stop=end - SETTLED_READ, level=0.0)
-        points.append((v, f))
+    f_hz, amplitude_v, drift = {}, {}, 0.0
+    for v, end in zip(levels, ends):
+        f = measure.frequency(t, diff, start=end - CURVE_READ, stop=end, level=0.0)
+        before = measure.frequency(t, diff, start=end - 2 * CURVE_READ, stop=end - CURVE_READ, level=0.0)
+        f_hz[band, v] = f
+        amplitude_v[band, v] = amplitude(t, diff, end - CURVE_READ, end)
         drift = max(drift, abs(f - before))
     saved = {vector[2:-1] for vector in TANK + LOOP + CORE} | {"0"}
     devices = [device for device in netlist.flatten_deck(context.folder / f"{name}.sp")
                if all(node.lower() in saved for node in device[1:])]
-    return {"points": points, "drift_hz": drift, "stress": measure.stress(devices, waves)}
+    return f_hz, amplitude_v, drift, measure.stress(devices, waves)
 
 
 def tuning_parts(context, held, points):

@@ -354,44 +354,19 @@ def test_lock_ends_pick_the_lowest_and_highest_vtune():
     assert found["low"][1] < found["high"][1]
 
 
-class SteadyRuns:
-    """Stands in for the bench's jobs: the steady points of each end, a slope SCALE times the law's."""
-
-    def __init__(self, params, scale):
-        from benches.model import lock_ends
-        self.found = {}
-        for end, (band, vtune) in lock_ends(params).items():
-            low, high = vtune - 0.025, vtune + 0.025
-            f_low = params.f_vco(band, vtune) - scale * KVCO * 0.025
-            self.found[f"settled_{end}"] = {"points": [(low, f_low), (high, f_low + scale * KVCO * 0.05)],
-                                            "drift_hz": 1e3, "stress": (1.5, "x", "vgs", 0.0)}
-
-    def get(self, name):
-        return self.found[name]
-
-
 def printed(text, name):
     return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(name + " =")]
 
 
-def test_settled_sweep_reads_the_steady_slope(capsys):
+def test_settled_sweep_reads_the_law_at_the_lock_ends(capsys):
     from benches.model import lock_ends, settled_sweep
     params = type_two(r=5.9e3, c2=2.5e-12, r3=6.6e3, c3=0.8e-12)
-    settled_sweep(params, SteadyRuns(params, 1.0), [])
-    same = printed(capsys.readouterr().out, "bw_settled_mhz")
-    settled_sweep(params, SteadyRuns(params, 0.5), [])
+    settled_sweep(params)
     text = capsys.readouterr().out
-    half = printed(text, "bw_settled_mhz")
-    assert len(same) == len(half) == 4
-    expected = loop.bandwidth_mhz(params, *lock_ends(params)["low"], 120e6)
-    assert same[0] == pytest.approx(expected, rel=1e-5)
-    assert all(h < 0.75 * s for h, s in zip(half, same))
-    assert printed(text, "kvco_settled_low_mhz_per_v")[0] == pytest.approx(KVCO / 2e6, rel=1e-6)
-
-
-def test_settled_sweep_fails_on_a_band_that_does_not_tune_up():
-    from benches.model import settled_sweep
-    from kettle.measure import MeasureError
-    params = type_two()
-    with pytest.raises(MeasureError):
-        settled_sweep(params, SteadyRuns(params, -1.0), [])
+    found = printed(text, "bw_settled_mhz")
+    assert len(found) == 4 and len(printed(text, "pm_settled_deg")) == 4
+    ends = lock_ends(params)
+    assert found[0] == pytest.approx(loop.bandwidth_mhz(params, *ends["low"], 120e6), rel=1e-5)
+    assert found[3] == pytest.approx(loop.bandwidth_mhz(params, *ends["high"], 125e6), rel=1e-5)
+    assert printed(text, "kvco_settled_low_mhz_per_v")[0] == pytest.approx(params.kvco(*ends["low"]) / 1e6)
+    assert printed(text, "vtune_settled_high_v")[0] == pytest.approx(ends["high"][1], abs=1e-5)

@@ -38,7 +38,7 @@ the VCO's excess phase psi and the PFD's two flops. One step does the following:
       C1 dV1/dt    = (VCTRL - V1)/R
       C3 dVTUNE/dt = (VCTRL - VTUNE)/R3
 
-  PRESET ties VCTRL and the C1 node to VDD/3 through the divider's 1 kOhm.
+  PRESET ties VCTRL and the C1 node to 0.36 VDD through the divider's 1 kOhm.
 - The VCO's phase advances by 2 pi (f(band, mean VTUNE) - N f_ref) over each piece, with f from the
   band's fitted tuning curve (monotone cubic through the fitted points, the end slope beyond).
 
@@ -90,11 +90,13 @@ lock points (a check, not used), and images that the sampler folds from above fr
 
 ## Bands in use
 
-The band search counts TAP16 at the preset VTUNE (VDD/3, measured by the bench) and keeps the band whose count is nearest
+The band search counts TAP16 at the preset VTUNE (0.36 VDD, measured by the bench) and keeps the band whose count is nearest
 the target. A band can be picked for outputs up to half the distance to its neighbours at the
 preset plus one count of the last window (8 f_ref / 128), and the loop then locks at the VTUNE
 where that band meets the output. bw_mhz and pm_deg are printed for each band the search can pick
 for 3.84-4.00 GHz, at both VTUNE ends of that reach and at 120 and 125 MHz.
+bw_settled_mhz and pm_settled_deg repeat them at the lowest and highest of those VTUNE ends over
+every band, where the varactor's slope is furthest from its peak.
 
 ## Fit
 
@@ -104,10 +106,16 @@ netlist, in this order, printing each value as it is measured:
 - the filter's R, C1, C2, R3 and C3 from an AC run of ks_lpf with the VCO on VTUNE, and the preset
   level from its operating point;
 - the VCO (vco bench's decks): the band change run, which also gives the held state of the slow
-  nodes, then all 16 bands at the preset VTUNE, where the search counts, and only the bands that the
-  search can pick at 0.35, 0.85, 1.1 and 1.35 V, with the tank amplitude. A band the search never
-  picks takes the curve of the nearest band it can pick, scaled to its own frequency at the preset;
-  the model reads it at the preset alone;
+  nodes, then all 16 bands at the preset VTUNE, where the search counts, read 11 ns after a warm
+  start. The lowest and highest band that the search can pick then run once each with VTUNE held at
+  0.35, 0.40, 0.45, 0.50, 0.55 V, the preset, 0.65, 0.75, 0.85, 0.95, 1.1 and 1.35 V in turn (150 ns at
+  the first level, 60 ns at each next), read over the last 16 ns of each hold, once the VCO is steady
+  (`kettle.tank.settled_curve`); from a warm start a point still moves by up to 15 MHz after 11 ns.
+  The levels lie 0.05 V apart at the curve's foot, where its slope changes fastest: against steady
+  curves on 0.05 V steps the spline's slope reads within 1 % at 0.42-0.7 V. A band between them takes
+  its own preset read plus the two curves' rise from their preset reads, weighted by the band code. A
+  band the search never picks takes the curve of the nearest band it can pick, scaled to its own
+  frequency at the preset; the model reads it at the preset alone;
 - K_ss, the static offset, the pump window and its centre at both VTUNE ends of the lock band, from
   a walk of the sspd bench's tank deck started where it runs (the VCO's slow nodes at their held
   values, the coil carrying the current of the held swing), with the reference N VCO periods less

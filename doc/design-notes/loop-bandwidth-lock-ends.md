@@ -16,7 +16,45 @@ sim, schematic, tree of 8697e0c, rows bandwidth_lock_ends and phase_margin_lock_
   (117 against 161 at 0.88 V), and the rows that take it (bandwidth_min, bandwidth_max) read
   wrongly at both ends.
 
-## Attempt: preset, steady law and R (d591efd, reverted)
+## Fix: the preset at 0.36 VDD, and the steady law on close levels (second attempt)
+- ks_lpf's preset divider sits at 0.36 VDD (1.44 and 0.81 kOhm; 0.3614 measured at ss), so the lock
+  points lie at 0.42-0.79 V at ss (0.38-0.77 V before). R stays 3.34 kOhm, so K_ss x R at a given
+  VCTRL does not move.
+- The model bench reads the lowest and highest band in use once the VCO is steady at each VTUNE, as in
+  the first attempt, but at 0.35-0.55 V in 0.05 V steps, the preset, 0.65-0.95 V in 0.1 V steps, 1.1
+  and 1.35 V. The first attempt's levels, 0.25 V apart, read the slope at 0.39 V 24 % high at ss and
+  40 % high at ff, and 7 % high at the peak (0.7 V, ff) against steady curves on 0.05 V steps (bands
+  3, 6 and 9 at ss, tt and ff, experiment decks on `kettle.tank`, cells of 6f49308), which is why that
+  attempt's fast corner read 5.01 MHz with R at 3.34 kOhm. On the close levels the slope reads within
+  1 % at 0.42-0.7 V and 5 % low at 0.85 V.
+- Other ways tried on those experiment decks, not kept: the varactor gates at 0.60 or 0.55 VDD
+  instead of 0.65 (the curve moves down by 0.07 and 0.13 V), or half the varactor on 0.5 VDD or on a
+  0.575 VDD tap. Each raises the slope at the foot of the lock range (ss, 0.39 V: 135-157 MHz/V
+  against 109), and the split on 0.5 VDD also lowers the peak by 10 % at ff, but each also cuts the
+  steady span of a band over 0.35-1.35 V by 5-13 %. The band_span row (80 MHz, 83.1 MHz at ss's band
+  15 now) has no room for that.
+
+Model bench runs of this change (signoff sim, schematic, the tree of the commit that carries this
+note; its corner models are those runs' fits), every band in use at both VTUNE ends at 120 and 125 MHz:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| lowest, highest lock VTUNE | 0.484 V (band 7), 0.797 V (band 8) | 0.421 V (band 3), 0.791 V (band 4) | 0.533 V (band 11), 0.807 V (band 12) |
+| bandwidth (MHz) | 3.12-4.44 | 2.17-3.67 | 3.60-4.78 |
+| bandwidth at the lock ends (MHz) | 3.12-3.55 | 2.17-2.95 | 3.60-4.06 |
+| phase margin (deg) | >= 64.7 | >= 64.6 | >= 63.3 |
+| lock time (us) | 14.98 | 12.97 | 10.14 |
+| jitter estimate (ps) | 0.120 | 0.155 | 0.117 |
+
+The sspd bench on the new corner models (signoff sim, schematic, same tree) locks the cold start's
+band 6 at 0.498 V at tt, band 2 at 0.479 V at ss and band 11 at 0.657 V at ff, with K_ss x R 12.93,
+11.22 and 11.97 mV/rad against 10.2-13.8 (12.19, 11.24 and 11.97 in 6f49308's whole run, at 0.509,
+0.476 and 0.654 V). Its amplitude state and t_ap stay within the drift that kettle/pll.py's sample
+tables allow. The switch-on step at tt reads 49.9 mV against 30.3 at nearly the same point: the walk,
+paced from the committed model, steps about 8 ps a cycle near its zero instead of 11 ps and meets a worse
+cycle within 12 ps of it (a listed miss in both).
+
+## First attempt: preset, steady law and R (d591efd, reverted)
 - ks_lpf's preset divider sits at 0.39 VDD (1.38 and 0.87 kOhm), so the lock points lie between
   0.47 and 0.87 V at tt, ss and ff.
 - The model bench reads the lowest and highest band in use once the VCO is steady at each VTUNE:
