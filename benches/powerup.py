@@ -11,7 +11,6 @@ import sys
 from kettle import lockpoint, measure, netlist, sim
 from kettle import tank as vco
 
-PRESET_RATIO = 1 / 3          # ks_lpf's preset divider
 SUPPLY_RISE = 2e-9            # the supply's step, 0 to VDD
 SUPPLY_REF_START = 0.1e-9     # the reference runs through the supply's step
 SUPPLY_RUN = 200e-9           # ks_bias needs microseconds to start: this covers the samplers' first edges
@@ -20,11 +19,17 @@ START_KICK = 10e-6            # A, the kick that starts the tank
 START_RUN = 300e-9            # the tank grows, overshoots and is brought to its held amplitude
 
 
-def supply_deck(context, band):
+def preset_level(context, point):
+    """VTUNE and VCTRL with PRESET high: the preset ratio of ks_lpf measured by the model bench, from the
+    committed model that the lock point comes from."""
+    from model.params import LoopParams
+    return LoopParams.from_json(context.root / point.model).preset_ratio * context.vdd
+
+
+def supply_deck(context, band, preset):
     """The supply stepped from 0 to VDD, with every control that follows it stepped alike."""
     def step(level):
         return f"pwl(0 0 {SUPPLY_RISE:.3e} {level:.4f})"
-    preset = PRESET_RATIO * context.vdd
     bits = [step(level) if level else "0" for level in vco.bits_of(band, context.vdd)]
     body = vco.deck(context, SUPPLY_RUN, bits, step(preset), SUPPLY_REF_START, {})
     body = replaced(body, "vdd vdd 0 {vdd}", f"vdd vdd 0 {step(context.vdd)}")
@@ -40,10 +45,9 @@ def replaced(body, line, new):
     return body.replace(line, new)
 
 
-def start_deck(context, band):
+def start_deck(context, band, preset):
     """The bias on, the amplitude loop's tail gate and the VCO's soft start at VDD as the supply's rise
     leaves them (each on a capacitor to VDD), and a small kick into the tank."""
-    preset = PRESET_RATIO * context.vdd
     body = vco.deck(context, START_RUN, vco.bits_of(band, context.vdd), f"{preset:.4f}", START_REF,
                     {"xvco.pbias": context.vdd, "xvco.soft": context.vdd})
     body = replaced(body, "vctrl vctrl 0 0.9", f"vctrl vctrl 0 {preset:.4f}")
@@ -54,12 +58,12 @@ def start_deck(context, band):
 
 
 def without_start(body):
-    """The deck without its warm start: no initial values and no kick, every node from the supply's 0."""
-    lines = [line for line in body.splitlines()
-             if not (line.startswith(".param ") and not line[7:].strip())
-             and not (line.startswith(".ic") and not line[3:].strip())
-             and not line.startswith("ikick ")]
-    return "\n".join(lines) + "\n"
+    """The deck without its kick (the VCO's deck of an empty start has no initial values): every node
+    from the supply's 0."""
+    kick = [line for line in body.splitlines() if line.startswith("ikick ")]
+    if len(kick) != 1:
+        raise measure.MeasureError("the VCO's deck has no single kick source")
+    return body.replace(kick[0] + "\n", "")
 
 
 def stress_of(context, name, body):
@@ -79,13 +83,15 @@ def main():
     context = sim.Context()
     point = lockpoint.of_context(context)
     band = point.band
-    sim.note(f"band {band}: the logic's lock band on the committed model ({point.describe()})")
+    preset = preset_level(context, point)
+    sim.note(f"band {band}: the logic's lock band on the committed model ({point.describe()}); preset "
+             f"{preset:.4f} V")
 
-    waves, worst = stress_of(context, "supply", supply_deck(context, band))
+    waves, worst = stress_of(context, "supply", supply_deck(context, band, preset))
     sim.figure("supply_stress_v", worst[0])
     print(f"supply step: stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
 
-    waves, worst = stress_of(context, "start", start_deck(context, band))
+    waves, worst = stress_of(context, "start", start_deck(context, band, preset))
     sim.figure("start_stress_v", worst[0])
     diff = waves["v(vcop)"] - waves["v(vcon)"]
     sim.figure("start_peak_v", float(abs(diff).max()))

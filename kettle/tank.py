@@ -48,6 +48,8 @@ def deck(context, stop, bits, vtune, ref_start, start):
     """
     names = {node: f"ic_{index}" for index, node in enumerate(start)}
     values = " ".join(f"{names[node]}={value:.4f}" for node, value in start.items())
+    held = (f".param {values}\n.ic " + " ".join(f"v({node})={{{names[node]}}}" for node in start) + "\n"
+            if start else "")  # an empty start (the powerup bench's supply step) writes neither line
     sources = "\n".join(f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(bits))
     return f"""{context.include('ks_sspd')}
 vdd vdd 0 {{vdd}}
@@ -81,9 +83,7 @@ xbias ibvco ibss ibcp ibout vdd 0 ks_bias
 xmcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pump's mirror input
 
 * START: the slow nodes at their held values, the coil's current of the held swing released at 0
-.param {values}
-.ic {" ".join(f"v({node})={{{names[node]}}}" for node in start)}
-ikick vcop vcon pwl(0 {KICK_A:.4g} 10p 0) $ coil current at a zero crossing of the held swing
+{held}ikick vcop vcon pwl(0 {KICK_A:.4g} 10p 0) $ coil current at a zero crossing of the held swing
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
 

@@ -11,7 +11,7 @@ def context(vdd=1.89):
 
 
 def test_supply_deck_steps_every_supply_and_control_from_zero():
-    body = powerup.supply_deck(context(), 11)
+    body = powerup.supply_deck(context(), 11, 0.68)
     lines = body.splitlines()
     for name in ("vdd vdd 0", "vddvco vddvco 0", "vtune vtune_src 0", "vctrl vctrl 0"):
         line = next(line for line in lines if line.startswith(name))
@@ -19,18 +19,18 @@ def test_supply_deck_steps_every_supply_and_control_from_zero():
     # band 11: bits 0, 1 and 3 high, each stepping with the supply; bit 2 low
     assert next(line for line in lines if line.startswith("vb0 ")).endswith("pwl(0 0 2.000e-09 1.8900)")
     assert next(line for line in lines if line.startswith("vb2 ")) == "vb2 b2 0 0"
-    assert not any(line.startswith((".ic", "ikick")) for line in lines)
+    assert not any(line.startswith((".ic", ".param", "ikick")) for line in lines)
 
 
 def test_start_deck_holds_the_tail_gate_and_soft_start_at_vdd():
-    body = powerup.start_deck(context(1.8), 7)
+    body = powerup.start_deck(context(1.8), 7, 0.648)
     ic = next(line for line in body.splitlines() if line.startswith(".ic"))
     assert "v(xvco.pbias)" in ic and "v(xvco.soft)" in ic
     params = next(line for line in body.splitlines() if line.startswith(".param"))
     assert params.count("=1.8000") == 2
     kick = [line for line in body.splitlines() if line.startswith("ikick")]
     assert len(kick) == 1 and "1e-05" in kick[0]
-    assert "vctrl vctrl 0 0.6000" in body
+    assert "vctrl vctrl 0 0.6480" in body and "vtune vtune_src 0 0.6480" in body
 
 
 def test_a_deck_without_the_supply_source_fails(monkeypatch):
@@ -38,4 +38,14 @@ def test_a_deck_without_the_supply_source_fails(monkeypatch):
     from kettle.measure import MeasureError
     monkeypatch.setattr(powerup.vco, "deck", lambda *args: "vddx vdd 0 1.8\nvctrl vctrl 0 0.9\n")
     with pytest.raises(MeasureError):
-        powerup.supply_deck(context(), 11)
+        powerup.supply_deck(context(), 11, 0.68)
+
+
+def test_the_preset_comes_from_the_committed_model(tmp_path):
+    import json
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    ratio = json.loads((root / "model" / "corners" / "tt.json").read_text())["preset_ratio"]
+    point = SimpleNamespace(model="model/corners/tt.json")
+    found = powerup.preset_level(SimpleNamespace(root=root, vdd=1.89), point)
+    assert abs(found - ratio * 1.89) < 1e-9
