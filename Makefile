@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop test pytest model-check signoff crossings powerup track-dependence model-fit logic rtl-synth flow logic-layout-plot phase-noise-plot clean
+.PHONY: setup loop test pytest model-check signoff crossings powerup handover track-dependence model-fit logic rtl-synth flow logic-layout-plot phase-noise-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,11 @@ signoff:
 # Gate stress at power-up at the supply and temperature ends the sign-off corners do not pair
 powerup:
 	signoff sim benches/powerup.toml powerup --corner ff_hot_hi,tt_cold_hi --samples 0
+
+# The sequencer's hand-over on the whole loop on transistors: the VCO steady with SSEN low, then SSEN, FLLEN and
+# DZSEL rise and PRESET falls at one reference edge; about an hour a corner, the corners side by side
+handover:
+	signoff sim benches/handover.toml handover --corner tt,ss,ff --samples 0
 
 # Each block's shortest bench once at each crossing of the ranges; recorded in doc/crossings.md
 CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high

@@ -7,15 +7,16 @@ from dataclasses import replace
 
 import numpy as np
 
-from kettle import lockpoint, measure, netlist, pll, sim
+from kettle import lockpoint, measure, pll, sim
 from kettle.lpf import fit_filter
 from kettle.stimulus import ADC_LOAD, REF_PERIOD, reference
+from kettle.wholeloop import (PLL_LOADS, PRESET_ERROR, WINDOW_SHUT, amplitude_hold, pfd_pulses, report,
+                             sampler_aperture, saved_nodes, start_at)
 from model import loop
 from model.params import LoopParams
 
 N = 32
 F_TARGET = N / REF_PERIOD
-PRESET_ERROR = 50e-12
 STEP = 5e-12
 KICK_AT = 1e-9
 REF_START = 42e-9
@@ -93,12 +94,7 @@ vdivrst divrst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)
 xpll refin outp outn cklog divck tap16 up dn b0 b1 b2 b3 preset ssen fllen dzsel divrst vdd 0 {name}
 
 * LOADS
-{ADC_LOAD}
-Clog_ck cklog 0 5f $ logic clock input, estimate
-Clog_div divck 0 5f $ logic input, estimate
-Clog_tap tap16 0 5f $ logic counter input, estimate
-Clog_up up 0 3f $ lock detector input, estimate
-Clog_dn dn 0 3f $ lock detector input, estimate
+{PLL_LOADS}
 {ties}
 * START: TANK AT ITS COMMON MODE WITH A SMALL KICK, FILTER AT ITS LOCK VOLTAGE
 ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
@@ -106,31 +102,6 @@ ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
 {amplitude_hold(context)}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 """
-
-
-def amplitude_hold(context):
-    """The VCO's amplitude loop held at its settled state while the tank grows from its kick, as the sspd
-    bench's tank decks start.
-
-    From the DC operating point the tail runs at full current and the tank swings to 1.8 V before the loop
-    pulls it back (2.157 V on the peak detector's follower at ff). The state is the sspd bench's settled
-    one at the cold start's point of its corner (kettle.pll.SAMPLE_STATE), in the band this bench locks
-    on; the loop lets go at its HOLD_UNTIL.
-    """
-    if context.corner not in pll.SAMPLE_STATE:
-        raise measure.MeasureError(f"no settled amplitude-loop state at {context.corner} in kettle.pll")
-    state = pll.SAMPLE_STATE[context.corner]
-    return pll.held_at_start({f"xpll.{node}": level for node, level in state.items()}, pll.HOLD_UNTIL)
-
-
-# The SSPD pump's window shut at the operating point, as the pulser leaves it between reference edges.
-# Until DIVRST lets the divide-by-2 go (RELEASE_AT), CK2 never clocks the pulser's flops, and the operating
-# point of the closed deck left flop B's slave with NQB high and QA high, so PUMP stayed high until the
-# first REFCK fall cleared QA at 47 ns: 1.74 uA of the pump's zero-input current into VCTRL at ff (its DC
-# point held at the lock VTUNE), VCTRL 5-6 mV above the open-loop run's and the tank 8.9 ps ahead at the
-# first counted edge (design note on the loop check's start at band 11). NQB low is the flop's state
-# once CK2 runs with ARM high; the open-loop decks (SSEN low) take the same start.
-WINDOW_SHUT = {"xpll.xsspd.xpul.nqb": 0.0}
 
 
 OPEN_GUESS = {}     # the DC start of the last open-loop run at each corner: the next one starts from it
@@ -209,17 +180,6 @@ def timing(run, t_ap):
     falls = run["tank_fall"]
     release = falls[np.argmin(abs(falls - release))]
     return ref_delay, release
-
-
-def start_at(levels, until=0.0):
-    """Holds each node at its level while ngspice solves the operating point and up to UNTIL, and lets go
-    (at the first time step when UNTIL is 0).
-
-    It does what .ic should do: at some corners the operating point needs source stepping, and then
-    ngspice scales the .ic values down with the sources (at ff the filter started at 0.08-0.26 V).
-    """
-    return "\n".join(f"bstart{index} {node} 0 i = time > {until:.4e} ? 0 : v({node}) - {volts:.6f}"
-                     for index, (node, volts) in enumerate(levels.items()))
 
 
 # SETTLING RUN: BEHAVIOURAL VCO AND DIVIDERS AROUND THE TRANSISTOR LOOP
@@ -321,23 +281,12 @@ Cdiv16_in q2 0 6.4f $ ks_div16's input
 
 # MEASUREMENT
 
-def saved_nodes(context, body, measured):
-    devices = netlist.flatten(f'.include "{context.netlist}"\n{body}', base_dir=context.folder)
-    nodes = sorted({node for device in devices for node in device[1:]} - {"0", "gnd"} | set(measured))
-    return devices, [f"v({node})" for node in nodes]
-
-
 def phase_errors(context, waves, t_ap, tank=("v(xpll.vcop)", "v(xpll.vcon)"), refck="v(xpll.refck)"):
     t = waves["time"]
     edges = measure.crossings(t, waves[refck], context.vdd / 2, "rise")
     edges = edges[edges + t_ap + REF_PERIOD / N < t[-1]]
     diff = waves[tank[0]] - waves[tank[1]]
     return edges, measure.phase_errors(t, diff, edges, t_ap), diff
-
-
-def pfd_pulses(context, waves, start, stop, names=("v(up)", "v(dn)")):
-    return sum(len(measure.crossings_in(waves["time"], waves[name], context.vdd / 2, "rise", start, stop))
-               for name in names)
 
 
 def check_start(waves, nodes, vtune):
@@ -350,10 +299,6 @@ def check_start(waves, nodes, vtune):
         start = float(np.real(waves[node][0]))
         if abs(start - vtune) > START_TOLERANCE:
             raise measure.MeasureError(f"{node} starts at {start:.4f} V, not at the {vtune:.4f} V set by .ic")
-
-
-def report(label, errors):
-    note(f"{label} phase error by cycle (ps): {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
 
 
 # MODEL
@@ -521,17 +466,6 @@ def check(context, band, vtune, at_lock, kvco, t_ap, worst):
              f"vctrl {waves['v(xpll.vctrl)'][at]:.4f} V")
     worst = max(worst, measure.stress(devices, waves), key=lambda item: item[0])
     return worst
-
-
-def sampler_aperture(context):
-    """t_ap and the stress of its runs: the sspd bench's table at a corner that it holds (its nominal run
-    fails when its own aperture run has left it), else measured as the sspd bench measures it."""
-    if context.corner in pll.SAMPLE_T_AP:
-        note(f"t_ap from the sspd bench's table at {context.corner} (kettle.pll.SAMPLE_T_AP)")
-        return pll.SAMPLE_T_AP[context.corner], (0.0, "", "", 0.0)
-    run = pll.Run(context)
-    t_ap, _, _ = pll.shared_aperture(context, run, False)
-    return t_ap, run.worst
 
 
 def main():

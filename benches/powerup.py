@@ -19,13 +19,6 @@ START_KICK = 10e-6            # A, the kick that starts the tank
 START_RUN = 300e-9            # the tank grows, overshoots and is brought to its held amplitude
 
 
-def preset_level(context, point):
-    """VTUNE and VCTRL with PRESET high: the preset ratio of ks_lpf measured by the model bench, from the
-    committed model that the lock point comes from."""
-    from model.params import LoopParams
-    return LoopParams.from_json(context.root / point.model).preset_ratio * context.vdd
-
-
 def supply_deck(context, band, preset):
     """The supply stepped from 0 to VDD, with every control that follows it stepped alike."""
     def step(level):
@@ -83,7 +76,7 @@ def main():
     context = sim.Context()
     point = lockpoint.of_context(context)
     band = point.band
-    preset = preset_level(context, point)
+    preset = lockpoint.preset_level(context, point)
     sim.note(f"band {band}: the logic's lock band on the committed model ({point.describe()}); preset "
              f"{preset:.4f} V")
 

@@ -89,3 +89,9 @@ def of_context(context):
     """The LockPoint of a bench run's corner (kettle.sim.Context)."""
     return cold_start(context.corner, os.environ.get("SIGNOFF_PROCESS"), context.root)
 
+
+def preset_level(context, point):
+    """VTUNE and VCTRL with PRESET high: the preset ratio of ks_lpf measured by the model bench, from the
+    committed model that POINT comes from."""
+    from model.params import LoopParams
+    return LoopParams.from_json(Path(context.root) / point.model).preset_ratio * context.vdd

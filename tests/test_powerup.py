@@ -4,6 +4,7 @@ holds the slow nodes that the supply's rise leaves at VDD."""
 from types import SimpleNamespace
 
 from benches import powerup
+from kettle import lockpoint
 
 
 def context(vdd=1.89):
@@ -47,5 +48,5 @@ def test_the_preset_comes_from_the_committed_model(tmp_path):
     root = Path(__file__).resolve().parents[1]
     ratio = json.loads((root / "model" / "corners" / "tt.json").read_text())["preset_ratio"]
     point = SimpleNamespace(model="model/corners/tt.json")
-    found = powerup.preset_level(SimpleNamespace(root=root, vdd=1.89), point)
+    found = lockpoint.preset_level(SimpleNamespace(root=root, vdd=1.89), point)
     assert abs(found - ratio * 1.89) < 1e-9

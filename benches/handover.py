@@ -1,0 +1,203 @@
+"""The hand-over on the whole loop on transistors (handover bench).
+
+The whole ks_pll with its own bias, filter, PFD and pumps, in the band of the logic's cold start. Its VCO
+runs in search mode (SSEN low) with PRESET high, FLLEN and DZSEL low, as the sequencer leaves it before the
+hand-over. The open run measures the steady tank. The closed run is the same deck up to a few reference
+periods before the hand-over, so its tank has the open run's phase there; then the reference runs at 1/N
+of the tank's frequency with its edges placed for a preset phase error at the first sample in lock and in
+step with DIVCK, as the frequency loop leaves them, and at one reference edge PRESET falls and SSEN, FLLEN
+and DZSEL rise, as HANDOVER does it. The sub-sampling loop must settle from
+that error with no slipped cycle and the dead-zone PFD silent.
+"""
+
+import time
+
+import numpy as np
+
+from kettle import lockpoint, measure, sim, wholeloop
+from kettle.stimulus import REF_EDGE, REF_PERIOD, REF_SWING
+
+N = 32
+STEP = 5e-12
+KICK_AT = 1e-9
+REF_START = 20e-9
+OPEN_RELEASE = 100e-9         # both runs let the dividers go here
+NEW_PERIODS = 3               # the closed run's reference runs at 1/N of the tank this many periods before
+                              # the first sample in lock
+STEADY_SPAN = 150e-9          # the open tank's frequency over the two halves of this span before the hand-over
+HAND_TIMES = (450e-9, 525e-9, 600e-9)   # the first of these after a steady span is the hand-over's
+STEADY_LIMIT = 0.05e6         # Hz between the two halves: the reference's frequency is set from a steady tank
+SETTLE_CYCLES = 150           # reference cycles after the hand-over
+LAST_CYCLES = 10              # the settled phase error over these
+SILENT_CYCLES = 20            # and the PFD over these
+PRESET_ERROR = wholeloop.PRESET_ERROR
+OPEN_MINUTES = 60
+CLOSED_MINUTES = 300
+MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", "xpll.xlpf.nc1", "divck", "up",
+            "dn", "xpll.xvco.pbias", "xpll.xvco.vpk", "xpll.xvco.ota_d1")
+TANK = ("v(xpll.vcop)", "v(xpll.vcon)")
+
+
+def reference(rises, stop):
+    """The reference as the stimulus gives it (1 V p-p square through 50 ohm, 100 ps edges, resting at its
+    mean until the first edge), with each period's rising edge at RISES and its falling edge half way to the
+    next, up to STOP."""
+    top, half = REF_SWING / 2, REF_EDGE / 2
+    rises = [time for time in rises if time < stop]
+    points = [(0.0, 0.0)]
+    for index, time in enumerate(rises):
+        after = rises[index + 1] if index + 1 < len(rises) else time + REF_PERIOD
+        fall = (time + after) / 2
+        points += [(time - half, -top if index else 0.0), (time + half, top), (fall - half, top), (fall + half, -top)]
+    wave = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+    return f"vrefsrc refsrc 0 pwl({wave})\nrrefsrc refsrc refin 50 $ source impedance of the reference"
+
+
+def nominal_rises(stop):
+    return list(REF_START + REF_PERIOD * np.arange(int((stop - REF_START) / REF_PERIOD) + 2))
+
+
+def deck(context, band, preset, rises, hand, stop):
+    """The whole PLL from a kicked tank with the filter at its preset level. The reference rises at RISES,
+    the dividers run from OPEN_RELEASE, and the controls change at HAND (None: never)."""
+    vdd = context.vdd
+
+    def rise(level_before, level_after):
+        if hand is None:
+            return f"{level_before}"
+        return f"pwl(0 {level_before} {hand:.6e} {level_before} {hand + 100e-12:.6e} {level_after})"
+
+    bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(4))
+    return f"""{context.include('ks_sspd')}
+{context.include('ks_pll')}
+vdd vdd 0 {{vdd}}
+{reference(rises, stop)}
+* CONTROLS: the sequencer's outputs before the hand-over and at it
+{bits}
+vpreset preset 0 {rise(vdd, 0)}
+vssen ssen 0 {rise(0, vdd)}
+vfllen fllen 0 {rise(0, vdd)}
+vdzsel dzsel 0 {rise(0, vdd)}
+vdivrst divrst 0 pwl(0 {{vdd}} {OPEN_RELEASE:.6e} {{vdd}} {OPEN_RELEASE + 100e-12:.6e} 0)
+xpll refin outp outn cklog divck tap16 up dn b0 b1 b2 b3 preset ssen fllen dzsel divrst vdd 0 ks_pll
+
+* LOADS
+{wholeloop.PLL_LOADS}
+
+* START: TANK AT ITS COMMON MODE WITH A SMALL KICK, FILTER AT ITS PRESET LEVEL
+ikick xpll.vcop xpll.vcon pulse(0 1m {KICK_AT:.3e} 10p 10p 10p 1)
+{wholeloop.start_at(dict.fromkeys(("xpll.vctrl", "xpll.xlpf.nc1", "xpll.vtune"), preset) | wholeloop.WINDOW_SHUT)}
+{wholeloop.amplitude_hold(context)}
+.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+"""
+
+
+def simulate(context, name, body, minutes):
+    _, saves = wholeloop.saved_nodes(context, body, MEASURED)
+    guess = sim.dc_start(context, f"{name}_dc", body, saves)
+    waves = sim.run(context, name, body, saves=saves, minutes=minutes, klu=True, guess=guess)
+    sim.note(f"{name} run: whole PLL on transistors, {waves['_seconds']:.0f} s")
+    return waves
+
+
+def open_run(context, band, preset):
+    """The VCO steady in search mode: its frequency, the tank's crossings and the dividers' delay."""
+    stop = HAND_TIMES[-1]
+    body = deck(context, band, preset, nominal_rises(stop), None, stop)
+    waves = simulate(context, "open", body, OPEN_MINUTES)
+    t = waves["time"]
+    diff = waves[TANK[0]] - waves[TANK[1]]
+    for hand_at in HAND_TIMES:
+        start, middle = hand_at - STEADY_SPAN, hand_at - STEADY_SPAN / 2
+        first = measure.frequency(t, diff, start=start, stop=middle, level=0.0)
+        second = measure.frequency(t, diff, start=middle, stop=hand_at, level=0.0)
+        sim.note(f"open run over {start * 1e9:.0f}-{hand_at * 1e9:.0f} ns: {first / 1e9:.6f} then "
+                 f"{second / 1e9:.6f} GHz")
+        if abs(second - first) <= STEADY_LIMIT:
+            break
+    sim.figure("open_drift_mhz", abs(second - first) / 1e6)
+    if abs(second - first) > STEADY_LIMIT:
+        raise measure.MeasureError(f"the open VCO is not steady to {STEADY_LIMIT / 1e6:.2f} MHz over "
+                                   f"{STEADY_SPAN * 1e9:.0f} ns by {HAND_TIMES[-1] * 1e9:.0f} ns")
+    f = measure.frequency(t, diff, start=start, stop=hand_at, level=0.0)
+    divider = measure.crossings_in(t, waves["v(divck)"], context.vdd / 2, "rise", OPEN_RELEASE, None)
+    if not len(divider) or abs(divider - hand_at).min() > REF_PERIOD:
+        raise measure.MeasureError(f"DIVCK does not run at {hand_at * 1e9:.0f} ns in the open run")
+    sim.figure("f_open_ghz", f / 1e9)
+    sim.figure("hand_at_ns", hand_at * 1e9)
+    at = np.searchsorted(t, hand_at)
+    sim.note(f"open run: {f / 1e9:.6f} GHz over {start * 1e9:.0f}-{hand_at * 1e9:.0f} ns, VTUNE "
+             f"{waves['v(xpll.vtune)'][at]:.4f} V")
+    return {"f": f, "rise": measure.crossings(t, diff, 0.0, "rise"), "fall": measure.crossings(t, diff, 0.0, "fall"),
+            "div": divider, "hand_at": hand_at}
+
+
+def closed_timing(steady, t_ap):
+    """The closed run's reference edges, hand-over and first sample in lock, from the open run's tank and
+    DIVCK, whose edges the closed run repeats up to the last nominal reference edge.
+
+    The dividers run from the open run's release in both runs, as the sequencer's divider reset leaves
+    them, so the first sample in lock (FIRST) is taken at DIVCK's rise nearest the open run's steady span:
+    one tank crossing after it, less t_ap and the preset error, within half a tank period of DIVCK. From
+    NEW_PERIODS periods before FIRST the reference runs at 1/N of the tank, in step with DIVCK; the last
+    nominal edge comes at least half a nominal period before that. The controls change 1 ns after the
+    reference edge before FIRST, as the logic's registered outputs."""
+    period = N / steady["f"]
+    divider = steady["div"][np.argmin(abs(steady["div"] - steady["hand_at"]))]
+    rise = steady["rise"]
+    crossing = rise[np.argmin(abs(rise - (divider + t_ap + PRESET_ERROR)))]
+    first = crossing - t_ap - PRESET_ERROR
+    new = first - period * np.arange(NEW_PERIODS, 0, -1)
+    nominal = [time for time in nominal_rises(first) if time <= new[0] - REF_PERIOD / 2]
+    rises = nominal + list(new) + list(first + period * np.arange(SETTLE_CYCLES + 2))
+    hand = first - period + 1e-9
+    return period, rises, first, hand
+
+
+def main():
+    context = sim.Context()
+    began = time.monotonic()
+    point = lockpoint.of_context(context)
+    band = point.band
+    preset = lockpoint.preset_level(context, point)
+    t_ap, _ = wholeloop.sampler_aperture(context)
+    sim.note(f"band {band}: the logic's lock band on the committed model ({point.describe()}); preset "
+             f"{preset:.4f} V; t_ap {t_ap * 1e12:.3f} ps")
+    sim.figure("band", band)
+
+    steady = open_run(context, band, preset)
+    period, rises, first, hand = closed_timing(steady, t_ap)
+    stop = first + (SETTLE_CYCLES - 1) * period + t_ap + period / 2
+    body = deck(context, band, preset, rises, hand, stop)
+    waves = simulate(context, "closed", body, CLOSED_MINUTES)
+    sim.figure("closed_seconds", waves["_seconds"])
+
+    t = waves["time"]
+    diff = waves[TANK[0]] - waves[TANK[1]]
+    edges = measure.crossings(t, waves["v(xpll.refck)"], context.vdd / 2, "rise")
+    edges = edges[(edges > hand) & (edges + t_ap + period / N < t[-1])]
+    errors = measure.phase_errors(t, diff, edges, t_ap)
+    wholeloop.report("hand-over", errors)
+    sim.figure("preset_error_ps", errors[0] * 1e12)
+    counts = measure.cycle_counts(t, diff, edges + t_ap)
+    slipped = np.flatnonzero(counts != N)
+    sim.figure("slips", len(slipped))
+    if len(slipped):
+        sim.note("slipped cycles end at " + " ".join(f"{edges[index + 1] * 1e9:.1f}" for index in slipped) + " ns")
+    sim.figure("residual_ps", max(abs(errors[-LAST_CYCLES:])) * 1e12)
+    sim.figure("pfd_pulses", wholeloop.pfd_pulses(context, waves, edges[-SILENT_CYCLES - 1], edges[-1]))
+    sim.figure("pfd_pulses_after_handover", wholeloop.pfd_pulses(context, waves, hand, edges[-1]))
+    before = measure.frequency(t, diff, start=hand - 100e-9, stop=hand, level=0.0)
+    after = measure.frequency(t, diff, start=edges[0], stop=edges[0] + 80e-9, level=0.0)
+    sim.note(f"closed run: tank {before / 1e9:.6f} GHz over the 100 ns before the hand-over, "
+             f"{after / 1e9:.6f} GHz over 80 ns after it; reference {1 / period / 1e6:.4f} MHz")
+    for index in range(0, len(edges), 10):
+        at = np.searchsorted(t, edges[index])
+        sim.note(f"REFCK {edges[index] * 1e9:.1f} ns: error {errors[index] * 1e12:.1f} ps, vtune "
+                 f"{waves['v(xpll.vtune)'][at]:.4f} V, pbias {waves['v(xpll.xvco.pbias)'][at]:.4f} V, vpk "
+                 f"{waves['v(xpll.xvco.vpk)'][at]:.4f} V")
+    sim.note(f"handover bench: {time.monotonic() - began:.0f} s")
+
+
+if __name__ == "__main__":
+    sim.bench("handover", main)

@@ -340,7 +340,8 @@ alone), `make rtl-synth` (Yosys synthesis of the logic, failing on a latch or an
 `make flow` (the logic through the stock OpenROAD flow in `build/flow`, then its figures; `doc/logic.md`, Layout), `make model-fit` (copies the model bench's fitted parameters into `model/corners/`), `make model-check` (at tt, ss and ff, in seconds: the drawn filter's loop bandwidth and phase margin in the committed corner model over every band in use at 120 and 125 MHz, against the specification's limits, and the committed model against the filter as drawn; `make test` runs it before the sign-off, and the planted filter slip fails it on its margin), `make crossings`
 (each block's shortest bench at the crossings of the ranges, `benches/crossings.toml`), `make powerup`
 (the gate stress at power-up at ff, 1.89 V, 125 C and tt, 1.89 V, -40 C, `benches/powerup.toml`), `make
-track-dependence` (the sspd bench at tt with the samplers' track, the reference's low half, at 0.73 and
+handover` (the sequencer's hand-over on the whole loop on transistors at tt, ss and ff,
+`benches/handover.toml`, about an hour), `make track-dependence` (the sspd bench at tt with the samplers' track, the reference's low half, at 0.73 and
 1.35 times) and `make phase-noise-plot`.
 
 ## Benches
@@ -354,6 +355,7 @@ track-dependence` (the sspd bench at tt with the samplers' track, the reference'
 | `refbuf` (`benches/refbuf.py`) | the reference buffer as placed (REFIN through 50 ohm, REFCK on its wire, the pulser and the PFD, CKLOG on its wire), 24 reference periods from the operating point | cklog_period_ref, cklog_edges, stress_v |
 | `divider` (`benches/divider.py`) | ks_div2 and ks_div16 as placed (Q2 into the pulser, DIVCK on its wire and the PFD, TAP16 into the band counter), driven through 50 ohm a side by the tank's sine at the VCO's lowest amplitude (0.84 V differential peak) at 3.84, 3.92, 4.00 and 4.06 GHz, one copy each in one deck | q2_ratio, tap16_ratio, divck_ratio, stress_v |
 | `powerup` (`benches/powerup.py`, `benches/powerup.toml`, not a sign-off configuration) | the VCO's deck with every tank load as placed: the supply stepped from 0 in 2 ns with the reference running (200 ns, before ks_bias starts), and the VCO's start from its tail gate and soft start at VDD with the bias on (300 ns), at ff_hot_hi and tt_cold_hi | supply_stress_v, start_stress_v, start_peak_v, start_end_v |
+| `handover` (`benches/handover.py`, `benches/handover.toml`, not a sign-off configuration) | the whole ks_pll on transistors in the logic's lock band, from a kicked tank with PRESET high and SSEN, FLLEN and DZSEL low: an open run until the tank's frequency holds within 0.05 MHz over 150 ns (450-600 ns); then the closed run with the reference at 1/32 of that frequency, the dividers in step with it, and at one reference edge PRESET falling and SSEN, FLLEN and DZSEL rising, so that the first sample in lock has a 50 ps phase error; 150 reference cycles after it | slips, residual_ps, pfd_pulses, pfd_pulses_after_handover, preset_error_ps, open_drift_mhz, f_open_ghz |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
 | `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the samplers' table in `kettle/pll.py`) at that corner, the z-domain model, the noise sources and the cold start with the logic at 120, 122.5 and 125 MHz, each at four divider offsets; independent parts two ngspice runs at a time | fitted parameters, static_offset_low_ps, static_offset_high_ps, static_offset_ends_ps, bw_mhz, pm_deg, jitter_ps, lock_time_us (the worst), lock_time_120mhz_us, lock_time_122p5mhz_us, lock_time_125mhz_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |
