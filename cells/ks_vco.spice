@@ -2,20 +2,24 @@
 * junction areas: ad = as = 0.29*W, pd = ps = 2*(W/nf + 0.29)*nf
 
 * AMPLITUDE LOOP
-* The tail follows a peak detector held to a ladder ratio, not the bias current.
-* SSEN low (search, acquisition): the amplifier runs on 60 uA and the loop settles a band change in 50 ns.
-* SSEN high (lock): the amplifier runs on about 2 nA, the loop's crossover falls to a few kHz, and its noise
-* stays below 10 kHz-30 MHz.
+* The tail follows a peak detector held to a ladder ratio, not the bias current. Two amplifiers compare
+* the detector with its replica and drive the tail gate: the search amplifier on 60 uA, and the lock
+* amplifier on about 2 nA, which runs all the time.
+* SSEN low (search, acquisition): both drive the tail gate, and the search amplifier settles a band change
+* in 50 ns.
+* SSEN high (lock): the search amplifier's tail is cut and its output let go of the tail gate; the lock
+* amplifier alone holds the loop, its crossover a few kHz and its noise below 10 kHz-30 MHz. Its own nodes
+* never change current, so nothing that the search amplifier held is dumped on the tail gate.
 
 * loop bias, 100 uA from ks_bias
 XMD IBVCO IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ diode, 100 uA
 XMB2 nbias IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
 XMB3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode
-XMB1 ota_tail nbias_s VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ OTA search tail, 60 uA
+XMB1 srch_tail nbias_s VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ search amplifier's tail, 60 uA
 * lock tail, 1.8-3.4 nA over the corners (DC deck at ss, tt, ff): two mirrors, as no model bin holds a longer device
 XMB6 nlock IBVCO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1/380 of the bias: 0.26 uA
 XMB7 nlock nlock VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lock tail's diode
-XMBL ota_tail nlock lock_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ OTA lock tail, with XMBM 1/190 of the diode
+XMBL ota_tail nlock lock_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lock amplifier's tail, with XMBM 1/190 of the diode
 XMBM lock_s nlock VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ in series: L = 16; L = 20 alone reads mA at ss
 
 * search tail switch: nbias to the search tail's gate while SSEN is low, the gate to VSS while it is high
@@ -27,7 +31,7 @@ XMSD nbias_s SSEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as
 XMB4 vpk nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ detector sink, 2.5 uA
 XMB5 vrep nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica sink, 2.5 uA
 
-* reference ladder, 0.70 and 0.92 of VDD, so the OTA's tail keeps its headroom at ss, cold
+* reference ladder, 0.70 and 0.92 of VDD, so the amplifiers' tails keep their headroom at ss, cold
 XRA1 VDD vrtap VSS sky130_fd_pr__res_high_po w=0.35 l=5.41 $ 5 kohm
 XRA2 vrtap vbtap VSS sky130_fd_pr__res_high_po w=0.35 l=14.15 $ 13 kohm, sets the amplitude
 XRA3 vbtap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45.65 $ 42 kohm
@@ -46,17 +50,31 @@ XCPK vpk VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF hold, 2 ns attack
 XMFR VDD vrtap vrep VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica follower
 XCRP vrep VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches the hold
 
-* OTA, NMOS pair, output on the tail gate
+* LOCK AMPLIFIER, NMOS pair, output on the tail gate, 2 nA from XMBL at every SSEN
 XMA1 ota_d1 vpk ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ detector input
 XMA2 pbias vrep ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ replica input
-XMA3 ota_d1 ota_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
-XMA4 pbias ota_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+* Standard Vt and long: an lvt mirror at 1 nA sat 0.1 V or less from VDD, where its leakage and the diode's
+* small Vds left it sourcing 6-11 nA at any input at ss, 125 C: the loop had no lock equilibrium there
+* (benches/blocks/vco_amp_offset_tb.sp).
+XMA3 ota_d1 ota_d1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, Vsg 0.54-0.90 V at 1 nA over ss, tt, ff
+XMA4 pbias ota_d1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output; the amplifier's offset -2.6 to +2.4 mV
+
+* SEARCH AMPLIFIER, as the lock amplifier, 60 uA from XMB1 while SSEN is low
+* When its tail is cut its mirror diode's node rises about 0.7 V, and the charge that lifts it would come out
+* of the mirror's output onto the tail gate: 7.8 mV and 2.6 MHz on the tank 250 ns after SSEN's rise (ss).
+* XMSO lets go of the tail gate as SSEN rises, so that charge stays on SRCH_O.
+XMQ1 srch_d1 vpk srch_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ detector input
+XMQ2 srch_o vrep srch_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ replica input
+XMQ3 srch_d1 srch_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
+XMQ4 srch_o srch_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+XMSO srch_o SSEN pbias VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch: the tail gate sits at 1.0-1.2 V, on with its gate at VSS
+XMSZ srch_o SSEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks SRCH_O at VSS in lock: XMSO's gate 0.5-0.7 V above its source, no leak
 XCF pbias VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, damps the loop at ss, cold
 
 * SOFT START
-* The supply's rise leaves the tail gate at VDD on XCF, and once the bias is up the OTA would take it
-* down at its full 60 uA, faster than the detector and the OTA can pull it back: the tank overshot to
-* 1.3-1.8 V. SOFT rides up with the supply on XCSS and falls at 5 mV/ns from the bias's own mirror;
+* The supply's rise leaves the tail gate at VDD on XCF, and once the bias is up the search amplifier would
+* take it down at its full 60 uA, faster than the detector and the amplifier can pull it back: the tank
+* overshot to 1.3-1.8 V. SOFT rides up with the supply on XCSS and falls at 5 mV/ns from the bias's own mirror;
 * the native follower keeps pbias within about 0.2 V of it, so the tail comes on at the pace the loop
 * follows. Once SOFT is at VSS (about 0.4 us after the bias is up) the follower is off for good.
 XCSS VDD soft sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF

@@ -492,5 +492,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
    * - RX-5
      - Amplitude-loop noise reached the tail gate in band while locked: 96-98 % of jitter.
      - Medium
-     - SSEN cuts the loop amplifier's tail from 60 uA to 2 nA.
-     - Noise bench, ss: 0.158 and 0.146 ps by both estimates. Fixed.
+     - SSEN takes the 60 uA search amplifier off the tail gate; a 2 nA lock amplifier holds it.
+     - Noise bench, ss: 0.145 and 0.143 ps by both estimates. Fixed.
+   * - RX-6
+     - SSEN's rise put the amplifier's mirror charge on the tail gate; the VCO moved 2-5 MHz and slipped.
+     - High
+     - Always-on lock amplifier; the search amplifier switched off the gate at SSEN.
+     - Rows ``handover_*`` (handover bench, tt, ss, ff). Open until run.

@@ -196,9 +196,12 @@ attempts to take the well off IN in the hold are recorded, none kept (design not
 junction in the hold).
 
 The VCO holds its amplitude with a loop on its tail (`ks_vco`: a peak detector on the tank against a
-replica follower on a VDD ladder tap, an OTA on the PMOS tail gate). The OTA runs on 60 uA while SSEN
-is low, so a band change settles in 50 ns, and on about 2 nA once SSEN is high, so in lock the loop's
-crossover lies far below 10 kHz and its noise out of the jitter band. On the vco bench the held
+replica follower on a VDD ladder tap, two amplifiers on the PMOS tail gate). The search amplifier runs
+on 60 uA while SSEN is low, so a band change settles in 50 ns; the lock amplifier runs on about 2 nA all
+the time and alone holds the gate once SSEN is high, so in lock the loop's crossover lies far below 10
+kHz and its noise out of the jitter band. As SSEN rises the search amplifier lets go of the gate, and
+the tank moves by at most 0.2 MHz over the next 600 ns at tt, ss and ff (design note on the amplitude
+loop at the hand-over). On the vco bench the held
 differential peak amplitude is 0.86-0.97 V over tt, ss and ff (0.84-0.98 V with both crossings, design
 note on the amplitude loop), every band spans at least 80 MHz, and Kvco at the lock point is 172-209
 MHz/V (model bench), above the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower varactor.
@@ -453,14 +456,14 @@ carrier, the varactor and bank bias resistors, the pump's output conductance, an
 VTUNE in the filter noise.
 
 Estimates at the lock point of each committed model set (`signoff sim benches/noise.toml noise
---corner C --samples 0`, schematic, the tree of the commit that gave ks_vco its SSEN port). Shares are
-rms and add in power.
+--corner C --samples 0`, schematic, the tree of the commit that gave ks_vco its lock amplifier). Shares
+are rms and add in power.
 
 | Corner | Lock point | Jitter | Filter resistors | Tail gate | VCO core | Pump | Coil | Sampler | Tail device | Ref. buffer |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | band 6, 0.509 V, 3.930 GHz | 0.118 ps | 84 fs | 46 fs | 45 fs | 33 fs | 29 fs | 22 fs | 18 fs | 11 fs |
-| ss | band 2, 0.494 V, 3.933 GHz | 0.158 ps | 110 fs | 64 fs | 61 fs | 43 fs | 40 fs | 27 fs | 22 fs | 14 fs |
-| ff | band 11, 0.673 V, 3.936 GHz | 0.118 ps | 72 fs | 67 fs | 40 fs | 30 fs | 23 fs | 22 fs | 25 fs | 8 fs |
+| tt | band 6, 0.558 V, 3.940 GHz | 0.115 ps | 87 fs | 26 fs | 44 fs | 34 fs | 28 fs | 23 fs | 16 fs | 11 fs |
+| ss | band 2, 0.542 V, 3.942 GHz | 0.145 ps | 111 fs | 25 fs | 59 fs | 43 fs | 39 fs | 27 fs | 15 fs | 14 fs |
+| ff | band 11, 0.686 V, 3.939 GHz | 0.104 ps | 74 fs | 37 fs | 40 fs | 30 fs | 24 fs | 22 fs | 19 fs | 8 fs |
 
 The row itself comes from the model bench, which fits its own model at the corner and runs the same
 sources: 0.155 ps at ss (`signoff sim signoff/kettle.toml model --corner ss --samples 0`, same tree),
@@ -471,16 +474,16 @@ The estimate against textbook figures, from the noise bench's runs:
 
 | Corner | Free-running VCO, L(1 MHz) | Its core devices alone | Tail gate alone | Leeson, Q = 10 | Amplitude, tail current | Sampler's output L(100 kHz) | Sampler's kT/C estimate |
 |---|---|---|---|---|---|---|---|
-| tt | -117.8 dBc/Hz | -121.4 dBc/Hz | -122.9 dBc/Hz | -123.0 dBc/Hz | 0.919 V, 2.17 mA | -134.9 dBc/Hz | -136.5 dBc/Hz |
-| ss | -116.6 dBc/Hz | -119.8 dBc/Hz | -122.6 dBc/Hz | -121.4 dBc/Hz | 0.870 V, 2.10 mA | -132.0 dBc/Hz | -135.1 dBc/Hz |
-| ff | -114.8 dBc/Hz | -122.0 dBc/Hz | -116.7 dBc/Hz | -124.5 dBc/Hz | 0.977 V, 2.28 mA | -135.8 dBc/Hz | -138.0 dBc/Hz |
+| tt | -118.3 dBc/Hz | -121.3 dBc/Hz | -125.0 dBc/Hz | -123.0 dBc/Hz | 0.920 V, 2.17 mA | -134.8 dBc/Hz | -136.5 dBc/Hz |
+| ss | -117.6 dBc/Hz | -119.8 dBc/Hz | -128.6 dBc/Hz | -121.4 dBc/Hz | 0.872 V, 2.10 mA | -132.5 dBc/Hz | -135.1 dBc/Hz |
+| ff | -116.8 dBc/Hz | -121.6 dBc/Hz | -120.2 dBc/Hz | -124.5 dBc/Hz | 0.976 V, 2.27 mA | -135.9 dBc/Hz | -138.0 dBc/Hz |
 
 Leeson's estimate takes the tank's power as 2AI/pi (a current-limited complementary pair, A the
 differential peak amplitude, I the tail current) and a noise factor of 2. The kT/C estimate is
 2kT/C of the hold over the square of the sampler input's differential amplitude, sampled at fref.
-The free-running VCO, every source at its phase, comes within 4.8-5.2 dB of Leeson at tt and ss and 9.8 dB
-at ff, where the tail gate's source (the loop amplifier's own noise at nanoamperes, through the gate's
-charge with the loop's correction left out) still leads; the sampler comes within 1.5-3.0 dB of its kT/C
+The free-running VCO, every source at its phase, comes within 3.7-4.7 dB of Leeson at tt and ss and 7.8 dB
+at ff, where the tail gate's source (the lock amplifier's own noise at nanoamperes, through the gate's
+charge with the loop's correction left out) still leads; the sampler comes within 1.7-2.6 dB of its kT/C
 estimate.
 
 The held-node check holds one more node beside the tail gate, each node that the former bench held,
@@ -488,27 +491,27 @@ one at a time:
 
 | Also held | tt | ss | ff |
 |---|---|---|---|
-| detector output | +0.0 % | -0.0 % | +0.0 % |
-| detector gate | +0.0 % | -0.1 % | -0.2 % |
-| replica | +0.0 % | +0.0 % | -0.0 % |
-| mirror node | -4.5 % | -5.1 % | -10.9 % |
+| detector output | -0.0 % | -0.0 % | -0.0 % |
+| detector gate | +0.0 % | +0.0 % | +0.1 % |
+| replica | -0.0 % | -0.0 % | -0.0 % |
+| lock amplifier's mirror node | -0.5 % | -0.3 % | -1.1 % |
 
 In lock the amplitude loop's reference and detector no longer reach the band; what is left at the tail
-gate is the loop amplifier's own noise, and the mirror node carries a part of it: 10.9 % at ff, against
-the 10 % aimed at (signoff/pending).
+gate is the lock amplifier's own noise, and its mirror node carries at most 1.1 % of the jitter, against
+the 10 % aimed at.
 
 The second estimate holds no node of the loop, and the noise bench's row jitter_referred (in
-`benches/noise.toml`, at ss) bounds the jitter with it. The loop's noise is referred to its amplifier's
-input: a source in series with the amplifier's replica input in the rest deck, and the held gate's
+`benches/noise.toml`, at ss) bounds the jitter with it. The loop's noise is referred to its lock
+amplifier's input: a source in series with that amplifier's replica input in the rest deck, and the held gate's
 current over the gain from that source. The frequency's sensitivity to the loop's reference comes from
 current steps of +/-0.5 uA into the replica node with the loop closed, on transistors with every tank
 load: the phase of one run against the other over 100 ns is fitted by a first-order response, and the
 replica node's move is read at the end. The product passes through that first-order response and the
 loop model like every other source. In lock the steps show only the replica input's feed-through onto
-the tail gate (0.70, 0.44 and 1.10 MHz/V at tt, ss and ff, no delay); the loop's own answer, at most its
+the tail gate (0.68, 0.43 and 0.99 MHz/V at tt, ss and ff, no delay); the loop's own answer, at most its
 2 nA tail into the gate, moves the phase by well under a femtosecond in the run. The amplifier's input
-reads 1.44, 2.41 and 0.93 uV/rtHz at 10 kHz and 111, 163 and 113 nV/rtHz at 10 MHz at tt, ss and ff;
-the loop's share is 16, 22 and 18 fs, and the jitter 0.110, 0.146 and 0.099 ps.
+reads 1.26, 1.88 and 0.78 uV/rtHz at 10 kHz and 102, 113 and 108 nV/rtHz at 10 MHz at tt, ss and ff;
+the loop's share is 13, 13 and 15 fs, and the jitter 0.113, 0.143 and 0.099 ps.
 
 `make phase-noise-plot` redraws `doc/phase_noise_ss.png` from the noise bench at ss.
 

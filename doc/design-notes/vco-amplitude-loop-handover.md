@@ -1,0 +1,65 @@
+# The amplitude loop at the hand-over: SSEN's rise moved the VCO
+
+## What failed
+With the amplitude loop's lock mode (SSEN high: the amplifier's 60 uA tail cut, about 2 nA left), the
+whole loop on transistors no longer settled after the hand-over. The handover bench (`benches/handover.py`,
+`make handover`, schematic) runs the whole ks_pll from a steady VCO in search mode with PRESET high, puts
+the reference at 1/32 of the tank's frequency, and at one reference edge lets PRESET fall and SSEN, FLLEN
+and DZSEL rise, as the sequencer's HANDOVER does. On the cells of the commit before this change, a first
+form of that bench at ss (its preset error came out at 103 ps) slipped 8 cycles in 150 and ended 28 ps
+off: the tank ran at 3.943269 GHz over the 100 ns before the hand-over and at 3.946467 GHz over the 80 ns
+after it.
+
+The VCO with every tank load and VTUNE held by a source (the vco bench's tank deck with SSEN raised 200 ns
+after a kick start, band 2 at 0.478 V at ss, a hand run): within 20 ns of SSEN's rise the tank ran 1.85 MHz
+higher, and 2.63 MHz higher 250 ns after it, still rising. The tail gate rose 5.6 mV within 20 ns and 7.8
+mV by 250 ns.
+
+## Cause
+Two faults of one amplifier serving both modes.
+- The memory of the mirror. Cutting the tail from 60 uA to nanoamperes moved the amplifier's mirror diode
+  node from 0.94 V to 1.51 V within 20 ns and 1.65 V by 250 ns (the deck above). The charge that lifts it
+  flows through the diode, and the mirror's output put the same charge on the tail gate (about 4.3 pF with
+  the tail device): the tank's amplitude fell 3 % and its frequency rose. The pair's tail node moves too,
+  but its charge comes through both inputs alike and cancels at the output.
+- The lock mode had no equilibrium at ss. At 1 nA the lvt mirror sat 0.1 V or less from VDD, where the
+  diode's small drain voltage and the devices' leakage left the output sourcing 6-11 nA into the tail gate
+  at any input over +/-80 mV (`benches/blocks/vco_amp_offset_tb.sp` with the lvt mirror, ss, 125 C). At tt
+  and ff it balanced with the detector 41 and 27 mV below the replica, against 1.1 and 0.8 mV for the
+  search amplifier: in lock the loop would have walked the amplitude down over hundreds of microseconds,
+  too slowly for any transient run to show.
+
+## Fix
+Two amplifiers on the tail gate. The lock amplifier (the same pair, a standard-Vt mirror 4/2 um) runs on
+its 2 nA at all times, so none of its nodes moves at the hand-over. The search amplifier (as before, lvt,
+60 uA) drives the tail gate through a PMOS switch while SSEN is low; as SSEN rises its tail is cut and the
+switch opens, and its output is parked at VSS so that the switch's gate sits 0.5 V or more above its source and
+does not leak. Its mirror's charge stays on its own output.
+
+The lock amplifier's offset against the search amplifier's, the distance the lock loop moves the peak
+detector over its slow settling after the hand-over, is -4.1, -1.0 and +1.6 mV at ss, tt and ff
+(`benches/blocks/vco_amp_offset_tb.sp`, each corner's supply, temperature and levels): about 0.3 MHz a
+millivolt on the tank (the deck above at ss), reached over the lock loop's settling of hundreds of
+microseconds, a drift that the sub-sampling loop follows.
+
+## Figures after the fix
+VCO with every tank load, VTUNE held, SSEN raised 200 ns after a kick start (the deck above), frequency
+over one reference period against the 5 ns before the rise:
+
+| Corner, band, VTUNE | 20 ns after | 80 ns after | 250 ns after | 600 ns after |
+|---|---|---|---|---|
+| ss, band 2, 0.478 V | -0.014 MHz | -0.009 | +0.005 | +0.004 |
+| tt, band 6, 0.498 V | +0.066 | +0.037 | +0.077 | +0.101 |
+| ff, band 11, 0.682 V | +0.094 | +0.100 | +0.127 | +0.179 |
+
+The same measure moves by 0.04-0.1 MHz between reference periods before the rise (the samplers' kicks).
+Before the fix the ss row read +1.85, +2.23 and +2.63 MHz at 20, 80 and 250 ns.
+
+The handover bench on these cells, and the noise bench (jitter 0.115, 0.145 and 0.104 ps at tt, ss and ff;
+0.113, 0.143 and 0.099 ps by the referred estimate; the held-node check 0.5, 0.3 and 1.1 %, against 4.5,
+5.1 and 10.9 % before), are in the README; the handover rows stay in signoff/pending until that bench
+has run on this tree.
+
+## Not run
+The lock loop's own settling after the hand-over (hundreds of microseconds) is not simulated; its end
+point is the offset above.
