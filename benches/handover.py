@@ -15,6 +15,7 @@ import time
 import numpy as np
 
 from kettle import lockpoint, measure, sim, wholeloop
+from kettle import stimulus
 from kettle.stimulus import REF_EDGE, REF_PERIOD, REF_SWING
 
 N = 32
@@ -38,27 +39,31 @@ MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", 
 TANK = ("v(xpll.vcop)", "v(xpll.vcon)")
 
 
-def reference(rises, stop):
-    """The reference as the stimulus gives it (1 V p-p square through 50 ohm, 100 ps edges, resting at its
-    mean until the first edge), with each period's rising edge at RISES and its falling edge half way to the
-    next, up to STOP."""
-    top, half = REF_SWING / 2, REF_EDGE / 2
-    rises = [time for time in rises if time < stop]
-    points = [(0.0, 0.0)]
-    for index, time in enumerate(rises):
-        after = rises[index + 1] if index + 1 < len(rises) else time + REF_PERIOD
-        fall = (time + after) / 2
-        points += [(time - half, -top if index else 0.0), (time + half, top), (fall - half, top), (fall + half, -top)]
-    wave = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
-    return f"vrefsrc refsrc 0 pwl({wave})\nrrefsrc refsrc refin 50 $ source impedance of the reference"
+def reference(switch=None, first=None, period=None):
+    """The reference as the stimulus gives it (1 V p-p square through 50 ohm, 100 ps edges), its nominal
+    period from REF_START; after SWITCH (None: never), which falls in a low half of both, a second source
+    with rising edges at FIRST + k PERIOD. Each is a repeating PWL source, as the stimulus draws it."""
+    nominal = stimulus.reference(0.0, start=REF_START).splitlines()[0].replace("vrefsrc refsrc ", "vrefnom refnom ")
+    lines = [nominal]
+    if switch is None:
+        lines.append("brefsrc refsrc 0 v = v(refnom)")
+    else:
+        top, half = REF_SWING / 2, REF_EDGE / 2
+        points = [(0.0, -top), (first - half, -top), (first + half, top), (first + period / 2 - half, top),
+                  (first + period / 2 + half, -top), (first + period - half, -top), (first + period + half, top)]
+        wave = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+        lines += [f"vrefnew refnew 0 pwl({wave}) r={first + half:.6e}",
+                  f"brefsrc refsrc 0 v = time < {switch:.6e} ? v(refnom) : v(refnew)"]
+    lines.append("rrefsrc refsrc refin 50 $ source impedance of the reference")
+    return "\n".join(lines)
 
 
 def nominal_rises(stop):
     return list(REF_START + REF_PERIOD * np.arange(int((stop - REF_START) / REF_PERIOD) + 2))
 
 
-def deck(context, band, preset, rises, hand, stop):
-    """The whole PLL from a kicked tank with the filter at its preset level. The reference rises at RISES,
+def deck(context, band, preset, source, hand, stop):
+    """The whole PLL from a kicked tank with the filter at its preset level. The reference is SOURCE,
     the dividers run from OPEN_RELEASE, and the controls change at HAND (None: never)."""
     vdd = context.vdd
 
@@ -71,7 +76,7 @@ def deck(context, band, preset, rises, hand, stop):
     return f"""{context.include('ks_sspd')}
 {context.include('ks_pll')}
 vdd vdd 0 {{vdd}}
-{reference(rises, stop)}
+{source}
 * CONTROLS: the sequencer's outputs before the hand-over and at it
 {bits}
 vpreset preset 0 {rise(vdd, 0)}
@@ -103,7 +108,7 @@ def simulate(context, name, body, minutes):
 def open_run(context, band, preset):
     """The VCO steady in search mode: its frequency, the tank's crossings and the dividers' delay."""
     stop = HAND_TIMES[-1]
-    body = deck(context, band, preset, nominal_rises(stop), None, stop)
+    body = deck(context, band, preset, reference(), None, stop)
     waves = simulate(context, "open", body, OPEN_MINUTES)
     t = waves["time"]
     diff = waves[TANK[0]] - waves[TANK[1]]
@@ -147,11 +152,11 @@ def closed_timing(steady, t_ap):
     rise = steady["rise"]
     crossing = rise[np.argmin(abs(rise - (divider + t_ap + PRESET_ERROR)))]
     first = crossing - t_ap - PRESET_ERROR
-    new = first - period * np.arange(NEW_PERIODS, 0, -1)
-    nominal = [time for time in nominal_rises(first) if time <= new[0] - REF_PERIOD / 2]
-    rises = nominal + list(new) + list(first + period * np.arange(SETTLE_CYCLES + 2))
+    new = first - period * NEW_PERIODS
+    nominal = [time for time in nominal_rises(first) if time <= new - REF_PERIOD / 2 - 3 * REF_EDGE][-1]
+    switch = nominal + REF_PERIOD / 2 + REF_EDGE
     hand = first - period + 1e-9
-    return period, rises, first, hand
+    return period, reference(switch, new, period), first, hand
 
 
 def main():
@@ -166,9 +171,9 @@ def main():
     sim.figure("band", band)
 
     steady = open_run(context, band, preset)
-    period, rises, first, hand = closed_timing(steady, t_ap)
+    period, source, first, hand = closed_timing(steady, t_ap)
     stop = first + (SETTLE_CYCLES - 1) * period + t_ap + period / 2
-    body = deck(context, band, preset, rises, hand, stop)
+    body = deck(context, band, preset, source, hand, stop)
     waves = simulate(context, "closed", body, CLOSED_MINUTES)
     sim.figure("closed_seconds", waves["_seconds"])
 
