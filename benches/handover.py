@@ -3,11 +3,12 @@
 The whole ks_pll with its own bias, filter, PFD and pumps, in the band of the logic's cold start. Its VCO
 runs in search mode (SSEN low) with PRESET high, FLLEN and DZSEL low, as the sequencer leaves it before the
 hand-over. The open run measures the steady tank. The closed run is the same deck up to a few reference
-periods before the hand-over, so its tank has the open run's phase there; then the reference runs at 1/N
-of the tank's frequency with its edges placed for a preset phase error at the first sample in lock and in
-step with DIVCK, as the frequency loop leaves them, and at one reference edge PRESET falls and SSEN, FLLEN
-and DZSEL rise, as HANDOVER does it. The sub-sampling loop must settle from
-that error with no slipped cycle and the dead-zone PFD silent.
+periods before the hand-over; then the reference runs at 1/N of the tank's frequency with its edges aimed
+at a preset phase error at the first sample in lock and in step with DIVCK, as the frequency loop leaves
+them, and at one reference edge PRESET falls and SSEN, FLLEN and DZSEL rise, as HANDOVER does it. The
+closed run's tank does not repeat the open run's phase exactly (60-110 ps apart at the hand-over in the
+runs so far), so the bench prints the preset error it got. The sub-sampling loop must settle from it with
+no slipped cycle and the dead-zone PFD silent.
 """
 
 import time
@@ -184,11 +185,12 @@ def main():
     errors = measure.phase_errors(t, diff, edges, t_ap)
     wholeloop.report("hand-over", errors)
     sim.figure("preset_error_ps", errors[0] * 1e12)
-    counts = measure.cycle_counts(t, diff, edges + t_ap)
-    slipped = np.flatnonzero(counts != N)
+    # A slip is the error passing half a tank period and wrapping to the other side. The tank's crossings
+    # between samples are not counted: a sampler's kick near a settled zero crossing can cross twice.
+    slipped = np.flatnonzero(abs(np.diff(errors)) > period / N / 2)
     sim.figure("slips", len(slipped))
     if len(slipped):
-        sim.note("slipped cycles end at " + " ".join(f"{edges[index + 1] * 1e9:.1f}" for index in slipped) + " ns")
+        sim.note("slips after the samples at " + " ".join(f"{edges[index] * 1e9:.1f}" for index in slipped) + " ns")
     sim.figure("residual_ps", max(abs(errors[-LAST_CYCLES:])) * 1e12)
     sim.figure("pfd_pulses", wholeloop.pfd_pulses(context, waves, edges[-SILENT_CYCLES - 1], edges[-1]))
     sim.figure("pfd_pulses_after_handover", wholeloop.pfd_pulses(context, waves, hand, edges[-1]))

@@ -498,4 +498,4 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - SSEN's rise put the amplifier's mirror charge on the tail gate; the VCO moved 2-5 MHz and slipped.
      - High
      - Always-on lock amplifier; the search amplifier switched off the gate at SSEN.
-     - Rows ``handover_*`` (handover bench, tt, ss, ff). Open until run.
+     - Rows ``handover_*`` (handover bench): met at tt and ff; ss not yet run. Open.

@@ -43,24 +43,28 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit 7ae1754 on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME; see CI time). Every row that missed there is in `signoff/pending`, with its reason. Each bench
+`signoff run signoff/kettle.toml` of commit 4f05281 on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME; see CI time). That run had up to 17 other ngspice runs beside it, and its model bench at tt and ss
+stopped when a steady-curve run passed ngspice's 30-minute time-out; the model bench's rows (bandwidth,
+phase margin, lock time, jitter, the static error at the lock ends, stress_blocks) still quote the whole
+run of 7ae1754 and the model bench runs of 503b4aa named in them. Every row that missed is in
+`signoff/pending`, with its reason. Each bench
 that locks the loop runs at the band and VTUNE that the logic's cold start picks on the corner's
 committed model: band 6 at tt, band 2 at ss and band 11 at ff (the loop's settling run before d0d5c38
 ran ff at band 13 and ss at band 3).
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 8.98 |  |  | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 4.06 |  |  | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 8.98 | 1.35 | 6.20 | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 4.06 | 4.59 | 5.85 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | loop.model_error_pct (settling run and the model built from this run's walks) | <= 20 % | 13.0 | 7.6 | 17.2 | met |
-| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 18.0 |  |  | met |
-| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 844 | 728 | 843 | met |
-| spur | sspd.spur_dbc | <= -40 dBc | -45.0 | -44.2 | -48.0 | met |
-| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.0 | -44.2 | -48.0 | open at ss (stretch) |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.8 | 19.4 | 5.7 | met |
+| model_agreement | loop.model_error_pct (settling run and the model built from this run's walks) | <= 20 % | 12.0 | 5.5 | 16.9 | met |
+| power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 17.9 |  |  | met |
+| output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 843 | 723 | 844 | met |
+| spur | sspd.spur_dbc | <= -40 dBc | -45.3 | -44.2 | -48.0 | met |
+| spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.3 | -44.2 | -48.0 | open at ss (stretch) |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.7 | 19.4 | 5.7 | met |
 | bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.03-4.02 | 2.45-3.28 | 3.34-4.44 | met |
 | phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 65.3-66.2 | 65.4-66.6 | 63.7-64.0 | met |
 | lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 15.0 | 14.9 | 30.0 | met |
@@ -69,14 +73,14 @@ ran ff at band 13 and ss at band 3).
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
 | flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.12 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 0.51 | 5.64 | 2.80 | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 0.88 | 5.61 | 2.80 | met |
 | static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 1.95 | 7.08 | 4.05 | met |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.887 | 1.805 | 1.975 | met |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.887 | 1.805 | 1.976 | met |
 | stress_sspd | sspd.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
 | stress_blocks | model.stress_v | <= 1.98 V | 1.895 | 1.805 | 1.979 | met |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.895 | 1.814 | 1.975 | met |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.546, 4.334 | 3.379, 4.127 | 3.720, 4.535 | met |
-| band_overlap | vco.overlap_pct | >= 30 % | 59.9 | 52.9 | 64.3 | met |
+| band_overlap | vco.overlap_pct | >= 30 % | 59.6 | 54.9 | 64.1 | met |
 
 Static error of the mismatch samples, signed (ps), and their statistics; each sample prints its own
 REFCK-to-CKB delay beside its static error:
@@ -97,20 +101,20 @@ Project rows (signoff/kettle.toml):
 |---|---|---|---|---|---|---|
 | sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.9 | 104.9 | 69.2 | met |
 | sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 2.01 | 1.98 | 2.01 | met |
-| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.19 | 11.24 | 11.97 | met |
-| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 4.8 | 2.0 | 9.2 | met |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.98 | 11.53 | 11.98 | met |
+| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 2.8 | 2.7 | 9.2 | met |
 | sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.26 | 6.10 | 2.99 | open at ss |
-| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 30.3 | 32.0 | 49.3 | open |
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0009 | 0.0004 | 0.0005 | met |
-| sspd_input_min | sspd.input_min_v | >= 0 V | 0.554 | 0.530 | 0.566 | met |
-| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.78 | 0.65 | 0.86 | open |
-| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.033 | 0.076 | 0.018 | met |
+| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 50.0 | 31.5 | 49.3 | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0004 | 0.0005 | met |
+| sspd_input_min | sspd.input_min_v | >= 0 V | 0.556 | 0.530 | 0.566 | met |
+| sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.73 | 0.62 | 0.83 | open |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.031 | 0.072 | 0.018 | met |
 | sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.105 | 0.021 | 0.441 | met |
 | pump_kss_r_tracking | pump.kss_r_dev_pct (the corner's process at -40/125 C, 1.71/1.89 V) | <= 5 % | 10.3 | 7.3 | 23.0 | open |
 | pump_steering | pump.zero_charge_diff_fc | <= 0.1 fC | 1.40 | 1.51 | 1.35 | open |
 | pump_stress | pump.stress_v | <= 1.98 V | 1.970 | 1.973 | 1.965 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 50.1 | 50.1 | 50.0 | met |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.3 | 49.3 | 49.5 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.1 | 49.8 | met |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.3 | 49.2 | 49.5 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
@@ -119,8 +123,8 @@ Project rows (signoff/kettle.toml):
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.005 | 0.189 | 0.005 | met |
 | pfd_stress | pfd.stress_v | <= 1.98 V | 1.887 | 1.787 | 1.979 | met |
-| band_span | vco.min_span_mhz | >= 80 MHz | 98.5 | 83.1 | 117.9 | met |
-| band_settle | vco.band_settle_ns | <= 100 ns | 43.4 | 48.5 | 39.2 | met |
+| band_span | vco.min_span_mhz | >= 80 MHz | 98.2 | 87.0 | 117.4 | met |
+| band_settle | vco.band_settle_ns | <= 100 ns | 44.8 | 64.5 | 38.8 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.66 |  |  | met |
 | refbuf_cklog_period | refbuf.cklog_period_ref (each CKLOG period after the first four; at ss with -40 C) | 1.99-2.01 |  | 2.000 |  | met |
 | divider_q2_ratio | divider.q2_ratio (each Q2 period at 3.84, 3.92, 4.00 and 4.06 GHz, 0.84 V; at ss with -40 C) | 1.75-2.25 |  | 1.988-2.012 |  | met |
@@ -226,6 +230,30 @@ divide-by-2, TAP16 and DIVCK divide exactly at 3.84, 3.92, 4.00 and 4.06 GHz on 
 so each recorded run can be read against its machine. Every bench prints its wall time and CPU-minutes
 (its own process and every simulator it ran) on stderr, and `python3 tools/ci_budget.py
 build/signoff/kettle` sums them from a whole run into the table below, beside each bench's budget.
+
+The whole run of 4f05281 (`bash .ci/run` on a clean clone, 8 cores, empty HOME) ran beside the handover
+bench's six runs and other work (load average 14-23): 94.1 minutes, 418 minutes user by `time`; the rows
+5336 s and the faults 280 s; SIGNOFF FAIL, spec 50 of 63: the model bench at tt and ss stopped when a steady-curve run of
+its VCO passed ngspice's 30-minute time-out (at ff, with less beside it, those runs took 20 minutes),
+and every other open row is on the pending list; faults 3 of 3. Its CPU-minutes, inflated by that
+load, by the table's script:
+
+| Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner or run | Budget in all |
+|---|---|---|---|---|---|---|---|
+| loop | 28.4 | 34.6 | 27.8 |  | 90.8 | 16.0 | 48.0 |
+| model | 26.9 | 26.8 | 54.0 |  | 107.8 | 17.0 | 51.0 |
+| sspd | 21.8 | 21.6 | 23.1 |  | 66.5 | 13.0 | 39.0 |
+| sspd samples | 28.5 | 24.6 | 33.9 |  | 87.0 | 17.0 | 51.0 |
+| vco | 9.9 | 9.2 | 15.9 |  | 35.0 | 5.0 | 15.0 |
+| pfd | 2.8 | 2.5 | 3.3 |  | 8.6 | 2.5 | 7.5 |
+| pump | 1.0 | 0.8 | 0.7 |  | 2.5 | 1.0 | 3.0 |
+| logic |  |  |  | 1.1 | 1.1 | 1.0 | 1.0 |
+| flow |  |  |  | 6.8 | 6.8 | 6.0 | 6.0 |
+| faults |  |  |  | 7.7 | 7.7 | 8.0 | 8.0 |
+| refbuf |  |  |  | 1.2 | 1.2 | 1.0 | 1.0 |
+| divider |  |  |  | 4.4 | 4.4 | 4.0 | 4.0 |
+| drawn sspd |  |  |  |  | no time line in this run | 10.0 | 10.0 |
+| all | | | | | 419.4 | | 244.5 |
 
 The whole run of 7ae1754 (`bash .ci/run` on a clean clone, 8 cores, empty HOME), the machine to itself:
 49.3 minutes, 342 minutes user by `time`; the rows 2683 s and the faults 252 s; SIGNOFF OPEN, spec 57 of
@@ -358,7 +386,7 @@ handover` (the sequencer's hand-over on the whole loop on transistors at tt, ss 
 | `refbuf` (`benches/refbuf.py`) | the reference buffer as placed (REFIN through 50 ohm, REFCK on its wire, the pulser and the PFD, CKLOG on its wire), 24 reference periods from the operating point | cklog_period_ref, cklog_edges, stress_v |
 | `divider` (`benches/divider.py`) | ks_div2 and ks_div16 as placed (Q2 into the pulser, DIVCK on its wire and the PFD, TAP16 into the band counter), driven through 50 ohm a side by the tank's sine at the VCO's lowest amplitude (0.84 V differential peak) at 3.84, 3.92, 4.00 and 4.06 GHz, one copy each in one deck | q2_ratio, tap16_ratio, divck_ratio, stress_v |
 | `powerup` (`benches/powerup.py`, `benches/powerup.toml`, not a sign-off configuration) | the VCO's deck with every tank load as placed: the supply stepped from 0 in 2 ns with the reference running (200 ns, before ks_bias starts), and the VCO's start from its tail gate and soft start at VDD with the bias on (300 ns), at ff_hot_hi and tt_cold_hi | supply_stress_v, start_stress_v, start_peak_v, start_end_v |
-| `handover` (`benches/handover.py`, `benches/handover.toml`, not a sign-off configuration) | the whole ks_pll on transistors in the logic's lock band, from a kicked tank with PRESET high and SSEN, FLLEN and DZSEL low: an open run until the tank's frequency holds within 0.05 MHz over 150 ns (450-600 ns); then the closed run with the reference at 1/32 of that frequency, the dividers in step with it, and at one reference edge PRESET falling and SSEN, FLLEN and DZSEL rising, so that the first sample in lock has a 50 ps phase error; 150 reference cycles after it | slips, residual_ps, pfd_pulses, pfd_pulses_after_handover, preset_error_ps, open_drift_mhz, f_open_ghz |
+| `handover` (`benches/handover.py`, `benches/handover.toml`, not a sign-off configuration) | the whole ks_pll on transistors in the logic's lock band, from a kicked tank with PRESET high and SSEN, FLLEN and DZSEL low: an open run until the tank's frequency holds within 0.05 MHz over 150 ns (450-600 ns); then the closed run, the same deck until three periods before the hand-over, from there with the reference at 1/32 of that frequency and in step with DIVCK, and at one reference edge PRESET falling and SSEN, FLLEN and DZSEL rising, the first sample in lock aimed at a 50 ps phase error (the closed run's tank does not repeat the open run's phase exactly, so the error it got is printed); 150 reference cycles after it; a slip is the error wrapping past half a VCO period | slips, residual_ps, pfd_pulses, pfd_pulses_after_handover, preset_error_ps, open_drift_mhz, f_open_ghz |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
 | `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the samplers' table in `kettle/pll.py`) at that corner, the z-domain model, the noise sources and the cold start with the logic at 120, 122.5 and 125 MHz, each at four divider offsets; independent parts two ngspice runs at a time | fitted parameters, static_offset_low_ps, static_offset_high_ps, static_offset_ends_ps, bw_mhz, pm_deg, jitter_ps, lock_time_us (the worst), lock_time_120mhz_us, lock_time_122p5mhz_us, lock_time_125mhz_us, stress_v |
 | `logic` (`benches/logic.py`, no corners) | the RTL in Icarus driven by cocotb from the model's plant at each corner's parameter set, then the reset test | failures, cases, calfail_flagged, reset_unknown |

@@ -55,10 +55,31 @@ over one reference period against the 5 ns before the rise:
 The same measure moves by 0.04-0.1 MHz between reference periods before the rise (the samplers' kicks).
 Before the fix the ss row read +1.85, +2.23 and +2.63 MHz at 20, 80 and 250 ns.
 
-The handover bench on these cells, and the noise bench (jitter 0.115, 0.145 and 0.104 ps at tt, ss and ff;
-0.113, 0.143 and 0.099 ps by the referred estimate; the held-node check 0.5, 0.3 and 1.1 %, against 4.5,
-5.1 and 10.9 % before), are in the README; the handover rows stay in signoff/pending until that bench
-has run on this tree.
+The handover bench (the closed run's reference then written as one PWL source, the same edges as now;
+`signoff sim benches/handover.toml handover`, schematic, each corner beside up to 17 other ngspice runs).
+A slip is the phase error wrapping past half a VCO period, counted from each run's printed phase errors:
+
+| Cells, corner | Preset error | Slips in 150 cycles | Last 10 cycles, largest error | PFD pulses after the hand-over | Tank over 100 ns before, 80 ns after the hand-over |
+|---|---|---|---|---|---|
+| before the fix, tt | -107.7 ps | 4 | 126.1 ps | 11 | 3.945807, 3.948684 GHz |
+| before the fix, ff | -65.2 ps | 2 | 11.1 ps | 13 | 3.923600, 3.926559 GHz |
+| after the fix, tt | -104.4 ps | 0 | 0.6 ps | 0 | 3.945856, 3.944782 GHz |
+| after the fix, ff | -60.4 ps | 0 | 3.0 ps | 0 | 3.923673, 3.922536 GHz |
+
+After the fix the error runs smoothly from the preset to its settled value (tt: -104 ps to +11 ps within 40
+cycles, then down to 0.6 ps); before it the error wrapped and the PFD fired. The frequency after the
+hand-over is the loop's own correction (VTUNE leaves the preset). The preset errors are not the 50 ps
+aimed at: the closed run's tank does not repeat the open run's phase exactly. The bench's count of tank
+crossings between samples read 6 misses in each fixed run where the error never wrapped: a sampler's kick
+near a settled zero crossing crosses twice, so the bench now counts wraps. At ss that form of the closed
+run stopped on a time step too small at a corner of the PWL reference, on both cells; the reference is
+now two repeating sources and a switch, and the run at ss on the fixed cells is in signoff/pending.
+
+Noise bench on these cells: jitter 0.115, 0.145 and 0.104 ps at tt, ss and ff; 0.113, 0.143 and 0.099 ps
+by the referred estimate; the held-node check 0.5, 0.3 and 1.1 % (4.5, 5.1 and 10.9 % before). The vco
+bench's band_settle at ss is 64.5 ns in the whole run of 4f05281 against 48.5 ns in that of 7ae1754
+(limit 100 ns); the search amplifier now drives the tail gate through XMSO, and whether that is the
+cause was not run.
 
 ## Not run
 The lock loop's own settling after the hand-over (hundreds of microseconds) is not simulated; its end
