@@ -45,10 +45,10 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
 `signoff run signoff/kettle.toml` of commit 4f05281 on 8 cores (`bash .ci/run` on a clean clone, empty
 HOME; see CI time). That run had up to 17 other ngspice runs beside it, and its model bench at tt and ss
-stopped when a steady-curve run passed ngspice's 30-minute time-out; the model bench's rows (bandwidth,
-phase margin, lock time, jitter, the static error at the lock ends, stress_blocks) still quote the whole
-run of 7ae1754 and the model bench runs of 503b4aa named in them. Every row that missed is in
-`signoff/pending`, with its reason. Each bench
+stopped when a steady-curve run passed ngspice's 30-minute time-out; the model bench's rows at tt and ss
+come from `signoff sim signoff/kettle.toml model --corner tt,ss` on the same clone after it, with one
+other ngspice run beside it (each steady-curve run 9-10 minutes), and at ff from the whole run. Every row
+that missed is in `signoff/pending`, with its reason. Each bench
 that locks the loop runs at the band and VTUNE that the logic's cold start picks on the corner's
 committed model: band 6 at tt, band 2 at ss and band 11 at ff (the loop's settling run before d0d5c38
 ran ff at band 13 and ss at band 3).
@@ -65,10 +65,10 @@ ran ff at band 13 and ss at band 3).
 | spur | sspd.spur_dbc | <= -40 dBc | -45.3 | -44.2 | -48.0 | met |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.3 | -44.2 | -48.0 | open at ss (stretch) |
 | switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.7 | 19.4 | 5.7 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.03-4.02 | 2.45-3.28 | 3.34-4.44 | met |
-| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 65.3-66.2 | 65.4-66.6 | 63.7-64.0 | met |
-| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 15.0 | 14.9 | 30.0 | met |
-| jitter, jitter_stretch | model.jitter_ps (estimate, one held node: Jitter estimate) | <= 1.5 (1.2) ps | 0.553 | 0.787 | 0.539 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.11-4.45 | 2.17-3.69 | 3.60-4.78 | met |
+| phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.7-66.2 | 64.6-66.8 | 63.3-64.0 | met |
+| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 15.0 | 12.7 | 9.9 | met |
+| jitter, jitter_stretch | model.jitter_ps (estimate, one held node: Jitter estimate) | <= 1.5 (1.2) ps | 0.115 | 0.144 | 0.104 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 39 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
@@ -77,7 +77,7 @@ ran ff at band 13 and ss at band 3).
 | static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 1.95 | 7.08 | 4.05 | met |
 | stress_vco | vco.stress_v | <= 1.98 V | 1.887 | 1.805 | 1.976 | met |
 | stress_sspd | sspd.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.895 | 1.805 | 1.979 | met |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.892 | 1.808 | 1.979 | met |
 | stress_loop | loop.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.546, 4.334 | 3.379, 4.127 | 3.720, 4.535 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 59.6 | 54.9 | 64.1 | met |
@@ -103,7 +103,7 @@ Project rows (signoff/kettle.toml):
 | sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 2.01 | 1.98 | 2.01 | met |
 | sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.98 | 11.53 | 11.98 | met |
 | sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 2.8 | 2.7 | 9.2 | met |
-| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.26 | 6.10 | 2.99 | open at ss |
+| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.28 | 6.22 | 2.93 | open at ss |
 | sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 50.0 | 31.5 | 49.3 | open |
 | sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0004 | 0.0005 | met |
 | sspd_input_min | sspd.input_min_v | >= 0 V | 0.556 | 0.530 | 0.566 | met |
@@ -190,10 +190,10 @@ value is 0.53-0.57 V. The step at switch-on that remains (30-73 mV, 72.7 mV at f
 at band 13) is the hold's own charge half a reference period after the sample; it has decayed by the
 sampling instant. The pump window is one period of the divide-by-2 output: 2.01, 1.98 and 2.01 VCO periods
 at tt, ss and ff. The bandwidth and margin come from the exact sampled loop (doc/model.md): every band that
-the search can pick sits at 3.03-4.02 MHz at tt, 2.45-3.28 MHz at ss and 3.34-4.44 MHz at ff, with at least
-63.7 deg.
+the search can pick sits at 3.11-4.45 MHz at tt, 2.17-3.69 MHz at ss and 3.60-4.78 MHz at ff, with at least
+63.3 deg.
 
-At ff the gate stress is within 1.98 V on every bench: 1.975 V on the vco bench, 1.975 V on the sspd bench,
+At ff the gate stress is within 1.98 V on every bench: 1.976 V on the vco bench, 1.975 V on the sspd bench,
 1.975 V on the loop bench and 1.979 V on the model bench (the FLL pump's XG7, through the PFD fit). The
 junction row is the switch's held side against its well, which follows the input in the hold; three
 attempts to take the well off IN in the hold are recorded, none kept (design note on the switch well's
@@ -494,9 +494,8 @@ are rms and add in power.
 | ff | band 11, 0.686 V, 3.939 GHz | 0.104 ps | 74 fs | 37 fs | 40 fs | 30 fs | 24 fs | 22 fs | 19 fs | 8 fs |
 
 The row itself comes from the model bench, which fits its own model at the corner and runs the same
-sources: 0.155 ps at ss (`signoff sim signoff/kettle.toml model --corner ss --samples 0`, same tree),
-against 1.5 ps (1.2 ps stretch). The results table above holds the whole run of 9727812, before the
-lock mode.
+sources: 0.144 ps at ss (`signoff sim signoff/kettle.toml model --corner tt,ss --samples 0` on the tree
+of 4f05281), against 1.5 ps (1.2 ps stretch).
 
 The estimate against textbook figures, from the noise bench's runs:
 

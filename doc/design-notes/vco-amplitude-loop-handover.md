@@ -65,15 +65,18 @@ A slip is the phase error wrapping past half a VCO period, counted from each run
 | before the fix, ff | -65.2 ps | 2 | 11.1 ps | 13 | 3.923600, 3.926559 GHz |
 | after the fix, tt | -104.4 ps | 0 | 0.6 ps | 0 | 3.945856, 3.944782 GHz |
 | after the fix, ff | -60.4 ps | 0 | 3.0 ps | 0 | 3.923673, 3.922536 GHz |
+| after the fix, ss (reference as two repeating sources and a switch, as now) | +106.8 ps | 0 | 3.4 ps | 0 | 3.943307, 3.944074 GHz |
 
 After the fix the error runs smoothly from the preset to its settled value (tt: -104 ps to +11 ps within 40
 cycles, then down to 0.6 ps); before it the error wrapped and the PFD fired. The frequency after the
 hand-over is the loop's own correction (VTUNE leaves the preset). The preset errors are not the 50 ps
 aimed at: the closed run's tank does not repeat the open run's phase exactly. The bench's count of tank
-crossings between samples read 6 misses in each fixed run where the error never wrapped: a sampler's kick
-near a settled zero crossing crosses twice, so the bench now counts wraps. At ss that form of the closed
-run stopped on a time step too small at a corner of the PWL reference, on both cells; the reference is
-now two repeating sources and a switch, and the run at ss on the fixed cells is in signoff/pending.
+crossings between samples read 6 misses in each fixed run at tt and ff, and 2 at ss, where the error
+never wrapped: a sampler's kick near a settled zero crossing crosses twice, so the bench now counts wraps.
+At ss the closed run with the reference as one PWL source stopped on a time step too small at a corner of
+that source, on both cells; the reference is now two repeating sources and a switch (the ss row above),
+and the cells before the fix were not run again at ss in that form (a first form of the bench there
+slipped 8 cycles).
 
 Noise bench on these cells: jitter 0.115, 0.145 and 0.104 ps at tt, ss and ff; 0.113, 0.143 and 0.099 ps
 by the referred estimate; the held-node check 0.5, 0.3 and 1.1 % (4.5, 5.1 and 10.9 % before). The vco
