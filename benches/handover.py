@@ -15,8 +15,7 @@ import time
 
 import numpy as np
 
-from kettle import lockpoint, measure, sim, wholeloop
-from kettle import stimulus
+from kettle import lockpoint, measure, sim, stimulus, wholeloop
 from kettle.stimulus import REF_EDGE, REF_PERIOD, REF_SWING
 
 N = 32

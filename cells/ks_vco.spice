@@ -68,7 +68,7 @@ XMQ2 srch_o vrep srch_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.
 XMQ3 srch_d1 srch_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
 XMQ4 srch_o srch_d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 XMSO srch_o SSEN pbias VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch: the tail gate sits at 1.0-1.2 V, on with its gate at VSS
-XMSZ srch_o SSEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks SRCH_O at VSS in lock: XMSO's gate 0.5-0.7 V above its source, no leak
+XMSZ srch_o SSEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks SRCH_O at VSS in lock: XMSO's gate 0.5-0.9 V above its source, no leak
 XCF pbias VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, damps the loop at ss, cold
 
 * SOFT START
