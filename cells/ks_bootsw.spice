@@ -98,6 +98,11 @@ XMCASR RCG VDD RCGC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.1
 * than the capacitor's voltage across its gate. Gated by CKB instead, it delayed the gate's fall at
 * the sampling edge (CKB to gate fall 3 ps later at ss).
 XMRB RCGC NNCKB BOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge gate follows the plate down
+* RCGC floats while the switch tracks and rises towards VDD - vt (1.58 V after a long track at ff, 1.89 V,
+* 125 C). NNCKB's rise at switch-off kicks it about 0.45 V through XMRB's gate-drain charge before XMRB
+* conducts; XMRBD takes the kick back with NCKB's fall, one stage earlier. A pfet: its gate at VDD lies
+* above RCGC while the switch tracks, so it forms no channel there and draws little boost charge.
+XMRBD RCGC NCKB RCGC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ both sides on RCGC, minimum
 * Weak: until NCK4 falls at switch-on it only bleeds the top plate, still clamped near VDD.
 XMOFFR RCGC NCK4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ slow, after the plate reset
 .ends ks_bootsw

@@ -22,7 +22,10 @@ XM4 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.5
 XM5 A3 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ predriver, slow enough to limit the Miller kick on REFCK
 XM6 A3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XM7 REFCK A3 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 45 ps at ss into the pulser, PFD and 30 fF wire
-XM8 REFCK A3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* As A3 rises, XM7's channel charge and the pair's gate-drain charge lift REFCK past VDD until XM8
+* conducts. The lvt nfet conducts early in A3's rise, so the lift stays small without a slower A3, which
+* would delay REFCK's fall and with it the samplers' track.
+XM8 REFCK A3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ low threshold: takes the turn-off kick early
 
 * LOGIC CLOCK, REFCK/2: static master-slave toggle, no reset, either start phase
 * Slow clocks from A2, so the gates inject little charge.

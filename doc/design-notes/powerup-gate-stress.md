@@ -6,9 +6,10 @@ load as placed at ff, 1.89 V, 125 C (ff_hot_hi) and tt, 1.89 V, -40 C (tt_cold_h
 - supply: the supply steps from 0 to VDD in 2 ns with the 1 V p-p reference running through the step,
   200 ns, ks_bias not yet started;
 - start: the bias on, the amplitude loop's tail gate at VDD as the supply's rise leaves it, a 10 uA kick,
-  300 ns, in the band where the logic locks on the committed model (band 11 at ff, band 7 at tt).
+  300 ns, in the band where the logic locks on the committed model.
 
-On the cells before this change (signoff sim of the bench, run beside a whole CI run):
+On the cells before the first power-up mends (signoff sim of the bench, run beside a whole CI run, the
+preset at 0.39 VDD of that tree):
 
 | Deck, corner | worst device | figure |
 |---|---|---|
@@ -17,15 +18,24 @@ On the cells before this change (signoff sim of the bench, run beside a whole CI
 | start, ff_hot_hi | xsspd.xsdp.xmoffr (vgd), 6.6 ns | 2.054 V (tank peak 1.367 V) |
 | start, tt_cold_hi | xvco.xmvn (vgb), at the overshoot | 1.989 V (tank peak 1.382 V) |
 
+After those mends, on the tree of 46ddbad (preset 0.36 VDD; signoff sim of the bench, `make powerup`):
+
+| Deck, corner | worst device | figure |
+|---|---|---|
+| supply, ff_hot_hi | xsspd.xsdn.xmbre (vgd) | 1.9628 V |
+| supply, tt_cold_hi | xsspd.xpul.xs1n (vgs), 12.4 ns, REFCK's overshoot | 1.98058 V |
+| start, ff_hot_hi | xsspd.xsdp.xmoffr (vgd), 6.6 ns | 2.0531 V |
+| start, tt_cold_hi | xsspd.xpul.xs1n (vgs), 14.4 ns, REFCK's overshoot | 1.9801 V |
+
 ## Causes and fixes
-- Samplers: until ks_bias has started (2.6-3.2 us after a 2 ns supply step in the bias testbench), each
-  sampler's native follower has no tail, its source and the boost plate sit above IN, and the boosted
-  gate reaches VDD above that. Each ks_bootsw now has a start-up tail (XMTS, 2/1 um, gate at VDD) that
-  stands in for XMT until XMT's own mirror has discharged a 1 pF node that the supply's rise charged.
-  The mirror is 0.42 uA, so the start-up tail lets go once the bias is at 99 % of its current, 1.0-1.4 us
-  after it passes 90 % (the bias testbench's deck with this chain, 2 ns step, tt, ss, ff); a 10 us supply
-  ramp keeps it on until 9.8-10.3 us.
-- Reference buffer: the input's self-bias (150 kOhm into 650 fF) takes about 100 ns to bring G1 from
+- Samplers, before the bias is up: until ks_bias has started (2.6-3.2 us after a 2 ns supply step in the
+  bias testbench), each sampler's native follower has no tail, its source and the boost plate sit above
+  IN, and the boosted gate reaches VDD above that. Each ks_bootsw has a start-up tail (XMTS, 2/1 um, gate
+  at VDD) that stands in for XMT until XMT's own mirror has discharged a 1 pF node that the supply's rise
+  charged. The mirror is 0.42 uA, so the start-up tail lets go once the bias is at 99 % of its current,
+  1.0-1.4 us after it passes 90 % (the bias testbench's deck with this chain, 2 ns step, tt, ss, ff); a
+  10 us supply ramp keeps it on until 9.8-10.3 us.
+- Reference buffer input: the input's self-bias (150 kOhm into 650 fF) takes about 100 ns to bring G1 from
   VSS to the trip point, while the running reference swings G1 0.47 V below that. A 1 pF capacitor and
   100 kOhm hold PU high for about 100 ns after a supply step, and XMPU ties G1 to A1 meanwhile.
 - Pulser: with CK2 still, F0MB's rise kicked the master keeper's output below VSS (1.985 V on XF0F1TN at
@@ -34,36 +44,100 @@ On the cells before this change (signoff sim of the bench, run beside a whole CI
   detector and the OTA can pull it back, so the tank overshot. A soft start (1 pF node charged by the
   supply's rise, discharged at 5 mV/ns by a copy of the loop's 5 uA bias, and a native follower that
   keeps the tail gate within about 0.2 V of it) brings the tail on at a pace the loop follows.
+- REFCK's overshoot (both decks at tt_cold_hi): at each falling edge of REFCK, A3's rise moves the
+  output pair's own gate charge onto REFCK (XM7's channel charge while it is still in triode, and the
+  gate-drain charge of XM7 and XM8), and REFCK rises past VDD until XM8 conducts. Probes in series with
+  each device on REFCK (a copy of the start deck at tt_cold_hi, 18 ns): 10 ps before the 1.9801 V peak, with
+  A3 at 0.54 V and rising at about 20 V/ns, XM8's drain put 0.115 mA into REFCK and XM7's took 0.098 mA
+  back to VDD; the pulser's XS1 and XT1 gates drew the difference, 0.017 mA, as a load. The pulser's input
+  and the samplers (whose clocks come from the pulser, not from REFCK) only load the node. XM8 is now an
+  lvt nfet: it conducts earlier in A3's rise and takes the charge before it lifts REFCK, and REFCK's fall
+  comes no later. The sampling edge is REFCK's rise, made by A3's fall, whose drive is unchanged.
+- The dummy samplers' first reference edges from rest (start at ff_hot_hi): while a sampler tracks,
+  nothing holds the cascode node RCGC of ks_bootsw; it rises through XMCASR towards VDD less a threshold,
+  1.58 V at rest at ff_hot_hi against 1.38 V at the end of a running track. At switch-off NNCKB's rise
+  kicked it through XMRB's gate-drain charge before XMRB conducts (its source is the plate, about 0.85 V):
+  3.5 uA into RCGC for 0.1 ns, about 0.45 V on a node of under 1 fF, so RCGC reached 2.05 V with XMOFFR's
+  gate (NCK4) still at VSS. The same happens when a reference starts while the PLL is powered. XMRBD, a
+  0.42/0.15 um pfet with drain and source on RCGC and its gate on NCKB, which falls one stage before NNCKB
+  rises, takes the kick back. While the switch tracks its gate is at VDD, above RCGC, so it forms no
+  channel there and adds only its overlap and junction to the charge that RCGC draws from the boost.
 
-After the change (same bench):
+## Figures now
+powerup bench (`make powerup`, signoff sim, schematic) on the cells of this change:
 
 | Deck, corner | worst device | figure |
 |---|---|---|
-| supply, ff_hot_hi | xsspd.xsdn.xmbre (vgd) | 1.963 V |
-| supply, tt_cold_hi | xsspd.xpul.xs1n (vgs), REFCK's overshoot | 1.981 V (no row at this corner) |
-| start, ff_hot_hi | xsspd.xsdp.xmoffr (vgd), 6.6 ns | 2.053 V (tank peak 1.061 V) |
-| start, tt_cold_hi | xsspd.xpul.xs1n (vgs), REFCK's overshoot | 1.980 V (1.98011; tank peak 0.956 V) |
+| supply, ff_hot_hi | xsspd.xsdn.xmbre (vgd), steady toggling | 1.9626 V |
+| supply, tt_cold_hi | xsspd.xpul.xa2n (vgs) | 1.9758 V |
+| start, ff_hot_hi | xsspd.xsdp.xmbre (vgd), steady toggling | 1.9651 V (tank peak 1.062 V) |
+| start, tt_cold_hi | xsspd.xpul.xa2n (vgs) | 1.9758 V (tank peak 0.956 V) |
+
+REFCK's peak: 1.9669 V in the copy of the start deck at tt_cold_hi (30 ns; 1.9801 V before), 1.9625 V at tt,
+1.89 V, -40 C and 1.9590 V at ff on the refbuf bench's loads (REFCK on 30 fF, the pulser and the PFD; hand
+decks, 60 ns; 1.9740 and 1.9675 V before). On those decks REFCK's fall comes 2-8 ps sooner after REFIN's and
+its rise 0.03-0.3 ps sooner; REFCK to CKB's rise moves by -0.06 to -0.11 ps. The dummies' RCGC peaks at 1.633 V
+in the copy of the start deck at ff_hot_hi (42 ns), where the switch's gate at the sampling instant sits
+1.1 mV lower than before.
+
+sspd bench (signoff sim, `--samples 0`, schematic) before and after, tt / ss / ff:
+
+| figure | before (46ddbad) | after |
+|---|---|---|
+| t_ap, ps | 86.866 / 104.940 / 69.201 | 86.791 / 104.834 / 69.261 |
+| K_ss x R, mV/rad | 12.93 / 11.22 / 11.97 | 12.93 / 11.19 / 11.99 |
+| junction_fwd, V | 0.742 / 0.625 / 0.866 | 0.726 / 0.633 / 0.868 |
+| switch-on step, mV | 49.9 / 32.0 / 49.3 | 27.8 / 32.9 / 50.0 |
+| static error, ps | 0.87 / 5.63 / 2.80 | 0.84 / 5.59 / 2.95 |
+| stress, V | 1.895 / 1.813 / 1.976 | 1.894 / 1.813 / 1.975 |
+| Ron spread, % | 7.75 / 19.38 / 5.68 | 7.77 / 18.38 / 5.71 |
+
+t_ap stays within 0.15 ps of kettle/pll.py's SAMPLE_T_AP (86.749, 104.831 and 69.402 ps), which each run
+checks. The sspd bench's worst device at ff is now the PFD's xpfd.xd4 (vgs, 1.975 V) in place of
+xsspd.xswp.xmtop (vgd, 1.976 V).
+
+model bench (signoff sim, schematic) after the change: static offset at the lock band's VTUNE ends 1.30, 5.90
+and 2.96 ps at tt, ss and ff (1.22, 6.01 and 2.93 ps on the commit that put the preset at 0.36 VDD, whose cells
+were those of 46ddbad); its other rows hold at all three (stress_blocks 1.9786 V at ff, on the FLL pump's
+xcp.xg7, a cell this change leaves alone). No sspd or model row that held before fails.
+
+## Attempts
+REFCK's overshoot (rows powerup_supply_stress and powerup_start_stress at tt_cold_hi):
+1. A slower A3 rise, XM5 6/0.25 um in place of 9/0.15 um (with XMRBD): REFCK's peak 1.928 V in the copy
+   of the start deck at tt_cold_hi, and the powerup bench met at both corners (1.9626/1.9646 V at
+   ff_hot_hi, 1.9758/1.9758 V at tt_cold_hi, signoff sim). But REFCK's fall, and with it the track, came
+   91 ps later at tt, 1.89 V, -40 C and 119 ps later at ss (refbuf bench's loads, hand decks), and the
+   sspd bench at ss read a Ron spread of 41.4 % against 25 % (19.4 % before): the on-resistance deck reads
+   from 1.1 ns after the reference's fall, and the switch-on transient moved into its window (553 ohm at
+   its start, 655 before). Not kept. Narrower XM5 at 0.15 um (4.5 and 3 um) had raised A2's own overshoot
+   to 1.980 and 1.983 V (XM6 vgs), since A2 is then less loaded.
+2. XM8 lvt with a slightly slower XM5 (8/0.2 and 6/0.15 um): REFCK's peak 1.941 and 1.944 V, but its
+   fall 35 and 19 ps later at ss, and a copy of the sspd bench's on-resistance deck at ss (hand run) read
+   26.3 and 22.7 % (A2 1.979 V with 6/0.15). Not kept.
+3. XM8 lvt alone: kept (figures above; the same on-resistance deck reads 18.4 %).
+
+RCGC's kick at the first edges from rest (row powerup_start_stress at ff_hot_hi), in copies of the start
+deck at ff_hot_hi (hand runs, 15-42 ns):
+1. A leaker from RCGC to VSS, as this note proposed: four 0.42/5 um nfets in series with their gates at
+   VDD (RCGC 1.10 V at rest, but 1.9795 V on the leaker's top device, its source kicked below VSS); one
+   0.5/12 um nfet on the bias line NB, as XMPD (worst 1.9615 V, RCGC 1.18 V at rest). A leaker drains the
+   boost through XMCASR while the switch tracks (the dummies' top plate at 1.63-1.69 V at rest, 1.89 V
+   without), and the long nfet, in triode at each switch-on, couples its 6 um2 channel to RCGC (a 99 uA
+   spike into it): the switch's gate drive at the sampling instant was about 13 mV lower. Not kept.
+2. XMRBD as an nfet (gate NCKB) of 1 and 0.5 um: RCGC's peak 1.57 and 1.71 V, but the nfet is on while
+   RCGC rises in the track and its channel draws boost charge: gate drive 5.7 and 2.9 mV lower. Not kept.
+3. XMRBD as a 0.42 um pfet: kept (1.1 mV lower).
 
 ## What remains
-- start at ff_hot_hi: the worst device is a dummy sampler's recharge pull-down (XMOFFR, gate NCK4 at
-  VSS) at the first reference edges from the deck's operating point, 6.6 ns in, before the tank has
-  grown; the VCO's overshoot is gone. At rest, with REFCK still, nothing holds the cascode node RCGC
-  low: it sits at 1.58 V, and the first boost lifts it to 2.05 V. That is also the state when a
-  reference starts while the PLL is powered. A weak leaker from RCGC to VSS (NMOS 0.42/20 um, gate at
-  VDD) left RCGC at 1.10 V at rest and the samplers' worst device at 1.962 V over the start deck's
-  first 15 ns at ff_hot_hi (a hand run of that deck with the leaker added). The kit's NMOS model reads
-  wrongly at 20 um of length (2.2 mA at ss, 125 C and 1 V, design note on the amplitude loop's noise in
-  lock), so that figure is not a result; a leaker of shorter devices in series is the next attempt. It
-  is not in the cells: it draws on RCG while the switch tracks, and its effect on the running samplers
-  needs the sspd bench.
-- REFCK at tt, 1.89 V, -40 C peaks at 1.980 V in steady toggling (the same deck without XMPU: 1.9800 V at
-  36.9 ns), so the start row reads 0.1 mV over at tt_cold_hi. The pulser's input kicks REFCK; damping it
-  moves t_ap and was not tried.
+- At tt_cold_hi the worst device is the pulser's arming inverter XA2N (gate A1, vgs), 1.9758 V, 4 mV under
+  the limit, as before this change. On the refbuf bench's loads with CK2 still (a hand deck at tt, 1.89 V,
+  -40 C, where the pulser's local supply VDDW sits at VDD) it read 1.994 V; no bench runs that case, and
+  its cause is not traced here.
+- No leaker is in the cells. The figure of 1.962 V quoted for one before came from a 0.42/20 um nfet, a
+  length at which the kit's NMOS model reads wrongly (design note on the amplitude loop's noise in lock).
 
 ## Not run
-The figures above were run with VTUNE and VCTRL at 0.39 VDD and the corner models of d591efd (band 7 at
-tt), which were taken back (design note on the bandwidth at the lock ends); the bench now sets them at
-VDD/3 and takes the band of the present models (band 6 at tt). It has not been run again since.
 The supply deck covers 200 ns, not the bias's whole start (a run to 5 us at 5 ps steps is about 40 CPU
-minutes); the release of the start-up tail is checked on the bias testbench's deck alone. The sign-off
-benches on the changed cells are those of the whole CI run of this change.
+minutes); the release of the start-up tail is checked on the bias testbench's deck alone. Of the sign-off
+benches, only the sspd and model benches (tt, ss, ff) were run on these cells; the vco, loop, pfd, refbuf,
+pump and divider benches, the mismatch samples and the crossings were not, nor the model bench before it.

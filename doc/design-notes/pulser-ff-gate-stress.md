@@ -53,7 +53,8 @@ tt: the repo deck itself; ss and ff: the same deck on /work/runs/corners/ss.spic
 SMP delay mismatch at tt_mm, 10 seeds of a 41 ns run: sigma 0.39 ps.
 
 ## Still open
-- REFCK itself peaks at 1.968 V at ff: ks_refbuf's output overshoot. XS1N and XT1N read it as
-  Vgs and XS1P and XT1P as Vgd; 1.98 V is met, 1.95 V is not. The fix belongs in ks_refbuf.
+- REFCK itself peaks at 1.959 V at ff on the refbuf bench's loads (hand deck; 1.968 V before ks_refbuf's
+  XM8 became an lvt nfet, design note on the gate stress at power-up). XS1N and XT1N read it as Vgs and
+  XS1P and XT1P as Vgd; 1.98 V is met, 1.95 V is not.
 - At ff XT2P 1.954, XT3P 1.953, XS2P 1.951 and XT2N 1.950 V: S1, T1 and T2 undershoot to
   -0.06 V on REFCK's fall. Under the 1.98 V rule, 4 mV over the 1.95 V aim.
