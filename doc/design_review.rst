@@ -485,10 +485,10 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - Preset at 0.36 VDD keeps lock points above 0.42 V; the model reads the steady VCO on 0.05-0.1 V levels.
      - Rows ``bandwidth_lock_ends``, ``phase_margin_lock_ends`` (model bench): 2.17-4.78 MHz. Fixed.
    * - RX-4
-     - Power-up exceeds 1.98 V: untailed sampler followers, the buffer's unbiased input, the VCO's tail overshoot.
+     - Power-up passed 1.98 V: untailed sampler followers, unbiased buffer input, REFCK overshoot, RCGC kick, VCO tail overshoot.
      - Medium
-     - Start-up tails until the bias is full; input bias switch; keeper MIM; VCO soft start.
-     - Rows ``powerup_*`` (powerup bench): supply met at ff_hot_hi; start open.
+     - Start-up tails, input bias switch, keeper MIM, lvt XM8, XMRBD, VCO soft start.
+     - Powerup bench: 1.9651 and 1.9758 V. Fixed.
    * - RX-5
      - Amplitude-loop noise reached the tail gate in band while locked: 96-98 % of jitter.
      - Medium

@@ -64,14 +64,18 @@ After those mends, on the tree of 46ddbad (preset 0.36 VDD; signoff sim of the b
   channel there and adds only its overlap and junction to the charge that RCGC draws from the boost.
 
 ## Figures now
-powerup bench (`make powerup`, signoff sim, schematic) on the cells of this change:
+powerup bench (`make powerup`, signoff sim, schematic) on the cells of this change merged with ks_vco's
+lock amplifier (merge commit 71bb948; 5.3 CPU-minutes a corner):
 
 | Deck, corner | worst device | figure |
 |---|---|---|
 | supply, ff_hot_hi | xsspd.xsdn.xmbre (vgd), steady toggling | 1.9626 V |
 | supply, tt_cold_hi | xsspd.xpul.xa2n (vgs) | 1.9758 V |
-| start, ff_hot_hi | xsspd.xsdp.xmbre (vgd), steady toggling | 1.9651 V (tank peak 1.062 V) |
-| start, tt_cold_hi | xsspd.xpul.xa2n (vgs) | 1.9758 V (tank peak 0.956 V) |
+| start, ff_hot_hi | xsspd.xsdp.xmbre (vgd), steady toggling | 1.9651 V (tank peak 1.002 V) |
+| start, tt_cold_hi | xsspd.xpul.xa2n (vgs) | 1.9758 V (tank peak 0.977 V) |
+
+On the branch before the merge (ks_vco without the lock amplifier) the stress figures were the same to
+0.1 mV, with tank peaks of 1.062 and 0.956 V.
 
 REFCK's peak: 1.9669 V in the copy of the start deck at tt_cold_hi (30 ns; 1.9801 V before), 1.9625 V at tt,
 1.89 V, -40 C and 1.9590 V at ff on the refbuf bench's loads (REFCK on 30 fF, the pulser and the PFD; hand
