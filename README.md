@@ -11,7 +11,7 @@ pump, so the divider is out of the loop and its noise is not multiplied by N squ
 switches sit in isolated p-wells inside deep n-well with their gates boosted above the input, which keeps
 their on-resistance low and flat across the tank swing at 1.8 V. The sampling instant is REFCK's rising
 edge through two sized inverters, 69-105 ps after REFCK (t_ap at ff, tt and ss in the
-schematic whole run of d0d5c38). Each sampler tracks through the reference's low
+schematic whole run of aafb821). Each sampler tracks through the reference's low
 half and holds through its high half, while a matched dummy sampler on the same input does the opposite,
 so the tank sees the same load all the time. A native source follower in each sampler supplies the
 boost plate and the wells and slews with the tank, so the AC-coupled input gives no switched charge. The pump runs for exactly
@@ -43,86 +43,82 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
-`signoff run signoff/kettle.toml` of commit 4f05281 on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME; see CI time). That run had up to 17 other ngspice runs beside it, and its model bench at tt and ss
-stopped when a steady-curve run passed ngspice's 30-minute time-out; the model bench's rows at tt and ss
-come from `signoff sim signoff/kettle.toml model --corner tt,ss` on the same clone after it, with one
-other ngspice run beside it (each steady-curve run 9-10 minutes), and at ff from the whole run. Every row
-that missed is in `signoff/pending`, with its reason. Each bench
+`signoff run signoff/kettle.toml` of commit aafb821 on 8 cores (`bash .ci/run` on a clean clone, empty
+HOME, the machine to itself; see CI time). Every row that missed is in `signoff/pending`, with its reason. Each bench
 that locks the loop runs at the band and VTUNE that the logic's cold start picks on the corner's
 committed model: band 6 at tt, band 2 at ss and band 11 at ff (the loop's settling run before d0d5c38
 ran ff at band 13 and ss at band 3).
 
 | Row | Figure (run) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 4.06 |  |  | met |
+| lock_typical | loop.residual_ps (settling run) | <= 10 ps, tt | 4.10 |  |  | met |
 | lock_typical_pfd_silent | loop.pfd_pulses (settling run) | 0, tt | 0 |  |  | met |
-| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 4.06 | 4.59 | 5.85 | met |
+| lock_every_corner | loop.residual_ps (settling run) | <= 10 ps | 4.10 | 4.47 | 5.95 | met |
 | pfd_silent | loop.pfd_pulses (settling run) | 0 | 0 | 0 | 0 | met |
 | model_agreement | loop.model_error_pct (settling run and the model built from this run's walks) | <= 20 % | 12.0 | 5.5 | 16.9 | met |
 | power | loop.power_mw (ten transistor cycles) | <= 36 mW, tt | 17.9 |  |  | met |
 | output_swing | loop.out_swing_mv (ten transistor cycles) | >= 400 mV | 843 | 723 | 844 | met |
 | spur | sspd.spur_dbc | <= -40 dBc | -45.3 | -44.2 | -48.0 | met |
 | spur_stretch | sspd.spur_dbc | <= -45 dBc | -45.3 | -44.2 | -48.0 | open at ss (stretch) |
-| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.7 | 19.4 | 5.7 | met |
-| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.11-4.45 | 2.17-3.69 | 3.60-4.78 | met |
+| switch_flatness | sspd.ron_spread_pct | <= 25 % | 7.8 | 18.4 | 5.7 | met |
+| bandwidth_min, bandwidth_max | model.bw_mhz (sampled loop), every band and VTUNE end at 120 and 125 MHz | 2-5 MHz | 3.11-4.45 | 2.16-3.68 | 3.60-4.78 | met |
 | phase_margin | model.pm_deg (sampled loop) | >= 55 deg | 64.7-66.2 | 64.6-66.8 | 63.3-64.0 | met |
-| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 15.0 | 12.7 | 9.9 | met |
+| lock_time | model.lock_time_us (worst cold start over 120, 122.5 and 125 MHz and four divider offsets) | <= 30 us | 15.0 | 13.0 | 10.1 | met |
 | jitter, jitter_stretch | model.jitter_ps (estimate, one held node: Jitter estimate) | <= 1.5 (1.2) ps | 0.115 | 0.144 | 0.104 | met |
 | logic_failures, logic_cases | logic.failures, logic.cases | 0, >= 5 | 0 of 39 |  |  | met |
 | calibration_failure_flagged | logic.calfail_flagged | >= 1 | 2 |  |  | met |
 | reset_known | logic.reset_unknown | 0 | 0 |  |  | met |
 | flow_clean, flow_setup, flow_hold | flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (stock OpenROAD flow, slow and fast Liberty in one run) | 0, >= 0 ns, >= 0 ns | 0, 1.84, 0.12 | | | met |
-| static_error | sspd.static_error_ps | <= 10 ps | 0.88 | 5.61 | 2.80 | met |
-| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 1.95 | 7.08 | 4.05 | met |
-| stress_vco | vco.stress_v | <= 1.98 V | 1.887 | 1.805 | 1.976 | met |
-| stress_sspd | sspd.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
-| stress_blocks | model.stress_v | <= 1.98 V | 1.892 | 1.808 | 1.979 | met |
-| stress_loop | loop.stress_v | <= 1.98 V | 1.895 | 1.813 | 1.975 | met |
+| static_error | sspd.static_error_ps | <= 10 ps | 0.84 | 5.58 | 2.95 | met |
+| static_error_mismatch | sspd.static_error_ps, 10 samples a corner | <= 10 ps | 3.76 | 6.30 | 5.07 | met |
+| stress_vco | vco.stress_v | <= 1.98 V | 1.887 | 1.805 | 1.977 | met |
+| stress_sspd | sspd.stress_v | <= 1.98 V | 1.894 | 1.812 | 1.975 | met |
+| stress_blocks | model.stress_v | <= 1.98 V | 1.895 | 1.808 | 1.979 | met |
+| stress_loop | loop.stress_v | <= 1.98 V | 1.893 | 1.813 | 1.974 | met |
 | range_low, range_high | vco.f_lo_ghz, vco.f_hi_ghz | <= 3.84, >= 4.00 GHz | 3.546, 4.334 | 3.379, 4.127 | 3.720, 4.535 | met |
 | band_overlap | vco.overlap_pct | >= 30 % | 59.6 | 54.9 | 64.1 | met |
 
 Static error of the mismatch samples, signed (ps), and their statistics; each sample prints its own
 REFCK-to-CKB delay beside its static error:
 
-- tt: 0.1, 0.6, -1.6, -2.0, -0.6, -0.2, -1.6, -0.5, -1.4, -0.8.
-- ss: 7.1, 6.8, 4.5, 4.1, 6.0, 6.3, 4.5, 5.9, 5.3, 5.7.
-- ff: -2.5, -2.6, -3.4, -4.1, -2.8, -2.6, -3.7, -3.1, -3.1, -3.0.
+- tt: -0.3, -2.4, -2.2, -2.1, -3.8, -2.0, -2.8, -1.9, -0.4, -2.3.
+- ss: 6.3, 4.4, 4.2, 4.6, 3.0, 4.5, 3.6, 4.4, 6.3, 4.5.
+- ff: -1.8, -4.0, -3.7, -3.7, -5.1, -3.6, -4.1, -3.7, -2.1, -4.0.
 
 | Corner | Samples | Mean, sigma (ps) | Mean's size + 3 sigma (ps) | Largest (ps) | REFCK-to-CKB sigma (ps) | Slope (ps/ps) | Correlation |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | -0.80, 0.82 | 3.25 | 1.95 | 0.32 | 0.3 | 0.13 |
-| ss | 10 | 5.62, 1.01 | 8.65 | 7.08 | 0.46 | 0.7 | 0.30 |
-| ff | 10 | -3.10, 0.51 | 4.63 | 4.05 | 0.22 | 0.6 | 0.26 |
+| tt | 10 | -2.02, 1.03 | 5.13 | 3.76 | 0.29 | -0.6 | -0.16 |
+| ss | 10 | 4.57, 1.02 | 7.65 | 6.30 | 0.42 | -0.3 | -0.13 |
+| ff | 10 | -3.58, 0.95 | 6.44 | 5.07 | 0.19 | -0.4 | -0.09 |
 
 Project rows (signoff/kettle.toml):
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.9 | 104.9 | 69.2 | met |
+| sspd_aperture | sspd.t_ap_ps | <= 300 ps | 86.8 | 104.8 | 69.3 | met |
 | sspd_pump_window | sspd.window_vco_cycles | 1.8-2.2 | 2.01 | 1.98 | 2.01 | met |
-| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.98 | 11.53 | 11.98 | met |
-| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 2.8 | 2.7 | 9.2 | met |
-| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.28 | 6.22 | 2.93 | open at ss |
-| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 50.0 | 31.5 | 49.3 | open |
-| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0004 | 0.0005 | met |
-| sspd_input_min | sspd.input_min_v | >= 0 V | 0.556 | 0.530 | 0.566 | met |
+| sspd_kss_r | sspd.kss_r_mv_per_rad | 10.2-13.8 mV/rad | 12.99 | 11.50 | 12.00 | met |
+| sspd_plateau_symmetry | sspd.plateau_asymmetry_pct | <= 10 % | 2.7 | 2.7 | 9.1 | met |
+| sspd_static_nominal | model.static_offset_ends_ps (samples' deck, both VTUNE ends of the lock band) | <= 4 ps | 1.36 | 6.11 | 2.96 | open at ss |
+| sspd_switch_on_step | sspd.switch_on_step_mv | <= 10 mV | 27.9 | 32.5 | 50.0 | open |
+| sspd_input_mean | sspd.input_mean_error_v | <= 0.1 V | 0.0010 | 0.0003 | 0.0004 | met |
+| sspd_input_min | sspd.input_min_v | >= 0 V | 0.555 | 0.530 | 0.565 | met |
 | sspd_junction_forward | sspd.junction_fwd_v | <= 0.3 V | 0.73 | 0.62 | 0.83 | open |
-| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.031 | 0.072 | 0.018 | met |
-| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.105 | 0.021 | 0.441 | met |
+| sspd_sample_deck | sspd.sample_deck_offset_ps | <= 0.5 ps | 0.034 | 0.074 | 0.017 | met |
+| sspd_aperture_placement | sspd.t_ap_spread_ps | <= 1 ps | 0.103 | 0.011 | 0.571 | met |
 | pump_kss_r_tracking | pump.kss_r_dev_pct (the corner's process at -40/125 C, 1.71/1.89 V) | <= 5 % | 10.3 | 7.3 | 23.0 | open |
 | pump_steering | pump.zero_charge_diff_fc | <= 0.1 fC | 1.40 | 1.51 | 1.35 | open |
 | pump_stress | pump.stress_v | <= 1.98 V | 1.970 | 1.973 | 1.965 | met |
-| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.1 | 49.8 | met |
-| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.3 | 49.2 | 49.5 | met |
+| loop_preset_error | loop.preset_error_ps (settling run) | 45-55 ps | 49.7 | 50.1 | 49.7 | met |
+| loop_check_preset_error | loop.check_preset_error_ps | 45-55 ps | 49.4 | 49.2 | 49.5 | met |
 | loop_check_count | loop.check_slips | 0 | 0 | 0 | 0 | met |
 | loop_check_pfd_silent | loop.check_pfd_pulses | 0 | 0 | 0 | 0 | met |
 | loop_check_correction | loop.check_correction | +1 | 1 | 1 | 1 | met |
-| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.130 | 0.172 | 0.107 | met |
-| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.296 | 0.546 | 0.142 | met |
+| pfd_dz_narrow | pfd.dz_narrow_ns | <= 0.2 ns | 0.130 | 0.172 | 0.108 | met |
+| pfd_dz_wide_margin | pfd.dz_wide_margin_ns | >= 0 | 0.295 | 0.547 | 0.140 | met |
 | pfd_rst_held | pfd.held_pulses | 0 | 0 | 0 | 0 | met |
 | pfd_cp_off | pfd.cp_off_na | <= 1 nA | 0.005 | 0.189 | 0.005 | met |
-| pfd_stress | pfd.stress_v | <= 1.98 V | 1.887 | 1.787 | 1.979 | met |
+| pfd_stress | pfd.stress_v | <= 1.98 V | 1.888 | 1.788 | 1.979 | met |
 | band_span | vco.min_span_mhz | >= 80 MHz | 98.2 | 87.0 | 117.4 | met |
 | band_settle | vco.band_settle_ns | <= 100 ns | 44.8 | 64.5 | 38.8 | met |
 | vco_power | vco.vco_power_mw | <= 6.5 mW, tt | 5.66 |  |  | met |
@@ -135,22 +131,20 @@ Project rows (signoff/kettle.toml):
 
 | Corner | Cold start on the committed model | Loop bench (open-loop secant) | sspd bench | Kvco at lock (model bench) |
 |---|---|---|---|---|
-| tt | band 6, 0.509 V | band 6, 0.497 V | band 6, 0.509 V | 187 MHz/V |
-| ss | band 2, 0.494 V | band 2, 0.467 V | band 2, 0.476 V | 172 MHz/V |
-| ff | band 11, 0.673 V | band 11, 0.650 V | band 11, 0.657 V | 211 MHz/V |
+| tt | band 6, 0.558 V | band 6, 0.500 V | band 6, 0.498 V | 199 MHz/V |
+| ss | band 2, 0.542 V | band 2, 0.467 V | band 2, 0.480 V | 178 MHz/V |
+| ff | band 11, 0.686 V | band 11, 0.654 V | band 11, 0.656 V | 221 MHz/V |
 
 `kettle/lockpoint.py` runs the logic's cold start (the RTL in Icarus around the model's plant, about 10 s)
 on `model/corners/CORNER.json` in every run of the loop, sspd (and each mismatch sample) and noise
 benches; no bench keeps a table of lock points. The loop bench walks the pump at its own lock point on the
 samples' deck and builds the model it compares with from those walks (R4-10). Walked against the
-committed corner files: K_ss 3.88, 2.85 and 4.29 uA/rad against 3.96, 2.79 and 4.68; the static offset
--0.74, +5.72 and -3.12 ps against -0.67, +5.95 and -2.49 ps at tt, ss and ff. At ff's band 11 the
-settling run ends at 6.3 ps with model_error_pct 17.2 %.
+committed corner files: K_ss 3.88, 2.78 and 4.28 uA/rad against 3.97, 2.98 and 4.69; the static offset
+-0.85, +5.54 and -3.11 ps against -0.64, +5.90 and -2.65 ps at tt, ss and ff. At ff's band 11 the
+settling run ends at 5.9 ps with model_error_pct 16.9 %.
 The model bench's lock time is the worst cold start of the logic around the corner's fitted model over
 the reference range, each reference at four divider offsets over one VCO period: at 120, 122.5 and 125
-MHz, 15.0, 12.5 and 12.5 us at tt, 13.2, 14.9 and 12.5 us at ss, 14.7, 12.2 and 30.0 us at ff. The ff
-figure, 29.97 us against the 30 us limit, is one start at 125 MHz whose first handover timed out (256
-clk) and searched again; its other three offsets took 11.7-14.1 us. Lock rises
+MHz, 15.0, 12.4 and 12.5 us at tt, 12.7, 12.7 and 13.0 us at ss, 10.1, 9.4 and 9.5 us at ff. Lock rises
 after seven quiet windows in HANDOVER, so the phase error at lock is within about 1 ps of the static
 offset (design note on the lock after the hand-over's tail).
 The loop decks hold the pulser's window shut through their operating point: at ff it had come out open and
@@ -159,10 +153,12 @@ run at 40.5 ps (design note on the check run's start at band 11).
 
 ### The SSPD and its pump
 
-The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.9, 104.9 and 69.2 ps at tt,
-ss and ff, and the REFCK-to-CKB delay spreads by 0.2-0.5 ps sigma over the samples. The static error
-with mismatch is 0.5-1.0 ps sigma at each corner, and the mean's size plus 3 sigma is 3.3, 8.7 and 4.6 ps.
-The nominal at ss is still 5.7 ps (5.4 and 6.0 ps at band 2's
+The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.8, 104.8 and 69.3 ps at tt,
+ss and ff, and the REFCK-to-CKB delay spreads by 0.2-0.4 ps sigma over the samples. The static error
+with mismatch is 1.0 ps sigma at each corner, and the mean's size plus 3 sigma is 5.1, 7.7 and 6.4 ps;
+the ten samples' mean lies 1.2, 1.0 and 0.6 ps below the nominal run's at tt, ss and ff (within 0.3 ps
+of it in 9727812's run, before the cells of ks_vco's lock amplifier and the power-up mends changed the
+draws; not traced further). The nominal at ss is 5.6 ps (5.8 and 6.1 ps at band 2's
 VTUNE ends on the model bench), against the 3 ps aimed at: a study deck (design note on the terms of the
 static error) puts +3.4 ps of it on the t_ap read (the aperture ramp is read 40 ps after CKB, before the
 switch opens at ss, 52-63 ps after CKB) and +3.4 ps on the pump's steering; reading t_ap as the held zero
@@ -170,7 +166,7 @@ that the pump window sees would give +1.4, +3.0 and +0.7 ps on that deck, which 
 built.
 
 PEN and PENB now carry the same 12 fF of damping and cross within 6 ps of each other at 50 % in the sspd
-bench's closed loop (steer_skew_rise_ps and steer_skew_fall_ps: +4.1 and -1.7, -5.6 and +3.6, +4.7 and
+bench's closed loop (steer_skew_rise_ps and steer_skew_fall_ps: +3.7 and -1.5, -5.6 and +3.6, +4.7 and
 -0.4 ps at tt, ss and ff; 46-82 ps before, R5-2), but the switches, which turn at VCTRL + Vtn and VCTRL -
 |Vtp|, still turn 82-130 ps apart, and the pump's zero-input charge is 1.35-1.51 fC off the same pump with
 ideal complementary edges (row pump_steering, ten attempts in the design note on the steering's
@@ -179,22 +175,24 @@ transient deck at the corner and at its process at -40/125 C and 1.71/1.89 V: wi
 of tt's over those conditions at tt, ss and ff, the worst at 125 C and 1.71 V (row pump_kss_r_tracking).
 The pump has not the headroom for it at 125 C (RE-1), and the replica servo of RE-2 is not built; six
 attempts are in the design note on the pump's gain at every temperature and supply. In the sspd bench K_ss
-x R is 12.2, 11.2 and 12.0 mV/rad at tt, ss and ff, inside 10.2-13.8, and the plateaus agree within 1.3-9.1 %.
+x R is 13.0, 11.5 and 12.0 mV/rad at tt, ss and ff, inside 10.2-13.8, and the plateaus agree within 2.7-9.1 %.
 At the crossings at 1.71 V and 125 C it is 8.50 and 8.56 mV/rad (ff_hot and ss_rc_low, `signoff sim` of
 the sspd bench on d0d5c38's circuits, doc/crossings.md), under the row's floor, as the pump bench's 20-23 %
 there says.
 
 The samplers' input follower supplies every switched charge and slews with the tank (design note on the
 sampler's gate at the input's troughs): the inputs' mean sits within 1.0 mV of VDD/2 and their lowest
-value is 0.53-0.57 V. The step at switch-on that remains (30-73 mV, 72.7 mV at ff's band 11 against 48.2 mV
-at band 13) is the hold's own charge half a reference period after the sample; it has decayed by the
+value is 0.53-0.57 V. The step at switch-on that remains (28-50 mV) is the hold's own charge half a reference period after the sample; it has decayed by the
 sampling instant. The pump window is one period of the divide-by-2 output: 2.01, 1.98 and 2.01 VCO periods
 at tt, ss and ff. The bandwidth and margin come from the exact sampled loop (doc/model.md): every band that
-the search can pick sits at 3.11-4.45 MHz at tt, 2.17-3.69 MHz at ss and 3.60-4.78 MHz at ff, with at least
+the search can pick sits at 3.11-4.45 MHz at tt, 2.16-3.68 MHz at ss and 3.60-4.78 MHz at ff, with at least
 63.3 deg.
 
-At ff the gate stress is within 1.98 V on every bench: 1.976 V on the vco bench, 1.975 V on the sspd bench,
-1.975 V on the loop bench and 1.979 V on the model bench (the FLL pump's XG7, through the PFD fit). The
+At ff the gate stress is within 1.98 V on every bench: 1.977 V on the vco bench, 1.975 V on the sspd bench,
+1.974 V on the loop bench and 1.979 V on the model bench (the FLL pump's XG7, through the PFD fit). At
+power-up (powerup bench, `make powerup`, schematic, the tree of aafb821) the worst device reads 1.9651 V at
+ff, 1.89 V, 125 C and 1.9758 V at tt, 1.89 V, -40 C, over the supply's step with the reference running and
+the VCO's start from its tail held off (design note on the gate stress at power-up). The
 junction row is the switch's held side against its well, which follows the input in the hold; three
 attempts to take the well off IN in the hold are recorded, none kept (design note on the switch well's
 junction in the hold).
@@ -231,34 +229,31 @@ so each recorded run can be read against its machine. Every bench prints its wal
 (its own process and every simulator it ran) on stderr, and `python3 tools/ci_budget.py
 build/signoff/kettle` sums them from a whole run into the table below, beside each bench's budget.
 
-The whole run of 4f05281 (`bash .ci/run` on a clean clone, 8 cores, empty HOME) ran beside the handover
-bench's six runs and other work (load average 14-23): 94.1 minutes, 418 minutes user by `time`; the rows
-5336 s and the faults 280 s; SIGNOFF FAIL, spec 50 of 63: the model bench at tt and ss stopped when a steady-curve run of
-its VCO passed ngspice's 30-minute time-out (at ff, with less beside it, those runs took 20 minutes),
-and every other open row is on the pending list; faults 3 of 3. Its CPU-minutes, inflated by that
-load, by the table's script:
+The whole run of aafb821 (`bash .ci/run` on a clean clone, 8 cores, empty HOME), the machine to itself:
+51.0 minutes, 360 minutes user by `time`; the rows 2790 s and the faults 254 s; SIGNOFF OPEN, spec 58 of
+63 with every open row on the pending list, faults 3 of 3; build/ 83 MB. CPU-minutes a corner (a run,
+for the benches run once) from that run:
 
 | Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner or run | Budget in all |
 |---|---|---|---|---|---|---|---|
-| loop | 28.4 | 34.6 | 27.8 |  | 90.8 | 16.0 | 48.0 |
-| model | 26.9 | 26.8 | 54.0 |  | 107.8 | 17.0 | 51.0 |
-| sspd | 21.8 | 21.6 | 23.1 |  | 66.5 | 13.0 | 39.0 |
-| sspd samples | 28.5 | 24.6 | 33.9 |  | 87.0 | 17.0 | 51.0 |
-| vco | 9.9 | 9.2 | 15.9 |  | 35.0 | 5.0 | 15.0 |
-| pfd | 2.8 | 2.5 | 3.3 |  | 8.6 | 2.5 | 7.5 |
-| pump | 1.0 | 0.8 | 0.7 |  | 2.5 | 1.0 | 3.0 |
-| logic |  |  |  | 1.1 | 1.1 | 1.0 | 1.0 |
-| flow |  |  |  | 6.8 | 6.8 | 6.0 | 6.0 |
-| faults |  |  |  | 7.7 | 7.7 | 8.0 | 8.0 |
-| refbuf |  |  |  | 1.2 | 1.2 | 1.0 | 1.0 |
-| divider |  |  |  | 4.4 | 4.4 | 4.0 | 4.0 |
+| loop | 24.1 | 28.2 | 23.1 |  | 75.4 | 16.0 | 48.0 |
+| model | 38.7 | 38.3 | 41.4 |  | 118.4 | 17.0 | 51.0 |
+| sspd | 17.6 | 17.0 | 18.2 |  | 52.8 | 13.0 | 39.0 |
+| sspd samples | 22.4 | 20.3 | 21.5 |  | 64.2 | 17.0 | 51.0 |
+| vco | 7.0 | 6.7 | 11.9 |  | 25.6 | 5.0 | 15.0 |
+| pfd | 2.0 | 1.9 | 2.4 |  | 6.3 | 2.5 | 7.5 |
+| pump | 0.8 | 0.6 | 0.7 |  | 2.0 | 1.0 | 3.0 |
+| logic |  |  |  | 0.9 | 0.9 | 1.0 | 1.0 |
+| flow |  |  |  | 5.9 | 5.9 | 6.0 | 6.0 |
+| faults |  |  |  | 4.2 | 4.2 | 8.0 | 8.0 |
+| refbuf |  |  |  | 0.9 | 0.9 | 1.0 | 1.0 |
+| divider |  |  |  | 2.9 | 2.9 | 4.0 | 4.0 |
 | drawn sspd |  |  |  |  | no time line in this run | 10.0 | 10.0 |
-| all | | | | | 419.4 | | 244.5 |
+| all | | | | | 359.5 | | 244.5 |
 
-The whole run of 7ae1754 (`bash .ci/run` on a clean clone, 8 cores, empty HOME), the machine to itself:
-49.3 minutes, 342 minutes user by `time`; the rows 2683 s and the faults 252 s; SIGNOFF OPEN, spec 57 of
-63 with every open row on the pending list, faults 3 of 3; build/ 84 MB. CPU-minutes a corner (a run,
-for the benches run once) from that run:
+Against the whole run of 7ae1754 (49.3 minutes, 344.1 CPU-minutes, the machine to itself) the loop bench
+took 10.9 CPU-minutes more and the model bench 16.8 more, the others about the same or less; which part
+comes from the cells of ks_vco's lock amplifier was not traced. The run of 7ae1754:
 
 | Bench | tt | ss | ff | Once | CPU-minutes in all | Budget a corner or run | Budget in all |
 |---|---|---|---|---|---|---|---|
@@ -299,11 +294,12 @@ more CPU-minutes on this machine; which part is the machine's was not measured. 
 | all | | | | | 262.1 | | 244.5 |
 
 The budget adds up to 244.5 CPU-minutes with 10 held for the drawn SSPD's extraction and sampler bench; the
-refbuf and divider benches run once, at ss with their rows' -40 C. The run of 7ae1754 took 344.1, 110 over the
-234.5 of what is built (9727812's took 262.1): loop, model, the nominal sspd runs, the samples and the vco bench are over their budgets,
+refbuf and divider benches run once, at ss with their rows' -40 C. The run of aafb821 took 359.5, 125 over the
+234.5 of what is built (7ae1754's took 344.1, 9727812's 262.1): loop, model, the nominal sspd runs, the samples and the vco bench are over their budgets,
 pfd, pump, flow, refbuf and divider within. Where the cut would come from is in `ci_time` in
-signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alone. The refbuf and divider
-benches' `minutes` are three times their wall time in this run (97 and 237 s).
+signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alone. The loop, model and divider
+benches' `minutes` are three times their slowest wall time in the run of aafb821 (2016, 2007 and 261 s);
+the refbuf bench's is three times its 97 s in 9727812's run (89 s in aafb821's).
 
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);

@@ -140,8 +140,15 @@ deck at ff_hot_hi (hand runs, 15-42 ns):
 - No leaker is in the cells. The figure of 1.962 V quoted for one before came from a 0.42/20 um nfet, a
   length at which the kit's NMOS model reads wrongly (design note on the amplitude loop's noise in lock).
 
+## Runs on the merge
+The whole CI run of aafb821 (these cells merged with ks_vco's lock amplifier; clean clone, empty HOME, the
+machine to itself) ran every sign-off bench on them: SIGNOFF OPEN, spec 58 of 63, each open row on the
+pending list, faults 3 of 3; no row that held before fails. Its sspd bench at tt / ss / ff: t_ap 86.79 /
+104.83 / 69.26 ps, K_ss x R 12.99 / 11.50 / 12.00 mV/rad, junction 0.73 / 0.62 / 0.83 V, switch-on step
+27.9 / 32.5 / 50.0 mV, static error 0.84 / 5.58 / 2.95 ps, stress 1.894 / 1.812 / 1.975 V, Ron spread
+7.8 / 18.4 / 5.7 %; its model bench's static offset at the lock band's VTUNE ends 1.36 / 6.11 / 2.96 ps.
+
 ## Not run
 The supply deck covers 200 ns, not the bias's whole start (a run to 5 us at 5 ps steps is about 40 CPU
-minutes); the release of the start-up tail is checked on the bias testbench's deck alone. Of the sign-off
-benches, only the sspd and model benches (tt, ss, ff) were run on these cells; the vco, loop, pfd, refbuf,
-pump and divider benches, the mismatch samples and the crossings were not, nor the model bench before it.
+minutes); the release of the start-up tail is checked on the bias testbench's deck alone. The crossings
+were not run on these cells.
