@@ -134,9 +134,12 @@ deck at ff_hot_hi (hand runs, 15-42 ns):
 
 ## What remains
 - At tt_cold_hi the worst device is the pulser's arming inverter XA2N (gate A1, vgs), 1.9758 V, 4 mV under
-  the limit, as before this change. On the refbuf bench's loads with CK2 still (a hand deck at tt, 1.89 V,
-  -40 C, where the pulser's local supply VDDW sits at VDD) it read 1.994 V; no bench runs that case, and
-  its cause is not traced here.
+  the limit, as before this change: SMP's fall kicks A1 above the pulser's local supply VDDW, which sits at
+  VDD while CK2 is still. The figure follows SMP's load. On the refbuf bench's deck at tt, 1.89 V, -40 C
+  (CK2 at VSS, SMP on that deck's 35 fF estimate; a copy of the bench that reads the pulser's devices,
+  signoff sim on the tree of 3be4add) XA2N reads 1.9853 V, and 1.9787 V with 42 fF on SMP; an earlier
+  hand deck on those loads read 1.994 V. The refbuf bench judges the buffer's devices alone. In ks_pll as
+  placed, with CK2 still before the VCO starts, the powerup bench's supply deck reads the 1.9758 V above.
 - No leaker is in the cells. The figure of 1.962 V quoted for one before came from a 0.42/20 um nfet, a
   length at which the kit's NMOS model reads wrongly (design note on the amplitude loop's noise in lock).
 
