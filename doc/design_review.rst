@@ -495,7 +495,7 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - SSEN takes the 60 uA search amplifier off the tail gate; a 2 nA lock amplifier holds it.
      - Noise bench, ss: 0.145 and 0.143 ps by both estimates. Fixed.
    * - RX-6
-     - SSEN's rise dumped mirror charge on the tail gate: VCO moved 2-5 MHz and slipped.
+     - SSEN's rise dumped mirror charge on the tail gate; VCO jumped 2-5 MHz.
      - High
-     - Always-on lock amplifier; search amplifier switched off the gate at SSEN.
-     - Rows ``handover_*``: no slip, settled within 3.4 ps, PFD silent. Fixed.
+     - Always-on lock amplifier; SSEN switches the search amplifier off the gate.
+     - ``handover_*`` met before the power-up merge; ss, ff now stop in ngspice. Open.

@@ -203,7 +203,9 @@ on 60 uA while SSEN is low, so a band change settles in 50 ns; the lock amplifie
 the time and alone holds the gate once SSEN is high, so in lock the loop's crossover lies far below 10
 kHz and its noise out of the jitter band. As SSEN rises the search amplifier lets go of the gate, and
 the tank moves by at most 0.2 MHz over the next 600 ns at tt, ss and ff (design note on the amplitude
-loop at the hand-over). On the vco bench the held
+loop at the hand-over). The handover bench (`make handover`) met its rows at tt, ss and ff on the cells
+before the power-up mends; on the tree of 08eccc1 it meets them at tt (0 slips, 0.40 ps, PFD silent), and
+at ss and ff its closed runs stop on ngspice's time step (signoff/pending). On the vco bench the held
 differential peak amplitude is 0.86-0.97 V over tt, ss and ff (0.84-0.98 V with both crossings, design
 note on the amplitude loop), every band spans at least 80 MHz, and Kvco at the lock point is 172-209
 MHz/V (model bench), above the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower varactor.
@@ -250,6 +252,11 @@ for the benches run once) from that run:
 | divider |  |  |  | 2.9 | 2.9 | 4.0 | 4.0 |
 | drawn sspd |  |  |  |  | no time line in this run | 10.0 | 10.0 |
 | all | | | | | 359.5 | | 244.5 |
+
+The whole run of 08eccc1 (after aafb821 only documents, pending texts and the `minutes` below changed),
+the machine to itself: 51.8 minutes, 357 minutes user by `time`; the rows 2787 s and the faults 301 s;
+every figure the same as aafb821's (model_agreement at ss 5.47068 against 5.47065 %); SIGNOFF OPEN, spec
+58 of 63, faults 3 of 3.
 
 Against the whole run of 7ae1754 (49.3 minutes, 344.1 CPU-minutes, the machine to itself) the loop bench
 took 10.9 CPU-minutes more and the model bench 16.8 more, the others about the same or less; which part
