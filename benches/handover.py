@@ -19,7 +19,9 @@ from kettle import lockpoint, measure, sim, stimulus, wholeloop
 from kettle.stimulus import REF_EDGE, REF_PERIOD, REF_SWING
 
 N = 32
-STEP = 5e-12
+# 4 ps: at 5 ps the closed run at ff stopped on "timestep too small" at a reference edge after the hand-over;
+# at ss it stops at either step (signoff/pending, design note on the amplitude loop at the hand-over)
+STEP = 4e-12
 KICK_AT = 1e-9
 REF_START = 20e-9
 OPEN_RELEASE = 100e-9         # both runs let the dividers go here

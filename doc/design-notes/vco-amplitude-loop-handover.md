@@ -79,14 +79,14 @@ and the cells before the fix were not run again at ss in that form (a first form
 slipped 8 cycles).
 
 On the tree of 08eccc1 (these cells merged with the power-up mends: an lvt XM8 in ks_refbuf, XMRBD in
-ks_bootsw; `make handover`, schematic, the three corners side by side, nothing else beside them) the bench
-met its rows at tt: preset error -106.6 ps, 0 slips, 0.40 ps over the last 10 cycles, PFD silent. At ss
-and ff the closed run stopped on "timestep too small" at a reference edge after the hand-over (1.41 and
-1.01 us; ngspice names the internal source nodes of ks_bias's XM7 and ks_vco's XMBM), so the rows are not
-measured there on that tree (signoff/pending). Attempts on copies of the ss deck, none kept: xmu 0.45,
-reltol 5e-4 and trtol 3 each stopped at the same instant; 4 ps steps in place of 5 ps ran a copy through
-whose nominal source was written out to the switch (1.66 us), but the bench itself at 4 ps stopped at ss
-at 1.09 us. The cause is not traced.
+ks_bootsw; `make handover`, schematic, the three corners side by side, nothing else beside them), at 5 ps
+steps the bench met its rows at tt (preset error -106.6 ps, 0 slips, 0.40 ps over the last 10 cycles, PFD
+silent), and its closed runs at ss and ff stopped on "timestep too small" at a reference edge after the
+hand-over (1.41 and 1.01 us; ngspice names the internal source nodes of ks_bias's XM7 and ks_vco's XMBM).
+Copies of the ss deck with xmu 0.45, reltol 5e-4 or trtol 3 each stopped at the same instant. The bench
+now steps 4 ps: tt 0 slips, 0.49 ps, PFD silent; ff (preset error -61.8 ps) 0 slips, 2.98 ps, PFD
+silent; ss stopped at 1.09 us, so its rows are not measured on that tree (signoff/pending). The cause of
+the stop at ss is not traced.
 
 Noise bench on these cells: jitter 0.115, 0.145 and 0.104 ps at tt, ss and ff; 0.113, 0.143 and 0.099 ps
 by the referred estimate; the held-node check 0.5, 0.3 and 1.1 % (4.5, 5.1 and 10.9 % before). The vco
