@@ -157,8 +157,8 @@ The SSPD's sampling instant is REFCK through two sized inverters: t_ap is 86.8, 
 ss and ff, and the REFCK-to-CKB delay spreads by 0.2-0.4 ps sigma over the samples. The static error
 with mismatch is 1.0 ps sigma at each corner, and the mean's size plus 3 sigma is 5.1, 7.7 and 6.4 ps;
 the ten samples' mean lies 1.2, 1.0 and 0.6 ps below the nominal run's at tt, ss and ff (within 0.3 ps
-of it in 9727812's run, before the cells of ks_vco's lock amplifier and the power-up mends changed the
-draws; not traced further). The nominal at ss is 5.6 ps (5.8 and 6.1 ps at band 2's
+of it in 9727812's run, before ks_vco's lock amplifier and the power-up mends; whether new draws or the
+cells moved it was not traced). The nominal at ss is 5.6 ps (5.8 and 6.1 ps at band 2's
 VTUNE ends on the model bench), against the 3 ps aimed at: a study deck (design note on the terms of the
 static error) puts +3.4 ps of it on the t_ap read (the aperture ramp is read 40 ps after CKB, before the
 switch opens at ss, 52-63 ps after CKB) and +3.4 ps on the pump's steering; reading t_ap as the held zero
