@@ -15,13 +15,11 @@ import time
 
 import numpy as np
 
-from kettle import lockpoint, measure, sim, stimulus, wholeloop
+from kettle import lockpoint, measure, sim, wholeloop
 from kettle.stimulus import REF_EDGE, REF_PERIOD, REF_SWING
 
 N = 32
-# 4 ps: at 5 ps the closed run at ff stopped on "timestep too small" at a reference edge after the hand-over;
-# at ss it stops at either step (signoff/pending, design note on the amplitude loop at the hand-over)
-STEP = 4e-12
+STEP = 5e-12                  # 50 steps a VCO cycle, as the loop bench
 KICK_AT = 1e-9
 REF_START = 20e-9
 OPEN_RELEASE = 100e-9         # both runs let the dividers go here
@@ -41,21 +39,34 @@ MEASURED = ("xpll.refck", "xpll.vcop", "xpll.vcon", "xpll.vtune", "xpll.vctrl", 
 TANK = ("v(xpll.vcop)", "v(xpll.vcon)")
 
 
-def reference(switch=None, first=None, period=None):
-    """The reference as the stimulus gives it (1 V p-p square through 50 ohm, 100 ps edges), its nominal
-    period from REF_START; after SWITCH (None: never), which falls in a low half of both, a second source
-    with rising edges at FIRST + k PERIOD. Each is a repeating PWL source, as the stimulus draws it."""
-    nominal = stimulus.reference(0.0, start=REF_START).splitlines()[0].replace("vrefsrc refsrc ", "vrefnom refnom ")
-    lines = [nominal]
+def reference(stop, switch=None, first=None, period=None):
+    """The reference as the stimulus draws it (1 V p-p square through 50 ohm, 100 ps edges), resting at its
+    mean until REF_START and then at its nominal period. After SWITCH (None: never), which falls in a low
+    half of both, it rises at FIRST + k PERIOD instead.
+
+    The nominal edges are written out up to SWITCH (or STOP) with no repeat, and the edges after SWITCH come
+    from a behavioural source, so that no source sets a breakpoint after the controls change: the closed
+    runs that stopped on ngspice's "timestep too small" each stopped at a breakpoint of a reference source
+    (design note on the amplitude loop at the hand-over)."""
+    top, half, t0 = REF_SWING / 2, REF_EDGE / 2, REF_START
+    limit = stop if switch is None else switch
+    points = [(0.0, 0.0), (t0, 0.0), (t0 + half, top)]
+    for k in range(int((limit - t0) / REF_PERIOD) + 2):
+        fall, rise = t0 + (k + 0.5) * REF_PERIOD, t0 + (k + 1) * REF_PERIOD
+        points += [(fall - half, top), (fall + half, -top), (rise - half, -top), (rise + half, top)]
+    if switch is not None:
+        points = [(time, volts) for time, volts in points if time < switch]
+    wave = " ".join(f"{time:.9e} {volts:g}" for time, volts in points)
+    lines = [f"vrefnom refnom 0 pwl({wave})"]
     if switch is None:
         lines.append("brefsrc refsrc 0 v = v(refnom)")
     else:
-        top, half = REF_SWING / 2, REF_EDGE / 2
-        points = [(0.0, -top), (first - half, -top), (first + half, top), (first + period / 2 - half, top),
-                  (first + period / 2 + half, -top), (first + period - half, -top), (first + period + half, top)]
-        wave = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
-        lines += [f"vrefnew refnew 0 pwl({wave}) r={first + half:.6e}",
-                  f"brefsrc refsrc 0 v = time < {switch:.6e} ? v(refnom) : v(refnew)"]
+        # x: the time since the last rise of the new edges; a rise is centred on x = 0, a fall on PERIOD / 2
+        x = f"(time-{first:.9e}-{period:.9e}*floor((time-{first:.9e})/{period:.9e}))"
+        high = f"{top:g}*min(1,min({x},{period / 2:.9e}-{x})/{half:.3e})"
+        low = f"-{top:g}*min(1,min({period:.9e}-{x},{x}-{period / 2:.9e})/{half:.3e})"
+        lines.append(f"brefsrc refsrc 0 v = time < {switch:.9e} ? v(refnom) : "
+                     f"(time < {first - half:.9e} ? -{top:g} : ({x} < {period / 2:.9e} ? {high} : {low}))")
     lines.append("rrefsrc refsrc refin 50 $ source impedance of the reference")
     return "\n".join(lines)
 
@@ -110,7 +121,7 @@ def simulate(context, name, body, minutes):
 def open_run(context, band, preset):
     """The VCO steady in search mode: its frequency, the tank's crossings and the dividers' delay."""
     stop = HAND_TIMES[-1]
-    body = deck(context, band, preset, reference(), None, stop)
+    body = deck(context, band, preset, reference(stop), None, stop)
     waves = simulate(context, "open", body, OPEN_MINUTES)
     t = waves["time"]
     diff = waves[TANK[0]] - waves[TANK[1]]
@@ -140,8 +151,9 @@ def open_run(context, band, preset):
 
 
 def closed_timing(steady, t_ap):
-    """The closed run's reference edges, hand-over and first sample in lock, from the open run's tank and
-    DIVCK, whose edges the closed run repeats up to the last nominal reference edge.
+    """The closed run's reference (the instant it leaves the nominal edges and its first new rise), hand-over
+    and first sample in lock, from the open run's tank and DIVCK, whose edges the closed run repeats up to the
+    last nominal reference edge.
 
     The dividers run from the open run's release in both runs, as the sequencer's divider reset leaves
     them, so the first sample in lock (FIRST) is taken at DIVCK's rise nearest the open run's steady span:
@@ -158,7 +170,7 @@ def closed_timing(steady, t_ap):
     nominal = [time for time in nominal_rises(first) if time <= new - REF_PERIOD / 2 - 3 * REF_EDGE][-1]
     switch = nominal + REF_PERIOD / 2 + REF_EDGE
     hand = first - period + 1e-9
-    return period, reference(switch, new, period), first, hand
+    return period, (switch, new), first, hand
 
 
 def main():
@@ -173,9 +185,9 @@ def main():
     sim.figure("band", band)
 
     steady = open_run(context, band, preset)
-    period, source, first, hand = closed_timing(steady, t_ap)
+    period, (switch, new), first, hand = closed_timing(steady, t_ap)
     stop = first + (SETTLE_CYCLES - 1) * period + t_ap + period / 2
-    body = deck(context, band, preset, source, hand, stop)
+    body = deck(context, band, preset, reference(stop, switch, new, period), hand, stop)
     waves = simulate(context, "closed", body, CLOSED_MINUTES)
     sim.figure("closed_seconds", waves["_seconds"])
 
