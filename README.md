@@ -203,9 +203,9 @@ on 60 uA while SSEN is low, so a band change settles in 50 ns; the lock amplifie
 the time and alone holds the gate once SSEN is high, so in lock the loop's crossover lies far below 10
 kHz and its noise out of the jitter band. As SSEN rises the search amplifier lets go of the gate, and
 the tank moves by at most 0.2 MHz over the next 600 ns at tt, ss and ff (design note on the amplitude
-loop at the hand-over). The handover bench (`make handover`) met its rows at tt, ss and ff on the cells
-before the power-up mends; on the tree of 08eccc1, at 4 ps steps, it meets them at tt and ff (0 slips,
-0.49 and 2.98 ps, PFD silent), and at ss its closed run stops on ngspice's time step (signoff/pending). On the vco bench the held
+loop at the hand-over). The handover bench (`make handover`, schematic, tree of b6ab2aa) meets its rows at tt, ss and ff:
+0 slips in 150 reference cycles from preset errors of -106.5, +107.1 and -61.8 ps, 0.36, 3.36 and 2.72
+ps over the last 10 cycles, the PFD silent after the hand-over. On the vco bench the held
 differential peak amplitude is 0.86-0.97 V over tt, ss and ff (0.84-0.98 V with both crossings, design
 note on the amplitude loop), every band spans at least 80 MHz, and Kvco at the lock point is 172-209
 MHz/V (model bench), above the 90-100 MHz/V of the plan because the span rule leaves no room for a narrower varactor.

@@ -65,7 +65,7 @@ A slip is the phase error wrapping past half a VCO period, counted from each run
 | before the fix, ff | -65.2 ps | 2 | 11.1 ps | 13 | 3.923600, 3.926559 GHz |
 | after the fix, tt | -104.4 ps | 0 | 0.6 ps | 0 | 3.945856, 3.944782 GHz |
 | after the fix, ff | -60.4 ps | 0 | 3.0 ps | 0 | 3.923673, 3.922536 GHz |
-| after the fix, ss (reference as two repeating sources and a switch, as now) | +106.8 ps | 0 | 3.4 ps | 0 | 3.943307, 3.944074 GHz |
+| after the fix, ss (reference as two repeating sources and a switch) | +106.8 ps | 0 | 3.4 ps | 0 | 3.943307, 3.944074 GHz |
 
 After the fix the error runs smoothly from the preset to its settled value (tt: -104 ps to +11 ps within 40
 cycles, then down to 0.6 ps); before it the error wrapped and the PFD fired. The frequency after the
@@ -74,19 +74,42 @@ aimed at: the closed run's tank does not repeat the open run's phase exactly. Th
 crossings between samples read 6 misses in each fixed run at tt and ff, and 2 at ss, where the error
 never wrapped: a sampler's kick near a settled zero crossing crosses twice, so the bench now counts wraps.
 At ss the closed run with the reference as one PWL source stopped on a time step too small at a corner of
-that source, on both cells; the reference is now two repeating sources and a switch (the ss row above),
+that source, on both cells; the reference then became two repeating sources and a switch (the ss row above),
 and the cells before the fix were not run again at ss in that form (a first form of the bench there
 slipped 8 cycles).
 
 On the tree of 08eccc1 (these cells merged with the power-up mends: an lvt XM8 in ks_refbuf, XMRBD in
-ks_bootsw; `make handover`, schematic, the three corners side by side, nothing else beside them), at 5 ps
-steps the bench met its rows at tt (preset error -106.6 ps, 0 slips, 0.40 ps over the last 10 cycles, PFD
-silent), and its closed runs at ss and ff stopped on "timestep too small" at a reference edge after the
-hand-over (1.41 and 1.01 us; ngspice names the internal source nodes of ks_bias's XM7 and ks_vco's XMBM).
-Copies of the ss deck with xmu 0.45, reltol 5e-4 or trtol 3 each stopped at the same instant. The bench
-now steps 4 ps: tt 0 slips, 0.49 ps, PFD silent; ff (preset error -61.8 ps) 0 slips, 2.98 ps, PFD
-silent; ss stopped at 1.09 us, so its rows are not measured on that tree (signoff/pending). The cause of
-the stop at ss is not traced.
+ks_bootsw; `make handover`, schematic), at 5 ps steps the bench met its rows at tt, and its closed runs at
+ss and ff stopped on "timestep too small" (1.41 and 1.01 us; ngspice named the internal source nodes of
+ks_bias's XM7 and ks_vco's XMBM). Copies of the ss deck with xmu 0.45, reltol 5e-4 or trtol 3 stopped at
+the same instant, and at 4 ps steps ss stopped at 1.09 us.
+
+## The stops in ngspice
+Each of those stops fell on a breakpoint of a reference source (read from the kept logs and decks, times
+as ngspice prints them): at ss, at 5 and at 4 ps, 1.41179 and 1.09342 us, on the start of a fall of the
+repeated nominal source, which no longer drove anything after the switch (its corners at 20.05 ns + k
+8.16327 ns + 3.98163 ns); at ff at 5 ps, 1.0142 us, on the start of a rise of the new repeated source; and
+in a scratch copy of the ss deck with the nominal edges written out, 429.87 ns, on the start of the new
+source's first fall. The one-PWL form above stopped at a corner of its source too. At a breakpoint ngspice
+cuts the order to one and the step to a tenth; here Newton's iteration then failed at every shorter step,
+down to 5e-24 s. Why it fails at those instants and not at others was not traced.
+
+Fix, in the bench: the nominal edges are written out up to the switch, and the edges after it come from a
+behavioural source (a clipped ramp of the time since the last rise, the same 100 ps edges and levels), so
+that no source sets a breakpoint after the controls change. pytest runs that source alone in ngspice and
+checks its edges against the nominal and the new period. With it, on the tree of b6ab2aa (the cells of
+08eccc1; `make handover`, schematic, the three corners side by side with one scratch run beside them, 5
+ps steps):
+
+| Corner | Preset error | Slips in 150 cycles | Last 10 cycles, largest error | PFD pulses after the hand-over | Tank over 100 ns before, 80 ns after the hand-over |
+|---|---|---|---|---|---|
+| tt | -106.5 ps | 0 | 0.36 ps | 0 | 3.945832, 3.944801 GHz |
+| ss | +107.1 ps | 0 | 3.36 ps | 0 | 3.943307, 3.944044 GHz |
+| ff | -61.8 ps | 0 | 2.72 ps | 0 | 3.923668, 3.922531 GHz |
+
+The scratch run beside them was a copy of the bench at 4 ps steps at ss: preset error +106.9 ps, 0 slips,
+3.14 ps, PFD silent. Its open run read 3.945102 GHz against 3.943277 GHz at 5 ps: the trapezoidal rule's
+frequency error depends on the step, so frequencies are compared between runs at one step only.
 
 Noise bench on these cells: jitter 0.115, 0.145 and 0.104 ps at tt, ss and ff; 0.113, 0.143 and 0.099 ps
 by the referred estimate; the held-node check 0.5, 0.3 and 1.1 % (4.5, 5.1 and 10.9 % before). The vco
