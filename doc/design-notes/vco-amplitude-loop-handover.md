@@ -91,8 +91,9 @@ repeated nominal source, which no longer drove anything after the switch (its co
 8.16327 ns + 3.98163 ns); at ff at 5 ps, 1.0142 us, on the start of a rise of the new repeated source; and
 in a scratch copy of the ss deck with the nominal edges written out, 429.87 ns, on the start of the new
 source's first fall. The one-PWL form above stopped at a corner of its source too. At a breakpoint ngspice
-cuts the order to one and the step to a tenth; here Newton's iteration then failed at every shorter step,
-down to 5e-24 s. Why it fails at those instants and not at others was not traced.
+cuts the order to one and the step to a tenth; here the step then fell to 5e-24 s (6.25e-24 s at 5 ps)
+with a node named as not converging. Why that happens at those breakpoints and not at the earlier ones
+was not traced.
 
 Fix, in the bench: the nominal edges are written out up to the switch, and the edges after it come from a
 behavioural source (a clipped ramp of the time since the last rise, the same 100 ps edges and levels), so
