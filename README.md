@@ -308,6 +308,13 @@ signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alon
 benches' `minutes` are three times their slowest wall time in the run of aafb821 (2016, 2007 and 261 s);
 the refbuf bench's is three times its 97 s in 9727812's run (89 s in aafb821's).
 
+The whole run of ac3dc61 (the same cells and CI benches as aafb821; only the handover bench, which CI does
+not run, and its tests changed; a clean clone, 8 cores, empty HOME, the machine to itself) took 66.1
+minutes and 471.5 CPU-minutes, each bench 25-45 % longer than in aafb821's run, with SIGNOFF OPEN, spec
+58 of 63, faults 3 of 3, and figures within 0.1 ps or 0.1 % of 08eccc1's run. Its slowest wall times, the
+loop 2640 s, model 2522 s, nominal sspd 1479 s and vco 508 s, lie within their `minutes` (2.3-2.5 times
+over). The cause of the longer times was not traced; nothing else ran on the machine.
+
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
   the rows 2032 s and the faults 274 s; SIGNOFF OPEN, spec 52 of 57, faults 3 of 3; build/ held 83 MB at
