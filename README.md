@@ -310,7 +310,7 @@ the refbuf bench's is three times its 97 s in 9727812's run (89 s in aafb821's).
 
 The whole run of ac3dc61 (the same cells and CI benches as aafb821; only the handover bench, which CI does
 not run, and its tests changed; a clean clone, 8 cores, empty HOME, the machine to itself) took 66.1
-minutes and 471.5 CPU-minutes, each bench 25-45 % longer than in aafb821's run, with SIGNOFF OPEN, spec
+minutes and 471.5 CPU-minutes, each bench 15-45 % more CPU-minutes than in aafb821's run (the faults twice), with SIGNOFF OPEN, spec
 58 of 63, faults 3 of 3, and figures within 0.1 ps or 0.1 % of 08eccc1's run. Its slowest wall times, the
 loop 2640 s, model 2522 s, nominal sspd 1479 s and vco 508 s, lie within their `minutes` (2.3-2.5 times
 over). The cause of the longer times was not traced; nothing else ran on the machine.
