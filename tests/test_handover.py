@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from benches import handover
-from kettle import raw, stimulus
+from kettle import measure, raw, stimulus
 
 from conftest import SPICEINIT
 
@@ -72,14 +72,7 @@ def test_the_closed_reference_switches_in_a_low_half_of_both(tmp_path):
     # in ngspice: nominal rises up to the switch, then rises at NEW + k PERIOD and falls half a period
     # later, with the same 100 ps edges and levels and no jump at the switch
     time, volt = source_run("\n".join(lines), stop, tmp_path)
-    rising = (volt[:-1] < 0) & (volt[1:] >= 0)
-    falling = (volt[:-1] >= 0) & (volt[1:] < 0)
-
-    def crossings(mask):
-        index = np.flatnonzero(mask)
-        return time[index] - volt[index] * (time[index + 1] - time[index]) / (volt[index + 1] - volt[index])
-
-    rises, falls = crossings(rising), crossings(falling)
+    rises, falls = measure.crossings(time, volt, 0.0, "rise"), measure.crossings(time, volt, 0.0, "fall")
     before = rises[rises < switch]
     assert before == pytest.approx(handover.REF_START + handover.REF_PERIOD * np.arange(1, len(before) + 1),
                                    abs=1e-13)
