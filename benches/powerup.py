@@ -8,8 +8,9 @@ the FLL pump. VTUNE and VCTRL sit at the filter's preset level, as PRESET holds 
 
 import sys
 
-from kettle import lockpoint, measure, netlist, sim
+from kettle import jobs, lockpoint, measure, netlist, sim
 from kettle import tank as vco
+from kettle.stimulus import REF_EDGE, REF_PERIOD, REF_SWING
 
 SUPPLY_RISE = 2e-9            # the supply's step, 0 to VDD
 SUPPLY_REF_START = 0.1e-9     # the reference runs through the supply's step
@@ -17,6 +18,14 @@ SUPPLY_RUN = 200e-9           # ks_bias needs microseconds to start: this covers
 START_REF = 2e-9              # the VCO's start: the reference from here
 START_KICK = 10e-6            # A, the kick that starts the tank
 START_RUN = 300e-9            # the tank grows, overshoots and is brought to its held amplitude
+# The first reference edge against the supply's arrival: a reference that runs while the chip powers up
+# can have its first rising edge at any instant of its period. Each edge deck holds the reference low
+# until its first rise, EDGE_STEP apart over one period from the end of the supply's step, and runs
+# through that period and the next rise.
+EDGE_STEP = 0.25e-9
+EDGE_FIRSTS = [SUPPLY_RISE + k * EDGE_STEP for k in range(int(REF_PERIOD / EDGE_STEP) + 1)]
+EDGE_AFTER = REF_PERIOD + 2e-9
+EDGE_RUNS = 4                 # edge decks side by side, one thread each
 
 
 def supply_deck(context, band, preset):
@@ -29,6 +38,38 @@ def supply_deck(context, band, preset):
     body = replaced(body, "vddvco vddvco 0 {vdd}", f"vddvco vddvco 0 {step(context.vdd)}")
     body = replaced(body, "vctrl vctrl 0 0.9", f"vctrl vctrl 0 {step(preset)}")
     return without_start(body)
+
+
+def edge_deck(context, band, preset, first):
+    """The supply deck with the reference at rest low until FIRST, then one period and its next rise,
+    its edges written out (no repeat)."""
+    body = supply_deck(context, band, preset)
+    source = [line for line in body.splitlines() if line.startswith("vrefsrc ")]
+    if len(source) != 1:
+        raise measure.MeasureError("the VCO's deck has no single reference source")
+    top, half = REF_SWING / 2, REF_EDGE / 2
+    points = [(0, -top)]
+    for edge, level in ((first, top), (first + REF_PERIOD / 2, -top), (first + REF_PERIOD, top)):
+        points += [(edge - half, -level), (edge + half, level)]
+    wave = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+    body = body.replace(source[0], f"vrefsrc refsrc 0 pwl({wave}) $ at rest low, then one period")
+    tran = [line for line in body.splitlines() if line.startswith(".tran ")]
+    step = f"{vco.STEP:.3e}"
+    return body.replace(tran[0], f".tran {step} {first + EDGE_AFTER:.6e} 0 {step}")
+
+
+def edge_sweep(context, band, preset):
+    """The worst stress of each edge deck, by the instant of its first reference edge."""
+    work = jobs.Jobs(EDGE_RUNS)
+    names = {}
+    for first in EDGE_FIRSTS:
+        name = f"edge_{first * 1e12:.0f}ps"
+        names[first] = work.add(name, lambda first=first, name=name: stress_of(
+            context, name, edge_deck(context, band, preset, first), quiet=True)[1])
+    try:
+        return {first: work.get(name) for first, name in names.items()}
+    finally:
+        work.close()
 
 
 def replaced(body, line, new):
@@ -59,15 +100,16 @@ def without_start(body):
     return body.replace(kick[0] + "\n", "")
 
 
-def stress_of(context, name, body):
-    """The waves and the worst stress of the deck, with each block's worst printed."""
+def stress_of(context, name, body, quiet=False):
+    """The waves and the worst stress of the deck, with each block's worst printed (the worst block's
+    alone if QUIET)."""
     waves = sim.run(context, name, body, klu=True)
     devices = netlist.flatten_deck(context.folder / f"{name}.sp")
     blocks = {}
     for device in devices:
         blocks.setdefault(".".join(device[0].split(".")[:2]), []).append(device)
     found = {block: measure.stress(members, waves) for block, members in blocks.items()}
-    for block, worst in sorted(found.items(), key=lambda item: -item[1][0])[:8]:
+    for block, worst in sorted(found.items(), key=lambda item: -item[1][0])[:1 if quiet else 8]:
         print(f"{name}: {block}: {worst[0]:.3f} V at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
     return waves, max(found.values(), key=lambda item: item[0])
 
@@ -91,6 +133,14 @@ def main():
     t = waves["time"]
     sim.figure("start_end_v", vco.amplitude(t, diff, START_RUN - 10e-9, START_RUN))
     print(f"VCO start: stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
+
+    found = edge_sweep(context, band, preset)
+    for first, worst in found.items():
+        print(f"first edge {first * 1e9:.2f} ns: {worst[0]:.4f} V at {worst[1]} ({worst[2]}) t={worst[3]:.4g}",
+              file=sys.stderr)
+    first, worst = max(found.items(), key=lambda item: item[1][0])
+    sim.figure("edge_stress_v", worst[0])
+    sim.note(f"first edge: worst at {first * 1e9:.2f} ns, {worst[1]} ({worst[2]}) t={worst[3]:.4g}")
 
 
 if __name__ == "__main__":
