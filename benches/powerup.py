@@ -1,7 +1,7 @@
-"""Gate stress at power-up: the supply's step with the reference running, and the VCO's first swing
-from its tail held off (powerup bench).
+"""Gate stress at power-up: the supply's step with the reference running, the first reference edges
+against the supply's arrival, and the VCO's first swing from its tail held off (powerup bench).
 
-Both decks are the VCO's deck with every tank load as placed (kettle.tank.deck): the reference buffer,
+Every deck is the VCO's deck with every tank load as placed (kettle.tank.deck): the reference buffer,
 the SSPD with its pump, the dividers, the output buffer and ks_bias, without the filter, the PFD and
 the FLL pump. VTUNE and VCTRL sit at the filter's preset level, as PRESET holds them from reset.
 """
@@ -18,12 +18,17 @@ SUPPLY_RUN = 200e-9           # ks_bias needs microseconds to start: this covers
 START_REF = 2e-9              # the VCO's start: the reference from here
 START_KICK = 10e-6            # A, the kick that starts the tank
 START_RUN = 300e-9            # the tank grows, overshoots and is brought to its held amplitude
-# The first reference edge against the supply's arrival: a reference that runs while the chip powers up
-# can have its first rising edge at any instant of its period. Each edge deck holds the reference low
-# until its first rise, EDGE_STEP apart over one period from the end of the supply's step, and runs
-# through that period and the next rise.
+# The reference against the supply's arrival. A reference can start while the chip powers up, and one
+# that runs through it can have its edges at any instant of its period.
+# - edge decks: the reference at rest low through the supply's step, its first rise EDGE_STEP later
+#   than the deck before, over one period from the step's end;
+# - phase decks: the reference running from before the step, its phase swept alike over the part of
+#   the period where it falls after the supply's start and before its first rise, which the edge
+#   decks leave out (the rest are the edge decks' own).
+# Each runs through one period after its first rise and the next rise.
 EDGE_STEP = 0.25e-9
 EDGE_FIRSTS = [SUPPLY_RISE + k * EDGE_STEP for k in range(int(REF_PERIOD / EDGE_STEP) + 1)]
+PHASE_FIRSTS = [first for first in EDGE_FIRSTS if first > REF_PERIOD / 2 + REF_EDGE / 2]
 EDGE_AFTER = REF_PERIOD + 2e-9
 EDGE_RUNS = 4                 # edge decks side by side, one thread each
 
@@ -40,34 +45,40 @@ def supply_deck(context, band, preset):
     return without_start(body)
 
 
-def edge_deck(context, band, preset, first):
-    """The supply deck with the reference at rest low until FIRST, then one period and its next rise,
-    its edges written out (no repeat)."""
+def edge_deck(context, band, preset, first, running=False):
+    """The supply deck with its reference's first rise after the supply's step at FIRST: at rest low
+    until then, or RUNNING from before the step, its edges written out (no repeat)."""
     body = supply_deck(context, band, preset)
     source = [line for line in body.splitlines() if line.startswith("vrefsrc ")]
     if len(source) != 1:
         raise measure.MeasureError("the VCO's deck has no single reference source")
     top, half = REF_SWING / 2, REF_EDGE / 2
-    points = [(0, -top)]
-    for edge, level in ((first, top), (first + REF_PERIOD / 2, -top), (first + REF_PERIOD, top)):
+    edges = [(first + k * REF_PERIOD / 2, top if k % 2 == 0 else -top) for k in range(-2 if running else 0, 3)]
+    if any(abs(edge) < half for edge, _ in edges):
+        raise measure.MeasureError(f"a reference edge of the deck at {first:.3e} s straddles the supply's start")
+    kept = [(edge, level) for edge, level in edges if edge > 0]
+    points = [(0, -kept[0][1])]
+    for edge, level in kept:
         points += [(edge - half, -level), (edge + half, level)]
     wave = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
-    body = body.replace(source[0], f"vrefsrc refsrc 0 pwl({wave}) $ at rest low, then one period")
+    form = "running from before the supply's step" if running else "at rest low, then one period"
+    body = body.replace(source[0], f"vrefsrc refsrc 0 pwl({wave}) $ {form}")
     tran = [line for line in body.splitlines() if line.startswith(".tran ")]
     step = f"{vco.STEP:.3e}"
     return body.replace(tran[0], f".tran {step} {first + EDGE_AFTER:.6e} 0 {step}")
 
 
 def edge_sweep(context, band, preset):
-    """The worst stress of each edge deck, by the instant of its first reference edge."""
+    """The worst stress of each edge and phase deck, by the instant of its first reference rise."""
     work = jobs.Jobs(EDGE_RUNS)
     names = {}
-    for first in EDGE_FIRSTS:
-        name = f"edge_{first * 1e12:.0f}ps"
-        names[first] = work.add(name, lambda first=first, name=name: stress_of(
-            context, name, edge_deck(context, band, preset, first), quiet=True)[1])
+    for kind, firsts, running in (("edge", EDGE_FIRSTS, False), ("phase", PHASE_FIRSTS, True)):
+        for first in firsts:
+            name = f"{kind}_{first * 1e12:.0f}ps"
+            names[kind, first] = work.add(name, lambda first=first, name=name, running=running: stress_of(
+                context, name, edge_deck(context, band, preset, first, running), quiet=True)[1])
     try:
-        return {first: work.get(name) for first, name in names.items()}
+        return {key: work.get(name) for key, name in names.items()}
     finally:
         work.close()
 
@@ -135,12 +146,15 @@ def main():
     print(f"VCO start: stress at {worst[1]} ({worst[2]}) t={worst[3]:.4g}", file=sys.stderr)
 
     found = edge_sweep(context, band, preset)
-    for first, worst in found.items():
-        print(f"first edge {first * 1e9:.2f} ns: {worst[0]:.4f} V at {worst[1]} ({worst[2]}) t={worst[3]:.4g}",
-              file=sys.stderr)
-    first, worst = max(found.items(), key=lambda item: item[1][0])
-    sim.figure("edge_stress_v", worst[0])
-    sim.note(f"first edge: worst at {first * 1e9:.2f} ns, {worst[1]} ({worst[2]}) t={worst[3]:.4g}")
+    for (kind, first), worst in found.items():
+        print(f"{kind} deck, first rise {first * 1e9:.2f} ns: {worst[0]:.4f} V at {worst[1]} ({worst[2]}) "
+              f"t={worst[3]:.4g}", file=sys.stderr)
+    for kind in ("edge", "phase"):
+        first, worst = max(((first, worst) for (named, first), worst in found.items() if named == kind),
+                           key=lambda item: item[1][0])
+        sim.figure(f"{kind}_stress_v", worst[0])
+        sim.note(f"{kind} decks: worst at the first rise at {first * 1e9:.2f} ns, {worst[1]} ({worst[2]}) "
+                 f"t={worst[3]:.4g}")
 
 
 if __name__ == "__main__":

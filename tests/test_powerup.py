@@ -50,3 +50,49 @@ def test_the_preset_comes_from_the_committed_model(tmp_path):
     point = SimpleNamespace(model="model/corners/tt.json")
     found = lockpoint.preset_level(SimpleNamespace(root=root, vdd=1.89), point)
     assert abs(found - ratio * 1.89) < 1e-9
+
+
+def reference_points(body):
+    line = next(line for line in body.splitlines() if line.startswith("vrefsrc "))
+    values = [float(item) for item in line.split("pwl(")[1].split(")")[0].split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_edge_and_phase_decks_sweep_the_reference_over_one_period():
+    from kettle.stimulus import REF_EDGE, REF_PERIOD
+    firsts = powerup.EDGE_FIRSTS
+    assert firsts[0] == powerup.SUPPLY_RISE
+    assert firsts[-1] - firsts[0] <= REF_PERIOD < firsts[-1] - firsts[0] + 2 * powerup.EDGE_STEP
+    # the phase decks: those whose running reference falls after the supply's start, before its first rise
+    assert powerup.PHASE_FIRSTS == [first for first in firsts if first - REF_PERIOD / 2 > REF_EDGE / 2]
+    for running, chosen in ((False, firsts), (True, powerup.PHASE_FIRSTS)):
+        falls_first = 0
+        for first in chosen:
+            body = powerup.edge_deck(context(), 11, 0.68, first, running)
+            points = reference_points(body)
+            times = [time for time, _ in points]
+            assert times[0] == 0 and times == sorted(times)
+            # edges: pairs of points REF_EDGE apart, alternating in sign, half a period apart
+            edges = [(points[i][0] + points[i + 1][0]) / 2 for i in range(1, len(points) - 1, 2)]
+            for i in range(1, len(points) - 1, 2):
+                assert abs(points[i + 1][0] - points[i][0] - REF_EDGE) < 2e-14
+                assert points[i][1] == -points[i + 1][1] == points[i - 1][1]
+            assert all(abs(b - a - REF_PERIOD / 2) < 2e-14 for a, b in zip(edges, edges[1:]))
+            rises = [edge for edge, i in zip(edges, range(1, len(points) - 1, 2)) if points[i + 1][1] > 0]
+            assert min(rise for rise in rises if rise >= powerup.SUPPLY_RISE) == pytest_approx(first)
+            if not running:
+                assert points[0][1] < 0 and edges[0] == pytest_approx(first)
+            else:
+                falls = [edge for edge, i in zip(edges, range(1, len(points) - 1, 2)) if points[i + 1][1] < 0]
+                assert 0 < falls[0] < first
+            after = [i for i, edge in enumerate(edges) if edge >= powerup.SUPPLY_RISE]
+            falls_first += points[2 * after[0] + 2][1] < 0
+            stop = next(line for line in body.splitlines() if line.startswith(".tran")).split()[2]
+            assert abs(float(stop) - (first + REF_PERIOD + 2e-9)) < 2e-14
+        # at rest low the first edge is always a rise; running, a fall in the decks past half a period
+        assert falls_first == (0 if not running else len([f for f in chosen if f - REF_PERIOD / 2 >= 2e-9]))
+
+
+def pytest_approx(value):
+    import pytest
+    return pytest.approx(value, abs=2e-14)
