@@ -54,7 +54,11 @@ XMCKP3 NCK3 NNCKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 XCD1 NCKB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ overshoot damping; at 3x3 NCKB reached 1.986 V at ff
 XCD2 NNCKB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ overshoot damping
 XCD3 NCK3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ overshoot damping, also holds XMP's gate against the plate swing
-XCD4 NCK4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ overshoot damping
+* XCD4 to VDD: in a sampler that holds as the supply rises, NCK4 rises with the supply, so XMBR holds the
+* plate at VSS while XMCH charges the capacitor. XMCKP4 alone brings NCK4 up about 1 ns after the supply;
+* a track that starts before then finds the plate near 0.9 V and the capacitor empty, and CK's rise lifts
+* ZG past VDD while XMOFF's turn-off pulls GATE below VSS.
+XCD4 NCK4 VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ overshoot damping, and NCK4 up with the supply
 XMCKN4 NCK4 NCK3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset
 XMCKP4 NCK4 NCK3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow rise: XMBR pulls from about 0.8 ns after the edge, ff
 

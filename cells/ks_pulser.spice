@@ -29,6 +29,7 @@ XT3N TRK T2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=1
 * ARM, SMP delayed so that the pump starts after the switch is open
 XA1P A1 SMP VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on SMP
 XA1N A1 SMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCA1 A1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 5 fF: SMP's rise kicks A1 past VDDW through XA1's gate-drain charge
 XA2P A2 A1 VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XA2N A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XA3P ARMB A2 VDDW VDDW sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
