@@ -499,3 +499,8 @@ is, the fix or the reason for none, the test or run that covers it, and where th
      - High
      - Always-on lock amplifier; SSEN switches the search amplifier off the gate.
      - Handover bench: 0 slips, PFD silent at tt, ss, ff. Fixed.
+   * - RX-7
+     - First reference edge within 1 ns of supply settling: unreset sampler plate, 2.010 V.
+     - Medium
+     - NCK4's capacitor to VDD; 5 fF on the pulser's A1.
+     - Powerup edge decks: 1.9766 V. Running-reference phase decks still 2.408 V (pending).

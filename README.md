@@ -190,9 +190,13 @@ the search can pick sits at 3.11-4.45 MHz at tt, 2.16-3.68 MHz at ss and 3.60-4.
 
 At ff the gate stress is within 1.98 V on every bench: 1.977 V on the vco bench, 1.975 V on the sspd bench,
 1.974 V on the loop bench and 1.979 V on the model bench (the FLL pump's XG7, through the PFD fit). At
-power-up (powerup bench, `make powerup`, schematic, the tree of aafb821) the worst device reads 1.9651 V at
-ff, 1.89 V, 125 C and 1.9758 V at tt, 1.89 V, -40 C, over the supply's step with the reference running and
-the VCO's start from its tail held off (design note on the gate stress at power-up). The
+power-up (powerup bench, `make powerup`, schematic, the tree of bba9fa2) the worst device reads 1.9652 V at
+ff, 1.89 V, 125 C and 1.9766 V at tt, 1.89 V, -40 C, over the supply's step with the reference running, the
+first reference rise after the step swept every 0.25 ns over one period with the reference at rest low
+before it, and the VCO's start from its tail held off (design note on the gate stress at power-up). A reference that
+runs through the supply's step and falls within about 2 ns of the supply settling is not within the rule:
+ks_refbuf's input device XM1 reads up to 2.408 V at tt, 1.89 V, -40 C and 2.359 V at ff, 1.89 V, 125 C on
+the same bench (pending). The
 junction row is the switch's held side against its well, which follows the input in the hold; three
 attempts to take the well off IN in the hold are recorded, none kept (design note on the switch well's
 junction in the hold).
@@ -395,7 +399,7 @@ handover` (the sequencer's hand-over on the whole loop on transistors at tt, ss 
 | `pump` (`benches/pump.py`) | the SSPD's pump and its bias alone: the holds stepped 1.3 ns before a 510 ps window, at VCTRL 0.38 and 0.78 V, at the corner and at its process with -40/125 C and 1.71/1.89 V; the same deck with ideal complementary steering edges | kss_r_ps, kss_r_dev_pct, zero_charge_fc, zero_charge_diff_fc, steer_skew_ps, stress_v |
 | `refbuf` (`benches/refbuf.py`) | the reference buffer as placed (REFIN through 50 ohm, REFCK on its wire, the pulser and the PFD, CKLOG on its wire), 24 reference periods from the operating point | cklog_period_ref, cklog_edges, stress_v |
 | `divider` (`benches/divider.py`) | ks_div2 and ks_div16 as placed (Q2 into the pulser, DIVCK on its wire and the PFD, TAP16 into the band counter), driven through 50 ohm a side by the tank's sine at the VCO's lowest amplitude (0.84 V differential peak) at 3.84, 3.92, 4.00 and 4.06 GHz, one copy each in one deck | q2_ratio, tap16_ratio, divck_ratio, stress_v |
-| `powerup` (`benches/powerup.py`, `benches/powerup.toml`, not a sign-off configuration) | the VCO's deck with every tank load as placed: the supply stepped from 0 in 2 ns with the reference running (200 ns, before ks_bias starts), and the VCO's start from its tail gate and soft start at VDD with the bias on (300 ns), at ff_hot_hi and tt_cold_hi | supply_stress_v, start_stress_v, start_peak_v, start_end_v |
+| `powerup` (`benches/powerup.py`, `benches/powerup.toml`, not a sign-off configuration) | the VCO's deck with every tank load as placed: the supply stepped from 0 in 2 ns with the reference running (200 ns, before ks_bias starts); the same step with the reference's first rise after it swept every 0.25 ns over one period, at rest low before it (edge decks) or running from before the step where it falls after the supply's start (phase decks), each through one period and the next rise, four side by side; and the VCO's start from its tail gate and soft start at VDD with the bias on (300 ns), at ff_hot_hi and tt_cold_hi | supply_stress_v, edge_stress_v, phase_stress_v, start_stress_v, start_peak_v, start_end_v |
 | `handover` (`benches/handover.py`, `benches/handover.toml`, not a sign-off configuration) | the whole ks_pll on transistors in the logic's lock band, from a kicked tank with PRESET high and SSEN, FLLEN and DZSEL low: an open run until the tank's frequency holds within 0.05 MHz over 150 ns (450-600 ns); then the closed run, the same deck until three periods before the hand-over, from there with the reference at 1/32 of that frequency and in step with DIVCK, and at one reference edge PRESET falling and SSEN, FLLEN and DZSEL rising, the first sample in lock aimed at a 50 ps phase error (the closed run's tank does not repeat the open run's phase exactly, so the error it got is printed); 150 reference cycles after it; a slip is the error wrapping past half a VCO period | slips, residual_ps, pfd_pulses, pfd_pulses_after_handover, preset_error_ps, open_drift_mhz, f_open_ghz |
 | `pfd` (`benches/pfd.py`) | PFD and FLL pump driven by the real reference buffer, a cycle-by-cycle sweep of the phase error in each zone, pump currents at three VCTRL levels | dz_narrow_ns, dz_wide_margin_ns, icp_up_ua, icp_dn_ua, cp_off_na, held_pulses, stress_v |
 | `model` (`benches/model.py`) | the block fits (filter AC run, PFD, VCO bands, sspd walk on the samples' deck at both VTUNE ends with the pump's plateau on each side; t_ap from the samplers' table in `kettle/pll.py`) at that corner, the z-domain model, the noise sources and the cold start with the logic at 120, 122.5 and 125 MHz, each at four divider offsets; independent parts two ngspice runs at a time | fitted parameters, static_offset_low_ps, static_offset_high_ps, static_offset_ends_ps, bw_mhz, pm_deg, jitter_ps, lock_time_us (the worst), lock_time_120mhz_us, lock_time_122p5mhz_us, lock_time_125mhz_us, stress_v |

@@ -63,7 +63,7 @@ After those mends, on the tree of 46ddbad (preset 0.36 VDD; signoff sim of the b
   rises, takes the kick back. While the switch tracks its gate is at VDD, above RCGC, so it forms no
   channel there and adds only its overlap and junction to the charge that RCGC draws from the boost.
 
-## Figures now
+## Figures after the first mends
 powerup bench (`make powerup`, signoff sim, schematic) on the cells of this change merged with ks_vco's
 lock amplifier (merge commit 71bb948; 5.3 CPU-minutes a corner):
 
@@ -132,14 +132,93 @@ deck at ff_hot_hi (hand runs, 15-42 ns):
    RCGC rises in the track and its channel draws boost charge: gate drive 5.7 and 2.9 mV lower. Not kept.
 3. XMRBD as a 0.42 um pfet: kept (1.1 mV lower).
 
+## The first reference edge after the supply's step
+### What failed
+The supply deck starts the reference at 0.1 ns with a fixed period, so its first edge after the supply
+has settled comes 6.3 ns after the step's end. A reference can start, or have its edges, at any instant
+of its period against the supply's arrival. The powerup bench now sweeps that (benches/powerup.py):
+- edge decks: the reference at rest low through the 2 ns step, its first rise at 2.0, 2.25, ... 10.0 ns
+  (one period from the step's end, 33 decks), each run to one period after that rise plus 2 ns;
+- phase decks: the reference running from before the step, its phase swept alike over the part of the
+  period where it falls after the supply's start and before its first rise (24 decks).
+
+On the cells before this change (`make powerup`, schematic, the tree of cabc367 and the same bench on a
+copy of that tree):
+
+| Decks, corner | worst device, first rise | figure |
+|---|---|---|
+| edge, tt_cold_hi | xsspd.xsdp.xmtop (vgd), 2.25 ns | 2.0100 V |
+| edge, tt_cold_hi | xsspd.xpul.xa2n (vgs), 2.5 ns | 1.9873 V |
+| edge, ff_hot_hi | xsspd.xsdp.xmtop (vgd), 2.0 ns | 1.9996 V |
+| phase, tt_cold_hi | xref.xm1 (vgs), 6.0 ns (its fall at 1.92 ns) | 2.4078 V |
+| phase, ff_hot_hi | xref.xm1 (vgs), 6.0 ns | 2.3590 V |
+
+Edge decks whose first rise comes 3.25 ns or later read 1.961-1.976 V.
+
+### Cause and fix in the samplers
+A sampler that holds while the supply rises (the dummies, with the reference low) has its plate reset
+XMBR on NCK4, whose pull-up XMCKP4 is slow by design (the plate falls over about 1.5 ns at switch-off).
+In the deck of the 2.25 ns rise at tt_cold_hi NCK4 was at 0.32 V when the supply reached VDD and 0.72 V
+at the first edge. The top plate rode up with the supply through XMCH's drain junction and channel, the
+plate BOT rode up with it through the capacitor, and at the first edge TOP read 1.04 V and BOT 0.94 V:
+the capacitor was nearly empty. The track that began then could not pull ZG down through XMK1 (its source
+BOT sat near 0.9 V), so CK's and NCKB's rise lifted ZG to 1.94-1.97 V, while the top switch stayed off
+and XMOFF's turn-off pulled the floating GATE to -0.07 V.
+
+XCD4, NCK4's damping capacitor, now goes to VDD instead of VSS. NCK4 rises with the supply in a sampler
+that holds, XMBR holds the plate, and XMCH charges the capacitor during the step (in the deck of the
+2.0 ns rise: NCK4 1.58 V, BOT 0.16 V and TOP 1.19 V as the supply reaches VDD, TOP 1.60 V at the first
+edge). Every deck holds VDD from an ideal source, so in steady state the capacitor damps NCK4 as before.
+
+With that alone, the edge decks at tt_cold_hi read 1.9833 and 1.9861 V (first rises 2.25 and 2.5 ns) on
+the pulser's XA2N: SMP's rise kicks A1 past VDDW through XA1's gate-drain charge, and VDDW (1.842 V there,
+1.829 V a nanosecond later) has not settled from the step. XCA1, a 1.4 x 1.4 um MIM (about 5 fF) from A1
+to VSS, takes the kick.
+
+### Figures after the fix
+`make powerup` on the tree of bba9fa2 (schematic, 12 minutes of wall time, 46 CPU-minutes for both
+corners):
+
+| Decks, corner | worst device | figure |
+|---|---|---|
+| supply, ff_hot_hi | xsspd.xsdn.xmbre (vgd) | 1.9626 V |
+| supply, tt_cold_hi | xsspd.xpul.xt2p (vgs) | 1.9722 V |
+| edge, ff_hot_hi | xsspd.xsdn.xmbre (vgd), every first rise | 1.9626 V |
+| edge, tt_cold_hi | xsspd.xsdp.xmcas (vgd), first rise 2.0 ns | 1.9766 V |
+| start, ff_hot_hi | xsspd.xsdp.xmbre (vgd) | 1.9652 V |
+| start, tt_cold_hi | xref.xm6 (vgs) | 1.9728 V |
+| phase, tt_cold_hi / ff_hot_hi | xref.xm1 (vgs) | 2.4078 / 2.3590 V |
+
+The edge decks at tt_cold_hi other than the 2.0 ns rise read 1.9679-1.9722 V, at ff_hot_hi 1.9612-1.9626 V. sspd bench (signoff sim,
+`--samples 0`, schematic) on the same tree, tt / ss / ff: t_ap 86.791 / 104.85 / 69.289 ps, K_ss x R 12.98
+/ 11.62 / 12.00 mV/rad, junction 0.728 / 0.622 / 0.830 V, switch-on step 27.9 / 32.5 / 50.0 mV, static
+error 0.85 / 5.51 / 2.99 ps, stress 1.894 / 1.811 / 1.975 V, Ron spread 7.8 / 18.4 / 5.7 %, plateaus
+2.7 / 2.4 / 9.1 % (the whole run of aafb821 is under Runs on the merge).
+
+### The phase decks: the reference buffer's input (not mended)
+With the reference running through the step, the phase decks fail on ks_refbuf's XM1 by up to 0.43 V. G1,
+the coupled input, starts at VSS, and XMPU brings it up to A1's level only once the supply is up. A fall
+of the reference before it gets there takes G1 below VSS, about 0.5 V at worst (first rises 5.5-8.0 ns at
+tt_cold_hi, that is falls 1.4-3.9 ns after the supply's start, read 2.005-2.408 V). With the reference
+high through the step, G1 rests at the trip point with XMPU on, and REFCK toggles between reference edges:
+in the deck of the 9.25 ns rise at tt_cold_hi REFCK crossed mid-supply falling at 2.56 ns and rising at
+3.66 ns, with no reference edge between 1.09 and 5.17 ns, and the dummies' first track after that 1.1 ns
+low found their plate unreset (1.9942 V on xsdp.xmzp2 at 3.76 ns). At ff_hot_hi the same deck reads 1.9933
+V on xswp.xmzn at 5.52 ns, after the reference's fall at 5.17 ns; whether REFCK toggled there too was not
+looked at. The cause is the buffer's input at power-up, which this change leaves alone; the row
+powerup_phase_stress is on the pending list.
+
+### Attempts
+1. XCD4 to VDD alone: the dummies' stress gone (edge decks at ff_hot_hi 1.9620-1.9626 V), XA2N at 1.9861 V
+   at tt_cold_hi (scratch runs of six edge decks a corner). Kept, with 2.
+2. XCA1 on A1: edge decks at tt_cold_hi 1.9686-1.9766 V in the same scratch runs. Kept.
+
 ## What remains
-- At tt_cold_hi the worst device is the pulser's arming inverter XA2N (gate A1, vgs), 1.9758 V, 4 mV under
-  the limit, as before this change: SMP's fall kicks A1 above the pulser's local supply VDDW, which sits at
-  VDD while CK2 is still. The figure follows SMP's load. On the refbuf bench's deck at tt, 1.89 V, -40 C
-  (CK2 at VSS, SMP on that deck's 35 fF estimate; a copy of the bench that reads the pulser's devices,
-  signoff sim on the tree of 3be4add) XA2N reads 1.9853 V, and 1.9787 V with 42 fF on SMP; an earlier
-  hand deck on those loads read 1.994 V. The refbuf bench judges the buffer's devices alone. In ks_pll as
-  placed, with CK2 still before the VCO starts, the powerup bench's supply deck reads the 1.9758 V above.
+- The row powerup_phase_stress (above): ks_refbuf's input with a reference that runs through the supply's
+  step.
+- The pulser's XA2N on the refbuf bench's deck (CK2 at VSS, SMP on that deck's 35 fF estimate; a copy of
+  the bench that reads the pulser's devices) read 1.9853 V on the tree of 3be4add, before XCA1; that copy
+  was not run on the cells with XCA1. The refbuf bench judges the buffer's devices alone.
 - No leaker is in the cells. The figure of 1.962 V quoted for one before came from a 0.42/20 um nfet, a
   length at which the kit's NMOS model reads wrongly (design note on the amplitude loop's noise in lock).
 
