@@ -30,7 +30,7 @@ EDGE_STEP = 0.25e-9
 EDGE_FIRSTS = [SUPPLY_RISE + k * EDGE_STEP for k in range(int(REF_PERIOD / EDGE_STEP) + 1)]
 PHASE_FIRSTS = [first for first in EDGE_FIRSTS if first > REF_PERIOD / 2 + REF_EDGE / 2]
 EDGE_AFTER = REF_PERIOD + 2e-9
-EDGE_RUNS = 4                 # edge decks side by side, one thread each
+EDGE_RUNS = 4                 # edge and phase decks side by side, one thread each
 
 
 def supply_deck(context, band, preset):
