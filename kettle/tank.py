@@ -200,6 +200,10 @@ CURVE_FIRST = 150e-9          # the first level: the warm start's slow nodes com
 CURVE_HOLD = 60e-9            # each later level: its read lags its end by about 0.6 MHz, as do its
                               # neighbours', so a slope between reads moves by about 1 %
 CURVE_READ = 16e-9            # frequency window at the end of each hold; the window before it gives the drift
+CURVE_MINUTES = 90            # one band's curve run: 18-19 minutes at ff and past sim.run's 30 at tt and ss in
+                              # the whole run of 1dbe304 on a machine whose ngspice runs took about twice the
+                              # CPU-minutes of aafb821's run (the divider bench, whose cells are aafb821's, took
+                              # 5.8 CPU-minutes alone there against 2.9 in aafb821's whole run)
 
 
 def settled_curve(context, held, band, vtunes, name):
@@ -217,7 +221,7 @@ def settled_curve(context, held, band, vtunes, name):
     wave = f"pwl(0 {levels[0]:.4f} " + " ".join(corners) + ")"
     stop = ends[-1]
     body = deck(context, stop, bits_of(band, context.vdd), wave, POINT_REF_START, start_state(held, band))
-    waves = sim.run(context, name, body, saves=TANK + LOOP + CORE, klu=True)
+    waves = sim.run(context, name, body, saves=TANK + LOOP + CORE, klu=True, minutes=CURVE_MINUTES)
     t = waves["time"]
     diff = waves["v(vcop)"] - waves["v(vcon)"]
     f_hz, amplitude_v, drift = {}, {}, 0.0

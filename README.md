@@ -319,6 +319,16 @@ minutes and 471.5 CPU-minutes, each bench 15-45 % more CPU-minutes than in aafb8
 loop 2640 s, model 2522 s, nominal sspd 1479 s and vco 508 s, lie within their `minutes` (2.3-2.5 times
 over). The cause of the longer times was not traced; nothing else ran on the machine.
 
+The whole run of 1dbe304 (the cells of bba9fa2: XCD4 in ks_bootsw to VDD, XCA1 in ks_pulser; a clean
+clone, 8 cores, empty HOME, the machine to itself) took 93.8 minutes and 644.5 CPU-minutes and ended in
+SIGNOFF FAIL: at tt and ss the model bench stopped when a tuning-curve run (curve_b5, curve_b1) passed
+sim.run's 30-minute limit, so its rows gave no value there; every other row was met or on the pending
+list, faults 3 of 3. On that machine each ngspice bench took about twice the CPU-minutes of aafb821's run
+(loop 145.4, model 169.6, nominal sspd 109.2, samples 122.3, vco 53.8, divider 7.5), and the divider
+bench, whose cells are those of aafb821, took 5.8 CPU-minutes alone against 2.9 in aafb821's run; the flow
+took 8.4 against 5.9. The curve runs now have 90 minutes each (kettle/tank.py, CURVE_MINUTES); the model
+bench's `minutes` stay at 101.
+
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
   the rows 2032 s and the faults 274 s; SIGNOFF OPEN, spec 52 of 57, faults 3 of 3; build/ held 83 MB at
