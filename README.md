@@ -329,6 +329,16 @@ bench, whose cells are those of aafb821, took 5.8 CPU-minutes alone against 2.9 
 took 8.4 against 5.9. The curve runs now have 90 minutes each (kettle/tank.py, CURVE_MINUTES); the model
 bench's `minutes` stay at 101.
 
+The whole run of c6ee3c8 (the same cells; a clean clone, 8 cores, empty HOME, the machine to itself) took
+78.2 minutes and 555.3 CPU-minutes (loop 111.2, model 179.9, nominal sspd 77.5, samples 104.6, vco 44.5);
+the curve runs took 22-24 minutes each. SIGNOFF OPEN, spec 58 of 63 with every open row on the pending
+list, faults 3 of 3, lock 2 of 2, pytest 290. Against the figures of aafb821 in Results, the rows moved by
+at most 0.1 in the digits shown except: static error 0.85 / 5.51 / 2.99 ps, K_ss x R at ss 11.62 mV/rad,
+pump window at ss 2.01, Ron-spread rows as before, sample deck at ss 0.036 ps, aperture spread at ff
+0.617 ps, lock_every_corner at ff 5.98 ps, and lock_time at ff 21.1 us (against 30; 10.1 in aafb821's
+run): one of the twelve cold starts at ff, 122.5 MHz with the divider 64 ps off, took 21.12 us, the other
+eleven 8.3-9.7 us; why that start took longer was not traced.
+
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
   the rows 2032 s and the faults 274 s; SIGNOFF OPEN, spec 52 of 57, faults 3 of 3; build/ held 83 MB at
