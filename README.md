@@ -332,12 +332,16 @@ bench's `minutes` stay at 101.
 The whole run of c6ee3c8 (the same cells; a clean clone, 8 cores, empty HOME, the machine to itself) took
 78.2 minutes and 555.3 CPU-minutes (loop 111.2, model 179.9, nominal sspd 77.5, samples 104.6, vco 44.5);
 the curve runs took 22-24 minutes each. SIGNOFF OPEN, spec 58 of 63 with every open row on the pending
-list, faults 3 of 3, lock 2 of 2, pytest 290. Against the figures of aafb821 in Results, the rows moved by
-at most 0.1 in the digits shown except: static error 0.85 / 5.51 / 2.99 ps, K_ss x R at ss 11.62 mV/rad,
-pump window at ss 2.01, Ron-spread rows as before, sample deck at ss 0.036 ps, aperture spread at ff
-0.617 ps, lock_every_corner at ff 5.98 ps, and lock_time at ff 21.1 us (against 30; 10.1 in aafb821's
-run): one of the twelve cold starts at ff, 122.5 MHz with the divider 64 ps off, took 21.12 us, the other
-eleven 8.3-9.7 us; why that start took longer was not traced.
+list, faults 3 of 3, lock 2 of 2, pytest 290. Against the figures of aafb821 in Results, these moved past
+the digits shown (tt / ss / ff): static error 0.85 / 5.51 / 2.99 ps, sspd_static_nominal 1.37 / 6.09 / 2.97
+ps, K_ss x R 12.98 / 11.62 / 12.00 mV/rad, pump window at ss 2.01, plateaus at ss 2.4 %, sample deck at ss
+0.036 ps, aperture spread 0.104 / 0.012 / 0.617 ps, stress_vco 1.880 / 1.791 V at tt / ss, stress_blocks
+1.893 / 1.815 V at tt / ss, stress_sspd at ss 1.811 V, pfd_stress 1.887 / 1.789 V at tt / ss, pfd wide
+margin at ss 0.546 ns, lock_typical and lock_every_corner 4.11 / 4.46 / 5.98 ps, model_agreement at ff
+17.0 %, loop_preset_error at ff 50.0 ps, range_low 3.548 / 3.386 / 3.721 GHz, range_high at tt 4.336 GHz, lock_time 12.7
+us at ss and 21.1 us at ff (against 30; 10.1 in aafb821's run): one of the twelve cold starts at ff, 122.5
+MHz with the divider 64 ps off, took 21.12 us, the other eleven 8.3-9.7 us; why that start took longer was not traced. The bandwidth and margin ranges
+in Results were not compared with this run.
 
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
