@@ -44,7 +44,8 @@ The top-level netlist is `cells/ks_pll.spice`; the SSPD's own level is `cells/ks
 
 Every figure is from the schematic (no block is drawn yet) and, unless named otherwise, from the whole
 `signoff run signoff/kettle.toml` of commit aafb821 on 8 cores (`bash .ci/run` on a clean clone, empty
-HOME, the machine to itself; see CI time). Every row that missed is in `signoff/pending`, with its reason. Each bench
+HOME, the machine to itself; see CI time). The cells changed after it (XCD4 in ks_bootsw, XCA1 in ks_pulser); the
+figures that the whole run of c6ee3c8 on the present cells moved are listed in CI time. Every row that missed is in `signoff/pending`, with its reason. Each bench
 that locks the loop runs at the band and VTUNE that the logic's cold start picks on the corner's
 committed model: band 6 at tt, band 2 at ss and band 11 at ff (the loop's settling run before d0d5c38
 ran ff at band 13 and ss at band 3).
