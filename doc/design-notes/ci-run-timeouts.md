@@ -20,3 +20,12 @@ The ff stalls are removed at their cause (design notes on the ff operating-point
 run's DC start), so a per-run time-out now only catches a hang: 30 minutes for a short run, a settle run,
 an open-loop run and a noise run, 45 for a walk or the closed loop, 15 for a DC start; each bench's own
 `minutes` in signoff/kettle.toml still bounds the bench.
+
+## The model bench's tuning-curve runs (whole run of 1dbe304)
+The whole run of 1dbe304 ended in SIGNOFF FAIL: at tt and ss a tuning-curve run of the model bench
+(curve_b5, curve_b1; one band held at each VTUNE level, 60 ns a level) passed the 30 minutes of a short
+run, and the bench's rows gave no value there. At ff the same runs took 18-19 minutes. On that machine
+every ngspice bench took about twice the CPU-minutes of aafb821's whole run; the divider bench, whose
+cells were aafb821's, took 5.8 CPU-minutes alone against 2.9 there. A curve run is not a short run: it
+now has 90 minutes of its own (kettle/tank.py, CURVE_MINUTES), and the model bench's `minutes` (101)
+still bound the bench. In the whole run of c6ee3c8 the curve runs took 22-24 minutes.
