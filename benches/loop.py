@@ -26,6 +26,7 @@ LEAN_FROM = 50e-9
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
 OPEN_MINUTES = 30             # an open-loop run takes one to three minutes; the time-out only catches a hang
+SETTLING_MINUTES = 145        # three times the 47.1 minutes of the settling run at ss in the whole run of 1dbe304
 PARALLEL_RUNS = 2            # ngspice runs at once: the open-loop pair, the walk and the plateau walk, then the
                              # check run beside the settling run
 START_TOLERANCE = 1e-3
@@ -413,7 +414,7 @@ def settling(context, law, at_lock, vtune, t_ap, cycles, worst):
     body, vtune = settling_deck(context, law, at_lock, vtune, t_ap, stop)
     devices, saves = saved_nodes(context, body, ("refck", "vcop", "vcon", "vtune", "vctrl", "xlpf.nc1", "up", "dn",
                                                  "phase", "divck"))
-    waves = sim.run(context, "settling", body, saves=saves, minutes=80, klu=True)
+    waves = sim.run(context, "settling", body, saves=saves, minutes=SETTLING_MINUTES, klu=True)
     note(f"settling run: behavioural VCO and dividers, from VTUNE {vtune:.4f} V, {waves['_seconds']:.0f} s")
     check_start(waves, ("v(vctrl)", "v(xlpf.nc1)", "v(vtune)"), vtune)
     edges, errors, _ = phase_errors(context, waves, t_ap, ("v(vcop)", "v(vcon)"), "v(refck)")

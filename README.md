@@ -309,9 +309,9 @@ The budget adds up to 244.5 CPU-minutes with 10 held for the drawn SSPD's extrac
 refbuf and divider benches run once, at ss with their rows' -40 C. The run of aafb821 took 359.5, 125 over the
 234.5 of what is built (7ae1754's took 344.1, 9727812's 262.1): loop, model, the nominal sspd runs, the samples and the vco bench are over their budgets,
 pfd, pump, flow, refbuf and divider within. Where the cut would come from is in `ci_time` in
-signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alone. The loop, model and divider
-benches' `minutes` are three times their slowest wall time in the run of aafb821 (2016, 2007 and 261 s);
-the refbuf bench's is three times its 97 s in 9727812's run (89 s in aafb821's).
+signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alone. Each bench's `minutes`
+is three times its slowest wall time in the runs of 1dbe304 and c6ee3c8 (below), the logic bench's
+three times its 102 s in f30af66's run.
 
 The whole run of ac3dc61 (the same cells and CI benches as aafb821; only the handover bench, which CI does
 not run, and its tests changed; a clean clone, 8 cores, empty HOME, the machine to itself) took 66.1
@@ -327,8 +327,7 @@ sim.run's 30-minute limit, so its rows gave no value there; every other row was 
 list, faults 3 of 3. On that machine each ngspice bench took about twice the CPU-minutes of aafb821's run
 (loop 145.4, model 169.6, nominal sspd 109.2, samples 122.3, vco 53.8, divider 7.5), and the divider
 bench, whose cells are those of aafb821, took 5.8 CPU-minutes alone against 2.9 in aafb821's run; the flow
-took 8.4 against 5.9. The curve runs now have 90 minutes each (kettle/tank.py, CURVE_MINUTES); the model
-bench's `minutes` stay at 101.
+took 8.4 against 5.9. The curve runs now have 90 minutes each (kettle/tank.py, CURVE_MINUTES).
 
 The whole run of c6ee3c8 (the same cells; a clean clone, 8 cores, empty HOME, the machine to itself) took
 78.2 minutes and 555.3 CPU-minutes (loop 111.2, model 179.9, nominal sspd 77.5, samples 104.6, vco 44.5);
@@ -343,6 +342,12 @@ margin at ss 0.546 ns, lock_typical and lock_every_corner 4.11 / 4.46 / 5.98 ps,
 us at ss and 21.1 us at ff (against 30; 10.1 in aafb821's run): one of the twelve cold starts at ff, 122.5
 MHz with the divider 64 ps off, took 21.12 us, the other eleven 8.3-9.7 us; why that start took longer was not traced. The bandwidth and margin ranges
 in Results were not compared with this run.
+
+The project's CI on 7ef3261 (the documents after c6ee3c8) ran 83.7 minutes and ended in SIGNOFF FAIL on the
+spec rows; of its output only the tail was seen here, so which row failed is not known (its faults took
+390 s against 288 in c6ee3c8's run). Each bench's `minutes` in signoff/kettle.toml, and the loop bench's
+settling run's own limit (benches/loop.py, SETTLING_MINUTES), are now three times the slowest wall time of
+the runs of 1dbe304 and c6ee3c8; several were under that, the divider's 13 minutes against 542-620 s.
 
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
