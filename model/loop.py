@@ -98,6 +98,7 @@ class Loop:
         self.dividers_running = True
         self.div_origin = self.cycles_at_start() + params.n * f_ref * divider_offset_s
         self.div_first = -np.inf   # no divider edge before this VCO cycle count
+        self.div_seen = self.cycles_at_start()   # the PFD has had every DIVCK edge up to this count
         self.releasing = False
         self.up_on = False
         self.dn_on = False
@@ -117,6 +118,14 @@ class Loop:
         if not self.dividers_running:
             return [], [], []
         edges = self.divider_edges(f_start, self.p.n)
+        # An edge that the last cycle's start frequency put past its end, but that the pump's charge in it
+        # brought before this REFCK, comes here with a time below zero: it reached the flops before REFCK.
+        for _ in (edge for edge in edges if edge < 0):
+            if self.up_on:
+                self.up_on = False      # it cleared the carried UP just before the period's end
+            else:
+                self.dn_on = True       # DN set just before REFCK, which now clears both
+        edges = [edge for edge in edges if edge >= 0]
         up, dn = [], []
         if self.releasing:
             up_start = None             # this REFCK edge comes while RST still clears the flops
@@ -153,6 +162,9 @@ class Loop:
         return outputs["up"], outputs["dn"], edges
 
     def divider_edges(self, f_start, divide):
+        """DIVCK edges in this period from its REFCK edge, timed at the start frequency, each once: an edge
+        that last period's prediction put past its end but that came before this REFCK is given here
+        with its time below zero."""
         if not self.dividers_running:
             return []
         c0 = self.cycles_at_start()
@@ -163,8 +175,9 @@ class Loop:
             t = (c - c0) / f_start
             if t >= self.period:
                 break
-            if t >= 0 and c >= self.div_first + divide:
+            if c > self.div_seen and c >= self.div_first + divide:
                 edges.append(t)
+                self.div_seen = c
             m += 1
         return edges
 
@@ -257,6 +270,7 @@ class Loop:
         self.dividers_running = True
         self.div_origin = self.cycles_at_start() + self.p.n * self.f_ref * self.divider_offset_s
         self.div_first = self.div_origin
+        self.div_seen = self.div_origin
         self.releasing = True
 
 

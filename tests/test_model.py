@@ -370,3 +370,24 @@ def test_settled_sweep_reads_the_law_at_the_lock_ends(capsys):
     assert found[3] == pytest.approx(loop.bandwidth_mhz(params, *ends["high"], 125e6), rel=1e-5)
     assert printed(text, "kvco_settled_low_mhz_per_v")[0] == pytest.approx(params.kvco(*ends["low"]) / 1e6)
     assert printed(text, "vtune_settled_high_v")[0] == pytest.approx(ends["high"][1], abs=1e-5)
+
+
+def test_pfd_keeps_a_divider_edge_that_the_pump_brought_before_refck():
+    """At hand-over the sampler pulls the VCO's phase ahead while DIVCK sits a few tens of ps after REFCK:
+    the edge crosses REFCK. An edge that the period's start frequency put just past its end, but that the
+    pump's charge brought before the next REFCK, must still reach the PFD, and an edge only once, so that
+    no period shows a pulse of nearly a whole reference period (the cold start at ff, 122.5 MHz, divider
+    offset 64 ps, in the whole run of c6ee3c8: 21.1 us where the other starts took 8.3-9.7)."""
+    for params, band, f_ref in ((type_two(r=5.9e3, c2=2.5e-12, r3=6.6e3, c3=0.8e-12, t_pump_s=0.3e-9,
+                                          static_offset_s=-2 * PS), 7, 3.92e9 / 32),
+                                (LoopParams.from_json(ROOT / "model" / "corners" / "ff.json"), 11, 122.5e6)):
+        vtune = params.vtune_of(band, params.n * f_ref)
+        f_vco = params.f_vco(band, vtune)
+        for error_ps, ahead_ps in ((89, 32), (89, 20), (60, 45), (-89, -32), (-60, -45)):
+            model = loop.Loop(params, f_ref, vtune, psi0=-2 * pi * f_vco * error_ps * PS)
+            model.div_origin = -f_vco * ahead_ps * PS            # DIVCK ahead_ps before the sampled phase
+            model.div_seen = model.cycles_at_start() - params.n / 2   # the edge before REFCK counts too
+            cycles = [model.step(band, ssen=True, fllen=True, zone="wide") for _ in range(400)]
+            widest = max(max(cycle["up_width_s"], cycle["dn_width_s"]) for cycle in cycles)
+            assert widest < 1e-9, (error_ps, ahead_ps, widest)
+            assert cycles[-1]["phase_error_s"] == pytest.approx(params.static_offset_s, abs=0.5 * PS)
