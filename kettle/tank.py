@@ -200,10 +200,8 @@ CURVE_FIRST = 150e-9          # the first level: the warm start's slow nodes com
 CURVE_HOLD = 60e-9            # each later level: its read lags its end by about 0.6 MHz, as do its
                               # neighbours', so a slope between reads moves by about 1 %
 CURVE_READ = 16e-9            # frequency window at the end of each hold; the window before it gives the drift
-CURVE_MINUTES = 90            # one band's curve run: 18-19 minutes at ff and past sim.run's 30 at tt and ss in
-                              # the whole run of 1dbe304 on a machine whose ngspice runs took about twice the
-                              # CPU-minutes of aafb821's run (the divider bench, whose cells are aafb821's, took
-                              # 5.8 CPU-minutes alone there against 2.9 in aafb821's whole run)
+CURVE_MINUTES = 105           # one band's curve run: three times the 34.2 minutes at ss in the whole run of
+                              # 9cd1656; it passed sim.run's 30 at tt and ss in the whole run of 1dbe304
 
 
 def settled_curve(context, held, band, vtunes, name):

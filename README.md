@@ -145,7 +145,9 @@ committed corner files: K_ss 3.88, 2.78 and 4.28 uA/rad against 3.97, 2.98 and 4
 settling run ends at 5.9 ps with model_error_pct 16.9 %.
 The model bench's lock time is the worst cold start of the logic around the corner's fitted model over
 the reference range, each reference at four divider offsets over one VCO period: at 120, 122.5 and 125
-MHz, 15.0, 12.4 and 12.5 us at tt, 12.7, 12.7 and 13.0 us at ss, 10.1, 9.4 and 9.5 us at ff. Lock rises
+MHz, 15.0, 12.4 and 12.5 us at tt, 12.7, 12.7 and 13.0 us at ss, 10.1, 9.4 and 9.5 us at ff. Up to
+9cd1656 the model's PFD could lose a DIVCK edge as it crossed REFCK at the hand-over, which cost one start
+at ff in c6ee3c8's run a second search (design note on the lost DIVCK edge). Lock rises
 after seven quiet windows in HANDOVER, so the phase error at lock is within about 1 ps of the static
 offset (design note on the lock after the hand-over's tail).
 The loop decks hold the pulser's window shut through their operating point: at ff it had come out open and
@@ -340,14 +342,32 @@ ps, K_ss x R 12.98 / 11.62 / 12.00 mV/rad, pump window at ss 2.01, plateaus at s
 margin at ss 0.546 ns, lock_typical and lock_every_corner 4.11 / 4.46 / 5.98 ps, model_agreement at ff
 17.0 %, loop_preset_error at ff 50.0 ps, range_low 3.548 / 3.386 / 3.721 GHz, range_high at tt 4.336 GHz, lock_time 12.7
 us at ss and 21.1 us at ff (against 30; 10.1 in aafb821's run): one of the twelve cold starts at ff, 122.5
-MHz with the divider 64 ps off, took 21.12 us, the other eleven 8.3-9.7 us; why that start took longer was not traced. The bandwidth and margin ranges
+MHz with the divider 64 ps off, took 21.12 us, the other eleven 8.3-9.7 us. Traced after the run: the model's
+PFD lost a DIVCK edge that crossed REFCK at the hand-over, and the start went through a second search
+(9cd1656 mends the model; design note on the lost DIVCK edge). The bandwidth and margin ranges
 in Results were not compared with this run.
 
 The project's CI on 7ef3261 (the documents after c6ee3c8) ran 83.7 minutes and ended in SIGNOFF FAIL on the
 spec rows; of its output only the tail was seen here, so which row failed is not known (its faults took
-390 s against 288 in c6ee3c8's run). Each bench's `minutes` in signoff/kettle.toml, and the loop bench's
-settling run's own limit (benches/loop.py, SETTLING_MINUTES), are now three times the slowest wall time of
-the runs of 1dbe304 and c6ee3c8; several were under that, the divider's 13 minutes against 542-620 s.
+390 s against 288 in c6ee3c8's run). Two things that could fail on a slower machine, or on a fit a little
+different, were found and changed; neither is shown to be what failed there. The benches' `minutes` were
+under three times their wall times in the runs since 1dbe304 (the divider's 13 minutes against 542-708
+s): each bench's `minutes` in signoff/kettle.toml, the loop bench's settling run's own limit
+(benches/loop.py, SETTLING_MINUTES) and the curve runs' (kettle/tank.py, CURVE_MINUTES) are now three
+times the slowest wall time of the runs of 1dbe304, c6ee3c8 and 9cd1656. And the cold start at ff that
+took 21.1 us lost a DIVCK edge in the model's PFD (9cd1656, design note on the lost DIVCK edge).
+
+The whole run of 9cd1656 (the model's PFD mended, the `minutes` at three times the runs of 1dbe304 and
+c6ee3c8; a clean clone, 8 cores, empty HOME, the machine to itself) took 100.8 minutes and 704.9
+CPU-minutes (loop 153.0, model 216.9, nominal sspd 129.0, samples 100.0, vco 61.8, divider 8.1; the rows
+5652 s, the faults 351 s), each ngspice bench 1.2-1.7 times the CPU-minutes of c6ee3c8's run with the same
+cells (cause not traced). SIGNOFF OPEN, spec 58 of 63 with the same five open rows, each on the pending
+list, faults 3 of 3, lock 2 of 2, pytest 291. Against c6ee3c8's run: lock_time at ff 9.69 us (21.12; the
+start at 122.5 MHz, 64 ps, 9.43 us), and at tt four loop bench figures (its lock point comes from a cold
+start on the committed tt model; that this is how they moved was not checked): lock_typical 4.1139 ps (4.11384), loop_preset_error 49.6925 ps (49.6905),
+loop_check_preset_error 49.3734 ps (49.3634) and model_agreement 11.9915 % (11.9902); every other value
+the same. Its slowest wall times: loop 3992 s and model 3844 s at ss, the nominal sspd run 2733 s, vco 835
+s and pfd 546 s at ff, divider 708 s, a curve run 34.2 minutes, the loop's settling run 45.2 minutes.
 
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);

@@ -29,3 +29,15 @@ every ngspice bench took about twice the CPU-minutes of aafb821's whole run; the
 cells were aafb821's, took 5.8 CPU-minutes alone against 2.9 there. A curve run is not a short run: it
 now has 90 minutes of its own (kettle/tank.py, CURVE_MINUTES), and the model bench's `minutes` (101)
 still bound the bench. In the whole run of c6ee3c8 the curve runs took 22-24 minutes.
+
+## Limits under three times the runs since 1dbe304 (the project's CI on 7ef3261)
+The project's CI on 7ef3261 ended in SIGNOFF FAIL on the spec rows after 83.7 minutes; only the tail of
+its output was seen, so the row is not known. Its faults took 390 s against 288 in c6ee3c8's run, so that
+machine was slower than this one was then. Several benches' `minutes` were set from earlier, faster runs
+and lay under three times their wall times in the runs of 1dbe304 and c6ee3c8: the divider's 13 minutes
+against 542-620 s (1.26-1.44 times), the vco's 21 against 667-795 s, the pfd's 14 against 359-418 s; the
+loop bench's settling run had 80 minutes against 40-47. In the whole run of 9cd1656 the divider took 708 s,
+72 s under its old limit.
+Each bench's `minutes`, the settling run's limit (benches/loop.py, SETTLING_MINUTES, 145) and the curve
+runs' (CURVE_MINUTES, 105) are now three times the slowest wall time of the runs of 1dbe304, c6ee3c8 and
+9cd1656. Whether a time-out was what failed on 7ef3261 is not shown.
