@@ -365,14 +365,16 @@ cells (cause not traced). SIGNOFF OPEN, spec 58 of 63 with the same five open ro
 list, faults 3 of 3, lock 2 of 2, pytest 291. Against c6ee3c8's run: lock_time at ff 9.69 us (21.12; the
 start at 122.5 MHz, 64 ps, 9.43 us), and at tt four loop bench figures in their last digits: lock_typical
 4.1139 ps (4.11384), loop_preset_error 49.6925 ps (49.6905), loop_check_preset_error 49.3734 ps (49.3634)
-and model_agreement 11.9915 % (11.9902); every other value the same. The whole run of 972c109 (the same
-model and cells) gave c6ee3c8's four values again, and moved lock_every_corner, loop_preset_error and
+and model_agreement 11.9915 % (11.9902); every other value the same. Its slowest wall times: loop 3992 s
+and model 3844 s at ss, the nominal sspd run 2733 s, vco 835 s and pfd 546 s at ff, divider 708 s, a curve
+run 34.2 minutes, the loop's settling run 45.2 minutes.
+
+The whole run of 972c109 (the same model and cells) gave c6ee3c8's four values again, and moved lock_every_corner, loop_preset_error and
 model_agreement at ss in their sixth digit: these figures differ from run to run by that much (cause not
 traced). That run (a clean clone, 8 cores, empty HOME, the machine to itself) took 122.1 minutes and 877.8
 CPU-minutes, the rows 6880 s and the faults 412 s; SIGNOFF OPEN, spec 58 of 63, faults 3 of 3, lock 2 of 2,
 pytest 291; lock_time at ff 9.69 us. Its slowest wall times: loop 4910 s at ss (its settling run 65.1
-minutes), model 4504 s at ff, vco 1012 s at ff, divider 744 s; each within its limit. Its slowest wall times: loop 3992 s and model 3844 s at ss, the nominal sspd run 2733 s, vco 835
-s and pfd 546 s at ff, divider 708 s, a curve run 34.2 minutes, the loop's settling run 45.2 minutes.
+minutes), model 4504 s at ff, vco 1012 s at ff, divider 744 s; each within its limit.
 
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
