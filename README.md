@@ -363,7 +363,8 @@ CPU-minutes (loop 153.0, model 216.9, nominal sspd 129.0, samples 100.0, vco 61.
 5652 s, the faults 351 s), each ngspice bench 1.2-1.7 times the CPU-minutes of c6ee3c8's run with the same
 cells (cause not traced). SIGNOFF OPEN, spec 58 of 63 with the same five open rows, each on the pending
 list, faults 3 of 3, lock 2 of 2, pytest 291. Against c6ee3c8's run: lock_time at ff 9.69 us (21.12; the
-start at 122.5 MHz, 64 ps, 9.43 us), and at tt four loop bench figures in their last digits: lock_typical
+start at 122.5 MHz, 64 ps, 9.43 us; the model bench, the logic around the model fitted to the schematic),
+and at tt four loop bench figures (schematic) in their last digits: lock_typical
 4.1139 ps (4.11384), loop_preset_error 49.6925 ps (49.6905), loop_check_preset_error 49.3734 ps (49.3634)
 and model_agreement 11.9915 % (11.9902); every other value the same. Its slowest wall times: loop 3992 s
 and model 3844 s at ss, the nominal sspd run 2733 s, vco 835 s and pfd 546 s at ff, divider 708 s, a curve
@@ -373,7 +374,7 @@ The whole run of 972c109 (the same model and cells) gave c6ee3c8's four values a
 model_agreement at ss in their sixth digit: these figures differ from run to run by that much (cause not
 traced). That run (a clean clone, 8 cores, empty HOME, the machine to itself) took 122.1 minutes and 877.8
 CPU-minutes, the rows 6880 s and the faults 412 s; SIGNOFF OPEN, spec 58 of 63, faults 3 of 3, lock 2 of 2,
-pytest 291; lock_time at ff 9.69 us. Its slowest wall times: loop 4910 s at ss (its settling run 65.1
+pytest 291; lock_time at ff 9.69 us (model bench, fitted to the schematic). Its slowest wall times: loop 4910 s at ss (its settling run 65.1
 minutes), model 4504 s at ff, vco 1012 s at ff, divider 744 s; each within its limit.
 
 Earlier whole runs (8 cores, clean clone, empty HOME):

@@ -1,7 +1,8 @@
 # Loop model: a DIVCK edge lost as it crosses REFCK at the hand-over
 
 ## What failed
-In the whole run of c6ee3c8 the model bench's lock time at ff was 21.1 us (against 30; 10.1 in
+In the whole run of c6ee3c8 the model bench's lock time at ff (the logic around the model fitted to the
+schematic) was 21.1 us (against 30; 10.1 in
 aafb821's run): one of the twelve cold starts, 122.5 MHz with the divider 64 ps off, took 21.12 us, the
 other eleven 8.3-9.7 us. The same start, run again outside CI on that run's fitted ff parameters
 (the bench's cold_start/params.json), showed a second band search: the first HANDOVER timed out after
