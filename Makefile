@@ -22,11 +22,21 @@ pytest:
 model-check:
 	signoff sim benches/model_check.toml model_check --corner tt,ss,ff --samples 0
 
-# A failing or unreadable configuration stops the target; an open one prints its pending rows
+# A failing or unreadable configuration stops the target; an open one prints its pending rows. On a failure
+# signoff's own fail and error lines are printed again, cut short, so that the end of a long log shows them:
+# those marked open (on the pending list) first, the others last.
 signoff:
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    { signoff run $$config; echo $$? > build/signoff-status; } 2>&1 | tee build/signoff-run.log; \
+	    if [ "$$(cat build/signoff-status)" != 0 ]; then \
+	        echo "== signoff's fail and error lines of $$config again (its verdict is the line above them)"; \
+	        lines=$$(grep -E '^ +(fail|error) ' build/signoff-run.log | grep -F '[open:' | cut -c1-300; \
+	                 grep -E '^ +(fail|error) ' build/signoff-run.log | grep -vF '[open:' | cut -c1-300); \
+	        if [ -n "$$lines" ]; then echo "$$lines"; else echo "(none)"; fi; \
+	        exit 1; \
+	    fi; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 

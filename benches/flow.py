@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"
 PLACE = ("sky130hd", "ks_logic", "base")     # PLATFORM, DESIGN_NAME, FLOW_VARIANT of flow/config.mk
 CORNERS = ("slow", "fast")                   # CORNERS of flow/config.mk
-RUN_MINUTES = 28                             # inside the bench entry's 30; a run took 7.7 and 9.7 minutes
+RUN_MINUTES = 28                             # inside the bench entry's 30, so that the bench says why it stopped
 
 
 class FlowError(RuntimeError):

@@ -25,8 +25,8 @@ LEAN_RUN = 70e-9
 LEAN_FROM = 50e-9
 TAIL_LIMIT = 2e-12
 MODEL_CYCLES = 400
-OPEN_MINUTES = 30             # an open-loop run takes one to three minutes; the time-out only catches a hang
-SETTLING_MINUTES = 145        # three times the 47.1 minutes of the settling run at ss in the whole run of 1dbe304
+OPEN_MINUTES = 30             # an open-loop run took up to 7.7 minutes in 9cd1656's whole run; this only catches a hang
+SETTLING_MINUTES = 196        # three times the 65.1 minutes of the settling run at ss in the whole run of 972c109
 PARALLEL_RUNS = 2            # ngspice runs at once: the open-loop pair, the walk and the plateau walk, then the
                              # check run beside the settling run
 START_TOLERANCE = 1e-3

@@ -68,8 +68,14 @@ class Context:
         return f'.include "{self.root / "cells" / name}.spice"'
 
 
-def run(context, name, body, saves=("all",), minutes=30, nominal=False, sweep=None, klu=False, guess=None,
-        operating_point=False):
+# A short run's own time-out only catches a hang: three times the slowest short run of the whole runs of
+# 1dbe304, c6ee3c8, 9cd1656 and 972c109 (the divider run, 12.4 minutes in 972c109's); each bench's minutes
+# bound it too
+RUN_MINUTES = 40
+
+
+def run(context, name, body, saves=("all",), minutes=RUN_MINUTES, nominal=False, sweep=None, klu=False,
+        guess=None, operating_point=False):
     """Write NAME.sp from the header, the cells and BODY, run it, and return its waves.
 
     BODY holds the circuit and one .tran; SAVES are the vectors kept and written to NAME.raw.

@@ -312,8 +312,8 @@ refbuf and divider benches run once, at ss with their rows' -40 C. The run of aa
 234.5 of what is built (7ae1754's took 344.1, 9727812's 262.1): loop, model, the nominal sspd runs, the samples and the vco bench are over their budgets,
 pfd, pump, flow, refbuf and divider within. Where the cut would come from is in `ci_time` in
 signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alone. Each bench's `minutes`
-is three times its slowest wall time in the runs of 1dbe304 and c6ee3c8 (below), the logic bench's
-three times its 102 s in f30af66's run.
+is three times its slowest wall time in the runs of 1dbe304, c6ee3c8, 9cd1656 and 972c109 (below), the
+logic bench's three times its 102 s in f30af66's run, the flow's 30 minutes (below).
 
 The whole run of ac3dc61 (the same cells and CI benches as aafb821; only the handover bench, which CI does
 not run, and its tests changed; a clean clone, 8 cores, empty HOME, the machine to itself) took 66.1
@@ -329,7 +329,7 @@ sim.run's 30-minute limit, so its rows gave no value there; every other row was 
 list, faults 3 of 3. On that machine each ngspice bench took about twice the CPU-minutes of aafb821's run
 (loop 145.4, model 169.6, nominal sspd 109.2, samples 122.3, vco 53.8, divider 7.5), and the divider
 bench, whose cells are those of aafb821, took 5.8 CPU-minutes alone against 2.9 in aafb821's run; the flow
-took 8.4 against 5.9. The curve runs now have 90 minutes each (kettle/tank.py, CURVE_MINUTES).
+took 8.4 against 5.9. The curve runs were then given 90 minutes each (kettle/tank.py, CURVE_MINUTES; 110 now, below).
 
 The whole run of c6ee3c8 (the same cells; a clean clone, 8 cores, empty HOME, the machine to itself) took
 78.2 minutes and 555.3 CPU-minutes (loop 111.2, model 179.9, nominal sspd 77.5, samples 104.6, vco 44.5);
@@ -353,8 +353,8 @@ spec rows; of its output only the tail was seen here, so which row failed is not
 different, were found and changed; neither is shown to be what failed there. The benches' `minutes` were
 under three times their wall times in the runs since 1dbe304 (the divider's 13 minutes against 542-708
 s): each bench's `minutes` in signoff/kettle.toml, the loop bench's settling run's own limit
-(benches/loop.py, SETTLING_MINUTES) and the curve runs' (kettle/tank.py, CURVE_MINUTES) are now three
-times the slowest wall time of the runs of 1dbe304, c6ee3c8 and 9cd1656. And the cold start at ff that
+(benches/loop.py, SETTLING_MINUTES) and the curve runs' (kettle/tank.py, CURVE_MINUTES) were set to three
+times the slowest wall time of the runs of 1dbe304, c6ee3c8 and 9cd1656 (since raised again, below). And the cold start at ff that
 took 21.1 us lost a DIVCK edge in the model's PFD (9cd1656, design note on the lost DIVCK edge).
 
 The whole run of 9cd1656 (the model's PFD mended, the `minutes` at three times the runs of 1dbe304 and
@@ -376,6 +376,15 @@ traced). That run (a clean clone, 8 cores, empty HOME, the machine to itself) to
 CPU-minutes, the rows 6880 s and the faults 412 s; SIGNOFF OPEN, spec 58 of 63, faults 3 of 3, lock 2 of 2,
 pytest 291; lock_time at ff 9.69 us (model bench, fitted to the schematic). Its slowest wall times: loop 4910 s at ss (its settling run 65.1
 minutes), model 4504 s at ff, vco 1012 s at ff, divider 744 s; each within its limit.
+
+The project's CI on 351bdf1 (the documents after 972c109) ran 119.4 minutes and ended in SIGNOFF FAIL on
+the spec rows. In the tail seen here, signoff's list of the commands whose figures were taken leaves out
+the flow bench, so its rows had no value; why was not seen (the flow's `minutes` was 16). Here the flow
+gave the same figures in five runs, in 4.2-5.1 minutes beside the other benches and 5.0 alone. It has
+30 minutes again, and after a failing verdict `make signoff` prints signoff's fail and error lines again
+at the end. The limits that lay under three times the times of 972c109's run (loop, model, vco, divider
+and refbuf `minutes`, a short run's 30 minutes, a walk's 45, the settling run's, the curve runs') are now
+three times the slowest of the four runs above (design note on CI time-outs).
 
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
