@@ -37,7 +37,7 @@ TANK_PROBES = ("v(vcop)", "v(vcon)", "v(refck)")
 # 1dd8dc5 (twelve ngspice runs on 8 cores) the nominal aperture run passed the 6 minutes it had then
 RUN_MINUTES = sim.RUN_MINUTES  # a short run (kettle/sim.py); the aperture run took 12.0 minutes in 9cd1656's whole run
 SETTLE_MINUTES = 30         # a 120 ns settle run took up to 8.6 minutes in the whole run of 9cd1656
-LONG_RUN_MINUTES = 50        # three times the 16.0 minutes of a plateau walk at ff in the whole run of 972c109
+LONG_RUN_MINUTES = 55        # three times the 18.0 minutes of a plateau walk at ff in the whole run of 5d16242
 WALK_PROBES = TANK_PROBES + ("i(vctrl)", "i(vdds)", "v(xsspd.sp)", "v(xsspd.sn)", "v(xsspd.pump)", "v(xsspd.ck)",
                              "v(xsspd.ckb)")
 # Newton, gmin and source stepping fail on the tank with the sampler's floating nodes, and the transient

@@ -69,9 +69,9 @@ class Context:
 
 
 # A short run's own time-out only catches a hang: three times the slowest short run of the whole runs of
-# 1dbe304, c6ee3c8, 9cd1656 and 972c109 (the divider run, 12.4 minutes in 972c109's); each bench's minutes
-# bound it too
-RUN_MINUTES = 40
+# 1dbe304, c6ee3c8, 9cd1656, 972c109 and 5d16242 (the ISF run, 13.6 minutes in 5d16242's); each bench's
+# minutes bound it too
+RUN_MINUTES = 42
 
 
 def run(context, name, body, saves=("all",), minutes=RUN_MINUTES, nominal=False, sweep=None, klu=False,

@@ -200,8 +200,8 @@ CURVE_FIRST = 150e-9          # the first level: the warm start's slow nodes com
 CURVE_HOLD = 60e-9            # each later level: its read lags its end by about 0.6 MHz, as do its
                               # neighbours', so a slope between reads moves by about 1 %
 CURVE_READ = 16e-9            # frequency window at the end of each hold; the window before it gives the drift
-CURVE_MINUTES = 110           # one band's curve run: three times the 36.3 minutes at ss in the whole run of
-                              # 972c109; it passed sim.run's 30 at tt and ss in the whole run of 1dbe304
+CURVE_MINUTES = 135           # one band's curve run: three times the 44.6 minutes at tt in the whole run of
+                              # 5d16242; it passed sim.run's 30 at tt and ss in the whole run of 1dbe304
 
 
 def settled_curve(context, held, band, vtunes, name):

@@ -312,8 +312,8 @@ refbuf and divider benches run once, at ss with their rows' -40 C. The run of aa
 234.5 of what is built (7ae1754's took 344.1, 9727812's 262.1): loop, model, the nominal sspd runs, the samples and the vco bench are over their budgets,
 pfd, pump, flow, refbuf and divider within. Where the cut would come from is in `ci_time` in
 signoff/pending. CPU-minutes under CI's load are about 40 % above a bench's alone. Each bench's `minutes`
-is three times its slowest wall time in the runs of 1dbe304, c6ee3c8, 9cd1656 and 972c109 (below), the
-logic bench's three times its 102 s in f30af66's run, the flow's 30 minutes (below).
+is three times its slowest wall time in the runs of 1dbe304, c6ee3c8, 9cd1656, 972c109 and 5d16242
+(below), the logic bench's three times its 102 s in f30af66's run, the flow's 30 minutes (below).
 
 The whole run of ac3dc61 (the same cells and CI benches as aafb821; only the handover bench, which CI does
 not run, and its tests changed; a clean clone, 8 cores, empty HOME, the machine to itself) took 66.1
@@ -329,7 +329,7 @@ sim.run's 30-minute limit, so its rows gave no value there; every other row was 
 list, faults 3 of 3. On that machine each ngspice bench took about twice the CPU-minutes of aafb821's run
 (loop 145.4, model 169.6, nominal sspd 109.2, samples 122.3, vco 53.8, divider 7.5), and the divider
 bench, whose cells are those of aafb821, took 5.8 CPU-minutes alone against 2.9 in aafb821's run; the flow
-took 8.4 against 5.9. The curve runs were then given 90 minutes each (kettle/tank.py, CURVE_MINUTES; 110 now, below).
+took 8.4 against 5.9. The curve runs were then given 90 minutes each (kettle/tank.py, CURVE_MINUTES; 135 now, below).
 
 The whole run of c6ee3c8 (the same cells; a clean clone, 8 cores, empty HOME, the machine to itself) took
 78.2 minutes and 555.3 CPU-minutes (loop 111.2, model 179.9, nominal sspd 77.5, samples 104.6, vco 44.5);
@@ -382,9 +382,18 @@ the spec rows. In the tail seen here, signoff's list of the commands whose figur
 the flow bench, so its rows had no value; why was not seen (the flow's `minutes` was 16). Here the flow
 gave the same figures in five runs, in 4.2-5.1 minutes beside the other benches and 5.0 alone. It has
 30 minutes again, and after a failing verdict `make signoff` prints signoff's fail and error lines again
-at the end. The limits that lay under three times the times of 972c109's run (loop, model, vco, divider
-and refbuf `minutes`, a short run's 30 minutes, a walk's 45, the settling run's, the curve runs') are now
-three times the slowest of the four runs above (design note on CI time-outs).
+at the end. The limits that lay under three times the times of 972c109's run or of 5d16242's (loop, model,
+sspd, vco, divider and refbuf `minutes`, a short run's 30 minutes, a walk's 45, the settling run's, the
+curve runs') are now three times the slowest of those runs and the three above (design note on CI
+time-outs).
+
+The whole run of 5d16242 (those changes, the limits then at three times the four runs above; a clean
+clone, 8 cores, empty HOME, the machine to itself) took 125.1 minutes and 914.3 CPU-minutes (loop 203.4,
+model 297.6, nominal sspd 149.2, samples 147.0, vco 69.2, flow 9.0), the rows 7089 s and the faults 385
+s; SIGNOFF OPEN, spec 58 of 63 with the same five open rows, faults 3 of 3, lock 2 of 2, pytest 291; every
+value as in 972c109's run but lock_every_corner, loop_preset_error and model_agreement at ss in their
+sixth digit. The flow took 331 s. Its slowest wall times: loop 5293 s at ss, model 5134 s at tt, the
+nominal sspd run 3074 s at ff, a curve run 44.6 minutes.
 
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);

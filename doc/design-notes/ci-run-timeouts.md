@@ -17,8 +17,8 @@ seconds on a run that has no stall left fails by how loaded the machine is, not 
 
 ## Fix
 The ff stalls are removed at their cause (design notes on the ff operating-point stall and the settle
-run's DC start), so a per-run time-out now only catches a hang: 40 minutes for a short run, 30 for a
-settle run, an open-loop run and a noise run, 50 for a walk or the closed loop, 15 for a DC start (the
+run's DC start), so a per-run time-out now only catches a hang: 42 minutes for a short run, 30 for a
+settle run, an open-loop run and a noise run, 55 for a walk or the closed loop, 15 for a DC start (the
 section on 351bdf1 below); each bench's own `minutes` in signoff/kettle.toml still bounds the bench.
 
 ## The model bench's tuning-curve runs (whole run of 1dbe304)
@@ -60,7 +60,10 @@ The whole run of 972c109 was slower again, and some limits lay under three times
 bench 4910 s against 200 minutes, the model 4504 s against 193, the vco 1012 s against 42, the divider
 744 s against 36, the refbuf 141 s against 7, the settling run 65.1 minutes against 145, a plateau walk
 16.0 against the 45 of a walk, a curve run 36.3 against 105; a short run had 30 minutes, and the divider
-run took 12.4 and the aperture run 12.0 (9cd1656). Each of these is now three times the slowest of the
-runs of 1dbe304, c6ee3c8, 9cd1656 and 972c109: the benches' `minutes` loop 246, model 226, vco 51,
-divider 38, refbuf 8; a short run 40 minutes (kettle/sim.py, RUN_MINUTES, which kettle/pll.py takes), a
-walk 50 (LONG_RUN_MINUTES), the settling run 196, a curve run 110.
+run took 12.4 and the aperture run 12.0 (9cd1656). 5d16242 raised these to three times the slowest of
+the runs of 1dbe304, c6ee3c8, 9cd1656 and 972c109, and its own whole run (125.1 minutes, 914.3
+CPU-minutes, SIGNOFF OPEN, spec 58 of 63, faults 3 of 3) was slower again: loop 5293 s at ss, model 5134
+s at tt, the nominal sspd run 3074 s at ff, a curve run 44.6 minutes, a plateau walk 18.0, the ISF run
+13.6. So each is now three times the slowest of the five runs: the benches' `minutes` loop 265, model
+257, sspd 154, vco 51, divider 39, refbuf 9; a short run 42 minutes (kettle/sim.py, RUN_MINUTES, which
+kettle/pll.py takes), a walk 55 (LONG_RUN_MINUTES), the settling run 196, a curve run 135.
