@@ -395,6 +395,14 @@ value as in 972c109's run but lock_every_corner, loop_preset_error and model_agr
 sixth digit. The flow took 331 s. Its slowest wall times: loop 5293 s at ss, model 5134 s at tt, the
 nominal sspd run 3074 s at ff, a curve run 44.6 minutes.
 
+The whole run of 4f7ce7e (the limits at three times the five runs above, documents; a clean clone, 8
+cores, empty HOME, the machine to itself) took 110.7 minutes and 815.0 CPU-minutes (loop 184.1, model
+265.4, nominal sspd 127.8, samples 138.7, vco 56.3, flow 8.0), the rows 6267 s and the faults 345 s;
+SIGNOFF OPEN, spec 58 of 63 with the same five open rows, faults 3 of 3, lock 2 of 2, pytest 291; every
+value as in 5d16242's run (schematic benches, and the model bench's model fitted to the schematic). Its
+slowest wall times, loop 4775 s at ss, model 4494 s at tt and the nominal sspd run 2697 s at ff, lie within
+their limits.
+
 Earlier whole runs (8 cores, clean clone, empty HOME):
 - 35138a9, the machine to itself: 38.7 minutes (2325 s), 268.9 CPU-minutes (`time`: 269 minutes user);
   the rows 2032 s and the faults 274 s; SIGNOFF OPEN, spec 52 of 57, faults 3 of 3; build/ held 83 MB at
